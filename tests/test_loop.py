@@ -1,0 +1,73 @@
+"""Known-answer tests of the loop bench's measurements (benches/loop.py)."""
+import numpy as np
+import pytest
+
+from benches import loop, wave
+
+T = loop.T_REF
+
+
+def clocks(errors, vdd=1.8, steps=200):
+    """ref and fb square waves: fb's k-th rising edge is errors[k] after ref's."""
+    n = len(errors)
+    t = np.linspace(0, (n + 1) * T, (n + 1) * steps + 1)
+    ref = np.where(((t / T) % 1.0) < 0.5, vdd, 0.0)
+    fb = np.zeros_like(t)
+    for k, e in enumerate(errors):
+        t0 = (k + 1) * T + e
+        fb[(t >= t0) & (t < t0 + T / 2)] = vdd
+    ref[t < T * 0.99] = 0.0      # first reference edge at T
+    return t, ref, fb
+
+
+def test_edge_errors_sign_and_value():
+    t, ref, fb = clocks([300e-12, -200e-12, 50e-12])
+    er, err = loop.edge_errors(t, ref, fb, 1.8, 0.5 * T)
+    assert err[:3] == pytest.approx([300e-12, -200e-12, 50e-12], abs=T / 200 * 1.01)
+
+
+def test_held_counts_from_the_end():
+    ps = 1e-12
+    assert loop.held_cycles(np.array([900, 150, 50, -80, 20]) * ps) == 3
+    assert loop.held_cycles(np.array([20, -80, 50, 150, 900]) * ps) == 0
+    assert loop.held_cycles(np.array([-101, 99, -99]) * ps) == 2
+
+
+def test_cycles_per_ref_known():
+    f_vco = 15 / T
+    t = np.linspace(0, 12 * T, 12 * 15 * 60 + 1)
+    vd = np.sin(2 * np.pi * f_vco * t + 0.1)
+    edges = np.arange(12) * T
+    assert loop.cycles_per_ref(t, vd, edges) == pytest.approx(15.0)
+    vd2 = np.sin(2 * np.pi * f_vco * 2 * t + 0.1)     # a factor of 2 is caught
+    assert loop.cycles_per_ref(t, vd2, edges) == pytest.approx(30.0)
+
+
+def test_correction_sign_both_ways():
+    t = np.linspace(0, 4 * T, 4001)
+    rising = np.where(t < T, 0.9, 0.95)
+    falling = np.where(t < T, 0.9, 0.85)
+    assert loop.correction_sign(t, rising, T, +1.5e-9, 50e6) == 1     # fb late, vctrl up, K > 0
+    assert loop.correction_sign(t, falling, T, +1.5e-9, 50e6) == -1
+    assert loop.correction_sign(t, falling, T, -1.5e-9, 50e6) == 1    # fb early, vctrl down
+    assert loop.correction_sign(t, rising, T, +1.5e-9, -50e6) == -1   # K_vco negative
+
+
+def test_correction_sign_needs_movement():
+    t = np.linspace(0, 4 * T, 4001)
+    with pytest.raises(wave.MeasureError):
+        loop.correction_sign(t, np.full_like(t, 0.9), T, 1.5e-9, 50e6)
+    with pytest.raises(wave.MeasureError):
+        loop.correction_sign(t, np.full_like(t, 0.9), T, 0.0, 50e6)
+
+
+def test_power_mean_known():
+    t = np.linspace(0, 1e-6, 1001)
+    p = np.where(np.arange(t.size) % 2 == 0, 0.01, 0.03)
+    assert loop.mean_power(t, p, 0, 1e-6) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_no_fb_edges_fails():
+    t, ref, fb = clocks([0.0, 0.0])
+    with pytest.raises(wave.MeasureError):
+        loop.edge_errors(t, ref, np.zeros_like(fb), 1.8, 0.0)
