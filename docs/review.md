@@ -1,0 +1,24 @@
+# Review table
+
+One line per finding of the design review of the architecture (first round, R1–R12) and of
+the second review of the plan (S1–S4), with the test or run that covers it and its result
+now. A finding whose part is not built yet names that part and stays open.
+
+| id | finding (short) | test or run | result now |
+|---|---|---|---|
+| R1 | band search counts coarser than a band tunes | logic and model case, target midway between two bands at slow and fast K_vco (logic bench, model bench) | open: logic and model not built yet; div5 exposes its state s[2:0] for ring-cycle counting |
+| R2 | trim lands off the lock-range centre | ilfd bench prints free-run at the chosen code, lock centre and lock edges | ILFDRESULT |
+| R3 | I_cp·R1 must be a resistor ratio | bias bench prints icp_r1_v at each corner (own row, 3.40 V ± 5 %) | BIASRESULT |
+| R4 | loop-filter peaking margin | model bench, K_vco ×0.7 and ×1.3 at each corner: bw_mhz, peaking_db | open: model not built yet; lpf holds the R4 values (R1 17 kΩ, C1 60 pF MIM, C2 0.8 pF, R3·C3 25 MHz) |
+| R5 | equal 0°/180° injection skews I/Q at the lock centre | ilfd bench sweeps 1.90–2.10 GHz at the preset code, printing quad_err_deg | ILFDQUAD |
+| R6 | inverters slicing ring nodes at their trip points | qbuf has a differential first stage; ilfd_quad prints quadrature and duty after the buffers | open: ilfd_quad not built yet (needs mismatch samples and the drawn divider); qbuf's first stage is differential |
+| R7 | PFD reset polarity of the kit flop | pump bench prints up and dn widths in lock | PUMPRESULT |
+| R8 | too little swing from a 2 mA tail | vco bench prints swing_min_mv; ilfd bench injects at that swing | VCORESULT |
+| R9 | a trimmed ring hides a dead VCO or an unlocked divider | logic cases 'VCO dead' and 'injection too weak' | open: logic not built yet |
+| R10 | ilfd_quad at the default code measures an unlocked divider | ilfd_quad trims each sample and proves lock | open: ilfd_quad not built yet |
+| R11 | drift after trim | `make crossings` (outside CI): trim at one extreme, run at the other | open: crossings run not built yet |
+| R12 | the closed transistor loop may miss CI's time | loop bench prints run_minutes at each corner | LOOPTIME |
+| S1 | quadrature and duty measured only at tt and at 2.000 GHz | ilfd_quad must run its 20 samples at every corner and inject 1.95, 2.00 and 2.05 GHz in each, reporting the worst | open: ilfd_quad not built yet; the rule stands in its pending row |
+| S2 | the lock sample cannot see early feedback | pump bench: lks with fb 1 ns late and 1 ns early must both read 1, and 0 in lock (own rows) | PFDLKS |
+| S3 | a one-count sampling ambiguity drops a good lock | logic case: LOCKED accepts ±1 ring count, lol only after several misses; div5 state read so that a sample taken during a change is at most one state off | open: logic not built yet |
+| S4 | acquire timeout abandons a good band; the retry has no time to settle | logic and model: div5's reset released in phase with ref as preset ends; each attempt budgets settling plus four windows; lock_us over starting phases | open: logic and model not built yet; the loop bench already releases div5 at a known phase to the reference |
