@@ -1,0 +1,120 @@
+# Design failures
+
+Each failure met while building restrobe: what failed, its cause, the fix, and the run that
+showed it. Newest last.
+
+## 2026-12-20 behavioural VCO: singular matrix at the operating point
+Cause: the behavioural oscillator integrated its phase as a current into a 1 F capacitor,
+which has no DC path, so the operating point had no solution.
+Fix: the phase is an XSPICE integrator (`int`) with an initial value.
+Run: loop bench with `RESTROBE_BEHAVIOURAL=bias,pfd,cp,vco,ilfd,qbuf,div5`, tt.
+
+## 2026-12-20 kit tables: gm/ID cross-check off by 5.3 % (nfet, L 0.15)
+Cause: the BSIM4 instance's own gm is taken inside the source and drain series resistances,
+so it overstates the gm seen at the pins.
+Fix: gm, gds and the capacitances are read from a 10 MHz AC analysis at each bias point; the
+cross-check against d ln(id)/dVgs now agrees within 1 %.
+Run: `python3 char/make_tables.py`.
+
+## 2026-12-20 kit tables: capacitance cross-check off by 94 % (pfet, L 0.15)
+Cause: the pfet's cgd is a small difference of two nearly equal charges, so its relative
+error is meaningless.
+Fix: the cgd error is judged against cgg.
+Run: `python3 char/make_tables.py`.
+
+## 2026-12-20 kit tables: gds cross-check off by 35 % (pfet, L 0.3, |Vgs| <= 0.3 V)
+Cause: about 1 pA of junction leakage dominates the drain current at the +-50 mV steps.
+Fix: only points with id >= 1 nA/um are cross-checked.
+Run: `python3 char/make_tables.py`.
+
+## 2026-12-20 kit tables: headline look-up failed on the pfet's weak-inversion hump
+Cause: the kit's pfet gm/ID does not fall steadily with |Vgs| (a hump near 15-16 /V at
+L 0.3 and 0.5), so a monotonic look-up failed.
+Fix: the look-up walks back from the top of the sweep along the strong-inversion branch; the
+tables' README warns to bias pfets at gm/ID <= 14.
+Run: `python3 char/make_tables.py`.
+
+## 2026-12-20 qbuf, first cut: duty 51 / 59 / 67 % at input common mode 0.9 / 1.2 / 1.5 V
+Cause: the differential pair's PMOS-mirror output rested at 0.51 V (pfet threshold ~0.97 V at
+L 0.5), far from the next inverter's trip point; it slewed rail to rail and its rest level
+moved with common mode.
+Fix: an inverter with resistive feedback holds that node at its own trip point.
+Run: scratch transients of qbuf at tt (bufdiv checks).
+
+## 2026-12-20 qbuf, second cut: duty 45.4 % at 1.5 V common mode
+Cause: at 1.5 V common mode the pair's source node rose to ~0.85 V and the pair entered
+triode on each input peak, skewing the edges.
+Fix: MIM coupling into gates biased at 1.0 V inside the cell; delay and duty no longer depend
+on the ring's common mode.
+Run: scratch transients of qbuf at tt.
+
+## 2026-12-20 m= on kit devices matches worse than one wide device
+Cause: the kit model draws one mismatch value per instance, scaled by 1/sqrt(W L), and does
+not divide it by m: 40 instances gave 11.6 % spread in drain current for W 1 m 4 against
+4.2 % for W 4.
+Fix: one wide device wherever matching matters (qbuf's pair and inverters).
+Run: scratch mismatch deck, 40 instances, tt.
+
+## 2026-12-20 div5: clock-edge dip on a held high node (fast corner)
+Cause: charge sharing in the middle stage of each TSPC flop pulled a high p1 to ~1.4 V at each
+rising clock edge.
+Fix: wider middle-stage devices (1.26 um) and a weaker pull-down in the output latch
+(0.42 um); p1 stays above 1.52 V at tt, slow and fast; top clock fell from ~5 to 4.09 GHz at tt.
+Run: scratch div5 transients at tt, slow, fast.
+
+## 2026-12-20 bias: far-off DC solutions of the operating point
+Cause: the res_xhigh_po model's body term falls to zero resistance near 80 V, so nodes joined
+only by such resistors could land on false solutions (icp 196 uA, a node at 7.6e14 V).
+Fix: single-resistor filters, junction clamps between the R_b segments, an en pull-down; the
+bias bench checks that the operating point's icp agrees with the transient's final value
+within 0.5 %.
+Run: signoff sim signoff/restrobe.toml bias --corner tt.
+
+## 2026-12-20 bias: readings through 0 V sources rang under trapezoidal integration
+Cause: trapezoidal ringing in the sensed currents, ~0.5 % decaying over microseconds; the
+bench's flatness check failed.
+Fix: gear integration in the bias bench (no clock in it).
+Run: signoff sim signoff/restrobe.toml bias --corner tt.
+
+## 2026-12-20 bias: start-up boost left steps and lasting error in icp
+Cause: switching OTA1's tail boost off stepped icp by -1 to -4 %; fading it by an RC left
+-0.7 %, since the OTA's offset follows its tail current.
+Fix: no boost; a current-sensed kicker pulls the master gate line until the master carries
+~45 % of its current.
+Run: bias bench at tt (startup_ns 240, then 390).
+
+## 2026-12-20 bias: filter-bypass gate kicked charge into the filtered line
+Cause: the bypass transmission gate's PMOS was off at the gate line's 0.6 V and dumped charge
+when the bypass ended (icp ~0.4 % low with a 1 us tail).
+Fix: NMOS switch alone with a half-size dummy.
+Run: bias bench at tt.
+
+## 2026-12-20 bias: 110 uA drawn with en low
+Cause: the en pull-up fed current backwards through the PMOS input pair into the NMOS load.
+Fix: the NMOS-input OTA (below) has no such path.
+Run: scratch operating point with en = 0.
+
+## 2026-12-20 bias: leakage lifted the filtered gate line at ff, 100 C
+Cause: the en pull-up on the filtered line (pfet W 1 L 0.15) leaked 18 nA; through 500 kOhm
+it lifted the line 7.7 mV and cut every output by 6 %.
+Fix: that pull-up is W 0.42 L 1.
+Run: bias bench at ff, 100 C, 1.71 V (crossing, outside CI).
+
+## 2026-12-20 bias: OTA offset of -1.5 % at ss, -20 C
+Cause: in the PMOS-input OTA forcing 0.34 V across R_b, the NMOS load's level and the master
+gate voltage moved apart at that crossing (-4.7 mV).
+Fix: V_ref raised to 0.567 vdd (1.02 V) across three R_b in series (the same 20 uA), with an
+NMOS-input OTA whose load sits at the master's own gate voltage: offset 0.1-0.4 mV at every
+corner and crossing.
+Run: bias bench at ss, -20 C, 1.71 V (crossing).
+
+## 2026-12-20 bias: OTA phase margin 39 deg at fast after that change
+Cause: 51 kOhm of R_b put the OTA's output pole near 20 MHz; 2 pF compensation was too little.
+Fix: 6 pF: 64 deg at fast, 69 deg at tt.
+Run: scratch AC loop-break runs at tt, slow, fast.
+
+## 2026-12-20 bias: slow start from the reference string
+Cause: a 600 kOhm string with cascode gates and 0.5 pF on its tap settled with ~75 ns time
+constant.
+Fix: a 200 kOhm string and no capacitor on the tap.
+Run: scratch transients at tt.
