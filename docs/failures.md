@@ -118,3 +118,37 @@ Cause: a 600 kOhm string with cascode gates and 0.5 pF on its tap settled with ~
 constant.
 Fix: a 200 kOhm string and no capacitor on the tap.
 Run: scratch transients at tt.
+
+## 2026-12-20 pump: up current low, 12.5 % up/down mismatch
+Cause: the vbp diode (W 3, L 0.5) put vbp at 0.64 V and left the PMOS master at Vsd 0.04 V
+(triode); the L 0.15 cascodes moved with their drain voltage.
+Fix: vbp diode W 3 L 1 (vbp 0.50 V), source tails W 16 L 0.5 a unit, cascodes L 0.3, lvt
+PMOS switches W 16: mismatch 1.4 % over vcp 0.45..1.35 V.
+Run: signoff sim signoff/restrobe.toml pump --corner tt (its DC sweep).
+
+## 2026-12-20 PFD: dn 45 ps behind up
+Cause: the dummy PMOS gate load on dn had source and drain at vdd, so it stayed inverted over
+most of the swing, while the real switch (source ~1.0 V) turned off early.
+Fix: dummies with source tied to drain on the pump's tail nodes; up and dn rise within 1 ps.
+Run: scratch transient, pfd + cp + lpf at tt.
+
+## 2026-12-20 pump: break-before-make in the steering pairs, static phase -26 ps
+Cause: the kit inverters (inv_1/inv_4, unequal rise and fall) made upb lead up by ~40 ps at a
+pulse's start and lag it by ~60 ps at its end; the NMOS tail node fell from 0.71 to 0.43 V,
+a -390 uA spike and +6.8 fC a cycle at zero phase.
+Fix: hand-sized inverters with Wp = 2 Wn; skew 34 ps at the start, 17 ps at the end; static
+phase +5.75 ps. Still open: both switches of a pair are nearly off as they cross mid-rail.
+Run: signoff sim signoff/restrobe.toml pump --corner tt, before and after.
+
+## 2026-12-20 PFD: lks high in lock
+Cause: a sample ~0.95 ns after the clock edge caught the tail of the up pulse (high from ~0.35
+to 0.85 ns after ref), inside the flop's setup time.
+Fix: the sample delay is ~1.4 ns (three clkdlybuf4s50_1 and one clkdlybuf4s25_1): lks is 0 in
+lock and 1 with fb 1 ns late or early.
+Run: pump bench at tt and a scratch transient.
+
+## 2026-12-20 pump bench: 16 minutes a run
+Cause: every lock run kept the VCO oscillating at 10 ps steps.
+Fix: the bisection runs hold the VCO's en low (its varactors still load vctrl) at 20 ps steps;
+only the final run has it on: 5.5 minutes.
+Run: signoff sim signoff/restrobe.toml pump --corner tt.
