@@ -152,3 +152,43 @@ Cause: every lock run kept the VCO oscillating at 10 ps steps.
 Fix: the bisection runs hold the VCO's en low (its varactors still load vctrl) at 20 ps steps;
 only the final run has it on: 5.5 minutes.
 Run: signoff sim signoff/restrobe.toml pump --corner tt.
+
+## 2026-12-20 coil: the two halves' coupling subtracted
+Cause: the pi model's second half was written with its dotted end at lb, so a differential
+current ran through the halves in opposite senses: L_diff = 2 * 0.75 nH * (1 - 0.6) = 0.6 nH.
+The VCO ran at 4.19 GHz with a dying 49 mV swing.
+Fix: the second half's dotted end at the centre tap's side; an AC run of the cell gives
+2.42 nH and Q 10.2 at 2.0 GHz, now a test (tests/test_coil.py).
+Run: signoff sim signoff/restrobe.toml vco --corner tt (failed, "amplitude still moving").
+
+## 2026-12-20 VCO: varactor could not tune the top of the window
+Cause: with the slices' bulk at vss, body effect lifted their threshold to ~0.7 V at vctrl
+1.1 V, and the 1.95 V limit capped the top bias tap near 1.5 V: K_vco fell from 88 to
+-2 MHz/V across the window.
+Fix: each slice's bulk on vctrl (an isolated p-well in deep n-well; its junction to the deep
+n-well is not in the kit model), so every terminal pair is referred to vctrl and the top tap
+can be vdd.
+Run: scratch VCO transients at tt.
+
+## 2026-12-20 VCO: varactor gates and bias taps settled too slowly
+Cause: 40 kOhm x 0.75 pF on each gate (30 ns) and a 510 kOhm ladder with 1 pF tap capacitors
+(~60 ns) left the gates off their taps for tens of ns; the bench's settling check failed.
+Fix: 5 kOhm gate resistors, a 20 kOhm ladder without tap capacitors.
+Run: vco bench at tt (runs r1, r5).
+
+## 2026-12-20 VCO: tail of 90 units drew 4.95 mA (8.9 mW)
+Cause: the tail's larger drain voltage adds ~10 % over the mirror ratio.
+Fix: 82 units: 4.45 mA at tt.
+Run: vco bench at tt (run r1).
+
+## 2026-12-20 VCO bench: the operating point carried between cases, and the wrong settling signal
+Cause: in one ngspice process each case started from the last one's end, so the bias block
+began off its point; and the settling check on outp alone saw the tank's common-mode ringing.
+Fix: reset before each case; settling judged on the differential voltage.
+Run: vco bench at slow (runs r4s, r6s).
+
+## 2026-12-20 VCO: band overlap 29.2 %, then fast's lowest output 651 MHz
+Cause: 126 fF bank units gave too little overlap; 114 fF units too little range at fast.
+Fix: varactor x14 a slice, 139 fF units, 1.63 pF fixed capacitance: overlap 47.5-55.2 %,
+range met at every corner.
+Run: vco bench at tt, slow, fast (runs r2, r4f).
