@@ -31,12 +31,15 @@ VCTRL_OFFSET = 0.020        # the filter starts 20 mV above its lock value
 T_REL = 60e-9               # div5 leaves reset once the VCO and ring have started
 N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "160"))   # reference cycles run
 
-# Preset codes per corner: the codes the calibration leaves (band from the vco bench, ring
-# code from the ilfd bench at that corner). Higher band = lower frequency.
+# Preset codes per corner, as the calibration would leave them (higher band = lower
+# frequency). tt: band 7 runs 1980.8..2030.7 MHz over the window, so 2.000 GHz falls at
+# vctrl ~0.80 V (signoff sim ... vco --corner tt); ring code 28 is the ilfd bench's trim at tt
+# (free-run 684 MHz; lock 1.39..2.21 GHz injected). slow and fast: not yet found by their
+# benches, so the tt codes stand in and the bench says whether they lock.
 PRESET = {
-    "tt": {"band": 8, "ring": 32},
-    "slow": {"band": 8, "ring": 32},
-    "fast": {"band": 8, "ring": 32},
+    "tt": {"band": 7, "ring": 28},
+    "slow": {"band": 7, "ring": 28},
+    "fast": {"band": 7, "ring": 28},
 }
 CELLS = ["bias", "pfd", "cp", "lpf", "coil", "vco", "ilfd", "qbuf", "div5"]
 
@@ -127,7 +130,7 @@ Clib ib 0 30f
 Clq q 0 30f
 Clqb qb 0 30f
 Ricp icp 0 20k
-.ic v(la)=0.9 v(lb)=0.7
+.ic v(la)=0.73 v(lb)=0.53
 .options method=trap
 .tran 2p 60n 0 10p
 .control
@@ -160,7 +163,7 @@ Clib out_ib 0 100f
 Clq out_q 0 100f
 Clqb out_qb 0 100f
 .ic v(xtop.vcp)={v_init:.5f} v(xtop.vctrl)={v_init:.5f} v(xtop.xlpf.nc1)={v_init:.5f}
-+ v(xtop.la)=0.9 v(xtop.lb)=0.7
++ v(xtop.la)=0.73 v(xtop.lb)=0.53
 .options method=trap
 .tran 2p {t_stop:.6e} 0 10p
 .control

@@ -1,0 +1,482 @@
+"""ilfd bench: the divide-by-3's free-run trim, lock range and quadrature at the least swing.
+
+The divider (ilfd) runs as it does in the loop: its iring from the bias block (en high, its
+icp and ivco pins into kit diodes as the pump and VCO would take them), each ring node loaded
+by three qbuf inputs as the top wires them (output buffers on (i,ib), (ib,i), (q,qb), (qb,q)
+into 100 fF each, a fifth on (i,ib) clocking div5, a dummy fifth on (q,qb)) and the top's
+estimated wire loads. The tank is a differential sine source behind 150 ohm a side (the tank's
+impedance, Q w L / 2 = 10 x 2pi 2 GHz x 2.4 nH / 2), DC TANK_DC_V, single-ended amplitude
+TANK_AMP_V: the VCO's least swing. Code bits are static logic levels.
+
+1. Trim, as the logic does: a 6-bit SAR on the ring code with the injection off (the tank held
+   at its DC level: the VCO is off while the logic trims), toward 2.000 GHz / 3, then the
+   nearer of the SAR's code and the next one up. Printed as code and free_run_mhz. Each run
+   starts the ring with a differential kick and must have settled (the window's halves agree
+   within 0.5 % in frequency and 10 % in amplitude).
+2. Injection at the least swing at 1.90, 1.95, 2.00, 2.05, 2.10 GHz: lock and quadrature
+   (WORKERS ngspice processes at once, one thread each, here and in step 3).
+3. Lock edges: from the outermost locked point of step 2 next to 2.0 GHz, outward by 0.1 GHz
+   and then doubling steps until a point fails (at most EDGE_STEPS probes), then bisection to
+   EDGE_RES (at most EDGE_BISECT halvings); the edge printed is the last frequency that locked.
+
+A point is locked when the ring's differential output (i - ib) runs at f_inj / 3 within 1e-4
+over at least 30 of its cycles after T_SETTLE, and the phase of its edges against the
+injection stays within PHASE_TOL_DEG (of the injection's period) of its mean.
+
+Prints:
+  code              the trimmed ring code (0..63)
+  free_run_mhz      free-running ring frequency at that code (injection off)
+  lock_low_ghz, lock_high_ghz   the lock edges (last locked frequency each side)
+  centre_ghz        their midpoint; centre_shift_pct: centre/3 against free-run, % (R2's offset)
+  quad_err_deg      worst |phase(q - qb) - phase(i - ib) - 90| at the ring, over the 5 points
+                    (both the rising and the falling differential crossings)
+  quad_err_buf_deg  worst |delay - 90 deg| of out_q after out_i, out_ib after out_q, out_qb after
+                    out_ib and out_i after out_qb, over the 5 points
+  duty_err_pct      worst |duty - 50 %| of the four buffered outputs over the 5 points
+  ring_cm_v, ring_amp_mv   mean level and least single-ended amplitude (half peak to peak) of
+                    i, ib, q, qb at 2.0 GHz: the qbuf inputs' operating point
+  power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
+  fb_mhz            div5's output at 2.0 GHz (f_inj / 15 expected)
+Writes ilfd_points.csv (f_inj_ghz, locked, ratio, phase_spread_deg, quad_deg, quad_buf_deg,
+duty_err_pct) in the run folder ('python3 benches/ilfd.py --plot CSV PNG [TITLE]' draws lock and
+quadrature against the injected frequency from it).  Exits non-zero if a simulation or a measurement fails, if
+2.0 GHz does not lock, or if a quadrature point does not lock (its figures can't be read).
+"""
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spice, wave  # noqa: E402
+
+# ---- the injection source: the VCO's tank (least swing; the vco bench reports the real ones)
+# The VCO's tank: DC 0.62..0.67 V over the corners, least single-ended swing 249 mV (slow,
+# band 15 at the window's top; vco bench at slow and tt, scratch runs of the same bench).
+# The injection is MIM-blocked, so the DC level matters little; the swing is the least.
+TANK_DC_V = 0.65
+TANK_AMP_V = 0.25
+R_TANK = 150.0
+F_CENTRE = 2.0e9
+QUAD_POINTS = (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)
+
+# ---- timing
+T_SETTLE = 30e-9          # injected runs: start-up and lock transient before the window
+                          # (~20 ns at tt; a point still settling reads as unlocked, so the
+                          # edges err inward)
+N_CYCLES = 30             # output cycles measured (at f_inj / 3)
+T_SETTLE_FREE = 15e-9     # free-run: start-up before the window
+T_FREE_MEAS = 45e-9       # free-run window: 30 cycles at 667 MHz
+STEPS_PER_CYCLE = 50      # of the fastest clock: the injection (or the ring when free)
+
+# ---- criteria and search limits (counts, not time)
+FREQ_TOL = 1e-4
+MIN_RUNNING_EDGES = 8
+PHASE_TOL_DEG = 5.0       # of the injection period
+EDGE_STEP = 0.1e9         # first outward step; each further one doubles
+EDGE_RES = 12.5e6         # bisection stops when the bracket is this narrow
+EDGE_BISECT = 6           # and after at most this many halvings
+FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
+FREE_AMP_TOL = 0.1         # and amplitude
+EDGE_STEPS = 4            # outward probes at 0.1, 0.3, 0.7, 1.5 GHz from the start
+CODE_BITS = 6
+WORKERS = 2               # ngspice processes at once (one thread each)
+
+CSV_FIELDS = ["f_inj_ghz", "locked", "ratio", "phase_spread_deg", "quad_deg", "quad_buf_deg",
+              "duty_err_pct"]
+
+
+# ------------------------------------------------------------------ measurement maths
+def lock_state(t, diff, f_inj, t_from, n_cycles=N_CYCLES, freq_tol=FREQ_TOL,
+               phase_tol_deg=PHASE_TOL_DEG):
+    """Is the divider locked at f_inj / 3?  Returns (locked, ratio, phase_spread_deg).
+
+    diff: the ring's differential output (i - ib); its rising zero crossings after t_from are
+    its edges.  ratio = measured frequency / (f_inj / 3) over the first n_cycles + 1 edges.
+    phase_spread_deg: largest distance of an edge's phase against the injection (degrees of
+    the injection's period, the injection a sine of zero phase at t = 0) from their circular
+    mean.  A ring slower than f_inj / 3 gives fewer than n_cycles + 1 edges in the window and
+    reads as not locked (ratio from the edges it gave); a window too short for n_cycles + 1
+    cycles at f_inj / 3, or fewer than MIN_RUNNING_EDGES edges (a stopped ring), raise
+    MeasureError: a failed measurement, not an unlocked divider.
+    """
+    if not (f_inj > 0 and np.isfinite(f_inj)):
+        raise wave.MeasureError(f"injection frequency {f_inj!r} is not a positive number")
+    e = wave.crossings(t, diff, 0.0, "rise")
+    e = e[e >= t_from]
+    window = float(np.asarray(t)[-1]) - t_from
+    if window * f_inj / 3.0 < n_cycles + 1:
+        raise wave.MeasureError(f"window of {window:g} s holds fewer than {n_cycles + 1} cycles "
+                                f"at f_inj / 3")
+    if e.size < MIN_RUNNING_EDGES:
+        raise wave.MeasureError(f"{e.size} ring edges after {t_from:g} s: the ring has stopped")
+    short = e.size < n_cycles + 1      # a ring slower than f_inj / 3: not locked, ratio below 1
+    e = e[:n_cycles + 1]
+    f = (e.size - 1) / (e[-1] - e[0])
+    ratio = f / (f_inj / 3.0)
+    ang = 2 * np.pi * ((e * f_inj) % 1.0)
+    mean = np.angle(np.mean(np.exp(1j * ang)))
+    dev = np.angle(np.exp(1j * (ang - mean)))
+    spread = float(np.degrees(np.max(np.abs(dev))))
+    locked = not short and abs(ratio - 1.0) <= freq_tol and spread <= phase_tol_deg
+    return bool(locked), float(ratio), spread
+
+
+def _wrap(deg):
+    """An angle in degrees, into (-180, 180]."""
+    w = (deg + 180.0) % 360.0 - 180.0
+    return 180.0 if w == -180.0 else w
+
+
+def quad_errors_ring(t, i, ib, q, qb, t_from):
+    """Quadrature errors at the ring, degrees: q - qb after i - ib, and qb - q after ib - i
+    (rising and falling differential crossings), each minus 90 and wrapped to (-180, 180]."""
+    a = wave.phase_deg(t, np.asarray(i) - ib, np.asarray(q) - qb, 0.0, 0.0, t_from)
+    b = wave.phase_deg(t, np.asarray(ib) - i, np.asarray(qb) - q, 0.0, 0.0, t_from)
+    return [_wrap(a - 90.0), _wrap(b - 90.0)]
+
+
+def quad_errors_buffered(t, out_i, out_q, out_ib, out_qb, level, t_from):
+    """Quadrature errors of four CMOS phases, degrees: each phase's rising edges after the one
+    before it in the order i, q, ib, qb (and qb -> i), minus 90, wrapped to (-180, 180]."""
+    order = [out_i, out_q, out_ib, out_qb]
+    errs = []
+    for k in range(4):
+        ref, sig = order[k], order[(k + 1) % 4]
+        errs.append(_wrap(wave.phase_deg(t, ref, sig, level, level, t_from) - 90.0))
+    return errs
+
+
+def duty_errors_pct(t, outs, level, t_from):
+    """|duty - 50 %| of each CMOS output, in % of the period."""
+    return [abs(100.0 * wave.duty(t, v, level, t_from) - 50.0) for v in outs]
+
+
+def worst_abs(values):
+    """The largest magnitude among values (any order); empty or non-finite input fails."""
+    values = list(values)
+    if not values or not np.all(np.isfinite(values)):
+        raise wave.MeasureError(f"no finite values to take the worst of: {values!r}")
+    return float(abs(wave.worst(values)))
+
+
+def sar_code(measure, target, bits=CODE_BITS):
+    """The logic's trim: successive approximation on a code whose frequency rises with it,
+    then the nearer of the result and the next code up.  measure(code) -> frequency; each code
+    is measured once.  Returns (code, frequency at code, {code: frequency})."""
+    seen = {}
+
+    def f(c):
+        if c not in seen:
+            seen[c] = float(measure(c))
+            if not (seen[c] > 0 and np.isfinite(seen[c])):
+                raise wave.MeasureError(f"code {c}: frequency {seen[c]!r}")
+        return seen[c]
+
+    code = 0
+    for b in reversed(range(bits)):
+        trial = code | (1 << b)
+        if f(trial) <= target:
+            code = trial
+    best = code
+    if code + 1 < (1 << bits) and abs(f(code + 1) - target) < abs(f(code) - target):
+        best = code + 1
+    return best, f(best), seen
+
+
+# ------------------------------------------------------------------ decks
+def deck(code, vdd, f_inj=None, tag="run"):
+    """The bench deck: the injection off (f_inj None) or on at f_inj."""
+    bits = "\n".join(f"Vc{k} c{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS))
+    if f_inj is None:
+        src = (f"Vtp tp 0 {TANK_DC_V}\nVtn tn 0 {TANK_DC_V}\n")
+        f_fast = F_CENTRE / 3.0
+        tstop = T_SETTLE_FREE + T_FREE_MEAS
+    else:
+        src = (f"Vtp tp 0 SIN({TANK_DC_V} {TANK_AMP_V} {f_inj:.9g} 0 0 0)\n"
+               f"Vtn tn 0 SIN({TANK_DC_V} {TANK_AMP_V} {f_inj:.9g} 0 0 180)\n")
+        f_fast = f_inj
+        tstop = T_SETTLE + (N_CYCLES + 3) * 3.0 / f_inj
+    tmax = 1.0 / (STEPS_PER_CYCLE * f_fast)
+    return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
+{spice.header()}
+Vdd vdd 0 {vdd}
+Vring vddr 0 {vdd}
+* bias block, on; its other outputs into kit devices as the pump and the VCO take them
+Xbias vdd 0 vdd icp iring ivco vmid bias
+XMcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvc ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCvm vmid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* the tank behind its impedance
+{src}Rtp tp outp {R_TANK}
+Rtn tn outn {R_TANK}
+{bits}
+Xilfd vddr 0 iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd
+* as the top wires them: four output buffers into 100 fF, a fifth into div5, a dummy fifth
+Xqi vdd 0 i ib out_i qbuf
+Xqib vdd 0 ib i out_ib qbuf
+Xqq vdd 0 q qb out_q qbuf
+Xqqb vdd 0 qb q out_qb qbuf
+Xqd vdd 0 i ib clk5 qbuf
+Xqx vdd 0 q qb dum5 qbuf
+Xdiv5 vdd 0 clk5 rstb fb s0 s1 s2 div5
+Cli out_i 0 100f
+Clib out_ib 0 100f
+Clq out_q 0 100f
+Clqb out_qb 0 100f
+* div5's reset: low for the first 3 ns, 100 ps edge, through 50 ohm; fb into a PFD clock pin
+Vrst rsts 0 PWL(0 0 3n 0 3.1n {vdd})
+Rrst rsts rstb 50
+Cfb fb 0 3f
+* the top's estimated wire loads (0.1 fF/um)
+Cw_i i 0 6f
+Cw_ib ib 0 6f
+Cw_q q 0 6f
+Cw_qb qb 0 6f
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
+Cw_clk5 clk5 0 4f
+Cw_dum5 dum5 0 4f
+Cw_iring iring 0 10f
+* a differential kick at t = 0 (.ic), so the ring starts at once rather than from the
+* numerical noise of its balanced DC point
+.ic v(i)={0.72 * vdd:.4g} v(ib)={0.58 * vdd:.4g}
+.option method=trap
+.control
+set num_threads=1
+tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
+wrdata {tag}.txt v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)
+.endc
+.end
+"""
+
+
+COLS = ["i", "ib", "q", "qb", "out_i", "out_ib", "out_q", "out_qb", "fb", "iring_supply"]
+
+
+def columns(data, what="wrdata"):
+    """The bench's waveforms by name from a wrdata array (time, value pairs in COLS order),
+    checked: the right number of columns, every pair on the same time base."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLS) or data.shape[0] < 3:
+        raise spice.SimError(f"{what} has shape {data.shape}, (n >= 3, {2 * len(COLS)}) expected")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimError(f"{what} holds NaN or inf")
+    t = data[:, 0]
+    if not np.all(data[:, 0::2] == t[:, None]):
+        raise spice.SimError(f"{what}: the columns are not on one time base")
+    w = {name: data[:, 2 * k + 1] for k, name in enumerate(COLS)}
+    w["t"] = t
+    return w
+
+
+def simulate(code, vdd, f_inj=None):
+    tag = f"ilfd_c{code}_" + ("free" if f_inj is None else f"{f_inj / 1e6:.3f}MHz")
+    _, (data,) = spice.run(tag, deck(code, vdd, f_inj, tag), outputs=[f"{tag}.txt"])
+    return columns(data, f"{tag}.txt")
+
+
+def settled_frequency(t, diff, t_from, freq_tol=FREE_FREQ_TOL, amp_tol=FREE_AMP_TOL,
+                      min_edges=10):
+    """Frequency of a free-running ring's differential output after t_from, required to be
+    settled: the window's two halves agree within freq_tol in frequency and amp_tol in
+    amplitude (a ring still starting up fails: its small-signal frequency is not its own)."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    f_all = wave.frequency(t, diff, 0.0, t_from, min_edges)
+    t_mid = 0.5 * (t_from + t[-1])
+    halves = [(t >= t_from) & (t < t_mid), t >= t_mid]
+    f1 = wave.frequency(t[halves[0]], diff[halves[0]], 0.0, t_from, min_edges // 2)
+    f2 = wave.frequency(t[halves[1]], diff[halves[1]], 0.0, t_mid, min_edges // 2)
+    a1, a2 = (0.5 * (np.ptp(diff[h])) for h in halves)
+    if abs(f2 / f1 - 1.0) > freq_tol or abs(a2 / a1 - 1.0) > amp_tol:
+        raise wave.MeasureError(f"ring not settled: halves {f1 / 1e6:.1f} / {f2 / 1e6:.1f} MHz, "
+                                f"amplitude {a1 * 1e3:.1f} / {a2 * 1e3:.1f} mV")
+    return f_all
+
+
+def free_run(code, vdd):
+    w = simulate(code, vdd)
+    return settled_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE)
+
+
+def point(code, vdd, f_inj, full=False):
+    """One injected run: lock state, and (full) quadrature, duty and the DC figures."""
+    w = simulate(code, vdd, f_inj)
+    t = w["t"]
+    locked, ratio, spread = lock_state(t, w["i"] - w["ib"], f_inj, T_SETTLE)
+    out = {"f_inj_ghz": f_inj / 1e9, "locked": int(locked), "ratio": ratio,
+           "phase_spread_deg": spread}
+    if full and locked:
+        lvl = vdd / 2
+        out["quad"] = quad_errors_ring(t, w["i"], w["ib"], w["q"], w["qb"], T_SETTLE)
+        out["quad_buf"] = quad_errors_buffered(t, w["out_i"], w["out_q"], w["out_ib"],
+                                               w["out_qb"], lvl, T_SETTLE)
+        out["duty"] = duty_errors_pct(t, [w["out_i"], w["out_ib"], w["out_q"], w["out_qb"]],
+                                      lvl, T_SETTLE)
+        m = t >= T_SETTLE
+        nodes = [w[n][m] for n in ("i", "ib", "q", "qb")]
+        out["cm"] = float(np.mean([np.mean(v) for v in nodes]))
+        out["amp"] = float(min(0.5 * (v.max() - v.min()) for v in nodes))
+        out["power"] = float(vdd * np.mean(-w["iring_supply"][m]))
+        out["fb"] = wave.frequency(t, w["fb"], lvl, T_SETTLE, min_edges=4)
+    return out
+
+
+def edge(code, vdd, locked_f, direction, results):
+    """Last locked frequency from locked_f outward (direction -1 low, +1 high)."""
+    good, bad = locked_f, None
+    step = EDGE_STEP
+    for _ in range(EDGE_STEPS):
+        f = good + direction * step
+        step *= 2
+        if f <= 0:
+            break
+        r = point(code, vdd, f)
+        results.append(r)
+        if r["locked"]:
+            good = f
+        else:
+            bad = f
+            break
+    if bad is None:
+        raise wave.MeasureError(f"still locked at {good / 1e9:.3f} GHz after {EDGE_STEPS} "
+                                f"outward steps: edge not found")
+    for _ in range(EDGE_BISECT):
+        if abs(bad - good) <= EDGE_RES:
+            break
+        f = 0.5 * (good + bad)
+        r = point(code, vdd, f)
+        results.append(r)
+        if r["locked"]:
+            good = f
+        else:
+            bad = f
+    return good
+
+
+def main():
+    _, vdd, _ = spice.corner()
+    d = spice.workdir()
+
+    code, f_free, seen = sar_code(lambda c: free_run(c, vdd), F_CENTRE / 3.0)
+    print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
+          file=sys.stderr)
+
+    results = []
+    quad = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        done = list(pool.map(lambda f: point(code, vdd, f, full=True), QUAD_POINTS))
+    for f, r in zip(QUAD_POINTS, done):
+        results.append(r)
+        quad[f] = r
+        print(f"{f / 1e9:.3f} GHz: locked {r['locked']} ratio {r['ratio']:.6f} "
+              f"spread {r['phase_spread_deg']:.2f} deg", file=sys.stderr)
+    if not quad[F_CENTRE]["locked"]:
+        raise wave.MeasureError("the divider does not lock at 2.000 GHz")
+
+    # the edges are searched outward from the outermost locked points next to 2.0 GHz
+    low_start = F_CENTRE
+    for f in sorted((f for f in QUAD_POINTS if f < F_CENTRE), reverse=True):
+        if not quad[f]["locked"]:
+            break
+        low_start = f
+    high_start = F_CENTRE
+    for f in sorted(f for f in QUAD_POINTS if f > F_CENTRE):
+        if not quad[f]["locked"]:
+            break
+        high_start = f
+    with ThreadPoolExecutor(WORKERS) as pool:
+        low = pool.submit(edge, code, vdd, low_start, -1, results)
+        high = pool.submit(edge, code, vdd, high_start, +1, results)
+        lock_low, lock_high = low.result(), high.result()
+
+    with open(d / "ilfd_points.csv", "w", newline="") as fh:
+        wr = csv.writer(fh)
+        wr.writerow(CSV_FIELDS)
+        for r in sorted(results, key=lambda r: r["f_inj_ghz"]):
+            wr.writerow([f"{r['f_inj_ghz']:.5f}", r["locked"], f"{r['ratio']:.6f}",
+                         f"{r['phase_spread_deg']:.3f}",
+                         f"{worst_abs(r['quad']):.3f}" if "quad" in r else "",
+                         f"{worst_abs(r['quad_buf']):.3f}" if "quad_buf" in r else "",
+                         f"{max(r['duty']):.3f}" if "duty" in r else ""])
+
+    spice.figure("code", code, "{:d}")
+    spice.figure("free_run_mhz", f_free / 1e6)
+    spice.figure("lock_low_ghz", lock_low / 1e9, "{:.4f}")
+    spice.figure("lock_high_ghz", lock_high / 1e9, "{:.4f}")
+    centre = 0.5 * (lock_low + lock_high)
+    spice.figure("centre_ghz", centre / 1e9, "{:.4f}")
+    spice.figure("centre_shift_pct", 100.0 * (centre / 3.0 / f_free - 1.0))
+    c = quad[F_CENTRE]
+    spice.figure("ring_cm_v", c["cm"])
+    spice.figure("ring_amp_mv", 1e3 * c["amp"])
+    spice.figure("power_mw", 1e3 * c["power"])
+    spice.figure("fb_mhz", c["fb"] / 1e6)
+    unlocked = [f for f in QUAD_POINTS if not quad[f]["locked"]]
+    if unlocked:
+        raise wave.MeasureError("quadrature points not locked: "
+                                + ", ".join(f"{f / 1e9:.2f} GHz" for f in unlocked))
+    spice.figure("quad_err_deg", worst_abs(e for f in QUAD_POINTS for e in quad[f]["quad"]))
+    spice.figure("quad_err_buf_deg",
+                 worst_abs(e for f in QUAD_POINTS for e in quad[f]["quad_buf"]))
+    spice.figure("duty_err_pct", worst_abs(e for f in QUAD_POINTS for e in quad[f]["duty"]))
+
+
+def read_points(csv_path):
+    """Rows of an ilfd_points.csv as dicts of floats (empty cells as NaN), checked."""
+    with open(csv_path, newline="") as fh:
+        rows = list(csv.reader(fh))
+    if not rows or rows[0] != CSV_FIELDS or len(rows) < 2:
+        raise ValueError(f"{csv_path}: not an ilfd_points.csv (header {rows[:1]})")
+    out = []
+    for r in rows[1:]:
+        if len(r) != len(CSV_FIELDS):
+            raise ValueError(f"{csv_path}: row {r} has {len(r)} fields")
+        out.append({k: (float(v) if v != "" else float("nan")) for k, v in zip(CSV_FIELDS, r)})
+    return out
+
+
+def plot(csv_path, png_path, title=None):
+    """Lock points and quadrature error against the injected frequency."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = sorted(read_points(csv_path), key=lambda r: r["f_inj_ghz"])
+    f = np.array([r["f_inj_ghz"] for r in rows])
+    lk = np.array([r["locked"] for r in rows]) > 0
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=100, sharex=True)
+    a1.plot(f[lk], np.ones(lk.sum()), "o", ms=3, color="tab:green", label="locked")
+    a1.plot(f[~lk], np.zeros((~lk).sum()), "x", ms=4, color="tab:red", label="not locked")
+    a1.set_yticks([0, 1])
+    a1.set_yticklabels(["no", "yes"])
+    a1.set_ylabel("lock")
+    a1.legend(fontsize=7, loc="center right")
+    q = np.array([r["quad_deg"] for r in rows])
+    qb = np.array([r["quad_buf_deg"] for r in rows])
+    m = np.isfinite(q)
+    a2.plot(f[m], q[m], "-o", ms=3, label="ring nodes")
+    a2.plot(f[m], qb[m], "-s", ms=3, label="after the buffers")
+    a2.set_ylabel("worst |q - i - 90| (deg)")
+    a2.set_xlabel("injected frequency (GHz)")
+    a2.legend(fontsize=7)
+    for a in (a1, a2):
+        a.axvspan(1.90, 2.10, color="grey", alpha=0.12)
+        a.grid(alpha=0.3)
+    a1.set_title(title or "ilfd: lock and quadrature at the least swing", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png_path)
+    plt.close(fig)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) in (4, 5) and sys.argv[1] == "--plot":
+        plot(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) == 5 else None)
+        sys.exit(0)
+    try:
+        main()
+    except (spice.SimError, wave.MeasureError) as exc:
+        print(f"ilfd bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,236 @@
+"""Known-answer tests of the ilfd bench's measurements (benches/ilfd.py): lock detection,
+quadrature and duty, the trim's search, and the reading of its waveform files."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import ilfd, spice, wave
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_INJ = 2.0e9
+
+
+def ring(f, n=40, steps=200, phase_deg=0.0, wobble_deg=0.0, wobble_f=None, amp=0.15):
+    """A differential ring output at f, optionally phase-modulated (degrees of its own cycle)."""
+    t = np.linspace(0.0, n / f, n * steps + 1)
+    wob = 0.0
+    if wobble_deg:
+        wob = np.radians(wobble_deg) * np.sin(2 * np.pi * (wobble_f or f / 7.3) * t)
+    return t, amp * np.sin(2 * np.pi * f * t - np.radians(phase_deg) + wob)
+
+
+# ---------------------------------------------------------------- lock detection
+def test_lock_known_answer():
+    t, v = ring(F_INJ / 3, phase_deg=37.0)
+    locked, ratio, spread = ilfd.lock_state(t, v, F_INJ, t_from=2e-9)
+    assert locked
+    assert ratio == pytest.approx(1.0, abs=1e-6)
+    assert spread < 0.1
+
+
+def test_lock_rejects_small_frequency_error():
+    t, v = ring(F_INJ / 3 * (1 + 3e-4))
+    locked, ratio, _ = ilfd.lock_state(t, v, F_INJ, t_from=2e-9)
+    assert not locked
+    assert ratio == pytest.approx(1 + 3e-4, abs=2e-5)
+
+
+def test_lock_ratio_catches_wrong_division():
+    # a ring at f_inj / 2 (divide-by-2) reads 1.5, one at f_inj / 4 reads 0.75
+    t, v = ring(F_INJ / 2, n=60)
+    assert ilfd.lock_state(t, v, F_INJ, 0.0)[1] == pytest.approx(1.5, rel=1e-5)
+    t, v = ring(F_INJ / 4)
+    assert ilfd.lock_state(t, v, F_INJ, 0.0)[1] == pytest.approx(0.75, rel=1e-5)
+
+
+def test_lock_rejects_unsteady_phase():
+    # right mean frequency, but the phase swings +-10 deg of the ring (30 deg of the injection)
+    t, v = ring(F_INJ / 3, n=62, wobble_deg=10.0, wobble_f=F_INJ / 3 / 31)
+    locked, ratio, spread = ilfd.lock_state(t, v, F_INJ, t_from=0.0)
+    assert not locked
+    assert spread == pytest.approx(30.0, abs=3.0)
+
+
+def test_lock_phase_is_against_the_injection():
+    # a steady ring at a third of the injection has the same spread whatever its phase
+    for ph in (0.0, 90.0, 200.0):
+        t, v = ring(F_INJ / 3, phase_deg=ph)
+        assert ilfd.lock_state(t, v, F_INJ, 0.0)[2] < 0.1
+
+
+def test_lock_too_few_cycles_fails():
+    t, v = ring(F_INJ / 3, n=20)
+    with pytest.raises(wave.MeasureError):
+        ilfd.lock_state(t, v, F_INJ, t_from=0.0)
+
+
+def test_lock_garbled_input_fails():
+    t, v = ring(F_INJ / 3)
+    with pytest.raises(wave.MeasureError):
+        ilfd.lock_state(t, v[:-5], F_INJ, 0.0)
+    v2 = v.copy()
+    v2[100] = np.nan
+    with pytest.raises(wave.MeasureError):
+        ilfd.lock_state(t, v2, F_INJ, 0.0)
+    with pytest.raises(wave.MeasureError):
+        ilfd.lock_state(t, v, -F_INJ, 0.0)
+    with pytest.raises(wave.MeasureError):
+        ilfd.lock_state(t, np.zeros_like(t) + 0.1, F_INJ, 0.0)   # a stopped ring
+
+
+# ---------------------------------------------------------------- quadrature and duty
+def four(f, lag_q, lag_ib=180.0, lag_qb=270.0, n=30, steps=400):
+    t = np.linspace(0.0, n / f, n * steps + 1)
+
+    def s(lag):
+        return 1.2 + 0.15 * np.sin(2 * np.pi * f * t - np.radians(lag))
+    return t, s(0.0), s(lag_ib), s(lag_q), s(lag_qb)
+
+
+def test_quad_ring_known_answers_and_sign():
+    t, i, ib, q, qb = four(667e6, 93.0, lag_qb=273.0)
+    assert ilfd.quad_errors_ring(t, i, ib, q, qb, 0.0) == pytest.approx([3.0, 3.0], abs=0.05)
+    t, i, ib, q, qb = four(667e6, 87.0, lag_qb=267.0)
+    assert ilfd.quad_errors_ring(t, i, ib, q, qb, 0.0) == pytest.approx([-3.0, -3.0], abs=0.05)
+
+
+def test_quad_ring_swapped_phase_is_large():
+    # q leading i (the ring turning the other way) is 180 deg from right, not a small error
+    t, i, ib, q, qb = four(667e6, -90.0, lag_qb=90.0)
+    errs = ilfd.quad_errors_ring(t, i, ib, q, qb, 0.0)
+    assert ilfd.worst_abs(errs) == pytest.approx(180.0, abs=0.1)
+
+
+def test_quad_ring_sees_both_crossings():
+    # qb off by 4 deg shows on the falling crossings only
+    t, i, ib, q, qb = four(667e6, 90.0, lag_qb=274.0)
+    errs = ilfd.quad_errors_ring(t, i, ib, q, qb, 0.0)
+    assert errs[0] == pytest.approx(2.0, abs=0.1)   # q - qb moves by half of qb's shift
+    assert errs[1] == pytest.approx(2.0, abs=0.1)
+
+
+def clock(f, lag_deg, duty=0.5, n=30, steps=3600, vdd=1.8):
+    t = np.linspace(0.0, n / f, n * steps + 1)
+    ph = (t * f - lag_deg / 360.0) % 1.0
+    return t, np.where(ph < duty, vdd, 0.0)
+
+
+def test_quad_buffered_known_answers():
+    f = 667e6
+    t, oi = clock(f, 0.0)
+    _, oq = clock(f, 92.0)
+    _, oib = clock(f, 180.0)
+    _, oqb = clock(f, 270.0)
+    errs = ilfd.quad_errors_buffered(t, oi, oq, oib, oqb, 0.9, 0.0)
+    assert errs == pytest.approx([2.0, -2.0, 0.0, 0.0], abs=0.1)
+
+
+def test_duty_known_answer():
+    t, v = clock(667e6, 10.0, duty=0.53)
+    _, w = clock(667e6, 10.0, duty=0.49)
+    assert ilfd.duty_errors_pct(t, [v, w], 0.9, 0.0) == pytest.approx([3.0, 1.0], abs=0.05)
+
+
+def test_worst_abs_both_orders_and_bad_input():
+    assert ilfd.worst_abs([3.0, -5.0]) == 5.0
+    assert ilfd.worst_abs([-5.0, 3.0]) == 5.0
+    assert ilfd.worst_abs([0.5, 4.0, -1.0]) == 4.0
+    with pytest.raises(wave.MeasureError):
+        ilfd.worst_abs([])
+    with pytest.raises(wave.MeasureError):
+        ilfd.worst_abs([1.0, float("nan")])
+
+
+# ---------------------------------------------------------------- trim search
+def test_sar_finds_the_nearest_code():
+    calls = []
+
+    def f(c):
+        calls.append(c)
+        return 300e6 + 12e6 * c       # 30 -> 660 MHz, 31 -> 672 MHz: 31 is nearer 667
+    code, fc, seen = ilfd.sar_code(f, 667e6)
+    assert code == 31 and fc == pytest.approx(672e6)
+    assert len(calls) <= 7 and len(set(calls)) == len(calls)
+
+    code, _, _ = ilfd.sar_code(lambda c: 300e6 + 12e6 * c, 662e6)   # 30 (660) is nearer
+    assert code == 30
+
+
+def test_sar_ends_of_the_range():
+    assert ilfd.sar_code(lambda c: 1e9 + c * 1e6, 667e6)[0] == 0
+    assert ilfd.sar_code(lambda c: 100e6 + c * 1e6, 667e6)[0] == 63
+
+
+def test_sar_bad_measure_fails():
+    with pytest.raises(wave.MeasureError):
+        ilfd.sar_code(lambda c: float("nan"), 667e6)
+    with pytest.raises(wave.MeasureError):
+        ilfd.sar_code(lambda c: -1.0, 667e6)
+
+
+# ---------------------------------------------------------------- waveform files
+def test_columns_reads_a_good_file():
+    w = ilfd.columns(spice.read_wrdata(CASES / "ilfd_wrdata_good.txt"))
+    assert set(ilfd.COLS) <= set(w)
+    assert w["t"].size == 5
+    assert w["q"][2] == pytest.approx(1.25)
+
+
+def test_columns_short_or_garbled_file_fails():
+    with pytest.raises(spice.SimError):
+        ilfd.columns(spice.read_wrdata(CASES / "ilfd_wrdata_short.txt"))
+    with pytest.raises(spice.SimError):
+        ilfd.columns(spice.read_wrdata(CASES / "ilfd_wrdata_garbled.txt"))
+    with pytest.raises(spice.SimError):
+        ilfd.columns(spice.read_wrdata(CASES / "ilfd_wrdata_timebase.txt"))
+
+
+# ---------------------------------------------------------------- free-run settling
+def test_settled_frequency_known_answer():
+    t, v = ring(700e6, n=40)
+    assert ilfd.settled_frequency(t, v, 5e-9) == pytest.approx(700e6, rel=1e-4)
+
+
+def test_settled_frequency_rejects_a_ring_still_starting():
+    # amplitude growing 3x over the window: the start-up's small-signal oscillation
+    t, v = ring(700e6, n=40)
+    grow = np.exp(np.log(3.0) * t / t[-1])
+    with pytest.raises(wave.MeasureError):
+        ilfd.settled_frequency(t, v * grow, 5e-9)
+
+
+def test_settled_frequency_rejects_a_drifting_ring():
+    f0 = 700e6
+    t = np.linspace(0.0, 60e-9, 60000)
+    phase = 2 * np.pi * f0 * (t + 0.5 * 0.02 * t * t / t[-1])   # +2 % over the window
+    with pytest.raises(wave.MeasureError):
+        ilfd.settled_frequency(t, 0.15 * np.sin(phase), 5e-9)
+
+
+def test_settled_frequency_too_few_edges_fails():
+    t, v = ring(700e6, n=6)
+    with pytest.raises(wave.MeasureError):
+        ilfd.settled_frequency(t, v, 0.0)
+
+
+# ---------------------------------------------------------------- points file
+def test_read_points_known_and_garbled(tmp_path):
+    good = tmp_path / "p.csv"
+    good.write_text(",".join(ilfd.CSV_FIELDS) + "\n2.00000,1,1.000001,0.050,0.4,1.5,0.3\n"
+                    "2.30000,0,0.861,110.0,,,\n")
+    rows = ilfd.read_points(good)
+    assert rows[0]["locked"] == 1 and rows[0]["quad_deg"] == pytest.approx(0.4)
+    assert np.isnan(rows[1]["quad_deg"])
+    with pytest.raises(ValueError):
+        ilfd.read_points(CASES / "ilfd_points_garbled.csv")
+
+
+def test_lock_slow_ring_reads_unlocked_not_failed():
+    # the window holds 35 cycles at f_inj / 3, the ring runs at 0.8 of that: 28 edges
+    f = F_INJ / 3
+    t = np.linspace(0.0, 40 / f, 40 * 200 + 1)
+    v = 0.15 * np.sin(2 * np.pi * 0.8 * f * t)
+    locked, ratio, _ = ilfd.lock_state(t, v, F_INJ, t_from=5 / f)
+    assert not locked
+    assert ratio == pytest.approx(0.8, rel=1e-3)
