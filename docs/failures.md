@@ -192,3 +192,55 @@ Cause: 126 fF bank units gave too little overlap; 114 fF units too little range 
 Fix: varactor x14 a slice, 139 fF units, 1.63 pF fixed capacitance: overlap 47.5-55.2 %,
 range met at every corner.
 Run: vco bench at tt, slow, fast (runs r2, r4f).
+
+## 2026-12-20 ilfd: PMOS loads left no headroom
+Cause: pfet_01v8 at L >= 0.3 needs ~1.0 V of Vsg at the cells' current density (diode Vsg at
+1 uA/um: 0.70 V at L 0.15, 0.96 V at 0.3, 1.04 V at 0.5), so the ring's common mode sat near
+0.6 V and the pair and tail had no room.
+Fix: pfet_01v8_lvt loads; common mode 1.19 V.
+Run: scratch DC sweeps of the delay cell at tt.
+
+## 2026-12-20 ilfd: the injection's mean current stopped the ring at code 0
+Cause: the I-cell transconductors' mean current (50 uA a side) ran through the ring's loads;
+at code 0 the common mode fell to 0.84 V, the tail to 0.02 V, and the ring stopped.
+Fix: PMOS sources supply that mean current on all four nodes.
+Run: scratch transients at tt.
+
+## 2026-12-20 ilfd: fixed loads stalled the ring at high codes
+Cause: with fixed loads the swing grew with current until the tail fell to 0.12 V; the ring
+stopped at codes 48 and 63 and topped out near 0.84 GHz.
+Fix: segmented cells that switch pair, loads and tail together, so swing and common mode
+hold while the frequency follows the current.
+Run: scratch code sweeps at tt.
+
+## 2026-12-20 ilfd: tail switches at the units' drains gave a slow large-swing mode
+Cause: not isolated (the same capacitance on an ideal tail made the ring faster); with the
+switches at the drains the ring ran at 0.93 GHz with 0.86 V peak to peak at code 63 and its
+frequency fell above code 40.
+Fix: switches at the units' sources: code 63 gives 1.65 GHz and the code is monotonic.
+Run: scratch code sweeps at tt.
+
+## 2026-12-20 ilfd: code 7 slower than code 0
+Cause: bits c2..c0 all sat on the floor segment and crowded it (340 against 443 MHz).
+Fix: a floor segment twice the size and c2 on a segment of its own.
+Run: scratch code sweeps at tt.
+
+## 2026-12-20 ilfd: Q-side DC offset of 15 mV
+Cause: the first Q-side dummies (matching the I cell's transconductor load) were plain NMOS
+sinks at another drain voltage than the pair's.
+Fix: a dummy pair with its own tail; the offset is 0 mV.
+Run: operating point at tt.
+
+## 2026-12-20 ilfd bench: the ring measured before it had started; too short a settling time
+Cause: without a kick, codes 8 to 16 were still starting in the window (trim picked code 9,
+the run failed with 21 edges); and lock takes ~20 ns after the kick, so a 15 ns settle read
+2.1 GHz as unlocked.
+Fix: a differential kick at t = 0 with a check that the window has settled; 30 ns settle;
+outward edge steps that double; an unlocked ring slower than f_inj/3 reads as not locked.
+Run: signoff sim signoff/restrobe.toml ilfd --corner tt (first three runs).
+
+## 2026-12-20 ilfd, first polarity: lock at 2.0 GHz only, q - i at 115 deg
+Cause: the Q cell's MIM injection crossed the wrong way round for the ring's third harmonic.
+Fix: transconductor gates injp -> i and injn -> ib; MIMs injn -> q and injp -> qb (the file's
+header gives the phasor reasoning); quadrature error at the ring <= 0.70 deg over 1.90-2.10 GHz.
+Run: scratch transient at tt, then the ilfd bench at tt.
