@@ -323,19 +323,23 @@ class Lock:
 def kvco_at(vdd, v_ctl):
     outs = ("kvco_lo.dat", "kvco_hi.dat")
     _, arrays = spice.run("kvco", kvco_deck(vdd, v_ctl, outs), outs)
-    f = []
+    f, v_meas = [], []
     for v_set, data in zip((v_ctl - V_KVCO, v_ctl + V_KVCO), arrays):
         if data.shape[1] != 4:
             raise spice.SimError(f"K_vco run: {data.shape[1]} columns, 4 expected")
         t, outp, outn, vc = data.T
-        if abs(np.mean(vc) - v_set) > 1e-3:
-            raise spice.SimError(f"vctrl {np.mean(vc):.4f} V in the K_vco run, not {v_set:.4f}")
+        # vctrl is held through 1 kOhm: the varactors' 2 GHz feedthrough and rectified current
+        # move its mean by a few mV, so the slope uses the time-averaged vctrl measured
+        v_mean = float(np.trapezoid(vc, t) / (t[-1] - t[0]))
+        if abs(v_mean - v_set) > 10e-3:
+            raise spice.SimError(f"vctrl {v_mean:.4f} V in the K_vco run, not {v_set:.4f}")
+        v_meas.append(v_mean)
         a = 0.5 * (np.max(outp - outn) - np.min(outp - outn))
         if a < 0.1:
             raise spice.SimError(f"the VCO is not oscillating at vctrl {v_set:.4f} V (band {BAND}): "
                                  f"differential amplitude {a * 1e3:.1f} mV")
         f.append(wave.frequency(t, outp - outn, level=0.0, min_edges=30))
-    return (f[1] - f[0]) / (2 * V_KVCO), f
+    return (f[1] - f[0]) / (v_meas[1] - v_meas[0]), f
 
 
 def main():
