@@ -1,16 +1,27 @@
-"""loop bench: the closed loop on transistors, from preset codes with a phase error.
+"""loop bench: the closed loop, from preset codes with a phase error.
 
 Runs, all at signoff's corner, in one folder:
- 1. K_vco at the preset band: the VCO with its coil, bias and the divider as load, vctrl
-    held at two levels; v_lock is where it runs at 15 x f_ref.
- 2. A start-up run of the whole top with the reference held low: the VCO and the ring
-    start, div5 leaves reset at t_rel; it gives the time of div5's first rising edge.
- 3. The closed loop: the filter starts 20 mV above v_lock, the reference's first edge
-    comes 1.5 ns before fb's (a phase step), and the run goes on until that has settled.
-Prints held_cycles (final reference cycles with |fb - ref| <= 100 ps), cycles_per_ref
-(VCO cycles per reference cycle over the last ten), correction_sign (+1 where the first
-cycles after the step move vctrl the way that corrects the error, given the measured sign
-of K_vco), power_mw (supply power over the last ten cycles, four phases into 100 fF).
+ 1. The oscillator at the preset band: the VCO with its coil, bias and the divider as load,
+    tuned through the loop filter with C1's side held at two levels. It gives K_vco, the C1
+    voltage v_lock at which the VCO runs at 15 x f_ref, and the capacitance that the VCO's
+    control port presents (the charge of a 20 mV step into it).
+ 2. The settling run.
+    Full form (tt): the whole top on transistors. A start-up run with the reference held low
+    gives the time of div5's first rising edge after it leaves reset; then the closed loop:
+    the filter starts 20 mV above v_lock, the reference's first edge comes 1.5 ns before fb's
+    (a phase step), and the run goes on for N_CYCLES reference cycles.
+    Two-run form (slow, fast): the full run takes over 30 minutes a corner (R12; the tt run
+    is the measure), so, as the specification allows, the settling run has a behavioural
+    oscillator and dividers fitted to step 1 at that corner (f = 15 f_ref + K_vco (vctrl -
+    v_lock), the measured control-port capacitance on vctrl, an exact /15) with the bias,
+    PFD, pump and filter on transistors; and a second run of ten reference cycles on
+    transistors alone, started in lock (C1 at v_lock) with fb 0.2 ns late, gives the count
+    and the correction's sign.
+Prints held_cycles (final reference cycles with |fb - ref| <= 100 ps, from the settling
+run), cycles_per_ref (VCO cycles per reference cycle over the last ten, on transistors),
+correction_sign (+1 where the first cycle after the step moves vctrl the way that corrects
+the error, given the measured sign of K_vco), power_mw (tt: supply power over the last ten
+cycles, four phases into 100 fF), settling_on_transistors (1 full form, 0 two-run form).
 """
 import os
 import sys
@@ -30,16 +41,19 @@ STEP_NS = 1.5               # the phase step: fb starts 1.5 ns late
 VCTRL_OFFSET = 0.020        # the filter starts 20 mV above its lock value
 T_REL = 60e-9               # div5 leaves reset once the VCO and ring have started
 N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "160"))   # reference cycles run
+STEP_LOCKED_NS = 0.2        # the ten-cycle transistor run starts in lock with fb 0.2 ns late
+N_LOCKED = 11               # reference cycles of that run: ten whole cycles between edges
+V_STEP_CV = 0.020           # the step that measures the control port's capacitance
+FULL_FORM = ("tt",)         # corners whose settling run is on transistors (R12)
 
 # Preset codes per corner, as the calibration would leave them (higher band = lower
-# frequency). tt: band 7 runs 1980.8..2030.7 MHz over the window, so 2.000 GHz falls at
-# vctrl ~0.80 V (signoff sim ... vco --corner tt); ring code 28 is the ilfd bench's trim at tt
-# (free-run 684 MHz; lock 1.39..2.21 GHz injected). slow and fast: not yet found by their
-# benches, so the tt codes stand in and the bench says whether they lock.
+# frequency). Bands from the vco bench at each corner (signoff sim ... vco): 2.000 GHz falls
+# mid-window in band 7 at tt (~0.80 V), band 3 at slow (~0.76 V), band 12 at fast (~1.0 V).
+# Ring codes from the ilfd bench's trim at each corner.
 PRESET = {
     "tt": {"band": 7, "ring": 28},
-    "slow": {"band": 7, "ring": 28},
-    "fast": {"band": 7, "ring": 28},
+    "slow": {"band": 3, "ring": 44},
+    "fast": {"band": 12, "ring": 14},
 }
 CELLS = ["bias", "pfd", "cp", "lpf", "coil", "vco", "ilfd", "qbuf", "div5"]
 
@@ -113,15 +127,21 @@ wrdata rx.txt v(refsrc) v(refc)
 """
 
 
-def kvco_deck(net, vdd, band, ring, vctrl, out):
-    """VCO, coil, bias and divider (its load) with vctrl held: one frequency point."""
-    return f"""loop bench: VCO at vctrl = {vctrl:.4f} V, band {band}
+def kvco_deck(net, vdd, band, ring, v_c1, out, t_cv=40e-9, t_stop=60e-9):
+    """VCO, coil, bias and divider (its load), tuned through the loop filter with its C1 side
+    held at v_c1: one frequency point. Through the filter, because the varactors' 4 GHz current
+    into vctrl (the tank's second harmonic) moves vctrl's mean off C1's voltage; the lock value
+    that the loop reaches is C1's."""
+    return f"""loop bench: VCO with the filter's C1 side at {v_c1:.4f} V, band {band}
 .include {spice.env('HEADER')}
 .include {net}
 Vdd vdd 0 {vdd}
 {controls(vdd, band, ring)}
-Vvc vctrl 0 {vctrl}
+Vvc vcp 0 PWL(0 {v_c1} {t_cv:.4e} {v_c1} {t_cv + 0.1e-9:.4e} {v_c1 + V_STEP_CV})
 Xbias vdd 0 bias_en icp iring ivco vmid bias
+Xlpf vdd 0 vcp vctrlf preset vmid lpf
+* ammeter: the charge into the VCO's control port
+Vam vctrlf vctrl 0
 Xvco vdd 0 vco_en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
 Xcoil la lb ct 0 coil
 Xilfd vdd 0 iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd
@@ -132,18 +152,18 @@ Clqb qb 0 30f
 Ricp icp 0 20k
 .ic v(la)=0.73 v(lb)=0.53
 .options method=trap
-.tran 2p 60n 0 10p
+.tran 2p {t_stop:.4e} 0 10p
 .control
 set num_threads=1
 run
 let vd = v(outp) - v(outn)
-wrdata {out} vd
+wrdata {out} vd v(vctrl) i(vam)
 .endc
 .end
 """
 
 
-def top_deck(net, vdd, band, ring, v_init, t_ref0, t_stop, with_ref):
+def top_deck(net, vdd, band, ring, v_init, t_ref0, t_stop, with_ref, out="loop_wave.txt"):
     ref = (f"Vref refsrc 0 PULSE(0 {vdd} {t_ref0:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})"
            if with_ref else "Vref refsrc 0 0")
     return f"""loop bench: restrobe closed loop
@@ -162,8 +182,11 @@ Cli out_i 0 100f
 Clib out_ib 0 100f
 Clq out_q 0 100f
 Clqb out_qb 0 100f
+* the filter starts at v_init; the oscillator gets a kick; the PFD starts cleared (its
+* flops' RESET_B held low for the operating point: a flop's state there is arbitrary, and a
+* flop left high would pump until the first edge)
 .ic v(xtop.vcp)={v_init:.5f} v(xtop.vctrl)={v_init:.5f} v(xtop.xlpf.nc1)={v_init:.5f}
-+ v(xtop.la)=0.73 v(xtop.lb)=0.53
++ v(xtop.la)=0.73 v(xtop.lb)=0.53 v(xtop.xpfd.rstb)=0
 .options method=trap
 .tran 2p {t_stop:.6e} 0 10p
 .control
@@ -172,7 +195,7 @@ save v(refc) v(fb) v(xtop.outp) v(xtop.outn) v(xtop.vctrl) i(vdd)
 run
 let vd = v(xtop.outp) - v(xtop.outn)
 let pwr = -i(vdd) * {vdd}
-wrdata loop_wave.txt v(refc) v(fb) vd v(xtop.vctrl) pwr
+wrdata {out} v(refc) v(fb) vd v(xtop.vctrl) pwr
 .endc
 .end
 """
@@ -222,21 +245,100 @@ def correction_sign(t, vctrl, t_step, e0, kvco, window=T_REF):
     VCO faster), given the sign of K_vco; -1 when it moves the wrong way."""
     if e0 == 0 or kvco == 0:
         raise wave.MeasureError("phase step or K_vco is zero: no sign to judge")
-    before = vctrl[(t >= t_step - window) & (t < t_step)]
-    after = vctrl[(t >= t_step + window) & (t < t_step + 2 * window)]
-    if before.size == 0 or after.size == 0:
-        raise wave.MeasureError("no samples around the step")
-    dv = after.mean() - before.mean()
+    dv = (time_average(t, vctrl, t_step + window, t_step + 2 * window)
+          - time_average(t, vctrl, t_step - window, t_step))
     if dv == 0:
         raise wave.MeasureError("vctrl did not move after the step")
     return int(np.sign(dv) * np.sign(e0) * np.sign(kvco))
 
 
-def mean_power(t, p, t0, t1):
+def time_average(t, p, t0, t1):
+    """Time average of p over [t0, t1] (trapezoids over the non-uniform steps)."""
     sel = (t >= t0) & (t <= t1)
     if np.count_nonzero(sel) < 10:
-        raise wave.MeasureError("too few samples for the power window")
+        raise wave.MeasureError("too few samples in the window")
     return np.trapezoid(p[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+
+
+def settle_deck(net, vdd, fit, v_init, t_ref0, t_fb1, t_stop):
+    """Two-run form, settling: bias, PFD, pump and filter on transistors; the oscillator and
+    the dividers behavioural, fitted at this corner (osc_div)."""
+    f_init = fit["f_lock"] + fit["kvco"] * (v_init - fit["v_lock"])
+    th0 = (-2 * np.pi * f_init * t_fb1 / N_DIV) % (2 * np.pi)
+    t_gate = t_fb1 - 0.25 * T_REF           # fb's first rising edge is the one at t_fb1
+    return f"""loop bench: settling run, behavioural oscillator and dividers fitted at this corner
+.include {spice.env('HEADER')}
+.include {net}
+.include {spice.ROOT / 'benches' / 'behavioural' / 'osc_div.sp'}
+Vdd vdd 0 {vdd}
+Vben bias_en 0 {vdd}
+Vpre preset 0 0
+{receiver(vdd)}
+Vref refsrc 0 PULSE(0 {vdd} {t_ref0:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
+Xbias vdd 0 bias_en icp iring ivco vmid bias
+Xpfd vdd 0 refc fb up upb dn dnb lks pfd
+Xcp vdd 0 up upb dn dnb icp vcp cp
+Xlpf vdd 0 vcp vctrl preset vmid lpf
+Xosc vdd 0 vctrl fb osc_div f0={fit['f_lock']:.6e} kv={fit['kvco']:.6e} v0={fit['v_lock']:.5f}
++ cv={fit['c_port']:.4e} th0={th0:.6f} tg={t_gate:.6e}
+* the bias block's other outputs into the diodes of the VCO and the ring
+XMiv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw_fb fb 0 5f
+.ic v(vcp)={v_init:.5f} v(vctrl)={v_init:.5f} v(xlpf.nc1)={v_init:.5f} v(xpfd.rstb)=0
+.options method=trap
+.tran 5p {t_stop:.6e} 0 25p
+.control
+set num_threads=1
+save v(refc) v(fb) v(vctrl)
+run
+wrdata loop_wave.txt v(refc) v(fb) v(vctrl)
+.endc
+.end
+"""
+
+
+def oscillator_fit(net, vdd, band, ring):
+    """Step 1: f at two C1 voltages through the filter, and the control port's capacitance."""
+    f, cv = [], []
+    vpts = (0.8, 1.0)
+    t_cv, t_stop = 40e-9, 60e-9
+    for v in vpts:
+        tag = f"kvco_{int(round(v * 1000))}"
+        _, (d,) = spice.run(tag, kvco_deck(net, vdd, band, ring, v, tag + ".txt", t_cv, t_stop),
+                            outputs=[tag + ".txt"])
+        t, vd, vc, iam = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+        sel = t <= t_cv
+        f.append(wave.frequency(t[sel], vd[sel], level=0.0, t_from=20e-9, min_edges=20))
+        dv = (time_average(t, vc, t_stop - 5e-9, t_stop) - time_average(t, vc, t_cv - 5e-9, t_cv))
+        q = np.trapezoid(iam[t >= t_cv], t[t >= t_cv])
+        if dv <= 0.5 * V_STEP_CV:
+            raise spice.SimError(f"vctrl moved {dv * 1e3:.1f} mV for a {V_STEP_CV * 1e3:.0f} mV step")
+        cv.append(q / dv)
+    kvco = (f[1] - f[0]) / (vpts[1] - vpts[0])
+    v_lock = vpts[0] + (N_DIV * F_REF - f[0]) / kvco
+    return {"kvco": kvco, "v_lock": v_lock, "f_lock": N_DIV * F_REF, "f": f, "vpts": vpts,
+            "c_port": float(np.mean(cv))}
+
+
+def receiver_delay(vdd):
+    _, (d,) = spice.run("receiver", receiver_deck(vdd), outputs=["rx.txt"])
+    t_src = wave.crossings(d[:, 0], d[:, 1], vdd / 2, "rise")
+    t_rx = wave.crossings(d[:, 0], d[:, 3], vdd / 2, "rise")
+    if t_src.size != 1 or t_rx.size != 1:
+        raise spice.SimError("the reference receiver did not pass one edge")
+    return t_rx[0] - t_src[0]
+
+
+def first_fb_edge(net, vdd, band, ring, v_init):
+    """Start-up without the reference: the time of div5's first rising edge out of reset."""
+    _, (d,) = spice.run("startup", top_deck(net, vdd, band, ring, v_init, 0.0, T_REL + 30e-9, False),
+                        outputs=["loop_wave.txt"])
+    efb = wave.crossings(d[:, 0], d[:, 3], vdd / 2, "rise")
+    efb = efb[efb > T_REL]
+    if efb.size == 0:
+        raise spice.SimError("div5 gave no edge after leaving reset: the VCO or the ring did not start")
+    return efb[0]
 
 
 def main():
@@ -247,68 +349,77 @@ def main():
     band, ring = PRESET[name]["band"], PRESET[name]["ring"]
     net, behavioural = netlist_with_behavioural()
     prefix = "behavioural_" if behavioural else ""
+    full = name in FULL_FORM
     log = open(spice.workdir() / "loop_report.txt", "w")
 
-    # 1. K_vco and v_lock at the preset band
-    f = []
-    vpts = (0.8, 1.0)
-    for v in vpts:
-        tag = f"kvco_{int(round(v * 1000))}"
-        _, (d,) = spice.run(tag, kvco_deck(net, vdd, band, ring, v, tag + ".txt"),
-                            outputs=[tag + ".txt"])
-        f.append(wave.frequency(d[:, 0], d[:, 1], level=0.0, t_from=30e-9, min_edges=20))
-    kvco = (f[1] - f[0]) / (vpts[1] - vpts[0])
-    v_lock = vpts[0] + (N_DIV * F_REF - f[0]) / kvco
-    print(f"band {band} ring {ring}: f({vpts[0]}) = {f[0]/1e9:.5f} GHz, f({vpts[1]}) = {f[1]/1e9:.5f} GHz, "
-          f"K_vco = {kvco/1e6:.2f} MHz/V, v_lock = {v_lock:.4f} V", file=log, flush=True)
+    fit = oscillator_fit(net, vdd, band, ring)
+    kvco, v_lock = fit["kvco"], fit["v_lock"]
+    print(f"band {band} ring {ring}: f({fit['vpts'][0]}) = {fit['f'][0]/1e9:.5f} GHz, "
+          f"f({fit['vpts'][1]}) = {fit['f'][1]/1e9:.5f} GHz, K_vco = {kvco/1e6:.2f} MHz/V, "
+          f"v_lock = {v_lock:.4f} V, control port {fit['c_port']*1e12:.2f} pF", file=log, flush=True)
     if not (0.45 <= v_lock <= vdd - 0.45):
         raise spice.SimError(f"v_lock {v_lock:.3f} V lies outside the tuning window at band {band}")
     v_init = v_lock + VCTRL_OFFSET
+    d_rx = receiver_delay(vdd)
 
-    # the receiver's delay, so that the step is 1.5 ns at the PFD's input
-    _, (d,) = spice.run("receiver", receiver_deck(vdd), outputs=["rx.txt"])
-    t_src = wave.crossings(d[:, 0], d[:, 1], vdd / 2, "rise")
-    t_rx = wave.crossings(d[:, 0], d[:, 3], vdd / 2, "rise")
-    if t_src.size != 1 or t_rx.size != 1:
-        raise spice.SimError("the reference receiver did not pass one edge")
-    d_rx = t_rx[0] - t_src[0]
+    if full:
+        # the whole top on transistors: settling, count, sign and power from one run
+        t_fb1 = first_fb_edge(net, vdd, band, ring, v_init)
+        t_ref0 = t_fb1 - STEP_NS * 1e-9 - d_rx
+        print(f"first fb edge {t_fb1*1e9:.3f} ns; receiver delay {d_rx*1e12:.1f} ps; "
+              f"reference source's first edge {t_ref0*1e9:.3f} ns", file=log, flush=True)
+        _, (d,) = spice.run("loop", top_deck(net, vdd, band, ring, v_init, t_ref0,
+                                             t_ref0 + N_CYCLES * T_REF, True),
+                            outputs=["loop_wave.txt"])
+        t, ref, fb, vd, vctrl, pwr = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9]
+        er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)
+        held = held_cycles(err)
+        cpr = cycles_per_ref(t, vd, er)
+        sign = correction_sign(t, vctrl, er[0], err[0], kvco)
+        p = time_average(t, pwr, er[-11], er[-1])
+    else:
+        # two-run form: settling with the oscillator and dividers behavioural, fitted above
+        t_ref0 = T_REL                      # any time: the behavioural fb is placed from it
+        t_fb1 = t_ref0 + d_rx + STEP_NS * 1e-9
+        _, (d,) = spice.run("settle", settle_deck(net, vdd, fit, v_init, t_ref0, t_fb1,
+                                                  t_ref0 + N_CYCLES * T_REF),
+                            outputs=["loop_wave.txt"])
+        t, ref, fb, vctrl = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+        er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)
+        held = held_cycles(err)
+        # ten reference cycles on transistors, started in lock with fb 0.2 ns late
+        t_fb1 = first_fb_edge(net, vdd, band, ring, v_lock)
+        t_ref1 = t_fb1 - STEP_LOCKED_NS * 1e-9 - d_rx
+        _, (d2,) = spice.run("locked", top_deck(net, vdd, band, ring, v_lock, t_ref1,
+                                                t_ref1 + N_LOCKED * T_REF, True, "locked_wave.txt"),
+                             outputs=["locked_wave.txt"])
+        t2, ref2, fb2, vd2, vctrl2 = d2[:, 0], d2[:, 1], d2[:, 3], d2[:, 5], d2[:, 7]
+        er2, err2 = edge_errors(t2, ref2, fb2, vdd, t_ref1 - 0.1e-9)
+        cpr = cycles_per_ref(t2, vd2, er2)
+        sign = correction_sign(t2, vctrl2, er2[0], err2[0], kvco)
+        p = None
+        print(f"ten-cycle transistor run: fb - ref from {err2[0]*1e12:.1f} to {err2[-1]*1e12:.1f} ps",
+              file=log, flush=True)
 
-    # 2. start-up without the reference: time of div5's first rising edge
-    t_probe = T_REL + 30e-9
-    _, (d,) = spice.run("startup", top_deck(net, vdd, band, ring, v_init, 0.0, t_probe, False),
-                        outputs=["loop_wave.txt"])
-    t = d[:, 0]
-    efb = wave.crossings(t, d[:, 3], vdd / 2, "rise")
-    efb = efb[efb > T_REL]
-    if efb.size == 0:
-        raise spice.SimError("div5 gave no edge after leaving reset: the VCO or the ring did not start")
-    t_fb1 = efb[0]
-    t_ref0 = t_fb1 - STEP_NS * 1e-9 - d_rx
-    print(f"first fb edge {t_fb1*1e9:.3f} ns; receiver delay {d_rx*1e12:.1f} ps; "
-          f"reference source's first edge {t_ref0*1e9:.3f} ns", file=log, flush=True)
-
-    # 3. the closed loop
-    t_stop = t_ref0 + N_CYCLES * T_REF
-    _, (d,) = spice.run("loop", top_deck(net, vdd, band, ring, v_init, t_ref0, t_stop, True),
-                        outputs=["loop_wave.txt"])
-    # wrdata repeats the time column before each vector
-    t, ref, fb, vd, vctrl, pwr = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9]
-    er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)
     np.savetxt(spice.workdir() / "phase_error.csv", np.column_stack([er, err]),
                delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
-    held = held_cycles(err)
-    cpr = cycles_per_ref(t, vd, er)
-    sign = correction_sign(t, vctrl, er[0], err[0], kvco)
-    p = mean_power(t, pwr, er[-11], er[-1])
-    print(f"initial error {err[0]*1e12:.1f} ps, final {err[-1]*1e12:.1f} ps, "
-          f"vctrl final {vctrl[-1]:.4f} V; run {time.time()-t_start:.0f} s", file=log, flush=True)
+    keep = slice(None, None, max(1, t.size // 5000))
+    np.savetxt(spice.workdir() / "vctrl_settling.csv", np.column_stack([t[keep], vctrl[keep]]),
+               delimiter=",", header="t_s,vctrl_v", comments="")
+    v_end = time_average(t, vctrl, er[-11], er[-1])
+    print(f"{'full' if full else 'two-run'} form: initial error {err[0]*1e12:.1f} ps, "
+          f"final {err[-1]*1e12:.1f} ps, vctrl over the last ten cycles {v_end:.4f} V "
+          f"(C1 started at {v_init:.4f} V); run {time.time()-t_start:.0f} s", file=log, flush=True)
     spice.figure(prefix + "held_cycles", held, "{:d}")
     spice.figure(prefix + "cycles_per_ref", cpr, "{:.3f}")
     spice.figure(prefix + "correction_sign", sign, "{:d}")
-    spice.figure(prefix + "power_mw", p * 1e3, "{:.3f}")
+    if p is not None:
+        spice.figure(prefix + "power_mw", p * 1e3, "{:.3f}")
+    spice.figure(prefix + "settling_on_transistors", 1 if full else 0, "{:d}")
     spice.figure(prefix + "initial_error_ps", err[0] * 1e12, "{:.1f}")
     spice.figure(prefix + "final_error_ps", err[-1] * 1e12, "{:.1f}")
     spice.figure(prefix + "kvco_mhz_v", kvco / 1e6, "{:.2f}")
+    spice.figure(prefix + "control_port_pf", fit["c_port"] * 1e12, "{:.3f}")
     spice.figure(prefix + "run_minutes", (time.time() - t_start) / 60, "{:.1f}")
 
 

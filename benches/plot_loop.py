@@ -12,19 +12,20 @@ def main(run_dir, out):
     import matplotlib.pyplot as plt
     run_dir = Path(run_dir)
     pe = run_dir / "phase_error.csv"
-    wv = run_dir / "loop_wave.txt"
+    wv = run_dir / "vctrl_settling.csv"
     for f in (pe, wv):
         if not f.exists():
             sys.exit(f"plot_loop: {f} is missing: run 'make loop' first")
     e = np.loadtxt(pe, delimiter=",", skiprows=1, ndmin=2)
-    d = np.loadtxt(wv, ndmin=2)
-    t, vctrl = d[:, 0], d[:, 7]
-    keep = slice(None, None, max(1, t.size // 4000))
+    d = np.loadtxt(wv, delimiter=",", skiprows=1, ndmin=2)
+    t, vctrl = d[:, 0], d[:, 1]
+    keep = slice(None)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     a1.plot(e[:, 0] * 1e6, e[:, 1] * 1e12, ".-", ms=3)
     a1.axhspan(-100, 100, color="0.9")
     a1.set_ylabel("fb - ref (ps)")
     kind = ("behavioural blocks" if (run_dir / "cells_mixed.spice").exists()
+            else "behavioural oscillator and dividers" if (run_dir / "settle.sp").exists()
             else "schematic transistors")
     a1.set_title(f"restrobe closed loop at {run_dir.name}, {kind} (loop bench)", fontsize=9)
     a2.plot(t[keep] * 1e6, vctrl[keep] * 1e3)

@@ -1,19 +1,30 @@
 * lpf: passive third-order loop filter (architecture, section 1; design review R4).
-* Z(s) from vcp: R1 + 1/sC1 in parallel with C2, then R3-C3 pole at 25 MHz into vctrl.
-* R1 17 kOhm, C1 60 pF (MIM only), C2 0.8 pF, R3*C3 = 6.37 ns: fc 1.76 MHz, PM 72 deg with
-* I_cp = 200 uA and K_vco = 50 MHz/V, N = 15.
+* Z(s) from vcp: R1 + 1/sC1 in parallel with C2, then an R3-C3 pole into vctrl.
+* R1 17 kOhm, C1 60 pF (MIM only), as planned. The VCO's control port is itself a capacitor:
+* its varactors put ~1.6 pF on vctrl (0.6..2.2 pF over the window; a 50 mV step through
+* 2 kOhm into the running VCO at tt moved 80 fC). Seen through R3 that capacitance loads vcp
+* as C2 does, so with the planned C2 0.8 pF and R3 6.37 kOhm / C3 1 pF the loop had ~2.4 pF in
+* C2's place: PM ~45 deg, 2.5 dB peaking (transfer-function check at K_vco 70 MHz/V) and a
+* 500 ps overshoot in the loop bench (design failures). So the varactors take C2's part
+* (1.6 pF against the plan's 0.8 pF: PM 59 deg, 0.64 dB at K_vco 70 MHz/V; 64 deg at 50), R3
+* is small so that the pump's pulses reach them without swinging vcp far (200 uA x 2 kOhm =
+* 0.4 V at most, for a pulse's first ns), and only small MIMs stay: C2 0.2 pF steadies vcp at
+* the pulse edges, C3 0.2 pF beside the varactors. The R3-C3 pole, varactors included, sits
+* at ~44 MHz (2 kOhm x 1.8 pF), above the plan's 25 MHz: less filtering of the reference
+* ripple, which the pump bench's spur row measures.
 * preset (high) ties vctrl and C1's top plate to vmid through transmission gates.
 .subckt lpf vdd vss vcp vctrl preset vmid
 * R1: res_xhigh_po w = 1.41 um, the same width as the bias block's R_b so that I_cp * R1 is a
-* resistor ratio (R3). 2 kOhm/sq: body 11.42/1.354 sq * 2k + 2 heads of 68 ohm = 17.0 kOhm.
+* resistor ratio (design review R3). 2 kOhm/sq: body 11.42/1.354 sq * 2k + 2 heads of 68 ohm = 17.0 kOhm.
 XR1 vcp nc1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48
 * C1: 48 MIM units of (24.85 + 0.15 um)^2 * 2 fF/um^2 = 1.25 pF each: 60 pF
 XC1 nc1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=48
-* C2: one MIM unit of 20 um square (with the 0.15 um edge): 0.80 pF
-XC2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-* R3-C3: 6.37 kOhm * 1.0 pF = 6.37 ns (25 MHz); C3 also takes the varactor's bias network
-XR3 vcp vctrl vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.22
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* C2: one MIM unit of 10 um square: (10.15 um)^2 * 2 fF/um^2 = 0.21 pF
+XC2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* R3: 2 kOhm: (2000 - 136) / 2000 * 1.354 = 1.26 um of body at w 1.41
+XR3 vcp vctrl vss sky130_fd_pr__res_xhigh_po w=1.41 l=1.32
+* C3: as C2, 0.21 pF beside the varactors
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * preset: transmission gates, ~1 kOhm on: C1 charges to vmid in ~60 ns, well inside a
 * preset of 0.5 us or more. Minimum length; off-leakage into 60 pF is negligible.
 XMpi presetb preset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

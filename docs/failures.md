@@ -244,3 +244,40 @@ Cause: the Q cell's MIM injection crossed the wrong way round for the ring's thi
 Fix: transconductor gates injp -> i and injn -> ib; MIMs injn -> q and injp -> qb (the file's
 header gives the phasor reasoning); quadrature error at the ring <= 0.70 deg over 1.90-2.10 GHz.
 Run: scratch transient at tt, then the ilfd bench at tt.
+
+## 2026-12-20 loop: the VCO's control port loaded the filter like a second C2
+Cause: the varactors put ~1.6 pF on vctrl (80 fC for a 50 mV step through 2 kOhm into the
+running VCO at tt, scratch run); through R3 (6.37 kOhm) that capacitance sat in parallel
+with C2 (0.8 pF) at the crossover, so the loop had ~2.4 pF in C2's place: PM ~45 deg and
+2.5 dB peaking by a transfer-function check at K_vco 70 MHz/V, and a 500 ps overshoot in the
+loop with the divider chain behavioural.
+Fix: the varactors take C2's part; R3 2 kOhm, C2 and C3 0.2 pF MIMs (PM 59 deg, 0.64 dB by
+the same check). The loop bench now measures the control port's capacitance at each corner
+(control_port_pf).
+Run: loop bench at tt with RESTROBE_BEHAVIOURAL=ilfd,qbuf,div5 (held 28 cycles, overshoot
+-500 ps).
+
+## 2026-12-20 loop bench: lock value read with vctrl driven directly
+Cause: the varactors' second-harmonic current (4 GHz, ~29 mV on vctrl) rectifies: with vctrl
+driven from an ideal source the VCO ran at 2.000 GHz at 0.768 V, but through the filter the
+loop settled with vctrl's mean near 0.718 V, so the "20 mV" start was ~70 mV off.
+Fix: the bench's oscillator runs tune through the loop filter with C1's side held, so the
+lock value is C1's voltage, the one the start offsets.
+Run: loop bench at tt with RESTROBE_BEHAVIOURAL=ilfd,qbuf,div5.
+
+## 2026-12-20 loop: vctrl fell from 0.86 V to 0.11 V before the first reference edge
+Cause: a flip-flop's state at the operating point is arbitrary; the PFD's dn flop came up set,
+and with no edges until the step the pump pulled the filter down for 60 ns. The loop then
+slipped cycles and was still recovering at 1.2 us (held_cycles 0, fb 220 ps late, the
+constant error of a type-II loop slewing C1).
+Fix: the bench starts the PFD cleared: its flops' RESET_B is held low for the operating point
+(.ic), as the PFD's own reset would leave it.
+Run: signoff sim signoff/restrobe.toml loop --corner tt (41.5 minutes).
+
+## 2026-12-20 divider: lock range missed 2.10 GHz at fast
+Cause: the trim aimed the free-running ring at 2.000 GHz / 3, but injection holds the ring
+only 3-8 % above its free-run and 15-41 % below it; at fast the upper edge was 2.05 GHz.
+Fix: the trim target is 6.5 % above 2.000 GHz / 3 (710 MHz), mid-way in the 681..749 MHz
+of free-run that covers 1.90-2.10 GHz at tt, slow and fast (the logic's trim-offset default,
+design review R2).
+Run: signoff sim signoff/restrobe.toml ilfd --corner slow,fast (fast: 1.175-2.050 GHz).
