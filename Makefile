@@ -2,7 +2,7 @@
 #   make tables        kit tables in char/ (gm/ID, fT, gds, capacitances; inverter delay)
 #   make loop          the closed loop at tt: lock figures and docs/lock_transient_tt.png
 #   make check         unit tests, then signoff run on each configuration in signoff/
-#   make vco|ilfd|pump|bias [CORNER=slow]   one block bench at one corner
+#   make vco|ilfd|pump|bias|bufdiv [CORNER=slow]   one block bench at one corner
 #   make plots         tuning curves and lock transient PNGs from the last tt runs
 
 CORNER ?= tt
@@ -12,12 +12,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd pump bias plots pending
+.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots
 
 tables:
 	$(PYTHON) char/make_tables.py
 
-vco ilfd pump bias:
+vco ilfd pump bias bufdiv:
 	$(SIGNOFF) sim signoff/restrobe.toml $@ --corner $(CORNER)
 
 loop:
@@ -34,8 +34,5 @@ test:
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
-
-pending:
-	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 check: test signoff

@@ -49,11 +49,13 @@ FULL_FORM = ("tt",)         # corners whose settling run is on transistors (R12)
 # Preset codes per corner, as the calibration would leave them (higher band = lower
 # frequency). Bands from the vco bench at each corner (signoff sim ... vco): 2.000 GHz falls
 # mid-window in band 7 at tt (~0.80 V), band 3 at slow (~0.76 V), band 12 at fast (~1.0 V).
-# Ring codes from the ilfd bench's trim at each corner.
+# Ring codes from the ilfd bench's trim at each corner (signoff sim ... ilfd): 31 at tt
+# (free-run 701 MHz, lock 1.525-2.275 GHz), 48 at slow (714 MHz, 1.84-2.28 GHz), 16 at fast
+# (711 MHz, 1.31-2.25 GHz).
 PRESET = {
-    "tt": {"band": 7, "ring": 28},
-    "slow": {"band": 3, "ring": 44},
-    "fast": {"band": 12, "ring": 14},
+    "tt": {"band": 7, "ring": 31},
+    "slow": {"band": 3, "ring": 48},
+    "fast": {"band": 12, "ring": 16},
 }
 CELLS = ["bias", "pfd", "cp", "lpf", "coil", "vco", "ilfd", "qbuf", "div5"]
 
