@@ -254,6 +254,18 @@ def correction_sign(t, vctrl, t_step, e0, kvco, window=T_REF):
     return int(np.sign(dv) * np.sign(e0) * np.sign(kvco))
 
 
+def running_mean(t, v, width, step):
+    """v averaged over the preceding `width`, on a uniform grid of `step` (for plots: the
+    varactors' 4 GHz ripple on vctrl averages out)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 3 or t[-1] - t[0] <= width:
+        raise wave.MeasureError("waveform shorter than the averaging window")
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    tg = np.arange(t[0] + width, t[-1], step)
+    return tg, (np.interp(tg, t, integral) - np.interp(tg - width, t, integral)) / width
+
+
 def time_average(t, p, t0, t1):
     """Time average of p over [t0, t1] (trapezoids over the non-uniform steps)."""
     sel = (t >= t0) & (t <= t1)
@@ -405,9 +417,9 @@ def main():
 
     np.savetxt(spice.workdir() / "phase_error.csv", np.column_stack([er, err]),
                delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
-    keep = slice(None, None, max(1, t.size // 5000))
-    np.savetxt(spice.workdir() / "vctrl_settling.csv", np.column_stack([t[keep], vctrl[keep]]),
-               delimiter=",", header="t_s,vctrl_v", comments="")
+    tg, vg = running_mean(t, vctrl, 2e-9, 0.5e-9)
+    np.savetxt(spice.workdir() / "vctrl_settling.csv", np.column_stack([tg, vg]),
+               delimiter=",", header="t_s,vctrl_mean_2ns_v", comments="")
     v_end = time_average(t, vctrl, er[-11], er[-1])
     print(f"{'full' if full else 'two-run'} form: initial error {err[0]*1e12:.1f} ps, "
           f"final {err[-1]*1e12:.1f} ps, vctrl over the last ten cycles {v_end:.4f} V "

@@ -64,10 +64,24 @@ def test_correction_sign_needs_movement():
 def test_power_mean_known():
     t = np.linspace(0, 1e-6, 1001)
     p = np.where(np.arange(t.size) % 2 == 0, 0.01, 0.03)
-    assert loop.mean_power(t, p, 0, 1e-6) == pytest.approx(0.02, rel=1e-3)
+    assert loop.time_average(t, p, 0, 1e-6) == pytest.approx(0.02, rel=1e-3)
 
 
 def test_no_fb_edges_fails():
     t, ref, fb = clocks([0.0, 0.0])
     with pytest.raises(wave.MeasureError):
         loop.edge_errors(t, ref, np.zeros_like(fb), 1.8, 0.0)
+
+
+def test_running_mean_removes_a_fast_ripple_and_keeps_a_step():
+    t = np.linspace(0, 100e-9, 200001)
+    v = 0.8 + 0.03 * np.sin(2 * np.pi * 4e9 * t) + np.where(t > 50e-9, 0.1, 0.0)
+    tg, vg = loop.running_mean(t, v, 2e-9, 0.5e-9)
+    assert vg[tg < 45e-9] == pytest.approx(0.8, abs=1e-3)
+    assert vg[tg > 55e-9] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_running_mean_too_short_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(wave.MeasureError):
+        loop.running_mean(t, t * 0, 2e-9, 0.5e-9)

@@ -25,6 +25,19 @@ and the oscillator's tail, and differential-to-CMOS buffers drive each phase int
 
 ## Results
 
+What is built: every analog block as first-cut transistors (schematic with junction areas and
+estimated wire loads), the closed loop locking at tt on transistors, and the block benches at
+tt, slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low). Not
+built yet: the logic, the phase-domain model, the mismatch bench for quadrature and duty, the
+divider's layout, the logic's flow, three of the four planted faults (`signoff/pending`).
+
+The loop bench's settling run is on transistors at tt (the full form: LOOPMIN minutes on one
+core). That is over 30 minutes a corner (design review R12), so at slow and fast it takes the
+specification's two-run form: a settling run with the oscillator and dividers behavioural,
+fitted at that corner by the bench's own oscillator runs (about 12 minutes), and ten reference
+cycles on transistors alone, started in lock, for the count and the correction's sign. The
+bench prints `settling_on_transistors` (1 or 0) to say which.
+
 <!-- results -->
 <!-- /results -->
 

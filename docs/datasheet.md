@@ -28,7 +28,25 @@ with estimated wire loads; no figure here comes from the model or from an extrac
 
 ## Blocks
 
-BLOCK_TABLE
+Figures are tt, with slow / fast in brackets, from `signoff sim signoff/restrobe.toml BENCH
+--corner tt,slow,fast` on the schematic (2026-12-20).
+
+| block | first cut | figures (tt [slow / fast]) | bench |
+|---|---|---|---|
+| bias | OTA forces 0.567·vdd across three R_b (each the filter's R1 device); 5 µA cascoded units; vmid buffer; start-up kicker | icp 20.0 µA [16.5 / 24.7]; I_cp·R1 3.400 V [3.230 / 3.571]; vmid 0.901 V; 0.32 mW; start-up 245 ns [368 / 153] | bias |
+| pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; matched true/complement paths; two-sided lock sample 1.4 ns after each edge | up/dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock (all corners); 0.18 mW | pump |
+| cp | low-voltage cascode current steering ×10, dummy branch held by a rail-to-rail unity-gain OTA | 199.1 / 200.1 µA at 0.9 V; mismatch 1.4 % [2.8 / 1.1] over 0.45–1.35 V; static phase 0.9 ps [5.6 / 1.6]; 0.47 mW | pump |
+| lpf | R1 17 kΩ, C1 60 pF MIM; the varactors (1.2–2.1 pF) take C2's part; R3 2 kΩ; C2, C3 0.2 pF | reference spur −78.5 dBc [−72.3 / −75.3] at the output | pump |
+| coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests/test_coil.py |
+| vco | NMOS cross pair, lvt PMOS tail ×82 of ivco (4.45 mA), 4-slice AC-coupled varactor on a bias ladder, 4-bit MIM bank | output 606–739 MHz [573–707 / 640–769]; overlap ≥ 52 % [47.5 / 55.2]; least swing 377 mV [249 / 517]; K_vco 46–67 MHz/V; 8.3 mW [6.4 / 11.0] | vco |
+| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 6-bit code | trimmed code 31 [48 / 16]; lock 1.525–2.275 GHz [1.84–2.28 / 1.31–2.25]; quadrature at the ring ≤ 0.68° [1.47 / 1.30], after the buffers 4.2° [9.8 / 2.8]; duty error 2.0 % [5.6 / 1.0]; 1.02 mW | ilfd |
+| qbuf | MIM-coupled NMOS pair biased at 1.0 V, mirror load, self-biased inverter, two inverters | delay 336 ps [424 / 262]; duty 50.5 % [51.7 / 49.7]; 437 µW [375 / 525]; 9.2 fF a pin | bufdiv |
+| div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW; clock to out 176 ps | bufdiv |
+
+Open in these figures: I_cp·R1 follows vdd exactly (V_ref is a fraction of vdd), so it sits on
+the ±5 % limits at slow and fast; the buffers add 3.5–8° of quadrature error and up to 5.6 %
+of duty error at slow with no mismatch at all; the VCO's K_vco is 1.2–1.4 times the plan's
+50 MHz/V, and its start-up margin is under 3 at slow's highest band codes.
 
 ## Changes from the reference divider design
 
@@ -42,7 +60,8 @@ University of Technology, 2010; title translated from Persian), with these chang
   (design review R5), so the I cell is injected through NMOS transconductors (current in phase
   with the tank voltage) and the Q cell through MIM coupling capacitors (current leading by
   90°), strengths matched at 2.0 GHz. Both pulls then vanish at the centre: the ilfd bench at
-  tt measures at most ILFD_QUAD° of quadrature error at the ring nodes over 1.90–2.10 GHz.
+  tt measures at most 0.68° of quadrature error at the ring nodes over 1.90–2.10 GHz (1.47° at
+  slow, 1.30° at fast); the buffers after it are the open part.
 - **A narrow range held at every corner by trim, not a wide natural range.** restrobe needs
   only 1.90–2.10 GHz at its input, but at every corner; a 6-bit current code, set by the
   logic's free-run trim, centres the ring instead of relying on a 1–6 GHz natural range.
