@@ -40,17 +40,7 @@ LOADS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1")
 
 # ---------------------------------------------------------------- measurements (tested)
 
-def _pair(t, v):
-    """t and v as checked float arrays of one length (wave's own rules)."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise wave.MeasureError("time and value must be 1-D arrays of equal length (3 or more)")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise wave.MeasureError("waveform holds NaN or inf")
-    if np.any(np.diff(t) < 0):
-        raise wave.MeasureError("time is not monotonic")
-    return t, v
+_pair = wave.checked      # sampled (t, v), checked by the shared rules
 
 
 def diff_edge_delays(t, vp, vn, out, level, t_from=0.0, min_edges=3):

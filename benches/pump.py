@@ -76,17 +76,7 @@ DT_LKS = 1e-9                 # lock-sample cases: fb 1 ns late and 1 ns early (
 
 
 # ---------------------------------------------------------------- measurement maths
-def _checked(t, v):
-    """Sampled (t, v) as arrays: 1-D, equal length, finite, time not decreasing."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise wave.MeasureError("time and value must be 1-D arrays of equal length (3 or more)")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise wave.MeasureError("waveform holds NaN or inf")
-    if np.any(np.diff(t) < 0):
-        raise wave.MeasureError("time is not monotonic")
-    return t, v
+_checked = wave.checked      # sampled (t, v), checked by the shared rules
 
 
 def net_charge_per_cycle(t, i, t_from, n_cycles, period):

@@ -11,7 +11,8 @@ class MeasureError(ValueError):
     """The waveform does not hold what the measurement needs."""
 
 
-def _check(t, v):
+def checked(t, v):
+    """t and v as float arrays: 1-D, of one length (3 or more), finite, time not decreasing."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 3:
@@ -25,7 +26,7 @@ def _check(t, v):
 
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level going up (edge='rise') or down ('fall')."""
-    t, v = _check(t, v)
+    t, v = checked(t, v)
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
     a, b = v[:-1] - level, v[1:] - level
