@@ -17,7 +17,7 @@ now. A finding whose part is not built yet names that part and stays open.
 | R9 | a trimmed ring hides a dead VCO or an unlocked divider | logic cases 'VCO dead' and 'injection too weak' | open: logic not built yet |
 | R10 | ilfd_quad at the default code measures an unlocked divider | ilfd_quad trims each sample and proves lock | open: ilfd_quad not built yet |
 | R11 | drift after trim | `make crossings` (outside CI): trim at one extreme, run at the other | open: crossings run not built yet |
-| R12 | the closed transistor loop may miss CI's time | loop bench prints run_minutes at each corner | loop bench at tt: the full transistor run took 33.8 minutes on one core (beside other runs), over 30: slow and fast use the two-run form (12 minutes each), which the bench names with settling_on_transistors. In CI (8 cores, clean clone) the tt run took 45.8 minutes and the whole of CI 60 minutes: over the 30 minutes aimed at, under CI's limit; open |
+| R12 | the closed transistor loop may miss CI's time | loop bench prints run_minutes at each corner | measured: the full transistor run at tt took 45.8 minutes in CI (8 cores, clean clone; 33.8 in an earlier run), over 30, so slow and fast use the two-run form (16.5 and 15.8 minutes in CI), named by settling_on_transistors; the whole of CI took 60 minutes, over the 30 aimed at and under CI's limit: open |
 | S1 | quadrature and duty measured only at tt and at 2.000 GHz | ilfd_quad must run its 20 samples at every corner and inject 1.95, 2.00 and 2.05 GHz in each, reporting the worst | open: ilfd_quad not built yet; the rule stands in its pending row |
 | S2 | the lock sample cannot see early feedback | pump bench: lks with fb 1 ns late and 1 ns early must both read 1, and 0 in lock (own rows) | fixed: the PFD samples up 1.4 ns after ref and dn 1.4 ns after fb; pump bench rows lks_late, lks_early (1.0) and lks_in_lock (0.0) met at tt, slow and fast |
 | S3 | a one-count sampling ambiguity drops a good lock | logic case: LOCKED accepts ±1 ring count, lol only after several misses; div5 state read so that a sample taken during a change is at most one state off | open: logic not built yet |
