@@ -48,6 +48,20 @@ the ±5 % limits at slow and fast; the buffers add 3.5–8° of quadrature error
 of duty error at slow with no mismatch at all; the VCO's K_vco is 1.2–1.4 times the plan's
 50 MHz/V, and its start-up margin is under 3 at slow's highest band codes.
 
+## How the loop was closed
+
+The loop bench was first run with every block behavioural (`benches/behavioural/`), then
+with the blocks swapped for transistors a few at a time, at tt, 160 reference cycles each
+(development runs of the loop bench with `RESTROBE_BEHAVIOURAL`, 2026-12-20):
+
+| transistors | behavioural | held cycles | what it showed |
+|---|---|---|---|
+| lpf, coil | bias, pfd, cp, vco, ilfd, qbuf, div5 | 60 | the bench and its measures work; 1 minute |
+| + pfd, cp | bias, vco, ilfd, qbuf, div5 | 72 | the PFD and pump lock the loop; 11 minutes |
+| + bias, vco | ilfd, qbuf, div5 | 28 | the varactors' control-port capacitance and the lock value's shift (design failures) |
+| all | none | 0 | the PFD's arbitrary start-up state (design failures) |
+| all, after the fixes | none | 104 | lock on transistors; 34 minutes, and 104 cycles again in CI |
+
 ## Changes from the reference divider design
 
 The divider follows the ring-type injection-locked divide-by-3 of "Analysis and design of a
