@@ -1,6 +1,6 @@
 # restrobe: make targets.  Every bench runs through signoff (its corners, models and cells).
 #   make tables        kit tables in char/ (gm/ID, fT, gds, capacitances; inverter delay)
-#   make loop          the closed loop at tt: lock figures and docs/lock_transient_tt.png
+#   make loop          the closed loop at tt: lock figures and doc/lock_transient_tt.png
 #   make check         unit tests, then signoff run on each configuration in signoff/
 #   make vco|ilfd|pump|bias|bufdiv [CORNER=slow]   one block bench at one corner
 #   make plots         tuning curves and lock transient PNGs from the last tt runs
@@ -22,11 +22,11 @@ vco ilfd pump bias bufdiv:
 
 loop:
 	$(SIGNOFF) sim signoff/restrobe.toml loop --corner tt
-	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt docs/lock_transient_tt.png
+	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt doc/lock_transient_tt.png
 
 plots:
-	$(PYTHON) benches/vco.py --plot $(SIM).vco/spec/vco/tt/vco_bands.csv docs/vco_tuning_tt.png
-	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt docs/lock_transient_tt.png
+	$(PYTHON) benches/vco.py --plot $(SIM).vco/spec/vco/tt/vco_bands.csv doc/vco_tuning_tt.png
+	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt doc/lock_transient_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests
