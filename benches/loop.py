@@ -40,7 +40,9 @@ HOLD_PS = 100.0             # a cycle is held when |t_fb - t_ref| <= 100 ps (arc
 STEP_NS = 1.5               # the phase step: fb starts 1.5 ns late
 VCTRL_OFFSET = 0.020        # the filter starts 20 mV above its lock value
 T_REL = 60e-9               # div5 leaves reset once the VCO and ring have started
-N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "160"))   # reference cycles run
+N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "110"))   # full form: it settles by
+                            # about cycle 60 at tt, then the row asks 32 held cycles (R15)
+N_SETTLE = 160              # two-run form's behavioural settling run (slow and fast settle later)
 STEP_LOCKED_NS = 0.2        # the ten-cycle transistor run starts in lock with fb 0.2 ns late
 N_LOCKED = 11               # reference cycles of that run: ten whole cycles between edges
 V_STEP_CV = 0.020           # the step that measures the control port's capacitance
@@ -396,7 +398,7 @@ def main():
         t_ref0 = T_REL                      # any time: the behavioural fb is placed from it
         t_fb1 = t_ref0 + d_rx + STEP_NS * 1e-9
         _, (d,) = spice.run("settle", settle_deck(net, vdd, fit, v_init, t_ref0, t_fb1,
-                                                  t_ref0 + N_CYCLES * T_REF),
+                                                  t_ref0 + N_SETTLE * T_REF),
                             outputs=["loop_wave.txt"])
         t, ref, fb, vctrl = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
         er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)
