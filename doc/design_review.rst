@@ -1,0 +1,187 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   restrobe design review findings and their runs
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed twice before and after the first loop landed: once as an architecture
+(findings R1 to R12), once as the first landed loop (R13 to R21), and once more on the
+revised plan's sequences (S1 to S4). Each row below gives the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it with its result now. Severity
+is *high* where a binding row or lock fails, *medium* where a margin or a budget fails, and
+*low* where only a figure's trust is at stake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 36
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and result now
+   * - R1
+     - Counting fb (133 MHz) for 1.1 µs gives ±0.7 % (±14 MHz at the VCO) against bands of
+       28 to 45 MHz: the band search lands off the window and vctrl rails.
+     - high
+     - Count ring cycles (5 × fb edges plus div5's frozen state); keep the nearest band by
+       measured count; step the band ±1 toward the count's sign in ACQUIRE.
+     - Logic bench case with the target midway between two bands at slow and fast K_vco;
+       model bench lock_us. Result: see the logic and model rows of the README's table.
+   * - R2
+     - Trim lands off the lock-range centre (coarse count, and injection shifts the ring's
+       mean current).
+     - medium
+     - Ring-cycle counting; trim target raised by the injected-against-free shift, a
+       register whose default comes from the ilfd bench.
+     - ilfd bench prints the trimmed code, free-run, lock edges and centre shift at tt,
+       slow and fast.
+   * - R3
+     - A β-multiplier makes I_cp·R1 move ×1.5 at slow and ×0.75 at fast.
+     - high
+     - I_cp = k·V_ref/R_b with R_b of R1's device; V_ref from a supply-independent source.
+     - bias bench, project row icp_r1 (3.40 V ± 5 %) at tt, slow and fast.
+   * - R4
+     - The first filter had 1.38 dB of peaking nominal and 1.65 dB at ×0.7 gain.
+     - medium
+     - R1 17 kΩ, C1 60 pF MIM, the varactors' port as C2, R3·C3 pole near 25 MHz.
+     - model bench bw_mhz and peaking_db, worst over the lock points at each corner.
+   * - R5
+     - Equal 0°/180° injection skews I against Q by about 7° at the lock centre.
+     - high
+     - I cell injected by transconductors (in phase), Q cell by MIM coupling (leading
+       90°), strengths matched at 2.0 GHz.
+     - ilfd bench quad_err_deg over 1.90 to 2.10 GHz: 0.68° / 1.47° / 1.30° at the ring
+       (tt / slow / fast, schematic, first loop's runs).
+   * - R6
+     - Inverters slicing single ring nodes at their own trip points give 3.8° and 2.1 %
+       for a 20 mV trip offset.
+     - high
+     - A differential first stage in every buffer, with offset sized from the kit's
+       Pelgrom coefficients.
+     - bufdiv bench (offset, delay, duty) and ilfd_quad after the buffers.
+   * - R7
+     - The kit flop resets on RESET_B low, so an AND of the outputs holds both flops in
+       reset.
+     - high
+     - NAND(up, dn) into a 150 to 250 ps delay into RESET_B.
+     - pump bench: up and dn widths in lock 451 / 450 ps at tt (641 / 631 slow, 338 / 338
+       fast), schematic.
+   * - R8
+     - A 2 mA NMOS-only tail gives 0.16 to 0.19 V a side; a divider sized on 0.4 V loses
+       its lock range.
+     - high
+     - Tail about 4.5 mA; the divider is sized and benched at the VCO's least swing.
+     - vco bench swing_min_mv 377 / 249 / 517 mV; the ilfd benches inject 250 mV behind
+       150 Ω.
+   * - R9
+     - A trimmed ring hides a dead VCO or an unlocked divider: fb counts the target either
+       way.
+     - high
+     - Prove injection after BAND (ring_code ±4 LSB must not move the count); lock needs a
+       steady phase sample as well as equal counts.
+     - Logic bench cases "VCO dead" and "injection too weak", each ending cal_fail = 1 and
+       locked = 0.
+   * - R10
+     - ilfd_quad at a default code measures an unlocked divider at slow, fast and once
+       extracted.
+     - high
+     - Each sample trims its code as the logic does and proves lock before it is measured.
+     - ilfd_quad prints per sample its code, detuning and lock.
+   * - R11
+     - The ring drifts 0.15 to 0.8 %/°C after trim; a warm-up can slip the divider.
+     - medium
+     - Lock range with margin for drift; lol re-acquires and re-calibrates after three
+       losses.
+     - Logic bench loss-of-lock case; the drift crossing (trim at one extreme, run at the
+       other) in ``make crossings``, outside CI.
+   * - R12
+     - The closed transistor loop may take 20 to 60 minutes a corner.
+     - medium
+     - Measured: the full run at tt is kept, slow and fast use the two-run form, each
+       figure naming its run.
+     - loop bench run_minutes and settling_on_transistors at each corner.
+   * - R13
+     - Nine mismatch samples at tt, 2.00 GHz: σ 2.7° a quadrature gap after the buffers
+       (worst 7.4°), 2.5° at the ring.
+     - high
+     - Ring and buffers sized for matching from the kit's Pelgrom coefficients to a
+       written error budget; matched fingers as separate instances or one wide device.
+     - ilfd_quad, 20 samples at tt, slow and fast, injected at 1.95, 2.00 and 2.05 GHz.
+   * - R14
+     - With no mismatch the buffers add 4.2° (tt) and 9.8° (slow) and 5.6 % of duty at
+       slow: their delay follows input amplitude.
+     - high
+     - A buffer whose delay does not follow input amplitude; I and Q amplitudes matched.
+     - ilfd bench quad_err_buf_deg and duty_err_pct at each corner; bufdiv bench delay
+       against amplitude.
+   * - R15
+     - CI took 60 minutes on 8 cores; a run on a loaded machine ran out of time.
+     - medium
+     - The tt loop runs only the cycles it needs (110); one ngspice process a mismatch
+       sample with a short trim and a stepped injection; the longest bench listed first.
+     - ``.ci/run`` prints its time; the README states it.
+   * - R16
+     - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
+       (zero near +11 ps, slope 1.4 × the DC current's).
+     - medium
+     - The model takes the pump's charge per cycle against phase over the step's range,
+       not the DC current.
+     - model bench pump curve at each lock point; the stretch row static_phase.
+   * - R17
+     - The review table was not where the specification keeps it.
+     - low
+     - Moved here, with severity.
+     - This table names R1 to R21 and S1 to S4.
+   * - R18
+     - On a fresh machine the README's two commands rely on packages that only CI
+       installs, and ``make loop`` runs for long without a word.
+     - low
+     - The make targets install what they use; long runs print progress.
+     - A fresh clone with an empty HOME running both commands: not run yet.
+   * - R19
+     - With the varactors' port as C2, K_vco of 46 to 67 MHz/V and the pump's gain near
+       lock at 1.2 to 1.4 × 200 µA put bandwidth near 4 MHz at the high-gain lock points.
+     - high
+     - Narrow K_vco's spread over the lock points and re-centre I_cp·R1·K_vco.
+     - model bench bw_mhz and peaking_db, worst over the lock points at each corner, with
+       each lock point's K_vco and pump gain printed.
+   * - R20
+     - The ring's code reaches only 1.23 × the slow trimmed current: an extracted ring at
+       0.8 of the schematic's speed ends at a rail code at slow.
+     - high
+     - A seventh code bit, injection scaled with the ring current.
+     - ilfd bench at slow with the ring nodes loaded to 0.45 and 0.8 of the schematic's
+       speed (``make ring-load``, outside CI, recorded).
+   * - R21
+     - The buffer offset rule (swing/60) leaves a worst case near 4.6° over 20 samples ×
+       4 gaps × 3 corners.
+     - high
+     - Budget the worst case as about 2.6 σ of a gap plus the systematic part: ≤ 1°
+       systematic, ≤ 0.5° a buffer edge, ≤ 0.5° of ring σ.
+     - ilfd_quad.
+   * - S1
+     - Quadrature and duty judged only at tt and 2.000 GHz miss a systematic error at
+       another corner or frequency.
+     - high
+     - 20 samples at every corner, injected at 1.95, 2.00 and 2.05 GHz, the worst
+       reported.
+     - ilfd_quad rows quadrature and duty at tt, slow and fast.
+   * - S2
+     - The lock sample could not see early feedback.
+     - high
+     - The PFD samples up 1.4 ns after ref and dn 1.4 ns after fb.
+     - pump bench rows lks_late and lks_early (1.0) and lks_in_lock (0.0) at tt, slow and
+       fast, schematic.
+   * - S3
+     - A one-count sampling ambiguity drops a good lock.
+     - medium
+     - LOCKED accepts ±1 ring count; lol only after several misses.
+     - Logic bench loss-of-lock case with the ambiguity present.
+   * - S4
+     - An acquire time-out abandons a good band; a retry has no time to settle.
+     - medium
+     - div5 leaves reset in phase with ref as preset ends; each attempt budgets settling
+       plus four windows.
+     - Logic bench starting-phase cases; model lock_us over starting phases.
