@@ -1,0 +1,525 @@
+// -----------------------------------------------------------------------------
+// cal_seq.sv   start-up, ring trim, band search, lock detect
+// -----------------------------------------------------------------------------
+// Times and windows are in clk_half cycles (15 ns). In lock the ring runs RATIO cycles
+// a clk_half cycle, so a window of W cycles should count RATIO x W ring cycles.
+
+module cal_seq #(
+  parameter int RATIO      = 10,
+  parameter int T_BIAS     = 32,
+  parameter int GAP        = 2,
+  parameter int W_TRIM     = 16,
+  parameter int T_VCO      = 6,
+  parameter int W_COARSE   = 32,
+  parameter int W_FINE     = 64,
+  parameter int W_PROOF    = 16,
+  parameter int PROOF_STEP = 4,
+  parameter int PROOF_TOL  = 12,
+  parameter int BAND_TOL   = 40,
+  parameter int T_ALIGN    = 4,
+  parameter int T_SETTLE   = 40,
+  parameter int W_LOCK     = 16,
+  parameter int N_LOCK     = 4,
+  parameter int LOCK_TOL   = 1,
+  parameter int MISS_LIMIT = 3,
+  parameter int LOSS_LIMIT = 3,
+  parameter int ACQ_TRIES  = 4
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // ---- registers
+  input  logic        enable,
+  input  logic        restart,
+  input  logic        ring_ovr,
+  input  logic        band_ovr,
+  input  logic [7:0]  trim_offset,
+
+  // ---- plant
+  input  logic        lks,
+  output logic [6:0]  ring_code,
+  output logic [3:0]  band,
+  output logic        bias_en,
+  output logic        vco_en,
+  output logic        cp_en,
+  output logic        preset,
+  output logic        div_rstb,
+
+  // ---- meter
+  output logic        meas_start,
+  output logic [6:0]  meas_len,
+  input  logic        meas_done,
+  input  logic [12:0] meas_count,
+
+  // ---- status
+  output logic [2:0]  state_code,
+  output logic        locked,
+  output logic        lol,
+  output logic        cal_fail,
+  output logic [4:0]  fail_cause,
+  output logic [1:0]  losses,
+  output logic        loss_event,
+  output logic        recal_event
+);
+
+  localparam logic [6:0] RING_TOP = 7'd127;
+  localparam logic [3:0] BAND_TOP = 4'd15;
+
+  // fixed-point targets: trim error is 1024 x count - RATIO x W_TRIM x (1024 + offset)
+  localparam int TRIM_UNIT  = RATIO * W_TRIM;
+  localparam int TRIM_TOL   = TRIM_UNIT * 64;
+  localparam int BAND_AIM   = RATIO * W_FINE;
+  localparam int PROOF_GAIN = W_FINE / W_PROOF;
+  localparam int LOCK_AIM   = RATIO * W_LOCK;
+
+  // fail causes
+  localparam int F_TRIM_RAIL = 0;
+  localparam int F_BAND_RAIL = 1;
+  localparam int F_INJECTION = 2;
+  localparam int F_TOLERANCE = 3;
+  localparam int F_NO_LOCK   = 4;
+
+  typedef enum logic [3:0] {
+    IDLE, BIAS, TRIM, TRIM_END, VCO_START, BAND, BAND_END, REMEASURE, NEAREST,
+    PROOF, ALIGN, SETTLE, ACQUIRE, LOCKED, FAIL
+  } state_t;
+
+  typedef enum logic [1:0] {M_IDLE, M_GAP, M_RUN} meas_t;
+
+  state_t state;
+  meas_t  mphase;
+
+  logic [9:0] dwell;
+  logic [1:0] gap_left;
+  logic [2:0] bit_idx;
+  logic       have_keep, have_rej, keep_coarse, rej_coarse;
+  logic       remeasure_rej, proof_up, window_bad, lks_seen;
+  logic [6:0] ring_base;
+  logic [2:0] windows;
+  logic [1:0] misses;
+  logic [2:0] attempts;
+
+  logic signed [24:0] trim_err, trim_keep, trim_rej;
+  logic signed [15:0] band_err, band_keep, band_rej, band_fin, proof_err, lock_err, err_sum;
+
+  // ---- errors of the count just measured -------------------------------------------
+  logic        coarse;
+  logic [24:0] trim_aim;
+
+  assign coarse   = (state == BAND) && (bit_idx >= 2);
+  assign trim_aim = 25'(TRIM_UNIT) * (25'd1024 + 25'(trim_offset));
+  assign trim_err = $signed({2'b00, meas_count, 10'd0}) - $signed(trim_aim);
+  assign band_err = (coarse ? $signed({2'b00, meas_count, 1'b0}) : $signed({3'b000, meas_count}))
+                    - 16'(BAND_AIM);
+  assign proof_err = $signed(16'(PROOF_GAIN) * {3'b000, meas_count}) - 16'(BAND_AIM) - band_fin;
+  assign lock_err  = $signed({3'b000, meas_count}) - 16'(LOCK_AIM);
+
+  function automatic logic [24:0] mag25(input logic signed [24:0] v);
+    return v < 0 ? -v : v;
+  endfunction
+
+  function automatic logic [15:0] mag16(input logic signed [15:0] v);
+    return v < 0 ? -v : v;
+  endfunction
+
+  // ---- nearest of the two codes that straddle the target ----------------------------
+  logic       trim_next, band_next;
+  logic [6:0] trim_final;
+  logic [3:0] band_final;
+  logic signed [24:0] trim_fin;
+
+  assign trim_next  = mag25(trim_rej) < mag25(trim_keep);
+  assign trim_final = trim_next ? ring_code + 1'b1 : ring_code;
+  assign trim_fin   = trim_next ? trim_rej : trim_keep;
+  assign band_next  = mag16(band_rej) < mag16(band_keep);
+  assign band_final = band_next ? band + 1'b1 : band;
+
+  logic lock_ok;
+  assign lock_ok = (mag16(lock_err) <= 16'(LOCK_TOL)) && !lks_seen && !lks;
+
+  // ---- sequencer --------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      mphase       <= M_IDLE;
+      dwell        <= '0;
+      gap_left     <= '0;
+      bit_idx      <= '0;
+      ring_code    <= '0;
+      ring_base    <= '0;
+      band         <= '0;
+      have_keep    <= 1'b0;
+      have_rej     <= 1'b0;
+      keep_coarse  <= 1'b0;
+      rej_coarse   <= 1'b0;
+      remeasure_rej <= 1'b0;
+      proof_up     <= 1'b0;
+      trim_keep    <= '0;
+      trim_rej     <= '0;
+      band_keep    <= '0;
+      band_rej     <= '0;
+      band_fin     <= '0;
+      err_sum      <= '0;
+      window_bad   <= 1'b0;
+      lks_seen     <= 1'b0;
+      windows      <= '0;
+      misses       <= '0;
+      attempts     <= '0;
+      losses       <= '0;
+      lol          <= 1'b0;
+      fail_cause   <= '0;
+      meas_start   <= 1'b0;
+      meas_len     <= '0;
+      loss_event   <= 1'b0;
+      recal_event  <= 1'b0;
+    end else begin
+      meas_start  <= 1'b0;
+      loss_event  <= 1'b0;
+      recal_event <= 1'b0;
+      dwell       <= dwell + 1'b1;
+
+      // measurement: settle, then one window
+      if (mphase == M_GAP) begin
+        if (gap_left == 0) begin
+          meas_start <= 1'b1;
+          mphase     <= M_RUN;
+          lks_seen   <= 1'b0;
+        end else begin
+          gap_left <= gap_left - 1'b1;
+        end
+      end
+      if (mphase == M_RUN && lks) lks_seen <= 1'b1;
+
+      if (!enable) begin
+        state  <= IDLE;
+        mphase <= M_IDLE;
+      end else if (restart) begin
+        state      <= BIAS;
+        dwell      <= '0;
+        mphase     <= M_IDLE;
+        fail_cause <= '0;
+        losses     <= '0;
+        lol        <= 1'b0;
+      end else begin
+        case (state)
+
+          IDLE: begin
+            state      <= BIAS;
+            dwell      <= '0;
+            fail_cause <= '0;
+          end
+
+          // ---- bias start-up
+          BIAS:
+            if (dwell == 10'(T_BIAS - 1)) begin
+              if (ring_ovr) begin
+                state <= VCO_START;
+              end else begin
+                state     <= TRIM;
+                bit_idx   <= 3'd6;
+                ring_code <= 7'b100_0000;
+                have_keep <= 1'b0;
+                have_rej  <= 1'b0;
+                mphase    <= M_GAP;
+                gap_left  <= 2'(GAP);
+                meas_len  <= 7'(W_TRIM);
+              end
+              dwell <= '0;
+            end
+
+          // ---- ring trim: SAR, a bit kept while the ring is not faster than the aim
+          TRIM:
+            if (mphase == M_RUN && meas_done) begin
+              if (trim_err <= 0) begin
+                trim_keep <= trim_err;
+                have_keep <= 1'b1;
+              end else begin
+                trim_rej  <= trim_err;
+                have_rej  <= 1'b1;
+                ring_code[bit_idx] <= 1'b0;
+              end
+              if (bit_idx == 0) begin
+                state  <= TRIM_END;
+                mphase <= M_IDLE;
+              end else begin
+                ring_code[bit_idx - 1'b1] <= 1'b1;
+                bit_idx  <= bit_idx - 1'b1;
+                mphase   <= M_GAP;
+                gap_left <= 2'(GAP);
+              end
+            end
+
+          TRIM_END: begin
+            dwell <= '0;
+            if (!have_keep || !have_rej || trim_final == 0 || trim_final == RING_TOP) begin
+              state <= FAIL;
+              fail_cause[F_TRIM_RAIL] <= 1'b1;
+            end else if (mag25(trim_fin) > 25'(TRIM_TOL)) begin
+              state <= FAIL;
+              fail_cause[F_TOLERANCE] <= 1'b1;
+            end else begin
+              ring_code <= trim_final;
+              state     <= VCO_START;
+            end
+          end
+
+          // ---- oscillator start, preset held
+          VCO_START:
+            if (dwell == 10'(T_VCO - 1)) begin
+              dwell     <= '0;
+              ring_base <= ring_code;
+              have_keep <= 1'b0;
+              have_rej  <= 1'b0;
+              mphase    <= M_GAP;
+              gap_left  <= 2'(GAP);
+              if (band_ovr) begin
+                state         <= REMEASURE;
+                remeasure_rej <= 1'b0;
+                meas_len      <= 7'(W_FINE);
+              end else begin
+                state    <= BAND;
+                bit_idx  <= 3'd3;
+                band     <= 4'b1000;
+                meas_len <= 7'(W_COARSE);
+              end
+            end
+
+          // ---- band search: SAR, a bit kept while the oscillator is not slower than 15 f_ref
+          BAND:
+            if (mphase == M_RUN && meas_done) begin
+              if (band_err >= 0) begin
+                band_keep   <= band_err;
+                keep_coarse <= coarse;
+                have_keep   <= 1'b1;
+              end else begin
+                band_rej   <= band_err;
+                rej_coarse <= coarse;
+                have_rej   <= 1'b1;
+                band[bit_idx] <= 1'b0;
+              end
+              if (bit_idx == 0) begin
+                state  <= BAND_END;
+                mphase <= M_IDLE;
+              end else begin
+                band[bit_idx - 1'b1] <= 1'b1;
+                bit_idx  <= bit_idx - 1'b1;
+                mphase   <= M_GAP;
+                gap_left <= 2'(GAP);
+                meas_len <= (bit_idx - 1'b1 >= 2) ? 7'(W_COARSE) : 7'(W_FINE);
+              end
+            end
+
+          // a neighbour last measured in a short window is measured again in a long one
+          BAND_END:
+            if (!have_keep || !have_rej) begin
+              state <= FAIL;
+              fail_cause[F_BAND_RAIL] <= 1'b1;
+            end else if (keep_coarse || rej_coarse) begin
+              state         <= REMEASURE;
+              remeasure_rej <= rej_coarse;
+              if (rej_coarse) band <= band + 1'b1;
+              mphase   <= M_GAP;
+              gap_left <= 2'(GAP);
+              meas_len <= 7'(W_FINE);
+            end else begin
+              state <= NEAREST;
+            end
+
+          REMEASURE:
+            if (mphase == M_RUN && meas_done) begin
+              mphase <= M_IDLE;
+              if (band_ovr) begin
+                band_fin <= band_err;
+                dwell    <= '0;
+                if (ring_ovr) state <= ALIGN;
+                else          state <= PROOF;
+                if (!ring_ovr) begin
+                  proof_up  <= 1'b0;
+                  ring_code <= (ring_base > 7'(PROOF_STEP)) ? ring_base - 7'(PROOF_STEP) : 7'd0;
+                  mphase    <= M_GAP;
+                  gap_left  <= 2'(GAP);
+                  meas_len  <= 7'(W_PROOF);
+                end
+              end else begin
+                state <= NEAREST;
+                if (remeasure_rej) begin
+                  band_rej <= band_err;
+                  band     <= band - 1'b1;
+                end else begin
+                  band_keep <= band_err;
+                end
+              end
+            end
+
+          NEAREST: begin
+            dwell <= '0;
+            if (band_final == 0 || band_final == BAND_TOP) begin
+              state <= FAIL;
+              fail_cause[F_BAND_RAIL] <= 1'b1;
+            end else if (mag16(band_next ? band_rej : band_keep) > 16'(BAND_TOL)) begin
+              state <= FAIL;
+              fail_cause[F_TOLERANCE] <= 1'b1;
+            end else begin
+              band     <= band_final;
+              band_fin <= band_next ? band_rej : band_keep;
+              if (ring_ovr) begin
+                state <= ALIGN;
+              end else begin
+                state     <= PROOF;
+                proof_up  <= 1'b0;
+                ring_code <= (ring_base > 7'(PROOF_STEP)) ? ring_base - 7'(PROOF_STEP) : 7'd0;
+                mphase    <= M_GAP;
+                gap_left  <= 2'(GAP);
+                meas_len  <= 7'(W_PROOF);
+              end
+            end
+          end
+
+          // ---- injection proof: the ring code moved +-PROOF_STEP must not move the count
+          PROOF:
+            if (mphase == M_RUN && meas_done) begin
+              if (mag16(proof_err) > 16'(PROOF_TOL)) begin
+                state     <= FAIL;
+                mphase    <= M_IDLE;
+                ring_code <= ring_base;
+                fail_cause[F_INJECTION] <= 1'b1;
+              end else if (!proof_up) begin
+                proof_up  <= 1'b1;
+                ring_code <= (ring_base < RING_TOP - 7'(PROOF_STEP)) ? ring_base + 7'(PROOF_STEP)
+                                                                    : RING_TOP;
+                mphase    <= M_GAP;
+                gap_left  <= 2'(GAP);
+              end else begin
+                ring_code <= ring_base;
+                mphase    <= M_IDLE;
+                state     <= ALIGN;
+                dwell     <= '0;
+                attempts  <= '0;
+              end
+            end
+
+          // ---- div5 held in reset under preset; both released together
+          ALIGN:
+            if (dwell == 10'(T_ALIGN - 1)) begin
+              state <= SETTLE;
+              dwell <= '0;
+            end
+
+          SETTLE:
+            if (dwell == 10'(T_SETTLE - 1)) begin
+              state      <= ACQUIRE;
+              windows    <= '0;
+              window_bad <= 1'b0;
+              err_sum    <= '0;
+              mphase     <= M_GAP;
+              gap_left   <= '0;
+              meas_len   <= 7'(W_LOCK);
+            end
+
+          // ---- lock: N_LOCK windows within LOCK_TOL of the aim, lks low throughout
+          ACQUIRE:
+            if (mphase == M_RUN && meas_done) begin
+              err_sum <= err_sum + lock_err;
+              if (windows != 3'(N_LOCK - 1)) begin
+                windows    <= windows + 1'b1;
+                window_bad <= window_bad || !lock_ok;
+                mphase     <= M_GAP;
+                gap_left   <= '0;
+              end else if (!window_bad && lock_ok) begin
+                state  <= LOCKED;
+                misses <= '0;
+                lol    <= 1'b0;
+                mphase <= M_GAP;
+                gap_left <= '0;
+              end else begin
+                mphase <= M_IDLE;
+                dwell  <= '0;
+                if (attempts == 3'(ACQ_TRIES - 1)) begin
+                  state <= FAIL;
+                  fail_cause[F_NO_LOCK] <= 1'b1;
+                end else if (!band_ovr && (err_sum + lock_err) > 0 && band == BAND_TOP - 1'b1 ||
+                             !band_ovr && (err_sum + lock_err) < 0 && band == 4'd1) begin
+                  state <= FAIL;
+                  fail_cause[F_BAND_RAIL] <= 1'b1;
+                end else begin
+                  state    <= ALIGN;
+                  attempts <= attempts + 1'b1;
+                  if (!band_ovr && (err_sum + lock_err) > 0) band <= band + 1'b1;
+                  if (!band_ovr && (err_sum + lock_err) < 0) band <= band - 1'b1;
+                end
+              end
+            end
+
+          // ---- lock kept: MISS_LIMIT windows missed in a row lose it
+          LOCKED:
+            if (mphase == M_RUN && meas_done) begin
+              mphase   <= M_GAP;
+              gap_left <= '0;
+              if (lock_ok) begin
+                misses <= '0;
+              end else if (misses != 2'(MISS_LIMIT - 1)) begin
+                misses <= misses + 1'b1;
+              end else begin
+                loss_event <= 1'b1;
+                lol        <= 1'b1;
+                mphase     <= M_IDLE;
+                dwell      <= '0;
+                if (losses == 2'(LOSS_LIMIT - 1)) begin
+                  losses      <= '0;
+                  recal_event <= 1'b1;
+                  state       <= TRIM;
+                  bit_idx     <= 3'd6;
+                  ring_code   <= 7'b100_0000;
+                  have_keep   <= 1'b0;
+                  have_rej    <= 1'b0;
+                  mphase      <= M_GAP;
+                  gap_left    <= 2'(GAP);
+                  meas_len    <= 7'(W_TRIM);
+                end else begin
+                  losses   <= losses + 1'b1;
+                  attempts <= '0;
+                  state    <= ALIGN;
+                end
+              end
+            end
+
+          FAIL: ;
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+  // ---- controls and status by state ---------------------------------------------------
+  always_comb begin
+    bias_en  = 1'b1;
+    vco_en   = 1'b1;
+    cp_en    = 1'b0;
+    preset   = 1'b1;
+    div_rstb = 1'b1;
+    case (state)
+      IDLE:                 begin bias_en = 1'b0; vco_en = 1'b0; div_rstb = 1'b0; end
+      BIAS:                 begin vco_en = 1'b0; div_rstb = 1'b0; end
+      TRIM, TRIM_END:       vco_en = 1'b0;
+      ALIGN:                div_rstb = 1'b0;
+      SETTLE, ACQUIRE, LOCKED: begin cp_en = 1'b1; preset = 1'b0; end
+      FAIL:                 begin vco_en = 1'b0; div_rstb = 1'b0; end
+      default: ;
+    endcase
+  end
+
+  always_comb
+    case (state)
+      IDLE:                                              state_code = 3'd0;
+      BIAS:                                              state_code = 3'd1;
+      TRIM, TRIM_END:                                    state_code = 3'd2;
+      VCO_START, BAND, BAND_END, REMEASURE, NEAREST, PROOF: state_code = 3'd3;
+      ALIGN, SETTLE, ACQUIRE:                            state_code = 3'd4;
+      LOCKED:                                            state_code = 3'd5;
+      default:                                           state_code = 3'd6;
+    endcase
+
+  assign locked   = (state == LOCKED);
+  assign cal_fail = (state == FAIL);
+
+endmodule
