@@ -6,10 +6,10 @@
 
 module cal_seq #(
   parameter int RATIO      = 10,
-  parameter int T_BIAS     = 32,
-  parameter int GAP        = 2,
-  parameter int W_TRIM     = 16,
-  parameter int T_VCO      = 6,
+  parameter int T_BIAS     = 28,
+  parameter int GAP        = 0,
+  parameter int W_TRIM     = 14,
+  parameter int T_VCO      = 4,
   parameter int W_COARSE   = 32,
   parameter int W_FINE     = 64,
   parameter int W_PROOF    = 16,
@@ -17,13 +17,13 @@ module cal_seq #(
   parameter int PROOF_TOL  = 12,
   parameter int BAND_TOL   = 40,
   parameter int T_ALIGN    = 4,
-  parameter int T_SETTLE   = 40,
-  parameter int W_LOCK     = 16,
+  parameter int T_SETTLE   = 30,
+  parameter int W_LOCK     = 14,
   parameter int N_LOCK     = 4,
   parameter int LOCK_TOL   = 1,
   parameter int MISS_LIMIT = 3,
   parameter int LOSS_LIMIT = 3,
-  parameter int ACQ_TRIES  = 4
+  parameter int ACQ_TRIES  = 6
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -95,6 +95,7 @@ module cal_seq #(
   logic       have_keep, have_rej, keep_coarse, rej_coarse;
   logic       remeasure_rej, proof_up, window_bad, lks_seen;
   logic [6:0] ring_base;
+  logic [3:0] band_cal, band_alt, band_prev;
   logic [2:0] windows;
   logic [1:0] misses;
   logic [2:0] attempts;
@@ -134,6 +135,20 @@ module cal_seq #(
   assign band_next  = mag16(band_rej) < mag16(band_keep);
   assign band_final = band_next ? band + 1'b1 : band;
 
+  // A failed attempt steps the band toward the count's sign. With no sign, or a sign that
+  // would return to the band just left (a lock point at the window's edge, where vctrl winds
+  // up on a rail), it goes back to the searched band, or from there to the other band that
+  // straddles the target.
+  logic signed [15:0] attempt_err;
+  logic [3:0]         band_toward, band_step;
+
+  assign attempt_err = err_sum + lock_err;
+  assign band_toward = (attempt_err > 0) ? band + 1'b1 : band - 1'b1;
+  always_comb
+    if (attempt_err != 0 && band_toward != band_prev) band_step = band_toward;
+    else if (band != band_cal)                         band_step = band_cal;
+    else                                               band_step = band_alt;
+
   logic lock_ok;
   assign lock_ok = (mag16(lock_err) <= 16'(LOCK_TOL)) && !lks_seen && !lks;
 
@@ -148,6 +163,9 @@ module cal_seq #(
       ring_code    <= '0;
       ring_base    <= '0;
       band         <= '0;
+      band_cal     <= '0;
+      band_alt     <= '0;
+      band_prev    <= '0;
       have_keep    <= 1'b0;
       have_rej     <= 1'b0;
       keep_coarse  <= 1'b0;
@@ -361,6 +379,9 @@ module cal_seq #(
               fail_cause[F_TOLERANCE] <= 1'b1;
             end else begin
               band     <= band_final;
+              band_cal <= band_final;
+              band_prev <= band_final;
+              band_alt <= band_next ? band : band + 1'b1;
               band_fin <= band_next ? band_rej : band_keep;
               if (ring_ovr) begin
                 state <= ALIGN;
@@ -437,15 +458,17 @@ module cal_seq #(
                 if (attempts == 3'(ACQ_TRIES - 1)) begin
                   state <= FAIL;
                   fail_cause[F_NO_LOCK] <= 1'b1;
-                end else if (!band_ovr && (err_sum + lock_err) > 0 && band == BAND_TOP - 1'b1 ||
-                             !band_ovr && (err_sum + lock_err) < 0 && band == 4'd1) begin
+                end else if (band_ovr) begin
+                  state    <= ALIGN;
+                  attempts <= attempts + 1'b1;
+                end else if (band_step == 0 || band_step == BAND_TOP) begin
                   state <= FAIL;
                   fail_cause[F_BAND_RAIL] <= 1'b1;
                 end else begin
-                  state    <= ALIGN;
-                  attempts <= attempts + 1'b1;
-                  if (!band_ovr && (err_sum + lock_err) > 0) band <= band + 1'b1;
-                  if (!band_ovr && (err_sum + lock_err) < 0) band <= band - 1'b1;
+                  state     <= ALIGN;
+                  attempts  <= attempts + 1'b1;
+                  band      <= band_step;
+                  band_prev <= band;
                 end
               end
             end
@@ -476,9 +499,10 @@ module cal_seq #(
                   gap_left    <= 2'(GAP);
                   meas_len    <= 7'(W_TRIM);
                 end else begin
-                  losses   <= losses + 1'b1;
-                  attempts <= '0;
-                  state    <= ALIGN;
+                  losses    <= losses + 1'b1;
+                  attempts  <= '0;
+                  band_prev <= band;
+                  state     <= ALIGN;
                 end
               end
             end

@@ -1,0 +1,250 @@
+# ------------------------------------------------------------------------------
+# calibration.py   the logic's calibration run on a Plant
+# ------------------------------------------------------------------------------
+"""The sequencer of rtl/cal_seq.sv, state for state and window for window.
+
+Time runs in clk_half edges (two reference cycles). Counts are ring edges between two
+edges' samples; the loop moves once a reference cycle (model.plant.Loop).
+"""
+import math
+from typing import NamedTuple
+
+from model.plant import Loop
+
+# ---- the sequencer's parameters (rtl/cal_seq.sv), clk_half cycles ------------------
+RATIO = 10
+T_BIAS = 28
+GAP = 0
+W_TRIM = 14
+T_VCO = 4
+W_COARSE = 32
+W_FINE = 64
+W_PROOF = 16
+PROOF_STEP = 4
+PROOF_TOL = 12
+BAND_TOL = 40
+T_ALIGN = 4
+T_SETTLE = 30
+W_LOCK = 14
+N_LOCK = 4
+LOCK_TOL = 1
+ACQ_TRIES = 6
+TRIM_OFFSET = 67            # 1/1024 units: the trim-offset register's reset value
+RING_TOP = 127
+BAND_TOP = 15
+
+# ---- latencies ------------------------------------------------------------------------
+# A window opens GAP + 2 edges after its codes are set and its count is acted on 3 edges
+# after it closes. The sequencer's first edge comes 7 reference cycles after reset, and
+# an output follows half a reference cycle after its edge.
+OPEN_LAG = GAP + 2
+DONE_LAG = 3
+START_REF_CYCLES = 7
+
+FAIL_CAUSES = ("trim_rail", "band_rail", "injection", "tolerance", "no_lock")
+
+
+class Lock(NamedTuple):
+    us: float                  # reset to locked; inf when calibration fails
+    ring_code: int
+    band: int
+    cal_fail: bool
+    cause: str                 # '' or one of FAIL_CAUSES
+    vctrl: float               # at lock
+
+
+class _Run:
+    """The plant under the sequencer's controls, stepped a clk_half edge at a time."""
+
+    def __init__(self, plant, start_phase_deg):
+        self.p = plant
+        self.loop = Loop(plant)
+        self.edges = 0
+        self.position = start_phase_deg / 360.0       # ring cycles
+        self.code = 0
+        self.band = 0
+        self.bias = self.vco = self.cp = self.div_run = False
+        self.preset = True
+        self.theta = None
+        self.lks_history = []
+
+    def ring(self):
+        if not self.bias:
+            return 0.0
+        return self.p.ring(self.code, self.band, self.loop.vctrl, self.vco)
+
+    def ref_cycle(self):
+        p = self.p
+        if self.preset:
+            self.loop.preset()
+        f = self.ring()
+        if self.cp and self.theta is not None:
+            self.loop.cycle(self.theta)
+            f = self.ring()
+            self.lks_history.append(self.loop.lks(self.theta))
+            self.theta += (p.n_div5 / f if f > 0 else 2 * p.t_ref) - p.t_ref
+        else:
+            self.lks_history.append(True)
+        self.position += f * p.t_ref
+
+    def advance(self, edges):
+        for _ in range(edges):
+            self.ref_cycle()
+            self.ref_cycle()
+            self.edges += 1
+
+    def measure(self, length):
+        """A window set now: (count, lks seen high)."""
+        self.advance(OPEN_LAG)
+        first = math.floor(self.position)
+        mark = len(self.lks_history)
+        self.advance(length)
+        count = math.floor(self.position) - first
+        self.advance(DONE_LAG)
+        return count, any(self.lks_history[mark:])
+
+    def release(self):
+        """div5 and preset released half a reference cycle before a ref edge: fb's first
+        edge comes two ring edges and the divider's delay after."""
+        p = self.p
+        f = self.ring()
+        ahead = f * p.t_ref / 2
+        fraction = (self.position + ahead) % 1.0
+        self.theta = (2.0 - fraction) / f + p.fb_delay - p.t_ref / 2
+        self.preset, self.cp, self.div_run = False, True, True
+
+
+def _sar(bits, measure, keep_if):
+    """Successive approximation: returns the code and the errors of the last kept and the
+    last rejected trial (None where there was none) with their windows."""
+    code = 0
+    keep = reject = None
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        error, window = measure(trial, bit)
+        if keep_if(error):
+            code, keep = trial, (error, window)
+        else:
+            reject = (error, window)
+    return code, keep, reject
+
+
+def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0):
+    """Reset to LOCKED or FAIL, as the logic does it. Returns a Lock."""
+    run = _Run(plant, start_phase_deg)
+    limit_edges = int(limit_us * 1e-6 / (2 * plant.t_ref))
+
+    def result(cause=""):
+        us = math.inf
+        if not cause:
+            us = (START_REF_CYCLES + 2 * run.edges + 0.5) * plant.t_ref * 1e6
+        return Lock(us, run.code, run.band, bool(cause), cause, run.loop.vctrl)
+
+    # ---- bias
+    run.advance(1)
+    run.bias = True
+    run.advance(T_BIAS)
+
+    # ---- ring trim, VCO off
+    run.div_run = True
+    aim = RATIO * W_TRIM * (1024 + trim_offset)
+
+    def trim_trial(code, bit):
+        run.code = code
+        count, _ = run.measure(W_TRIM)
+        return 1024 * count - aim, W_TRIM
+
+    code, keep, reject = _sar(7, trim_trial, lambda e: e <= 0)
+    run.code = code
+    run.advance(1)
+    if keep is None or reject is None:
+        return result("trim_rail")
+    if abs(reject[0]) < abs(keep[0]):
+        code, error = code + 1, reject[0]
+    else:
+        error = keep[0]
+    run.code = code
+    if code in (0, RING_TOP):
+        return result("trim_rail")
+    if abs(error) > RATIO * W_TRIM * 64:
+        return result("tolerance")
+    base = code
+
+    # ---- band search, VCO on, preset held
+    run.vco = True
+    run.advance(T_VCO)
+
+    def band_count(band, window):
+        run.band = band
+        count, _ = run.measure(window)
+        return count * (W_FINE // window) - RATIO * W_FINE
+
+    def band_trial(band, bit):
+        window = W_COARSE if bit >= 2 else W_FINE
+        return band_count(band, window), window
+
+    band, keep, reject = _sar(4, band_trial, lambda e: e >= 0)
+    run.band = band
+    run.advance(1)
+    if keep is None or reject is None:
+        return result("band_rail")
+    if keep[1] != W_FINE:
+        keep = (band_count(band, W_FINE), W_FINE)
+    elif reject[1] != W_FINE:
+        reject = (band_count(band + 1, W_FINE), W_FINE)
+        run.band = band
+    run.advance(1)
+    if abs(reject[0]) < abs(keep[0]):
+        band, error, other = band + 1, reject[0], band
+    else:
+        error, other = keep[0], band + 1
+    run.band = band
+    if band in (0, BAND_TOP):
+        return result("band_rail")
+    if abs(error) > BAND_TOL:
+        return result("tolerance")
+
+    # ---- injection proof: the ring code moved either way must not move the count
+    for trial in (max(base - PROOF_STEP, 0), min(base + PROOF_STEP, RING_TOP)):
+        run.code = trial
+        count, _ = run.measure(W_PROOF)
+        if abs(count * (W_FINE // W_PROOF) - RATIO * W_FINE - error) > PROOF_TOL:
+            run.code = base
+            return result("injection")
+    run.code = base
+
+    # ---- acquire: align, settle, then N_LOCK windows
+    attempts = 0
+    previous = band
+    while run.edges < limit_edges:
+        run.cp, run.theta = False, None
+        run.preset, run.div_run = True, False
+        run.advance(T_ALIGN)
+        run.release()
+        run.advance(T_SETTLE)
+        good = True
+        error_sum = 0
+        for _ in range(N_LOCK):
+            count, lks_seen = run.measure(W_LOCK)
+            error = count - RATIO * W_LOCK
+            error_sum += error
+            good = good and abs(error) <= LOCK_TOL and not lks_seen
+        if good:
+            return result()
+        if attempts == ACQ_TRIES - 1:
+            return result("no_lock")
+        # toward the count's sign; with none, or back to the band just left, to the
+        # searched band or from there to the other band that straddles the target
+        step = run.band + (1 if error_sum > 0 else -1)
+        if not error_sum or step == previous:
+            step = band if run.band != band else other
+        if step in (0, BAND_TOP):
+            return result("band_rail")
+        previous, run.band = run.band, step
+        attempts += 1
+    return result("no_lock")
+
+
+def lock_time_us(plant, start_phase_deg):
+    """Reset to locked, in us, with the final codes: a Lock (us is inf on a failure)."""
+    return calibrate(plant, start_phase_deg)

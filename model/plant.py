@@ -1,0 +1,171 @@
+# ------------------------------------------------------------------------------
+# plant.py   the analog loop as the logic sees it
+# ------------------------------------------------------------------------------
+"""Ring, oscillator bands, divider lock and the loop's phase, per reference cycle.
+
+Frequencies in Hz, times in s, voltages in V. Every figure comes from the caller (a
+corner file of tests/cases/ or the model bench's block runs).
+"""
+import math
+import tomllib
+from dataclasses import dataclass, fields, replace
+
+
+@dataclass(frozen=True)
+class Plant:
+    # ---- reference and division
+    f_ref: float               # reference
+    n_ilfd: int                # ring cycles a VCO cycle: 1/3
+    n_div5: int                # ring cycles an fb cycle
+
+    # ---- ring free-run: f = f_code * ((units + code) / (units + code_at))^exponent
+    ring_f_at: float
+    ring_code_at: int
+    ring_units: float
+    ring_exponent: float
+    ring_speed: float          # layout or drift factor on every code
+
+    # ---- divider lock: f_inj within [low, high] x n_ilfd x free-run
+    lock_low: float
+    lock_high: float
+    injection: float           # scales the lock range about the free-run (1 as measured)
+
+    # ---- oscillator: f = f_top / sqrt(1 + band_step x band) + K(band) (v - v_mid)
+    vco_f_top: float
+    band_step: float
+    kvco_top: float            # K at band 0, Hz/V
+    kvco_bottom: float         # K at band 15
+    v_mid: float
+    v_low: float               # tuning window: the pump's compliance
+    v_high: float
+    vco_alive: bool
+
+    # ---- pump and filter
+    icp: float
+    pump_gain: float           # charge against phase over I_cp
+    r1: float
+    c1: float
+    c2: float
+
+    # ---- PFD and divider timing
+    lks_window: float          # lks high beyond this phase error
+    fb_delay: float            # ring edge to fb edge (buffer and div5)
+
+    @classmethod
+    def from_file(cls, path, **changes):
+        with open(path, "rb") as f:
+            table = tomllib.load(f)
+        values = {}
+        for group in table.values():
+            if isinstance(group, dict):
+                values.update(group)
+        names = {f.name for f in fields(cls)}
+        missing = names - values.keys()
+        unknown = values.keys() - names
+        if missing or unknown:
+            raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+        return replace(cls(**values), **changes)
+
+    def but(self, **changes):
+        return replace(self, **changes)
+
+    # ---- ring and oscillator ------------------------------------------------------
+    @property
+    def t_ref(self):
+        return 1.0 / self.f_ref
+
+    @property
+    def ring_aim(self):
+        """Ring frequency in lock: f_ref x N / n_ilfd."""
+        return self.f_ref * self.n_div5
+
+    def ring_free(self, code):
+        ratio = (self.ring_units + code) / (self.ring_units + self.ring_code_at)
+        return self.ring_speed * self.ring_f_at * ratio ** self.ring_exponent
+
+    def kvco(self, band):
+        return self.kvco_top + (self.kvco_bottom - self.kvco_top) * band / 15.0
+
+    def band_centre(self, band):
+        """Oscillator at v_mid in a band (a higher band has more MIM, so it is slower)."""
+        return self.vco_f_top / math.sqrt(1.0 + self.band_step * band)
+
+    def vco(self, band, vctrl):
+        if not self.vco_alive:
+            return 0.0
+        v = min(max(vctrl, self.v_low), self.v_high)
+        return self.band_centre(band) + self.kvco(band) * (v - self.v_mid)
+
+    def injected(self, code, f_vco):
+        """Does the divider lock to f_vco at this code?"""
+        if f_vco <= 0.0:
+            return False
+        centre = self.n_ilfd * self.ring_free(code)
+        low = 1.0 - (1.0 - self.lock_low) * self.injection
+        high = 1.0 + (self.lock_high - 1.0) * self.injection
+        return low * centre <= f_vco <= high * centre
+
+    def ring(self, code, band, vctrl, vco_on):
+        """Ring frequency: the oscillator's /3 when injected, else its free-run."""
+        f_vco = self.vco(band, vctrl) if vco_on else 0.0
+        if self.injected(code, f_vco):
+            return f_vco / self.n_ilfd
+        return self.ring_free(code)
+
+    # ---- loop filter ------------------------------------------------------------------
+    # C1 in series with R1, C2 across both. q = C1 v1 + C2 v2 and d = v2 - v1 obey
+    # dq/dt = i and dd/dt = i / C2 - d / tau, tau = R1 C1 C2 / (C1 + C2).
+    @property
+    def tau(self):
+        return self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
+
+
+class Loop:
+    """Filter state and the pump's charge per reference cycle."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.q = 0.0
+        self.d = 0.0
+        self.preset()
+
+    def preset(self):
+        p = self.plant
+        self.q = (p.c1 + p.c2) * p.v_mid
+        self.d = 0.0
+
+    @property
+    def vctrl(self):
+        p = self.plant
+        return (self.q + p.c1 * self.d) / (p.c1 + p.c2)
+
+    def kick(self, dv):
+        """A step on vctrl (C2's node alone)."""
+        p = self.plant
+        self.q += p.c2 * dv
+        self.d += dv
+
+    def _hold(self, i, t):
+        p = self.plant
+        if t <= 0.0:
+            return
+        d_end = i * p.tau / p.c2
+        self.q += i * t
+        self.d = d_end + (self.d - d_end) * math.exp(-t / p.tau)
+
+    def cycle(self, theta):
+        """One reference cycle: the pump on for |theta| (fb late is positive: up), then off.
+        A tri-state PFD saturates at one reference period and keeps its sign."""
+        p = self.plant
+        width = min(abs(theta), p.t_ref)
+        i = math.copysign(p.icp * p.pump_gain, theta) if theta else 0.0
+        self._hold(i, width)
+        self._hold(0.0, p.t_ref - width)
+        # the pump cannot drive vctrl past its rails
+        v = self.vctrl
+        limit = min(max(v, 0.0), 2.0 * p.v_mid)
+        if limit != v:
+            self.q += (p.c1 + p.c2) * (limit - v)
+
+    def lks(self, theta):
+        return abs(theta) > self.plant.lks_window

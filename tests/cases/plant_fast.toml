@@ -1,0 +1,43 @@
+# plant_fast.toml   approximate plant at fast (ff, 1.89 V, -20 C), for the logic bench
+#
+# Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
+#  ring: ilfd bench at fast: code 16, free-run 711 MHz, lock 1.3125-2.25 GHz.
+#  oscillator: vco bench rows in CI at fast (fout_low 639.5 MHz, fout_high 769.3 MHz, x 3);
+#        K_vco the tt spread scaled by the loop bench's lock-point K (72.0 against 66.5 MHz/V);
+#        window 0.45 V to vdd - 0.45 V, v_mid at vdd / 2.
+#  loop: C2 the varactors' port at lock (loop bench, 1.55 pF) + 0.2 pF; else as tt.
+#  timing: fb 0.40 ns after the ring edge (qbuf 262 ps at fast, div5 taken as 0.14 ns).
+
+[reference]
+f_ref = 133.333e6
+n_ilfd = 3
+n_div5 = 5
+
+[ring]
+ring_f_at = 711.0e6
+ring_code_at = 16
+ring_units = 16.0
+ring_exponent = 0.75
+ring_speed = 1.0
+lock_low = 0.6153
+lock_high = 1.0549
+injection = 1.0
+
+[oscillator]
+vco_f_top = 2272.0e6
+band_step = 0.02447
+kvco_top = 72.5e6
+kvco_bottom = 49.8e6
+v_mid = 0.945
+v_low = 0.45
+v_high = 1.44
+vco_alive = true
+
+[loop]
+icp = 200e-6
+pump_gain = 1.3
+r1 = 17.0e3
+c1 = 60e-12
+c2 = 1.75e-12
+lks_window = 0.5e-9
+fb_delay = 0.40e-9

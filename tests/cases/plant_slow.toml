@@ -1,0 +1,43 @@
+# plant_slow.toml   approximate plant at slow (ss, 1.71 V, 100 C), for the logic bench
+#
+# Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
+#  ring: ilfd bench at slow: code 48, free-run 714 MHz, lock 1.8375-2.275 GHz.
+#  oscillator: vco bench rows in CI at slow (fout_low 572.7 MHz, fout_high 706.6 MHz, x 3);
+#        K_vco the tt spread scaled by the loop bench's lock-point K (59.5 against 66.5 MHz/V);
+#        window 0.45 V to vdd - 0.45 V, v_mid at vdd / 2.
+#  loop: C2 the varactors' port at lock (loop bench, 1.32 pF) + 0.2 pF; else as tt.
+#  timing: fb 0.62 ns after the ring edge (qbuf 424 ps at slow, div5 taken as 0.2 ns).
+
+[reference]
+f_ref = 133.333e6
+n_ilfd = 3
+n_div5 = 5
+
+[ring]
+ring_f_at = 714.0e6
+ring_code_at = 48
+ring_units = 16.0
+ring_exponent = 0.75
+ring_speed = 1.0
+lock_low = 0.8578
+lock_high = 1.0621
+injection = 1.0
+
+[oscillator]
+vco_f_top = 2095.5e6
+band_step = 0.03061
+kvco_top = 59.9e6
+kvco_bottom = 41.2e6
+v_mid = 0.855
+v_low = 0.45
+v_high = 1.26
+vco_alive = true
+
+[loop]
+icp = 200e-6
+pump_gain = 1.3
+r1 = 17.0e3
+c1 = 60e-12
+c2 = 1.52e-12
+lks_window = 0.5e-9
+fb_delay = 0.62e-9

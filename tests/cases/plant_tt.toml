@@ -1,0 +1,46 @@
+# plant_tt.toml   approximate plant at tt, for the logic bench and its calibration model
+#
+# Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
+#  ring: ilfd bench at tt (signoff sim ... ilfd --corner tt): code 31, free-run 701 MHz, lock
+#        1.525-2.275 GHz; tail 16 + code units; exponent 0.75 from a free-run deck at slow
+#        (716.6 MHz at code 48, 838.4 MHz at code 63). The seventh code bit is taken as 64 units.
+#  oscillator: vco bench rows in CI (fout_low 606.3 MHz at band 15 and the window's foot,
+#        fout_high 739.1 MHz at band 0 and its top, both x 3), K_vco 67 to 46 MHz/V over the
+#        bands (block table, 46-67 MHz/V at tt), bands spaced as a MIM bank on a fixed tank.
+#  loop: I_cp 200 uA, charge-against-phase 1.3 x I_cp (pump bench, 0.25-0.28 fC/ps),
+#        R1 17 kOhm, C1 60 pF, C2 the varactors' port at lock (loop bench, 2.07 pF) + 0.2 pF.
+#  timing: fb 0.51 ns after the ring edge (qbuf 336 ps + div5 176 ps, bufdiv bench).
+
+[reference]
+f_ref = 133.333e6
+n_ilfd = 3
+n_div5 = 5
+
+[ring]
+ring_f_at = 701.0e6
+ring_code_at = 31
+ring_units = 16.0
+ring_exponent = 0.75
+ring_speed = 1.0
+lock_low = 0.7252
+lock_high = 1.0818
+injection = 1.0
+
+[oscillator]
+vco_f_top = 2187.2e6
+band_step = 0.02757
+kvco_top = 67.0e6
+kvco_bottom = 46.0e6
+v_mid = 0.90
+v_low = 0.45
+v_high = 1.35
+vco_alive = true
+
+[loop]
+icp = 200e-6
+pump_gain = 1.3
+r1 = 17.0e3
+c1 = 60e-12
+c2 = 2.27e-12
+lks_window = 0.5e-9
+fb_delay = 0.51e-9

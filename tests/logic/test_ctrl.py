@@ -1,0 +1,320 @@
+# ------------------------------------------------------------------------------
+# test_ctrl.py   restrobe_ctrl closed around the plant model
+# ------------------------------------------------------------------------------
+import math
+
+import cocotb
+from cocotb.triggers import First, FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model import calibration as cal
+from plant_bench import T_REF_PS, corner, start
+
+BUDGET_US = 9.3
+A_CTRL, A_RING_OVR, A_BAND_OVR, A_TRIM_OFS, A_STATUS, A_FAIL, A_RING_CODE, A_BAND = range(8)
+STATES = ("IDLE", "BIAS", "TRIM", "BAND", "ACQUIRE", "LOCKED", "FAIL")
+OUTPUTS = ("ring_code", "band", "vco_en", "bias_en", "cp_en", "preset", "div_rstb", "locked",
+           "lol", "cal_fail", "rdata")
+
+
+# ---- helpers -------------------------------------------------------------------------
+def now_us():
+    return get_sim_time("ps") * 1e-6
+
+
+async def write(dut, addr, data):
+    await FallingEdge(dut.clk_ref)
+    dut.addr.value = addr
+    dut.wdata.value = data
+    dut.we.value = 1
+    await Timer(2 * T_REF_PS, unit="ps")
+    dut.we.value = 0
+
+
+async def read(dut, addr):
+    dut.addr.value = addr
+    await Timer(1, unit="ps")
+    return int(dut.rdata.value)
+
+
+async def state(dut):
+    return STATES[await read(dut, A_STATUS) & 7]
+
+
+async def until(dut, signal, limit_us):
+    """Wait for signal to rise, or cal_fail, or the limit; returns time waited (us)."""
+    t = now_us()
+    if not int(signal.value):
+        await First(RisingEdge(signal), RisingEdge(dut.cal_fail), Timer(limit_us, unit="us"))
+    waited = now_us() - t
+    await Timer(1, unit="ns")
+    return waited
+
+
+async def until_state(dut, name, limit_us):
+    t = now_us()
+    while await state(dut) != name:
+        assert now_us() - t < limit_us, f"no {name} within {limit_us} us"
+        await Timer(30, unit="ns")
+
+
+def band_error(plant, band):
+    """|oscillator at v_mid - 15 f_ref| in bands at the chosen band, less the best's."""
+    aim = plant.f_ref * plant.n_div5 * plant.n_ilfd
+    dist = [abs(plant.band_centre(b) - aim) for b in range(16)]
+    step = abs(plant.band_centre(band) - plant.band_centre(band + 1 if band < 15 else 14))
+    return (dist[band] - min(dist)) / step
+
+
+async def calibrates(dut, plant, label, **options):
+    """Reset, calibrate and hold lock 1 us; checks the codes against the model's run."""
+    bench, t_reset = await start(dut, plant, **options)
+    waited = await until(dut, dut.locked, 14.0)
+    cause = await read(dut, A_FAIL)
+    assert int(dut.locked.value) == 1, f"{label}: not locked after {waited:.2f} us " \
+        f"(state {await state(dut)}, fail causes {cause:#04x})"
+    lock_us = now_us() - t_reset * 1e-6
+    model = cal.calibrate(plant, options.get("start_phase_deg", 0.0))
+    ring, band = int(dut.ring_code.value), int(dut.band.value)
+    dut._log.info(f"{label}: locked at {lock_us:.3f} us, ring {ring}, band {band}; model "
+                  f"{model.us:.3f} us, ring {model.ring_code}, band {model.band}")
+    assert lock_us <= BUDGET_US, f"{label}: lock at {lock_us:.3f} us > {BUDGET_US} us"
+    assert abs(ring - model.ring_code) <= 1, f"{label}: ring {ring}, model {model.ring_code}"
+    assert band_error(plant, band) <= 0.15, f"{label}: band {band} is " \
+        f"{band_error(plant, band):.2f} band further than the nearest"
+    assert abs(lock_us - model.us) <= 0.2, f"{label}: model locks at {model.us:.3f} us"
+
+    # lock kept, phase and vctrl in the window
+    await Timer(1, unit="us")
+    assert int(dut.locked.value) == 1 and int(dut.lol.value) == 0, f"{label}: lock not kept"
+    v = bench.loop.vctrl
+    assert plant.v_low <= v <= plant.v_high, f"{label}: vctrl {v:.3f} V outside the window"
+    assert abs(bench.theta) < 100e-12, f"{label}: phase error {bench.theta * 1e12:.0f} ps"
+    return bench, lock_us
+
+
+async def fails(dut, plant, label, **options):
+    bench, t_reset = await start(dut, plant, **options)
+    await until(dut, dut.cal_fail, 14.0)
+    cause = await read(dut, A_FAIL)
+    assert int(dut.cal_fail.value) == 1, f"{label}: no cal_fail (state {await state(dut)})"
+    assert int(dut.locked.value) == 0, f"{label}: locked with cal_fail"
+    dut._log.info(f"{label}: cal_fail at {now_us() - t_reset * 1e-6:.2f} us, causes {cause:#04x}")
+    await Timer(0.5, unit="us")
+    assert int(dut.locked.value) == 0 and int(dut.cal_fail.value) == 1
+    return cause
+
+
+def midway(plant):
+    """The plant with 15 f_ref at v_mid midway between its nominal band and the next."""
+    k = cal.calibrate(plant).band
+    a = plant.band_step
+    aim = plant.f_ref * plant.n_div5 * plant.n_ilfd
+    top = 2 * aim / (1 / math.sqrt(1 + a * k) + 1 / math.sqrt(1 + a * (k + 1)))
+    return plant.but(vco_f_top=top), k
+
+
+# ---- nominal calibration -------------------------------------------------------------
+@cocotb.test()
+async def nominal_tt(dut):
+    await calibrates(dut, corner("tt"), "tt", jitter_ps=2.0)
+
+
+@cocotb.test()
+async def nominal_slow(dut):
+    await calibrates(dut, corner("slow"), "slow", jitter_ps=2.0)
+
+
+@cocotb.test()
+async def nominal_fast(dut):
+    await calibrates(dut, corner("fast"), "fast", jitter_ps=2.0)
+
+
+# ---- target midway between two bands (design review R1) ----------------------------------
+async def midway_case(dut, name):
+    plant, k = midway(corner(name))
+    bench, _ = await calibrates(dut, plant, f"midway {name}")
+    band = int(dut.band.value)
+    assert band in (k, k + 1), f"band {band}, not {k} or {k + 1}"
+    half = abs(plant.band_centre(k) - plant.band_centre(k + 1)) / 2 / plant.kvco(band)
+    assert abs(abs(bench.loop.vctrl - plant.v_mid) - half) < 0.05, \
+        f"vctrl {bench.loop.vctrl:.3f} V, half a band from v_mid is {half:.3f} V"
+
+
+@cocotb.test()
+async def midway_slow(dut):
+    await midway_case(dut, "slow")
+
+
+@cocotb.test()
+async def midway_fast(dut):
+    await midway_case(dut, "fast")
+
+
+# ---- R9: a dead oscillator, injection too weak ------------------------------------------
+@cocotb.test()
+async def vco_dead(dut):
+    await fails(dut, corner("tt", vco_alive=False), "dead VCO")
+
+
+@cocotb.test()
+async def injection_weak(dut):
+    cause = await fails(dut, corner("tt", injection=0.3), "weak injection")
+    assert cause & 0b100, f"caught by causes {cause:#04x}, not by the injection proof"
+
+
+# ---- calibration can't succeed: the ring can't reach its target ---------------------------
+@cocotb.test()
+async def ring_short(dut):
+    cause = await fails(dut, corner("tt", ring_speed=0.4), "ring at 0.4 x speed")
+    assert cause & 0b1, f"causes {cause:#04x}: trim did not end at its rail"
+
+
+# ---- S3: one-count ambiguity kept in lock; loss and re-acquire ----------------------------
+async def watch_counts(dut, seen):
+    while True:
+        await RisingEdge(dut.meas_done)
+        await Timer(1, unit="ps")
+        if int(dut.locked.value):
+            seen.append(int(dut.meas_count.value))
+
+
+@cocotb.test()
+async def lock_loss(dut):
+    plant = corner("tt")
+    bench, _ = await calibrates(dut, plant, "loss", jitter_ps=4.0, smear_ps=20)
+    counts = []
+    watcher = cocotb.start_soon(watch_counts(dut, counts))
+    await Timer(4, unit="us")
+    aim = cal.RATIO * cal.W_LOCK
+    off = [c for c in counts if c != aim]
+    dut._log.info(f"counts in lock: {len(counts)} windows, {len(off)} off by one: {sorted(set(counts))}")
+    assert counts and all(abs(c - aim) <= 1 for c in counts), f"counts {sorted(set(counts))}"
+    assert off, "no one-count ambiguity met: the case does not test it"
+    assert int(dut.locked.value) == 1 and int(dut.lol.value) == 0, "lock lost to the ambiguity"
+    watcher.cancel()
+
+    # injection gone for 1.5 us
+    bench.set_plant(plant.but(vco_alive=False))
+    await until(dut, dut.lol, 2.0)
+    assert int(dut.lol.value) == 1 and int(dut.locked.value) == 0, "no lol"
+    await Timer(1.5, unit="us")
+    bench.set_plant(plant)
+    waited = await until(dut, dut.locked, 8.0)
+    assert int(dut.locked.value) == 1, f"not locked again ({await state(dut)})"
+    dut._log.info(f"locked again {waited:.2f} us after the oscillator came back")
+    assert int(dut.lol.value) == 0
+    status = await read(dut, A_STATUS)
+    assert status & 0x10, "lol sticky not set"
+    assert (await read(dut, A_FAIL)) >> 6 == 1, "loss not counted"
+    await write(dut, A_STATUS, 0x10)
+    assert not (await read(dut, A_STATUS)) & 0x10, "lol sticky not cleared"
+
+
+@cocotb.test()
+async def three_losses(dut):
+    plant = corner("tt")
+    bench, _ = await calibrates(dut, plant, "three losses")
+    for loss in range(3):
+        bench.set_plant(plant.but(vco_alive=False))
+        await until(dut, dut.lol, 2.0)
+        assert int(dut.lol.value) == 1, f"loss {loss + 1}: no lol"
+        if loss == 2:
+            await until_state(dut, "TRIM", 1.0)
+        await Timer(0.5, unit="us")
+        bench.set_plant(plant)
+        await until(dut, dut.locked, 12.0)
+        assert int(dut.locked.value) == 1, f"loss {loss + 1}: not locked again"
+    status = await read(dut, A_STATUS)
+    assert status & 0x40, "re-calibration not flagged"
+    assert (await read(dut, A_FAIL)) >> 6 == 0, "losses not cleared by re-calibration"
+
+
+# ---- reset in mid-state ---------------------------------------------------------------------
+@cocotb.test()
+async def reset_mid_band(dut):
+    plant = corner("tt")
+    bench, _ = await start(dut, plant)
+    await until_state(dut, "BAND", 6.0)
+    await Timer(0.4, unit="us")
+    dut.rst_n.value = 0
+    await Timer(50, unit="ns")
+    for name in OUTPUTS:
+        assert getattr(dut, name).value.is_resolvable, f"{name} unknown in reset"
+    assert int(dut.bias_en.value) == 0 and int(dut.vco_en.value) == 0
+    assert int(dut.div_rstb.value) == 0 and int(dut.preset.value) == 1
+    assert int(dut.locked.value) == 0 and int(dut.cal_fail.value) == 0
+    dut.rst_n.value = 1
+    t = now_us()
+    await until(dut, dut.locked, 14.0)
+    assert int(dut.locked.value) == 1, "no lock after the reset"
+    assert now_us() - t <= BUDGET_US + 0.1, f"lock {now_us() - t:.2f} us after the reset"
+
+
+# ---- registers --------------------------------------------------------------------------------
+@cocotb.test()
+async def registers(dut):
+    plant = corner("tt")
+    bench, _ = await start(dut, plant)
+    await Timer(100, unit="ns")
+    resets = {A_CTRL: 0x01, A_RING_OVR: 32, A_BAND_OVR: 7, A_TRIM_OFS: 67}
+    for addr, value in resets.items():
+        got = await read(dut, addr)
+        assert got == value, f"register {addr} reads {got:#04x} after reset, not {value:#04x}"
+    for addr in range(8, 16):
+        assert await read(dut, addr) == 0, f"unused address {addr} reads non-zero"
+
+    for addr, value, mask in ((A_RING_OVR, 0x55, 0x7F), (A_BAND_OVR, 0x0A, 0x0F),
+                              (A_TRIM_OFS, 0x40, 0xFF)):
+        await write(dut, addr, value)
+        assert await read(dut, addr) == value & mask, f"register {addr} does not keep {value:#04x}"
+
+    # overrides reach the outputs and the read-back
+    await write(dut, A_CTRL, 0x07)
+    await Timer(20, unit="ns")
+    assert int(dut.ring_code.value) == 0x55 and int(dut.band.value) == 0x0A, "override not applied"
+    assert await read(dut, A_RING_CODE) == 0x55 and await read(dut, A_BAND) == 0x0A
+
+    # disable, restart
+    await write(dut, A_CTRL, 0x00)
+    await Timer(20, unit="ns")
+    assert await state(dut) == "IDLE" and int(dut.bias_en.value) == 0, "disable ignored"
+    await write(dut, A_TRIM_OFS, 67)
+    await write(dut, A_CTRL, 0x01)
+    await until_state(dut, "TRIM", 1.0)
+    await write(dut, A_CTRL, 0x81)
+    await Timer(40, unit="ns")
+    assert await read(dut, A_CTRL) == 0x01, "restart does not clear itself"
+    assert await state(dut) == "BIAS", "restart ignored"
+    await until(dut, dut.locked, 14.0)
+    assert int(dut.locked.value) == 1, "no lock after restart"
+    status = await read(dut, A_STATUS)
+    assert status & 0x0F == 0x0D, f"status {status:#04x} in lock"
+    assert await read(dut, A_RING_CODE) == int(dut.ring_code.value)
+    assert await read(dut, A_BAND) == int(dut.band.value)
+
+
+# ---- S4: starting phases --------------------------------------------------------------------
+async def phase_case(dut, degrees):
+    bench, lock_us = await calibrates(dut, corner("tt"), f"start {degrees} deg",
+                                      start_phase_deg=degrees, jitter_ps=2.0)
+
+
+@cocotb.test()
+async def start_phase_72(dut):
+    await phase_case(dut, 72)
+
+
+@cocotb.test()
+async def start_phase_144(dut):
+    await phase_case(dut, 144)
+
+
+@cocotb.test()
+async def start_phase_216(dut):
+    await phase_case(dut, 216)
+
+
+@cocotb.test()
+async def start_phase_288(dut):
+    await phase_case(dut, 288)
