@@ -3,6 +3,7 @@
 #   make loop          the closed loop at tt: lock figures and doc/lock_transient_tt.png
 #   make check         unit tests, then signoff run on each configuration in signoff/
 #   make vco|ilfd|pump|bias|bufdiv [CORNER=slow]   one block bench at one corner
+#   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make plots         tuning curves and lock transient PNGs from the last tt runs
 
 CORNER ?= tt
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots
+.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots logic
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -23,6 +24,9 @@ vco ilfd pump bias bufdiv:
 loop:
 	$(SIGNOFF) sim signoff/restrobe.toml loop --corner tt
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt doc/lock_transient_tt.png
+
+logic:
+	$(SIGNOFF) sim signoff/restrobe.toml logic
 
 plots:
 	$(PYTHON) benches/vco.py --plot $(SIM).vco/spec/vco/tt/vco_bands.csv doc/vco_tuning_tt.png
