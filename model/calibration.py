@@ -35,11 +35,12 @@ BAND_TOP = 15
 
 # ---- latencies ------------------------------------------------------------------------
 # A window opens GAP + 2 edges after its codes are set and its count is acted on 3 edges
-# after it closes. The sequencer's first edge comes 7 reference cycles after reset, and
-# an output follows half a reference cycle after its edge.
+# after it closes. Reset's release reaches the sequencer through two synchronisers and the
+# divide-by-2 (4 reference cycles, as the RTL runs in the logic bench), and an output follows
+# half a reference cycle after its edge.
 OPEN_LAG = GAP + 2
 DONE_LAG = 3
-START_REF_CYCLES = 7
+START_REF_CYCLES = 4
 
 FAIL_CAUSES = ("trim_rail", "band_rail", "injection", "tolerance", "no_lock")
 

@@ -42,6 +42,7 @@ class PlantBench:
         self.ref_times = []
         self.fb_times = []
         self.theta = None
+        self.release_theta = []
         self.f_ring = 0.0
         self.controls = {}
         self.t0 = None
@@ -108,6 +109,8 @@ class PlantBench:
             if k >= 0:
                 fb = self.fb_times[k] if len(self.fb_times) > k else now
                 self.theta = (fb - self.ref_times[k]) * 1e-12
+                if k == 0 and c["cp_en"]:
+                    self.release_theta.append(self.theta)
                 if c["cp_en"]:
                     self.loop.cycle(self.theta)
                 lks = int(self.loop.lks(self.theta))

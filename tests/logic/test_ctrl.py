@@ -298,6 +298,10 @@ async def registers(dut):
 async def phase_case(dut, degrees):
     bench, lock_us = await calibrates(dut, corner("tt"), f"start {degrees} deg",
                                       start_phase_deg=degrees, jitter_ps=2.0)
+    first = bench.release_theta
+    dut._log.info(f"fb against ref at div5's release: {[round(x * 1e12) for x in first]} ps")
+    assert len(first) == 1, f"{len(first)} releases: acquisition took more than one attempt"
+    assert abs(first[0]) < T_REF_PS / 2 * 1e-12, "fb's first edge not within half a period"
 
 
 @cocotb.test()

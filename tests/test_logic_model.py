@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# test_logic_model.py   plant and calibration model of the logic bench
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.calibration import calibrate, lock_time_us  # noqa: E402
+from model.plant import Loop, Plant  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def tt():
+    return Plant.from_file(CASES / "plant_tt.toml")
+
+
+def test_ring_and_bands(tt):
+    assert tt.ring_free(31) == pytest.approx(701e6)
+    assert tt.ring_free(32) > tt.ring_free(31)
+    # one unit of 47 at exponent 0.75
+    assert tt.ring_free(32) / tt.ring_free(31) == pytest.approx((48 / 47) ** 0.75)
+    # a higher band is slower; K raises f with vctrl and stops at the window
+    assert tt.band_centre(8) < tt.band_centre(7)
+    assert tt.vco(7, 1.0) - tt.vco(7, 0.9) == pytest.approx(0.1 * tt.kvco(7))
+    assert tt.vco(7, 2.0) == tt.vco(7, tt.v_high)
+    assert tt.but(vco_alive=False).vco(7, 0.9) == 0.0
+
+
+def test_injection_range(tt):
+    centre = 3 * tt.ring_free(32)
+    assert tt.injected(32, centre * (tt.lock_high - 0.001))
+    assert not tt.injected(32, centre * (tt.lock_high + 0.001))
+    assert tt.injected(32, centre * (tt.lock_low + 0.001))
+    assert not tt.injected(32, centre * (tt.lock_low - 0.001))
+    weak = tt.but(injection=0.1)
+    assert not weak.injected(32, centre * (1 - 0.1 * (1 - tt.lock_low) - 0.001))
+    assert tt.ring(32, 7, 0.9, True) == pytest.approx(tt.vco(7, 0.9) / 3)
+    assert tt.ring(32, 7, 0.9, False) == tt.ring_free(32)
+
+
+def test_pump_charge_and_sign(tt):
+    late, early = Loop(tt), Loop(tt)
+    late.cycle(1e-9)
+    early.cycle(-2e-9)
+    q = tt.icp * tt.pump_gain * 1e-9 / (tt.c1 + tt.c2)
+    assert late.vctrl - tt.v_mid > 0 and early.vctrl - tt.v_mid < 0
+    # all charge ends on C1 + C2; the R1 drop decays with tau
+    for _ in range(200):
+        late.cycle(0.0)
+        early.cycle(0.0)
+    assert late.vctrl - tt.v_mid == pytest.approx(q, rel=1e-6)
+    assert early.vctrl - tt.v_mid == pytest.approx(-2 * q, rel=1e-6)
+    # the PFD saturates at one reference period
+    a, b = Loop(tt), Loop(tt)
+    a.cycle(3 * tt.t_ref)
+    b.cycle(tt.t_ref)
+    assert a.vctrl == b.vctrl
+
+
+def test_corner_file_must_be_whole(tmp_path):
+    text = (CASES / "plant_tt.toml").read_text().replace("c2 = 2.27e-12\n", "")
+    path = tmp_path / "short.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        Plant.from_file(path)
+    path.write_text(text + "c2 = 2.27e-12\nc3 = 1e-12\n")
+    with pytest.raises(ValueError):
+        Plant.from_file(path)
+
+
+def test_calibration_nominal(tt):
+    lock = lock_time_us(tt, 0.0)
+    assert not lock.cal_fail
+    assert (lock.ring_code, lock.band) == (32, 7)
+    assert 8.0 < lock.us <= 9.3
+    assert tt.v_low < lock.vctrl < tt.v_high
+
+
+@pytest.mark.parametrize("change, cause", [
+    ({"vco_alive": False}, "band_rail"),
+    ({"injection": 0.3}, "injection"),
+    ({"ring_speed": 0.4}, "trim_rail"),
+])
+def test_calibration_failures(tt, change, cause):
+    lock = calibrate(tt.but(**change))
+    assert lock.cal_fail and lock.cause == cause and math.isinf(lock.us)
