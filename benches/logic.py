@@ -3,7 +3,7 @@
 # logic.py   reset test and cocotb bench of the logic
 # ------------------------------------------------------------------------------
 """Builds and runs, in $SIGNOFF_DIR: the reset test (Icarus, tests/logic/reset_tb.sv) and the
-cocotb bench (tests/logic/test_ctrl.py, Icarus) of rtl/. Prints failures, cases and
+cocotb bench (tests/logic/ctrl_bench.py, Icarus) of rtl/. Prints failures, cases and
 reset_unknowns; names each failing case on stderr. Exits non-zero when a tool is missing, a
 build fails or a report can't be read.
 """
@@ -109,7 +109,7 @@ def cocotb_bench(work, only=None):
         if p not in sys.path:
             sys.path.insert(0, p)
     try:
-        runner.test(hdl_toplevel=TOP, test_module="test_ctrl", build_dir=build, test_dir=work,
+        runner.test(hdl_toplevel=TOP, test_module="ctrl_bench", build_dir=build, test_dir=work,
                     results_xml=results, test_filter=only, seed=1, log_file=work / "cocotb_run.log")
     except (Exception, SystemExit) as e:
         # a failed case is judged from the report; a simulator that stopped leaves none

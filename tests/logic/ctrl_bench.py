@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_ctrl.py   restrobe_ctrl closed around the plant model
+# ctrl_bench.py   restrobe_ctrl closed around the plant model
 # ------------------------------------------------------------------------------
 import math
 
