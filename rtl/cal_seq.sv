@@ -108,7 +108,11 @@ module cal_seq #(
   logic [24:0] trim_aim;
 
   assign coarse   = (state == BAND) && (bit_idx >= 2);
-  assign trim_aim = 25'(TRIM_UNIT) * (25'd1024 + 25'(trim_offset));
+  // the aim follows its register one cycle late: no product in the count's path
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) trim_aim <= '0;
+    else        trim_aim <= 25'(TRIM_UNIT) * (25'd1024 + 25'(trim_offset));
+
   assign trim_err = $signed({2'b00, meas_count, 10'd0}) - $signed(trim_aim);
   assign band_err = (coarse ? $signed({2'b00, meas_count, 1'b0}) : $signed({3'b000, meas_count}))
                     - 16'(BAND_AIM);

@@ -27,8 +27,8 @@ module restrobe_ctrl (
 );
 
   // ---- resets: asserted at once, released on each clock --------------------------------
-  logic [1:0] ref_sync, half_sync, fb_sync;
-  logic       rst_ref_n, rst_half_n, rst_fb_n;
+  logic [1:0] ref_sync, half_sync;
+  logic       rst_ref_n, rst_half_n;
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) ref_sync <= '0;
@@ -46,11 +46,6 @@ module restrobe_ctrl (
     if (!rst_ref_n) half_sync <= '0;
     else            half_sync <= {half_sync[0], 1'b1};
   assign rst_half_n = half_sync[1];
-
-  always_ff @(posedge fb_clk or negedge rst_n)
-    if (!rst_n) fb_sync <= '0;
-    else        fb_sync <= {fb_sync[0], 1'b1};
-  assign rst_fb_n = fb_sync[1];
 
   // ---- lks into clk_half --------------------------------------------------------------------
   logic [1:0] lks_sync;
@@ -77,7 +72,7 @@ module restrobe_ctrl (
     .clk      (clk_half),
     .rst_n    (rst_half_n),
     .fb_clk   (fb_clk),
-    .fb_rst_n (rst_fb_n),
+    .fb_rst_n (rst_n),
     .s        (s),
     .start    (meas_start),
     .len      (meas_len),

@@ -33,6 +33,8 @@ module ring_meter #(
   endfunction
 
   // ---- fb domain: edge counts --------------------------------------------------
+  // fb stops while div5 is held in reset and only differences of these counts are read, so
+  // fb_rst_n needs no release on fb_clk and no fb edge is lost to a synchroniser.
   logic [FB_BITS-1:0] rise_bin, rise_gray, fall_gray;
 
   always_ff @(posedge fb_clk or negedge fb_rst_n)

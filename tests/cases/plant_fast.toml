@@ -1,5 +1,6 @@
-# plant_fast.toml   approximate plant at fast (ff, 1.89 V, -20 C), for the logic bench
-#
+# ------------------------------------------------------------------------------
+# plant_fast.toml   approximate fast plant for the logic bench
+# ------------------------------------------------------------------------------
 # Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
 #  ring: ilfd bench at fast: code 16, free-run 711 MHz, lock 1.3125-2.25 GHz.
 #  oscillator: vco bench rows in CI at fast (fout_low 639.5 MHz, fout_high 769.3 MHz, x 3);

@@ -1,5 +1,6 @@
-# plant_slow.toml   approximate plant at slow (ss, 1.71 V, 100 C), for the logic bench
-#
+# ------------------------------------------------------------------------------
+# plant_slow.toml   approximate slow plant for the logic bench
+# ------------------------------------------------------------------------------
 # Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
 #  ring: ilfd bench at slow: code 48, free-run 714 MHz, lock 1.8375-2.275 GHz.
 #  oscillator: vco bench rows in CI at slow (fout_low 572.7 MHz, fout_high 706.6 MHz, x 3);

@@ -1,5 +1,6 @@
-# plant_tt.toml   approximate plant at tt, for the logic bench and its calibration model
-#
+# ------------------------------------------------------------------------------
+# plant_tt.toml   approximate tt plant for the logic bench
+# ------------------------------------------------------------------------------
 # Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
 #  ring: ilfd bench at tt (signoff sim ... ilfd --corner tt): code 31, free-run 701 MHz, lock
 #        1.525-2.275 GHz; tail 16 + code units; exponent 0.75 from a free-run deck at slow
