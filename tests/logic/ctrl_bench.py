@@ -93,15 +93,24 @@ async def calibrates(dut, plant, label, **options):
     return bench, lock_us
 
 
+async def rises(signal, seen):
+    await RisingEdge(signal)
+    seen.append(get_sim_time("ps"))
+
+
 async def fails(dut, plant, label, **options):
     bench, t_reset = await start(dut, plant, **options)
-    await until(dut, dut.cal_fail, 14.0)
+    locks = []
+    watcher = cocotb.start_soon(rises(dut.locked, locks))
+    await until(dut, dut.cal_fail, 24.0)
     cause = await read(dut, A_FAIL)
     assert int(dut.cal_fail.value) == 1, f"{label}: no cal_fail (state {await state(dut)})"
     assert int(dut.locked.value) == 0, f"{label}: locked with cal_fail"
     dut._log.info(f"{label}: cal_fail at {now_us() - t_reset * 1e-6:.2f} us, causes {cause:#04x}")
     await Timer(0.5, unit="us")
     assert int(dut.locked.value) == 0 and int(dut.cal_fail.value) == 1
+    assert not locks, f"{label}: locked rose at {locks[0] * 1e-6:.2f} us"
+    watcher.cancel()
     return cause
 
 
@@ -168,6 +177,13 @@ async def injection_weak(dut):
 async def ring_short(dut):
     cause = await fails(dut, corner("tt", ring_speed=0.4), "ring at 0.4 x speed")
     assert cause & 0b1, f"causes {cause:#04x}: trim did not end at its rail"
+
+
+# ---- no lock: the pump is dead, every acquire attempt fails --------------------------------
+@cocotb.test()
+async def pump_dead(dut):
+    cause = await fails(dut, corner("tt", icp=0.0), "pump dead")
+    assert cause & 0b10000, f"causes {cause:#04x}: not ended by the acquire attempts"
 
 
 # ---- S3: one-count ambiguity kept in lock; loss and re-acquire ----------------------------
