@@ -47,6 +47,7 @@ module cal_seq #(
 
   // ---- meter
   output logic        meas_start,
+  output logic        meas_clear,
   output logic [6:0]  meas_len,
   input  logic        meas_done,
   input  logic [12:0] meas_count,
@@ -191,11 +192,13 @@ module cal_seq #(
       lol          <= 1'b0;
       fail_cause   <= '0;
       meas_start   <= 1'b0;
+      meas_clear   <= 1'b0;
       meas_len     <= '0;
       loss_event   <= 1'b0;
       recal_event  <= 1'b0;
     end else begin
       meas_start  <= 1'b0;
+      meas_clear  <= 1'b0;
       loss_event  <= 1'b0;
       recal_event <= 1'b0;
       dwell       <= dwell + 1'b1;
@@ -212,10 +215,13 @@ module cal_seq #(
       end
       if (mphase == M_RUN && lks) lks_seen <= 1'b1;
 
+      // a window left open by a restart must not end a later state's measurement
       if (!enable) begin
-        state  <= IDLE;
-        mphase <= M_IDLE;
+        state      <= IDLE;
+        mphase     <= M_IDLE;
+        meas_clear <= 1'b1;
       end else if (restart) begin
+        meas_clear <= 1'b1;
         state      <= BIAS;
         dwell      <= '0;
         mphase     <= M_IDLE;

@@ -59,7 +59,7 @@ module restrobe_ctrl (
   logic [6:0]  ring_ovr_code, cal_ring;
   logic [3:0]  band_ovr_code, cal_band;
   logic [7:0]  trim_offset;
-  logic        meas_start, meas_done;
+  logic        meas_start, meas_clear, meas_done;
   logic [6:0]  meas_len;
   logic [12:0] meas_count;
   logic [2:0]  state_code;
@@ -75,6 +75,7 @@ module restrobe_ctrl (
     .fb_rst_n (rst_n),
     .s        (s),
     .start    (meas_start),
+    .clear    (meas_clear),
     .len      (meas_len),
     .done     (meas_done),
     .count    (meas_count)
@@ -97,6 +98,7 @@ module restrobe_ctrl (
     .preset      (seq_preset),
     .div_rstb    (seq_rstb),
     .meas_start  (meas_start),
+    .meas_clear  (meas_clear),
     .meas_len    (meas_len),
     .meas_done   (meas_done),
     .meas_count  (meas_count),

@@ -16,6 +16,7 @@ module ring_meter #(
   input  logic                  fb_rst_n,
   input  logic [2:0]            s,
   input  logic                  start,
+  input  logic                  clear,
   input  logic [LEN_BITS-1:0]   len,
   output logic                  done,
   output logic [COUNT_BITS-1:0] count
@@ -109,6 +110,11 @@ module ring_meter #(
       phase_open  <= '0;
       count       <= '0;
       done        <= 1'b0;
+    end else if (clear) begin
+      left      <= '0;
+      open_pipe <= '0;
+      shut_pipe <= '0;
+      done      <= 1'b0;
     end else begin
       open_pipe <= {open_pipe[0], start};
       shut_pipe <= {shut_pipe[0], left == 1};
