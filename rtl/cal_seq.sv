@@ -94,7 +94,7 @@ module cal_seq #(
   logic [1:0] gap_left;
   logic [2:0] bit_idx;
   logic       have_keep, have_rej, keep_coarse, rej_coarse;
-  logic       remeasure_rej, proof_up, window_bad, lks_seen;
+  logic       remeasure_rej, proof_up, window_bad, lks_seen, reacquire;
   logic [6:0] ring_base;
   logic [3:0] band_cal, band_alt, band_prev;
   logic [2:0] windows;
@@ -185,6 +185,7 @@ module cal_seq #(
       err_sum      <= '0;
       window_bad   <= 1'b0;
       lks_seen     <= 1'b0;
+      reacquire    <= 1'b0;
       windows      <= '0;
       misses       <= '0;
       attempts     <= '0;
@@ -227,6 +228,7 @@ module cal_seq #(
         mphase     <= M_IDLE;
         fail_cause <= '0;
         losses     <= '0;
+        reacquire  <= 1'b0;
         lol        <= 1'b0;
       end else begin
         case (state)
@@ -457,28 +459,44 @@ module cal_seq #(
                 mphase     <= M_GAP;
                 gap_left   <= '0;
               end else if (!window_bad && lock_ok) begin
-                state  <= LOCKED;
-                misses <= '0;
-                lol    <= 1'b0;
+                state     <= LOCKED;
+                misses    <= '0;
+                lol       <= 1'b0;
+                reacquire <= 1'b0;
                 mphase <= M_GAP;
                 gap_left <= '0;
               end else begin
                 mphase <= M_IDLE;
                 dwell  <= '0;
-                if (attempts == 3'(ACQ_TRIES - 1)) begin
-                  state <= FAIL;
-                  fail_cause[F_NO_LOCK] <= 1'b1;
-                end else if (band_ovr) begin
-                  state    <= ALIGN;
-                  attempts <= attempts + 1'b1;
-                end else if (band_step == 0 || band_step == BAND_TOP) begin
-                  state <= FAIL;
-                  fail_cause[F_BAND_RAIL] <= 1'b1;
+                if (attempts == 3'(ACQ_TRIES - 1) ||
+                    !band_ovr && (band_step == 0 || band_step == BAND_TOP)) begin
+                  // a first acquisition fails; a re-acquisition re-calibrates (drift)
+                  if (reacquire) begin
+                    reacquire   <= 1'b0;
+                    losses      <= '0;
+                    recal_event <= 1'b1;
+                    state       <= TRIM;
+                    bit_idx     <= 3'd6;
+                    ring_code   <= 7'b100_0000;
+                    have_keep   <= 1'b0;
+                    have_rej    <= 1'b0;
+                    mphase      <= M_GAP;
+                    gap_left    <= 2'(GAP);
+                    meas_len    <= 7'(W_TRIM);
+                  end else if (attempts == 3'(ACQ_TRIES - 1)) begin
+                    state <= FAIL;
+                    fail_cause[F_NO_LOCK] <= 1'b1;
+                  end else begin
+                    state <= FAIL;
+                    fail_cause[F_BAND_RAIL] <= 1'b1;
+                  end
                 end else begin
                   state     <= ALIGN;
                   attempts  <= attempts + 1'b1;
-                  band      <= band_step;
-                  band_prev <= band;
+                  if (!band_ovr) begin
+                    band      <= band_step;
+                    band_prev <= band;
+                  end
                 end
               end
             end
@@ -510,6 +528,7 @@ module cal_seq #(
                   meas_len    <= 7'(W_TRIM);
                 end else begin
                   losses    <= losses + 1'b1;
+                  reacquire <= 1'b1;
                   attempts  <= '0;
                   band_prev <= band;
                   state     <= ALIGN;

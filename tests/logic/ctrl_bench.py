@@ -246,6 +246,25 @@ async def three_losses(dut):
     assert (await read(dut, A_FAIL)) >> 6 == 0, "losses not cleared by re-calibration"
 
 
+# ---- R11: the ring drifts out of its lock range; re-acquisition fails, so it re-calibrates
+@cocotb.test()
+async def drift_recal(dut):
+    plant = corner("tt")
+    bench, _ = await calibrates(dut, plant, "drift")
+    code = int(dut.ring_code.value)
+    bench.set_plant(plant.but(ring_speed=0.85))
+    await until(dut, dut.lol, 2.0)
+    assert int(dut.lol.value) == 1, "the drift did not lose lock"
+    await until_state(dut, "TRIM", 14.0)
+    waited = await until(dut, dut.locked, 14.0)
+    assert int(dut.locked.value) == 1, f"not locked after re-calibration ({await state(dut)})"
+    status = await read(dut, A_STATUS)
+    assert status & 0x40, "re-calibration not flagged"
+    new = int(dut.ring_code.value)
+    dut._log.info(f"re-calibrated: ring {code} -> {new}, locked {waited:.2f} us after TRIM")
+    assert new > code, "a slower ring needs a higher code"
+
+
 # ---- reset in mid-state ---------------------------------------------------------------------
 @cocotb.test()
 async def reset_mid_band(dut):
@@ -265,6 +284,21 @@ async def reset_mid_band(dut):
     await until(dut, dut.locked, 14.0)
     assert int(dut.locked.value) == 1, "no lock after the reset"
     assert now_us() - t <= BUDGET_US + 0.1, f"lock {now_us() - t:.2f} us after the reset"
+
+
+@cocotb.test()
+async def restart_mid_band(dut):
+    plant = corner("tt")
+    bench, _ = await start(dut, plant)
+    await until_state(dut, "BAND", 6.0)
+    await Timer(1.7, unit="us")
+    await write(dut, A_CTRL, 0x81)
+    t = now_us()
+    await until(dut, dut.locked, 14.0)
+    assert int(dut.locked.value) == 1, "no lock after the restart"
+    assert now_us() - t <= BUDGET_US, f"lock {now_us() - t:.2f} us after the restart"
+    model = cal.calibrate(plant)
+    assert (int(dut.ring_code.value), int(dut.band.value)) == (model.ring_code, model.band)
 
 
 # ---- registers --------------------------------------------------------------------------------
