@@ -281,3 +281,17 @@ Fix: the trim target is 6.5 % above 2.000 GHz / 3 (710 MHz), mid-way in the 681.
 of free-run that covers 1.90-2.10 GHz at tt, slow and fast (the logic's trim-offset default,
 design review R2).
 Run: signoff sim signoff/restrobe.toml ilfd --corner slow,fast (fast: 1.175-2.050 GHz).
+
+## 2026-12-20 logic: ACQUIRE ping-ponged between two bands after a loss
+Cause: the count's sign was read while vctrl was wound up on a rail at a band whose lock point
+sat 6 mV inside the window, and a failed attempt with no count sign retried the same band.
+Fix: with no sign, or a sign that would return to the band just left, the next attempt goes
+back to the searched band, or from there to the other band around the target.
+Run: logic bench, case three_losses (model plant), which ended in cal_fail before the fix.
+
+## 2026-12-20 logic: a failed re-acquisition ended in FAIL
+Cause: after a loss of lock from drift (design review R11) the re-acquisition could not lock
+at the old codes, and the sequencer treated it as a first acquisition.
+Fix: a re-acquisition that fails re-calibrates; only a first acquisition that fails ends in
+FAIL.
+Run: logic bench, case drift_recal (model plant).
