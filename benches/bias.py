@@ -20,16 +20,17 @@ rest is R1 / (R1^2 + X1^2) with X1 = 1 / (2 pi f C1).  At f = 10 MHz, X1 = 265 o
 the strays drop out of G altogether.
 
 Runs (one ngspice process): op with en high (currents, vmid, power); dc of a load current
-on vmid at -220, 0, +220 uA; ac at 10 MHz (R1); a 3 us transient from en low (start-up),
-with gear integration.  The op's icp must agree with the transient's final icp within 0.5 %
+on vmid at -220, 0, +220 uA; ac at 10 MHz (R1); a 4 us transient from en low, with gear
+integration: start-up in the first 3 us, then the cell's own supply ramps in 0.2 us from the
+corner's vdd to the nominal 1.8 V (the loads stay at the corner's vdd) and holds there.  The op's icp must agree with the transient's final icp within 0.5 %
 (the kit's resistor model has far-off DC solutions that an op can land on; the transient
 starts from en low, where every node is defined).
 
 Prints:
-  icp_r1_v     10 * I(icp) * R1: the pump current times R1 (nominal 3.40 V), 5 digits.
-               V_ref is a fraction of vdd, so this moves with vdd: 3.23 V at 1.71 V and
-               3.57 V at 1.89 V with no other error
-  icp_r1_norm_v  the same scaled by 1.8 V / vdd: the resistor-ratio part alone
+  icp_r1_v     10 * I(icp) * R1: the pump current times R1 (nominal 3.40 V), 5 digits
+  icp_r1_norm_v  the same with the cell's supply at the nominal 1.8 V (the transient's last
+               0.3 us, times the R1 read at the corner): the corner's process and
+               temperature alone; its difference from icp_r1_v is the supply's part
   icp_ua, iring_ua, ivco_ua   the three output currents into their loads (op)
   r1_kohm      R1 as read through the filter's ports
   vmid_v       vmid with no load current (op)
@@ -53,7 +54,9 @@ C1_NOM = 60e-12     # F: the filter's C1 (architecture, section 1), used only in
 ICP_GAIN = 10       # the pump mirrors icp x10 (interface of the pump)
 VDD_NOM = 1.8       # V: the nominal supply (specification), for icp_r1_norm_v only
 T_EN = 100e-9       # s: en rises here in the transient
-T_STOP = 3e-6       # s: transient length
+T_STOP = 3e-6       # s: end of the start-up part of the transient
+T_RAMP = 0.2e-6     # s: then the cell's supply ramps to VDD_NOM
+T_END = 4e-6        # s: transient length
 T_FINAL = 0.3e-6    # s: the last stretch of the transient that gives the final value
 FLAT_TOL = 2e-3     # the final stretch must be flat within 0.2 % (else start-up is unfinished)
 SETTLE_TOL = 0.01   # 99 % of icp
@@ -149,6 +152,20 @@ def final_value(t, i, stretch, flat_tol):
     return m
 
 
+def before(t, y, t_end):
+    """The samples of (t, y) up to t_end, which the waveform must reach."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 3 or not np.all(np.isfinite(t)):
+        raise BiasError("waveform missing or garbled")
+    if t[-1] < t_end:
+        raise BiasError(f"the transient ends at {t[-1]:.3g} s, before {t_end:.3g} s")
+    sel = t <= t_end
+    if np.count_nonzero(sel) < 3:
+        raise BiasError(f"fewer than 3 samples before {t_end:.3g} s")
+    return t[sel], y[sel]
+
+
 def load_shift(v_sink, v_none, v_source):
     """Largest move of vmid from its no-load value, sinking or sourcing (magnitude)."""
     vals = [float(v_sink), float(v_none), float(v_source)]
@@ -179,7 +196,7 @@ def deck(vdd):
 * 0 V sources read (seen against the devices' own drain currents); no clock runs here
 .option method=gear
 * supplies: the bias cell's own, and the loads'
-Vddb vddb 0 {vdd}
+Vddb vddb 0 DC {vdd} PWL(0 {vdd} {T_STOP} {vdd} {T_STOP + T_RAMP} {VDD_NOM})
 Vddl vddl 0 {vdd}
 * en: a PULSE with 100 ps edges through 50 ohm (DC high for op, ac and dc)
 Ven enx 0 DC {vdd} PULSE(0 {vdd} {T_EN} 100p 100p 1 2)
@@ -210,7 +227,7 @@ let vm_source = v(vmid)[2]
 print vm_sink vm_none vm_source
 ac lin 1 {F_AC} {F_AC}
 print real(i(Vvcp)) imag(i(Vvcp)) real(i(Vvctrl)) imag(i(Vvctrl))
-tran 1n {T_STOP}
+tran 1n {T_END}
 wrdata startup.txt i(Vicp) v(en)
 .endc
 .end
@@ -262,8 +279,12 @@ def main():
 
     t, i_icp, v_en = st[:, 0], st[:, 1], st[:, 3]
     t_en = edge_time(t, v_en, 0.5 * vdd)
-    final = final_value(t, i_icp, T_FINAL, FLAT_TOL)
-    t_up = settle_time(t, i_icp, t_en, final, SETTLE_TOL)
+    t_st, i_st = before(t, i_icp, T_STOP)
+    final = final_value(t_st, i_st, T_FINAL, FLAT_TOL)
+    t_up = settle_time(t_st, i_st, t_en, final, SETTLE_TOL)
+    if t[-1] < T_END * 0.999:
+        raise BiasError(f"the transient ends at {t[-1]:.3g} s, before {T_END:.3g} s")
+    icp_nom = final_value(t, i_icp, T_FINAL, FLAT_TOL)
     # the operating point must be the one the circuit reaches from en low: the kit's resistor
     # model has far-off DC solutions that an op can land on
     if abs(final - icp) > OP_AGREE * abs(final):
@@ -273,7 +294,7 @@ def main():
     print(f"bias bench at {name}: vdd {vdd} V, {temp} C; G = {g:.6g} S, "
           f"transient final icp {final * 1e6:.4f} uA", file=sys.stderr)
     spice.figure("icp_r1_v", ICP_GAIN * icp * r1, fmt="{:.5g}")   # 5 digits: the row is judged near its limits
-    spice.figure("icp_r1_norm_v", ICP_GAIN * icp * r1 * VDD_NOM / vdd, fmt="{:.5g}")
+    spice.figure("icp_r1_norm_v", ICP_GAIN * icp_nom * r1, fmt="{:.5g}")
     spice.figure("icp_ua", icp * 1e6)
     spice.figure("iring_ua", iring * 1e6)
     spice.figure("ivco_ua", ivco * 1e6)

@@ -1,14 +1,17 @@
 * bias: reference currents and the mid-supply voltage of restrobe (architecture, section 2;
 * design review R3).
 *
-*  vref = vdd * 0.567 (1.02 V at 1.8 V) from a res_xhigh_po string; OTA1 forces it across
-*  three R_b in series, each a res_xhigh_po of the same width and length as the filter's R1
-*  (w 1.41, l 11.48, 17 kOhm), so the master current is V_ref/(3 R_b) = 20 uA and
-*  I_cp * R1 = 10 * (V_ref/3) * R1/R_b is a resistor ratio times a fraction of vdd
-*  (0.34 V/R_b of the interface, as 1.02 V over three R_b: the NMOS-input OTA1 that this
-*  level allows has a load that tracks the master's gate at every corner).  The master gate
-*  line pg is copied through an RC filter (pgf) by cascoded PMOS units of 5 uA:
-*    icp   4 units: SOURCES 20 uA into the pump's NMOS diode (x10 there: I_cp = 200 uA)
+*  icp: a bandgap core of the kit's pnp (pnp_05v5_W0p68L0p68, 1 : 8) whose OTA2 holds VBE
+*  across R2 and ddVBE across R0, both res_xhigh_po of the filter's R1 width (w 1.41): its
+*  units carry I_bg = V_bg / R2, so I_cp * R1 = 10 * 4 * I_bg * R1 = 40 (R1/R2) V_bg is a
+*  bandgap voltage times a resistor ratio, with no part of vdd (design review R3).  Its gate
+*  line pgb is copied through an RC filter (pgbf) by 4 cascoded units of 5 uA:
+*    icp   SOURCES 20 uA into the pump's NMOS diode (x10 there: I_cp = 200 uA)
+*  iring and ivco stay on the master of the first loop: vref = vdd * 0.567 (1.02 V at 1.8 V)
+*  from a res_xhigh_po string; OTA1 forces it across three R_b in series (each the R1 device,
+*  w 1.41, l 11.48, 17 kOhm), so the master carries V_ref/(3 R_b) = 20 uA, a fraction of vdd
+*  over a resistor, as the ring's trim and the VCO's tail were sized on.  Its gate line pg is
+*  copied through an RC filter (pgf) by cascoded PMOS units of 5 uA:
 *    iring 5 units: SOURCES 25 uA into the divider's NMOS diode
 *    ivco  2 units into an NMOS diode, x5 out: SINKS 50 uA from the VCO's PMOS diode
 *  vmid: vdd/2 from the same string, buffered by a two-stage amplifier with a CMOS output
@@ -16,10 +19,11 @@
 *  resistor, stable from no load to the filter's preset gates (~1 kOhm) into 60 pF.
 *  Start-up: OTA1's tail comes from a resistor-fed diode, not from the loop it closes, so the
 *  loop has no zero-current state; a kicker pulls the master's gate line down until the
-*  master carries ~45 % of its current, so the line's ~9 pF need not slew on OTA1's 5 uA.
-*  While en rises a pulse (byp, ~0.5 us) shorts both output filters and boosts the vmid
+*  master carries ~45 % of its current, so the line's ~9 pF need not slew on OTA1's 5 uA;
+*  the bandgap core has its own kicker (see there).
+*  While en rises a pulse (byp, ~0.5 us) shorts the three output filters and boosts the vmid
 *  amplifier's tail; then the filters' resistors return.
-*  en low: the string, the amplifier bias and every gate line are cut (pg, pgf to vdd; nv,
+*  en low: the string, the amplifier bias and every gate line are cut (pg, pgf, pgb, pgbf to vdd; nv,
 *  nvf to vss); no current flows in any output; vmid is pulled to vss by its output NMOS.
 * Sizes from char/pfet_01v8.csv, char/nfet_01v8.csv (L 0.5) and quick sweeps of the kit at
 * tt for L 1 and 2 and the lvt devices (pfet_01v8 W 10 L 2: 0.56 uA/um at Vsg 1.2 V, gm/ID
@@ -67,7 +71,7 @@ XMabs nab en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XMabc nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy, 5 uA into the NMOS diode
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NMOS diode 5 uA for OTA1's and the vmid amplifier's tails
 
-* --- OTA1 and the master branch: V_ref across three R_b ----------------------------------
+* --- OTA1 and the master branch: V_ref across three R_b (iring, ivco) -----------------------
 * NMOS-input (vref 1.02 V), PMOS mirror load at the master units' current density, so the
 * load's balanced level is the master's own gate voltage at every corner and OTA1 needs no
 * systematic offset to hold pg there.  X (top of the R_b string) on the diode side, the
@@ -111,8 +115,6 @@ XCf pgf vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF to vdd: the gate
 XMpfu pgf en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ en low: outputs off; long L: at W 1 L 0.15 its off-leakage (18 nA, ff 100 C) lifted pgf 8 mV through Rf, -6 % on every output
 
 * --- outputs (PMOS units of 5 uA, cascoded at vcas) -----------------------------------------
-XMpi ci pgf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ icp: 4 units = the master, 20 uA
-XMci icp vcas ci vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode: icp within 1 % from 0 to 1.48 V (tt; 1.36 V slow)
 XMpr cr pgf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ iring: 5 units, 25 uA
 XMcr iring vcas cr vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode
 XMpv cv pgf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ivco path: 2 units, 10 uA
@@ -130,6 +132,62 @@ XCn nvf vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF
 XMnfd nvf enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ en low: filtered line to vss
 XMvo ivs nvf vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ivco sink: 5 x XMnv, 50 uA
 XMvc ivco vh ivs vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ its cascode, 5 x XMnc: ivco within 1 % from 0.23 V to vdd (tt)
+
+* --- bandgap core for icp: VBE across R2, ddVBE across R0 ------------------------------------
+* Two cascoded units of 5 uA on the gate line pgb.  Branch A: Q1 with R2 beside it; branch B:
+* R0 and eight Q1-size devices with R2 beside them.  OTA2 holds ea = eb, so each unit carries
+* I_bg = VBE1/R2 + VT ln(8)/R0, and icp = 4 I_bg.  R2 and R0 are res_xhigh_po of R1's width:
+* I_cp * R1 = 40 (R1/R2) (VBE1 + (R2/R0) VT ln 8), a bandgap voltage times a resistor ratio,
+* with nothing of vdd in it.  R2/R0 sets the flat point over -20..100 C.
+XMg1 cga pgb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ unit, branch A
+XMg2 cgb pgb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ unit, branch B
+XMh1 ea vcas cga vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, as the outputs'
+XMh2 eb vcas cgb vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode
+XQ1 vss vss ea sky130_fd_pr__pnp_05v5_W0p68L0p68   $ one unit: centre of a 3 x 3 array
+XQ2a vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68   $ eight units around it: ln 8 of VT
+XQ2b vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2c vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2d vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2e vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2f vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2g vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2h vss vss ve2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XR0 eb ve2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=20.33   $ R0 30.0 kOhm: R2/R0 = 8.1 puts the flat point near 40 C (VT ln 8 = 54 mV at 27 C)
+XR2a ea vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=165.9   $ R2 245 kOhm: I_bg = 5.0 uA at tt (3.1 uA in R2, 1.9 uA in the pnp)
+XR2b eb vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=165.9   $ R2, branch B
+* OTA2: lvt NMOS pair (ea sits at 0.64..0.83 V), PMOS mirror load at the units' density, as
+* OTA1; eb on the diode side: eb up -> pgb up -> less current.  Loop gain 37-39 dB, unity gain
+* 2.2-6.3 MHz, phase margin 82-87 deg, gain margin 30 dB or more at tt, slow, fast and the
+* crossings of temperature (scratch AC runs, loop broken at pgb by 1e9 H and 1 F)
+XMt2 t2 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail 5 uA, mirror of XMnb
+XMg3 a2 eb t2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ input, 8 um2 for offset
+XMg4 pgb ea t2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matched to XMg3
+XMg5 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2.5 uA in W 4 L 2: the units' density, so no systematic offset
+XMg6 pgb a2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMg5
+XCc3 pgb vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2.0 pF: dominant pole
+XMgu pgb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ en low: core off
+* start-up: with pgb at vdd no current flows, and below ea ~0.4 V OTA2's pair has no tail
+* headroom, so a state with the pnps off and ea = eb = I R2 can hold; a kicker pulls pgb down
+* while ea is below the sense device's threshold (an lvt NMOS like OTA2's pair): off above
+* ea 0.45..0.53 V over the corners and -20..100 C (scratch dc sweeps), against the op's least
+* ea of 0.64 V (100 C); then OTA2 takes over
+XMsw sqn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ pull-up ~0.5 uA, copy of the amplifier bias
+XMsv sqn ea vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sense: pulls sqn down once ea passes its threshold
+XMsqd sqn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ en low: sqn low
+XMsqn sq sqn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
+XMsqp sq sqn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as above
+XMsrn sr sq vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ second inverter: sr high while ea is low
+XMsrp sr sq vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as above
+XMq1 pgb sr q1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ kicker, ~200 uA, as XMk1
+XMq2 q1 en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ en gate of the kicker
+* filter on pgb, bypassed while byp, as pg's
+XRfb pgb pgbf vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83   $ 500 kOhm, as XRf
+XMfbn pgb byp pgbf vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ bypass switch
+XMfbd pgbf bypb pgbf vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ dummy, half the switch
+XCfb pgbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF to vdd
+XMpbu pgbf en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ en low: icp off; long L as XMpfu
+XMpi ci pgbf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ icp: 4 units, 4 I_bg = 20 uA
+XMci icp vcas ci vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, as the other outputs'
 
 * --- vmid amplifier: vh buffered ------------------------------------------------------------
 * Stage 1: lvt NMOS pair (input 0.9 V leaves the tail ~0.3 V), PMOS mirror; vmid on the diode
@@ -190,4 +248,17 @@ Cw_nb nb vss 1f   $ ~10 um
 Cw_b1 b1 vss 1f   $ ~10 um
 Cw_va va vss 3f   $ ~30 um to the output pair
 Cw_nz nz vss 1f   $ ~10 um
+Cw_pgb pgb vss 5f   $ ~50 um: core units, sense, filter
+Cw_pgbf pgbf vss 4f   $ ~40 um along 4 icp units
+Cw_cga cga vss 1f   $ ~10 um
+Cw_cgb cgb vss 1f   $ ~10 um
+Cw_ea ea vss 4f   $ ~40 um: pnp array, R2, OTA2, sense
+Cw_eb eb vss 4f   $ ~40 um
+Cw_ve2 ve2 vss 3f   $ ~30 um around the pnp array
+Cw_t2 t2 vss 1f   $ ~10 um
+Cw_a2 a2 vss 1f   $ ~10 um
+Cw_sqn sqn vss 1f   $ ~10 um
+Cw_sq sq vss 0.5f   $ ~5 um
+Cw_sr sr vss 0.5f   $ ~5 um
+Cw_q1 q1 vss 0.5f   $ ~5 um
 .ends bias

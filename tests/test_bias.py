@@ -129,3 +129,19 @@ def test_printed_values_and_refusals():
         bias.printed(log, ["i(viring)"])
     with pytest.raises(bias.BiasError):
         bias.printed("i(vicp) = nan-ish\n", ["i(vicp)"])
+
+
+def test_before_cuts_at_the_time_and_refuses():
+    t = np.linspace(0, 4e-6, 4001)
+    y = np.where(t <= 3e-6, 20e-6, 21e-6)                 # a step after the cut
+    tc, yc = bias.before(t, y, 3e-6)
+    assert tc[-1] == pytest.approx(3e-6)
+    assert np.all(yc == 20e-6)                             # nothing after the cut leaks in
+    assert bias.final_value(tc, yc, 0.3e-6, 2e-3) == pytest.approx(20e-6)
+    assert bias.final_value(t, y, 0.3e-6, 2e-3) == pytest.approx(21e-6)
+    with pytest.raises(bias.BiasError):                    # the waveform stops short
+        bias.before(t[t < 2e-6], y[t < 2e-6], 3e-6)
+    with pytest.raises(bias.BiasError):
+        bias.before(t, y[:-1], 3e-6)
+    with pytest.raises(bias.BiasError):
+        bias.before(t, y, 1e-9)                            # fewer than 3 samples

@@ -281,3 +281,23 @@ Fix: the trim target is 6.5 % above 2.000 GHz / 3 (710 MHz), mid-way in the 681.
 of free-run that covers 1.90-2.10 GHz at tt, slow and fast (the logic's trim-offset default,
 design review R2).
 Run: signoff sim signoff/restrobe.toml ilfd --corner slow,fast (fast: 1.175-2.050 GHz).
+
+## 2026-12-20 bias: I_cp * R1 at the limits at slow and fast (design review R3)
+Cause: V_ref was 0.567 vdd, so I_cp * R1 = 10 (V_ref/3) R1/R_b moved exactly with the supply:
+3.400 V at tt, 3.2296 V at slow (1.71 V) and 3.571 V at fast (1.89 V) against 3.23..3.57 V,
+with the resistor ratio holding within 0.03 %.
+Fix: icp comes from a bandgap core of the kit's pnp (1 : 8, OTA2 holding VBE across R2 and
+ddVBE across R0, both res_xhigh_po of R1's width), so I_cp * R1 is a bandgap voltage times
+R1/R2. iring and ivco stay on the vdd-fraction master they were sized on.
+Run: signoff sim signoff/restrobe.toml bias --corner tt, slow, fast (3.4053, 3.4035,
+3.3968 V).
+
+## 2026-12-20 bias: bandgap core held a state with the pnps off
+Cause: with ea and eb below ~0.4 V OTA2's lvt pair has no tail headroom, and with the pnps
+off ea = eb = I R2 for any I; a kicker that stopped at 45 % of the current left slow (ss,
+1.71 V) at 27 C there (icp 5.6 uA). A first cut also shared a node name (va) with the vmid
+amplifier, which joined the two circuits.
+Fix: the kicker runs while ea is below an lvt sense device's threshold (0.45..0.53 V; the
+op's least ea is 0.64 V); the core's nodes are ea, eb.
+Run: scratch transients of the bias cell from en low at tt, slow, fast, each at -20, 27 and
+100 C.
