@@ -4,6 +4,7 @@
 #   make check         unit tests, then signoff run on each configuration in signoff/
 #   make vco|ilfd|pump|bias|bufdiv [CORNER=slow]   one block bench at one corner
 #   make plots         tuning curves and lock transient PNGs from the last tt runs
+#   make crossings     block benches at the corner crossings (outside CI): doc/crossings.md
 
 CORNER ?= tt
 PYTHON ?= python3
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots
+.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots crossings
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -27,6 +28,9 @@ loop:
 plots:
 	$(PYTHON) benches/vco.py --plot $(SIM).vco/spec/vco/tt/vco_bands.csv doc/vco_tuning_tt.png
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt doc/lock_transient_tt.png
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,157 @@
+"""crossings: block benches at the corner crossings.
+
+Runs `signoff sim benches/crossings/crossings.toml BENCH --corner C` for each bench and
+crossing corner of that configuration, one at a time, reads the figures the bench printed
+('name = number' in its run folder's command.log), and keeps them in
+build/crossings/values.csv (a rerun replaces only its own bench and corner).  Then writes
+the table between '<!-- crossings -->' and '<!-- /crossings -->' in doc/crossings.md.
+
+Usage: python3 benches/crossings.py [--bench bias,pump] [--corner ss_cold] [--table-only]
+"""
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from datetime import date
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "benches/crossings/crossings.toml"
+VALUES = ROOT / "build" / "crossings" / "values.csv"
+DOC = ROOT / "doc" / "crossings.md"
+BEGIN, END = "<!-- crossings -->", "<!-- /crossings -->"
+FIELDS = ["bench", "corner", "status", "minutes", "date", "figures", "note"]
+NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+class CrossingError(ValueError):
+    """A bench's output can't be read."""
+
+
+def figures(log):
+    """The 'name = number' lines of a bench's output, in order; a garbled value raises."""
+    out = {}
+    for line in log.splitlines():
+        name, eq, val = line.partition(" = ")
+        name = name.strip()
+        if not eq or not NAME.match(name):
+            continue
+        try:
+            x = float(val.strip())
+        except ValueError as exc:
+            raise CrossingError(f"{name} = {val.strip()!r} is not a number") from exc
+        if x != x or x in (float("inf"), float("-inf")):
+            raise CrossingError(f"{name} is not finite")
+        if name in out:
+            raise CrossingError(f"{name} printed twice")
+        out[name] = x
+    return out
+
+
+def config():
+    data = tomllib.loads((ROOT / CONFIG).read_text())
+    corners = [c["name"] for c in data.get("corner", [])]
+    benches = [b["name"] for b in data.get("bench", [])]
+    if not corners or not benches:
+        raise SystemExit(f"crossings: {CONFIG} lists no corner or no bench")
+    return data, corners, benches
+
+
+def run_one(bench, corner):
+    """One signoff sim; returns a record for values.csv (status ok or failed)."""
+    t0 = time.monotonic()
+    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    minutes = (time.monotonic() - t0) / 60
+    rec = {"bench": bench, "corner": corner, "minutes": f"{minutes:.1f}",
+           "date": date.today().isoformat(), "figures": "", "note": ""}
+    log_path = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner / "command.log"
+    log = log_path.read_text() if log_path.exists() else ""
+    try:
+        figs = figures(log)
+    except CrossingError as exc:
+        figs, rec["note"] = {}, str(exc)
+    if proc.returncode != 0 or not figs:
+        rec["status"] = "failed"
+        why = [ln for ln in (log + proc.stdout).splitlines() if "fail" in ln.lower() or "error" in ln.lower()]
+        rec["note"] = rec["note"] or (why[-1].strip() if why else f"exit {proc.returncode}, no figures")
+    else:
+        rec["status"] = "ok"
+    rec["figures"] = "; ".join(f"{k} = {v:.5g}" for k, v in figs.items())
+    return rec
+
+
+def load():
+    if not VALUES.exists():
+        return []
+    with open(VALUES, newline="") as fh:
+        return list(csv.DictReader(fh))
+
+
+def save(records):
+    VALUES.parent.mkdir(parents=True, exist_ok=True)
+    with open(VALUES, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=FIELDS)
+        w.writeheader()
+        w.writerows(records)
+
+
+def table(records, corners, benches):
+    """Markdown table: a row a bench and corner, in the configuration's order."""
+    by = {(r["bench"], r["corner"]): r for r in records}
+    lines = ["| bench | corner | status | minutes | figures (schematic) |", "|---|---|---|---|---|"]
+    for b in benches:
+        for c in corners:
+            r = by.get((b, c))
+            if r is None:
+                lines.append(f"| {b} | {c} | not run | | |")
+                continue
+            text = r["figures"] if r["status"] == "ok" else (r["note"] or "no figures")
+            lines.append(f"| {b} | {c} | {r['status']} ({r['date']}) | {r['minutes']} | {text} |")
+    return lines
+
+
+def write_doc(lines):
+    doc = DOC.read_text()
+    if BEGIN not in doc or END not in doc:
+        raise SystemExit(f"crossings: markers {BEGIN} {END} not found in {DOC}")
+    head, rest = doc.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    DOC.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--bench", default="")
+    ap.add_argument("--corner", default="")
+    ap.add_argument("--table-only", action="store_true")
+    args = ap.parse_args()
+    _, corners, benches = config()
+    pick_b = [b for b in args.bench.split(",") if b] or benches
+    pick_c = [c for c in args.corner.split(",") if c] or corners
+    for x in pick_b:
+        if x not in benches:
+            raise SystemExit(f"crossings: no bench {x} in {CONFIG}")
+    for x in pick_c:
+        if x not in corners:
+            raise SystemExit(f"crossings: no corner {x} in {CONFIG}")
+    records = load()
+    failed = 0
+    if not args.table_only:
+        for b in pick_b:
+            for c in pick_c:
+                rec = run_one(b, c)
+                records = [r for r in records if (r["bench"], r["corner"]) != (b, c)] + [rec]
+                save(records)
+                print(f"{b} {c}: {rec['status']}, {rec['minutes']} min: {rec['figures'] or rec['note']}",
+                      flush=True)
+                failed += rec["status"] != "ok"
+    write_doc(table(records, corners, benches))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
