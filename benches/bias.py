@@ -22,9 +22,10 @@ the strays drop out of G altogether.
 Runs (one ngspice process): op with en high (currents, vmid, power); dc of a load current
 on vmid at -220, 0, +220 uA; ac at 10 MHz (R1); a 4 us transient from en low, with gear
 integration: start-up in the first 3 us, then the cell's own supply ramps in 0.2 us from the
-corner's vdd to the nominal 1.8 V (the loads stay at the corner's vdd) and holds there.  The op's icp must agree with the transient's final icp within 0.5 %
-(the kit's resistor model has far-off DC solutions that an op can land on; the transient
-starts from en low, where every node is defined).
+corner's vdd to the nominal 1.8 V (the loads stay at the corner's vdd) and holds there.  The
+op's icp must agree with the start-up part's final icp within 0.5 % (the kit's resistor model
+has far-off DC solutions that an op can land on; the transient starts from en low, where
+every node is defined).
 
 Prints:
   icp_r1_v     10 * I(icp) * R1: the pump current times R1 (nominal 3.40 V), 5 digits
@@ -38,7 +39,7 @@ Prints:
   power_mw     vdd * (current of the bias cell's vdd pin + the current it sinks at ivco,
                which the VCO's diode draws from vdd on its behalf)
   startup_ns   from en's rising 50 % crossing until I(icp) stays within 1 % of its final
-               value (the mean of the transient's last 0.3 us, which must itself be flat)
+               value (the mean of the start-up part's last 0.3 us, which must itself be flat)
 """
 import math
 import sys
