@@ -5,6 +5,7 @@
 #   make vco|ilfd|pump|bias|bufdiv [CORNER=slow]   one block bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make plots         tuning curves and lock transient PNGs from the last tt runs
+#   make crossings     block benches at the corner crossings (outside CI): doc/crossings.md
 
 CORNER ?= tt
 PYTHON ?= python3
@@ -13,7 +14,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
+<<<<<<< HEAD
 .PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots logic
+=======
+.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots crossings
+>>>>>>> wt-bias
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -31,6 +36,9 @@ logic:
 plots:
 	$(PYTHON) benches/vco.py --plot $(SIM).vco/spec/vco/tt/vco_bands.csv doc/vco_tuning_tt.png
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt doc/lock_transient_tt.png
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q tests
