@@ -1,0 +1,420 @@
+# ------------------------------------------------------------------------------
+# ilfd_quad.py   quadrature and duty of one mismatch sample
+# ------------------------------------------------------------------------------
+"""One sample is one ngspice process: the kit draws its mismatch when the deck is read, and
+the trim's probes and the injected run alter sources in that circuit, so every run of the
+sample sees the same devices. The divider, its loads and the tank source are those of the
+ilfd bench (least swing TANK_AMP_V behind 150 ohm).
+
+A sample that does not lock at one of the injected frequencies has no quadrature or duty to
+read there. The bench then prints the figures it has (code, free run, unlocked_points), names
+the frequencies on stderr and exits non-zero, so that the sample's quadrature and duty rows
+fail as not measured rather than pass on the frequencies that locked.
+"""
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import ilfd, spice, wave  # noqa: E402
+from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa: E402
+                          TANK_AMP_V, TANK_DC_V, TRIM_OFFSET)
+
+# ---- trim: the corner's nominal code, then a search around it
+# Starting codes from the nominal trim at each corner (ilfd_quad with --samples 0, schematic).
+# Any start reaches the same code, a wrong one only costs probes: the search gallops from it
+# by 1, 2, 4 ... codes until a probe falls on each side of the target, then bisects.
+CORNER_CODE = {"tt": 31, "slow": 48, "fast": 17}
+MAX_PROBES = 2 * CODE_BITS + 2
+T_SETTLE_FREE = 15e-9     # start-up after the kick
+FREE_CYCLES = 20          # free-run cycles measured
+T_FREE_STOP = 55e-9       # 22 cycles fit down to 550 MHz
+KICK_A = 100e-6           # start-up kick: ~7 fC, ~0.1 V on a ring node
+KICK_S = 50e-12
+REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
+
+# ---- injection: one run, the tank's frequency stepped with a continuous phase
+# 2.05 GHz first: it sits nearest the trimmed free run (2.13 GHz / 3), so the ring pulls in
+# soonest from its start; then two steps of 2.5 % down.
+INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
+T_SETTLE = 30e-9          # start-up and pull-in before the first window
+T_SETTLE_STEP = 12e-9     # re-lock after each step
+N_MEAS = 10               # output cycles measured at each frequency
+
+COLS = ["i", "ib", "q", "qb", "out_i", "out_ib", "out_q", "out_qb", "ph"]
+PROBE_LINE = re.compile(r"^trim probe (\S+) (\S+)\s*$")
+CODE_LINE = re.compile(r"^trim code (\S+)\s*$")
+
+
+# ------------------------------------------------------------------ schedule
+def schedule(freqs=INJ_STEPS, t_first=T_SETTLE, t_step=T_SETTLE_STEP, n_meas=N_MEAS):
+    """Segments of the stepped injection: dicts f, t_start, t_meas, t_end, and the tank's phase
+    in cycles at t_start (continuous across the steps). The window holds n_meas + 2 output
+    cycles at f / 3 after the settling time."""
+    segs, t0, p0 = [], 0.0, 0.0
+    for k, f in enumerate(freqs):
+        if not (f > 0 and np.isfinite(f)):
+            raise wave.MeasureError(f"injected frequency {f!r} is not a positive number")
+        t_meas = t0 + (t_first if k == 0 else t_step)
+        t_end = t_meas + (n_meas + 2) * 3.0 / f
+        segs.append({"f": f, "t_start": t0, "t_meas": t_meas, "t_end": t_end, "phase": p0})
+        p0 += f * (t_end - t0)
+        t0 = t_end
+    return segs
+
+
+def phase_pwl(segs):
+    """PWL points of the tank's phase (cycles): linear in each segment, so its slope is f."""
+    pts = [(0.0, 0.0)] + [(s["t_end"], s["phase"] + s["f"] * (s["t_end"] - s["t_start"]))
+                          for s in segs]
+    return " ".join(f"{t:.9g} {p:.12g}" for t, p in pts)
+
+
+# ------------------------------------------------------------------ deck
+def deck(hint, vdd, target, segs, tag="ilfd_quad"):
+    """The sample's deck: free-run probes from code hint toward target, then the stepped
+    injection at the trimmed code."""
+    top = (1 << CODE_BITS) - 1
+    bits = "\n".join(f"Vc{k} c{k} 0 0" for k in range(CODE_BITS))
+    ports = " ".join(f"c{k}" for k in range(CODE_BITS))
+    set_bits = "\n".join(f"  let bit = {vdd} * (floor(code / {1 << k}) - 2 * floor(code / "
+                         f"{2 << k}))\n  alter vc{k} dc = $&bit" for k in range(CODE_BITS))
+    tmax_free = 1.0 / (STEPS_PER_CYCLE * F_CENTRE / 3.0)
+    tmax_inj = 1.0 / (STEPS_PER_CYCLE * max(s["f"] for s in segs))
+    tstop = segs[-1]["t_end"]
+    two_pi = 2.0 * np.pi
+    return f"""* ilfd_quad: one mismatch sample, trim from code {hint}, injection stepped
+{spice.header()}
+Vdd vdd 0 {vdd}
+Vring vddr 0 {vdd}
+* bias block, on; its other outputs into kit devices as the pump and the VCO take them
+Xbias vdd 0 vdd icp iring ivco vmid bias
+XMcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvc ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCvm vmid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* the tank behind its impedance: held at its DC level while trimming (amp 0), then a sine
+* whose phase ph (cycles) ramps at each frequency in turn
+Vamp amp 0 0
+Vph ph 0 PWL({phase_pwl(segs)})
+Btp tp 0 V = {TANK_DC_V} + v(amp) * sin({two_pi:.15g} * v(ph))
+Btn tn 0 V = {TANK_DC_V} - v(amp) * sin({two_pi:.15g} * v(ph))
+Rtp tp outp {R_TANK}
+Rtn tn outn {R_TANK}
+{bits}
+Xilfd vddr 0 iring {ports} outp outn i ib q qb ilfd
+* as the top wires them: four output buffers into 100 fF, a fifth into div5, a dummy fifth
+Xqi vdd 0 i ib out_i qbuf
+Xqib vdd 0 ib i out_ib qbuf
+Xqq vdd 0 q qb out_q qbuf
+Xqqb vdd 0 qb q out_qb qbuf
+Xqd vdd 0 i ib clk5 qbuf
+Xqx vdd 0 q qb dum5 qbuf
+Xdiv5 vdd 0 clk5 rstb fb s0 s1 s2 div5
+Cli out_i 0 100f
+Clib out_ib 0 100f
+Clq out_q 0 100f
+Clqb out_qb 0 100f
+* div5's reset: low for the first 3 ns, 100 ps edge, through 50 ohm; fb into a PFD clock pin
+Vrst rsts 0 PWL(0 0 3n 0 3.1n {vdd})
+Rrst rsts rstb 50
+Cfb fb 0 3f
+* the top's estimated wire loads (0.1 fF/um)
+Cw_i i 0 6f
+Cw_ib ib 0 6f
+Cw_q q 0 6f
+Cw_qb qb 0 6f
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
+Cw_clk5 clk5 0 4f
+Cw_dum5 dum5 0 4f
+Cw_iring iring 0 10f
+* a differential kick at the start of every run: charge into the ring nodes, not an .ic,
+* which would leave the buffers' coupling capacitors charged ~0.1 V off their running level
+* and skew the buffered phases for ~80 ns (their gate bias settles with a ~10 ns time constant)
+Ikick ib i PULSE(0 {KICK_A:.4g} 0 10p 10p {KICK_S:.4g})
+.option method=trap
+.control
+set num_threads=1
+set appendwrite
+save v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(ph)
+
+* search state lives in the const plot: create it before the first run
+let target = {target:.9g}
+let top = {top}
+let code = {hint}
+let lo = -1
+let hi = top + 1
+let flo = 0
+let fhi = 0
+let step = 1
+let probes = 0
+let bit = 0
+let f = 0
+
+* trim: injection off, gallop from the start code, then bisect
+while probes lt {MAX_PROBES}
+{set_bits}
+  tran {tmax_free:.4g} {T_FREE_STOP:.4g} 0 {tmax_free:.4g}
+  let di = v(i) - v(ib)
+  meas tran ta when di=0 rise=1 from={T_SETTLE_FREE:.4g}
+  meas tran tb when di=0 rise={FREE_CYCLES + 1} from={T_SETTLE_FREE:.4g}
+  let f = {FREE_CYCLES} / (tb - ta)
+  echo "trim probe $&code $&f"
+  wrdata {tag}_free.txt v(i) v(ib)
+  let probes = probes + 1
+  if f le target
+    let lo = code
+    let flo = f
+  else
+    let hi = code
+    let fhi = f
+  end
+  if hi - lo le 1
+    break
+  end
+  if lo ge 0 & hi le top
+    let code = floor((lo + hi) / 2)
+  else
+    if lo lt 0
+      let code = hi - step
+      if code lt 0
+        let code = 0
+      end
+    else
+      let code = lo + step
+      if code gt top
+        let code = top
+      end
+    end
+    let step = 2 * step
+  end
+end
+
+* the logic's pick: the last code at or below the target, or the next one up if nearer
+if hi - lo le 1
+  if lo lt 0
+    let code = 0
+  else
+    if hi gt top
+      let code = top
+    else
+      let code = lo
+      if abs(fhi - target) lt abs(flo - target)
+        let code = hi
+      end
+    end
+  end
+  echo "trim code $&code"
+{set_bits}
+
+* injection at the least swing, stepped
+  alter vamp dc = {TANK_AMP_V}
+  tran {tmax_inj:.4g} {tstop:.6g} 0 {tmax_inj:.4g}
+  wrdata {tag}_inj.txt v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(ph)
+else
+  echo "trim not bracketed after $&probes probes"
+end
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------ trim record
+def parse_trim(log):
+    """The deck's probes [(code, frequency)] and its chosen code, from its log."""
+    probes, picked = [], []
+    for line in log.splitlines():
+        m = PROBE_LINE.match(line.strip())
+        if m:
+            try:
+                code, f = float(m.group(1)), float(m.group(2))
+            except ValueError as exc:
+                raise wave.MeasureError(f"garbled probe line {line!r}") from exc
+            if code != int(code) or not (f > 0 and np.isfinite(f)):
+                raise wave.MeasureError(f"garbled probe line {line!r}")
+            probes.append((int(code), f))
+        m = CODE_LINE.match(line.strip())
+        if m:
+            try:
+                picked.append(int(m.group(1)))
+            except ValueError as exc:
+                raise wave.MeasureError(f"garbled code line {line!r}") from exc
+    if not probes:
+        raise wave.MeasureError("no trim probes in the log")
+    if len(picked) != 1:
+        raise wave.MeasureError(f"{len(picked)} trimmed codes in the log, one expected")
+    return probes, picked[0]
+
+
+def trim_pick(probes, target, bits=CODE_BITS):
+    """The code the logic's SAR gives for a frequency rising with code: the last code at or
+    below target, or the next one up if that is nearer (code 0 if every code is above, the top
+    code if every code is below). The probes must show it: codes c and c + 1 on either side
+    of the target, or the end code beyond it. Returns (code, frequency)."""
+    top = (1 << bits) - 1
+    seen = {}
+    for c, f in probes:
+        if not (0 <= c <= top) or not (f > 0 and np.isfinite(f)):
+            raise wave.MeasureError(f"probe ({c!r}, {f!r}) out of range")
+        if c in seen and seen[c] != f:
+            raise wave.MeasureError(f"code {c} probed twice with different results")
+        seen[c] = f
+    order = sorted(seen)
+    freqs = [seen[c] for c in order]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise wave.MeasureError(f"free run does not rise with code: {dict(zip(order, freqs))}")
+    below = [c for c in order if seen[c] <= target]
+    above = [c for c in order if seen[c] > target]
+    if not below:
+        if above[0] != 0:
+            raise wave.MeasureError(f"lowest probe {above[0]} is above the target: not bracketed")
+        return 0, seen[0]
+    lo = below[-1]
+    if lo == top:
+        return lo, seen[lo]
+    if not above or above[0] != lo + 1:
+        raise wave.MeasureError(f"codes {lo} and {lo + 1} not both probed: not bracketed")
+    hi = lo + 1
+    if abs(seen[hi] - target) < abs(seen[lo] - target):
+        return hi, seen[hi]
+    return lo, seen[lo]
+
+
+def split_runs(data):
+    """Consecutive runs appended to one wrdata file, split where time starts again."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[0] < 3:
+        raise spice.SimError(f"wrdata of shape {data.shape}")
+    starts = np.nonzero(np.diff(data[:, 0]) < 0)[0] + 1
+    return np.split(data, starts)
+
+
+def check_probes(runs, probes, tol=REMEASURE_TOL):
+    """Each probe's waveform (time, i, time, ib) read again: settled, and at the frequency the
+    deck's meas gave it. Returns the frequencies read from the waveforms."""
+    if len(runs) != len(probes):
+        raise wave.MeasureError(f"{len(runs)} free-run waveforms for {len(probes)} probes")
+    out = []
+    for run, (code, f_deck) in zip(runs, probes):
+        if run.ndim != 2 or run.shape[1] != 4 or not np.all(run[:, 0] == run[:, 2]):
+            raise spice.SimError(f"code {code}: free-run waveform of shape {run.shape}")
+        f = ilfd.settled_frequency(run[:, 0], run[:, 1] - run[:, 3], T_SETTLE_FREE)
+        if abs(f / f_deck - 1.0) > tol:
+            raise wave.MeasureError(f"code {code}: meas gave {f_deck / 1e6:.3f} MHz, the "
+                                    f"waveform {f / 1e6:.3f} MHz")
+        out.append(f)
+    return out
+
+
+# ------------------------------------------------------------------ injected run
+def columns(data, what="wrdata"):
+    """The injected run's waveforms by name (time, value pairs in COLS order), checked."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLS) or data.shape[0] < 3:
+        raise spice.SimError(f"{what} has shape {data.shape}, (n >= 3, {2 * len(COLS)}) expected")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimError(f"{what} holds NaN or inf")
+    t = data[:, 0]
+    if not np.all(data[:, 0::2] == t[:, None]):
+        raise spice.SimError(f"{what}: the columns are not on one time base")
+    w = {name: data[:, 2 * k + 1] for k, name in enumerate(COLS)}
+    w["t"] = t
+    return w
+
+
+def ring_gaps(t, i, ib, q, qb, t_from):
+    """Quadrature errors at the ring, degrees: the four gaps between the differential phases
+    i - ib, q - qb, ib - i, qb - q (rising zero crossings, in that order), each minus 90."""
+    di = np.asarray(i, dtype=float) - np.asarray(ib, dtype=float)
+    dq = np.asarray(q, dtype=float) - np.asarray(qb, dtype=float)
+    return ilfd.quad_errors_buffered(t, di, dq, -di, -dq, 0.0, t_from)
+
+
+def segment(w, seg, vdd):
+    """Lock, quadrature and duty in one window of the stepped run."""
+    t = w["t"]
+    m = (t >= seg["t_start"]) & (t <= seg["t_end"])
+    if np.count_nonzero(m) < 3 or t[m][-1] < seg["t_end"] - 0.5 / seg["f"]:
+        raise wave.MeasureError(f"run ends before the {seg['f'] / 1e9:.3f} GHz window does")
+    s = {k: v[m] for k, v in w.items()}
+    ts, t_from, f = s["t"], seg["t_meas"], seg["f"]
+
+    # the source ran as planned: its phase rose at f over the window
+    p = np.interp([t_from, seg["t_end"]], ts, s["ph"])
+    f_src = (p[1] - p[0]) / (seg["t_end"] - t_from)
+    if abs(f_src / f - 1.0) > 1e-6:
+        raise wave.MeasureError(f"tank at {f_src / 1e9:.6f} GHz, {f / 1e9:.3f} planned")
+
+    di = s["i"] - s["ib"]
+    locked, ratio, spread = ilfd.lock_state(ts, di, f, t_from, n_cycles=N_MEAS)
+    out = {"f": f, "locked": locked, "ratio": ratio, "spread": spread}
+    if not locked:
+        return out
+    lvl = vdd / 2
+    out["ring"] = ring_gaps(ts, s["i"], s["ib"], s["q"], s["qb"], t_from)
+    out["ring_duty"] = [abs(100.0 * wave.duty(ts, d, 0.0, t_from) - 50.0)
+                        for d in (di, s["q"] - s["qb"])]
+    out["buf"] = ilfd.quad_errors_buffered(ts, s["out_i"], s["out_q"], s["out_ib"],
+                                           s["out_qb"], lvl, t_from)
+    out["duty"] = ilfd.duty_errors_pct(ts, [s["out_i"], s["out_ib"], s["out_q"], s["out_qb"]],
+                                       lvl, t_from)
+    return out
+
+
+# ------------------------------------------------------------------ sample
+def main():
+    t_start = time.time()
+    name, vdd, _ = spice.corner()
+    target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
+    hint = CORNER_CODE.get(name, 1 << (CODE_BITS - 1))
+    segs = schedule()
+    tag = "ilfd_quad"
+    log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag),
+                                 outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
+
+    # trim
+    probes, code_deck = parse_trim(log)
+    check_probes(split_runs(free), probes)
+    code, f_free = trim_pick(probes, target)
+    if code != code_deck:
+        raise wave.MeasureError(f"deck trimmed to code {code_deck}, its probes give {code}")
+    print("trim: " + ", ".join(f"{c}: {f / 1e6:.2f} MHz" for c, f in probes), file=sys.stderr)
+
+    # lock, quadrature, duty at each frequency
+    w = columns(inj, f"{tag}_inj.txt")
+    res = [segment(w, s, vdd) for s in segs]
+    for r in res:
+        line = (f"{r['f'] / 1e9:.3f} GHz: locked {int(r['locked'])} ratio {r['ratio']:.6f} "
+                f"spread {r['spread']:.2f} deg")
+        if r["locked"]:
+            line += (" ring gaps " + " ".join(f"{e:+.2f}" for e in r["ring"])
+                     + " | buffered gaps " + " ".join(f"{e:+.2f}" for e in r["buf"])
+                     + " | duty i ib q qb " + " ".join(f"{e:.2f}" for e in r["duty"]) + " %")
+        print(line, file=sys.stderr)
+
+    spice.figure("code", code, "{:d}")
+    spice.figure("free_run_mhz", f_free / 1e6)
+    spice.figure("detuning_pct", 100.0 * (F_CENTRE / 3.0 / f_free - 1.0))
+    spice.figure("trim_probes", len(probes), "{:d}")
+    unlocked = [r["f"] for r in res if not r["locked"]]
+    spice.figure("unlocked_points", len(unlocked), "{:d}")
+    if unlocked:
+        raise wave.MeasureError("not locked at " + ", ".join(f"{f / 1e9:.3f} GHz"
+                                                             for f in unlocked)
+                                + ": no quadrature or duty for this sample")
+    spice.figure("quad_err_ring_deg", ilfd.worst_abs(e for r in res for e in r["ring"]))
+    spice.figure("duty_err_ring_pct", ilfd.worst_abs(e for r in res for e in r["ring_duty"]))
+    spice.figure("quad_err_deg", ilfd.worst_abs(e for r in res for e in r["buf"]))
+    spice.figure("duty_err_pct", ilfd.worst_abs(e for r in res for e in r["duty"]))
+    spice.figure("run_minutes", (time.time() - t_start) / 60.0, "{:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, wave.MeasureError) as exc:
+        print(f"ilfd_quad bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
