@@ -70,21 +70,14 @@ def phase_pwl(segs):
     """PWL points of the tank's phase (cycles): linear in each segment, so its slope is f."""
     pts = [(0.0, 0.0)] + [(s["t_end"], s["phase"] + s["f"] * (s["t_end"] - s["t_start"]))
                           for s in segs]
-    return " ".join(f"{t:.9g} {p:.12g}" for t, p in pts)
+    return " ".join(f"{t:.12g} {p:.15g}" for t, p in pts)
 
 
 # ------------------------------------------------------------------ deck
 def deck(hint, vdd, target, segs, tag="ilfd_quad"):
-    """The sample's deck: free-run probes from code hint toward target, then the stepped
-    injection at the trimmed code."""
-    top = (1 << CODE_BITS) - 1
+    """The sample's deck: the divider in the ilfd bench's loads, then its control part."""
     bits = "\n".join(f"Vc{k} c{k} 0 0" for k in range(CODE_BITS))
     ports = " ".join(f"c{k}" for k in range(CODE_BITS))
-    set_bits = "\n".join(f"  let bit = {vdd} * (floor(code / {1 << k}) - 2 * floor(code / "
-                         f"{2 << k}))\n  alter vc{k} dc = $&bit" for k in range(CODE_BITS))
-    tmax_free = 1.0 / (STEPS_PER_CYCLE * F_CENTRE / 3.0)
-    tmax_inj = 1.0 / (STEPS_PER_CYCLE * max(s["f"] for s in segs))
-    tstop = segs[-1]["t_end"]
     two_pi = 2.0 * np.pi
     return f"""* ilfd_quad: one mismatch sample, trim from code {hint}, injection stepped
 {spice.header()}
@@ -136,10 +129,27 @@ Cw_iring iring 0 10f
 * and skew the buffered phases for ~80 ns (their gate bias settles with a ~10 ns time constant)
 Ikick ib i PULSE(0 {KICK_A:.4g} 0 10p 10p {KICK_S:.4g})
 .option method=trap
-.control
+{control(hint, vdd, target, segs, tag)}
+.end
+"""
+
+
+def control(hint, vdd, target, segs, tag="ilfd_quad"):
+    """The deck's control part: free-run probes from code hint toward target (the code bits
+    sources Vc0.. and the tank's amplitude source Vamp are altered, so the circuit and its
+    mismatch stay as read), then the stepped injection at the trimmed code. Writes
+    TAG_free.txt (i, ib of each probe, appended) and TAG_inj.txt (COLS)."""
+    top = (1 << CODE_BITS) - 1
+    set_bits = "\n".join(f"  let bit = {vdd} * (floor(code / {1 << k}) - 2 * floor(code / "
+                         f"{2 << k}))\n  alter vc{k} dc = $&bit" for k in range(CODE_BITS))
+    tmax_free = 1.0 / (STEPS_PER_CYCLE * F_CENTRE / 3.0)
+    tmax_inj = 1.0 / (STEPS_PER_CYCLE * max(s["f"] for s in segs))
+    tstop = segs[-1]["t_end"]
+    saved = " ".join(f"v({c})" for c in COLS)
+    return f""".control
 set num_threads=1
 set appendwrite
-save v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(ph)
+save {saved}
 
 * search state lives in the const plot: create it before the first run
 let target = {target:.9g}
@@ -213,35 +223,35 @@ if hi - lo le 1
 * injection at the least swing, stepped
   alter vamp dc = {TANK_AMP_V}
   tran {tmax_inj:.4g} {tstop:.6g} 0 {tmax_inj:.4g}
-  wrdata {tag}_inj.txt v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(ph)
+  wrdata {tag}_inj.txt {saved}
 else
   echo "trim not bracketed after $&probes probes"
 end
-.endc
-.end
-"""
+.endc"""
 
 
 # ------------------------------------------------------------------ trim record
 def parse_trim(log):
-    """The deck's probes [(code, frequency)] and its chosen code, from its log."""
+    """The deck's probes [(code, frequency)] and its chosen code, from its log. Every line
+    that starts with 'trim ' must be a probe or the code."""
     probes, picked = [], []
     for line in log.splitlines():
-        m = PROBE_LINE.match(line.strip())
-        if m:
-            try:
+        text = line.strip()
+        if not text.startswith("trim "):
+            continue
+        m, n = PROBE_LINE.match(text), CODE_LINE.match(text)
+        try:
+            if m:
                 code, f = float(m.group(1)), float(m.group(2))
-            except ValueError as exc:
-                raise wave.MeasureError(f"garbled probe line {line!r}") from exc
-            if code != int(code) or not (f > 0 and np.isfinite(f)):
-                raise wave.MeasureError(f"garbled probe line {line!r}")
-            probes.append((int(code), f))
-        m = CODE_LINE.match(line.strip())
-        if m:
-            try:
-                picked.append(int(m.group(1)))
-            except ValueError as exc:
-                raise wave.MeasureError(f"garbled code line {line!r}") from exc
+                if code != int(code) or not (f > 0 and np.isfinite(f)):
+                    raise ValueError(text)
+                probes.append((int(code), f))
+            elif n:
+                picked.append(int(n.group(1)))
+            else:
+                raise ValueError(text)
+        except ValueError as exc:
+            raise wave.MeasureError(f"trim line not understood: {text!r}") from exc
     if not probes:
         raise wave.MeasureError("no trim probes in the log")
     if len(picked) != 1:
@@ -343,8 +353,10 @@ def segment(w, seg, vdd):
     ts, t_from, f = s["t"], seg["t_meas"], seg["f"]
 
     # the source ran as planned: its phase rose at f over the window
-    p = np.interp([t_from, seg["t_end"]], ts, s["ph"])
-    f_src = (p[1] - p[0]) / (seg["t_end"] - t_from)
+    k = np.nonzero(ts >= t_from)[0]
+    if k.size < 3:
+        raise wave.MeasureError(f"no samples in the {f / 1e9:.3f} GHz window")
+    f_src = (s["ph"][k[-1]] - s["ph"][k[0]]) / (ts[k[-1]] - ts[k[0]])
     if abs(f_src / f - 1.0) > 1e-6:
         raise wave.MeasureError(f"tank at {f_src / 1e9:.6f} GHz, {f / 1e9:.3f} planned")
 
@@ -362,6 +374,20 @@ def segment(w, seg, vdd):
     out["duty"] = ilfd.duty_errors_pct(ts, [s["out_i"], s["out_ib"], s["out_q"], s["out_qb"]],
                                        lvl, t_from)
     return out
+
+
+def summary(res):
+    """The sample's figures: the worst over every gap, output and frequency. A frequency that
+    did not lock has no phases to read, and voids the sample."""
+    unlocked = [r["f"] for r in res if not r["locked"]]
+    if not res or unlocked:
+        raise wave.MeasureError("not locked at " + ", ".join(f"{f / 1e9:.3f} GHz"
+                                                             for f in unlocked)
+                                + ": no quadrature or duty for this sample")
+    return {"quad_err_ring_deg": ilfd.worst_abs(e for r in res for e in r["ring"]),
+            "duty_err_ring_pct": ilfd.worst_abs(e for r in res for e in r["ring_duty"]),
+            "quad_err_deg": ilfd.worst_abs(e for r in res for e in r["buf"]),
+            "duty_err_pct": ilfd.worst_abs(e for r in res for e in r["duty"])}
 
 
 # ------------------------------------------------------------------ sample
@@ -401,14 +427,8 @@ def main():
     spice.figure("trim_probes", len(probes), "{:d}")
     unlocked = [r["f"] for r in res if not r["locked"]]
     spice.figure("unlocked_points", len(unlocked), "{:d}")
-    if unlocked:
-        raise wave.MeasureError("not locked at " + ", ".join(f"{f / 1e9:.3f} GHz"
-                                                             for f in unlocked)
-                                + ": no quadrature or duty for this sample")
-    spice.figure("quad_err_ring_deg", ilfd.worst_abs(e for r in res for e in r["ring"]))
-    spice.figure("duty_err_ring_pct", ilfd.worst_abs(e for r in res for e in r["ring_duty"]))
-    spice.figure("quad_err_deg", ilfd.worst_abs(e for r in res for e in r["buf"]))
-    spice.figure("duty_err_pct", ilfd.worst_abs(e for r in res for e in r["duty"]))
+    for name, value in summary(res).items():
+        spice.figure(name, value)
     spice.figure("run_minutes", (time.time() - t_start) / 60.0, "{:.2f}")
 
 

@@ -1,0 +1,325 @@
+# ------------------------------------------------------------------------------
+# test_ilfd_quad.py   known answers for the ilfd_quad bench
+# ------------------------------------------------------------------------------
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import ilfd, ilfd_quad as iq, spice, wave
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+TARGET = 2.0e9 / 3 * 1.065
+
+
+# ---------------------------------------------------------------- schedule
+def test_schedule_windows_and_continuous_phase():
+    segs = iq.schedule((2.05e9, 2.00e9, 1.95e9), 30e-9, 12e-9, 10)
+    assert [s["f"] for s in segs] == [2.05e9, 2.00e9, 1.95e9]
+    assert segs[0]["t_start"] == 0.0 and segs[0]["t_meas"] == pytest.approx(30e-9)
+    for a, b in zip(segs, segs[1:]):
+        assert b["t_start"] == a["t_end"]
+        assert b["t_meas"] - b["t_start"] == pytest.approx(12e-9)
+        assert b["phase"] == pytest.approx(a["phase"] + a["f"] * (a["t_end"] - a["t_start"]))
+    for s in segs:
+        assert (s["t_end"] - s["t_meas"]) * s["f"] / 3 == pytest.approx(12.0)
+
+
+def test_phase_pwl_slope_is_each_frequency():
+    segs = iq.schedule((2.05e9, 2.00e9, 1.95e9), 30e-9, 12e-9, 10)
+    pts = np.array(iq.phase_pwl(segs).split(), dtype=float).reshape(-1, 2)
+    assert pts[0].tolist() == [0.0, 0.0]
+    slopes = np.diff(pts[:, 1]) / np.diff(pts[:, 0])
+    assert slopes == pytest.approx([2.05e9, 2.00e9, 1.95e9], rel=1e-9)
+
+
+def test_schedule_bad_frequency_fails():
+    with pytest.raises(wave.MeasureError):
+        iq.schedule((2.0e9, 0.0))
+    with pytest.raises(wave.MeasureError):
+        iq.schedule((2.0e9, float("nan")))
+
+
+# ---------------------------------------------------------------- trim record
+def ring_table(bits=iq.CODE_BITS):
+    return {c: 600e6 * (1 + c / 64) ** 0.75 for c in range(1 << bits)}
+
+
+def test_trim_pick_matches_the_sar():
+    table = ring_table()
+    for target in (610e6, 650e6, TARGET, 745e6, 700e6):
+        sar, f_sar, _ = ilfd.sar_code(lambda c: table[c], target)
+        lo = max(c for c in table if table[c] <= target)
+        probes = [(lo, table[lo]), (lo + 1, table[lo + 1])]
+        assert iq.trim_pick(probes, target) == (sar, f_sar)
+        assert iq.trim_pick(probes[::-1], target) == (sar, f_sar)
+
+
+def test_trim_pick_nearer_side_both_orders():
+    # target nearer the upper code, then nearer the lower one
+    assert iq.trim_pick([(30, 700e6), (31, 710e6)], 708e6)[0] == 31
+    assert iq.trim_pick([(31, 710e6), (30, 700e6)], 708e6)[0] == 31
+    assert iq.trim_pick([(30, 700e6), (31, 710e6)], 702e6)[0] == 30
+    assert iq.trim_pick([(31, 710e6), (30, 700e6)], 702e6)[0] == 30
+    # a probe exactly on the target counts as below it, as in the SAR
+    assert iq.trim_pick([(30, 700e6), (31, 710e6)], 700e6)[0] == 30
+
+
+def test_trim_pick_rails():
+    assert iq.trim_pick([(1, 650e6), (0, 640e6)], 600e6) == (0, 640e6)
+    top = (1 << iq.CODE_BITS) - 1
+    assert iq.trim_pick([(top - 1, 1190e6), (top, 1200e6)], 1300e6) == (top, 1200e6)
+
+
+def test_trim_pick_unbracketed_or_inconsistent_fails():
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(30, 700e6), (32, 720e6)], 708e6)            # 31 not probed
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(3, 650e6)], 600e6)                          # 0 not probed
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(2, 790e6)], 900e6)                          # top not probed
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(30, 715e6), (31, 705e6)], 708e6)            # falls with code
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(30, 700e6), (30, 701e6), (31, 710e6)], 708e6)
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(1 << iq.CODE_BITS, 700e6)], 708e6)          # beyond the code
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(30, float("nan")), (31, 710e6)], 708e6)
+
+
+def test_parse_trim_good_log():
+    probes, code = iq.parse_trim((CASES / "ilfd_quad_log_good.txt").read_text())
+    assert probes == [(31, 7.00372e8), (32, 7.21998e8)]
+    assert code == 31
+
+
+@pytest.mark.parametrize("case", ["ilfd_quad_log_garbled.txt", "ilfd_quad_log_no_code.txt",
+                                  "ilfd_quad_log_two_codes.txt"])
+def test_parse_trim_bad_logs_fail(case):
+    with pytest.raises(wave.MeasureError):
+        iq.parse_trim((CASES / case).read_text())
+
+
+def test_parse_trim_unbracketed_or_empty_fails():
+    with pytest.raises(wave.MeasureError):
+        iq.parse_trim("trim probe 31 7.0E+08\ntrim not bracketed after 14 probes\n")
+    with pytest.raises(wave.MeasureError):
+        iq.parse_trim("")
+    with pytest.raises(wave.MeasureError):
+        iq.parse_trim("trim probe 31.5 7.0E+08\ntrim code 31\n")
+
+
+# ---------------------------------------------------------------- probe waveforms
+def free_block(f, t_stop=55e-9, dt=20e-12, chirp=0.0):
+    t = np.arange(0.0, t_stop + dt / 2, dt)
+    ph = f * t * (1 + chirp * t / t_stop)
+    x = 0.15 * np.sin(2 * np.pi * ph)
+    return np.column_stack([t, 1.2 + x, t, 1.2 - x])
+
+
+def test_split_and_check_probes_known_answer():
+    data = np.vstack([free_block(700e6), free_block(722e6)])
+    runs = iq.split_runs(data)
+    assert len(runs) == 2
+    got = iq.check_probes(runs, [(31, 700e6), (32, 722e6)])
+    assert got == pytest.approx([700e6, 722e6], rel=1e-5)
+
+
+def test_check_probes_disagreement_or_count_fails():
+    runs = iq.split_runs(np.vstack([free_block(700e6), free_block(722e6)]))
+    with pytest.raises(wave.MeasureError):
+        iq.check_probes(runs, [(31, 700e6), (32, 729e6)])          # meas 1 % off
+    with pytest.raises(wave.MeasureError):
+        iq.check_probes(runs, [(31, 700e6)])
+    with pytest.raises(wave.MeasureError):                         # still pulling in
+        iq.check_probes([free_block(700e6, chirp=0.05)], [(31, 700e6)])
+    with pytest.raises(spice.SimError):
+        iq.check_probes([free_block(700e6)[:, :3]], [(31, 700e6)])
+    with pytest.raises(spice.SimError):
+        iq.split_runs(np.zeros(5))
+
+
+# ---------------------------------------------------------------- injected run
+def smooth_clock(theta, delay, duty, vdd=VDD):
+    """High from theta = delay for a share duty of each cycle (theta in cycles)."""
+    x = np.cos(2 * np.pi * (theta - delay - duty / 2)) - np.cos(np.pi * duty)
+    return 0.5 * vdd * (1 + np.tanh(40 * x))
+
+
+def stepped(segs, dt=4e-12, lag_q=None, buf=None, duty=None, ring_offset=None, slip=None):
+    """Waveforms of a stepped run. Per segment k (dicts keyed by k): lag_q of q behind i
+    (deg), buf delays of out_q, out_ib, out_qb behind out_i (deg), duty of each output,
+    ring_offset (V, on i - ib), slip (relative ring frequency error)."""
+    t = np.arange(0.0, segs[-1]["t_end"] + dt / 2, dt)
+    pts = np.array(iq.phase_pwl(segs).split(), dtype=float).reshape(-1, 2)
+    ph = np.interp(t, pts[:, 0], pts[:, 1])
+    w = {c: np.zeros_like(t) for c in iq.COLS}
+    w["t"], w["ph"] = t, ph
+    for k, s in enumerate(segs):
+        m = (t >= s["t_start"]) & (t <= s["t_end"])
+        th = ph[m] / 3 * (1 + (slip or {}).get(k, 0.0))
+        lq = (lag_q or {}).get(k, 90.0) / 360
+        off = (ring_offset or {}).get(k, 0.0)
+        sn = 0.15 * np.sin(2 * np.pi * th)
+        w["i"][m], w["ib"][m] = 1.2 + sn + off / 2, 1.2 - sn - off / 2
+        w["q"][m] = 1.2 + 0.15 * np.sin(2 * np.pi * (th - lq))
+        w["qb"][m] = 1.2 - 0.15 * np.sin(2 * np.pi * (th - lq))
+        d = {"out_i": 0.0, "out_q": 90.0, "out_ib": 180.0, "out_qb": 270.0}
+        d.update((buf or {}).get(k, {}))
+        for name, lag in d.items():
+            w[name][m] = smooth_clock(th, lag / 360, (duty or {}).get(k, {}).get(name, 0.5))
+    return w
+
+
+SEGS = iq.schedule((2.05e9, 2.00e9, 1.95e9), 20e-9, 8e-9, 10)
+
+
+def run_all(w, segs=SEGS):
+    return [iq.segment(w, s, VDD) for s in segs]
+
+
+def test_ideal_run_reads_zero():
+    res = run_all(stepped(SEGS))
+    assert all(r["locked"] for r in res)
+    fig = iq.summary(res)
+    assert fig["quad_err_deg"] < 0.05 and fig["quad_err_ring_deg"] < 0.05
+    assert fig["duty_err_pct"] < 0.02 and fig["duty_err_ring_pct"] < 0.02
+
+
+def test_buffered_gap_five_degrees_off():
+    res = run_all(stepped(SEGS, buf={1: {"out_q": 95.0}}))
+    assert res[1]["buf"] == pytest.approx([5.0, -5.0, 0.0, 0.0], abs=0.05)
+    assert res[0]["buf"] == pytest.approx([0.0] * 4, abs=0.05)
+    assert iq.summary(res)["quad_err_deg"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_worst_gap_over_frequencies_both_orders():
+    a = run_all(stepped(SEGS, buf={0: {"out_q": 95.0}, 2: {"out_ib": 183.0}}))
+    b = run_all(stepped(SEGS, buf={0: {"out_ib": 183.0}, 2: {"out_q": 95.0}}))
+    assert iq.summary(a)["quad_err_deg"] == pytest.approx(5.0, abs=0.05)
+    assert iq.summary(b)["quad_err_deg"] == pytest.approx(5.0, abs=0.05)
+    c = run_all(stepped(SEGS, buf={0: {"out_qb": 264.0}, 1: {"out_q": 95.0}}))
+    assert iq.summary(c)["quad_err_deg"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_duty_53_percent_and_worst_both_orders():
+    a = run_all(stepped(SEGS, duty={1: {"out_ib": 0.53}, 2: {"out_q": 0.49}}))
+    b = run_all(stepped(SEGS, duty={1: {"out_q": 0.49}, 2: {"out_ib": 0.53}}))
+    assert a[1]["duty"] == pytest.approx([0.0, 3.0, 0.0, 0.0], abs=0.03)
+    assert iq.summary(a)["duty_err_pct"] == pytest.approx(3.0, abs=0.03)
+    assert iq.summary(b)["duty_err_pct"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_swapped_outputs_read_large():
+    # out_q and out_qb swapped: q leads i, a half-cycle error, not a small one
+    res = run_all(stepped(SEGS, buf={2: {"out_q": 270.0, "out_qb": 90.0}}))
+    assert iq.summary(res)["quad_err_deg"] == pytest.approx(180.0, abs=0.1)
+    # an inverted out_q (its falling edge where its rising should be)
+    res = run_all(stepped(SEGS, buf={0: {"out_q": 270.0}}))
+    assert iq.summary(res)["quad_err_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_ring_gaps_known_answer_and_sign():
+    res = run_all(stepped(SEGS, lag_q={1: 95.0}))
+    assert res[1]["ring"] == pytest.approx([5.0, -5.0, 5.0, -5.0], abs=0.05)
+    res = run_all(stepped(SEGS, lag_q={1: 87.0}))
+    assert res[1]["ring"] == pytest.approx([-3.0, 3.0, -3.0, 3.0], abs=0.05)
+    res = run_all(stepped(SEGS, lag_q={0: -90.0}))                 # ring turning backwards
+    assert iq.summary(res)["quad_err_ring_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_ring_duty_from_an_offset():
+    # i - ib offset by a sin(pi 0.03) on a 0.3 V differential amplitude: 53 % above zero
+    res = run_all(stepped(SEGS, ring_offset={2: 0.3 * np.sin(np.pi * 0.03)}))
+    assert res[2]["ring_duty"][0] == pytest.approx(3.0, abs=0.03)
+    assert iq.summary(res)["duty_err_ring_pct"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_unlocked_frequency_voids_the_sample():
+    res = run_all(stepped(SEGS, slip={2: 0.01}))
+    assert [r["locked"] for r in res] == [True, True, False]
+    assert "ring" not in res[2]
+    with pytest.raises(wave.MeasureError, match="1.950 GHz"):
+        iq.summary(res)
+    with pytest.raises(wave.MeasureError):
+        iq.summary([])
+
+
+def test_source_off_plan_or_short_run_fails():
+    w = stepped(SEGS)
+    wrong = dict(SEGS[1], f=2.01e9)
+    with pytest.raises(wave.MeasureError):
+        iq.segment(w, wrong, VDD)
+    short = {k: v[: v.size // 2] for k, v in w.items()}
+    with pytest.raises(wave.MeasureError):
+        iq.segment(short, SEGS[2], VDD)
+
+
+def test_columns_checks_its_file():
+    w = stepped(SEGS)
+    data = np.column_stack([x for c in iq.COLS for x in (w["t"], w[c])])
+    got = iq.columns(data)
+    assert np.array_equal(got["out_qb"], w["out_qb"])
+    with pytest.raises(spice.SimError):
+        iq.columns(data[:, :-2])
+    bad = data.copy()
+    bad[5, 4] += 1e-12
+    with pytest.raises(spice.SimError):
+        iq.columns(bad)
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(CASES / "ilfd_quad_inj_garbled.txt")
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(CASES / "ilfd_quad_no_such_file.txt")
+
+
+# ---------------------------------------------------------------- the deck's own search
+def run_control(tmp_path, hint, target):
+    """The bench's control part on a behavioural ring (tests/cases/ilfd_quad_ring_model.sp)."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the deck's search cannot be checked")
+    segs = iq.schedule((2.05e9, 2.00e9, 1.95e9), 5e-9, 3e-9, 10)
+    bits = range(iq.CODE_BITS)
+    deck = ("* ilfd_quad search on a behavioural ring\n"
+            + "".join(f"Vc{k} c{k} 0 0\n" for k in bits)
+            + "Bcode code 0 V = (" + " + ".join(f"{1 << k} * v(c{k})" for k in bits) + ") / 1.8\n"
+            f".include {CASES / 'ilfd_quad_ring_model.sp'}\n"
+            f"Vph ph 0 PWL({iq.phase_pwl(segs)})\n"
+            + iq.control(hint, VDD, target, segs, "t") + "\n.end\n")
+    (tmp_path / "t.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    bad = [ln for ln in proc.stdout.splitlines() if spice.BAD.search(ln)]
+    assert proc.returncode == 0 and not bad, bad
+    return proc.stdout, segs
+
+
+@pytest.mark.parametrize("hint,target", [(31, TARGET), (0, TARGET),
+                                         ((1 << iq.CODE_BITS) - 1, TARGET),
+                                         (40, 605e6), (20, 755e6)])
+def test_deck_search_reaches_the_sar_code(tmp_path, hint, target):
+    table = ring_table()
+    sar, _, _ = ilfd.sar_code(lambda c: table[c], target)
+    log, segs = run_control(tmp_path, hint, target)
+    probes, code = iq.parse_trim(log)
+    assert code == sar
+    assert iq.trim_pick(probes, target)[0] == sar
+    for c, f in probes:
+        assert f == pytest.approx(table[c], rel=1e-4)
+    assert len(probes) <= iq.MAX_PROBES
+    runs = iq.split_runs(spice.read_wrdata(tmp_path / "t_free.txt"))
+    iq.check_probes(runs, probes)
+    w = iq.columns(spice.read_wrdata(tmp_path / "t_inj.txt"))
+    res = [iq.segment(w, s, VDD) for s in segs]
+    assert iq.summary(res)["quad_err_deg"] < 0.2
+
+
+def test_deck_search_from_its_start_takes_two_probes(tmp_path):
+    table = ring_table()
+    sar, _, _ = ilfd.sar_code(lambda c: table[c], TARGET)
+    lo = max(c for c in table if table[c] <= TARGET)
+    probes, _ = iq.parse_trim(run_control(tmp_path, lo, TARGET)[0])
+    assert [c for c, _ in probes] == [lo, lo + 1]
