@@ -260,10 +260,13 @@ def parse_trim(log):
 
 
 def trim_pick(probes, target, bits=CODE_BITS):
-    """The code the logic's SAR gives for a frequency rising with code: the last code at or
-    below target, or the next one up if that is nearer (code 0 if every code is above, the top
-    code if every code is below). The probes must show it: codes c and c + 1 on either side
-    of the target, or the end code beyond it. Returns (code, frequency)."""
+    """The trimmed code: the last code at or below target, or the next one up if that is
+    nearer (code 0 if every code is above, the top code if every code is below), as the
+    logic's SAR gives it for a frequency rising with code. The probes must show it: every code
+    probed at or below the target under every code probed above it, and codes c and c + 1 on
+    either side (or the end code beyond it). Under mismatch the free run can fall by a little
+    at a carry (31 to 32); the bracket the search finds then stands, where an SAR could land on
+    another code. Returns (code, frequency)."""
     top = (1 << bits) - 1
     seen = {}
     for c, f in probes:
@@ -272,12 +275,11 @@ def trim_pick(probes, target, bits=CODE_BITS):
         if c in seen and seen[c] != f:
             raise wave.MeasureError(f"code {c} probed twice with different results")
         seen[c] = f
-    order = sorted(seen)
-    freqs = [seen[c] for c in order]
-    if any(b <= a for a, b in zip(freqs, freqs[1:])):
-        raise wave.MeasureError(f"free run does not rise with code: {dict(zip(order, freqs))}")
-    below = [c for c in order if seen[c] <= target]
-    above = [c for c in order if seen[c] > target]
+    below = sorted(c for c in seen if seen[c] <= target)
+    above = sorted(c for c in seen if seen[c] > target)
+    if below and above and below[-1] > above[0]:
+        raise wave.MeasureError(f"code {above[0]} is above the target and code {below[-1]} "
+                                f"below it: the probes do not split at one code")
     if not below:
         if above[0] != 0:
             raise wave.MeasureError(f"lowest probe {above[0]} is above the target: not bracketed")
@@ -291,6 +293,12 @@ def trim_pick(probes, target, bits=CODE_BITS):
     if abs(seen[hi] - target) < abs(seen[lo] - target):
         return hi, seen[hi]
     return lo, seen[lo]
+
+
+def falls(probes):
+    """Steps between probed codes where the free run fell as the code rose."""
+    pts = sorted(dict(probes).items())
+    return [(a, b) for (a, fa), (b, fb) in zip(pts, pts[1:]) if fb < fa]
 
 
 def split_runs(data):
@@ -408,6 +416,8 @@ def main():
     if code != code_deck:
         raise wave.MeasureError(f"deck trimmed to code {code_deck}, its probes give {code}")
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.2f} MHz" for c, f in probes), file=sys.stderr)
+    for a, b in falls(probes):
+        print(f"trim: free run falls from code {a} to {b}", file=sys.stderr)
 
     # lock, quadrature, duty at each frequency
     w = columns(inj, f"{tag}_inj.txt")

@@ -68,6 +68,16 @@ def test_trim_pick_nearer_side_both_orders():
     assert iq.trim_pick([(30, 700e6), (31, 710e6)], 700e6)[0] == 30
 
 
+def test_trim_pick_accepts_a_fall_below_the_target():
+    # mismatch: 32 runs slower than 31; the bracket 34 / 35 still stands
+    probes = [(31, 702.7e6), (32, 696.8e6), (34, 709.0e6), (38, 766.9e6), (36, 754.4e6),
+              (35, 740.0e6)]
+    assert iq.trim_pick(probes, TARGET) == (34, 709.0e6)
+    assert iq.falls(probes) == [(31, 32)]
+    assert iq.falls(probes[::-1]) == [(31, 32)]
+    assert iq.falls([(30, 700e6), (31, 710e6)]) == []
+
+
 def test_trim_pick_rails():
     assert iq.trim_pick([(1, 650e6), (0, 640e6)], 600e6) == (0, 640e6)
     top = (1 << iq.CODE_BITS) - 1
@@ -82,7 +92,9 @@ def test_trim_pick_unbracketed_or_inconsistent_fails():
     with pytest.raises(wave.MeasureError):
         iq.trim_pick([(2, 790e6)], 900e6)                          # top not probed
     with pytest.raises(wave.MeasureError):
-        iq.trim_pick([(30, 715e6), (31, 705e6)], 708e6)            # falls with code
+        iq.trim_pick([(30, 715e6), (31, 705e6)], 708e6)            # split at no code
+    with pytest.raises(wave.MeasureError):
+        iq.trim_pick([(29, 700e6), (30, 712e6), (31, 705e6), (32, 720e6)], 708e6)
     with pytest.raises(wave.MeasureError):
         iq.trim_pick([(30, 700e6), (30, 701e6), (31, 710e6)], 708e6)
     with pytest.raises(wave.MeasureError):
@@ -277,17 +289,21 @@ def test_columns_checks_its_file():
 
 
 # ---------------------------------------------------------------- the deck's own search
-def run_control(tmp_path, hint, target):
-    """The bench's control part on a behavioural ring (tests/cases/ilfd_quad_ring_model.sp)."""
+def run_control(tmp_path, hint, target, table=None):
+    """The bench's control part on a behavioural ring (tests/cases/ilfd_quad_ring_model.sp)
+    whose free run is table[code] (ring_table() by default)."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed: the deck's search cannot be checked")
+    table = table or ring_table()
     segs = iq.schedule((2.05e9, 2.00e9, 1.95e9), 5e-9, 3e-9, 10)
     bits = range(iq.CODE_BITS)
+    law = ", ".join(f"{c}, {f:.9g}" for c, f in sorted(table.items()))
     deck = ("* ilfd_quad search on a behavioural ring\n"
             + "".join(f"Vc{k} c{k} 0 0\n" for k in bits)
             + "Bcode code 0 V = (" + " + ".join(f"{1 << k} * v(c{k})" for k in bits) + ") / 1.8\n"
-            f".include {CASES / 'ilfd_quad_ring_model.sp'}\n"
-            f"Vph ph 0 PWL({iq.phase_pwl(segs)})\n"
+            + f"Bfree fr 0 V = pwl(v(code), {law})\n"
+            + f".include {CASES / 'ilfd_quad_ring_model.sp'}\n"
+            + f"Vph ph 0 PWL({iq.phase_pwl(segs)})\n"
             + iq.control(hint, VDD, target, segs, "t") + "\n.end\n")
     (tmp_path / "t.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, text=True,
@@ -323,3 +339,12 @@ def test_deck_search_from_its_start_takes_two_probes(tmp_path):
     lo = max(c for c in table if table[c] <= TARGET)
     probes, _ = iq.parse_trim(run_control(tmp_path, lo, TARGET)[0])
     assert [c for c, _ in probes] == [lo, lo + 1]
+
+
+def test_deck_search_past_a_fall_at_a_carry(tmp_path):
+    table = ring_table()
+    table.update({31: 702.7e6, 32: 696.8e6, 33: 700.0e6, 34: 709.0e6, 35: 740.0e6})
+    log, _ = run_control(tmp_path, 31, TARGET, table)
+    probes, code = iq.parse_trim(log)
+    assert code == 34 and iq.trim_pick(probes, TARGET)[0] == 34
+    assert iq.falls(probes) == [(31, 32)]

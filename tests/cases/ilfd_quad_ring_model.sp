@@ -1,12 +1,9 @@
 *-------------------------------------------------------------------------------
 * ilfd_quad_ring_model.sp   behavioural ring for the trim search's test
 *-------------------------------------------------------------------------------
-* Free run f(code) = 600 MHz x (1 + code / 64) ^ 0.75, code a voltage (the test writes it
-* from the bits Vc0.., 1.8 V high);
-* with the tank on (amp > 0) the ring follows the tank's phase ph at a third of it, and the
+* Free run at v(fr) Hz (the test writes fr from the code bits Vc0..); with the tank on (amp > 0) the ring follows the tank's phase ph at a third of it, and the
 * buffered phases are clean clocks a quarter cycle apart.
 Vamp amp 0 0
-Bfree fr 0 V = 600e6 * pow(1 + v(code) / 64, 0.75)
 Bth th 0 V = v(amp) > 0.01 ? v(ph) / 3 : v(fr) * time
 Bi i 0 V = 1.2 + 0.15 * sin(6.283185307179586 * v(th))
 Bib ib 0 V = 1.2 - 0.15 * sin(6.283185307179586 * v(th))
