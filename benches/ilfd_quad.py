@@ -25,8 +25,9 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
 
 # ---- trim: the corner's nominal code, then a search around it
 # Starting codes from the nominal trim at each corner (ilfd_quad with --samples 0, schematic).
-# Any start reaches the same code, a wrong one only costs probes: the search gallops from it
-# by 1, 2, 4 ... codes until a probe falls on each side of the target, then bisects.
+# Any start reaches the same code, a wrong one only costs probes: the search steps from it by
+# the slope of its last two probes (1, 2, 4 ... codes where it has none) until a probe falls on
+# each side of the target, then bisects.
 CORNER_CODE = {"tt": 31, "slow": 48, "fast": 17}
 MAX_PROBES = 2 * CODE_BITS + 2
 T_SETTLE_FREE = 15e-9     # start-up after the kick
@@ -163,8 +164,16 @@ let step = 1
 let probes = 0
 let bit = 0
 let f = 0
+let pcode = -1
+let pf = 0
+let dir = 1
+let jump = 1
+let slope = 0
+let near = 0
 
-* trim: injection off, gallop from the start code, then bisect
+* trim: injection off; from the start code toward the target by the slope of the last two
+* probes (by 1, 2, 4 ... codes while there is none, or it is not rising); once the target is
+* bracketed, the neighbour of a code reached by the slope first, then bisection
 while probes lt {MAX_PROBES}
 {set_bits}
   tran {tmax_free:.4g} {T_FREE_STOP:.4g} 0 {tmax_free:.4g}
@@ -186,18 +195,41 @@ while probes lt {MAX_PROBES}
     break
   end
   if lo ge 0 & hi le top
-    let code = floor((lo + hi) / 2)
-  else
-    if lo lt 0
-      let code = hi - step
-      if code lt 0
-        let code = 0
+    if near gt 0
+      if code eq lo
+        let code = lo + 1
+      else
+        let code = hi - 1
       end
     else
-      let code = lo + step
-      if code gt top
-        let code = top
+      let code = floor((lo + hi) / 2)
+    end
+    let near = 0
+  else
+    let dir = 1
+    if lo lt 0
+      let dir = -1
+    end
+    let jump = step
+    let near = 0
+    if pcode ge 0
+      let slope = (f - pf) / (code - pcode)
+      if slope gt 0
+        let jump = floor(abs(target - f) / slope + 0.5)
+        if jump lt 1
+          let jump = 1
+        end
+        let near = 1
       end
+    end
+    let pcode = code
+    let pf = f
+    let code = code + dir * jump
+    if code lt 0
+      let code = 0
+    end
+    if code gt top
+      let code = top
     end
     let step = 2 * step
   end

@@ -348,3 +348,13 @@ def test_deck_search_past_a_fall_at_a_carry(tmp_path):
     probes, code = iq.parse_trim(log)
     assert code == 34 and iq.trim_pick(probes, TARGET)[0] == 34
     assert iq.falls(probes) == [(31, 32)]
+
+
+def test_deck_search_probe_counts(tmp_path):
+    # the start code's neighbour two probes; three codes off four; a uniform law from the
+    # far end within the bound
+    table = ring_table()
+    lo = max(c for c in table if table[c] <= TARGET)
+    for hint, most in ((lo + 1, 2), (lo - 3, 4), (lo + 3, 4), (0, iq.MAX_PROBES)):
+        probes, _ = iq.parse_trim(run_control(tmp_path, hint, TARGET)[0])
+        assert len(probes) <= most, (hint, probes)
