@@ -41,8 +41,9 @@ REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
 # 2.05 GHz first: it sits nearest the trimmed free run (2.13 GHz / 3), so the ring pulls in
 # soonest from its start; then two steps of 2.5 % down.
 INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
-T_SETTLE = 30e-9          # start-up and pull-in before the first window
-T_SETTLE_STEP = 12e-9     # re-lock after each step
+T_SETTLE = 40e-9          # start-up and pull-in before the first window (fast: the
+                          # phase still moves 0.6 deg at 30 ns)
+T_SETTLE_STEP = 16e-9     # re-lock after each step (fast: ratio 5e-5 off at 12 ns)
 N_MEAS = 10               # output cycles measured at each frequency
 
 COLS = ["i", "ib", "q", "qb", "out_i", "out_ib", "out_q", "out_qb", "ph"]
