@@ -1,0 +1,554 @@
+# ==========================================================================================
+# model.py: phase-domain model bench from block runs
+# ==========================================================================================
+"""model bench: the blocks measured at signoff's corner, then the phase-domain model.
+
+Block runs (two ngspice processes at once, one thread each; nothing cached, nothing typed in):
+ 1. Oscillator (VCO, coil, bias, the divider as load; vctrl through 1 kOhm, its mean read
+    back): four bands at mid window place 2.000 GHz among the codes; the bands about it at
+    both window ends give the bands whose window covers 2.000 GHz (the lock points that the
+    band search can leave); at each, vctrl = v_lock -+ 50 mV gives K_vco, and a 20 mV step
+    after the second point gives the control port's capacitance (its charge over the step).
+ 2. Ring divider (the ilfd bench's deck): free run at four codes, then injection at 1.90 and
+    2.10 GHz at the code nearest the trim target.
+ 3. Pump: PFD and pump with the bias block, ref and fb from 50 ohm sources through kit
+    inverters, vcp held through an ammeter at the lock point and two other levels; the net
+    charge of one reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
+ 4. Filter: an AC run of lpf (preset off) from a current into vcp to vctrl, its vctrl loaded
+    by each lock point's port capacitance.
+ 5. Device noise (tt only: the jitter row is at tt): .noise of the filter at vctrl (pump
+    open), of the pump with up and dn both on (scaled by their overlap's share of the
+    cycle), and of the tank's and ring's nodes held at eight points of their cycles; the
+    oscillators' impulse sensitivity from 30 (VCO) and 24 (ring) charge kicks in one
+    transient each.
+Model: L(s) = I_cp Z(s) K_vco / (N s) at each lock point with its K_vco, its pump gain (the
+slope of the measured charge curve within 100 ps of its zero, at its vcp) and Z from the AC
+run; bw_mhz is the lock point whose bandwidth lies nearest or furthest outside 1.5..4 MHz,
+peaking_db the highest. jitter_ps: an estimate from the device noise above (reference ideal),
+integrated 10 kHz..50 MHz at the output; jitter_xo_ps adds the crystal oscillator of
+model/noise.py (XO_PROFILE). lock_us: model/calibration.py's lock_time_us over starting phases.
+stderr: K_vco, v_lock, port capacitance, pump gain, bandwidth and peaking at each lock point.
+"""
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+# this script's own folder off the path: its name would shadow the model package
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import ilfd, spice, wave  # noqa: E402
+from model import loop, noise, params  # noqa: E402
+
+F_REF = loop.F_REF
+T_REF = loop.T_REF
+V_EDGE = 0.45                 # tuning window 0.45 V .. vdd - 0.45 V
+PROBE_BANDS = (1, 5, 10, 14)  # mid-window probes that place 2.000 GHz among the codes
+SPAN_BANDS = 2                # then the bands within 2 codes of it, at both window ends
+V_KVCO = 0.05                 # K_vco from v_lock -+ 50 mV
+V_STEP = 0.02                 # control-port step
+T_SET = 15e-9                 # oscillator settling before its window (vco bench: ~10 ns varactor gates)
+T_MEAS = 8e-9                 # 16 cycles at 2 GHz
+T_AFTER = 8e-9                # after the port step: 1 kOhm x ~2 pF settles in 2 ns
+T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
+RING_CODES = (16, 32, 48, 63)
+RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
+LOCK_PROBES = (1.90e9, 2.10e9)
+PUMP_DT = np.array([-1500, -1000, -600, -300, -150, -75, -30, 0, 30, 75, 150, 300, 600, 1000,
+                    1500]) * 1e-12
+PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock point's level
+T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
+PUMP_STEP = 10e-12
+F_GRID = np.logspace(3, 9, 481)  # 80 points a decade
+NOISE_POINTS = 8
+KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 30, 20e-15, 3.309e-9
+KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 24, 5e-15, 4.617e-9
+KICK_WIDTH = 10e-12
+START_PHASES = (0.0, 90.0, 180.0, 270.0)
+NOISY_OFF = "noisy=0"
+
+
+def band_bits(vdd, band, noisy=True):
+    tail = "" if noisy else f" {NOISY_OFF}"
+    return "\n".join(f"Vb{k} b{k}_s 0 {vdd if (band >> k) & 1 else 0}\nRb{k} b{k}_s b{k} 1k{tail}"
+                     for k in range(4))
+
+
+def oscillator_top(vdd, ring_code, noisy=True):
+    """VCO, coil, bias and the divider as its load, as the vco bench wires them."""
+    tail = "" if noisy else f" {NOISY_OFF}"
+    bits = "\n".join(f"Vc{k} c{k}_s 0 {vdd if (ring_code >> k) & 1 else 0}\nRc{k} c{k}_s c{k} 1k{tail}"
+                     for k in range(6))
+    return f"""{spice.header()}
+Vddv vddv 0 {vdd}
+Vdda vdda 0 {vdd}
+Xbias vdda 0 en icp iring ivco vmid bias
+Xvco vddv 0 en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
+Xcoil la lb ct 0 coil
+Xdiv vdda 0 iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd
+Cli i 0 30f
+Clib ib 0 30f
+Clq q 0 30f
+Clqb qb 0 30f
+XMcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cvmid vmid 0 1p
+Ven en_s 0 {vdd}
+Ren en_s en 1k{tail}
+{bits}
+"""
+
+
+# ---- 1. oscillator --------------------------------------------------------------------------
+
+def vco_cases(vdd, ring_code, cases, name):
+    """Each case (band, vctl, step): f over the window, mean vctrl, and with step the port's
+    charge for V_STEP. One ngspice process."""
+    lines = [f"* model bench: oscillator cases ({name})", oscillator_top(vdd, ring_code),
+             band_bits(vdd, 0),
+             "Vctl vctl_s 0 PULSE(0.9 0.9 1 100p 100p 1 2)",
+             "Vam vctl_s vctl_m 0", "Rctl vctl_m vctrl 1k",
+             f".ic v(la)={0.35 * vdd + 0.1:.3f} v(lb)={0.35 * vdd - 0.1:.3f}",
+             ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale"]
+    outs = []
+    for k, (band, vctl, step) in enumerate(cases):
+        t_stop = T_SET + T_MEAS + (T_AFTER if step else 0.0)
+        v2 = vctl + (V_STEP if step else 0.0)
+        out = f"{name}_{k}.dat"
+        outs.append(out)
+        lines += ["reset", f"alter @vctl[pulse] = [ {vctl:.5f} {v2:.5f} {T_SET + T_MEAS:.4e} 100p 100p 1 2 ]"]
+        lines += [f"alter vb{j} dc={vdd if (band >> j) & 1 else 0}" for j in range(4)]
+        lines += [f"tran {T_STEP:g} {t_stop:.4e} 0 {T_STEP:g}",
+                  f"wrdata {out} v(outp) v(outn) v(vctrl) i(vam)", "destroy all"]
+    lines += [".endc", ".end"]
+    _, arrays = spice.run(name, "\n".join(lines) + "\n", outs)
+    results = []
+    for (band, vctl, step), data in zip(cases, arrays):
+        if data.shape[1] != 5:
+            raise spice.SimError(f"{name}: {data.shape[1]} columns, 5 expected")
+        t, vd, vc, i = data[:, 0], data[:, 1] - data[:, 2], data[:, 3], data[:, 4]
+        w = (t >= T_SET) & (t <= T_SET + T_MEAS)
+        if 0.5 * np.ptp(vd[w]) < 0.1:
+            raise spice.SimError(f"band {band} at {vctl:.3f} V: the VCO is not oscillating")
+        f = wave.frequency(t[w], vd[w], level=0.0, min_edges=12)
+        v_mean = float(np.trapezoid(vc[w], t[w]) / (t[w][-1] - t[w][0]))
+        r = {"band": band, "vctl": vctl, "f": f, "v": v_mean}
+        if step:
+            t0 = T_SET + T_MEAS
+            i0 = float(np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0]))
+            a = t >= t0
+            q = float(np.trapezoid(i[a] - i0, t[a]))
+            late = t >= t[-1] - 3e-9
+            v_end = float(np.trapezoid(vc[late], t[late]) / (t[late][-1] - t[late][0]))
+            # i(vam) is the current into the source's + node: out of the port is positive
+            r["c_port"] = params.port_capacitance(-q, v_end - v_mean)
+        results.append(r)
+    return results
+
+
+def lock_points(vdd, ring_code, log):
+    """Bands whose window covers 2.000 GHz, each with v_lock, K_vco and the port's capacitance."""
+    v_lo, v_hi = V_EDGE, round(vdd - V_EDGE, 4)
+    probes = vco_cases(vdd, ring_code, [(b, 0.5 * vdd, False) for b in PROBE_BANDS], "vco_probe")
+    fs = np.array([p["f"] for p in probes])
+    if np.any(np.diff(fs) >= 0):
+        raise spice.SimError(f"probe bands {PROBE_BANDS} do not fall in frequency: {fs / 1e6}")
+    centre = float(np.interp(-params.F_TARGET, -fs, PROBE_BANDS))
+    bands = [b for b in range(16) if abs(b - centre) <= SPAN_BANDS + 0.5]
+    ends = {}
+    while True:
+        todo = [b for b in bands if b not in ends]
+        rows = vco_cases(vdd, ring_code, [(b, v, False) for b in todo for v in (v_lo, v_hi)],
+                         f"vco_ends_{len(ends)}")
+        for b in todo:
+            pair = [r for r in rows if r["band"] == b]
+            ends[b] = (pair[0]["f"], pair[1]["f"])
+            print(f"band {b:2d}: {pair[0]['f'] / 1e6:8.2f} MHz at {pair[0]['v']:.3f} V, "
+                  f"{pair[1]['f'] / 1e6:8.2f} MHz at {pair[1]['v']:.3f} V", file=log, flush=True)
+        cover = params.covering_bands(ends)
+        grow = [b for b in (min(ends) - 1, max(ends) + 1)
+                if 0 <= b <= 15 and (not cover or b in (min(cover) - 1, max(cover) + 1))]
+        if not grow:
+            break
+        bands = sorted(set(bands) | set(grow))
+    if not cover:
+        raise spice.SimError(f"no band's window covers {params.F_TARGET / 1e9:.3f} GHz")
+    estimates = {b: params.lock_voltage([v_lo, v_hi], list(ends[b])) for b in cover}
+    cases = []
+    for b in cover:
+        v0 = min(max(estimates[b], v_lo + V_KVCO), v_hi - V_KVCO)
+        cases += [(b, v0 - V_KVCO, False), (b, v0 + V_KVCO, True)]
+    rows = vco_cases(vdd, ring_code, cases, "vco_kvco")
+    points = []
+    for b in cover:
+        lo, hi = [r for r in rows if r["band"] == b]
+        k = params.slope((lo["v"], hi["v"]), (lo["f"], hi["f"]))
+        v_lock = lo["v"] + (params.F_TARGET - lo["f"]) / k
+        points.append({"band": b, "k_vco": k, "v_lock": v_lock, "c_port": hi["c_port"],
+                       "f_pair": (lo["f"], hi["f"])})
+    return points, ends
+
+
+# ---- 2. ring divider -------------------------------------------------------------------------
+
+def ring_runs(vdd):
+    freqs = [ilfd.free_run(c, vdd) for c in RING_CODES]
+    code = params.ring_code_for(RING_CODES, freqs, RING_TARGET)
+    locks = {f: ilfd.point(code, vdd, f)["locked"] for f in LOCK_PROBES}
+    return {"codes": list(RING_CODES), "free_run_hz": freqs, "code": code, "locked": locks}
+
+
+# ---- 3. pump ------------------------------------------------------------------------------------
+
+def receiver(name, vdd):
+    """A 50 ohm source into two kit inverters on their own supply."""
+    return f"""Rs_{name} {name}_src {name}_r 50
+XM1n_{name} {name}_m {name}_r 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1p_{name} {name}_m {name}_r vdrx vdrx sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2n_{name} {name} {name}_m 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2p_{name} {name} {name}_m vdrx vdrx sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
+def pump_top(vdd):
+    return f"""{spice.header()}
+Vdd vdd 0 {vdd}
+Vdrx vdrx 0 {vdd}
+Xbias vdd 0 vdd icp iring ivco vmid bias
+XMiv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cvmid vmid 0 1p
+Xcp vdd 0 up upb dn dnb icp vcpo cp
+"""
+
+
+def pump_curve(vdd, levels):
+    """Charge of the second reference cycle against fb - ref at each vcp level, and the
+    overlap of up and dn at zero phase (the pump's noise duty)."""
+    high = 0.5 * T_REF - 100e-12
+    lines = ["* model bench: pump charge per cycle against phase", pump_top(vdd),
+             receiver("ref", vdd), receiver("fb", vdd),
+             "Xpfd vdd 0 ref fb up upb dn dnb lks pfd", "Clks lks 0 5f",
+             "Vim vcpo vcp 0", "Vcp vcp 0 0.9",
+             f"Vref ref_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
+             f"Vfb fb_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
+             ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale"]
+    outs = []
+    t_stop = T_FIRST + 1.5 * T_REF + 0.5 * T_REF
+    for j, v in enumerate(levels):
+        for k, dt in enumerate(PUMP_DT):
+            out = f"pump_{j}_{k}.dat"
+            outs.append(out)
+            lines += ["reset", f"alter vcp dc={v:.5f}",
+                      f"alter @vfb[pulse] = [ 0 {vdd} {T_FIRST + dt:.5e} 100p 100p {high:.4e} {T_REF:.6e} ]",
+                      f"tran {PUMP_STEP:g} {t_stop:.5e} 0 {PUMP_STEP:g}",
+                      f"wrdata {out} i(vim) v(up) v(dn)", "destroy all"]
+    lines += [".endc", ".end"]
+    _, arrays = spice.run("pump_curve", "\n".join(lines) + "\n", outs)
+    q = np.zeros((len(levels), PUMP_DT.size))
+    overlap = None
+    a, b = T_FIRST + 0.5 * T_REF, T_FIRST + 1.5 * T_REF    # the second cycle, quiet edges
+    for j in range(len(levels)):
+        for k, dt in enumerate(PUMP_DT):
+            d = arrays[j * PUMP_DT.size + k]
+            if d.shape[1] != 4:
+                raise spice.SimError(f"pump run: {d.shape[1]} columns, 4 expected")
+            t, i = d[:, 0], d[:, 1]
+            m = (t >= a) & (t <= b)
+            # i(vim): into the ammeter from the pump, i.e. out of the pump into vcp
+            q[j, k] = float(np.trapezoid(i[m], t[m]))
+            if dt == 0 and j == 1:
+                both = (d[:, 2] > 0.5 * vdd) & (d[:, 3] > 0.5 * vdd)
+                overlap = float(np.trapezoid(both[m].astype(float), t[m]))
+    if not overlap or overlap <= 0:
+        raise spice.SimError("up and dn never overlap at zero phase: no reset pulse seen")
+    return q, overlap
+
+
+# ---- 4. filter --------------------------------------------------------------------------------
+
+def filter_ac(vdd, v_dc, c_ports, with_noise):
+    """Z(f) = v(vctrl) / I into vcp for each port capacitance; with_noise: the filter's noise
+    at vctrl for the first (pump open: vcp held only through a noiseless 1 TOhm)."""
+    fstart, fstop = F_GRID[0], F_GRID[-1]
+    lines = ["* model bench: loop filter AC and noise", spice.header(),
+             f"Vdd vdd 0 {vdd}", "Vpre preset 0 0", f"Vm vmid 0 {v_dc:.4f}",
+             "Xlpf vdd 0 vcp vctrl preset vmid lpf", "Cport vctrl 0 1p",
+             f"Rb vcp vb 1e12 {NOISY_OFF}", f"Vb vb 0 {v_dc:.4f}", "Iin 0 vcp DC 0 AC 1",
+             ".control", "set num_threads=1", "set wr_singlescale", "set sqrnoise"]
+    outs = []
+    for k, c in enumerate(c_ports):
+        out = f"filter_ac_{k}.dat"
+        outs.append(out)
+        lines += [f"alter cport {c:.5e}", f"ac dec 80 {fstart:g} {fstop:g}",
+                  f"wrdata {out} vr(vctrl) vi(vctrl) vr(vcp) vi(vcp)", "destroy all"]
+    if with_noise:
+        lines += [f"alter cport {c_ports[0]:.5e}",
+                  f"noise v(vctrl) Iin dec 80 {fstart:g} {fstop:g} 1",
+                  "setplot noise1", "wrdata filter_noise.dat onoise_spectrum"]
+        outs.append("filter_noise.dat")
+    lines += [".endc", ".end"]
+    _, arrays = spice.run("filter", "\n".join(lines) + "\n", outs)
+    zs = []
+    for d in arrays[:len(c_ports)]:
+        f = d[:, 0]
+        if f.size != F_GRID.size or not np.allclose(f, F_GRID, rtol=1e-6):
+            raise spice.SimError("filter AC run is not on the model's grid")
+        if d.shape[1] != 5:
+            raise spice.SimError(f"filter AC run: {d.shape[1]} columns, 5 expected")
+        zs.append((d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]))
+    s_filter = None
+    if with_noise:
+        s_filter = on_grid(arrays[-1], "filter noise")
+    return zs, s_filter
+
+
+def on_grid(d, what):
+    if d.shape[1] != 2:
+        raise spice.SimError(f"{what}: {d.shape[1]} columns, 2 expected")
+    f = d[:, 0]
+    if f.size != F_GRID.size or not np.allclose(f, F_GRID, rtol=1e-6):
+        raise spice.SimError(f"{what} is not on the model's grid")
+    return d[:, 1]
+
+
+# ---- 5. noise (tt) ---------------------------------------------------------------------------
+
+def pump_noise(vdd, v_lock):
+    """Current noise (A^2/Hz) of the pump and the bias block with up and dn both on."""
+    lines = ["* model bench: pump noise, up and dn on", pump_top(vdd),
+             f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
+             "Vim vcpo vcp 0", f"Rl vcp vl 10k {NOISY_OFF}", f"Vl vl 0 {v_lock:.4f}",
+             "Iin 0 vcp DC 0 AC 1",
+             ".control", "set num_threads=1", "set wr_singlescale", "set sqrnoise",
+             f"noise v(vcp) Iin dec 80 {F_GRID[0]:g} {F_GRID[-1]:g} 1",
+             "setplot noise1", "wrdata pump_noise.dat inoise_spectrum", ".endc", ".end"]
+    _, (d,) = spice.run("pump_noise", "\n".join(lines) + "\n", ["pump_noise.dat"])
+    return on_grid(d, "pump noise")
+
+
+def kick_source(node, t0, gap, n, q):
+    pts = ["0 0"]
+    amp = q / KICK_WIDTH
+    for k in range(n):
+        tk = t0 + k * gap
+        pts += [f"{tk:.5e} 0", f"{tk + 2e-12:.5e} {amp:.5e}", f"{tk + KICK_WIDTH:.5e} {amp:.5e}",
+                f"{tk + KICK_WIDTH + 2e-12:.5e} 0"]
+    return f"Ik_{node} 0 {node} PWL(" + " ".join(pts) + ")"
+
+
+def isf(t, vd, kicks, q, before, settle):
+    """Fourier coefficients of the sensitivity, the period and the crossings."""
+    e = wave.crossings(t, vd, 0.0, "rise")
+    quiet = e[e < kicks[0] - 0.2e-9]
+    if quiet.size < 6:
+        raise wave.MeasureError("too few crossings before the first kick")
+    period = float(np.mean(np.diff(quiet[-5:])))
+    x, h = noise.kick_phases(e, kicks + 0.5 * KICK_WIDTH, period, q, before, settle)
+    return noise.fourier_fit(x, h, order=3), period, e
+
+
+def cycle_points(t, nodes, edge, period):
+    """Node voltages at NOISE_POINTS phases of the cycle that starts at a rising crossing."""
+    xs = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
+    return xs, [{n: float(np.interp(edge + x / (2 * np.pi) * period, t, v)) for n, v in nodes.items()}
+                for x in xs]
+
+
+def vco_noise(vdd, band, v_lock, ring_code):
+    """Free-running S_phi of the VCO at a lock point (rad^2/Hz on F_GRID)."""
+    t_end = T_SET + KICKS_VCO * KICK_VCO_GAP + 2e-9
+    deck = (f"* model bench: VCO impulse sensitivity, {KICKS_VCO} kicks\n"
+            + oscillator_top(vdd, ring_code) + band_bits(vdd, band) + "\n"
+            + f"Vctl vctl_s 0 {v_lock:.5f}\nRctl vctl_s vctrl 1k\n"
+            + kick_source("la", T_SET, KICK_VCO_GAP, KICKS_VCO, KICK_VCO_Q) + "\n"
+            + f".ic v(la)={0.35 * vdd + 0.1:.3f} v(lb)={0.35 * vdd - 0.1:.3f}\n"
+            + ".option method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
+            + f"tran 2.5p {t_end:.4e} 0 2.5p\nwrdata vco_isf.dat v(la) v(lb)\n.endc\n.end\n")
+    _, (d,) = spice.run("vco_isf", deck, ["vco_isf.dat"])
+    t, la, lb = d[:, 0], d[:, 1], d[:, 2]
+    kicks = T_SET + np.arange(KICKS_VCO) * KICK_VCO_GAP
+    coef, period, e = isf(t, la - lb, kicks, KICK_VCO_Q, 1.6e-9, 1.5e-9)
+    edge = e[e < T_SET - 1e-9][-1]
+    xs, pts = cycle_points(t, {"la": la, "lb": lb}, edge, period)
+    # noise currents into la and lb, and into la minus lb, with the tank held at each point
+    lines = [f"* model bench: VCO noise at {NOISE_POINTS} points of the cycle",
+             oscillator_top(vdd, ring_code, noisy=False), band_bits(vdd, band, noisy=False),
+             f"Vctl vctl_s 0 {v_lock:.5f}", f"Rctl vctl_s vctrl 1k {NOISY_OFF}",
+             "Vla la_s 0 0.6", "Vlb lb_s 0 0.6",
+             f"Rma la_s la 1 {NOISY_OFF}", f"Rmb lb_s lb 1 {NOISY_OFF}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set sqrnoise"]
+    outs = []
+    for j, p in enumerate(pts):
+        lines += [f"alter vla dc={p['la']:.5f}", f"alter vlb dc={p['lb']:.5f}"]
+        for key, out_node in (("aa", "v(la,la_s)"), ("bb", "v(lb,lb_s)"), ("dd", "v(la,lb)")):
+            out = f"vco_noise_{j}_{key}.dat"
+            outs.append(out)
+            lines += [f"noise {out_node} Vla dec 80 {F_GRID[0]:g} {F_GRID[-1]:g} 1",
+                      "setplot noise1", f"wrdata {out} onoise_spectrum", "destroy all"]
+    lines += [".endc", ".end"]
+    _, arrays = spice.run("vco_noise", "\n".join(lines) + "\n", outs)
+    s_nodes = []
+    for j in range(NOISE_POINTS):
+        aa, bb, dd = (on_grid(arrays[3 * j + k], "VCO noise") for k in range(3))   # V^2 on 1 ohm
+        s_nodes.append({("la", "la"): aa, ("lb", "lb"): bb, ("la", "lb"): 0.5 * (aa + bb - dd)})
+    s_phi = noise.oscillator_noise(F_GRID, coef, xs, s_nodes, {"la": 0.0, "lb": np.pi})
+    return s_phi, coef, period
+
+
+def ring_noise(vdd, code):
+    """Free-running S_phi of the ring at its output (rad^2/Hz on F_GRID): four nodes alike."""
+    t0 = 15e-9
+    t_end = t0 + KICKS_RING * KICK_RING_GAP + 2e-9
+    deck = ilfd.deck(code, vdd, None, "ring_isf")
+    deck = deck.replace(".ic v(i)", kick_source("i", t0, KICK_RING_GAP, KICKS_RING, KICK_RING_Q)
+                        + "\n.ic v(i)")
+    deck = "\n".join(ln if not ln.startswith("tran ") else f"tran 5p {t_end:.4e} 0 5p"
+                     for ln in deck.splitlines()) + "\n"
+    _, (d,) = spice.run("ring_isf", deck, ["ring_isf.txt"])
+    w = ilfd.columns(d, "ring_isf.txt")
+    t = w["t"]
+    kicks = t0 + np.arange(KICKS_RING) * KICK_RING_GAP
+    coef, period, e = isf(t, w["i"] - w["ib"], kicks, KICK_RING_Q, 2.9e-9, 1.5e-9)
+    edge = e[e < t0 - 0.5e-9][-1]
+    xs, pts = cycle_points(t, {n: w[n] for n in ("i", "ib", "q", "qb")}, edge, period)
+    base = ilfd.deck(code, vdd, None, "ring_noise")
+    head = base[:base.index(".ic ")]
+    lines = [head, f"Rmi i_s i 1 {NOISY_OFF}", "Vi i_s 0 0.9", "Vib ib 0 0.9", "Vq q 0 0.9",
+             "Vqb qb 0 0.9", ".control", "set num_threads=1", "set wr_singlescale", "set sqrnoise"]
+    outs = []
+    for j, p in enumerate(pts):
+        lines += [f"alter vi dc={p['i']:.5f}", f"alter vib dc={p['ib']:.5f}",
+                  f"alter vq dc={p['q']:.5f}", f"alter vqb dc={p['qb']:.5f}"]
+        out = f"ring_noise_{j}.dat"
+        outs.append(out)
+        lines += [f"noise v(i,i_s) Vi dec 80 {F_GRID[0]:g} {F_GRID[-1]:g} 1",
+                  "setplot noise1", f"wrdata {out} onoise_spectrum", "destroy all"]
+    lines += [".endc", ".end"]
+    _, arrays = spice.run("ring_noise", "\n".join(lines) + "\n", outs)
+    s_nodes = [{("i", "i"): on_grid(a, "ring noise")} for a in arrays]
+    s_phi = 4 * noise.oscillator_noise(F_GRID, coef, xs, s_nodes, {"i": 0.0})
+    return s_phi, period
+
+
+# ---- model ----------------------------------------------------------------------------------
+
+def plant_inputs(ring, ends, points, pump, r1, c1, c2):
+    return {"ring_codes": ring["codes"], "ring_free_run_hz": ring["free_run_hz"],
+            "ring_code": ring["code"], "ring_lock_probes_hz": ring["locked"],
+            "band_ends_hz": ends, "lock_points": points, "pump_gain_a": pump,
+            "r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+
+
+def lock_us(plant_inputs_):
+    try:
+        from model.calibration import lock_time_us
+        from model.plant import Plant
+    except ImportError as exc:
+        raise spice.SimError(f"the calibration model is missing (model/calibration.py "
+                             f"lock_time_us, model/plant.py Plant: {exc}); Plant inputs measured "
+                             f"here: {plant_inputs_}") from exc
+    plant = Plant(**plant_inputs_)
+    return max(lock_time_us(plant, p) for p in START_PHASES)
+
+
+def main():
+    t_start = time.time()
+    name, vdd, temp = spice.corner()
+    d = spice.workdir()
+    log = open(d / "model_report.txt", "w")
+    noisy = name == "tt"
+    ring_code_load = 32
+
+    with ThreadPoolExecutor(max_workers=1) as side:
+        ring_job = side.submit(ring_runs, vdd)
+        points, ends = lock_points(vdd, ring_code_load, log)
+        ring = ring_job.result()
+        v_mid = float(np.median([p["v_lock"] for p in points]))
+        levels = [PUMP_LEVELS[0], v_mid, PUMP_LEVELS[2]]
+        if not levels[0] < v_mid < levels[2]:
+            levels = sorted([V_EDGE, v_mid, vdd - V_EDGE])
+        pump_job = side.submit(pump_curve, vdd, levels)
+        ring_noise_job = side.submit(ring_noise, vdd, ring["code"]) if noisy else None
+        zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
+        if noisy:
+            centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
+            s_vco, coef, period = vco_noise(vdd, centre["band"], centre["v_lock"], ring_code_load)
+            s_pump = pump_noise(vdd, centre["v_lock"])
+        q, overlap = pump_job.result()
+        if noisy:
+            s_ring, ring_period = ring_noise_job.result()
+
+    curve = params.PumpCurve(PUMP_DT, levels, q)
+    print(f"ring free run {', '.join(f'{c}: {f / 1e6:.1f}' for c, f in zip(ring['codes'], ring['free_run_hz']))} MHz; "
+          f"code {ring['code']} locks at {', '.join(f'{f / 1e9:.2f} GHz: {v}' for f, v in ring['locked'].items())}",
+          file=log, flush=True)
+    for j, v in enumerate(levels):
+        print(f"pump at vcp {v:.3f} V: " + " ".join(f"{dt * 1e12:+.0f}:{c * 1e15:+.1f}"
+                                                   for dt, c in zip(PUMP_DT, q[j])) + " (ps:fC)",
+              file=log, flush=True)
+    fit = loop.fit_filter(F_GRID, *zs[0])
+    for p, (z, _) in zip(points, zs):
+        p["i_cp"] = curve.gain(p["v_lock"])
+        p["z"] = z
+        p["static_ps"] = curve.zero(p["v_lock"]) * 1e12
+    rows, bw_lo, bw_hi, pk = loop.worst_over(points, F_GRID, lambda p: p["z"])
+    for r in rows:
+        msg = (f"band {r['band']:2d}: v_lock {r['v_lock']:.3f} V, K_vco {r['k_vco'] / 1e6:.1f} MHz/V, "
+               f"port {r['c_port'] * 1e12:.2f} pF, pump gain {r['i_cp'] * 1e6:.0f} uA "
+               f"({r['i_cp'] * 1e3:.3f} fC/ps, zero at {r['static_ps']:+.1f} ps), "
+               f"bandwidth {r['bw'] / 1e6:.2f} MHz, peaking {r['peaking']:.2f} dB")
+        print(msg, file=sys.stderr, flush=True)
+        print(msg, file=log, flush=True)
+    print(f"filter fit: R1 {fit['r1'] / 1e3:.2f} kOhm, C1 {fit['c1'] * 1e12:.1f} pF, "
+          f"C2 {fit['c2'] * 1e12:.3f} pF, R3 {fit['r3'] / 1e3:.2f} kOhm, C3+port "
+          f"{fit['c3'] * 1e12:.3f} pF", file=log, flush=True)
+    spice.figure("bw_mhz", loop.bandwidth_figure(bw_lo, bw_hi) / 1e6)
+    spice.figure("bw_low_mhz", bw_lo / 1e6)
+    spice.figure("bw_high_mhz", bw_hi / 1e6)
+    spice.figure("peaking_db", pk)
+    spice.figure("lock_points", len(rows), "{:d}")
+    spice.figure("kvco_min_mhz_v", min(r["k_vco"] for r in rows) / 1e6)
+    spice.figure("kvco_max_mhz_v", max(r["k_vco"] for r in rows) / 1e6)
+    spice.figure("pump_gain_ua", np.mean([r["i_cp"] for r in rows]) * 1e6)
+
+    if noisy:
+        centre = min(rows, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
+        lg = loop.open_loop(F_GRID, centre["z"], centre["i_cp"], centre["k_vco"])
+        f_lock = (max(f for f, ok in ring["locked"].items() if ok) - min(f for f, ok in ring["locked"].items() if ok)) / 6 \
+            if all(ring["locked"].values()) else None
+        if f_lock is None:
+            raise spice.SimError(f"the divider did not lock at {LOCK_PROBES}: no injection bandwidth")
+        src = noise.to_output(F_GRID, lg, centre["i_cp"], centre["k_vco"],
+                              s_pump=s_pump * overlap / T_REF, s_filter=s_filter, s_vco=s_vco,
+                              s_ring=s_ring, f_lock_out=f_lock)
+        total = sum(src.values())
+        jit = noise.integrated_jitter(F_GRID, total)
+        s_xo = noise.to_output(F_GRID, lg, centre["i_cp"], centre["k_vco"],
+                               s_ref=noise.xo_phase_noise(F_GRID))["reference"]
+        jit_xo = noise.integrated_jitter(F_GRID, total + s_xo)
+        cols = [F_GRID] + [src[k] for k in ("pump", "filter", "vco", "ring")] + [s_xo, total]
+        np.savetxt(d / "phase_noise.csv", np.column_stack(cols), delimiter=",",
+                   header="f_hz,pump,filter,vco,ring,reference_xo,total_ideal_ref "
+                          "(one-sided S_phi at the output, rad^2/Hz; model estimate)",
+                   comments="")
+        for k, s in src.items():
+            print(f"{k}: {noise.integrated_jitter(F_GRID, s) * 1e15:.1f} fs", file=log, flush=True)
+        print(f"band {centre['band']}, pump overlap {overlap * 1e12:.0f} ps, injection bandwidth "
+              f"{f_lock / 1e6:.1f} MHz (at least), VCO period {period * 1e12:.1f} ps, ring "
+              f"{ring_period * 1e12:.1f} ps", file=log, flush=True)
+        spice.figure("jitter_ps", jit * 1e12)
+        spice.figure("jitter_xo_ps", jit_xo * 1e12)
+    spice.figure("run_minutes", (time.time() - t_start) / 60, "{:.1f}")
+    inputs = plant_inputs(ring, ends, [{k: r[k] for k in ("band", "v_lock", "k_vco", "c_port", "i_cp")}
+                                       for r in rows], curve.gain(v_mid), fit["r1"], fit["c1"], fit["c2"])
+    spice.figure("lock_us", lock_us(inputs))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, wave.MeasureError, loop.ModelError, OSError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,339 @@
+# ==========================================================================================
+# test_model.py: known answers for the phase-domain model
+# ==========================================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import loop, noise, params  # noqa: E402
+from model.loop import ModelError  # noqa: E402
+
+F = np.logspace(3, 9, 2401)
+
+
+# ---- second-order loop: R + 1/sC ------------------------------------------------------------
+
+def second_order(i_cp, k_vco, r, c, n=loop.N_DIV):
+    """omega_n and zeta of L = I K (R + 1/sC) / (N s)."""
+    wn = np.sqrt(i_cp * k_vco / (n * c))
+    zeta = i_cp * k_vco * r / n / (2 * wn)
+    return wn, zeta
+
+
+def closed_form(wn, zeta):
+    """-3 dB frequency (Hz) and peaking (dB) of (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)."""
+    a = 1 + 2 * zeta ** 2
+    w3 = wn * np.sqrt(a + np.sqrt(a ** 2 + 1))
+    x2 = (np.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
+    h2 = (1 + 4 * zeta ** 2 * x2) / ((1 - x2) ** 2 + 4 * zeta ** 2 * x2)
+    return w3 / (2 * np.pi), 10 * np.log10(h2)
+
+
+@pytest.mark.parametrize("r", [3e3, 8e3, 17e3])
+def test_second_order_bandwidth_and_peaking(r):
+    i_cp, k_vco, c = 200e-6, 50e6, 60e-12
+    z = r + 1 / (2j * np.pi * F * c)
+    bw, pk = loop.response(F, z, i_cp, k_vco)
+    bw0, pk0 = closed_form(*second_order(i_cp, k_vco, r, c))
+    assert bw == pytest.approx(bw0, rel=2e-3)
+    assert pk == pytest.approx(pk0, abs=0.01)
+
+
+def test_factor_of_two_in_gain_moves_bandwidth():
+    i_cp, k_vco, r, c = 200e-6, 50e6, 17e3, 60e-12
+    z = r + 1 / (2j * np.pi * F * c)
+    bw0, _ = closed_form(*second_order(i_cp, k_vco, r, c))
+    bw2, _ = loop.response(F, z, 2 * i_cp, k_vco)
+    assert abs(bw2 / bw0 - 1) > 0.3
+
+
+def test_filter_z_against_its_network():
+    r1, c1, c2, r3, c3 = 17e3, 60e-12, 0.2e-12, 2e3, 2e-12
+    f = np.array([1e4, 1e6, 3e7, 3e8])
+    s = 2j * np.pi * f
+    z_branch = r3 + 1 / (s * c3)
+    z_vcp = 1 / (1 / (r1 + 1 / (s * c1)) + s * c2 + 1 / z_branch)
+    expect = z_vcp * (1 / (s * c3)) / z_branch
+    assert np.allclose(loop.filter_z(f, r1, c1, c2, r3, c3), expect, rtol=1e-12)
+    low = loop.filter_z(np.array([1e2, 1e3, 1e4]), r1, c1, c2, r3, c3)[0]
+    assert abs(low) == pytest.approx(1 / (2 * np.pi * 1e2 * (c1 + c2 + c3)), rel=1e-3)
+
+
+def test_fit_filter_garbled():
+    z = loop.filter_z(F, 17e3, 60e-12, 0.2e-12, 2e3, 2e-12)
+    with pytest.raises(ModelError):
+        loop.fit_filter(F, z, z[:-1])
+    with pytest.raises(ModelError):
+        loop.fit_filter(F, z * np.where(F > 1e6, np.nan, 1), z)
+
+
+def test_fit_filter_recovers_values():
+    vals = dict(r1=15e3, c1=55e-12, c2=0.25e-12, r3=2.2e3, c3=1.8e-12)
+    fit = loop.fit_filter(F, loop.filter_z(F, **vals), loop.filter_z_vcp(F, **vals))
+    for k, v in vals.items():
+        assert fit[k] == pytest.approx(v, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", [np.array([1e3, 1e4]), np.array([1e4, 1e3, 1e5]),
+                                 np.array([1e3, np.nan, 1e5]), np.array([-1.0, 1e3, 1e4])])
+def test_grid_garbled(bad):
+    with pytest.raises(ModelError):
+        loop.open_loop(bad, np.ones(bad.size), 200e-6, 50e6)
+
+
+def test_missing_and_garbled_gain():
+    z = 17e3 + 1 / (2j * np.pi * F * 60e-12)
+    for i_cp, k in ((0.0, 50e6), (200e-6, np.nan), (-1e-4, 50e6), (None, 50e6)):
+        with pytest.raises((ModelError, TypeError)):
+            loop.open_loop(F, z, i_cp, k)
+    with pytest.raises(ModelError):
+        loop.open_loop(F, z[:-1], 200e-6, 50e6)
+
+
+def test_bandwidth_needs_a_fall():
+    with pytest.raises(ModelError):
+        loop.bandwidth(F, np.ones(F.size))
+
+
+# ---- the worst over lock points, in both orders ---------------------------------------------
+
+def _points():
+    c = 60e-12
+    return [{"i_cp": 200e-6, "k_vco": 40e6, "r": 17e3, "c": c},
+            {"i_cp": 280e-6, "k_vco": 70e6, "r": 17e3, "c": c},
+            {"i_cp": 200e-6, "k_vco": 55e6, "r": 5e3, "c": c}]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_worst_over_any_order(order):
+    pts = [_points()[k] for k in order]
+    rows, lo, hi, pk = loop.worst_over(pts, F, lambda p: p["r"] + 1 / (2j * np.pi * F * p["c"]))
+    expect = [closed_form(*second_order(p["i_cp"], p["k_vco"], p["r"], p["c"])) for p in _points()]
+    assert lo == pytest.approx(min(e[0] for e in expect), rel=2e-3)
+    assert hi == pytest.approx(max(e[0] for e in expect), rel=2e-3)
+    assert pk == pytest.approx(max(e[1] for e in expect), abs=0.01)
+
+
+def test_bandwidth_figure_picks_the_edge_case_both_orders():
+    # 1.6 MHz is nearer its edge (log 1.6/1.5) than 3.0 MHz is to 4: the low one is reported
+    assert loop.bandwidth_figure(1.6e6, 3.0e6) == 1.6e6
+    assert loop.bandwidth_figure(2.0e6, 3.9e6) == 3.9e6
+    # outside the window: the one further out
+    assert loop.bandwidth_figure(1.2e6, 4.5e6) == 1.2e6
+    assert loop.bandwidth_figure(1.45e6, 6.0e6) == 6.0e6
+
+
+def test_worst_over_no_points():
+    with pytest.raises(ModelError):
+        loop.worst_over([], F, lambda p: None)
+
+
+# ---- step response ------------------------------------------------------------------------
+
+FILT = dict(r1=17e3, c1=60e-12, c2=0.2e-12, r3=2e3, c3=2e-12)
+
+
+def test_step_response_matches_continuous_loop():
+    """A small step with a linear pump: the per-cycle model follows 1 / (1 + L) sampled."""
+    i_cp, k_vco, e0 = 200e-6, 50e6, 20e-12
+    err = loop.step_response(FILT, lambda e: i_cp * e, k_vco, e0, 0.0, 80)
+    r1, c1, c2, r3, c3 = (FILT[k] for k in ("r1", "c1", "c2", "r3", "c3"))
+    # L(s) = I K Z / (N s) as a ratio of polynomials; error = 1 / (1 + L)
+    num_z = np.polymul([r1 * c1, 1], [1])                       # (1 + s R1 C1)
+    den_y = np.polyadd(np.polymul(np.polymul([r1 * c1, 1], [r3 * c3, 1]), [c2 + 0, 0]),
+                       np.polymul([c1, 0], [r3 * c3, 1]))
+    den_y = np.polyadd(den_y, np.polymul([c3, 0], [r1 * c1, 1]))
+    # Z_vcp = (1 + s R1 C1)(1 + s R3 C3) / den_y; Z = Z_vcp / (1 + s R3 C3)
+    gain = i_cp * k_vco / loop.N_DIV
+    l_num = gain * num_z
+    l_den = np.polymul(den_y, [1, 0])
+    sys_e = signal.TransferFunction(l_den, np.polyadd(l_den, l_num))
+    t = np.arange(80) * loop.T_REF
+    _, y, _ = signal.lsim(sys_e, np.full(t.size, e0), t)
+    assert np.max(np.abs(err - y)) < 0.08 * e0
+    assert abs(err[-1]) < 0.1 * e0
+
+
+def test_step_response_sign():
+    """fb late pumps up and pulls fb in; a reversed charge runs away."""
+    good = loop.step_response(FILT, lambda e: 200e-6 * e, 50e6, 1.5e-9, 0.0, 60)
+    assert abs(good[-1]) < 0.1 * abs(good[0])
+    with pytest.raises(ModelError):
+        bad = loop.step_response(FILT, lambda e: -200e-6 * e, 50e6, 1.5e-9, 0.0, 60)
+        if np.all(np.isfinite(bad)) and abs(bad[-1]) < 0.1 * 1.5e-9:
+            return
+        raise ModelError("diverged")
+
+
+def test_step_response_vctrl_offset_moves_fb_early():
+    err = loop.step_response(FILT, lambda e: 200e-6 * e, 50e6, 0.0, 0.02, 3)
+    # 20 mV high: the VCO runs fast by 1 MHz at 50 MHz/V, fb early within a cycle
+    assert err[1] < 0
+    assert err[1] == pytest.approx(-0.02 * 50e6 / 2e9 * loop.T_REF, rel=0.3)
+
+
+def test_agreement():
+    a = np.array([1.0, 0.5, 0.25, 0.0])
+    assert loop.agreement_pct(a, a, 1.0) == 0.0
+    assert loop.agreement_pct(a, a + 0.1, 1.0) == pytest.approx(10.0)
+    assert loop.agreement_pct(a, a - 0.1, -2.0) == pytest.approx(5.0)
+    with pytest.raises(ModelError):
+        loop.agreement_pct(a, a[:3], 1.0, n_cycles=4)
+    with pytest.raises(ModelError):
+        loop.agreement_pct(a, np.array([1.0, np.nan, 0, 0]), 1.0)
+    with pytest.raises(ModelError):
+        loop.agreement_pct(a, a, 0.0)
+
+
+# ---- noise -------------------------------------------------------------------------------------
+
+def test_jitter_of_one_over_f_squared():
+    a = 1e-2                                          # S = a / f^2
+    s = a / F ** 2
+    var = a * (1 / 1e4 - 1 / 5e7)
+    assert noise.integrated_jitter(F, s) == pytest.approx(np.sqrt(var) / (2 * np.pi * noise.F_OUT), rel=1e-3)
+
+
+def test_jitter_of_flat_noise_and_factor_two():
+    s = np.full(F.size, 1e-14)
+    expect = np.sqrt(1e-14 * (5e7 - 1e4)) / (2 * np.pi * noise.F_OUT)
+    assert noise.integrated_jitter(F, s) == pytest.approx(expect, rel=1e-3)
+    assert noise.integrated_jitter(F, 2 * s) / expect == pytest.approx(np.sqrt(2), rel=1e-3)
+
+
+def test_jitter_garbled():
+    with pytest.raises(ModelError):
+        noise.integrated_jitter(F, -np.ones(F.size))
+    with pytest.raises(ModelError):
+        noise.integrated_jitter(F[:-1], np.ones(F.size))
+    with pytest.raises(ModelError):
+        noise.integrated_jitter(np.logspace(5, 9, 100), np.ones(100))
+
+
+def test_transfers():
+    z = 17e3 + 1 / (2j * np.pi * F * 60e-12)
+    lg = loop.open_loop(F, z, 200e-6, 50e6)
+    one = np.ones(F.size)
+    out = noise.to_output(F, lg, 200e-6, 50e6, s_ref=one, s_vco=one, s_filter=one)
+    assert out["reference"][0] == pytest.approx(25.0, rel=1e-3)    # x5 in frequency
+    assert out["vco"][-1] == pytest.approx(1 / 9, rel=1e-2)        # /3 to the output
+    assert out["filter"][-1] == pytest.approx((50e6 / F[-1]) ** 2 / 9, rel=1e-2)
+    with pytest.raises(ModelError):
+        noise.to_output(F, lg, 200e-6, 50e6, s_ring=one)
+
+
+def test_xo_profile_points():
+    f = np.array([1e3, 1e4, 1e7, 1e8])
+    assert np.allclose(noise.dbc(noise.xo_phase_noise(f)), [-125, -140, -155, -155])
+
+
+def test_kick_phases_recovers_shifts():
+    period, q = 500e-12, 20e-15
+    kicks = 10.1e-9 + np.arange(6) * 3.3e-9
+    h_true = 1e11 * np.array([2, -1, 0.5, -3, 1, 0.1])
+    shift = np.zeros(1)
+    edges = []
+    t = 0.0
+    k = 0
+    while t < kicks[-1] + 3e-9:
+        while k < kicks.size and kicks[k] < t:
+            shift = shift - h_true[k] * q / (2 * np.pi) * period    # a phase advance: earlier edge
+            k += 1
+        edges.append(t + shift[0])
+        t += period
+    x, h = noise.kick_phases(np.array(edges), kicks, period, q, 1.6e-9, 1.0e-9)
+    assert np.allclose(h, h_true, rtol=1e-6, atol=1e5)
+    expect = 2 * np.pi * ((kicks - 10e-9) % period) / period
+    assert np.allclose(np.angle(np.exp(1j * (x - expect))), 0, atol=1e-2)
+
+
+def test_fourier_fit_known_and_too_few():
+    x = np.linspace(0, 2 * np.pi, 30, endpoint=False)
+    h = 0.5 + 2 * np.cos(x) - np.sin(2 * x)
+    coef = noise.fourier_fit(x, h, order=2)
+    assert np.allclose(coef, [0.5, 2, 0, 0, -1], atol=1e-12)
+    with pytest.raises(ModelError):
+        noise.fourier_fit(x[:8], h[:8], order=3)
+
+
+def test_oscillator_noise_constant_and_correlated():
+    f = np.logspace(3, 8, 11)
+    coef = noise.fourier_fit(np.linspace(0, 6, 10), np.full(10, 1e11), order=1)   # h = 1e11
+    xs = np.linspace(0, 2 * np.pi, 4, endpoint=False)
+    s = np.full(f.size, 1e-22)
+    one = [{("a", "a"): s} for _ in xs]
+    base = noise.oscillator_noise(f, coef, xs, one, {"a": 0.0})
+    assert base == pytest.approx(1e22 * 1e-22 / (2 * np.pi * f) ** 2, rel=1e-9)
+    # a second node, fully correlated: four times one node's
+    two = [{("a", "a"): s, ("b", "b"): s, ("a", "b"): s} for _ in xs]
+    both = noise.oscillator_noise(f, coef, xs, two, {"a": 0.0, "b": 0.0})
+    assert both == pytest.approx(4 * base, rel=1e-9)
+    with pytest.raises(ModelError):
+        noise.oscillator_noise(f, coef, xs, [{("a", "c"): s} for _ in xs], {"a": 0.0})
+
+
+# ---- parameters -------------------------------------------------------------------------------
+
+DTS = np.array([-1500, -1000, -600, -300, -150, -75, -30, 0, 30, 75, 150, 300, 600, 1000, 1500]) * 1e-12
+
+
+def test_pump_curve_gain_and_zero():
+    q = 280e-6 * (DTS - 11e-12)
+    c = params.PumpCurve(DTS, [0.9], q)
+    assert c.gain() == pytest.approx(280e-6, rel=1e-9)
+    assert c.zero() == pytest.approx(11e-12, rel=1e-6)
+    assert c.charge(0.5e-9) == pytest.approx(280e-6 * (0.5e-9 - 11e-12), rel=1e-9)
+
+
+def test_pump_curve_levels_interpolate_both_orders():
+    q = np.vstack([200e-6 * DTS, 300e-6 * DTS])
+    c = params.PumpCurve(DTS, [0.6, 1.2], q)
+    assert c.gain(0.9) == pytest.approx(250e-6, rel=1e-9)
+    with pytest.raises(ModelError):
+        params.PumpCurve(DTS, [1.2, 0.6], q)
+    with pytest.raises(ModelError):
+        c.gain(1.5)
+
+
+@pytest.mark.parametrize("q", [-280e-6 * DTS, 280e-6 * DTS * np.nan, (280e-6 * DTS)[:-1]])
+def test_pump_curve_garbled(q):
+    with pytest.raises(ModelError):
+        params.PumpCurve(DTS, [0.9], q)
+
+
+def test_pump_curve_out_of_range():
+    c = params.PumpCurve(DTS, [0.9], 200e-6 * DTS)
+    with pytest.raises(ModelError):
+        c.charge(2e-9)
+
+
+def test_bands_and_lock_voltage():
+    ends = {3: (1.97e9, 2.02e9), 4: (1.95e9, 1.99e9), 5: (2.01e9, 2.05e9), 6: (2.02e9, 1.98e9)}
+    assert params.covering_bands(ends) == [3, 6]
+    assert params.lock_voltage([0.45, 1.35], [1.97e9, 2.03e9]) == pytest.approx(0.9)
+    with pytest.raises(ModelError):
+        params.lock_voltage([0.45, 1.35], [2.01e9, 2.03e9])
+    with pytest.raises(ModelError):
+        params.covering_bands({1: (np.nan, 2e9)})
+    with pytest.raises(ModelError):
+        params.covering_bands({})
+
+
+def test_slope_and_port():
+    assert params.slope((0.85, 0.95), (1.995e9, 2.001e9)) == pytest.approx(60e6)
+    assert params.slope((0.95, 0.85), (2.001e9, 1.995e9)) == pytest.approx(60e6)
+    assert params.port_capacitance(40e-15, 0.02) == pytest.approx(2e-12)
+    with pytest.raises(ModelError):
+        params.port_capacitance(-40e-15, 0.02)
+    with pytest.raises(ModelError):
+        params.slope((0.9, 0.9), (1e9, 2e9))
+
+
+def test_ring_code_for():
+    assert params.ring_code_for([0, 21, 42, 63], [600e6, 650e6, 700e6, 750e6], 710e6) == 46
+    with pytest.raises(ModelError):
+        params.ring_code_for([0, 21, 42, 63], [600e6, 650e6, 640e6, 750e6], 710e6)
