@@ -22,6 +22,17 @@ run), cycles_per_ref (VCO cycles per reference cycle over the last ten, on trans
 correction_sign (+1 where the first cycle after the step moves vctrl the way that corrects
 the error, given the measured sign of K_vco), power_mw (tt: supply power over the last ten
 cycles, four phases into 100 fF), settling_on_transistors (1 full form, 0 two-run form).
+
+Comparison with the phase-domain model (agree_pct): the model takes K_vco and v_lock from
+step 1, the filter from an AC run of lpf with step 1's port capacitance on vctrl (fitted to
+R1 C1 C2 R3 C3, the port in C3), and the pump's charge per reference cycle against fb - ref
+over -1.5..+1.5 ns from a PFD-and-pump run with vcp held at v_lock (the model bench's pump
+deck); nothing is fitted to the loop run. It runs the same step (fb 1.5 ns late, the filter
+20 mV above v_lock) cycle by cycle, and agree_pct is the rms difference of the two phase-error
+traces (fb edge minus ref edge at each reference edge) over the first N_AGREE reference cycles
+(all of the run's if fewer), as a share of the 1.5 ns step, in %. It is compared with the
+settling run: the full run on transistors at tt, the two-run form's settling run at slow and
+fast.
 """
 import os
 import sys
@@ -30,6 +41,8 @@ from pathlib import Path
 
 import numpy as np
 
+# this script's own folder off the path: benches/model.py would shadow the model package
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice, wave  # noqa: E402
 
@@ -355,6 +368,32 @@ def first_fb_edge(net, vdd, band, ring, v_init):
     return efb[0]
 
 
+# ---- comparison with the phase-domain model ------------------------------------------------
+
+N_AGREE = 60                # reference cycles compared: the settling (R15: ~60 to settle)
+
+
+def model_step(vdd, fit):
+    """The model's phase-error trace for the bench's step, from runs made here: the pump's
+    charge curve at v_lock and the filter's AC run with the measured port capacitance."""
+    from benches import model as model_bench
+    from model import loop as model_loop
+    from model import params as model_params
+    q, _ = model_bench.pump_curve(vdd, [fit["v_lock"]])
+    curve = model_params.PumpCurve(model_bench.PUMP_DT, [fit["v_lock"]], q)
+    zs, _ = model_bench.filter_ac(vdd, fit["v_lock"], [fit["c_port"]], False)
+    filt = model_loop.fit_filter(model_bench.F_GRID, *zs[0])
+    err = model_loop.step_response(filt, curve.charge, fit["kvco"], STEP_NS * 1e-9,
+                                   VCTRL_OFFSET, N_AGREE)
+    return err, curve, filt
+
+
+def agreement(err_model, err_run):
+    from model import loop as model_loop
+    n = min(N_AGREE, err_run.size)
+    return model_loop.agreement_pct(err_model[:n], err_run[:n], STEP_NS * 1e-9, n)
+
+
 def main():
     t_start = time.time()
     name, vdd, _temp = spice.corner()
@@ -434,12 +473,23 @@ def main():
     spice.figure(prefix + "final_error_ps", err[-1] * 1e12, "{:.1f}")
     spice.figure(prefix + "kvco_mhz_v", kvco / 1e6, "{:.2f}")
     spice.figure(prefix + "control_port_pf", fit["c_port"] * 1e12, "{:.3f}")
+    err_model, curve, filt = model_step(vdd, fit)
+    agree = agreement(err_model, err)
+    print(f"model against the {'full run on transistors' if full else 'settling run'}: pump gain "
+          f"{curve.gain() * 1e6:.0f} uA, zero at {curve.zero() * 1e12:+.1f} ps; filter R1 "
+          f"{filt['r1'] / 1e3:.2f} kOhm, C1 {filt['c1'] * 1e12:.1f} pF, C2 {filt['c2'] * 1e12:.3f} pF, "
+          f"R3 {filt['r3'] / 1e3:.2f} kOhm, C3 with the port {filt['c3'] * 1e12:.3f} pF; "
+          f"agree {agree:.1f} % over {min(N_AGREE, err.size)} cycles", file=log, flush=True)
+    np.savetxt(spice.workdir() / "model_compare.csv",
+               np.column_stack([np.arange(min(N_AGREE, err.size)), err[:N_AGREE], err_model[:min(N_AGREE, err.size)]]),
+               delimiter=",", header="cycle,run_fb_minus_ref_s,model_fb_minus_ref_s", comments="")
+    spice.figure(prefix + "agree_pct", agree, "{:.1f}")
     spice.figure(prefix + "run_minutes", (time.time() - t_start) / 60, "{:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, wave.MeasureError) as exc:
+    except (spice.SimError, wave.MeasureError, ValueError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -56,11 +56,10 @@ T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
 RING_CODES = (16, 32, 48, 63)
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
 LOCK_PROBES = (1.90e9, 2.10e9)
-PUMP_DT = np.array([-1500, -1000, -600, -300, -150, -75, -30, 0, 30, 75, 150, 300, 600, 1000,
-                    1500]) * 1e-12
+PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
 PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock point's level
 T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
-PUMP_STEP = 10e-12
+PUMP_STEP = 20e-12            # the PFD's edges are breakpoints; 375 steps a reference cycle
 F_GRID = np.logspace(3, 9, 481)  # 80 points a decade
 NOISE_POINTS = 8
 KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 30, 20e-15, 3.309e-9
@@ -141,8 +140,8 @@ def vco_cases(vdd, ring_code, cases, name):
             q = float(np.trapezoid(i[a] - i0, t[a]))
             late = t >= t[-1] - 3e-9
             v_end = float(np.trapezoid(vc[late], t[late]) / (t[late][-1] - t[late][0]))
-            # i(vam) is the current into the source's + node: out of the port is positive
-            r["c_port"] = params.port_capacitance(-q, v_end - v_mean)
+            # i(vam): from vctl_s through the ammeter toward the port
+            r["c_port"] = params.port_capacitance(q, v_end - v_mean)
         results.append(r)
     return results
 
@@ -258,7 +257,7 @@ def pump_curve(vdd, levels):
             m = (t >= a) & (t <= b)
             # i(vim): into the ammeter from the pump, i.e. out of the pump into vcp
             q[j, k] = float(np.trapezoid(i[m], t[m]))
-            if dt == 0 and j == 1:
+            if dt == 0 and j == len(levels) // 2:
                 both = (d[:, 2] > 0.5 * vdd) & (d[:, 3] > 0.5 * vdd)
                 overlap = float(np.trapezoid(both[m].astype(float), t[m]))
     if not overlap or overlap <= 0:
@@ -376,7 +375,7 @@ def vco_noise(vdd, band, v_lock, ring_code):
     lines = [f"* model bench: VCO noise at {NOISE_POINTS} points of the cycle",
              oscillator_top(vdd, ring_code, noisy=False), band_bits(vdd, band, noisy=False),
              f"Vctl vctl_s 0 {v_lock:.5f}", f"Rctl vctl_s vctrl 1k {NOISY_OFF}",
-             "Vla la_s 0 0.6", "Vlb lb_s 0 0.6",
+             "Vla la_s 0 DC 0.6 AC 1", "Vlb lb_s 0 0.6",
              f"Rma la_s la 1 {NOISY_OFF}", f"Rmb lb_s lb 1 {NOISY_OFF}",
              ".control", "set num_threads=1", "set wr_singlescale", "set sqrnoise"]
     outs = []
@@ -415,7 +414,7 @@ def ring_noise(vdd, code):
     xs, pts = cycle_points(t, {n: w[n] for n in ("i", "ib", "q", "qb")}, edge, period)
     base = ilfd.deck(code, vdd, None, "ring_noise")
     head = base[:base.index(".ic ")]
-    lines = [head, f"Rmi i_s i 1 {NOISY_OFF}", "Vi i_s 0 0.9", "Vib ib 0 0.9", "Vq q 0 0.9",
+    lines = [head, f"Rmi i_s i 1 {NOISY_OFF}", "Vi i_s 0 DC 0.9 AC 1", "Vib ib 0 0.9", "Vq q 0 0.9",
              "Vqb qb 0 0.9", ".control", "set num_threads=1", "set wr_singlescale", "set sqrnoise"]
     outs = []
     for j, p in enumerate(pts):
@@ -461,23 +460,22 @@ def main():
     noisy = name == "tt"
     ring_code_load = 32
 
+    # two processes: the oscillator, pump and filter here; the ring beside them
     with ThreadPoolExecutor(max_workers=1) as side:
         ring_job = side.submit(ring_runs, vdd)
         points, ends = lock_points(vdd, ring_code_load, log)
-        ring = ring_job.result()
         v_mid = float(np.median([p["v_lock"] for p in points]))
         levels = [PUMP_LEVELS[0], v_mid, PUMP_LEVELS[2]]
         if not levels[0] < v_mid < levels[2]:
             levels = sorted([V_EDGE, v_mid, vdd - V_EDGE])
-        pump_job = side.submit(pump_curve, vdd, levels)
-        ring_noise_job = side.submit(ring_noise, vdd, ring["code"]) if noisy else None
+        q, overlap = pump_curve(vdd, levels)
         zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
+        ring = ring_job.result()
         if noisy:
+            ring_noise_job = side.submit(ring_noise, vdd, ring["code"])
             centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
             s_vco, coef, period = vco_noise(vdd, centre["band"], centre["v_lock"], ring_code_load)
             s_pump = pump_noise(vdd, centre["v_lock"])
-        q, overlap = pump_job.result()
-        if noisy:
             s_ring, ring_period = ring_noise_job.result()
 
     curve = params.PumpCurve(PUMP_DT, levels, q)
@@ -523,15 +521,20 @@ def main():
         src = noise.to_output(F_GRID, lg, centre["i_cp"], centre["k_vco"],
                               s_pump=s_pump * overlap / T_REF, s_filter=s_filter, s_vco=s_vco,
                               s_ring=s_ring, f_lock_out=f_lock)
+        # the kit's poly bodies are voltage-dependent behavioural resistors, silent in .noise:
+        # their 4kTR comes in through the fitted filter (at centre's port capacitance)
+        body = noise.resistor_noise(F_GRID, loop.fit_filter(F_GRID, *zs[rows.index(centre)]), temp)
+        for key in ("R1", "R3"):
+            src[key] = noise.to_output(F_GRID, lg, centre["i_cp"], centre["k_vco"],
+                                       s_filter=body[key])["filter"]
         total = sum(src.values())
         jit = noise.integrated_jitter(F_GRID, total)
         s_xo = noise.to_output(F_GRID, lg, centre["i_cp"], centre["k_vco"],
                                s_ref=noise.xo_phase_noise(F_GRID))["reference"]
         jit_xo = noise.integrated_jitter(F_GRID, total + s_xo)
-        cols = [F_GRID] + [src[k] for k in ("pump", "filter", "vco", "ring")] + [s_xo, total]
+        cols = [F_GRID] + [src[k] for k in ("pump", "R1", "R3", "filter", "vco", "ring")] + [s_xo, total]
         np.savetxt(d / "phase_noise.csv", np.column_stack(cols), delimiter=",",
-                   header="f_hz,pump,filter,vco,ring,reference_xo,total_ideal_ref "
-                          "(one-sided S_phi at the output, rad^2/Hz; model estimate)",
+                   header="f_hz,pump,R1,R3,filter,vco,ring,reference_xo,total_ideal_ref",
                    comments="")
         for k, s in src.items():
             print(f"{k}: {noise.integrated_jitter(F_GRID, s) * 1e15:.1f} fs", file=log, flush=True)
@@ -546,7 +549,38 @@ def main():
     spice.figure("lock_us", lock_us(inputs))
 
 
+def plot(csv_path, png_path, title):
+    """Phase noise by source at the output (L(f), dBc/Hz) from the bench's phase_noise.csv."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = np.genfromtxt(csv_path, delimiter=",", names=True)
+    need = ("f_hz", "pump", "R1", "R3", "filter", "vco", "ring", "reference_xo", "total_ideal_ref")
+    if data.dtype.names is None or any(n not in data.dtype.names for n in need) or data.size < 10:
+        raise ValueError(f"{csv_path}: not a phase_noise.csv of this bench")
+    f = data["f_hz"]
+    m = (f >= 1e4) & (f <= 1e8)
+    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=100)
+    for name, style in (("vco", "-"), ("pump", "-"), ("R1", "-"), ("R3", "-"), ("filter", "-"), ("ring", "-"),
+                        ("reference_xo", "--"), ("total_ideal_ref", "k-")):
+        ax.semilogx(f[m], noise.dbc(np.maximum(data[name][m], 1e-30)), style, lw=1.0,
+                    label=name.replace("_", " "))
+    ax.axvspan(1e4, 5e7, color="grey", alpha=0.08)
+    ax.set_ylim(-180, -80)
+    ax.set_xlabel("offset from 667 MHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title, fontsize=7)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(png_path)
+    plt.close(fig)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 5 and sys.argv[1] == "--plot":
+        plot(*sys.argv[2:])      # CSV PNG title naming the run
+        sys.exit(0)
     try:
         main()
     except (spice.SimError, wave.MeasureError, loop.ModelError, OSError) as exc:

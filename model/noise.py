@@ -90,6 +90,30 @@ def _checked(s, f):
     return s
 
 
+# ---- the filter's resistors ------------------------------------------------------------------
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def resistor_noise(f, filt, temp_c):
+    """Thermal noise (V^2/Hz) at vctrl of R1 and of R3 in the filter r1 c1 c2 r3 c3, pump open:
+    each resistor's 4kTR as a current source across it (Norton), through the network."""
+    f = _grid(f)
+    s = 2j * np.pi * f
+    r1, c1, c2, r3, c3 = (float(filt[k]) for k in ("r1", "c1", "c2", "r3", "c3"))
+    if not all(np.isfinite(v) and v > 0 for v in (r1, c1, c2, r3, c3)):
+        raise ModelError("filter values must be positive numbers")
+    kt4 = 4 * K_BOLTZMANN * (temp_c + 273.15)
+    z_c3 = 1 / (s * c3)
+    z_rest = 1 / (1 / (r1 + 1 / (s * c1)) + s * c2)        # at vcp, without the R3 branch
+    z_vcp = 1 / (1 / z_rest + 1 / (r3 + z_c3))
+    to_vctrl = z_vcp * z_c3 / (r3 + z_c3)                   # current into vcp -> vctrl
+    at_vctrl = 1 / (1 / z_c3 + 1 / (r3 + z_rest))            # current into vctrl -> vctrl
+    h1 = to_vctrl / (r1 + 1 / (s * c1))
+    h3 = (at_vctrl - to_vctrl) / r3
+    return {"R1": kt4 * r1 * np.abs(h1) ** 2, "R3": kt4 * r3 * np.abs(h3) ** 2}
+
+
 # ---- oscillators: impulse sensitivity and noise over the cycle ------------------------------
 
 def kick_phases(edges, kicks, period, q, before, settle):

@@ -226,6 +226,26 @@ def test_transfers():
         noise.to_output(F, lg, 200e-6, 50e6, s_ring=one)
 
 
+def test_resistor_noise_limits():
+    filt = dict(r1=17e3, c1=60e-12, c2=0.2e-12, r3=2e3, c3=2e-12)
+    f = np.logspace(2, 10, 801)
+    out = noise.resistor_noise(f, filt, 27.0)
+    kt4 = 4 * 1.380649e-23 * 300.15
+    ctot = 62.2e-12
+    # low frequency: R1's noise divided by C1 against the whole capacitance
+    assert out["R1"][0] == pytest.approx(kt4 * 17e3 * (60e-12 / ctot) ** 2, rel=1e-3)
+    # R3's, by the capacitive divider of C1 + C2 against C3
+    assert out["R3"][0] == pytest.approx(kt4 * 2e3 * (60.2e-12 / ctot) ** 2, rel=1e-3)
+    # the whole of a resistor's noise on a capacitor integrates to kT/C: R3 into C3 when
+    # C1, C2 are far larger
+    big = dict(r1=1.0, c1=1e-6, c2=1e-6, r3=2e3, c3=2e-12)
+    f2 = np.logspace(0, 13, 4001)
+    s3 = noise.resistor_noise(f2, big, 27.0)["R3"]
+    assert np.trapezoid(s3, f2) == pytest.approx(1.380649e-23 * 300.15 / 2e-12, rel=1e-2)
+    with pytest.raises(ModelError):
+        noise.resistor_noise(f, dict(filt, r1=-1.0), 27.0)
+
+
 def test_xo_profile_points():
     f = np.array([1e3, 1e4, 1e7, 1e8])
     assert np.allclose(noise.dbc(noise.xo_phase_noise(f)), [-125, -140, -155, -155])
