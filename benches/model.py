@@ -10,7 +10,7 @@ Block runs (two ngspice processes at once, one thread each; nothing cached, noth
     band search can leave); at each, vctrl = v_lock -+ 50 mV gives K_vco, and a 20 mV step
     after the second point gives the control port's capacitance (its charge over the step).
  2. Ring divider (the ilfd bench's deck): free run at four codes, then injection at 1.90 and
-    2.10 GHz at the code nearest the trim target.
+    at 1.80, 1.90, 2.10 and 2.20 GHz at the code nearest the trim target.
  3. Pump: PFD and pump with the bias block, ref and fb from 50 ohm sources through kit
     inverters, vcp held through an ammeter at the lock point and two other levels; the net
     charge of one reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
@@ -19,7 +19,7 @@ Block runs (two ngspice processes at once, one thread each; nothing cached, noth
  5. Device noise (tt only: the jitter row is at tt): .noise of the filter at vctrl (pump
     open), of the pump with up and dn both on (scaled by their overlap's share of the
     cycle), and of the tank's and ring's nodes held at eight points of their cycles; the
-    oscillators' impulse sensitivity from 30 (VCO) and 24 (ring) charge kicks in one
+    oscillators' impulse sensitivity from 24 charge kicks (VCO, ring) in one
     transient each.
 Model: L(s) = I_cp Z(s) K_vco / (N s) at each lock point with its K_vco, its pump gain (the
 slope of the measured charge curve within 100 ps of its zero, at its vcp) and Z from the AC
@@ -28,6 +28,8 @@ peaking_db the highest. jitter_ps: an estimate from the device noise above (refe
 integrated 10 kHz..50 MHz at the output; jitter_xo_ps adds the crystal oscillator of
 model/noise.py (XO_PROFILE). lock_us: model/calibration.py's lock_time_us over starting phases.
 stderr: K_vco, v_lock, port capacitance, pump gain, bandwidth and peaking at each lock point.
+Writes model_report.txt and (tt) phase_noise.csv: one-sided S_phi at the output (rad^2/Hz)
+by source; 'python3 benches/model.py --plot CSV PNG TITLE' draws it (TITLE names the run).
 """
 import sys
 import time
@@ -55,14 +57,14 @@ T_AFTER = 8e-9                # after the port step: 1 kOhm x ~2 pF settles in 2
 T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
 RING_CODES = (16, 32, 48, 63)
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
-LOCK_PROBES = (1.90e9, 2.10e9)
+LOCK_PROBES = (1.80e9, 1.90e9, 2.10e9, 2.20e9)
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
 PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock point's level
 T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
 PUMP_STEP = 20e-12            # the PFD's edges are breakpoints; 375 steps a reference cycle
-F_GRID = np.logspace(3, 9, 481)  # 80 points a decade
+F_GRID = np.logspace(3, 10, 561)  # 80 points a decade, past the VCO
 NOISE_POINTS = 8
-KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 30, 20e-15, 3.309e-9
+KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 24, 20e-15, 3.309e-9
 KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 24, 5e-15, 4.617e-9
 KICK_WIDTH = 10e-12
 START_PHASES = (0.0, 90.0, 180.0, 270.0)
@@ -196,6 +198,28 @@ def ring_runs(vdd):
     code = params.ring_code_for(RING_CODES, freqs, RING_TARGET)
     locks = {f: ilfd.point(code, vdd, f)["locked"] for f in LOCK_PROBES}
     return {"codes": list(RING_CODES), "free_run_hz": freqs, "code": code, "locked": locks}
+
+
+def injection_bandwidth(locked, centre=params.F_TARGET, n=3):
+    """Half the lock range at the output (Hz): the locking's phase bandwidth at the centre.
+    locked = {f_inj: 0/1}; the range is the probes locked without a gap either side of the
+    centre (a lower bound of the true range), and 1.90..2.10 GHz must be inside it."""
+    below = sorted((f for f in locked if f < centre), reverse=True)
+    above = sorted(f for f in locked if f > centre)
+    if not below or not above:
+        raise wave.MeasureError("lock probes must lie on both sides of the centre")
+    lo = hi = None
+    for f in below:
+        if not locked[f]:
+            break
+        lo = f
+    for f in above:
+        if not locked[f]:
+            break
+        hi = f
+    if lo is None or hi is None or lo > 1.90e9 or hi < 2.10e9:
+        raise wave.MeasureError(f"the divider does not hold 1.90..2.10 GHz: {locked}")
+    return (hi - lo) / (2 * n)
 
 
 # ---- 3. pump ------------------------------------------------------------------------------------
@@ -392,7 +416,7 @@ def vco_noise(vdd, band, v_lock, ring_code):
     for j in range(NOISE_POINTS):
         aa, bb, dd = (on_grid(arrays[3 * j + k], "VCO noise") for k in range(3))   # V^2 on 1 ohm
         s_nodes.append({("la", "la"): aa, ("lb", "lb"): bb, ("la", "lb"): 0.5 * (aa + bb - dd)})
-    s_phi = noise.oscillator_noise(F_GRID, coef, xs, s_nodes, {"la": 0.0, "lb": np.pi})
+    s_phi = noise.oscillator_noise(F_GRID, coef, xs, s_nodes, {"la": 0.0, "lb": np.pi}, 1 / period)
     return s_phi, coef, period
 
 
@@ -427,7 +451,7 @@ def ring_noise(vdd, code):
     lines += [".endc", ".end"]
     _, arrays = spice.run("ring_noise", "\n".join(lines) + "\n", outs)
     s_nodes = [{("i", "i"): on_grid(a, "ring noise")} for a in arrays]
-    s_phi = 4 * noise.oscillator_noise(F_GRID, coef, xs, s_nodes, {"i": 0.0})
+    s_phi = 4 * noise.oscillator_noise(F_GRID, coef, xs, s_nodes, {"i": 0.0}, 1 / period)
     return s_phi, period
 
 
@@ -448,7 +472,11 @@ def lock_us(plant_inputs_):
         raise spice.SimError(f"the calibration model is missing (model/calibration.py "
                              f"lock_time_us, model/plant.py Plant: {exc}); Plant inputs measured "
                              f"here: {plant_inputs_}") from exc
-    plant = Plant(**plant_inputs_)
+    try:
+        plant = Plant(**plant_inputs_)
+    except TypeError as exc:
+        raise spice.SimError(f"model/plant.py's Plant does not take the inputs measured here "
+                             f"({exc}): {plant_inputs_}") from exc
     return max(lock_time_us(plant, p) for p in START_PHASES)
 
 
@@ -499,6 +527,13 @@ def main():
                f"bandwidth {r['bw'] / 1e6:.2f} MHz, peaking {r['peaking']:.2f} dB")
         print(msg, file=sys.stderr, flush=True)
         print(msg, file=log, flush=True)
+    with (d / "lock_points.csv").open("w") as fh:
+        fh.write("band,v_lock_v,k_vco_hz_v,c_port_f,i_cp_a,bw_hz,peaking_db,r1,c1,c2,r3,c3\n")
+        for r, z in zip(rows, zs):
+            ff = loop.fit_filter(F_GRID, *z)
+            fh.write(",".join(f"{x:.6g}" for x in (r["band"], r["v_lock"], r["k_vco"], r["c_port"],
+                                                    r["i_cp"], r["bw"], r["peaking"], ff["r1"],
+                                                    ff["c1"], ff["c2"], ff["r3"], ff["c3"])) + "\n")
     print(f"filter fit: R1 {fit['r1'] / 1e3:.2f} kOhm, C1 {fit['c1'] * 1e12:.1f} pF, "
           f"C2 {fit['c2'] * 1e12:.3f} pF, R3 {fit['r3'] / 1e3:.2f} kOhm, C3+port "
           f"{fit['c3'] * 1e12:.3f} pF", file=log, flush=True)
@@ -514,10 +549,7 @@ def main():
     if noisy:
         centre = min(rows, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
         lg = loop.open_loop(F_GRID, centre["z"], centre["i_cp"], centre["k_vco"])
-        f_lock = (max(f for f, ok in ring["locked"].items() if ok) - min(f for f, ok in ring["locked"].items() if ok)) / 6 \
-            if all(ring["locked"].values()) else None
-        if f_lock is None:
-            raise spice.SimError(f"the divider did not lock at {LOCK_PROBES}: no injection bandwidth")
+        f_lock = injection_bandwidth(ring["locked"])
         src = noise.to_output(F_GRID, lg, centre["i_cp"], centre["k_vco"],
                               s_pump=s_pump * overlap / T_REF, s_filter=s_filter, s_vco=s_vco,
                               s_ring=s_ring, f_lock_out=f_lock)

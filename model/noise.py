@@ -9,9 +9,9 @@
   ring        S_ring f^2 / (f^2 + f_L^2) |1 / (1 + L)|^2  (injection-locked, f_L at the output)
 The oscillators' free-running S_phi comes from the impulse sensitivity h(x) (rad per coulomb
 into one node, x the phase in the cycle) and the noise currents into the nodes at points of
-the cycle: dphi/dt = sum over nodes of h_n(x) i_n, so S_phi(f) = <sum h_m h_n S_mn(x, f)> /
-(2 pi f)^2, the mean over the cycle. For flicker this is an upper bound (it takes the rms of
-h against the noise's modulation, not their mean product)."""
+the cycle: dphi/dt = sum over nodes of h_n(x) i_n. Noise at the offset itself (flicker) is
+upconverted by the mean of h sqrt(S) over the cycle; noise about the harmonics (white) by the
+rest of <h^2 S>, the whole over (2 pi f)^2."""
 import numpy as np
 
 from model.loop import ModelError, N_DIV, N_OUT, _grid
@@ -172,18 +172,26 @@ def _basis(x, order):
     return np.column_stack(cols)
 
 
-def oscillator_noise(f, coef, x_points, s_nodes, shifts):
+def oscillator_noise(f, coef, x_points, s_nodes, shifts, f_osc):
     """Free-running S_phi (rad^2/Hz) from the impulse sensitivity of one node (coef) and the
     noise currents at points x_points of the cycle.
 
     s_nodes[j][(m, n)]: cross-spectrum (A^2/Hz, on f) of the currents into nodes m and n at
     point j; nodes are named by their keys in shifts, each node's sensitivity being the
     measured node's shifted by shifts[node] rad (h_m(x) = h(x + shift_m)). A pair not given
-    is taken as uncorrelated."""
+    is taken as uncorrelated. The noise at offset f reaches the phase through the mean of
+    h sqrt(S) over the cycle (noise at f modulated by the cycle), and the noise about the
+    harmonics through the rest of <h^2 S>, taken at f_osc."""
     f = _grid(f)
     if len(x_points) != len(s_nodes) or len(x_points) < 4:
         raise ModelError("four or more points of the cycle, each with its noise")
-    total = np.zeros_like(f)
+    if not f[0] <= f_osc <= f[-1]:
+        raise ModelError(f"the grid does not reach the oscillator's {f_osc:g} Hz")
+    k_osc = int(np.argmin(np.abs(np.log(f / f_osc))))
+    nodes = list(shifts)
+    full = np.zeros_like(f)
+    mean_a = {n: np.zeros_like(f) for n in nodes}
+    rho = {}
     for x, s in zip(x_points, s_nodes):
         h = {n: float(fourier_eval(coef, np.array([x + d]))[0]) for n, d in shifts.items()}
         for (m, n), smn in s.items():
@@ -192,8 +200,23 @@ def oscillator_noise(f, coef, x_points, s_nodes, shifts):
             smn = np.asarray(smn, dtype=float)
             if smn.shape != f.shape or not np.all(np.isfinite(smn)):
                 raise ModelError("a node noise density must hold one value a frequency")
-            total = total + (1 if m == n else 2) * h[m] * h[n] * smn
-    total = total / len(x_points)
+            full = full + (1 if m == n else 2) * h[m] * h[n] * smn
+        for n in nodes:
+            snn = np.asarray(s.get((n, n), np.zeros_like(f)), dtype=float)
+            if np.any(snn < 0):
+                raise ModelError("negative noise density")
+            mean_a[n] = mean_a[n] + h[n] * np.sqrt(snn)
+        for (m, n), smn in s.items():
+            if m != n:
+                den = np.sqrt(np.asarray(s[(m, m)]) * np.asarray(s[(n, n)]))
+                r = np.clip(np.where(den > 0, smn / np.where(den > 0, den, 1), 0), -1, 1)
+                rho[(m, n)] = rho.get((m, n), 0) + r
+    count = len(x_points)
+    full = full / count
+    dc = sum((mean_a[n] / count) ** 2 for n in nodes)
+    for (m, n), r in rho.items():
+        dc = dc + 2 * (r / count) * (mean_a[m] / count) * (mean_a[n] / count)
+    total = dc + max(full[k_osc] - dc[k_osc], 0.0)
     if np.any(total < 0):
         raise ModelError("negative phase noise: the node cross-spectra are inconsistent")
     return total / (2 * np.pi * f) ** 2

@@ -281,19 +281,38 @@ def test_fourier_fit_known_and_too_few():
 
 
 def test_oscillator_noise_constant_and_correlated():
-    f = np.logspace(3, 8, 11)
+    f = np.logspace(3, 10, 15)
     coef = noise.fourier_fit(np.linspace(0, 6, 10), np.full(10, 1e11), order=1)   # h = 1e11
     xs = np.linspace(0, 2 * np.pi, 4, endpoint=False)
     s = np.full(f.size, 1e-22)
     one = [{("a", "a"): s} for _ in xs]
-    base = noise.oscillator_noise(f, coef, xs, one, {"a": 0.0})
+    base = noise.oscillator_noise(f, coef, xs, one, {"a": 0.0}, 2e9)
     assert base == pytest.approx(1e22 * 1e-22 / (2 * np.pi * f) ** 2, rel=1e-9)
     # a second node, fully correlated: four times one node's
     two = [{("a", "a"): s, ("b", "b"): s, ("a", "b"): s} for _ in xs]
-    both = noise.oscillator_noise(f, coef, xs, two, {"a": 0.0, "b": 0.0})
+    both = noise.oscillator_noise(f, coef, xs, two, {"a": 0.0, "b": 0.0}, 2e9)
     assert both == pytest.approx(4 * base, rel=1e-9)
     with pytest.raises(ModelError):
-        noise.oscillator_noise(f, coef, xs, [{("a", "c"): s} for _ in xs], {"a": 0.0})
+        noise.oscillator_noise(f, coef, xs, [{("a", "c"): s} for _ in xs], {"a": 0.0}, 2e9)
+    with pytest.raises(ModelError):
+        noise.oscillator_noise(f, coef, xs, one, {"a": 0.0}, 1e11)
+
+
+def test_oscillator_flicker_needs_the_mean_sensitivity():
+    """h = cos x has no mean: flicker at the offset does not reach the phase, and the white
+    part comes from the noise at the oscillator's frequency; h = 1 + cos x takes both."""
+    f = np.logspace(3, 10, 15)
+    xs = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    s = 1e-22 * (1 + 1e9 / f)                     # flicker corner at 1 GHz
+    pts = [{("a", "a"): s} for _ in xs]
+    cos_only = noise.fourier_fit(xs, 1e11 * np.cos(xs), order=1)
+    k2 = np.argmin(np.abs(np.log(f / 2e9)))
+    got = noise.oscillator_noise(f, cos_only, xs, pts, {"a": 0.0}, 2e9)
+    assert got == pytest.approx(0.5e22 * s[k2] / (2 * np.pi * f) ** 2, rel=1e-6)
+    with_mean = noise.fourier_fit(xs, 1e11 * (1 + np.cos(xs)), order=1)
+    got2 = noise.oscillator_noise(f, with_mean, xs, pts, {"a": 0.0}, 2e9)
+    expect = (1e22 * s + 0.5e22 * s[k2]) / (2 * np.pi * f) ** 2
+    assert got2 == pytest.approx(expect, rel=1e-6)
 
 
 # ---- parameters -------------------------------------------------------------------------------
@@ -357,3 +376,21 @@ def test_ring_code_for():
     assert params.ring_code_for([0, 21, 42, 63], [600e6, 650e6, 700e6, 750e6], 710e6) == 46
     with pytest.raises(ModelError):
         params.ring_code_for([0, 21, 42, 63], [600e6, 650e6, 640e6, 750e6], 710e6)
+
+
+# ---- the bench's own measures ------------------------------------------------------------------
+
+def _bench():
+    import importlib
+    return importlib.import_module("benches.model")
+
+
+def test_injection_bandwidth():
+    ib = _bench().injection_bandwidth
+    assert ib({1.8e9: 1, 1.9e9: 1, 2.1e9: 1, 2.2e9: 1}) == pytest.approx(0.4e9 / 6)
+    assert ib({2.2e9: 0, 2.1e9: 1, 1.9e9: 1, 1.8e9: 1}) == pytest.approx(0.3e9 / 6)
+    # a gap next to the centre stops the range there, whatever lies beyond
+    with pytest.raises(ValueError):
+        ib({1.8e9: 1, 1.9e9: 0, 2.1e9: 1, 2.2e9: 1})
+    with pytest.raises(ValueError):
+        ib({2.1e9: 1, 2.2e9: 1})
