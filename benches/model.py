@@ -17,8 +17,8 @@ Block runs (two ngspice processes at once, one thread each; nothing cached, noth
  4. Filter: an AC run of lpf (preset off) from a current into vcp to vctrl, its vctrl loaded
     by each lock point's port capacitance.
  5. Device noise (tt only: the jitter row is at tt): .noise of the filter at vctrl (pump
-    open), of the pump with up and dn both on (scaled by their overlap's share of the
-    cycle), and of the tank's and ring's nodes held at eight points of their cycles; the
+    open), of the pump with up and dn both on (sampled over their overlap each cycle),
+    and of the tank's and ring's nodes held at eight points of their cycles; the
     oscillators' impulse sensitivity from 24 charge kicks (VCO, ring) in one
     transient each.
 Model: L(s) = I_cp Z(s) K_vco / (N s) at each lock point with its K_vco, its pump gain (the
@@ -65,7 +65,7 @@ PUMP_STEP = 20e-12            # the PFD's edges are breakpoints; 375 steps a ref
 F_GRID = np.logspace(3, 10, 561)  # 80 points a decade, past the VCO
 NOISE_POINTS = 8
 KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 24, 20e-15, 3.309e-9
-KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 24, 5e-15, 4.617e-9
+KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 24, 1e-15, 4.617e-9
 KICK_WIDTH = 10e-12
 START_PHASES = (0.0, 90.0, 180.0, 270.0)
 NOISY_OFF = "noisy=0"
@@ -551,7 +551,7 @@ def main():
         lg = loop.open_loop(F_GRID, centre["z"], centre["i_cp"], centre["k_vco"])
         f_lock = injection_bandwidth(ring["locked"])
         src = noise.to_output(F_GRID, lg, centre["i_cp"], centre["k_vco"],
-                              s_pump=s_pump * overlap / T_REF, s_filter=s_filter, s_vco=s_vco,
+                              s_pump=noise.pump_noise(F_GRID, s_pump, overlap / T_REF), s_filter=s_filter, s_vco=s_vco,
                               s_ring=s_ring, f_lock_out=f_lock)
         # the kit's poly bodies are voltage-dependent behavioural resistors, silent in .noise:
         # their 4kTR comes in through the fitted filter (at centre's port capacitance)

@@ -61,13 +61,17 @@ def filter_z_vcp(f, r1, c1, c2, r3, c3):
     return 1.0 / (1.0 / (r1 + 1.0 / (s * c1)) + s * c2 + 1.0 / (r3 + 1.0 / (s * c3)))
 
 
-def fit_filter(f, z, z_vcp):
+def fit_filter(f, z, z_vcp, f_max=1e9):
     """R1, C1, C2, R3, C3 whose filter best matches the measured Z (to vctrl) and Z at vcp
-    (log magnitude and phase): the state-space form that the step response needs. Z alone
-    fixes only four of the five."""
+    (log magnitude and phase) up to f_max: the state-space form that the step response
+    needs. Z alone fixes only four of the five."""
     from scipy.optimize import least_squares
     f, z = measured_z(f, z)
     _, z_vcp = measured_z(f, z_vcp)
+    keep = f <= f_max
+    if np.count_nonzero(keep) < 10:
+        raise ModelError("fewer than ten points of Z below f_max")
+    f, z, z_vcp = f[keep], z[keep], z_vcp[keep]
     x0 = np.log([17e3, 60e-12, 0.3e-12, 2e3, 2e-12])
 
     def resid(x):

@@ -90,6 +90,21 @@ def _checked(s, f):
     return s
 
 
+def pump_noise(f, s_on, duty, f_ref=F_OUT / N_OUT):
+    """Current noise (A^2/Hz) that a pump with noise s_on while on puts into the filter when
+    it is on for a share duty of each reference cycle: noise at the offset itself (flicker)
+    is sampled, duty^2; the rest, about the harmonics of f_ref, folds in, duty (1 - duty),
+    at the level found at f_ref."""
+    f = _grid(f)
+    s_on = _checked(s_on, f)
+    if not 0 < duty < 1:
+        raise ModelError(f"pump duty {duty!r} is not between 0 and 1")
+    if not f[0] <= f_ref <= f[-1]:
+        raise ModelError("the grid does not reach the reference frequency")
+    white = float(np.exp(np.interp(np.log(f_ref), np.log(f), np.log(np.maximum(s_on, 1e-300)))))
+    return duty ** 2 * s_on + duty * (1 - duty) * white
+
+
 # ---- the filter's resistors ------------------------------------------------------------------
 
 K_BOLTZMANN = 1.380649e-23

@@ -246,6 +246,17 @@ def test_resistor_noise_limits():
         noise.resistor_noise(f, dict(filt, r1=-1.0), 27.0)
 
 
+def test_pump_noise_duty():
+    f = np.logspace(3, 9, 61)
+    white = np.full(f.size, 1e-22)
+    assert noise.pump_noise(f, white, 0.1) == pytest.approx(0.1 * white, rel=1e-9)
+    flicker = 1e-22 * (1 + 1e6 / f)
+    got = noise.pump_noise(f, flicker, 0.1, f_ref=1e8)
+    assert got[0] == pytest.approx(0.01 * flicker[0] + 0.09 * 1e-22 * 1.01, rel=1e-6)
+    with pytest.raises(ModelError):
+        noise.pump_noise(f, white, 1.5)
+
+
 def test_xo_profile_points():
     f = np.array([1e3, 1e4, 1e7, 1e8])
     assert np.allclose(noise.dbc(noise.xo_phase_noise(f)), [-125, -140, -155, -155])
