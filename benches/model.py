@@ -10,7 +10,7 @@ Block runs (two ngspice processes at once, one thread each; nothing cached, noth
     band search can leave); at each, vctrl = v_lock -+ 50 mV gives K_vco, and a 20 mV step
     after the second point gives the control port's capacitance (its charge over the step).
  2. Ring divider (the ilfd bench's deck): free run at four codes, then injection at 1.90 and
-    at 1.80, 1.90, 2.10 and 2.20 GHz at the code nearest the trim target.
+    at 1.60, 1.80, 1.90, 2.10, 2.20 and 2.25 GHz at the code nearest the trim target.
  3. Pump: PFD and pump with the bias block, ref and fb from 50 ohm sources through kit
     inverters, vcp held through an ammeter at the lock point and two other levels; the net
     charge of one reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
@@ -57,7 +57,7 @@ T_AFTER = 8e-9                # after the port step: 1 kOhm x ~2 pF settles in 2
 T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
 RING_CODES = (16, 32, 48, 63)
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
-LOCK_PROBES = (1.80e9, 1.90e9, 2.10e9, 2.20e9)
+LOCK_PROBES = (1.60e9, 1.80e9, 1.90e9, 2.10e9, 2.20e9, 2.25e9)
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
 PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock point's level
 T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
@@ -595,8 +595,10 @@ def plot(csv_path, png_path, title):
     fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=100)
     for name, style in (("vco", "-"), ("pump", "-"), ("R1", "-"), ("R3", "-"), ("filter", "-"), ("ring", "-"),
                         ("reference_xo", "--"), ("total_ideal_ref", "k-")):
-        ax.semilogx(f[m], noise.dbc(np.maximum(data[name][m], 1e-30)), style, lw=1.0,
-                    label=name.replace("_", " "))
+        label = {"filter": "filter (heads, switches)", "reference_xo": "reference (XO)",
+                 "total_ideal_ref": "total, ideal reference", "R1": "R1 body", "R3": "R3 body",
+                 "vco": "VCO", "ring": "ring divider"}.get(name, name)
+        ax.semilogx(f[m], noise.dbc(np.maximum(data[name][m], 1e-30)), style, lw=1.0, label=label)
     ax.axvspan(1e4, 5e7, color="grey", alpha=0.08)
     ax.set_ylim(-180, -80)
     ax.set_xlabel("offset from 667 MHz (Hz)")
