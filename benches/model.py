@@ -60,7 +60,7 @@ RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
 LOCK_PROBES = (1.80e9, 1.90e9, 2.10e9, 2.20e9)
 LOCK_PROBES_TT = (1.60e9, 2.25e9)   # more at tt: the jitter needs the injection bandwidth
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
-PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock point's level
+PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock points' median; the outer two widen to cover them
 T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
 PUMP_STEP = 20e-12            # the PFD's edges are breakpoints; 375 steps a reference cycle
 F_GRID = np.logspace(3, 10, 561)  # 80 points a decade, past the VCO
@@ -494,9 +494,9 @@ def main():
         ring_job = side.submit(ring_runs, vdd, LOCK_PROBES + (LOCK_PROBES_TT if noisy else ()))
         points, ends = lock_points(vdd, ring_code_load, log)
         v_mid = float(np.median([p["v_lock"] for p in points]))
-        levels = [PUMP_LEVELS[0], v_mid, PUMP_LEVELS[2]]
-        if not levels[0] < v_mid < levels[2]:
-            levels = sorted([V_EDGE, v_mid, vdd - V_EDGE])
+        v_locks = [p["v_lock"] for p in points]
+        levels = [max(V_EDGE, min(PUMP_LEVELS[0], min(v_locks) - 0.02)), v_mid,
+                  min(vdd - V_EDGE, max(PUMP_LEVELS[2], max(v_locks) + 0.02))]
         q, overlap = pump_curve(vdd, levels)
         zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
         ring = ring_job.result()
