@@ -10,7 +10,8 @@ Block runs (two ngspice processes at once, one thread each; nothing cached, noth
     band search can leave); at each, vctrl = v_lock -+ 50 mV gives K_vco, and a 20 mV step
     after the second point gives the control port's capacitance (its charge over the step).
  2. Ring divider (the ilfd bench's deck): free run at four codes, then injection at 1.80,
-    1.90, 2.10 and 2.20 GHz (and 1.60, 2.25 GHz at tt) at the code nearest the trim target.
+    1.90, 2.10 and 2.20 GHz (1.60, 1.90, 2.10 and 2.25 GHz at tt) at the code nearest the
+    trim target; the range locked without a gap about 2.000 GHz bounds the lock range.
  3. Pump: PFD and pump with the bias block, ref and fb from 50 ohm sources through kit
     inverters, vcp held through an ammeter at the lock point and two other levels; the net
     charge of one reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
@@ -58,7 +59,7 @@ T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
 RING_CODES = (16, 32, 48, 63)
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
 LOCK_PROBES = (1.80e9, 1.90e9, 2.10e9, 2.20e9)
-LOCK_PROBES_TT = (1.60e9, 2.25e9)   # more at tt: the jitter needs the injection bandwidth
+LOCK_PROBES_TT = (1.60e9, 1.90e9, 2.10e9, 2.25e9)   # wider at tt: the jitter's injection bandwidth
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
 PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock points' median; the outer two widen to cover them
 T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
@@ -491,7 +492,7 @@ def main():
 
     # two processes: the oscillator, pump and filter here; the ring beside them
     with ThreadPoolExecutor(max_workers=1) as side:
-        ring_job = side.submit(ring_runs, vdd, LOCK_PROBES + (LOCK_PROBES_TT if noisy else ()))
+        ring_job = side.submit(ring_runs, vdd, LOCK_PROBES_TT if noisy else LOCK_PROBES)
         points, ends = lock_points(vdd, ring_code_load, log)
         v_mid = float(np.median([p["v_lock"] for p in points]))
         v_locks = [p["v_lock"] for p in points]
