@@ -459,6 +459,11 @@ def ring_noise(vdd, code):
 
 # ---- model ----------------------------------------------------------------------------------
 
+RING_FLOOR_UNITS = 16          # each ring cell's tail units at code 0 (circuits/ilfd.sp)
+LKS_WINDOW = 0.5e-9           # lks rises beyond ~0.5 ns of phase error (pump bench, S2 rows)
+FB_DELAY = 0.51e-9            # ring edge to fb edge: qbuf and div5 at tt (bufdiv bench)
+
+
 def plant_inputs(ring, ends, points, pump, r1, c1, c2):
     return {"ring_codes": ring["codes"], "ring_free_run_hz": ring["free_run_hz"],
             "ring_code": ring["code"], "ring_lock_probes_hz": ring["locked"],
@@ -466,20 +471,61 @@ def plant_inputs(ring, ends, points, pump, r1, c1, c2):
             "r1_ohm": r1, "c1_f": c1, "c2_f": c2}
 
 
-def lock_us(plant_inputs_):
-    try:
-        from model.calibration import lock_time_us
-        from model.plant import Plant
-    except ImportError as exc:
-        raise spice.SimError(f"the calibration model is missing (model/calibration.py "
-                             f"lock_time_us, model/plant.py Plant: {exc}); Plant inputs measured "
-                             f"here: {plant_inputs_}") from exc
-    try:
-        plant = Plant(**plant_inputs_)
-    except TypeError as exc:
-        raise spice.SimError(f"model/plant.py's Plant does not take the inputs measured here "
-                             f"({exc}): {plant_inputs_}") from exc
-    return max(lock_time_us(plant, p) for p in START_PHASES)
+def plant_from_runs(inputs, vdd):
+    """The calibration's plant (model/plant.py) from this bench's block runs.
+
+    Ring: f = f_at ((units + code) / (units + code_at))^k, k by least squares on the free-run
+    codes; lock range from the outermost locked probes. Bands: f at mid-window
+    f_top / sqrt(1 + step band), from the band ends; K_vco per band from its window, linear
+    in band. Pump: its gain near lock as the current. C2: the filter's own plus the
+    varactors' port at the lock points."""
+    from model.plant import Plant
+    codes = np.asarray(inputs["ring_codes"], dtype=float)
+    f_free = np.asarray(inputs["ring_free_run_hz"], dtype=float)
+    k_ring, c_ring = np.polyfit(np.log(RING_FLOOR_UNITS + codes), np.log(f_free), 1)
+    code = inputs["ring_code"]
+    f_at = float(np.exp(c_ring + k_ring * np.log(RING_FLOOR_UNITS + code)))
+    locked = [f for f, ok in inputs["ring_lock_probes_hz"].items() if ok]
+    if not locked:
+        raise spice.SimError("no lock probe locked: the plant has no lock range")
+    bands = np.array(sorted(inputs["band_ends_hz"]), dtype=float)
+    if bands.size < 2:
+        raise spice.SimError("fewer than two bands measured: the band law cannot be fitted")
+    ends = np.array([inputs["band_ends_hz"][int(b)] for b in bands], dtype=float)
+    v_lo, v_hi = V_EDGE, vdd - V_EDGE
+    f_mid = ends.mean(axis=1)
+    slope, inv_top2 = np.polyfit(bands, 1.0 / f_mid ** 2, 1)
+    k_band = (ends[:, 1] - ends[:, 0]) / (v_hi - v_lo)
+    k_slope, k_top = np.polyfit(bands, k_band, 1)
+    c_port = float(np.mean([p["c_port"] for p in inputs["lock_points"]]))
+    return Plant(f_ref=F_REF, n_ilfd=3, n_div5=5,
+                 ring_f_at=f_at, ring_code_at=int(code), ring_units=float(RING_FLOOR_UNITS),
+                 ring_exponent=float(k_ring), ring_speed=1.0,
+                 lock_low=min(locked) / (3 * f_at), lock_high=max(locked) / (3 * f_at),
+                 injection=1.0,
+                 vco_f_top=float(1.0 / np.sqrt(inv_top2)), band_step=float(slope / inv_top2),
+                 kvco_top=float(k_top), kvco_bottom=float(k_top + 15 * k_slope),
+                 v_mid=0.5 * vdd, v_low=v_lo, v_high=v_hi, vco_alive=True,
+                 icp=float(inputs["pump_gain_a"]), pump_gain=1.0,
+                 r1=float(inputs["r1_ohm"]), c1=float(inputs["c1_f"]),
+                 c2=float(inputs["c2_f"]) + c_port,
+                 lks_window=LKS_WINDOW, fb_delay=FB_DELAY)
+
+
+def lock_us(plant_inputs_, vdd, log):
+    """Reset to lock, worst over the starting phases, by the logic's own algorithm."""
+    from model.calibration import lock_time_us
+    plant = plant_from_runs(plant_inputs_, vdd)
+    print(f"plant: {plant}", file=log, flush=True)
+    worst = 0.0
+    for phase in START_PHASES:
+        lock = lock_time_us(plant, phase)
+        print(f"start phase {phase:.0f} deg: {lock}", file=log, flush=True)
+        if not np.isfinite(lock.us):
+            raise spice.SimError(f"calibration fails on this corner's plant from {phase:.0f} deg: "
+                                 f"{lock.cause} (ring {lock.ring_code}, band {lock.band})")
+        worst = max(worst, lock.us)
+    return worst
 
 
 def main():
@@ -580,7 +626,7 @@ def main():
     spice.figure("run_minutes", (time.time() - t_start) / 60, "{:.1f}")
     inputs = plant_inputs(ring, ends, [{k: r[k] for k in ("band", "v_lock", "k_vco", "c_port", "i_cp")}
                                        for r in rows], curve.gain(v_mid), fit["r1"], fit["c1"], fit["c2"])
-    spice.figure("lock_us", lock_us(inputs))
+    spice.figure("lock_us", lock_us(inputs, vdd, log))
 
 
 def plot(csv_path, png_path, title):

@@ -405,3 +405,60 @@ def test_injection_bandwidth():
         ib({1.8e9: 1, 1.9e9: 0, 2.1e9: 1, 2.2e9: 1})
     with pytest.raises(ValueError):
         ib({2.1e9: 1, 2.2e9: 1})
+
+
+# ---- plant from the bench's block runs ------------------------------------------------
+
+def _bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _runs(f_top=2.2e9, step=0.025, k_ring=0.8, k0=60e6, k15=40e6, locked=(1.7e9, 2.2e9)):
+    codes = [16, 32, 48, 63]
+    f_free = [700e6 * ((16 + c) / (16 + 31)) ** k_ring for c in codes]
+    ends = {}
+    for b in (6, 7, 8, 9):
+        mid = f_top / np.sqrt(1 + step * b)
+        half = 0.5 * 0.9 * (k0 + (k15 - k0) * b / 15)
+        ends[b] = (mid - half, mid + half)
+    probes = {1.5e9: 0, locked[0]: 1, 2.0e9: 1, locked[1]: 1, 2.4e9: 0}
+    return {"ring_codes": codes, "ring_free_run_hz": f_free, "ring_code": 31,
+            "ring_lock_probes_hz": probes, "band_ends_hz": ends,
+            "lock_points": [{"band": 7, "v_lock": 0.8, "k_vco": 50e6, "c_port": 1.5e-12,
+                             "i_cp": 240e-6}],
+            "pump_gain_a": 240e-6, "r1_ohm": 17e3, "c1_f": 60e-12, "c2_f": 0.2e-12}
+
+
+def test_plant_from_runs_recovers_known_laws():
+    p = _bench().plant_from_runs(_runs(), 1.8)
+    assert p.ring_f_at == pytest.approx(700e6, rel=1e-6)
+    assert p.ring_exponent == pytest.approx(0.8, rel=1e-6)
+    assert p.vco_f_top == pytest.approx(2.2e9, rel=1e-6)
+    assert p.band_step == pytest.approx(0.025, rel=1e-6)
+    assert p.kvco_top == pytest.approx(60e6, rel=1e-6)
+    assert p.kvco_bottom == pytest.approx(40e6, rel=1e-6)
+    assert p.lock_low == pytest.approx(1.7e9 / 2.1e9, rel=1e-6)
+    assert p.lock_high == pytest.approx(2.2e9 / 2.1e9, rel=1e-6)
+    assert p.c2 == pytest.approx(1.7e-12, rel=1e-9)
+
+
+def test_plant_from_runs_kvco_sign_and_order():
+    a = _bench().plant_from_runs(_runs(k0=40e6, k15=60e6), 1.8)
+    assert a.kvco_top == pytest.approx(40e6, rel=1e-6) and a.kvco_bottom == pytest.approx(60e6, rel=1e-6)
+
+
+def test_plant_from_runs_fails_without_lock_or_bands():
+    bench = _bench()
+    r = _runs()
+    r["ring_lock_probes_hz"] = {1.9e9: 0, 2.1e9: 0}
+    with pytest.raises(Exception, match="lock range"):
+        bench.plant_from_runs(r, 1.8)
+    r = _runs()
+    r["band_ends_hz"] = {7: r["band_ends_hz"][7]}
+    with pytest.raises(Exception, match="two bands"):
+        bench.plant_from_runs(r, 1.8)
