@@ -4,6 +4,7 @@
 #   make check         unit tests, then signoff run on each configuration in signoff/
 #   make vco|ilfd|pump|bias|bufdiv [CORNER=slow]   one block bench at one corner
 #   make plots         tuning curves and lock transient PNGs from the last tt runs
+#   make ring-load     divider at slow, ring nodes loaded to 0.8 and 0.45 of its speed (R20)
 
 CORNER ?= tt
 PYTHON ?= python3
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots
+.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -23,6 +24,19 @@ vco ilfd pump bias bufdiv:
 loop:
 	$(SIGNOFF) sim signoff/restrobe.toml loop --corner tt
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt doc/lock_transient_tt.png
+
+# outside CI (design review R20): trim and lock at slow with the capacitance per ring node that
+# slows the schematic's free-run to each share; logs in build/ring_load_*.txt
+RING_SPEEDS ?= 0.8 0.45
+ring-load:
+	@mkdir -p build
+	@for s in $(RING_SPEEDS); do \
+	  echo "== ring nodes loaded to $$s of the schematic's speed, slow"; \
+	  RESTROBE_RING_SPEED=$$s $(SIGNOFF) sim signoff/restrobe.toml ilfd --corner slow \
+	    > build/ring_load_$$s.txt 2>&1; rc=$$?; \
+	  cat $(SIM).ilfd/spec/ilfd/slow/command.log >> build/ring_load_$$s.txt; \
+	  cat build/ring_load_$$s.txt; test $$rc -eq 0 || exit $$rc; \
+	done
 
 plots:
 	$(PYTHON) benches/vco.py --plot $(SIM).vco/spec/vco/tt/vco_bands.csv doc/vco_tuning_tt.png

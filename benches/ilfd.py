@@ -8,7 +8,7 @@ estimated wire loads. The tank is a differential sine source behind 150 ohm a si
 impedance, Q w L / 2 = 10 x 2pi 2 GHz x 2.4 nH / 2), DC TANK_DC_V, single-ended amplitude
 TANK_AMP_V: the VCO's least swing. Code bits are static logic levels.
 
-1. Trim, as the logic does: a 6-bit SAR on the ring code with the injection off (the tank held
+1. Trim, as the logic does: a 7-bit SAR on the ring code with the injection off (the tank held
    at its DC level: the VCO is off while the logic trims), toward 2.000 GHz / 3 raised by
    TRIM_OFFSET (the trim-offset register's default, design review R2), then the
    nearer of the SAR's code and the next one up. Printed as code and free_run_mhz. Each run
@@ -25,7 +25,8 @@ over at least 30 of its cycles after T_SETTLE, and the phase of its edges agains
 injection stays within PHASE_TOL_DEG (of the injection's period) of its mean.
 
 Prints:
-  code              the trimmed ring code (0..63)
+  code              the trimmed ring code (0..127)
+  code_headroom     codes left above it to the rail (127 - code)
   free_run_mhz      free-running ring frequency at that code (injection off)
   lock_low_ghz, lock_high_ghz   the lock edges (last locked frequency each side)
   centre_ghz        their midpoint; centre_shift_pct: centre/3 against free-run, % (R2's offset)
@@ -39,12 +40,17 @@ Prints:
                     i, ib, q, qb at 2.0 GHz: the qbuf inputs' operating point
   power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
   fb_mhz            div5's output at 2.0 GHz (f_inj / 15 expected)
+With RESTROBE_RING_SPEED set (`make ring-load`, outside CI) it first finds the schematic's
+trimmed code, then the capacitance per ring node that slows the free-running ring there to that
+share of its speed, and runs the whole bench with it, printing ring_load_ff, ring_speed and
+schematic_code as well.
 Writes ilfd_points.csv (f_inj_ghz, locked, ratio, phase_spread_deg, quad_deg, quad_buf_deg,
 duty_err_pct) in the run folder ('python3 benches/ilfd.py --plot CSV PNG [TITLE]' draws lock and
 quadrature against the injected frequency from it).  Exits non-zero if a simulation or a measurement fails, or if
 2.0 GHz does not lock.
 """
 import csv
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -62,12 +68,12 @@ TANK_DC_V = 0.65
 TANK_AMP_V = 0.25
 R_TANK = 150.0
 F_CENTRE = 2.0e9
-# Trim target: free-run 6.5 % above 2.0 GHz / 3 (710 MHz). Injection holds the ring only a
-# little above its free-run (the upper lock edge sat 3-8 % above 3 x free-run at fast, slow,
-# tt) but far below it (15-41 %), so a free-run of 681..749 MHz covers 1.90..2.10 GHz at all
-# three corners (ilfd bench at tt, slow, fast with a 667 MHz target); 710 MHz sits mid-way,
-# with room for the trim's steps of up to 7 %. The logic's trim-offset register default.
-TRIM_OFFSET = 0.065
+# Trim target: free-run 11 % above 2.0 GHz / 3 (740 MHz). With the seven-bit ring the lock
+# centre sits 6.6-8.3 % below 3 x free-run (centre_shift_pct, slow and tt), and the range is
+# narrower at codes whose segments run denser: at fast, code 15 (709.6 MHz, picked with a 9 %
+# offset) lost lock at 2.05 GHz while code 16 (753.6 MHz) held 1.90 and 2.10 GHz. 740 MHz
+# picks the faster of such a pair. The logic's trim-offset register default (design review R2).
+TRIM_OFFSET = 0.11
 QUAD_POINTS = (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)
 
 # ---- timing
@@ -89,7 +95,15 @@ EDGE_BISECT = 6           # and after at most this many halvings
 FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
 FREE_AMP_TOL = 0.1         # and amplitude
 EDGE_STEPS = 4            # outward probes at 0.1, 0.3, 0.7, 1.5 GHz from the start
-CODE_BITS = 6
+CODE_BITS = 7
+# Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
+# each ring node gets the capacitance that slows the free-running ring to that share of the
+# schematic's speed at the schematic's trimmed code, as extraction would, before the trim.
+RING_SPEED = os.environ.get("RESTROBE_RING_SPEED")
+LOAD_TOL = 0.01           # the loaded free-run within 1 % of the share asked
+LOAD_STEPS = 6            # secant steps at most
+C_NODE_EST = 150e-15      # a ring node's own capacitance, for the first guess
+C_LOAD = 0.0              # added capacitance per ring node (set by main for that run)
 WORKERS = 2               # ngspice processes at once (one thread each)
 
 CSV_FIELDS = ["f_inj_ghz", "locked", "ratio", "phase_spread_deg", "quad_deg", "quad_buf_deg",
@@ -198,6 +212,7 @@ def sar_code(measure, target, bits=CODE_BITS):
 def deck(code, vdd, f_inj=None, tag="run"):
     """The bench deck: the injection off (f_inj None) or on at f_inj."""
     bits = "\n".join(f"Vc{k} c{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS))
+    codes = " ".join(f"c{k}" for k in range(CODE_BITS))
     if f_inj is None:
         src = (f"Vtp tp 0 {TANK_DC_V}\nVtn tn 0 {TANK_DC_V}\n")
         f_fast = F_CENTRE / 3.0
@@ -208,6 +223,7 @@ def deck(code, vdd, f_inj=None, tag="run"):
         f_fast = f_inj
         tstop = T_SETTLE + (N_CYCLES + 3) * 3.0 / f_inj
     tmax = 1.0 / (STEPS_PER_CYCLE * f_fast)
+    load = "".join(f"Cxl_{n} {n} 0 {C_LOAD:.4g}\n" for n in ("i", "ib", "q", "qb")) if C_LOAD > 0 else ""
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
 {spice.header()}
 Vdd vdd 0 {vdd}
@@ -221,7 +237,7 @@ XCvm vmid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 {src}Rtp tp outp {R_TANK}
 Rtn tn outn {R_TANK}
 {bits}
-Xilfd vddr 0 iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd
+Xilfd vddr 0 iring {codes} outp outn i ib q qb ilfd
 * as the top wires them: four output buffers into 100 fF, a fifth into div5, a dummy fifth
 Xqi vdd 0 i ib out_i qbuf
 Xqib vdd 0 ib i out_ib qbuf
@@ -248,7 +264,7 @@ Cw_outn outn 0 8f
 Cw_clk5 clk5 0 4f
 Cw_dum5 dum5 0 4f
 Cw_iring iring 0 10f
-* a differential kick at t = 0 (.ic), so the ring starts at once rather than from the
+{load}* a differential kick at t = 0 (.ic), so the ring starts at once rather than from the
 * numerical noise of its balanced DC point
 .ic v(i)={0.72 * vdd:.4g} v(ib)={0.58 * vdd:.4g}
 .option method=trap
@@ -282,6 +298,8 @@ def columns(data, what="wrdata"):
 
 def simulate(code, vdd, f_inj=None):
     tag = f"ilfd_c{code}_" + ("free" if f_inj is None else f"{f_inj / 1e6:.3f}MHz")
+    if C_LOAD > 0:
+        tag += f"_load{C_LOAD * 1e15:.1f}f"
     _, (data,) = spice.run(tag, deck(code, vdd, f_inj, tag), outputs=[f"{tag}.txt"])
     return columns(data, f"{tag}.txt")
 
@@ -308,6 +326,33 @@ def settled_frequency(t, diff, t_from, freq_tol=FREE_FREQ_TOL, amp_tol=FREE_AMP_
 def free_run(code, vdd):
     w = simulate(code, vdd)
     return settled_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE)
+
+
+def load_for_speed(measure, ratio, f0, c_est=C_NODE_EST, tol=LOAD_TOL, steps=LOAD_STEPS):
+    """The capacitance per ring node that slows the ring to ratio x f0: a secant search on
+    measure(c) -> free-running frequency with c added, from a guess with f ~ 1 / (C + c).
+    Returns (c, frequency at c).  No convergence in `steps` runs, or a frequency that does not
+    fall with c, fails."""
+    if not (0 < ratio < 1 and f0 > 0):
+        raise wave.MeasureError(f"load search needs 0 < ratio < 1 and f0 > 0, got {ratio}, {f0}")
+    target = ratio * f0
+    pts = [(0.0, f0)]
+    c = c_est * (1.0 / ratio - 1.0)
+    for _ in range(steps):
+        f = float(measure(c))
+        if not (f > 0 and np.isfinite(f)):
+            raise wave.MeasureError(f"load {c:g} F: frequency {f!r}")
+        if abs(f / target - 1.0) <= tol:
+            return c, f
+        pts.append((c, f))
+        (c1, f1), (c2, f2) = pts[-2], pts[-1]
+        if not f2 < f1:
+            raise wave.MeasureError(f"frequency does not fall with the load: {pts}")
+        # secant on 1/f, which is close to linear in the added capacitance
+        c = c2 + (1.0 / target - 1.0 / f2) * (c2 - c1) / (1.0 / f2 - 1.0 / f1)
+        if c <= 0:
+            raise wave.MeasureError(f"load search left the positive range: {pts}")
+    raise wave.MeasureError(f"no load within {tol:.0%} of {ratio} x f0 after {steps} runs: {pts}")
 
 
 def point(code, vdd, f_inj, full=False):
@@ -366,8 +411,26 @@ def edge(code, vdd, locked_f, direction, results):
 
 
 def main():
+    global C_LOAD
     _, vdd, _ = spice.corner()
     d = spice.workdir()
+
+    if RING_SPEED is not None:
+        ratio = float(RING_SPEED)
+        target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
+        code0, f0, _ = sar_code(lambda c: free_run(c, vdd), target)
+
+        def loaded(c):
+            global C_LOAD
+            C_LOAD = c
+            return free_run(code0, vdd)
+        c, f1 = load_for_speed(loaded, ratio, f0)
+        C_LOAD = c
+        print(f"load: schematic code {code0} runs {f0 / 1e6:.1f} MHz, {c * 1e15:.1f} fF a node "
+              f"gives {f1 / 1e6:.1f} MHz ({f1 / f0:.3f})", file=sys.stderr)
+        spice.figure("ring_load_ff", c * 1e15)
+        spice.figure("ring_speed", f1 / f0, "{:.3f}")
+        spice.figure("schematic_code", code0, "{:d}")
 
     code, f_free, seen = sar_code(lambda c: free_run(c, vdd), F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET))
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
@@ -412,6 +475,7 @@ def main():
                          f"{max(r['duty']):.3f}" if "duty" in r else ""])
 
     spice.figure("code", code, "{:d}")
+    spice.figure("code_headroom", (1 << CODE_BITS) - 1 - code, "{:d}")
     spice.figure("free_run_mhz", f_free / 1e6)
     spice.figure("lock_low_ghz", lock_low / 1e9, "{:.4f}")
     spice.figure("lock_high_ghz", lock_high / 1e9, "{:.4f}")

@@ -49,11 +49,10 @@ FULL_FORM = ("tt",)         # corners whose settling run is on transistors (R12)
 # Preset codes per corner, as the calibration would leave them (higher band = lower
 # frequency). Bands from the vco bench at each corner (signoff sim ... vco): 2.000 GHz falls
 # mid-window in band 7 at tt (~0.80 V), band 3 at slow (~0.76 V), band 12 at fast (~1.0 V).
-# Ring codes from the ilfd bench's trim at each corner (signoff sim ... ilfd): 31 at tt
-# (free-run 701 MHz, lock 1.525-2.275 GHz), 48 at slow (714 MHz, 1.84-2.28 GHz), 16 at fast
-# (711 MHz, 1.31-2.25 GHz).
+# Ring codes from the ilfd bench's trim at each corner (signoff sim ... ilfd, seven-bit ring):
+# 29 at tt (free-run 741.8 MHz), SLOWTXT, 16 at fast (753.6 MHz, lock 1.70-2.2125 GHz).
 PRESET = {
-    "tt": {"band": 7, "ring": 31},
+    "tt": {"band": 7, "ring": 29},
     "slow": {"band": 3, "ring": 48},
     "fast": {"band": 12, "ring": 16},
 }
@@ -95,7 +94,7 @@ def controls(vdd, band, ring, preset_level=0):
     lines = [f"Vben bias_en 0 {vdd}", f"Vven vco_en 0 {vdd}", f"Vpre preset 0 {preset_level}"]
     for k, b in enumerate(bits(band, 4)):
         lines.append(f"Vb{k} b{k} 0 {vdd * b}")
-    for k, b in enumerate(bits(ring, 6)):
+    for k, b in enumerate(bits(ring, 7)):
         lines.append(f"Vc{k} c{k} 0 {vdd * b}")
     return "\n".join(lines)
 
@@ -146,7 +145,7 @@ Xlpf vdd 0 vcp vctrlf preset vmid lpf
 Vam vctrlf vctrl 0
 Xvco vdd 0 vco_en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
 Xcoil la lb ct 0 coil
-Xilfd vdd 0 iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd
+Xilfd vdd 0 iring c0 c1 c2 c3 c4 c5 c6 outp outn i ib q qb ilfd
 Cli i 0 30f
 Clib ib 0 30f
 Clq q 0 30f
@@ -177,7 +176,7 @@ Vdd vdd 0 {vdd}
 {receiver(vdd)}
 {ref}
 Vrst div_rstb 0 PWL(0 0 {T_REL:.6e} 0 {T_REL + 100e-12:.6e} {vdd})
-Xtop vdd 0 refc bias_en vco_en preset div_rstb b0 b1 b2 b3 c0 c1 c2 c3 c4 c5
+Xtop vdd 0 refc bias_en vco_en preset div_rstb b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6
 + out_i out_ib out_q out_qb fb lks s0 s1 s2 restrobe
 * the PHY's loads: 100 fF on each phase
 Cli out_i 0 100f

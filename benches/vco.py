@@ -1,7 +1,7 @@
 """vco bench: the oscillator's 16 bands at both ends of the tuning window.
 
 One ngspice process runs the 32 cases (band code 0..15, vctrl = 0.45 V and vdd - 0.45 V)
-on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at a mid code,
+on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at tt's trimmed code,
 its iring from the same bias block) loading outp/outn as it does in the loop.  Codes are
 static levels through 1 kOhm; vctrl, a static level at each window end, comes through 1 kOhm
 from a source (the varactors draw no DC from it).
@@ -47,7 +47,7 @@ T_STEP = 10e-12             # 50 steps a cycle at 2 GHz
 MIN_CYCLES = 20
 KICK_DC = 0.35              # the kick is +-0.1 V about the tank's DC (~0.35 vdd): a kick far
                             # from it pumps charge onto the varactor gates that takes ~60 ns to leave
-RING_CODE = 32              # divider at a mid code (c5 set): it only loads the tank here
+RING_CODE = 29              # divider at tt's trimmed code (ilfd bench): it only loads the tank here
 SETTLE_TOL = 0.05           # amplitude of the window's halves must agree within 5 %
 FREQ_TOL = 1e-3             # and their frequencies within 0.1 % (2 MHz, a twentieth of a band)
 
@@ -179,7 +179,7 @@ def plot(csv_path, png_path, title=None):
 
 # ---------------------------------------------------------------- deck
 def deck(vdd, v_lo, v_hi):
-    ring = [(RING_CODE >> k) & 1 for k in range(6)]
+    ring = [(RING_CODE >> k) & 1 for k in range(7)]
     lines = [f"* vco bench: 16 bands x vctrl {v_lo} / {v_hi} V, bias and divider as load",
              spice.header(),
              "Vddv vddv 0 {vdd}       $ the VCO's own supply (power_mw)",
@@ -187,7 +187,7 @@ def deck(vdd, v_lo, v_hi):
              "Xbias vdda 0 en icp iring ivco vmid bias",
              "Xvco vddv 0 en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco",
              "Xcoil la lb ct 0 coil",
-             "Xdiv vdda 0 iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd",
+             "Xdiv vdda 0 iring c0 c1 c2 c3 c4 c5 c6 outp outn i ib q qb ilfd",
              "* loads as in the loop: each ring node drives three buffer inputs (~10 fF each)",
              "Cli i 0 30f", "Clib ib 0 30f", "Clq q 0 30f", "Clqb qb 0 30f",
              "* the pump's diode-connected input takes icp; the filter's preset gates load vmid",
@@ -196,7 +196,7 @@ def deck(vdd, v_lo, v_hi):
              "Ven en_s 0 {vdd}", "Ren en_s en 1k"]
     for k in range(4):
         lines += [f"Vb{k} b{k}_s 0 0", f"Rb{k} b{k}_s b{k} 1k"]
-    for k in range(6):
+    for k in range(7):
         lines += [f"Vc{k} c{k}_s 0 {vdd if ring[k] else 0}", f"Rc{k} c{k}_s c{k} 1k"]
     lines += ["Vctl vctl_s 0 0.9", "Rctl vctl_s vctrl 1k",
               f".ic v(la)={KICK_DC * vdd + 0.1:.3f} v(lb)={KICK_DC * vdd - 0.1:.3f}",

@@ -5,17 +5,17 @@
 *  i/ib -> qbuf -> div5 (/5) -> fb -> pfd;   i, ib, q, qb -> four output qbufs -> out_*
 *
 * Control inputs (from the logic, which is not part of this netlist yet):
-*   bias_en, vco_en, preset, div_rstb, band b3..b0, ring code c5..c0.
+*   bias_en, vco_en, preset, div_rstb, band b3..b0, ring code c6..c0.
 * Status outputs: fb (div5 output, the logic's fb_clk), s2..s0 (div5 state), lks.
 .subckt restrobe vdd vss ref bias_en vco_en preset div_rstb b0 b1 b2 b3
-+ c0 c1 c2 c3 c4 c5 out_i out_ib out_q out_qb fb lks s0 s1 s2
++ c0 c1 c2 c3 c4 c5 c6 out_i out_ib out_q out_qb fb lks s0 s1 s2
 Xbias vdd vss bias_en icp iring ivco vmid bias
 Xpfd vdd vss ref fb up upb dn dnb lks pfd
 Xcp vdd vss up upb dn dnb icp vcp cp
 Xlpf vdd vss vcp vctrl preset vmid lpf
 Xvco vdd vss vco_en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
 Xcoil la lb ct vss coil
-Xilfd vdd vss iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd
+Xilfd vdd vss iring c0 c1 c2 c3 c4 c5 c6 outp outn i ib q qb ilfd
 * four output phases; each drives 100 fF outside this netlist
 Xqi vdd vss i ib out_i qbuf
 Xqib vdd vss ib i out_ib qbuf

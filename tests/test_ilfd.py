@@ -151,7 +151,7 @@ def test_sar_finds_the_nearest_code():
         return 300e6 + 12e6 * c       # 30 -> 660 MHz, 31 -> 672 MHz: 31 is nearer 667
     code, fc, seen = ilfd.sar_code(f, 667e6)
     assert code == 31 and fc == pytest.approx(672e6)
-    assert len(calls) <= 7 and len(set(calls)) == len(calls)
+    assert len(calls) <= ilfd.CODE_BITS + 1 and len(set(calls)) == len(calls)
 
     code, _, _ = ilfd.sar_code(lambda c: 300e6 + 12e6 * c, 662e6)   # 30 (660) is nearer
     assert code == 30
@@ -159,7 +159,15 @@ def test_sar_finds_the_nearest_code():
 
 def test_sar_ends_of_the_range():
     assert ilfd.sar_code(lambda c: 1e9 + c * 1e6, 667e6)[0] == 0
-    assert ilfd.sar_code(lambda c: 100e6 + c * 1e6, 667e6)[0] == 63
+    assert ilfd.sar_code(lambda c: 100e6 + c * 1e6, 667e6)[0] == 127
+    assert ilfd.sar_code(lambda c: 100e6 + c * 1e6, 667e6, bits=6)[0] == 63
+
+
+def test_sar_uses_the_seventh_bit():
+    # a ring that needs code 100 (c6 set): a six-bit search would stop at 63
+    code, fc, _ = ilfd.sar_code(lambda c: 167e6 + 5e6 * c, 667e6)
+    assert ilfd.CODE_BITS == 7
+    assert code == 100 and fc == pytest.approx(667e6)
 
 
 def test_sar_bad_measure_fails():
@@ -234,3 +242,28 @@ def test_lock_slow_ring_reads_unlocked_not_failed():
     locked, ratio, _ = ilfd.lock_state(t, v, F_INJ, t_from=5 / f)
     assert not locked
     assert ratio == pytest.approx(0.8, rel=1e-3)
+
+
+# ---------------------------------------------------------------- ring-load search
+def test_load_for_speed_known_answer():
+    # f = f0 * C / (C + c) with C = 120 fF: 0.8 needs 30 fF, 0.45 needs 146.7 fF
+    f0, cn = 700e6, 120e-15
+    runs = []
+
+    def f(c):
+        runs.append(c)
+        return f0 * cn / (cn + c)
+    c, fc = ilfd.load_for_speed(f, 0.8, f0)
+    assert c == pytest.approx(30e-15, rel=0.02) and fc == pytest.approx(560e6, rel=0.01)
+    c, _ = ilfd.load_for_speed(f, 0.45, f0)
+    assert c == pytest.approx(146.7e-15, rel=0.03)
+    assert len(runs) <= 2 * ilfd.LOAD_STEPS
+
+
+def test_load_for_speed_rejects_a_ring_that_does_not_slow():
+    with pytest.raises(wave.MeasureError):
+        ilfd.load_for_speed(lambda c: 700e6 * (1 + c / 1e-12), 0.8, 700e6)
+    with pytest.raises(wave.MeasureError):
+        ilfd.load_for_speed(lambda c: float("nan"), 0.8, 700e6)
+    with pytest.raises(wave.MeasureError):
+        ilfd.load_for_speed(lambda c: 700e6, 1.2, 700e6)

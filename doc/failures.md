@@ -281,3 +281,60 @@ Fix: the trim target is 6.5 % above 2.000 GHz / 3 (710 MHz), mid-way in the 681.
 of free-run that covers 1.90-2.10 GHz at tt, slow and fast (the logic's trim-offset default,
 design review R2).
 Run: signoff sim signoff/restrobe.toml ilfd --corner slow,fast (fast: 1.175-2.050 GHz).
+
+## 2026-12-20 ilfd: the ring's code could not absorb extraction at slow
+Cause: a 16-unit floor plus a 6-bit code gave at most 79 units, 1.23 x the 64 that slow
+trimmed to (code 48), and less in frequency (1.17 x): an extracted ring at 0.8 of the
+schematic's speed would end the trim at a rail code (design review R20).
+Fix: a seventh bit c6 (64 units, a segment of 8 load units), so the tail spans 16..143 units;
+units of 5 uA (a 5-unit diode on the 25 uA of iring) in place of 4.17 uA with 1.2 x the loads,
+and the cross pair at 1.4 x the diode, so slow trims at code 44 (60 units: 2.4 x headroom).
+With 4.17 uA units the first seven-bit cut trimmed to code 55 at slow (2.0 x only); 5 uA units
+on the old loads put the ring in its slow large-swing mode at code 64 (580 MHz, 0.24 V); 1.2 x
+loads and pairs with a 1.5 x cross pair trimmed near code 52 (2.1 x).
+Run: signoff sim signoff/restrobe.toml ilfd --corner slow (seven-bit cuts), scratch
+free-running transients at slow (build/ring).
+
+## 2026-12-20 ilfd: one wide device in place of m= fingers slowed the ring to 446 MHz
+Cause: rewriting every matched finger group as one wide device (the kit's mismatch draw is
+per instance and m= does not divide it) moved the cell off its old operating point: at code
+31 the free-run fell from 701 to 446 MHz with 0.18 V of amplitude, the large-swing mode. Not
+separated further; the loads now fall in other model bins (pfet_01v8_lvt W 2 against m=2 of
+W 1).
+Fix: a weaker cross pair: 1.5 x the diode gave 662 MHz at code 31 (amplitude 0.11 V); the
+final cell has 1.4 x (see the code-range note above).
+Run: scratch free-running transients at tt (build/ring, xr 1.8 / 1.5 / 1.3: 446 / 662 / 838
+MHz).
+
+## 2026-12-20 ilfd: coded PMOS sources ran in triode
+Cause: the first coded mean-current sources were 4/2 um pfets: ~1 V of overdrive at 46 uA,
+so they ran in triode and loaded the ring nodes as resistors.
+Fix: 20/1 um sources (one wide device each).
+Run: scratch operating point at tt.
+
+## 2026-12-20 ilfd: injection reference sunk into an NMOS diode
+Cause: the coded reference array (NMOS, sinking) was tied to the NMOS diode of the
+transconductor's tails; the diode sat at 0 V and the tails carried nothing.
+Fix: the array sinks from the PMOS diode of the mean-current sources; a PMOS mirror of it
+feeds the NMOS diode of the tails.
+Run: scratch operating point at tt.
+
+## 2026-12-20 ilfd: the transconductor's DC split set most of the ring's mismatch
+Cause: scratch mismatch runs at tt, 2.00 GHz, one device family at a time: the transconductor
+pair on one tail and the dummy pair on one tail (nfet_01v8_lvt, 5.456 mV.um) moved the
+crossings by about 1.1 deg in a sample where the loads moved them by 0.4 and the pairs by
+0.2: their offset splits the mean current between i and ib (and q and qb), and every microamp
+of it shifts the crossings.
+Fix: each transconductor side and each dummy side on its own mirrored tail (the 10 x 10 MIM
+XCJs joins the transconductor's sources at 2 GHz), mean-current sources one wide 20/1 pfet each,
+and every matched device one wide device.
+Run: scratch mismatch transients at tt, code 36, seed 12 (build/ring).
+
+## 2026-12-20 ilfd, seven-bit ring: lock lost at 2.05 GHz at fast
+Cause: with a 9 % trim offset the trim picked code 15 (709.6 MHz) over 16 (753.6 MHz); at
+code 15 the floor segment carries 19 units on its 2 load units, and the denser cell locks over
+a narrower range: 2.05 and 2.10 GHz did not lock (phase spread 6.0 and 8.0 deg against 5).
+A transconductor 1.25 or 1.5 x stronger did not bring 2.10 GHz back (spread 19 and 13 deg).
+Fix: an 11 % trim offset (740 MHz): fast picks code 16, which holds 1.90 and 2.10 GHz.
+Run: signoff sim signoff/restrobe.toml ilfd --corner fast (9 % offset); scratch injected
+transients at fast, codes 15 and 16 (build/ring).
