@@ -6,41 +6,46 @@
 * resistive feedback, a transimpedance stage that holds o1 at its own trip point and gives o2
 * centred on that trip -> restore inverter -> driver into 100 fF. Three inversions after o1.
 *
-* Offset (Pelgrom, kit mismatch of sky130A models_global: nfet_01v8 3.356 mV.um, pfet_01v8
-* 5.856 mV.um, times the models' W/L factors):
-*   pair M1/M2 3/0.5: sqrt(2)*3.356*1.215/sqrt(1.5) = 4.7 mV
-*   mirror M3/M4 2/0.5: sqrt(2)*5.856*1.479/sqrt(1.0) = 12.2 mV, times gm4/gm2 = 0.096/0.230 -> 5.1 mV
-*   at the gates 6.9 mV; at the pins (coupling gain 0.73 at 667 MHz, ac at tt) 9.5 mV.
-*   This is swing/60 for a differential amplitude of 0.57 V (0.28 V single-ended); at the least
-*   single-ended amplitude of 0.15 V it is swing/32 (the pin capacitance limit of 10 fF bounds
-*   the pair's area).
+* Delay against input amplitude (design review R14): with the pair at W 6 and 0.74 of the pin
+* swing at the gates, the pair's current ramp and the mirror's lag balance, and the mean delay
+* moves by 0.7 / 3.7 / 4.1 ps (tt / slow / fast) between 0.1 and 0.3 V single-ended amplitude;
+* the first cut (W 3, 0.56 at the gates) moved 33 / 41 / 23 ps, 8 / 10 / 5.4 deg at 667 MHz.
+* The balance is measured, not designed in: the bufdiv bench prints it at each corner.
+*
+* Offset (kit mismatch, models_global: nfet_01v8 3.356 mV.um times the model's W/L factor,
+* pfet_01v8 5.856 mV.um with none):
+*   pair M1/M2 6/0.5: sqrt(2)*3.356*1.115/sqrt(3) = 3.1 mV
+*   mirror M3/M4 3/0.5: sqrt(2)*5.856/sqrt(1.5) = 6.8 mV, times gm4/gm2 ~0.4 -> 2.7 mV
+*   at the gates 4.1 mV; at the pins (coupling gain 0.74 at 667 MHz, ac at tt) 5.5 mV.
+* Mismatch samples read more (duty-equivalent sigma ~9 mV at 0.15 V and ~12 mV at 0.3 V
+* single-ended, scratch runs at tt): the TIA, restore and driver inverters (L 0.15, ~14-20 mV of
+* Vt sigma each) skew rise against fall after the slicer, and that part grows with amplitude.
 * Bias from local poly resistors (no port): 16 uA reference, 3.5 uA divider for vb.
 .subckt qbuf vdd vss inp inn out
-* coupling: 4x4 um MIM (about 35 fF) against ~13 fF of gate: gain 0.73; the pin then loads
-* the ring by 9.2 fF (bufdiv bench, qbuf_cin_ff, tt)
-XCcp inp gp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* coupling: 6x6 um MIM (about 77 fF) against ~26 fF of gate: gain 0.74; the pin then loads
+* the ring by ~18 fF (bufdiv bench, qbuf_cin_ff, tt)
+XCcp inp gp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * vb = 1.8 * 286k / (229k + 286k) = 1.0 V: tail drain ~0.17 V at balance; 3.5 uA
 XRt vdd vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 XRbb vb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-* gate bias 200 kOhm each: with ~48 fF the high-pass corner is ~17 MHz, far below 650 MHz
+* gate bias 200 kOhm each: with ~100 fF the high-pass corner is ~8 MHz, far below 650 MHz
 XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 * reference: (1.8 - 0.86 V) / 57 kOhm = 16 uA
 XRb vdd nr vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 XMb nr nr vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail: 4 x the reference by area; at the balance point (op, tt) its drain sits at 0.17 V,
-* below saturation, so the pair shares 42 uA rather than 64; L 0.5 to match Mb
-XMt ns nr vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input pair: area 1.5 um2 for offset (above); 21 uA each, 7 uA/um at L 0.5 is gm/ID ~11
-* (char/nfet_01v8.csv: gm/ID 10 at 8.1 uA/um, 15 at 2.7 uA/um), gm 0.23 mS; Cgg ~9 fF
-XM1 nm gn ns vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2 o1 gp ns vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* mirror: strong inversion (9.7 uA/um at L 0.5, gm/ID ~5, char/pfet_01v8.csv) so that its
-* offset is divided by gm_n/gm_p = 2.4; W 2 L 0.5 keeps the mirror pole (gm 0.096 mS into
-* ~13 fF) near 1.2 GHz
-XM3 nm nm vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 o1 nm vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 4 x the reference by width, one device; at the balance point its drain sits below
+* saturation, so the pair shares ~42 uA rather than 64; L 0.5 to match Mb
+XMt ns nr vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair: area 3 um2, one wide device each; 21 uA each, 3.5 uA/um at L 0.5 is gm/ID ~14
+* (char/nfet_01v8.csv), gm ~0.3 mS; Cgg ~18 fF
+XM1 nm gn ns vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 o1 gp ns vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* mirror: strong inversion (7 uA/um at L 0.5, char/pfet_01v8.csv) so that its offset is
+* divided by gm_n/gm_p ~2.5; W 3 L 0.5: its lag behind the direct side sets the R14 balance
+XM3 nm nm vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4 o1 nm vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * transimpedance: 23 kOhm feedback; the pair's +-42 uA would swing o2 by +-1 V around the
 * trip point, so o2 clips near the rails and its edges are steep for the restore inverter
 XRf o1 o2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4
