@@ -3,7 +3,12 @@
 qbuf: a differential sine at 666.67 MHz, single-ended amplitude 0.25 V, through 2 kOhm per
 side (a ring node's source impedance), into 100 fF; common mode 1.2 V, then 0.9 and 1.5 V.
 Delay is from the input's differential zero crossing to out at vdd/2, the mean of the rising
-and falling edges. An ac run gives the small-signal capacitance of one pin at 667 MHz.
+and falling edges. The same run at 0.10 and 0.30 V single-ended amplitude gives the delay's
+shift with input amplitude (design review R14), in degrees at 666.67 MHz: the mean edge's, and
+the worse of the rising and the falling edge's. The duty gives the input-referred offset at the
+pins that would cause it, Vos = A sin(pi (duty - 1/2)) for a differential amplitude A read at
+the pins; its spread over mismatch samples is the buffer's offset sigma (design review R21).
+An ac run gives the small-signal capacitance of one pin at 667 MHz.
 div5: clocked by a qbuf (as in the top) at 666.67 MHz for power, state and timing; then by a
 PULSE through 50 ohm for the highest clock at which it still divides by exactly 5, found by
 bisection limited to a count of steps. out drives a kit dfrtp_1 clock pin (the PFD), s[2:0]
@@ -25,6 +30,7 @@ from benches import spice, wave  # noqa: E402
 
 F_CLK = 666.67e6          # ring output frequency, mid band
 AMP = 0.25                # single-ended amplitude at the ring node (V)
+AMP_LOW, AMP_HIGH = 0.10, 0.30    # amplitudes for the delay's shift (R14)
 R_SRC = 2e3               # ring node source impedance (ohm)
 C_LOAD = 100e-15          # each output phase's load
 CM_MAIN, CM_OTHERS = 1.2, (0.9, 1.5)
@@ -73,6 +79,54 @@ def diff_edge_delays(t, vp, vn, out, level, t_from=0.0, min_edges=3):
             raise wave.MeasureError(f"an out {edge} edge is missing (a delay of a period or more)")
         result.append(float(np.mean(d)))
     return tuple(result)
+
+
+def diff_amplitude(t, vp, vn, t_from=0.0):
+    """Half the peak-to-peak of vp - vn after t_from: the differential amplitude."""
+    t, vp = _pair(t, vp)
+    _, vn = _pair(t, vn)
+    vd = (vp - vn)[t >= t_from]
+    if vd.size < 3:
+        raise wave.MeasureError("fewer than 3 samples after t_from")
+    a = 0.5 * float(vd.max() - vd.min())
+    if a <= 0:
+        raise wave.MeasureError("the differential input does not move")
+    return a
+
+
+def duty_offset(duty, amp_diff):
+    """Input offset that gives this duty on a differential sine of amplitude amp_diff: out is
+    high while vd > -Vos, so duty = 1/2 + asin(Vos / amp_diff) / pi. Positive: duty over 50 %."""
+    if not np.isfinite(duty) or not 0.0 < duty < 1.0:
+        raise wave.MeasureError(f"duty {duty} is not a share between 0 and 1")
+    if not np.isfinite(amp_diff) or amp_diff <= 0:
+        raise wave.MeasureError(f"differential amplitude {amp_diff} must be positive")
+    return float(amp_diff * np.sin(np.pi * (duty - 0.5)))
+
+
+def amplitude_shift_deg(low, high, freq):
+    """Delay shift from the low to the high input amplitude, in degrees at freq.
+
+    low, high: (rise, fall) delays at each amplitude. Returns (the mean edge's shift, the
+    shift of whichever edge moves more), each low minus high, with its sign.
+    """
+    lo = np.asarray(low, dtype=float)
+    hi = np.asarray(high, dtype=float)
+    if lo.shape != (2,) or hi.shape != (2,):
+        raise wave.MeasureError("each amplitude needs a (rise, fall) pair of delays")
+    if not (np.all(np.isfinite(lo)) and np.all(np.isfinite(hi))) or freq <= 0:
+        raise wave.MeasureError("delays must be finite and the frequency positive")
+    shift = (lo - hi) * 360.0 * freq
+    worst = shift[int(np.argmax(np.abs(shift)))]
+    return float(np.mean(shift)), float(worst)
+
+
+def qbuf_columns(d):
+    """t, v(inp), v(inn), v(out), i(vdd) from a qbuf run's wrdata columns."""
+    d = np.asarray(d, dtype=float)
+    if d.ndim != 2 or d.shape[1] < 8:
+        raise spice.SimError(f"qbuf data has {d.shape[-1] if d.ndim == 2 else 0} columns, 8 expected")
+    return d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
 
 
 def mean_power(t, i_source, vdd, period, t_from):
@@ -171,13 +225,13 @@ def loads_include():
     return f".include {path}\n"
 
 
-def qbuf_deck(cm, vdd, out):
+def qbuf_deck(cm, vdd, out, amp=AMP):
     T = 1.0 / F_CLK
-    return f"""* qbuf at common mode {cm} V
+    return f"""* qbuf at common mode {cm} V, amplitude {amp} V
 {spice.header()}{loads_include()}
 Vdd vdd 0 {vdd}
-Vp sp 0 sin({cm} {AMP} {F_CLK} 0 0 0)
-Vn sn 0 sin({cm} {AMP} {F_CLK} 0 0 180)
+Vp sp 0 sin({cm} {amp} {F_CLK} 0 0 0)
+Vn sn 0 sin({cm} {amp} {F_CLK} 0 0 180)
 Rp sp inp {R_SRC}
 Rn sn inn {R_SRC}
 Xq vdd 0 inp inn out qbuf
@@ -268,18 +322,17 @@ wrdata {out} v(clk) v(fb)
 
 # ---------------------------------------------------------------- runs
 
-def qbuf_at(cm, vdd):
-    tag = f"qbuf_cm{int(round(cm * 100)):03d}"
-    _, (d,) = spice.run(tag, qbuf_deck(cm, vdd, tag + ".dat"), outputs=[tag + ".dat"])
-    if d.shape[1] < 8:
-        raise spice.SimError(f"{tag}.dat has {d.shape[1]} columns, 8 expected")
-    t, vp, vn, out, i = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+def qbuf_at(cm, vdd, amp=AMP):
+    """(rise, fall) delays, duty, supply power and the pins' differential amplitude."""
+    tag = f"qbuf_cm{int(round(cm * 100)):03d}_a{int(round(amp * 100)):03d}"
+    _, (d,) = spice.run(tag, qbuf_deck(cm, vdd, tag + ".dat", amp), outputs=[tag + ".dat"])
+    t, vp, vn, out, i = qbuf_columns(d)
     T = 1.0 / F_CLK
     t0 = SETTLE * T
-    rise, fall = diff_edge_delays(t, vp, vn, out, vdd / 2, t_from=t0)
+    edges = diff_edge_delays(t, vp, vn, out, vdd / 2, t_from=t0)
     duty = wave.duty(t, out, vdd / 2, t_from=t0)
     power = mean_power(t, i, vdd, T, t0)
-    return 0.5 * (rise + fall), duty, power
+    return edges, duty, power, diff_amplitude(t, vp, vn, t0)
 
 
 def div_divides(f, vdd):
@@ -295,15 +348,28 @@ def div_divides(f, vdd):
 
 def main():
     _, vdd, _ = spice.corner()
-    delay, duty, power = qbuf_at(CM_MAIN, vdd)
-    spice.figure("qbuf_delay_ps", delay * 1e12)
+    edges, duty, power, amp_pins = qbuf_at(CM_MAIN, vdd)
+    spice.figure("qbuf_delay_ps", np.mean(edges) * 1e12)
+    spice.figure("qbuf_rise_ps", edges[0] * 1e12)
+    spice.figure("qbuf_fall_ps", edges[1] * 1e12)
     spice.figure("qbuf_duty_pct", duty * 100)
+    spice.figure("qbuf_offset_mv", duty_offset(duty, amp_pins) * 1e3)
     spice.figure("qbuf_power_uw", power * 1e6)
     for cm in CM_OTHERS:
-        d, u, _ = qbuf_at(cm, vdd)
+        e, u, _, _ = qbuf_at(cm, vdd)
         name = f"cm{int(round(cm * 10)):02d}"
-        spice.figure(f"qbuf_delay_{name}_ps", d * 1e12)
+        spice.figure(f"qbuf_delay_{name}_ps", np.mean(e) * 1e12)
         spice.figure(f"qbuf_duty_{name}_pct", u * 100)
+    by_amp = {}
+    for amp in (AMP_LOW, AMP_HIGH):
+        e, u, _, _ = qbuf_at(CM_MAIN, vdd, amp)
+        by_amp[amp] = e
+        name = f"a{int(round(amp * 100)):03d}"
+        spice.figure(f"qbuf_delay_{name}_ps", np.mean(e) * 1e12)
+        spice.figure(f"qbuf_duty_{name}_pct", u * 100)
+    mean_shift, edge_shift = amplitude_shift_deg(by_amp[AMP_LOW], by_amp[AMP_HIGH], F_CLK)
+    spice.figure("qbuf_delay_amp_deg", mean_shift)
+    spice.figure("qbuf_edge_amp_deg", edge_shift)
     log, _ = spice.run("qbuf_cin", cin_deck(vdd))
     spice.figure("qbuf_cin_ff", spice.measures(log, ["cpin"])["cpin"] * 1e15)
 

@@ -29,9 +29,11 @@ XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * vb = 1.8 * 286k / (229k + 286k) = 1.0 V: tail drain ~0.17 V at balance; 3.5 uA
 XRt vdd vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 XRbb vb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-* gate bias 200 kOhm each: with ~100 fF the high-pass corner is ~8 MHz, far below 650 MHz
-XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
-XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+* gate bias 100 kOhm each: with ~100 fF the high-pass corner is ~16 MHz, far below 650 MHz;
+* a 10 ns time constant, so the gates' DC level (the ring's swing moves it) settles within the
+* ring's start-up instead of dragging its frequency (200 kOhm: -1 % over a 30 ns window)
+XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
 * reference: (1.8 - 0.86 V) / 57 kOhm = 16 uA
 XRb vdd nr vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 XMb nr nr vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
