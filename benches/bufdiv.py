@@ -89,8 +89,8 @@ def diff_amplitude(t, vp, vn, t_from=0.0):
     if vd.size < 3:
         raise wave.MeasureError("fewer than 3 samples after t_from")
     a = 0.5 * float(vd.max() - vd.min())
-    if a <= 0:
-        raise wave.MeasureError("the differential input does not move")
+    if a < 1e-6:
+        raise wave.MeasureError(f"the differential input does not move ({a:g} V)")
     return a
 
 

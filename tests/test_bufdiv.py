@@ -133,3 +133,91 @@ def test_kit_loads_adds_only_what_is_missing():
 def test_wrdata_garbled_file_fails():
     with pytest.raises(spice.SimError):
         spice.read_wrdata(CASES / "bufdiv_wrdata_garbled.txt")
+
+
+# ---------------------------------------------------------------- amplitude, offset, shift
+
+def test_diff_amplitude_known_and_not_single_ended():
+    t, vp, vn, _ = diff_and_out(300e-12, 300e-12)
+    # 0.25 V a side in antiphase: 0.5 V differential, not 0.25 and not 1.0
+    assert bufdiv.diff_amplitude(t, vp, vn, 2 * T) == pytest.approx(0.5, rel=1e-3)
+    assert bufdiv.diff_amplitude(t, vp, 2.4 - vp, 2 * T) == pytest.approx(0.5, rel=1e-3)
+    assert bufdiv.diff_amplitude(t, vp, np.full_like(vp, 1.2), 2 * T) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_diff_amplitude_of_a_still_or_garbled_input_fails():
+    t, vp, vn, _ = diff_and_out(300e-12, 300e-12)
+    with pytest.raises(wave.MeasureError):
+        bufdiv.diff_amplitude(t, vp, vp - 0.1, 2 * T)        # no differential swing
+    bad = vp.copy()
+    bad[50] = np.nan
+    with pytest.raises(wave.MeasureError):
+        bufdiv.diff_amplitude(t, bad, vn, 2 * T)
+    with pytest.raises(wave.MeasureError):
+        bufdiv.diff_amplitude(t, vp, vn, 20 * T)             # nothing after t_from
+
+
+def test_duty_offset_known_answer_and_sign():
+    a = 0.5
+    for vos in (0.010, -0.004):
+        duty = 0.5 + np.arcsin(vos / a) / np.pi
+        assert bufdiv.duty_offset(duty, a) == pytest.approx(vos, rel=1e-9)
+    assert bufdiv.duty_offset(0.5, a) == 0.0
+    # the amplitude scales the answer: half the swing, half the offset for one duty
+    d = 0.51
+    assert bufdiv.duty_offset(d, 0.25) == pytest.approx(0.5 * bufdiv.duty_offset(d, 0.5))
+
+
+def test_duty_offset_from_a_shifted_slicer():
+    """A sine sliced at -10 mV (out high while vd > -10 mV) reads +10 mV."""
+    t = np.linspace(0, 12 * T, 12 * 4000 + 1)
+    vd = 0.5 * np.sin(2 * np.pi * F * t)
+    out = np.where(vd > -0.010, 1.8, 0.0)
+    duty = wave.duty(t, out, 0.9, t_from=2 * T)
+    assert bufdiv.duty_offset(duty, 0.5) == pytest.approx(0.010, abs=2e-4)
+
+
+def test_duty_offset_rejects_bad_inputs():
+    for duty, a in ((0.0, 0.5), (1.0, 0.5), (float("nan"), 0.5), (0.5, 0.0), (0.5, -0.2)):
+        with pytest.raises(wave.MeasureError):
+            bufdiv.duty_offset(duty, a)
+
+
+def test_amplitude_shift_known_answer():
+    # 10 ps slower at the low amplitude on both edges: 2.4 deg at 666.67 MHz
+    mean, worst = bufdiv.amplitude_shift_deg((310e-12, 320e-12), (300e-12, 310e-12), F)
+    assert mean == pytest.approx(10e-12 * 360 * F, rel=1e-9)
+    assert mean == pytest.approx(2.4, abs=0.01)
+    assert worst == pytest.approx(mean)
+
+
+def test_amplitude_shift_worst_edge_in_both_orders_and_sign():
+    rise_moves = bufdiv.amplitude_shift_deg((320e-12, 300e-12), (300e-12, 302e-12), F)
+    fall_moves = bufdiv.amplitude_shift_deg((300e-12, 320e-12), (302e-12, 300e-12), F)
+    assert rise_moves[1] == pytest.approx(20e-12 * 360 * F)
+    assert fall_moves[1] == pytest.approx(20e-12 * 360 * F)
+    # faster at the low amplitude: negative, and the larger magnitude wins over a positive one
+    neg = bufdiv.amplitude_shift_deg((300e-12, 285e-12), (298e-12, 300e-12), F)
+    assert neg[1] == pytest.approx(-15e-12 * 360 * F)
+    assert neg[0] == pytest.approx(-6.5e-12 * 360 * F)
+
+
+def test_amplitude_shift_rejects_garbled_delays():
+    with pytest.raises(wave.MeasureError):
+        bufdiv.amplitude_shift_deg((300e-12,), (300e-12, 310e-12), F)
+    with pytest.raises(wave.MeasureError):
+        bufdiv.amplitude_shift_deg((300e-12, float("nan")), (300e-12, 310e-12), F)
+    with pytest.raises(wave.MeasureError):
+        bufdiv.amplitude_shift_deg((300e-12, 310e-12), (300e-12, 310e-12), 0.0)
+
+
+def test_qbuf_columns_need_all_four_signals():
+    good = np.zeros((5, 8))
+    good[:, 7] = 3.0
+    t, vp, vn, out, i = bufdiv.qbuf_columns(good)
+    assert np.all(i == 3.0)
+    short = spice.read_wrdata(CASES / "bufdiv_wrdata_no_supply.txt")
+    with pytest.raises(spice.SimError):
+        bufdiv.qbuf_columns(short)
+    with pytest.raises(spice.SimError):
+        bufdiv.qbuf_columns(np.zeros(8))
