@@ -29,11 +29,13 @@ XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * vb = 1.8 * 286k / (229k + 286k) = 1.0 V: tail drain ~0.17 V at balance; 3.5 uA
 XRt vdd vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 XRbb vb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-* gate bias 100 kOhm each: with ~100 fF the high-pass corner is ~16 MHz, far below 650 MHz;
-* a 10 ns time constant, so the gates' DC level (the ring's swing moves it) settles within the
-* ring's start-up instead of dragging its frequency (200 kOhm: -1 % over a 30 ns window)
-XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
-XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+* gate bias ~21 kOhm each: with ~100 fF a 2 ns time constant (high-pass corner ~75 MHz, a
+* phase lead of ~6 deg at 667 MHz, the same in every buffer). The coupling holds any
+* differential charge left by the ring's start-up or a step for a few time constants, and
+* slices off centre while it does; at 10 ns the buffers were still settling 30 ns after
+* start-up (design failures note)
+XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
+XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
 * reference: (1.8 - 0.86 V) / 57 kOhm = 16 uA
 XRb vdd nr vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 XMb nr nr vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,9 +61,10 @@ XMi1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 * which centres the duty cycle (bufdiv bench: 50.5 % tt, 51.7 % slow, 49.8 % fast)
 XMi2n o3 o2 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMi2p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
-* driver: 4 fingers of 1/2 um, ~15 fF of gate: fan-out 6.7 into 100 fF, 3.3 from the restore stage
-XMi3n out o3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi3p out o3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* driver: 4/8 um, ~15 fF of gate: fan-out 6.7 into 100 fF, 3.3 from the restore stage; one
+* wide device each, so its Vt spread is that of 4 um, not of one 1 um finger
+XMi3n out o3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMi3p out o3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wire loads, estimated at 0.1 fF/um: 10 um inside the cell, 20 um for the bias nets
 Cw_gp gp vss 1f
 Cw_gn gn vss 1f
