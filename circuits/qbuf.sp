@@ -29,13 +29,14 @@ XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * vb = 1.8 * 286k / (229k + 286k) = 1.0 V: tail drain ~0.17 V at balance; 3.5 uA
 XRt vdd vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 XRbb vb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-* gate bias ~21 kOhm each: with ~100 fF a 2 ns time constant (high-pass corner ~75 MHz, a
-* phase lead of ~6 deg at 667 MHz, the same in every buffer). The coupling holds any
-* differential charge left by the ring's start-up or a step for a few time constants, and
-* slices off centre while it does; at 10 ns the buffers were still settling 30 ns after
-* start-up (design failures note)
-XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
-XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
+* gate bias ~48 kOhm each: with ~100 fF a 5 ns time constant (high-pass corner ~33 MHz, a
+* phase lead of ~3 deg at 667 MHz, the same in every buffer). The coupling holds the
+* differential charge left by the ring's start-up or a step for a few time constants and
+* slices off centre meanwhile (at ~20 ns the buffers were still settling 30 ns after start-up).
+* Shorter costs the ring: the pin's loss conductance is ~k^2/R (k = 0.74, the coupling gain),
+* and at 21 kOhm the free-running ring died at code 16 (design failures note)
+XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 * reference: (1.8 - 0.86 V) / 57 kOhm = 16 uA
 XRb vdd nr vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 XMb nr nr vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
