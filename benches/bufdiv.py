@@ -34,7 +34,8 @@ AMP_LOW, AMP_HIGH = 0.10, 0.30    # amplitudes for the delay's shift (R14)
 R_SRC = 2e3               # ring node source impedance (ohm)
 C_LOAD = 100e-15          # each output phase's load
 CM_MAIN, CM_OTHERS = 1.2, (0.9, 1.5)
-CYCLES, SETTLE = 14, 6    # qbuf run: cycles simulated, cycles skipped before measuring
+CYCLES, SETTLE = 26, 16   # qbuf run: cycles simulated, cycles skipped (24 ns: ~5 of the
+                          # input coupling's time constants)
 FMAX_LO, FMAX_HI, FMAX_STEPS = 0.5e9, 8e9, 7   # div5 search: range and number of bisections
 DIV_CYCLES, DIV_SETTLE = 45, 10   # div5 run: clock cycles after reset, cycles skipped
 T_RESET = 2.6e-9          # rstb rises here: after a clock edge in reset, clear of the next

@@ -281,3 +281,42 @@ Fix: the trim target is 6.5 % above 2.000 GHz / 3 (710 MHz), mid-way in the 681.
 of free-run that covers 1.90-2.10 GHz at tt, slow and fast (the logic's trim-offset default,
 design review R2).
 Run: signoff sim signoff/restrobe.toml ilfd --corner slow,fast (fast: 1.175-2.050 GHz).
+
+## 2026-12-20 qbuf: quadrature after the buffers 3.9-4.2 deg with 0.5-0.8 deg at the ring
+Cause: the input coupling (MIM into gates biased through 238 kOhm, a time constant of ~11 ns)
+held the differential charge left by the ring's start-up, so each buffer still sliced off
+centre 30 ns later, when the ilfd bench reads its phases. The buffers on (q, qb) and (qb, q)
+drifted in opposite directions (rising-edge delay 411 to 369 ps and 317 to 356 ps over 16
+cycles at 2.0 GHz, tt). The ring's own waveforms were clean: differential means within
+0.3 mV, duty 49.95-50.00 %, slopes at the I and Q crossings within 3 %.
+Fix: gate bias ~48 kOhm, a 5 ns time constant. A shorter one damps the ring: the pin's loss
+conductance is about k^2/R (k the coupling gain), and at 21 kOhm (2 ns) the free-running ring
+no longer oscillated at code 16.
+Run: ilfd bench decks at tt, code 35, rerun with each buffer variant (quadrature after the
+buffers 3.0 / 3.9 deg at 1.90 / 2.10 GHz before, 0.2 deg at 2.10 GHz after); then
+`signoff sim signoff/restrobe.toml ilfd --corner tt` and `--corner slow`.
+
+## 2026-12-20 qbuf: delay moved 33 ps with input amplitude
+Cause: with the pair at W 3 and 0.56 of the pin swing at its gates, the pair's current ramp at
+the crossing followed the input's slope, and so did the transimpedance stage's output and the
+edges after it: the mean delay fell from 367 to 334 ps between 0.10 and 0.30 V single-ended
+(8.0 deg at 667 MHz; 10 deg at slow, 5.4 deg at fast).
+Fix: pair W 6, mirror W 3, 6x6 um coupling MIM (0.74 at the gates). The mirror's lag now
+offsets the pair's faster ramp; the bufdiv bench prints the shift at each corner
+(qbuf_delay_amp_deg, qbuf_edge_amp_deg). The pin's capacitance doubles (9.2 to ~18 fF).
+Run: scratch transients of qbuf at 0.10, 0.20, 0.30 V, tt, slow, fast; bufdiv bench.
+
+## 2026-12-20 qbuf: random edge timing about 2 deg a buffer edge (open)
+Cause: twelve mismatch samples of qbuf alone at tt, 0.20 V single-ended, read a rising-edge
+sigma of 7.9 ps and a falling-edge sigma of 9.8 ps (1.9 and 2.3 deg), against the 0.5 deg a
+buffer edge of design review R21. With mismatch switched off in all but one group (the kit's
+draw divides by sqrt(mult), so mult = 1e6 silences an instance) the groups read, rise / fall:
+input pair 3.7 / 3.8 ps, mirror 4.7 / 3.7 ps, transimpedance inverter and its resistor
+5.1 / 7.8 ps, restore inverter 1.6 / 0.7 ps, driver 0.6 / 0.9 ps, bias 1.7 / 0.8 ps. Doubling
+the pair's area did not lower the total (the first cut read 7.6 / 9.8 ps), and neither did a
+mirror of W 6 or a transimpedance inverter of W 2/4 (15-36 uW more); one of L 0.3 was slower and
+skewed the duty to 44 %.
+Fix: none yet. Meeting 0.5 deg needs about a fourth of the sigma in every group above, which
+by the kit's Pelgrom terms is about 16 times the area of each, and in the input pair about
+16 times the pin capacitance.
+Run: scratch mismatch transients of qbuf at tt (seeds 1-12).
