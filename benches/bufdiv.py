@@ -8,7 +8,8 @@ shift with input amplitude (design review R14), in degrees at 666.67 MHz: the me
 the worse of the rising and the falling edge's. The duty gives the input-referred offset at the
 pins that would cause it, Vos = A sin(pi (duty - 1/2)) for a differential amplitude A read at
 the pins; its spread over mismatch samples is the buffer's offset sigma (design review R21).
-An ac run gives the small-signal capacitance of one pin at 667 MHz.
+An ac run gives the small-signal capacitance of one pin at 667 MHz and its parallel
+resistance (the loss that the coupling's bias resistor puts on the ring node).
 div5: clocked by a qbuf (as in the top) at 666.67 MHz for power, state and timing; then by a
 PULSE through 50 ohm for the highest clock at which it still divides by exactly 5, found by
 bisection limited to a count of steps. out drives a kit dfrtp_1 clock pin (the PFD), s[2:0]
@@ -260,7 +261,9 @@ set num_threads=1
 op
 ac lin 1 {F_CLK} {F_CLK}
 let cpin = imag(-i(vp)) / (2 * pi * {F_CLK} * 0.5)
+let rpin = 0.5 / real(-i(vp))
 print cpin
+print rpin
 .endc
 .end
 """
@@ -372,7 +375,11 @@ def main():
     spice.figure("qbuf_delay_amp_deg", mean_shift)
     spice.figure("qbuf_edge_amp_deg", edge_shift)
     log, _ = spice.run("qbuf_cin", cin_deck(vdd))
-    spice.figure("qbuf_cin_ff", spice.measures(log, ["cpin"])["cpin"] * 1e15)
+    pin = spice.measures(log, ["cpin", "rpin"])
+    spice.figure("qbuf_cin_ff", pin["cpin"] * 1e15)
+    if pin["rpin"] <= 0:
+        raise spice.SimError(f"pin resistance {pin['rpin']:g} ohm: the pin gives power")
+    spice.figure("qbuf_rin_kohm", pin["rpin"] / 1e3)
 
     _, (d,) = spice.run("div5_qbuf", div_qbuf_deck(vdd, "div5_qbuf.dat"), outputs=["div5_qbuf.dat"])
     t, clk, fb, i5 = d[:, 0], d[:, 1], d[:, 3], d[:, 11]
