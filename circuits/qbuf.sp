@@ -7,23 +7,22 @@
 * centred on that trip -> restore inverter -> driver into 100 fF. Three inversions after o1.
 *
 * Delay against input amplitude (design review R14): with the pair at W 6 and 0.74 of the pin
-* swing at the gates, the pair's current ramp and the mirror's lag balance, and the mean delay
-* moves by 0.7 / 3.7 / 4.1 ps (tt / slow / fast) between 0.1 and 0.3 V single-ended amplitude;
-* the first cut (W 3, 0.56 at the gates) moved 33 / 41 / 23 ps, 8 / 10 / 5.4 deg at 667 MHz.
-* The balance is measured, not designed in: the bufdiv bench prints it at each corner.
+* swing at its gates, the mirror's lag offsets the pair's faster ramp; between 0.10 and 0.30 V
+* single-ended the mean delay moves 0.22 / 0.97 / -0.86 deg and the worse edge 0.60 / 2.38 /
+* -1.42 deg at 667 MHz (tt / slow / fast, bufdiv bench). The first cut moved 8.0 / 10 / 5.4 deg.
+* The balance is measured, not designed in: the bench prints it at each corner.
 *
 * Offset (kit mismatch, models_global: nfet_01v8 3.356 mV.um times the model's W/L factor,
 * pfet_01v8 5.856 mV.um with none):
-*   pair M1/M2 6/0.5: sqrt(2)*3.356*1.115/sqrt(3) = 3.1 mV
-*   mirror M3/M4 3/0.5: sqrt(2)*5.856/sqrt(1.5) = 6.8 mV, times gm4/gm2 ~0.4 -> 2.7 mV
-*   at the gates 4.1 mV; at the pins (coupling gain 0.74 at 667 MHz, ac at tt) 5.5 mV.
-* Mismatch samples read more (duty-equivalent sigma ~9 mV at 0.15 V and ~12 mV at 0.3 V
-* single-ended, scratch runs at tt): the TIA, restore and driver inverters (L 0.15, ~14-20 mV of
-* Vt sigma each) skew rise against fall after the slicer, and that part grows with amplitude.
+*   pair M1/M2 6/0.5: sqrt(2)*3.356*1.146/sqrt(3) = 3.1 mV
+*   mirror M3/M4 3/0.5: sqrt(2)*5.856/sqrt(1.5) = 6.8 mV, times gm4/gm2 ~0.5 -> 3.4 mV
+*   at the gates 4.6 mV; at the pins (coupling gain 0.74 at 667 MHz) 6.2 mV.
+* Mismatch samples read more, and the inverters after the slicer add as much again (design
+* failures note): about 2 deg of sigma a buffer edge, against R21's 0.5 deg (open).
 * Bias from local poly resistors (no port): 16 uA reference, 3.5 uA divider for vb.
 .subckt qbuf vdd vss inp inn out
 * coupling: 6x6 um MIM (about 77 fF) against ~26 fF of gate: gain 0.74; the pin then loads
-* the ring by ~18 fF (bufdiv bench, qbuf_cin_ff, tt)
+* the ring by 18.7 fF (bufdiv bench, qbuf_cin_ff, tt; 9.2 fF in the first cut)
 XCcp inp gp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * vb = 1.8 * 286k / (229k + 286k) = 1.0 V: tail drain ~0.17 V at balance; 3.5 uA
@@ -32,7 +31,7 @@ XRbb vb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 * gate bias ~48 kOhm each: with ~100 fF a 5 ns time constant (high-pass corner ~33 MHz, a
 * phase lead of ~3 deg at 667 MHz, the same in every buffer). The coupling holds the
 * differential charge left by the ring's start-up or a step for a few time constants and
-* slices off centre meanwhile (at ~20 ns the buffers were still settling 30 ns after start-up).
+* slices off centre meanwhile (the first cut, at 11 ns, was still settling 30 ns after start-up).
 * Shorter costs the ring: the pin's loss conductance is ~k^2/R (k = 0.74, the coupling gain),
 * and at 21 kOhm the free-running ring died at code 16 (design failures note)
 XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
@@ -59,7 +58,7 @@ XRf o1 o2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4
 XMi1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * restore inverter: W 1.5 for matching; pfet 3x the nfet puts its trip above the TIA's,
-* which centres the duty cycle (bufdiv bench: 50.5 % tt, 51.7 % slow, 49.8 % fast)
+* which centres the duty cycle (bufdiv bench: 50.7 % tt, 51.7 % slow, 49.9 % fast)
 XMi2n o3 o2 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMi2p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 * driver: 4/8 um, ~15 fF of gate: fan-out 6.7 into 100 fF, 3.3 from the restore stage; one
