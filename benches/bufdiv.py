@@ -123,6 +123,17 @@ def amplitude_shift_deg(low, high, freq):
     return float(np.mean(shift)), float(worst)
 
 
+def pin_load(log):
+    """(capacitance, parallel resistance) of one pin from the ac run's log; both must be
+    positive (a negative resistance would mean the pin gives power to the ring)."""
+    pin = spice.measures(log, ["cpin", "rpin"])
+    if not pin["cpin"] > 0:
+        raise spice.SimError(f"pin capacitance {pin['cpin']:g} F is not positive")
+    if not pin["rpin"] > 0:
+        raise spice.SimError(f"pin resistance {pin['rpin']:g} ohm is not positive")
+    return pin["cpin"], pin["rpin"]
+
+
 def qbuf_columns(d):
     """t, v(inp), v(inn), v(out), i(vdd) from a qbuf run's wrdata columns."""
     d = np.asarray(d, dtype=float)
@@ -375,11 +386,9 @@ def main():
     spice.figure("qbuf_delay_amp_deg", mean_shift)
     spice.figure("qbuf_edge_amp_deg", edge_shift)
     log, _ = spice.run("qbuf_cin", cin_deck(vdd))
-    pin = spice.measures(log, ["cpin", "rpin"])
-    spice.figure("qbuf_cin_ff", pin["cpin"] * 1e15)
-    if pin["rpin"] <= 0:
-        raise spice.SimError(f"pin resistance {pin['rpin']:g} ohm: the pin gives power")
-    spice.figure("qbuf_rin_kohm", pin["rpin"] / 1e3)
+    cin, rin = pin_load(log)
+    spice.figure("qbuf_cin_ff", cin * 1e15)
+    spice.figure("qbuf_rin_kohm", rin / 1e3)
 
     _, (d,) = spice.run("div5_qbuf", div_qbuf_deck(vdd, "div5_qbuf.dat"), outputs=["div5_qbuf.dat"])
     t, clk, fb, i5 = d[:, 0], d[:, 1], d[:, 3], d[:, 11]

@@ -221,3 +221,18 @@ def test_qbuf_columns_need_all_four_signals():
         bufdiv.qbuf_columns(short)
     with pytest.raises(spice.SimError):
         bufdiv.qbuf_columns(np.zeros(8))
+
+
+def test_pin_load_known_answer():
+    cin, rin = bufdiv.pin_load((CASES / "bufdiv_cin_log_good.txt").read_text())
+    assert cin == pytest.approx(18.7158e-15, rel=1e-4)
+    assert rin == pytest.approx(78.244e3, rel=1e-4)
+
+
+def test_pin_load_missing_or_negative_fails():
+    with pytest.raises(spice.SimError):
+        bufdiv.pin_load((CASES / "bufdiv_cin_log_no_rpin.txt").read_text())
+    with pytest.raises(spice.SimError):
+        bufdiv.pin_load((CASES / "bufdiv_cin_log_negative.txt").read_text())
+    with pytest.raises(spice.SimError):
+        bufdiv.pin_load("")
