@@ -6,36 +6,37 @@
 * resistive feedback, a transimpedance stage that holds o1 at its own trip point and gives o2
 * centred on that trip -> restore inverter -> driver into 100 fF. Three inversions after o1.
 *
-* Delay against input amplitude (design review R14): with the pair at W 6 and 0.74 of the pin
-* swing at its gates, the mirror's lag offsets the pair's faster ramp; between 0.10 and 0.30 V
-* single-ended the mean delay moves 0.22 / 0.97 / -0.86 deg and the worse edge 0.60 / 2.38 /
-* -1.42 deg at 667 MHz (tt / slow / fast, bufdiv bench). The first cut moved 8.0 / 10 / 5.4 deg.
-* The balance is measured, not designed in: the bench prints it at each corner.
+* Delay against input amplitude (design review R14): with the pair at W 6 (gm ~0.3 mS) the
+* current ramp at the crossing follows the input less than in the first cut; between 0.10 and
+* 0.30 V single-ended the mean delay moves ~2.2 / 2.3 / 1.6 deg at 667 MHz (tt / slow / fast,
+* scratch runs; the bufdiv bench prints it), the first cut 8.0 / 10 / 5.4 deg. A 6x6 MIM (0.74
+* at the gates) balanced it to within 1 deg but damped the ring (above). In the ring the I and
+* Q crossings' slopes differ by ~3 %, worth ~0.1 deg at this sensitivity.
 *
 * Offset (kit mismatch, models_global: nfet_01v8 3.356 mV.um times the model's W/L factor,
 * pfet_01v8 5.856 mV.um with none):
 *   pair M1/M2 6/0.5: sqrt(2)*3.356*1.146/sqrt(3) = 3.1 mV
 *   mirror M3/M4 3/0.5: sqrt(2)*5.856/sqrt(1.5) = 6.8 mV, times gm4/gm2 ~0.5 -> 3.4 mV
-*   at the gates 4.6 mV; at the pins (coupling gain 0.74 at 667 MHz) 6.2 mV.
+*   at the gates 4.6 mV; at the pins (coupling gain 0.58 at 667 MHz) 7.9 mV.
 * Mismatch samples read more, and the inverters after the slicer add as much again (design
 * failures note): about 2 deg of sigma a buffer edge, against R21's 0.5 deg (open).
 * Bias from local poly resistors (no port): 16 uA reference, 3.5 uA divider for vb.
 .subckt qbuf vdd vss inp inn out
-* coupling: 6x6 um MIM (about 77 fF) against ~26 fF of gate: gain 0.74; the pin then loads
-* the ring by 18.7 fF (bufdiv bench, qbuf_cin_ff, tt; 9.2 fF in the first cut)
-XCcp inp gp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* coupling: 4x4 um MIM (about 35 fF) against ~26 fF of gate: gain 0.58; the pin loads the
+* ring by ~14 fF (bufdiv bench, qbuf_cin_ff; 9.2 fF in the first cut)
+XCcp inp gp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * vb = 1.8 * 286k / (229k + 286k) = 1.0 V: tail drain ~0.17 V at balance; 3.5 uA
 XRt vdd vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 XRbb vb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-* gate bias ~48 kOhm each: with ~100 fF a 5 ns time constant (high-pass corner ~33 MHz, a
+* gate bias ~82 kOhm each: with ~63 fF a 5 ns time constant (high-pass corner ~30 MHz, a
 * phase lead of ~3 deg at 667 MHz, the same in every buffer). The coupling holds the
 * differential charge left by the ring's start-up or a step for a few time constants and
 * slices off centre meanwhile (the first cut, at 11 ns, was still settling 30 ns after start-up).
-* Shorter costs the ring: the pin's loss conductance is ~k^2/R (k = 0.74, the coupling gain),
-* and at 21 kOhm the free-running ring died at code 16 (design failures note)
-XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
-XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+* The pin's loss conductance is ~k*Cc/tau (k the coupling gain): a 6x6 MIM at 5 ns stopped the
+* free-running ring at fast, code 8, and at 2 ns one at tt, code 16 (design failures note)
+XRgp vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=12
+XRgn vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=12
 * reference: (1.8 - 0.86 V) / 57 kOhm = 16 uA
 XRb vdd nr vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 XMb nr nr vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
