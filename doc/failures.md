@@ -289,9 +289,10 @@ centre 30 ns later, when the ilfd bench reads its phases. The buffers on (q, qb)
 drifted in opposite directions (rising-edge delay 411 to 369 ps and 317 to 356 ps over 16
 cycles at 2.0 GHz, tt). The ring's own waveforms were clean: differential means within
 0.3 mV, duty 49.95-50.00 %, slopes at the I and Q crossings within 3 %.
-Fix: gate bias ~48 kOhm, a 5 ns time constant. A shorter one damps the ring: the pin's loss
-conductance is about k^2/R (k the coupling gain), and at 21 kOhm (2 ns) the free-running ring
-no longer oscillated at code 16.
+Fix: gate bias ~82 kOhm with the 4x4 um MIM, a 5 ns time constant. A shorter one, or a larger
+MIM, damps the ring: the pin's loss conductance is about k Cc / tau (k the coupling gain), and
+at 21 kOhm with a 6x6 um MIM (2 ns) the free-running ring stopped at tt, code 16, at 48 kOhm
+(5 ns) at fast, code 8 (the ring held 240 mV there with the first cut, 210 mV now).
 Run: ilfd bench decks at tt, code 35, rerun with each buffer variant (quadrature after the
 buffers 3.0 / 3.9 deg at 1.90 / 2.10 GHz before, 0.2 deg at 2.10 GHz after); then
 `signoff sim signoff/restrobe.toml ilfd --corner tt` and `--corner slow`.
@@ -301,15 +302,18 @@ Cause: with the pair at W 3 and 0.56 of the pin swing at its gates, the pair's c
 the crossing followed the input's slope, and so did the transimpedance stage's output and the
 edges after it: the mean delay fell from 367 to 334 ps between 0.10 and 0.30 V single-ended
 (8.0 deg at 667 MHz; 10 deg at slow, 5.4 deg at fast).
-Fix: pair W 6, mirror W 3, 6x6 um coupling MIM (0.74 at the gates). The mirror's lag now
-offsets the pair's faster ramp; the bufdiv bench prints the shift at each corner
-(qbuf_delay_amp_deg, qbuf_edge_amp_deg). The pin's capacitance doubles (9.2 to ~18 fF).
+Fix: pair W 6 (gm ~0.3 mS) and mirror W 3: the mean delay moves ~2.2 / 2.3 / 1.6 deg at tt /
+slow / fast (bufdiv bench, qbuf_delay_amp_deg). A 6x6 um coupling MIM (0.74 at the gates)
+balanced the mirror's lag against the pair's ramp to within 1 deg, but damped the ring (note
+above), so the 4x4 um MIM stays. In the ring the I and Q crossings' slopes differ by ~3 %
+(ilfd bench at 2.0 GHz, tt), worth ~0.1 deg at this sensitivity.
 Run: scratch transients of qbuf at 0.10, 0.20, 0.30 V, tt, slow, fast; bufdiv bench.
 
 ## 2026-12-20 qbuf: random edge timing about 2 deg a buffer edge (open)
 Cause: twelve mismatch samples of qbuf alone at tt, 0.20 V single-ended, read a rising-edge
 sigma of 7.9 ps and a falling-edge sigma of 9.8 ps (1.9 and 2.3 deg), against the 0.5 deg a
-buffer edge of design review R21. With mismatch switched off in all but one group (the kit's
+buffer edge of design review R21 (pair W 6, mirror W 3, a 6x6 um MIM at 2 ns; the groups
+below are of that cell). With mismatch switched off in all but one group (the kit's
 draw divides by sqrt(mult), so mult = 1e6 silences an instance) the groups read, rise / fall:
 input pair 3.7 / 3.8 ps, mirror 4.7 / 3.7 ps, transimpedance inverter and its resistor
 5.1 / 7.8 ps, restore inverter 1.6 / 0.7 ps, driver 0.6 / 0.9 ps, bias 1.7 / 0.8 ps. Doubling
