@@ -20,7 +20,7 @@ T_VCO = 4
 W_COARSE = 32
 W_FINE = 64
 W_PROOF = 16
-PROOF_STEP = 4
+RING_FLOOR = 16             # ring tail units at code 0
 PROOF_TOL = 12
 BAND_TOL = 40
 T_ALIGN = 4
@@ -29,7 +29,7 @@ W_LOCK = 14
 N_LOCK = 4
 LOCK_TOL = 1
 ACQ_TRIES = 6
-TRIM_OFFSET = 67            # 1/1024 units: the trim-offset register's reset value
+TRIM_OFFSET = 113           # 1/1024 units: the trim-offset register's reset value (11.04 %)
 RING_TOP = 127
 BAND_TOP = 15
 
@@ -113,6 +113,11 @@ class _Run:
         fraction = (self.position + ahead) % 1.0
         self.theta = (2.0 - fraction) / f + p.fb_delay - p.t_ref / 2
         self.preset, self.cp, self.div_run = False, True, True
+
+
+def proof_step(code):
+    """The injection proof's step: about 3 % of the tail current, at least one code."""
+    return max(1, (RING_FLOOR + code) >> 5)
 
 
 def _sar(bits, measure, keep_if):
@@ -206,7 +211,8 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
         return result("tolerance")
 
     # ---- injection proof: the ring code moved either way must not move the count
-    for trial in (max(base - PROOF_STEP, 0), min(base + PROOF_STEP, RING_TOP)):
+    step = proof_step(base)
+    for trial in (max(base - step, 0), min(base + step, RING_TOP)):
         run.code = trial
         count, _ = run.measure(W_PROOF)
         if abs(count * (W_FINE // W_PROOF) - RATIO * W_FINE - error) > PROOF_TOL:

@@ -13,7 +13,7 @@ module cal_seq #(
   parameter int W_COARSE   = 32,
   parameter int W_FINE     = 64,
   parameter int W_PROOF    = 16,
-  parameter int PROOF_STEP = 4,
+  parameter int RING_FLOOR = 16,
   parameter int PROOF_TOL  = 12,
   parameter int BAND_TOL   = 40,
   parameter int T_ALIGN    = 4,
@@ -127,6 +127,19 @@ module cal_seq #(
   function automatic logic [15:0] mag16(input logic signed [15:0] v);
     return v < 0 ? -v : v;
   endfunction
+
+  // ---- injection proof's step: (RING_FLOOR + code) / 32 codes, at least one -------------
+  // About 3 % of the tail current, inside the lock range at low codes. A step near the trim
+  // offset would put an unlocked ring's free-run back on the aim, where no count sees it.
+  // PROOF_TOL, 3 counts of a W_PROOF window (1.9 %), lies between a count's +-1 and the 8 %
+  // or more of an unlocked ring.
+  logic [7:0] proof_units;
+  logic [6:0] proof_step, proof_down, proof_up_code;
+
+  assign proof_units   = 8'(RING_FLOOR) + {1'b0, ring_base};
+  assign proof_step    = (proof_units[7:5] == 3'd0) ? 7'd1 : {4'd0, proof_units[7:5]};
+  assign proof_down    = (ring_base > proof_step) ? ring_base - proof_step : 7'd0;
+  assign proof_up_code = (ring_base < RING_TOP - proof_step) ? ring_base + proof_step : RING_TOP;
 
   // ---- nearest of the two codes that straddle the target ----------------------------
   logic       trim_next, band_next;
@@ -365,7 +378,7 @@ module cal_seq #(
                 else          state <= PROOF;
                 if (!ring_ovr) begin
                   proof_up  <= 1'b0;
-                  ring_code <= (ring_base > 7'(PROOF_STEP)) ? ring_base - 7'(PROOF_STEP) : 7'd0;
+                  ring_code <= proof_down;
                   mphase    <= M_GAP;
                   gap_left  <= 2'(GAP);
                   meas_len  <= 7'(W_PROOF);
@@ -400,7 +413,7 @@ module cal_seq #(
               end else begin
                 state     <= PROOF;
                 proof_up  <= 1'b0;
-                ring_code <= (ring_base > 7'(PROOF_STEP)) ? ring_base - 7'(PROOF_STEP) : 7'd0;
+                ring_code <= proof_down;
                 mphase    <= M_GAP;
                 gap_left  <= 2'(GAP);
                 meas_len  <= 7'(W_PROOF);
@@ -408,7 +421,7 @@ module cal_seq #(
             end
           end
 
-          // ---- injection proof: the ring code moved +-PROOF_STEP must not move the count
+          // ---- injection proof: the ring code moved +-proof_step must not move the count
           PROOF:
             if (mphase == M_RUN && meas_done) begin
               if (mag16(proof_err) > 16'(PROOF_TOL)) begin
@@ -418,8 +431,7 @@ module cal_seq #(
                 fail_cause[F_INJECTION] <= 1'b1;
               end else if (!proof_up) begin
                 proof_up  <= 1'b1;
-                ring_code <= (ring_base < RING_TOP - 7'(PROOF_STEP)) ? ring_base + 7'(PROOF_STEP)
-                                                                    : RING_TOP;
+                ring_code <= proof_up_code;
                 mphase    <= M_GAP;
                 gap_left  <= 2'(GAP);
               end else begin

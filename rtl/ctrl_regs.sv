@@ -42,8 +42,8 @@ module ctrl_regs (
   localparam logic [3:0] A_RING_CODE = 4'h6;
   localparam logic [3:0] A_BAND      = 4'h7;
 
-  // 67/1024 = 6.5 % above f/3: the trim offset that the divider's bench sets
-  localparam logic [7:0] TRIM_OFS_RESET = 8'd67;
+  // 113/1024 = 11.04 % above f/3: the trim offset that the divider's bench sets
+  localparam logic [7:0] TRIM_OFS_RESET = 8'd113;
 
   logic lol_sticky, recal_sticky;
 

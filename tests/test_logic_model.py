@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.calibration import calibrate, lock_time_us  # noqa: E402
+from model.calibration import calibrate, lock_time_us, proof_step  # noqa: E402
 from model.plant import Loop, Plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -21,10 +21,10 @@ def tt():
 
 
 def test_ring_and_bands(tt):
-    assert tt.ring_free(31) == pytest.approx(701e6)
-    assert tt.ring_free(32) > tt.ring_free(31)
-    # one unit of 47 at exponent 0.75
-    assert tt.ring_free(32) / tt.ring_free(31) == pytest.approx((48 / 47) ** 0.75)
+    assert tt.ring_free(29) == pytest.approx(740e6)
+    assert tt.ring_free(30) > tt.ring_free(29)
+    # one unit of 45 at exponent 0.75
+    assert tt.ring_free(30) / tt.ring_free(29) == pytest.approx((46 / 45) ** 0.75)
     # a higher band is slower; K raises f with vctrl and stops at the window
     assert tt.band_centre(8) < tt.band_centre(7)
     assert tt.vco(7, 1.0) - tt.vco(7, 0.9) == pytest.approx(0.1 * tt.kvco(7))
@@ -77,16 +77,34 @@ def test_corner_file_must_be_whole(tmp_path):
 def test_calibration_nominal(tt):
     lock = lock_time_us(tt, 0.0)
     assert not lock.cal_fail
-    assert (lock.ring_code, lock.band) == (32, 7)
+    assert (lock.ring_code, lock.band) == (29, 7)
     assert 8.0 < lock.us <= 9.3
     assert tt.v_low < lock.vctrl < tt.v_high
 
 
 @pytest.mark.parametrize("change, cause", [
     ({"vco_alive": False}, "band_rail"),
-    ({"injection": 0.3}, "injection"),
+    ({"injection": 0.3}, "band_rail"),
+    ({"injection": 0.47}, "injection"),
     ({"ring_speed": 0.4}, "trim_rail"),
 ])
 def test_calibration_failures(tt, change, cause):
     lock = calibrate(tt.but(**change))
     assert lock.cal_fail and lock.cause == cause and math.isinf(lock.us)
+
+
+def test_proof_step():
+    # (16 + code) / 32 codes, at least one: about 3 % of the tail current
+    assert [proof_step(c) for c in (0, 15, 16, 47, 48, 111, 112, 127)] == [1, 1, 1, 1, 2, 3, 4, 4]
+
+
+def test_proof_passes_narrow_upper_edge():
+    fast = Plant.from_file(CASES / "plant_fast.toml")
+    code = calibrate(fast).ring_code
+    narrow = fast.but(lock_high=1.05 * fast.ring_aim / fast.ring_free(code))
+    lock = calibrate(narrow)
+    assert not lock.cal_fail and lock.ring_code == code
+    # the edge just inside the proof's step down fails it
+    step = proof_step(code)
+    tight = fast.but(lock_high=0.99 * fast.ring_aim / fast.ring_free(code - step))
+    assert calibrate(tight).cause == "injection"

@@ -2,7 +2,9 @@
 # plant_fast.toml   approximate fast plant for the logic bench
 # ------------------------------------------------------------------------------
 # Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
-#  ring: ilfd bench at fast: code 16, free-run 711 MHz, lock 1.3125-2.25 GHz.
+#  ring: scaled, not rerun: the seven-bit ring at fast (ilfd bench, schematic): code 16 at
+#        753.6 MHz (code 15 709.6 MHz, design failures note), lock 1.70-2.2125 GHz at 11 %
+#        trim offset; lock edges over 3 x 753.6 MHz; tail and exponent as tt.
 #  oscillator: vco bench rows in CI at fast (fout_low 639.5 MHz, fout_high 769.3 MHz, x 3);
 #        K_vco the tt spread scaled by the loop bench's lock-point K (72.0 against 66.5 MHz/V);
 #        window 0.45 V to vdd - 0.45 V, v_mid at vdd / 2.
@@ -15,13 +17,13 @@ n_ilfd = 3
 n_div5 = 5
 
 [ring]
-ring_f_at = 711.0e6
+ring_f_at = 753.6e6
 ring_code_at = 16
 ring_units = 16.0
 ring_exponent = 0.75
 ring_speed = 1.0
-lock_low = 0.6153
-lock_high = 1.0549
+lock_low = 0.7519
+lock_high = 0.9786
 injection = 1.0
 
 [oscillator]

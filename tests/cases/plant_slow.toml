@@ -2,7 +2,10 @@
 # plant_slow.toml   approximate slow plant for the logic bench
 # ------------------------------------------------------------------------------
 # Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
-#  ring: ilfd bench at slow: code 48, free-run 714 MHz, lock 1.8375-2.275 GHz.
+#  ring: scaled, not rerun: the seven-bit ring at slow (ilfd bench, schematic, trim offset
+#        9 %): code 44, lock 1.825-2.2625 GHz; free-run taken as that trim's aim, 2.0 GHz / 3
+#        x 1.09 = 726.7 MHz; lock edges over 3 x that. The 11 % rerun is not in. Tail and
+#        exponent as tt.
 #  oscillator: vco bench rows in CI at slow (fout_low 572.7 MHz, fout_high 706.6 MHz, x 3);
 #        K_vco the tt spread scaled by the loop bench's lock-point K (59.5 against 66.5 MHz/V);
 #        window 0.45 V to vdd - 0.45 V, v_mid at vdd / 2.
@@ -15,13 +18,13 @@ n_ilfd = 3
 n_div5 = 5
 
 [ring]
-ring_f_at = 714.0e6
-ring_code_at = 48
+ring_f_at = 726.7e6
+ring_code_at = 44
 ring_units = 16.0
 ring_exponent = 0.75
 ring_speed = 1.0
-lock_low = 0.8578
-lock_high = 1.0621
+lock_low = 0.8372
+lock_high = 1.0378
 injection = 1.0
 
 [oscillator]

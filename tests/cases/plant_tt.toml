@@ -2,9 +2,11 @@
 # plant_tt.toml   approximate tt plant for the logic bench
 # ------------------------------------------------------------------------------
 # Approximate plant presets from these runs (schematic, 2026-12-20), not a fit:
-#  ring: ilfd bench at tt (signoff sim ... ilfd --corner tt): code 31, free-run 701 MHz, lock
-#        1.525-2.275 GHz; tail 16 + code units; exponent 0.75 from a free-run deck at slow
-#        (716.6 MHz at code 48, 838.4 MHz at code 63). The seventh code bit is taken as 64 units.
+#  ring: scaled, not rerun: the seven-bit ring at tt (ilfd bench, schematic,
+#        trim offset 11 %): code 29, lock 1.70-2.2875 GHz; free-run taken as the trim's aim,
+#        2.0 GHz / 3 x 1.11 = 740 MHz; lock edges over 3 x that. Tail 16 + code units of 5 uA,
+#        code 0..127; exponent 0.75 from a free-run deck at slow (716.6 MHz at code 48,
+#        838.4 MHz at code 63, six-bit ring).
 #  oscillator: vco bench rows in CI (fout_low 606.3 MHz at band 15 and the window's foot,
 #        fout_high 739.1 MHz at band 0 and its top, both x 3), K_vco 67 to 46 MHz/V over the
 #        bands (block table, 46-67 MHz/V at tt), bands spaced as a MIM bank on a fixed tank.
@@ -18,13 +20,13 @@ n_ilfd = 3
 n_div5 = 5
 
 [ring]
-ring_f_at = 701.0e6
-ring_code_at = 31
+ring_f_at = 740.0e6
+ring_code_at = 29
 ring_units = 16.0
 ring_exponent = 0.75
 ring_speed = 1.0
-lock_low = 0.7252
-lock_high = 1.0818
+lock_low = 0.7658
+lock_high = 1.0304
 injection = 1.0
 
 [oscillator]

@@ -168,8 +168,25 @@ async def vco_dead(dut):
 
 @cocotb.test()
 async def injection_weak(dut):
+    # no band locks at the aim: the band search ends at its rail
     cause = await fails(dut, corner("tt", injection=0.3), "weak injection")
+    assert cause & 0b110, f"causes {cause:#04x}: neither the band search nor the proof"
+
+
+@cocotb.test()
+async def injection_marginal(dut):
+    # the searched band locks, the proof's +-1 code does not
+    cause = await fails(dut, corner("tt", injection=0.47), "marginal injection")
     assert cause & 0b100, f"caught by causes {cause:#04x}, not by the injection proof"
+
+
+# ---- R9: a healthy fast divider, upper lock edge 5 % above the aim, passes the proof
+@cocotb.test()
+async def proof_narrow_fast(dut):
+    plant = corner("fast")
+    code = cal.calibrate(plant).ring_code
+    high = 1.05 * plant.ring_aim / plant.ring_free(code)
+    await calibrates(dut, plant.but(lock_high=high), "fast, upper edge 5 % above the aim")
 
 
 # ---- calibration can't succeed: the ring can't reach its target ---------------------------
@@ -307,7 +324,7 @@ async def registers(dut):
     plant = corner("tt")
     bench, _ = await start(dut, plant)
     await Timer(100, unit="ns")
-    resets = {A_CTRL: 0x01, A_RING_OVR: 32, A_BAND_OVR: 7, A_TRIM_OFS: 67}
+    resets = {A_CTRL: 0x01, A_RING_OVR: 32, A_BAND_OVR: 7, A_TRIM_OFS: 113}
     for addr, value in resets.items():
         got = await read(dut, addr)
         assert got == value, f"register {addr} reads {got:#04x} after reset, not {value:#04x}"
@@ -329,7 +346,7 @@ async def registers(dut):
     await write(dut, A_CTRL, 0x00)
     await Timer(20, unit="ns")
     assert await state(dut) == "IDLE" and int(dut.bias_en.value) == 0, "disable ignored"
-    await write(dut, A_TRIM_OFS, 67)
+    await write(dut, A_TRIM_OFS, 113)
     await write(dut, A_CTRL, 0x01)
     await until_state(dut, "TRIM", 1.0)
     await write(dut, A_CTRL, 0x81)
