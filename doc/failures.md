@@ -414,3 +414,11 @@ Fix: none yet. Meeting 0.5 deg needs about a fourth of the sigma in every group 
 by the kit's Pelgrom terms is about 16 times the area of each, and in the input pair about
 16 times the pin capacitance.
 Run: scratch mismatch transients of qbuf at tt (seeds 1-12).
+
+## 2026-12-20 logic: the injection proof failed a healthy divider at fast
+Cause: a +-4 code step is +-12.5 % of the tail current at code 16, past the divider's upper
+lock edge at fast; near the 11 % trim offset it also lands an unlocked ring's free-run on the
+aim, where the count cannot see it.
+Fix: a step of (16 + code)/32 codes, at least one (about 3 % of the current).
+Run: model bench at fast (calibration ended 'injection' on the measured plant); logic bench
+cases injection_marginal and proof_narrow_fast (model plant).
