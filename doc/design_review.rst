@@ -79,8 +79,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A trimmed ring hides a dead VCO or an unlocked divider: fb counts the target either
        way.
      - high
-     - Prove injection after BAND (ring_code ±4 LSB must not move the count); lock needs a
-       steady phase sample as well as equal counts.
+     - Prove injection after BAND (ring_code moved by (16 + code)/32 codes, at least one,
+       about 3 % of the tail current, must not move the count); lock needs a steady phase
+       sample as well as equal counts. A fixed ±4 codes failed a healthy divider at fast
+       (design failures).
      - Logic bench cases "VCO dead" and "injection too weak", each ending cal_fail = 1 and
        locked = 0.
    * - R10
