@@ -56,7 +56,7 @@ T_SET = 15e-9                 # oscillator settling before its window (vco bench
 T_MEAS = 8e-9                 # 16 cycles at 2 GHz
 T_AFTER = 8e-9                # after the port step: 1 kOhm x ~2 pF settles in 2 ns
 T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
-RING_CODES = (16, 32, 48, 63)
+RING_CODES = (8, 24, 48, 72)     # spans the trimmed codes at every corner
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
 LOCK_PROBES = (1.80e9, 1.90e9, 2.10e9, 2.20e9)
 LOCK_PROBES_TT = (1.60e9, 1.90e9, 2.10e9, 2.25e9)   # wider at tt: the jitter's injection bandwidth
@@ -83,14 +83,15 @@ def oscillator_top(vdd, ring_code, noisy=True):
     """VCO, coil, bias and the divider as its load, as the vco bench wires them."""
     tail = "" if noisy else f" {NOISY_OFF}"
     bits = "\n".join(f"Vc{k} c{k}_s 0 {vdd if (ring_code >> k) & 1 else 0}\nRc{k} c{k}_s c{k} 1k{tail}"
-                     for k in range(6))
+                     for k in range(ilfd.CODE_BITS))
+    codes = " ".join(f"c{k}" for k in range(ilfd.CODE_BITS))
     return f"""{spice.header()}
 Vddv vddv 0 {vdd}
 Vdda vdda 0 {vdd}
 Xbias vdda 0 en icp iring ivco vmid bias
 Xvco vddv 0 en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
 Xcoil la lb ct 0 coil
-Xdiv vdda 0 iring c0 c1 c2 c3 c4 c5 outp outn i ib q qb ilfd
+Xdiv vdda 0 iring {codes} outp outn i ib q qb ilfd
 Cli i 0 30f
 Clib ib 0 30f
 Clq q 0 30f
