@@ -513,20 +513,26 @@ def plant_from_runs(inputs, vdd):
                  lks_window=LKS_WINDOW, fb_delay=FB_DELAY)
 
 
+CAL_LIMIT_US = 40.0           # the calibration model runs this long before it gives up
+
+
 def lock_us(plant_inputs_, vdd, log):
-    """Reset to lock, worst over the starting phases, by the logic's own algorithm."""
-    from model.calibration import lock_time_us
+    """Reset to lock, worst over the starting phases, by the logic's own algorithm, and the
+    number of starting phases that failed. A calibration that fails or does not lock within
+    CAL_LIMIT_US reads as CAL_LIMIT_US: the row fails, and stderr names the cause."""
+    from model.calibration import calibrate
     plant = plant_from_runs(plant_inputs_, vdd)
     print(f"plant: {plant}", file=log, flush=True)
-    worst = 0.0
+    worst, failed = 0.0, 0
     for phase in START_PHASES:
-        lock = lock_time_us(plant, phase)
+        lock = calibrate(plant, phase, limit_us=CAL_LIMIT_US)
         print(f"start phase {phase:.0f} deg: {lock}", file=log, flush=True)
         if not np.isfinite(lock.us):
-            raise spice.SimError(f"calibration fails on this corner's plant from {phase:.0f} deg: "
-                                 f"{lock.cause} (ring {lock.ring_code}, band {lock.band})")
-        worst = max(worst, lock.us)
-    return worst
+            failed += 1
+            print(f"calibration fails on this corner's plant from {phase:.0f} deg: {lock.cause} "
+                  f"(ring {lock.ring_code}, band {lock.band})", file=sys.stderr, flush=True)
+        worst = max(worst, min(lock.us, CAL_LIMIT_US))
+    return worst, failed
 
 
 def main():
@@ -627,7 +633,9 @@ def main():
     spice.figure("run_minutes", (time.time() - t_start) / 60, "{:.1f}")
     inputs = plant_inputs(ring, ends, [{k: r[k] for k in ("band", "v_lock", "k_vco", "c_port", "i_cp")}
                                        for r in rows], curve.gain(v_mid), fit["r1"], fit["c1"], fit["c2"])
-    spice.figure("lock_us", lock_us(inputs, vdd, log))
+    t_lock, failed = lock_us(inputs, vdd, log)
+    spice.figure("lock_us", t_lock)
+    spice.figure("cal_fail_phases", failed, "{:d}")
 
 
 def plot(csv_path, png_path, title):

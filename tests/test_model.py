@@ -462,3 +462,14 @@ def test_plant_from_runs_fails_without_lock_or_bands():
     r["band_ends_hz"] = {7: r["band_ends_hz"][7]}
     with pytest.raises(Exception, match="two bands"):
         bench.plant_from_runs(r, 1.8)
+
+
+def test_lock_us_known_plant_and_failing_plant():
+    import io
+    bench = _bench()
+    us, failed = bench.lock_us(_runs(f_top=2.1e9), 1.8, io.StringIO())
+    assert failed == 0 and 5.0 < us < 10.0
+    r = _runs()
+    r["ring_free_run_hz"] = [f * 0.3 for f in r["ring_free_run_hz"]]   # the ring cannot reach its aim
+    us, failed = bench.lock_us(r, 1.8, io.StringIO())
+    assert failed == len(bench.START_PHASES) and us == bench.CAL_LIMIT_US
