@@ -323,9 +323,37 @@ def settled_frequency(t, diff, t_from, freq_tol=FREE_FREQ_TOL, amp_tol=FREE_AMP_
     return f_all
 
 
-def free_run(code, vdd):
+def window_frequency(t, diff, t_from, unsettled=None, code=None):
+    """settled_frequency; with a set `unsettled`, a ring still settling gives its window's
+    mean frequency instead and its code is added to the set."""
+    try:
+        return settled_frequency(t, diff, t_from)
+    except wave.MeasureError as exc:
+        if unsettled is None or "not settled" not in str(exc):
+            raise
+        unsettled.add(code)
+        return wave.frequency(t, diff, 0.0, t_from, 10)
+
+
+def free_run(code, vdd, unsettled=None):
     w = simulate(code, vdd)
-    return settled_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE)
+    return window_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE, unsettled, code)
+
+
+def trim(vdd, target, measure=None):
+    """The logic's trim. A trial code whose ring is still settling (at the lowest codes the
+    buffers' input coupling damps it) is judged by its window's mean frequency, as the
+    logic's count would judge it; the code kept must have settled. measure(code, vdd,
+    unsettled) is free_run's form."""
+    unsettled = set()
+    measure = measure or free_run
+    code, f, seen = sar_code(lambda c: measure(c, vdd, unsettled), target)
+    if code in unsettled:
+        raise wave.MeasureError(f"the trimmed code {code} did not settle")
+    if unsettled:
+        print(f"trim: codes {sorted(unsettled)} still settling; judged by their mean",
+              file=sys.stderr)
+    return code, f, seen
 
 
 def load_for_speed(measure, ratio, f0, c_est=C_NODE_EST, tol=LOAD_TOL, steps=LOAD_STEPS):
@@ -418,7 +446,7 @@ def main():
     if RING_SPEED is not None:
         ratio = float(RING_SPEED)
         target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
-        code0, f0, _ = sar_code(lambda c: free_run(c, vdd), target)
+        code0, f0, _ = trim(vdd, target)
 
         def loaded(c):
             global C_LOAD
@@ -432,7 +460,7 @@ def main():
         spice.figure("ring_speed", f1 / f0, "{:.3f}")
         spice.figure("schematic_code", code0, "{:d}")
 
-    code, f_free, seen = sar_code(lambda c: free_run(c, vdd), F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET))
+    code, f_free, seen = trim(vdd, F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET))
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
           file=sys.stderr)
 

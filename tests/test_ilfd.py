@@ -267,3 +267,29 @@ def test_load_for_speed_rejects_a_ring_that_does_not_slow():
         ilfd.load_for_speed(lambda c: float("nan"), 0.8, 700e6)
     with pytest.raises(wave.MeasureError):
         ilfd.load_for_speed(lambda c: 700e6, 1.2, 700e6)
+
+
+def test_window_frequency_tolerates_a_settling_ring_only_when_asked():
+    t = np.arange(0, 60e-9, 5e-12)
+    f0 = 700e6
+    diff = np.exp(-t / 40e-9) * np.sin(2 * np.pi * f0 * t)      # amplitude still falling
+    with pytest.raises(wave.MeasureError, match="not settled"):
+        ilfd.window_frequency(t, diff, 15e-9)
+    seen = set()
+    f = ilfd.window_frequency(t, diff, 15e-9, seen, 8)
+    assert f == pytest.approx(f0, rel=1e-3) and seen == {8}
+
+
+def test_trim_judges_unsettled_trials_but_refuses_an_unsettled_final_code():
+    law = {c: 600e6 + 5e6 * c for c in range(128)}
+
+    def measure_with(slow_codes):
+        def m(c, vdd, unsettled):
+            if c in slow_codes:
+                unsettled.add(c)
+            return law[c]
+        return m
+    code, f, _ = ilfd.trim(1.8, 700e6, measure_with({64, 32}))
+    assert code == 20 and f == pytest.approx(700e6)
+    with pytest.raises(wave.MeasureError, match="did not settle"):
+        ilfd.trim(1.8, 700e6, measure_with({20}))
