@@ -7,15 +7,16 @@
 * cross-coupled PMOS lvt pair 1.4 x the diode (L 0.35): the negative conductance gives each
 * stage the hysteresis for 90 deg at the ring frequency that a two-stage ring needs. A load
 * unit is a pair of 2 x 2.5/0.3, diodes of 2 x 1.2/0.35 and a cross pair of 2 x 1.68/0.35:
-* 1.2 x the first cut's loads for 1.2 x its unit current, so the current density (and the
-* fast, small-swing mode of the cell) holds; a cross pair of 1.8 x (the first cut) or 1.5 x
+* diodes 1.2 x the first cut's for 1.2 x its unit current, so the loads' current density (and
+* the fast, small-swing mode of the cell) holds; a cross pair of 1.8 x (the first cut) or 1.5 x
 * runs slower per microamp.
 *
 * Code (design review R20). iring takes 25 uA from bias into a diode of 5 units (5 uA a
 * unit). Each cell's tail is 16 units always on (the floor: the ring starts at code 0) plus
-* c[6:0] x 1..64 units: 16..143 units, 8.9 x the floor; slow trims near code 44 (60 units),
-* so the top code gives 2.4 x the slow trimmed current for an extracted ring's extra load. Each cell is cut into segments in
-* parallel, each a pair on its own tail with its own loads; a load unit takes 8 tail units.
+* c[6:0] x 1..64 units: 16..143 units, 8.9 x the floor; slow trims to code 46 (62 units), so
+* the top code gives 2.3 x the slow trimmed current for an extracted ring's extra load. Each
+* cell is cut into segments in parallel, each a pair on its own tail with its own loads; a load
+* unit takes 8 tail units.
 * The floor segment (2 load units: 16 tail units plus c1, c0) is always on; the c2..c6
 * segments (0.5, 1, 2, 4, 8 load units) have their loads on a PMOS switch from vdd, driven by
 * the inverted bit, with their common source clamped to vss while off, and their pairs on their
@@ -42,12 +43,15 @@
 * Matching (design review R13, R21). The kit draws one mismatch value per instance and does not
 * divide it by m, so every matched device is one wide device. At the ring nodes an offset
 * current or voltage turns straight into a crossing shift (rising and falling crossings move
-* opposite ways); scratch mismatch runs at tt, 2.00 GHz, one device family at a time, showed
-* the injection pair's DC split (nfet lvt, one tail) the largest part, then the loads (pfet lvt,
-* 10.89 mV.um) and the pairs (nfet, 3.356 mV.um). So each transconductor side has its own
-* mirrored tail (the MIM XCJs joins the sources at 2 GHz), the dummy's two sides likewise, and
-* the mean-current sources are one wide PMOS each (20/1: sigma(Vt) ~1.6 mV, ~1 % of 50 uA).
-*
+* opposite ways). Scratch mismatch runs of the first seven-bit cut at tt, 2.00 GHz, one device
+* family at a time, showed the injection pair's DC split (nfet lvt on one tail) the largest
+* part, then the loads (pfet lvt, 10.89 mV.um) and the pairs (nfet, 3.356 mV.um). So each
+* transconductor side has its own mirrored tail (the MIM XCJs joins the sources at 2 GHz), the
+* dummy's two sides likewise, and the mean-current sources are one wide 20/1 pfet each
+* (sigma(Vt) ~1.6 mV, ~1 % of their current). Five scratch samples of this cell at tt, code 29,
+* 2.00 GHz (schematic, every device of the ilfd bench's deck mismatched) moved the crossings
+* by 1.5 deg rms (0.1 to 3.3 deg) about their 1.5 deg without mismatch: not yet the 0.5 deg of
+* the error budget (open). Power 1.34 mW at tt (ilfd bench, injected at 2.0 GHz).
 * Balance. All four ring nodes see the same devices and DC current: the transconductor's mean
 * current is supplied from vdd by PMOS sources, so the cells' loads carry their tails alone;
 * the Q nodes get the same PMOS sources and a dummy transconductor (gates at vj, own tails);

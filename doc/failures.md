@@ -338,3 +338,12 @@ A transconductor 1.25 or 1.5 x stronger did not bring 2.10 GHz back (spread 19 a
 Fix: an 11 % trim offset (740 MHz): fast picks code 16, which holds 1.90 and 2.10 GHz.
 Run: signoff sim signoff/restrobe.toml ilfd --corner fast (9 % offset); scratch injected
 transients at fast, codes 15 and 16 (build/ring).
+
+## 2026-12-20 ilfd mismatch sample: the ring stopped with iring at 1.18 V
+Cause: in one scratch mismatch sample at tt (seed 13, the first seven-bit cut) the operating
+point put the bias block's iring at 1.18 V (0.76 V without mismatch): every mirror of the ring
+ran far above its current, the ring nodes sat at 1.45 and 0.40 V and the ring did not start.
+The six-bit ring with the same seed ran (707 MHz, iring 0.77 V), but the draws differ between
+netlists, so which device moved the bias block is not separated.
+Fix: open (the bias block's operating point under mismatch).
+Run: scratch free-running transient and operating point at tt, seed 13 (build/ring).

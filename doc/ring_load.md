@@ -1,0 +1,39 @@
+# Divider ring under an extraction-sized load
+
+Design review R20: an extracted ring runs at 0.45 to 0.8 of its bare schematic's speed, and
+the trim must still land inside the code with the divider locked over 1.90-2.10 GHz at slow.
+This record is outside CI.
+
+Run: `make ring-load` on 2026-12-20, that is `RESTROBE_RING_SPEED=0.8` and `=0.45` with
+`signoff sim signoff/restrobe.toml ilfd --corner slow` (ss, 1.71 V, 100 °C, res/cap high).
+Schematic of ilfd, qbuf, div5 and bias with their estimated wire loads, as the ilfd bench
+runs them; the bench first trims the unloaded schematic (the same 7-bit search and 11 % offset
+as the logic's default), then finds by a secant search the capacitance that, added to each ring
+node (i, ib, q, qb), slows the free-running ring at that code to the share asked (within 1 %),
+and then trims, injects at the least tank swing and searches the lock edges with that load.
+
+## 0.45 of the schematic's speed (`make ring-load RING_SPEEDS=0.45`)
+
+The unloaded schematic trims to code 46 at slow (739.4 MHz; the 11 % offset's target is
+740 MHz). The search's first guess, 183.3 fF added to each ring node, slowed the ring at code
+46 to 410 MHz (0.55 of its speed), but the ring there ran in its large-swing mode (0.23 V
+amplitude against 0.12 V unloaded) and had not settled in the window (halves 409.6 / 411.9
+MHz), so the bench stopped: `ilfd bench failed: ring not settled`. The rows were not measured
+in this run.
+
+Scratch runs of the same deck at slow with 183 fF a node (schematic, build/ring, not a make
+target) show where the trim would go and what it would lock:
+
+| code | free-run (MHz) | amplitude (mV) | injected at 1.90 GHz | at 2.10 GHz |
+|---|---|---|---|---|
+| 46 | 410 (not settled) | 230 | | |
+| 64 | 549.3 | 106 | | |
+| 96 | 743.8 | 105 | not locked (ring at 1.158 x f/3) | locked |
+| 127 | 900.9 | 107 | | |
+
+So with a load that slows the ring to about 0.55 of its schematic speed, the code still
+reaches the trim target (near code 96, 31 codes of headroom to the rail), but the lock range
+at that code no longer reaches 1.90 GHz. The transconductor's tails follow the code (1.9 x at
+code 96 against 46) but the Q cell's MIM coupling does not, and each node carries about twice
+its capacitance: the likely cause, not separated. Meeting R20 at 0.45 needs a stronger
+injection under load, a ring with less capacitance of its own, or both; this is open.
