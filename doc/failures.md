@@ -422,3 +422,12 @@ aim, where the count cannot see it.
 Fix: a step of (16 + code)/32 codes, at least one (about 3 % of the current).
 Run: model bench at fast (calibration ended 'injection' on the measured plant); logic bench
 cases injection_marginal and proof_narrow_fast (model plant).
+
+## 2026-12-20 ilfd mismatch sample: the ring stopped with iring at 1.18 V
+Cause: in one scratch mismatch sample at tt (seed 13, the first seven-bit cut) the operating
+point put the bias block's iring at 1.18 V (0.76 V without mismatch): every mirror of the ring
+ran far above its current, the ring nodes sat at 1.45 and 0.40 V and the ring did not start.
+The six-bit ring with the same seed ran (707 MHz, iring 0.77 V), but the draws differ between
+netlists, so which device moved the bias block is not separated.
+Fix: open (the bias block's operating point under mismatch).
+Run: scratch free-running transient and operating point at tt, seed 13 (build/ring).
