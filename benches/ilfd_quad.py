@@ -24,11 +24,12 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
                           TANK_AMP_V, TANK_DC_V, TRIM_OFFSET)
 
 # ---- trim: the corner's nominal code, then a search around it
-# Starting codes from the nominal trim at each corner (ilfd_quad with --samples 0, schematic).
+# Starting codes from the nominal trim at each corner (ilfd bench at tt and slow, seven-bit
+# ring with the present buffers; fast from the ring's own runs; schematic).
 # Any start reaches the same code, a wrong one only costs probes: the search steps from it by
 # the slope of its last two probes (1, 2, 4 ... codes where it has none) until a probe falls on
 # each side of the target, then bisects.
-CORNER_CODE = {"tt": 31, "slow": 48, "fast": 17}
+CORNER_CODE = {"tt": 29, "slow": 47, "fast": 16}
 MAX_PROBES = 2 * CODE_BITS + 2
 T_SETTLE_FREE = 15e-9     # start-up after the kick
 FREE_CYCLES = 20          # free-run cycles measured
