@@ -7,6 +7,7 @@ build/crossings/values.csv (a rerun replaces only its own bench and corner).  Th
 the table between '<!-- crossings -->' and '<!-- /crossings -->' in doc/crossings.md.
 
 Usage: python3 benches/crossings.py [--bench bias,pump] [--corner ss_cold] [--table-only]
+                                   [--config FILE: a copy with other bench commands]
 """
 import argparse
 import csv
@@ -51,24 +52,24 @@ def figures(log):
     return out
 
 
-def config():
-    data = tomllib.loads((ROOT / CONFIG).read_text())
+def config(path=CONFIG):
+    data = tomllib.loads((ROOT / path).read_text())
     corners = [c["name"] for c in data.get("corner", [])]
     benches = [b["name"] for b in data.get("bench", [])]
     if not corners or not benches:
-        raise SystemExit(f"crossings: {CONFIG} lists no corner or no bench")
+        raise SystemExit(f"crossings: {path} lists no corner or no bench")
     return data, corners, benches
 
 
-def run_one(bench, corner):
+def run_one(bench, corner, path=CONFIG, name="crossings"):
     """One signoff sim; returns a record for values.csv (status ok or failed)."""
     t0 = time.monotonic()
-    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
+    proc = subprocess.run(["signoff", "sim", path, bench, "--corner", corner], cwd=ROOT,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     minutes = (time.monotonic() - t0) / 60
     rec = {"bench": bench, "corner": corner, "minutes": f"{minutes:.1f}",
            "date": date.today().isoformat(), "figures": "", "note": ""}
-    log_path = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner / "command.log"
+    log_path = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner / "command.log"
     log = log_path.read_text() if log_path.exists() else ""
     try:
         figs = figures(log)
@@ -128,8 +129,10 @@ def main():
     ap.add_argument("--bench", default="")
     ap.add_argument("--corner", default="")
     ap.add_argument("--table-only", action="store_true")
+    ap.add_argument("--config", default=CONFIG)
     args = ap.parse_args()
-    _, corners, benches = config()
+    data, corners, benches = config(args.config)
+    name = data.get("name", Path(args.config).stem)
     pick_b = [b for b in args.bench.split(",") if b] or benches
     pick_c = [c for c in args.corner.split(",") if c] or corners
     for x in pick_b:
@@ -143,7 +146,7 @@ def main():
     if not args.table_only:
         for b in pick_b:
             for c in pick_c:
-                rec = run_one(b, c)
+                rec = run_one(b, c, args.config, name)
                 records = [r for r in records if (r["bench"], r["corner"]) != (b, c)] + [rec]
                 save(records)
                 print(f"{b} {c}: {rec['status']}, {rec['minutes']} min: {rec['figures'] or rec['note']}",
