@@ -12,6 +12,15 @@ as the logic's default), then finds by a secant search the capacitance that, add
 node (i, ib, q, qb), slows the free-running ring at that code to the share asked (within 1 %),
 and then trims, injects at the least tank swing and searches the lock edges with that load.
 
+## 0.8 of the schematic's speed (`make ring-load RING_SPEEDS=0.8`)
+
+The unloaded schematic trims to code 46 at slow (739.4 MHz). 60.2 fF added to each ring node
+slows it there to 590.6 MHz (0.799 of its speed). With that load the trim lands on code 63
+(733.2 MHz; 64 codes of headroom to the rail), and injected at the least tank swing the ring
+locks at 1.90, 1.95, 2.00 and 2.05 GHz (phase spread 0.98, 0.73, 0.59, 0.54 deg; read with the
+bench's own lock test from the run's waveforms). The run was stopped before its 2.10 GHz point
+and its edge search finished, so the lock edges under this load are open.
+
 ## 0.45 of the schematic's speed (`make ring-load RING_SPEEDS=0.45`)
 
 The unloaded schematic trims to code 46 at slow (739.4 MHz; the 11 % offset's target is
