@@ -1,17 +1,46 @@
-# restrobe datasheet (first cut: schematic at tt)
+# restrobe datasheet
 
-restrobe is a 667 MHz quadrature clock PLL for a DDR3-1333 PHY on SKY130 (sky130A), 1.8 V
-± 5 %, −20 to 100 °C. This sheet describes the first cut: every analog block as hand-written
-transistors (schematic with junction areas and estimated wire loads), the closed loop locking
-at the typical corner. The logic, the phase-domain model and the divider's layout are not
-built yet; the rows that need them stand in `signoff/pending`.
+restrobe is a 667 MHz quadrature clock PLL for the clock and DQS strobe timing of a DDR3-1333
+PHY on SKY130 (sky130A), at 1.8 V ± 5 % from −20 to 100 °C. A 133.33 MHz reference drives a
+tri-state PFD, a cascoded current-steering charge pump and a passive third-order filter, which
+tune an LC oscillator at 1.95 to 2.05 GHz. A ring injection-locked divide-by-3 turns the
+differential oscillator into four quadrature phases at 650 to 683 MHz, and a TSPC divide-by-5
+closes N = 15. A SystemVerilog controller trims the ring, searches the oscillator's band and
+watches lock.
 
-Every figure below names its run. "schematic" means the transistor netlists of `circuits/`
-with estimated wire loads; no figure here comes from the model or from an extracted layout.
+Every figure names its run and its source. "Schematic" means the transistor netlists of
+`circuits/` with junction areas and estimated wire loads; "model" means the phase-domain model
+with its parameters from block runs on those netlists; "RTL" means the logic in Icarus. No
+figure comes from an extracted layout yet.
 
-## Top-level pins (`circuits/restrobe.sp`)
+## 1. Operation
 
-| pin | dir | what |
+After reset the controller powers the bias, trims the divider's ring with the oscillator off,
+turns the oscillator on, searches its 16 bands for the one nearest 2.000 GHz, proves that the
+ring follows the oscillator, and releases the loop. Lock is declared when the ring's count
+agrees with the reference over four windows and the PFD's lock sample is low. Table 1 gives
+the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
+
+| state | action | time |
+|---|---|---|
+| BIAS | bias_en; wait | 0.42 µs |
+| TRIM | vco off; 7-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), ring cycles counted in 14-cycle windows | 2.0 µs |
+| BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs | 4.2 µs |
+| proof | ring_code moved by (16 + code)/32 codes each way: the count must not move (design review R9) | 0.63 µs |
+| ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then four windows within ±1 ring count and lks low | 1.65 µs |
+| LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
+| FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
+
+Lock is reached 9.065 µs after reset on the model plants of tt, slow and fast (logic bench,
+RTL). A ring cycle count is 5 × fb edges plus div5's state read at the window's end; each fb
+edge keeps a Gray count and the one not changing at the sample is used, so a sample taken on
+div5's one two-bit step reads at most one state off.
+
+## 2. Pins
+
+Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins follow in Table 3.
+
+| pin | dir | function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V ± 5 % |
 | ref | in | 133.33 MHz reference, CMOS levels |
@@ -19,77 +48,140 @@ with estimated wire loads; no figure here comes from the model or from an extrac
 | vco_en | in | oscillator tail on (high) |
 | preset | in | ties vctrl and C1 to vmid (high) |
 | div_rstb | in | div5 held in reset while low (synchronous: the ring's clock must run) |
-| b3..b0 | in | band code, binary; higher code = more capacitance = lower frequency |
-| c5..c0 | in | ring code, binary; higher code = more current = faster ring |
-| out_i, out_ib, out_q, out_qb | out | the four phases at 650–683 MHz, CMOS, each into 100 fF |
-| fb | out | div5's output (15 × below the VCO), the logic's fb_clk |
+| b3..b0 | in | band code; a higher code adds capacitance and lowers the frequency |
+| c6..c0 | in | ring code; a higher code adds tail current and speeds the ring |
+| out_i, out_ib, out_q, out_qb | out | the four phases at 650 to 683 MHz, each into 100 fF |
+| fb | out | div5's output, the controller's fb_clk |
 | s2..s0 | out | div5's state, for counting ring cycles |
-| lks | out | high while the loop is out of phase (fb more than ~0.5 ns early or late) |
+| lks | out | high while fb is more than about 0.5 ns early or late |
 
-## Blocks
+| controller pin | dir | function |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low |
+| clk_ref | in | the reference; clk_half = clk_ref / 2 is made inside |
+| fb_clk, s[2:0], lks | in | from the top |
+| addr[3:0], wdata[7:0], we | in | register write, synchronous to clk_half |
+| rdata[7:0] | out | register read-back |
+| ring_code[6:0], band[3:0] | out | to c6..c0 and b3..b0 |
+| vco_en, bias_en, cp_en, preset, div_rstb | out | to the top; div_rstb and preset retimed on clk_ref's falling edge |
+| locked, lol, cal_fail | out | status |
 
-Figures are tt, with slow / fast in brackets, from `signoff sim signoff/restrobe.toml BENCH
---corner tt,slow,fast` on the schematic (2026-12-20).
+## 3. Registers
 
-| block | first cut | figures (tt [slow / fast]) | bench |
+The register block is 8 bits wide and written on clk_half. Table 4 gives its map; unused
+addresses read 0.
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x0 | CTRL | [0] enable, [1] ring override, [2] band override, [7] restart (write 1, reads 0) | 0x01 | rw |
+| 0x1 | RING_OVR | [6:0] ring code used while overridden | 0x20 | rw |
+| 0x2 | BAND_OVR | [3:0] band used while overridden | 0x07 | rw |
+| 0x3 | TRIM_OFS | [7:0] trim offset in units of 1/1024 above 5 × f_ref | 0x71 (11.04 %) | rw |
+| 0x4 | STATUS | [2:0] state (0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 ACQUIRE, 5 LOCKED, 6 FAIL), [3] locked, [4] lol sticky, [5] cal_fail, [6] re-calibrated sticky | — | r; write 1 to bit 4 or 6 to clear |
+| 0x5 | FAIL | [0] trim at rail, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
+| 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
+| 0x7 | BAND | [3:0] band as driven | — | r |
+
+With the ring override set, trim and the injection proof are skipped; with the band override
+set, the band search is skipped and ACQUIRE keeps the band. The trim offset's reset value is
+the ilfd bench's (the ring's free run at the trimmed code sits 11 % above 2.000 GHz / 3,
+because injection holds the ring far below its free run but only a few percent above it).
+
+## 4. Blocks
+
+Table 5 gives each block's first cut and its figures at tt, with slow and fast in brackets,
+from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the schematic
+(2026-12-20) unless the row says otherwise.
+
+| block | first cut | figures, tt [slow / fast] | bench |
 |---|---|---|---|
-| bias | OTA forces 0.567·vdd across three R_b (each the filter's R1 device); 5 µA cascoded units; vmid buffer; start-up kicker | icp 20.0 µA [16.5 / 24.7]; I_cp·R1 3.400 V [3.230 / 3.571]; vmid 0.901 V; 0.32 mW; start-up 245 ns [368 / 153] | bias |
-| pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; matched true/complement paths; two-sided lock sample 1.4 ns after each edge | up/dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock (all corners); 0.18 mW | pump |
-| cp | low-voltage cascode current steering ×10, dummy branch held by a rail-to-rail unity-gain OTA | 199.1 / 200.1 µA at 0.9 V; mismatch 1.4 % [2.8 / 1.1] over 0.45–1.35 V; static phase 0.9 ps [5.6 / 1.6]; 0.47 mW | pump |
-| lpf | R1 17 kΩ, C1 60 pF MIM; the varactors (1.2–2.1 pF) take C2's part; R3 2 kΩ; C2, C3 0.2 pF | reference spur −78.5 dBc [−72.3 / −75.3] at the output | pump |
-| coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests/test_coil.py |
-| vco | NMOS cross pair, lvt PMOS tail ×82 of ivco (4.45 mA), 4-slice AC-coupled varactor on a bias ladder, 4-bit MIM bank | output 606–739 MHz [573–707 / 640–769]; overlap ≥ 52 % [47.5 / 55.2]; least swing 377 mV [249 / 517]; K_vco 46–67 MHz/V; 8.3 mW [6.4 / 11.0] | vco |
-| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 6-bit code | trimmed code 31 [48 / 16]; lock 1.525–2.275 GHz [1.84–2.28 / 1.31–2.25]; quadrature at the ring ≤ 0.68° [1.47 / 1.30], after the buffers 4.2° [9.8 / 2.8]; duty error 2.0 % [5.6 / 1.0]; 1.02 mW | ilfd |
-| qbuf | MIM-coupled NMOS pair biased at 1.0 V, mirror load, self-biased inverter, two inverters | delay 336 ps [424 / 262]; duty 50.5 % [51.7 / 49.7]; 437 µW [375 / 525]; 9.2 fF a pin | bufdiv |
-| div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW; clock to out 176 ps | bufdiv |
+| bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 20.0 µA [17.4 / 23.5]; I_cp·R1 3.405 V [3.404 / 3.397]; vmid 0.901 V; 0.35 mW [0.29 / 0.44]; start-up 233 ns [415 / 168] | bias |
+| pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; two-sided lock sample 1.4 ns after each edge | up and dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock, at every corner | pump |
+| cp | low-voltage cascode current steering × 10, dummy branch held by a unity-gain OTA | 199.4 / 200.3 µA at 0.9 V; mismatch 1.4 % [3.2 / 1.1]; static phase 0.9 ps [5.8 / 3.8]; 0.47 mW | pump |
+| lpf | R1 17 kΩ, C1 60 pF MIM; the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.5 dBc [−72.3 / −75.4] at the output | pump |
+| coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
+| vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
+| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [46 / 16]; lock 1.70–2.29 GHz [1.86–2.31 / 1.70–2.21]; 1.34 mW [1.40 / 1.31] (ilfd bench before the present buffers) | ilfd |
+| qbuf | MIM-coupled NMOS pair (W 6 L 0.5, one device) biased at 1.0 V with a 5 ns coupling, mirror load, transimpedance inverter, restore inverter, driver | delay 356 ps [448 / 274]; duty 50.5 % [51.4 / 49.7]; 455 µW [394 / 537]; 14.5 fF and 215 kΩ a pin; mean delay shift 2.1° from 0.1 to 0.3 V input | bufdiv |
+| div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
-Open in these figures: I_cp·R1 follows vdd exactly (V_ref is a fraction of vdd), so it sits on
-the ±5 % limits at slow and fast; the buffers add 3.5–8° of quadrature error and up to 5.6 %
-of duty error at slow with no mismatch at all; the VCO's K_vco is 1.2–1.4 times the plan's
-50 MHz/V, and its start-up margin is under 3 at slow's highest band codes.
+## 5. Loop dynamics and noise
 
-## How the loop was closed
+The loop's figures come from the phase-domain model, L(s) = I_cp·Z(s)·K_vco/(N·s), with every
+parameter measured at the corner by the model bench: K_vco and the lock voltage of each band
+whose window covers 2.000 GHz, the pump's charge per reference cycle against phase over
+±1.5 ns at three vcp levels, the filter's impedance with the varactors' port by an AC run, the
+ring's free run against code and its lock probes, and device noise by .noise at eight points
+of the cycle with the impulse sensitivity from charge kicks in one transient. The bandwidth
+and peaking are the worst over the lock points. Table 6 gives the model bench's figures from
+the runs named under it.
 
-The loop bench was first run with every block behavioural (`benches/behavioural/`), then
-with the blocks swapped for transistors a few at a time, at tt, 160 reference cycles each
-(development runs of the loop bench with `RESTROBE_BEHAVIOURAL`, 2026-12-20):
-
-| transistors | behavioural | held cycles | what it showed |
+| figure | tt | slow | fast |
 |---|---|---|---|
-| lpf, coil | bias, pfd, cp, vco, ilfd, qbuf, div5 | 60 | the bench and its measures work; 1 minute |
-| + pfd, cp | bias, vco, ilfd, qbuf, div5 | 72 | the PFD and pump lock the loop; 11 minutes |
-| + bias, vco | ilfd, qbuf, div5 | 28 | the varactors' control-port capacitance and the lock value's shift (design failures) |
-| all | none | 0 | the PFD's arbitrary start-up state (design failures) |
-| all, after the fixes | none | 104 | lock on transistors; 34 minutes, and 104 cycles again in CI |
+| closed-loop bandwidth, MHz (lock points) | 4.15 (band 7), 2.67 (band 8) | 4.41 (band 3), 2.71 (band 4) | 3.60 (band 11), 3.46 |
+| peaking, dB, worst | 0.70 | 0.67 | 0.81 |
+| K_vco at the lock points, MHz/V | 69.6, 43.5 | 76.2, 46.8 | 55.9, 54.7 |
+| pump gain near lock, µA | 238, 242 | 202, 200 | 285, 302 |
+| integrated jitter 10 kHz–50 MHz, ps | 2.07 (estimate) | — | — |
 
-## Changes from the reference divider design
+Runs: `signoff sim signoff/restrobe.toml model --corner tt|slow|fast` (2026-12-20, model, on
+the six-bit ring and the first-cut bias). The jitter is an estimate from simulated device noise
+and impulse sensitivities, never from a noiseless transient; its split at tt is ring divider
+2.02 ps, pump 0.46 ps, VCO 0.09 ps, R1 0.07 ps. The ring's share is an upper bound, because
+the divider's locking bandwidth is taken from its lock probes only. The kit's poly resistors
+are silent in .noise, so R1's and R3's thermal noise is added through the fitted filter; the
+bias block's resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by
+source.
+
+The bandwidth exceeds 4 MHz at the low-vctrl lock point at tt and slow (design review R19). A
+common gain scale of × 0.59 to × 0.89 holds both rows at all six lock points: for example
+I_cp near 145 µA, or K_vco held under about 64 MHz/V at every lock point (measured 43.5 to
+76.2 MHz/V). Neither is built yet.
+
+## 6. Quadrature error budget
+
+The quadrature row holds the worst of 20 mismatch samples × 4 gaps × 3 corners × 3 injection
+frequencies to 4°, which sits near 2.6 σ of one gap plus the systematic error added linearly.
+Table 7 sets the budget against what the schematic reads now.
+
+| part | budget | now | run |
+|---|---|---|---|
+| systematic, after the buffers, no mismatch | ≤ 1° | 0.33° [1.25 / 0.92] | ilfd bench, present buffers on the six-bit ring |
+| ring, σ of a crossing | ≤ 0.5° | 1.5° rms | five scratch mismatch samples at tt, 2.00 GHz, seven-bit ring |
+| buffer, σ of an edge | ≤ 0.5° (≈ 2.3 mV at the pins) | 1.3° rising, 1.7° falling (10.0 mV) | eight bufdiv mismatch samples at tt |
+| worst of the row | ≤ 4° | 8.3° [7.4 / 8.0] | ilfd_quad, four samples a corner, first-cut ring and buffers |
+
+The buffer's spread comes from several stages (input pair, mirror and transimpedance inverter
+each about 4 to 8 ps of σ), so a quarter of it needs about 16 times the area in each, and that
+much input capacitance slows the ring past its code range (design review R20). The ring's
+largest part is the transconductor and dummy pairs' DC split.
+
+## 7. Changes from the reference divider design
 
 The divider follows the ring-type injection-locked divide-by-3 of "Analysis and design of a
 wideband injection-locked frequency divider with odd division ratio" (MSc thesis, Isfahan
-University of Technology, 2010; title translated from Persian), with these changes:
+University of Technology, 2010; title translated from Persian), with these changes.
 
 - **Differential input, quadrature output.** The reference design takes a quadrature input;
-  restrobe has one differential LC oscillator (0°/180°) and no quadrature VCO. Equal 0°/180°
-  injection into both cells of the four-phase ring skews I against Q most at the lock centre
-  (design review R5), so the I cell is injected through NMOS transconductors (current in phase
-  with the tank voltage) and the Q cell through MIM coupling capacitors (current leading by
-  90°), strengths matched at 2.0 GHz. Both pulls then vanish at the centre: the ilfd bench at
-  tt measures at most 0.68° of quadrature error at the ring nodes over 1.90–2.10 GHz (1.47° at
-  slow, 1.30° at fast); the buffers after it are the open part.
-- **A narrow range held at every corner by trim, not a wide natural range.** restrobe needs
-  only 1.90–2.10 GHz at its input, but at every corner; a 6-bit current code, set by the
-  logic's free-run trim, centres the ring instead of relying on a 1–6 GHz natural range.
-  The cells are segmented (pair, loads and tail switch together) so the swing and common mode
-  hold while the code moves the frequency.
-- **SKY130 at 1.8 V**: lvt PMOS loads for headroom, L 0.3 µm input pairs for flicker noise;
-  the figures are re-derived for this kit, none copied.
-- **Differential-to-CMOS buffers** (design review R6): each phase leaves the ring through a
-  MIM-coupled differential stage whose delay and duty do not depend on the ring's common mode,
-  not an inverter slicing one node at its own trip point.
+  restrobe has one differential oscillator. Equal 0°/180° injection into both cells skews I
+  against Q most at the lock centre (design review R5), so the I cell is injected through
+  NMOS transconductors (current in phase with the tank) and the Q cell through MIM coupling
+  capacitors (current leading by 90°), strengths matched at 2.0 GHz, and both pulls vanish at
+  the centre.
+- **A narrow range held at every corner by trim.** restrobe needs only 1.90 to 2.10 GHz at
+  its input, but at every corner and after extraction; a 7-bit current code set by the
+  controller's free-run trim centres the ring, and the injection's tails follow the code.
+  The cells are segmented so the swing and common mode hold while the code moves the
+  frequency.
+- **SKY130 at 1.8 V**: lvt PMOS loads for headroom; matched devices as one wide device,
+  because the kit draws one mismatch value per instance.
+- **Differential-to-CMOS buffers** (design review R6, R14): each phase leaves the ring through
+  a MIM-coupled differential stage whose delay holds within about 2° from 0.1 to 0.3 V of
+  input, not an inverter slicing one node at its own trip point.
 
-## Not built yet
+## 8. Not built yet
 
-The SystemVerilog logic (sequencer, ring trim, band search, lock detection, registers), the
-phase-domain model (bandwidth, peaking, jitter, lock time, model agreement), the ilfd_quad
-mismatch bench, the divider's layout and its extracted runs, the logic's OpenROAD flow, the
-four planted faults, and the `make crossings` runs. `signoff/pending` lists each.
+The divider's layout and its extracted runs, the logic's OpenROAD flow, the drift crossing of
+design review R11 and the swapped-injection fault of the drawn divider are not built yet. The
+ring's and the buffers' matching, the loop gain at the low-vctrl lock points and the ring's
+noise are open. The project's pending list names each with its figures.
