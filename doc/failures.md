@@ -431,3 +431,12 @@ The six-bit ring with the same seed ran (707 MHz, iring 0.77 V), but the draws d
 netlists, so which device moved the bias block is not separated.
 Fix: open (the bias block's operating point under mismatch).
 Run: scratch free-running transient and operating point at tt, seed 13 (build/ring).
+
+## 2026-12-20 divider: the trim stopped at fast on a ring still settling at code 8
+Cause: with the buffers' 5 ns input coupling on every ring node, the seven-bit ring at fast
+runs down slowly at the lowest codes (code 8: 610 then 623 MHz, amplitude 156 then 134 mV over
+the window's halves), and the ilfd bench required every trial code of its trim to settle.
+Fix: a trial code still settling is judged by its window's mean frequency, as the logic's
+count judges it; the code the trim keeps must have settled. The model bench's free-run codes
+start at 16.
+Run: signoff sim signoff/restrobe.toml ilfd --corner fast and model --corner fast.
