@@ -2,9 +2,9 @@
 #   make tables        kit tables in char/ (gm/ID, fT, gds, capacitances; inverter delay)
 #   make loop          the closed loop at tt: lock figures and doc/lock_transient_tt.png
 #   make check         unit tests, then signoff run on each configuration in signoff/
-#   make vco|ilfd|pump|bias|bufdiv [CORNER=slow]   one block bench at one corner
+#   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv [CORNER=slow]   one bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
-#   make plots         tuning curves and lock transient PNGs from the last tt runs
+#   make plots         tuning curves, lock transient and phase noise PNGs from the last tt runs
 #   make crossings     block benches at the corner crossings (outside CI): doc/crossings.md
 #   make ring-load     divider at slow, ring nodes loaded to 0.8 and 0.45 of its speed (R20)
 
@@ -15,12 +15,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd pump bias bufdiv plots logic crossings ring-load
+.PHONY: tables loop check test signoff vco ilfd ilfd_quad model pump bias bufdiv plots logic crossings ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
 
-vco ilfd pump bias bufdiv:
+vco ilfd ilfd_quad model pump bias bufdiv:
 	$(SIGNOFF) sim signoff/restrobe.toml $@ --corner $(CORNER)
 
 loop:
@@ -45,6 +45,8 @@ ring-load:
 plots:
 	$(PYTHON) benches/vco.py --plot $(SIM).vco/spec/vco/tt/vco_bands.csv doc/vco_tuning_tt.png
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt doc/lock_transient_tt.png
+	$(PYTHON) benches/model.py --plot $(SIM).model/spec/model/tt/phase_noise.csv \
+	  doc/phase_noise_tt.png "model estimate at tt (signoff sim signoff/restrobe.toml model)"
 
 crossings:
 	$(PYTHON) benches/crossings.py

@@ -6,21 +6,24 @@ tri-state PFD of two kit flip-flops, a cascoded current-steering charge pump and
 third-order filter, which tune a cross-coupled NMOS LC oscillator at 1.95–2.05 GHz (MOS
 varactor, 4-bit MIM bank). A ring injection-locked divide-by-3 with multi-point injection
 turns the differential oscillator into four quadrature phases at 650–683 MHz with 50 % duty;
-a TSPC divide-by-5 closes N = 15. A resistor-referenced bias block feeds the pump, the ring
-and the oscillator's tail, and differential-to-CMOS buffers drive each phase into 100 fF.
+a TSPC divide-by-5 closes N = 15. A bias block (a bandgap of the kit's pnp for the pump, a
+resistor reference for the ring and the oscillator's tail) feeds the analog blocks, and
+differential-to-CMOS buffers drive each phase into 100 fF. A SystemVerilog controller trims
+the ring, searches the band and watches lock; a phase-domain model judges the loop's
+dynamics, noise and lock time.
 
 ```
- ref 133.33 MHz             +---------- bias: V_ref/R references -----------+
-   |                        | icp (R_b matched to R1)  | iring     | ivco     |
+ ref 133.33 MHz             +------- bias: bandgap and V/R references ------+
+   |                        | icp (V_bg/R_b, R_b as R1) | iring    | ivco     |
    v                        v                          v           v          |
  [pfd]-up/dn->[cp]-vcp->[lpf 3rd order]-vctrl->[vco LC 2.0 GHz]<--[coil pi model]
    ^   \_lks                 ^ preset/vmid                | b[3:0] MIM bank
    |                                                      | outp/outn (0/180 deg)
    |                                                      v
- fb 133 MHz <-[div5 TSPC]<-[qbuf]<-i-[ilfd ring /3: I gm-injected, Q C-injected]<- c[5:0]
+ fb 133 MHz <-[div5 TSPC]<-[qbuf]<-i-[ilfd ring /3: I gm-injected, Q C-injected]<- c[6:0]
                                    i ib q qb -[qbuf x4]-> out_i out_ib out_q out_qb (100 fF)
- logic (SystemVerilog, ref/2): sequencer, ring trim, band search, lock detect, registers
-                               (not built yet)
+ logic (rtl/, SystemVerilog, ref/2): sequencer, ring trim, band search, lock detect,
+                                     registers; fb, s[2:0], lks in; codes and enables out
 ```
 
 ## Results
@@ -89,13 +92,14 @@ plots; `doc/datasheet.md` has the blocks' own figures.
   vctrl 20 mV off its lock value and a 1.5 ns phase step; it prints the lock figures and
   writes `doc/lock_transient_tt.png`.
 - `make check` passes the tests: the measurement code's unit tests, then `signoff run` whole
-  on each configuration in `signoff/`. CI (`.ci/run`) runs it and prints `signoff/pending`;
-  on 8 cores it took 60 minutes on a clean clone (2026-12-20), the transistor loop at tt
-  being the longest part (above the 30 minutes aimed at: design review R12). Its verdict
-  was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+  on each configuration in `signoff/`. CI (`.ci/run`) installs what it uses, runs it and
+  prints `signoff/pending`.
 
-Other targets: `make tables` (kit tables in `char/`), `make vco|ilfd|pump|bias|bufdiv
-[CORNER=slow]` (one block bench at one corner), `make plots`.
+Other targets: `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv
+[CORNER=slow]` (one block bench at one corner), `make logic` (the logic's reset test and
+cocotb bench), `make plots`. Outside CI and recorded in `doc/`: `make crossings` (block
+benches at the corner crossings, `doc/crossings.md`) and `make ring-load` (the divider at slow
+with its ring loaded to 0.8 and 0.45 of the schematic's speed, `doc/ring_load.md`).
 
 ## Sign-off
 
@@ -110,9 +114,15 @@ pending list, `signoff/pending`, with its reason.
 
 - `circuits/`: one block a file (bias, pfd, cp, lpf, coil, vco, ilfd, qbuf, div5) and the top
   `restrobe.sp`; hand-written SPICE with the reason for each size beside the device.
-- `benches/`: the benches signoff runs (vco, ilfd, pump, bias, bufdiv, loop) and their shared
-  measurement code; `benches/behavioural/` holds the behavioural blocks the loop was first
-  closed on (development only).
+- `rtl/`: the controller in SystemVerilog, a module a file.
+- `model/`: the phase-domain model (loop, noise, parameters from block runs), the plant and
+  the calibration as the logic runs it.
+- `benches/`: the benches signoff runs (loop, ilfd_quad, model, logic, vco, ilfd, pump, bias,
+  bufdiv) and their shared measurement code; `benches/behavioural/` holds the behavioural
+  blocks the loop was first closed on (development only); `benches/crossings/` the crossing
+  corners' configuration.
 - `char/`: kit tables at tt (gm/ID, fT, gds, capacitances, inverter delay) and their generator.
-- `tests/`: unit tests of every measurement; `tests/cases/` inputs written here.
-- `doc/`: datasheet, review table, design failures, plots.
+- `tests/`: unit tests of every measurement, the logic's benches (`tests/logic/`), planted
+  faults (`tests/faults/`); `tests/cases/` inputs written here.
+- `doc/`: datasheet, design review table, design failures, crossing and ring-load records,
+  plots.
