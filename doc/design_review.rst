@@ -27,8 +27,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - Count ring cycles (5 × fb edges plus div5's frozen state); keep the nearest band by
        measured count; step the band ±1 toward the count's sign in ACQUIRE.
-     - Logic bench case with the target midway between two bands at slow and fast K_vco;
-       model bench lock_us. Result: see the logic and model rows of the README's table.
+     - Logic bench cases midway_slow and midway_fast (RTL around the model plant): the
+       band kept is within 0.15 band of the nearest and the loop locks; model bench lock_us
+       at every corner on its measured plant.
    * - R2
      - Trim lands off the lock-range centre (coarse count, and injection shifts the ring's
        mean current).
@@ -36,12 +37,16 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Ring-cycle counting; trim target raised by the injected-against-free shift, a
        register whose default comes from the ilfd bench.
      - ilfd bench prints the trimmed code, free-run, lock edges and centre shift at tt,
-       slow and fast.
+       slow and fast; the seven-bit ring trims 11 % above 2.000 GHz / 3 (a 9 % offset lost
+       lock at 2.05 GHz at fast), the register's reset value.
    * - R3
      - A β-multiplier makes I_cp·R1 move ×1.5 at slow and ×0.75 at fast.
      - high
      - I_cp = k·V_ref/R_b with R_b of R1's device; V_ref from a supply-independent source.
-     - bias bench, project row icp_r1 (3.40 V ± 5 %) at tt, slow and fast.
+     - bias bench, project row icp_r1 (3.40 V ± 5 %): 3.405 / 3.404 / 3.397 V at tt / slow
+       / fast with the bandgap core (schematic), 3.376 to 3.426 V at the four crossings
+       (``make crossings``). The vdd-fraction V_ref of the first cut sat on the limits
+       (3.2296 V at slow, 3.571 V at fast).
    * - R4
      - The first filter had 1.38 dB of peaking nominal and 1.65 dB at ×0.7 gain.
      - medium
@@ -83,8 +88,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        about 3 % of the tail current, must not move the count); lock needs a steady phase
        sample as well as equal counts. A fixed ±4 codes failed a healthy divider at fast
        (design failures).
-     - Logic bench cases "VCO dead" and "injection too weak", each ending cal_fail = 1 and
-       locked = 0.
+     - Logic bench cases vco_dead, injection_weak and injection_marginal end cal_fail = 1
+       with locked never high; proof_narrow_fast passes a healthy divider whose upper lock
+       edge is 5 % above the aim (RTL around the model plant).
    * - R10
      - ilfd_quad at a default code measures an unlocked divider at slow, fast and once
        extracted.
@@ -96,8 +102,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - medium
      - Lock range with margin for drift; lol re-acquires and re-calibrates after three
        losses.
-     - Logic bench loss-of-lock case; the drift crossing (trim at one extreme, run at the
-       other) in ``make crossings``, outside CI.
+     - Logic bench cases three_losses and drift_recal (re-calibration after three losses
+       and after a failed re-acquisition). The drift crossing (trim at one extreme, run at
+       the other) is not run yet.
    * - R12
      - The closed transistor loop may take 20 to 60 minutes a corner.
      - medium
@@ -115,9 +122,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - With no mismatch the buffers add 4.2° (tt) and 9.8° (slow) and 5.6 % of duty at
        slow: their delay follows input amplitude.
      - high
-     - A buffer whose delay does not follow input amplitude; I and Q amplitudes matched.
-     - ilfd bench quad_err_buf_deg and duty_err_pct at each corner; bufdiv bench delay
-       against amplitude.
+     - A 5 ns input coupling that settles before the bench reads (the cause: the first
+       cut's 11 ns coupling still drifted when the phases were read), and a pair W 6 L 0.5
+       whose mean delay moves 2.1° from 0.1 to 0.3 V of input.
+     - ilfd bench with these buffers on the six-bit ring: 0.33 / 1.25 / 0.92° and 0.27 /
+       0.88 / 0.42 % after the buffers (tt / slow / fast, schematic); bufdiv bench
+       qbuf_delay_amp_deg 2.14 / 2.36 / 1.61°.
    * - R15
      - CI took 60 minutes on 8 cores; a run on a loaded machine ran out of time.
      - medium
@@ -130,7 +140,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - medium
      - The model takes the pump's charge per cycle against phase over the step's range,
        not the DC current.
-     - model bench pump curve at each lock point; the stretch row static_phase.
+     - model bench: the pump's charge against phase at three vcp levels gives 238 to
+       302 µA of gain near lock (1.2 to 1.5 × the DC current); the pump bench's static phase
+       stands (stretch row). The independent sweep against the pump bench's figure is not
+       reconciled yet.
    * - R17
      - The review table was not where the specification keeps it.
      - low
@@ -154,8 +167,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        0.8 of the schematic's speed ends at a rail code at slow.
      - high
      - A seventh code bit, injection scaled with the ring current.
-     - ilfd bench at slow with the ring nodes loaded to 0.45 and 0.8 of the schematic's
-       speed (``make ring-load``, outside CI, recorded).
+     - ``make ring-load`` at slow (outside CI, recorded in the ring-load record): at 0.8 of
+       the schematic's speed the trim takes code 63 with 64 codes of headroom and locks 1.90
+       to 2.05 GHz (edges not finished); at 0.45 the loaded ring ran unsettled at the
+       schematic's code and, at its trim code near 96 in scratch runs, locks 2.10 but not
+       1.90 GHz: open.
    * - R21
      - The buffer offset rule (swing/60) leaves a worst case near 4.6° over 20 samples ×
        4 gaps × 3 corners.
@@ -180,10 +196,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A one-count sampling ambiguity drops a good lock.
      - medium
      - LOCKED accepts ±1 ring count; lol only after several misses.
-     - Logic bench loss-of-lock case with the ambiguity present.
+     - Logic bench case lock_loss: ±1 counts read in lock raise no lol; a real loss raises
+       lol and re-acquires (RTL around the model plant).
    * - S4
      - An acquire time-out abandons a good band; a retry has no time to settle.
      - medium
      - div5 leaves reset in phase with ref as preset ends; each attempt budgets settling
        plus four windows.
-     - Logic bench starting-phase cases; model lock_us over starting phases.
+     - Logic bench: four starting phases lock on the first attempt, fb's first edge 1.1 to
+       1.6 ns before ref; model lock_us worst over four starting phases.
