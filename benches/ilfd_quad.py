@@ -31,9 +31,9 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
 # each side of the target, then bisects.
 CORNER_CODE = {"tt": 29, "slow": 47, "fast": 16}
 MAX_PROBES = 2 * CODE_BITS + 2
-T_SETTLE_FREE = 15e-9     # start-up after the kick
+T_SETTLE_FREE = 35e-9     # start-up after the kick: seven times the buffers' 5 ns input coupling
 FREE_CYCLES = 20          # free-run cycles measured
-T_FREE_STOP = 55e-9       # 22 cycles fit down to 550 MHz
+T_FREE_STOP = 75e-9       # 22 cycles fit down to 550 MHz
 KICK_A = 100e-6           # start-up kick: ~7 fC, ~0.1 V on a ring node
 KICK_S = 50e-12
 REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
@@ -42,8 +42,9 @@ REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
 # 2.05 GHz first: it sits nearest the trimmed free run (2.13 GHz / 3), so the ring pulls in
 # soonest from its start; then two steps of 2.5 % down.
 INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
-T_SETTLE = 40e-9          # start-up and pull-in before the first window (fast: the
-                          # phase still moves 0.6 deg at 30 ns)
+T_SETTLE = 100e-9         # start-up and pull-in before the first window (fast: the
+                          # phase still moves 0.6 deg at 30 ns; tt, a sample 9 % below its
+                          # free run still pulled in at 40 ns)
 T_SETTLE_STEP = 16e-9     # re-lock after each step (fast: ratio 5e-5 off at 12 ns)
 N_MEAS = 10               # output cycles measured at each frequency
 
