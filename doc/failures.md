@@ -440,3 +440,13 @@ Fix: a trial code still settling is judged by its window's mean frequency, as th
 count judges it; the code the trim keeps must have settled. The model bench's free-run codes
 start at 16.
 Run: signoff sim signoff/restrobe.toml ilfd --corner fast and model --corner fast.
+
+## 2026-12-20 ilfd_quad: every tt sample stopped in its trim
+Cause: the bench read the ring's free run 15 ns after the kick, three time constants of the
+buffers' 5 ns input coupling, so the free run still drifted 0.7 % between the window's halves;
+and a sample trimmed 9 % above its 2.05 GHz injection was still pulling in at 40 ns.
+Fix: the free run is read after 35 ns, and the injection settles 100 ns before its first
+window.
+Run: the clean-clone CI run of 2026-12-21 (20 of 20 tt samples failed the trim); signoff sim
+signoff/restrobe.toml ilfd_quad --corner tt --samples 2 after the fix (sample 1 locked at
+2.05, 2.00 and 1.95 GHz, 3.78 deg, 0.99 %).
