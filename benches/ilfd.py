@@ -77,11 +77,12 @@ TRIM_OFFSET = 0.11
 QUAD_POINTS = (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)
 
 # ---- timing
-T_SETTLE = 30e-9          # injected runs: start-up and lock transient before the window
+T_SETTLE = 50e-9          # injected runs: start-up and lock transient before the window
                           # (~20 ns at tt; a point still settling reads as unlocked, so the
                           # edges err inward)
 N_CYCLES = 30             # output cycles measured (at f_inj / 3)
-T_SETTLE_FREE = 15e-9     # free-run: start-up before the window
+T_SETTLE_FREE = 30e-9     # free-run: start-up before the window (the kick decays with the
+                          # buffers' 5 ns input coupling: settled by ~30 ns at fast, code 15)
 T_FREE_MEAS = 45e-9       # free-run window: 30 cycles at 667 MHz
 STEPS_PER_CYCLE = 50      # of the fastest clock: the injection (or the ring when free)
 

@@ -56,7 +56,7 @@ T_SET = 15e-9                 # oscillator settling before its window (vco bench
 T_MEAS = 8e-9                 # 16 cycles at 2 GHz
 T_AFTER = 8e-9                # after the port step: 1 kOhm x ~2 pF settles in 2 ns
 T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
-RING_CODES = (16, 32, 48, 72)    # spans the trimmed codes; the lowest codes settle slowly at fast
+RING_CODES = (12, 24, 48, 72)    # spans the trimmed codes (fast trims near 15)
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
 LOCK_PROBES = (1.80e9, 1.90e9, 2.10e9, 2.20e9)
 LOCK_PROBES_TT = (1.60e9, 1.90e9, 2.10e9, 2.25e9)   # wider at tt: the jitter's injection bandwidth
@@ -197,10 +197,19 @@ def lock_points(vdd, ring_code, log):
 # ---- 2. ring divider -------------------------------------------------------------------------
 
 def ring_runs(vdd, probes):
-    freqs = [ilfd.free_run(c, vdd) for c in RING_CODES]
-    code = params.ring_code_for(RING_CODES, freqs, RING_TARGET)
+    """Free run at RING_CODES (a code whose ring is still settling is left out of the law,
+    at least three must settle), the code nearest the trim's aim, and its lock probes."""
+    unsettled = set()
+    measured = [(c, ilfd.free_run(c, vdd, unsettled)) for c in RING_CODES]
+    kept = [(c, f) for c, f in measured if c not in unsettled]
+    if unsettled:
+        print(f"ring free run: codes {sorted(unsettled)} still settling, left out", file=sys.stderr)
+    if len(kept) < 3:
+        raise wave.MeasureError(f"only {len(kept)} ring codes settled: {measured}")
+    codes, freqs = [c for c, _ in kept], [f for _, f in kept]
+    code = params.ring_code_for(codes, freqs, RING_TARGET)
     locks = {f: ilfd.point(code, vdd, f)["locked"] for f in sorted(probes)}
-    return {"codes": list(RING_CODES), "free_run_hz": freqs, "code": code, "locked": locks}
+    return {"codes": codes, "free_run_hz": freqs, "code": code, "locked": locks}
 
 
 def injection_bandwidth(locked, centre=params.F_TARGET, n=3):
