@@ -450,3 +450,13 @@ window.
 Run: the clean-clone CI run of 2026-12-21 (20 of 20 tt samples failed the trim); signoff sim
 signoff/restrobe.toml ilfd_quad --corner tt --samples 2 after the fix (sample 1 locked at
 2.05, 2.00 and 1.95 GHz, 3.78 deg, 0.99 %).
+
+## 2026-12-21 ilfd bench: the fast trim ended on a code still settling
+Cause: the start-up kick leaves the ring at about 0.36 V, and with the buffers' 5 ns input
+coupling it decays to its 0.15 V limit cycle over about 30 ns at fast, codes 15 and 16; the
+bench read its free run from 15 ns, so the trimmed code 15 failed the settling check and the
+model bench's probes at fast read a ring not yet pulled in.
+Fix: the free run is read from 30 ns, and injected points from 50 ns.
+Run: the clean-clone CI run of 2026-12-21 (ilfd at fast: 'the trimmed code 15 did not settle';
+model at slow: code 16 not settled, model at fast: calibration ended band_rail on a lock range
+probed too early), then signoff sim ... ilfd and model at fast and slow after the fix.
