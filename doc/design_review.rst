@@ -51,7 +51,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - The first filter had 1.38 dB of peaking nominal and 1.65 dB at ×0.7 gain.
      - medium
      - R1 17 kΩ, C1 60 pF MIM, the varactors' port as C2, R3·C3 pole near 25 MHz.
-     - model bench bw_mhz and peaking_db, worst over the lock points at each corner.
+     - model bench, worst over the lock points: peaking 0.70 / 0.75 / 0.81 dB at tt / slow
+       / fast (met); bandwidth 4.15 / 4.58 / 3.45 MHz, over 4 MHz at tt and slow (see R19).
    * - R5
      - Equal 0°/180° injection skews I against Q by about 7° at the lock centre.
      - high
@@ -96,7 +97,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        extracted.
      - high
      - Each sample trims its code as the logic does and proves lock before it is measured.
-     - ilfd_quad prints per sample its code, detuning and lock.
+     - ilfd_quad prints per sample its code, free run, detuning, trim probes and lock at
+       each frequency; a sample that does not lock at one of them fails its rows (two slow
+       samples did not lock at 2.05 GHz in the clean-clone CI run of 2026-12-21).
    * - R11
      - The ring drifts 0.15 to 0.8 %/°C after trim; a warm-up can slip the divider.
      - medium
@@ -110,14 +113,19 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - medium
      - Measured: the full run at tt is kept, slow and fast use the two-run form, each
        figure naming its run.
-     - loop bench run_minutes and settling_on_transistors at each corner.
+     - loop bench run_minutes and settling_on_transistors at each corner: the two-run form
+       at slow and fast took 16.2 and 17.8 minutes in the clean-clone CI run of 2026-12-21
+       (held 75 and 37 cycles).
    * - R13
      - Nine mismatch samples at tt, 2.00 GHz: σ 2.7° a quadrature gap after the buffers
        (worst 7.4°), 2.5° at the ring.
      - high
      - Ring and buffers sized for matching from the kit's Pelgrom coefficients to a
        written error budget; matched fingers as separate instances or one wide device.
-     - ilfd_quad, 20 samples at tt, slow and fast, injected at 1.95, 2.00 and 2.05 GHz.
+     - ilfd_quad, 20 samples at tt, slow and fast, injected at 1.95, 2.00 and 2.05 GHz:
+       up to 11.3° and 4.5 % at slow in the clean-clone CI run of 2026-12-21; the ring's
+       pairs and loads are now single wide devices, but the ring reads 1.5° rms and a
+       buffer edge 1.3 to 1.7° against the 0.5° budget each: open (attempt 1).
    * - R14
      - With no mismatch the buffers add 4.2° (tt) and 9.8° (slow) and 5.6 % of duty at
        slow: their delay follows input amplitude.
@@ -133,7 +141,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - medium
      - The tt loop runs only the cycles it needs (110); one ngspice process a mismatch
        sample with a short trim and a stepped injection; the longest bench listed first.
-     - ``.ci/run`` prints its time; the README states it.
+     - ``.ci/run`` prints its time; the README states it. signoff starts a bench's runs in
+       the order of the rows that use them, the locked rows first, so the loop (whose rows
+       come late in the locked file) starts after the block benches whatever the
+       configuration's bench order; CI therefore runs over the 30 minutes aimed at.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).
@@ -160,8 +171,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        lock at 1.2 to 1.4 × 200 µA put bandwidth near 4 MHz at the high-gain lock points.
      - high
      - Narrow K_vco's spread over the lock points and re-centre I_cp·R1·K_vco.
-     - model bench bw_mhz and peaking_db, worst over the lock points at each corner, with
-       each lock point's K_vco and pump gain printed.
+     - model bench: K_vco 69.6 / 43.1 MHz/V at tt's two lock points, 76.2 / 46.4 at slow,
+       56.0 / 54.6 at fast; bandwidth over 4 MHz at tt and slow. The model gives a common
+       gain of × 0.59 to × 0.89 as the cure (I_cp near 145 µA, or K_vco under about
+       64 MHz/V at every lock point); not built yet (attempt 1).
    * - R20
      - The ring's code reaches only 1.23 × the slow trimmed current: an extracted ring at
        0.8 of the schematic's speed ends at a rail code at slow.
@@ -178,14 +191,17 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - Budget the worst case as about 2.6 σ of a gap plus the systematic part: ≤ 1°
        systematic, ≤ 0.5° a buffer edge, ≤ 0.5° of ring σ.
-     - ilfd_quad.
+     - ilfd_quad (see R13): the budget is written in the datasheet's quadrature error
+       budget; the buffer's σ needs about 16 times the area of its input pair, mirror and
+       transimpedance inverter, which the ring's code range does not yet absorb.
    * - S1
      - Quadrature and duty judged only at tt and 2.000 GHz miss a systematic error at
        another corner or frequency.
      - high
      - 20 samples at every corner, injected at 1.95, 2.00 and 2.05 GHz, the worst
        reported.
-     - ilfd_quad rows quadrature and duty at tt, slow and fast.
+     - ilfd_quad rows quadrature and duty at tt, slow and fast (built; both rows open,
+       see R13).
    * - S2
      - The lock sample could not see early feedback.
      - high
