@@ -113,30 +113,43 @@ whose window covers 2.000 GHz, the pump's charge per reference cycle against pha
 ±1.5 ns at three vcp levels, the filter's impedance with the varactors' port by an AC run, the
 ring's free run against code and its lock probes, and device noise by .noise at eight points
 of the cycle with the impulse sensitivity from charge kicks in one transient. The bandwidth
-and peaking are the worst over the lock points. Table 6 gives the model bench's figures from
-the runs named under it.
+and peaking are the worst over the lock points; the lock time is the logic's own algorithm
+run on a plant built from the same runs, worst over four starting phases. Table 6 gives the
+model bench's figures from the runs named under it.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| closed-loop bandwidth, MHz (lock points) | 4.15 (band 7), 2.67 (band 8) | 4.41 (band 3), 2.71 (band 4) | 3.60 (band 11), 3.46 |
-| peaking, dB, worst | 0.70 | 0.67 | 0.81 |
-| K_vco at the lock points, MHz/V | 69.6, 43.5 | 76.2, 46.8 | 55.9, 54.7 |
-| pump gain near lock, µA | 238, 242 | 202, 200 | 285, 302 |
-| integrated jitter 10 kHz–50 MHz, ps | 2.07 (estimate) | — | — |
+| closed-loop bandwidth at the two lock points, MHz | 4.15, 2.64 | 4.58, 2.81 | 3.45, 3.33 |
+| peaking, worst, dB | 0.70 | 0.75 | 0.81 |
+| K_vco at the lock points, MHz/V | 69.6, 43.1 | 76.2, 46.4 | 56.0, 54.6 |
+| pump gain near lock, µA | 240 | 210 | 281 |
+| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 2.35 | — | — |
+| reset to lock, µs | 9.06 | no lock (band_rail) | no lock (band_rail) |
 
-Runs: `signoff sim signoff/restrobe.toml model --corner tt|slow|fast` (2026-12-20, model, on
-the six-bit ring and the first-cut bias). The jitter is an estimate from simulated device noise
-and impulse sensitivities, never from a noiseless transient; its split at tt is ring divider
-2.02 ps, pump 0.46 ps, VCO 0.09 ps, R1 0.07 ps. The ring's share is an upper bound, because
-the divider's locking bandwidth is taken from its lock probes only. The kit's poly resistors
-are silent in .noise, so R1's and R3's thermal noise is added through the fitted filter; the
-bias block's resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by
-source.
+Runs: tt from the model bench in the clean-clone CI run of 2026-12-21; slow and fast from
+`signoff sim signoff/restrobe.toml model --corner slow|fast` after the ilfd bench's settling
+fix (2026-12-21). All are model figures on the schematic's block runs. The jitter is an
+estimate from simulated device noise and impulse sensitivities, never from a noiseless
+transient; nearly all of it is the ring divider's free-running noise above its locking
+bandwidth, an upper bound because that bandwidth is taken from lock probes only, then the
+pump (0.46 ps), the VCO (0.09 ps) and R1 (0.07 ps). The kit's poly resistors are silent in
+.noise, so R1's and R3's thermal noise is added through the fitted filter; the bias block's
+resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by source.
+
+At slow and fast the calibration fails on the model's plant, because that plant's lock range
+comes from four lock probes and is narrower than the divider's: a trial band just below it
+reads the ring's free run, which the band search takes as too fast, and the search walks to
+the rail. The same reading would mislead the logic near the lock range's lower edge.
 
 The bandwidth exceeds 4 MHz at the low-vctrl lock point at tt and slow (design review R19). A
-common gain scale of × 0.59 to × 0.89 holds both rows at all six lock points: for example
-I_cp near 145 µA, or K_vco held under about 64 MHz/V at every lock point (measured 43.5 to
-76.2 MHz/V). Neither is built yet.
+common gain scale of × 0.59 to × 0.89 holds both rows at all six lock points in the model: for
+example I_cp near 145 µA, or K_vco held under about 64 MHz/V at every lock point (measured
+43.1 to 76.2 MHz/V). Neither is built yet.
+
+The loop bench compares the model's response to its own 1.5 ns phase step with the transistor
+run's phase-error trace (the rms difference of the two traces, fb edge minus ref edge at
+each reference edge over the first 60 cycles, as a share of the step): 8.5 % at slow and 7.3 % at fast against the two-run form's settling run, in the
+clean-clone CI run of 2026-12-21.
 
 ## 6. Quadrature error budget
 
