@@ -101,7 +101,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 17 kΩ, C1 60 pF MIM; the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.5 dBc [−72.3 / −75.4] at the output | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [46 / 16]; lock 1.70–2.29 GHz [1.86–2.31 / 1.70–2.21]; 1.34 mW [1.40 / 1.31] (ilfd bench before the present buffers) | ilfd |
+| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.61–2.21 GHz [1.84–2.24 / locked from 1.90 to 2.10, edges not run]; quadrature after the buffers 1.13° [0.74], duty error 0.43 % [1.07] with no mismatch; 1.34 mW [1.41] (tt and slow from the clean-clone CI run of 2026-12-21, fast from signoff sim after the settling fix) | ilfd |
 | qbuf | MIM-coupled NMOS pair (W 6 L 0.5, one device) biased at 1.0 V with a 5 ns coupling, mirror load, transimpedance inverter, restore inverter, driver | delay 356 ps [448 / 274]; duty 50.5 % [51.4 / 49.7]; 455 µW [394 / 537]; 14.5 fF and 215 kΩ a pin; mean delay shift 2.1° from 0.1 to 0.3 V input | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
@@ -159,10 +159,10 @@ Table 7 sets the budget against what the schematic reads now.
 
 | part | budget | now | run |
 |---|---|---|---|
-| systematic, after the buffers, no mismatch | ≤ 1° | 0.33° [1.25 / 0.92] | ilfd bench, present buffers on the six-bit ring |
+| systematic, after the buffers, no mismatch | ≤ 1° | 1.13° [0.74] (tt [slow]) | ilfd bench, clean-clone CI run of 2026-12-21 |
 | ring, σ of a crossing | ≤ 0.5° | 1.5° rms | five scratch mismatch samples at tt, 2.00 GHz, seven-bit ring |
 | buffer, σ of an edge | ≤ 0.5° (≈ 2.3 mV at the pins) | 1.3° rising, 1.7° falling (10.0 mV) | eight bufdiv mismatch samples at tt |
-| worst of the row | ≤ 4° | 8.3° [7.4 / 8.0] | ilfd_quad, four samples a corner, first-cut ring and buffers |
+| worst of the row | ≤ 4° | 11.3° at slow | ilfd_quad, 20 samples at slow, clean-clone CI run of 2026-12-21 |
 
 The buffer's spread comes from several stages (input pair, mirror and transimpedance inverter
 each about 4 to 8 ps of σ), so a quarter of it needs about 16 times the area in each, and that
