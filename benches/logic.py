@@ -104,10 +104,13 @@ def cocotb_bench(work, only=None):
                      log_file=work / "cocotb_build.log")
     except (Exception, SystemExit) as e:
         raise BenchError(f"cocotb build failed ({e}): {work / 'cocotb_build.log'}") from e
-    # the runner hands the simulator this interpreter's path
-    for p in (str(ROOT), str(TESTS)):
-        if p not in sys.path:
-            sys.path.insert(0, p)
+    # The runner hands the simulator this interpreter's path. The project's root and the
+    # tests go first, whatever PYTHONPATH held, and benches/ not at all: its model.py would
+    # stand for the model package.
+    first = [str(ROOT), str(TESTS)]
+    benches = (ROOT / "benches").resolve()
+    sys.path[:] = first + [p for p in sys.path
+                           if p not in first and Path(p or ".").resolve() != benches]
     try:
         runner.test(hdl_toplevel=TOP, test_module="ctrl_bench", build_dir=build, test_dir=work,
                     results_xml=results, test_filter=only, seed=1, log_file=work / "cocotb_run.log")
