@@ -460,3 +460,13 @@ Fix: the free run is read from 30 ns, and injected points from 50 ns.
 Run: the clean-clone CI run of 2026-12-21 (ilfd at fast: 'the trimmed code 15 did not settle';
 model at slow: code 16 not settled, model at fast: calibration ended band_rail on a lock range
 probed too early), then signoff sim ... ilfd and model at fast and slow after the fix.
+
+## 2026-12-21 logic bench: the planted band-sign fault read as a crash
+Cause: in signoff's fault copy the project's root was already on PYTHONPATH, so the bench
+did not move it ahead of benches/, and the cocotb module's `from model import calibration`
+found benches/model.py instead of the model package.
+Fix: the bench puts the root and tests/logic first and leaves benches/ off the path handed to
+the simulator.
+Run: the clean-clone CI run of 2026-12-21 (fault band_search_sign: 'no cocotb report');
+then benches/logic.py with PYTHONPATH set to the root, clean (failures 0 of 22) and on a
+patched copy (failures 17 of 22).
