@@ -110,7 +110,15 @@ plots; `doc/datasheet.md` has the blocks' own figures.
   writes `doc/lock_transient_tt.png`.
 - `make check` passes the tests: the measurement code's unit tests, then `signoff run` whole
   on each configuration in `signoff/`. CI (`.ci/run`) installs what it uses, runs it and
-  prints `signoff/pending`.
+  prints `signoff/pending`. The clean-clone run of 2026-12-21 took 106 minutes on 8 cores,
+  with other simulations sharing the machine for most of it (design review R15 aims at 30,
+  CI's limit is 120): its 60 mismatch samples, the model at three corners and the
+  transistor loop at tt (32 minutes) are the long parts, and signoff starts each bench's
+  runs in the order of the rows that use them, the locked rows first, so the loop starts
+  after the block benches whatever the configuration's bench order. That run ended
+  SIGNOFF FAIL on four faults of its own benches (settling at fast and in the mismatch
+  samples, the logic bench's path in signoff's fault copy), each mended since and noted in
+  the design failures; the figures below come from it and from the reruns named.
 
 Other targets: `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv
 [CORNER=slow]` (one block bench at one corner), `make logic` (the logic's reset test and
