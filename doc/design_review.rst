@@ -144,7 +144,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - ``.ci/run`` prints its time; the README states it. signoff starts a bench's runs in
        the order of the rows that use them, the locked rows first, so the loop (whose rows
        come late in the locked file) starts after the block benches whatever the
-       configuration's bench order; CI therefore runs over the 30 minutes aimed at.
+       configuration's bench order; CI therefore runs over the 30 minutes aimed at. The
+       clean-clone run of 2026-12-21 took 106 minutes with the machine shared; a second,
+       sharing it with the first, timed out the ilfd bench at signoff's default 30
+       minutes, so the ilfd bench has 60 and the model bench 45: open.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).
