@@ -8,8 +8,9 @@
 *
 * Delay against input amplitude (design review R14): with the pair at W 6 (gm ~0.3 mS) the
 * current ramp at the crossing follows the input less than in the first cut; between 0.10 and
-* 0.30 V single-ended the mean delay moves ~2.2 / 2.3 / 1.6 deg at 667 MHz (tt / slow / fast,
-* scratch runs; the bufdiv bench prints it), the first cut 8.0 / 10 / 5.4 deg. A 6x6 MIM (0.74
+* 0.30 V single-ended the mean delay moves 2.1 / 2.4 / 1.6 deg at 667 MHz and the worse edge
+* 2.7 / 3.0 / 2.9 deg (tt / slow / fast, bufdiv bench), the first cut 8.0 / 10 / 5.4 deg (mean
+* delay). A 6x6 MIM (0.74
 * at the gates) balanced it to within 1 deg but damped the ring (above). In the ring the I and
 * Q crossings' slopes differ by ~3 %, worth ~0.1 deg at this sensitivity.
 *
@@ -23,7 +24,8 @@
 * Bias from local poly resistors (no port): 16 uA reference, 3.5 uA divider for vb.
 .subckt qbuf vdd vss inp inn out
 * coupling: 4x4 um MIM (about 35 fF) against ~26 fF of gate: gain 0.58; the pin loads the
-* ring by ~14 fF (bufdiv bench, qbuf_cin_ff; 9.2 fF in the first cut)
+* ring by 14.5 fF and 215 kOhm at tt (bufdiv bench, qbuf_cin_ff and qbuf_rin_kohm; 9.2 fF in
+* the first cut)
 XCcp inp gp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * vb = 1.8 * 286k / (229k + 286k) = 1.0 V: tail drain ~0.17 V at balance; 3.5 uA
@@ -59,7 +61,7 @@ XRf o1 o2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4
 XMi1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * restore inverter: W 1.5 for matching; pfet 3x the nfet puts its trip above the TIA's,
-* which centres the duty cycle (bufdiv bench: 50.7 % tt, 51.7 % slow, 49.9 % fast)
+* which centres the duty cycle (bufdiv bench: 50.5 % tt, 51.4 % slow, 49.7 % fast)
 XMi2n o3 o2 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMi2p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 * driver: 4/8 um, ~15 fF of gate: fan-out 6.7 into 100 fF, 3.3 from the restore stage; one
