@@ -295,14 +295,16 @@ at 21 kOhm with a 6x6 um MIM (2 ns) the free-running ring stopped at tt, code 16
 (5 ns) at fast, code 8 (the ring held 240 mV there with the first cut, 210 mV now).
 Run: ilfd bench decks at tt, code 35, rerun with each buffer variant (quadrature after the
 buffers 3.0 / 3.9 deg at 1.90 / 2.10 GHz before, 0.2 deg at 2.10 GHz after); then
-`signoff sim signoff/restrobe.toml ilfd --corner tt` and `--corner slow`.
+`signoff sim signoff/restrobe.toml ilfd` at tt, slow and fast: quadrature after the buffers
+0.33 / 1.25 / 0.92 deg, duty error 0.27 / 0.88 / 0.42 %, lock 1.70-2.29 / 1.76-2.24 /
+1.31-2.19 GHz at codes 34 / 51 / 18.
 
 ## 2026-12-20 qbuf: delay moved 33 ps with input amplitude
 Cause: with the pair at W 3 and 0.56 of the pin swing at its gates, the pair's current ramp at
 the crossing followed the input's slope, and so did the transimpedance stage's output and the
 edges after it: the mean delay fell from 367 to 334 ps between 0.10 and 0.30 V single-ended
 (8.0 deg at 667 MHz; 10 deg at slow, 5.4 deg at fast).
-Fix: pair W 6 (gm ~0.3 mS) and mirror W 3: the mean delay moves ~2.2 / 2.3 / 1.6 deg at tt /
+Fix: pair W 6 (gm ~0.3 mS) and mirror W 3: the mean delay moves 2.1 / 2.4 / 1.6 deg at tt /
 slow / fast (bufdiv bench, qbuf_delay_amp_deg). A 6x6 um coupling MIM (0.74 at the gates)
 balanced the mirror's lag against the pair's ramp to within 1 deg, but damped the ring (note
 above), so the 4x4 um MIM stays. In the ring the I and Q crossings' slopes differ by ~3 %
