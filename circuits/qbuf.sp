@@ -19,8 +19,9 @@
 *   pair M1/M2 6/0.5: sqrt(2)*3.356*1.146/sqrt(3) = 3.1 mV
 *   mirror M3/M4 3/0.5: sqrt(2)*5.856/sqrt(1.5) = 6.8 mV, times gm4/gm2 ~0.5 -> 3.4 mV
 *   at the gates 4.6 mV; at the pins (coupling gain 0.58 at 667 MHz) 7.9 mV.
-* Mismatch samples read more, and the inverters after the slicer add as much again (design
-* failures note): about 2 deg of sigma a buffer edge, against R21's 0.5 deg (open).
+* Mismatch samples read more (10.0 mV sigma at the pins, duty-equivalent, eight samples at
+* tt), and the inverters after the slicer add as much again: 1.3 / 1.7 deg of sigma on the
+* rising / falling edge, against R21's 0.5 deg a buffer edge (open; design failures note).
 * Bias from local poly resistors (no port): 16 uA reference, 3.5 uA divider for vb.
 .subckt qbuf vdd vss inp inn out
 * coupling: 4x4 um MIM (about 35 fF) against ~26 fF of gate: gain 0.58; the pin loads the

@@ -322,7 +322,11 @@ input pair 3.7 / 3.8 ps, mirror 4.7 / 3.7 ps, transimpedance inverter and its re
 the pair's area did not lower the total (the first cut read 7.6 / 9.8 ps), and neither did a
 mirror of W 6 or a transimpedance inverter of W 2/4 (15-36 uW more); one of L 0.3 was slower and
 skewed the duty to 44 %.
+The final cell (4x4 um MIM at 5 ns) read over eight samples of the bufdiv bench at tt
+(0.25 V single-ended): rising edge 5.4 ps, falling edge 7.3 ps sigma (1.3 and 1.7 deg), and a
+duty-equivalent input offset of 10.0 mV sigma at the pins (qbuf_offset_mv).
 Fix: none yet. Meeting 0.5 deg needs about a fourth of the sigma in every group above, which
 by the kit's Pelgrom terms is about 16 times the area of each, and in the input pair about
 16 times the pin capacitance.
-Run: scratch mismatch transients of qbuf at tt (seeds 1-12).
+Run: scratch mismatch transients of qbuf at tt (seeds 1-12); `signoff sim` of the bufdiv bench
+with 8 samples at tt through a scratch configuration that adds a sigma row on qbuf_offset_mv.
