@@ -385,14 +385,16 @@ at 21 kOhm with a 6x6 um MIM (2 ns) the free-running ring stopped at tt, code 16
 (5 ns) at fast, code 8 (the ring held 240 mV there with the first cut, 210 mV now).
 Run: ilfd bench decks at tt, code 35, rerun with each buffer variant (quadrature after the
 buffers 3.0 / 3.9 deg at 1.90 / 2.10 GHz before, 0.2 deg at 2.10 GHz after); then
-`signoff sim signoff/restrobe.toml ilfd --corner tt` and `--corner slow`.
+`signoff sim signoff/restrobe.toml ilfd` at tt, slow and fast: quadrature after the buffers
+0.33 / 1.25 / 0.92 deg, duty error 0.27 / 0.88 / 0.42 %, lock 1.70-2.29 / 1.76-2.24 /
+1.31-2.19 GHz at codes 34 / 51 / 18.
 
 ## 2026-12-20 qbuf: delay moved 33 ps with input amplitude
 Cause: with the pair at W 3 and 0.56 of the pin swing at its gates, the pair's current ramp at
 the crossing followed the input's slope, and so did the transimpedance stage's output and the
 edges after it: the mean delay fell from 367 to 334 ps between 0.10 and 0.30 V single-ended
 (8.0 deg at 667 MHz; 10 deg at slow, 5.4 deg at fast).
-Fix: pair W 6 (gm ~0.3 mS) and mirror W 3: the mean delay moves ~2.2 / 2.3 / 1.6 deg at tt /
+Fix: pair W 6 (gm ~0.3 mS) and mirror W 3: the mean delay moves 2.1 / 2.4 / 1.6 deg at tt /
 slow / fast (bufdiv bench, qbuf_delay_amp_deg). A 6x6 um coupling MIM (0.74 at the gates)
 balanced the mirror's lag against the pair's ramp to within 1 deg, but damped the ring (note
 above), so the 4x4 um MIM stays. In the ring the I and Q crossings' slopes differ by ~3 %
@@ -410,6 +412,9 @@ input pair 3.7 / 3.8 ps, mirror 4.7 / 3.7 ps, transimpedance inverter and its re
 the pair's area did not lower the total (the first cut read 7.6 / 9.8 ps), and neither did a
 mirror of W 6 or a transimpedance inverter of W 2/4 (15-36 uW more); one of L 0.3 was slower and
 skewed the duty to 44 %.
+The final cell (4x4 um MIM at 5 ns) read over eight samples of the bufdiv bench at tt
+(0.25 V single-ended): rising edge 5.4 ps, falling edge 7.3 ps sigma (1.3 and 1.7 deg), and a
+duty-equivalent input offset of 10.0 mV sigma at the pins (qbuf_offset_mv).
 Fix: none yet. Meeting 0.5 deg needs about a fourth of the sigma in every group above, which
 by the kit's Pelgrom terms is about 16 times the area of each, and in the input pair about
 16 times the pin capacitance.
@@ -470,3 +475,6 @@ the simulator.
 Run: the clean-clone CI run of 2026-12-21 (fault band_search_sign: 'no cocotb report');
 then benches/logic.py with PYTHONPATH set to the root, clean (failures 0 of 22) and on a
 patched copy (failures 17 of 22).
+
+Run: scratch mismatch transients of qbuf at tt (seeds 1-12); `signoff sim` of the bufdiv bench
+with 8 samples at tt through a scratch configuration that adds a sigma row on qbuf_offset_mv.
