@@ -418,7 +418,8 @@ duty-equivalent input offset of 10.0 mV sigma at the pins (qbuf_offset_mv).
 Fix: none yet. Meeting 0.5 deg needs about a fourth of the sigma in every group above, which
 by the kit's Pelgrom terms is about 16 times the area of each, and in the input pair about
 16 times the pin capacitance.
-Run: scratch mismatch transients of qbuf at tt (seeds 1-12).
+Run: scratch mismatch transients of qbuf at tt (seeds 1-12); `signoff sim` of the bufdiv bench
+with 8 samples at tt through a scratch configuration that adds a sigma row on qbuf_offset_mv.
 
 ## 2026-12-20 logic: the injection proof failed a healthy divider at fast
 Cause: a +-4 code step is +-12.5 % of the tail current at code 16, past the divider's upper
@@ -475,6 +476,3 @@ the simulator.
 Run: the clean-clone CI run of 2026-12-21 (fault band_search_sign: 'no cocotb report');
 then benches/logic.py with PYTHONPATH set to the root, clean (failures 0 of 22) and on a
 patched copy (failures 17 of 22).
-
-Run: scratch mismatch transients of qbuf at tt (seeds 1-12); `signoff sim` of the bufdiv bench
-with 8 samples at tt through a scratch configuration that adds a sigma row on qbuf_offset_mv.
