@@ -98,8 +98,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - Each sample trims its code as the logic does and proves lock before it is measured.
      - ilfd_quad prints per sample its code, free run, detuning, trim probes and lock at
-       each frequency; a sample that does not lock at one of them fails its rows (two slow
-       samples did not lock at 2.05 GHz in the clean-clone CI run of 2026-12-21).
+       each frequency; a sample that does not lock at one of them fails its rows. In the
+       second clean-clone CI run of 2026-12-21 all 40 tt and slow samples locked; at fast,
+       2 did not lock at 2.00 GHz and most stopped in their trim (the ring still settling):
+       open.
    * - R11
      - The ring drifts 0.15 to 0.8 %/°C after trim; a warm-up can slip the divider.
      - medium
@@ -123,7 +125,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Ring and buffers sized for matching from the kit's Pelgrom coefficients to a
        written error budget; matched fingers as separate instances or one wide device.
      - ilfd_quad, 20 samples at tt, slow and fast, injected at 1.95, 2.00 and 2.05 GHz:
-       up to 11.3° and 4.5 % at slow in the clean-clone CI run of 2026-12-21; the ring's
+       up to 10.7° and 3.7 % at tt and 11.3° and 4.5 % at slow in the second clean-clone
+       CI run of 2026-12-21; the ring's
        pairs and loads are now single wide devices, but the ring reads 1.5° rms and a
        buffer edge 1.3 to 1.7° against the 0.5° budget each: open (attempt 1).
    * - R14

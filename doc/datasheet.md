@@ -162,7 +162,7 @@ Table 7 sets the budget against what the schematic reads now.
 | systematic, after the buffers, no mismatch | ≤ 1° | 1.13° [0.74] (tt [slow]) | ilfd bench, clean-clone CI run of 2026-12-21 |
 | ring, σ of a crossing | ≤ 0.5° | 1.5° rms | five scratch mismatch samples at tt, 2.00 GHz, seven-bit ring |
 | buffer, σ of an edge | ≤ 0.5° (≈ 2.3 mV at the pins) | 1.3° rising, 1.7° falling (10.0 mV) | eight bufdiv mismatch samples at tt |
-| worst of the row | ≤ 4° | 11.3° at slow | ilfd_quad, 20 samples at slow, clean-clone CI run of 2026-12-21 |
+| worst of the row | ≤ 4° | 10.7° at tt, 11.3° at slow | ilfd_quad, 20 samples a corner, second clean-clone CI run of 2026-12-21 (fast without a figure: its samples stopped in the trim) |
 
 The buffer's spread comes from several stages (input pair, mirror and transimpedance inverter
 each about 4 to 8 ps of σ), so a quarter of it needs about 16 times the area in each, and that
