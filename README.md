@@ -93,7 +93,8 @@ the rest: divider lock 1.6125–2.2125 GHz at tt and 1.8375–2.2375 GHz at slow
 after the fix, `signoff sim signoff/restrobe.toml ilfd --corner fast` held lock at 1.90,
 1.95, 2.00, 2.05 and 2.10 GHz at code 15 (its edge search was stopped before it ended); model
 at tt bandwidth 4.152 MHz, peaking 0.70 dB, lock 9.064 µs. The ilfd_quad figures are in
-`signoff/pending` (the tt samples of that run stopped in their trim, mended since).
+`signoff/pending`, from a second clean-clone run after the fix (its tt and slow samples all
+locked; most fast samples still stopped in their trim, the ring settling for longer there).
 
 In that run `lock` at slow and fast comes from the two-run form's settling run (behavioural
 oscillator and dividers fitted at the corner, bias, PFD, pump and filter on transistors;
