@@ -123,7 +123,7 @@ model bench's figures from the runs named under it.
 | peaking, worst, dB | 0.70 | 0.75 | 0.81 |
 | K_vco at the lock points, MHz/V | 69.6, 43.1 | 76.2, 46.4 | 56.0, 54.6 |
 | pump gain near lock, µA | 240 | 210 | 281 |
-| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 2.35 | — | — |
+| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 2.35 (1.86 in the second CI run) | — | — |
 | reset to lock, µs | 9.06 | no lock (band_rail) | no lock (band_rail) |
 
 Runs: tt from the model bench in the clean-clone CI run of 2026-12-21; slow and fast from
