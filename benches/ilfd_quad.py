@@ -31,22 +31,26 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
 # each side of the target, then bisects.
 CORNER_CODE = {"tt": 29, "slow": 47, "fast": 16}
 MAX_PROBES = 2 * CODE_BITS + 2
-T_SETTLE_FREE = 35e-9     # start-up after the kick: seven times the buffers' 5 ns input coupling
-FREE_CYCLES = 20          # free-run cycles measured
-T_FREE_STOP = 75e-9       # 22 cycles fit down to 550 MHz
-KICK_A = 100e-6           # start-up kick: ~7 fC, ~0.1 V on a ring node
-KICK_S = 50e-12
+T_SETTLE_FREE = 30e-9     # after a kick of the running swing (fast: a sample's ring still
+                          # rose 0.4 % over the next 20 ns; the chip's ring, running through
+                          # its trim, sees only one code's step)
+FREE_CYCLES = 10          # free-run cycles measured
+T_FREE_STOP = 52e-9       # 12 cycles fit down to 550 MHz
+KICK_A = 400e-6           # start-up kick: 20 fC, about the ring's running swing (a 5 fC kick
+KICK_S = 50e-12           # left the fast ring's swing still growing at 35 ns)
 REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
 
 # ---- injection: one run, the tank's frequency stepped with a continuous phase
 # 2.05 GHz first: it sits nearest the trimmed free run (2.13 GHz / 3), so the ring pulls in
 # soonest from its start; then two steps of 2.5 % down.
 INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
-T_SETTLE = 100e-9         # start-up and pull-in before the first window (fast: the
-                          # phase still moves 0.6 deg at 30 ns; tt, a sample 9 % below its
-                          # free run still pulled in at 40 ns)
-T_SETTLE_STEP = 16e-9     # re-lock after each step (fast: ratio 5e-5 off at 12 ns)
+T_SETTLE = 60e-9          # start-up and pull-in before the first window (tt, a sample 9 %
+                          # below its free run still pulled in at 40 ns)
+T_SETTLE_STEP = 30e-9     # re-lock after each step (fast: the lock's ringing, ~6 ns a
+                          # period, still moved edges 0.5 deg 30 ns after a step)
 N_MEAS = 10               # output cycles measured at each frequency
+INJ_STEPS_PER_CYCLE = 25  # of the highest injection: 19.5 ps reads a tt sample's gaps within
+                          # 0.03 deg of 9.8 ps
 
 COLS = ["i", "ib", "q", "qb", "out_i", "out_ib", "out_q", "out_qb", "ph"]
 PROBE_LINE = re.compile(r"^trim probe (\S+) (\S+)\s*$")
@@ -147,7 +151,7 @@ def control(hint, vdd, target, segs, tag="ilfd_quad"):
     set_bits = "\n".join(f"  let bit = {vdd} * (floor(code / {1 << k}) - 2 * floor(code / "
                          f"{2 << k}))\n  alter vc{k} dc = $&bit" for k in range(CODE_BITS))
     tmax_free = 1.0 / (STEPS_PER_CYCLE * F_CENTRE / 3.0)
-    tmax_inj = 1.0 / (STEPS_PER_CYCLE * max(s["f"] for s in segs))
+    tmax_inj = 1.0 / (INJ_STEPS_PER_CYCLE * max(s["f"] for s in segs))
     tstop = segs[-1]["t_end"]
     saved = " ".join(f"v({c})" for c in COLS)
     return f""".control
@@ -345,16 +349,27 @@ def split_runs(data):
     return np.split(data, starts)
 
 
+def deck_cycles(t, d, t_from=T_SETTLE_FREE, n=FREE_CYCLES):
+    """The deck's reading: n cycles from the first rising zero crossing after t_from."""
+    e = wave.crossings(t[t >= t_from], d[t >= t_from], 0.0, "rise")
+    if e.size < n + 1:
+        raise wave.MeasureError(f"{e.size} rising crossings after {t_from * 1e9:.0f} ns, "
+                                f"{n + 1} needed")
+    return n / (e[n] - e[0])
+
+
 def check_probes(runs, probes, tol=REMEASURE_TOL):
-    """Each probe's waveform (time, i, time, ib) read again: settled, and at the frequency the
-    deck's meas gave it. Returns the frequencies read from the waveforms."""
+    """Each probe's waveform (time, i, time, ib) read again: settled over the rest of the
+    run, and at the frequency the deck's meas gave its cycles. Returns the frequencies read
+    from the waveforms."""
     if len(runs) != len(probes):
         raise wave.MeasureError(f"{len(runs)} free-run waveforms for {len(probes)} probes")
     out = []
     for run, (code, f_deck) in zip(runs, probes):
         if run.ndim != 2 or run.shape[1] != 4 or not np.all(run[:, 0] == run[:, 2]):
             raise spice.SimError(f"code {code}: free-run waveform of shape {run.shape}")
-        f = ilfd.settled_frequency(run[:, 0], run[:, 1] - run[:, 3], T_SETTLE_FREE)
+        ilfd.settled_frequency(run[:, 0], run[:, 1] - run[:, 3], T_SETTLE_FREE)
+        f = deck_cycles(run[:, 0], run[:, 1] - run[:, 3])
         if abs(f / f_deck - 1.0) > tol:
             raise wave.MeasureError(f"code {code}: meas gave {f_deck / 1e6:.3f} MHz, the "
                                     f"waveform {f / 1e6:.3f} MHz")

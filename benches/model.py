@@ -66,9 +66,12 @@ T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle i
 PUMP_STEP = 20e-12            # the PFD's edges are breakpoints; 375 steps a reference cycle
 F_GRID = np.logspace(3, 10, 561)  # 80 points a decade, past the VCO
 NOISE_POINTS = 8
-KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 24, 20e-15, 3.309e-9
-KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 24, 1e-15, 4.617e-9
+KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 20, 20e-15, 3.309e-9
+KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 20, 1e-15, 4.617e-9
 KICK_WIDTH = 10e-12
+# kick runs' steps: the sensitivity's rms at tt moved 1.1 % (VCO, 5 ps against 2.5 ps) and
+# 0.7 % (ring, 10 ps against 5 ps)
+ISF_STEP_VCO, ISF_STEP_RING = 5e-12, 10e-12
 START_PHASES = (0.0, 90.0, 180.0, 270.0)
 NOISY_OFF = "noisy=0"
 
@@ -400,7 +403,8 @@ def vco_noise(vdd, band, v_lock, ring_code):
             + kick_source("la", T_SET, KICK_VCO_GAP, KICKS_VCO, KICK_VCO_Q) + "\n"
             + f".ic v(la)={0.35 * vdd + 0.1:.3f} v(lb)={0.35 * vdd - 0.1:.3f}\n"
             + ".option method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
-            + f"tran 2.5p {t_end:.4e} 0 2.5p\nwrdata vco_isf.dat v(la) v(lb)\n.endc\n.end\n")
+            + f"tran {ISF_STEP_VCO:.3g} {t_end:.4e} 0 {ISF_STEP_VCO:.3g}\n"
+            + "wrdata vco_isf.dat v(la) v(lb)\n.endc\n.end\n")
     _, (d,) = spice.run("vco_isf", deck, ["vco_isf.dat"])
     t, la, lb = d[:, 0], d[:, 1], d[:, 2]
     kicks = T_SET + np.arange(KICKS_VCO) * KICK_VCO_GAP
@@ -439,7 +443,8 @@ def ring_noise(vdd, code):
     deck = ilfd.deck(code, vdd, None, "ring_isf")
     deck = deck.replace(".ic v(i)", kick_source("i", t0, KICK_RING_GAP, KICKS_RING, KICK_RING_Q)
                         + "\n.ic v(i)")
-    deck = "\n".join(ln if not ln.startswith("tran ") else f"tran 5p {t_end:.4e} 0 5p"
+    deck = "\n".join(ln if not ln.startswith("tran ") else
+                     f"tran {ISF_STEP_RING:.3g} {t_end:.4e} 0 {ISF_STEP_RING:.3g}"
                      for ln in deck.splitlines()) + "\n"
     _, (d,) = spice.run("ring_isf", deck, ["ring_isf.txt"])
     w = ilfd.columns(d, "ring_isf.txt")

@@ -358,3 +358,15 @@ def test_deck_search_probe_counts(tmp_path):
     for hint, most in ((lo + 1, 2), (lo - 3, 4), (lo + 3, 4), (0, iq.MAX_PROBES)):
         probes, _ = iq.parse_trim(run_control(tmp_path, hint, TARGET)[0])
         assert len(probes) <= most, (hint, probes)
+
+
+def test_deck_cycles_reads_the_decks_ten_cycles():
+    t = np.arange(0.0, 60e-9, 5e-12)
+    f1, f2 = 700e6, 770e6
+    t_knee = iq.T_SETTLE_FREE + 11 / f1                  # 10 % faster after 11 cycles
+    ph = np.where(t < t_knee, f1 * t, f1 * t_knee + f2 * (t - t_knee))
+    d = np.sin(2 * np.pi * ph)
+    assert iq.deck_cycles(t, d) == pytest.approx(f1, rel=1e-4)
+    assert iq.deck_cycles(t, d, n=20) > 1.04 * f1
+    with pytest.raises(wave.MeasureError):                # too few cycles after t_from
+        iq.deck_cycles(t[t < iq.T_SETTLE_FREE + 5e-9], d[t < iq.T_SETTLE_FREE + 5e-9])
