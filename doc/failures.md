@@ -476,3 +476,14 @@ the simulator.
 Run: the clean-clone CI run of 2026-12-21 (fault band_search_sign: 'no cocotb report');
 then benches/logic.py with PYTHONPATH set to the root, clean (failures 0 of 22) and on a
 patched copy (failures 17 of 22).
+
+## 2026-12-21 ilfd_quad: no figure at fast
+Cause: a 5 fC start-up kick left the fast ring's swing still growing 35 ns later, so most
+samples stopped in their trim; and 16 ns after each 2.5 % step of the injection the lock's
+ringing (about 6 ns a period, 0.5 deg of the ring's cycle) still moved the edges, so ten
+cycles read a ratio 2e-4 off and a sample locked at 2.05 GHz read as unlocked at 2.00 GHz.
+Fix: a 20 fC kick, about the ring's running swing; the deck's ten free-run cycles read from
+30 ns and compared with the waveform over the same cycles; 30 ns of re-lock after each step.
+Run: the second clean-clone CI run of 2026-12-21 (fast: 11 of 13 samples stopped in the trim,
+2 unlocked at 2.00 GHz); signoff sim signoff/restrobe.toml ilfd_quad --corner fast --samples 2
+after the fix (both locked at 2.05, 2.00 and 1.95 GHz: 2.97 and 5.85 deg, 0.96 and 2.55 %).
