@@ -6,6 +6,7 @@
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make plots         tuning curves, lock transient and phase noise PNGs from the last tt runs
 #   make crossings     block benches at the corner crossings (outside CI): doc/crossings.md
+#   make crossings-drift  the divider trimmed at one end of temp and vdd, run at the other (R11)
 #   make ring-load     divider at slow, ring nodes loaded to 0.8 and 0.45 of its speed (R20)
 
 CORNER ?= tt
@@ -15,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd ilfd_quad model pump bias bufdiv plots logic crossings ring-load
+.PHONY: tables loop check test signoff vco ilfd ilfd_quad model pump bias bufdiv plots logic crossings crossings-drift ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -50,6 +51,9 @@ plots:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+crossings-drift:
+	$(PYTHON) benches/crossings.py --drift
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,11 +6,17 @@ crossing corner of that configuration, one at a time, reads the figures the benc
 build/crossings/values.csv (a rerun replaces only its own bench and corner).  Then writes
 the table between '<!-- crossings -->' and '<!-- /crossings -->' in doc/crossings.md.
 
+The drift case of design review R11 (--drift): the ilfd bench trims at one end of the
+temperature and supply range, and the ring keeps that code at the other end
+(RESTROBE_ILFD_CODE), both ways round; its own table between '<!-- drift -->' and
+'<!-- /drift -->'.
+
 Usage: python3 benches/crossings.py [--bench bias,pump] [--corner ss_cold] [--table-only]
-                                   [--config FILE: a copy with other bench commands]
+                                   [--drift] [--config FILE: a copy with other bench commands]
 """
 import argparse
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -24,6 +30,8 @@ CONFIG = "benches/crossings/crossings.toml"
 VALUES = ROOT / "build" / "crossings" / "values.csv"
 DOC = ROOT / "doc" / "crossings.md"
 BEGIN, END = "<!-- crossings -->", "<!-- /crossings -->"
+DRIFT_BEGIN, DRIFT_END = "<!-- drift -->", "<!-- /drift -->"
+DRIFT = (("tt_cold_high", "tt_hot_low"), ("tt_hot_low", "tt_cold_high"))   # (trim, run)
 FIELDS = ["bench", "corner", "status", "minutes", "date", "figures", "note"]
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -61,11 +69,12 @@ def config(path=CONFIG):
     return data, corners, benches
 
 
-def run_one(bench, corner, path=CONFIG, name="crossings"):
+def run_one(bench, corner, path=CONFIG, name="crossings", env=None):
     """One signoff sim; returns a record for values.csv (status ok or failed)."""
     t0 = time.monotonic()
     proc = subprocess.run(["signoff", "sim", path, bench, "--corner", corner], cwd=ROOT,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          env=None if env is None else os.environ | env)
     minutes = (time.monotonic() - t0) / 60
     rec = {"bench": bench, "corner": corner, "minutes": f"{minutes:.1f}",
            "date": date.today().isoformat(), "figures": "", "note": ""}
@@ -115,13 +124,43 @@ def table(records, corners, benches):
     return lines
 
 
-def write_doc(lines):
+def drift_key(trim_corner, run_corner):
+    return f"{trim_corner} > {run_corner}"
+
+
+def drift_table(records):
+    """Markdown table of the drift case: the code trimmed at one condition, run at the other."""
+    by = {(r["bench"], r["corner"]): r for r in records}
+    lines = ["| trimmed at | run at | status | minutes | figures (schematic) |",
+             "|---|---|---|---|---|"]
+    for trim_c, run_c in DRIFT:
+        for bench, corner in (("ilfd", trim_c), ("ilfd_drift", drift_key(trim_c, run_c))):
+            r = by.get((bench, corner))
+            shown = run_c if bench == "ilfd_drift" else trim_c
+            if r is None:
+                lines.append(f"| {trim_c} | {shown} | not run | | |")
+                continue
+            text = r["figures"] if r["status"] == "ok" else (r["note"] or "no figures")
+            lines.append(f"| {trim_c} | {shown} | {r['status']} ({r['date']}) | {r['minutes']} | {text} |")
+    return lines
+
+
+def trimmed_code(rec):
+    """The code a trim record printed; a record without one is no trim."""
+    for part in rec["figures"].split("; "):
+        name, _, value = part.partition(" = ")
+        if name == "code":
+            return int(float(value))
+    raise CrossingError(f"the ilfd run at {rec['corner']} printed no code: {rec['note'] or 'no figures'}")
+
+
+def write_doc(lines, begin=BEGIN, end=END):
     doc = DOC.read_text()
-    if BEGIN not in doc or END not in doc:
-        raise SystemExit(f"crossings: markers {BEGIN} {END} not found in {DOC}")
-    head, rest = doc.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    DOC.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    if begin not in doc or end not in doc:
+        raise SystemExit(f"crossings: markers {begin} {end} not found in {DOC}")
+    head, rest = doc.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    DOC.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
 
 
 def main():
@@ -129,12 +168,17 @@ def main():
     ap.add_argument("--bench", default="")
     ap.add_argument("--corner", default="")
     ap.add_argument("--table-only", action="store_true")
+    ap.add_argument("--drift", action="store_true")
     ap.add_argument("--config", default=CONFIG)
     args = ap.parse_args()
     data, corners, benches = config(args.config)
     name = data.get("name", Path(args.config).stem)
     pick_b = [b for b in args.bench.split(",") if b] or benches
-    pick_c = [c for c in args.corner.split(",") if c] or corners
+    drift_corners = {c for pair in DRIFT for c in pair}
+    if missing := drift_corners - set(corners):
+        raise SystemExit(f"crossings: {args.config} lacks the drift corners {sorted(missing)}")
+    crossing_corners = [c for c in corners if c not in drift_corners]
+    pick_c = [c for c in args.corner.split(",") if c] or crossing_corners
     for x in pick_b:
         if x not in benches:
             raise SystemExit(f"crossings: no bench {x} in {CONFIG}")
@@ -143,6 +187,27 @@ def main():
             raise SystemExit(f"crossings: no corner {x} in {CONFIG}")
     records = load()
     failed = 0
+    if args.drift and not args.table_only:
+        for trim_c, run_c in DRIFT:
+            rec = run_one("ilfd", trim_c, args.config, name)
+            records = [r for r in records if (r["bench"], r["corner"]) != ("ilfd", trim_c)] + [rec]
+            save(records)
+            print(f"ilfd {trim_c}: {rec['status']}: {rec['figures'] or rec['note']}", flush=True)
+            key = drift_key(trim_c, run_c)
+            try:
+                code = trimmed_code(rec)
+            except CrossingError as exc:
+                run = {"bench": "ilfd_drift", "corner": key, "status": "failed", "minutes": "",
+                       "date": date.today().isoformat(), "figures": "", "note": str(exc)}
+            else:
+                run = run_one("ilfd", run_c, args.config, name, {"RESTROBE_ILFD_CODE": str(code)})
+                run.update(bench="ilfd_drift", corner=key)
+            records = [r for r in records if (r["bench"], r["corner"]) != ("ilfd_drift", key)] + [run]
+            save(records)
+            print(f"ilfd {key}: {run['status']}: {run['figures'] or run['note']}", flush=True)
+            failed += (rec["status"] != "ok") + (run["status"] != "ok")
+        write_doc(drift_table(records), DRIFT_BEGIN, DRIFT_END)
+        return 1 if failed else 0
     if not args.table_only:
         for b in pick_b:
             for c in pick_c:
@@ -152,7 +217,8 @@ def main():
                 print(f"{b} {c}: {rec['status']}, {rec['minutes']} min: {rec['figures'] or rec['note']}",
                       flush=True)
                 failed += rec["status"] != "ok"
-    write_doc(table(records, corners, benches))
+    write_doc(table(records, crossing_corners, benches))
+    write_doc(drift_table(records), DRIFT_BEGIN, DRIFT_END)
     return 1 if failed else 0
 
 

@@ -106,6 +106,9 @@ LOAD_STEPS = 6            # secant steps at most
 C_NODE_EST = 150e-15      # a ring node's own capacitance, for the first guess
 C_LOAD = 0.0              # added capacitance per ring node (set by main for that run)
 WORKERS = 2               # ngspice processes at once (one thread each)
+# Recorded run outside CI (design review R11, `make crossings`' drift case): with
+# RESTROBE_ILFD_CODE set, the ring keeps the code trimmed at another condition.
+PRESET_CODE = os.environ.get("RESTROBE_ILFD_CODE")
 
 CSV_FIELDS = ["f_inj_ghz", "locked", "ratio", "phase_spread_deg", "quad_deg", "quad_buf_deg",
               "duty_err_pct"]
@@ -341,6 +344,17 @@ def free_run(code, vdd, unsettled=None):
     return window_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE, unsettled, code)
 
 
+def preset_code(text, bits=CODE_BITS):
+    """RESTROBE_ILFD_CODE as a ring code; anything but a whole number in range fails."""
+    try:
+        code = int(text.strip())
+    except (AttributeError, ValueError):
+        raise wave.MeasureError(f"RESTROBE_ILFD_CODE={text!r} is not a whole number") from None
+    if not 0 <= code < (1 << bits):
+        raise wave.MeasureError(f"RESTROBE_ILFD_CODE={code} is outside 0..{(1 << bits) - 1}")
+    return code
+
+
 def trim(vdd, target, measure=None):
     """The logic's trim. A trial code whose ring is still settling (at the lowest codes the
     buffers' input coupling damps it) is judged by its window's mean frequency, as the
@@ -461,7 +475,13 @@ def main():
         spice.figure("ring_speed", f1 / f0, "{:.3f}")
         spice.figure("schematic_code", code0, "{:d}")
 
-    code, f_free, seen = trim(vdd, F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET))
+    if PRESET_CODE is None:
+        code, f_free, seen = trim(vdd, F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET))
+    else:
+        code = preset_code(PRESET_CODE)
+        f_free = free_run(code, vdd, set())
+        seen = {code: f_free}
+        print(f"trim: none, code {code} kept from another condition", file=sys.stderr)
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
           file=sys.stderr)
 

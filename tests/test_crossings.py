@@ -39,3 +39,18 @@ def test_table_orders_and_marks_missing_and_failed():
     assert body[1].startswith("| bias | ff_hot | ok") and "icp_r1_v = 3.4" in body[1]
     assert body[2].startswith("| pump | ss_cold | failed") and "ngspice failed" in body[2]
     assert body[3].startswith("| pump | ff_hot | not run")
+
+
+def test_trimmed_code_and_drift_table():
+    trim = {"bench": "ilfd", "corner": "tt_cold_high", "status": "ok", "minutes": "12.0",
+            "date": "2026-12-21", "figures": "code = 31; lock_low_ghz = 1.7", "note": ""}
+    assert crossings.trimmed_code(trim) == 31
+    with pytest.raises(crossings.CrossingError):
+        crossings.trimmed_code(dict(trim, figures="", note="the divider does not lock"))
+    run = dict(trim, bench="ilfd_drift", corner=crossings.drift_key("tt_cold_high", "tt_hot_low"),
+               figures="code = 31; lock_low_ghz = 1.95")
+    lines = crossings.drift_table([trim, run])
+    assert lines[2].startswith("| tt_cold_high | tt_cold_high | ok")
+    assert lines[3].startswith("| tt_cold_high | tt_hot_low | ok") and "1.95" in lines[3]
+    assert lines[4].startswith("| tt_hot_low | tt_hot_low | not run")
+    assert len(lines) == 6

@@ -293,3 +293,12 @@ def test_trim_judges_unsettled_trials_but_refuses_an_unsettled_final_code():
     assert code == 20 and f == pytest.approx(700e6)
     with pytest.raises(wave.MeasureError, match="did not settle"):
         ilfd.trim(1.8, 700e6, measure_with({20}))
+
+
+def test_preset_code_reads_a_code_and_refuses_others():
+    assert ilfd.preset_code("37") == 37
+    assert ilfd.preset_code(" 0\n") == 0
+    assert ilfd.preset_code("127") == 127
+    for bad in ("128", "-1", "3.5", "", "x7", None):
+        with pytest.raises(wave.MeasureError):
+            ilfd.preset_code(bad)
