@@ -207,7 +207,7 @@ Xb vddb 0 en icp iring ivco vmid bias
 Vicp icp icpl 0
 Xdi icpl icpl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Viring iring iringl 0
-Xdr iringl iringl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdr iringl iringl 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vivco ivcol ivco 0
 Xdv ivcol ivcol vddl vddl sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * the filter, preset low; vcp driven and vctrl held for the reading of R1

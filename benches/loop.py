@@ -312,7 +312,7 @@ Xosc vdd 0 vctrl fb osc_div f0={fit['f_lock']:.6e} kv={fit['kvco']:.6e} v0={fit[
 + cv={fit['c_port']:.4e} th0={th0:.6f} tg={t_gate:.6e}
 * the bias block's other outputs into the diodes of the VCO and the ring
 XMiv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cw_fb fb 0 5f
 .ic v(vcp)={v_init:.5f} v(vctrl)={v_init:.5f} v(xlpf.nc1)={v_init:.5f} v(xpfd.rstb)=0
 .options method=trap

@@ -255,7 +255,7 @@ Vdd vdd 0 {vdd}
 Vdrx vdrx 0 {vdd}
 Xbias vdd 0 vdd icp iring ivco vmid bias
 XMiv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cvmid vmid 0 1p
 Xcp vdd 0 up upb dn dnb icp vcpo cp
 """

@@ -208,7 +208,7 @@ def common(vdd, vco_on=True, band=BAND):
              "Xcoil la lb ct 0 coil",
              f"Cdp outp 0 {C_DIV:g}          $ divider injection input (estimate, contract bound)",
              f"Cdn outn 0 {C_DIV:g}",
-             "XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+             "XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"
              "   $ the divider's bias diode",
              "Ven en_s 0 {vdd}", "Ren en_s en 1k",
              f"Venv env_s 0 {'{vdd}' if vco_on else 0}", "Renv env_s en_v 1k",
@@ -269,7 +269,7 @@ def dc_deck(vdd, outs):
              "Vdda vdda 0 {vdd}", "Vddc vddc 0 {vdd}",
              "Xbias vdda 0 en icp iring ivco vmid bias",
              "Ven en_s 0 {vdd}", "Ren en_s en 1k",
-             "XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
              "XMiv ivco ivco vdda vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58",
              "Cvmid vmid 0 1p",
              "Xcp vddc 0 up upb dn dnb icp vcp cp",
