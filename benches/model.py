@@ -66,8 +66,8 @@ T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle i
 PUMP_STEP = 20e-12            # the PFD's edges are breakpoints; 375 steps a reference cycle
 F_GRID = np.logspace(3, 10, 561)  # 80 points a decade, past the VCO
 NOISE_POINTS = 8
-KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 20, 20e-15, 3.309e-9
-KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 20, 1e-15, 4.617e-9
+KICKS_VCO, KICK_VCO_Q, KICK_VCO_GAP = 24, 20e-15, 3.309e-9
+KICKS_RING, KICK_RING_Q, KICK_RING_GAP = 24, 1e-15, 4.617e-9
 KICK_WIDTH = 10e-12
 # kick runs' steps: the sensitivity's rms at tt moved 1.1 % (VCO, 5 ps against 2.5 ps) and
 # 0.7 % (ring, 10 ps against 5 ps)
