@@ -23,6 +23,7 @@ W_PROOF = 16
 RING_FLOOR = 16             # ring tail units at code 0
 PROOF_TOL = 12
 BAND_TOL = 40
+FREE_MARGIN = 5             # of 64: a band count this near the trimmed free run is a free run
 T_ALIGN = 4
 T_SETTLE = 30
 W_LOCK = 14
@@ -158,7 +159,7 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     def trim_trial(code, bit):
         run.code = code
         count, _ = run.measure(W_TRIM)
-        return 1024 * count - aim, W_TRIM
+        return 1024 * count - aim, count
 
     code, keep, reject = _sar(7, trim_trial, lambda e: e <= 0)
     run.code = code
@@ -166,9 +167,9 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     if keep is None or reject is None:
         return result("trim_rail")
     if abs(reject[0]) < abs(keep[0]):
-        code, error = code + 1, reject[0]
+        code, (error, free_count) = code + 1, reject
     else:
-        error = keep[0]
+        error, free_count = keep
     run.code = code
     if code in (0, RING_TOP):
         return result("trim_rail")
@@ -181,33 +182,63 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     run.advance(T_VCO)
 
     def band_count(band, window):
+        """(error against 15 f_ref in W_FINE counts, at the free run)"""
         run.band = band
         count, _ = run.measure(window)
-        return count * (W_FINE // window) - RATIO * W_FINE
+        fine = count * (W_FINE // window)
+        free = 64 * W_TRIM * fine >= (64 - FREE_MARGIN) * W_FINE * free_count
+        return fine - RATIO * W_FINE, free
 
-    def band_trial(band, bit):
-        window = W_COARSE if bit >= 2 else W_FINE
-        return band_count(band, window), window
+    # SAR on the bank; a count at the free run reads as fast beside the last locked count's
+    # opposite, else as fast in the first pass and slow in the second. Bands 8 and 12 both
+    # at the free run start the second pass on bands 0-7, band 8 (a free run) the bound above;
+    # a second pass of free runs alone leaves band 12 as fast and searches 13-15.
+    def band_sar(band, bit, keep, reject, second):
+        last_locked = None
+        while bit >= 0:
+            trial = band | (1 << bit)
+            window = W_COARSE if bit >= 2 else W_FINE
+            error, free = band_count(trial, window)
+            if free and last_locked is None and not second and bit == 2:
+                band, keep, reject, second = 0, None, (0, W_FINE, True), True
+                continue
+            if free:
+                up = (not last_locked) if last_locked is not None else not second
+            else:
+                up = last_locked = error >= 0
+            if up:
+                band, keep = trial, (error, window, free)
+            else:
+                reject = (error, window, free)
+            bit -= 1
+        return band, keep, reject, second and last_locked is None
 
-    band, keep, reject = _sar(4, band_trial, lambda e: e >= 0)
+    band, keep, reject, again = band_sar(0, 3, None, None, False)
     run.band = band
     run.advance(1)
+    if again:
+        band, keep, reject, _ = band_sar(12, 1, (0, W_FINE, True), None, False)
+        run.band = band
+        run.advance(1)
     if keep is None or reject is None:
         return result("band_rail")
     if keep[1] != W_FINE:
-        keep = (band_count(band, W_FINE), W_FINE)
+        error, free = band_count(band, W_FINE)
+        keep = (error, W_FINE, free)
     elif reject[1] != W_FINE:
-        reject = (band_count(band + 1, W_FINE), W_FINE)
+        error, free = band_count(band + 1, W_FINE)
+        reject = (error, W_FINE, free)
         run.band = band
     run.advance(1)
-    if abs(reject[0]) < abs(keep[0]):
-        band, error, other = band + 1, reject[0], band
-    else:
+    # a bound at the free run is never the nearest
+    if reject[2] or (not keep[2] and abs(reject[0]) >= abs(keep[0])):
         error, other = keep[0], band + 1
+    else:
+        band, error, other = band + 1, reject[0], band
     run.band = band
     if band in (0, BAND_TOP):
         return result("band_rail")
-    if abs(error) > BAND_TOL:
+    if (keep[2] and reject[2]) or abs(error) > BAND_TOL:
         return result("tolerance")
 
     # ---- injection proof: the ring code moved either way must not move the count

@@ -16,6 +16,7 @@ module cal_seq #(
   parameter int RING_FLOOR = 16,
   parameter int PROOF_TOL  = 12,
   parameter int BAND_TOL   = 40,
+  parameter int FREE_MARGIN = 5,
   parameter int T_ALIGN    = 4,
   parameter int T_SETTLE   = 30,
   parameter int W_LOCK     = 14,
@@ -95,6 +96,8 @@ module cal_seq #(
   logic [2:0] bit_idx;
   logic       have_keep, have_rej, keep_coarse, rej_coarse;
   logic       remeasure_rej, proof_up, window_bad, lks_seen, reacquire;
+  logic       keep_free, rej_free, have_lock, lock_keep, second;
+  logic [12:0] trim_cnt_keep, trim_cnt_rej, free_cnt;
   logic [6:0] ring_base;
   logic [3:0] band_cal, band_alt, band_prev;
   logic [2:0] windows;
@@ -119,6 +122,20 @@ module cal_seq #(
                     - 16'(BAND_AIM);
   assign proof_err = $signed(16'(PROOF_GAIN) * {3'b000, meas_count}) - 16'(BAND_AIM) - band_fin;
   assign lock_err  = $signed({3'b000, meas_count}) - 16'(LOCK_AIM);
+
+  // ---- a band count at the trimmed free run: the ring may not follow the oscillator ----
+  // Unlocked, the injected ring ran 0.93-1.0 x its trimmed free run in the ilfd bench, above
+  // the target (free run / 1.11) whichever side the oscillator missed it on; a count within
+  // FREE_MARGIN / 64 of the free run says nothing of the band's side. Such a count reads as
+  // fast beside the last locked count's opposite, else as fast in the first pass and slow in
+  // the second.
+  logic [13:0] band_cnt;
+  logic        band_free, band_up;
+
+  assign band_cnt  = coarse ? {meas_count, 1'b0} : {1'b0, meas_count};
+  assign band_free = 26'(64 * W_TRIM) * 26'(band_cnt) >=
+                     26'((64 - FREE_MARGIN) * W_FINE) * 26'(free_cnt);
+  assign band_up   = band_free ? (have_lock ? !lock_keep : !second) : (band_err >= 0);
 
   function automatic logic [24:0] mag25(input logic signed [24:0] v);
     return v < 0 ? -v : v;
@@ -150,7 +167,8 @@ module cal_seq #(
   assign trim_next  = mag25(trim_rej) < mag25(trim_keep);
   assign trim_final = trim_next ? ring_code + 1'b1 : ring_code;
   assign trim_fin   = trim_next ? trim_rej : trim_keep;
-  assign band_next  = mag16(band_rej) < mag16(band_keep);
+  // a bound at the free run is never the nearest
+  assign band_next  = rej_free ? 1'b0 : keep_free ? 1'b1 : mag16(band_rej) < mag16(band_keep);
   assign band_final = band_next ? band + 1'b1 : band;
 
   // A failed attempt steps the band toward the count's sign. With no sign, or a sign that
@@ -189,6 +207,14 @@ module cal_seq #(
       keep_coarse  <= 1'b0;
       rej_coarse   <= 1'b0;
       remeasure_rej <= 1'b0;
+      keep_free    <= 1'b0;
+      rej_free     <= 1'b0;
+      have_lock    <= 1'b0;
+      lock_keep    <= 1'b0;
+      second       <= 1'b0;
+      trim_cnt_keep <= '0;
+      trim_cnt_rej <= '0;
+      free_cnt     <= '1;
       proof_up     <= 1'b0;
       trim_keep    <= '0;
       trim_rej     <= '0;
@@ -256,7 +282,8 @@ module cal_seq #(
           BIAS:
             if (dwell == 10'(T_BIAS - 1)) begin
               if (ring_ovr) begin
-                state <= VCO_START;
+                state    <= VCO_START;
+                free_cnt <= '1;
               end else begin
                 state     <= TRIM;
                 bit_idx   <= 3'd6;
@@ -274,11 +301,13 @@ module cal_seq #(
           TRIM:
             if (mphase == M_RUN && meas_done) begin
               if (trim_err <= 0) begin
-                trim_keep <= trim_err;
-                have_keep <= 1'b1;
+                trim_keep     <= trim_err;
+                trim_cnt_keep <= meas_count;
+                have_keep     <= 1'b1;
               end else begin
-                trim_rej  <= trim_err;
-                have_rej  <= 1'b1;
+                trim_rej      <= trim_err;
+                trim_cnt_rej  <= meas_count;
+                have_rej      <= 1'b1;
                 ring_code[bit_idx] <= 1'b0;
               end
               if (bit_idx == 0) begin
@@ -302,6 +331,7 @@ module cal_seq #(
               fail_cause[F_TOLERANCE] <= 1'b1;
             end else begin
               ring_code <= trim_final;
+              free_cnt  <= trim_next ? trim_cnt_rej : trim_cnt_keep;
               state     <= VCO_START;
             end
           end
@@ -313,6 +343,8 @@ module cal_seq #(
               ring_base <= ring_code;
               have_keep <= 1'b0;
               have_rej  <= 1'b0;
+              have_lock <= 1'b0;
+              second    <= 1'b0;
               mphase    <= M_GAP;
               gap_left  <= 2'(GAP);
               if (band_ovr) begin
@@ -330,31 +362,63 @@ module cal_seq #(
           // ---- band search: SAR, a bit kept while the oscillator is not slower than 15 f_ref
           BAND:
             if (mphase == M_RUN && meas_done) begin
-              if (band_err >= 0) begin
-                band_keep   <= band_err;
-                keep_coarse <= coarse;
-                have_keep   <= 1'b1;
-              end else begin
-                band_rej   <= band_err;
-                rej_coarse <= coarse;
+              if (band_free && !have_lock && !second && bit_idx == 3'd2) begin
+                // bands 8 and 12 both at the free run: the lock range lies below band 8;
+                // bands 0-7 in a second pass, band 8 (a free run) the bound above
+                second     <= 1'b1;
+                band       <= 4'b0100;
+                have_keep  <= 1'b0;
                 have_rej   <= 1'b1;
-                band[bit_idx] <= 1'b0;
-              end
-              if (bit_idx == 0) begin
-                state  <= BAND_END;
-                mphase <= M_IDLE;
+                rej_free   <= 1'b1;
+                rej_coarse <= 1'b0;
+                mphase     <= M_GAP;
+                gap_left   <= 2'(GAP);
               end else begin
-                band[bit_idx - 1'b1] <= 1'b1;
-                bit_idx  <= bit_idx - 1'b1;
-                mphase   <= M_GAP;
-                gap_left <= 2'(GAP);
-                meas_len <= (bit_idx - 1'b1 >= 2) ? 7'(W_COARSE) : 7'(W_FINE);
+                if (!band_free) begin
+                  have_lock <= 1'b1;
+                  lock_keep <= band_up;
+                end
+                if (band_up) begin
+                  band_keep   <= band_err;
+                  keep_coarse <= coarse;
+                  keep_free   <= band_free;
+                  have_keep   <= 1'b1;
+                end else begin
+                  band_rej   <= band_err;
+                  rej_coarse <= coarse;
+                  rej_free   <= band_free;
+                  have_rej   <= 1'b1;
+                  band[bit_idx] <= 1'b0;
+                end
+                if (bit_idx == 0) begin
+                  state  <= BAND_END;
+                  mphase <= M_IDLE;
+                end else begin
+                  band[bit_idx - 1'b1] <= 1'b1;
+                  bit_idx  <= bit_idx - 1'b1;
+                  mphase   <= M_GAP;
+                  gap_left <= 2'(GAP);
+                  meas_len <= (bit_idx - 1'b1 >= 2) ? 7'(W_COARSE) : 7'(W_FINE);
+                end
               end
             end
 
+          // a second pass of free runs alone: band 12 was fast, bands 13-15 in a third pass;
           // a neighbour last measured in a short window is measured again in a long one
           BAND_END:
-            if (!have_keep || !have_rej) begin
+            if (second && !have_lock) begin
+              state      <= BAND;
+              second     <= 1'b0;
+              bit_idx    <= 3'd1;
+              band       <= 4'b1110;
+              have_keep  <= 1'b1;
+              keep_free  <= 1'b1;
+              keep_coarse <= 1'b0;
+              have_rej   <= 1'b0;
+              mphase     <= M_GAP;
+              gap_left   <= 2'(GAP);
+              meas_len   <= 7'(W_FINE);
+            end else if (!have_keep || !have_rej) begin
               state <= FAIL;
               fail_cause[F_BAND_RAIL] <= 1'b1;
             end else if (keep_coarse || rej_coarse) begin
@@ -387,9 +451,11 @@ module cal_seq #(
                 state <= NEAREST;
                 if (remeasure_rej) begin
                   band_rej <= band_err;
+                  rej_free <= band_free;
                   band     <= band - 1'b1;
                 end else begin
                   band_keep <= band_err;
+                  keep_free <= band_free;
                 end
               end
             end
@@ -399,7 +465,8 @@ module cal_seq #(
             if (band_final == 0 || band_final == BAND_TOP) begin
               state <= FAIL;
               fail_cause[F_BAND_RAIL] <= 1'b1;
-            end else if (mag16(band_next ? band_rej : band_keep) > 16'(BAND_TOL)) begin
+            end else if ((keep_free && rej_free) ||
+                         mag16(band_next ? band_rej : band_keep) > 16'(BAND_TOL)) begin
               state <= FAIL;
               fail_cause[F_TOLERANCE] <= 1'b1;
             end else begin

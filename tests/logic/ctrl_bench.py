@@ -11,6 +11,7 @@ from model import calibration as cal
 from plant_bench import T_REF_PS, corner, start
 
 BUDGET_US = 9.3
+ROW_US = 10.0                # the lock-time row: a second band pass adds a coarse window
 A_CTRL, A_RING_OVR, A_BAND_OVR, A_TRIM_OFS, A_STATUS, A_FAIL, A_RING_CODE, A_BAND = range(8)
 STATES = ("IDLE", "BIAS", "TRIM", "BAND", "ACQUIRE", "LOCKED", "FAIL")
 OUTPUTS = ("ring_code", "band", "vco_en", "bias_en", "cp_en", "preset", "div_rstb", "locked",
@@ -66,7 +67,7 @@ def band_error(plant, band):
     return (dist[band] - min(dist)) / step
 
 
-async def calibrates(dut, plant, label, **options):
+async def calibrates(dut, plant, label, budget_us=BUDGET_US, **options):
     """Reset, calibrate and hold lock 1 us; checks the codes against the model's run."""
     bench, t_reset = await start(dut, plant, **options)
     waited = await until(dut, dut.locked, 14.0)
@@ -78,7 +79,7 @@ async def calibrates(dut, plant, label, **options):
     ring, band = int(dut.ring_code.value), int(dut.band.value)
     dut._log.info(f"{label}: locked at {lock_us:.3f} us, ring {ring}, band {band}; model "
                   f"{model.us:.3f} us, ring {model.ring_code}, band {model.band}")
-    assert lock_us <= BUDGET_US, f"{label}: lock at {lock_us:.3f} us > {BUDGET_US} us"
+    assert lock_us <= budget_us, f"{label}: lock at {lock_us:.3f} us > {budget_us} us"
     assert abs(ring - model.ring_code) <= 1, f"{label}: ring {ring}, model {model.ring_code}"
     assert band_error(plant, band) <= 0.15, f"{label}: band {band} is " \
         f"{band_error(plant, band):.2f} band further than the nearest"
@@ -187,6 +188,31 @@ async def proof_narrow_fast(dut):
     code = cal.calibrate(plant).ring_code
     high = 1.05 * plant.ring_aim / plant.ring_free(code)
     await calibrates(dut, plant.but(lock_high=high), "fast, upper edge 5 % above the aim")
+
+
+# ---- bands below the lower lock edge read the ring's free run ------------------------------
+def free_below(plant, edge_hz, trial_band):
+    """The plant with its lower lock edge at edge_hz; trial_band must then be below it."""
+    code = cal.calibrate(plant).ring_code
+    out = plant.but(lock_low=edge_hz / (plant.n_ilfd * plant.ring_free(code)))
+    assert not out.injected(code, out.vco(trial_band, out.v_mid)), \
+        f"band {trial_band} still locks: the case does not test a free run"
+    return out
+
+
+@cocotb.test()
+async def free_run_below_slow(dut):
+    # the specification's lower edge, 1.90 GHz: bands 8 and 12 read the free run
+    plant = free_below(corner("slow"), 1.90e9, 8)
+    await calibrates(dut, plant, "slow, lower edge 1.90 GHz", budget_us=ROW_US)
+
+
+@cocotb.test()
+async def free_run_below_fast(dut):
+    # bank 3 % slower, lower edge 1.94 GHz: band 12 reads the free run after band 8 locked
+    plant = corner("fast")
+    plant = free_below(plant.but(vco_f_top=0.97 * plant.vco_f_top), 1.94e9, 12)
+    await calibrates(dut, plant, "fast, bank -3 %, lower edge 1.94 GHz", budget_us=ROW_US)
 
 
 # ---- calibration can't succeed: the ring can't reach its target ---------------------------
