@@ -24,6 +24,7 @@ RING_FLOOR = 16             # ring tail units at code 0
 PROOF_TOL = 12
 BAND_TOL = 40
 FREE_MARGIN = 5             # of 64: a band count this near the trimmed free run is a free run
+FREE_DROP = 16              # band 12 this much slower than band 8: the bank is tracked
 T_ALIGN = 4
 T_SETTLE = 30
 W_LOCK = 14
@@ -191,35 +192,30 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
 
     # SAR on the bank; a count at the free run reads as fast beside the last locked count's
     # opposite, else as fast in the first pass and slow in the second. Bands 8 and 12 both
-    # at the free run start the second pass on bands 0-7, band 8 (a free run) the bound above;
-    # a second pass of free runs alone leaves band 12 as fast and searches 13-15.
-    def band_sar(band, bit, keep, reject, second):
-        last_locked = None
-        while bit >= 0:
-            trial = band | (1 << bit)
-            window = W_COARSE if bit >= 2 else W_FINE
-            error, free = band_count(trial, window)
-            if free and last_locked is None and not second and bit == 2:
-                band, keep, reject, second = 0, None, (0, W_FINE, True), True
-                continue
-            if free:
-                up = (not last_locked) if last_locked is not None else not second
-            else:
-                up = last_locked = error >= 0
-            if up:
-                band, keep = trial, (error, window, free)
-            else:
-                reject = (error, window, free)
-            bit -= 1
-        return band, keep, reject, second and last_locked is None
-
-    band, keep, reject, again = band_sar(0, 3, None, None, False)
+    # at the free run, 12 not FREE_DROP slower, start the second pass on bands 0-7, band 8
+    # (a free run) the bound above.
+    band, keep, reject = 0, None, None
+    last_locked, second = None, False
+    bit = 3
+    while bit >= 0:
+        trial = band | (1 << bit)
+        window = W_COARSE if bit >= 2 else W_FINE
+        error, free = band_count(trial, window)
+        if (free and last_locked is None and not second and bit == 2
+                and error > keep[0] - FREE_DROP):
+            band, keep, reject, second = 0, None, (0, W_FINE, True), True
+            continue
+        if free:
+            up = (not last_locked) if last_locked is not None else not second
+        else:
+            up = last_locked = error >= 0
+        if up:
+            band, keep = trial, (error, window, free)
+        else:
+            reject = (error, window, free)
+        bit -= 1
     run.band = band
     run.advance(1)
-    if again:
-        band, keep, reject, _ = band_sar(12, 1, (0, W_FINE, True), None, False)
-        run.band = band
-        run.advance(1)
     if keep is None or reject is None:
         return result("band_rail")
     if keep[1] != W_FINE:

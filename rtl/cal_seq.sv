@@ -17,6 +17,7 @@ module cal_seq #(
   parameter int PROOF_TOL  = 12,
   parameter int BAND_TOL   = 40,
   parameter int FREE_MARGIN = 5,
+  parameter int FREE_DROP  = 16,
   parameter int T_ALIGN    = 4,
   parameter int T_SETTLE   = 30,
   parameter int W_LOCK     = 14,
@@ -362,9 +363,10 @@ module cal_seq #(
           // ---- band search: SAR, a bit kept while the oscillator is not slower than 15 f_ref
           BAND:
             if (mphase == M_RUN && meas_done) begin
-              if (band_free && !have_lock && !second && bit_idx == 3'd2) begin
-                // bands 8 and 12 both at the free run: the lock range lies below band 8;
-                // bands 0-7 in a second pass, band 8 (a free run) the bound above
+              if (band_free && !have_lock && !second && bit_idx == 3'd2 &&
+                  band_err + $signed(16'(FREE_DROP)) > band_keep) begin
+                // bands 8 and 12 both at the free run, 12 not FREE_DROP slower: the lock
+                // range lies below band 8; bands 0-7 in a second pass, band 8 the bound above
                 second     <= 1'b1;
                 band       <= 4'b0100;
                 have_keep  <= 1'b0;
@@ -403,22 +405,9 @@ module cal_seq #(
               end
             end
 
-          // a second pass of free runs alone: band 12 was fast, bands 13-15 in a third pass;
           // a neighbour last measured in a short window is measured again in a long one
           BAND_END:
-            if (second && !have_lock) begin
-              state      <= BAND;
-              second     <= 1'b0;
-              bit_idx    <= 3'd1;
-              band       <= 4'b1110;
-              have_keep  <= 1'b1;
-              keep_free  <= 1'b1;
-              keep_coarse <= 1'b0;
-              have_rej   <= 1'b0;
-              mphase     <= M_GAP;
-              gap_left   <= 2'(GAP);
-              meas_len   <= 7'(W_FINE);
-            end else if (!have_keep || !have_rej) begin
+            if (!have_keep || !have_rej) begin
               state <= FAIL;
               fail_cause[F_BAND_RAIL] <= 1'b1;
             end else if (keep_coarse || rej_coarse) begin

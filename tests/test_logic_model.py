@@ -108,3 +108,39 @@ def test_proof_passes_narrow_upper_edge():
     step = proof_step(code)
     tight = fast.but(lock_high=0.99 * fast.ring_aim / fast.ring_free(code - step))
     assert calibrate(tight).cause == "injection"
+
+
+# ---- bands below the lower lock edge read the ring's free run -----------------------------
+def _below(plant, edge_hz, top=1.0):
+    code = calibrate(plant).ring_code
+    return plant.but(lock_low=edge_hz / (3 * plant.ring_free(code)), vco_f_top=top * plant.vco_f_top)
+
+
+def _nearest(plant):
+    aim = 15 * plant.f_ref
+    return min(range(16), key=lambda b: abs(plant.band_centre(b) - aim))
+
+
+@pytest.mark.parametrize("corner, edge, top, extra", [
+    ("slow", 1.90e9, 1.0, 37),     # bands 8 and 12 free: a second pass on 0-7
+    ("fast", 1.94e9, 0.97, 0),     # band 12 free after band 8 locked fast
+    ("fast", 1.90e9, 1.02, 0),     # 8 and 12 both over the free-run mark, 12 slower: tracked
+])
+def test_free_run_below_the_lock_range(corner, edge, top, extra):
+    base = Plant.from_file(CASES / f"plant_{corner}.toml").but()
+    base = base.but(vco_f_top=top * base.vco_f_top)
+    plant = _below(base, edge)
+    lock = calibrate(plant)
+    assert not lock.cal_fail and lock.band == _nearest(plant)
+    # a second pass costs one coarse window: 37 clk_half edges
+    assert lock.us == pytest.approx(calibrate(base).us + extra * 2 * plant.t_ref * 1e6, abs=0.02)
+    assert lock.us <= 10.0
+
+
+def test_free_run_both_bounds_fail():
+    # a range narrower than a band about the aim: no locked band, calibration fails
+    tt = Plant.from_file(CASES / "plant_tt.toml")
+    code = calibrate(tt).ring_code
+    aim = 15 * tt.f_ref / (3 * tt.ring_free(code))
+    lock = calibrate(tt.but(lock_low=aim * 0.999, lock_high=aim * 1.001))
+    assert lock.cal_fail and lock.cause in ("band_rail", "tolerance", "injection")

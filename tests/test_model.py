@@ -407,6 +407,57 @@ def test_injection_bandwidth():
         ib({2.1e9: 1, 2.2e9: 1})
 
 
+def test_lock_range_gap_and_missing_side():
+    lr = _bench().lock_range
+    assert lr({1.6e9: 1, 1.8e9: 1, 1.9e9: 1, 2.1e9: 1, 2.2e9: 0, 2.3e9: 1}) == (1.6e9, 2.1e9)
+    assert lr({2.3e9: 1, 2.2e9: 0, 2.1e9: 1, 1.9e9: 1, 1.8e9: 0}) == (1.9e9, 2.1e9)
+    with pytest.raises(ValueError):
+        lr({1.9e9: 0, 1.95e9: 0, 2.1e9: 1})
+    with pytest.raises(ValueError):
+        lr({})
+
+
+def test_counts_locked_either_side_and_garbled():
+    cl = _bench().counts_locked
+    assert cl({"locked": 1, "ratio": 1.0})
+    assert cl({"locked": 0, "ratio": 1.0002}) and cl({"locked": 0, "ratio": 0.9995})
+    assert not cl({"locked": 0, "ratio": 1.002}) and not cl({"locked": 0, "ratio": 0.998})
+    assert not cl({"locked": 0, "ratio": 1.073})
+    with pytest.raises(KeyError):
+        cl({"locked": 0})
+
+
+def _edge(low, high):
+    calls = []
+
+    def probe(f):
+        calls.append(f)
+        return low <= f <= high
+    return probe, calls
+
+
+def test_edge_search_known_edges_and_count():
+    es = _bench().edge_search
+    probe, calls = _edge(1.83e9, 2.26e9)
+    seen = es(probe, 1.90e9, -1, 1)
+    assert seen == {1.90e9: 1, 1.80e9: 0, 1.85e9: 1} and len(calls) == 3
+    probe, calls = _edge(1.83e9, 2.26e9)
+    seen = es(probe, 2.10e9, +1, 2)
+    # 2.20 locks, 2.40 (step doubled) does not, one halving at 2.30 fails
+    assert seen == {2.10e9: 1, 2.20e9: 1, 2.40e9: 0, 2.30e9: 0} and len(calls) == 4
+    # still locked after the outward probes: the last one is a lower bound, no halving
+    probe, calls = _edge(1.5e9, 2.5e9)
+    assert es(probe, 1.90e9, -1, 1) == {1.90e9: 1, 1.80e9: 1} and len(calls) == 2
+
+
+def test_edge_search_unlocked_start_halves_inward():
+    es = _bench().edge_search
+    probe, _ = _edge(1.93e9, 2.05e9)
+    seen = es(probe, 2.10e9, +1, 1)
+    assert seen == {2.10e9: 0, 2.05e9: 1}
+    assert _bench().lock_range({**seen, 1.9e9: 0, 1.95e9: 1}) == (1.95e9, 2.05e9)
+
+
 # ---- plant from the bench's block runs ------------------------------------------------
 
 def _bench():
