@@ -9,9 +9,11 @@ Block runs (two ngspice processes at once, one thread each; nothing cached, noth
     both window ends give the bands whose window covers 2.000 GHz (the lock points that the
     band search can leave); at each, vctrl = v_lock -+ 50 mV gives K_vco, and a 20 mV step
     after the second point gives the control port's capacitance (its charge over the step).
- 2. Ring divider (the ilfd bench's deck): free run at four codes, then injection at 1.80,
-    1.90, 2.10 and 2.20 GHz (1.60, 1.90, 2.10 and 2.25 GHz at tt) at the code nearest the
-    trim target; the range locked without a gap about 2.000 GHz bounds the lock range.
+ 2. Ring divider (the ilfd bench's deck): free run at four codes, then at the code nearest
+    the trim target each lock edge from the specification's 1.90 and 2.10 GHz: outward by
+    0.1 GHz (and 0.2 GHz more at tt, for the jitter's injection bandwidth) until a probe
+    fails, then one halving of the last step (the low edge beside the oscillator, the high
+    edge after the pump and filter runs). A probe counts as locked as the logic counts it.
  3. Pump: PFD and pump with the bias block, ref and fb from 50 ohm sources through kit
     inverters, vcp held through an ammeter at the lock point and two other levels; the net
     charge of one reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
@@ -34,7 +36,7 @@ by source; 'python3 benches/model.py --plot CSV PNG TITLE' draws it (TITLE names
 """
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -58,8 +60,15 @@ T_AFTER = 8e-9                # after the port step: 1 kOhm x ~2 pF settles in 2
 T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
 RING_CODES = (12, 24, 48, 72)    # spans the trimmed codes (fast trims near 15)
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
-LOCK_PROBES = (1.80e9, 1.90e9, 2.10e9, 2.20e9)
-LOCK_PROBES_TT = (1.60e9, 1.90e9, 2.10e9, 2.25e9)   # wider at tt: the jitter's injection bandwidth
+EDGE_START = (1.90e9, 2.10e9)  # the specification's range
+EDGE_STEP = 0.1e9             # first outward step; a second one doubles
+EDGE_OUT, EDGE_OUT_TT = 1, 2  # outward probes a side: more at tt (jitter)
+EDGE_HALVINGS = 1             # of the bracket between the last locked and the first unlocked
+# A probe is locked as the logic's count sees it: its ring runs f_inj / 3 within COUNT_TOL
+# over the window (the finest band count is 1 in 640). The ilfd bench's own test also wants
+# the phase settled by 50 ns, which the fast ring at 2.10 GHz still pulls in (1.0002). An
+# unlocked ring beats at sqrt(d^2 - d_L^2) (Adler): past COUNT_TOL within 0.1 % of the edge.
+COUNT_TOL = 1e-3
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
 PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock points' median; the outer two widen to cover them
 T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
@@ -196,9 +205,9 @@ def lock_points(vdd, ring_code, log):
 
 # ---- 2. ring divider -------------------------------------------------------------------------
 
-def ring_runs(vdd, probes):
+def ring_runs(vdd):
     """Free run at RING_CODES (a code whose ring is still settling is left out of the law,
-    at least three must settle), the code nearest the trim's aim, and its lock probes."""
+    at least three must settle) and the code nearest the trim's aim."""
     unsettled = set()
     measured = [(c, ilfd.free_run(c, vdd, unsettled)) for c in RING_CODES]
     kept = [(c, f) for c, f in measured if c not in unsettled]
@@ -208,18 +217,59 @@ def ring_runs(vdd, probes):
         raise wave.MeasureError(f"only {len(kept)} ring codes settled: {measured}")
     codes, freqs = [c for c, _ in kept], [f for _, f in kept]
     code = params.ring_code_for(codes, freqs, RING_TARGET)
-    locks = {f: ilfd.point(code, vdd, f)["locked"] for f in sorted(probes)}
-    return {"codes": codes, "free_run_hz": freqs, "code": code, "locked": locks}
+    return {"codes": codes, "free_run_hz": freqs, "code": code, "locked": {}}
 
 
-def injection_bandwidth(locked, centre=params.F_TARGET, n=3):
-    """Half the lock range at the output (Hz): the locking's phase bandwidth at the centre.
-    locked = {f_inj: 0/1}; the range is the probes locked without a gap either side of the
-    centre (a lower bound of the true range), and 1.90..2.10 GHz must be inside it."""
+def counts_locked(point):
+    """An ilfd point locked as the logic counts: its own test, or f_inj / 3 within COUNT_TOL."""
+    return bool(point["locked"]) or abs(point["ratio"] - 1.0) <= COUNT_TOL
+
+
+def edge_search(probe, start, direction, out_steps, halvings=EDGE_HALVINGS, step=EDGE_STEP):
+    """{f: locked} of a lock edge's probes: start, then outward (direction -1 low, +1 high)
+    by step, doubling, at most out_steps probes until one fails, then at most `halvings`
+    halvings of the last bracket. An unlocked start is halved toward F_TARGET instead.
+    probe(f) -> bool. The edge is the outermost locked probe (a lower bound of the range)."""
+    seen = {}
+
+    def at(f):
+        seen[f] = int(bool(probe(f)))
+        return seen[f]
+
+    if at(start):
+        good, bad = start, None
+        for _ in range(out_steps):
+            f = good + direction * step
+            step *= 2
+            if at(f):
+                good = f
+            else:
+                bad = f
+                break
+    else:
+        good, bad = params.F_TARGET, start
+    if bad is not None:
+        for _ in range(halvings):
+            f = 0.5 * (good + bad)
+            if at(f):
+                good = f
+            else:
+                bad = f
+    return seen
+
+
+def lock_edge(ring, vdd, side, out_steps):
+    """One lock edge's probes at the ring's code, side 0 low and 1 high."""
+    code = ring["code"]
+    return edge_search(lambda f: counts_locked(ilfd.point(code, vdd, f)),
+                       EDGE_START[side], (-1, 1)[side], out_steps)
+
+
+def lock_range(locked, centre=params.F_TARGET):
+    """(low, high): the outermost probes locked without a gap either side of the centre.
+    locked = {f_inj: 0/1}; a side with no locked probe fails."""
     below = sorted((f for f in locked if f < centre), reverse=True)
     above = sorted(f for f in locked if f > centre)
-    if not below or not above:
-        raise wave.MeasureError("lock probes must lie on both sides of the centre")
     lo = hi = None
     for f in below:
         if not locked[f]:
@@ -229,7 +279,19 @@ def injection_bandwidth(locked, centre=params.F_TARGET, n=3):
         if not locked[f]:
             break
         hi = f
-    if lo is None or hi is None or lo > 1.90e9 or hi < 2.10e9:
+    if lo is None or hi is None:
+        raise wave.MeasureError(f"no lock range about {centre / 1e9:.3f} GHz in the probes {locked}")
+    return lo, hi
+
+
+def injection_bandwidth(locked, centre=params.F_TARGET, n=3):
+    """Half the lock range at the output (Hz): the locking's phase bandwidth at the centre.
+    locked = {f_inj: 0/1}; the range is the probes locked without a gap either side of the
+    centre (a lower bound of the true range), and 1.90..2.10 GHz must be inside it."""
+    if not any(f < centre for f in locked) or not any(f > centre for f in locked):
+        raise wave.MeasureError("lock probes must lie on both sides of the centre")
+    lo, hi = lock_range(locked, centre)
+    if lo > 1.90e9 or hi < 2.10e9:
         raise wave.MeasureError(f"the divider does not hold 1.90..2.10 GHz: {locked}")
     return (hi - lo) / (2 * n)
 
@@ -485,7 +547,7 @@ def plant_from_runs(inputs, vdd):
     """The calibration's plant (model/plant.py) from this bench's block runs.
 
     Ring: f = f_at ((units + code) / (units + code_at))^k, k by least squares on the free-run
-    codes; lock range from the outermost locked probes. Bands: f at mid-window
+    codes; lock range from the probes locked without a gap about 2.000 GHz. Bands: f at mid-window
     f_top / sqrt(1 + step band), from the band ends; K_vco per band from its window, linear
     in band. Pump: its gain near lock as the current. C2: the filter's own plus the
     varactors' port at the lock points."""
@@ -495,9 +557,7 @@ def plant_from_runs(inputs, vdd):
     k_ring, c_ring = np.polyfit(np.log(RING_FLOOR_UNITS + codes), np.log(f_free), 1)
     code = inputs["ring_code"]
     f_at = float(np.exp(c_ring + k_ring * np.log(RING_FLOOR_UNITS + code)))
-    locked = [f for f, ok in inputs["ring_lock_probes_hz"].items() if ok]
-    if not locked:
-        raise spice.SimError("no lock probe locked: the plant has no lock range")
+    low, high = lock_range(inputs["ring_lock_probes_hz"])
     bands = np.array(sorted(inputs["band_ends_hz"]), dtype=float)
     if bands.size < 2:
         raise spice.SimError("fewer than two bands measured: the band law cannot be fitted")
@@ -511,7 +571,7 @@ def plant_from_runs(inputs, vdd):
     return Plant(f_ref=F_REF, n_ilfd=3, n_div5=5,
                  ring_f_at=f_at, ring_code_at=int(code), ring_units=float(RING_FLOOR_UNITS),
                  ring_exponent=float(k_ring), ring_speed=1.0,
-                 lock_low=min(locked) / (3 * f_at), lock_high=max(locked) / (3 * f_at),
+                 lock_low=low / (3 * f_at), lock_high=high / (3 * f_at),
                  injection=1.0,
                  vco_f_top=float(1.0 / np.sqrt(inv_top2)), band_step=float(slope / inv_top2),
                  kvco_top=float(k_top), kvco_bottom=float(k_top + 15 * k_slope),
@@ -552,9 +612,23 @@ def main():
     noisy = name == "tt"
     ring_code_load = 32
 
-    # two processes: the oscillator, pump and filter here; the ring beside them
+    # two processes: the oscillator, pump, filter and high lock edge here; the ring's free
+    # runs and low lock edge beside them
+    out_steps = EDGE_OUT_TT if noisy else EDGE_OUT
+    free_runs = Future()
+
+    def ring_side():
+        try:
+            ring = ring_runs(vdd)
+        except BaseException as exc:
+            free_runs.set_exception(exc)
+            raise
+        free_runs.set_result(ring)
+        ring["locked"].update(lock_edge(ring, vdd, 0, out_steps))
+        return ring
+
     with ThreadPoolExecutor(max_workers=1) as side:
-        ring_job = side.submit(ring_runs, vdd, LOCK_PROBES_TT if noisy else LOCK_PROBES)
+        ring_job = side.submit(ring_side)
         points, ends = lock_points(vdd, ring_code_load, log)
         v_mid = float(np.median([p["v_lock"] for p in points]))
         v_locks = [p["v_lock"] for p in points]
@@ -562,17 +636,19 @@ def main():
                   min(vdd - V_EDGE, max(PUMP_LEVELS[2], max(v_locks) + 0.02))]
         q, overlap = pump_curve(vdd, levels)
         zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
-        ring = ring_job.result()
+        high = lock_edge(free_runs.result(), vdd, 1, out_steps)
         if noisy:
-            ring_noise_job = side.submit(ring_noise, vdd, ring["code"])
+            ring_noise_job = side.submit(ring_noise, vdd, free_runs.result()["code"])
             centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
             s_vco, coef, period = vco_noise(vdd, centre["band"], centre["v_lock"], ring_code_load)
             s_pump = pump_noise(vdd, centre["v_lock"])
             s_ring, ring_period = ring_noise_job.result()
+        ring = ring_job.result()
+        ring["locked"] = dict(sorted({**ring["locked"], **high}.items()))
 
     curve = params.PumpCurve(PUMP_DT, levels, q)
     print(f"ring free run {', '.join(f'{c}: {f / 1e6:.1f}' for c, f in zip(ring['codes'], ring['free_run_hz']))} MHz; "
-          f"code {ring['code']} locks at {', '.join(f'{f / 1e9:.2f} GHz: {v}' for f, v in ring['locked'].items())}",
+          f"code {ring['code']} locks at {', '.join(f'{f / 1e9:.3f} GHz: {v}' for f, v in ring['locked'].items())}",
           file=log, flush=True)
     for j, v in enumerate(levels):
         print(f"pump at vcp {v:.3f} V: " + " ".join(f"{dt * 1e12:+.0f}:{c * 1e15:+.1f}"
