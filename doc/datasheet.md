@@ -25,14 +25,21 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 |---|---|---|
 | BIAS | bias_en; wait | 0.42 µs |
 | TRIM | vco off; 7-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), ring cycles counted in 14-cycle windows | 2.0 µs |
-| BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs | 4.2 µs |
+| BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs; a count within 5/64 of the trimmed free run reads as the side opposite the last locked count, else as fast; bands 8 and 12 both at the free run (12 not 16 counts slower) start a second pass on bands 0–7, a free run then slow | 4.2 µs (4.8 µs with the second pass) |
 | proof | ring_code moved by (16 + code)/32 codes each way: the count must not move (design review R9) | 0.63 µs |
 | ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then four windows within ±1 ring count and lks low | 1.65 µs |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
 | FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
 
 Lock is reached 9.065 µs after reset on the model plants of tt, slow and fast (logic bench,
-RTL). A ring cycle count is 5 × fb edges plus div5's state read at the window's end; each fb
+RTL), and 9.62 µs on the slow plant with its lower lock edge at the specification's 1.90 GHz,
+where bands 8 and 12 read the free run. An unlocked ring does not count the oscillator: with
+the oscillator on it ran 0.93 to 1.0 times its trimmed free run in the ilfd bench (injected
+below and above its lock range at tt, slow and fast, clean-clone CI run of 2026-12-21), which
+is above the target whichever side the oscillator is on, so such a count alone gives no side;
+a locked count below the free-run mark does, and the bank's order settles the rest. Just
+below the lower edge the ring is pulled further (0.90 of its free run at fast, 1.80 GHz, code
+14, in the model bench of that run): below the target, it reads slow, the right side. A ring cycle count is 5 × fb edges plus div5's state read at the window's end; each fb
 edge keeps a Gray count and the one not changing at the sample is used, so a sample taken on
 div5's one two-bit step reads at most one state off.
 

@@ -476,3 +476,20 @@ the simulator.
 Run: the clean-clone CI run of 2026-12-21 (fault band_search_sign: 'no cocotb report');
 then benches/logic.py with PYTHONPATH set to the root, clean (failures 0 of 22) and on a
 patched copy (failures 17 of 22).
+
+## 2026-12-21 logic: the band search walked to the rail from bands below the lock range
+Cause: with the oscillator outside the divider's lock range the ring runs near its free run,
+which the trim puts 11 % above the target, so the band search read such a band as fast and
+stepped on to slower bands: a first trial below the lower lock edge walked to band 15. The
+model bench's plant met it at slow and fast: its lock range came from four fixed probes
+judged by the ilfd bench's phase test at 50 ns, which read rings still pulling in as unlocked
+(slow, 1.80 GHz, code 45: f_inj / 3 within 1.0001; fast, 2.10 GHz, code 14: 1.0002), and at
+fast the range shrank to 1.90 GHz alone.
+Fix: a band count within 5/64 of the trimmed free run reads as the side opposite the last
+locked count, else as fast; bands 8 and 12 both there, 12 not 16 counts slower, start a
+second pass on bands 0-7 with such a count read as slow (one more 0.5 us window). The model
+bench finds each lock edge at the ring's code by an outward step and a halving, and counts a
+probe locked as the logic's count would (f_inj / 3 within 0.1 %).
+Run: signoff sim signoff/restrobe.toml model --corner slow and fast (before: band_rail from
+all four starting phases; after: slow 9.064 us); logic bench cases free_run_below_slow and
+free_run_below_fast, which fail on the previous logic (cal_fail, band at rail) and pass now.
