@@ -285,15 +285,24 @@ def lock_range(locked, centre=params.F_TARGET):
 
 
 def injection_bandwidth(locked, centre=params.F_TARGET, n=3):
-    """Half the lock range at the output (Hz): the locking's phase bandwidth at the centre.
-    locked = {f_inj: 0/1}; the range is the probes locked without a gap either side of the
-    centre (a lower bound of the true range), and 1.90..2.10 GHz must be inside it."""
+    """The divider's phase-tracking bandwidth (Hz) from its lock range, by Adler's relation.
+
+    Injected at n times its own frequency, the ring obeys dphi/dt = w_free + w_L sin(psi),
+    psi = theta_inj - n phi: it holds f_inj within +-n w_L / 2 pi of n f_free, and a phase
+    error of its own decays at n w_L cos(psi0), sin(psi0) = (centre - mid) / half. Its own
+    noise is high-passed there: half the lock range at the injection, times cos(psi0), not
+    the half range at the output. locked = {f_inj: 0/1}; the range is the probes locked
+    without a gap either side of the centre (a lower bound, so is this), and 1.90..2.10 GHz
+    must be inside it."""
     if not any(f < centre for f in locked) or not any(f > centre for f in locked):
         raise wave.MeasureError("lock probes must lie on both sides of the centre")
     lo, hi = lock_range(locked, centre)
     if lo > 1.90e9 or hi < 2.10e9:
         raise wave.MeasureError(f"the divider does not hold 1.90..2.10 GHz: {locked}")
-    return (hi - lo) / (2 * n)
+    half, mid = (hi - lo) / 2, (hi + lo) / 2
+    w_l = 2 * np.pi * half / n                  # at the output
+    sin_psi = (centre - mid) / half
+    return float(n * w_l * np.sqrt(1.0 - sin_psi ** 2) / (2 * np.pi))
 
 
 # ---- 3. pump ------------------------------------------------------------------------------------
@@ -711,7 +720,7 @@ def main():
         for k, s in src.items():
             print(f"{k}: {noise.integrated_jitter(F_GRID, s) * 1e15:.1f} fs", file=log, flush=True)
         print(f"band {centre['band']}, pump overlap {overlap * 1e12:.0f} ps, injection bandwidth "
-              f"{f_lock / 1e6:.1f} MHz (at least), VCO period {period * 1e12:.1f} ps, ring "
+              f"{f_lock / 1e6:.1f} MHz (Adler, at least), VCO period {period * 1e12:.1f} ps, ring "
               f"{ring_period * 1e12:.1f} ps", file=log, flush=True)
         spice.figure("jitter_ps", jit * 1e12)
         spice.figure("jitter_xo_ps", jit_xo * 1e12)

@@ -398,8 +398,15 @@ def _bench():
 
 def test_injection_bandwidth():
     ib = _bench().injection_bandwidth
-    assert ib({1.8e9: 1, 1.9e9: 1, 2.1e9: 1, 2.2e9: 1}) == pytest.approx(0.4e9 / 6)
-    assert ib({2.2e9: 0, 2.1e9: 1, 1.9e9: 1, 1.8e9: 1}) == pytest.approx(0.3e9 / 6)
+    # centred: half the range at the injection (n w_L, w_L the half range at the output)
+    assert ib({1.8e9: 1, 1.9e9: 1, 2.1e9: 1, 2.2e9: 1}) == pytest.approx(0.2e9)
+    # 2.0 GHz off the middle by a third of the half range
+    assert ib({2.2e9: 0, 2.1e9: 1, 1.9e9: 1, 1.8e9: 1}) == pytest.approx(0.15e9 * np.sqrt(1 - (0.05 / 0.15) ** 2))
+    assert ib({1.6e9: 1, 1.9e9: 1, 2.1e9: 1, 2.2e9: 1, 2.3e9: 0}) == pytest.approx(
+        0.3e9 * np.sqrt(1 - (0.1 / 0.3) ** 2))
+    # the division cancels: n w_L is the half range at the injection whatever n is
+    assert ib({1.6e9: 1, 1.9e9: 1, 2.1e9: 1, 2.2e9: 1, 2.3e9: 0}, n=1) == pytest.approx(
+        0.3e9 * np.sqrt(1 - (0.1 / 0.3) ** 2))
     # a gap next to the centre stops the range there, whatever lies beyond
     with pytest.raises(ValueError):
         ib({1.8e9: 1, 1.9e9: 0, 2.1e9: 1, 2.2e9: 1})
