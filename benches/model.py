@@ -621,8 +621,8 @@ def main():
     noisy = name == "tt"
     ring_code_load = 32
 
-    # two processes: the oscillator, pump, filter and high lock edge here; the ring's free
-    # runs and low lock edge beside them
+    # two processes: the oscillator, pump, filter, high lock edge and (tt) VCO noise here; the
+    # ring's free runs, low lock edge and (tt) ring and pump noise beside them
     out_steps = EDGE_OUT_TT if noisy else EDGE_OUT
     free_runs = Future()
 
@@ -638,7 +638,12 @@ def main():
 
     with ThreadPoolExecutor(max_workers=1) as side:
         ring_job = side.submit(ring_side)
+        if noisy:
+            ring_noise_job = side.submit(lambda: ring_noise(vdd, free_runs.result()["code"]))
         points, ends = lock_points(vdd, ring_code_load, log)
+        if noisy:
+            centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
+            pump_noise_job = side.submit(pump_noise, vdd, centre["v_lock"])
         v_mid = float(np.median([p["v_lock"] for p in points]))
         v_locks = [p["v_lock"] for p in points]
         levels = [max(V_EDGE, min(PUMP_LEVELS[0], min(v_locks) - 0.02)), v_mid,
@@ -647,11 +652,9 @@ def main():
         zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
         high = lock_edge(free_runs.result(), vdd, 1, out_steps)
         if noisy:
-            ring_noise_job = side.submit(ring_noise, vdd, free_runs.result()["code"])
-            centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
             s_vco, coef, period = vco_noise(vdd, centre["band"], centre["v_lock"], ring_code_load)
-            s_pump = pump_noise(vdd, centre["v_lock"])
             s_ring, ring_period = ring_noise_job.result()
+            s_pump = pump_noise_job.result()
         ring = ring_job.result()
         ring["locked"] = dict(sorted({**ring["locked"], **high}.items()))
 

@@ -118,7 +118,7 @@ The loop's figures come from the phase-domain model, L(s) = I_cp·Z(s)·K_vco/(N
 parameter measured at the corner by the model bench: K_vco and the lock voltage of each band
 whose window covers 2.000 GHz, the pump's charge per reference cycle against phase over
 ±1.5 ns at three vcp levels, the filter's impedance with the varactors' port by an AC run, the
-ring's free run against code and its lock probes, and device noise by .noise at eight points
+ring's free run against code and its lock edges, and device noise by .noise at eight points
 of the cycle with the impulse sensitivity from charge kicks in one transient. The bandwidth
 and peaking are the worst over the lock points; the lock time is the logic's own algorithm
 run on a plant built from the same runs, worst over four starting phases. Table 6 gives the
@@ -130,23 +130,24 @@ model bench's figures from the runs named under it.
 | peaking, worst, dB | 0.70 | 0.75 | 0.81 |
 | K_vco at the lock points, MHz/V | 69.6, 43.1 | 76.2, 46.4 | 56.0, 54.6 |
 | pump gain near lock, µA | 240 | 210 | 281 |
-| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 2.35 (1.86 in the second CI run) | — | — |
-| reset to lock, µs | 9.06 | no lock (band_rail) | no lock (band_rail) |
+| divider lock range at the trimmed code, GHz (edge search) | 1.60–2.20 (code 28) | 1.80–2.20 (45) | 1.85–2.10 (14) |
+| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 0.85 | — | — |
+| reset to lock, µs | 9.06 | 9.06 | 9.06 |
 
-Runs: tt from the model bench in the clean-clone CI run of 2026-12-21; slow and fast from
-`signoff sim signoff/restrobe.toml model --corner slow|fast` after the ilfd bench's settling
-fix (2026-12-21). All are model figures on the schematic's block runs. The jitter is an
-estimate from simulated device noise and impulse sensitivities, never from a noiseless
-transient; nearly all of it is the ring divider's free-running noise above its locking
-bandwidth, an upper bound because that bandwidth is taken from lock probes only, then the
-pump (0.46 ps), the VCO (0.09 ps) and R1 (0.07 ps). The kit's poly resistors are silent in
-.noise, so R1's and R3's thermal noise is added through the fitted filter; the bias block's
-resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by source.
-
-At slow and fast the calibration fails on the model's plant, because that plant's lock range
-comes from four lock probes and is narrower than the divider's: a trial band just below it
-reads the ring's free run, which the band search takes as too fast, and the search walks to
-the rail. The same reading would mislead the logic near the lock range's lower edge.
+Runs: `signoff sim signoff/restrobe.toml model --corner tt|slow|fast` of 2026-12-21, after the
+band search's free-run reading and the bench's edge searches. All are model figures on the
+schematic's block runs. A lock range is the outermost probes locked without a gap about
+2.000 GHz (outward 0.1 GHz from 1.90 and 2.10 GHz, a further 0.2 GHz at tt, one halving of the
+last step): the divider holds at least that much. The jitter is an estimate from simulated
+device noise and impulse sensitivities, never from a noiseless transient: the ring divider's
+own noise 0.70 ps, the pump 0.46 ps, the VCO 0.09 ps, R1 0.07 ps. The ring's noise is
+high-passed at its phase-tracking bandwidth, 283 MHz, by Adler's relation: a divide-by-3
+corrects three times its own phase error, so a ring's phase error decays at half the lock
+range measured at the injection (here 300 MHz) times cos ψ0 for 2.000 GHz off the range's
+middle. The range is a lower bound, so that share is an upper bound. The kit's poly resistors
+are silent in .noise, so R1's and R3's thermal noise is added through the fitted filter; the
+bias block's resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by
+source.
 
 The bandwidth exceeds 4 MHz at the low-vctrl lock point at tt and slow (design review R19). A
 common gain scale of × 0.59 to × 0.89 holds both rows at all six lock points in the model: for
