@@ -496,10 +496,10 @@ free_run_below_fast, which fail on the previous logic (cal_fail, band at rail) a
 
 ## 2026-12-21 model: the ring's locking bandwidth taken a third of what it is
 Cause: the jitter estimate high-passed the ring divider's own noise at half its lock range
-measured at the output (108 MHz at tt). A divide-by-3 is held by the injection on three
+measured at the output (83 and 108 MHz at tt in the two clean-clone CI runs). A divide-by-3 is held by the injection on three
 times its own phase (Adler: dphi/dt = w_free + w_L sin(theta_inj - 3 phi)), so its phase
 error decays at 3 w_L cos(psi0): half the lock range at the injection, three times higher.
-The ring's share read 2.30 ps at tt (about 1.8 ps in the second CI run) against a 1.5 ps row.
+The ring's share read 2.30 and about 1.8 ps at tt against a 1.5 ps row.
 Fix: the bandwidth by that relation from the bench's edge searches: 283 MHz at tt (range
 1.60-2.20 GHz, a lower bound), with cos(psi0) for 2.000 GHz off the range's middle. The ilfd
 bench's transient at tt, 2.000 GHz (second clean-clone CI run), pulls a 0.27-cycle phase
