@@ -190,8 +190,8 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
         free = 64 * W_TRIM * fine >= (64 - FREE_MARGIN) * W_FINE * free_count
         return fine - RATIO * W_FINE, free
 
-    # SAR on the bank; a count at the free run reads as fast beside the last locked count's
-    # opposite, else as fast in the first pass and slow in the second. Bands 8 and 12 both
+    # SAR on the bank; a count at the free run takes the side opposite the last locked
+    # count's; with none yet, fast in the first pass and slow in the second. Bands 8 and 12 both
     # at the free run, 12 not FREE_DROP slower, start the second pass on bands 0-7, band 8
     # (a free run) the bound above.
     band, keep, reject = 0, None, None

@@ -127,9 +127,9 @@ module cal_seq #(
   // ---- a band count at the trimmed free run: the ring may not follow the oscillator ----
   // Unlocked, the injected ring ran 0.93-1.0 x its trimmed free run in the ilfd bench, above
   // the target (free run / 1.11) whichever side the oscillator missed it on; a count within
-  // FREE_MARGIN / 64 of the free run says nothing of the band's side. Such a count reads as
-  // fast beside the last locked count's opposite, else as fast in the first pass and slow in
-  // the second.
+  // FREE_MARGIN / 64 of the free run says nothing of the band's side. Such a count takes the
+  // side opposite the last locked count's; with none yet, fast in the first pass and slow in
+  // the second (the bank's order: a band slower than a locked one is slower still).
   logic [13:0] band_cnt;
   logic        band_free, band_up;
 

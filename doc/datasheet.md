@@ -25,7 +25,7 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 |---|---|---|
 | BIAS | bias_en; wait | 0.42 µs |
 | TRIM | vco off; 7-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), ring cycles counted in 14-cycle windows | 2.0 µs |
-| BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs; a count within 5/64 of the trimmed free run reads as the side opposite the last locked count, else as fast; bands 8 and 12 both at the free run (12 not 16 counts slower) start a second pass on bands 0–7, a free run then slow | 4.2 µs (4.8 µs with the second pass) |
+| BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs; a count within 5/64 of the trimmed free run takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both at the free run (12 not 16 counts slower) start a second pass on bands 0–7, a free run then slow | 4.2 µs (4.8 µs with the second pass) |
 | proof | ring_code moved by (16 + code)/32 codes each way: the count must not move (design review R9) | 0.63 µs |
 | ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then four windows within ±1 ring count and lks low | 1.65 µs |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |

@@ -485,8 +485,8 @@ model bench's plant met it at slow and fast: its lock range came from four fixed
 judged by the ilfd bench's phase test at 50 ns, which read rings still pulling in as unlocked
 (slow, 1.80 GHz, code 45: f_inj / 3 within 1.0001; fast, 2.10 GHz, code 14: 1.0002), and at
 fast the range shrank to 1.90 GHz alone.
-Fix: a band count within 5/64 of the trimmed free run reads as the side opposite the last
-locked count, else as fast; bands 8 and 12 both there, 12 not 16 counts slower, start a
+Fix: a band count within 5/64 of the trimmed free run takes the side opposite the last
+locked count's, with none yet fast; bands 8 and 12 both there, 12 not 16 counts slower, start a
 second pass on bands 0-7 with such a count read as slow (one more 0.5 us window). The model
 bench finds each lock edge at the ring's code by an outward step and a halving, and counts a
 probe locked as the logic's count would (f_inj / 3 within 0.1 %).
