@@ -25,14 +25,21 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 |---|---|---|
 | BIAS | bias_en; wait | 0.42 µs |
 | TRIM | vco off; 7-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), ring cycles counted in 14-cycle windows | 2.0 µs |
-| BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs | 4.2 µs |
+| BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs; a count within 5/64 of the trimmed free run takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both at the free run (12 not 16 counts slower) start a second pass on bands 0–7, a free run then slow | 4.2 µs (4.8 µs with the second pass) |
 | proof | ring_code moved by (16 + code)/32 codes each way: the count must not move (design review R9) | 0.63 µs |
 | ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then four windows within ±1 ring count and lks low | 1.65 µs |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
 | FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
 
 Lock is reached 9.065 µs after reset on the model plants of tt, slow and fast (logic bench,
-RTL). A ring cycle count is 5 × fb edges plus div5's state read at the window's end; each fb
+RTL), and 9.62 µs on the slow plant with its lower lock edge at the specification's 1.90 GHz,
+where bands 8 and 12 read the free run. An unlocked ring does not count the oscillator: with
+the oscillator on it ran 0.93 to 1.0 times its trimmed free run in the ilfd bench (injected
+below and above its lock range at tt, slow and fast, clean-clone CI run of 2026-12-21), which
+is above the target whichever side the oscillator is on, so such a count alone gives no side;
+a locked count below the free-run mark does, and the bank's order settles the rest. Just
+below the lower edge the ring is pulled further (0.90 of its free run at fast, 1.80 GHz, code
+14, in the model bench of that run): below the target, it reads slow, the right side. A ring cycle count is 5 × fb edges plus div5's state read at the window's end; each fb
 edge keeps a Gray count and the one not changing at the sample is used, so a sample taken on
 div5's one two-bit step reads at most one state off.
 
@@ -111,7 +118,7 @@ The loop's figures come from the phase-domain model, L(s) = I_cp·Z(s)·K_vco/(N
 parameter measured at the corner by the model bench: K_vco and the lock voltage of each band
 whose window covers 2.000 GHz, the pump's charge per reference cycle against phase over
 ±1.5 ns at three vcp levels, the filter's impedance with the varactors' port by an AC run, the
-ring's free run against code and its lock probes, and device noise by .noise at eight points
+ring's free run against code and its lock edges, and device noise by .noise at eight points
 of the cycle with the impulse sensitivity from charge kicks in one transient. The bandwidth
 and peaking are the worst over the lock points; the lock time is the logic's own algorithm
 run on a plant built from the same runs, worst over four starting phases. Table 6 gives the
@@ -123,23 +130,24 @@ model bench's figures from the runs named under it.
 | peaking, worst, dB | 0.70 | 0.75 | 0.81 |
 | K_vco at the lock points, MHz/V | 69.6, 43.1 | 76.2, 46.4 | 56.0, 54.6 |
 | pump gain near lock, µA | 240 | 210 | 281 |
-| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 2.35 (1.86 in the second CI run) | — | — |
-| reset to lock, µs | 9.06 | no lock (band_rail) | no lock (band_rail) |
+| divider lock range at the trimmed code, GHz (edge search) | 1.60–2.20 (code 28) | 1.80–2.20 (45) | 1.85–2.10 (14) |
+| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 0.85 | — | — |
+| reset to lock, µs | 9.06 | 9.06 | 9.06 |
 
-Runs: tt from the model bench in the clean-clone CI run of 2026-12-21; slow and fast from
-`signoff sim signoff/restrobe.toml model --corner slow|fast` after the ilfd bench's settling
-fix (2026-12-21). All are model figures on the schematic's block runs. The jitter is an
-estimate from simulated device noise and impulse sensitivities, never from a noiseless
-transient; nearly all of it is the ring divider's free-running noise above its locking
-bandwidth, an upper bound because that bandwidth is taken from lock probes only, then the
-pump (0.46 ps), the VCO (0.09 ps) and R1 (0.07 ps). The kit's poly resistors are silent in
-.noise, so R1's and R3's thermal noise is added through the fitted filter; the bias block's
-resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by source.
-
-At slow and fast the calibration fails on the model's plant, because that plant's lock range
-comes from four lock probes and is narrower than the divider's: a trial band just below it
-reads the ring's free run, which the band search takes as too fast, and the search walks to
-the rail. The same reading would mislead the logic near the lock range's lower edge.
+Runs: `signoff sim signoff/restrobe.toml model --corner tt|slow|fast` of 2026-12-21, after the
+band search's free-run reading and the bench's edge searches. All are model figures on the
+schematic's block runs. A lock range is the outermost probes locked without a gap about
+2.000 GHz (outward 0.1 GHz from 1.90 and 2.10 GHz, a further 0.2 GHz at tt, one halving of the
+last step): the divider holds at least that much. The jitter is an estimate from simulated
+device noise and impulse sensitivities, never from a noiseless transient: the ring divider's
+own noise 0.70 ps, the pump 0.46 ps, the VCO 0.09 ps, R1 0.07 ps. The ring's noise is
+high-passed at its phase-tracking bandwidth, 283 MHz, by Adler's relation: a divide-by-3
+corrects three times its own phase error, so a ring's phase error decays at half the lock
+range measured at the injection (here 300 MHz) times cos ψ0 for 2.000 GHz off the range's
+middle. The range is a lower bound, so that share is an upper bound. The kit's poly resistors
+are silent in .noise, so R1's and R3's thermal noise is added through the fitted filter; the
+bias block's resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by
+source.
 
 The bandwidth exceeds 4 MHz at the low-vctrl lock point at tt and slow (design review R19). A
 common gain scale of × 0.59 to × 0.89 holds both rows at all six lock points in the model: for

@@ -487,3 +487,33 @@ Fix: a 20 fC kick, about the ring's running swing; the deck's ten free-run cycle
 Run: the second clean-clone CI run of 2026-12-21 (fast: 11 of 13 samples stopped in the trim,
 2 unlocked at 2.00 GHz); signoff sim signoff/restrobe.toml ilfd_quad --corner fast --samples 2
 after the fix (both locked at 2.05, 2.00 and 1.95 GHz: 2.97 and 5.85 deg, 0.96 and 2.55 %).
+
+## 2026-12-21 logic: the band search walked to the rail from bands below the lock range
+Cause: with the oscillator outside the divider's lock range the ring runs near its free run,
+which the trim puts 11 % above the target, so the band search read such a band as fast and
+stepped on to slower bands: a first trial below the lower lock edge walked to band 15. The
+model bench's plant met it at slow and fast: its lock range came from four fixed probes
+judged by the ilfd bench's phase test at 50 ns, which read rings still pulling in as unlocked
+(slow, 1.80 GHz, code 45: f_inj / 3 within 1.0001; fast, 2.10 GHz, code 14: 1.0002), and at
+fast the range shrank to 1.90 GHz alone.
+Fix: a band count within 5/64 of the trimmed free run takes the side opposite the last
+locked count's, with none yet fast; bands 8 and 12 both there, 12 not 16 counts slower, start a
+second pass on bands 0-7 with such a count read as slow (one more 0.5 us window). The model
+bench finds each lock edge at the ring's code by an outward step and a halving, and counts a
+probe locked as the logic's count would (f_inj / 3 within 0.1 %).
+Run: signoff sim signoff/restrobe.toml model --corner slow and fast (before: band_rail from
+all four starting phases; after: slow 9.064 us); logic bench cases free_run_below_slow and
+free_run_below_fast, which fail on the previous logic (cal_fail, band at rail) and pass now.
+
+## 2026-12-21 model: the ring's locking bandwidth taken a third of what it is
+Cause: the jitter estimate high-passed the ring divider's own noise at half its lock range
+measured at the output (83 and 108 MHz at tt in the two clean-clone CI runs). A divide-by-3 is held by the injection on three
+times its own phase (Adler: dphi/dt = w_free + w_L sin(theta_inj - 3 phi)), so its phase
+error decays at 3 w_L cos(psi0): half the lock range at the injection, three times higher.
+The ring's share read 2.30 and about 1.8 ps at tt against a 1.5 ps row.
+Fix: the bandwidth by that relation from the bench's edge searches: 283 MHz at tt (range
+1.60-2.20 GHz, a lower bound), with cos(psi0) for 2.000 GHz off the range's middle. The ilfd
+bench's transient at tt, 2.000 GHz (second clean-clone CI run), pulls a 0.27-cycle phase
+error to 0.02 within 3.4 ns.
+Run: signoff sim signoff/restrobe.toml model --corner tt (2026-12-21): jitter 0.85 ps, the
+ring 0.70 ps of it.
