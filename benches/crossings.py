@@ -146,7 +146,8 @@ def drift_table(records):
 
 
 def trimmed_code(rec):
-    """The code a trim record printed; a record without one is no trim."""
+    """The code a trim record printed (the ilfd bench prints it after its trim, so a run that
+    fails later still has it); a record without one is no trim."""
     for part in rec["figures"].split("; "):
         name, _, value = part.partition(" = ")
         if name == "code":
@@ -179,6 +180,8 @@ def main():
         raise SystemExit(f"crossings: {args.config} lacks the drift corners {sorted(missing)}")
     crossing_corners = [c for c in corners if c not in drift_corners]
     pick_c = [c for c in args.corner.split(",") if c] or crossing_corners
+    if args.drift and (odd := [c for c in pick_c if c not in drift_corners and args.corner]):
+        raise SystemExit(f"crossings: --drift trims at {sorted(drift_corners)}, not {odd}")
     for x in pick_b:
         if x not in benches:
             raise SystemExit(f"crossings: no bench {x} in {CONFIG}")
@@ -189,6 +192,8 @@ def main():
     failed = 0
     if args.drift and not args.table_only:
         for trim_c, run_c in DRIFT:
+            if args.corner and trim_c not in args.corner.split(","):
+                continue
             rec = run_one("ilfd", trim_c, args.config, name)
             records = [r for r in records if (r["bench"], r["corner"]) != ("ilfd", trim_c)] + [rec]
             save(records)

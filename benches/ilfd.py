@@ -213,7 +213,7 @@ def sar_code(measure, target, bits=CODE_BITS):
 
 
 # ------------------------------------------------------------------ decks
-def deck(code, vdd, f_inj=None, tag="run"):
+def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE):
     """The bench deck: the injection off (f_inj None) or on at f_inj."""
     bits = "\n".join(f"Vc{k} c{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS))
     codes = " ".join(f"c{k}" for k in range(CODE_BITS))
@@ -226,7 +226,7 @@ def deck(code, vdd, f_inj=None, tag="run"):
                f"Vtn tn 0 SIN({TANK_DC_V} {TANK_AMP_V} {f_inj:.9g} 0 0 180)\n")
         f_fast = f_inj
         tstop = T_SETTLE + (N_CYCLES + 3) * 3.0 / f_inj
-    tmax = 1.0 / (STEPS_PER_CYCLE * f_fast)
+    tmax = 1.0 / (steps * f_fast)
     load = "".join(f"Cxl_{n} {n} 0 {C_LOAD:.4g}\n" for n in ("i", "ib", "q", "qb")) if C_LOAD > 0 else ""
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
 {spice.header()}
@@ -300,11 +300,11 @@ def columns(data, what="wrdata"):
     return w
 
 
-def simulate(code, vdd, f_inj=None):
+def simulate(code, vdd, f_inj=None, steps=STEPS_PER_CYCLE):
     tag = f"ilfd_c{code}_" + ("free" if f_inj is None else f"{f_inj / 1e6:.3f}MHz")
     if C_LOAD > 0:
         tag += f"_load{C_LOAD * 1e15:.1f}f"
-    _, (data,) = spice.run(tag, deck(code, vdd, f_inj, tag), outputs=[f"{tag}.txt"])
+    _, (data,) = spice.run(tag, deck(code, vdd, f_inj, tag, steps), outputs=[f"{tag}.txt"])
     return columns(data, f"{tag}.txt")
 
 
@@ -398,9 +398,9 @@ def load_for_speed(measure, ratio, f0, c_est=C_NODE_EST, tol=LOAD_TOL, steps=LOA
     raise wave.MeasureError(f"no load within {tol:.0%} of {ratio} x f0 after {steps} runs: {pts}")
 
 
-def point(code, vdd, f_inj, full=False):
+def point(code, vdd, f_inj, full=False, steps=STEPS_PER_CYCLE):
     """One injected run: lock state, and (full) quadrature, duty and the DC figures."""
-    w = simulate(code, vdd, f_inj)
+    w = simulate(code, vdd, f_inj, steps)
     t = w["t"]
     locked, ratio, spread = lock_state(t, w["i"] - w["ib"], f_inj, T_SETTLE)
     out = {"f_inj_ghz": f_inj / 1e9, "locked": int(locked), "ratio": ratio,
@@ -484,6 +484,9 @@ def main():
         print(f"trim: none, code {code} kept from another condition", file=sys.stderr)
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
           file=sys.stderr)
+    spice.figure("code", code, "{:d}")
+    spice.figure("code_headroom", (1 << CODE_BITS) - 1 - code, "{:d}")
+    spice.figure("free_run_mhz", f_free / 1e6)
 
     results = []
     quad = {}
@@ -523,9 +526,6 @@ def main():
                          f"{worst_abs(r['quad_buf']):.3f}" if "quad_buf" in r else "",
                          f"{max(r['duty']):.3f}" if "duty" in r else ""])
 
-    spice.figure("code", code, "{:d}")
-    spice.figure("code_headroom", (1 << CODE_BITS) - 1 - code, "{:d}")
-    spice.figure("free_run_mhz", f_free / 1e6)
     spice.figure("lock_low_ghz", lock_low / 1e9, "{:.4f}")
     spice.figure("lock_high_ghz", lock_high / 1e9, "{:.4f}")
     centre = 0.5 * (lock_low + lock_high)

@@ -69,6 +69,8 @@ EDGE_HALVINGS = 1             # of the bracket between the last locked and the f
 # the phase settled by 50 ns, which the fast ring at 2.10 GHz still pulls in (1.0002). An
 # unlocked ring beats at sqrt(d^2 - d_L^2) (Adler): past COUNT_TOL within 0.1 % of the edge.
 COUNT_TOL = 1e-3
+PROBE_STEPS = 25              # a lock probe's steps a cycle of the injection (ilfd_quad read a
+                              # tt sample's gaps within 0.03 deg of 50 steps with 25)
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
 PUMP_LEVELS = (0.6, None, 1.2)   # None: the lock points' median; the outer two widen to cover them
 T_FIRST = 2e-9                # first ref edge of a pump run; the second cycle is measured
@@ -264,7 +266,7 @@ def edge_search(probe, start, direction, out_steps, halvings=EDGE_HALVINGS, step
 def lock_edge(ring, vdd, side, out_steps):
     """One lock edge's probes at the ring's code, side 0 low and 1 high."""
     code = ring["code"]
-    return edge_search(lambda f: counts_locked(ilfd.point(code, vdd, f)),
+    return edge_search(lambda f: counts_locked(ilfd.point(code, vdd, f, steps=PROBE_STEPS)),
                        EDGE_START[side], (-1, 1)[side], out_steps)
 
 
@@ -626,8 +628,9 @@ def main():
     noisy = name == "tt"
     ring_code_load = 32
 
-    # two processes: the oscillator, pump, filter, high lock edge and (tt) VCO noise here; the
-    # ring's free runs, low lock edge and (tt) ring and pump noise beside them
+    # three processes: the oscillator, pump, filter and (tt) VCO and pump noise here; the
+    # ring's free runs, low lock edge and (tt) ring noise beside them; the high lock edge
+    # beside both once the free runs give the ring's code
     out_steps = EDGE_OUT_TT if noisy else EDGE_OUT
     free_runs = Future()
 
@@ -641,25 +644,25 @@ def main():
         ring["locked"].update(lock_edge(ring, vdd, 0, out_steps))
         return ring
 
-    with ThreadPoolExecutor(max_workers=1) as side:
+    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=1) as edge:
         ring_job = side.submit(ring_side)
+        high_job = edge.submit(lambda: lock_edge(free_runs.result(), vdd, 1, out_steps))
         if noisy:
             ring_noise_job = side.submit(lambda: ring_noise(vdd, free_runs.result()["code"]))
         points, ends = lock_points(vdd, ring_code_load, log)
         if noisy:
             centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
-            pump_noise_job = side.submit(pump_noise, vdd, centre["v_lock"])
         v_mid = float(np.median([p["v_lock"] for p in points]))
         v_locks = [p["v_lock"] for p in points]
         levels = [max(V_EDGE, min(PUMP_LEVELS[0], min(v_locks) - 0.02)), v_mid,
                   min(vdd - V_EDGE, max(PUMP_LEVELS[2], max(v_locks) + 0.02))]
         q, overlap = pump_curve(vdd, levels)
         zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
-        high = lock_edge(free_runs.result(), vdd, 1, out_steps)
         if noisy:
             s_vco, coef, period = vco_noise(vdd, centre["band"], centre["v_lock"], ring_code_load)
+            s_pump = pump_noise(vdd, centre["v_lock"])
             s_ring, ring_period = ring_noise_job.result()
-            s_pump = pump_noise_job.result()
+        high = high_job.result()
         ring = ring_job.result()
         ring["locked"] = dict(sorted({**ring["locked"], **high}.items()))
 
