@@ -111,15 +111,18 @@ plots; `doc/datasheet.md` has the blocks' own figures.
   writes `doc/lock_transient_tt.png`.
 - `make check` passes the tests: the measurement code's unit tests, then `signoff run` whole
   on each configuration in `signoff/`. CI (`.ci/run`) installs what it uses, runs it and
-  prints `signoff/pending`. The clean-clone run of 2026-12-21 took 106 minutes on 8 cores,
-  with other simulations sharing the machine for most of it (design review R15 aims at 30,
-  CI's limit is 120): its 60 mismatch samples, the model at three corners and the
-  transistor loop at tt (32 minutes) are the long parts, and signoff starts each bench's
-  runs in the order of the rows that use them, the locked rows first, so the loop starts
-  after the block benches whatever the configuration's bench order. That run ended
-  SIGNOFF FAIL on four faults of its own benches (settling at fast and in the mismatch
-  samples, the logic bench's path in signoff's fault copy), each mended since and noted in
-  the design failures; the figures below come from it and from the reruns named.
+  prints `signoff/pending`. The CI run on the previous version (2026-12-21) took 112
+  minutes (6711 s) on 8 cores, against CI's limit of 120 (design review R15: under 90,
+  aiming at 30). signoff starts a bench's runs in the order of the rows that use them, the
+  locked rows first, so the transistor loop at tt starts only after the 60 mismatch samples
+  and the model, and the faults' reruns (the model and the VCO bench at three corners each)
+  follow the whole spec check. This version makes a mismatch sample about half as long
+  (3.3–4.2 minutes against 6.9–7.3 in single runs on a shared machine: one start-up kick of
+  the ring's running swing, ten free-run cycles, 19.5 ps steps in the injected run) and the
+  model bench a third shorter (6.1 minutes at slow; its lock probes at 25 steps a cycle, the
+  two lock edges on processes of their own, the kick runs at 5 and 10 ps); the loop at tt
+  now runs 150 reference cycles for the slower settling at I_cp 150 µA (design review R19).
+  The time of this version's clean-clone run is under Results.
 
 Other targets: `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv
 [CORNER=slow]` (one block bench at one corner), `make logic` (the logic's reset test and

@@ -517,3 +517,14 @@ bench's transient at tt, 2.000 GHz (second clean-clone CI run), pulls a 0.27-cyc
 error to 0.02 within 3.4 ns.
 Run: signoff sim signoff/restrobe.toml model --corner tt (2026-12-21): jitter 0.85 ps, the
 ring 0.70 ps of it.
+
+## 2026-12-21 ilfd at tt, 100 °C, 1.71 V: no lock at 2.000 GHz after its own trim
+Cause: not separated yet. At that crossing the trim took code 31 (730.1 MHz, 1.4 % under
+its aim; code 32 runs 758.7 MHz, a step four times the neighbouring codes' at the carry into
+bit 5) and the injected ring locked at 2.05 and 2.10 GHz but ran free at 1.90 to 2.00 GHz: its
+lock range sits above 2.000 GHz, where the 11 % trim offset put it about 2.000 GHz at tt, slow
+and fast. The same die trimmed at −20 °C and 1.89 V (code 27) locks there at 1.9125 to
+2.025 GHz, with a ring swing of 57 mV against 116 mV when cold.
+Fix: none yet; listed in signoff/pending (crossing_tt_hot_low).
+Run: make crossings-drift (python3 benches/crossings.py --drift), 2026-12-21; the crossings
+record holds the figures.
