@@ -28,7 +28,7 @@ has far-off DC solutions that an op can land on; the transient starts from en lo
 every node is defined).
 
 Prints:
-  icp_r1_v     10 * I(icp) * R1: the pump current times R1 (nominal 3.40 V), 5 digits
+  icp_r1_v     10 * I(icp) * R1: the pump current times R1 (nominal 2.55 V), 5 digits
   icp_r1_norm_v  the same with the cell's supply at the nominal 1.8 V (the transient's last
                0.3 us, times the R1 read at the corner): the corner's process and
                temperature alone; its difference from icp_r1_v is the supply's part

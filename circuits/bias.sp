@@ -3,10 +3,10 @@
 *
 *  icp: a bandgap core of the kit's pnp (pnp_05v5_W0p68L0p68, 1 : 8) whose OTA2 holds VBE
 *  across R2 and ddVBE across R0, both res_xhigh_po of the filter's R1 width (w 1.41): its
-*  units carry I_bg = V_bg / R2, so I_cp * R1 = 10 * 4 * I_bg * R1 = 40 (R1/R2) V_bg is a
+*  units carry I_bg = V_bg / R2, so I_cp * R1 = 10 * 3 * I_bg * R1 = 30 (R1/R2) V_bg is a
 *  bandgap voltage times a resistor ratio, with no part of vdd (design review R3).  Its gate
-*  line pgb is copied through an RC filter (pgbf) by 4 cascoded units of 5 uA:
-*    icp   SOURCES 20 uA into the pump's NMOS diode (x10 there: I_cp = 200 uA)
+*  line pgb is copied through an RC filter (pgbf) by 3 cascoded units of 5 uA:
+*    icp   SOURCES 15 uA into the pump's NMOS diode (x10 there: I_cp = 150 uA)
 *  iring and ivco stay on the master of the first loop: vref = vdd * 0.567 (1.02 V at 1.8 V)
 *  from a res_xhigh_po string; OTA1 forces it across three R_b in series (each the R1 device,
 *  w 1.41, l 11.48, 17 kOhm), so the master carries V_ref/(3 R_b) = 20 uA, a fraction of vdd
@@ -136,8 +136,8 @@ XMvc ivco vh ivs vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 m=5 ad=2.32 as=2.32 pd=16
 * --- bandgap core for icp: VBE across R2, ddVBE across R0 ------------------------------------
 * Two cascoded units of 5 uA on the gate line pgb.  Branch A: Q1 with R2 beside it; branch B:
 * R0 and eight Q1-size devices with R2 beside them.  OTA2 holds ea = eb, so each unit carries
-* I_bg = VBE1/R2 + VT ln(8)/R0, and icp = 4 I_bg.  R2 and R0 are res_xhigh_po of R1's width:
-* I_cp * R1 = 40 (R1/R2) (VBE1 + (R2/R0) VT ln 8), a bandgap voltage times a resistor ratio,
+* I_bg = VBE1/R2 + VT ln(8)/R0, and icp = 3 I_bg.  R2 and R0 are res_xhigh_po of R1's width:
+* I_cp * R1 = 30 (R1/R2) (VBE1 + (R2/R0) VT ln 8), a bandgap voltage times a resistor ratio,
 * with nothing of vdd in it.  R2/R0 sets the flat point over -20..100 C.
 XMg1 cga pgb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ unit, branch A
 XMg2 cgb pgb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ unit, branch B
@@ -186,8 +186,8 @@ XMfbn pgb byp pgbf vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=
 XMfbd pgbf bypb pgbf vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ dummy, half the switch
 XCfb pgbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF to vdd
 XMpbu pgbf en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ en low: icp off; long L as XMpfu
-XMpi ci pgbf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ icp: 4 units, 4 I_bg = 20 uA
-XMci icp vcas ci vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, as the other outputs'
+XMpi ci pgbf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ icp: 3 units, 3 I_bg = 15 uA: I_cp 150 uA centres the loop's bandwidth (design review R19)
+XMci icp vcas ci vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, as the other outputs'
 
 * --- vmid amplifier: vh buffered ------------------------------------------------------------
 * Stage 1: lvt NMOS pair (input 0.9 V leaves the tail ~0.3 V), PMOS mirror; vmid on the diode
@@ -249,7 +249,7 @@ Cw_b1 b1 vss 1f   $ ~10 um
 Cw_va va vss 3f   $ ~30 um to the output pair
 Cw_nz nz vss 1f   $ ~10 um
 Cw_pgb pgb vss 5f   $ ~50 um: core units, sense, filter
-Cw_pgbf pgbf vss 4f   $ ~40 um along 4 icp units
+Cw_pgbf pgbf vss 3f   $ ~30 um along 3 icp units
 Cw_cga cga vss 1f   $ ~10 um
 Cw_cgb cgb vss 1f   $ ~10 um
 Cw_ea ea vss 4f   $ ~40 um: pnp array, R2, OTA2, sense

@@ -1,14 +1,15 @@
 * lpf: passive third-order loop filter (architecture, section 1; design review R4).
 * Z(s) from vcp: R1 + 1/sC1 in parallel with C2, then an R3-C3 pole into vctrl.
-* R1 17 kOhm, C1 60 pF (MIM only), as planned. The VCO's control port is itself a capacitor:
+* R1 17 kOhm, C1 60 pF (MIM only), as planned; with I_cp 150 uA the zero sits 10 to 20 times
+* below the bandwidth at every lock point (design review R19). The VCO's control port is itself a capacitor:
 * its varactors put ~1.6 pF on vctrl (0.6..2.2 pF over the window; a 50 mV step through
 * 2 kOhm into the running VCO at tt moved 80 fC). Seen through R3 that capacitance loads vcp
 * as C2 does, so with the planned C2 0.8 pF and R3 6.37 kOhm / C3 1 pF the loop had ~2.4 pF in
 * C2's place: PM ~45 deg, 2.5 dB peaking (transfer-function check at K_vco 70 MHz/V) and a
 * 500 ps overshoot in the loop bench (design failures). So the varactors take C2's part
 * (1.6 pF against the plan's 0.8 pF: PM 59 deg, 0.64 dB at K_vco 70 MHz/V; 64 deg at 50), R3
-* is small so that the pump's pulses reach them without swinging vcp far (200 uA x 2 kOhm =
-* 0.4 V at most, for a pulse's first ns), and only small MIMs stay: C2 0.2 pF steadies vcp at
+* is small so that the pump's pulses reach them without swinging vcp far (150 uA x 2 kOhm =
+* 0.3 V at most, for a pulse's first ns), and only small MIMs stay: C2 0.2 pF steadies vcp at
 * the pulse edges, C3 0.2 pF beside the varactors. The R3-C3 pole, varactors included, sits
 * at ~44 MHz (2 kOhm x 1.8 pF), above the plan's 25 MHz: less filtering of the reference
 * ripple, which the pump bench's spur row measures.
