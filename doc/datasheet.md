@@ -95,7 +95,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 
 | block | first cut | figures, tt [slow / fast] | bench |
 |---|---|---|---|
-| bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 20.0 µA [17.4 / 23.5]; I_cp·R1 3.405 V [3.404 / 3.397]; vmid 0.901 V; 0.35 mW [0.29 / 0.44]; start-up 233 ns [415 / 168] | bias |
+| bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 15.0 µA [13.1 / 17.6] (three units, design review R19); I_cp·R1 2.554 V [2.553 / 2.548]; vmid 0.901 V; 0.34 mW [0.28 / 0.43]; start-up 211 ns [414 / 172] (`signoff sim signoff/restrobe.toml bias`, 2026-12-21) | bias |
 | pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; two-sided lock sample 1.4 ns after each edge | up and dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock, at every corner | pump |
 | cp | low-voltage cascode current steering × 10, dummy branch held by a unity-gain OTA | 199.4 / 200.3 µA at 0.9 V; mismatch 1.4 % [3.2 / 1.1]; static phase 0.9 ps [5.8 / 3.8]; 0.47 mW | pump |
 | lpf | R1 17 kΩ, C1 60 pF MIM; the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.5 dBc [−72.3 / −75.4] at the output | pump |
