@@ -483,9 +483,9 @@ bench's 1.5 ns step and 20 mV offset; the undershoot's tail, which decays with R
 past −100 ps longer. The model, scaled to the clean-clone CI run's traces, put the first held
 cycle near 100 at tt and past 150 at slow and fast; the tt run on transistors at 150 µA left
 the ±100 ps window last at cycle 80, so a 100-cycle run would hold 19 (32 asked; 200 µA
-held 54 of 110 in CI). Lowering C1 to speed the tail raised its size more than it shortened it; raising
-it to 120 pF helped at tt and slow but not at fast.
+held 54 of 110 in CI). Lowering C1 to speed the tail raised its size more than it shortened
+it; raising it to 120 pF helped at tt and slow but not at fast.
 Fix: the full run at tt goes on for 150 reference cycles, the two-run form's settling run for
 240.
 Run: signoff sim signoff/restrobe.toml loop --corner tt (held 69 of 150 cycles, 46.6 minutes);
-model figures from build scripts on the CI run's phase-error traces.
+scratch model runs on the CI run's phase-error traces.
