@@ -528,3 +528,16 @@ and fast. The same die trimmed at −20 °C and 1.89 V (code 27) locks there at 
 Fix: none yet; listed in signoff/pending (crossing_tt_hot_low).
 Run: make crossings-drift (python3 benches/crossings.py --drift), 2026-12-21; the crossings
 record holds the figures.
+
+## 2026-12-21 loop bench: I_cp 150 µA settles past the bench's 100 reference cycles
+Cause: lowering I_cp from 200 to 150 µA (design review R19) slows the loop's answer to the
+bench's 1.5 ns step and 20 mV offset; the undershoot's tail, which decays with R1·C1, stays
+past −100 ps longer. The model, scaled to the clean-clone CI run's traces, put the first held
+cycle near 100 at tt and past 150 at slow and fast; the tt run on transistors at 150 µA left
+the ±100 ps window last at cycle 80, so a 100-cycle run would hold 19 (32 asked; 200 µA
+held 54 of 110 in CI). Lowering C1 to speed the tail raised its size more than it shortened
+it; raising it to 120 pF helped at tt and slow but not at fast.
+Fix: the full run at tt goes on for 125 reference cycles (44 held expected; 150 held 69), the
+two-run form's settling run for 240.
+Run: signoff sim signoff/restrobe.toml loop --corner tt (held 69 of 150 cycles, 46.6 minutes);
+scratch model runs on the CI run's phase-error traces.
