@@ -421,11 +421,20 @@ def point(code, vdd, f_inj, full=False, steps=STEPS_PER_CYCLE):
     return out
 
 
-def edge(code, vdd, locked_f, direction, results):
-    """Last locked frequency from locked_f outward (direction -1 low, +1 high)."""
-    good, bad = locked_f, None
+def first_unlocked(quad, start, direction):
+    """The nearest point of quad ({f: point}) beyond start (direction -1 low, +1 high) that did
+    not lock, or None: the lock range around 2.000 GHz ends before it."""
+    beyond = sorted((f for f in quad if (f - start) * direction > 0), key=lambda f: abs(f - start))
+    return next((f for f in beyond if not quad[f]["locked"]), None)
+
+
+def edge(code, vdd, locked_f, direction, results, unlocked_f=None):
+    """Last locked frequency from locked_f outward (direction -1 low, +1 high). With
+    unlocked_f, a point beyond it that did not lock, the edge lies between the two: no step
+    outward may pass over that gap to a locked island beyond it."""
+    good, bad = locked_f, unlocked_f
     step = EDGE_STEP
-    for _ in range(EDGE_STEPS):
+    for _ in range(0 if bad is not None else EDGE_STEPS):
         f = good + direction * step
         step *= 2
         if f <= 0:
@@ -512,8 +521,10 @@ def main():
             break
         high_start = f
     with ThreadPoolExecutor(WORKERS) as pool:
-        low = pool.submit(edge, code, vdd, low_start, -1, results)
-        high = pool.submit(edge, code, vdd, high_start, +1, results)
+        low = pool.submit(edge, code, vdd, low_start, -1, results,
+                          first_unlocked(quad, low_start, -1))
+        high = pool.submit(edge, code, vdd, high_start, +1, results,
+                           first_unlocked(quad, high_start, +1))
         lock_low, lock_high = low.result(), high.result()
 
     with open(d / "ilfd_points.csv", "w", newline="") as fh:

@@ -302,3 +302,25 @@ def test_preset_code_reads_a_code_and_refuses_others():
     for bad in ("128", "-1", "3.5", "", "x7", None):
         with pytest.raises(wave.MeasureError):
             ilfd.preset_code(bad)
+
+
+def test_edge_does_not_step_over_an_unlocked_point(monkeypatch):
+    # locked from 1.93 GHz up and again at 1.5-1.88 GHz: the range about 2.000 GHz ends in the gap
+    def fake(code, vdd, f, full=False, steps=ilfd.STEPS_PER_CYCLE):
+        return {"f_inj_ghz": f / 1e9, "locked": int(f >= 1.93e9 or 1.5e9 <= f <= 1.88e9), "ratio": 1.0,
+                "phase_spread_deg": 0.0}
+    monkeypatch.setattr(ilfd, "point", fake)
+    quad = {f: fake(0, 1.8, f) for f in (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)}
+    assert ilfd.first_unlocked(quad, 1.95e9, -1) == 1.90e9
+    assert ilfd.first_unlocked(quad, 2.10e9, +1) is None
+    low = ilfd.edge(0, 1.8, 1.95e9, -1, [], ilfd.first_unlocked(quad, 1.95e9, -1))
+    assert 1.90e9 < low <= 1.95e9
+    assert ilfd.edge(0, 1.8, 1.95e9, -1, []) < 1.90e9     # stepping out alone lands past the gap
+    # high side, the other order: locked up to 2.07 GHz, an island from 2.2 GHz
+    def fake_hi(code, vdd, f, full=False, steps=ilfd.STEPS_PER_CYCLE):
+        return {"f_inj_ghz": f / 1e9, "locked": int(f <= 2.07e9 or f >= 2.2e9), "ratio": 1.0,
+                "phase_spread_deg": 0.0}
+    monkeypatch.setattr(ilfd, "point", fake_hi)
+    quad = {f: fake_hi(0, 1.8, f) for f in (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)}
+    high = ilfd.edge(0, 1.8, 2.05e9, +1, [], ilfd.first_unlocked(quad, 2.05e9, +1))
+    assert 2.05e9 <= high < 2.10e9
