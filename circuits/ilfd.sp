@@ -50,8 +50,11 @@
 * dummy's two sides likewise, and the mean-current sources are one wide 20/1 pfet each
 * (sigma(Vt) ~1.6 mV, ~1 % of their current). Five scratch samples of this cell at tt, code 29,
 * 2.00 GHz (schematic, every device of the ilfd bench's deck mismatched) moved the crossings
-* by 1.5 deg rms (0.1 to 3.3 deg) about their 1.5 deg without mismatch: not yet the 0.5 deg of
-* the error budget (open). Power 1.34 mW at tt (ilfd bench, injected at 2.0 GHz).
+* by 1.5 deg rms (0.1 to 3.3 deg) about their 1.5 deg without mismatch. That spread is mostly a
+* DC offset between i and ib (q and qb), which the buffers' MIM coupling removes: with the ring
+* alone mismatched (five more such samples, the buffers without mismatch) the gaps after the
+* buffers moved by 0.18 deg rms, within the budget's 0.5 deg, so the ring keeps its sizes.
+* Power 1.34 mW at tt (ilfd bench, injected at 2.0 GHz).
 * Balance. All four ring nodes see the same devices and DC current: the transconductor's mean
 * current is supplied from vdd by PMOS sources, so the cells' loads carry their tails alone;
 * the Q nodes get the same PMOS sources and a dummy transconductor (gates at vj, own tails);

@@ -476,3 +476,36 @@ the simulator.
 Run: the clean-clone CI run of 2026-12-21 (fault band_search_sign: 'no cocotb report');
 then benches/logic.py with PYTHONPATH set to the root, clean (failures 0 of 22) and on a
 patched copy (failures 17 of 22).
+
+## 2026-12-21 quadrature under mismatch: the buffers carry the spread, not the ring
+Cause: scratch mismatch decks at tt, 2.00 GHz, code 29 (the ilfd bench's deck, with the kit's
+mismatch left on in one part and silenced elsewhere by mult = 1e8). With the ring alone
+mismatched (five seeds) its differential crossings moved by up to 4.7 deg (0.7 to 2.6 deg rms
+a gap), but the gaps after the buffers moved by only 0.18 deg rms about their 0.9 deg without
+mismatch: the ring's spread is mostly a DC offset between i and ib, which the buffers' MIM
+coupling removes. With the buffers alone mismatched (four seeds) the gaps after the buffers
+spread by 2.4 deg rms. The ring's swing at the pins is 0.105 V single-ended (ilfd bench:
+ring_amp_mv 99 at tt), so a degree of an edge is only 2.1 mV at the gates. One buffer at that
+swing (48 seeds) read an edge sigma of 3.1 deg rising and 3.0 deg falling; by group (16 seeds):
+pair 1.9 / 2.1, mirror 1.7 / 1.6, transimpedance stage 0.7 / 1.2, restore 0.8 / 0.4, bias
+0.7 / 0.7, driver 0.1 / 0.2 deg.
+Fix (part): the transimpedance inverter at W 2/4: 2.9 / 2.6 deg over the same 48 seeds, the
+pin 13.7 fF (14.5 before), the delay's shift with amplitude 0.9 deg (2.1 before). The ilfd
+bench at tt then trims to code 29 as before, locks 1.6125-2.30 GHz (1.6125-2.2125 before) and
+reads 1.36 deg after the buffers without mismatch (1.13 before) and 0.33 % duty (0.43).
+Tried and not kept: a 5x5 um coupling MIM (gain 0.69) with 110 kOhm gate bias read 2.6 / 2.3
+deg, but the ring at tt, code 29, then ran unlocked at 1.90 GHz (ratio 1.103, and 1.11 after
+200 ns; with the 4x4 MIM it locks from 20 ns), so the ilfd bench's quadrature points lost
+1.90 GHz while its edges read 1.5875-2.275 GHz; the 4x4 MIM with the new inverter locks there.
+A 6x6 MIM read 2.1 / 2.4 deg with the pin's loss at 123 kOhm. A pair of W 9 or 12 behind a
+6x6 or 7x7 MIM read no better than the MIM alone; a mirror of L 1 or W 6, feedback of 11.5 or
+46 kOhm, a tail of twice the current, a degenerated mirror and a resistor-loaded preamplifier
+each read worse (slower stages, or a pin with negative loss).
+Open: the rows need about 0.8 deg an edge (1 deg systematic plus 2.6 sigma of a gap of two
+edges, 4 deg). Every group must fall about 3.5 times, 12 times its area by the kit's Pelgrom
+terms; in the pair that is 12 times its gate and so about 12 times the pin (three pins a ring
+node), which the ring's speed and code range do not have. The swing at the pins and the pins a
+node are the levers left: twice the ring's swing halves every group in degrees, and one slicer
+a ring pair driving both phases (one pin a node, not three) allows three times the area.
+Run: scratch decks under build/ (not kept): qbuf alone and the ilfd bench's deck at tt,
+seeds 1 to 48; signoff sim signoff/restrobe.toml bufdiv and ilfd at tt with each cell.
