@@ -8,9 +8,9 @@
 *
 * Delay against input amplitude (design review R14): with the pair at W 6 (gm ~0.3 mS) the
 * current ramp at the crossing follows the input less than in the first cut; between 0.10 and
-* 0.30 V single-ended the mean delay moves 0.9 deg at 667 MHz and the worse edge 1.5 deg (tt,
-* bufdiv bench; 2.1 and 2.7 deg with a W 1/2 transimpedance inverter), the first cut 8.0 deg
-* (mean delay). A 6x6 MIM (0.74 at the gates) balanced it to within 1 deg but damped the ring
+* 0.30 V single-ended the mean delay moves 0.9 / 0.2 / 1.4 deg at 667 MHz and the worse edge
+* 1.5 / 1.2 / 2.6 deg (tt / slow / fast, bufdiv bench; 2.1 / 2.4 / 1.6 and 2.7 / 3.0 / 2.9 deg
+* with a W 1/2 transimpedance inverter), the first cut 8.0 / 10 / 5.4 deg (mean delay). A 6x6 MIM (0.74 at the gates) balanced it to within 1 deg but damped the ring
 * (below). In the ring the I and Q crossings' slopes differ by ~3 %, worth ~0.1 deg.
 *
 * Offset (kit mismatch, models_global: nfet_01v8 3.356 mV.um times the model's W/L factor,
@@ -66,7 +66,7 @@ XRf o1 o2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4
 XMi1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMi1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * restore inverter: W 1.5 for matching; pfet 3x the nfet puts its trip above the TIA's,
-* which centres the duty cycle (bufdiv bench: 50.5 % tt, 51.4 % slow, 49.7 % fast)
+* which centres the duty cycle (bufdiv bench: 50.3 % tt, 51.0 % slow, 49.8 % fast)
 XMi2n o3 o2 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMi2p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 * driver: 4/8 um, ~15 fF of gate: fan-out 6.7 into 100 fF, 3.3 from the restore stage; one
