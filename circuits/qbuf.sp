@@ -10,8 +10,9 @@
 * current ramp at the crossing follows the input less than in the first cut; between 0.10 and
 * 0.30 V single-ended the mean delay moves 0.9 / 0.2 / 1.4 deg at 667 MHz and the worse edge
 * 1.5 / 1.2 / 2.6 deg (tt / slow / fast, bufdiv bench; 2.1 / 2.4 / 1.6 and 2.7 / 3.0 / 2.9 deg
-* with a W 1/2 transimpedance inverter), the first cut 8.0 / 10 / 5.4 deg (mean delay). A 6x6 MIM (0.74 at the gates) balanced it to within 1 deg but damped the ring
-* (below). In the ring the I and Q crossings' slopes differ by ~3 %, worth ~0.1 deg.
+* with a W 1/2 transimpedance inverter), the first cut 8.0 / 10 / 5.4 deg (mean delay). A 6x6
+* MIM (0.74 at the gates) balanced it to within 1 deg but damped the ring (below). In the ring
+* the I and Q crossings' slopes differ by ~3 %, worth ~0.1 deg.
 *
 * Offset (kit mismatch, models_global: nfet_01v8 3.356 mV.um times the model's W/L factor,
 * pfet_01v8 5.856 mV.um with none):
