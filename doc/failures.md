@@ -493,7 +493,8 @@ Fix (part): the transimpedance inverter at W 2/4: 2.9 / 2.6 deg over the same 48
 pin 13.7 fF (14.5 before), the delay's shift with amplitude 0.9 deg (2.1 before). The ilfd
 bench at tt then trims to code 29 as before, locks 1.6125-2.30 GHz (1.6125-2.2125 before) and
 reads 1.36 deg after the buffers without mismatch (1.13 before) and 0.33 % duty (0.43).
-The first four tt samples of ilfd_quad then read 2.99, 5.36, 2.28 and 2.01 deg and 0.94, 2.13,
+At fast it trims to code 15 as before and locks 1.525-2.1125 GHz, 1.95 deg and 0.13 % after
+the buffers without mismatch. The first four tt samples of ilfd_quad then read 2.99, 5.36, 2.28 and 2.01 deg and 0.94, 2.13,
 1.35 and 1.54 % (sample 1 read 3.78 deg and 0.99 % with the W 1/2 inverter).
 Tried and not kept: a 5x5 um coupling MIM (gain 0.69) with 110 kOhm gate bias read 2.6 / 2.3
 deg, but the ring at tt, code 29, then ran unlocked at 1.90 GHz (ratio 1.103, and 1.11 after
