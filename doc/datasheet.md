@@ -97,8 +97,8 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 |---|---|---|---|
 | bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 15.0 µA [13.1 / 17.6] (three units, design review R19); I_cp·R1 2.554 V [2.553 / 2.548]; vmid 0.901 V; 0.34 mW [0.28 / 0.43]; start-up 211 ns [414 / 172] (`signoff sim signoff/restrobe.toml bias`, 2026-12-21) | bias |
 | pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; two-sided lock sample 1.4 ns after each edge | up and dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock, at every corner | pump |
-| cp | low-voltage cascode current steering × 10, dummy branch held by a unity-gain OTA | 199.4 / 200.3 µA at 0.9 V; mismatch 1.4 % [3.2 / 1.1]; static phase 0.9 ps [5.8 / 3.8]; 0.47 mW | pump |
-| lpf | R1 17 kΩ, C1 60 pF MIM; the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.5 dBc [−72.3 / −75.4] at the output | pump |
+| cp | low-voltage cascode current steering × 10, dummy branch held by a unity-gain OTA | 149.7 / 150.3 µA at 0.9 V (design review R19); mismatch 1.2 %; static phase 1.8 ps; 0.35 mW (`signoff sim signoff/restrobe.toml pump --corner tt`, 2026-12-21; slow and fast at 150 µA not run yet) | pump |
+| lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc at the output with I_cp 150 µA (tt; slow and fast at 150 µA not run yet) | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
 | ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.61–2.21 GHz [1.84–2.24 / locked from 1.90 to 2.10, edges not run]; quadrature after the buffers 1.13° [0.74], duty error 0.43 % [1.07] with no mismatch; 1.34 mW [1.41] (tt and slow from the clean-clone CI run of 2026-12-21, fast from signoff sim after the settling fix) | ilfd |
@@ -119,20 +119,19 @@ model bench's figures from the runs named under it.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| closed-loop bandwidth at the two lock points, MHz | 4.15, 2.64 | 4.58, 2.81 | 3.45, 3.33 |
-| peaking, worst, dB | 0.70 | 0.75 | 0.81 |
+| closed-loop bandwidth at the two lock points, MHz | 3.29, 2.03 | 3.69, 2.16 | 2.66, 2.62 |
+| peaking, worst, dB | 0.74 | 0.55 | 0.90 |
 | K_vco at the lock points, MHz/V | 69.6, 43.1 | 76.2, 46.4 | 56.0, 54.6 |
-| pump gain near lock, µA | 240 | 210 | 281 |
-| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 2.35 (1.86 in the second CI run) | — | — |
+| pump gain near lock, µA (I_cp 150 µA) | 187 | 165 | 218 |
+| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 1.84 | — | — |
 | reset to lock, µs | 9.06 | no lock (band_rail) | no lock (band_rail) |
 
-Runs: tt from the model bench in the clean-clone CI run of 2026-12-21; slow and fast from
-`signoff sim signoff/restrobe.toml model --corner slow|fast` after the ilfd bench's settling
-fix (2026-12-21). All are model figures on the schematic's block runs. The jitter is an
-estimate from simulated device noise and impulse sensitivities, never from a noiseless
+Runs: `signoff sim signoff/restrobe.toml model --corner tt|slow|fast` with I_cp 150 µA
+(2026-12-21); at slow and fast the calibration still ends band_rail, as it did at 200 µA.
+All are model figures on the schematic's block runs. The jitter is an estimate from simulated device noise and impulse sensitivities, never from a noiseless
 transient; nearly all of it is the ring divider's free-running noise above its locking
 bandwidth, an upper bound because that bandwidth is taken from lock probes only, then the
-pump (0.46 ps), the VCO (0.09 ps) and R1 (0.07 ps). The kit's poly resistors are silent in
+pump (0.44 ps), the VCO (0.10 ps) and R1 (0.08 ps). The kit's poly resistors are silent in
 .noise, so R1's and R3's thermal noise is added through the fitted filter; the bias block's
 resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by source.
 
@@ -141,10 +140,12 @@ comes from four lock probes and is narrower than the divider's: a trial band jus
 reads the ring's free run, which the band search takes as too fast, and the search walks to
 the rail. The same reading would mislead the logic near the lock range's lower edge.
 
-The bandwidth exceeds 4 MHz at the low-vctrl lock point at tt and slow (design review R19). A
-common gain scale of × 0.59 to × 0.89 holds both rows at all six lock points in the model: for
-example I_cp near 145 µA, or K_vco held under about 64 MHz/V at every lock point (measured
-43.1 to 76.2 MHz/V). Neither is built yet.
+With I_cp 200 µA the bandwidth exceeded 4 MHz at the low-vctrl lock point at tt and slow
+(4.15 and 4.58 MHz; design review R19). I_cp is now 150 µA (three units of the bias block's
+icp instead of four), a common gain of × 0.75 chosen on the model from the measured lock
+points (K_vco 43.1 to 76.2 MHz/V), with R1, C1 and the zero kept: the lock points lie at
+2.03 to 3.69 MHz with peaking at most 0.90 dB. The lower gain settles the loop bench's step
+later (cycle 81 instead of 56 at tt on transistors), and the bench runs longer for it.
 
 The loop bench compares the model's response to its own 1.5 ns phase step with the transistor
 run's phase-error trace (the rms difference of the two traces, fb edge minus ref edge at
