@@ -578,3 +578,13 @@ a ring pair driving both phases (one pin a node, not three) allows three times t
 Run: scratch decks under build/ (not kept): qbuf alone and the ilfd bench's deck at tt,
 seeds 1 to 48; signoff sim signoff/restrobe.toml bufdiv and ilfd at tt with each cell, bufdiv
 at slow and fast and ilfd_quad --corner tt --samples 4 with the kept one.
+
+## 2026-12-21 logic bench: a midway band at slow outlasts the lock-time budget at 150 µA
+Cause: not separated yet. With the pump at 150 µA (design review R19) in the logic bench's
+plant presets, the case with the target midway between two bands at slow locked at
+10.715 µs, against the case's 9.3 µs budget and the lock-time row's 10 µs; at 200 µA every
+case met its budget.
+Fix: none yet; the presets keep 200 µA and the case is listed in signoff/pending
+(logic_plant_icp).
+Run: signoff sim signoff/restrobe.toml logic with icp = 150e-6 in tests/cases/plant_*.toml
+(failures 1 of 24: midway_slow), 2026-12-21.
