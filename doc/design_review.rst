@@ -28,8 +28,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Count ring cycles (5 × fb edges plus div5's frozen state); keep the nearest band by
        measured count; step the band ±1 toward the count's sign in ACQUIRE.
      - Logic bench cases midway_slow and midway_fast (RTL around the model plant): the
-       band kept is within 0.15 band of the nearest and the loop locks; model bench lock_us
-       at every corner on its measured plant.
+       band kept is within 0.15 band of the nearest and the loop locks; a count at the
+       trimmed free run (an unlocked ring) takes the side opposite the last locked count's,
+       cases free_run_below_slow and free_run_below_fast. Model bench lock_us 9.064 µs at
+       tt, slow and fast on its measured plants (signoff sim ... model, 2026-12-21, I_cp
+       150 µA). With 150 µA in the logic bench's plant presets, midway_slow locks at
+       10.715 µs: open (pending logic_plant_icp).
    * - R2
      - Trim lands off the lock-range centre (coarse count, and injection shifts the ring's
        mean current).
@@ -100,16 +104,21 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - ilfd_quad prints per sample its code, free run, detuning, trim probes and lock at
        each frequency; a sample that does not lock at one of them fails its rows. In the
        second clean-clone CI run of 2026-12-21 all 40 tt and slow samples locked; at fast,
-       2 did not lock at 2.00 GHz and most stopped in their trim (the ring still settling):
-       open.
+       2 did not lock at 2.00 GHz and most stopped in their trim (the ring still settling).
+       Mended: a kick of the ring's running swing, the free run read over the deck's own
+       cycles, 30 ns of re-lock after each step; two fast samples then locked at all three
+       frequencies (design failures).
    * - R11
      - The ring drifts 0.15 to 0.8 %/°C after trim; a warm-up can slip the divider.
      - medium
      - Lock range with margin for drift; lol re-acquires and re-calibrates after three
        losses.
      - Logic bench cases three_losses and drift_recal (re-calibration after three losses
-       and after a failed re-acquisition). The drift crossing (trim at one extreme, run at
-       the other) is not run yet.
+       and after a failed re-acquisition). ``make crossings-drift`` (schematic, 2026-12-21,
+       crossings record): trimmed at −20 °C, 1.89 V (code 27) and kept at 100 °C, 1.71 V the
+       divider locks 1.9125 to 2.025 GHz, 2.000 GHz inside but neither 1.90 nor 2.10; at
+       100 °C, 1.71 V its own trim (code 31) does not lock at 2.000 GHz at all: open
+       (pending crossings_drift and crossing_tt_hot_low).
    * - R12
      - The closed transistor loop may take 20 to 60 minutes a corner.
      - medium
@@ -126,9 +135,13 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        written error budget; matched fingers as separate instances or one wide device.
      - ilfd_quad, 20 samples at tt, slow and fast, injected at 1.95, 2.00 and 2.05 GHz:
        up to 10.7° and 3.7 % at tt and 11.3° and 4.5 % at slow in the second clean-clone
-       CI run of 2026-12-21; the ring's
-       pairs and loads are now single wide devices, but the ring reads 1.5° rms and a
-       buffer edge 1.3 to 1.7° against the 0.5° budget each: open (attempt 1).
+       CI run of 2026-12-21 (attempt 1). Attempt 2: scratch decks with one part mismatched
+       at a time put the spread in the buffers (2.4° rms of a gap after them) and not the
+       ring (0.18°: its offsets are DC, which the buffers' coupling removes); one buffer
+       edge reads 3.1 / 3.0° σ at the ring's 0.105 V swing, 2.9 / 2.6° with the
+       transimpedance inverter at W 2/4, now built; four tt samples then read 2.0 to
+       5.4°. The rows need about 0.8° an edge: open (attempt 2; attempt 3 needs a larger
+       swing at the buffers' pins or one slicer a ring pair).
    * - R14
      - With no mismatch the buffers add 4.2° (tt) and 9.8° (slow) and 5.6 % of duty at
        slow: their delay follows input amplitude.
@@ -148,9 +161,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        the order of the rows that use them, the locked rows first, so the loop (whose rows
        come late in the locked file) starts after the block benches whatever the
        configuration's bench order; CI therefore runs over the 30 minutes aimed at. The
-       clean-clone run of 2026-12-21 took 106 minutes with the machine shared; a second,
-       sharing it with the first, timed out the ilfd bench at signoff's default 30
-       minutes, so the ilfd bench has 60 and the model bench 45: open.
+       clean-clone run of 2026-12-21 took 106 minutes with the machine shared, CI on the
+       next version 112 minutes. A mismatch sample now takes about half as long (3.3 to
+       4.2 minutes in single runs on a shared machine, against 6.9 to 7.3) and the model
+       bench a third less (7.9 to 11.1 minutes at its three corners run together); the
+       tt loop runs 125 cycles for the slower settling at I_cp 150 µA. The README states
+       this version's time: open until it is under 90.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).
@@ -178,9 +194,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - Narrow K_vco's spread over the lock points and re-centre I_cp·R1·K_vco.
      - model bench: K_vco 69.6 / 43.1 MHz/V at tt's two lock points, 76.2 / 46.4 at slow,
-       56.0 / 54.6 at fast; bandwidth over 4 MHz at tt and slow. The model gives a common
-       gain of × 0.59 to × 0.89 as the cure (I_cp near 145 µA, or K_vco under about
-       64 MHz/V at every lock point); not built yet (attempt 1).
+       56.0 / 54.6 at fast; with I_cp 200 µA bandwidth over 4 MHz at tt and slow (attempt
+       1). Attempt 2, built: I_cp 150 µA (three icp units of the bias block), R1 and C1
+       kept, icp_r1 row moved to 2.55 V ± 5 %: bandwidth 3.29 / 2.03, 3.69 / 2.16 and
+       2.66 / 2.62 MHz at the lock points, peaking 0.74 / 0.55 / 0.90 dB at tt / slow /
+       fast (signoff sim ... model, 2026-12-21). K_vco's spread itself is not narrowed.
+       The loop settles later (cycle 81 at tt), so the tt loop runs 125 cycles.
    * - R20
      - The ring's code reaches only 1.23 × the slow trimmed current: an extracted ring at
        0.8 of the schematic's speed ends at a rail code at slow.
@@ -198,8 +217,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Budget the worst case as about 2.6 σ of a gap plus the systematic part: ≤ 1°
        systematic, ≤ 0.5° a buffer edge, ≤ 0.5° of ring σ.
      - ilfd_quad (see R13): the budget is written in the datasheet's quadrature error
-       budget; the buffer's σ needs about 16 times the area of its input pair, mirror and
-       transimpedance inverter, which the ring's code range does not yet absorb.
+       budget. Measured at the ring's 0.105 V swing a buffer edge is 2.9 / 2.6° σ (not the
+       1.3 to 1.7° read at 0.25 V), the ring 0.18° after the buffers; the buffer needs
+       about 12 times the area in every group, and the pair 12 times the pin capacitance,
+       which the ring's speed and code range do not absorb: open.
    * - S1
      - Quadrature and duty judged only at tt and 2.000 GHz miss a systematic error at
        another corner or frequency.
