@@ -115,13 +115,16 @@ def table(records, corners, benches):
     lines = ["| bench | corner | status | minutes | figures (schematic) |", "|---|---|---|---|---|"]
     for b in benches:
         for c in corners:
-            r = by.get((b, c))
-            if r is None:
-                lines.append(f"| {b} | {c} | not run | | |")
-                continue
-            text = r["figures"] if r["status"] == "ok" else (r["note"] or "no figures")
-            lines.append(f"| {b} | {c} | {r['status']} ({r['date']}) | {r['minutes']} | {text} |")
+            lines.append(table_line(b, c, by.get((b, c))))
     return lines
+
+
+def table_line(first, second, r):
+    """A table line for a record, or for none ('not run')."""
+    if r is None:
+        return f"| {first} | {second} | not run | | |"
+    text = r["figures"] if r["status"] == "ok" else (r["note"] or "no figures")
+    return f"| {first} | {second} | {r['status']} ({r['date']}) | {r['minutes']} | {text} |"
 
 
 def drift_key(trim_corner, run_corner):
@@ -134,14 +137,8 @@ def drift_table(records):
     lines = ["| trimmed at | run at | status | minutes | figures (schematic) |",
              "|---|---|---|---|---|"]
     for trim_c, run_c in DRIFT:
-        for bench, corner in (("ilfd", trim_c), ("ilfd_drift", drift_key(trim_c, run_c))):
-            r = by.get((bench, corner))
-            shown = run_c if bench == "ilfd_drift" else trim_c
-            if r is None:
-                lines.append(f"| {trim_c} | {shown} | not run | | |")
-                continue
-            text = r["figures"] if r["status"] == "ok" else (r["note"] or "no figures")
-            lines.append(f"| {trim_c} | {shown} | {r['status']} ({r['date']}) | {r['minutes']} | {text} |")
+        lines.append(table_line(trim_c, trim_c, by.get(("ilfd", trim_c))))
+        lines.append(table_line(trim_c, run_c, by.get(("ilfd_drift", drift_key(trim_c, run_c)))))
     return lines
 
 
