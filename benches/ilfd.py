@@ -96,6 +96,9 @@ EDGE_BISECT = 6           # and after at most this many halvings
 FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
 FREE_AMP_TOL = 0.1         # and amplitude
 EDGE_STEPS = 4            # outward probes at 0.1, 0.3, 0.7, 1.5 GHz from the start
+EDGE_PROBE_STEPS = 25     # an edge probe's steps a cycle of the injection: its lock state
+                          # alone (the ring's own cycle still has ~75); the five points
+                          # about 2.000 GHz, which give quadrature, keep STEPS_PER_CYCLE
 CODE_BITS = 7
 # Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
 # each ring node gets the capacitance that slows the free-running ring to that share of the
@@ -439,7 +442,7 @@ def edge(code, vdd, locked_f, direction, results, unlocked_f=None):
         step *= 2
         if f <= 0:
             break
-        r = point(code, vdd, f)
+        r = point(code, vdd, f, steps=EDGE_PROBE_STEPS)
         results.append(r)
         if r["locked"]:
             good = f
@@ -453,7 +456,7 @@ def edge(code, vdd, locked_f, direction, results, unlocked_f=None):
         if abs(bad - good) <= EDGE_RES:
             break
         f = 0.5 * (good + bad)
-        r = point(code, vdd, f)
+        r = point(code, vdd, f, steps=EDGE_PROBE_STEPS)
         results.append(r)
         if r["locked"]:
             good = f

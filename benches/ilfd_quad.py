@@ -24,12 +24,12 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
                           TANK_AMP_V, TANK_DC_V, TRIM_OFFSET)
 
 # ---- trim: the corner's nominal code, then a search around it
-# Starting codes from the nominal trim at each corner (ilfd bench at tt and slow, seven-bit
-# ring with the present buffers; fast from the ring's own runs; schematic).
+# Starting codes: the codes most samples trimmed to in the clean-clone CI run of 2026-12-21
+# (tt 27 and 28, slow 46 and 47) and the ilfd bench's fast trim (15); schematic.
 # Any start reaches the same code, a wrong one only costs probes: the search steps from it by
 # the slope of its last two probes (1, 2, 4 ... codes where it has none) until a probe falls on
 # each side of the target, then bisects.
-CORNER_CODE = {"tt": 29, "slow": 47, "fast": 16}
+CORNER_CODE = {"tt": 28, "slow": 47, "fast": 15}
 MAX_PROBES = 2 * CODE_BITS + 2
 T_SETTLE_FREE = 30e-9     # after a kick of the running swing (fast: a sample's ring still
                           # rose 0.4 % over the next 20 ns; the chip's ring, running through
