@@ -84,7 +84,9 @@ N_CYCLES = 30             # output cycles measured (at f_inj / 3)
 T_SETTLE_FREE = 30e-9     # free-run: start-up before the window (the kick decays with the
                           # buffers' 5 ns input coupling: settled by ~30 ns at fast, code 15)
 T_FREE_MEAS = 45e-9       # free-run window: 30 cycles at 667 MHz
-STEPS_PER_CYCLE = 50      # of the fastest clock: the injection (or the ring when free)
+STEPS_PER_CYCLE = 50      # of the free-running ring
+INJ_STEPS_PER_CYCLE = 25  # of the injection: the ring's own cycle still has ~75 (ilfd_quad read
+                          # a tt sample's gaps within 0.03 deg of 50 with 25)
 
 # ---- criteria and search limits (counts, not time)
 FREQ_TOL = 1e-4
@@ -96,9 +98,6 @@ EDGE_BISECT = 6           # and after at most this many halvings
 FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
 FREE_AMP_TOL = 0.1         # and amplitude
 EDGE_STEPS = 4            # outward probes at 0.1, 0.3, 0.7, 1.5 GHz from the start
-EDGE_PROBE_STEPS = 25     # an edge probe's steps a cycle of the injection: its lock state
-                          # alone (the ring's own cycle still has ~75); the five points
-                          # about 2.000 GHz, which give quadrature, keep STEPS_PER_CYCLE
 CODE_BITS = 7
 # Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
 # each ring node gets the capacitance that slows the free-running ring to that share of the
@@ -401,7 +400,7 @@ def load_for_speed(measure, ratio, f0, c_est=C_NODE_EST, tol=LOAD_TOL, steps=LOA
     raise wave.MeasureError(f"no load within {tol:.0%} of {ratio} x f0 after {steps} runs: {pts}")
 
 
-def point(code, vdd, f_inj, full=False, steps=STEPS_PER_CYCLE):
+def point(code, vdd, f_inj, full=False, steps=INJ_STEPS_PER_CYCLE):
     """One injected run: lock state, and (full) quadrature, duty and the DC figures."""
     w = simulate(code, vdd, f_inj, steps)
     t = w["t"]
@@ -442,7 +441,7 @@ def edge(code, vdd, locked_f, direction, results, unlocked_f=None):
         step *= 2
         if f <= 0:
             break
-        r = point(code, vdd, f, steps=EDGE_PROBE_STEPS)
+        r = point(code, vdd, f)
         results.append(r)
         if r["locked"]:
             good = f
@@ -456,7 +455,7 @@ def edge(code, vdd, locked_f, direction, results, unlocked_f=None):
         if abs(bad - good) <= EDGE_RES:
             break
         f = 0.5 * (good + bad)
-        r = point(code, vdd, f, steps=EDGE_PROBE_STEPS)
+        r = point(code, vdd, f)
         results.append(r)
         if r["locked"]:
             good = f
