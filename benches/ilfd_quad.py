@@ -358,17 +358,20 @@ def deck_cycles(t, d, t_from=T_SETTLE_FREE, n=FREE_CYCLES):
     return n / (e[n] - e[0])
 
 
-def check_probes(runs, probes, tol=REMEASURE_TOL):
-    """Each probe's waveform (time, i, time, ib) read again: settled over the rest of the
-    run, and at the frequency the deck's meas gave its cycles. Returns the frequencies read
-    from the waveforms."""
+def check_probes(runs, probes, tol=REMEASURE_TOL, settled=None):
+    """Each probe's waveform (time, i, time, ib) read again at the frequency the deck's meas
+    gave its cycles; the codes in `settled` (every code when None) must also have settled over
+    the rest of the run. A trial code still settling is judged by its cycles' mean, as the
+    logic's count judges it, and as the ilfd bench's trim does; the code kept must settle.
+    Returns the frequencies read from the waveforms."""
     if len(runs) != len(probes):
         raise wave.MeasureError(f"{len(runs)} free-run waveforms for {len(probes)} probes")
     out = []
     for run, (code, f_deck) in zip(runs, probes):
         if run.ndim != 2 or run.shape[1] != 4 or not np.all(run[:, 0] == run[:, 2]):
             raise spice.SimError(f"code {code}: free-run waveform of shape {run.shape}")
-        ilfd.settled_frequency(run[:, 0], run[:, 1] - run[:, 3], T_SETTLE_FREE)
+        if settled is None or code in settled:
+            ilfd.settled_frequency(run[:, 0], run[:, 1] - run[:, 3], T_SETTLE_FREE)
         f = deck_cycles(run[:, 0], run[:, 1] - run[:, 3])
         if abs(f / f_deck - 1.0) > tol:
             raise wave.MeasureError(f"code {code}: meas gave {f_deck / 1e6:.3f} MHz, the "
@@ -461,8 +464,8 @@ def main():
 
     # trim
     probes, code_deck = parse_trim(log)
-    check_probes(split_runs(free), probes)
     code, f_free = trim_pick(probes, target)
+    check_probes(split_runs(free), probes, settled={code})
     if code != code_deck:
         raise wave.MeasureError(f"deck trimmed to code {code_deck}, its probes give {code}")
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.2f} MHz" for c, f in probes), file=sys.stderr)

@@ -370,3 +370,14 @@ def test_deck_cycles_reads_the_decks_ten_cycles():
     assert iq.deck_cycles(t, d, n=20) > 1.04 * f1
     with pytest.raises(wave.MeasureError):                # too few cycles after t_from
         iq.deck_cycles(t[t < iq.T_SETTLE_FREE + 5e-9], d[t < iq.T_SETTLE_FREE + 5e-9])
+
+
+def test_check_probes_needs_only_the_kept_code_settled():
+    runs = [free_block(700e6, chirp=0.05), free_block(722e6)]
+    probes = [(31, iq.deck_cycles(runs[0][:, 0], runs[0][:, 1] - runs[0][:, 3])), (32, 722e6)]
+    got = iq.check_probes(runs, probes, settled={32})              # trial code 31 still moving
+    assert got[1] == pytest.approx(722e6, rel=1e-5) and got[0] == pytest.approx(probes[0][1])
+    with pytest.raises(wave.MeasureError):                          # the kept code must settle
+        iq.check_probes(runs, probes, settled={31})
+    with pytest.raises(wave.MeasureError):                          # every code, by default
+        iq.check_probes(runs, probes)

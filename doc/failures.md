@@ -588,3 +588,12 @@ Fix: none yet; the presets keep 200 µA and the case is listed in signoff/pendin
 (logic_plant_icp).
 Run: signoff sim signoff/restrobe.toml logic with icp = 150e-6 in tests/cases/plant_*.toml
 (failures 1 of 24: midway_slow), 2026-12-21.
+
+## 2026-12-21 ilfd_quad: a fast sample stopped on a trial code still settling
+Cause: the bench required every trim probe to settle within 0.5 % between its window's
+halves; one fast sample's trial code read 694.2 / 697.8 MHz (0.52 %), so the sample gave no
+figure, although the logic's count judges a trial code by its window and only the code kept
+must have settled (as the ilfd bench's trim does).
+Fix: trial codes are read by their ten cycles; the kept code must still settle.
+Run: the clean-clone CI run of 2026-12-21 on this version (fast sample 19: 'ring not
+settled'); unit tests of the probe check.
