@@ -165,8 +165,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        next version 112 minutes. A mismatch sample now takes about half as long (3.3 to
        4.2 minutes in single runs on a shared machine, against 6.9 to 7.3) and the model
        bench a third less (7.9 to 11.1 minutes at its three corners run together); the
-       tt loop runs 125 cycles for the slower settling at I_cp 150 µA. The README states
-       this version's time: open until it is under 90.
+       tt loop runs 125 cycles for the slower settling at I_cp 150 µA. This version's
+       clean-clone run took 127 minutes (spec check 113, faults 14) with 25 minutes of
+       other runs beside it: open until it is under 90.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).

@@ -86,8 +86,8 @@ A row with a bench error at one corner gets no figure in values.csv at any corne
 run one fast mismatch sample stopped on a trial trim code still settling (since mended), so
 quadrature and duty show none; their figures from the run's logs are in `signoff/pending`:
 a worst of 10.57 / 10.84 / 11.11 deg and 3.46 / 3.87 / 3.41 % at tt / slow / fast
-(schematic, attempt 2). The spec check of that run took 113.5 minutes and the faults'
-reruns followed it, on a machine that also ran the ilfd and ilfd_quad benches of this version's last two changes for 25
+(schematic, attempt 2). That run took 127 minutes in all (spec check 113 minutes, the three
+faults' reruns 14, all three caught; verdict SIGNOFF OPEN), on a machine that also ran the ilfd and ilfd_quad benches of this version's last two changes for 25
 minutes; design review R15 asks under 90, so CI time stays open. Changes after that run:
 the mismatch samples start their trim at the codes the samples took (two probes at tt, not
 three to seven), the ilfd bench's injected points use 25 steps a cycle (its fast run then
@@ -120,7 +120,7 @@ of 2026-12-21; `doc/datasheet.md` has the blocks' own figures.
   model bench a third shorter (6.1 minutes at slow; its lock probes at 25 steps a cycle, the
   two lock edges on processes of their own, the kick runs at 5 and 10 ps); the loop at tt
   now runs 150 reference cycles for the slower settling at I_cp 150 µA (design review R19).
-  The time of this version's clean-clone run is under Results.
+  This version's clean-clone run took 127 minutes (under Results).
 
 Other targets: `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv
 [CORNER=slow]` (one block bench at one corner), `make logic` (the logic's reset test and
