@@ -108,7 +108,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.61–2.30 GHz [1.84–2.24 / 1.525–2.1125]; quadrature after the buffers 1.36° [0.74], duty error 0.33 % [1.07] with no mismatch; 1.34 mW [1.41] (tt from signoff sim ilfd --corner tt with the W 2/4 transimpedance inverter, 2026-12-21; fast lock edges from signoff sim ilfd --corner fast with it; slow, and the fast power, from the clean-clone CI run of 2026-12-21 and signoff sim after the settling fix, with the W 1/2 inverter) | ilfd |
+| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.61–2.30 GHz [1.84–2.275 / 1.525–2.1125]; quadrature after the buffers 1.36° [0.74], duty error 0.33 % [1.07] with no mismatch; 1.34 mW [1.41] (tt from signoff sim ilfd --corner tt with the W 2/4 transimpedance inverter, 2026-12-21; fast lock edges from signoff sim ilfd --corner fast with it; slow lock edges from this version's clean-clone CI run of 2026-12-21; the slow figures without mismatch, and the fast power, from the earlier clean-clone CI run and signoff sim after the settling fix, with the W 1/2 inverter) | ilfd |
 | qbuf | MIM-coupled NMOS pair (W 6 L 0.5, one device) biased at 1.0 V with a 5 ns coupling, mirror load, transimpedance inverter, restore inverter, driver | delay 344 ps [426 / 268]; duty 50.3 % [51.0 / 49.8]; 472 µW [408 / 571]; 13.7 fF and 214 kΩ a pin; mean delay shift 0.9° [0.2 / 1.4] from 0.1 to 0.3 V input | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
@@ -173,7 +173,7 @@ Table 7 sets the budget against what the schematic reads now.
 | systematic, after the buffers, no mismatch | ≤ 1° | 1.36° at tt (1.13° [0.74] at tt [slow] with the W 1/2 transimpedance inverter) | ilfd bench: signoff sim ilfd --corner tt of 2026-12-21 (schematic); before, the clean-clone CI run of 2026-12-21 |
 | ring, σ of a gap after the buffers | ≤ 0.5° | 0.18° rms (0.7–2.6° at its own crossings: a DC offset that the buffers' coupling removes) | five scratch mismatch samples at tt, 2.00 GHz, code 29, the ring alone mismatched (schematic) |
 | buffer, σ of an edge | ≤ 0.5° (≈ 1.8 mV at the pins at the ring's 0.105 V swing) | 2.9° rising, 2.6° falling at the ring's swing (3.1° and 3.0° with the W 1/2 transimpedance inverter) | 48 scratch mismatch samples of one buffer at tt (schematic) |
-| worst of the row | ≤ 4° | 10.7° at tt, 11.3° at slow; 2.0–5.4° over the first four tt samples after the W 2/4 transimpedance inverter | ilfd_quad, 20 samples a corner, second clean-clone CI run of 2026-12-21 (fast without a figure: its samples stopped in the trim); signoff sim ilfd_quad --corner tt --samples 4 of 2026-12-21 (schematic) |
+| worst of the row | ≤ 4° | 10.57° at tt, 10.84° at slow, 11.11° at fast (19 of 20 samples) with the W 2/4 transimpedance inverter; 10.7° at tt and 11.3° at slow with the W 1/2 | ilfd_quad, 20 samples a corner: the clean-clone CI run of this version, 2026-12-21, and before it the second clean-clone CI run of 2026-12-21 (schematic) |
 
 The buffer's spread comes from several stages (16 scratch samples, each group alone, rising /
 falling: input pair 1.9 / 2.1°, mirror 1.7 / 1.6°, transimpedance stage 0.7 / 1.2°, restore
