@@ -597,3 +597,14 @@ must have settled (as the ilfd bench's trim does).
 Fix: trial codes are read by their ten cycles; the kept code must still settle.
 Run: the clean-clone CI run of 2026-12-21 on this version (fast sample 19: 'ring not
 settled'); unit tests of the probe check.
+
+## 2026-12-21 ilfd bench: a lock edge reported past a point that did not lock
+Cause: each edge search stepped outward from the outermost point locked next to 2.000 GHz and
+did not look at the points beyond it, so with a 5x5 buffer coupling MIM (a quadrature try) it
+printed lock_low_ghz 1.5875 while 1.90 GHz did not lock; only quad_unlocked_points = 1 showed
+it, and the divider_lock_low row would have read met.
+Fix: an edge lies between the last point locked about 2.000 GHz and the first unlocked point
+beyond it; the search only halves that bracket.
+Run: signoff sim signoff/restrobe.toml ilfd --corner tt with the 5x5 coupling (scratch);
+unit test of the edge search with a locked island beyond a gap; the clean-clone CI run of
+2026-12-21 (edges 1.6125-2.30 / 1.8375-2.275 / 1.525-2.1125 GHz).
