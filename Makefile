@@ -58,8 +58,18 @@ crossings-drift:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# configurations run side by side (each logs to build/signoff_NAME.log), then print in turn
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@mkdir -p build; rm -f build/signoff_*.rc; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c (log build/signoff_$$n.log)"; \
+	  ( $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & \
+	done; wait; status=0; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff_$$n.log; \
+	  rc=$$(cat build/signoff_$$n.rc 2>/dev/null || echo 1); \
+	  echo "== $$c: exit $$rc"; test "$$rc" = 0 || status=1; \
+	done; exit $$status
 
 check: test signoff
