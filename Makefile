@@ -1,7 +1,9 @@
 # restrobe: make targets.  Every bench runs through signoff (its corners, models and cells).
 #   make tables        kit tables in char/ (gm/ID, fT, gds, capacitances; inverter delay)
 #   make loop          the closed loop at tt: lock figures and doc/lock_transient_tt.png
-#   make check         unit tests, then signoff run on each configuration in signoff/
+#   make layout        the divider's layout: build/gds/ilfd.gds (layout/ilfd.py, gdstk)
+#   make layout-plot   doc/ilfd_layout.png from that GDS (KLayout's Python module)
+#   make check         layout, unit tests, then signoff run on each configuration in signoff/
 #   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv [CORNER=slow]   one bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make plots         tuning curves, lock transient and phase noise PNGs from the last tt runs
@@ -16,7 +18,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd ilfd_quad model pump bias bufdiv plots logic crossings crossings-drift ring-load
+.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv plots logic crossings crossings-drift ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -58,8 +60,14 @@ crossings-drift:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
-check: test signoff
+layout:
+	$(PYTHON) layout/ilfd.py build/gds/ilfd.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/ilfd.gds doc/ilfd_layout.png
+
+check: layout test signoff

@@ -1,0 +1,443 @@
+# ------------------------------------------------------------------------------
+# ilfd.py   restrobe divider layout, drawn with gdstk
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+import gdstk
+
+# ---- layers (sky130 GDS numbers)
+DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
+POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
+LI, MCON = (67, 20), (67, 44)
+M1, VIA1, M2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, LVTN, HVTP = (93, 44), (94, 20), (125, 44), (78, 44)
+URPM, RPOLY = (79, 20), (66, 13)
+PIN = {M3: ((70, 16), (70, 5)), M4: ((71, 16), (71, 5))}
+
+# ---- rules used (um)
+SD      = 0.45   # contacted source/drain between gates
+PITCH   = 0.6    # met2 track pitch, track 0.3 wide
+STUB    = 0.26   # met1 stub: via1 0.15 + 2 x 0.055
+SPINE   = 0.4    # met3 spine width, pitch 0.8
+PAD     = 0.33   # poly contact pad
+ENDGAP  = 0.15   # diff edge to dummy poly
+
+lib = gdstk.Library("restrobe", unit=1e-6, precision=5e-9)
+top = lib.new_cell("ilfd")
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def column(length, size, space):
+    """Centres of as many cuts as fit along length, centred."""
+    n = max(1, int((length + space) / (size + space) + 1e-6))
+    span = n * size + (n - 1) * space
+    return [(length - span) / 2 + size / 2 + k * (size + space) for k in range(n)]
+
+
+# ---- device strips
+# A strip is one diffusion: tokens alternate source/drain nets and gates (net, L).
+# Strips are listed from the centre line outward; the Q half mirrors the I half.
+def pair(da, db, ga, gb, s, n, length, w, kind, vt=""):
+    """ABBA fingers of two devices sharing a source: n fingers each."""
+    d, g, toks, x = {"a": da, "b": db}, {"a": ga, "b": gb}, [da], "a"
+    for _ in range(n):
+        y = "b" if x == "a" else "a"
+        toks += [(g[x], length), s, (g[y], length), d[y]]
+        x = y
+    return dict(toks=toks, w=w, kind=kind, vt=vt)
+
+
+def fingers(d, g, s, n, length, w, kind, vt=""):
+    """One device of n fingers, drains and sources alternating."""
+    toks = [d]
+    for k in range(n):
+        toks += [(g, length), s if k % 2 == 0 else d]
+    return dict(toks=toks, w=w, kind=kind, vt=vt)
+
+
+def stacks(t, d, c, n, unit="iring"):
+    """Tail units (W 1, L 1) each in series with its switch (W 1, L 0.15)."""
+    toks = [t]
+    for k in range(n):
+        toks += [(unit, 1.0), d, (c, 0.15), "vss"] if k % 2 == 0 else [(c, 0.15), d, (unit, 1.0), t]
+    return dict(toks=toks, w=1.0, kind="n", vt="")
+
+
+def resistor(a, b):
+    return dict(res=(a, b), w=0.35, kind="r", vt="")
+
+
+# ---- floorplan: rows from the top, (I half, Q half)
+def cell_nets(side):
+    if side == "I":
+        return dict(o="i", ob="ib", g="q", gb="qb", t="tI", s="sI", d="dI")
+    return dict(o="q", ob="qb", g="ib", gb="i", t="tQ", s="sQ", d="dQ")
+
+
+SEGS = [("f", 4, "vss"), ("6", 16, "c6b"), ("5", 8, "c5b"), ("4", 4, "c4b"), ("3", 2, "c3b"), ("2", 1, "c2b")]
+
+
+def loads(side, segs):
+    """Diode and cross-coupled lvt loads (ABBA) and each segment's switch."""
+    n = cell_nets(side)
+    diode, cross, switch = [], [], []
+    for seg, k, cb in segs:
+        s = n["s"] + seg
+        diode.append(pair(n["o"], n["ob"], n["o"], n["ob"], s, k, 0.35, 0.6, "p", "lvt"))
+        cross.append(pair(n["o"], n["ob"], n["ob"], n["o"], s, k, 0.35, 0.84, "p", "lvt"))
+        switch.append(fingers(s, cb, "vdd", k, 0.15, 1.2, "p"))
+    return diode + cross + switch
+
+
+def inputs(side):
+    n = cell_nets(side)
+    return [pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, 1.25, "n") for seg, k, _ in SEGS]
+
+
+def clamps(side):
+    n = cell_nets(side)
+    return [fingers(n["s"] + seg, cb, "vss", 1, 0.15, 0.42, "n") for seg, _, cb in SEGS[1:]]
+
+
+def inverters(bits, kind):
+    rail, vt, w = ("vss", "", 0.65) if kind == "n" else ("vdd", "hvt", 1.0)
+    return [fingers("c%sb" % b, "c%s" % b, rail, 1, 0.15, w, kind, vt) for b in bits]
+
+
+def tails(side, segs):
+    n = cell_nets(side)
+    out = []
+    for seg, count, bit in segs:
+        t = n["t"] + ("f" if seg in "f01" else seg)
+        out.append(stacks(t, n["d"] + seg, bit, count))
+    return out
+
+
+ROWS = [
+    ("r", [resistor("vj", "gjp"), resistor("vj", "gjn")], []),
+    ("p", [pair("i", "ib", "pj", "pj", "vdd", 8, 1.0, 2.5, "p"), fingers("pj", "pj", "vdd", 8, 1.0, 2.5, "p")]
+          + inverters("234", "p"),
+          [pair("q", "qb", "pj", "pj", "vdd", 8, 1.0, 2.5, "p"), fingers("nr", "pj", "vdd", 2, 1.0, 2.5, "p"),
+           fingers("vj", "pv", "vdd", 1, 1.0, 1.0, "p"), fingers("pv", "pv", "vdd", 1, 1.0, 1.0, "p")]
+          + inverters("56", "p")),
+    ("p", loads("I", SEGS[1:2]), loads("Q", SEGS[1:2])),
+    ("p", loads("I", SEGS[:1] + SEGS[2:]), loads("Q", SEGS[:1] + SEGS[2:])),
+    ("n", inputs("I") + [fingers("i", "gjp", "tJa", 4, 0.3, 1.5, "n", "lvt"),
+                         fingers("ib", "gjn", "tJb", 4, 0.3, 1.5, "n", "lvt")] + clamps("I") + inverters("234", "n"),
+          inputs("Q") + [fingers("q", "vj", "tKa", 4, 0.3, 1.5, "n", "lvt"),
+                         fingers("qb", "vj", "tKb", 4, 0.3, 1.5, "n", "lvt")] + clamps("Q") + inverters("56", "n")),
+    ("n", tails("I", [("6", 32, "c6")]), tails("Q", [("6", 32, "c6")])),
+    ("n", tails("I", [("6", 32, "c6")]), tails("Q", [("6", 32, "c6")])),
+    ("n", tails("I", [("5", 32, "c5")]), tails("Q", [("5", 32, "c5")])),
+    ("n", tails("I", [("f", 16, "vdd"), ("4", 16, "c4")]), tails("Q", [("f", 16, "vdd"), ("4", 16, "c4")])),
+    ("n", tails("I", [("3", 8, "c3"), ("2", 4, "c2"), ("1", 2, "c1"), ("0", 1, "c0")])
+          + [stacks("pj", "dRf", "vdd", 4), stacks("pj", "dR4", "c4", 4), stacks("pj", "dR3", "c3", 2),
+             stacks("pj", "dR2", "c2", 1)],
+          tails("Q", [("3", 8, "c3"), ("2", 4, "c2"), ("1", 2, "c1"), ("0", 1, "c0")])
+          + [stacks("pj", "dR5", "c5", 8)]),
+    ("n", [stacks("pj", "dR6", "c6", 16), pair("tJa", "tJb", "nr", "nr", "vss", 4, 2.0, 2.0, "n"),
+           fingers("nr", "nr", "vss", 1, 2.0, 2.0, "n")],
+          [fingers("iring", "iring", "vss", 5, 1.0, 1.0, "n"), pair("tKa", "tKb", "nr", "nr", "vss", 4, 2.0, 2.0, "n"),
+           fingers("vj", "vj", "vss", 1, 2.0, 0.42, "n"), fingers("pv", "iring", "vss", 1, 1.0, 1.0, "n")]),
+]
+
+# MIMs (name, top, bottom, size, x from centre); bottom plates sit on their net's spine
+# Plates keep 1.2 um apart and 1.34 um from any other met3.
+MIMS = [("XCI1", "vss", "i", 3, -2.4), ("XCQ1", "injn", "q", 3, 2.4),
+        ("XCI2", "vss", "ib", 3, -7.2), ("XCQ2", "injp", "qb", 3, 7.2),
+        ("XCJ1", "injp", "gjp", 5, -13.2), ("XCJ2", "injn", "gjn", 5, 13.2),
+        ("XCJs", "tJa", "tJb", 10, -22.5)]
+YMIM = 6.8      # MIM centres above the row stack's top
+PORTS = "vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb".split()
+NEAR = ["i", "ib", "q", "qb"]   # ring nodes take the tracks next to the devices
+
+# ---- drawing
+XC = 0.0
+stubs = []      # (channel, net, x, y_from)
+channels = {}   # channel -> y of track 0, direction
+
+
+def xmap(side, u0, u1):
+    return (XC - u1, XC - u0) if side < 0 else (XC + u0, XC + u1)
+
+
+def gate_len(tok):
+    return tok[1] if isinstance(tok, tuple) else 0.0
+
+
+def strip_width(st):
+    if st["kind"] == "r":
+        return 18.16
+    return sum(t[1] if isinstance(t, tuple) else SD for t in st["toks"])
+
+
+def end_len(st, last):
+    if st["kind"] == "r":
+        return 0.0
+    toks = st["toks"]
+    return min(gate_len(toks[-2] if last else toks[1]), 0.5)
+
+
+def draw_mos(st, side, u, yb, row):
+    w, kind = st["w"], st["kind"]
+    x = u
+    gates = []
+    for tok in st["toks"]:
+        if isinstance(tok, tuple):
+            net, length = tok
+            x0, x1 = xmap(side, x, x + length)
+            xg = (x0 + x1) / 2
+            rect(POLY, x0, yb - 0.6, x1, yb + w + 0.13)
+            pw = max(length, PAD)
+            rect(POLY, xg - pw / 2, yb - 0.6, xg + pw / 2, yb - 0.27)
+            square(LICON, xg, yb - 0.435, 0.17)
+            rect(LI, xg - 0.085, yb - 0.61, xg + 0.085, yb - 0.26)
+            square(MCON, xg, yb - 0.435, 0.17)
+            stubs.append((row, "g", net, xg, yb - 0.29))
+            gates.append((x0, x1))
+            x += length
+        else:
+            x0, x1 = xmap(side, x, x + SD)
+            xs = (x0 + x1) / 2
+            cuts = column(w - 0.12, 0.17, 0.17)
+            for c in cuts:
+                square(LICON, xs, yb + 0.06 + c, 0.17)
+            ly0, ly1 = yb + 0.06 + cuts[0] - 0.085 - 0.09, yb + 0.06 + cuts[-1] + 0.085 + 0.09
+            rect(LI, xs - 0.085, ly0, xs + 0.085, ly1)
+            mc = column(ly1 - ly0, 0.17, 0.19)
+            for c in mc:
+                square(MCON, xs, ly0 + c, 0.17)
+            stubs.append((row, "sd", tok, xs, ly0 + mc[0] - 0.085 - 0.06))
+            x += SD
+    x0, x1 = xmap(side, u, x)
+    rect(DIFF, x0, yb, x1, yb + w)
+    # dummy poly at both ends
+    for edge, length in ((x0, end_len(st, side < 0)), (x1, end_len(st, side > 0))):
+        sgn = -1 if edge == x0 else 1
+        rect(POLY, edge + sgn * ENDGAP, yb - 0.13, edge + sgn * (ENDGAP + length), yb + w + 0.13)
+    gx0, gx1 = min(g[0] for g in gates), max(g[1] for g in gates)
+    if st["vt"] == "lvt":
+        rect(LVTN, gx0 - 0.18, yb - 0.18, gx1 + 0.18, yb + w + 0.18)
+    if st["vt"] == "hvt":
+        rect(HVTP, gx0 - 0.18, yb - 0.18, gx1 + 0.18, yb + w + 0.18)
+    return x0, x1
+
+
+def draw_res(st, side, u, yb, row):
+    """xhigh_po, 0.35 x 14 between its contacts, laid along x."""
+    x0, x1 = xmap(side, u, u + 18.16)
+    yc = yb + 0.175
+    rect(POLY, x0, yc - 0.175, x1, yc + 0.175)
+    rect(RPOLY, x0 + 2.08, yc - 0.175, x1 - 2.08, yc + 0.175)
+    rect(NPC, x0 - 0.095, yc - 0.27, x1 + 0.095, yc + 0.27)
+    rect(URPM, x0 - 0.2, yc - 0.635, x1 + 0.2, yc + 0.635)
+    rect(PSDM, x0 - 0.4, yc - 0.835, x1 + 0.4, yc + 0.835)
+    ends = (st["res"][0], st["res"][1]) if side > 0 else (st["res"][1], st["res"][0])
+    for net, (c0, sgn) in zip(ends, ((x0, 1), (x1, -1))):
+        a, b = sorted((c0 + sgn * 0.08, c0 + sgn * 2.08))
+        rect(LICON, a, yc - 0.095, b, yc + 0.095)
+        a, b = sorted((c0, c0 + sgn * 2.16))
+        rect(LI, a, yc - 0.175, b, yc + 0.175)
+        for k in range(6):
+            square(MCON, c0 + sgn * (0.18 + 0.36 * k), yc, 0.17)
+        a, b = sorted((c0 + sgn * 0.03, c0 + sgn * 2.135))
+        rect(M1, a, yc - 0.125, b, yc + 0.125)
+        stubs.append((row, "sd", net, c0 + sgn * 1.08, yc - 0.125))
+    return x0, x1
+
+
+def gap(l0, l1, vt_change):
+    return 2 * ENDGAP + l0 + l1 + 0.3 + (0.6 if vt_change else 0.0)
+
+
+RESGAP = 1.3    # urpm 0.84 apart
+
+
+def draw_row(r, kind, left, right, ybase, gate_nets, sd_nets):
+    """One row: gate channel, tap, strips, source/drain channel."""
+    ng, ns = len(gate_nets), len(sd_nets)
+    ytap = ybase + ng * PITCH + 0.3
+    yb = ytap + 1.31 + (0.6 if kind == "r" else 0.0)
+    wmax = max(st["w"] for st in left + right)
+    ysd = yb + wmax + 0.5
+    channels[(r, "g")] = (ybase, ng, gate_nets, -1)
+    channels[(r, "sd")] = (ysd, ns, sd_nets, +1)
+    xs, taps = [], []
+    for side, strips in ((-1, left), (1, right)):
+        u = gap(end_len(strips[0], False), end_len(strips[0], False), False) / 2 if strips else 0.5
+        prev = None
+        for st in strips:
+            if prev is not None:
+                g = gap(end_len(prev, True), end_len(st, False), prev["vt"] != st["vt"] or prev["kind"] != st["kind"])
+                g = RESGAP + 0.4 if st["kind"] == "r" else g
+                taps.append(XC + side * (u + g / 2))
+                u += g
+            draw = draw_res if st["kind"] == "r" else draw_mos
+            x0, x1 = draw(st, side, u, yb, r)
+            xs += [x0, x1]
+            u += strip_width(st)
+            prev = st
+        taps.append(XC + side * (u + 0.8))
+    taps.append(XC)
+    tx0, tx1 = min(taps) - 0.4, max(taps) + 0.4
+    body = "vdd" if kind == "p" else "vss"
+    rect(TAP, tx0, ytap, tx1, ytap + 0.41)
+    rect(LI, tx0, ytap + 0.03, tx1, ytap + 0.38)
+    for c in column(tx1 - tx0 - 0.24, 0.17, 0.34):
+        square(LICON, tx0 + 0.12 + c, ytap + 0.205, 0.17)
+    for t in taps:
+        square(MCON, t, ytap + 0.205, 0.17)
+        stubs.append((r, "g", body, t, ytap + 0.205 + 0.085 + 0.06))
+    xa, xb = min(xs), max(xs)
+    if kind == "p":
+        rect(NSDM, tx0 - 0.125, ytap - 0.125, tx1 + 0.125, ytap + 0.535)
+        rect(PSDM, xa - 0.125, yb - 0.125, xb + 0.125, yb + wmax + 0.125)
+        rect(NWELL, min(xa, tx0) - 0.4, ytap - 0.3, max(xb, tx1) + 0.4, yb + wmax + 0.3)
+    else:
+        rect(PSDM, tx0 - 0.125, ytap - 0.125, tx1 + 0.125, ytap + 0.535)
+        if kind == "n":
+            rect(NSDM, xa - 0.125, yb - 0.125, xb + 0.125, yb + wmax + 0.125)
+    if kind != "r":
+        rect(NPC, xa, yb - 0.62, xb, yb - 0.25)
+    return ysd + ns * PITCH + 0.4
+
+
+def row_nets(r, left, right, kind):
+    """Gate and source/drain nets of a row, ring nodes nearest the strips."""
+    g, s = set(), set()
+    for st in left + right:
+        if st["kind"] == "r":
+            s.update(st["res"])
+            continue
+        for tok in st["toks"]:
+            (g if isinstance(tok, tuple) else s).add(tok[0] if isinstance(tok, tuple) else tok)
+    g.add("vdd" if kind == "p" else "vss")
+    order = lambda n: (NEAR.index(n) if n in NEAR else 9, n)
+    return sorted(g, key=order), sorted(s, key=order)
+
+
+# ---- rows, top down
+ybase = 0.0
+for r in reversed(range(len(ROWS))):
+    kind, left, right = ROWS[r]
+    gnets, snets = row_nets(r, left, right, kind)
+    ybase = draw_row(r, kind, left, right, ybase, gnets, snets)
+ytop = ybase
+
+# ---- tracks and stubs
+tracks = {}     # net -> list of (y, x0, x1)
+for (r, ch), (y0, n, nets, direction) in channels.items():
+    for net in nets:
+        j = nets.index(net)
+        yt = y0 + 0.3 + (j if direction > 0 else n - 1 - j) * PITCH
+        xs = [s[3] for s in stubs if s[0] == r and s[1] == ch and s[2] == net]
+        if not xs:
+            continue
+        tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
+        for s in stubs:
+            if s[0] == r and s[1] == ch and s[2] == net:
+                rect(M1, s[3] - STUB / 2, min(s[4], yt - 0.16), s[3] + STUB / 2, max(s[4], yt + 0.16))
+                square(VIA1, s[3], yt, 0.15)
+
+# ---- MIMs on top
+ymim = ytop + 1.5
+for name, tnet, bnet, size, xm in MIMS:
+    yc = ymim + YMIM
+    rect(CAPM, xm - size / 2, yc - size / 2, xm + size / 2, yc + size / 2)
+    rect(M3, xm - size / 2 - 0.2, yc - size / 2 - 0.2, xm + size / 2 + 0.2, yc + size / 2 + 0.2)
+    vias = column(size - 0.6, 0.2, 0.2)
+    for vx in vias:
+        for vy in vias:
+            square(VIA3, xm - size / 2 + 0.3 + vx, yc - size / 2 + 0.3 + vy, 0.2)
+    rect(M4, xm - size / 2 + 0.195, yc - size / 2 + 0.195, xm + size / 2 - 0.195, yc + size / 2 - 0.195)
+
+# ---- spines: one met3 column per net that spans channels
+fixed = {n: [m[4]] for m in MIMS for n in [m[2]]}
+fixed.update(vss=[-4.8, 4.8], tJa=[-20.0])
+span = max(abs(s[3]) for s in stubs) + 1.0
+fixed["vss"] += [-span, span]
+fixed["vdd"] = [-span - 0.8, span + 0.8, 0.0]
+spines = []     # (x, y0, y1)
+
+
+def free(x, y0, y1):
+    return all(abs(x - sx) >= SPINE + 0.4 or y1 + 0.4 <= sy0 or y0 - 0.4 >= sy1 for sx, sy0, sy1 in spines)
+
+
+spine_of = {}
+for net in sorted(tracks, key=lambda n: (n not in fixed, n)):
+    ts = tracks[net]
+    if len(ts) < 2 and net not in PORTS and net not in fixed:
+        continue
+    y0, y1 = min(t[0] for t in ts) - 0.3, max(t[0] for t in ts) + 0.3
+    if net in [m[2] for m in MIMS]:
+        y1 = ymim + YMIM
+    if net in ("vss", "tJa"):
+        y1 = max(y1, ymim - 0.4)
+    if net in fixed:
+        xs_ = fixed[net]
+    else:
+        want = sum((t[1] + t[2]) / 2 for t in ts) / len(ts)
+        grid = [0.4 + 0.8 * k for k in range(-400, 400)]
+        xs_ = [min((g for g in grid if free(g, y0, y1)), key=lambda g: abs(g - want))]
+    for xsp in xs_:
+        spines.append((xsp, y0, y1))
+        rect(M3, xsp - SPINE / 2, y0, xsp + SPINE / 2, y1)
+        for t in ts:
+            t[1], t[2] = min(t[1], xsp), max(t[2], xsp)
+            square(VIA2, xsp, t[0], 0.2)
+    spine_of[net] = (xs_[0], y0, y1)
+
+for net, ts in tracks.items():
+    for yt, x0, x1 in ts:
+        rect(M2, x0 - 0.2, yt - 0.15, x1 + 0.2, yt + 0.15)
+
+# ---- MIM top plates: straps to the tank buses and to spines
+yi, yn = ymim + YMIM + 7.0, ymim - 2.2
+for name, tnet, bnet, size, xm in MIMS:
+    yc = ymim + YMIM
+    if tnet == "injp":
+        rect(M4, xm - 1.0, yc, xm + 1.0, yi)
+    elif tnet == "injn":
+        rect(M4, xm - 1.0, yn, xm + 1.0, yc)
+    else:
+        xv = spine_of[tnet][0] if tnet == "tJa" else (-4.8 if xm < 0 else 4.8)
+        yv = ymim - 0.6
+        rect(M4, min(xm, xv) - 0.3, yv - 0.3, max(xm, xv) + 0.3, yv + 0.3)
+        rect(M4, xm - 0.3, yv - 0.3, xm + 0.3, yc)
+        square(VIA3, xv, yv, 0.2)
+rect(M4, -13.2 - 1.0, yi - 1.0, 7.2 + 1.0, yi + 1.0)
+rect(M4, 2.4 - 1.0, yn - 1.0, 13.2 + 1.0, yn + 1.0)
+
+# ---- ports: pin and label on metal
+for net in PORTS:
+    if net in ("injp", "injn"):
+        x, yp = (-3.0, yi) if net == "injp" else (7.8, yn)
+        layer = M4
+        rect(PIN[layer][0], x - 1.0, yp - 1.0, x + 1.0, yp + 1.0)
+    else:
+        x, y0, y1 = spine_of[net]
+        yp, layer = (y0 + y1) / 2, M3
+        rect(PIN[layer][0], x - SPINE / 2, yp - 0.2, x + SPINE / 2, yp + 0.2)
+    top.add(gdstk.Label(net, (snap(x), snap(yp)), layer=PIN[layer][1][0], texttype=PIN[layer][1][1]))
+
+out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ilfd.gds"
+os.makedirs(os.path.dirname(out), exist_ok=True)
+lib.write_gds(out)
+bb = top.bounding_box()
+print("ilfd: %.1f x %.1f um -> %s" % (bb[1][0] - bb[0][0], bb[1][1] - bb[0][1], out))
