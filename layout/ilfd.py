@@ -24,6 +24,7 @@ SPINE   = 0.4    # met3 spine width, pitch 0.8
 PAD     = 0.33   # poly contact pad
 ENDGAP  = 0.15   # diff edge to dummy poly
 
+DRY = False    # pass 1 places strips without drawing
 lib = gdstk.Library("restrobe", unit=1e-6, precision=5e-9)
 top = lib.new_cell("ilfd")
 
@@ -33,6 +34,8 @@ def snap(v):
 
 
 def rect(layer, x0, y0, x1, y1):
+    if DRY:
+        return
     x0, x1 = sorted((snap(x0), snap(x1)))
     y0, y1 = sorted((snap(y0), snap(y1)))
     top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
@@ -92,21 +95,32 @@ def cell_nets(side):
 SEGS = [("f", 4, "vss"), ("6", 16, "c6b"), ("5", 8, "c5b"), ("4", 4, "c4b"), ("3", 2, "c3b"), ("2", 1, "c2b")]
 
 
-def loads(side, segs):
-    """Diode and cross-coupled lvt loads (ABBA) and each segment's switch."""
+def chain(*strips):
+    """Strips joined end to end where their end nets agree."""
+    toks = list(strips[0]["toks"])
+    for st in strips[1:]:
+        assert toks[-1] == st["toks"][0], (toks[-1], st["toks"][0])
+        toks += st["toks"][1:]
+    return dict(strips[0], toks=toks)
+
+
+def loads(side, part):
+    """Diode or cross-coupled lvt loads, ABBA, segments in one diffusion."""
     n = cell_nets(side)
-    diode, cross, switch = [], [], []
-    for seg, k, cb in segs:
-        s = n["s"] + seg
-        diode.append(pair(n["o"], n["ob"], n["o"], n["ob"], s, k, 0.35, 0.6, "p", "lvt"))
-        cross.append(pair(n["o"], n["ob"], n["ob"], n["o"], s, k, 0.35, 0.84, "p", "lvt"))
-        switch.append(fingers(s, cb, "vdd", k, 0.15, 1.2, "p"))
-    return diode + cross + switch
+    g = (n["o"], n["ob"]) if part == "diode" else (n["ob"], n["o"])
+    w = 0.6 if part == "diode" else 0.84
+    return chain(*[pair(n["o"], n["ob"], g[0], g[1], n["s"] + seg, k, 0.35, w, "p", "lvt") for seg, k, _ in SEGS])
+
+
+def switches(side, segs):
+    """Load switches from vdd, 1.2 um fingers, sharing vdd between segments."""
+    n = cell_nets(side)
+    return chain(*[fingers("vdd", cb, n["s"] + seg, k, 0.15, 1.2, "p") for seg, k, cb in segs])
 
 
 def inputs(side):
     n = cell_nets(side)
-    return [pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, 1.25, "n") for seg, k, _ in SEGS]
+    return chain(*[pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, 1.25, "n") for seg, k, _ in SEGS])
 
 
 def clamps(side):
@@ -135,11 +149,11 @@ ROWS = [
           [pair("q", "qb", "pj", "pj", "vdd", 8, 1.0, 2.5, "p"), fingers("nr", "pj", "vdd", 2, 1.0, 2.5, "p"),
            fingers("vj", "pv", "vdd", 1, 1.0, 1.0, "p"), fingers("pv", "pv", "vdd", 1, 1.0, 1.0, "p")]
           + inverters("56", "p")),
-    ("p", loads("I", SEGS[1:2]), loads("Q", SEGS[1:2])),
-    ("p", loads("I", SEGS[:1] + SEGS[2:]), loads("Q", SEGS[:1] + SEGS[2:])),
-    ("n", inputs("I") + [fingers("i", "gjp", "tJa", 4, 0.3, 1.5, "n", "lvt"),
+    ("p", [loads("I", "diode"), switches("I", SEGS[:3])], [loads("Q", "diode"), switches("Q", SEGS[:3])]),
+    ("p", [loads("I", "cross"), switches("I", SEGS[3:])], [loads("Q", "cross"), switches("Q", SEGS[3:])]),
+    ("n", [inputs("I")] + [fingers("i", "gjp", "tJa", 4, 0.3, 1.5, "n", "lvt"),
                          fingers("ib", "gjn", "tJb", 4, 0.3, 1.5, "n", "lvt")] + clamps("I") + inverters("234", "n"),
-          inputs("Q") + [fingers("q", "vj", "tKa", 4, 0.3, 1.5, "n", "lvt"),
+          [inputs("Q")] + [fingers("q", "vj", "tKa", 4, 0.3, 1.5, "n", "lvt"),
                          fingers("qb", "vj", "tKb", 4, 0.3, 1.5, "n", "lvt")] + clamps("Q") + inverters("56", "n")),
     ("n", tails("I", [("6", 32, "c6")]), tails("Q", [("6", 32, "c6")])),
     ("n", tails("I", [("6", 32, "c6")]), tails("Q", [("6", 32, "c6")])),
@@ -164,7 +178,6 @@ MIMS = [("XCI1", "vss", "i", 3, -2.4), ("XCQ1", "injn", "q", 3, 2.4),
         ("XCJs", "tJa", "tJb", 10, -22.5)]
 YMIM = 6.8      # MIM centres above the row stack's top
 PORTS = "vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb".split()
-NEAR = ["i", "ib", "q", "qb"]   # ring nodes take the tracks next to the devices
 
 # ---- drawing
 XC = 0.0
@@ -268,15 +281,14 @@ def gap(l0, l1, vt_change):
 RESGAP = 1.3    # urpm 0.84 apart
 
 
-def draw_row(r, kind, left, right, ybase, gate_nets, sd_nets):
+def draw_row(r, kind, left, right, ybase, ng, ns):
     """One row: gate channel, tap, strips, source/drain channel."""
-    ng, ns = len(gate_nets), len(sd_nets)
     ytap = ybase + ng * PITCH + 0.3
     yb = ytap + 1.31 + (0.6 if kind == "r" else 0.0)
     wmax = max(st["w"] for st in left + right)
     ysd = yb + wmax + 0.5
-    channels[(r, "g")] = (ybase, ng, gate_nets, -1)
-    channels[(r, "sd")] = (ysd, ns, sd_nets, +1)
+    channels[(r, "g")] = (ybase, ng, -1)
+    channels[(r, "sd")] = (ysd, ns, +1)
     xs, taps = [], []
     for side, strips in ((-1, left), (1, right)):
         u = gap(end_len(strips[0], False), end_len(strips[0], False), False) / 2 if strips else 0.5
@@ -317,42 +329,124 @@ def draw_row(r, kind, left, right, ybase, gate_nets, sd_nets):
     return ysd + ns * PITCH + 0.4
 
 
-def row_nets(r, left, right, kind):
-    """Gate and source/drain nets of a row, ring nodes nearest the strips."""
-    g, s = set(), set()
-    for st in left + right:
-        if st["kind"] == "r":
-            s.update(st["res"])
-            continue
-        for tok in st["toks"]:
-            (g if isinstance(tok, tuple) else s).add(tok[0] if isinstance(tok, tuple) else tok)
-    g.add("vdd" if kind == "p" else "vss")
-    order = lambda n: (NEAR.index(n) if n in NEAR else 9, n)
-    return sorted(g, key=order), sorted(s, key=order)
+def place(counts):
+    """Rows drawn bottom-up, each channel as tall as its tracks."""
+    stubs.clear()
+    channels.clear()
+    ybase = 0.0
+    for r in reversed(range(len(ROWS))):
+        kind, left, right = ROWS[r]
+        ybase = draw_row(r, kind, left, right, ybase, counts.get((r, "g"), 1), counts.get((r, "sd"), 1))
+    return ybase
 
 
-# ---- rows, top down
-ybase = 0.0
-for r in reversed(range(len(ROWS))):
-    kind, left, right = ROWS[r]
-    gnets, snets = row_nets(r, left, right, kind)
-    ybase = draw_row(r, kind, left, right, ybase, gnets, snets)
-ytop = ybase
+# ---- pass 1: x of every stub
+DRY = True
+place({})
+ends = {}       # (row, channel, net) -> [x0, x1]
+for r, ch, net, x, _ in stubs:
+    e = ends.setdefault((r, ch, net), [x, x])
+    e[0], e[1] = min(e[0], x), max(e[1], x)
 
-# ---- tracks and stubs
-tracks = {}     # net -> list of (y, x0, x1)
-for (r, ch), (y0, n, nets, direction) in channels.items():
-    for net in nets:
-        j = nets.index(net)
-        yt = y0 + 0.3 + (j if direction > 0 else n - 1 - j) * PITCH
-        xs = [s[3] for s in stubs if s[0] == r and s[1] == ch and s[2] == net]
-        if not xs:
-            continue
-        tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
-        for s in stubs:
-            if s[0] == r and s[1] == ch and s[2] == net:
-                rect(M1, s[3] - STUB / 2, min(s[4], yt - 0.16), s[3] + STUB / 2, max(s[4], yt + 0.16))
-                square(VIA1, s[3], yt, 0.15)
+
+def index(r, ch):
+    return 2 * r + (0 if ch == "sd" else 1)
+
+
+# ---- spines: met3 columns joining a net's tracks
+# A ring node has a second column on the far side of the centre line, so that the I cell's gate
+# tracks (q, qb) and the Q cell's (i, ib) share tracks without crossing; a met4 jumper of the
+# same length (8 um) joins each pair of columns. Other nets' tracks reach every column of theirs.
+RING = ["i", "q", "ib", "qb"]
+fixed = {m[2]: [m[4]] for m in MIMS}
+fixed.update(i=[-2.4, 5.6], q=[2.4, -5.6], ib=[-7.2, 0.8], qb=[7.2, -0.8])
+fixed.update(vss=[-4.8, 4.8], tJa=[-20.0])
+span = max(abs(x) for x0x1 in ends.values() for x in x0x1) + 1.0
+fixed["vss"] += [-span, span]
+fixed["vdd"] = [-span - 0.8, span + 0.8, 0.0]
+TOP = {m[2] for m in MIMS} | {"vss", "tJa"}
+nets_ch = {}
+for r, ch, net in ends:
+    nets_ch.setdefault(net, []).append((r, ch))
+spines = []     # [net, x, first index, last index, attached (row, channel) keys]
+
+
+def free(x, c0, c1):
+    return all(abs(x - sp[1]) >= SPINE + 0.4 or c1 + 2 <= sp[2] or c0 - 2 >= sp[3] for sp in spines)
+
+
+def distance(e, x):
+    return max(e[0] - x, x - e[1], 0.0)
+
+
+for net in sorted(nets_ch, key=lambda n: (n not in fixed, n)):
+    keys = nets_ch[net]
+    if len(keys) < 2 and net not in PORTS and net not in fixed:
+        continue
+    if net in fixed:
+        xs_ = fixed[net]
+    else:
+        cs = [index(*k) for k in keys]
+        want = sum(sum(ends[k + (net,)]) / 2 for k in keys) / len(keys)
+        grid = [0.4 + 0.8 * k for k in range(-400, 400)]
+        xs_ = [min((g for g in grid if free(g, min(cs), max(cs))), key=lambda g: abs(g - want))]
+    for n, x in enumerate(xs_):
+        if net in RING:
+            att = [k for k in keys if min(xs_, key=lambda v: distance(ends[k + (net,)], v)) == x]
+        else:
+            att = keys
+        cs = [index(*k) for k in att]
+        spines.append([net, x, -2 if net in TOP or net in RING else min(cs), max(cs), att])
+        for k in att:
+            e = ends[k + (net,)]
+            e[0], e[1] = min(e[0], x), max(e[1], x)
+
+# ---- tracks: nets share a track where they do not overlap
+# Ring nodes keep an empty track to every neighbour (the i-ib coupling counts twice); i and q
+# come first over the drains, ib and qb over the gates, so all four see the same.
+slot = {}       # (row, channel, net) -> track
+for key in sorted({k[:2] for k in ends}):
+    items = [(k[2], e) for k, e in ends.items() if k[:2] == key]
+    first = RING if key[1] == "sd" else RING[2:] + RING[:2]
+    items.sort(key=lambda it: (first.index(it[0]) if it[0] in RING else 9, it[1][0], it[0]))
+    used = []   # per track: (x0, x1, ring)
+
+    def clash(j, x0, x1, ring, margin):
+        return 0 <= j < len(used) and any(a < x1 + margin and b > x0 - margin and (ring or rr)
+                                          for a, b, rr in used[j])
+
+    for net, (x0, x1) in items:
+        ring = net in RING
+        j = 0
+        while clash(j, x0, x1, True, 0.8) or clash(j - 1, x0, x1, ring, 0.0) or clash(j + 1, x0, x1, ring, 0.0):
+            j += 1
+        while len(used) <= j:
+            used.append([])
+        used[j].append((x0, x1, ring))
+        slot[key + (net,)] = j
+
+# ---- pass 2: draw
+DRY = False
+counts = {}
+for (r, ch, net), j in slot.items():
+    counts[(r, ch)] = max(counts.get((r, ch), 1), j + 1)
+ytop = place(counts)
+track_y = {}    # (row, channel, net) -> y
+for r, ch, net, x, yfrom in stubs:
+    y0, n, direction = channels[(r, ch)]
+    j = slot[(r, ch, net)]
+    yt = y0 + 0.3 + (j if direction > 0 else n - 1 - j) * PITCH
+    rect(M1, x - STUB / 2, min(yfrom, yt - 0.16), x + STUB / 2, max(yfrom, yt + 0.16))
+    square(VIA1, x, yt, 0.15)
+for (r, ch, net), (x0, x1) in ends.items():
+    y0, n, direction = channels[(r, ch)]
+    j = slot[(r, ch, net)]
+    yt = y0 + 0.3 + (j if direction > 0 else n - 1 - j) * PITCH
+    rect(M2, x0 - 0.2, yt - 0.15, x1 + 0.2, yt + 0.15)
+    track_y[(r, ch, net)] = yt
+for sp in spines:
+    for k in sp[4]:
+        square(VIA2, sp[1], track_y[k + (sp[0],)], 0.2)
 
 # ---- MIMs on top
 ymim = ytop + 1.5
@@ -366,46 +460,23 @@ for name, tnet, bnet, size, xm in MIMS:
             square(VIA3, xm - size / 2 + 0.3 + vx, yc - size / 2 + 0.3 + vy, 0.2)
     rect(M4, xm - size / 2 + 0.195, yc - size / 2 + 0.195, xm + size / 2 - 0.195, yc + size / 2 - 0.195)
 
-# ---- spines: one met3 column per net that spans channels
-fixed = {n: [m[4]] for m in MIMS for n in [m[2]]}
-fixed.update(vss=[-4.8, 4.8], tJa=[-20.0])
-span = max(abs(s[3]) for s in stubs) + 1.0
-fixed["vss"] += [-span, span]
-fixed["vdd"] = [-span - 0.8, span + 0.8, 0.0]
-spines = []     # (x, y0, y1)
-
-
-def free(x, y0, y1):
-    return all(abs(x - sx) >= SPINE + 0.4 or y1 + 0.4 <= sy0 or y0 - 0.4 >= sy1 for sx, sy0, sy1 in spines)
-
-
 spine_of = {}
-for net in sorted(tracks, key=lambda n: (n not in fixed, n)):
-    ts = tracks[net]
-    if len(ts) < 2 and net not in PORTS and net not in fixed:
-        continue
-    y0, y1 = min(t[0] for t in ts) - 0.3, max(t[0] for t in ts) + 0.3
-    if net in [m[2] for m in MIMS]:
+jumpers = {"i": 3, "q": 2, "ib": 1, "qb": 0}
+for net, x, c0, c1, att in spines:
+    y0 = min(track_y[k + (net,)] for k in att) - 0.3
+    y1 = max(track_y[k + (net,)] for k in att) + 0.3
+    if net in RING and x != fixed[net][0]:
+        yj = ymim - 4.0 - 1.0 * jumpers[net]
+        y1 = yj + 0.3
+        rect(M4, min(x, fixed[net][0]) - 0.3, yj - 0.3, max(x, fixed[net][0]) + 0.3, yj + 0.3)
+        square(VIA3, x, yj, 0.2)
+        square(VIA3, fixed[net][0], yj, 0.2)
+    elif net in [m[2] for m in MIMS]:
         y1 = ymim + YMIM
-    if net in ("vss", "tJa"):
-        y1 = max(y1, ymim - 0.4)
-    if net in fixed:
-        xs_ = fixed[net]
-    else:
-        want = sum((t[1] + t[2]) / 2 for t in ts) / len(ts)
-        grid = [0.4 + 0.8 * k for k in range(-400, 400)]
-        xs_ = [min((g for g in grid if free(g, y0, y1)), key=lambda g: abs(g - want))]
-    for xsp in xs_:
-        spines.append((xsp, y0, y1))
-        rect(M3, xsp - SPINE / 2, y0, xsp + SPINE / 2, y1)
-        for t in ts:
-            t[1], t[2] = min(t[1], xsp), max(t[2], xsp)
-            square(VIA2, xsp, t[0], 0.2)
-    spine_of[net] = (xs_[0], y0, y1)
-
-for net, ts in tracks.items():
-    for yt, x0, x1 in ts:
-        rect(M2, x0 - 0.2, yt - 0.15, x1 + 0.2, yt + 0.15)
+    elif net in TOP:
+        y1 = ymim - 0.4
+    rect(M3, x - SPINE / 2, y0, x + SPINE / 2, y1)
+    spine_of.setdefault(net, (x, y0, y1))
 
 # ---- MIM top plates: straps to the tank buses and to spines
 yi, yn = ymim + YMIM + 7.0, ymim - 2.2
