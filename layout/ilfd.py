@@ -210,7 +210,8 @@ def draw_mos(st, side, u, yb, row):
     w, kind = st["w"], st["kind"]
     x = u
     gates = []
-    for tok in st["toks"]:
+    toks = st["toks"]
+    for k, tok in enumerate(toks):
         if isinstance(tok, tuple):
             net, length = tok
             x0, x1 = xmap(side, x, x + length)
@@ -220,8 +221,15 @@ def draw_mos(st, side, u, yb, row):
             rect(POLY, xg - pw / 2, yb - 0.6, xg + pw / 2, yb - 0.27)
             square(LICON, xg, yb - 0.435, 0.17)
             rect(LI, xg - 0.085, yb - 0.61, xg + 0.085, yb - 0.26)
-            square(MCON, xg, yb - 0.435, 0.17)
-            stubs.append((row, "g", net, xg, yb - 0.29))
+            # diode: gate to its own drain in li, no track
+            if net in (toks[k - 1], toks[k + 1]):
+                u_sd = x - SD / 2 if net == toks[k - 1] else x + length + SD / 2
+                x_sd = sum(xmap(side, u_sd, u_sd)) / 2
+                rect(LI, min(xg, x_sd) - 0.085, yb - 0.61, max(xg, x_sd) + 0.085, yb - 0.26)
+                rect(LI, x_sd - 0.085, yb - 0.61, x_sd + 0.085, yb + 0.2)
+            else:
+                square(MCON, xg, yb - 0.435, 0.17)
+                stubs.append((row, "g", net, xg, yb - 0.29))
             gates.append((x0, x1))
             x += length
         else:
@@ -403,11 +411,13 @@ for net in sorted(nets_ch, key=lambda n: (n not in fixed, n)):
 
 # ---- tracks: nets share a track where they do not overlap
 # Ring nodes keep an empty track to every neighbour (the i-ib coupling counts twice); i and q
-# come first over the drains, ib and qb over the gates, so all four see the same.
+# come first in one channel, ib and qb in the next, so all four see the same.
 slot = {}       # (row, channel, net) -> track
-for key in sorted({k[:2] for k in ends}):
+turn = 0
+for key in sorted({k[:2] for k in ends}, key=lambda k: index(*k)):
     items = [(k[2], e) for k, e in ends.items() if k[:2] == key]
-    first = RING if key[1] == "sd" else RING[2:] + RING[:2]
+    first = RING if turn % 2 == 0 else RING[2:] + RING[:2]
+    turn += any(it[0] in RING for it in items)
     items.sort(key=lambda it: (first.index(it[0]) if it[0] in RING else 9, it[1][0], it[0]))
     used = []   # per track: (x0, x1, ring)
 
