@@ -441,6 +441,26 @@ counts = {}
 for (r, ch, net), j in slot.items():
     counts[(r, ch)] = max(counts.get((r, ch), 1), j + 1)
 ytop = place(counts)
+
+# ---- guard ring: p-tap around the block, tied to the bottom row's vss track at its taps
+gx = span + 2.0
+gy0, gy1 = -1.2, ytop + 1.5 + YMIM + 9.5
+for x0, y0, x1, y1 in ((-gx, gy0, gx, gy0 + 0.41), (-gx, gy1 - 0.41, gx, gy1),
+                       (-gx, gy0, -gx + 0.41, gy1), (gx - 0.41, gy0, gx, gy1)):
+    rect(TAP, x0, y0, x1, y1)
+    rect(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(LI, x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03)
+    horizontal = x1 - x0 > y1 - y0
+    for c in column((x1 - x0 if horizontal else y1 - y0) - 1.0, 0.17, 0.34):
+        if horizontal:
+            square(LICON, x0 + 0.5 + c, (y0 + y1) / 2, 0.17)
+        else:
+            square(LICON, (x0 + x1) / 2, y0 + 0.5 + c, 0.17)
+for r, ch, net, x, yfrom in list(stubs):
+    if r == len(ROWS) - 1 and ch == "g" and net == "vss":
+        square(MCON, x, gy0 + 0.205, 0.17)
+        stubs.append((r, ch, net, x, gy0 + 0.205 - 0.085 - 0.06))
+
 track_y = {}    # (row, channel, net) -> y
 for r, ch, net, x, yfrom in stubs:
     y0, n, direction = channels[(r, ch)]
