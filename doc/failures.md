@@ -608,3 +608,23 @@ beyond it; the search only halves that bracket.
 Run: signoff sim signoff/restrobe.toml ilfd --corner tt with the 5x5 coupling (scratch);
 unit test of the edge search with a locked island beyond a gap; the clean-clone CI run of
 2026-12-21 (edges 1.6125-2.30 / 1.8375-2.275 / 1.525-2.1125 GHz).
+
+## 2026-12-21 divider layout: ring nodes at 154 to 196 fF of wiring, i-ib coupling 61 fF
+Cause: the first floorplan gave each net of a channel its own met2 track, ordered i, ib, q,
+qb next to the devices at 0.3 um spacing, and each ring node one met3 column. The I cell's gate
+tracks (q, qb) and the Q cell's (i, ib) crossed the centre line, so the four nodes sat at
+different track positions and the spread between them was 27 %.
+Fix: nets share a track where they do not overlap; a ring node keeps an empty track on each
+side, and i or ib comes first in alternate channels; each ring node has a second column beyond
+the centre line, joined by an 8 um met4 jumper, so the crossing tracks share; the diode loads
+tie gate to drain in li. The four nodes then extract at 138 to 141 fF (i-ib 35 fF).
+Run: `signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from
+build/extracted/ilfd.spice.
+
+## 2026-12-21 divider layout: MIM plates 0.6 um apart fail capm.2b and capm.11
+Cause: the 3x3 MIMs were placed 4 um apart and the 10x10 one 0.4 um above a met3 column;
+the kit asks 1.2 um between bottom plates (KLayout capm.2b) and 1.34 um from a MIM to any
+other met3 (Magic capm.11).
+Fix: centres 4.8 um apart (5x5 and 10x10 further out), and the MIM row raised 1.6 um above
+the highest column end.
+Run: `signoff run signoff/ilfd.toml --only drc`.
