@@ -85,7 +85,6 @@ def resistor(a, b):
     return dict(res=(a, b), w=0.35, kind="r", vt="")
 
 
-# ---- floorplan: rows from the top, (I half, Q half)
 def cell_nets(side):
     if side == "I":
         return dict(o="i", ob="ib", g="q", gb="qb", t="tI", s="sI", d="dI")
@@ -142,6 +141,15 @@ def tails(side, segs):
     return out
 
 
+def split(segs, order):
+    """Half of each tail segment of both cells on one side: both cells centred on the axis."""
+    half = [(seg, count // 2, bit) for seg, count, bit in segs]
+    return tails(order[0], half) + tails(order[1], half)
+
+
+# ---- floorplan: rows from the top, (left of the centre line, right of it)
+# The ring cells mirror each other (I left, Q right); their tails sit on both sides, I and Q
+# alternating inner and outer by row, so that a gradient across the block moves both alike.
 ROWS = [
     ("r", [resistor("vj", "gjp"), resistor("vj", "gjn")], []),
     ("p", [pair("i", "ib", "pj", "pj", "vdd", 8, 1.0, 2.5, "p"), fingers("pj", "pj", "vdd", 8, 1.0, 2.5, "p")]
@@ -155,14 +163,14 @@ ROWS = [
                          fingers("ib", "gjn", "tJb", 4, 0.3, 1.5, "n", "lvt")] + clamps("I") + inverters("234", "n"),
           [inputs("Q")] + [fingers("q", "vj", "tKa", 4, 0.3, 1.5, "n", "lvt"),
                          fingers("qb", "vj", "tKb", 4, 0.3, 1.5, "n", "lvt")] + clamps("Q") + inverters("56", "n")),
-    ("n", tails("I", [("6", 32, "c6")]), tails("Q", [("6", 32, "c6")])),
-    ("n", tails("I", [("6", 32, "c6")]), tails("Q", [("6", 32, "c6")])),
-    ("n", tails("I", [("5", 32, "c5")]), tails("Q", [("5", 32, "c5")])),
-    ("n", tails("I", [("f", 16, "vdd"), ("4", 16, "c4")]), tails("Q", [("f", 16, "vdd"), ("4", 16, "c4")])),
-    ("n", tails("I", [("3", 8, "c3"), ("2", 4, "c2"), ("1", 2, "c1"), ("0", 1, "c0")])
+    ("n", split([("6", 32, "c6")], "IQ"), split([("6", 32, "c6")], "IQ")),
+    ("n", split([("6", 32, "c6")], "QI"), split([("6", 32, "c6")], "QI")),
+    ("n", split([("5", 32, "c5")], "IQ"), split([("5", 32, "c5")], "IQ")),
+    ("n", split([("f", 16, "vdd"), ("4", 16, "c4")], "QI"), split([("f", 16, "vdd"), ("4", 16, "c4")], "QI")),
+    ("n", tails("I", [("0", 1, "c0")]) + split([("3", 8, "c3"), ("2", 4, "c2"), ("1", 2, "c1")], "IQ")
           + [stacks("pj", "dRf", "vdd", 4), stacks("pj", "dR4", "c4", 4), stacks("pj", "dR3", "c3", 2),
              stacks("pj", "dR2", "c2", 1)],
-          tails("Q", [("3", 8, "c3"), ("2", 4, "c2"), ("1", 2, "c1"), ("0", 1, "c0")])
+          tails("Q", [("0", 1, "c0")]) + split([("3", 8, "c3"), ("2", 4, "c2"), ("1", 2, "c1")], "IQ")
           + [stacks("pj", "dR5", "c5", 8)]),
     ("n", [stacks("pj", "dR6", "c6", 16), pair("tJa", "tJb", "nr", "nr", "vss", 4, 2.0, 2.0, "n"),
            fingers("nr", "nr", "vss", 1, 2.0, 2.0, "n")],
