@@ -103,12 +103,17 @@ def chain(*strips):
     return dict(strips[0], toks=toks)
 
 
+def doubled(make, w):
+    """Segments on fingers of two load units, segment 2 (half a unit) on its own strip."""
+    return [chain(*[make(seg, k // 2, 2 * w) for seg, k, _ in SEGS if k > 1]), make("2", 1, w)]
+
+
 def loads(side, part):
     """Diode or cross-coupled lvt loads, ABBA, segments in one diffusion."""
     n = cell_nets(side)
     g = (n["o"], n["ob"]) if part == "diode" else (n["ob"], n["o"])
     w = 0.6 if part == "diode" else 0.84
-    return chain(*[pair(n["o"], n["ob"], g[0], g[1], n["s"] + seg, k, 0.35, w, "p", "lvt") for seg, k, _ in SEGS])
+    return doubled(lambda seg, k, wf: pair(n["o"], n["ob"], g[0], g[1], n["s"] + seg, k, 0.35, wf, "p", "lvt"), w)
 
 
 def switches(side, segs):
@@ -119,7 +124,7 @@ def switches(side, segs):
 
 def inputs(side):
     n = cell_nets(side)
-    return chain(*[pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, 1.25, "n") for seg, k, _ in SEGS])
+    return doubled(lambda seg, k, wf: pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, wf, "n"), 1.25)
 
 
 def clamps(side):
@@ -152,17 +157,17 @@ def split(segs, order):
 # alternating inner and outer by row, so that a gradient across the block moves both alike.
 ROWS = [
     ("r", [resistor("vj", "gjp"), resistor("vj", "gjn")], []),
-    ("p", [pair("i", "ib", "pj", "pj", "vdd", 8, 1.0, 2.5, "p"), fingers("pj", "pj", "vdd", 8, 1.0, 2.5, "p")]
+    ("p", [pair("i", "ib", "pj", "pj", "vdd", 4, 1.0, 5.0, "p"), fingers("pj", "pj", "vdd", 4, 1.0, 5.0, "p")]
           + inverters("234", "p"),
-          [pair("q", "qb", "pj", "pj", "vdd", 8, 1.0, 2.5, "p"), fingers("nr", "pj", "vdd", 2, 1.0, 2.5, "p"),
+          [pair("q", "qb", "pj", "pj", "vdd", 4, 1.0, 5.0, "p"), fingers("nr", "pj", "vdd", 1, 1.0, 5.0, "p"),
            fingers("vj", "pv", "vdd", 1, 1.0, 1.0, "p"), fingers("pv", "pv", "vdd", 1, 1.0, 1.0, "p")]
           + inverters("56", "p")),
-    ("p", [loads("I", "diode"), switches("I", SEGS[:3])], [loads("Q", "diode"), switches("Q", SEGS[:3])]),
-    ("p", [loads("I", "cross"), switches("I", SEGS[3:])], [loads("Q", "cross"), switches("Q", SEGS[3:])]),
-    ("n", [inputs("I")] + [fingers("i", "gjp", "tJa", 4, 0.3, 1.5, "n", "lvt"),
-                         fingers("ib", "gjn", "tJb", 4, 0.3, 1.5, "n", "lvt")] + clamps("I") + inverters("234", "n"),
-          [inputs("Q")] + [fingers("q", "vj", "tKa", 4, 0.3, 1.5, "n", "lvt"),
-                         fingers("qb", "vj", "tKb", 4, 0.3, 1.5, "n", "lvt")] + clamps("Q") + inverters("56", "n")),
+    ("p", loads("I", "diode") + [switches("I", SEGS[:3])], loads("Q", "diode") + [switches("Q", SEGS[:3])]),
+    ("p", loads("I", "cross") + [switches("I", SEGS[3:])], loads("Q", "cross") + [switches("Q", SEGS[3:])]),
+    ("n", inputs("I") + [fingers("i", "gjp", "tJa", 2, 0.3, 3.0, "n", "lvt"),
+                         fingers("ib", "gjn", "tJb", 2, 0.3, 3.0, "n", "lvt")] + clamps("I") + inverters("234", "n"),
+          inputs("Q") + [fingers("q", "vj", "tKa", 2, 0.3, 3.0, "n", "lvt"),
+                         fingers("qb", "vj", "tKb", 2, 0.3, 3.0, "n", "lvt")] + clamps("Q") + inverters("56", "n")),
     ("n", split([("6", 32, "c6")], "IQ"), split([("6", 32, "c6")], "IQ")),
     ("n", split([("6", 32, "c6")], "QI"), split([("6", 32, "c6")], "QI")),
     ("n", split([("5", 32, "c5")], "IQ"), split([("5", 32, "c5")], "IQ")),
