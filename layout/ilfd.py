@@ -25,7 +25,7 @@ PAD     = 0.33   # poly contact pad
 ENDGAP  = 0.15   # diff edge to dummy poly
 
 DRY = False    # pass 1 places strips without drawing
-lib = gdstk.Library("restrobe", unit=1e-6, precision=5e-9)
+lib = gdstk.Library("restrobe", unit=1e-6, precision=1e-9)
 top = lib.new_cell("ilfd")
 
 
@@ -146,6 +146,12 @@ def tails(side, segs):
     return out
 
 
+def transconductor(da, db, ga, gb, sa, sb):
+    """Injection pair (or its dummy), lvt, sides on their own tails: A B B A strips."""
+    a = fingers(da, ga, sa, 1, 0.3, 3.0, "n", "lvt")
+    return [a, fingers(db, gb, sb, 2, 0.3, 3.0, "n", "lvt"), a]
+
+
 def split(segs, order):
     """Half of each tail segment of both cells on one side: both cells centred on the axis."""
     half = [(seg, count // 2, bit) for seg, count, bit in segs]
@@ -156,7 +162,7 @@ def split(segs, order):
 # The ring cells mirror each other (I left, Q right); their tails sit on both sides, I and Q
 # alternating inner and outer by row, so that a gradient across the block moves both alike.
 ROWS = [
-    ("r", [resistor("vj", "gjp"), resistor("vj", "gjn")], []),
+    ("r", [resistor("vj", "gjp")], [resistor("vj", "gjn")]),
     ("p", [pair("i", "ib", "pj", "pj", "vdd", 4, 1.0, 5.0, "p"), fingers("pj", "pj", "vdd", 4, 1.0, 5.0, "p")]
           + inverters("234", "p"),
           [pair("q", "qb", "pj", "pj", "vdd", 4, 1.0, 5.0, "p"), fingers("nr", "pj", "vdd", 1, 1.0, 5.0, "p"),
@@ -164,10 +170,8 @@ ROWS = [
           + inverters("56", "p")),
     ("p", loads("I", "diode") + [switches("I", SEGS[:3])], loads("Q", "diode") + [switches("Q", SEGS[:3])]),
     ("p", loads("I", "cross") + [switches("I", SEGS[3:])], loads("Q", "cross") + [switches("Q", SEGS[3:])]),
-    ("n", inputs("I") + [fingers("i", "gjp", "tJa", 2, 0.3, 3.0, "n", "lvt"),
-                         fingers("ib", "gjn", "tJb", 2, 0.3, 3.0, "n", "lvt")] + clamps("I") + inverters("234", "n"),
-          inputs("Q") + [fingers("q", "vj", "tKa", 2, 0.3, 3.0, "n", "lvt"),
-                         fingers("qb", "vj", "tKb", 2, 0.3, 3.0, "n", "lvt")] + clamps("Q") + inverters("56", "n")),
+    ("n", inputs("I") + transconductor("i", "ib", "gjp", "gjn", "tJa", "tJb") + clamps("I") + inverters("234", "n"),
+          inputs("Q") + transconductor("q", "qb", "vj", "vj", "tKa", "tKb") + clamps("Q") + inverters("56", "n")),
     ("n", split([("6", 32, "c6")], "IQ"), split([("6", 32, "c6")], "IQ")),
     ("n", split([("6", 32, "c6")], "QI"), split([("6", 32, "c6")], "QI")),
     ("n", split([("5", 32, "c5")], "IQ"), split([("5", 32, "c5")], "IQ")),
@@ -194,8 +198,8 @@ PORTS = "vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb".split()
 
 # ---- drawing
 XC = 0.0
-stubs = []      # (channel, net, x, y_from)
-channels = {}   # channel -> y of track 0, direction
+stubs = []      # (row, channel, net, x, y_from)
+channels = {}   # (row, channel) -> (y, tracks, direction)
 
 
 def xmap(side, u0, u1):
@@ -313,6 +317,7 @@ def draw_row(r, kind, left, right, ybase, ng, ns):
     xs, taps = [], []
     for side, strips in ((-1, left), (1, right)):
         u = gap(end_len(strips[0], False), end_len(strips[0], False), False) / 2 if strips else 0.5
+        u = (RESGAP + 0.4) / 2 if strips and strips[0]["kind"] == "r" else u
         prev = None
         for st in strips:
             if prev is not None:
