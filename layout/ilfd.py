@@ -103,9 +103,14 @@ def chain(*strips):
     return dict(strips[0], toks=toks)
 
 
-def doubled(make, w):
-    """Segments on fingers of two load units, segment 2 (half a unit) on its own strip."""
-    return [chain(*[make(seg, k // 2, 2 * w) for seg, k, _ in SEGS if k > 1]), make("2", 1, w)]
+# Load units a finger: the large segments on four, the floor, 4 and 3 on two, segment 2 on one.
+FINGERS = [(4, "65"), (2, "f43"), (1, "2")]
+
+
+def fingered(make, w):
+    """A cell's segments in one strip per finger width, ABBA within each segment."""
+    k = {seg: count for seg, count, _ in SEGS}
+    return [chain(*[make(seg, k[seg] // m, m * w) for seg in segs]) for m, segs in FINGERS]
 
 
 def loads(side, part):
@@ -113,7 +118,7 @@ def loads(side, part):
     n = cell_nets(side)
     g = (n["o"], n["ob"]) if part == "diode" else (n["ob"], n["o"])
     w = 0.6 if part == "diode" else 0.84
-    return doubled(lambda seg, k, wf: pair(n["o"], n["ob"], g[0], g[1], n["s"] + seg, k, 0.35, wf, "p", "lvt"), w)
+    return fingered(lambda seg, k, wf: pair(n["o"], n["ob"], g[0], g[1], n["s"] + seg, k, 0.35, wf, "p", "lvt"), w)
 
 
 def switches(side, segs):
@@ -124,7 +129,7 @@ def switches(side, segs):
 
 def inputs(side):
     n = cell_nets(side)
-    return doubled(lambda seg, k, wf: pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, wf, "n"), 1.25)
+    return fingered(lambda seg, k, wf: pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, wf, "n"), 1.25)
 
 
 def clamps(side):
