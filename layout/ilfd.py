@@ -195,9 +195,10 @@ ROWS = [
 # MIMs (name, top, bottom, size, x from centre); bottom plates sit on their net's spine
 # Plates keep 1.2 um apart and 1.34 um from any other met3.
 MIMS = [("XCI1", "vss", "i", 3, -2.4), ("XCQ1", "injn", "q", 3, 2.4),
-        ("XCI2", "vss", "ib", 3, -7.2), ("XCQ2", "injp", "qb", 3, 7.2),
-        ("XCJ1", "injp", "gjp", 5, -13.2), ("XCJ2", "injn", "gjn", 5, 13.2),
-        ("XCJs", "tJa", "tJb", 10, -22.5)]
+        ("XCI2", "vss", "ib", 3, -10.4), ("XCQ2", "injp", "qb", 3, 10.4),
+        ("XCJ1", "injp", "gjp", 5, -16.4), ("XCJ2", "injn", "gjn", 5, 16.4),
+        ("XCJs", "tJa", "tJb", 10, -25.6)]
+VSS_MIM = 8.0   # the XCI top plates' via to vss, each side
 YMIM = 6.8      # MIM centres above the row stack's top
 PORTS = "vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb".split()
 
@@ -387,11 +388,12 @@ def index(r, ch):
 # ---- spines: met3 columns joining a net's tracks
 # A ring node has a second column on the far side of the centre line, so that the I cell's gate
 # tracks (q, qb) and the Q cell's (i, ib) share tracks without crossing; a met4 jumper of the
-# same length (8 um) joins each pair of columns. Other nets' tracks reach every column of theirs.
+# same length (16 um) joins each pair of columns. Ring columns stand 3.2 um or more apart, to
+# keep the couplings between the four nodes small. Other nets' tracks reach every column of theirs.
 RING = ["i", "q", "ib", "qb"]
 fixed = {m[2]: [m[4]] for m in MIMS}
-fixed.update(i=[-2.4, 5.6], q=[2.4, -5.6], ib=[-7.2, 0.8], qb=[7.2, -0.8])
-fixed.update(vss=[-4.8, 4.8], tJa=[-20.0])
+fixed.update(i=[-2.4, 13.6], q=[2.4, -13.6], ib=[-10.4, 5.6], qb=[10.4, -5.6])
+fixed.update(vss=[-VSS_MIM, VSS_MIM], tJa=[-22.4])
 span = max(abs(x) for x0x1 in ends.values() for x in x0x1) + 1.0
 fixed["vss"] += [-span, span]
 fixed["vdd"] = [-span - 0.8, span + 0.8, 0.0]
@@ -540,13 +542,14 @@ for name, tnet, bnet, size, xm in MIMS:
     elif tnet == "injn":
         rect(M4, xm - 1.0, yn, xm + 1.0, yc)
     else:
-        xv = spine_of[tnet][0] if tnet == "tJa" else (-4.8 if xm < 0 else 4.8)
+        xv = spine_of[tnet][0] if tnet == "tJa" else (-VSS_MIM if xm < 0 else VSS_MIM)
         yv = ymim - 0.6
         rect(M4, min(xm, xv) - 0.3, yv - 0.3, max(xm, xv) + 0.3, yv + 0.3)
         rect(M4, xm - 0.3, yv - 0.3, xm + 0.3, yc)
         square(VIA3, xv, yv, 0.2)
-rect(M4, -13.2 - 1.0, yi - 1.0, 7.2 + 1.0, yi + 1.0)
-rect(M4, 2.4 - 1.0, yn - 1.0, 13.2 + 1.0, yn + 1.0)
+tank = {net: [m[4] for m in MIMS if m[1] == net] for net in ("injp", "injn")}
+rect(M4, min(tank["injp"]) - 1.0, yi - 1.0, max(tank["injp"]) + 1.0, yi + 1.0)
+rect(M4, min(tank["injn"]) - 1.0, yn - 1.0, max(tank["injn"]) + 1.0, yn + 1.0)
 
 # ---- ports: pin and label on metal
 for net in PORTS:
