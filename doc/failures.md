@@ -616,8 +616,11 @@ tracks (q, qb) and the Q cell's (i, ib) crossed the centre line, so the four nod
 different track positions and the spread between them was 27 %.
 Fix: nets share a track where they do not overlap; a ring node keeps an empty track on each
 side, and i or ib comes first in alternate channels; each ring node has a second column beyond
-the centre line, joined by an 8 um met4 jumper, so the crossing tracks share; the diode loads
-tie gate to drain in li. The four nodes then extract at 138 to 141 fF (i-ib 35 fF).
+the centre line, joined by a met4 jumper of the same length for all four, so the crossing
+tracks share; the diode loads tie gate to drain in li; the ring's pairs and loads sit on
+fingers of four, two and one load units; the ring columns stand 3.2 um or more apart. The four
+nodes then extract at 88.1 to 89.2 fF (i-ib 15.7 fF), and the ring alone at tt, code 29,
+runs at 0.62 of the schematic's free-run (scratch deck, extracted netlist against schematic).
 Run: `signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from
 build/extracted/ilfd.spice.
 
