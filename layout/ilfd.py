@@ -554,7 +554,7 @@ rect(M4, min(tank["injn"]) - 1.0, yn - 1.0, max(tank["injn"]) + 1.0, yn + 1.0)
 # ---- ports: pin and label on metal
 for net in PORTS:
     if net in ("injp", "injn"):
-        x, yp = (-3.0, yi) if net == "injp" else (7.8, yn)
+        x, yp = (sum(tank[net]) / 2, yi if net == "injp" else yn)
         layer = M4
         rect(PIN[layer][0], x - 1.0, yp - 1.0, x + 1.0, yp + 1.0)
     else:
