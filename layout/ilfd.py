@@ -388,8 +388,9 @@ def index(r, ch):
 # ---- spines: met3 columns joining a net's tracks
 # A ring node has a second column on the far side of the centre line, so that the I cell's gate
 # tracks (q, qb) and the Q cell's (i, ib) share tracks without crossing; a met4 jumper of the
-# same length (16 um) joins each pair of columns. Ring columns stand 3.2 um or more apart, to
-# keep the couplings between the four nodes small. Other nets' tracks reach every column of theirs.
+# same length (16 um) joins each pair of columns in the lowest ring channel. Ring columns stand
+# 3.2 um or more apart, to keep the couplings between the four nodes small. Other nets' tracks
+# reach every column of theirs.
 RING = ["i", "q", "ib", "qb"]
 fixed = {m[2]: [m[4]] for m in MIMS}
 fixed.update(i=[-2.4, 13.6], q=[2.4, -13.6], ib=[-10.4, 5.6], qb=[10.4, -5.6])
@@ -429,7 +430,8 @@ for net in sorted(nets_ch, key=lambda n: (n not in fixed, n)):
         else:
             att = keys
         cs = [index(*k) for k in att]
-        spines.append([net, x, -2 if net in TOP or net in RING else min(cs), max(cs), att])
+        last = max(index(*k) for k in keys) if net in RING else max(cs)
+        spines.append([net, x, -2 if net in TOP or net in RING else min(cs), last, att])
         for k in att:
             e = ends[k + (net,)]
             e[0], e[1] = min(e[0], x), max(e[1], x)
@@ -516,16 +518,18 @@ for name, tnet, bnet, size, xm in MIMS:
     rect(M4, xm - size / 2 + 0.195, yc - size / 2 + 0.195, xm + size / 2 - 0.195, yc + size / 2 - 0.195)
 
 spine_of = {}
-jumpers = {"i": 3, "q": 2, "ib": 1, "qb": 0}
+# jumpers inside the lowest ring channel (the pairs' gates), so the second columns stay short
+low = max((k for k in ends if k[2] in RING), key=lambda k: index(*k[:2]))[:2]
+yj = {net: channels[low][0] + 0.3 + 0.9 * k for k, net in enumerate(["qb", "ib", "q", "i"])}
 for net, x, c0, c1, att in spines:
     y0 = min(track_y[k + (net,)] for k in att) - 0.3
     y1 = max(track_y[k + (net,)] for k in att) + 0.3
+    if net in RING:
+        y0 = min(y0, yj[net] - 0.3)
+        square(VIA3, x, yj[net], 0.2)
     if net in RING and x != fixed[net][0]:
-        yj = ymim - 4.0 - 1.0 * jumpers[net]
-        y1 = yj + 0.3
-        rect(M4, min(x, fixed[net][0]) - 0.3, yj - 0.3, max(x, fixed[net][0]) + 0.3, yj + 0.3)
-        square(VIA3, x, yj, 0.2)
-        square(VIA3, fixed[net][0], yj, 0.2)
+        y1 = max(y1, yj[net] + 0.3)
+        rect(M4, min(x, fixed[net][0]) - 0.3, yj[net] - 0.3, max(x, fixed[net][0]) + 0.3, yj[net] + 0.3)
     elif net in [m[2] for m in MIMS]:
         y1 = ymim + YMIM
     elif net in TOP:
