@@ -618,9 +618,11 @@ Fix: nets share a track where they do not overlap; a ring node keeps an empty tr
 side, and i or ib comes first in alternate channels; each ring node has a second column beyond
 the centre line, joined by a met4 jumper of the same length for all four, so the crossing
 tracks share; the diode loads tie gate to drain in li; the ring's pairs and loads sit on
-fingers of four, two and one load units; the ring columns stand 3.2 um or more apart. The four
-nodes then extract at 88.1 to 89.2 fF (i-ib 15.7 fF), and the ring alone at tt, code 29,
-runs at 0.62 of the schematic's free-run (scratch deck, extracted netlist against schematic).
+fingers of four, two and one load units; the ring columns stand 3.2 um or more apart and the
+jumpers sit in the lowest ring channel. The four nodes then extract at 81.2 to 83.5 fF (i-ib
+15.7 fF), and the ring alone (no buffers, iring 25 uA, tt, code 29) runs free at 614 MHz
+against the schematic's 935 MHz, 0.66 of it (scratch decks on the extracted netlist and on
+the schematic).
 Run: `signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from
 build/extracted/ilfd.spice.
 
