@@ -314,10 +314,10 @@ RESGAP = 1.3    # urpm 0.84 apart
 
 def draw_row(r, kind, left, right, ybase, ng, ns):
     """One row: gate channel, tap, strips, source/drain channel."""
-    ytap = ybase + ng * PITCH + 0.3
+    ytap = ybase + ng * PITCH - 0.45
     yb = ytap + 1.31 + (0.6 if kind == "r" else 0.0)
     wmax = max(st["w"] for st in left + right)
-    ysd = yb + wmax + 0.5
+    ysd = yb + wmax + 0.3
     channels[(r, "g")] = (ybase, ng, -1)
     channels[(r, "sd")] = (ysd, ns, +1)
     xs, taps = [], []
