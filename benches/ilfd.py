@@ -8,17 +8,30 @@ estimated wire loads. The tank is a differential sine source behind 150 ohm a si
 impedance, Q w L / 2 = 10 x 2pi 2 GHz x 2.4 nH / 2), DC TANK_DC_V, single-ended amplitude
 TANK_AMP_V: the VCO's least swing. Code bits are static logic levels.
 
-1. Trim, as the logic does: a 7-bit SAR on the ring code with the injection off (the tank held
-   at its DC level: the VCO is off while the logic trims), toward 2.000 GHz / 3 raised by
-   TRIM_OFFSET (the trim-offset register's default, design review R2), then the
-   nearer of the SAR's code and the next one up. Printed as code and free_run_mhz. Each run
-   starts the ring with a differential kick and must have settled (the window's halves agree
-   within 0.5 % in frequency and 10 % in amplitude).
-2. Injection at the least swing at 1.90, 1.95, 2.00, 2.05, 2.10 GHz: lock and quadrature
-   (WORKERS ngspice processes at once, one thread each, here and in step 3).
-3. Lock edges: from the outermost locked point of step 2 next to 2.0 GHz, outward by 0.1 GHz
-   and then doubling steps until a point fails (at most EDGE_STEPS probes), then bisection to
-   EDGE_RES (at most EDGE_BISECT halvings); the edge printed is the last frequency that locked.
+1. Trim, as the logic does: the code its 7-bit SAR reaches on the ring code with the injection
+   off (the tank held at its DC level: the VCO is off while the logic trims), toward 2.000 GHz
+   / 3 raised by TRIM_OFFSET (the trim-offset register's default, design review R2): the last
+   code whose free run is at or under the target, or the next one up where that is nearer
+   (for a frequency rising with the code, as the SAR assumes; probes that do not split at one
+   code fail). The bench finds that pair by probing TRIM_WIDTH codes at once, first about the
+   corner's known code (TRIM_START), then about the code that its probes point to (with a
+   probe at the bracket's middle or a doubling step, so any start ends within TRIM_ROUNDS).
+   Printed as code and free_run_mhz. Each run starts the ring with a differential kick and
+   must have settled (the window's halves agree within 0.5 % in frequency and 10 % in
+   amplitude).
+2. Injection at the least swing at 1.90, 1.95, 2.00, 2.05, 2.10 GHz: lock and quadrature.
+3. Lock edges, each side on its own: from the outermost point of step 2 that locked next to
+   2.000 GHz, or between it and the first that did not, EDGE_WIDTH probes at once. Outward,
+   probes at 0.1, 0.2 and 0.3 GHz beyond the last locked point (at most EDGE_ROUNDS such
+   rounds) until one fails; then the bracket between the last locked point and the first
+   failed one is cut into equal parts on the resolution's grid until it is EDGE_RES (12.5 MHz)
+   wide where its locked end lies within EDGE_NEAR (0.1 GHz) of the row's limit (1.90 or 2.10
+   GHz), and EDGE_RES_FAR (25 MHz) wide beyond that. The edge printed is the last locked point
+   before the first failed one: no probe steps over an unlocked point. A row at its limit is
+   decided by step 2's point at the limit itself.
+   The outward round from 1.90 and 2.10 GHz is started with step 2's points (a probe beyond a
+   point that then fails is dropped or ignored).
+All runs share WORKERS ngspice processes, one thread each.
 
 A point is locked when the ring's differential output (i - ib) runs at f_inj / 3 within 1e-4
 over at least 30 of its cycles after T_SETTLE, and the phase of its edges against the
@@ -44,15 +57,24 @@ With RESTROBE_RING_SPEED set (`make ring-load`, outside CI) it first finds the s
 trimmed code, then the capacitance per ring node that slows the free-running ring there to that
 share of its speed, and runs the whole bench with it, printing ring_load_ff, ring_speed and
 schematic_code as well.
+With --drawn (bench ilfd_drawn, signoff/ilfd.toml) the netlist holds the divider alone, as
+drawn once its layout is set: the deck brings the rest from the schematics of circuits/ (bias,
+qbuf, div5, and the kit's standard cells that div5 uses), the same loads as above with the
+top's estimated wire loads between the blocks, and prints code, free_run_mhz, lock_low_ghz,
+lock_high_ghz and
+  lock_margin_pct   100 x min((1.90 GHz - low) / low, (high - 2.10 GHz) / high): the least
+                    distance of the edges beyond the band, as a share of that edge
 Writes ilfd_points.csv (f_inj_ghz, locked, ratio, phase_spread_deg, quad_deg, quad_buf_deg,
 duty_err_pct) in the run folder ('python3 benches/ilfd.py --plot CSV PNG [TITLE]' draws lock and
-quadrature against the injected frequency from it).  Exits non-zero if a simulation or a measurement fails, or if
-2.0 GHz does not lock.
+quadrature against the injected frequency from it).  Exits non-zero if a simulation or a
+measurement fails, or if 2.0 GHz does not lock.
 """
 import csv
 import os
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -92,13 +114,23 @@ INJ_STEPS_PER_CYCLE = 25  # of the injection: the ring's own cycle still has ~75
 FREQ_TOL = 1e-4
 MIN_RUNNING_EDGES = 8
 PHASE_TOL_DEG = 5.0       # of the injection period
-EDGE_STEP = 0.1e9         # first outward step; each further one doubles
-EDGE_RES = 12.5e6         # bisection stops when the bracket is this narrow
-EDGE_BISECT = 6           # and after at most this many halvings
+EDGE_STEP = 0.1e9         # outward probes at 1, 2, 3 steps beyond the last locked point
+EDGE_WIDTH = 3            # probes at once on one side
+EDGE_ROUNDS = 4           # outward rounds at most (1.2 GHz)
+EDGE_RES = 12.5e6         # bracket width where its locked end lies within EDGE_NEAR of the limit
+EDGE_RES_FAR = 25e6       # and beyond that
+EDGE_NEAR = 0.1e9
+LIMIT_LOW = 1.90e9        # the band the lock rows hold (specification, divider lock range)
+LIMIT_HIGH = 2.10e9
 FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
 FREE_AMP_TOL = 0.1         # and amplitude
-EDGE_STEPS = 4            # outward probes at 0.1, 0.3, 0.7, 1.5 GHz from the start
 CODE_BITS = 7
+# Trim starts: the codes this bench trimmed to (schematic; tt and fast in the clean-clone CI run
+# of 2026-12-21, slow as the ring's code comment). Any start reaches the same code; a wrong one
+# costs rounds.
+TRIM_START = {"tt": 29, "slow": 46, "fast": 15}
+TRIM_WIDTH = 3            # codes probed at once
+TRIM_ROUNDS = 10          # rounds at most
 # Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
 # each ring node gets the capacitance that slows the free-running ring to that share of the
 # schematic's speed at the schematic's trimmed code, as extraction would, before the trim.
@@ -107,7 +139,11 @@ LOAD_TOL = 0.01           # the loaded free-run within 1 % of the share asked
 LOAD_STEPS = 6            # secant steps at most
 C_NODE_EST = 150e-15      # a ring node's own capacitance, for the first guess
 C_LOAD = 0.0              # added capacitance per ring node (set by main for that run)
-WORKERS = 2               # ngspice processes at once (one thread each)
+WORKERS = 3               # ngspice processes at once (one thread each)
+# --drawn: the deck's own blocks (main writes them) and the figures printed
+LOADS = None
+DRAWN_FIGURES = ("code", "free_run_mhz", "lock_low_ghz", "lock_high_ghz")
+SHOWN = None
 # Recorded run outside CI (design review R11, `make crossings`' drift case): with
 # RESTROBE_ILFD_CODE set, the ring keeps the code trimmed at another condition.
 PRESET_CODE = os.environ.get("RESTROBE_ILFD_CODE")
@@ -214,6 +250,173 @@ def sar_code(measure, target, bits=CODE_BITS):
     return best, f(best), seen
 
 
+def trim_pick(probes, target, bits=CODE_BITS):
+    """The trimmed code: the last code at or below target, or the next one up if that is
+    nearer (code 0 if every code is above, the top code if every code is below), as the
+    logic's SAR gives it for a frequency rising with code. The probes must show it: every code
+    probed at or below the target under every code probed above it, and codes c and c + 1 on
+    either side (or the end code beyond it). Under mismatch the free run can fall by a little
+    at a carry (31 to 32); the bracket the search finds then stands, where an SAR could land on
+    another code. Returns (code, frequency)."""
+    top = (1 << bits) - 1
+    seen = {}
+    for c, f in probes:
+        if not (0 <= c <= top) or not (f > 0 and np.isfinite(f)):
+            raise wave.MeasureError(f"probe ({c!r}, {f!r}) out of range")
+        if c in seen and seen[c] != f:
+            raise wave.MeasureError(f"code {c} probed twice with different results")
+        seen[c] = f
+    below = sorted(c for c in seen if seen[c] <= target)
+    above = sorted(c for c in seen if seen[c] > target)
+    if below and above and below[-1] > above[0]:
+        raise wave.MeasureError(f"code {above[0]} is above the target and code {below[-1]} "
+                                f"below it: the probes do not split at one code")
+    if not below:
+        if above[0] != 0:
+            raise wave.MeasureError(f"lowest probe {above[0]} is above the target: not bracketed")
+        return 0, seen[0]
+    lo = below[-1]
+    if lo == top:
+        return lo, seen[lo]
+    if not above or above[0] != lo + 1:
+        raise wave.MeasureError(f"codes {lo} and {lo + 1} not both probed: not bracketed")
+    hi = lo + 1
+    if abs(seen[hi] - target) < abs(seen[lo] - target):
+        return hi, seen[hi]
+    return lo, seen[lo]
+
+
+def _bracketed(seen, target, top):
+    """Do the probes hold the SAR's pair (c at or under target, c + 1 over it, or an end)?"""
+    below = [c for c in seen if seen[c] <= target]
+    above = [c for c in seen if seen[c] > target]
+    if not below:
+        return 0 in seen
+    return max(below) == top or max(below) + 1 in above
+
+
+def next_codes(seen, target, top, rnd, width=TRIM_WIDTH):
+    """The next round's codes: about the code where the probes' slope meets the target, and
+    a bracket's middle (both ends known) or a step doubling each round (one end known)."""
+    below = sorted(c for c in seen if seen[c] <= target)
+    above = sorted(c for c in seen if seen[c] > target)
+    lo = below[-1] if below else None
+    hi = above[0] if above else None
+    if lo is not None and hi is not None:
+        inside = list(range(lo + 1, hi))
+        if len(inside) <= width:
+            return inside
+        x = lo + (target - seen[lo]) / (seen[hi] - seen[lo]) * (hi - lo)
+        c = min(max(int(np.floor(x)), lo + 1), hi - 2)
+        extra = (lo + hi) // 2
+        if extra in (c, c + 1):
+            extra = c - 1 if c - 1 > lo else c + 2
+        return [c, c + 1, extra][:width]
+    pts = below[-2:] if hi is None else above[:2]
+    slope = 0.0
+    if len(pts) == 2 and pts[1] != pts[0]:
+        slope = (seen[pts[1]] - seen[pts[0]]) / (pts[1] - pts[0])
+    jump = 2 << rnd
+    if hi is None:                                   # every probe at or under the target
+        d = int(np.ceil((target - seen[lo]) / slope)) if slope > 0 else 1
+        d = max(1, d)
+        cand = [lo + d - 1, lo + d, lo + max(2 * d, jump)]
+        cand = [min(max(c, lo + 1), top) for c in cand]
+    else:                                            # every probe over it
+        d = int(np.ceil((seen[hi] - target) / slope)) if slope > 0 else 1
+        d = max(1, d)
+        cand = [hi - d, hi - d + 1, hi - max(2 * d, jump)]
+        cand = [max(min(c, hi - 1), 0) for c in cand]
+    return list(dict.fromkeys(cand))[:width]
+
+
+def trim_search(measure_many, target, start, bits=CODE_BITS, width=TRIM_WIDTH,
+                rounds=TRIM_ROUNDS):
+    """The SAR's code (trim_pick) from probes of up to `width` codes at a time, starting
+    about `start`. measure_many(codes) -> their frequencies. Returns (code, frequency,
+    {code: frequency}); no bracket within `rounds` rounds fails."""
+    top = (1 << bits) - 1
+    start = min(max(int(start), 0), top)
+    codes = [c for c in (start - 1, start, start + 1) if 0 <= c <= top][:width]
+    seen = {}
+    for rnd in range(rounds):
+        codes = [c for c in dict.fromkeys(codes) if c not in seen]
+        if not codes:
+            raise wave.MeasureError(f"trim search has no code left to probe: {seen}")
+        for c, f in zip(codes, measure_many(codes)):
+            f = float(f)
+            if not (f > 0 and np.isfinite(f)):
+                raise wave.MeasureError(f"code {c}: frequency {f!r}")
+            seen[c] = f
+        if _bracketed(seen, target, top):
+            code, f = trim_pick(seen.items(), target, bits)
+            return code, f, seen
+        below = [c for c in seen if seen[c] <= target]
+        above = [c for c in seen if seen[c] > target]
+        if below and above and max(below) > min(above):
+            raise wave.MeasureError(f"code {min(above)} is above the target and code "
+                                    f"{max(below)} below it: the probes do not split at one code")
+        codes = next_codes(seen, target, top, rnd, width)
+    raise wave.MeasureError(f"trim: no bracket after {rounds} rounds: {sorted(seen.items())}")
+
+
+# ------------------------------------------------------------------ processes
+_POOL = None              # the bench's ngspice processes (main sets it)
+
+
+def parallel(fn, items):
+    """fn over items on the bench's processes, results in order (in turn without them)."""
+    if _POOL is None:
+        return [fn(x) for x in items]
+    futures = [_POOL.submit(fn, x) for x in items]
+    return [f.result() for f in futures]
+
+
+class Prober:
+    """Injected points at one code, each frequency run once: submit() returns its future (on
+    the bench's processes, or run at once without them). A probe asked for early, ahead of
+    the search that needs it, is the same run when the search asks; drop_beyond() cancels
+    those not yet started beyond a point that failed. run(f, full) is point's form."""
+
+    def __init__(self, code, vdd, run=None):
+        self.run = run or (lambda f, full: point(code, vdd, f, full=full))
+        self.futures = {}
+        self.kept = set()                            # full points: always run
+        self.lock = threading.Lock()
+
+    def submit(self, f, full=False):
+        k = round(f / 1e3)                           # to the kHz: one grid point, one run
+        with self.lock:
+            if full:
+                self.kept.add(k)
+            if k not in self.futures:
+                if _POOL is not None:
+                    self.futures[k] = _POOL.submit(self.run, f, full)
+                else:
+                    fut = Future()
+                    try:
+                        fut.set_result(self.run(f, full))
+                    except (spice.SimError, wave.MeasureError) as exc:
+                        fut.set_exception(exc)
+                    self.futures[k] = fut
+            return self.futures[k]
+
+    def locked(self, f):
+        return bool(self.submit(f).result()["locked"])
+
+    def drop_beyond(self, f, direction):
+        with self.lock:
+            for k, fut in self.futures.items():
+                if (k * 1e3 - f) * direction > 0 and k not in self.kept:
+                    fut.cancel()
+
+    def results(self):
+        """Every probe that ran, by frequency; one that failed raises."""
+        with self.lock:
+            futures = [self.futures[k] for k in sorted(self.futures)]
+        return [fut.result() for fut in futures if not fut.cancelled()]
+
+
 # ------------------------------------------------------------------ decks
 def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE):
     """The bench deck: the injection off (f_inj None) or on at f_inj."""
@@ -230,8 +433,9 @@ def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE):
         tstop = T_SETTLE + (N_CYCLES + 3) * 3.0 / f_inj
     tmax = 1.0 / (steps * f_fast)
     load = "".join(f"Cxl_{n} {n} 0 {C_LOAD:.4g}\n" for n in ("i", "ib", "q", "qb")) if C_LOAD > 0 else ""
+    own = f".include {LOADS}\n" if LOADS is not None else ""
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
-{spice.header()}
+{spice.header()}{own}
 Vdd vdd 0 {vdd}
 Vring vddr 0 {vdd}
 * bias block, on; its other outputs into kit devices as the pump and the VCO take them
@@ -357,14 +561,15 @@ def preset_code(text, bits=CODE_BITS):
     return code
 
 
-def trim(vdd, target, measure=None):
-    """The logic's trim. A trial code whose ring is still settling (at the lowest codes the
-    buffers' input coupling damps it) is judged by its window's mean frequency, as the
-    logic's count would judge it; the code kept must have settled. measure(code, vdd,
-    unsettled) is free_run's form."""
+def trim(vdd, target, measure=None, start=1 << (CODE_BITS - 1)):
+    """The logic's trim (trim_search from start, its probes on the bench's processes). A trial
+    code whose ring is still settling (at the lowest codes the buffers' input coupling damps
+    it) is judged by its window's mean frequency, as the logic's count would judge it; the
+    code kept must have settled. measure(code, vdd, unsettled) is free_run's form."""
     unsettled = set()
     measure = measure or free_run
-    code, f, seen = sar_code(lambda c: measure(c, vdd, unsettled), target)
+    code, f, seen = trim_search(lambda codes: parallel(lambda c: measure(c, vdd, unsettled),
+                                                       codes), target, start)
     if code in unsettled:
         raise wave.MeasureError(f"the trimmed code {code} did not settle")
     if unsettled:
@@ -430,64 +635,141 @@ def first_unlocked(quad, start, direction):
     return next((f for f in beyond if not quad[f]["locked"]), None)
 
 
-def edge(code, vdd, locked_f, direction, results, unlocked_f=None):
-    """Last locked frequency from locked_f outward (direction -1 low, +1 high). With
-    unlocked_f, a point beyond it that did not lock, the edge lies between the two: no step
-    outward may pass over that gap to a locked island beyond it."""
-    good, bad = locked_f, unlocked_f
-    step = EDGE_STEP
-    for _ in range(0 if bad is not None else EDGE_STEPS):
-        f = good + direction * step
-        step *= 2
-        if f <= 0:
-            break
-        r = point(code, vdd, f)
-        results.append(r)
-        if r["locked"]:
+def edge_resolution(good, limit):
+    """The bracket width a search stops at: EDGE_RES where its locked end lies within
+    EDGE_NEAR of the row's limit (or inside the band), EDGE_RES_FAR beyond that."""
+    return EDGE_RES if abs(good - limit) < EDGE_NEAR * (1 - 1e-9) else EDGE_RES_FAR
+
+
+def _advance(prober, good, freqs, direction):
+    """Probe freqs (outward from good, all at once); the last locked point before the first
+    that failed, and that point (None if all locked)."""
+    for f in freqs:
+        prober.submit(f)
+    for f in freqs:
+        if prober.locked(f):
             good = f
         else:
-            bad = f
+            prober.drop_beyond(f, direction)
+            return good, f
+    return good, None
+
+
+def edge(prober, locked_f, direction, limit, unlocked_f=None, width=EDGE_WIDTH):
+    """Last locked frequency from locked_f outward (direction -1 low, +1 high), to the
+    resolution edge_resolution gives at the row's limit. With unlocked_f, a point beyond it
+    that did not lock, the edge lies between the two: no step outward may pass over that gap
+    to a locked island beyond it. Returns (edge, first failed point beyond it)."""
+    good, bad = locked_f, unlocked_f
+    for _ in range(0 if bad is not None else EDGE_ROUNDS):
+        freqs = [good + direction * EDGE_STEP * (n + 1) for n in range(width)]
+        good, bad = _advance(prober, good, [f for f in freqs if f > 0], direction)
+        if bad is not None:
             break
     if bad is None:
-        raise wave.MeasureError(f"still locked at {good / 1e9:.3f} GHz after {EDGE_STEPS} "
-                                f"outward steps: edge not found")
-    for _ in range(EDGE_BISECT):
-        if abs(bad - good) <= EDGE_RES:
-            break
-        f = 0.5 * (good + bad)
-        r = point(code, vdd, f)
-        results.append(r)
-        if r["locked"]:
-            good = f
-        else:
-            bad = f
-    return good
+        raise wave.MeasureError(f"still locked at {good / 1e9:.3f} GHz after {EDGE_ROUNDS} "
+                                f"outward rounds: edge not found")
+    while True:
+        res = edge_resolution(good, limit)
+        parts = int(round(abs(bad - good) / res))
+        if parts <= 1:
+            return good, bad
+        n = min(width, parts - 1)
+        # cut on the resolution's grid: equal parts of whole steps of res
+        step = res * int(np.ceil(parts / (n + 1)))
+        freqs = [good + direction * step * (k + 1) for k in range(n)]
+        freqs = [f for f in freqs if abs(f - good) < abs(bad - good) * (1 - 1e-9)]
+        good, failed = _advance(prober, good, freqs, direction)
+        bad = failed if failed is not None else bad
 
 
-def main():
-    global C_LOAD
-    _, vdd, _ = spice.corner()
+def lock_margin_pct(low, high, band=(LIMIT_LOW, LIMIT_HIGH)):
+    """100 x the lesser of (band low - low) / low and (high - band high) / high: how far the
+    lock edges lie beyond the band, as a share of each edge. A missing or inverted edge
+    fails."""
+    for name, v in (("low", low), ("high", high)):
+        if v is None or not (np.isfinite(v) and v > 0):
+            raise wave.MeasureError(f"lock edge {name} has no value ({v!r})")
+    if not low < high:
+        raise wave.MeasureError(f"lock edges inverted: low {low:g}, high {high:g}")
+    return 100.0 * min((band[0] - low) / low, (high - band[1]) / high)
+
+
+def drawn_loads(netlist, root=spice.ROOT):
+    """The deck's own blocks when the netlist holds the divider alone: bias, qbuf and div5 from
+    their schematics, and the kit's standard cells that they use and the netlist does not
+    define (from the kit's sky130_fd_sc_hd spice library). Returns the text to include."""
+    text = "".join((root / "circuits" / f"{c}.sp").read_text() + "\n"
+                   for c in ("bias", "qbuf", "div5"))
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text() + text,
+                             re.IGNORECASE | re.MULTILINE))
+    defined = {d.lower() for d in defined}
+    if "ilfd" not in defined:
+        raise spice.SimError(f"{netlist} does not define the ilfd cell")
+    used = sorted({u.lower() for u in re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)} - defined)
+    if used:
+        kit = os.environ.get("PDK_ROOT")
+        lib = Path(kit or "") / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        if not kit or not lib.is_file():
+            raise spice.SimError(f"the kit's standard-cell spice library is not at {lib}")
+        cells = {m.group(1).lower(): m.group(0) for m in
+                 re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", lib.read_text(),
+                             re.IGNORECASE | re.MULTILINE | re.DOTALL)}
+        missing = [u for u in used if u not in cells]
+        if missing:
+            raise spice.SimError(f"standard cells not in {lib}: {missing}")
+        text += "".join(cells[u] + "\n" for u in used)
+    return text
+
+
+def main(drawn=False):
+    global C_LOAD, _POOL, LOADS, SHOWN
+    name, vdd, _ = spice.corner()
     d = spice.workdir()
+    if drawn:
+        (d / "drawn_loads.spice").write_text(drawn_loads(spice.env("NETLIST")))
+        LOADS = d / "drawn_loads.spice"
+        SHOWN = DRAWN_FIGURES
+    target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
+    start = TRIM_START.get(name, 1 << (CODE_BITS - 1))
 
-    if RING_SPEED is not None:
-        ratio = float(RING_SPEED)
-        target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
-        code0, f0, _ = trim(vdd, target)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        _POOL = pool
+        try:
+            if RING_SPEED is not None:
+                ratio = float(RING_SPEED)
+                code0, f0, _ = trim(vdd, target, start=start)
 
-        def loaded(c):
-            global C_LOAD
-            C_LOAD = c
-            return free_run(code0, vdd)
-        c, f1 = load_for_speed(loaded, ratio, f0)
-        C_LOAD = c
-        print(f"load: schematic code {code0} runs {f0 / 1e6:.1f} MHz, {c * 1e15:.1f} fF a node "
-              f"gives {f1 / 1e6:.1f} MHz ({f1 / f0:.3f})", file=sys.stderr)
-        spice.figure("ring_load_ff", c * 1e15)
-        spice.figure("ring_speed", f1 / f0, "{:.3f}")
-        spice.figure("schematic_code", code0, "{:d}")
+                def loaded(c):
+                    global C_LOAD
+                    C_LOAD = c
+                    return free_run(code0, vdd)
+                c, f1 = load_for_speed(loaded, ratio, f0)
+                C_LOAD = c
+                print(f"load: schematic code {code0} runs {f0 / 1e6:.1f} MHz, {c * 1e15:.1f} fF "
+                      f"a node gives {f1 / 1e6:.1f} MHz ({f1 / f0:.3f})", file=sys.stderr)
+                spice.figure("ring_load_ff", c * 1e15)
+                spice.figure("ring_speed", f1 / f0, "{:.3f}")
+                spice.figure("schematic_code", code0, "{:d}")
+            code, lock_low, lock_high = injected(vdd, target, start)
+        finally:
+            _POOL = None
+            pool.shutdown(wait=True, cancel_futures=True)
+    if drawn:
+        spice.figure("lock_margin_pct", lock_margin_pct(lock_low, lock_high))
 
+
+def show(name, value, fmt="{:.4g}"):
+    """Print a figure; with --drawn only those of DRAWN_FIGURES."""
+    if SHOWN is None or name in SHOWN:
+        spice.figure(name, value, fmt)
+
+
+def injected(vdd, target, start):
+    """Trim, the five points and the edges, their figures printed. Returns (code, lock_low,
+    lock_high)."""
     if PRESET_CODE is None:
-        code, f_free, seen = trim(vdd, F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET))
+        code, f_free, seen = trim(vdd, target, start=start)
     else:
         code = preset_code(PRESET_CODE)
         f_free = free_run(code, vdd, set())
@@ -495,41 +777,48 @@ def main():
         print(f"trim: none, code {code} kept from another condition", file=sys.stderr)
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
           file=sys.stderr)
-    spice.figure("code", code, "{:d}")
-    spice.figure("code_headroom", (1 << CODE_BITS) - 1 - code, "{:d}")
-    spice.figure("free_run_mhz", f_free / 1e6)
+    show("code", code, "{:d}")
+    show("code_headroom", (1 << CODE_BITS) - 1 - code, "{:d}")
+    show("free_run_mhz", f_free / 1e6)
 
-    results = []
-    quad = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        done = list(pool.map(lambda f: point(code, vdd, f, full=True), QUAD_POINTS))
-    for f, r in zip(QUAD_POINTS, done):
-        results.append(r)
-        quad[f] = r
+    prober = Prober(code, vdd)
+    for f in sorted(QUAD_POINTS, key=lambda f: abs(f - F_CENTRE)):
+        prober.submit(f, full=True)
+    # the outward round from 1.90 and 2.10 GHz goes with them, nearest first
+    for n in range(EDGE_WIDTH):
+        for f0, direction in ((min(QUAD_POINTS), -1), (max(QUAD_POINTS), +1)):
+            prober.submit(f0 + direction * EDGE_STEP * (n + 1))
+
+    def side(direction, limit):
+        """One edge: from 2.000 GHz outward over the five points, then the search."""
+        start_f, unlocked = F_CENTRE, None
+        for f in sorted((f for f in QUAD_POINTS if (f - F_CENTRE) * direction > 0),
+                        key=lambda f: abs(f - F_CENTRE)):
+            if prober.locked(f):
+                start_f = f
+            else:
+                unlocked = f
+                prober.drop_beyond(f, direction)
+                break
+        return edge(prober, start_f, direction, limit, unlocked)
+
+    if not prober.locked(F_CENTRE):
+        raise wave.MeasureError("the divider does not lock at 2.000 GHz")
+    with ThreadPoolExecutor(2) as searches:
+        low = searches.submit(side, -1, LIMIT_LOW)
+        high = searches.submit(side, +1, LIMIT_HIGH)
+        (lock_low, low_bad), (lock_high, high_bad) = low.result(), high.result()
+    quad = {f: prober.submit(f, full=True).result() for f in QUAD_POINTS}
+    results = prober.results()
+    for f in QUAD_POINTS:
+        r = quad[f]
         print(f"{f / 1e9:.3f} GHz: locked {r['locked']} ratio {r['ratio']:.6f} "
               f"spread {r['phase_spread_deg']:.2f} deg", file=sys.stderr)
-    if not quad[F_CENTRE]["locked"]:
-        raise wave.MeasureError("the divider does not lock at 2.000 GHz")
+    print(f"edges: {lock_low / 1e9:.4f} GHz ({low_bad / 1e9:.4f} not locked), "
+          f"{lock_high / 1e9:.4f} GHz ({high_bad / 1e9:.4f} not locked); {len(results)} "
+          f"injected runs", file=sys.stderr)
 
-    # the edges are searched outward from the outermost locked points next to 2.0 GHz
-    low_start = F_CENTRE
-    for f in sorted((f for f in QUAD_POINTS if f < F_CENTRE), reverse=True):
-        if not quad[f]["locked"]:
-            break
-        low_start = f
-    high_start = F_CENTRE
-    for f in sorted(f for f in QUAD_POINTS if f > F_CENTRE):
-        if not quad[f]["locked"]:
-            break
-        high_start = f
-    with ThreadPoolExecutor(WORKERS) as pool:
-        low = pool.submit(edge, code, vdd, low_start, -1, results,
-                          first_unlocked(quad, low_start, -1))
-        high = pool.submit(edge, code, vdd, high_start, +1, results,
-                           first_unlocked(quad, high_start, +1))
-        lock_low, lock_high = low.result(), high.result()
-
-    with open(d / "ilfd_points.csv", "w", newline="") as fh:
+    with open(spice.workdir() / "ilfd_points.csv", "w", newline="") as fh:
         wr = csv.writer(fh)
         wr.writerow(CSV_FIELDS)
         for r in sorted(results, key=lambda r: r["f_inj_ghz"]):
@@ -539,16 +828,16 @@ def main():
                          f"{worst_abs(r['quad_buf']):.3f}" if "quad_buf" in r else "",
                          f"{max(r['duty']):.3f}" if "duty" in r else ""])
 
-    spice.figure("lock_low_ghz", lock_low / 1e9, "{:.4f}")
-    spice.figure("lock_high_ghz", lock_high / 1e9, "{:.4f}")
+    show("lock_low_ghz", lock_low / 1e9, "{:.4f}")
+    show("lock_high_ghz", lock_high / 1e9, "{:.4f}")
     centre = 0.5 * (lock_low + lock_high)
-    spice.figure("centre_ghz", centre / 1e9, "{:.4f}")
-    spice.figure("centre_shift_pct", 100.0 * (centre / 3.0 / f_free - 1.0))
+    show("centre_ghz", centre / 1e9, "{:.4f}")
+    show("centre_shift_pct", 100.0 * (centre / 3.0 / f_free - 1.0))
     c = quad[F_CENTRE]
-    spice.figure("ring_cm_v", c["cm"])
-    spice.figure("ring_amp_mv", 1e3 * c["amp"])
-    spice.figure("power_mw", 1e3 * c["power"])
-    spice.figure("fb_mhz", c["fb"] / 1e6)
+    show("ring_cm_v", c["cm"])
+    show("ring_amp_mv", 1e3 * c["amp"])
+    show("power_mw", 1e3 * c["power"])
+    show("fb_mhz", c["fb"] / 1e6)
     # quadrature over the points that locked; a point that did not lock has no phase to
     # read, and the lock rows above already fail for it: it is counted and named
     locked = [f for f in QUAD_POINTS if quad[f]["locked"]]
@@ -556,11 +845,11 @@ def main():
     if unlocked:
         print("quadrature points not locked: "
               + ", ".join(f"{f / 1e9:.2f} GHz" for f in unlocked), file=sys.stderr)
-    spice.figure("quad_unlocked_points", len(unlocked), "{:d}")
-    spice.figure("quad_err_deg", worst_abs(e for f in locked for e in quad[f]["quad"]))
-    spice.figure("quad_err_buf_deg",
-                 worst_abs(e for f in locked for e in quad[f]["quad_buf"]))
-    spice.figure("duty_err_pct", worst_abs(e for f in locked for e in quad[f]["duty"]))
+    show("quad_unlocked_points", len(unlocked), "{:d}")
+    show("quad_err_deg", worst_abs(e for f in locked for e in quad[f]["quad"]))
+    show("quad_err_buf_deg", worst_abs(e for f in locked for e in quad[f]["quad_buf"]))
+    show("duty_err_pct", worst_abs(e for f in locked for e in quad[f]["duty"]))
+    return code, lock_low, lock_high
 
 
 def read_points(csv_path):
@@ -613,8 +902,10 @@ if __name__ == "__main__":
     if len(sys.argv) in (4, 5) and sys.argv[1] == "--plot":
         plot(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) == 5 else None)
         sys.exit(0)
+    if sys.argv[1:] not in ([], ["--drawn"]):
+        sys.exit("usage: ilfd.py [--drawn] | --plot CSV PNG [TITLE]")
     try:
-        main()
+        main(drawn=sys.argv[1:] == ["--drawn"])
     except (spice.SimError, wave.MeasureError) as exc:
         print(f"ilfd bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import ilfd, spice, wave  # noqa: E402
 from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa: E402
-                          TANK_AMP_V, TANK_DC_V, TRIM_OFFSET)
+                          TANK_AMP_V, TANK_DC_V, TRIM_OFFSET, trim_pick)
 
 # ---- trim: the corner's nominal code, then a search around it
 # Starting codes: the codes most samples trimmed to in the clean-clone CI run of 2026-12-21
@@ -296,42 +296,6 @@ def parse_trim(log):
     if len(picked) != 1:
         raise wave.MeasureError(f"{len(picked)} trimmed codes in the log, one expected")
     return probes, picked[0]
-
-
-def trim_pick(probes, target, bits=CODE_BITS):
-    """The trimmed code: the last code at or below target, or the next one up if that is
-    nearer (code 0 if every code is above, the top code if every code is below), as the
-    logic's SAR gives it for a frequency rising with code. The probes must show it: every code
-    probed at or below the target under every code probed above it, and codes c and c + 1 on
-    either side (or the end code beyond it). Under mismatch the free run can fall by a little
-    at a carry (31 to 32); the bracket the search finds then stands, where an SAR could land on
-    another code. Returns (code, frequency)."""
-    top = (1 << bits) - 1
-    seen = {}
-    for c, f in probes:
-        if not (0 <= c <= top) or not (f > 0 and np.isfinite(f)):
-            raise wave.MeasureError(f"probe ({c!r}, {f!r}) out of range")
-        if c in seen and seen[c] != f:
-            raise wave.MeasureError(f"code {c} probed twice with different results")
-        seen[c] = f
-    below = sorted(c for c in seen if seen[c] <= target)
-    above = sorted(c for c in seen if seen[c] > target)
-    if below and above and below[-1] > above[0]:
-        raise wave.MeasureError(f"code {above[0]} is above the target and code {below[-1]} "
-                                f"below it: the probes do not split at one code")
-    if not below:
-        if above[0] != 0:
-            raise wave.MeasureError(f"lowest probe {above[0]} is above the target: not bracketed")
-        return 0, seen[0]
-    lo = below[-1]
-    if lo == top:
-        return lo, seen[lo]
-    if not above or above[0] != lo + 1:
-        raise wave.MeasureError(f"codes {lo} and {lo + 1} not both probed: not bracketed")
-    hi = lo + 1
-    if abs(seen[hi] - target) < abs(seen[lo] - target):
-        return hi, seen[hi]
-    return lo, seen[lo]
 
 
 def falls(probes):

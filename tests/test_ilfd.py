@@ -1,5 +1,6 @@
 """Known-answer tests of the ilfd bench's measurements (benches/ilfd.py): lock detection,
 quadrature and duty, the trim's search, and the reading of its waveform files."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -304,23 +305,157 @@ def test_preset_code_reads_a_code_and_refuses_others():
             ilfd.preset_code(bad)
 
 
-def test_edge_does_not_step_over_an_unlocked_point(monkeypatch):
-    # locked from 1.93 GHz up and again at 1.5-1.88 GHz: the range about 2.000 GHz ends in the gap
-    def fake(code, vdd, f, full=False, steps=ilfd.STEPS_PER_CYCLE):
-        return {"f_inj_ghz": f / 1e9, "locked": int(f >= 1.93e9 or 1.5e9 <= f <= 1.88e9), "ratio": 1.0,
+def fake_run(locked_if, calls=None):
+    """A Prober's run: locked where locked_if(f) holds; calls collects the frequencies."""
+    def run(f, full=False):
+        if calls is not None:
+            calls.append(f)
+        return {"f_inj_ghz": f / 1e9, "locked": int(locked_if(f)), "ratio": 1.0,
                 "phase_spread_deg": 0.0}
-    monkeypatch.setattr(ilfd, "point", fake)
-    quad = {f: fake(0, 1.8, f) for f in (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)}
+    return run
+
+
+def test_edge_does_not_step_over_an_unlocked_point():
+    # locked from 1.93 GHz up and again at 1.5-1.88 GHz: the range about 2.000 GHz ends in the gap
+    prober = ilfd.Prober(0, 1.8, fake_run(lambda f: f >= 1.93e9 or 1.5e9 <= f <= 1.88e9))
+    quad = {f: prober.submit(f).result() for f in (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)}
     assert ilfd.first_unlocked(quad, 1.95e9, -1) == 1.90e9
     assert ilfd.first_unlocked(quad, 2.10e9, +1) is None
-    low = ilfd.edge(0, 1.8, 1.95e9, -1, [], ilfd.first_unlocked(quad, 1.95e9, -1))
-    assert 1.90e9 < low <= 1.95e9
-    assert ilfd.edge(0, 1.8, 1.95e9, -1, []) < 1.90e9     # stepping out alone lands past the gap
+    low, bad = ilfd.edge(prober, 1.95e9, -1, ilfd.LIMIT_LOW, 1.90e9)
+    assert 1.93e9 <= low < 1.93e9 + ilfd.EDGE_RES and bad == low - ilfd.EDGE_RES
+    # stepping out alone from 1.95 lands past the gap: the unlocked point must be given
+    assert ilfd.edge(prober, 1.95e9, -1, ilfd.LIMIT_LOW)[0] < 1.90e9
     # high side, the other order: locked up to 2.07 GHz, an island from 2.2 GHz
-    def fake_hi(code, vdd, f, full=False, steps=ilfd.STEPS_PER_CYCLE):
-        return {"f_inj_ghz": f / 1e9, "locked": int(f <= 2.07e9 or f >= 2.2e9), "ratio": 1.0,
-                "phase_spread_deg": 0.0}
-    monkeypatch.setattr(ilfd, "point", fake_hi)
-    quad = {f: fake_hi(0, 1.8, f) for f in (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)}
-    high = ilfd.edge(0, 1.8, 2.05e9, +1, [], ilfd.first_unlocked(quad, 2.05e9, +1))
-    assert 2.05e9 <= high < 2.10e9
+    prober = ilfd.Prober(0, 1.8, fake_run(lambda f: f <= 2.07e9 or f >= 2.2e9))
+    high, bad = ilfd.edge(prober, 2.05e9, +1, ilfd.LIMIT_HIGH, 2.10e9)
+    assert 2.0575e9 < high <= 2.07e9 and bad - high == pytest.approx(ilfd.EDGE_RES)
+
+
+@pytest.mark.parametrize("low_true,high_true,low,high", [
+    (1.6125e9, 2.30e9, 1.625e9, 2.30e9),      # far from the limits: 25 MHz
+    (1.8375e9, 2.275e9, 1.8375e9, 2.275e9),   # low within 0.1 GHz of 1.90: 12.5 MHz
+    (1.531e9, 2.1049e9, 1.550e9, 2.100e9),    # fast: the high edge at the limit itself
+    (1.531e9, 2.113e9, 1.550e9, 2.1125e9),
+])
+def test_edge_known_answers(low_true, high_true, low, high):
+    calls = []
+    prober = ilfd.Prober(0, 1.8, fake_run(lambda f: low_true <= f <= high_true, calls))
+    lo, lo_bad = ilfd.edge(prober, 1.90e9, -1, ilfd.LIMIT_LOW)
+    hi, hi_bad = ilfd.edge(prober, 2.10e9, +1, ilfd.LIMIT_HIGH)
+    assert lo == pytest.approx(low) and hi == pytest.approx(high)
+    assert lo_bad < low_true <= lo and hi_bad > high_true >= hi     # each side of the true edge
+    for edge_f, bad_f, limit in ((lo, lo_bad, ilfd.LIMIT_LOW), (hi, hi_bad, ilfd.LIMIT_HIGH)):
+        assert abs(bad_f - edge_f) <= ilfd.edge_resolution(edge_f, limit) * (1 + 1e-9)
+    assert len(set(calls)) == len(calls) <= 16
+
+
+def test_edge_resolution_near_and_far():
+    assert ilfd.edge_resolution(1.85e9, ilfd.LIMIT_LOW) == ilfd.EDGE_RES
+    assert ilfd.edge_resolution(1.80e9, ilfd.LIMIT_LOW) == ilfd.EDGE_RES_FAR
+    assert ilfd.edge_resolution(2.15e9, ilfd.LIMIT_HIGH) == ilfd.EDGE_RES
+    assert ilfd.edge_resolution(2.20e9, ilfd.LIMIT_HIGH) == ilfd.EDGE_RES_FAR
+    assert ilfd.edge_resolution(1.95e9, ilfd.LIMIT_LOW) == ilfd.EDGE_RES   # inside the band
+
+
+def test_edge_not_found_fails():
+    prober = ilfd.Prober(0, 1.8, fake_run(lambda f: True))
+    with pytest.raises(wave.MeasureError, match="edge not found"):
+        ilfd.edge(prober, 2.10e9, +1, ilfd.LIMIT_HIGH)
+
+
+def test_prober_runs_a_point_once_and_keeps_failures():
+    calls = []
+    prober = ilfd.Prober(0, 1.8, fake_run(lambda f: f < 2.2e9, calls))
+    prober.submit(2.0e9)
+    prober.submit(2.0e9 + 1.0)                    # the same grid point
+    assert calls == [2.0e9]
+
+    def broken(f, full=False):
+        raise wave.MeasureError("no edges")
+    prober = ilfd.Prober(0, 1.8, broken)
+    prober.submit(2.0e9)
+    with pytest.raises(wave.MeasureError):
+        prober.results()
+
+
+# ---------------------------------------------------------------- trim search from a start
+LAWS = [{c: 600e6 * (1 + c / 64) ** 0.75 for c in range(128)},
+        {c: 300e6 + 12e6 * c for c in range(128)},
+        {c: 400e6 * (1 + c / 20) ** 0.6 for c in range(128)}]
+
+
+@pytest.mark.parametrize("start", [0, 15, 29, 46, 64, 127])
+def test_trim_search_reaches_the_sar_code(start):
+    for law in LAWS:
+        for target in (250e6, 640e6, 740e6, 1.1e9, 5e9):
+            rounds = []
+
+            def many(codes):
+                rounds.append(list(codes))
+                return [law[c] for c in codes]
+            sar, f_sar, _ = ilfd.sar_code(lambda c: law[c], target)
+            code, f, seen = ilfd.trim_search(many, target, start)
+            assert (code, f) == (sar, f_sar)
+            assert len(rounds) <= ilfd.TRIM_ROUNDS
+            assert all(1 <= len(r) <= ilfd.TRIM_WIDTH for r in rounds)
+
+
+def test_trim_search_from_its_code_takes_one_round():
+    law = LAWS[0]
+    sar, _, _ = ilfd.sar_code(lambda c: law[c], 740e6)
+    rounds = []
+    ilfd.trim_search(lambda cs: rounds.append(cs) or [law[c] for c in cs], 740e6, sar)
+    assert len(rounds) == 1
+
+
+def test_trim_search_fails_on_a_ring_that_does_not_rise():
+    # falling 1 MHz a code through the target: codes above it under codes below it
+    law = {c: 740e6 - 1e6 * (c - 29) for c in range(128)}
+    with pytest.raises(wave.MeasureError, match="do not split"):
+        ilfd.trim_search(lambda cs: [law[c] for c in cs], 740e6, 29)
+    with pytest.raises(wave.MeasureError):
+        ilfd.trim_search(lambda cs: [float("nan")] * len(cs), 650e6, 29)
+
+
+# ---------------------------------------------------------------- drawn divider's margin
+def test_lock_margin_known_answer():
+    # low side: (1.90 - 1.80) / 1.80 = 5.556 % (not 5.263 % of 1.90), high (2.31 - 2.10) / 2.31
+    assert ilfd.lock_margin_pct(1.80e9, 2.31e9) == pytest.approx(5.5556, abs=1e-3)
+    assert ilfd.lock_margin_pct(1.95e9, 2.30e9) == pytest.approx(-2.5641, abs=1e-3)
+    assert ilfd.lock_margin_pct(1.90e9, 2.10e9) == 0.0
+
+
+def test_lock_margin_takes_the_lesser_side_both_orders():
+    assert ilfd.lock_margin_pct(1.85e9, 2.30e9) == pytest.approx(2.7027, abs=1e-3)    # low less
+    assert ilfd.lock_margin_pct(1.60e9, 2.15e9) == pytest.approx(2.3256, abs=1e-3)    # high less
+
+
+def test_lock_margin_missing_or_swapped_edge_fails():
+    for low, high in ((None, 2.3e9), (1.8e9, None), (float("nan"), 2.3e9), (0.0, 2.3e9),
+                      (2.31e9, 1.80e9)):
+        with pytest.raises(wave.MeasureError):
+            ilfd.lock_margin_pct(low, high)
+
+
+def test_drawn_loads_bring_the_blocks_and_only_missing_cells(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+                   ".subckt ilfd vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb\n.ends\n")
+    text = ilfd.drawn_loads(net)
+    names = [n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)]
+    for cell in ("bias", "qbuf", "div5", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"):
+        assert names.count(cell) == 1
+    assert "sky130_fd_sc_hd__inv_1" not in names and "ilfd" not in names
+
+
+def test_drawn_loads_fail_without_the_divider_or_the_kit(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt qbuf vdd vss inp inn out\n.ends\n")
+    with pytest.raises(spice.SimError, match="ilfd"):
+        ilfd.drawn_loads(net)
+    net.write_text(".subckt ilfd vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimError, match="standard-cell"):
+        ilfd.drawn_loads(net)
+    with pytest.raises(FileNotFoundError):
+        ilfd.drawn_loads(tmp_path / "missing.spice")
