@@ -140,8 +140,10 @@ LOAD_STEPS = 6            # secant steps at most
 C_NODE_EST = 150e-15      # a ring node's own capacitance, for the first guess
 C_LOAD = 0.0              # added capacitance per ring node (set by main for that run)
 WORKERS = 3               # ngspice processes at once (one thread each)
-# --drawn: the deck's own blocks (main writes them) and the figures printed
+# --drawn: the deck's includes (models, the divider, its own blocks; main sets them), the
+# figures printed, and the header's mark of a run without mismatch (the only one folded)
 LOADS = None
+NO_MISMATCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
 DRAWN_FIGURES = ("code", "free_run_mhz", "lock_low_ghz", "lock_high_ghz")
 SHOWN = None
 # Recorded run outside CI (design review R11, `make crossings`' drift case): with
@@ -433,9 +435,8 @@ def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE):
         tstop = T_SETTLE + (N_CYCLES + 3) * 3.0 / f_inj
     tmax = 1.0 / (steps * f_fast)
     load = "".join(f"Cxl_{n} {n} 0 {C_LOAD:.4g}\n" for n in ("i", "ib", "q", "qb")) if C_LOAD > 0 else ""
-    own = f".include {LOADS}\n" if LOADS is not None else ""
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
-{spice.header()}{own}
+{spice.header() if LOADS is None else LOADS}
 Vdd vdd 0 {vdd}
 Vring vddr 0 {vdd}
 * bias block, on; its other outputs into kit devices as the pump and the VCO take them
@@ -722,13 +723,56 @@ def drawn_loads(netlist, root=spice.ROOT):
     return text
 
 
+def fold_parallel(text):
+    """The netlist with the kit's transistors that share all four nets, model and sizes as one
+    instance with m = their count: the same circuit without mismatch, in fewer devices (an
+    extracted divider lists each finger and unit). Lines joined where continued. Returns
+    (text, devices before, devices after)."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    groups, order = {}, []
+    for k, ln in enumerate(lines):
+        tok = ln.split()
+        if (len(tok) < 6 or tok[0][0] not in "xX"
+                or not re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", tok[5], re.IGNORECASE)
+                or not all("=" in t for t in tok[6:])
+                or any(t.split("=")[0].lower() in ("m", "mult", "nf") for t in tok[6:])):
+            continue
+        key = (tuple(t.lower() for t in tok[1:6]), tuple(sorted(t.lower() for t in tok[6:])))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(k)
+    drop, keep = set(), {}
+    for key in order:
+        first, *rest = groups[key]
+        if rest:
+            keep[first] = len(rest) + 1
+            drop.update(rest)
+    out = [ln + (f" m={keep[k]}" if k in keep else "") for k, ln in enumerate(lines)
+           if k not in drop]
+    before = sum(len(v) for v in groups.values())
+    return "\n".join(out) + "\n", before, len(groups)
+
+
 def main(drawn=False):
     global C_LOAD, _POOL, LOADS, SHOWN
     name, vdd, _ = spice.corner()
     d = spice.workdir()
     if drawn:
-        (d / "drawn_loads.spice").write_text(drawn_loads(spice.env("NETLIST")))
-        LOADS = d / "drawn_loads.spice"
+        net = spice.env("NETLIST")
+        (d / "drawn_loads.spice").write_text(drawn_loads(net))
+        if NO_MISMATCH.search(Path(spice.env("HEADER")).read_text()):
+            text, before, after = fold_parallel(Path(net).read_text())
+            net = d / "drawn_folded.spice"
+            net.write_text(text)
+            print(f"netlist: {before} transistors as {after} instances", file=sys.stderr)
+        LOADS = (f".include {spice.env('HEADER')}\n.include {net}\n"
+                 f".include {d / 'drawn_loads.spice'}\n")
         SHOWN = DRAWN_FIGURES
     target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
     start = TRIM_START.get(name, 1 << (CODE_BITS - 1))
