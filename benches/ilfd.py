@@ -60,8 +60,10 @@ schematic_code as well.
 With --drawn (bench ilfd_drawn, signoff/ilfd.toml) the netlist holds the divider alone, as
 drawn once its layout is set: the deck brings the rest from the schematics of circuits/ (bias,
 qbuf, div5, and the kit's standard cells that div5 uses), the same loads as above with the
-top's estimated wire loads between the blocks, and prints code, free_run_mhz, lock_low_ghz,
-lock_high_ghz and
+top's estimated wire loads between the blocks. In a run without mismatch the kit's transistors
+that share their nets and sizes (an extracted divider's fingers and units) are simulated as one
+instance with m = their count (fold_parallel), the same circuit in fewer devices. It prints
+code, free_run_mhz, lock_low_ghz, lock_high_ghz and
   lock_margin_pct   100 x min((1.90 GHz - low) / low, (high - 2.10 GHz) / high): the least
                     distance of the edges beyond the band, as a share of that edge
 Writes ilfd_points.csv (f_inj_ghz, locked, ratio, phase_spread_deg, quad_deg, quad_buf_deg,

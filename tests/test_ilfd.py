@@ -459,3 +459,23 @@ def test_drawn_loads_fail_without_the_divider_or_the_kit(tmp_path, monkeypatch):
         ilfd.drawn_loads(net)
     with pytest.raises(FileNotFoundError):
         ilfd.drawn_loads(tmp_path / "missing.spice")
+
+
+def test_fold_parallel_groups_only_equal_devices():
+    net = ("* extracted\n.subckt ilfd vdd vss a b\n"
+           "X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1\n"
+           "X1 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+           "X2 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n+ ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+           "X3 vss g a vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+           "X4 a g vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+           "X5 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2\n"
+           "X6 b a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\n"
+           "X7 b a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\n"
+           "C0 a vss 1.5f\nC1 a vss 1.5f\n.ends\n")
+    text, before, after = ilfd.fold_parallel(net)
+    lines = text.splitlines()
+    assert (before, after) == (7, 4)                  # X5 (m= already) is left as it is
+    assert [ln.split()[0] for ln in lines if ln.startswith("X")] == \
+        ["X0", "X3", "X4", "X5", "X6"]
+    assert lines[2].endswith(" m=3") and lines[6].endswith(" m=2") and "m=" not in lines[3]
+    assert text.count("C0 a vss 1.5f") == 1 and text.count("C1 a vss 1.5f") == 1
