@@ -127,10 +127,9 @@ LIMIT_HIGH = 2.10e9
 FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
 FREE_AMP_TOL = 0.1         # and amplitude
 CODE_BITS = 7
-# Trim starts: the codes this bench trimmed to (schematic; tt and fast in the clean-clone CI run
-# of 2026-12-21, slow as the ring's code comment). Any start reaches the same code; a wrong one
-# costs rounds.
-TRIM_START = {"tt": 29, "slow": 46, "fast": 15}
+# Trim starts: the codes this bench trimmed to in its runs of 2026-12-21 (schematic). Any start
+# reaches the same code; a wrong one costs rounds.
+TRIM_START = {"tt": 29, "slow": 47, "fast": 15}
 TRIM_WIDTH = 3            # codes probed at once
 TRIM_ROUNDS = 10          # rounds at most
 # Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
