@@ -74,8 +74,12 @@ signoff: layout
 	  echo "== $$c: exit $$rc"; test "$$rc" = 0 || status=1; \
 	done; exit $$status
 
+# LVS source: the divider's schematic without its estimated wire loads (ideal capacitors,
+# which the drawing replaces); the loop's benches still simulate them
 layout:
 	$(PYTHON) layout/ilfd.py build/gds/ilfd.gds
+	@mkdir -p build/lvs
+	sed '/^Cw_/d' circuits/ilfd.sp > build/lvs/ilfd.sp
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/ilfd.gds doc/ilfd_layout.png

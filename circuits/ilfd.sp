@@ -247,4 +247,71 @@ XMPi i pj vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 XMPib ib pj vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMPi
 XMPq q pj vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMPi
 XMPqb qb pj vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMPi
+* ---- estimated wire loads (length x 0.1 fF/um)
+Cw_i i vss 4f $ ring node: 40 um to the pairs, loads, injection and three buffers
+Cw_ib ib vss 4f $ ring node: 40 um to the pairs, loads, injection and three buffers
+Cw_q q vss 4f $ ring node: 40 um to the pairs, loads, injection and three buffers
+Cw_qb qb vss 4f $ ring node: 40 um to the pairs, loads, injection and three buffers
+Cw_tIf tIf vss 2f $ segment tail: 20 um
+Cw_sIf sIf vss 1f $ load segment source: 10 um
+Cw_tI2 tI2 vss 2f $ segment tail: 20 um
+Cw_sI2 sI2 vss 1f $ load segment source: 10 um
+Cw_tI3 tI3 vss 2f $ segment tail: 20 um
+Cw_sI3 sI3 vss 1f $ load segment source: 10 um
+Cw_tI4 tI4 vss 2f $ segment tail: 20 um
+Cw_sI4 sI4 vss 1f $ load segment source: 10 um
+Cw_tI5 tI5 vss 2f $ segment tail: 20 um
+Cw_sI5 sI5 vss 1f $ load segment source: 10 um
+Cw_tI6 tI6 vss 2f $ segment tail: 20 um
+Cw_sI6 sI6 vss 1f $ load segment source: 10 um
+Cw_dIf dIf vss 0.5f $ unit source to switch: 5 um
+Cw_dI0 dI0 vss 0.5f $ unit source to switch: 5 um
+Cw_dI1 dI1 vss 0.5f $ unit source to switch: 5 um
+Cw_dI2 dI2 vss 0.5f $ unit source to switch: 5 um
+Cw_dI3 dI3 vss 0.5f $ unit source to switch: 5 um
+Cw_dI4 dI4 vss 0.5f $ unit source to switch: 5 um
+Cw_dI5 dI5 vss 0.5f $ unit source to switch: 5 um
+Cw_dI6 dI6 vss 0.5f $ unit source to switch: 5 um
+Cw_tQf tQf vss 2f $ segment tail: 20 um
+Cw_sQf sQf vss 1f $ load segment source: 10 um
+Cw_tQ2 tQ2 vss 2f $ segment tail: 20 um
+Cw_sQ2 sQ2 vss 1f $ load segment source: 10 um
+Cw_tQ3 tQ3 vss 2f $ segment tail: 20 um
+Cw_sQ3 sQ3 vss 1f $ load segment source: 10 um
+Cw_tQ4 tQ4 vss 2f $ segment tail: 20 um
+Cw_sQ4 sQ4 vss 1f $ load segment source: 10 um
+Cw_tQ5 tQ5 vss 2f $ segment tail: 20 um
+Cw_sQ5 sQ5 vss 1f $ load segment source: 10 um
+Cw_tQ6 tQ6 vss 2f $ segment tail: 20 um
+Cw_sQ6 sQ6 vss 1f $ load segment source: 10 um
+Cw_dQf dQf vss 0.5f $ unit source to switch: 5 um
+Cw_dQ0 dQ0 vss 0.5f $ unit source to switch: 5 um
+Cw_dQ1 dQ1 vss 0.5f $ unit source to switch: 5 um
+Cw_dQ2 dQ2 vss 0.5f $ unit source to switch: 5 um
+Cw_dQ3 dQ3 vss 0.5f $ unit source to switch: 5 um
+Cw_dQ4 dQ4 vss 0.5f $ unit source to switch: 5 um
+Cw_dQ5 dQ5 vss 0.5f $ unit source to switch: 5 um
+Cw_dQ6 dQ6 vss 0.5f $ unit source to switch: 5 um
+Cw_dRf dRf vss 0.5f $ unit source to switch: 5 um
+Cw_dR2 dR2 vss 0.5f $ unit source to switch: 5 um
+Cw_dR3 dR3 vss 0.5f $ unit source to switch: 5 um
+Cw_dR4 dR4 vss 0.5f $ unit source to switch: 5 um
+Cw_dR5 dR5 vss 0.5f $ unit source to switch: 5 um
+Cw_dR6 dR6 vss 0.5f $ unit source to switch: 5 um
+Cw_nr nr vss 3f $ reference gate line: 30 um
+Cw_c2b c2b vss 3f $ inverted bit: 30 um to both cells' switches
+Cw_c3b c3b vss 3f $ inverted bit: 30 um to both cells' switches
+Cw_c4b c4b vss 3f $ inverted bit: 30 um to both cells' switches
+Cw_c5b c5b vss 3f $ inverted bit: 30 um to both cells' switches
+Cw_c6b c6b vss 3f $ inverted bit: 30 um to both cells' switches
+Cw_tJa tJa vss 1f $ tail: 10 um
+Cw_tJb tJb vss 1f $ tail: 10 um
+Cw_tKa tKa vss 1f $ tail: 10 um
+Cw_tKb tKb vss 1f $ tail: 10 um
+Cw_pv pv vss 1f $ PMOS reference: 10 um
+Cw_pj pj vss 3f $ PMOS source gate line: 30 um
+Cw_vj vj vss 2f $ gate bias: 20 um
+Cw_gjp gjp vss 1f $ pair gate: 10 um
+Cw_gjn gjn vss 1f $ as Cw_gjp
+Cw_iring iring vss 12f $ unit gate line: 120 um across the bias array
 .ends ilfd
