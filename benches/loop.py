@@ -206,7 +206,8 @@ Clqb out_qb 0 100f
 * flop left high would pump until the first edge)
 .ic v(xtop.vcp)={v_init:.5f} v(xtop.vctrl)={v_init:.5f} v(xtop.xlpf.nc1)={v_init:.5f}
 + v(xtop.la)=0.73 v(xtop.lb)=0.53 v(xtop.xpfd.rstb)=0
-.options method=trap
+* KLU: the whole loop's matrix factors faster (30 ns at tt: 69 s against 89 s)
+.options method=trap klu
 .tran 2p {t_stop:.6e} 0 10p
 .control
 set num_threads=1
