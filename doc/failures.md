@@ -619,10 +619,12 @@ side, and i or ib comes first in alternate channels; each ring node has a second
 the centre line, joined by a met4 jumper of the same length for all four, so the crossing
 tracks share; the diode loads tie gate to drain in li; the ring's pairs and loads sit on
 fingers of four, two and one load units; the ring columns stand 3.2 um or more apart and the
-jumpers sit in the lowest ring channel. The four nodes then extract at 81.2 to 83.5 fF (i-ib
-15.7 fF), and the ring alone (no buffers, iring 25 uA, tt, code 29) runs free at 614 MHz
-against the schematic's 935 MHz, 0.66 of it (scratch decks on the extracted netlist and on
-the schematic).
+jumpers sit in the lowest ring channel; the row taps lie over the gate channels. The four nodes
+then extract at 78.4 to 80.5 fF (i-ib 14.7 fF), and the ring alone (no buffers, iring 25 uA,
+tt, code 29) runs free at 622 MHz against the schematic's 935 MHz, 0.67 of it (scratch decks
+on the extracted netlist and on the schematic). With only the ring nodes' extracted
+capacitance kept, an earlier cut ran at 538 MHz, and with only the other nodes' at 890 MHz:
+the ring nodes' wiring sets the speed.
 Run: `signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from
 build/extracted/ilfd.spice.
 
