@@ -98,27 +98,31 @@ def chain(*strips):
     """Strips joined end to end where their end nets agree."""
     toks = list(strips[0]["toks"])
     for st in strips[1:]:
-        assert toks[-1] == st["toks"][0], (toks[-1], st["toks"][0])
-        toks += st["toks"][1:]
+        nxt = st["toks"] if st["toks"][0] == toks[-1] else st["toks"][::-1]
+        assert toks[-1] == nxt[0], (toks[-1], nxt[0])
+        toks += nxt[1:]
     return dict(strips[0], toks=toks)
 
 
-# Load units a finger: the large segments on four, the floor, 4 and 3 on two, segment 2 on one.
-FINGERS = [(4, "65"), (2, "f43"), (1, "2")]
+# Load units a finger in each half of a cell: segment 6 on four, 5, the floor and 4 on two,
+# 3 on one; segment 2 (half a unit) stays whole, next to the centre line.
+FINGERS = [(4, "6"), (2, "5f4"), (1, "3")]
 
 
-def fingered(make, w):
-    """A cell's segments in one strip per finger width, ABBA within each segment."""
+def fingered(make, w, half):
+    """Half of a cell's segments (or its segment 2), one strip per finger width."""
     k = {seg: count for seg, count, _ in SEGS}
-    return [chain(*[make(seg, k[seg] // m, m * w) for seg in segs]) for m, segs in FINGERS]
+    if not half:
+        return [make("2", 1, w)]
+    return [chain(*[make(seg, k[seg] // m // 2, m * w) for seg in segs]) for m, segs in FINGERS]
 
 
-def loads(side, part):
-    """Diode or cross-coupled lvt loads, ABBA, segments in one diffusion."""
+def loads(side, part, half=True):
+    """Diode or cross-coupled lvt loads, segments in one diffusion."""
     n = cell_nets(side)
     g = (n["o"], n["ob"]) if part == "diode" else (n["ob"], n["o"])
     w = 0.6 if part == "diode" else 0.84
-    return fingered(lambda seg, k, wf: pair(n["o"], n["ob"], g[0], g[1], n["s"] + seg, k, 0.35, wf, "p", "lvt"), w)
+    return fingered(lambda seg, k, wf: pair(n["o"], n["ob"], g[0], g[1], n["s"] + seg, k, 0.35, wf, "p", "lvt"), w, half)
 
 
 def switches(side, segs):
@@ -127,9 +131,20 @@ def switches(side, segs):
     return chain(*[fingers("vdd", cb, n["s"] + seg, k, 0.15, 1.2, "p") for seg, k, cb in segs])
 
 
-def inputs(side):
+def inputs(side, half=True):
     n = cell_nets(side)
-    return fingered(lambda seg, k, wf: pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, wf, "n"), 1.25)
+    return fingered(lambda seg, k, wf: pair(n["ob"], n["o"], n["gb"], n["g"], n["t"] + seg, k, 0.3, wf, "n"), 1.25, half)
+
+
+def sources(side):
+    n = cell_nets(side)
+    return [pair(n["o"], n["ob"], "pj", "pj", "vdd", 2, 1.0, 5.0, "p")]
+
+
+def ring(make, mid=()):
+    """Both cells' halves from the centre line outward, Q inner, I outer: each cell centred on
+    the axis. Between the halves, under the ring columns, what one cell has alone."""
+    return make("Q") + list(mid) + make("I")
 
 
 def clamps(side):
@@ -164,19 +179,32 @@ def split(segs, order):
 
 
 # ---- floorplan: rows from the top, (left of the centre line, right of it)
-# The ring cells mirror each other (I left, Q right); their tails sit on both sides, I and Q
-# alternating inner and outer by row, so that a gradient across the block moves both alike.
+# Each ring cell is split into two mirrored halves, I Q Q I across the block; between the halves
+# the I cell's segment 2 and transconductor on the left, the Q cell's and the dummy on the
+# right (one segment of 35 load units off the axis, by 17 um); tails sit
+# on both sides, I and Q alternating inner and outer by row. A gradient moves both cells alike.
+def diode(c, half=True):
+    return loads(c, "diode", half)
+
+
+def cross(c, half=True):
+    return loads(c, "cross", half)
+
+
 ROWS = [
     ("r", [resistor("vj", "gjp")], [resistor("vj", "gjn")]),
-    ("p", [pair("i", "ib", "pj", "pj", "vdd", 4, 1.0, 5.0, "p"), fingers("pj", "pj", "vdd", 4, 1.0, 5.0, "p")]
-          + inverters("234", "p"),
-          [pair("q", "qb", "pj", "pj", "vdd", 4, 1.0, 5.0, "p"), fingers("nr", "pj", "vdd", 1, 1.0, 5.0, "p"),
+    ("p", ring(sources) + [fingers("pj", "pj", "vdd", 4, 1.0, 5.0, "p")] + inverters("234", "p"),
+          ring(sources) + [fingers("nr", "pj", "vdd", 1, 1.0, 5.0, "p"),
            fingers("vj", "pv", "vdd", 1, 1.0, 1.0, "p"), fingers("pv", "pv", "vdd", 1, 1.0, 1.0, "p")]
           + inverters("56", "p")),
-    ("p", loads("I", "diode") + [switches("I", SEGS[:3])], loads("Q", "diode") + [switches("Q", SEGS[:3])]),
-    ("p", loads("I", "cross") + [switches("I", SEGS[3:])], loads("Q", "cross") + [switches("Q", SEGS[3:])]),
-    ("n", inputs("I") + transconductor("i", "ib", "gjp", "gjn", "tJa", "tJb") + clamps("I") + inverters("234", "n"),
-          inputs("Q") + transconductor("q", "qb", "vj", "vj", "tKa", "tKb") + clamps("Q") + inverters("56", "n")),
+    ("p", ring(diode, diode("I", False)) + [switches("I", SEGS[:3])],
+          ring(diode, diode("Q", False)) + [switches("Q", SEGS[:3])]),
+    ("p", ring(cross, cross("I", False)) + [switches("I", SEGS[3:])],
+          ring(cross, cross("Q", False)) + [switches("Q", SEGS[3:])]),
+    ("n", ring(inputs, inputs("I", False) + transconductor("i", "ib", "gjp", "gjn", "tJa", "tJb"))
+          + clamps("I") + inverters("234", "n"),
+          ring(inputs, inputs("Q", False) + transconductor("q", "qb", "vj", "vj", "tKa", "tKb"))
+          + clamps("Q") + inverters("56", "n")),
     ("n", split([("6", 32, "c6")], "IQ"), split([("6", 32, "c6")], "IQ")),
     ("n", split([("6", 32, "c6")], "QI"), split([("6", 32, "c6")], "QI")),
     ("n", split([("5", 32, "c5")], "IQ"), split([("5", 32, "c5")], "IQ")),
@@ -194,11 +222,11 @@ ROWS = [
 
 # MIMs (name, top, bottom, size, x from centre); bottom plates sit on their net's spine
 # Plates keep 1.2 um apart and 1.34 um from any other met3.
-MIMS = [("XCI1", "vss", "i", 3, -2.4), ("XCQ1", "injn", "q", 3, 2.4),
-        ("XCI2", "vss", "ib", 3, -10.4), ("XCQ2", "injp", "qb", 3, 10.4),
-        ("XCJ1", "injp", "gjp", 5, -16.4), ("XCJ2", "injn", "gjn", 5, 16.4),
-        ("XCJs", "tJa", "tJb", 10, -25.6)]
-VSS_MIM = 8.0   # the XCI top plates' via to vss, each side
+MIMS = [("XCI1", "vss", "i", 3, -19.2), ("XCQ1", "injn", "q", 3, -12.0),
+        ("XCI2", "vss", "ib", 3, 22.4), ("XCQ2", "injp", "qb", 3, 15.2),
+        ("XCJ1", "injp", "gjp", 5, -28.8), ("XCJ2", "injn", "gjn", 5, 28.8),
+        ("XCJs", "tJa", "tJb", 10, -40.0)]
+VSS_MIM = (-26.0, 26.0)  # the XCI top plates' via to vss, each side
 YMIM = 6.8      # MIM centres above the row stack's top
 PORTS = "vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb".split()
 
@@ -372,12 +400,24 @@ def place(counts):
     return ybase
 
 
+RING = ["i", "q", "ib", "qb"]
+
+
+def tag(net, x):
+    """A ring node's tracks stop at the centre line: one set a side."""
+    return net + ("<" if x < XC else ">") if net in RING else net
+
+
+def base(net):
+    return net.rstrip("<>")
+
+
 # ---- pass 1: x of every stub
 DRY = True
 place({})
 ends = {}       # (row, channel, net) -> [x0, x1]
 for r, ch, net, x, _ in stubs:
-    e = ends.setdefault((r, ch, net), [x, x])
+    e = ends.setdefault((r, ch, tag(net, x)), [x, x])
     e[0], e[1] = min(e[0], x), max(e[1], x)
 
 
@@ -386,15 +426,16 @@ def index(r, ch):
 
 
 # ---- spines: met3 columns joining a net's tracks
-# A ring node has a second column on the far side of the centre line, so that the I cell's gate
-# tracks (q, qb) and the Q cell's (i, ib) share tracks without crossing; a met4 jumper of the
-# same length (16 um) joins each pair of columns in the lowest ring channel. Ring columns stand
-# 3.2 um or more apart, to keep the couplings between the four nodes small. Other nets' tracks
-# reach every column of theirs.
-RING = ["i", "q", "ib", "qb"]
-fixed = {m[2]: [m[4]] for m in MIMS}
-fixed.update(i=[-2.4, 13.6], q=[2.4, -13.6], ib=[-10.4, 5.6], qb=[10.4, -5.6])
-fixed.update(vss=[-VSS_MIM, VSS_MIM], tJa=[-22.4])
+# A ring node has one column each side of the centre line, mirrored: q and qb at the inner edge
+# of the I halves, i and ib beyond, so that the Q cell's drain tracks and the I cell's share a
+# track. The met4 jumpers joining them in the lowest ring channel all span the column zone.
+# Ring columns stand 3.2 um apart, 4 um between the pairs. Other nets' tracks reach every
+# column of theirs.
+fixed = {m[2]: [m[4]] for m in MIMS if m[2] not in RING}
+COLS = {"q": (-12.0, 12.0), "qb": (-15.2, 15.2), "i": (-19.2, 19.2), "ib": (-22.4, 22.4)}
+for net, (xl, xr) in COLS.items():
+    fixed[net + "<"], fixed[net + ">"] = [xl], [xr]
+fixed.update(vss=list(VSS_MIM), tJa=[-33.6])
 span = max(abs(x) for x0x1 in ends.values() for x in x0x1) + 1.0
 fixed["vss"] += [-span, span]
 fixed["vdd"] = [-span - 0.8, span + 0.8, 0.0]
@@ -406,11 +447,9 @@ spines = []     # [net, x, first index, last index, attached (row, channel) keys
 
 
 def free(x, c0, c1):
-    return all(abs(x - sp[1]) >= SPINE + 0.4 or c1 + 2 <= sp[2] or c0 - 2 >= sp[3] for sp in spines)
-
-
-def distance(e, x):
-    return max(e[0] - x, x - e[1], 0.0)
+    """Other columns keep 3 um from a ring column."""
+    return all(abs(x - sp[1]) >= (3.0 if base(sp[0]) in RING else SPINE + 0.4)
+               or c1 + 2 <= sp[2] or c0 - 2 >= sp[3] for sp in spines)
 
 
 for net in sorted(nets_ch, key=lambda n: (n not in fixed, n)):
@@ -424,28 +463,27 @@ for net in sorted(nets_ch, key=lambda n: (n not in fixed, n)):
         want = sum(sum(ends[k + (net,)]) / 2 for k in keys) / len(keys)
         grid = [0.4 + 0.8 * k for k in range(-400, 400)]
         xs_ = [min((g for g in grid if free(g, min(cs), max(cs))), key=lambda g: abs(g - want))]
-    for n, x in enumerate(xs_):
-        if net in RING:
-            att = [k for k in keys if min(xs_, key=lambda v: distance(ends[k + (net,)], v)) == x]
-        else:
-            att = keys
-        cs = [index(*k) for k in att]
-        last = max(index(*k) for k in keys) if net in RING else max(cs)
-        spines.append([net, x, -2 if net in TOP or net in RING else min(cs), last, att])
-        for k in att:
+    for x in xs_:
+        cs = [index(*k) for k in keys]
+        ring = base(net) in RING
+        last = max(index(*k[:2]) for k in ends if base(k[2]) in RING) if ring else max(cs)
+        spines.append([net, x, -2 if net in TOP or ring else min(cs), last, keys])
+        for k in keys:
             e = ends[k + (net,)]
             e[0], e[1] = min(e[0], x), max(e[1], x)
 
 # ---- tracks: nets share a track where they do not overlap
-# Ring nodes keep an empty track to every neighbour (the i-ib coupling counts twice); i and q
-# come first in one channel, ib and qb in the next, so all four see the same.
+# Ring nodes keep an empty track to every neighbour (the i-ib coupling counts twice). Their
+# order from the devices out, by ring channel from the top, was tried on the extracted netlist:
+# with these the four nodes extract within 1 %.
 slot = {}       # (row, channel, net) -> track
+ORDERS = ["q i qb ib", "ib qb i q", "qb ib q i", "q i qb ib", "q i qb ib", "ib q i qb"]
 turn = 0
 for key in sorted({k[:2] for k in ends}, key=lambda k: index(*k)):
     items = [(k[2], e) for k, e in ends.items() if k[:2] == key]
-    first = RING if turn % 2 == 0 else RING[2:] + RING[:2]
-    turn += any(it[0] in RING for it in items)
-    items.sort(key=lambda it: (first.index(it[0]) if it[0] in RING else 9, it[1][0], it[0]))
+    first = ORDERS[turn].split() if turn < len(ORDERS) else RING
+    turn += any(base(it[0]) in RING for it in items)
+    items.sort(key=lambda it: (first.index(base(it[0])) if base(it[0]) in RING else 9, it[1][0], it[0]))
     used = []   # per track: (x0, x1, ring)
 
     def clash(j, x0, x1, ring, margin):
@@ -453,7 +491,7 @@ for key in sorted({k[:2] for k in ends}, key=lambda k: index(*k)):
                                           for a, b, rr in used[j])
 
     for net, (x0, x1) in items:
-        ring = net in RING
+        ring = base(net) in RING
         j = 0
         while clash(j, x0, x1, True, 0.8) or clash(j - 1, x0, x1, ring, 0.0) or clash(j + 1, x0, x1, ring, 0.0):
             j += 1
@@ -491,7 +529,7 @@ for r, ch, net, x, yfrom in list(stubs):
 track_y = {}    # (row, channel, net) -> y
 for r, ch, net, x, yfrom in stubs:
     y0, n, direction = channels[(r, ch)]
-    j = slot[(r, ch, net)]
+    j = slot[(r, ch, tag(net, x))]
     yt = y0 + 0.3 + (j if direction > 0 else n - 1 - j) * PITCH
     rect(M1, x - STUB / 2, min(yfrom, yt - 0.16), x + STUB / 2, max(yfrom, yt + 0.16))
     square(VIA1, x, yt, 0.15)
@@ -519,23 +557,25 @@ for name, tnet, bnet, size, xm in MIMS:
 
 spine_of = {}
 # jumpers inside the lowest ring channel (the pairs' gates), so the second columns stay short
-low = max((k for k in ends if k[2] in RING), key=lambda k: index(*k[:2]))[:2]
+low = max((k for k in ends if base(k[2]) in RING), key=lambda k: index(*k[:2]))[:2]
 yj = {net: channels[low][0] + 0.3 + 0.9 * k for k, net in enumerate(["qb", "ib", "q", "i"])}
+zone = max(abs(x) for c in COLS.values() for x in c)
+for net in COLS:
+    rect(M4, -zone - 0.3, yj[net] - 0.3, zone + 0.3, yj[net] + 0.3)
+on_mim = {(m[2], m[4]) for m in MIMS}
 for net, x, c0, c1, att in spines:
     y0 = min(track_y[k + (net,)] for k in att) - 0.3
     y1 = max(track_y[k + (net,)] for k in att) + 0.3
-    if net in RING:
-        y0 = min(y0, yj[net] - 0.3)
-        square(VIA3, x, yj[net], 0.2)
-    if net in RING and x != fixed[net][0]:
-        y1 = max(y1, yj[net] + 0.3)
-        rect(M4, min(x, fixed[net][0]) - 0.3, yj[net] - 0.3, max(x, fixed[net][0]) + 0.3, yj[net] + 0.3)
-    elif net in [m[2] for m in MIMS]:
+    ring = base(net) in RING
+    if ring:
+        y0, y1 = min(y0, yj[base(net)] - 0.3), max(y1, yj[base(net)] + 0.3)
+        square(VIA3, x, yj[base(net)], 0.2)
+    if (base(net), x) in on_mim:
         y1 = ymim + YMIM
     elif net in TOP:
         y1 = ymim - 0.4
     rect(M3, x - SPINE / 2, y0, x + SPINE / 2, y1)
-    spine_of.setdefault(net, (x, y0, y1))
+    spine_of.setdefault(base(net), (x, y0, y1))
 
 # ---- MIM top plates: straps to the tank buses and to spines
 yi, yn = ymim + YMIM + 7.0, ymim - 2.2
@@ -546,7 +586,7 @@ for name, tnet, bnet, size, xm in MIMS:
     elif tnet == "injn":
         rect(M4, xm - 1.0, yn, xm + 1.0, yc)
     else:
-        xv = spine_of[tnet][0] if tnet == "tJa" else (-VSS_MIM if xm < 0 else VSS_MIM)
+        xv = spine_of[tnet][0] if tnet == "tJa" else VSS_MIM[xm > 0]
         yv = ymim - 0.6
         rect(M4, min(xm, xv) - 0.3, yv - 0.3, max(xm, xv) + 0.3, yv + 0.3)
         rect(M4, xm - 0.3, yv - 0.3, xm + 0.3, yc)
