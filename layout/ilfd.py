@@ -292,6 +292,8 @@ def draw_mos(st, side, u, yb, row):
             ly0, ly1 = yb + 0.06 + cuts[0] - 0.085 - 0.09, yb + 0.06 + cuts[-1] + 0.085 + 0.09
             rect(LI, xs - 0.085, ly0, xs + 0.085, ly1)
             mc = column(ly1 - ly0, 0.17, 0.19)
+            if tok in ("i", "ib", "q", "qb"):
+                mc = mc[-2:]    # ring drains: li along the finger, no met1 beside the gates
             for c in mc:
                 square(MCON, xs, ly0 + c, 0.17)
             stubs.append((row, "sd", tok, xs, ly0 + mc[0] - 0.085 - 0.06))
