@@ -635,3 +635,24 @@ other met3 (Magic capm.11).
 Fix: centres 4.8 um apart (5x5 and 10x10 further out), and the MIM row raised 1.6 um above
 the highest column end.
 Run: `signoff run signoff/ilfd.toml --only drc`.
+
+## 2026-12-21 divider layout: an x-gradient moved the I and Q cells oppositely
+Cause: the floorplan above mirrored the cells about the centre line, I left and Q right, so a
+linear gradient across the block shifted the I cell's devices one way and the Q cell's the
+other, against the specification (Divider, "a gradient moves both alike"); only the tails sat
+on both sides.
+Fix: each ring cell is cut into two mirrored halves on fingers of four, two and one load units
+(half the fingers of each segment), placed I Q Q I across the block in every ring row, so both
+cells are centred on the axis in x and share the rows in y; segment 2 (one of 35 load units)
+cannot be halved and sits between the halves, the I cell's left and the Q cell's right, 17 um
+off the axis, with the transconductor and its dummy. Every ring node now has a column each side
+of the axis (q and qb at the inner edge of the I halves, i and ib beyond, so the Q cell's and
+the I cell's drain tracks share a track) joined by a met4 jumper spanning the column zone, the
+same for all four; other columns keep 3 um from a ring column; the ring drains are carried by
+li along the finger with met1 from the top two contacts. The cost is wiring: each node now has
+tracks on both sides. The four nodes extract at 114.6 to 114.9 fF (i-ib 20.4 fF, i-q 8.8 fF,
+net I-Q coupling +1.9 fF; block 156 x 161 um), against 78.4 to 80.5 fF before, and the ring
+alone (tt, code 29, iring 25 uA) ran free at 529 MHz with the nodes at 121 fF, against 622 MHz
+before and 935 MHz on the schematic (scratch decks on the extracted netlists).
+Run: `signoff run signoff/ilfd.toml --only lock,drc,lvs,pex,faults` (all pass),
+`signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from the extracted netlist.
