@@ -639,8 +639,8 @@ Run: `signoff run signoff/ilfd.toml --only drc`.
 ## 2026-12-21 divider layout: an x-gradient moved the I and Q cells oppositely
 Cause: the floorplan above mirrored the cells about the centre line, I left and Q right, so a
 linear gradient across the block shifted the I cell's devices one way and the Q cell's the
-other, against the specification (Divider, "a gradient moves both alike"); only the tails sat
-on both sides.
+other, against the architecture (Layout, flow, faults: "the I and Q cells mirrored against
+gradients"); only the tails sat on both sides.
 Fix: each ring cell is cut into two mirrored halves on fingers of four, two and one load units
 (half the fingers of each segment), placed I Q Q I across the block in every ring row, so both
 cells are centred on the axis in x and share the rows in y; segment 2 (one of 35 load units)
