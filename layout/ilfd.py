@@ -477,7 +477,7 @@ for net in sorted(nets_ch, key=lambda n: (n not in fixed, n)):
 # ---- tracks: nets share a track where they do not overlap
 # Ring nodes keep an empty track to every neighbour (the i-ib coupling counts twice). Their
 # order from the devices out, by ring channel from the top, was tried on the extracted netlist:
-# with these the four nodes extract within 1 %.
+# with these the four nodes extract within 3 %.
 slot = {}       # (row, channel, net) -> track
 ORDERS = ["q i qb ib", "ib qb i q", "qb ib q i", "q i qb ib", "q i qb ib", "ib q i qb"]
 turn = 0
@@ -558,9 +558,9 @@ for name, tnet, bnet, size, xm in MIMS:
     rect(M4, xm - size / 2 + 0.195, yc - size / 2 + 0.195, xm + size / 2 - 0.195, yc + size / 2 - 0.195)
 
 spine_of = {}
-# jumpers inside the lowest ring channel (the pairs' gates), so the second columns stay short
+# jumpers inside the lowest ring channel (the pairs' gates), 1.8 um apart: less coupling
 low = max((k for k in ends if base(k[2]) in RING), key=lambda k: index(*k[:2]))[:2]
-yj = {net: channels[low][0] + 0.3 + 0.9 * k for k, net in enumerate(["qb", "ib", "q", "i"])}
+yj = {net: channels[low][0] + 0.3 + 1.8 * k for k, net in enumerate(["qb", "ib", "q", "i"])}
 zone = max(abs(x) for c in COLS.values() for x in c)
 for net in COLS:
     rect(M4, -zone - 0.3, yj[net] - 0.3, zone + 0.3, yj[net] + 0.3)
