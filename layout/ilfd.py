@@ -222,9 +222,9 @@ ROWS = [
 
 # MIMs (name, top, bottom, size, x from centre); bottom plates sit on their net's spine
 # Plates keep 1.2 um apart and 1.34 um from any other met3.
-MIMS = [("XCI1", "vss", "i", 3, -19.2), ("XCQ1", "injn", "q", 3, -12.0),
-        ("XCI2", "vss", "ib", 3, 22.4), ("XCQ2", "injp", "qb", 3, 15.2),
-        ("XCJ1", "injp", "gjp", 5, -28.8), ("XCJ2", "injn", "gjn", 5, 28.8),
+MIMS = [("XCI1", "vss", "i", 3, -19.6), ("XCQ1", "injn", "q", 3, -11.6),
+        ("XCI2", "vss", "ib", 3, 23.6), ("XCQ2", "injp", "qb", 3, 15.6),
+        ("XCJ1", "injp", "gjp", 5, -28.8), ("XCJ2", "injn", "gjn", 5, 30.4),
         ("XCJs", "tJa", "tJb", 10, -40.0)]
 VSS_MIM = (-26.0, 26.0)  # the XCI top plates' via to vss, each side
 YMIM = 6.8      # MIM centres above the row stack's top
@@ -431,10 +431,10 @@ def index(r, ch):
 # A ring node has one column each side of the centre line, mirrored: q and qb at the inner edge
 # of the I halves, i and ib beyond, so that the Q cell's drain tracks and the I cell's share a
 # track. The met4 jumpers joining them in the lowest ring channel all span the column zone.
-# Ring columns stand 3.2 um apart, 4 um between the pairs. Other nets' tracks reach every
+# Ring columns stand 4 um apart. Other nets' tracks reach every
 # column of theirs.
 fixed = {m[2]: [m[4]] for m in MIMS if m[2] not in RING}
-COLS = {"q": (-12.0, 12.0), "qb": (-15.2, 15.2), "i": (-19.2, 19.2), "ib": (-22.4, 22.4)}
+COLS = {"q": (-11.6, 11.6), "qb": (-15.6, 15.6), "i": (-19.6, 19.6), "ib": (-23.6, 23.6)}
 for net, (xl, xr) in COLS.items():
     fixed[net + "<"], fixed[net + ">"] = [xl], [xr]
 fixed.update(vss=list(VSS_MIM), tJa=[-33.6])
