@@ -648,12 +648,13 @@ cannot be halved and sits between the halves, the I cell's left and the Q cell's
 off the axis, with the transconductor and its dummy. Every ring node now has a column each side
 of the axis (q and qb at the inner edge of the I halves, i and ib beyond, so the Q cell's and
 the I cell's drain tracks share a track) joined by a met4 jumper spanning the column zone, the
-same for all four; other columns keep 3 um from a ring column; the ring drains are carried by
-li along the finger with met1 from the top two contacts; the jumpers stand 1.8 um apart. The
-cost is wiring: each node now has tracks on both sides. The four nodes extract at 109.9 to
-113.0 fF (i-ib 20.4 fF, i-q 6.4 fF, net I-Q coupling -0.5 fF; block 156 x 161 um), against
-78.4 to 80.5 fF before, and the ring alone (tt, code 29, iring 25 uA) ran free at 538 MHz with
-the nodes at 115 fF (529 MHz at 121 fF), against 622 MHz before and 935 MHz on the schematic
-(scratch decks on the extracted netlists).
+same for all four; ring columns stand 4 um apart, other columns 3 um from them; the ring
+drains are carried by li along the finger with met1 from the top two contacts; the jumpers
+stand 1.8 um apart. The cost is wiring: each node now has tracks on both sides. The four nodes extract at 109.9 to
+112.7 fF (i-ib 19.3 fF, i-q 6.5 fF, net I-Q coupling -0.5 fF; block 156 x 162 um), against
+78.4 to 80.5 fF before, and the ring alone (tt, code 29, iring 25 uA) ran free at 545 MHz,
+0.148 V peak differential, with the nodes at 110 to 113 fF (columns 3.2 um apart; 538 MHz at
+115 fF, 529 MHz at 121 fF), against 622 MHz and 0.155 V before and 935 MHz and 0.228 V on the
+schematic (scratch decks on the extracted netlists).
 Run: `signoff run signoff/ilfd.toml --only lock,drc,lvs,pex,faults` (all pass),
 `signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from the extracted netlist.
