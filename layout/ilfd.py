@@ -54,7 +54,7 @@ def column(length, size, space):
 
 # ---- device strips
 # A strip is one diffusion: tokens alternate source/drain nets and gates (net, L).
-# Strips are listed from the centre line outward; the Q half mirrors the I half.
+# Strips are listed from the centre line outward; the right side mirrors the left.
 def pair(da, db, ga, gb, s, n, length, w, kind, vt=""):
     """ABBA fingers of two devices sharing a source: n fingers each."""
     d, g, toks, x = {"a": da, "b": db}, {"a": ga, "b": gb}, [da], "a"
