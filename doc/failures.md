@@ -619,10 +619,12 @@ side, and i or ib comes first in alternate channels; each ring node has a second
 the centre line, joined by a met4 jumper of the same length for all four, so the crossing
 tracks share; the diode loads tie gate to drain in li; the ring's pairs and loads sit on
 fingers of four, two and one load units; the ring columns stand 3.2 um or more apart and the
-jumpers sit in the lowest ring channel. The four nodes then extract at 81.2 to 83.5 fF (i-ib
-15.7 fF), and the ring alone (no buffers, iring 25 uA, tt, code 29) runs free at 614 MHz
-against the schematic's 935 MHz, 0.66 of it (scratch decks on the extracted netlist and on
-the schematic).
+jumpers sit in the lowest ring channel; the row taps lie over the gate channels. The four nodes
+then extract at 78.4 to 80.5 fF (i-ib 14.7 fF), and the ring alone (no buffers, iring 25 uA,
+tt, code 29) runs free at 622 MHz against the schematic's 935 MHz, 0.67 of it (scratch decks
+on the extracted netlist and on the schematic). With only the ring nodes' extracted
+capacitance kept, an earlier cut ran at 538 MHz, and with only the other nodes' at 890 MHz:
+the ring nodes' wiring sets the speed.
 Run: `signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from
 build/extracted/ilfd.spice.
 
@@ -633,3 +635,26 @@ other met3 (Magic capm.11).
 Fix: centres 4.8 um apart (5x5 and 10x10 further out), and the MIM row raised 1.6 um above
 the highest column end.
 Run: `signoff run signoff/ilfd.toml --only drc`.
+
+## 2026-12-21 divider layout: an x-gradient moved the I and Q cells oppositely
+Cause: the floorplan above mirrored the cells about the centre line, I left and Q right, so a
+linear gradient across the block shifted the I cell's devices one way and the Q cell's the
+other, against the architecture (Layout, flow, faults: "the I and Q cells mirrored against
+gradients"); only the tails sat on both sides.
+Fix: each ring cell is cut into two mirrored halves on fingers of four, two and one load units
+(half the fingers of each segment), placed I Q Q I across the block in every ring row, so both
+cells are centred on the axis in x and share the rows in y; segment 2 (one of 35 load units)
+cannot be halved and sits between the halves, the I cell's left and the Q cell's right, 17 um
+off the axis, with the transconductor and its dummy. Every ring node now has a column each side
+of the axis (q and qb at the inner edge of the I halves, i and ib beyond, so the Q cell's and
+the I cell's drain tracks share a track) joined by a met4 jumper spanning the column zone, the
+same for all four; ring columns stand 4 um apart, other columns 3 um from them; the ring
+drains are carried by li along the finger with met1 from the top two contacts; the jumpers
+stand 1.8 um apart. The cost is wiring: each node now has tracks on both sides. The four nodes extract at 109.9 to
+112.7 fF (i-ib 19.3 fF, i-q 6.5 fF, net I-Q coupling -0.5 fF; block 156 x 162 um), against
+78.4 to 80.5 fF before, and the ring alone (tt, code 29, iring 25 uA) ran free at 545 MHz,
+0.148 V peak differential, with the nodes at 110 to 113 fF (columns 3.2 um apart; 538 MHz at
+115 fF, 529 MHz at 121 fF), against 622 MHz and 0.155 V before and 935 MHz and 0.228 V on the
+schematic (scratch decks on the extracted netlists).
+Run: `signoff run signoff/ilfd.toml --only lock,drc,lvs,pex,faults` (all pass),
+`signoff extract signoff/ilfd.toml ilfd`, capacitance summed per node from the extracted netlist.
