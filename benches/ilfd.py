@@ -62,8 +62,8 @@ drawn once its layout is set: the deck brings the rest from the schematics of ci
 qbuf, div5, and the kit's standard cells that div5 uses), the same loads as above with the
 top's estimated wire loads between the blocks. In a run without mismatch the kit's transistors
 that share their nets and sizes (an extracted divider's fingers and units) are simulated as one
-instance with m = their count (fold_parallel), the same circuit in fewer devices. It prints
-code, free_run_mhz, lock_low_ghz, lock_high_ghz and
+instance with m = their count (fold_parallel), the same circuit in fewer devices, and ngspice
+solves with KLU. It prints code, free_run_mhz, lock_low_ghz, lock_high_ghz and
   lock_margin_pct   100 x min((1.90 GHz - low) / low, (high - 2.10 GHz) / high): the least
                     distance of the edges beyond the band, as a share of that edge
 Writes ilfd_points.csv (f_inj_ghz, locked, ratio, phase_spread_deg, quad_deg, quad_buf_deg,
@@ -144,6 +144,8 @@ WORKERS = 3               # ngspice processes at once (one thread each)
 # --drawn: the deck's includes (models, the divider, its own blocks; main sets them), the
 # figures printed, and the header's mark of a run without mismatch (the only one folded)
 LOADS = None
+SOLVER = ""               # " klu" with --drawn: the extracted divider's matrix (3400 equations)
+                          # factors four times faster (a free run at tt, 93 s to 23 s)
 NO_MISMATCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
 DRAWN_FIGURES = ("code", "free_run_mhz", "lock_low_ghz", "lock_high_ghz")
 SHOWN = None
@@ -479,7 +481,7 @@ Cw_iring iring 0 10f
 {load}* a differential kick at t = 0 (.ic), so the ring starts at once rather than from the
 * numerical noise of its balanced DC point
 .ic v(i)={0.72 * vdd:.4g} v(ib)={0.58 * vdd:.4g}
-.option method=trap
+.option method=trap{SOLVER}
 .control
 set num_threads=1
 tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
@@ -761,7 +763,7 @@ def fold_parallel(text):
 
 
 def main(drawn=False):
-    global C_LOAD, _POOL, LOADS, SHOWN
+    global C_LOAD, _POOL, LOADS, SHOWN, SOLVER
     name, vdd, _ = spice.corner()
     d = spice.workdir()
     if drawn:
@@ -775,6 +777,7 @@ def main(drawn=False):
         LOADS = (f".include {spice.env('HEADER')}\n.include {net}\n"
                  f".include {d / 'drawn_loads.spice'}\n")
         SHOWN = DRAWN_FIGURES
+        SOLVER = " klu"
     target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
     start = TRIM_START.get(name, 1 << (CODE_BITS - 1))
 
