@@ -25,11 +25,12 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
 
 # ---- trim: the corner's nominal code, then a search around it
 # Starting codes: the codes most samples trimmed to in the clean-clone CI run of 2026-12-21
-# (tt 27 and 28, slow 46 and 47) and the ilfd bench's fast trim (15); schematic.
+# (schematic; the target fell between codes 27 and 28 in 17 of 20 samples at tt, 46 to 48 in
+# 12 of 20 at slow, 12 to 14 in 12 of 20 at fast, where the ilfd bench's own trim is 15).
 # Any start reaches the same code, a wrong one only costs probes: the search steps from it by
 # the slope of its last two probes (1, 2, 4 ... codes where it has none) until a probe falls on
 # each side of the target, then bisects.
-CORNER_CODE = {"tt": 28, "slow": 47, "fast": 15}
+CORNER_CODE = {"tt": 28, "slow": 47, "fast": 13}
 MAX_PROBES = 2 * CODE_BITS + 2
 T_SETTLE_FREE = 30e-9     # after a kick of the running swing (fast: a sample's ring still
                           # rose 0.4 % over the next 20 ns; the chip's ring, running through
@@ -44,11 +45,15 @@ REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
 # 2.05 GHz first: it sits nearest the trimmed free run (2.13 GHz / 3), so the ring pulls in
 # soonest from its start; then two steps of 2.5 % down.
 INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
-T_SETTLE = 60e-9          # start-up and pull-in before the first window (tt, a sample 9 %
-                          # below its free run still pulled in at 40 ns)
-T_SETTLE_STEP = 30e-9     # re-lock after each step (fast: the lock's ringing, ~6 ns a
-                          # period, still moved edges 0.5 deg 30 ns after a step)
-N_MEAS = 10               # output cycles measured at each frequency
+# By corner: start-up and pull-in before the first window, re-lock after each step, output
+# cycles measured. From the clean-clone CI run of 2026-12-21 (schematic, 20 samples a corner,
+# windows read again earlier and shorter): at tt and slow every point read locked from 35 ns
+# and 15 ns with 8 cycles (tt: 2 of 20 unlocked at 30 ns, 13 of 20 at 10 ns after a step),
+# the gaps within 0.05 deg of that run's own; fast's lock rings longest (a period-two
+# ripple, ~0.25 deg at 40 ns, 0.04 deg at 60 ns), and 8 cycles at 60 and 30 ns left one of
+# 20 unlocked. A point still settling reads as unlocked: lock_state's 1e-4 on the ratio.
+SCHEDULE = {"tt": (40e-9, 20e-9, 8), "slow": (40e-9, 15e-9, 8), "fast": (60e-9, 30e-9, 10)}
+T_SETTLE, T_SETTLE_STEP, N_MEAS = SCHEDULE["fast"]     # any other corner: the longest
 INJ_STEPS_PER_CYCLE = 25  # of the highest injection: 19.5 ps reads a tt sample's gaps within
                           # 0.03 deg of 9.8 ps
 
@@ -59,16 +64,17 @@ CODE_LINE = re.compile(r"^trim code (\S+)\s*$")
 
 # ------------------------------------------------------------------ schedule
 def schedule(freqs=INJ_STEPS, t_first=T_SETTLE, t_step=T_SETTLE_STEP, n_meas=N_MEAS):
-    """Segments of the stepped injection: dicts f, t_start, t_meas, t_end, and the tank's phase
-    in cycles at t_start (continuous across the steps). The window holds n_meas + 2 output
-    cycles at f / 3 after the settling time."""
+    """Segments of the stepped injection: dicts f, t_start, t_meas, t_end, n (cycles measured)
+    and the tank's phase in cycles at t_start (continuous across the steps). The window holds
+    n_meas + 2 output cycles at f / 3 after the settling time."""
     segs, t0, p0 = [], 0.0, 0.0
     for k, f in enumerate(freqs):
         if not (f > 0 and np.isfinite(f)):
             raise wave.MeasureError(f"injected frequency {f!r} is not a positive number")
         t_meas = t0 + (t_first if k == 0 else t_step)
         t_end = t_meas + (n_meas + 2) * 3.0 / f
-        segs.append({"f": f, "t_start": t0, "t_meas": t_meas, "t_end": t_end, "phase": p0})
+        segs.append({"f": f, "t_start": t0, "t_meas": t_meas, "t_end": t_end, "n": n_meas,
+                     "phase": p0})
         p0 += f * (t_end - t0)
         t0 = t_end
     return segs
@@ -422,7 +428,7 @@ def segment(w, seg, vdd):
         raise wave.MeasureError(f"tank at {f_src / 1e9:.6f} GHz, {f / 1e9:.3f} planned")
 
     di = s["i"] - s["ib"]
-    locked, ratio, spread = ilfd.lock_state(ts, di, f, t_from, n_cycles=N_MEAS)
+    locked, ratio, spread = ilfd.lock_state(ts, di, f, t_from, n_cycles=seg["n"])
     out = {"f": f, "locked": locked, "ratio": ratio, "spread": spread}
     if not locked:
         return out
@@ -457,7 +463,7 @@ def main():
     name, vdd, _ = spice.corner()
     target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
     hint = CORNER_CODE.get(name, 1 << (CODE_BITS - 1))
-    segs = schedule()
+    segs = schedule(INJ_STEPS, *SCHEDULE.get(name, (T_SETTLE, T_SETTLE_STEP, N_MEAS)))
     tag = "ilfd_quad"
     log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag),
                                  outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])

@@ -162,10 +162,12 @@ def smooth_clock(theta, delay, duty, vdd=VDD):
     return 0.5 * vdd * (1 + np.tanh(40 * x))
 
 
-def stepped(segs, dt=4e-12, lag_q=None, buf=None, duty=None, ring_offset=None, slip=None):
+def stepped(segs, dt=4e-12, lag_q=None, buf=None, duty=None, ring_offset=None, slip=None,
+            pull=None):
     """Waveforms of a stepped run. Per segment k (dicts keyed by k): lag_q of q behind i
     (deg), buf delays of out_q, out_ib, out_qb behind out_i (deg), duty of each output,
-    ring_offset (V, on i - ib), slip (relative ring frequency error)."""
+    ring_offset (V, on i - ib), slip (relative ring frequency error), pull (a, tau: a phase
+    error of a ring cycles at the segment's start, decaying with tau)."""
     t = np.arange(0.0, segs[-1]["t_end"] + dt / 2, dt)
     pts = np.array(iq.phase_pwl(segs).split(), dtype=float).reshape(-1, 2)
     ph = np.interp(t, pts[:, 0], pts[:, 1])
@@ -174,6 +176,9 @@ def stepped(segs, dt=4e-12, lag_q=None, buf=None, duty=None, ring_offset=None, s
     for k, s in enumerate(segs):
         m = (t >= s["t_start"]) & (t <= s["t_end"])
         th = ph[m] / 3 * (1 + (slip or {}).get(k, 0.0))
+        if k in (pull or {}):
+            a, tau = pull[k]
+            th = th + a * np.exp(-(t[m] - s["t_start"]) / tau)
         lq = (lag_q or {}).get(k, 90.0) / 360
         off = (ring_offset or {}).get(k, 0.0)
         sn = 0.15 * np.sin(2 * np.pi * th)
@@ -259,6 +264,42 @@ def test_unlocked_frequency_voids_the_sample():
         iq.summary(res)
     with pytest.raises(wave.MeasureError):
         iq.summary([])
+
+
+def test_windows_of_eight_cycles_read_by_their_own_count():
+    segs = iq.schedule((2.05e9, 2.00e9, 1.95e9), 20e-9, 8e-9, 8)
+    assert all(s["n"] == 8 for s in segs)
+    res = run_all(stepped(segs, buf={1: {"out_q": 95.0}}), segs)
+    assert all(r["locked"] for r in res)
+    assert iq.summary(res)["quad_err_deg"] == pytest.approx(5.0, abs=0.05)
+    # a window of ten cycles judged as if it held twelve cannot be read
+    with pytest.raises(wave.MeasureError):
+        iq.segment(stepped(segs), dict(segs[0], n=10), VDD)
+
+
+def test_point_still_pulling_in_reads_unlocked():
+    # the ring's phase 0.3 cycles off at each start, decaying with 5 ns: 0.5e-3 of frequency
+    # over a window from 20 ns, 1e-5 from 40 ns (the lock's 1e-4 lies between)
+    pull = {k: (0.3, 5e-9) for k in range(3)}
+    early = iq.schedule((2.05e9, 2.00e9, 1.95e9), 20e-9, 20e-9, 8)
+    late = iq.schedule((2.05e9, 2.00e9, 1.95e9), 40e-9, 40e-9, 8)
+    assert not any(r["locked"] for r in run_all(stepped(early, pull=pull), early))
+    res = run_all(stepped(late, pull=pull), late)
+    assert all(r["locked"] for r in res)
+    assert iq.summary(res)["quad_err_deg"] < 0.05
+    # and one frequency still pulling in voids the sample
+    res = run_all(stepped(early, pull={2: (0.3, 5e-9)}), early)
+    assert [r["locked"] for r in res] == [True, True, False]
+    with pytest.raises(wave.MeasureError, match="1.950 GHz"):
+        iq.summary(res)
+
+
+def test_corner_schedules_hold_their_windows():
+    for name, (t_first, t_step, n) in iq.SCHEDULE.items():
+        segs = iq.schedule(iq.INJ_STEPS, t_first, t_step, n)
+        for s in segs:
+            assert (s["t_end"] - s["t_meas"]) * s["f"] / 3 == pytest.approx(n + 2), name
+    assert (iq.T_SETTLE, iq.T_SETTLE_STEP, iq.N_MEAS) == max(iq.SCHEDULE.values())
 
 
 def test_source_off_plan_or_short_run_fails():
