@@ -608,3 +608,17 @@ beyond it; the search only halves that bracket.
 Run: signoff sim signoff/restrobe.toml ilfd --corner tt with the 5x5 coupling (scratch);
 unit test of the edge search with a locked island beyond a gap; the clean-clone CI run of
 2026-12-21 (edges 1.6125-2.30 / 1.8375-2.275 / 1.525-2.1125 GHz).
+
+## 2026-12-21 ilfd_quad: fast's trim probes read a ring still settling
+Cause: at fast the free-running ring at codes 12 to 16 still speeds up through the probe's
+window (30 to 52 ns after the start-up kick): read again from the waveforms, each cycle's
+frequency reached the mean of the run's last three cycles within 5e-4 only at 31 to 47 ns,
+and the ten-cycle reading from 30 ns sat 0.02 to 0.4 % under those last cycles (codes 13 to
+15). The window's halves agree within the 0.5 % that the kept code must meet, so no probe
+fails; the trim compares a slightly low reading with its target, and can keep a code about
+half a step higher than a settled reading would. At tt and slow the codes near the target
+settle within 5e-4 by 25 ns.
+Fix: none yet; a settled reading at fast needs a longer probe there (about 20 ns more a
+probe) or a settling check tight enough to wait for it.
+Run: the clean-clone CI run of 2026-12-21 (schematic, 20 samples a corner), its probes'
+waveforms read cycle by cycle.
