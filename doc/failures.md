@@ -612,7 +612,7 @@ unit test of the edge search with a locked island beyond a gap; the clean-clone 
 ## 2026-12-21 ilfd_quad: fast's trim probes read a ring still settling
 Cause: at fast the free-running ring at codes 12 to 16 still speeds up through the probe's
 window (30 to 52 ns after the start-up kick): read again from the waveforms, each cycle's
-frequency reached the mean of the run's last three cycles within 5e-4 only at 31 to 47 ns,
+frequency reached the mean of the run's last three cycles within 5e-4 only at 23 to 48 ns,
 and the ten-cycle reading from 30 ns sat 0.02 to 0.4 % under those last cycles (codes 13 to
 15). The window's halves agree within the 0.5 % that the kept code must meet, so no probe
 fails; the trim compares a slightly low reading with its target, and can keep a code about
