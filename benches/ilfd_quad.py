@@ -45,13 +45,11 @@ REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
 # 2.05 GHz first: it sits nearest the trimmed free run (2.13 GHz / 3), so the ring pulls in
 # soonest from its start; then two steps of 2.5 % down.
 INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
-# By corner: start-up and pull-in before the first window, re-lock after each step, output
-# cycles measured. From the clean-clone CI run of 2026-12-21 (schematic, 20 samples a corner,
-# windows read again earlier and shorter): at tt and slow every point read locked from 35 ns
-# and 15 ns with 8 cycles (tt: 2 of 20 unlocked at 30 ns, 13 of 20 at 10 ns after a step),
-# the gaps within 0.05 deg of that run's own; fast's lock rings longest (a period-two
-# ripple, ~0.25 deg at 40 ns, 0.04 deg at 60 ns), and 8 cycles at 60 and 30 ns left one of
-# 20 unlocked. A point still settling reads as unlocked: lock_state's 1e-4 on the ratio.
+# By corner: settling before the first window and after each step, cycles measured. The CI
+# run of 2026-12-21 read again with earlier windows (schematic, 20 samples a corner): all
+# locked with 8 cycles from 35 / 15 ns at tt (30 / 10 ns: 2 and 13 of 20 unlocked) and from
+# 30 / 10 ns at slow, gaps within 0.05 deg of its own; fast's lock rings longest (8 cycles
+# from 60 / 30 ns: 1 of 20 unlocked). A point still settling reads as unlocked (the ratio).
 SCHEDULE = {"tt": (40e-9, 20e-9, 8), "slow": (40e-9, 15e-9, 8), "fast": (60e-9, 30e-9, 10)}
 T_SETTLE, T_SETTLE_STEP, N_MEAS = SCHEDULE["fast"]     # any other corner: the longest
 INJ_STEPS_PER_CYCLE = 25  # of the highest injection: 19.5 ps reads a tt sample's gaps within
