@@ -69,7 +69,8 @@ solves with KLU. It prints code, free_run_mhz, lock_low_ghz, lock_high_ghz and
 Writes ilfd_points.csv (f_inj_ghz, locked, ratio, phase_spread_deg, quad_deg, quad_buf_deg,
 duty_err_pct) in the run folder ('python3 benches/ilfd.py --plot CSV PNG [TITLE]' draws lock and
 quadrature against the injected frequency from it).  Exits non-zero if a simulation or a
-measurement fails, or if 2.0 GHz does not lock.
+measurement fails, or if 2.0 GHz does not lock (with --drawn: if none of the five points locks;
+where 2.0 GHz does not, the edges are those of the range about the locked point nearest it).
 """
 import csv
 import os
@@ -642,6 +643,23 @@ def first_unlocked(quad, start, direction):
     return next((f for f in beyond if not quad[f]["locked"]), None)
 
 
+def search_anchor(states, nearest=False, centre=F_CENTRE):
+    """Where the edge searches start: centre, which must have locked ({f: locked}); with
+    nearest, where it did not, the locked point nearest it (the lower of two), so that the
+    margin of a lock range beside the band is read. No locked point fails."""
+    if states.get(centre):
+        return centre
+    if not nearest:
+        raise wave.MeasureError(f"the divider does not lock at {centre / 1e9:.3f} GHz")
+    locked = sorted((f for f in states if states[f]), key=lambda f: (abs(f - centre), f))
+    if not locked:
+        raise wave.MeasureError("the divider locks at none of " +
+                                ", ".join(f"{f / 1e9:.2f}" for f in sorted(states)) + " GHz")
+    print(f"no lock at {centre / 1e9:.3f} GHz: edges about {locked[0] / 1e9:.3f} GHz",
+          file=sys.stderr)
+    return locked[0]
+
+
 def edge_resolution(good, limit):
     """The bracket width a search stops at: EDGE_RES where its locked end lies within
     EDGE_NEAR of the row's limit (or inside the band), EDGE_RES_FAR beyond that."""
@@ -841,10 +859,10 @@ def injected(vdd, target, start):
             prober.submit(f0 + direction * EDGE_STEP * (n + 1))
 
     def side(direction, limit):
-        """One edge: from 2.000 GHz outward over the five points, then the search."""
-        start_f, unlocked = F_CENTRE, None
-        for f in sorted((f for f in QUAD_POINTS if (f - F_CENTRE) * direction > 0),
-                        key=lambda f: abs(f - F_CENTRE)):
+        """One edge: from the anchor outward over the five points, then the search."""
+        start_f, unlocked = anchor, None
+        for f in sorted((f for f in QUAD_POINTS if (f - anchor) * direction > 0),
+                        key=lambda f: abs(f - anchor)):
             if prober.locked(f):
                 start_f = f
             else:
@@ -853,8 +871,8 @@ def injected(vdd, target, start):
                 break
         return edge(prober, start_f, direction, limit, unlocked)
 
-    if not prober.locked(F_CENTRE):
-        raise wave.MeasureError("the divider does not lock at 2.000 GHz")
+    anchor = search_anchor({f: prober.locked(f) for f in QUAD_POINTS},
+                           nearest=SHOWN is not None)
     with ThreadPoolExecutor(2) as searches:
         low = searches.submit(side, -1, LIMIT_LOW)
         high = searches.submit(side, +1, LIMIT_HIGH)
@@ -881,6 +899,8 @@ def injected(vdd, target, start):
 
     show("lock_low_ghz", lock_low / 1e9, "{:.4f}")
     show("lock_high_ghz", lock_high / 1e9, "{:.4f}")
+    if SHOWN is not None:
+        return code, lock_low, lock_high
     centre = 0.5 * (lock_low + lock_high)
     show("centre_ghz", centre / 1e9, "{:.4f}")
     show("centre_shift_pct", 100.0 * (centre / 3.0 / f_free - 1.0))

@@ -479,3 +479,36 @@ def test_fold_parallel_groups_only_equal_devices():
         ["X0", "X3", "X4", "X5", "X6"]
     assert lines[2].endswith(" m=3") and lines[6].endswith(" m=2") and "m=" not in lines[3]
     assert text.count("C0 a vss 1.5f") == 1 and text.count("C1 a vss 1.5f") == 1
+
+
+def test_search_anchor_centre_nearest_and_none():
+    pts = (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)
+    assert ilfd.search_anchor({f: True for f in pts}) == 2.00e9
+    side = {1.90e9: False, 1.95e9: False, 2.00e9: False, 2.05e9: True, 2.10e9: True}
+    with pytest.raises(wave.MeasureError, match="2.000 GHz"):
+        ilfd.search_anchor(side)
+    assert ilfd.search_anchor(side, nearest=True) == 2.05e9
+    # both sides equally near: the lower, in either order of the points
+    both = {2.10e9: False, 2.05e9: True, 2.00e9: False, 1.95e9: True, 1.90e9: False}
+    assert ilfd.search_anchor(both, nearest=True) == 1.95e9
+    assert ilfd.search_anchor(dict(reversed(list(both.items()))), nearest=True) == 1.95e9
+    with pytest.raises(wave.MeasureError, match="none"):
+        ilfd.search_anchor({f: False for f in pts}, nearest=True)
+
+
+def test_drawn_run_reads_the_range_beside_the_band(monkeypatch, tmp_path, capsys):
+    # locked 2.05-2.25 GHz only: edges 2.05 / 2.25, margin (1.90 - 2.05) / 2.05 = -7.317 %
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ilfd, "SHOWN", ilfd.DRAWN_FIGURES)
+    monkeypatch.setattr(ilfd, "free_run", lambda c, vdd, unsettled=None: 600e6 + 3e6 * c)
+    monkeypatch.setattr(ilfd, "point", lambda code, vdd, f, full=False, steps=0: fake_run(
+        lambda x: 2.05e9 - 1 <= x <= 2.25e9 + 1)(f))
+    code, low, high = ilfd.injected(1.8, 740e6, 45)
+    assert code == 47 and (low, high) == (pytest.approx(2.05e9), pytest.approx(2.25e9))
+    assert ilfd.lock_margin_pct(low, high) == pytest.approx(-7.317, abs=1e-3)
+    out = capsys.readouterr().out
+    assert "lock_low_ghz = 2.0500" in out and "lock_high_ghz = 2.2500" in out
+    assert "quad_err_deg" not in out and "code = 47" in out
+    monkeypatch.setattr(ilfd, "SHOWN", None)               # the ilfd bench itself refuses it
+    with pytest.raises(wave.MeasureError, match="2.000 GHz"):
+        ilfd.injected(1.8, 740e6, 45)
