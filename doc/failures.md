@@ -608,3 +608,16 @@ beyond it; the search only halves that bracket.
 Run: signoff sim signoff/restrobe.toml ilfd --corner tt with the 5x5 coupling (scratch);
 unit test of the edge search with a locked island beyond a gap; the clean-clone CI run of
 2026-12-21 (edges 1.6125-2.30 / 1.8375-2.275 / 1.525-2.1125 GHz).
+
+## 2026-12-21 drawn divider at tt: no lock at 1.90-2.00 GHz after its trim
+Cause: not separated yet. The extracted divider (layout of 2026-12-21, ring nodes 78-80 fF)
+with the ilfd bench's loads runs free at 0.77 of the schematic at code 29 (572.8 against 740.9
+MHz), trims to code 45 (737.6 MHz) and then locks from 2.05 to 2.25 GHz only (2.025 and 2.275
+GHz did not; at 2.00 GHz the ring ran at 1.089 x f/3). The schematic at code 29 locks from
+1.625 to 2.30 GHz. The extracted range is 0.20 GHz wide against 0.675, and its centre sits 2.8 %
+under 3 x the free run against 11.7 %, so the trim offset of 11 % leaves 2.000 GHz below it:
+lock_margin_pct would read -7.3 % (low side).
+Fix: open.
+Run: signoff sim signoff/ilfd.toml ilfd_drawn --corner tt on a scratch copy with the layout key
+(extracted; it stopped at 2.000 GHz unlocked, before the bench read the range beside the band),
+then an edge search at code 45 from 2.05 GHz with the bench's functions (scratch).
