@@ -636,13 +636,6 @@ def point(code, vdd, f_inj, full=False, steps=INJ_STEPS_PER_CYCLE):
     return out
 
 
-def first_unlocked(quad, start, direction):
-    """The nearest point of quad ({f: point}) beyond start (direction -1 low, +1 high) that did
-    not lock, or None: the lock range around 2.000 GHz ends before it."""
-    beyond = sorted((f for f in quad if (f - start) * direction > 0), key=lambda f: abs(f - start))
-    return next((f for f in beyond if not quad[f]["locked"]), None)
-
-
 def search_anchor(states, nearest=False, centre=F_CENTRE):
     """Where the edge searches start: centre, which must have locked ({f: locked}); with
     nearest, where it did not, the locked point nearest it (the lower of two), so that the

@@ -318,9 +318,6 @@ def fake_run(locked_if, calls=None):
 def test_edge_does_not_step_over_an_unlocked_point():
     # locked from 1.93 GHz up and again at 1.5-1.88 GHz: the range about 2.000 GHz ends in the gap
     prober = ilfd.Prober(0, 1.8, fake_run(lambda f: f >= 1.93e9 or 1.5e9 <= f <= 1.88e9))
-    quad = {f: prober.submit(f).result() for f in (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)}
-    assert ilfd.first_unlocked(quad, 1.95e9, -1) == 1.90e9
-    assert ilfd.first_unlocked(quad, 2.10e9, +1) is None
     low, bad = ilfd.edge(prober, 1.95e9, -1, ilfd.LIMIT_LOW, 1.90e9)
     assert 1.93e9 <= low < 1.93e9 + ilfd.EDGE_RES and bad == low - ilfd.EDGE_RES
     # stepping out alone from 1.95 lands past the gap: the unlocked point must be given
