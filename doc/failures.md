@@ -616,8 +616,11 @@ MHz), trims to code 45 (737.6 MHz) and then locks from 2.05 to 2.25 GHz only (2.
 GHz did not; at 2.00 GHz the ring ran at 1.089 x f/3). The schematic at code 29 locks from
 1.625 to 2.30 GHz. The extracted range is 0.20 GHz wide against 0.675, and its centre sits 2.8 %
 under 3 x the free run against 11.7 %, so the trim offset of 11 % leaves 2.000 GHz below it:
-lock_margin_pct would read -7.3 % (low side).
+lock_margin_pct would read -7.3 % (low side). At slow it trims to code 72 (746.5 MHz) and locks
+at none of 1.80-2.10 GHz (the ring at 1.056-1.234 x f/3) but at 2.20 GHz: the range lies above
+the band.
 Fix: open.
-Run: signoff sim signoff/ilfd.toml ilfd_drawn --corner tt on a scratch copy with the layout key
-(extracted; it stopped at 2.000 GHz unlocked, before the bench read the range beside the band),
-then an edge search at code 45 from 2.05 GHz with the bench's functions (scratch).
+Run: signoff sim signoff/ilfd.toml ilfd_drawn --corner tt and --corner slow on a scratch copy
+with the layout key (extracted; at tt it stopped at 2.000 GHz unlocked, before the bench read
+the range beside the band; at slow it stops with no point of the band locked), then an edge
+search at code 45 from 2.05 GHz with the bench's functions (tt, scratch).
