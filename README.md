@@ -31,12 +31,14 @@ dynamics, noise and lock time.
 What is built: every analog block as first-cut transistors (schematic with junction areas and
 estimated wire loads), the closed loop locking on transistors, the controller in
 SystemVerilog with its reset test and cocotb bench around the model's plant, the phase-domain
-model with its bench, the mismatch bench for quadrature and duty, and the block benches at tt,
-slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low). Not built
-yet: the divider's layout, the logic's flow, the drift crossing and the drawn divider's fault
-(`signoff/pending`). Quadrature and duty under mismatch, the bandwidth at the high-gain lock
-points, the jitter estimate and the model's lock time at slow and fast miss their rows; each
-stands in `signoff/pending` as a first attempt with its figures.
+model with its bench, the mismatch bench for quadrature and duty, the block benches at tt,
+slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low), and the
+divider's layout (`layout/ilfd.py`) with its own sign-off (`signoff/ilfd.toml`: DRC, LVS,
+extraction, the drawn divider's lock margin, the swapped-injection fault). Not built yet: the
+extracted divider back in the loop's benches (they still simulate its schematic), the logic's
+flow and the drift crossing's mend (`signoff/pending`). Quadrature and duty under mismatch and
+the drawn divider's lock margin miss their rows; each stands in `signoff/pending` with its
+attempts and figures.
 
 The loop bench's settling run is on transistors at tt (the full form, 125 reference cycles);
 at slow and fast it takes the specification's two-run form: a settling run with the
@@ -122,6 +124,11 @@ of 2026-12-21; `doc/datasheet.md` has the blocks' own figures.
   now runs 150 reference cycles for the slower settling at I_cp 150 µA (design review R19).
   This version's clean-clone run took 127 minutes (under Results).
 
+The divider is drawn: `make layout` writes `build/gds/ilfd.gds` (never committed) and
+`build/lvs/ilfd.sp`, its schematic without the estimated wire loads, for LVS; `make check`
+builds both before signoff runs, and `make layout-plot` draws `doc/ilfd_layout.png` (KLayout's
+module under `$PYTHON_EXE`).
+
 Other targets: `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv
 [CORNER=slow]` (one block bench at one corner), `make logic` (the logic's reset test and
 cocotb bench), `make plots`. Outside CI and recorded in `doc/`: `make crossings` (block
@@ -148,6 +155,7 @@ pending list, `signoff/pending`, with its reason.
   bufdiv) and their shared measurement code; `benches/behavioural/` holds the behavioural
   blocks the loop was first closed on (development only); `benches/crossings/` the crossing
   corners' configuration.
+- `layout/`: the divider's layout script (gdstk) and its plot's generator.
 - `char/`: kit tables at tt (gm/ID, fT, gds, capacitances, inverter delay) and their generator.
 - `tests/`: unit tests of every measurement, the logic's benches (`tests/logic/`), planted
   faults (`tests/faults/`); `tests/cases/` inputs written here.
