@@ -131,9 +131,8 @@ CODE_BITS = 7
 # Trim starts: the codes this bench trimmed to in its runs of 2026-12-21 (schematic). Any start
 # reaches the same code; a wrong one costs rounds.
 TRIM_START = {"tt": 29, "slow": 47, "fast": 15}
-# --drawn: tt and slow as the extracted divider trimmed (layout of 2026-12-21, 0.77 of the
-# schematic's free run at tt, code 29); fast the schematic's code scaled by 45 / 29, a guess
-TRIM_START_DRAWN = {"tt": 45, "slow": 72, "fast": 23}
+# --drawn: the codes the extracted divider trimmed to (I Q Q I layout of 2026-12-21)
+TRIM_START_DRAWN = {"tt": 55, "slow": 85, "fast": 34}
 TRIM_WIDTH = 3            # codes probed at once
 TRIM_ROUNDS = 10          # rounds at most
 # Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
