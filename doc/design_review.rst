@@ -141,7 +141,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        edge reads 3.1 / 3.0° σ at the ring's 0.105 V swing, 2.9 / 2.6° with the
        transimpedance inverter at W 2/4, now built; four tt samples then read 2.0 to
        5.4°. The rows need about 0.8° an edge: open (attempt 2; attempt 3 needs a larger
-       swing at the buffers' pins or one slicer a ring pair).
+       swing at the buffers' pins or one slicer a ring pair). The drawn divider
+       (``layout/ilfd.py``) cuts each ring cell into mirrored halves placed I Q Q I, so a
+       gradient moves both cells alike, with pairs and loads A B B A; its four ring nodes
+       extract within 2.5 % (``signoff extract signoff/ilfd.toml ilfd``). Its mismatch
+       samples are not run: the loop's benches still simulate the schematic.
    * - R14
      - With no mismatch the buffers add 4.2° (tt) and 9.8° (slow) and 5.6 % of duty at
        slow: their delay follows input amplitude.
@@ -210,7 +214,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        the schematic's speed the trim takes code 63 with 64 codes of headroom and locks 1.90
        to 2.05 GHz (edges not finished); at 0.45 the loaded ring ran unsettled at the
        schematic's code and, at its trim code near 96 in scratch runs, locks 2.10 but not
-       1.90 GHz: open.
+       1.90 GHz: open. The drawn divider (extracted, ``signoff sim signoff/ilfd.toml
+       ilfd_drawn``, 2026-12-21) carries 110–113 fF of wiring a ring node and trims to code
+       55 / 85 / 34 at tt / slow / fast (127 is the top), so the code range holds it; its lock
+       range narrows and moves above the band (drawn_lock_margin, pending): open.
    * - R21
      - The buffer offset rule (swing/60) leaves a worst case near 4.6° over 20 samples ×
        4 gaps × 3 corners.
