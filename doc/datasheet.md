@@ -239,9 +239,9 @@ divider as the logic does and injects it at the least swing with its buffers and
 | ring node capacitance (i, ib, q, qb) | 4 fF estimated wiring each | 109.9, 111.6, 110.9, 112.7 fF of wiring (within 2.5 %) |
 | i–ib and q–qb coupling | none | 19.3 and 21.2 fF |
 | trimmed code, tt [slow / fast] | 29 [47 / 15] | 55 [85 / 34] |
-| lock range at tt | 1.625–2.300 GHz | @TT@ |
-| lock range at slow and fast | 1.8375–2.275 and 1.525–2.100 GHz | @SF@ |
-| lock margin (drawn_lock_margin, ≥ 0 %) | 8.70 % at tt (schematic run of the same bench) | @MARGIN@ |
+| lock range at tt | 1.625–2.300 GHz | 2.100–2.225 GHz |
+| lock range at slow and fast | 1.8375–2.275 and 1.525–2.100 GHz | slow: no lock at 2.000 GHz; fast: not finished |
+| lock margin (drawn_lock_margin, ≥ 0 %) | 8.70 % at tt (schematic run of the same bench) | −9.52 % at tt |
 
 The drawn divider misses its lock band. Its ring nodes carry about 110 fF of wiring, so the
 ring runs at about 0.6 of the schematic's speed at a code and trims to a higher code, where the
