@@ -231,8 +231,8 @@ estimated wire loads. The matching measures are these.
 
 Table 8 compares the extracted divider (capacitance only) with its schematic. The extracted
 figures come from `signoff extract signoff/ilfd.toml ilfd` and from
-`signoff sim signoff/ilfd.toml ilfd_drawn` at each corner (2026-12-21), which trims the
-divider as the logic does and injects it at the least swing with its buffers and div5 as load.
+the ilfd_drawn bench of the clean-clone CI run of 2026-12-21, which trims the divider as the
+logic does and injects it at the least swing with its buffers and div5 as load.
 
 | figure | schematic | extracted |
 |---|---|---|
@@ -240,8 +240,8 @@ divider as the logic does and injects it at the least swing with its buffers and
 | i–ib and q–qb coupling | none | 19.3 and 21.2 fF |
 | trimmed code, tt [slow / fast] | 29 [47 / 15] | 55 [85 / 34] |
 | lock range at tt | 1.625–2.300 GHz | 2.100–2.225 GHz |
-| lock range at slow and fast | 1.8375–2.275 and 1.525–2.100 GHz | slow: no lock at 2.000 GHz; fast: not finished |
-| lock margin (drawn_lock_margin, ≥ 0 %) | 8.70 % at tt (schematic run of the same bench) | −9.52 % at tt |
+| lock range at slow and fast | 1.8375–2.275 and 1.525–2.100 GHz | slow: no lock at 1.90–2.10 GHz; fast: 1.975–2.225 GHz |
+| lock margin (drawn_lock_margin, ≥ 0 %) | 8.70 % at tt (schematic run of the same bench) | −9.52 % at tt, none at slow, −3.80 % at fast |
 
 The drawn divider misses its lock band. Its ring nodes carry about 110 fF of wiring, so the
 ring runs at about 0.6 of the schematic's speed at a code and trims to a higher code, where the
