@@ -53,10 +53,10 @@ HOLD_PS = 100.0             # a cycle is held when |t_fb - t_ref| <= 100 ps (arc
 STEP_NS = 1.5               # the phase step: fb starts 1.5 ns late
 VCTRL_OFFSET = 0.020        # the filter starts 20 mV above its lock value
 T_REL = 60e-9               # div5 leaves reset once the VCO and ring have started
-N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "125"))   # full form: settling, then
+N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "118"))   # full form: settling, then
                             # the 32 held cycles the row asks (R15); at I_cp 150 uA (R19) it
-                            # settled by cycle 81 at tt (56 at 200 uA): 44 held, not 69 of 150,
-                            # for 8 minutes less of CI
+                            # settles by cycle 81 at tt: 37 held (the clean-clone CI run of
+                            # 2026-12-21 held from cycle 82 to its 125th, -64 ps at cycle 118)
 N_SETTLE = 240              # two-run form's behavioural settling run (slow and fast settle later)
 STEP_LOCKED_NS = 0.2        # the ten-cycle transistor run starts in lock with fb 0.2 ns late
 N_LOCKED = 11               # reference cycles of that run: ten whole cycles between edges
