@@ -46,6 +46,8 @@ sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__)
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice, wave  # noqa: E402
 
+spice.NICE = 0              # the loop takes precedence over the block benches
+
 F_REF = 133.333e6           # reference (architecture, section 1)
 T_REF = 7.5e-9              # its period: 15 VCO cycles of 500 ps
 N_DIV = 15

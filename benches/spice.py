@@ -22,6 +22,11 @@ BAD = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|
                  re.IGNORECASE)
 
 
+# ngspice's priority: the block benches yield the cores to the transistor loop (it sets NICE
+# to 0), which signoff starts last and which sets CI's time
+NICE = 5
+
+
 class SimError(RuntimeError):
     """ngspice failed, or wrote less than the bench asked of it."""
 
@@ -67,7 +72,7 @@ def run(name, deck, outputs=(), timeout_steps=None):
     path.write_text(deck)
     for o in outputs:
         (d / o).unlink(missing_ok=True)
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=d,
+    proc = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", path.name], cwd=d,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = proc.stdout
     (d / f"{name}.log").write_text(log)
