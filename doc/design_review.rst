@@ -171,7 +171,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        bench a third less (7.9 to 11.1 minutes at its three corners run together); the
        tt loop runs 125 cycles for the slower settling at I_cp 150 µA. This version's
        clean-clone run took 127 minutes (spec check 113, faults 14) with 25 minutes of
-       other runs beside it: open until it is under 90.
+       other runs beside it. The next version: the ilfd bench 6 to 10 minutes a corner
+       (25 to 40 before), mismatch samples with 15 to 24 % fewer time points, the
+       transistor loop on KLU, and the drawn divider's configuration beside the top's;
+       its clean-clone run took @CIMIN@ minutes, the drawn divider's runs taking cores in
+       the first hour. It now runs at a lower priority, the block benches' ngspice runs
+       below the loop's, and the tt loop runs 118 cycles: open until it is under 90.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).
@@ -204,7 +209,7 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        kept, icp_r1 row moved to 2.55 V ± 5 %: bandwidth 3.29 / 2.03, 3.69 / 2.16 and
        2.66 / 2.62 MHz at the lock points, peaking 0.74 / 0.55 / 0.90 dB at tt / slow /
        fast (signoff sim ... model, 2026-12-21). K_vco's spread itself is not narrowed.
-       The loop settles later (cycle 81 at tt), so the tt loop runs 125 cycles.
+       The loop settles later (cycle 81 at tt), so the tt loop runs 118 cycles (37 held).
    * - R20
      - The ring's code reaches only 1.23 × the slow trimmed current: an extracted ring at
        0.8 of the schematic's speed ends at a rail code at slow.

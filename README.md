@@ -40,7 +40,7 @@ flow and the drift crossing's mend (`signoff/pending`). Quadrature and duty unde
 the drawn divider's lock margin miss their rows; each stands in `signoff/pending` with its
 attempts and figures.
 
-The loop bench's settling run is on transistors at tt (the full form, 125 reference cycles);
+The loop bench's settling run is on transistors at tt (the full form, 118 reference cycles);
 at slow and fast it takes the specification's two-run form: a settling run with the
 oscillator and dividers behavioural, fitted at that corner by the bench's own oscillator runs,
 and ten reference cycles on transistors alone, started in lock, for the count and the
@@ -84,17 +84,23 @@ Figures from `bash .ci/run (signoff run signoff/restrobe.toml, clean clone, 2026
 | lks_in_lock | `pump.lks_lock_frac` | ≤ 0.01 share | 0.0 | 0.0 | 0.0 | schematic | met |
 <!-- /results -->
 
-A row with a bench error at one corner gets no figure in values.csv at any corner: in that
-run one fast mismatch sample stopped on a trial trim code still settling (since mended), so
-quadrature and duty show none; their figures from the run's logs are in `signoff/pending`:
-a worst of 10.57 / 10.84 / 11.11 deg and 3.46 / 3.87 / 3.41 % at tt / slow / fast
-(schematic, attempt 2). That run took 127 minutes in all (spec check 113 minutes, the three
-faults' reruns 14, all three caught; verdict SIGNOFF OPEN), on a machine that also ran the ilfd and ilfd_quad benches of this version's last two changes for 25
-minutes; design review R15 asks under 90, so CI time stays open. Changes after that run:
-the mismatch samples start their trim at the codes the samples took (two probes at tt, not
-three to seven), the ilfd bench's injected points use 25 steps a cycle (its fast run then
-read lock 1.525–2.100 GHz), a trial trim code still settling no longer stops a sample, and
-the loop bench's time-out is 110 minutes.
+In that run (commit feaf15d) the verdict of `signoff/restrobe.toml` was @VERDICT@, and the
+quadrature and duty rows (pending, schematic, attempt 2) read a worst of 10.56 / 10.83 / 11.11 deg and 3.46 / 3.88 / 3.41 % at tt / slow / fast, every one of the 60 samples with a figure. Changes after
+that run: the drawn divider's configuration runs at a lower priority beside the top's, the
+block benches' ngspice runs at a lower priority than the loop's, and the loop at tt runs 118
+reference cycles, not 125 (that run's trace holds from cycle 82, so
+37 cycles are held at 118).
+
+The drawn divider has its own configuration, `signoff/ilfd.toml` (kind analog). Its figures
+in the same run are given in the next table; the divider's rows above are the schematic's,
+since the loop's benches do not simulate the extraction yet.
+
+| check or row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| drc (KLayout deck, Magic's full rules) | no violation | pass | | | layout | met |
+| lvs (193 devices, 16 ports) | match | pass | | | layout | met |
+| swapped-injection fault | caught | caught by lvs | | | layout | met |
+| drawn_lock_margin (`ilfd_drawn.lock_margin_pct`) | ≥ 0 % | −9.52 | none (no lock at 1.90–2.10 GHz) | −3.80 | extracted | pending: attempt 1 |
 
 In that run `lock` at slow and fast comes from the two-run form's settling run (behavioural
 oscillator and dividers fitted at the corner, bias, PFD, pump and filter on transistors;
@@ -110,19 +116,20 @@ of 2026-12-21; `doc/datasheet.md` has the blocks' own figures.
   vctrl 20 mV off its lock value and a 1.5 ns phase step; it prints the lock figures and
   writes `doc/lock_transient_tt.png`.
 - `make check` passes the tests: the measurement code's unit tests, then `signoff run` whole
-  on each configuration in `signoff/`. CI (`.ci/run`) installs what it uses, runs it and
-  prints `signoff/pending`. The CI run on the previous version (2026-12-21) took 112
-  minutes (6711 s) on 8 cores, against CI's limit of 120 (design review R15: under 90,
-  aiming at 30). signoff starts a bench's runs in the order of the rows that use them, the
-  locked rows first, so the transistor loop at tt starts only after the 60 mismatch samples
-  and the model, and the faults' reruns (the model and the VCO bench at three corners each)
-  follow the whole spec check. This version makes a mismatch sample about half as long
-  (3.3–4.2 minutes against 6.9–7.3 in single runs on a shared machine: one start-up kick of
-  the ring's running swing, ten free-run cycles, 19.5 ps steps in the injected run) and the
-  model bench a third shorter (6.1 minutes at slow; its lock probes at 25 steps a cycle, the
-  two lock edges on processes of their own, the kick runs at 5 and 10 ps); the loop at tt
-  now runs 150 reference cycles for the slower settling at I_cp 150 µA (design review R19).
-  This version's clean-clone run took 127 minutes (under Results).
+  on each configuration in `signoff/`, side by side: `signoff/restrobe.toml` (the PLL) and
+  `signoff/ilfd.toml` (the drawn divider), the latter at a lower priority so that it takes the
+  cores the former leaves. CI (`.ci/run`) installs what it uses, runs it and prints
+  `signoff/pending`. The clean-clone run of this version (2026-12-21, commit feaf15d, both
+  configurations at the same priority) took @CIMIN@ minutes on 8 cores, against CI's limit of
+  120 (design review R15: under 90, aiming at 30). signoff starts a bench's runs in the order
+  of the rows that use them, the locked rows first, so the transistor loop at tt starts only
+  after the 60 mismatch samples, and the faults' reruns follow the whole spec check. In that
+  run the drawn divider's configuration took 40 minutes of the first hour's cores, which
+  delayed the loop; it now runs at the lower priority. This version's ilfd bench takes 6–10
+  minutes a corner (25–40 before: its trim starts at the corner's code, its probes run on
+  three processes, its edges are stepped on a grid), a mismatch sample's settling and measured
+  cycles go by corner (15–24 % fewer time points), and the transistor loop is solved with KLU
+  (a 30 ns slice 69 s against 89 s, the same figures).
 
 The divider is drawn: `make layout` writes `build/gds/ilfd.gds` (never committed) and
 `build/lvs/ilfd.sp`, its schematic without the estimated wire loads, for LVS; `make check`
