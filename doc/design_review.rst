@@ -174,8 +174,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        other runs beside it. The next version: the ilfd bench 6 to 10 minutes a corner
        (25 to 40 before), mismatch samples with 15 to 24 % fewer time points, the
        transistor loop on KLU, and the drawn divider's configuration beside the top's;
-       its clean-clone run took @CIMIN@ minutes, the drawn divider's runs taking cores in
-       the first hour. It now runs at a lower priority, the block benches' ngspice runs
+       its clean-clone run failed (the vco and ilfd benches out of their 30-minute time-outs
+       in the first wave; spec check 121 minutes), the drawn divider's runs taking cores in
+       the first hour. Both benches now have 60 minutes. It now runs at a lower priority, the block benches' ngspice runs
        below the loop's, and the tt loop runs 118 cycles: open until it is under 90.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep

@@ -84,7 +84,10 @@ Figures from `bash .ci/run (signoff run signoff/restrobe.toml, clean clone, 2026
 | lks_in_lock | `pump.lks_lock_frac` | ≤ 0.01 share | 0.0 | 0.0 | 0.0 | schematic | met |
 <!-- /results -->
 
-In that run (commit feaf15d) the verdict of `signoff/restrobe.toml` was @VERDICT@, and the
+In that run (commit feaf15d) `signoff/restrobe.toml` failed: the vco and ilfd benches ran
+out of their 30-minute time-outs at tt, slow and fast in the first wave, with the drawn
+divider's runs beside them (load about 23 on 8 cores), so their rows have no figure there; the table
+above stays that of the previous clean-clone run (commit 631b486). In this run the
 quadrature and duty rows (pending, schematic, attempt 2) read a worst of 10.56 / 10.83 / 11.11 deg and 3.46 / 3.88 / 3.41 % at tt / slow / fast, every one of the 60 samples with a figure. Changes after
 that run: the drawn divider's configuration runs at a lower priority beside the top's, the
 block benches' ngspice runs at a lower priority than the loop's, and the loop at tt runs 118
@@ -120,7 +123,8 @@ of 2026-12-21; `doc/datasheet.md` has the blocks' own figures.
   `signoff/ilfd.toml` (the drawn divider), the latter at a lower priority so that it takes the
   cores the former leaves. CI (`.ci/run`) installs what it uses, runs it and prints
   `signoff/pending`. The clean-clone run of this version (2026-12-21, commit feaf15d, both
-  configurations at the same priority) took @CIMIN@ minutes on 8 cores, against CI's limit of
+  configurations at the same priority) failed: its spec check took 121 minutes and its
+faults' reruns were still running at 136 minutes, against CI's limit of
   120 (design review R15: under 90, aiming at 30). signoff starts a bench's runs in the order
   of the rows that use them, the locked rows first, so the transistor loop at tt starts only
   after the 60 mismatch samples, and the faults' reruns follow the whole spec check. In that

@@ -688,3 +688,13 @@ Run: signoff sim signoff/ilfd.toml ilfd_drawn --corner tt and --corner slow on a
 with the layout key (extracted; at tt it stopped at 2.000 GHz unlocked, before the bench read
 the range beside the band; at slow it stops with no point of the band locked), then an edge
 search at code 45 from 2.05 GHz with the bench's functions (tt, scratch).
+
+## 2026-12-21 CI: the vco and ilfd benches out of their time-outs in the first wave
+Cause: the clean-clone run of commit feaf15d signed off both configurations side by side at the
+same priority. The drawn divider's three ilfd_drawn runs (three processes each) joined the
+top's first wave (three vco runs, three ilfd runs on three processes each), about 23 processes
+on 8 cores, and the vco and ilfd benches ran past 30 minutes at every corner; their rows had
+no figure and the check failed. The spec check took 121 minutes.
+Fix: the drawn divider's configuration runs at nice 10, the block benches' ngspice at nice 5
+under the loop's, and the vco and ilfd benches have 60 minutes. Not yet run as a whole CI.
+Run: bash .ci/run on a clean clone, 2026-12-21, commit feaf15d.
