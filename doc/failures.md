@@ -683,7 +683,10 @@ under 3 x the free run against 11.7 %, so the trim offset of 11 % leaves 2.000 G
 lock_margin_pct would read -7.3 % (low side). At slow it trims to code 72 (746.5 MHz) and locks
 at none of 1.80-2.10 GHz (the ring at 1.056-1.234 x f/3) but at 2.20 GHz: the range lies above
 the band.
-Fix: open.
+Fix: open. The I Q Q I cut that followed (ring nodes 110-113 fF) trims to code 55 / 85 / 34
+and reads lock_margin_pct -9.52 % at tt (2.100-2.225 GHz), no lock at 1.90-2.10 GHz at slow
+(no figure) and -3.80 % at fast (1.975-2.225 GHz) in the clean-clone CI run of commit feaf15d
+(extracted).
 Run: signoff sim signoff/ilfd.toml ilfd_drawn --corner tt and --corner slow on a scratch copy
 with the layout key (extracted; at tt it stopped at 2.000 GHz unlocked, before the bench read
 the range beside the band; at slow it stops with no point of the band locked), then an edge
