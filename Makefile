@@ -61,16 +61,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # configurations run side by side (each logs to build/signoff_NAME.log), then print in turn;
-# all but the top's at a lower priority: they take the cores the top's runs leave, chiefly
-# while its transistor loop runs at the end
+# all but the top's under the idle scheduling class (SCHED_IDLE, which its ngspice runs
+# inherit): they take only the cores the top's runs leave, chiefly while its transistor loop
+# runs at the end (at nice 10 the drawn divider's nine processes still slowed the top's)
 TOP_CONFIG := signoff/restrobe.toml
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build; rm -f build/signoff_*.rc; \
 	for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); prio=10; test "$$c" = "$(TOP_CONFIG)" && prio=0; \
-	  echo "== signoff run $$c (log build/signoff_$$n.log, nice $$prio)"; \
-	  ( nice -n $$prio $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; \
+	  n=$$(basename $$c .toml); prio="chrt --idle 0"; test "$$c" = "$(TOP_CONFIG)" && prio=""; \
+	  echo "== signoff run $$c (log build/signoff_$$n.log$${prio:+, idle class})"; \
+	  ( $$prio $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; \
 	    echo $$? > build/signoff_$$n.rc ) & \
 	done; wait; status=0; \
 	for c in $(CONFIGS); do \

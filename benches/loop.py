@@ -37,6 +37,7 @@ fast.
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -55,6 +56,9 @@ HOLD_PS = 100.0             # a cycle is held when |t_fb - t_ref| <= 100 ps (arc
 STEP_NS = 1.5               # the phase step: fb starts 1.5 ns late
 VCTRL_OFFSET = 0.020        # the filter starts 20 mV above its lock value
 T_REL = 60e-9               # div5 leaves reset once the VCO and ring have started
+T_STARTUP = 12e-9           # start-up run: div5's first edge comes within 5 ring cycles (7.5 ns)
+                            # of leaving reset (2.6 ns at tt in the clean-clone CI run of
+                            # 2026-12-21); the run is on the loop's serial path at tt
 N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "118"))   # full form: settling, then
                             # the 32 held cycles the row asks (R15); at I_cp 150 uA (R19) it
                             # settles by cycle 81 at tt: 37 held (the clean-clone CI run of
@@ -337,10 +341,17 @@ def oscillator_fit(net, vdd, band, ring):
     f, cv = [], []
     vpts = (0.8, 1.0)
     t_cv, t_stop = 40e-9, 60e-9
-    for v in vpts:
+
+    def one(v):
         tag = f"kvco_{int(round(v * 1000))}"
         _, (d,) = spice.run(tag, kvco_deck(net, vdd, band, ring, v, tag + ".txt", t_cv, t_stop),
                             outputs=[tag + ".txt"])
+        return d
+
+    # the two levels side by side, two processes: they lie on the loop's serial path at tt
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(one, vpts))
+    for d in runs:
         t, vd, vc, iam = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
         sel = t <= t_cv
         f.append(wave.frequency(t[sel], vd[sel], level=0.0, t_from=20e-9, min_edges=20))
@@ -366,7 +377,7 @@ def receiver_delay(vdd):
 
 def first_fb_edge(net, vdd, band, ring, v_init):
     """Start-up without the reference: the time of div5's first rising edge out of reset."""
-    _, (d,) = spice.run("startup", top_deck(net, vdd, band, ring, v_init, 0.0, T_REL + 30e-9, False),
+    _, (d,) = spice.run("startup", top_deck(net, vdd, band, ring, v_init, 0.0, T_REL + T_STARTUP, False),
                         outputs=["loop_wave.txt"])
     efb = wave.crossings(d[:, 0], d[:, 3], vdd / 2, "rise")
     efb = efb[efb > T_REL]
@@ -428,9 +439,13 @@ def main():
         t_ref0 = t_fb1 - STEP_NS * 1e-9 - d_rx
         print(f"first fb edge {t_fb1*1e9:.3f} ns; receiver delay {d_rx*1e12:.1f} ps; "
               f"reference source's first edge {t_ref0*1e9:.3f} ns", file=log, flush=True)
-        _, (d,) = spice.run("loop", top_deck(net, vdd, band, ring, v_init, t_ref0,
-                                             t_ref0 + N_CYCLES * T_REF, True),
-                            outputs=["loop_wave.txt"])
+        # the model's runs (pump curve, filter) need only step 1: beside the loop run
+        with ThreadPoolExecutor(max_workers=1) as side:
+            model_job = side.submit(model_step, vdd, fit)
+            _, (d,) = spice.run("loop", top_deck(net, vdd, band, ring, v_init, t_ref0,
+                                                 t_ref0 + N_CYCLES * T_REF, True),
+                                outputs=["loop_wave.txt"])
+            model_result = model_job.result()
         t, ref, fb, vd, vctrl, pwr = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9]
         er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)
         held = held_cycles(err)
@@ -458,6 +473,7 @@ def main():
         cpr = cycles_per_ref(t2, vd2, er2)
         sign = correction_sign(t2, vctrl2, er2[0], err2[0], kvco)
         p = None
+        model_result = None
         print(f"ten-cycle transistor run: fb - ref from {err2[0]*1e12:.1f} to {err2[-1]*1e12:.1f} ps",
               file=log, flush=True)
 
@@ -480,7 +496,7 @@ def main():
     spice.figure(prefix + "final_error_ps", err[-1] * 1e12, "{:.1f}")
     spice.figure(prefix + "kvco_mhz_v", kvco / 1e6, "{:.2f}")
     spice.figure(prefix + "control_port_pf", fit["c_port"] * 1e12, "{:.3f}")
-    err_model, curve, filt = model_step(vdd, fit)
+    err_model, curve, filt = model_result or model_step(vdd, fit)
     agree = agreement(err_model, err)
     print(f"model against the {'full run on transistors' if full else 'settling run'}: pump gain "
           f"{curve.gain() * 1e6:.0f} uA, zero at {curve.zero() * 1e12:+.1f} ps; filter R1 "

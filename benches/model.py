@@ -3,7 +3,8 @@
 # ==========================================================================================
 """model bench: the blocks measured at signoff's corner, then the phase-domain model.
 
-Block runs (two ngspice processes at once, one thread each; nothing cached, nothing typed in):
+Block runs (ngspice processes side by side, one thread each, the pump curve one a vcp level;
+nothing cached, nothing typed in):
  1. Oscillator (VCO, coil, bias, the divider as load; vctrl through 1 kOhm, its mean read
     back): four bands at mid window place 2.000 GHz among the codes; the bands about it at
     both window ends give the bands whose window covers 2.000 GHz (the lock points that the
@@ -338,25 +339,30 @@ def pump_curve(vdd, levels):
     """Charge of the second reference cycle against fb - ref at each vcp level, and the
     overlap of up and dn at zero phase (the pump's noise duty)."""
     high = 0.5 * T_REF - 100e-12
-    lines = ["* model bench: pump charge per cycle against phase", pump_top(vdd),
-             receiver("ref", vdd), receiver("fb", vdd),
-             "Xpfd vdd 0 ref fb up upb dn dnb lks pfd", "Clks lks 0 5f",
-             "Vim vcpo vcp 0", "Vcp vcp 0 0.9",
-             f"Vref ref_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
-             f"Vfb fb_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
-             ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale"]
-    outs = []
     t_stop = T_FIRST + 1.5 * T_REF + 0.5 * T_REF
-    for j, v in enumerate(levels):
+
+    def level(j):
+        """One process a vcp level (they lie on the bench's serial path): its phase points."""
+        lines = ["* model bench: pump charge per cycle against phase", pump_top(vdd),
+                 receiver("ref", vdd), receiver("fb", vdd),
+                 "Xpfd vdd 0 ref fb up upb dn dnb lks pfd", "Clks lks 0 5f",
+                 "Vim vcpo vcp 0", "Vcp vcp 0 0.9",
+                 f"Vref ref_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
+                 f"Vfb fb_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
+                 ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale"]
+        outs = []
         for k, dt in enumerate(PUMP_DT):
             out = f"pump_{j}_{k}.dat"
             outs.append(out)
-            lines += ["reset", f"alter vcp dc={v:.5f}",
+            lines += ["reset", f"alter vcp dc={levels[j]:.5f}",
                       f"alter @vfb[pulse] = [ 0 {vdd} {T_FIRST + dt:.5e} 100p 100p {high:.4e} {T_REF:.6e} ]",
                       f"tran {PUMP_STEP:g} {t_stop:.5e} 0 {PUMP_STEP:g}",
                       f"wrdata {out} i(vim) v(up) v(dn)", "destroy all"]
-    lines += [".endc", ".end"]
-    _, arrays = spice.run("pump_curve", "\n".join(lines) + "\n", outs)
+        lines += [".endc", ".end"]
+        return spice.run(f"pump_curve_{j}", "\n".join(lines) + "\n", outs)[1]
+
+    with ThreadPoolExecutor(max_workers=len(levels)) as pool:
+        arrays = [a for got in pool.map(level, range(len(levels))) for a in got]
     q = np.zeros((len(levels), PUMP_DT.size))
     overlap = None
     a, b = T_FIRST + 0.5 * T_REF, T_FIRST + 1.5 * T_REF    # the second cycle, quiet edges
@@ -628,9 +634,10 @@ def main():
     noisy = name == "tt"
     ring_code_load = 32
 
-    # three processes: the oscillator, pump, filter and (tt) VCO and pump noise here; the
-    # ring's free runs, low lock edge and (tt) ring noise beside them; the high lock edge
-    # beside both once the free runs give the ring's code
+    # three processes (five during the pump curve, one a vcp level): the oscillator, pump,
+    # filter and (tt) VCO and pump noise here; the ring's free runs, low lock edge and (tt)
+    # ring noise beside them; the high lock edge beside both once the free runs give the
+    # ring's code
     out_steps = EDGE_OUT_TT if noisy else EDGE_OUT
     free_runs = Future()
 
