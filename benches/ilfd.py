@@ -845,8 +845,10 @@ def injected(vdd, target, start):
     prober = Prober(code, vdd)
     for f in sorted(QUAD_POINTS, key=lambda f: abs(f - F_CENTRE)):
         prober.submit(f, full=True)
-    # the outward round from 1.90 and 2.10 GHz goes with them, nearest first
-    for n in range(EDGE_WIDTH):
+    # the outward round from 1.90 and 2.10 GHz goes with them, nearest first; not for the
+    # drawn divider, whose range lies inside the band (CI runs it on idle cores: no run ahead
+    # of the search that needs it)
+    for n in range(0 if SHOWN is not None else EDGE_WIDTH):
         for f0, direction in ((min(QUAD_POINTS), -1), (max(QUAD_POINTS), +1)):
             prober.submit(f0 + direction * EDGE_STEP * (n + 1))
 

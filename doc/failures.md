@@ -701,3 +701,23 @@ no figure and the check failed. The spec check took 121 minutes.
 Fix: the drawn divider's configuration runs at nice 10, the block benches' ngspice at nice 5
 under the loop's, and the vco and ilfd benches have 60 minutes. Not yet run as a whole CI.
 Run: bash .ci/run on a clean clone, 2026-12-21, commit feaf15d.
+
+## 2026-12-21 CI: the version with the drawn divider ran past CI's 120 minutes
+Cause: the project's CI on commit 010c847 was stopped at 7200 s inside `make check` (its log
+shows only the two configurations' start lines: `make check` prints a configuration's report
+when it ends). The version before, without the drawn divider's configuration, had passed in
+6546 s. Where this run's time went was not printed, so the cause is inferred, not measured:
+this version added the drawn divider's configuration beside the top's at nice 10, which still
+gives its nine processes a share of the cores while the top's fill them, and the top's tail is
+a serial chain (the loop at tt: the oscillator fit's two runs one after the other, the start-up
+run, the 118-cycle run, then the model's pump and filter runs; then the faults' reruns, of
+which the model bench's pump curve ran its three vcp levels in one process).
+Fix: the drawn divider's configuration runs in the idle scheduling class (`chrt --idle 0`),
+so it takes only the cores the top leaves; the loop bench's oscillator fit runs its two levels
+side by side, its model runs beside the transistor loop, and its start-up run stops 12 ns
+after div5 leaves reset (its first edge came 2.6 ns after); the model bench's pump curve runs
+one process a vcp level (model bench at slow alone: 7.7 minutes, every figure as before; loop
+bench at tt for 12 cycles: K_vco, v_lock, first fb edge, pump gain and zero as before); the
+drawn divider's bench no longer runs the outward edge probes ahead of its search. `.ci/run`
+now prints progress every ten minutes and the longest runs at its end.
+Run: the project's CI on commit 010c847 (time-out); signoff sim runs named above, 2026-12-21.
