@@ -215,7 +215,10 @@ def ring_runs(vdd):
     """Free run at RING_CODES (a code whose ring is still settling is left out of the law,
     at least three must settle) and the code nearest the trim's aim."""
     unsettled = set()
-    measured = [(c, ilfd.free_run(c, vdd, unsettled)) for c in RING_CODES]
+    # the codes side by side, one process each: the R1 fault reruns this bench at every corner
+    with ThreadPoolExecutor(max_workers=len(RING_CODES)) as pool:
+        freqs = list(pool.map(lambda c: ilfd.free_run(c, vdd, unsettled), RING_CODES))
+    measured = list(zip(RING_CODES, freqs))
     kept = [(c, f) for c, f in measured if c not in unsettled]
     if unsettled:
         print(f"ring free run: codes {sorted(unsettled)} still settling, left out", file=sys.stderr)

@@ -1,7 +1,7 @@
 """vco bench: the oscillator's 16 bands at both ends of the tuning window.
 
-One ngspice process runs the 32 cases (band code 0..15, vctrl = 0.45 V and vdd - 0.45 V)
-on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at tt's trimmed code,
+Two ngspice processes, one a window end, run the 32 cases (band code 0..15, vctrl = 0.45 V
+and vdd - 0.45 V) on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at tt's trimmed code,
 its iring from the same bias block) loading outp/outn as it does in the loop.  Codes are
 static levels through 1 kOhm; vctrl, a static level at each window end, comes through 1 kOhm
 from a source (the varactors draw no DC from it).
@@ -32,6 +32,7 @@ CSV (TITLE names the run that made it).
 import csv
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -178,9 +179,9 @@ def plot(csv_path, png_path, title=None):
 
 
 # ---------------------------------------------------------------- deck
-def deck(vdd, v_lo, v_hi):
+def deck(vdd, vc):
     ring = [(RING_CODE >> k) & 1 for k in range(7)]
-    lines = [f"* vco bench: 16 bands x vctrl {v_lo} / {v_hi} V, bias and divider as load",
+    lines = [f"* vco bench: 16 bands at vctrl {vc} V, bias and divider as load",
              spice.header(),
              "Vddv vddv 0 {vdd}       $ the VCO's own supply (power_mw)",
              "Vdda vdda 0 {vdd}       $ bias and divider",
@@ -204,16 +205,15 @@ def deck(vdd, v_lo, v_hi):
               ".control",
               "set num_threads=1",
               "set wr_singlescale"]
-    for vc in (v_lo, v_hi):
-        for code in range(N_BANDS):
-            # reset: every case starts from its own operating point; without it the next
-            # op starts from the last run's end and can leave the bias block off its point
-            lines += ["reset", f"alter vctl dc={vc:.4f}"]
-            lines += [f"alter vb{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(4)]
-            lines += [f"tran {T_STEP:g} {T_SETTLE + T_MEAS:g} {T_SETTLE:g} {T_STEP:g}",
-                      f"wrdata {case_name(code, vc)} v(outp) v(outn) i(vddv) v(vctrl) v(la) v(lb)"
-                      " v(ct) v(xvco.ga4) v(xvco.gb4) v(xvco.ga1) v(xvco.gb1)",
-                      "destroy all"]
+    for code in range(N_BANDS):
+        # reset: every case starts from its own operating point; without it the next
+        # op starts from the last run's end and can leave the bias block off its point
+        lines += ["reset", f"alter vctl dc={vc:.4f}"]
+        lines += [f"alter vb{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(4)]
+        lines += [f"tran {T_STEP:g} {T_SETTLE + T_MEAS:g} {T_SETTLE:g} {T_STEP:g}",
+                  f"wrdata {case_name(code, vc)} v(outp) v(outn) i(vddv) v(vctrl) v(la) v(lb)"
+                  " v(ct) v(xvco.ga4) v(xvco.gb4) v(xvco.ga1) v(xvco.gb1)",
+                  "destroy all"]
     lines += [
               ".endc",
               ".end"]
@@ -255,7 +255,11 @@ def main():
     t0 = time.time()
     name, vdd, temp = spice.corner()
     v_lo, v_hi = V_EDGE, round(vdd - V_EDGE, 4)
-    log, _ = spice.run("vco_bands", deck(vdd, v_lo, v_hi))
+    # the two window ends side by side, one process each (the cases are independent: each
+    # starts from its own operating point); the band-weight fault reruns this bench at
+    # every corner on two of CI's cores
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda vc: spice.run(f"vco_bands_{vc:.2f}", deck(vdd, vc)), (v_lo, v_hi)))
     d = spice.workdir()
     rows, swings, powers, stresses, dcs = [], [], [], [], []
     for vc in (v_lo, v_hi):

@@ -176,8 +176,17 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        transistor loop on KLU, and the drawn divider's configuration beside the top's;
        its clean-clone run failed (the vco and ilfd benches out of their 30-minute time-outs
        in the first wave; spec check 121 minutes), the drawn divider's runs taking cores in
-       the first hour. Both benches now have 60 minutes. It now runs at a lower priority, the block benches' ngspice runs
-       below the loop's, and the tt loop runs 118 cycles: open until it is under 90.
+       the first hour. Both benches now have 60 minutes. The project's CI on the version
+       after it (commit 010c847: the drawn divider's configuration at nice 10, the loop at
+       118 cycles) ran past 120 minutes. Then the drawn divider's configuration went into the
+       idle scheduling class, the loop's oscillator fit, model runs and start-up were taken
+       off its serial path, and the model's pump curve split by vcp level: the clean-clone
+       run of commit 16c31bd took 117 minutes (spec check 102, faults 15) with three
+       ngspice processes of a scratch study on three of the 8 cores for its first 33 minutes; the loop
+       at tt took 41.4 minutes from minute 60.7. The faults' reruns get two cores each, so
+       the vco bench (one process until then) and the model bench ran in two waves; the vco
+       bench now runs its window ends on two processes and the model bench its ring free runs
+       side by side. Open until CI is under 90.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).

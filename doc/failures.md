@@ -721,3 +721,39 @@ bench at tt for 12 cycles: K_vco, v_lock, first fb edge, pump gain and zero as b
 drawn divider's bench no longer runs the outward edge probes ahead of its search. `.ci/run`
 now prints progress every ten minutes and the longest runs at its end.
 Run: the project's CI on commit 010c847 (time-out); signoff sim runs named above, 2026-12-21.
+
+## 2026-12-21 CI: the faults' reruns ran the vco and model benches in two waves
+Cause: signoff reruns each planted fault's rows on the whole machine's cores divided among the
+faults (8 over three: two each). The band-weight fault reruns the vco bench at three corners,
+then on one process each (about 8 minutes a corner), so two corners ran, then the third; the R1
+fault's model reruns likewise. In the clean-clone run of commit 16c31bd the faults took 15.4
+minutes of its 117, after the spec check.
+Fix: the vco bench runs its two window ends on two processes (fast alone: 3.1 minutes, the same
+32 cases and figures as that run), and the model bench its four ring free runs side by side
+(slow alone: 3.1 minutes, every figure as in that run). Not yet run as a whole CI.
+Run: bash .ci/run on a clean clone, 2026-12-21, commit 16c31bd; signoff sim vco --corner fast and
+model --corner slow.
+
+## 2026-12-21 drawn divider at tt: ring-node capacitance alone does not narrow the lock range
+Cause (not yet separated): scratch runs of the ilfd bench at tt on the schematic with capacitance
+to ground added on each ring node trimmed and locked as follows: 40 fF code 39, 1.625-2.300 GHz;
+80 fF code 47, 1.575-2.275 GHz; 110 fF code 55 (739.1 MHz, the drawn divider's code), 1.9125-
+2.325 GHz (1.90 GHz beat at 1.115 x f/3 while 1.80 GHz locked). The extraction of the I Q Q I
+layout, at the same code and free run, locks 2.100-2.225 GHz only. Adding the extraction's
+capacitance on the injection gates and tails (gjp 22, gjn 32, tja 47, tjb 40 fF) to the
+schematic still locked 1.95-2.10 GHz. At code 55 the schematic with 110 fF swings 0.202 V
+differential at a 1.128 V common mode and 1.12 mA; the extracted divider (with its Q coupling
+MIMs scaled up, code 55-56) 0.155 V at 1.153-1.165 V and 1.02-1.05 mA. The drawing cuts the wide
+schematic devices into narrow fingers (pairs 5 / 2.5 / 1.25 um against up to 20 um, unit mirrors
+1 um), and the kit's models are binned by width: the drawn devices are the suspected cause; the
+run that would separate devices from wiring (the extraction with every wiring capacitor
+removed) did not finish. Q coupling MIMs at 1.5 and 2 times their area did not lock at 2.00 GHz
+after the trim (they also slow the ring). The free run steps 3.4-4.5 % at the code's carries
+(39 to 40, 47 to 48, 55 to 56, 59 to 60 on the schematic), as much as the drawn range's half-width.
+Fix: open (attempt 2 of the drawn divider): the schematic first given the drawn finger widths,
+as separate instances, and the extracted node loads, so that it predicts the drawing; then the
+ring's balance and injection set on those devices, the trim's carry steps made finer, and the
+trim offset set from the drawn ring's own lock centre (2.6 % under 3 x its free run, against
+11 %).
+Run: scratch signoff sim runs of the ilfd bench and of the drawn bench's code at tt, 2026-12-21
+(schematic with added capacitance; extraction of `make layout`), one ngspice process a case.
