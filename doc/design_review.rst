@@ -186,7 +186,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        at tt took 41.4 minutes from minute 60.7. The faults' reruns get two cores each, so
        the vco bench (one process until then) and the model bench ran in two waves; the vco
        bench now runs its window ends on two processes and the model bench its ring free runs
-       side by side. Open until CI is under 90.
+       side by side. The clean-clone run of that version (commit 2a7de05), alone on the
+       machine, took 50 minutes (spec check 43.6, faults 6.6), every figure as before; the
+       same 118-cycle loop run took 955 s there against 2484 s in the run before, so the
+       machine's speed varies up to 2.6 times. Open until CI holds under 90 minutes with the
+       extracted divider in the loop.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).

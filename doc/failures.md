@@ -730,9 +730,10 @@ fault's model reruns likewise. In the clean-clone run of commit 16c31bd the faul
 minutes of its 117, after the spec check.
 Fix: the vco bench runs its two window ends on two processes (fast alone: 3.1 minutes, the same
 32 cases and figures as that run), and the model bench its four ring free runs side by side
-(slow alone: 3.1 minutes, every figure as in that run). Not yet run as a whole CI.
-Run: bash .ci/run on a clean clone, 2026-12-21, commit 16c31bd; signoff sim vco --corner fast and
-model --corner slow.
+(slow alone: 3.1 minutes, every figure as in that run). The clean-clone run of commit 2a7de05
+took 50 minutes, its faults 6.6 of them.
+Run: bash .ci/run on a clean clone, 2026-12-21, commits 16c31bd and 2a7de05; signoff sim vco
+--corner fast and model --corner slow.
 
 ## 2026-12-21 drawn divider at tt: ring-node capacitance alone does not narrow the lock range
 Cause (not yet separated): scratch runs of the ilfd bench at tt on the schematic with capacitance
