@@ -63,7 +63,7 @@ test:
 # configurations run side by side (each logs to build/signoff_NAME.log), then print in turn;
 # all but the top's under the idle scheduling class (SCHED_IDLE, which its ngspice runs
 # inherit): they take only the cores the top's runs leave, chiefly while its transistor loop
-# runs at the end (at nice 10 the drawn divider's nine processes still slowed the top's)
+# runs at the end (at nice 10 its nine processes still took a share of the cores)
 TOP_CONFIG := signoff/restrobe.toml
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

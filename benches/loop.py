@@ -496,7 +496,9 @@ def main():
     spice.figure(prefix + "final_error_ps", err[-1] * 1e12, "{:.1f}")
     spice.figure(prefix + "kvco_mhz_v", kvco / 1e6, "{:.2f}")
     spice.figure(prefix + "control_port_pf", fit["c_port"] * 1e12, "{:.3f}")
-    err_model, curve, filt = model_result or model_step(vdd, fit)
+    if model_result is None:
+        model_result = model_step(vdd, fit)
+    err_model, curve, filt = model_result
     agree = agreement(err_model, err)
     print(f"model against the {'full run on transistors' if full else 'settling run'}: pump gain "
           f"{curve.gain() * 1e6:.0f} uA, zero at {curve.zero() * 1e12:+.1f} ps; filter R1 "

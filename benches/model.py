@@ -637,10 +637,9 @@ def main():
     noisy = name == "tt"
     ring_code_load = 32
 
-    # three processes (five during the pump curve, one a vcp level): the oscillator, pump,
-    # filter and (tt) VCO and pump noise here; the ring's free runs, low lock edge and (tt)
-    # ring noise beside them; the high lock edge beside both once the free runs give the
-    # ring's code
+    # up to five processes: the oscillator, pump (one a vcp level), filter and (tt) VCO and
+    # pump noise here; the ring's free runs (one a code), low lock edge and (tt) ring noise
+    # beside them; the high lock edge beside both once the free runs give the ring's code
     out_steps = EDGE_OUT_TT if noisy else EDGE_OUT
     free_runs = Future()
 
