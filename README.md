@@ -137,7 +137,7 @@ of 2026-12-21; `doc/datasheet.md` has the blocks' own figures.
   the drawn divider's three runs in the idle class, done before the top's faults. The
   faults' reruns get two cores each (signoff divides the 8 among the three), so the vco and
   model benches ran at two corners, then the third. After that run the vco bench runs its
-  two window ends on two processes (fast alone: 3.1 minutes, the same 32 cases and figures)
+  two window ends on two processes (fast: 3.1 minutes beside the end of a CI run, the same 32 cases and figures)
   and the model bench its four ring free runs side by side (slow alone: 3.1 minutes, every
   figure as in that run). The clean-clone run of commit 2a7de05, with nothing else on the
   machine, took 50 minutes in all (spec check 43.6, faults 6.6) and gave every figure of the

@@ -728,7 +728,7 @@ faults (8 over three: two each). The band-weight fault reruns the vco bench at t
 then on one process each (about 8 minutes a corner), so two corners ran, then the third; the R1
 fault's model reruns likewise. In the clean-clone run of commit 16c31bd the faults took 15.4
 minutes of its 117, after the spec check.
-Fix: the vco bench runs its two window ends on two processes (fast alone: 3.1 minutes, the same
+Fix: the vco bench runs its two window ends on two processes (fast, beside the end of a CI run: 3.1 minutes, the same
 32 cases and figures as that run), and the model bench its four ring free runs side by side
 (slow alone: 3.1 minutes, every figure as in that run). The clean-clone run of commit 2a7de05
 took 50 minutes, its faults 6.6 of them.
