@@ -7,6 +7,8 @@
 #   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv [CORNER=slow]   one bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make plots         tuning curves, lock transient and phase noise PNGs from the last tt runs
+#   make plants        the logic bench's plants (tests/cases/plant_*.toml) from the model
+#                      bench's block runs at tt, slow and fast (noise runs left out)
 #   make crossings     block benches at the corner crossings (outside CI): doc/crossings.md
 #   make crossings-drift  the divider trimmed at one end of temp and vdd, run at the other (R11)
 #   make ring-load     divider at slow, ring nodes loaded to 0.8 and 0.45 of its speed (R20)
@@ -18,7 +20,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv plots logic crossings crossings-drift ring-load
+.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv plots plants logic crossings crossings-drift ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -32,6 +34,23 @@ loop:
 
 logic:
 	$(SIGNOFF) sim signoff/restrobe.toml logic
+
+# the logic bench's plants, generated (never edited by hand): the model bench at each corner
+# writes plant.toml from its block runs; the corners side by side, PLANT_NGSPICE ngspice
+# processes each at most (4 cores: 3 corners x 2 processes on a machine otherwise idle)
+PLANT_CORNERS ?= tt,slow,fast
+PLANT_NGSPICE ?= 2
+PLANT_JOBS ?= 3
+PLANT_OUT = build/plants
+plants:
+	RESTROBE_MODEL_NOISE=0 RESTROBE_NGSPICE=$(PLANT_NGSPICE) $(SIGNOFF) sim signoff/restrobe.toml \
+	  model --corner $(PLANT_CORNERS) -j $(PLANT_JOBS) --out $(PLANT_OUT)
+	@status=0; for c in $$(echo $(PLANT_CORNERS) | tr , ' '); do \
+	  f=$$(find $(PLANT_OUT) -path "*/model/$$c/plant.toml" | head -1); \
+	  if [ -n "$$f" ] && [ -s "$$f" ]; then cp "$$f" tests/cases/plant_$$c.toml; \
+	    echo "tests/cases/plant_$$c.toml from $$f"; \
+	  else echo "plants: the model bench wrote no plant at $$c ($(PLANT_OUT))"; status=1; fi; \
+	done; exit $$status
 # outside CI (design review R20): trim and lock at slow with the capacitance per ring node that
 # slows the schematic's free-run to each share; logs in build/ring_load_*.txt
 RING_SPEEDS ?= 0.8 0.45

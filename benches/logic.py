@@ -17,7 +17,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["ring_meter.sv", "cal_seq.sv", "ctrl_regs.sv", "restrobe_ctrl.sv"]
+RTL = ["ring_meter.sv", "cal_seq.sv", "ctrl_regs.sv", "host_port.sv", "restrobe_ctrl.sv"]
 TOP = "restrobe_ctrl"
 TESTS = ROOT / "tests" / "logic"
 

@@ -1,38 +1,52 @@
+# ------------------------------------------------------------------------------
+# loop.py   closed loop: settling, count, sign, model comparison
+# ------------------------------------------------------------------------------
 """loop bench: the closed loop, from preset codes with a phase error.
 
 Runs, all at signoff's corner, in one folder:
  1. The oscillator at the preset band: the VCO with its coil, bias and the divider as load,
     tuned through the loop filter with C1's side held at two levels. It gives K_vco, the C1
     voltage v_lock at which the VCO runs at 15 x f_ref, and the capacitance that the VCO's
-    control port presents (the charge of a 20 mV step into it).
- 2. The settling run.
+    control port presents (the charge of a 20 mV step into it); then again at v_lock -+
+    30 mV from that first estimate, so that the filter's start is read between two points.
+ 2. The model's step (below) from the pump's charge curve and the filter's AC run: its
+    settling cycle (|fb - ref| <= 20 ps from then on) sets the run's length, the predicted
+    settling plus HELD_ROW held cycles plus a margin (design review R32).
+ 3. The settling run.
     Full form (tt): the whole top on transistors. A start-up run with the reference held low
     gives the time of div5's first rising edge after it leaves reset; then the closed loop:
-    the filter starts 20 mV above v_lock, the reference's first edge comes 1.5 ns before fb's
-    (a phase step), and the run goes on for N_CYCLES reference cycles.
+    the filter starts at step 1's v_lock (design review R32: close to lock), the reference's
+    first edge comes 0.3 ns before fb's (a phase step), and the run goes on for step 2's
+    length.
     Two-run form (slow, fast): the full run takes over 30 minutes a corner (R12; the tt run
     is the measure), so, as the specification allows, the settling run has a behavioural
     oscillator and dividers fitted to step 1 at that corner (f = 15 f_ref + K_vco (vctrl -
     v_lock), the measured control-port capacitance on vctrl, an exact /15) with the bias,
-    PFD, pump and filter on transistors; and a second run of ten reference cycles on
+    PFD, pump and filter on transistors; and a second run of eleven reference cycles on
     transistors alone, started in lock (C1 at v_lock) with fb 0.2 ns late, gives the count
     and the correction's sign.
-Prints held_cycles (final reference cycles with |fb - ref| <= 100 ps, from the settling
-run), cycles_per_ref (VCO cycles per reference cycle over the last ten, on transistors),
-correction_sign (+1 where the first cycle after the step moves vctrl the way that corrects
-the error, given the measured sign of K_vco), power_mw (tt: supply power over the last ten
-cycles, four phases into 100 fF), settling_on_transistors (1 full form, 0 two-run form).
+Prints held_cycles (design review R25: the reference cycles after the error has entered
++-20 ps and stayed there to the run's end), settle_cycle and settle_model_cycle (the run's
+and the model's first cycle of that hold), final_error_ps, vc1_minus_lock_mv (C1's mean over
+the last ten cycles less v_lock), cycles_per_ref (design review R26: VCO cycles between
+successive fb edges, through the transistor ring and div5, over the last ten fb cycles; the
+figure is the count furthest from 15), fb_ref_max_ps (the largest |fb - ref| over those ten
+cycles), correction_sign (+1 where the first cycle after the step moves vctrl the way that
+corrects the error, given the measured sign of K_vco), power_mw (tt: supply power over the
+last ten cycles, four phases into 100 fF), settling_on_transistors (1 full form, 0 two-run
+form).
 
-Comparison with the phase-domain model (agree_pct): the model takes K_vco and v_lock from
-step 1, the filter from an AC run of lpf with step 1's port capacitance on vctrl (fitted to
-R1 C1 C2 R3 C3, the port in C3), and the pump's charge per reference cycle against fb - ref
-over -1.5..+1.5 ns from a PFD-and-pump run with vcp held at v_lock (the model bench's pump
-deck); nothing is fitted to the loop run. It runs the same step (fb 1.5 ns late, the filter
-20 mV above v_lock) cycle by cycle, and agree_pct is the rms difference of the two phase-error
-traces (fb edge minus ref edge at each reference edge) over the first N_AGREE reference cycles
-(all of the run's if fewer), as a share of the 1.5 ns step, in %. It is compared with the
-settling run: the full run on transistors at tt, the two-run form's settling run at slow and
-fast.
+Comparison with the phase-domain model (agree_pct, design review R28): the model takes K_vco
+and v_lock from step 1, the filter from an AC run of lpf with step 1's port capacitance on
+vctrl (fitted to R1 C1 C2 R3 C3, the port in C3), and the pump's charge per reference cycle
+against fb - ref over -1.5..+1.5 ns from a PFD-and-pump run with vcp held at v_lock (the
+model bench's pump deck); nothing is fitted to the loop run but the two numbers below. The
+metric: the model's step response from the run's own first error, with its loop gain scaled
+by k and C1's start offset dv0, is fitted by least squares to the run's phase-error trace (fb edge minus ref edge at each
+reference edge) over the first N_AGREE cycles; agree_pct = 100 (max(k, 1/k) - 1), the loop
+gain by which the model misses the run (a model off by x 0.8 or x 1.25 reads 25 %). It is
+compared with the settling run: the full run on transistors at tt (agree_run = 1), the
+two-run form's behavioural settling run at slow and fast (agree_run = 0).
 """
 import os
 import sys
@@ -52,17 +66,19 @@ spice.NICE = 0              # the loop takes precedence over the block benches
 F_REF = 133.333e6           # reference (architecture, section 1)
 T_REF = 7.5e-9              # its period: 15 VCO cycles of 500 ps
 N_DIV = 15
-HOLD_PS = 100.0             # a cycle is held when |t_fb - t_ref| <= 100 ps (architecture, section 5)
-STEP_NS = 1.5               # the phase step: fb starts 1.5 ns late
-VCTRL_OFFSET = 0.020        # the filter starts 20 mV above its lock value
+HOLD_PS = 20.0              # settled: |t_fb - t_ref| <= 20 ps from then on (design review R25)
+HELD_ROW = 32               # held cycles the lock rows ask
+STEP_NS = 0.3               # the phase step: fb starts 0.3 ns late (design review R32)
+VCTRL_OFFSET = 0.0          # the filter starts at the oscillator fit's v_lock (R32)
 T_REL = 60e-9               # div5 leaves reset once the VCO and ring have started
 T_STARTUP = 12e-9           # start-up run: div5's first edge comes within 5 ring cycles (7.5 ns)
                             # of leaving reset (2.6 ns at tt in the clean-clone CI run of
                             # 2026-12-21); the run is on the loop's serial path at tt
-N_CYCLES = int(os.environ.get("RESTROBE_LOOP_CYCLES", "118"))   # full form: settling, then
-                            # the 32 held cycles the row asks (R15); at I_cp 150 uA (R19) it
-                            # settles by cycle 81 at tt: 37 held (the clean-clone CI run of
-                            # 2026-12-21 held from cycle 82 to its 125th, -64 ps at cycle 118)
+N_CYCLES = os.environ.get("RESTROBE_LOOP_CYCLES")   # full form's length; unset: the
+                            # model's settling plus the held cycles and a margin
+N_MARGIN = 1.0              # of the model's predicted settling, at least N_MARGIN_MIN cycles:
+N_MARGIN_MIN = 60           # the fit leaves C1 a few mV off, whose tail the model does not see
+N_MAX = 200                 # the full form's length is capped (CI's serial path, R32)
 N_SETTLE = 240              # two-run form's behavioural settling run (slow and fast settle later)
 STEP_LOCKED_NS = 0.2        # the ten-cycle transistor run starts in lock with fb 0.2 ns late
 N_LOCKED = 11               # reference cycles of that run: ten whole cycles between edges
@@ -217,11 +233,11 @@ Clqb out_qb 0 100f
 .tran 2p {t_stop:.6e} 0 10p
 .control
 set num_threads=1
-save v(refc) v(fb) v(xtop.outp) v(xtop.outn) v(xtop.vctrl) i(vdd)
+save v(refc) v(fb) v(xtop.outp) v(xtop.outn) v(xtop.vctrl) i(vdd) v(xtop.xlpf.nc1)
 run
 let vd = v(xtop.outp) - v(xtop.outn)
 let pwr = -i(vdd) * {vdd}
-wrdata {out} v(refc) v(fb) vd v(xtop.vctrl) pwr
+wrdata {out} v(refc) v(fb) vd v(xtop.vctrl) pwr v(xtop.xlpf.nc1)
 .endc
 .end
 """
@@ -245,7 +261,8 @@ def edge_errors(t, ref, fb, vdd, t_from):
 
 
 def held_cycles(err, hold=HOLD_PS * 1e-12):
-    """Reference cycles at the end of the run whose |fb - ref| <= hold, counted back from the last."""
+    """Reference cycles at the end of the run whose |fb - ref| <= hold, counted back from the
+    last: the cycles after the error entered +-hold and stayed (design review R25)."""
     n = 0
     for e in err[::-1]:
         if abs(e) > hold:
@@ -254,16 +271,30 @@ def held_cycles(err, hold=HOLD_PS * 1e-12):
     return n
 
 
-def cycles_per_ref(t, vd, ref_edges, n_last=10):
-    """VCO rising zero crossings between the n_last-th last reference edge and the last, per cycle."""
-    if ref_edges.size < n_last + 1:
-        raise wave.MeasureError(f"only {ref_edges.size} reference edges; {n_last + 1} needed")
-    t0, t1 = ref_edges[-n_last - 1], ref_edges[-1]
+def cycles_per_fb(t, vd, fb_edges, n_last=10):
+    """VCO rising zero crossings between successive fb rising edges over the last n_last fb
+    cycles (design review R26: through the ring and div5, whose edges they are). Returns the
+    counts, one an fb cycle."""
+    if fb_edges.size < n_last + 1:
+        raise wave.MeasureError(f"only {fb_edges.size} fb edges; {n_last + 1} needed")
     ev = wave.crossings(t, vd, 0.0, "rise")
-    n = np.count_nonzero((ev >= t0) & (ev < t1))
-    if n == 0:
-        raise wave.MeasureError("no VCO cycles in the last reference cycles")
-    return n / n_last
+    e = fb_edges[-n_last - 1:]
+    if ev.size == 0 or ev[0] > e[0] or ev[-1] < e[-1]:
+        raise wave.MeasureError("the VCO's crossings do not span the fb cycles counted")
+    counts = [int(np.count_nonzero((ev >= a) & (ev < b))) for a, b in zip(e[:-1], e[1:])]
+    if min(counts) == 0:
+        raise wave.MeasureError("an fb cycle without a VCO cycle")
+    return counts
+
+
+def count_figure(counts, n=N_DIV):
+    """The count furthest from n (the higher on a tie): a single miscount shows."""
+    return max(counts, key=lambda c: (abs(c - n), c))
+
+
+def fb_edges(t, fb, vdd, t_from):
+    e = wave.crossings(t, fb, vdd / 2, "rise")
+    return e[e >= t_from]
 
 
 def correction_sign(t, vctrl, t_step, e0, kvco, window=T_REF):
@@ -328,42 +359,56 @@ Cw_fb fb 0 5f
 .tran 5p {t_stop:.6e} 0 25p
 .control
 set num_threads=1
-save v(refc) v(fb) v(vctrl)
+save v(refc) v(fb) v(vctrl) v(xlpf.nc1)
 run
-wrdata loop_wave.txt v(refc) v(fb) v(vctrl)
+wrdata loop_wave.txt v(refc) v(fb) v(vctrl) v(xlpf.nc1)
 .endc
 .end
 """
 
 
+V_FIT = (0.8, 1.0)          # the oscillator fit's first C1 levels
+V_FIT_HALF = 0.03           # then a pair this far either side of the first estimate
+
+
 def oscillator_fit(net, vdd, band, ring):
-    """Step 1: f at two C1 voltages through the filter, and the control port's capacitance."""
-    f, cv = [], []
-    vpts = (0.8, 1.0)
+    """Step 1: f at two C1 voltages through the filter, and the control port's capacitance;
+    then again at v_lock -+ V_FIT_HALF from that first estimate, so that v_lock is read
+    between two close points, not extrapolated (the filter starts there, R32)."""
     t_cv, t_stop = 40e-9, 60e-9
 
     def one(v):
-        tag = f"kvco_{int(round(v * 1000))}"
+        tag = f"kvco_{int(round(v * 10000))}"
         _, (d,) = spice.run(tag, kvco_deck(net, vdd, band, ring, v, tag + ".txt", t_cv, t_stop),
                             outputs=[tag + ".txt"])
         return d
 
-    # the two levels side by side, two processes: they lie on the loop's serial path at tt
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(one, vpts))
-    for d in runs:
-        t, vd, vc, iam = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
-        sel = t <= t_cv
-        f.append(wave.frequency(t[sel], vd[sel], level=0.0, t_from=20e-9, min_edges=20))
-        dv = (time_average(t, vc, t_stop - 5e-9, t_stop) - time_average(t, vc, t_cv - 5e-9, t_cv))
-        q = np.trapezoid(iam[t >= t_cv], t[t >= t_cv])
-        if dv <= 0.5 * V_STEP_CV:
-            raise spice.SimError(f"vctrl moved {dv * 1e3:.1f} mV for a {V_STEP_CV * 1e3:.0f} mV step")
-        cv.append(q / dv)
-    kvco = (f[1] - f[0]) / (vpts[1] - vpts[0])
-    v_lock = vpts[0] + (N_DIV * F_REF - f[0]) / kvco
-    return {"kvco": kvco, "v_lock": v_lock, "f_lock": N_DIV * F_REF, "f": f, "vpts": vpts,
-            "c_port": float(np.mean(cv))}
+    def pair(vpts):
+        f, cv = [], []
+        # the two levels side by side, two processes: they lie on the loop's serial path at tt
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = list(pool.map(one, vpts))
+        for d in runs:
+            t, vd, vc, iam = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+            sel = t <= t_cv
+            f.append(wave.frequency(t[sel], vd[sel], level=0.0, t_from=20e-9, min_edges=20))
+            dv = (time_average(t, vc, t_stop - 5e-9, t_stop) - time_average(t, vc, t_cv - 5e-9, t_cv))
+            q = np.trapezoid(iam[t >= t_cv], t[t >= t_cv])
+            if dv <= 0.5 * V_STEP_CV:
+                raise spice.SimError(f"vctrl moved {dv * 1e3:.1f} mV for a {V_STEP_CV * 1e3:.0f} mV step")
+            cv.append(q / dv)
+        kvco = (f[1] - f[0]) / (vpts[1] - vpts[0])
+        if not kvco > 0:
+            raise spice.SimError(f"the oscillator does not speed up with vctrl: {f} at {vpts} V")
+        v_lock = vpts[0] + (N_DIV * F_REF - f[0]) / kvco
+        return {"kvco": kvco, "v_lock": v_lock, "f_lock": N_DIV * F_REF, "f": f,
+                "vpts": tuple(vpts), "c_port": float(np.mean(cv))}
+
+    first = pair(V_FIT)
+    v0 = min(max(first["v_lock"], 0.45 + V_FIT_HALF), vdd - 0.45 - V_FIT_HALF)
+    fit = pair((round(v0 - V_FIT_HALF, 4), round(v0 + V_FIT_HALF, 4)))
+    fit["first"] = first
+    return fit
 
 
 def receiver_delay(vdd):
@@ -392,8 +437,9 @@ N_AGREE = 60                # reference cycles compared: the settling (R15: ~60 
 
 
 def model_step(vdd, fit):
-    """The model's phase-error trace for the bench's step, from runs made here: the pump's
-    charge curve at v_lock and the filter's AC run with the measured port capacitance."""
+    """The model for the bench's step, from runs made here: the pump's charge curve at v_lock
+    and the filter's AC run with the measured port capacitance. Returns model_of(k, dv0, n)
+    (the trace with the loop gain x k and C1 dv0 above lock), the pump curve and the filter."""
     from benches import model as model_bench
     from model import loop as model_loop
     from model import params as model_params
@@ -401,15 +447,31 @@ def model_step(vdd, fit):
     curve = model_params.PumpCurve(model_bench.PUMP_DT, [fit["v_lock"]], q)
     zs, _ = model_bench.filter_ac(vdd, fit["v_lock"], [fit["c_port"]], False)
     filt = model_loop.fit_filter(model_bench.F_GRID, *zs[0])
-    err = model_loop.step_response(filt, curve.charge, fit["kvco"], STEP_NS * 1e-9,
-                                   VCTRL_OFFSET, N_AGREE)
-    return err, curve, filt
+
+    def model_of(k, dv0, n=N_AGREE, e0=STEP_NS * 1e-9):
+        return model_loop.step_response(filt, lambda e: k * curve.charge(e), fit["kvco"],
+                                        e0, dv0, n)
+    return model_of, curve, filt
 
 
-def agreement(err_model, err_run):
+def predicted_length(model_of):
+    """(the model's settling cycle, the full form's run length): settling plus the held
+    cycles plus a margin, at most N_MAX."""
+    from model import loop as model_loop
+    err = model_of(1.0, VCTRL_OFFSET, N_MAX)
+    settle = model_loop.settle_cycle(err, HOLD_PS * 1e-12)
+    if settle >= N_MAX - HELD_ROW:
+        raise spice.SimError(f"the model settles only at cycle {settle}: no run of {N_MAX} cycles "
+                             f"holds {HELD_ROW} after it")
+    length = settle + HELD_ROW + max(N_MARGIN_MIN, int(np.ceil(N_MARGIN * settle)))
+    return settle, min(length, N_MAX)
+
+
+def agreement(model_of, err_run):
     from model import loop as model_loop
     n = min(N_AGREE, err_run.size)
-    return model_loop.agreement_pct(err_model[:n], err_run[:n], STEP_NS * 1e-9, n)
+    e0 = float(err_run[0])          # the step the run made: the model starts from the same
+    return model_loop.agreement_pct(lambda k, dv0: model_of(k, dv0, n, e0), err_run[:n], e0, n)
 
 
 def main():
@@ -425,6 +487,10 @@ def main():
 
     fit = oscillator_fit(net, vdd, band, ring)
     kvco, v_lock = fit["kvco"], fit["v_lock"]
+    first = fit["first"]
+    print(f"band {band} ring {ring}: first f({first['vpts'][0]}) = {first['f'][0]/1e9:.5f} GHz, "
+          f"f({first['vpts'][1]}) = {first['f'][1]/1e9:.5f} GHz, v_lock {first['v_lock']:.4f} V; then",
+          file=log, flush=True)
     print(f"band {band} ring {ring}: f({fit['vpts'][0]}) = {fit['f'][0]/1e9:.5f} GHz, "
           f"f({fit['vpts'][1]}) = {fit['f'][1]/1e9:.5f} GHz, K_vco = {kvco/1e6:.2f} MHz/V, "
           f"v_lock = {v_lock:.4f} V, control port {fit['c_port']*1e12:.2f} pF", file=log, flush=True)
@@ -433,23 +499,31 @@ def main():
     v_init = v_lock + VCTRL_OFFSET
     d_rx = receiver_delay(vdd)
 
+    # the model's runs (pump curve, filter) need only step 1: beside the start-up run
+    with ThreadPoolExecutor(max_workers=1) as side:
+        model_job = side.submit(model_step, vdd, fit)
+        if full:
+            t_fb1 = first_fb_edge(net, vdd, band, ring, v_init)
+        model_of, curve, filt = model_job.result()
+    settle_model, length = predicted_length(model_of)
+    if full and N_CYCLES:
+        length = int(N_CYCLES)
+    print(f"model: settles to +-{HOLD_PS:.0f} ps at cycle {settle_model}; run length "
+          f"{length if full else N_SETTLE} cycles", file=log, flush=True)
+
     if full:
         # the whole top on transistors: settling, count, sign and power from one run
-        t_fb1 = first_fb_edge(net, vdd, band, ring, v_init)
         t_ref0 = t_fb1 - STEP_NS * 1e-9 - d_rx
         print(f"first fb edge {t_fb1*1e9:.3f} ns; receiver delay {d_rx*1e12:.1f} ps; "
               f"reference source's first edge {t_ref0*1e9:.3f} ns", file=log, flush=True)
-        # the model's runs (pump curve, filter) need only step 1: beside the loop run
-        with ThreadPoolExecutor(max_workers=1) as side:
-            model_job = side.submit(model_step, vdd, fit)
-            _, (d,) = spice.run("loop", top_deck(net, vdd, band, ring, v_init, t_ref0,
-                                                 t_ref0 + N_CYCLES * T_REF, True),
-                                outputs=["loop_wave.txt"])
-            model_result = model_job.result()
-        t, ref, fb, vd, vctrl, pwr = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9]
+        _, (d,) = spice.run("loop", top_deck(net, vdd, band, ring, v_init, t_ref0,
+                                             t_ref0 + length * T_REF, True),
+                            outputs=["loop_wave.txt"])
+        t, ref, fb, vd, vctrl, pwr, vc1 = (d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9],
+                                           d[:, 11])
         er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)
-        held = held_cycles(err)
-        cpr = cycles_per_ref(t, vd, er)
+        counts = cycles_per_fb(t, vd, fb_edges(t, fb, vdd, t_ref0))
+        err_count = err[-10:]
         sign = correction_sign(t, vctrl, er[0], err[0], kvco)
         p = time_average(t, pwr, er[-11], er[-1])
     else:
@@ -459,21 +533,22 @@ def main():
         _, (d,) = spice.run("settle", settle_deck(net, vdd, fit, v_init, t_ref0, t_fb1,
                                                   t_ref0 + N_SETTLE * T_REF),
                             outputs=["loop_wave.txt"])
-        t, ref, fb, vctrl = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+        t, ref, fb, vctrl, vc1 = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
         er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)
-        held = held_cycles(err)
-        # ten reference cycles on transistors, started in lock with fb 0.2 ns late
+        # eleven reference cycles on transistors, started in lock with fb 0.2 ns late: the
+        # count through the ring and div5 over ten fb cycles
         t_fb1 = first_fb_edge(net, vdd, band, ring, v_lock)
         t_ref1 = t_fb1 - STEP_LOCKED_NS * 1e-9 - d_rx
         _, (d2,) = spice.run("locked", top_deck(net, vdd, band, ring, v_lock, t_ref1,
-                                                t_ref1 + N_LOCKED * T_REF, True, "locked_wave.txt"),
+                                                t_ref1 + N_LOCKED * T_REF + 1.0e-9, True,
+                                                "locked_wave.txt"),
                              outputs=["locked_wave.txt"])
         t2, ref2, fb2, vd2, vctrl2 = d2[:, 0], d2[:, 1], d2[:, 3], d2[:, 5], d2[:, 7]
         er2, err2 = edge_errors(t2, ref2, fb2, vdd, t_ref1 - 0.1e-9)
-        cpr = cycles_per_ref(t2, vd2, er2)
+        counts = cycles_per_fb(t2, vd2, fb_edges(t2, fb2, vdd, t_ref1))
+        err_count = err2[-10:]
         sign = correction_sign(t2, vctrl2, er2[0], err2[0], kvco)
         p = None
-        model_result = None
         print(f"ten-cycle transistor run: fb - ref from {err2[0]*1e12:.1f} to {err2[-1]*1e12:.1f} ps",
               file=log, flush=True)
 
@@ -483,32 +558,50 @@ def main():
     np.savetxt(spice.workdir() / "vctrl_settling.csv", np.column_stack([tg, vg]),
                delimiter=",", header="t_s,vctrl_mean_2ns_v", comments="")
     v_end = time_average(t, vctrl, er[-11], er[-1])
+    vc1_end = time_average(t, vc1, er[-11], er[-1])
+    held = held_cycles(err)
+    settle_run = err.size - held
     print(f"{'full' if full else 'two-run'} form: initial error {err[0]*1e12:.1f} ps, "
-          f"final {err[-1]*1e12:.1f} ps, vctrl over the last ten cycles {v_end:.4f} V "
-          f"(C1 started at {v_init:.4f} V); run {time.time()-t_start:.0f} s", file=log, flush=True)
+          f"last {err[-1]*1e12:.1f} ps; settled (|fb - ref| <= {HOLD_PS:.0f} ps from then on) at "
+          f"cycle {settle_run} of {err.size}, the model's prediction {settle_model}; {held} held; "
+          f"over the last ten cycles vctrl {v_end:.4f} V, C1 {vc1_end:.4f} V, C1 - v_lock "
+          f"{(vc1_end - v_lock) * 1e3:+.2f} mV (C1 started at {v_init:.4f} V); VCO cycles per fb "
+          f"cycle {counts}, largest |fb - ref| {np.max(np.abs(err_count)) * 1e12:.1f} ps; "
+          f"run {time.time()-t_start:.0f} s", file=log, flush=True)
     spice.figure(prefix + "held_cycles", held, "{:d}")
-    spice.figure(prefix + "cycles_per_ref", cpr, "{:.3f}")
+    spice.figure(prefix + "settle_cycle", settle_run, "{:d}")
+    spice.figure(prefix + "settle_model_cycle", settle_model, "{:d}")
+    spice.figure(prefix + "run_cycles", err.size, "{:d}")
+    spice.figure(prefix + "cycles_per_ref", count_figure(counts), "{:d}")
+    spice.figure(prefix + "fb_ref_max_ps", np.max(np.abs(err_count)) * 1e12, "{:.1f}")
     spice.figure(prefix + "correction_sign", sign, "{:d}")
     if p is not None:
         spice.figure(prefix + "power_mw", p * 1e3, "{:.3f}")
     spice.figure(prefix + "settling_on_transistors", 1 if full else 0, "{:d}")
     spice.figure(prefix + "initial_error_ps", err[0] * 1e12, "{:.1f}")
     spice.figure(prefix + "final_error_ps", err[-1] * 1e12, "{:.1f}")
+    spice.figure(prefix + "vctrl_minus_lock_mv", (v_end - v_lock) * 1e3, "{:.2f}")
+    spice.figure(prefix + "vc1_minus_lock_mv", (vc1_end - v_lock) * 1e3, "{:.2f}")
     spice.figure(prefix + "kvco_mhz_v", kvco / 1e6, "{:.2f}")
     spice.figure(prefix + "control_port_pf", fit["c_port"] * 1e12, "{:.3f}")
-    if model_result is None:
-        model_result = model_step(vdd, fit)
-    err_model, curve, filt = model_result
-    agree = agreement(err_model, err)
-    print(f"model against the {'full run on transistors' if full else 'settling run'}: pump gain "
+    agree, k, dv0, res = agreement(model_of, err)
+    n = min(N_AGREE, err.size)
+    run_name = "the full run on transistors" if full else "the two-run form's behavioural settling run"
+    print(f"model against {run_name}: pump gain "
           f"{curve.gain() * 1e6:.0f} uA, zero at {curve.zero() * 1e12:+.1f} ps; filter R1 "
           f"{filt['r1'] / 1e3:.2f} kOhm, C1 {filt['c1'] * 1e12:.1f} pF, C2 {filt['c2'] * 1e12:.3f} pF, "
           f"R3 {filt['r3'] / 1e3:.2f} kOhm, C3 with the port {filt['c3'] * 1e12:.3f} pF; "
-          f"agree {agree:.1f} % over {min(N_AGREE, err.size)} cycles", file=log, flush=True)
+          f"best fit over {n} cycles: loop gain x {k:.3f}, C1 start {dv0 * 1e3:+.2f} mV, residual "
+          f"{res:.1f} % of the run's rms; agree {agree:.1f} %", file=log, flush=True)
     np.savetxt(spice.workdir() / "model_compare.csv",
-               np.column_stack([np.arange(min(N_AGREE, err.size)), err[:N_AGREE], err_model[:min(N_AGREE, err.size)]]),
-               delimiter=",", header="cycle,run_fb_minus_ref_s,model_fb_minus_ref_s", comments="")
+               np.column_stack([np.arange(n), err[:n], model_of(1.0, VCTRL_OFFSET, n, err[0]),
+                                model_of(k, dv0, n, err[0])]),
+               delimiter=",", header="cycle,run_fb_minus_ref_s,model_fb_minus_ref_s,model_fit_s",
+               comments="")
     spice.figure(prefix + "agree_pct", agree, "{:.1f}")
+    spice.figure(prefix + "agree_gain", k, "{:.3f}")
+    spice.figure(prefix + "agree_residual_pct", res, "{:.1f}")
+    spice.figure(prefix + "agree_run", 1 if full else 0, "{:d}")
     spice.figure(prefix + "run_minutes", (time.time() - t_start) / 60, "{:.1f}")
 
 

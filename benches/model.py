@@ -30,11 +30,17 @@ slope of the measured charge curve within 100 ps of its zero, at its vcp) and Z 
 run; bw_mhz is the lock point whose bandwidth lies nearest or furthest outside 1.5..4 MHz,
 peaking_db the highest. jitter_ps: an estimate from the device noise above (reference ideal),
 integrated 10 kHz..50 MHz at the output; jitter_xo_ps adds the crystal oscillator of
-model/noise.py (XO_PROFILE). lock_us: model/calibration.py's lock_time_us over starting phases.
+model/noise.py (XO_PROFILE). lock_us (design review R27): model/calibration.py's worst_lock, the
+worst settled lock (|theta| <= 20 ps from then on) over ten band targets across one band step,
+four starting phases and loop gain x 0.7, 1 and 1.3 on this corner's plant with the pump's
+measured charge curve; schedule (reset to the last release) and tail (release to settled) by
+gain. bw_icp_*: bandwidth and peaking at I_cp x (1 -+ 3 sigma), sigma 3.3 % (R36). Writes
+plant.toml: the logic bench's plant at this corner (make plants).
 stderr: K_vco, v_lock, port capacitance, pump gain, bandwidth and peaking at each lock point.
 Writes model_report.txt and (tt) phase_noise.csv: one-sided S_phi at the output (rad^2/Hz)
 by source; 'python3 benches/model.py --plot CSV PNG TITLE' draws it (TITLE names the run).
 """
+import os
 import sys
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -84,7 +90,6 @@ KICK_WIDTH = 10e-12
 # kick runs' steps: the sensitivity's rms at tt moved 1.1 % (VCO, 5 ps against 2.5 ps) and
 # 0.7 % (ring, 10 ps against 5 ps)
 ISF_STEP_VCO, ISF_STEP_RING = 5e-12, 10e-12
-START_PHASES = (0.0, 90.0, 180.0, 270.0)
 NOISY_OFF = "noisy=0"
 
 
@@ -215,9 +220,17 @@ def ring_runs(vdd):
     """Free run at RING_CODES (a code whose ring is still settling is left out of the law,
     at least three must settle) and the code nearest the trim's aim."""
     unsettled = set()
+
+    def one(code):
+        w = ilfd.simulate(code, vdd)
+        f = ilfd.window_frequency(w["t"], w["i"] - w["ib"], ilfd.T_SETTLE_FREE, unsettled, code)
+        return f, fb_delay(w["t"], w["i"] - w["ib"], w["fb"], vdd, ilfd.T_SETTLE_FREE)
+
     # the codes side by side, one process each: the R1 fault reruns this bench at every corner
     with ThreadPoolExecutor(max_workers=len(RING_CODES)) as pool:
-        freqs = list(pool.map(lambda c: ilfd.free_run(c, vdd, unsettled), RING_CODES))
+        got = list(pool.map(one, RING_CODES))
+    freqs = [f for f, _ in got]
+    delays = dict(zip(RING_CODES, (d for _, d in got)))
     measured = list(zip(RING_CODES, freqs))
     kept = [(c, f) for c, f in measured if c not in unsettled]
     if unsettled:
@@ -226,7 +239,33 @@ def ring_runs(vdd):
         raise wave.MeasureError(f"only {len(kept)} ring codes settled: {measured}")
     codes, freqs = [c for c, _ in kept], [f for _, f in kept]
     code = params.ring_code_for(codes, freqs, RING_TARGET)
-    return {"codes": codes, "free_run_hz": freqs, "code": code, "locked": {}}
+    # fb's delay at the measured code nearest the trimmed one
+    near = min(delays, key=lambda c: abs(c - code))
+    return {"codes": codes, "free_run_hz": freqs, "code": code, "locked": {},
+            "fb_delay_s": delays[near], "fb_delay_code": near}
+
+
+def fb_delay(t, ring, fb, vdd, t_from):
+    """Ring edge to fb edge (the clock buffer and div5): the median, over fb's rising edges
+    after t_from, of the time since the ring's last rising crossing (i - ib through 0)."""
+    er = wave.crossings(t, ring, 0.0, "rise")
+    ef = wave.crossings(t, fb, vdd / 2, "rise")
+    ef = ef[ef >= t_from]
+    if ef.size < 2 or er.size < 2:
+        raise wave.MeasureError(f"fb delay: {ef.size} fb and {er.size} ring edges after the start")
+    d = []
+    for e in ef:
+        before = er[er < e]
+        if before.size == 0:
+            continue
+        d.append(e - before[-1])
+    if len(d) < 2:
+        raise wave.MeasureError("fb delay: no fb edge after a ring edge")
+    period = float(np.median(np.diff(er)))
+    out = float(np.median(d))
+    if not 0 < out < period:
+        raise wave.MeasureError(f"fb delay {out * 1e12:.0f} ps is not within a ring cycle")
+    return out
 
 
 def counts_locked(point):
@@ -558,14 +597,14 @@ def ring_noise(vdd, code):
 
 RING_FLOOR_UNITS = 16          # each ring cell's tail units at code 0 (circuits/ilfd.sp)
 LKS_WINDOW = 0.5e-9           # lks rises beyond ~0.5 ns of phase error (pump bench, S2 rows)
-FB_DELAY = 0.51e-9            # ring edge to fb edge: qbuf and div5 at tt (bufdiv bench)
 
 
-def plant_inputs(ring, ends, points, pump, r1, c1, c2):
+def plant_inputs(ring, ends, points, pump, r1, c1, c2, pump_dt=None, pump_q=None):
     return {"ring_codes": ring["codes"], "ring_free_run_hz": ring["free_run_hz"],
             "ring_code": ring["code"], "ring_lock_probes_hz": ring["locked"],
             "band_ends_hz": ends, "lock_points": points, "pump_gain_a": pump,
-            "r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+            "pump_dt_s": list(PUMP_DT if pump_dt is None else pump_dt), "pump_q_c": list(pump_q),
+            "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "fb_delay_s": ring["fb_delay_s"]}
 
 
 def plant_from_runs(inputs, vdd):
@@ -574,8 +613,9 @@ def plant_from_runs(inputs, vdd):
     Ring: f = f_at ((units + code) / (units + code_at))^k, k by least squares on the free-run
     codes; lock range from the probes locked without a gap about 2.000 GHz. Bands: f at mid-window
     f_top / sqrt(1 + step band), from the band ends; K_vco per band from its window, linear
-    in band. Pump: its gain near lock as the current. C2: the filter's own plus the
-    varactors' port at the lock points."""
+    in band. Pump: the measured charge a cycle against phase at the lock points' median vcp,
+    its slope near zero as the small-signal current. C2: the filter's own plus the varactors'
+    port at the lock points."""
     from model.plant import Plant
     codes = np.asarray(inputs["ring_codes"], dtype=float)
     f_free = np.asarray(inputs["ring_free_run_hz"], dtype=float)
@@ -602,31 +642,57 @@ def plant_from_runs(inputs, vdd):
                  kvco_top=float(k_top), kvco_bottom=float(k_top + 15 * k_slope),
                  v_mid=0.5 * vdd, v_low=v_lo, v_high=v_hi, vco_alive=True,
                  icp=float(inputs["pump_gain_a"]), pump_gain=1.0,
+                 pump_dt=tuple(float(x) for x in inputs["pump_dt_s"]),
+                 pump_q=tuple(float(x) for x in inputs["pump_q_c"]),
                  r1=float(inputs["r1_ohm"]), c1=float(inputs["c1_f"]),
                  c2=float(inputs["c2_f"]) + c_port,
-                 lks_window=LKS_WINDOW, fb_delay=FB_DELAY)
+                 lks_window=LKS_WINDOW, fb_delay=float(inputs["fb_delay_s"]))
 
 
 CAL_LIMIT_US = 40.0           # the calibration model runs this long before it gives up
 
 
-def lock_us(plant_inputs_, vdd, log):
-    """Reset to lock, worst over the starting phases, by the logic's own algorithm, and the
-    number of starting phases that failed. A calibration that fails or does not lock within
-    CAL_LIMIT_US reads as CAL_LIMIT_US: the row fails, and stderr names the cause."""
-    from model.calibration import calibrate
-    plant = plant_from_runs(plant_inputs_, vdd)
+def lock_us(plant_inputs_, vdd, log, plant=None):
+    """lock_us as design review R27 defines it (model/calibration.py's worst_lock): the worst
+    settled lock over band targets across one band step, starting phases and loop gain x 0.7,
+    1 and 1.3, by the logic's own algorithm on this corner's plant with the pump's measured
+    charge curve. A failed or unsettled case reads CAL_LIMIT_US and is counted. Returns
+    (worst, failed cases, {gain: (worst settled, worst schedule, worst tail)})."""
+    from model.calibration import worst_lock
+    plant = plant or plant_from_runs(plant_inputs_, vdd)
     print(f"plant: {plant}", file=log, flush=True)
-    worst, failed = 0.0, 0
-    for phase in START_PHASES:
-        lock = calibrate(plant, phase, limit_us=CAL_LIMIT_US)
-        print(f"start phase {phase:.0f} deg: {lock}", file=log, flush=True)
-        if not np.isfinite(lock.us):
-            failed += 1
-            print(f"calibration fails on this corner's plant from {phase:.0f} deg: {lock.cause} "
-                  f"(ring {lock.ring_code}, band {lock.band})", file=sys.stderr, flush=True)
-        worst = max(worst, min(lock.us, CAL_LIMIT_US))
-    return worst, failed
+    worst, rows = worst_lock(plant, limit_us=CAL_LIMIT_US)
+    failed = 0
+    by_gain = {}
+    for g, j, ph, lock in rows:
+        ok = np.isfinite(lock.settled_us)
+        failed += not ok
+        print(f"gain x {g:.1f}, target {j}, start {ph:.0f} deg: flag {lock.us:.3f} us, release "
+              f"{lock.release_us:.3f} us, settled {lock.settled_us:.3f} us, ring {lock.ring_code}, "
+              f"band {lock.band}{'' if ok else ', ' + (lock.cause or 'not settled')}",
+              file=log, flush=True)
+        w = by_gain.setdefault(g, [0.0, 0.0, 0.0])
+        s_us = min(lock.settled_us, CAL_LIMIT_US)
+        w[0] = max(w[0], s_us)
+        w[1] = max(w[1], min(lock.release_us, CAL_LIMIT_US))
+        w[2] = max(w[2], s_us - min(lock.release_us, s_us))
+    for g, (a, b, c) in sorted(by_gain.items()):
+        msg = (f"lock at loop gain x {g:.1f}: worst settled {a:.3f} us; schedule to the last "
+               f"release {b:.3f} us worst; tail from release to settled {c:.3f} us worst")
+        print(msg, file=log, flush=True)
+        print(msg, file=sys.stderr, flush=True)
+    return min(worst, CAL_LIMIT_US), failed, by_gain
+
+
+ICP_SIGMA = 0.033             # the pump current's mismatch sigma (design review R36: 60 bias samples)
+
+
+def icp_spread(points, f, z_of, sigma=ICP_SIGMA):
+    """Bandwidth and peaking at I_cp x (1 -+ 3 sigma) at every lock point (R36): (low bw at
+    the low current, high bw at the high current, highest peaking of either)."""
+    lo = loop.worst_over([{**p, "i_cp": p["i_cp"] * (1 - 3 * sigma)} for p in points], f, z_of)
+    hi = loop.worst_over([{**p, "i_cp": p["i_cp"] * (1 + 3 * sigma)} for p in points], f, z_of)
+    return lo[1], hi[2], max(lo[3], hi[3])
 
 
 def main():
@@ -634,7 +700,8 @@ def main():
     name, vdd, temp = spice.corner()
     d = spice.workdir()
     log = open(d / "model_report.txt", "w")
-    noisy = name == "tt"
+    # the jitter row is at tt; RESTROBE_MODEL_NOISE=0 leaves the noise runs out (make plants)
+    noisy = name == "tt" and os.environ.get("RESTROBE_MODEL_NOISE", "1") != "0"
     ring_code_load = 32
 
     # up to five processes: the oscillator, pump (one a vcp level), filter and (tt) VCO and
@@ -676,6 +743,8 @@ def main():
         ring["locked"] = dict(sorted({**ring["locked"], **high}.items()))
 
     curve = params.PumpCurve(PUMP_DT, levels, q)
+    print(f"fb delay (ring edge to fb edge) {ring['fb_delay_s'] * 1e12:.0f} ps at code "
+          f"{ring['fb_delay_code']}", file=log, flush=True)
     print(f"ring free run {', '.join(f'{c}: {f / 1e6:.1f}' for c, f in zip(ring['codes'], ring['free_run_hz']))} MHz; "
           f"code {ring['code']} locks at {', '.join(f'{f / 1e9:.3f} GHz: {v}' for f, v in ring['locked'].items())}",
           file=log, flush=True)
@@ -714,6 +783,16 @@ def main():
     spice.figure("kvco_min_mhz_v", min(r["k_vco"] for r in rows) / 1e6)
     spice.figure("kvco_max_mhz_v", max(r["k_vco"] for r in rows) / 1e6)
     spice.figure("pump_gain_ua", np.mean([r["i_cp"] for r in rows]) * 1e6)
+    # R36: the rows' margin for the pump current's mismatch spread
+    bw_s_lo, bw_s_hi, pk_s = icp_spread(points, F_GRID, lambda p: p["z"])
+    msg = (f"I_cp x (1 -+ 3 x {ICP_SIGMA:.3f}): bandwidth {bw_s_lo / 1e6:.3f} .. {bw_s_hi / 1e6:.3f} "
+           f"MHz (row 1.5 to 4), peaking {pk_s:.3f} dB (row 1.5) beside {bw_lo / 1e6:.3f} .. "
+           f"{bw_hi / 1e6:.3f} MHz and {pk:.3f} dB")
+    print(msg, file=sys.stderr, flush=True)
+    print(msg, file=log, flush=True)
+    spice.figure("bw_icp_low_mhz", bw_s_lo / 1e6)
+    spice.figure("bw_icp_high_mhz", bw_s_hi / 1e6)
+    spice.figure("peaking_icp_db", pk_s)
 
     if noisy:
         centre = min(rows, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
@@ -746,10 +825,22 @@ def main():
         spice.figure("jitter_xo_ps", jit_xo * 1e12)
     spice.figure("run_minutes", (time.time() - t_start) / 60, "{:.1f}")
     inputs = plant_inputs(ring, ends, [{k: r[k] for k in ("band", "v_lock", "k_vco", "c_port", "i_cp")}
-                                       for r in rows], curve.gain(v_mid), fit["r1"], fit["c1"], fit["c2"])
-    t_lock, failed = lock_us(inputs, vdd, log)
+                                       for r in rows], curve.gain(v_mid), fit["r1"], fit["c1"], fit["c2"],
+                          PUMP_DT, q[1])
+    plant = plant_from_runs(inputs, vdd)
+    rule = "-" * 78
+    (d / "plant.toml").write_text(plant.to_toml([
+        rule, f"plant_{name}.toml   the logic bench's plant at {name}", rule,
+        "Generated by benches/model.py from its block runs at this corner (make plants);",
+        "not edited by hand. Ring, bands, pump charge curve and filter as measured there."]))
+    t_lock, failed, by_gain = lock_us(inputs, vdd, log, plant)
     spice.figure("lock_us", t_lock)
-    spice.figure("cal_fail_phases", failed, "{:d}")
+    spice.figure("lock_fail_cases", failed, "{:d}")
+    for g, (a, b, c) in sorted(by_gain.items()):
+        tag = f"{int(round(g * 10)):02d}"
+        spice.figure(f"lock_us_gain{tag}", a)
+        spice.figure(f"schedule_us_gain{tag}", b)
+        spice.figure(f"tail_us_gain{tag}", c)
 
 
 def plot(csv_path, png_path, title):

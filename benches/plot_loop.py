@@ -22,7 +22,7 @@ def main(run_dir, out):
     keep = slice(None)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     a1.plot(e[:, 0] * 1e6, e[:, 1] * 1e12, ".-", ms=3)
-    a1.axhspan(-100, 100, color="0.9")
+    a1.axhspan(-20, 20, color="0.9")   # settled: within +-20 ps (design review R25)
     a1.set_ylabel("fb - ref (ps)")
     kind = ("behavioural blocks" if (run_dir / "cells_mixed.spice").exists()
             else "behavioural oscillator and dividers" if (run_dir / "settle.sp").exists()

@@ -8,6 +8,7 @@ missing output file or a failed measure raises: a check that can't run fails.
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,23 @@ BAD = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|
 # ngspice's priority: the block benches yield the cores to the transistor loop (it sets NICE
 # to 0), which signoff starts last and which sets CI's time
 NICE = 5
+
+
+# RESTROBE_NGSPICE=N caps the ngspice processes a bench runs at once (its threads wait for a
+# slot); unset, a bench runs as many as it starts
+_SLOTS = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def _slots():
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            n = os.environ.get("RESTROBE_NGSPICE", "")
+            if n and not (n.isdigit() and int(n) > 0):
+                raise SimError(f"RESTROBE_NGSPICE must be a positive count, not {n!r}")
+            _SLOTS = threading.BoundedSemaphore(int(n)) if n else False
+    return _SLOTS
 
 
 class SimError(RuntimeError):
@@ -72,8 +90,15 @@ def run(name, deck, outputs=(), timeout_steps=None):
     path.write_text(deck)
     for o in outputs:
         (d / o).unlink(missing_ok=True)
-    proc = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", path.name], cwd=d,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    slots = _slots()
+    if slots:
+        slots.acquire()
+    try:
+        proc = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", path.name], cwd=d,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    finally:
+        if slots:
+            slots.release()
     log = proc.stdout
     (d / f"{name}.log").write_text(log)
     bad = [ln for ln in log.splitlines() if BAD.search(ln)]

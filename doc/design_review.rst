@@ -273,5 +273,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - medium
      - div5 leaves reset in phase with ref as preset ends; each attempt budgets settling
        plus four windows.
-     - Logic bench: four starting phases lock on the first attempt, fb's first edge 1.1 to
-       1.6 ns before ref; model lock_us worst over four starting phases.
+     - Logic bench: four starting phases lock on the first attempt; fb's first edge lands
+       within one to two ring cycles plus fb's delay less half a reference period of ref
+       (−1.74 to −0.24 ns on the tt plant), asserted as stated: −1489, −288, −585 and
+       −612 ps at 72, 144, 216 and 288° (RTL, 2026-12-22; the row said 1.1 to 1.6 ns before,
+       which one case alone gave). Model lock_us: see R27.

@@ -28,7 +28,8 @@ FREE_DROP = 16              # band 12 this much slower than band 8: the bank is 
 T_ALIGN = 4
 T_SETTLE = 30
 W_LOCK = 14
-N_LOCK = 4
+N_LOCK = 4                  # good windows in a row lock it
+M_ACQ = 8                   # windows an attempt runs, back to back, before it steps the band
 LOCK_TOL = 1
 ACQ_TRIES = 6
 TRIM_OFFSET = 113           # 1/1024 units: the trim-offset register's reset value (11.04 %)
@@ -47,13 +48,19 @@ START_REF_CYCLES = 4
 FAIL_CAUSES = ("trim_rail", "band_rail", "injection", "tolerance", "no_lock")
 
 
+SETTLED_PS = 20.0           # a settled phase: |theta| <= 20 ps from then on (design review R25)
+TAIL_US = 8.0               # after the flag the loop runs on this long to find the last excursion
+
+
 class Lock(NamedTuple):
-    us: float                  # reset to locked; inf when calibration fails
+    us: float                  # reset to the locked flag; inf when calibration fails
     ring_code: int
     band: int
     cal_fail: bool
     cause: str                 # '' or one of FAIL_CAUSES
-    vctrl: float               # at lock
+    vctrl: float               # at the flag
+    release_us: float = math.inf   # the last release of div5 and the preset (the schedule's end)
+    settled_us: float = math.inf   # reset to |theta| <= SETTLED_PS from then on (R25, R27)
 
 
 class _Run:
@@ -70,6 +77,7 @@ class _Run:
         self.preset = True
         self.theta = None
         self.lks_history = []
+        self.thetas = []            # (reference cycle, fb - ref) while the pump runs
 
     def ring(self):
         if not self.bias:
@@ -82,6 +90,7 @@ class _Run:
             self.loop.preset()
         f = self.ring()
         if self.cp and self.theta is not None:
+            self.thetas.append((len(self.lks_history), self.theta))
             self.loop.cycle(self.theta)
             f = self.ring()
             self.lks_history.append(self.loop.lks(self.theta))
@@ -142,11 +151,22 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     run = _Run(plant, start_phase_deg)
     limit_edges = int(limit_us * 1e-6 / (2 * plant.t_ref))
 
+    def at_us(ref_cycles):
+        return (START_REF_CYCLES + ref_cycles + 0.5) * plant.t_ref * 1e6
+
+    release = [math.inf]
+
     def result(cause=""):
-        us = math.inf
-        if not cause:
-            us = (START_REF_CYCLES + 2 * run.edges + 0.5) * plant.t_ref * 1e6
-        return Lock(us, run.code, run.band, bool(cause), cause, run.loop.vctrl)
+        if cause:
+            return Lock(math.inf, run.code, run.band, True, cause, run.loop.vctrl)
+        us, vctrl = at_us(2 * run.edges), run.loop.vctrl
+        # the loop runs on, closed, to find its last excursion beyond SETTLED_PS
+        run.advance(int(TAIL_US * 1e-6 / (2 * plant.t_ref)))
+        out = [c for c, th in run.thetas if abs(th) > SETTLED_PS * 1e-12]
+        settled = math.inf
+        if not out or out[-1] < len(run.lks_history) - 200:
+            settled = max(us, at_us(out[-1] + 1) if out else us)
+        return Lock(us, run.code, run.band, False, "", vctrl, release[0], settled)
 
     # ---- bias
     run.advance(1)
@@ -255,16 +275,19 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
         run.preset, run.div_run = True, False
         run.advance(T_ALIGN)
         run.release()
+        release[0] = at_us(2 * run.edges)
         run.advance(T_SETTLE)
-        good = True
+        # windows back to back with the loop closed; N_LOCK good in a row lock it, a bad
+        # one only restarts the run (no re-preset)
+        run_good = 0
         error_sum = 0
-        for _ in range(N_LOCK):
+        for _ in range(M_ACQ):
             count, lks_seen = run.measure(W_LOCK)
             error = count - RATIO * W_LOCK
             error_sum += error
-            good = good and abs(error) <= LOCK_TOL and not lks_seen
-        if good:
-            return result()
+            run_good = run_good + 1 if abs(error) <= LOCK_TOL and not lks_seen else 0
+            if run_good == N_LOCK:
+                return result()
         if attempts == ACQ_TRIES - 1:
             return result("no_lock")
         # toward the count's sign; with none, or back to the band just left, to the
@@ -282,3 +305,33 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
 def lock_time_us(plant, start_phase_deg):
     """Reset to locked, in us, with the final codes: a Lock (us is inf on a failure)."""
     return calibrate(plant, start_phase_deg)
+
+
+START_PHASES = (0.0, 90.0, 180.0, 270.0)
+N_TARGETS = 10              # band targets across one band step
+GAINS = (1.0, 0.7, 1.3)     # loop gain factors on the measured charge (R31)
+
+
+def band_targets(plant, n=N_TARGETS):
+    """The plant with its bank moved so that 15 f_ref falls at n points across one band step
+    about the band the calibration picks (the bank scaled by the ratio of two bands); the
+    plant alone when its calibration fails."""
+    nominal = calibrate(plant)
+    if nominal.cal_fail:
+        return [plant]              # no band to step about: the nominal case stands for all
+    base = nominal.band
+    r = plant.band_centre(base) / plant.band_centre(base + 1)
+    return [plant.but(vco_f_top=plant.vco_f_top * r ** (j / n)) for j in range(n)]
+
+
+def worst_lock(plant, gains=GAINS, phases=START_PHASES, n_targets=N_TARGETS, limit_us=40.0):
+    """lock_us as design review R27 defines it: the worst settled lock (reset to |theta| <=
+    SETTLED_PS from then on) over band targets across one band step, starting phases and
+    loop gains. Returns (worst us, rows): a row is (gain, target index, phase, Lock); a
+    failed or unsettled case is inf."""
+    rows = []
+    for g in gains:
+        for j, p in enumerate(band_targets(plant.but(pump_gain=plant.pump_gain * g), n_targets)):
+            for ph in phases:
+                rows.append((g, j, ph, calibrate(p, ph, limit_us=limit_us)))
+    return max(r[3].settled_us for r in rows), rows

@@ -218,19 +218,71 @@ def step_response(filt, charge, k_vco, e0, dv0, n_cycles, f_ref=F_REF, n=N_DIV):
     return np.asarray(errors)
 
 
-def agreement_pct(model_err, run_err, step, n_cycles=None):
-    """rms of (model - run) phase error over the first n_cycles reference cycles (all the
-    shorter trace holds when None), as % of the step."""
-    m = np.asarray(model_err, dtype=float)
+def settle_cycle(err, hold):
+    """First cycle from which |err| <= hold to the trace's end (design review R25); the
+    trace's length when its last cycle lies outside."""
+    e = np.asarray(err, dtype=float)
+    if e.ndim != 1 or e.size < 1 or not np.all(np.isfinite(e)):
+        raise ModelError("phase-error trace must be 1-D, finite and not empty")
+    hold = _positive("hold", hold)
+    out = np.nonzero(np.abs(e) > hold)[0]
+    return int(out[-1] + 1) if out.size else 0
+
+
+AGREE_GAIN = (0.25, 4.0)     # the loop-gain factor k searched
+AGREE_DV = 0.05              # and C1's start offset, V either way
+
+
+def _trace(m, k):
+    m = np.asarray(m, dtype=float)
+    if m.ndim != 1 or m.size < k or not np.all(np.isfinite(m)):
+        raise ModelError(f"the model's trace must be finite with {k} or more cycles")
+    return m[:k]
+
+
+def agreement_pct(model_of, run_err, step, n_cycles=None):
+    """The model's loop-gain error against a run (design review R28), in %.
+
+    model_of(k, dv0) -> the model's phase-error trace (s, one value a reference cycle) with
+    its loop gain (I_cp K_vco) scaled by k and C1 starting dv0 (V) above the lock value.
+    k and dv0 are fitted by least squares to the run's trace over its first n_cycles (all it
+    holds when None); the figure is 100 (max(k, 1/k) - 1): a model whose loop gain is x 0.8
+    or x 1.25 the run's reads 25 %. Returns (figure, k, dv0, rms of the fit's residual as %
+    of the run's own rms)."""
+    from scipy.optimize import least_squares
     r = np.asarray(run_err, dtype=float)
-    if m.ndim != 1 or r.ndim != 1 or m.size < 2 or r.size < 2:
-        raise ModelError("phase-error traces must be 1-D with two or more cycles")
-    if not (np.all(np.isfinite(m)) and np.all(np.isfinite(r))):
-        raise ModelError("phase-error trace holds NaN or inf")
+    if r.ndim != 1 or r.size < 10:
+        raise ModelError("the run's phase-error trace must be 1-D with ten or more cycles")
+    if not np.all(np.isfinite(r)):
+        raise ModelError("the run's phase-error trace holds NaN or inf")
     step = float(step)
     if not np.isfinite(step) or step == 0:
         raise ModelError("step must be a non-zero number")
-    k = min(m.size, r.size) if n_cycles is None else n_cycles
-    if k > m.size or k > r.size:
-        raise ModelError(f"{k} cycles asked; traces hold {m.size} and {r.size}")
-    return float(100.0 * np.sqrt(np.mean((m[:k] - r[:k]) ** 2)) / abs(step))
+    k = r.size if n_cycles is None else int(n_cycles)
+    if k < 10 or k > r.size:
+        raise ModelError(f"{k} cycles asked; the run holds {r.size} (ten or more needed)")
+    r = r[:k]
+    rms_run = float(np.sqrt(np.mean(r ** 2)))
+    if not rms_run > 0:
+        raise ModelError("the run's trace is all zero: nothing to compare")
+    if np.max(np.abs(r)) > 20 * abs(step):
+        raise ModelError(f"the run's error reaches {np.max(np.abs(r)):.3g} s against a "
+                         f"{step:.3g} s step: not a step response")
+
+    def resid(x):
+        return (_trace(model_of(float(np.exp(x[0])), float(x[1]) * 1e-3), k) - r) / abs(step)
+
+    lo = [np.log(AGREE_GAIN[0]), -AGREE_DV * 1e3]
+    hi = [np.log(AGREE_GAIN[1]), AGREE_DV * 1e3]
+    best = None
+    for x0 in ((0.0, 0.0), (np.log(0.7), 0.0), (np.log(1.4), 0.0)):
+        sol = least_squares(resid, x0, bounds=(lo, hi), xtol=1e-10, ftol=1e-12,
+                            diff_step=1e-4, max_nfev=400)
+        if best is None or sol.cost < best.cost:
+            best = sol
+    gain = float(np.exp(best.x[0]))
+    if not (AGREE_GAIN[0] * 1.01 < gain < AGREE_GAIN[1] / 1.01):
+        raise ModelError(f"no loop gain within x {AGREE_GAIN[0]}..{AGREE_GAIN[1]} fits the run "
+                         f"(best x {gain:.3f})")
+    res = float(np.sqrt(np.mean((resid(best.x) * abs(step)) ** 2)) / rms_run * 100.0)
+    return 100.0 * (max(gain, 1.0 / gain) - 1.0), gain, float(best.x[1]) * 1e-3, res

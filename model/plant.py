@@ -41,8 +41,10 @@ class Plant:
     vco_alive: bool
 
     # ---- pump and filter
-    icp: float
-    pump_gain: float           # charge against phase over I_cp
+    icp: float                 # small-signal pump gain (slope of the charge curve), A
+    pump_gain: float           # loop-gain factor on the measured charge (1 as measured)
+    pump_dt: tuple             # the measured charge a cycle against fb - ref (s; > 0 fb late)
+    pump_q: tuple              # at those phases (C; > 0 raises vctrl)
     r1: float
     c1: float
     c2: float
@@ -64,10 +66,58 @@ class Plant:
         unknown = values.keys() - names
         if missing or unknown:
             raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+        values["pump_dt"] = tuple(float(x) for x in values["pump_dt"])
+        values["pump_q"] = tuple(float(x) for x in values["pump_q"])
         return replace(cls(**values), **changes)
+
+    def __post_init__(self):
+        dt, q = self.pump_dt, self.pump_q
+        if len(dt) < 5 or len(dt) != len(q) or any(b <= a for a, b in zip(dt, dt[1:])):
+            raise ValueError("pump curve: five or more increasing phases, one charge each")
+        if not (q[0] < 0 < q[-1]):
+            raise ValueError("pump curve: early fb must pump down and late fb up")
+
+    def charge(self, theta):
+        """Charge a reference cycle at phase theta: the measured curve (linear between its
+        points), beyond it the pump's full current for the extra width; the PFD saturates at
+        one reference period."""
+        dt, q = self.pump_dt, self.pump_q
+        theta = max(-self.t_ref, min(self.t_ref, theta))
+        if theta >= dt[-1]:
+            return self.pump_gain * (q[-1] + self.icp * (theta - dt[-1]))
+        if theta <= dt[0]:
+            return self.pump_gain * (q[0] + self.icp * (theta - dt[0]))
+        k = next(i for i in range(1, len(dt)) if theta <= dt[i])
+        w = (theta - dt[k - 1]) / (dt[k] - dt[k - 1])
+        return self.pump_gain * (q[k - 1] + w * (q[k] - q[k - 1]))
 
     def but(self, **changes):
         return replace(self, **changes)
+
+    GROUPS = {"reference": ("f_ref", "n_ilfd", "n_div5"),
+              "ring": ("ring_f_at", "ring_code_at", "ring_units", "ring_exponent", "ring_speed",
+                       "lock_low", "lock_high", "injection"),
+              "oscillator": ("vco_f_top", "band_step", "kvco_top", "kvco_bottom", "v_mid",
+                             "v_low", "v_high", "vco_alive"),
+              "loop": ("icp", "pump_gain", "pump_dt", "pump_q", "r1", "c1", "c2",
+                       "lks_window", "fb_delay")}
+
+    def to_toml(self, banner):
+        """The plant as a corner file that from_file reads back; banner: comment lines."""
+        def text(v):
+            if isinstance(v, bool):
+                return "true" if v else "false"
+            if isinstance(v, tuple):
+                return "[" + ", ".join(repr(float(x)) for x in v) + "]"
+            if isinstance(v, int):
+                return str(v)
+            return repr(float(v))
+        out = [f"# {line}".rstrip() for line in banner] + [""]
+        for group, names in self.GROUPS.items():
+            out.append(f"[{group}]")
+            out += [f"{n} = {text(getattr(self, n))}" for n in names]
+            out.append("")
+        return "\n".join(out)
 
     # ---- ring and oscillator ------------------------------------------------------
     @property
@@ -154,13 +204,18 @@ class Loop:
         self.d = d_end + (self.d - d_end) * math.exp(-t / p.tau)
 
     def cycle(self, theta):
-        """One reference cycle: the pump on for |theta| (fb late is positive: up), then off.
-        A tri-state PFD saturates at one reference period and keeps its sign."""
+        """One reference cycle: the pump on for |theta| (fb late is positive: up) with the
+        measured charge of that phase, then off. At (nearly) zero width the charge (the
+        curve's offset) lands at once."""
         p = self.plant
         width = min(abs(theta), p.t_ref)
-        i = math.copysign(p.icp * p.pump_gain, theta) if theta else 0.0
-        self._hold(i, width)
-        self._hold(0.0, p.t_ref - width)
+        q = p.charge(theta)
+        if width < 1e-15:
+            self.kick(q / p.c2)
+            self._hold(0.0, p.t_ref)
+        else:
+            self._hold(q / width, width)
+            self._hold(0.0, p.t_ref - width)
         # the pump cannot drive vctrl past its rails
         v = self.vctrl
         limit = min(max(v, 0.0), 2.0 * p.v_mid)

@@ -22,6 +22,7 @@ module cal_seq #(
   parameter int T_SETTLE   = 30,
   parameter int W_LOCK     = 14,
   parameter int N_LOCK     = 4,
+  parameter int M_ACQ      = 8,
   parameter int LOCK_TOL   = 1,
   parameter int MISS_LIMIT = 3,
   parameter int LOSS_LIMIT = 3,
@@ -96,12 +97,13 @@ module cal_seq #(
   logic [1:0] gap_left;
   logic [2:0] bit_idx;
   logic       have_keep, have_rej, keep_coarse, rej_coarse;
-  logic       remeasure_rej, proof_up, window_bad, lks_seen, reacquire;
+  logic       remeasure_rej, proof_up, lks_seen, reacquire;
   logic       keep_free, rej_free, have_lock, lock_keep, second;
   logic [12:0] trim_cnt_keep, trim_cnt_rej, free_cnt;
   logic [6:0] ring_base;
   logic [3:0] band_cal, band_alt, band_prev;
-  logic [2:0] windows;
+  logic [3:0] windows;
+  logic [2:0] good_run;
   logic [1:0] misses;
   logic [2:0] attempts;
 
@@ -223,10 +225,10 @@ module cal_seq #(
       band_rej     <= '0;
       band_fin     <= '0;
       err_sum      <= '0;
-      window_bad   <= 1'b0;
       lks_seen     <= 1'b0;
       reacquire    <= 1'b0;
       windows      <= '0;
+      good_run     <= '0;
       misses       <= '0;
       attempts     <= '0;
       losses       <= '0;
@@ -510,28 +512,31 @@ module cal_seq #(
             if (dwell == 10'(T_SETTLE - 1)) begin
               state      <= ACQUIRE;
               windows    <= '0;
-              window_bad <= 1'b0;
+              good_run   <= '0;
               err_sum    <= '0;
               mphase     <= M_GAP;
               gap_left   <= '0;
               meas_len   <= 7'(W_LOCK);
             end
 
-          // ---- lock: N_LOCK windows within LOCK_TOL of the aim, lks low throughout
+          // ---- lock: the loop stays closed while windows run back to back; N_LOCK good
+          // windows in a row (within LOCK_TOL of the aim, lks low throughout) within M_ACQ
+          // windows lock it. A bad window only restarts the run (design review R27): no
+          // re-preset while the phase still converges.
           ACQUIRE:
             if (mphase == M_RUN && meas_done) begin
               err_sum <= err_sum + lock_err;
-              if (windows != 3'(N_LOCK - 1)) begin
-                windows    <= windows + 1'b1;
-                window_bad <= window_bad || !lock_ok;
-                mphase     <= M_GAP;
-                gap_left   <= '0;
-              end else if (!window_bad && lock_ok) begin
+              if (lock_ok && good_run == 3'(N_LOCK - 1)) begin
                 state     <= LOCKED;
                 misses    <= '0;
                 lol       <= 1'b0;
                 reacquire <= 1'b0;
-                mphase <= M_GAP;
+                mphase    <= M_GAP;
+                gap_left  <= '0;
+              end else if (windows != 4'(M_ACQ - 1)) begin
+                windows  <= windows + 1'b1;
+                good_run <= lock_ok ? good_run + 1'b1 : 3'd0;
+                mphase   <= M_GAP;
                 gap_left <= '0;
               end else begin
                 mphase <= M_IDLE;

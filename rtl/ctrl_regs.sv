@@ -6,11 +6,11 @@ module ctrl_regs (
   input  logic       clk,
   input  logic       rst_n,
 
-  // ---- port
+  // ---- port (from host_port: writes already in this clock's domain)
   input  logic [3:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
-  output logic [7:0] rdata,
+  output logic [63:0] regs,     // read values, address k at [8k +: 8]
 
   // ---- control
   output logic       enable,
@@ -81,17 +81,13 @@ module ctrl_regs (
         endcase
     end
 
-  always_comb
-    case (addr)
-      A_CTRL:      rdata = {5'd0, band_ovr, ring_ovr, enable};
-      A_RING_OVR:  rdata = {1'b0, ring_ovr_code};
-      A_BAND_OVR:  rdata = {4'd0, band_ovr_code};
-      A_TRIM_OFS:  rdata = trim_offset;
-      A_STATUS:    rdata = {1'b0, recal_sticky, cal_fail, lol_sticky, locked, state_code};
-      A_FAIL:      rdata = {losses, 1'b0, fail_cause};
-      A_RING_CODE: rdata = {1'b0, ring_code};
-      A_BAND:      rdata = {4'd0, band};
-      default:     rdata = 8'd0;
-    endcase
+  assign regs[8 * A_CTRL      +: 8] = {5'd0, band_ovr, ring_ovr, enable};
+  assign regs[8 * A_RING_OVR  +: 8] = {1'b0, ring_ovr_code};
+  assign regs[8 * A_BAND_OVR  +: 8] = {4'd0, band_ovr_code};
+  assign regs[8 * A_TRIM_OFS  +: 8] = trim_offset;
+  assign regs[8 * A_STATUS    +: 8] = {1'b0, recal_sticky, cal_fail, lol_sticky, locked, state_code};
+  assign regs[8 * A_FAIL      +: 8] = {losses, 1'b0, fail_cause};
+  assign regs[8 * A_RING_CODE +: 8] = {1'b0, ring_code};
+  assign regs[8 * A_BAND      +: 8] = {4'd0, band};
 
 endmodule

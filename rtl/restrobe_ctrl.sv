@@ -9,10 +9,13 @@ module restrobe_ctrl (
   input  logic [2:0] s,
   input  logic       lks,
 
+  // ---- register port, on the host's clock (design review R29)
+  input  logic       clk_host,
   input  logic [3:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
   output logic [7:0] rdata,
+  output logic       busy,
 
   output logic [6:0] ring_code,
   output logic [3:0] band,
@@ -112,13 +115,34 @@ module restrobe_ctrl (
     .recal_event (recal_event)
   );
 
+  logic [3:0]  w_addr;
+  logic [7:0]  w_data;
+  logic        w_en;
+  logic [63:0] regs;
+
+  host_port u_port (
+    .rst_n     (rst_n),
+    .clk_host  (clk_host),
+    .addr      (addr),
+    .wdata     (wdata),
+    .we        (we),
+    .rdata     (rdata),
+    .busy      (busy),
+    .clk       (clk_half),
+    .rst_clk_n (rst_half_n),
+    .w_addr    (w_addr),
+    .w_data    (w_data),
+    .w_en      (w_en),
+    .regs      (regs)
+  );
+
   ctrl_regs u_regs (
     .clk           (clk_half),
     .rst_n         (rst_half_n),
-    .addr          (addr),
-    .wdata         (wdata),
-    .we            (we),
-    .rdata         (rdata),
+    .addr          (w_addr),
+    .wdata         (w_data),
+    .we            (w_en),
+    .regs          (regs),
     .enable        (enable),
     .restart       (restart),
     .ring_ovr      (ring_ovr),

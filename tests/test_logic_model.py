@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture
 def tt():
-    return Plant.from_file(CASES / "plant_tt.toml")
+    return Plant.from_file(CASES / "plant_known_tt.toml")
 
 
 def test_ring_and_bands(tt):
@@ -64,7 +64,7 @@ def test_pump_charge_and_sign(tt):
 
 
 def test_corner_file_must_be_whole(tmp_path):
-    text = (CASES / "plant_tt.toml").read_text().replace("c2 = 2.27e-12\n", "")
+    text = (CASES / "plant_known_tt.toml").read_text().replace("c2 = 2.27e-12\n", "")
     path = tmp_path / "short.toml"
     path.write_text(text)
     with pytest.raises(ValueError):
@@ -99,7 +99,7 @@ def test_proof_step():
 
 
 def test_proof_passes_narrow_upper_edge():
-    fast = Plant.from_file(CASES / "plant_fast.toml")
+    fast = Plant.from_file(CASES / "plant_known_fast.toml")
     code = calibrate(fast).ring_code
     narrow = fast.but(lock_high=1.05 * fast.ring_aim / fast.ring_free(code))
     lock = calibrate(narrow)
@@ -127,7 +127,7 @@ def _nearest(plant):
     ("fast", 1.90e9, 1.02, 0),     # 8 and 12 both over the free-run mark, 12 slower: tracked
 ])
 def test_free_run_below_the_lock_range(corner, edge, top, extra):
-    base = Plant.from_file(CASES / f"plant_{corner}.toml").but()
+    base = Plant.from_file(CASES / f"plant_known_{corner}.toml").but()
     base = base.but(vco_f_top=top * base.vco_f_top)
     plant = _below(base, edge)
     lock = calibrate(plant)
@@ -139,8 +139,72 @@ def test_free_run_below_the_lock_range(corner, edge, top, extra):
 
 def test_free_run_both_bounds_fail():
     # a range narrower than a band about the aim: no locked band, calibration fails
-    tt = Plant.from_file(CASES / "plant_tt.toml")
+    tt = Plant.from_file(CASES / "plant_known_tt.toml")
     code = calibrate(tt).ring_code
     aim = 15 * tt.f_ref / (3 * tt.ring_free(code))
     lock = calibrate(tt.but(lock_low=aim * 0.999, lock_high=aim * 1.001))
     assert lock.cal_fail and lock.cause in ("band_rail", "tolerance", "injection")
+
+
+# ---- the pump's measured curve, ACQUIRE's windows, the settled lock (design review R27) ---
+def test_pump_curve_beyond_its_points_and_bad_curves(tt):
+    a = tt.icp                                   # the known plant's curve is a straight line
+    assert tt.charge(0.5e-9) == pytest.approx(a * 0.5e-9)
+    assert tt.charge(3e-9) == pytest.approx(a * 3e-9)            # the full current beyond it
+    assert tt.charge(20e-9) == tt.charge(tt.t_ref)                # the PFD saturates
+    assert tt.charge(-20e-9) == pytest.approx(-tt.charge(20e-9))
+    assert tt.but(pump_gain=0.7).charge(1e-9) == pytest.approx(0.7 * tt.charge(1e-9))
+    with pytest.raises(ValueError):
+        tt.but(pump_dt=(0.0, 1e-9, 0.5e-9, 2e-9, 3e-9))          # not increasing
+    with pytest.raises(ValueError):
+        tt.but(pump_q=tuple(-q for q in tt.pump_q))               # early fb pumping up
+    with pytest.raises(ValueError):
+        tt.but(pump_dt=tt.pump_dt[:3], pump_q=tt.pump_q[:3])      # too few points
+
+
+def test_settled_lock_after_the_flag(tt):
+    from model.calibration import band_targets
+    lock = calibrate(tt)
+    assert lock.release_us < lock.us <= lock.settled_us < math.inf
+    # half a band off: vctrl starts at vmid far from its lock value and the tail outlasts the
+    # flag; a weaker pump converges later still
+    mid = band_targets(tt, 2)[1]
+    a, b = calibrate(mid), calibrate(mid.but(pump_gain=0.5))
+    assert a.us < a.settled_us < b.settled_us and not b.cal_fail
+
+
+def test_acquire_keeps_the_loop_closed_on_a_bad_window(tt):
+    # a pump this weak still sees lks in ACQUIRE's first windows; the attempt goes on (no
+    # re-preset, one release) and locks within its eight windows
+    from model.calibration import M_ACQ, N_LOCK, W_LOCK, T_SETTLE, DONE_LAG, OPEN_LAG
+    from model.calibration import band_targets
+    weak = band_targets(tt, 2)[1].but(pump_gain=0.3)
+    lock = calibrate(weak)
+    assert not lock.cal_fail
+    window_us = (W_LOCK + OPEN_LAG + DONE_LAG) * 2 * tt.t_ref * 1e6
+    assert lock.us - lock.release_us > T_SETTLE * 2 * tt.t_ref * 1e6 + N_LOCK * window_us * 0.9
+    assert lock.us - lock.release_us < T_SETTLE * 2 * tt.t_ref * 1e6 + (M_ACQ + 1) * window_us
+
+
+def test_band_targets_span_one_band_step(tt):
+    from model.calibration import band_targets
+    plants = band_targets(tt, 10)
+    base = calibrate(tt).band
+    r = tt.band_centre(base) / tt.band_centre(base + 1)
+    tops = [p.vco_f_top for p in plants]
+    assert len(plants) == 10 and tops[0] == tt.vco_f_top
+    assert tops[-1] / tops[0] == pytest.approx(r ** 0.9) and all(b > a for a, b in zip(tops, tops[1:]))
+    # a plant that fails calibration stands alone
+    assert band_targets(tt.but(ring_speed=0.4), 10) == [tt.but(ring_speed=0.4)]
+
+
+def test_worst_lock_is_the_worst_row(tt):
+    from model.calibration import worst_lock
+    worst, rows = worst_lock(tt, gains=(1.0, 0.7), phases=(0.0, 180.0), n_targets=3)
+    assert len(rows) == 2 * 3 * 2
+    settled = [r[3].settled_us for r in rows]
+    assert worst == max(settled) and min(settled) < worst
+    # the gain x 0.7 rows are the slower in the tail
+    assert max(r[3].settled_us - r[3].release_us for r in rows if r[0] == 0.7) > \
+        max(r[3].settled_us - r[3].release_us for r in rows if r[0] == 1.0)
+    assert math.isinf(worst_lock(tt.but(ring_speed=0.4), gains=(1.0,), phases=(0.0,))[0])

@@ -28,19 +28,44 @@ def test_edge_errors_sign_and_value():
 
 def test_held_counts_from_the_end():
     ps = 1e-12
-    assert loop.held_cycles(np.array([900, 150, 50, -80, 20]) * ps) == 3
-    assert loop.held_cycles(np.array([20, -80, 50, 150, 900]) * ps) == 0
-    assert loop.held_cycles(np.array([-101, 99, -99]) * ps) == 2
+    assert loop.held_cycles(np.array([900, 150, 15, -18, 20]) * ps) == 3
+    assert loop.held_cycles(np.array([20, -18, 15, 150, 900]) * ps) == 0
+    assert loop.held_cycles(np.array([-21, 19, -19]) * ps) == 2
+    # a drifting error inside 100 ps but outside 20 ps is not held (design review R25)
+    assert loop.held_cycles(np.array([-64, -60, -55, -50]) * ps) == 0
 
 
-def test_cycles_per_ref_known():
-    f_vco = 15 / T
-    t = np.linspace(0, 12 * T, 12 * 15 * 60 + 1)
-    vd = np.sin(2 * np.pi * f_vco * t + 0.1)
-    edges = np.arange(12) * T
-    assert loop.cycles_per_ref(t, vd, edges) == pytest.approx(15.0)
-    vd2 = np.sin(2 * np.pi * f_vco * 2 * t + 0.1)     # a factor of 2 is caught
-    assert loop.cycles_per_ref(t, vd2, edges) == pytest.approx(30.0)
+def _vco_and_fb(counts, t_period=T / 15):
+    """A VCO sine and fb edges with counts[k] VCO cycles in the k-th fb cycle."""
+    n = sum(counts) + 30
+    t = np.linspace(0, n * t_period, n * 60 + 1)
+    vd = np.sin(2 * np.pi * t / t_period + 0.1)
+    edges = 5 * t_period + np.concatenate([[0.0], np.cumsum(counts)]) * t_period + 0.3 * t_period
+    return t, vd, edges
+
+
+def test_cycles_per_fb_known():
+    t, vd, edges = _vco_and_fb([15] * 10)
+    assert loop.cycles_per_fb(t, vd, edges) == [15] * 10
+    assert loop.count_figure([15] * 10) == 15
+    # a divider that slips one cycle once is caught, either way, and the worst is kept
+    t, vd, edges = _vco_and_fb([15] * 4 + [16] + [15] * 5)
+    assert loop.count_figure(loop.cycles_per_fb(t, vd, edges)) == 16
+    t, vd, edges = _vco_and_fb([15] * 4 + [14] + [15] * 5)
+    assert loop.count_figure(loop.cycles_per_fb(t, vd, edges)) == 14
+    assert loop.count_figure([14, 15, 17]) == 17 and loop.count_figure([17, 15, 14]) == 17
+    # a VCO at twice the frequency reads 30
+    t, vd, edges = _vco_and_fb([15] * 10)
+    vd2 = np.sin(2 * np.pi * 2 * t / (T / 15) + 0.1)
+    assert loop.cycles_per_fb(t, vd2, edges) == [30] * 10
+
+
+def test_cycles_per_fb_too_few_edges_fails():
+    t, vd, edges = _vco_and_fb([15] * 10)
+    with pytest.raises(wave.MeasureError):
+        loop.cycles_per_fb(t, vd, edges[:5])
+    with pytest.raises(wave.MeasureError):
+        loop.cycles_per_fb(t[t < edges[5]], vd[t < edges[5]], edges)   # VCO trace too short
 
 
 def test_correction_sign_both_ways():

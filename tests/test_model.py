@@ -176,17 +176,60 @@ def test_step_response_vctrl_offset_moves_fb_early():
     assert err[1] == pytest.approx(-0.02 * 50e6 / 2e9 * loop.T_REF, rel=0.3)
 
 
-def test_agreement():
-    a = np.array([1.0, 0.5, 0.25, 0.0])
-    assert loop.agreement_pct(a, a, 1.0) == 0.0
-    assert loop.agreement_pct(a, a + 0.1, 1.0) == pytest.approx(10.0)
-    assert loop.agreement_pct(a, a - 0.1, -2.0) == pytest.approx(5.0)
+def _model_of(gain, e0=0.3e-9):
+    """A model whose loop gain is `gain` times the nominal (200 uA, 50 MHz/V)."""
+    return lambda k, dv0: loop.step_response(FILT, lambda e: k * gain * 200e-6 * e, 50e6,
+                                             e0, dv0, 60)
+
+
+def test_agreement_reads_a_gain_error_of_0p8_and_1p25():
+    """R28: a model with loop gain x 0.8 or x 1.25 against the same trace reads over 20 %."""
+    run = _model_of(1.0)(1.0, 0.0)
+    for gain, k_expect in ((0.8, 1.25), (1.25, 0.8)):
+        pct, k, dv0, res = loop.agreement_pct(_model_of(gain), run, 0.3e-9, 60)
+        assert pct > 20.0, f"x {gain}: {pct:.1f} %"
+        assert pct == pytest.approx(25.0, abs=1.0)
+        assert k == pytest.approx(k_expect, rel=0.02)
+        assert abs(dv0) < 1e-4 and res < 1.0
+
+
+def test_agreement_of_a_matching_model_and_a_start_offset():
+    run = _model_of(1.0)(1.0, 0.004)        # the run's C1 started 4 mV off
+    pct, k, dv0, res = loop.agreement_pct(_model_of(1.0), run, 0.3e-9, 60)
+    assert pct < 1.0 and dv0 == pytest.approx(0.004, abs=3e-4)
+    pct, k, _, _ = loop.agreement_pct(_model_of(1.1), run, 0.3e-9, 60)
+    assert pct == pytest.approx(10.0, abs=1.0) and k < 1.0
+
+
+def test_agreement_garbled_traces_fail():
+    run = _model_of(1.0)(1.0, 0.0)
+    m = _model_of(1.0)
     with pytest.raises(ModelError):
-        loop.agreement_pct(a, a[:3], 1.0, n_cycles=4)
+        loop.agreement_pct(m, np.where(np.arange(60) == 7, np.nan, run), 0.3e-9)
     with pytest.raises(ModelError):
-        loop.agreement_pct(a, np.array([1.0, np.nan, 0, 0]), 1.0)
+        loop.agreement_pct(m, run[:5], 0.3e-9)                # too short
     with pytest.raises(ModelError):
-        loop.agreement_pct(a, a, 0.0)
+        loop.agreement_pct(m, run, 0.3e-9, n_cycles=80)       # more cycles than the run holds
+    with pytest.raises(ModelError):
+        loop.agreement_pct(m, run * 1e3, 0.3e-9)              # not a step response (ps as s)
+    with pytest.raises(ModelError):
+        loop.agreement_pct(m, np.zeros(60), 0.3e-9)
+    with pytest.raises(ModelError):
+        loop.agreement_pct(m, run, 0.0)
+    with pytest.raises(ModelError):
+        loop.agreement_pct(lambda k, dv: run[:20], run, 0.3e-9, 60)   # short model trace
+
+
+def test_settle_cycle():
+    ps = 1e-12
+    e = np.array([300, 100, 15, -25, 10, 5, -19, 3]) * ps
+    assert loop.settle_cycle(e, 20 * ps) == 4
+    assert loop.settle_cycle(e[::-1], 20 * ps) == 8       # the last (300) is outside
+    assert loop.settle_cycle(np.array([5, 5]) * ps, 20 * ps) == 0
+    with pytest.raises(ModelError):
+        loop.settle_cycle([], 20 * ps)
+    with pytest.raises(ModelError):
+        loop.settle_cycle([1.0, np.nan], 20 * ps)
 
 
 # ---- noise -------------------------------------------------------------------------------------
@@ -489,7 +532,12 @@ def _runs(f_top=2.2e9, step=0.025, k_ring=0.8, k0=60e6, k15=40e6, locked=(1.7e9,
             "ring_lock_probes_hz": probes, "band_ends_hz": ends,
             "lock_points": [{"band": 7, "v_lock": 0.8, "k_vco": 50e6, "c_port": 1.5e-12,
                              "i_cp": 240e-6}],
-            "pump_gain_a": 240e-6, "r1_ohm": 17e3, "c1_f": 60e-12, "c2_f": 0.2e-12}
+            "pump_gain_a": 240e-6, "r1_ohm": 17e3, "c1_f": 60e-12, "c2_f": 0.2e-12,
+            "pump_dt_s": list(PUMP_DT), "pump_q_c": [240e-6 * x for x in PUMP_DT],
+            "fb_delay_s": 0.5e-9}
+
+
+PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
 
 
 def test_plant_from_runs_recovers_known_laws():
@@ -522,12 +570,47 @@ def test_plant_from_runs_fails_without_lock_or_bands():
         bench.plant_from_runs(r, 1.8)
 
 
+def _ring_and_fb(delay, f=700e6, vdd=1.8, n=40):
+    t = np.linspace(0, n / f, n * 400 + 1)
+    ring = np.sin(2 * np.pi * f * t)
+    # fb rises `delay` after every fifth rising ring crossing
+    phase = ((t - delay) * f) % 5.0
+    fb = np.where((t >= delay) & (phase < 2.5), vdd, 0.0)
+    return t, ring, fb
+
+
+def test_fb_delay_known_and_bad():
+    b = _bench()
+    for d in (0.3e-9, 0.9e-9):
+        t, ring, fb = _ring_and_fb(d)
+        assert b.fb_delay(t, ring, fb, 1.8, 2e-9) == pytest.approx(d, abs=5e-12)
+    t, ring, fb = _ring_and_fb(0.5e-9)
+    with pytest.raises(Exception):
+        b.fb_delay(t, ring, np.zeros_like(fb), 1.8, 2e-9)      # no fb edge
+    with pytest.raises(Exception):
+        b.fb_delay(t, ring, fb, 1.8, t[-1])                    # nothing after the start
+
+
+def test_plant_file_round_trip(tmp_path):
+    from model.plant import Plant
+    p = _bench().plant_from_runs(_runs(), 1.8)
+    path = tmp_path / "plant.toml"
+    path.write_text(p.to_toml(["plant.toml   a test"]))
+    q = Plant.from_file(path)
+    assert q == p and q.fb_delay == 0.5e-9 and q.charge(0.1e-9) == pytest.approx(240e-6 * 0.1e-9)
+
+
 def test_lock_us_known_plant_and_failing_plant():
     import io
     bench = _bench()
-    us, failed = bench.lock_us(_runs(f_top=2.1e9), 1.8, io.StringIO())
-    assert failed == 0 and 5.0 < us < 10.0
+    us, failed, by_gain = bench.lock_us(_runs(f_top=2.1e9), 1.8, io.StringIO())
+    assert failed == 0 and 5.0 < us < 20.0
+    assert sorted(by_gain) == [0.7, 1.0, 1.3]
+    # the worst is the worst of the gains; the schedule and the tail are each below it
+    assert us == max(v[0] for v in by_gain.values())
+    assert all(b < a and c < a for a, b, c in by_gain.values())
     r = _runs()
     r["ring_free_run_hz"] = [f * 0.3 for f in r["ring_free_run_hz"]]   # the ring cannot reach its aim
-    us, failed = bench.lock_us(r, 1.8, io.StringIO())
-    assert failed == len(bench.START_PHASES) and us == bench.CAL_LIMIT_US
+    us, failed, _ = bench.lock_us(r, 1.8, io.StringIO())
+    assert failed == 3 * 4          # the nominal plant alone, at three gains and four phases
+    assert us == bench.CAL_LIMIT_US

@@ -8,7 +8,7 @@ from cocotb.triggers import First, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model import calibration as cal
-from plant_bench import T_REF_PS, corner, start
+from plant_bench import T_HOST_PS, T_REF_PS, corner, start
 
 BUDGET_US = 9.3
 ROW_US = 10.0                # the lock-time row: a second band pass adds a coarse window
@@ -23,13 +23,24 @@ def now_us():
     return get_sim_time("ps") * 1e-6
 
 
+READ_BACK_NS = 250           # a write reaches the host's read-back within two shadow loops
+
+
 async def write(dut, addr, data):
-    await FallingEdge(dut.clk_ref)
+    """One write on the host's clock: wait for busy low, hold we for one clk_host edge, wait
+    for busy low again and for the read-back to follow."""
+    while int(dut.busy.value):
+        await RisingEdge(dut.clk_host)
+    await FallingEdge(dut.clk_host)
     dut.addr.value = addr
     dut.wdata.value = data
     dut.we.value = 1
-    await Timer(2 * T_REF_PS, unit="ps")
+    await RisingEdge(dut.clk_host)
+    await FallingEdge(dut.clk_host)
     dut.we.value = 0
+    while int(dut.busy.value):
+        await RisingEdge(dut.clk_host)
+    await Timer(READ_BACK_NS, unit="ns")
 
 
 async def read(dut, addr):
@@ -75,6 +86,10 @@ async def calibrates(dut, plant, label, budget_us=BUDGET_US, **options):
     assert int(dut.locked.value) == 1, f"{label}: not locked after {waited:.2f} us " \
         f"(state {await state(dut)}, fail causes {cause:#04x})"
     lock_us = now_us() - t_reset * 1e-6
+    # the flag against the plant, not against the state register it is decoded from: locked
+    # says the last N_LOCK windows saw lks low, so the phase is inside the lks window now
+    assert bench.theta is not None and abs(bench.theta) <= plant.lks_window, \
+        f"{label}: locked with the phase {bench.theta} s outside the lks window"
     model = cal.calibrate(plant, options.get("start_phase_deg", 0.0))
     ring, band = int(dut.ring_code.value), int(dut.band.value)
     dut._log.info(f"{label}: locked at {lock_us:.3f} us, ring {ring}, band {band}; model "
@@ -103,10 +118,11 @@ async def fails(dut, plant, label, **options):
     bench, t_reset = await start(dut, plant, **options)
     locks = []
     watcher = cocotb.start_soon(rises(dut.locked, locks))
-    await until(dut, dut.cal_fail, 24.0)
+    # six acquire attempts of up to M_ACQ windows each (2.7 us) after calibration (R27)
+    await until(dut, dut.cal_fail, 32.0)
+    await Timer(READ_BACK_NS, unit="ns")       # the host's copy follows within two loops
     cause = await read(dut, A_FAIL)
     assert int(dut.cal_fail.value) == 1, f"{label}: no cal_fail (state {await state(dut)})"
-    assert int(dut.locked.value) == 0, f"{label}: locked with cal_fail"
     dut._log.info(f"{label}: cal_fail at {now_us() - t_reset * 1e-6:.2f} us, causes {cause:#04x}")
     await Timer(0.5, unit="us")
     assert int(dut.locked.value) == 0 and int(dut.cal_fail.value) == 1
@@ -298,7 +314,8 @@ async def drift_recal(dut):
     bench.set_plant(plant.but(ring_speed=0.85))
     await until(dut, dut.lol, 2.0)
     assert int(dut.lol.value) == 1, "the drift did not lose lock"
-    await until_state(dut, "TRIM", 14.0)
+    # up to six re-acquire attempts of M_ACQ windows each (R27) before it re-calibrates
+    await until_state(dut, "TRIM", 20.0)
     waited = await until(dut, dut.locked, 14.0)
     assert int(dut.locked.value) == 1, f"not locked after re-calibration ({await state(dut)})"
     status = await read(dut, A_STATUS)
@@ -335,8 +352,8 @@ async def restart_mid_band(dut):
     bench, _ = await start(dut, plant)
     await until_state(dut, "BAND", 6.0)
     await Timer(1.7, unit="us")
-    await write(dut, A_CTRL, 0x81)
     t = now_us()
+    await write(dut, A_CTRL, 0x81)
     await until(dut, dut.locked, 14.0)
     assert int(dut.locked.value) == 1, "no lock after the restart"
     assert now_us() - t <= BUDGET_US, f"lock {now_us() - t:.2f} us after the restart"
@@ -381,10 +398,69 @@ async def registers(dut):
     assert await state(dut) == "BIAS", "restart ignored"
     await until(dut, dut.locked, 14.0)
     assert int(dut.locked.value) == 1, "no lock after restart"
+    await Timer(READ_BACK_NS, unit="ns")       # the host's copy follows within two loops
     status = await read(dut, A_STATUS)
     assert status & 0x0F == 0x0D, f"status {status:#04x} in lock"
     assert await read(dut, A_RING_CODE) == int(dut.ring_code.value)
     assert await read(dut, A_BAND) == int(dut.band.value)
+
+
+# ---- R29: writes from a host clock unrelated to the reference ---------------------------------
+async def watch_values(signal, seen):
+    while True:
+        await signal.value_change
+        seen.append(int(signal.value))
+
+
+async def crossing_case(dut, host_ps, writes, seed):
+    import random
+    rnd = random.Random(seed)
+    plant = corner("tt")
+    await start(dut, plant, host_ps=host_ps)
+    await Timer(200, unit="ns")
+    # the control side's trim offset: every value it takes must be one the host wrote
+    trim = dut.u_regs.trim_offset
+    taken = []
+    watcher = cocotb.start_soon(watch_values(trim, taken))
+    written = []
+    for k in range(writes):
+        value = rnd.randrange(256)
+        # a random wait moves the write across clk_half's phase
+        await Timer(rnd.randrange(1, 3 * T_REF_PS), unit="ps")
+        await write(dut, A_TRIM_OFS, value)
+        written.append(value)
+        got = await read(dut, A_TRIM_OFS)
+        assert got == value, f"write {k}: {value:#04x} reads back {got:#04x} (host {host_ps} ps)"
+        assert int(trim.value) == value, f"write {k}: control side holds {int(trim.value):#04x}"
+    watcher.cancel()
+    stray = [v for v in taken if v not in written]
+    assert not stray, f"control side took values never written: {stray[:5]}"
+    # a write while busy is not taken: the host waits for busy low
+    await FallingEdge(dut.clk_host)
+    dut.addr.value, dut.wdata.value, dut.we.value = A_RING_OVR, 0x11, 1
+    await RisingEdge(dut.clk_host)
+    await FallingEdge(dut.clk_host)
+    assert int(dut.busy.value) == 1, "busy not raised by a write"
+    dut.addr.value, dut.wdata.value = A_RING_OVR, 0x22
+    await RisingEdge(dut.clk_host)
+    await FallingEdge(dut.clk_host)
+    dut.we.value = 0
+    while int(dut.busy.value):
+        await RisingEdge(dut.clk_host)
+    await Timer(READ_BACK_NS, unit="ns")
+    assert await read(dut, A_RING_OVR) == 0x11, "a write while busy was taken"
+    dut._log.info(f"host clock {host_ps} ps: {writes} writes read back; a write while busy ignored")
+
+
+@cocotb.test()
+async def register_host_clock(dut):
+    await crossing_case(dut, T_HOST_PS, 40, 3)
+
+
+@cocotb.test()
+async def register_slow_host_clock(dut):
+    # a host slower than clk_half (43.7 MHz against 66.7 MHz)
+    await crossing_case(dut, 22870, 20, 5)
 
 
 # ---- S4: starting phases --------------------------------------------------------------------
@@ -394,7 +470,16 @@ async def phase_case(dut, degrees):
     first = bench.release_theta
     dut._log.info(f"fb against ref at div5's release: {[round(x * 1e12) for x in first]} ps")
     assert len(first) == 1, f"{len(first)} releases: acquisition took more than one attempt"
-    assert abs(first[0]) < T_REF_PS / 2 * 1e-12, "fb's first edge not within half a period"
+    # S4 as stated: div5 and preset are released half a reference period before a ref edge,
+    # and fb's first edge follows two ring edges (the first, one to two ring cycles after
+    # the release) and the divider's delay: fb - ref within [1, 2] ring cycles + fb_delay -
+    # T_ref / 2 (-1.74 .. -0.24 ns at tt)
+    plant = corner("tt")
+    t_ring = 1.0 / plant.ring_aim
+    lo = t_ring + plant.fb_delay - plant.t_ref / 2 - 10e-12
+    hi = 2 * t_ring + plant.fb_delay - plant.t_ref / 2 + 10e-12
+    assert lo <= first[0] <= hi, f"fb's first edge {first[0] * 1e12:.0f} ps against ref, " \
+        f"outside S4's {lo * 1e12:.0f} .. {hi * 1e12:.0f} ps"
 
 
 @cocotb.test()

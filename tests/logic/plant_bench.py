@@ -21,6 +21,7 @@ from model.plant import Loop, Plant
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
 T_REF_PS = 7500
+T_HOST_PS = 9730            # the host's register clock, unrelated to the reference (R29)
 SEQUENCE = (0b110, 0b100, 0b001, 0b011, 0b010)
 
 
@@ -157,8 +158,8 @@ class PlantBench:
                 next_ref += T_REF_PS
 
 
-async def start(dut, plant, **options):
-    """Reset, clock and plant; returns the bench and the time reset was released (ps)."""
+async def start(dut, plant, host_ps=T_HOST_PS, **options):
+    """Reset, clocks and plant; returns the bench and the time reset was released (ps)."""
     dut.rst_n.value = 0
     dut.we.value = 0
     dut.addr.value = 0
@@ -168,6 +169,7 @@ async def start(dut, plant, **options):
     dut.lks.value = 1
     bench = PlantBench(dut, plant, **options)
     Clock(dut.clk_ref, T_REF_PS, unit="ps").start(start_high=False)
+    Clock(dut.clk_host, host_ps, unit="ps").start(start_high=False)
     await Timer(T_REF_PS // 2, unit="ps")
     cocotb.start_soon(bench.run())
     await Timer(4 * T_REF_PS, unit="ps")

@@ -5,7 +5,7 @@
 
 module reset_tb;
 
-  logic       rst_n, clk_ref, fb_clk, lks, we;
+  logic       rst_n, clk_ref, clk_host, fb_clk, lks, we, busy;
   logic [2:0] s;
   logic [3:0] addr;
   logic [7:0] wdata, rdata;
@@ -19,7 +19,11 @@ module reset_tb;
   initial clk_ref = 1'b0;
   always #3750 clk_ref = ~clk_ref;
 
-  localparam int N_OUT = 11 + 16;
+  // the host's clock, unrelated to the reference
+  initial clk_host = 1'b0;
+  always #4865 clk_host = ~clk_host;
+
+  localparam int N_OUT = 12 + 16;
   bit   unknown [N_OUT];
   int   checks;
 
@@ -37,11 +41,12 @@ module reset_tb;
     if ($isunknown(lol))       begin unknown[8]  = 1; $display("unknown lol %s", when); end
     if ($isunknown(cal_fail))  begin unknown[9]  = 1; $display("unknown cal_fail %s", when); end
     if ($isunknown(rdata))     begin unknown[10] = 1; $display("unknown rdata %s", when); end
+    if ($isunknown(busy))      begin unknown[11] = 1; $display("unknown busy %s", when); end
     for (int a = 0; a < 16; a++) begin
       addr = a[3:0];
       #1;
       if ($isunknown(rdata)) begin
-        unknown[11 + a] = 1;
+        unknown[12 + a] = 1;
         $display("unknown rdata at address %0d %s", a, when);
       end
     end

@@ -27,13 +27,24 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 | TRIM | vco off; 7-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), ring cycles counted in 14-cycle windows | 2.0 µs |
 | BAND | vco on, preset; 4-bit SAR on band (0.5 µs windows for the first two bits, 1 µs for the last two), nearest band by count, a neighbour counted again in 1 µs; a count within 5/64 of the trimmed free run takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both at the free run (12 not 16 counts slower) start a second pass on bands 0–7, a free run then slow | 4.2 µs (4.8 µs with the second pass) |
 | proof | ring_code moved by (16 + code)/32 codes each way: the count must not move (design review R9) | 0.63 µs |
-| ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then four windows within ±1 ring count and lks low | 1.65 µs |
+| ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then windows back to back with the loop closed: four in a row within ±1 ring count and lks low lock it; a bad window restarts the run without a re-preset (design review R27); no lock in eight windows steps the band toward the count's sign | 1.65 to 2.7 µs to the flag |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
 | FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
 
-Lock is reached 9.065 µs after reset on the model plants of tt, slow and fast (logic bench,
-RTL), and 9.62 µs on the slow plant with its lower lock edge at the specification's 1.90 GHz,
-where bands 8 and 12 read the free run. An unlocked ring does not count the oscillator: with
+The locked flag rises 9.065 µs after reset on the logic bench's plants (RTL); lock as the
+lock-time row counts it is a settled phase (|fb − ref| ≤ 20 ps from then on, design review
+R25), which the model gives, worst over ten band targets across one band step, four starting
+phases and loop gain × 0.7, × 1 and × 1.3 on each corner's plant with the pump's measured
+charge curve (design review R27):
+
+<!-- figures:lock_time -->
+<!-- /figures:lock_time -->
+
+The schedule up to the loop's release does not fit the 7 µs that the architecture aims at,
+and the tail from a preset at vmid adds the filter's slow pole: the quarter-cycle counts and
+the preset from the band search's last count (design review R31 and R33) that would shorten
+both are not built yet (the pending list).
+An unlocked ring does not count the oscillator: with
 the oscillator on it ran 0.93 to 1.0 times its trimmed free run in the ilfd bench (injected
 below and above its lock range at tt, slow and fast, clean-clone CI run of 2026-12-21), which
 is above the target whichever side the oscillator is on, so such a count alone gives no side;
@@ -67,16 +78,23 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | rst_n | in | asynchronous reset, active low |
 | clk_ref | in | the reference; clk_half = clk_ref / 2 is made inside |
 | fb_clk, s[2:0], lks | in | from the top |
-| addr[3:0], wdata[7:0], we | in | register write, synchronous to clk_half |
-| rdata[7:0] | out | register read-back |
+| clk_host | in | the host's register clock, unrelated to clk_ref (up to 100 MHz) |
+| addr[3:0], wdata[7:0], we | in | register write, on clk_host; taken while busy is low |
+| rdata[7:0] | out | register read-back at addr, on clk_host |
+| busy | out | high from a write's clk_host edge until clk_half has taken it |
 | ring_code[6:0], band[3:0] | out | to c6..c0 and b3..b0 |
 | vco_en, bias_en, cp_en, preset, div_rstb | out | to the top; div_rstb and preset retimed on clk_ref's falling edge |
 | locked, lol, cal_fail | out | status |
 
 ## 3. Registers
 
-The register block is 8 bits wide and written on clk_half. Table 4 gives its map; unused
-addresses read 0.
+The register block is 8 bits wide. The host writes and reads on its own clk_host (design
+review R29): a write (we high at a clk_host edge while busy is low) is held and handed to
+clk_half by a toggle handshake through two-flop synchronisers, and busy stays high until
+clk_half has taken it (a write while busy is not taken). The read-back is a copy in the host's
+domain of every register, refreshed by a second handshake, so rdata follows a change inside
+clk_half within about 0.25 µs. `flow/restrobe_ctrl.sdc` states the crossings. Table 4 gives
+the map; unused addresses read 0.
 
 | addr | name | bits | reset | access |
 |---|---|---|---|---|
@@ -105,7 +123,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 15.0 µA [13.1 / 17.6] (three units, design review R19); I_cp·R1 2.554 V [2.553 / 2.548]; vmid 0.901 V; 0.34 mW [0.28 / 0.43]; start-up 211 ns [414 / 172] (`signoff sim signoff/restrobe.toml bias`, 2026-12-21) | bias |
 | pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; two-sided lock sample 1.4 ns after each edge | up and dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock, at every corner | pump |
 | cp | low-voltage cascode current steering × 10, dummy branch held by a unity-gain OTA | 149.7 / 150.3 µA at 0.9 V (design review R19); mismatch 1.2 % [1.8 / 1.0]; static phase 1.8 ps [4.9 / 6.3]; 0.35 mW (`signoff sim signoff/restrobe.toml pump`, 2026-12-21) | pump |
-| lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
+| lpf | R1 15.3 kΩ (17 kΩ before design review R36), C1 60 pF MIM (zero at 173 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur at the output: the pump bench's row (README) | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
 | ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.625–2.30 GHz [1.8375–2.275 / 1.525–2.100], edges to 12.5 MHz within 0.1 GHz of the band and 25 MHz beyond; quadrature after the buffers 1.36° [0.62 / 1.97], duty error 0.32 % [0.64 / 0.12] with no mismatch; 1.34 mW [1.41 / 1.20] (schematic with the W 2/4 transimpedance inverter, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-21). The drawn divider's extracted figures are in section 8 | ilfd |
@@ -121,46 +139,42 @@ whose window covers 2.000 GHz, the pump's charge per reference cycle against pha
 ring's free run against code and its lock edges, and device noise by .noise at eight points
 of the cycle with the impulse sensitivity from charge kicks in one transient. The bandwidth
 and peaking are the worst over the lock points; the lock time is the logic's own algorithm
-run on a plant built from the same runs, worst over four starting phases. Table 6 gives the
-model bench's figures from the runs named under it.
+run on a plant built from the same runs (section 1). Table 6 gives the model bench's figures.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| closed-loop bandwidth at the two lock points, MHz | 3.29, 2.03 | 3.69, 2.16 | 2.66, 2.62 |
-| peaking, worst, dB | 0.74 | 0.55 | 0.90 |
-| K_vco at the lock points, MHz/V | 69.6, 43.1 | 76.2, 46.4 | 56.0, 54.6 |
-| pump gain near lock, µA (I_cp 150 µA) | 187 | 165 | 218 |
-| divider lock range at the trimmed code, GHz (edge search) | 1.60–2.20 (code 28) | 1.80–2.20 (45) | 1.85–2.10 (14) |
-| integrated jitter 10 kHz to 50 MHz, ps (estimate) | 0.83 | — | — |
-| reset to lock, µs | 9.06 | 9.06 | 9.06 |
+<!-- figures:loop_dynamics -->
+<!-- /figures:loop_dynamics -->
 
-Runs: `signoff sim signoff/restrobe.toml model --corner tt,slow,fast` of 2026-12-21, with
-I_cp 150 µA, the band search's free-run reading and the bench's edge searches (before the
-buffers' transimpedance inverter went to W 2/4). All are model figures on the
-schematic's block runs. A lock range is the outermost probes locked without a gap about
-2.000 GHz (outward 0.1 GHz from 1.90 and 2.10 GHz, a further 0.2 GHz at tt, one halving of the
-last step): the divider holds at least that much. The jitter is an estimate from simulated
-device noise and impulse sensitivities, never from a noiseless transient: the ring divider's
-own noise 0.70 ps, the pump 0.44 ps, the VCO 0.08 ps, R1 0.08 ps. The ring's noise is
-high-passed at its phase-tracking bandwidth, 283 MHz, by Adler's relation: a divide-by-3
-corrects three times its own phase error, so a ring's phase error decays at half the lock
-range measured at the injection (here 300 MHz) times cos ψ0 for 2.000 GHz off the range's
-middle. The range is a lower bound, so that share is an upper bound. The kit's poly resistors
-are silent in .noise, so R1's and R3's thermal noise is added through the fitted filter; the
-bias block's resistors are not counted. Figure `phase_noise_tt.png` plots the phase noise by
-source.
+A lock range is the outermost probes locked without a gap about 2.000 GHz (outward 0.1 GHz
+from 1.90 and 2.10 GHz, a further 0.2 GHz at tt, one halving of the last step): the divider
+holds at least that much. The jitter is an estimate from simulated device noise and impulse
+sensitivities, never from a noiseless transient. The ring's noise is high-passed at its
+phase-tracking bandwidth by Adler's relation: a divide-by-3 corrects three times its own phase
+error, so a ring's phase error decays at half the lock range measured at the injection times
+cos ψ0 for 2.000 GHz off the range's middle. The range is a lower bound, so that share is an
+upper bound. The kit's poly resistors are silent in .noise, so R1's and R3's thermal noise is
+added through the fitted filter; the bias block's resistors are not counted. Figure
+`phase_noise_tt.png` plots the phase noise by source.
 
-With I_cp 200 µA the bandwidth exceeded 4 MHz at the low-vctrl lock point at tt and slow
-(4.15 and 4.58 MHz; design review R19). I_cp is now 150 µA (three units of the bias block's
-icp instead of four), a common gain of × 0.75 chosen on the model from the measured lock
-points (K_vco 43.1 to 76.2 MHz/V), with R1, C1 and the zero kept: the lock points lie at
-2.03 to 3.69 MHz with peaking at most 0.90 dB. The lower gain settles the loop bench's step
-later (cycle 81 instead of 56 at tt on transistors), and the bench runs longer for it.
+The pump current spreads with the bias block's mismatch: 60 samples at each of five corners
+read σ ≈ 3.3 % of icp (design review R36), so I_cp·R1 moves about ±10 % at 3σ. Table 6's
+third and fourth rows give the bandwidth and peaking with every lock point's pump gain at
+I_cp × (1 ± 3σ); the margin to the rows (1.5 to 4 MHz, 1.5 dB) is what they leave. I_cp,
+R1 and C1 are unchanged (the icp_r1 row stays 2.55 V ± 5 %).
 
-The loop bench compares the model's response to its own 1.5 ns phase step with the transistor
-run's phase-error trace (the rms difference of the two traces, fb edge minus ref edge at
-each reference edge over the first 60 cycles, as a share of the step): 8.5 % at slow and 7.3 % at fast against the two-run form's settling run, in the
-clean-clone CI run of 2026-12-21.
+The loop bench (Table 6b) starts the loop 0.3 ns off with the filter at the lock voltage of
+its own oscillator fit (design review R32), runs for the model's predicted settling plus
+32 held cycles with a margin, and counts held cycles only after the error has entered
+±20 ps and stayed (R25). At slow and fast the settling run has a behavioural oscillator and
+dividers fitted at the corner, and the count comes from eleven reference cycles on
+transistors: VCO cycles between successive fb edges, through the transistor ring and div5
+(R26). The model's comparison (R28) fits the model's step response, from the run's own first
+error, to the run's trace over the first 60 cycles with two free numbers, the loop gain's
+factor k and C1's start offset; agree_pct = 100 (max(k, 1/k) − 1), so a model whose gain is
+× 0.8 or × 1.25 the run's reads 25 %. At tt it compares with the full transistor run, at slow
+and fast with the behavioural settling run.
+
+<!-- figures:loop_run -->
+<!-- /figures:loop_run -->
 
 ## 6. Quadrature error budget
 

@@ -758,3 +758,64 @@ trim offset set from the drawn ring's own lock centre (2.6 % under 3 x its free 
 11 %).
 Run: scratch signoff sim runs of the ilfd bench and of the drawn bench's code at tt, 2026-12-21
 (schematic with added capacitance; extraction of `make layout`), one ngspice process a case.
+
+## 2026-12-22 lock_time read the sequencer's schedule, not a worst case (design review R27)
+Cause: model.lock_us was the reset-to-flag time of one band target at four starting phases:
+602 half-rate edges of fixed windows at every corner, the plant only choosing the branch; an
+ACQUIRE attempt that saw lks in one window while the phase still converged re-preset vctrl.
+Fix: ACQUIRE runs its windows back to back with the loop closed and locks on four good in a
+row within eight (no re-preset on a bad window); lock_us is the worst settled lock (|fb − ref|
+≤ 20 ps from then on) over ten band targets across one band step, four starting phases and
+loop gain × 0.7, × 1, × 1.3, on each corner's plant with the pump's measured charge curve. The
+row still misses (the pending list): the schedule to the loop's release is 7.5 µs before any
+tail; the quarter-cycle counts and the preset from the band count (R31, R33) are not built.
+Run: the model bench at tt, slow and fast (`make plants`, 2026-12-22).
+
+## 2026-12-22 held cycles counted a drifting error (design review R25)
+Cause: the loop bench counted cycles inside ±100 ps back from the run's end while C1's 20 mV
+offset still decayed with R1·C1 (−64 ps at cycle 118 of the clean-clone CI run of 2a7de05).
+Fix: held cycles are counted after the error has entered ±20 ps and stayed; the run starts at
+the bench's own fitted lock voltage (read between two points 60 mV apart, not extrapolated)
+with a 0.3 ns step, and its length is the model's predicted settling plus 32 held cycles and
+a margin.
+Run: loop bench at tt (`signoff sim signoff/restrobe.toml loop --corner tt`, 2026-12-22).
+
+## 2026-12-22 the two-run form's count could not see the divider (design review R26)
+Cause: cycles_per_ref counted VCO crossings between reference edges; with the VCO preset in
+lock it read 15.0 whatever the ring and div5 did.
+Fix: VCO cycles are counted between successive fb edges, which the transistor ring and div5
+make; the figure is the count furthest from 15 over ten fb cycles, and the largest |fb − ref|
+over them is printed.
+Run: loop bench at slow and fast (2026-12-22).
+
+## 2026-12-22 agree_pct could not see a 20 % loop-gain error (design review R28)
+Cause: the rms difference of two traces as a share of the step reads 12 to 15 % for a model
+whose loop gain is × 0.6 or × 1.5.
+Fix: the model's step response is fitted to the run with its loop gain's factor k and C1's
+start offset free; agree_pct = 100 (max(k, 1/k) − 1) reads 25 % for × 0.8 and × 1.25
+(tests/test_model.py).
+Run: `python3 -m pytest -q tests/test_model.py`.
+
+## 2026-12-22 bandwidth margin under the pump current's mismatch (design review R36)
+Cause: with R1 17 kΩ the highest lock point's bandwidth was 3.69 MHz at slow; the pump
+current's 3.3 % mismatch sigma moves I_cp·R1 by ±10 % at 3σ, past the 4 MHz limit.
+Fix: R1 15.3 kΩ (× 0.9), which centres the lock points in 1.5 to 4 MHz; the icp_r1 row moves
+with it to 2.295 V ± 5 %. The model bench prints the bandwidth and peaking at I_cp × (1 ± 3σ).
+Run: the model bench at tt, slow and fast (2026-12-22).
+
+## 2026-12-22 register port: the logic bench read stale status after the crossing (design review R29)
+Cause: with the port on the host's clock the read-back is a copy refreshed by a handshake,
+about 0.1 µs behind clk_half; the bench's failing cases read the fail causes the moment
+cal_fail rose and found 0.
+Fix: the bench waits 0.25 µs (two refresh loops) before it reads a status that has just
+changed; a write returns only when busy has fallen and the copy has followed.
+Run: `signoff sim signoff/restrobe.toml logic` equivalent (benches/logic.py in a scratch
+folder, 2026-12-22).
+
+## 2026-12-22 S4's stated release phase was not what the design gives
+Cause: the review table stated fb's first edge 1.1 to 1.6 ns before ref for the four starting
+phases, but the bench asserted only |fb − ref| < 3.75 ns, and the release lands anywhere in one
+ring cycle: −1489, −288, −585 and −612 ps at 72, 144, 216 and 288° on the tt plant.
+Fix: the bench asserts the bound the design gives (fb − ref within one to two ring cycles
+plus fb's delay less half a reference period, −1.74 to −0.24 ns at tt), and the row states it.
+Run: logic bench cases start_phase_72 to start_phase_288 (RTL, 2026-12-22).
