@@ -42,8 +42,10 @@ PLANT_CORNERS ?= tt,slow,fast
 PLANT_NGSPICE ?= 2
 PLANT_JOBS ?= 3
 PLANT_OUT = build/plants
+# (signoff sim's own verdict is not the test here: the jitter row has no figure without the
+# noise runs; a corner whose bench failed writes no plant.toml, and that fails)
 plants:
-	RESTROBE_MODEL_NOISE=0 RESTROBE_NGSPICE=$(PLANT_NGSPICE) $(SIGNOFF) sim signoff/restrobe.toml \
+	-RESTROBE_MODEL_NOISE=0 RESTROBE_NGSPICE=$(PLANT_NGSPICE) $(SIGNOFF) sim signoff/restrobe.toml \
 	  model --corner $(PLANT_CORNERS) -j $(PLANT_JOBS) --out $(PLANT_OUT)
 	@status=0; for c in $$(echo $(PLANT_CORNERS) | tr , ' '); do \
 	  f=$$(find $(PLANT_OUT) -path "*/model/$$c/plant.toml" | head -1); \

@@ -43,6 +43,7 @@ BAND_TOP = 15
 # half a reference cycle after its edge.
 OPEN_LAG = GAP + 2
 DONE_LAG = 3
+LKS_SYNC = 2                # lks's synchroniser, clk_half edges
 START_REF_CYCLES = 4
 
 FAIL_CAUSES = ("trim_rail", "band_rail", "injection", "tolerance", "no_lock")
@@ -106,14 +107,17 @@ class _Run:
             self.edges += 1
 
     def measure(self, length):
-        """A window set now: (count, lks seen high)."""
+        """A window set now: (count, lks seen high). lks reaches the sequencer through two
+        clk_half flops: the window sees the lks of the edges from now to LKS_SYNC edges
+        before it is acted on (its flag is cleared as the window is set)."""
+        start = len(self.lks_history)
         self.advance(OPEN_LAG)
         first = math.floor(self.position)
-        mark = len(self.lks_history)
         self.advance(length)
         count = math.floor(self.position) - first
         self.advance(DONE_LAG)
-        return count, any(self.lks_history[mark:])
+        end = len(self.lks_history)
+        return count, any(self.lks_history[start:end - 2 * LKS_SYNC])
 
     def release(self):
         """div5 and preset released half a reference cycle before a ref edge: fb's first

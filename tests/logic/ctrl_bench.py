@@ -10,7 +10,9 @@ from cocotb.utils import get_sim_time
 from model import calibration as cal
 from plant_bench import T_HOST_PS, T_REF_PS, corner, start
 
-BUDGET_US = 9.3
+# the flag's budget (architecture, section 3): the schedule to the loop's release (7.5 us)
+# and ACQUIRE's 2.5 us; the lock-time row itself is the model's settled lock (design review R27)
+BUDGET_US = 10.0
 ROW_US = 10.0                # the lock-time row: a second band pass adds a coarse window
 A_CTRL, A_RING_OVR, A_BAND_OVR, A_TRIM_OFS, A_STATUS, A_FAIL, A_RING_CODE, A_BAND = range(8)
 STATES = ("IDLE", "BIAS", "TRIM", "BAND", "ACQUIRE", "LOCKED", "FAIL")
@@ -190,10 +192,20 @@ async def injection_weak(dut):
     assert cause & 0b110, f"causes {cause:#04x}: neither the band search nor the proof"
 
 
+def marginal_injection(plant):
+    """The middle of the injection factors at which the model's calibration fails by the
+    injection proof alone (the searched band locks, the proof's step does not)."""
+    hits = [k / 400 for k in range(120, 400)
+            if cal.calibrate(plant.but(injection=k / 400)).cause == "injection"]
+    assert hits, "no injection factor fails the proof alone on this plant"
+    return 0.5 * (hits[0] + hits[-1])
+
+
 @cocotb.test()
 async def injection_marginal(dut):
     # the searched band locks, the proof's +-1 code does not
-    cause = await fails(dut, corner("tt", injection=0.47), "marginal injection")
+    plant = corner("tt")
+    cause = await fails(dut, plant.but(injection=marginal_injection(plant)), "marginal injection")
     assert cause & 0b100, f"caught by causes {cause:#04x}, not by the injection proof"
 
 
@@ -234,14 +246,18 @@ async def free_run_below_fast(dut):
 # ---- calibration can't succeed: the ring can't reach its target ---------------------------
 @cocotb.test()
 async def ring_short(dut):
-    cause = await fails(dut, corner("tt", ring_speed=0.4), "ring at 0.4 x speed")
+    # the ring's top code 10 % short of the trim's aim
+    plant = corner("tt")
+    aim = plant.ring_aim * (1 + cal.TRIM_OFFSET / 1024)
+    speed = 0.9 * aim / plant.ring_free(cal.RING_TOP)
+    cause = await fails(dut, plant.but(ring_speed=speed), f"ring at {speed:.2f} x speed")
     assert cause & 0b1, f"causes {cause:#04x}: trim did not end at its rail"
 
 
 # ---- no lock: the pump is dead, every acquire attempt fails --------------------------------
 @cocotb.test()
 async def pump_dead(dut):
-    cause = await fails(dut, corner("tt", icp=0.0), "pump dead")
+    cause = await fails(dut, corner("tt", pump_gain=0.0), "pump dead")
     assert cause & 0b10000, f"causes {cause:#04x}: not ended by the acquire attempts"
 
 
@@ -257,7 +273,9 @@ async def watch_counts(dut, seen):
 @cocotb.test()
 async def lock_loss(dut):
     plant = corner("tt")
-    bench, _ = await calibrates(dut, plant, "loss", jitter_ps=4.0, smear_ps=20)
+    # ring edges jittered 10 ps rms about fb's static phase (the pump curve's zero, a few ps):
+    # window ends then fall on div5's state change now and then
+    bench, _ = await calibrates(dut, plant, "loss", jitter_ps=10.0, smear_ps=20)
     counts = []
     watcher = cocotb.start_soon(watch_counts(dut, counts))
     await Timer(4, unit="us")
