@@ -278,3 +278,105 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        (−1.74 to −0.24 ns on the tt plant), asserted as stated: −1489, −288, −585 and
        −612 ps at 72, 144, 216 and 288° (RTL, 2026-12-22; the row said 1.1 to 1.6 ns before,
        which one case alone gave). Model lock_us: see R27.
+   * - R25
+     - The loop's held cycles were not a settled lock: 37 cycles inside ±100 ps at tt while
+       the error still drifted (−64 ps at cycle 118, C1's 20 mV offset decaying with R1·C1).
+     - high
+     - Held cycles count only after the error has entered ±20 ps and stayed; the bench
+       prints the last error and C1 − v_lock (and vctrl − v_lock); the model's lock_us uses
+       the same criterion (R27).
+     - Loop bench at tt (``signoff sim signoff/restrobe.toml loop --corner tt``, schematic,
+       2026-12-22): settled from cycle 59 of 115, 56 held (row 32: met), last error
+       5.1 ps, C1 − v_lock +19.8 mV, vctrl − v_lock +26.9 mV. The fit's v_lock lies 20 mV
+       under the C1 that the closed loop locks at (not separated yet: see R28).
+   * - R26
+     - The two-run form's count could not see the divider: VCO crossings between reference
+       edges read 15.0 with the VCO preset whatever the ring and div5 did.
+     - high
+     - VCO cycles counted between successive fb edges (the transistor ring and div5 make
+       them) over ten fb cycles; the figure is the count furthest from 15; the largest
+       ``|fb − ref|`` over them is printed.
+     - tests/test_loop.py (a slip of one cycle either way and a doubled VCO are caught). Loop
+       bench at tt: 15 in each of the last ten fb cycles, largest ``|fb − ref|`` 6.7 ps; at slow
+       and fast: see the pending list and the datasheet's Table 6b for the runs of
+       2026-12-22.
+   * - R27
+     - lock_us was the sequencer's schedule (9.064 µs at every corner), not a worst case;
+       ACQUIRE dropped an attempt and re-preset vctrl on one window that saw lks while the
+       phase converged; the logic bench's plants kept 200 µA.
+     - high
+     - ACQUIRE runs its windows back to back with the loop closed and locks on four good
+       windows in a row within eight; lock_us is the worst settled lock (``|fb − ref|`` ≤ 20 ps
+       from then on) over ten band targets across one band step, four starting phases and
+       loop gain × 0.7, × 1, × 1.3, on each corner's plant with the pump's measured charge
+       curve, the schedule and the tail printed apart; the calibration model sees lks
+       through its synchroniser as the RTL does; the plants are generated (``make plants``)
+       from the model bench's block runs, fb's delay measured there. Not built: the
+       quarter-cycle counts (R33) and the preset from the band count (R31).
+     - Model bench through ``make plants`` (noise runs off, 2026-12-22; lock_us recomputed
+       on the generated plants with the synchroniser's lag): worst 10.44 µs at tt, 11.95 at
+       slow, 9.92 at fast against the 10 µs row (missed at tt and slow, pending); schedule
+       to the release 7.47 µs, tails 2.9 / 4.5 / 2.4 µs worst; no case fails. Logic bench
+       on the generated plants: 26 cases, no failure (RTL, Icarus, 2026-12-22); the
+       midway cases lock at 9.35 µs (slow) and 9.07 µs (fast) by the flag.
+   * - R28
+     - agree_pct (rms of model − run over 60 cycles as a share of the step) read 12.3 % for
+       a model with 1.5 × the loop gain.
+     - high
+     - The model's step response from the run's first error, with its loop-gain factor k
+       and C1's start offset free, is fitted to the run; agree_pct = 100 (max(k, 1/k) − 1),
+       25 % for × 0.8 and × 1.25; each figure names its run (agree_run 1: the full
+       transistor run, 0: the behavioural settling run).
+     - tests/test_model.py: × 0.8 and × 1.25 read 25 %, a garbled or short trace fails.
+       Loop bench at tt: k 0.557, agree_pct 79.7 % (row 20 %: missed, pending), residual
+       4.2 % of the run's rms: the transistor loop answers like the model at 0.56 of its
+       gain, or the 20 mV start offset of R25 is not what the model's dv0 stands for; not
+       separated.
+   * - R29
+     - The register port was sampled on clk_half, which the host does not see.
+     - high
+     - The port runs on clk_host: a write is held and handed to clk_half by a toggle
+       handshake (busy until taken), the read-back is a handshaked copy in the host's
+       domain; ``flow/restrobe_ctrl.sdc`` states the clocks as asynchronous groups and
+       bounds the crossings.
+     - Logic bench cases register_host_clock (9.73 ns host clock, 40 writes at random
+       phases) and register_slow_host_clock (22.87 ns, 20 writes): every write read back,
+       the control side takes no value that was not written, a write while busy is not
+       taken (RTL, 2026-12-22). The flow that reads the SDC is not built.
+   * - R30
+     - The documents disagreed with each other.
+     - medium
+     - ``doc/results.py`` takes a values.csv and the run's name and writes the README's
+       table and the datasheet's generated tables (lock time, loop dynamics, loop run)
+       from that run's values and its benches' logs.
+     - tests/test_results.py on a small run in tests/cases (and a garbled one). The final
+       CI run fills both documents; until then they hold the runs named in them.
+   * - R31
+     - From vmid a 10 to 18 MHz offset takes 3.0 to 3.7 µs to settle to 20 ps.
+     - high
+     - Preset vctrl from the band search's last count on a few ladder taps.
+     - Not built (the pending list): the model's tails from vmid read 2.4 to 4.5 µs.
+   * - R32
+     - A settled transistor loop from a 1.5 ns step would take 210 to 350 cycles.
+     - medium
+     - Start at the bench's own fitted lock voltage (read between two points 60 mV
+       apart) with a 0.3 ns step; the run's length is the model's settling plus 32 held
+       cycles and a margin.
+     - Loop bench at tt: 115 cycles (model 23 + 32 + 60), 17.4 minutes beside the other
+       worktree's runs; it settled at cycle 59, the model at 23 (see R28).
+   * - R33
+     - A quarter-cycle count can read a whole ring cycle low.
+     - high
+     - Take div5's state where it is consistent with I and Q; lock tolerates ±1 quarter.
+     - Not built: the counts are still in ring cycles (the pending list).
+   * - R36
+     - The pump current's mismatch (σ 3.3 %) moves I_cp·R1 by ±10 % at 3σ; slow's highest
+       lock point at 3.69 MHz had 8 % to 4 MHz.
+     - medium
+     - R1 15.3 kΩ (× 0.9) centres the lock points; the icp_r1 row moves to 2.295 V ± 5 %;
+       the model bench prints bandwidth and peaking at I_cp × (1 ± 3σ).
+     - Model bench (``make plants``, 2026-12-22): bandwidth 1.80 to 2.97 MHz at tt, 1.90 to
+       3.35 at slow, 2.35 to 2.38 at fast, and at I_cp × (1 ± 3σ) 1.61 to 3.26 (tt), 1.70
+       to 3.67 (slow), 2.11 to 2.62 (fast): at least 7 % inside 1.5 to 4 MHz; peaking at
+       most 1.03 dB (fast), 1.10 dB at I_cp × (1 ± 3σ), against 1.5 dB. Subject to R28:
+       the transistor loop at tt answers slower than the model.
