@@ -39,8 +39,8 @@ form).
 Comparison with the phase-domain model (agree_pct, design review R28): the model takes K_vco
 and v_lock from step 1, the filter from an AC run of lpf with step 1's port capacitance on
 vctrl (fitted to R1 C1 C2 R3 C3, the port in C3), and the pump's charge per reference cycle
-against fb - ref over -1.5..+1.5 ns from a PFD-and-pump run with vcp held at v_lock (the
-model bench's pump deck); nothing is fitted to the loop run but the two numbers below. The
+against fb - ref over -1.5..+1.5 ns from a PFD-and-pump run into the filter started at
+v_lock (the model bench's pump deck); nothing is fitted to the loop run but the two numbers below. The
 metric: the model's step response from the run's own first error, with its loop gain scaled
 by k and C1's start offset dv0, is fitted by least squares to the run's phase-error trace (fb edge minus ref edge at each
 reference edge) over the first N_AGREE cycles; agree_pct = 100 (max(k, 1/k) - 1), the loop
@@ -69,7 +69,9 @@ N_DIV = 15
 HOLD_PS = 20.0              # settled: |t_fb - t_ref| <= 20 ps from then on (design review R25)
 HELD_ROW = 32               # held cycles the lock rows ask
 STEP_NS = 0.3               # the phase step: fb starts 0.3 ns late (design review R32)
-VCTRL_OFFSET = 0.0          # the filter starts at the oscillator fit's v_lock (R32)
+VCTRL_OFFSET = float(os.environ.get("RESTROBE_LOOP_OFFSET_MV", "0")) * 1e-3
+                            # the filter starts at the oscillator fit's v_lock (R32); the
+                            # variable moves it, for development only (printed as start_offset_mv)
 T_REL = 60e-9               # div5 leaves reset once the VCO and ring have started
 T_STARTUP = 12e-9           # start-up run: div5's first edge comes within 5 ring cycles (7.5 ns)
                             # of leaving reset (2.6 ns at tt in the clean-clone CI run of
@@ -443,7 +445,7 @@ def model_step(vdd, fit):
     from benches import model as model_bench
     from model import loop as model_loop
     from model import params as model_params
-    q, _ = model_bench.pump_curve(vdd, [fit["v_lock"]])
+    q, _ = model_bench.pump_curve(vdd, [fit["v_lock"]], fit["c_port"])
     curve = model_params.PumpCurve(model_bench.PUMP_DT, [fit["v_lock"]], q)
     zs, _ = model_bench.filter_ac(vdd, fit["v_lock"], [fit["c_port"]], False)
     filt = model_loop.fit_filter(model_bench.F_GRID, *zs[0])
@@ -582,6 +584,7 @@ def main():
     spice.figure(prefix + "final_error_ps", err[-1] * 1e12, "{:.1f}")
     spice.figure(prefix + "vctrl_minus_lock_mv", (v_end - v_lock) * 1e3, "{:.2f}")
     spice.figure(prefix + "vc1_minus_lock_mv", (vc1_end - v_lock) * 1e3, "{:.2f}")
+    spice.figure(prefix + "start_offset_mv", VCTRL_OFFSET * 1e3, "{:.2f}")
     spice.figure(prefix + "kvco_mhz_v", kvco / 1e6, "{:.2f}")
     spice.figure(prefix + "control_port_pf", fit["c_port"] * 1e12, "{:.3f}")
     agree, k, dv0, res = agreement(model_of, err)

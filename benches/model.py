@@ -16,8 +16,9 @@ nothing cached, nothing typed in):
     fails, then one halving of the last step (the low edge beside the oscillator, the high
     edge after the pump and filter runs). A probe counts as locked as the logic counts it.
  3. Pump: PFD and pump with the bias block, ref and fb from 50 ohm sources through kit
-    inverters, vcp held through an ammeter at the lock point and two other levels; the net
-    charge of one reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
+    inverters, into the loop filter through an ammeter (vctrl loaded by the varactors' port,
+    the filter started at the lock point and two other levels); the net charge of one
+    reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
  4. Filter: an AC run of lpf (preset off) from a current into vcp to vctrl, its vctrl loaded
     by each lock point's port capacitance.
  5. Device noise (tt only: the jitter row is at tt): .noise of the filter at vctrl (pump
@@ -377,9 +378,13 @@ Xcp vdd 0 up upb dn dnb icp vcpo cp
 """
 
 
-def pump_curve(vdd, levels):
-    """Charge of the second reference cycle against fb - ref at each vcp level, and the
-    overlap of up and dn at zero phase (the pump's noise duty)."""
+def pump_curve(vdd, levels, c_port):
+    """Charge of the second reference cycle against fb - ref at each vcp level, delivered
+    into the loop filter itself (lpf, its vctrl loaded by the varactors' port c_port, every
+    node started at the level), and the overlap of up and dn at zero phase (the pump's noise
+    duty). Into the filter, not into a held vcp: vcp swings 0.1 to 0.15 V in a 250 ps
+    pulse, and the pump then delivers 0.77 to 0.87 of its held-vcp charge (scratch decks at
+    tt, 2026-12-22; design review R28)."""
     high = 0.5 * T_REF - 100e-12
     t_stop = T_FIRST + 1.5 * T_REF + 0.5 * T_REF
 
@@ -388,7 +393,9 @@ def pump_curve(vdd, levels):
         lines = ["* model bench: pump charge per cycle against phase", pump_top(vdd),
                  receiver("ref", vdd), receiver("fb", vdd),
                  "Xpfd vdd 0 ref fb up upb dn dnb lks pfd", "Clks lks 0 5f",
-                 "Vim vcpo vcp 0", "Vcp vcp 0 0.9",
+                 "Vim vcpo vcp 0", "Xlpf vdd 0 vcp vctrl pre vmid lpf", "Vpre pre 0 0",
+                 f"Cport vctrl 0 {c_port:.4e}",
+                 f".ic v(vcp)={levels[j]:.5f} v(vctrl)={levels[j]:.5f} v(xlpf.nc1)={levels[j]:.5f}",
                  f"Vref ref_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
                  f"Vfb fb_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
                  ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale"]
@@ -396,7 +403,7 @@ def pump_curve(vdd, levels):
         for k, dt in enumerate(PUMP_DT):
             out = f"pump_{j}_{k}.dat"
             outs.append(out)
-            lines += ["reset", f"alter vcp dc={levels[j]:.5f}",
+            lines += ["reset",
                       f"alter @vfb[pulse] = [ 0 {vdd} {T_FIRST + dt:.5e} 100p 100p {high:.4e} {T_REF:.6e} ]",
                       f"tran {PUMP_STEP:g} {t_stop:.5e} 0 {PUMP_STEP:g}",
                       f"wrdata {out} i(vim) v(up) v(dn)", "destroy all"]
@@ -732,7 +739,7 @@ def main():
         v_locks = [p["v_lock"] for p in points]
         levels = [max(V_EDGE, min(PUMP_LEVELS[0], min(v_locks) - 0.02)), v_mid,
                   min(vdd - V_EDGE, max(PUMP_LEVELS[2], max(v_locks) + 0.02))]
-        q, overlap = pump_curve(vdd, levels)
+        q, overlap = pump_curve(vdd, levels, float(np.mean([p["c_port"] for p in points])))
         zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
         if noisy:
             s_vco, coef, period = vco_noise(vdd, centre["band"], centre["v_lock"], ring_code_load)

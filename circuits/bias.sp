@@ -8,8 +8,8 @@
 *  line pgb is copied through an RC filter (pgbf) by 3 cascoded units of 5 uA:
 *    icp   SOURCES 15 uA into the pump's NMOS diode (x10 there: I_cp = 150 uA)
 *  iring and ivco stay on the master of the first loop: vref = vdd * 0.567 (1.02 V at 1.8 V)
-*  from a res_xhigh_po string; OTA1 forces it across three R_b in series (each of the R1 device's width,
-*  w 1.41, l 11.48, 17 kOhm; R1 itself is 15.3 kOhm since design review R36), so the master carries V_ref/(3 R_b) = 20 uA, a fraction of vdd
+*  from a res_xhigh_po string; OTA1 forces it across three R_b in series (each the R1 device,
+*  w 1.41, l 11.48, 17 kOhm), so the master carries V_ref/(3 R_b) = 20 uA, a fraction of vdd
 *  over a resistor, as the ring's trim and the VCO's tail were sized on.  Its gate line pg is
 *  copied through an RC filter (pgf) by cascoded PMOS units of 5 uA:
 *    iring 5 units: SOURCES 25 uA into the divider's NMOS diode
@@ -98,7 +98,7 @@ XMsin sk skn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 XMsip sk skn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as above
 XMk1 pg sk k1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ kicker, ~200 uA (char/nfet_01v8.csv L 0.5, Vgs 1.8 V): slews pg's ~9 pF by 1 V in ~45 ns
 XMk2 k1 en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ en gate of the kicker
-XRb1 x xb1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b: the filter's R1 device and width, 17.0 kOhm; three in series
+XRb1 x xb1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b: the filter's R1 device, 17.0 kOhm; three in series
 XRb2 xb1 xb2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b, second
 XRb3 xb2 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b, third: 1.02 V / 51 kOhm = 20 uA
 XMj1 xb1 vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ off; its drain junction keeps xb1 within a diode of vss (see the kit note)

@@ -1,10 +1,7 @@
 * lpf: passive third-order loop filter (architecture, section 1; design review R4).
 * Z(s) from vcp: R1 + 1/sC1 in parallel with C2, then an R3-C3 pole into vctrl.
-* R1 15.3 kOhm, C1 60 pF (MIM only). R1 was 17 kOhm; design review R36: the pump current's
-* mismatch (sigma 3.3 %) moves I_cp R1 by +-10 % at 3 sigma, and the highest lock point's
-* bandwidth (3.69 MHz at slow) then crossed 4 MHz; R1 x 0.9 centres the lock points' 2.0 to
-* 3.7 MHz in 1.5 to 4 MHz with about 10 % either side. The zero (173 kHz) still sits 10 to 20
-* times below the bandwidth, the peaking rises about 0.1 dB. The VCO's control port is itself a capacitor:
+* R1 17 kOhm, C1 60 pF (MIM only), as planned; with I_cp 150 uA the zero sits 10 to 20 times
+* below the bandwidth at every lock point (design review R19). The VCO's control port is itself a capacitor:
 * its varactors put ~1.6 pF on vctrl (0.6..2.2 pF over the window; a 50 mV step through
 * 2 kOhm into the running VCO at tt moved 80 fC). Seen through R3 that capacitance loads vcp
 * as C2 does, so with the planned C2 0.8 pF and R3 6.37 kOhm / C3 1 pF the loop had ~2.4 pF in
@@ -19,8 +16,8 @@
 * preset (high) ties vctrl and C1's top plate to vmid through transmission gates.
 .subckt lpf vdd vss vcp vctrl preset vmid
 * R1: res_xhigh_po w = 1.41 um, the same width as the bias block's R_b so that I_cp * R1 is a
-* resistor ratio (design review R3). 2 kOhm/sq: body 10.27/1.354 sq * 2k + 2 heads of 68 ohm = 15.3 kOhm.
-XR1 vcp nc1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=10.33
+* resistor ratio (design review R3). 2 kOhm/sq: body 11.42/1.354 sq * 2k + 2 heads of 68 ohm = 17.0 kOhm.
+XR1 vcp nc1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48
 * C1: 48 MIM units of (24.85 + 0.15 um)^2 * 2 fF/um^2 = 1.25 pF each: 60 pF
 XC1 nc1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=48
 * C2: one MIM unit of 10 um square: (10.15 um)^2 * 2 fF/um^2 = 0.21 pF

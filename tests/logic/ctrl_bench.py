@@ -28,9 +28,16 @@ def now_us():
 READ_BACK_NS = 250           # a write reaches the host's read-back within two shadow loops
 
 
-async def write(dut, addr, data):
-    """One write on the host's clock: wait for busy low, hold we for one clk_host edge, wait
-    for busy low again and for the read-back to follow."""
+async def settled_port(dut):
+    """busy low, then the read-back's time to follow."""
+    while int(dut.busy.value):
+        await RisingEdge(dut.clk_host)
+    await Timer(READ_BACK_NS, unit="ns")
+
+
+async def write(dut, addr, data, then=None):
+    """One write on the host's clock: wait for busy low, hold we over one clk_host edge (and
+    over a second with `then` as the data, which must not be taken), wait for the port."""
     while int(dut.busy.value):
         await RisingEdge(dut.clk_host)
     await FallingEdge(dut.clk_host)
@@ -39,10 +46,13 @@ async def write(dut, addr, data):
     dut.we.value = 1
     await RisingEdge(dut.clk_host)
     await FallingEdge(dut.clk_host)
-    dut.we.value = 0
-    while int(dut.busy.value):
+    if then is not None:
+        assert int(dut.busy.value) == 1, "busy not raised by a write"
+        dut.wdata.value = then
         await RisingEdge(dut.clk_host)
-    await Timer(READ_BACK_NS, unit="ns")
+        await FallingEdge(dut.clk_host)
+    dut.we.value = 0
+    await settled_port(dut)
 
 
 async def read(dut, addr):
@@ -122,7 +132,7 @@ async def fails(dut, plant, label, **options):
     watcher = cocotb.start_soon(rises(dut.locked, locks))
     # six acquire attempts of up to M_ACQ windows each (2.7 us) after calibration (R27)
     await until(dut, dut.cal_fail, 32.0)
-    await Timer(READ_BACK_NS, unit="ns")       # the host's copy follows within two loops
+    await settled_port(dut)                    # the host's copy follows within two loops
     cause = await read(dut, A_FAIL)
     assert int(dut.cal_fail.value) == 1, f"{label}: no cal_fail (state {await state(dut)})"
     dut._log.info(f"{label}: cal_fail at {now_us() - t_reset * 1e-6:.2f} us, causes {cause:#04x}")
@@ -416,7 +426,7 @@ async def registers(dut):
     assert await state(dut) == "BIAS", "restart ignored"
     await until(dut, dut.locked, 14.0)
     assert int(dut.locked.value) == 1, "no lock after restart"
-    await Timer(READ_BACK_NS, unit="ns")       # the host's copy follows within two loops
+    await settled_port(dut)                    # the host's copy follows within two loops
     status = await read(dut, A_STATUS)
     assert status & 0x0F == 0x0D, f"status {status:#04x} in lock"
     assert await read(dut, A_RING_CODE) == int(dut.ring_code.value)
@@ -454,18 +464,7 @@ async def crossing_case(dut, host_ps, writes, seed):
     stray = [v for v in taken if v not in written]
     assert not stray, f"control side took values never written: {stray[:5]}"
     # a write while busy is not taken: the host waits for busy low
-    await FallingEdge(dut.clk_host)
-    dut.addr.value, dut.wdata.value, dut.we.value = A_RING_OVR, 0x11, 1
-    await RisingEdge(dut.clk_host)
-    await FallingEdge(dut.clk_host)
-    assert int(dut.busy.value) == 1, "busy not raised by a write"
-    dut.addr.value, dut.wdata.value = A_RING_OVR, 0x22
-    await RisingEdge(dut.clk_host)
-    await FallingEdge(dut.clk_host)
-    dut.we.value = 0
-    while int(dut.busy.value):
-        await RisingEdge(dut.clk_host)
-    await Timer(READ_BACK_NS, unit="ns")
+    await write(dut, A_RING_OVR, 0x11, then=0x22)
     assert await read(dut, A_RING_OVR) == 0x11, "a write while busy was taken"
     dut._log.info(f"host clock {host_ps} ps: {writes} writes read back; a write while busy ignored")
 

@@ -796,12 +796,18 @@ start offset free; agree_pct = 100 (max(k, 1/k) − 1) reads 25 % for × 0.8 and
 (tests/test_model.py).
 Run: `python3 -m pytest -q tests/test_model.py`.
 
-## 2026-12-22 bandwidth margin under the pump current's mismatch (design review R36)
-Cause: with R1 17 kΩ the highest lock point's bandwidth was 3.69 MHz at slow; the pump
-current's 3.3 % mismatch sigma moves I_cp·R1 by ±10 % at 3σ, past the 4 MHz limit.
-Fix: R1 15.3 kΩ (× 0.9), which centres the lock points in 1.5 to 4 MHz; the icp_r1 row moves
-with it to 2.295 V ± 5 %. The model bench prints the bandwidth and peaking at I_cp × (1 ± 3σ).
-Run: the model bench at tt, slow and fast (2026-12-22).
+## 2026-12-22 the model's loop gain is higher than the circuit's (design review R28, R36)
+Cause: under the fitted-gain metric the tt transistor loop answered like the model at 0.56 of
+its loop gain, and the behavioural settling runs at slow and fast (transistor PFD, pump and
+filter) like 0.67 and 0.72; the pump's charge curve was measured into a held vcp, but in the
+loop vcp swings 0.1 to 0.15 V in a 250 ps pulse, and the pump then delivers 0.77 to 0.87 of
+that charge (a scratch deck at tt with the filter on vcp). R1 15.3 kΩ, tried for R36's
+margin on the model's bandwidth (1.61 to 3.67 MHz at I_cp × (1 ± 3σ)), would have moved the
+real loop the wrong way, and was taken back to 17 kΩ.
+Fix: the model bench's pump curve is measured into the loop filter (attempt 2 of the model's
+comparison); R36's re-centring waits for a model that agrees with the transistor loop.
+Run: loop bench at tt (transistors), slow and fast (two-run form), model bench through
+`make plants`, scratch pump decks at tt (2026-12-22).
 
 ## 2026-12-22 register port: the logic bench read stale status after the crossing (design review R29)
 Cause: with the port on the host's clock the read-back is a copy refreshed by a handshake,
