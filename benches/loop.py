@@ -81,7 +81,8 @@ N_CYCLES = os.environ.get("RESTROBE_LOOP_CYCLES")   # full form's length; unset:
 N_MARGIN = 1.0              # of the model's predicted settling, at least N_MARGIN_MIN cycles:
 N_MARGIN_MIN = 60           # the fit leaves C1 a few mV off, whose tail the model does not see
 N_MAX = 200                 # the full form's length is capped (CI's serial path, R32)
-N_SETTLE = 240              # two-run form's behavioural settling run (slow and fast settle later)
+N_SETTLE = 480              # two-run form's behavioural settling run: at 240 cycles a 0.25 ns step's
+                            # overshoot (-42 ps) had decayed to -25 ps at slow and -20 ps at fast
 STEP_LOCKED_NS = 0.2        # the ten-cycle transistor run starts in lock with fb 0.2 ns late
 N_LOCKED = 11               # reference cycles of that run: ten whole cycles between edges
 V_STEP_CV = 0.020           # the step that measures the control port's capacitance

@@ -108,8 +108,8 @@ class _Run:
 
     def measure(self, length):
         """A window set now: (count, lks seen high). lks reaches the sequencer through two
-        clk_half flops: the window sees the lks of the edges from now to LKS_SYNC edges
-        before it is acted on (its flag is cleared as the window is set)."""
+        clk_half flops: the window sees the lks of the edges from the one after now (its
+        flag is cleared as the window starts) to LKS_SYNC edges before it is acted on."""
         start = len(self.lks_history)
         self.advance(OPEN_LAG)
         first = math.floor(self.position)
@@ -117,7 +117,7 @@ class _Run:
         count = math.floor(self.position) - first
         self.advance(DONE_LAG)
         end = len(self.lks_history)
-        return count, any(self.lks_history[start:end - 2 * LKS_SYNC])
+        return count, any(self.lks_history[start + 2:end - 2 * LKS_SYNC])
 
     def release(self):
         """div5 and preset released half a reference cycle before a ref edge: fb's first

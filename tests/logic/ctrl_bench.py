@@ -17,7 +17,7 @@ ROW_US = 10.0                # the lock-time row: a second band pass adds a coar
 A_CTRL, A_RING_OVR, A_BAND_OVR, A_TRIM_OFS, A_STATUS, A_FAIL, A_RING_CODE, A_BAND = range(8)
 STATES = ("IDLE", "BIAS", "TRIM", "BAND", "ACQUIRE", "LOCKED", "FAIL")
 OUTPUTS = ("ring_code", "band", "vco_en", "bias_en", "cp_en", "preset", "div_rstb", "locked",
-           "lol", "cal_fail", "rdata")
+           "lol", "cal_fail", "rdata", "busy")
 
 
 # ---- helpers -------------------------------------------------------------------------
