@@ -283,12 +283,13 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        the error still drifted (−64 ps at cycle 118, C1's 20 mV offset decaying with R1·C1).
      - high
      - Held cycles count only after the error has entered ±20 ps and stayed; the bench
-       prints the last error and C1 − v_lock (and vctrl − v_lock); the model's lock_us uses
-       the same criterion (R27).
+       prints the last error, C1 − v_lock and vctrl − v_lock; the model's lock_us uses the
+       same criterion (R27).
      - Loop bench at tt (``signoff sim signoff/restrobe.toml loop --corner tt``, schematic,
-       2026-12-22): settled from cycle 59 of 115, 56 held (row 32: met), last error
-       5.1 ps, C1 − v_lock +19.8 mV, vctrl − v_lock +26.9 mV. The fit's v_lock lies 20 mV
-       under the C1 that the closed loop locks at (not separated yet: see R28).
+       2026-12-22): settled from cycle 50 of 142 (the model: 50), 92 held (row 32: met),
+       last error 2.4 ps, C1 − v_lock +20.0 mV, vctrl − v_lock +26.7 mV. The fit's v_lock
+       lies 20 mV under the C1 at which the closed loop locks (not separated yet, see R28).
+       At slow and fast the two-run form's behavioural settling run: the pending list.
    * - R26
      - The two-run form's count could not see the divider: VCO crossings between reference
        edges read 15.0 with the VCO preset whatever the ring and div5 did.
@@ -297,28 +298,28 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        them) over ten fb cycles; the figure is the count furthest from 15; the largest
        ``|fb − ref|`` over them is printed.
      - tests/test_loop.py (a slip of one cycle either way and a doubled VCO are caught). Loop
-       bench at tt: 15 in each of the last ten fb cycles, largest ``|fb − ref|`` 6.7 ps; at slow
-       and fast: see the pending list and the datasheet's Table 6b for the runs of
-       2026-12-22.
+       bench at tt: 15 in each of the last ten fb cycles, largest ``|fb − ref|`` 3.5 ps; at
+       slow and fast (ten fb cycles on transistors, started 0.2 ns late, R1 15.3 kΩ then,
+       2026-12-22): 15 in each, largest ``|fb − ref|`` 161 and 160 ps (the start's 0.2 ns
+       decaying).
    * - R27
      - lock_us was the sequencer's schedule (9.064 µs at every corner), not a worst case;
        ACQUIRE dropped an attempt and re-preset vctrl on one window that saw lks while the
        phase converged; the logic bench's plants kept 200 µA.
      - high
      - ACQUIRE runs its windows back to back with the loop closed and locks on four good
-       windows in a row within eight; lock_us is the worst settled lock (``|fb − ref|`` ≤ 20 ps
-       from then on) over ten band targets across one band step, four starting phases and
-       loop gain × 0.7, × 1, × 1.3, on each corner's plant with the pump's measured charge
-       curve, the schedule and the tail printed apart; the calibration model sees lks
-       through its synchroniser as the RTL does; the plants are generated (``make plants``)
-       from the model bench's block runs, fb's delay measured there. Not built: the
-       quarter-cycle counts (R33) and the preset from the band count (R31).
-     - Model bench through ``make plants`` (noise runs off, 2026-12-22; lock_us recomputed
-       on the generated plants with the synchroniser's lag): worst 10.44 µs at tt, 11.95 at
-       slow, 9.92 at fast against the 10 µs row (missed at tt and slow, pending); schedule
-       to the release 7.47 µs, tails 2.9 / 4.5 / 2.4 µs worst; no case fails. Logic bench
-       on the generated plants: 26 cases, no failure (RTL, Icarus, 2026-12-22); the
-       midway cases lock at 9.35 µs (slow) and 9.07 µs (fast) by the flag.
+       windows in a row within eight; lock_us is the worst settled lock (``|fb − ref|`` ≤
+       20 ps from then on) over ten band targets across one band step, four starting phases
+       and loop gain × 0.7, × 1, × 1.3, on each corner's plant with the pump's measured
+       charge curve, the schedule and the tail printed apart; the calibration model sees
+       lks through its synchroniser as the RTL does; the plants are generated (``make
+       plants``) from the model bench's block runs, fb's delay measured there. Not built:
+       the quarter-cycle counts (R33) and the preset from the band count (R31).
+     - Model bench through ``make plants`` (noise runs off, 2026-12-22): worst 10.29 µs at
+       tt, 11.45 at slow, 9.92 at fast against the 10 µs row (missed at tt and slow,
+       pending); the schedule to the release 7.47 µs at every corner, tails 2.8 / 4.0 /
+       2.4 µs worst; no case fails. Logic bench on those plants: 26 cases, no failure (RTL,
+       Icarus, 2026-12-22); the midway cases' flags at 9.35 µs (slow) and 9.07 µs (fast).
    * - R28
      - agree_pct (rms of model − run over 60 cycles as a share of the step) read 12.3 % for
        a model with 1.5 × the loop gain.
@@ -326,12 +327,14 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - The model's step response from the run's first error, with its loop-gain factor k
        and C1's start offset free, is fitted to the run; agree_pct = 100 (max(k, 1/k) − 1),
        25 % for × 0.8 and × 1.25; each figure names its run (agree_run 1: the full
-       transistor run, 0: the behavioural settling run).
+       transistor run, 0: the behavioural settling run). The pump's charge curve is now
+       measured into the loop filter, not a held vcp.
      - tests/test_model.py: × 0.8 and × 1.25 read 25 %, a garbled or short trace fails.
-       Loop bench at tt: k 0.557, agree_pct 79.7 % (row 20 %: missed, pending), residual
-       4.2 % of the run's rms: the transistor loop answers like the model at 0.56 of its
-       gain, or the 20 mV start offset of R25 is not what the model's dv0 stands for; not
-       separated.
+       Loop bench at tt with the held-vcp curve: k 0.557, 79.7 %; the behavioural settling
+       runs at slow and fast: k 0.666 and 0.722 (transistor pump and filter, so the pump's
+       side), and a scratch deck at tt showed the pump delivering 0.77 to 0.87 of its
+       held-vcp charge into the filter. With the curve measured into the filter, tt: k 0.71,
+       agree_pct 40.8 % (row 20 %: missed, pending), residual 4.4 % of the run's rms.
    * - R29
      - The register port was sampled on clk_half, which the host does not see.
      - high
@@ -349,21 +352,21 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - ``doc/results.py`` takes a values.csv and the run's name and writes the README's
        table and the datasheet's generated tables (lock time, loop dynamics, loop run)
        from that run's values and its benches' logs.
-     - tests/test_results.py on a small run in tests/cases (and a garbled one). The final
-       CI run fills both documents; until then they hold the runs named in them.
+     - tests/test_results.py on a small run in tests/cases (and garbled ones). The final
+       CI run fills both documents; until then each table names the runs it holds.
    * - R31
      - From vmid a 10 to 18 MHz offset takes 3.0 to 3.7 µs to settle to 20 ps.
      - high
      - Preset vctrl from the band search's last count on a few ladder taps.
-     - Not built (the pending list): the model's tails from vmid read 2.4 to 4.5 µs.
+     - Not built (the pending list): the model's tails from vmid read 2.4 to 4.0 µs worst.
    * - R32
      - A settled transistor loop from a 1.5 ns step would take 210 to 350 cycles.
      - medium
      - Start at the bench's own fitted lock voltage (read between two points 60 mV
        apart) with a 0.3 ns step; the run's length is the model's settling plus 32 held
-       cycles and a margin.
-     - Loop bench at tt: 115 cycles (model 23 + 32 + 60), 17.4 minutes beside the other
-       worktree's runs; it settled at cycle 59, the model at 23 (see R28).
+       cycles and a margin of 60 cycles or the settling, the larger.
+     - Loop bench at tt: 142 cycles (model 50 + 32 + 60), 20.7 minutes beside the other
+       worktree's runs; it settled at cycle 50 as the model said.
    * - R33
      - A quarter-cycle count can read a whole ring cycle low.
      - high
@@ -373,10 +376,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - The pump current's mismatch (σ 3.3 %) moves I_cp·R1 by ±10 % at 3σ; slow's highest
        lock point at 3.69 MHz had 8 % to 4 MHz.
      - medium
-     - R1 15.3 kΩ (× 0.9) centres the lock points; the icp_r1 row moves to 2.295 V ± 5 %;
-       the model bench prints bandwidth and peaking at I_cp × (1 ± 3σ).
-     - Model bench (``make plants``, 2026-12-22): bandwidth 1.80 to 2.97 MHz at tt, 1.90 to
-       3.35 at slow, 2.35 to 2.38 at fast, and at I_cp × (1 ± 3σ) 1.61 to 3.26 (tt), 1.70
-       to 3.67 (slow), 2.11 to 2.62 (fast): at least 7 % inside 1.5 to 4 MHz; peaking at
-       most 1.03 dB (fast), 1.10 dB at I_cp × (1 ± 3σ), against 1.5 dB. Subject to R28:
-       the transistor loop at tt answers slower than the model.
+     - The model bench prints bandwidth and peaking at I_cp × (1 ± 3σ). R1 15.3 kΩ was tried
+       on the held-vcp model and taken back (R28: that model's gain was too high). No
+       re-centring is built.
+     - Model bench (``make plants``, pump curve into the filter, R1 17 kΩ, 2026-12-22):
+       bandwidth 1.55 to 2.68 MHz at tt, 1.61 to 3.02 at slow, 2.00 to 2.17 at fast; at
+       I_cp × (1 ± 3σ) 1.39 to 2.95, 1.44 to 3.32 and 1.79 to 2.39 MHz: the low side misses
+       1.5 MHz at tt and slow (pending); peaking at most 1.01 dB, 1.09 dB at the spread.
+       On that model R1 about 19 kΩ would centre the lock points (not run).

@@ -105,13 +105,21 @@ since the loop's benches do not simulate the extraction yet.
 | swapped-injection fault | caught | caught by lvs | | | layout | met |
 | drawn_lock_margin (`ilfd_drawn.lock_margin_pct`) | ≥ 0 % | −9.52 | none (no lock at 1.90–2.10 GHz) | −3.80 | extracted | pending: attempt 1 |
 
+Since that run the lock-time, lock and model-agreement figures are measured as design review
+R25 to R28 ask (a settled phase, held cycles after settling, the count through the dividers,
+the model's loop-gain error): their figures from the runs of 2026-12-22 are in the
+datasheet's generated tables (sections 1 and 5) and in `signoff/pending`; the next CI run
+fills this table with them.
+
 In that run `lock` at slow and fast comes from the two-run form's settling run (behavioural
 oscillator and dividers fitted at the corner, bias, PFD, pump and filter on transistors;
 `settling_on_transistors = 0`), and `lock_count` and `lock_correction` there from its ten
 cycles on transistors. Every other figure is from the schematic. The lock transient at tt
-(`doc/lock_transient_tt.png`) and the VCO's tuning curves at tt (`doc/vco_tuning_tt.png`)
-are from earlier runs at I_cp 200 µA; `doc/phase_noise_tt.png` is from the model bench at tt
-of 2026-12-21; `doc/datasheet.md` has the blocks' own figures.
+(`doc/lock_transient_tt.png`) is from the loop bench at tt of 2026-12-22 (142 cycles on the
+schematic's transistors); the VCO's tuning curves at tt (`doc/vco_tuning_tt.png`) are from an
+earlier run at I_cp 200 µA (the oscillator is unchanged; the divider it drives is being
+rebuilt); `doc/phase_noise_tt.png` is from the model bench at tt of 2026-12-21;
+`doc/datasheet.md` has the blocks' own figures.
 
 ## Commands
 

@@ -158,12 +158,17 @@ added through the fitted filter; the bias block's resistors are not counted. Fig
 The pump current spreads with the bias block's mismatch: 60 samples at each of five corners
 read σ ≈ 3.3 % of icp (design review R36), so I_cp·R1 moves about ±10 % at 3σ. Table 6's
 third and fourth rows give the bandwidth and peaking with every lock point's pump gain at
-I_cp × (1 ± 3σ); the margin to the rows (1.5 to 4 MHz, 1.5 dB) is what they leave. I_cp,
-R1 and C1 are unchanged (the icp_r1 row stays 2.55 V ± 5 %).
+I_cp × (1 ± 3σ); the margin to the rows (1.5 to 4 MHz, 1.5 dB) is what they leave. In the
+runs named under Table 6 the low side has none: at I_cp × (1 − 3σ) the lowest lock point
+falls under 1.5 MHz at tt and slow, while the high side keeps about 17 % and the peaking
+about 0.4 dB. I_cp, R1 and C1 are unchanged (the icp_r1 row stays 2.55 V ± 5 %); the
+re-centring (R1 about 19 kΩ on this model, not run) waits for the model's comparison with
+the transistor loop, which still finds the loop's gain at about 0.7 of the model's (the
+pending list).
 
 The loop bench (Table 6b) starts the loop 0.3 ns off with the filter at the lock voltage of
 its own oscillator fit (design review R32), runs for the model's predicted settling plus
-32 held cycles with a margin, and counts held cycles only after the error has entered
+32 held cycles with a margin (the larger of 60 cycles and the settling), and counts held cycles only after the error has entered
 ±20 ps and stayed (R25). At slow and fast the settling run has a behavioural oscillator and
 dividers fitted at the corner, and the count comes from eleven reference cycles on
 transistors: VCO cycles between successive fb edges, through the transistor ring and div5

@@ -777,7 +777,8 @@ offset still decayed with R1·C1 (−64 ps at cycle 118 of the clean-clone CI ru
 Fix: held cycles are counted after the error has entered ±20 ps and stayed; the run starts at
 the bench's own fitted lock voltage (read between two points 60 mV apart, not extrapolated)
 with a 0.3 ns step, and its length is the model's predicted settling plus 32 held cycles and
-a margin.
+a margin: at tt it settled at cycle 50 of 142 (92 held, last error 2.4 ps). The fit's lock
+voltage still lies 20 mV under the closed loop's C1 (open, with the model's comparison).
 Run: loop bench at tt (`signoff sim signoff/restrobe.toml loop --corner tt`, 2026-12-22).
 
 ## 2026-12-22 the two-run form's count could not see the divider (design review R26)
@@ -805,7 +806,10 @@ that charge (a scratch deck at tt with the filter on vcp). R1 15.3 kΩ, tried fo
 margin on the model's bandwidth (1.61 to 3.67 MHz at I_cp × (1 ± 3σ)), would have moved the
 real loop the wrong way, and was taken back to 17 kΩ.
 Fix: the model bench's pump curve is measured into the loop filter (attempt 2 of the model's
-comparison); R36's re-centring waits for a model that agrees with the transistor loop.
+comparison): the tt transistor run now fits the model at 0.71 of its gain (40.8 %, still over
+the 20 % row) and settles at the model's cycle 50; on that model the bandwidth's low side
+misses 1.5 MHz at I_cp × (1 − 3σ) at tt and slow, so R36's re-centring (R1 about 19 kΩ on
+this model) waits for a model that agrees with the transistor loop. Open (the pending list).
 Run: loop bench at tt (transistors), slow and fast (two-run form), model bench through
 `make plants`, scratch pump decks at tt (2026-12-22).
 
@@ -815,8 +819,8 @@ about 0.1 µs behind clk_half; the bench's failing cases read the fail causes th
 cal_fail rose and found 0.
 Fix: the bench waits 0.25 µs (two refresh loops) before it reads a status that has just
 changed; a write returns only when busy has fallen and the copy has followed.
-Run: `signoff sim signoff/restrobe.toml logic` equivalent (benches/logic.py in a scratch
-folder, 2026-12-22).
+Run: benches/logic.py with SIGNOFF_DIR set to a scratch folder (the logic bench's command
+outside signoff), 2026-12-22.
 
 ## 2026-12-22 S4's stated release phase was not what the design gives
 Cause: the review table stated fb's first edge 1.1 to 1.6 ns before ref for the four starting
