@@ -8,7 +8,9 @@ Runs, all at signoff's corner, in one folder:
     tuned through the loop filter with C1's side held at two levels. It gives K_vco, the C1
     voltage v_lock at which the VCO runs at 15 x f_ref, and the capacitance that the VCO's
     control port presents (the charge of a 20 mV step into it); then again at v_lock -+
-    30 mV from that first estimate, so that the filter's start is read between two points.
+    30 mV from that first estimate, so that the filter's start is read between two points;
+    and at those two C1 levels on the whole top with the reference held low and div5 in
+    reset (the pump idle, C1 holding), which gives the K_vco and v_lock the bench uses.
  2. The model's step (below) from the pump's charge curve and the filter's AC run: its
     settling cycle (|fb - ref| <= 20 ps from then on) sets the run's length, the predicted
     settling plus HELD_ROW held cycles plus a margin (design review R32).
@@ -409,9 +411,42 @@ def oscillator_fit(net, vdd, band, ring):
 
     first = pair(V_FIT)
     v0 = min(max(first["v_lock"], 0.45 + V_FIT_HALF), vdd - 0.45 - V_FIT_HALF)
-    fit = pair((round(v0 - V_FIT_HALF, 4), round(v0 + V_FIT_HALF, 4)))
+    vpts = (round(v0 - V_FIT_HALF, 4), round(v0 + V_FIT_HALF, 4))
+    fit = pair(vpts)
     fit["first"] = first
+    # the same two C1 levels on the whole top, the pump idle: v_lock and K_vco as the closed
+    # loop sees them (its bias, pump and dividers load the oscillator as the fit's deck does
+    # not: the closed loop at tt locked with C1 20 mV above the deck's v_lock)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f_top = list(pool.map(lambda v: top_frequency(net, vdd, band, ring, v), vpts))
+    k_top = (f_top[1] - f_top[0]) / (vpts[1] - vpts[0])
+    if not k_top > 0:
+        raise spice.SimError(f"the top's oscillator does not speed up with C1: {f_top} at {vpts} V")
+    fit["deck"] = {"kvco": fit["kvco"], "v_lock": fit["v_lock"], "f": fit["f"]}
+    fit["kvco"] = k_top
+    fit["v_lock"] = vpts[0] + (N_DIV * F_REF - f_top[0]) / k_top
+    fit["f"] = f_top
     return fit
+
+
+T_TOP_FIT = 40e-9           # the top's oscillator, C1 held by the idle pump: 20 ns to settle
+
+
+def top_frequency(net, vdd, band, ring, v_c1):
+    """The VCO's frequency on the whole top with the filter started at v_c1, the reference
+    held low and div5 in reset (the PFD and the pump idle, so C1 holds its voltage)."""
+    tag = f"topfit_{int(round(v_c1 * 10000))}"
+    deck = top_deck(net, vdd, band, ring, v_c1, 0.0, T_TOP_FIT, False, tag + ".txt")
+    deck = deck.replace(f"Vrst div_rstb 0 PWL(0 0 {T_REL:.6e} 0 {T_REL + 100e-12:.6e} {vdd})",
+                        "Vrst div_rstb 0 0")
+    if "Vrst div_rstb 0 0\n" not in deck:
+        raise spice.SimError("top fit: the deck's div5 reset line was not found")
+    _, (d,) = spice.run(tag, deck, outputs=[tag + ".txt"])
+    t, vd, vc1 = d[:, 0], d[:, 5], d[:, 11]
+    drift = abs(time_average(t, vc1, 35e-9, 40e-9) - time_average(t, vc1, 20e-9, 25e-9))
+    if drift > 1e-3:
+        raise spice.SimError(f"top fit: C1 drifted {drift * 1e3:.2f} mV with the pump idle")
+    return wave.frequency(t, vd, level=0.0, t_from=20e-9, min_edges=20)
 
 
 def receiver_delay(vdd):
@@ -494,6 +529,8 @@ def main():
     print(f"band {band} ring {ring}: first f({first['vpts'][0]}) = {first['f'][0]/1e9:.5f} GHz, "
           f"f({first['vpts'][1]}) = {first['f'][1]/1e9:.5f} GHz, v_lock {first['v_lock']:.4f} V; then",
           file=log, flush=True)
+    print(f"band {band} ring {ring}: the fit's deck: K_vco {fit['deck']['kvco']/1e6:.2f} MHz/V, "
+          f"v_lock {fit['deck']['v_lock']:.4f} V; on the whole top, the pump idle:", file=log, flush=True)
     print(f"band {band} ring {ring}: f({fit['vpts'][0]}) = {fit['f'][0]/1e9:.5f} GHz, "
           f"f({fit['vpts'][1]}) = {fit['f'][1]/1e9:.5f} GHz, K_vco = {kvco/1e6:.2f} MHz/V, "
           f"v_lock = {v_lock:.4f} V, control port {fit['c_port']*1e12:.2f} pF", file=log, flush=True)
