@@ -286,10 +286,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        prints the last error, C1 − v_lock and vctrl − v_lock; the model's lock_us uses the
        same criterion (R27).
      - Loop bench at tt (``signoff sim signoff/restrobe.toml loop --corner tt``, schematic,
-       2026-12-22): settled from cycle 50 of 142 (the model: 50), 92 held (row 32: met),
-       last error 2.4 ps, C1 − v_lock +20.0 mV, vctrl − v_lock +26.7 mV. The fit's v_lock
-       lies 20 mV under the C1 at which the closed loop locks (not separated yet, see R28).
-       At slow and fast the two-run form's behavioural settling run: the pending list.
+       2026-12-22, commit c1020d3): settled from cycle 28 of 142 (the model: 50), 114 held
+       (row 32: met), last error −9.8 ps, C1 − v_lock +10.3 mV (v_lock now read on the whole
+       top with the pump idle; the fit's own deck read 15 mV lower and the run before ended
+       20 mV above it). Two-run form's behavioural settling run, 480 cycles: 234 held at
+       fast; 0 at slow, whose static phase ends at −20.9 ps (pending).
    * - R26
      - The two-run form's count could not see the divider: VCO crossings between reference
        edges read 15.0 with the VCO preset whatever the ring and div5 did.
@@ -298,10 +299,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        them) over ten fb cycles; the figure is the count furthest from 15; the largest
        ``|fb − ref|`` over them is printed.
      - tests/test_loop.py (a slip of one cycle either way and a doubled VCO are caught). Loop
-       bench at tt: 15 in each of the last ten fb cycles, largest ``|fb − ref|`` 3.5 ps; at
-       slow and fast (ten fb cycles on transistors, started 0.2 ns late, R1 15.3 kΩ then,
-       2026-12-22): 15 in each, largest ``|fb − ref|`` 161 and 160 ps (the start's 0.2 ns
-       decaying).
+       bench at tt: 15 in each of the last ten fb cycles, largest ``|fb − ref|`` 9.8 ps; at
+       slow and fast (ten fb cycles on transistors, started 0.2 ns late, 2026-12-22): 15 in
+       each, largest ``|fb − ref|`` 161 and 159 ps (the start's 0.2 ns decaying).
    * - R27
      - lock_us was the sequencer's schedule (9.064 µs at every corner), not a worst case;
        ACQUIRE dropped an attempt and re-preset vctrl on one window that saw lks while the
@@ -333,8 +333,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        Loop bench at tt with the held-vcp curve: k 0.557, 79.7 %; the behavioural settling
        runs at slow and fast: k 0.666 and 0.722 (transistor pump and filter, so the pump's
        side), and a scratch deck at tt showed the pump delivering 0.77 to 0.87 of its
-       held-vcp charge into the filter. With the curve measured into the filter, tt: k 0.71,
-       agree_pct 40.8 % (row 20 %: missed, pending), residual 4.4 % of the run's rms.
+       held-vcp charge into the filter. With the curve measured into the filter: tt k 0.71
+       (40.8 %); then with v_lock read on the whole top, tt k 0.802, agree_pct 24.8 %
+       (row 20 %: missed, pending), residual 4.8 %; slow and fast against the behavioural
+       runs k 0.824 (21.3 %, missed) and 0.956 (4.6 %, met).
    * - R29
      - The register port was sampled on clk_half, which the host does not see.
      - high
@@ -365,8 +367,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Start at the bench's own fitted lock voltage (read between two points 60 mV
        apart) with a 0.3 ns step; the run's length is the model's settling plus 32 held
        cycles and a margin of 60 cycles or the settling, the larger.
-     - Loop bench at tt: 142 cycles (model 50 + 32 + 60), 20.7 minutes beside the other
-       worktree's runs; it settled at cycle 50 as the model said.
+     - Loop bench at tt: 142 cycles (model 50 + 32 + 60), 20.2 minutes beside the other
+       worktree's runs; it settled at cycle 28 (at 50 in the run before, started 15 mV
+       further from lock).
    * - R33
      - A quarter-cycle count can read a whole ring cycle low.
      - high

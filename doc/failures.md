@@ -777,8 +777,11 @@ offset still decayed with R1·C1 (−64 ps at cycle 118 of the clean-clone CI ru
 Fix: held cycles are counted after the error has entered ±20 ps and stayed; the run starts at
 the bench's own fitted lock voltage (read between two points 60 mV apart, not extrapolated)
 with a 0.3 ns step, and its length is the model's predicted settling plus 32 held cycles and
-a margin: at tt it settled at cycle 50 of 142 (92 held, last error 2.4 ps). The fit's lock
-voltage still lies 20 mV under the closed loop's C1 (open, with the model's comparison).
+a margin: at tt it settled at cycle 50 of 142 (92 held, last error 2.4 ps), but C1 ended
+20 mV above the fit's lock voltage: the fit's deck drove vcp from an ideal source and loaded
+the oscillator otherwise than the top does. The lock voltage is now read on the whole top with
+the pump idle (15 mV higher): settled at cycle 28 of 142, 114 held, last error −9.8 ps, C1
+still 10 mV above it (open, with the model's comparison).
 Run: loop bench at tt (`signoff sim signoff/restrobe.toml loop --corner tt`, 2026-12-22).
 
 ## 2026-12-22 the two-run form's count could not see the divider (design review R26)
@@ -806,8 +809,9 @@ that charge (a scratch deck at tt with the filter on vcp). R1 15.3 kΩ, tried fo
 margin on the model's bandwidth (1.61 to 3.67 MHz at I_cp × (1 ± 3σ)), would have moved the
 real loop the wrong way, and was taken back to 17 kΩ.
 Fix: the model bench's pump curve is measured into the loop filter (attempt 2 of the model's
-comparison): the tt transistor run now fits the model at 0.71 of its gain (40.8 %, still over
-the 20 % row) and settles at the model's cycle 50; on that model the bandwidth's low side
+comparison): the tt transistor run then fitted the model at 0.71 of its gain, and at 0.80
+(24.8 %, still over the 20 % row) with the lock voltage read on the whole top; slow and fast
+read 0.82 and 0.96 against their behavioural runs. On that model the bandwidth's low side
 misses 1.5 MHz at I_cp × (1 − 3σ) at tt and slow, so R36's re-centring (R1 about 19 kΩ on
 this model) waits for a model that agrees with the transistor loop. Open (the pending list).
 Run: loop bench at tt (transistors), slow and fast (two-run form), model bench through
