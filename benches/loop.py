@@ -178,6 +178,7 @@ def kvco_deck(net, vdd, band, ring, v_c1, out, t_cv=40e-9, t_stop=60e-9):
     held at v_c1: one frequency point. Through the filter, because the varactors' 4 GHz current
     into vctrl (the tank's second harmonic) moves vctrl's mean off C1's voltage; the lock value
     that the loop reaches is C1's."""
+    from benches.model import RING_NODE_LOAD
     return f"""loop bench: VCO with the filter's C1 side at {v_c1:.4f} V, band {band}
 .include {spice.env('HEADER')}
 .include {net}
@@ -191,10 +192,10 @@ Vam vctrlf vctrl 0
 Xvco vdd 0 vco_en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
 Xcoil la lb ct 0 coil
 Xilfd vdd 0 iring c0 c1 c2 c3 c4 c5 c6 outp outn i ib q qb ilfd
-Cli i 0 30f
-Clib ib 0 30f
-Clq q 0 30f
-Clqb qb 0 30f
+Cli i 0 {RING_NODE_LOAD}
+Clib ib 0 {RING_NODE_LOAD}
+Clq q 0 {RING_NODE_LOAD}
+Clqb qb 0 {RING_NODE_LOAD}
 Ricp icp 0 20k
 .ic v(la)=0.73 v(lb)=0.53
 .options method=trap

@@ -58,6 +58,8 @@ from model import loop, noise, params  # noqa: E402
 F_REF = loop.F_REF
 T_REF = loop.T_REF
 V_EDGE = 0.45                 # tuning window 0.45 V .. vdd - 0.45 V
+RING_NODE_LOAD = "30f"        # each ring node's slicers where the oscillator decks stand in for
+                              # them (this bench's and the loop bench's K_vco decks)
 PROBE_BANDS = (1, 5, 10, 14)  # mid-window probes that place 2.000 GHz among the codes
 SPAN_BANDS = 2                # then the bands within 2 codes of it, at both window ends
 V_KVCO = 0.05                 # K_vco from v_lock -+ 50 mV
@@ -113,10 +115,10 @@ Xbias vdda 0 en icp iring ivco vmid bias
 Xvco vddv 0 en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
 Xcoil la lb ct 0 coil
 Xdiv vdda 0 iring {codes} outp outn i ib q qb ilfd
-Cli i 0 30f
-Clib ib 0 30f
-Clq q 0 30f
-Clqb qb 0 30f
+Cli i 0 {RING_NODE_LOAD}
+Clib ib 0 {RING_NODE_LOAD}
+Clq q 0 {RING_NODE_LOAD}
+Clqb qb 0 {RING_NODE_LOAD}
 XMcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cvmid vmid 0 1p
 Ven en_s 0 {vdd}

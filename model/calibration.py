@@ -7,6 +7,8 @@ Time runs in clk_half edges (two reference cycles). Counts are ring edges betwee
 edges' samples; the loop moves once a reference cycle (model.plant.Loop).
 """
 import math
+import re
+from pathlib import Path
 from typing import NamedTuple
 
 from model.plant import Loop
@@ -32,9 +34,20 @@ N_LOCK = 4                  # good windows in a row lock it
 M_ACQ = 8                   # windows an attempt runs, back to back, before it steps the band
 LOCK_TOL = 1
 ACQ_TRIES = 6
-TRIM_OFFSET = 113           # 1/1024 units: the trim-offset register's reset value (11.04 %)
+TRIM_OFFSET = None          # 1/1024 units: the trim-offset register's reset value, read below
+                            # from rtl/ctrl_regs.sv (TRIM_OFS_RESET), its one place
 RING_TOP = 127
 BAND_TOP = 15
+
+def _rtl_trim_offset():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "ctrl_regs.sv").read_text()
+    found = re.findall(r"TRIM_OFS_RESET\s*=\s*8'd(\d+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError("rtl/ctrl_regs.sv: no single TRIM_OFS_RESET = 8'dN; line")
+    return int(found[0])
+
+
+TRIM_OFFSET = _rtl_trim_offset()
 
 # ---- latencies ------------------------------------------------------------------------
 # A window opens GAP + 2 edges after its codes are set and its count is acted on 3 edges
