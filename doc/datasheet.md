@@ -31,7 +31,9 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
 | FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
 
-The locked flag rises 9.065 µs after reset on the logic bench's plants (RTL); lock as the
+The locked flag rises 9.065 µs after reset on the logic bench's plants at tt, slow and fast
+(9.35 µs on the slow plant with the target midway between two bands; logic bench, RTL,
+2026-12-22); lock as the
 lock-time row counts it is a settled phase (|fb − ref| ≤ 20 ps from then on, design review
 R25), which the model gives, worst over ten band targets across one band step, four starting
 phases and loop gain × 0.7, × 1 and × 1.3 on each corner's plant with the pump's measured
@@ -53,6 +55,7 @@ The schedule up to the loop's release does not fit the 7 µs that the architectu
 and the tail from a preset at vmid adds the filter's slow pole: the quarter-cycle counts and
 the preset from the band search's last count (design review R31 and R33) that would shorten
 both are not built yet (the pending list).
+
 An unlocked ring does not count the oscillator: with
 the oscillator on it ran 0.93 to 1.0 times its trimmed free run in the ilfd bench (injected
 below and above its lock range at tt, slow and fast, clean-clone CI run of 2026-12-21), which
