@@ -118,7 +118,7 @@ cycles on transistors. Every other figure is from the schematic. The lock transi
 (`doc/lock_transient_tt.png`) is from the loop bench at tt of 2026-12-22 (142 cycles on the
 schematic's transistors); the VCO's tuning curves at tt (`doc/vco_tuning_tt.png`) are from an
 earlier run at I_cp 200 µA (the oscillator is unchanged; the divider it drives is being
-rebuilt); `doc/phase_noise_tt.png` is from the model bench at tt of 2026-12-21;
+rebuilt); `doc/phase_noise_tt.png` is from the model bench at tt of 2026-12-22 (commit 376700f);
 `doc/datasheet.md` has the blocks' own figures.
 
 ## Commands
