@@ -354,8 +354,14 @@ Xbias vdd 0 bias_en icp iring ivco vmid bias
 Xpfd vdd 0 refc fb up upb dn dnb lks pfd
 Xcp vdd 0 up upb dn dnb icp vcp cp
 Xlpf vdd 0 vcp vctrl preset vmid lpf
-Xosc vdd 0 vctrl fb osc_div f0={fit['f_lock']:.6e} kv={fit['kvco']:.6e} v0={fit['v_lock']:.5f}
+Xosc vdd 0 vctrl fbs osc_div f0={fit['f_lock']:.6e} kv={fit['kvco']:.6e} v0={fit['v_lock']:.5f}
 + cv={fit['c_port']:.4e} th0={th0:.6f} tg={t_gate:.6e}
+* fb through two kit inverters like the reference's receiver: the PFD's two flops then see
+* edges of one shape (the tanh edge alone balanced 18-21 ps off at slow and fast)
+XMf1n fbm fbs 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMf1p fbm fbs vdrx vdrx sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf2n fb fbm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf2p fb fbm vdrx vdrx sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the bias block's other outputs into the diodes of the VCO and the ring
 XMiv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -571,7 +577,8 @@ def main():
         # two-run form: settling with the oscillator and dividers behavioural, fitted above
         t_ref0 = T_REL                      # any time: the behavioural fb is placed from it
         t_fb1 = t_ref0 + d_rx + STEP_NS * 1e-9
-        _, (d,) = spice.run("settle", settle_deck(net, vdd, fit, v_init, t_ref0, t_fb1,
+        # the behavioural source's edge comes a receiver delay ahead of fb's
+        _, (d,) = spice.run("settle", settle_deck(net, vdd, fit, v_init, t_ref0, t_fb1 - d_rx,
                                                   t_ref0 + N_SETTLE * T_REF),
                             outputs=["loop_wave.txt"])
         t, ref, fb, vctrl, vc1 = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
