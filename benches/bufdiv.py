@@ -247,7 +247,8 @@ Vp sp 0 sin({cm} {amp} {F_CLK} 0 0 0)
 Vn sn 0 sin({cm} {amp} {F_CLK} 0 0 180)
 Rp sp inp {R_SRC}
 Rn sn inn {R_SRC}
-Xq vdd 0 inp inn out qbuf
+Xq vdd 0 inp inn out outb qbuf
+Clb outb 0 100f
 Cl out 0 {C_LOAD}
 .option method=trap
 .control
@@ -265,7 +266,8 @@ def cin_deck(vdd):
 Vdd vdd 0 {vdd}
 Vp inp 0 dc {CM_MAIN} ac 0.5
 Vn inn 0 dc {CM_MAIN} ac -0.5
-Xq vdd 0 inp inn out qbuf
+Xq vdd 0 inp inn out outb qbuf
+Clb outb 0 100f
 Cl out 0 {C_LOAD}
 .control
 set num_threads=1
@@ -299,7 +301,8 @@ Vp sp 0 sin({CM_MAIN} {AMP} {F_CLK} 0 0 0)
 Vn sn 0 sin({CM_MAIN} {AMP} {F_CLK} 0 0 180)
 Rp sp inp {R_SRC}
 Rn sn inn {R_SRC}
-Xq vdd 0 inp inn clk qbuf
+Xq vdd 0 inp inn clk clkb qbuf
+Cwb clkb 0 4f
 Cw_clk clk 0 5f
 Vr rs 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
 Rr rs rstb 50

@@ -110,13 +110,11 @@ Rtp tp outp {R_TANK}
 Rtn tn outn {R_TANK}
 {bits}
 Xilfd vddr 0 iring {ports} outp outn i ib q qb ilfd
-* as the top wires them: four output buffers into 100 fF, a fifth into div5, a dummy fifth
-Xqi vdd 0 i ib out_i qbuf
-Xqib vdd 0 ib i out_ib qbuf
-Xqq vdd 0 q qb out_q qbuf
-Xqqb vdd 0 qb q out_qb qbuf
-Xqd vdd 0 i ib clk5 qbuf
-Xqx vdd 0 q qb dum5 qbuf
+* as the top wires them: a buffer a ring pair into 100 fF, a second on (i, ib) into div5, its dummy on (q, qb)
+Xqi vdd 0 i ib out_i out_ib qbuf
+Xqq vdd 0 q qb out_q out_qb qbuf
+Xqd vdd 0 i ib clk5 clk5b qbuf
+Xqx vdd 0 q qb dum5 dum5b qbuf
 Xdiv5 vdd 0 clk5 rstb fb s0 s1 s2 div5
 Cli out_i 0 100f
 Clib out_ib 0 100f
@@ -127,14 +125,16 @@ Vrst rsts 0 PWL(0 0 3n 0 3.1n {vdd})
 Rrst rsts rstb 50
 Cfb fb 0 3f
 * the top's estimated wire loads (0.1 fF/um)
-Cw_i i 0 6f
-Cw_ib ib 0 6f
-Cw_q q 0 6f
-Cw_qb qb 0 6f
+Cw_i i 0 5f
+Cw_ib ib 0 5f
+Cw_q q 0 5f
+Cw_qb qb 0 5f
 Cw_outp outp 0 8f
 Cw_outn outn 0 8f
 Cw_clk5 clk5 0 4f
 Cw_dum5 dum5 0 4f
+Cw_clk5b clk5b 0 4f
+Cw_dum5b dum5b 0 4f
 Cw_iring iring 0 10f
 * a differential kick at the start of every run: charge into the ring nodes, not an .ic,
 * which would leave the buffers' coupling capacitors charged ~0.1 V off their running level

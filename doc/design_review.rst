@@ -275,3 +275,53 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        plus four windows.
      - Logic bench: four starting phases lock on the first attempt, fb's first edge 1.1 to
        1.6 ns before ref; model lock_us worst over four starting phases.
+   * - R22
+     - Quadrature fails because the slicers see a shallow slope: ilfd_quad reads 10.6 /
+       10.8 / 11.1° and 3.5 / 3.9 / 3.4 % (tt / slow / fast) with 8–10 mV of buffer offset
+       against the ring's 0.44 V/ns a node.
+     - high
+     - A ring whose nodes swing rail to rail (current-starved inverter cells with
+       cross-coupled keepers), inverter slicers sized for their trip spread with a cross
+       pair between complementary slicers, starving sources in strong inversion.
+     - Scratch cuts at tt (schematic, 2026-12-22): the rebuilt cells swing 0.2–1.6 V at
+       2.6–3.0 V/ns at the trip (six to seven times the first ring's slope); no cut yet locks
+       across 1.90–2.10 GHz with its quadrature, and the slicers read 5–7 % of duty error
+       (design failures, 2026-12-22). ilfd_quad has not run on it: open (pending
+       ilfd_rail_to_rail, quadrature, duty).
+   * - R23
+     - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
+       every code segment hangs on the ring nodes.
+     - high
+     - The code on the cells' internal rails only, a compact core with ring nets
+       ≤ 40 µm, wire loads from a floorplan sketch, finer carry steps.
+     - The rebuilt cells put the code on NMOS units at the cells' bottom rails and a
+       mirrored PMOS source at the top rails (carry steps 1 / (24 + code) of the current, 2.3
+       % at fast's code 18 in scratch runs); no ring node reaches a code device. The
+       floorplan waits for a cut that locks: open (pending ilfd_floorplan).
+   * - R24
+     - Quadrature is judged on the schematic with 4 fF of wire a node.
+     - high
+     - Once drawn, every bench that uses the divider simulates the extraction.
+     - Not built: the rebuilt divider is not drawn (pending ilfd_layout).
+   * - R34
+     - A MIM straight onto a rail-to-rail node needs about the node's own capacitance at
+       249 mV and pulls the tank.
+     - high
+     - Inject through devices that keep the node off the tank, sized from the third
+       harmonic of the ring's impulse sensitivity.
+     - Scratch cuts at tt (2026-12-22): class-B transconductors on I and MIMs into
+       common-gate sources on Q lock 1.95–2.10 GHz at 0.25 V but hold q − i at 90 + 24°
+       (90 − 25° with the Q phase swapped); injection into the cells' internal rails keeps
+       the nodes clean but does not lock. The impulse-sensitivity sizing and the vco bench
+       with the new load have not run: open.
+   * - R35
+     - A two-cell inverter ring has a common-mode DC state (i and ib high) in which a
+       symmetric netlist can settle when the bias rises with all nodes low.
+     - high
+     - A start device that holds i low and ib high until iring's mirror conducts (matched
+       dummies on the other nodes), so the ring leaves reset apart.
+     - Scratch decks of the first rebuilt cut (uic, all nodes at 0 V, no kick, no mismatch,
+       the bias block starting with them, 2026-12-22): at tt codes 0 and 127 and at slow
+       code 0 the differential swing passes 1 V at 229, 225 and 359 ns, before iring settles
+       within 2 % (250, 300 and 393 ns). Not yet run in the ilfd bench, at fast, or on a cut
+       that locks: open.
