@@ -109,6 +109,9 @@ T_SETTLE = 80e-9          # injected runs: start-up and lock transient before th
                           # (the rail-injected ring at fast was still pulling in at 50 ns in
                           # scratch decks; a point still settling reads as unlocked, so the
                           # edges err inward)
+# At fast the locked ring's phase still moved ~0.2 deg a cycle at 80 ns, as iring's gate line
+# settled from its operating point (~100 ns): a longer start there (main sets T_SETTLE)
+T_SETTLE_CORNER = {"fast": 200e-9}
 N_CYCLES = 30             # output cycles measured (at f_inj / 3)
 T_SETTLE_FREE = 90e-9     # free-run: start-up before the window (the rail-to-rail ring at fast
                           # still drifted 0.7 % between the halves of a window from 45 ns, as
@@ -138,9 +141,9 @@ CODE_BITS = 7
 # Trim starts: the codes nearest 666.7 MHz in scratch free-run decks of the rail-to-rail ring
 # (2026-12-22, schematic). Any start reaches the same code; a wrong one costs rounds.
 TRIM_START = {"tt": 30, "slow": 57, "fast": 6}
-# Start-up run (design review R35): long enough for the bias block (iring settles in 250 ns at
-# tt and 393 ns at slow in scratch uic decks), then 20 ns of the ring's own
-T_START = 480e-9
+# Start-up run (design review R35): long enough for the bias block (its gate line still rose
+# at 450 ns at slow, 2026-12-22) and the ring's first tens of ns
+T_START = 700e-9
 START_SETTLE_TOL = 0.02   # iring's gate line within 2 % of its final value
 START_WINDOW = 5e-9       # every later window holds START_EDGES differential edges
 START_EDGES = 2
@@ -834,11 +837,12 @@ def fold_parallel(text):
 
 
 def main(drawn=False):
-    global C_LOAD, _POOL, LOADS, SHOWN, SOLVER
+    global C_LOAD, _POOL, LOADS, SHOWN, SOLVER, T_SETTLE
     if drawn:
         raise spice.SimError("the rail-to-rail divider has no drawing yet: layout/ilfd.py drew "
                              "the first ring, which circuits/ilfd.sp no longer holds")
     name, vdd, _ = spice.corner()
+    T_SETTLE = T_SETTLE_CORNER.get(name, T_SETTLE)
     d = spice.workdir()
     if drawn:
         net = spice.env("NETLIST")

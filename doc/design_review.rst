@@ -280,48 +280,50 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        10.8 / 11.1° and 3.5 / 3.9 / 3.4 % (tt / slow / fast) with 8–10 mV of buffer offset
        against the ring's 0.44 V/ns a node.
      - high
-     - A ring whose nodes swing rail to rail (current-starved inverter cells with
+     - A ring whose nodes swing rail to rail (current-starved inverter half cells with
        cross-coupled keepers), inverter slicers sized for their trip spread with a cross
        pair between complementary slicers, starving sources in strong inversion.
-     - Scratch cuts at tt (schematic, 2026-12-22): the rebuilt cells swing 0.2–1.6 V at
-       2.6–3.0 V/ns at the trip (six to seven times the first ring's slope); no cut yet locks
-       across 1.90–2.10 GHz with its quadrature, and the slicers read 5–7 % of duty error
-       (design failures, 2026-12-22). ilfd_quad has not run on it: open (pending
-       ilfd_rail_to_rail, quadrature, duty).
+     - Built (schematic). ilfd bench, 2026-12-22: nodes 0.04–1.6 V, 2.8–3.2 V/ns at the trip;
+       without mismatch 1.67 / 1.26° at the ring, 1.70 / 1.16° after the buffers, duty 0.65 /
+       0.89 % at tt / slow; fast does not lock (pending ilfd_rail_to_rail). The budget
+       (datasheet section 6.1) predicts a worst near 4.3–4.8° under mismatch. ilfd_quad has
+       not run in full: open (pending quadrature, duty).
    * - R23
      - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
        every code segment hangs on the ring nodes.
      - high
      - The code on the cells' internal rails only, a compact core with ring nets
        ≤ 40 µm, wire loads from a floorplan sketch, finer carry steps.
-     - The rebuilt cells put the code on NMOS units at the cells' bottom rails and a
-       mirrored PMOS source at the top rails (carry steps 1 / (24 + code) of the current, 2.3
-       % at fast's code 18 in scratch runs); no ring node reaches a code device. The
-       floorplan waits for a cut that locks: open (pending ilfd_floorplan).
+     - Built in the schematic: the code sits on cascoded units below each half cell's rail
+       and no ring node reaches a code device; the wire loads come from the floorplan of
+       datasheet section 6.2 (ring nets 30 µm in the core). The carry steps are not finer:
+       3.0–3.8 % at tt, 0.8–1.3 % at slow, 3.1–5.0 % at fast (ilfd bench trims,
+       2026-12-22): open. Not drawn yet (pending ilfd_drc_lvs).
    * - R24
      - Quadrature is judged on the schematic with 4 fF of wire a node.
      - high
      - Once drawn, every bench that uses the divider simulates the extraction.
-     - Not built: the rebuilt divider is not drawn (pending ilfd_layout).
+     - Not built: the rebuilt divider is not drawn (pending ilfd_layout, ilfd_drc_lvs).
    * - R34
      - A MIM straight onto a rail-to-rail node needs about the node's own capacitance at
        249 mV and pulls the tank.
      - high
      - Inject through devices that keep the node off the tank, sized from the third
        harmonic of the ring's impulse sensitivity.
-     - Scratch cuts at tt (2026-12-22): class-B transconductors on I and MIMs into
-       common-gate sources on Q lock 1.95–2.10 GHz at 0.25 V but hold q − i at 90 + 24°
-       (90 − 25° with the Q phase swapped); injection into the cells' internal rails keeps
-       the nodes clean but does not lock. The impulse-sensitivity sizing and the vco bench
-       with the new load have not run: open.
+     - Built: the injection enters each half cell's bottom rail (transconductors on the I
+       rails, MIMs into common-gate sources on the Q rails), never a ring node. At 0.25 V it
+       locks 1.65–2.35 GHz at tt and 1.775–2.125 GHz at slow but not at fast, where the
+       triode units pin the rail (ilfd bench, 2026-12-22). Injection onto the nodes locked
+       but set the quadrature 24° off (design failures). Sized by scratch runs, not from the
+       impulse sensitivity; the vco bench's pull cases were written but not run: open.
    * - R35
      - A two-cell inverter ring has a common-mode DC state (i and ib high) in which a
        symmetric netlist can settle when the bias rises with all nodes low.
      - high
      - A start device that holds i low and ib high until iring's mirror conducts (matched
        dummies on the other nodes), so the ring leaves reset apart.
-     - Scratch decks of the first rebuilt cut (uic, all nodes at 0 V, no kick, no mismatch,
-       the bias block starting with them, 2026-12-22): at tt codes 0 and 127 and at slow
-       code 0 the differential swing passes 1 V at 229, 225 and 359 ns, before iring settles
-       within 2 % (250, 300 and 393 ns). Not yet run in the ilfd bench, at fast, or on a cut
-       that locks: open.
+     - Built. ilfd bench's start-up runs (all nodes at 0 V, the bias block starting with the
+       ring, no kick, no mismatch, 2026-12-22): at tt the ring runs 22.8 ns after iring's
+       gate line settles at code 0 (over the 20 ns aimed at) and 152.8 ns before it at code
+       127; at slow the first 480 ns run ended before the bias had settled (run again with
+       700 ns, see pending); fast not run: open.

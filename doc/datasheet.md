@@ -108,8 +108,8 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.625–2.30 GHz [1.8375–2.275 / 1.525–2.100], edges to 12.5 MHz within 0.1 GHz of the band and 25 MHz beyond; quadrature after the buffers 1.36° [0.62 / 1.97], duty error 0.32 % [0.64 / 0.12] with no mismatch; 1.34 mW [1.41 / 1.20] (schematic with the W 2/4 transimpedance inverter, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-21). The drawn divider's extracted figures are in section 8 | ilfd |
-| qbuf | MIM-coupled NMOS pair (W 6 L 0.5, one device) biased at 1.0 V with a 5 ns coupling, mirror load, transimpedance inverter, restore inverter, driver | delay 344 ps [426 / 268]; duty 50.3 % [51.0 / 49.8]; 472 µW [408 / 571]; 13.7 fF and 214 kΩ a pin; mean delay shift 0.9° [0.2 / 1.4] from 0.1 to 0.3 V input | bufdiv |
+| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 29 [56 / 9], free run 656.3 MHz [667.0 / 665.7]; lock 1.65–2.35 GHz [1.775–2.125 / none at 2.000 GHz within 80 ns]; quadrature 1.67° at the ring, 1.70° after the buffers [1.26 / 1.16°], duty error 0.65 % [0.89 %] with no mismatch; nodes 0.04–1.6 V; 1.45 mW [1.10] (schematic, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-22) | ilfd |
+| qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | see the ilfd row (buffered quadrature and duty); bufdiv bench figures in section 6.1 where run | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
 ## 5. Loop dynamics and noise
