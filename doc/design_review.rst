@@ -284,10 +284,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        cross-coupled keepers), inverter slicers sized for their trip spread with a cross
        pair between complementary slicers, starving sources in strong inversion.
      - Built (schematic). ilfd bench, 2026-12-22: nodes 0.04–1.6 V, 2.8–3.2 V/ns at the trip;
-       without mismatch 1.67 / 1.26° at the ring, 1.70 / 1.16° after the buffers, duty 0.65 /
-       0.89 % at tt / slow; fast does not lock (pending ilfd_rail_to_rail). The budget
-       (datasheet section 6.1) predicts a worst near 4.3–4.8° under mismatch. ilfd_quad has
-       not run in full: open (pending quadrature, duty).
+       without mismatch 1.67 / 1.26 / 1.79° at the ring, 1.70 / 1.16 / 1.59° after the
+       buffers, duty 0.65 / 0.89 / 0.53 % at tt / slow / fast. The budget (datasheet section
+       6.1) predicts a worst near 4.3–4.8° under mismatch; one tt sample read 3.58° and 1.73 %.
+       ilfd_quad has not run in full: open (pending quadrature, duty).
    * - R23
      - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
        every code segment hangs on the ring nodes.
@@ -312,8 +312,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        harmonic of the ring's impulse sensitivity.
      - Built: the injection enters each half cell's bottom rail (transconductors on the I
        rails, MIMs into common-gate sources on the Q rails), never a ring node. At 0.25 V it
-       locks 1.65–2.35 GHz at tt and 1.775–2.125 GHz at slow but not at fast, where the
-       triode units pin the rail (ilfd bench, 2026-12-22). Injection onto the nodes locked
+       locks 1.65–2.35, 1.775–2.125 and 1.8875–2.175 GHz at tt, slow and fast (ilfd bench,
+       2026-12-22); at fast it pulls in over about 200 ns, since triode units pin the rail. Injection onto the nodes locked
        but set the quadrature 24° off (design failures). Sized by scratch runs, not from the
        impulse sensitivity; the vco bench's pull cases were written but not run: open.
    * - R35
@@ -325,5 +325,5 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Built. ilfd bench's start-up runs (all nodes at 0 V, the bias block starting with the
        ring, no kick, no mismatch, 2026-12-22): at tt the ring runs 22.8 ns after iring's
        gate line settles at code 0 (over the 20 ns aimed at) and 152.8 ns before it at code
-       127; at slow the first 480 ns run ended before the bias had settled (run again with
-       700 ns, see pending); fast not run: open.
+       127; at slow 32.9 ns after it at code 0 and 198.9 ns before it at code 127; at fast
+       156.4 and 238.9 ns before it. Code 0 at tt and slow misses the 20 ns aimed at: open.

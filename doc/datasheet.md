@@ -108,8 +108,8 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 29 [56 / 9], free run 656.3 MHz [667.0 / 665.7]; lock 1.65–2.35 GHz [1.775–2.125 / none at 2.000 GHz within 80 ns]; quadrature 1.67° at the ring, 1.70° after the buffers [1.26 / 1.16°], duty error 0.65 % [0.89 %] with no mismatch; nodes 0.04–1.6 V; 1.45 mW [1.10] (schematic, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-22) | ilfd |
-| qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | see the ilfd row (buffered quadrature and duty); bufdiv bench figures in section 6.1 where run | bufdiv |
+| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 29 [56 / 9], free run 656.3 MHz [667.0 / 665.7]; lock 1.65–2.35 GHz [1.775–2.125 / 1.8875–2.175, pulled in over 200 ns]; quadrature 1.67° at the ring, 1.70° after the buffers [1.26 / 1.16°, 1.79 / 1.59°], duty error 0.65 % [0.89 / 0.53 %] with no mismatch; nodes 0.04–1.6 V; 1.45 mW [1.10 / 1.97] (schematic, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-22) | ilfd |
+| qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | delay 289 ps, duty 49.45 % at a 0.75 V sine about 0.80 V through 2 kΩ; 865 µW for both outputs; 8.9 fF a pin; the delay moves 10.4° from 0.60 to 0.85 V of input (`signoff sim signoff/restrobe.toml bufdiv --corner tt`, 2026-12-22) | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
 ## 5. Loop dynamics and noise
@@ -196,8 +196,8 @@ figures and the schematic's slopes before any mismatch run. An edge costs 1° pe
 | ring inverters | W 2/4 at L 0.15, σ_trip ≈ 7 mV, at the same slope | ≈ 0.55° an edge | kit notes, as above |
 | ring currents | each half's lvt top source W 50 L 2 (10.89 mV·µm, gm/ID ≈ 5): σ_I/I ≈ 0.55 %; a cell's delay error 45° × δI/I | ≈ 0.35° a gap | kit's Pelgrom coefficients (models_global) |
 | σ of a gap | two slicer edges, two ring edges, the currents | ≈ 1.1° | sum of the rows above |
-| systematic, after the buffers, no mismatch | tt / slow / fast | see section 4 (ilfd bench) | ilfd bench, 2026-12-22 |
-| predicted worst of 20 × 4 gaps × 3 corners | 2.8 σ of a gap plus the systematic part | ≈ 3.1° + systematic | this table |
+| systematic, after the buffers, no mismatch | tt / slow / fast over 1.90–2.10 GHz | 1.70 / 1.16 / 1.59° | ilfd bench (signoff sim signoff/restrobe.toml ilfd), 2026-12-22 |
+| predicted worst of 20 × 4 gaps × 3 corners | 2.8 σ of a gap plus the systematic part | ≈ 3.1 + 1.7 = 4.8° | this table |
 
 The prediction sits near the row's 4° once the systematic part passes about 1°. The ring's
 top sources were not made larger than W 50 L 2 because they were sized last, and the bottom

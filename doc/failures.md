@@ -866,18 +866,18 @@ about twice as fast as the current (one code 3.0-3.8 % at tt).
 Fix: not found yet (a bottom-limited ring fell into the fast regime).
 Run: scratch decks at tt and fast, 2026-12-22 (schematic), node voltages over the run.
 
-## 2026-12-22 ilfd, rail-to-rail ring: no lock at fast
+## 2026-12-22 ilfd, rail-to-rail ring: no lock at fast within 80 ns
 Cause: the ring stays in its slow regime only while the lvt top sources set each half's
 current and the bottom units sit in triode; the injection enters the bottom rails, which the
-triode units pin, and at fast (strongest units) it pulls the ring in with a ~130 ns time
-constant: at code 9 (665.7 MHz) the ring's phase against the tank still moved 0.2 deg a
-cycle after the bench's 80 ns, at 1.95, 2.00 and 2.05 GHz. A top source 1.2 x the replica, a
-replica that also carries the injection devices' mean current (balanced top and bottom), and
-injection moved to the top rails with PMOS devices all put the ring in its fast regime
-(1.1-1.4 GHz at tt and fast, no lock).
-Fix: not found yet.
-Run: signoff sim signoff/restrobe.toml ilfd --corner fast, 2026-12-22 (schematic); scratch
-decks of the bench's own deck at tt and fast for the three variants.
+triode units pin, and at fast (strongest units) it pulls the ring in slowly: at code 9
+(665.7 MHz) the ring's phase against the tank still moved 0.2 deg a cycle after the bench's
+80 ns at 1.95, 2.00 and 2.05 GHz, as iring's gate line also settled. A top source 1.2 x the
+replica, a replica that also carries the injection devices' mean current, and injection moved
+to the top rails with PMOS devices all put the ring in its fast regime (1.1-1.4 GHz).
+Fix: the ilfd bench starts its injected runs 200 ns before the window at fast; the divider
+then locks 1.8875-2.175 GHz there. The slow pull-in itself is not mended.
+Run: signoff sim signoff/restrobe.toml ilfd --corner fast, 2026-12-22 (schematic), before and
+after; scratch decks of the bench's own deck at tt and fast for the three variants.
 
 ## 2026-12-22 ilfd bench: the start-up run ended before the bias had settled at slow
 Cause: the start-up run lasted 480 ns; at slow the bias block's iring gate line was still
