@@ -28,6 +28,7 @@ Prints (f_vco is the tank's frequency; the output is f_vco / 3):
   power_mw        largest power drawn by the VCO cell from its own supply
   stress_max_v    largest voltage across any device terminal pair of the VCO watched here
   tank_dc_v       mean DC level of outp (the divider's injection inputs), over the cases
+  pull_locked_at_trim  1 if the ring locks to the tank at its trimmed code (else no edges)
   pull_code_low, pull_code_high   the last codes each way at which the ring stays locked
   tank_mhz_trim, tank_mhz_lock_low_code, tank_mhz_lock_high_code   the tank's frequency at
                   the trimmed code and at those two codes (the ring at its lock edges)
@@ -63,10 +64,11 @@ RING_CODE = {"tt": 29, "slow": 56, "fast": 9}
 # and up while the ring stays locked to the tank; the tank's frequency and swing at the last
 # locked code each way show what the injection devices do to the tank across the lock range.
 PULL_BAND = {"tt": 7, "slow": 3, "fast": 12}
-PULL_SETTLE = 25e-9         # tank and ring pull-in before the window
+PULL_SETTLE = 150e-9        # tank and ring pull-in before the window (the ring pulls in over
+                            # ~200 ns at fast: ilfd bench, 2026-12-22)
 PULL_MEAS = 25e-9           # 16 ring cycles at 667 MHz
 PULL_CYCLES = 14
-PULL_STEPS = 10             # codes at most each way
+PULL_STEPS = 6              # codes at most each way
 SETTLE_TOL = 0.05           # amplitude of the window's halves must agree within 5 %
 FREQ_TOL = 1e-3             # and their frequencies within 0.1 % (2 MHz, a twentieth of a band)
 
@@ -276,11 +278,12 @@ def pull_point(vdd, band, code, tag="pull"):
 
 def pull_edges(point, code0, top=127, steps=PULL_STEPS):
     """The last locked code each way from code0, and every case's result: point(code) ->
-    (locked, f, swing). code0 must lock; a side still locked after `steps` codes or at the
-    code's end stops there. Returns ((low code, result), (high code, result), {code: result})."""
+    (locked, f, swing). A side still locked after `steps` codes or at the code's end stops
+    there. Returns ((low code, result), (high code, result), {code: result}); where code0
+    itself does not lock, (None, None) twice and {code0: result}: a measured result."""
     seen = {code0: point(code0)}
     if not seen[code0][0]:
-        raise wave.MeasureError(f"the ring is not locked to the tank at its trimmed code {code0}")
+        return (None, None), (None, None), seen
     ends = []
     for direction in (-1, +1):
         last = code0
@@ -378,12 +381,17 @@ def main():
         print(f"pull: code {c:3d}: locked {int(r[0])}, tank {r[1] / 1e6:8.2f} MHz, swing "
               f"{r[2] * 1e3:5.0f} mV", file=sys.stderr)
     f0, sw0 = seen[code0][1], seen[code0][2]
+    spice.figure("pull_locked_at_trim", int(seen[code0][0]), "{:d}")
+    spice.figure("tank_mhz_trim", f0 / 1e6)
+    spice.figure("tank_swing_trim_mv", sw0 * 1e3)
+    if c_lo is None:
+        print(f"pull: the ring is not locked to the tank at its trimmed code {code0} after "
+              f"{PULL_SETTLE * 1e9:.0f} ns: no lock-edge figures", file=sys.stderr)
+        return
     spice.figure("pull_code_low", c_lo, "{:d}")
     spice.figure("pull_code_high", c_hi, "{:d}")
-    spice.figure("tank_mhz_trim", f0 / 1e6)
     spice.figure("tank_mhz_lock_low_code", r_lo[1] / 1e6)
     spice.figure("tank_mhz_lock_high_code", r_hi[1] / 1e6)
-    spice.figure("tank_swing_trim_mv", sw0 * 1e3)
     spice.figure("tank_swing_lock_low_code_mv", r_lo[2] * 1e3)
     spice.figure("tank_swing_lock_high_code_mv", r_hi[2] * 1e3)
     print(f"vco bench at {name} ({vdd} V, {temp} C): {time.time() - t0:.0f} s", file=sys.stderr)

@@ -315,7 +315,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        locks 1.65–2.35, 1.775–2.125 and 1.8875–2.175 GHz at tt, slow and fast (ilfd bench,
        2026-12-22); at fast it pulls in over about 200 ns, since triode units pin the rail. Injection onto the nodes locked
        but set the quadrature 24° off (design failures). Sized by scratch runs, not from the
-       impulse sensitivity; the vco bench's pull cases were written but not run: open.
+       impulse sensitivity. vco bench at tt with this divider as the tank's load
+       (2026-12-22): band rows hold (606.1–739.3 MHz, overlap 52.1 %); band 7 at vdd / 2 with
+       the ring locked from code 28 to 39 (trimmed 29; pull cases of 25 ns) the tank runs 2009
+       to 2010 MHz at 459–460 mV: the injection moves it by under 1 MHz. Slow and fast: see
+       pending: open.
    * - R35
      - A two-cell inverter ring has a common-mode DC state (i and ib high) in which a
        symmetric netlist can settle when the bias rises with all nodes low.

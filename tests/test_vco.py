@@ -145,6 +145,6 @@ def test_pull_edges_stop_at_the_code_ends_and_step_limit():
     assert c_lo == 0 and c_hi == 13
 
 
-def test_pull_edges_unlocked_start_fails():
-    with pytest.raises(wave.MeasureError):
-        vco.pull_edges(fake_pull(40, 50), 30)
+def test_pull_edges_unlocked_start_reports_no_edges():
+    lo, hi, seen = vco.pull_edges(fake_pull(40, 50), 30)
+    assert lo == (None, None) and hi == (None, None) and list(seen) == [30]
