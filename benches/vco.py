@@ -3,7 +3,7 @@
 Two ngspice processes, one a window end, run the 32 cases (band code 0..15, vctrl = 0.45 V
 and vdd - 0.45 V) on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at
 the corner's trimmed code, its iring from the same bias block) loading outp/outn as it does in
-the loop. A third process runs the pull cases (design review R34): the band holding 2.0 GHz
+the loop. Two more processes run the pull cases (design review R34): the band holding 2.0 GHz
 mid-window, vctrl = vdd / 2, the ring's code stepped from its trimmed code each way while
 the ring stays locked to the tank.  Codes are
 static levels through 1 kOhm; vctrl, a static level at each window end, comes through 1 kOhm
@@ -279,22 +279,30 @@ def pull_point(vdd, band, code, tag="pull"):
 def pull_edges(point, code0, top=127, steps=PULL_STEPS):
     """The last locked code each way from code0, and every case's result: point(code) ->
     (locked, f, swing). A side still locked after `steps` codes or at the code's end stops
-    there. Returns ((low code, result), (high code, result), {code: result}); where code0
-    itself does not lock, (None, None) twice and {code0: result}: a measured result."""
+    there; the two sides run side by side. Returns ((low code, result), (high code, result),
+    {code: result}); where code0 itself does not lock, (None, None) twice and {code0: result}:
+    a measured result."""
     seen = {code0: point(code0)}
     if not seen[code0][0]:
         return (None, None), (None, None), seen
-    ends = []
-    for direction in (-1, +1):
-        last = code0
+
+    def side(direction):
+        last, got = code0, {}
         for k in range(1, steps + 1):
             c = code0 + direction * k
             if not 0 <= c <= top:
                 break
-            seen[c] = point(c)
-            if not seen[c][0]:
+            got[c] = point(c)
+            if not got[c][0]:
                 break
             last = c
+        return last, got
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sides = list(pool.map(side, (-1, +1)))
+    ends = []
+    for last, got in sides:
+        seen.update(got)
         ends.append((last, seen[last]))
     return ends[0], ends[1], seen
 
@@ -336,7 +344,7 @@ def main():
     if name not in RING_CODE:
         raise spice.SimError(f"no ring code for corner {name!r}")
     code0 = RING_CODE[name]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:   # two band processes, then two pull
         bands_run = [pool.submit(spice.run, f"vco_bands_{vc:.2f}", deck(vdd, vc, code0))
                      for vc in (v_lo, v_hi)]
         pulls = pool.submit(pull_edges, lambda c: pull_point(vdd, PULL_BAND[name], c), code0)

@@ -315,11 +315,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        locks 1.65–2.35, 1.775–2.125 and 1.8875–2.175 GHz at tt, slow and fast (ilfd bench,
        2026-12-22); at fast it pulls in over about 200 ns, since triode units pin the rail. Injection onto the nodes locked
        but set the quadrature 24° off (design failures). Sized by scratch runs, not from the
-       impulse sensitivity. vco bench at tt with this divider as the tank's load
-       (2026-12-22): band rows hold (606.1–739.3 MHz, overlap 52.1 %); band 7 at vdd / 2 with
-       the ring locked from code 28 to 39 (trimmed 29; pull cases of 25 ns) the tank runs 2009
-       to 2010 MHz at 459–460 mV: the injection moves it by under 1 MHz. Slow and fast: see
-       pending: open.
+       impulse sensitivity: open. vco bench with this divider as the tank's load
+       (2026-12-22): band rows hold at tt, slow and fast (606.1–739.3, 572.5–706.6,
+       639.4–769.3 MHz; overlap 52.1, 47.47, 55.27 %). With the band holding 2.0 GHz at
+       vdd / 2 and the ring's code stepped while it stays locked (codes 28–39, 54–62, 8–13; tt with 25 ns pull cases),
+       the tank runs 2009–2010, 2009 and 2002 MHz at 459, 393 and 541 mV: the injection
+       moves it by under 1 MHz and 1 mV.
    * - R35
      - A two-cell inverter ring has a common-mode DC state (i and ib high) in which a
        symmetric netlist can settle when the bias rises with all nodes low.
