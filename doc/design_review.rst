@@ -286,7 +286,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Built (schematic). ilfd bench, 2026-12-22: nodes 0.04–1.6 V, 2.8–3.2 V/ns at the trip;
        without mismatch 1.67 / 1.26 / 1.79° at the ring, 1.70 / 1.16 / 1.59° after the
        buffers, duty 0.65 / 0.89 / 0.53 % at tt / slow / fast. The budget (datasheet section
-       6.1) predicts a worst near 4.3–4.8° under mismatch; one tt sample read 3.58° and 1.73 %.
+       6.1) predicts a worst near 4.3–4.8° under mismatch; three of five tt samples read
+       0.92–3.58° and 0.73–1.73 %, two stopped on the bench's settling check.
        ilfd_quad has not run in full: open (pending quadrature, duty).
    * - R23
      - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because

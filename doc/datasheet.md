@@ -199,7 +199,10 @@ figures and the schematic's slopes before any mismatch run. An edge costs 1° pe
 | systematic, after the buffers, no mismatch | tt / slow / fast over 1.90–2.10 GHz | 1.70 / 1.16 / 1.59° | ilfd bench (signoff sim signoff/restrobe.toml ilfd), 2026-12-22 |
 | predicted worst of 20 × 4 gaps × 3 corners | 2.8 σ of a gap plus the systematic part | ≈ 3.1 + 1.7 = 4.8° | this table |
 
-The prediction sits near the row's 4° once the systematic part passes about 1°. The ring's
+The prediction sits near the row's 4° once the systematic part passes about 1°. Three of
+five mismatch samples at tt read 3.58, 1.96 and 0.92° and 1.73, 1.35 and 0.73 % (ilfd_quad,
+`signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 5`, 2026-12-22); the other
+two stopped on the bench's check that the trimmed code had settled. The ring's
 top sources were not made larger than W 50 L 2 because they were sized last, and the bottom
 code units sit in triode while the top sources set the current (section 4), so the top
 sources carry the current's mismatch; ilfd_quad has not run on this divider yet.

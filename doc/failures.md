@@ -885,3 +885,12 @@ rising at 450 ns (0.67 V of about 0.9 V), so the ring had only begun and the ben
 'the ring does not run'. The start device held i low and ib high throughout, as meant.
 Fix: the start-up run lasts 700 ns.
 Run: signoff sim signoff/restrobe.toml ilfd --corner slow, 2026-12-22, then again after the fix.
+
+## 2026-12-22 ilfd_quad: the trimmed code's free run still drifting at 90 ns
+Cause: each trim probe in the sample's deck starts from its operating point, and iring's gate
+line (about 12 pF of unit gates on a 25 uA diode) settles over ~100 ns, so in two of five tt
+samples the kept code's free run still moved 0.6-0.8 % between the halves of its window from
+90 ns, and the bench stopped on its own settling check. The samples' free run near code 29 also
+read about 20 % above the ilfd bench's (805 against 656 MHz), not yet explained.
+Fix: not found yet (a buffered or smaller unit gate line, or probes that continue one run).
+Run: signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 5, 2026-12-22.
