@@ -663,9 +663,10 @@ def load_for_speed(measure, ratio, f0, c_est=C_NODE_EST, tol=LOAD_TOL, steps=LOA
         if abs(f / target - 1.0) <= tol:
             return c, f
         pts.append((c, f))
-        (c1, f1), (c2, f2) = pts[-2], pts[-1]
-        if not f2 < f1:
+        ordered = sorted(pts)
+        if any(not b[1] < a[1] for a, b in zip(ordered, ordered[1:])):
             raise wave.MeasureError(f"frequency does not fall with the load: {pts}")
+        (c1, f1), (c2, f2) = pts[-2], pts[-1]
         # secant on 1/f, which is close to linear in the added capacitance
         c = c2 + (1.0 / target - 1.0 / f2) * (c2 - c1) / (1.0 / f2 - 1.0 / f1)
         if c <= 0:

@@ -548,3 +548,11 @@ def test_start_time_ring_that_stops_or_never_runs_fails():
 def test_drawn_bench_stops_while_the_divider_has_no_drawing():
     with pytest.raises(spice.SimError, match="no drawing"):
         ilfd.main(drawn=True)
+
+
+def test_load_for_speed_may_step_back_below_its_last_guess():
+    # a ring that slows steeply with load: the first guess overshoots and the secant steps back
+    def f(c):
+        return 700e6 / (1 + (c / 10e-15) ** 1.5)
+    c, got = ilfd.load_for_speed(f, 0.8, 700e6, c_est=150e-15)
+    assert abs(got / 560e6 - 1) <= ilfd.LOAD_TOL
