@@ -236,7 +236,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        1.90 GHz: open. The drawn divider (extracted, ``signoff sim signoff/ilfd.toml
        ilfd_drawn``, 2026-12-21) carries 110–113 fF of wiring a ring node and trims to code
        55 / 85 / 34 at tt / slow / fast (127 is the top), so the code range holds it; its lock
-       range narrows and moves above the band (drawn_lock_margin, pending): open.
+       range narrows and moves above the band (drawn_lock_margin, pending). The rail-to-rail
+       ring's code reaches 1.89 × the slow trimmed current, and at 0.8 of its speed (6.9 fF a
+       node) it trims to code 97 but locks 1.9125–2.075 GHz only (ring-load record,
+       2026-12-22): open.
    * - R21
      - The buffer offset rule (swing/60) leaves a worst case near 4.6° over 20 samples ×
        4 gaps × 3 corners.
