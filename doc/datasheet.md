@@ -205,7 +205,7 @@ five mismatch samples at tt read 3.58, 1.96 and 0.92° and 1.73, 1.35 and 0.73 %
 two stopped on the bench's check that the trimmed code had settled. The ring's
 top sources were not made larger than W 50 L 2 because they were sized last, and the bottom
 code units sit in triode while the top sources set the current (section 4), so the top
-sources carry the current's mismatch; ilfd_quad has not run on this divider yet.
+sources carry the current's mismatch; the full 60-sample ilfd_quad run has not been made.
 
 ### 6.2 Floorplan (before drawing)
 
