@@ -278,6 +278,48 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        (−1.74 to −0.24 ns on the tt plant), asserted as stated: −1489, −288, −585 and
        −612 ps at 72, 144, 216 and 288° (RTL, 2026-12-22; the row said 1.1 to 1.6 ns before,
        which one case alone gave). Model lock_us: see R27.
+   * - R22
+     - Quadrature fails because the slicers see a shallow slope: ilfd_quad reads 10.6 /
+       10.8 / 11.1° and 3.5 / 3.9 / 3.4 % (tt / slow / fast) with 8–10 mV of buffer offset
+       against the ring's 0.44 V/ns a node.
+     - high
+     - A ring whose nodes swing rail to rail (current-starved inverter half cells with
+       cross-coupled keepers), inverter slicers sized for their trip spread with a cross
+       pair between complementary slicers, starving sources in strong inversion.
+     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
+       version's history, its files not in the tree) is built and run there, but the model
+       bench's lock probes at fast and the calibration's band search on its plants did not
+       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
+       On that commit: built (schematic). ilfd bench, 2026-12-22: nodes 0.04–1.6 V, 2.8–3.2 V/ns at the trip;
+       without mismatch 1.67 / 1.26 / 1.79° at the ring, 1.70 / 1.16 / 1.59° after the
+       buffers, duty 0.65 / 0.89 / 0.53 % at tt / slow / fast. The budget (that commit's datasheet, section
+       6.1) predicts a worst near 4.3–4.8° under mismatch; three of five tt samples read
+       0.92–3.58° and 0.73–1.73 %, two stopped on the bench's settling check.
+       ilfd_quad has not run in full: open (pending quadrature, duty, ilfd_rail_to_rail).
+   * - R23
+     - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
+       every code segment hangs on the ring nodes.
+     - high
+     - The code on the cells' internal rails only, a compact core with ring nets
+       ≤ 40 µm, wire loads from a floorplan sketch, finer carry steps.
+     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
+       version's history, its files not in the tree) is built and run there, but the model
+       bench's lock probes at fast and the calibration's band search on its plants did not
+       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
+       On that commit: built in the schematic: the code sits on cascoded units below each half cell's rail
+       and no ring node reaches a code device; the wire loads come from the floorplan of
+       that commit's datasheet, section 6.2 (ring nets 30 µm in the core). The carry steps are not finer:
+       3.0–3.8 % at tt, 0.8–1.3 % at slow, 3.1–5.0 % at fast (ilfd bench trims,
+       2026-12-22): open. Not drawn yet.
+   * - R24
+     - Quadrature is judged on the schematic with 4 fF of wire a node.
+     - high
+     - Once drawn, every bench that uses the divider simulates the extraction.
+     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
+       version's history, its files not in the tree) is built and run there, but the model
+       bench's lock probes at fast and the calibration's band search on its plants did not
+       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
+       On that commit: not built: the rebuilt divider is not drawn (pending ilfd_layout).
    * - R25
      - The loop's held cycles were not a settled lock: 37 cycles inside ±100 ps at tt while
        the error still drifted (−64 ps at cycle 118, C1's 20 mV offset decaying with R1·C1).
@@ -290,7 +332,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        (row 32: met), last error −9.8 ps, C1 − v_lock +10.3 mV (v_lock now read on the whole
        top with the pump idle; the fit's own deck read 15 mV lower and the run before ended
        20 mV above it). Two-run form's behavioural settling run, 480 cycles: 234 held at
-       fast; 0 at slow, whose static phase ends at −20.9 ps (pending).
+       fast; at slow first 0, the static phase ending at −20.9 ps, until fb reached the PFD
+       through the reference's two kit inverters (design failures): 427 held, settled at
+       cycle 53 (the model: 42), last −2.4 ps (commit aeaa540).
    * - R26
      - The two-run form's count could not see the divider: VCO crossings between reference
        edges read 15.0 with the VCO preset whatever the ring and div5 did.
@@ -375,6 +419,42 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - Take div5's state where it is consistent with I and Q; lock tolerates ±1 quarter.
      - Not built: the counts are still in ring cycles (the pending list).
+   * - R34
+     - A MIM straight onto a rail-to-rail node needs about the node's own capacitance at
+       249 mV and pulls the tank.
+     - high
+     - Inject through devices that keep the node off the tank, sized from the third
+       harmonic of the ring's impulse sensitivity.
+     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
+       version's history, its files not in the tree) is built and run there, but the model
+       bench's lock probes at fast and the calibration's band search on its plants did not
+       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
+       On that commit: built: the injection enters each half cell's bottom rail (transconductors on the I
+       rails, MIMs into common-gate sources on the Q rails), never a ring node. At 0.25 V it
+       locks 1.65–2.35, 1.775–2.125 and 1.8875–2.175 GHz at tt, slow and fast (ilfd bench,
+       2026-12-22); at fast it pulls in over about 200 ns, since triode units pin the rail. Injection onto the nodes locked
+       but set the quadrature 24° off (design failures). Sized by scratch runs, not from the
+       impulse sensitivity: open. vco bench with this divider as the tank's load
+       (2026-12-22): band rows hold at tt, slow and fast (606.1–739.3, 572.5–706.6,
+       639.4–769.3 MHz; overlap 52.1, 47.47, 55.27 %). With the band holding 2.0 GHz at
+       vdd / 2 and the ring's code stepped while it stays locked (codes 28–39, 54–62, 8–13; tt with 25 ns pull cases),
+       the tank runs 2009–2010, 2009 and 2002 MHz at 459, 393 and 541 mV: the injection
+       moves it by under 1 MHz and 1 mV.
+   * - R35
+     - A two-cell inverter ring has a common-mode DC state (i and ib high) in which a
+       symmetric netlist can settle when the bias rises with all nodes low.
+     - high
+     - A start device that holds i low and ib high until iring's mirror conducts (matched
+       dummies on the other nodes), so the ring leaves reset apart.
+     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
+       version's history, its files not in the tree) is built and run there, but the model
+       bench's lock probes at fast and the calibration's band search on its plants did not
+       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
+       On that commit: built. ilfd bench's start-up runs (all nodes at 0 V, the bias block starting with the
+       ring, no kick, no mismatch, 2026-12-22): at tt the ring runs 22.8 ns after iring's
+       gate line settles at code 0 (over the 20 ns aimed at) and 152.8 ns before it at code
+       127; at slow 32.9 ns after it at code 0 and 198.9 ns before it at code 127; at fast
+       156.4 and 238.9 ns before it. Code 0 at tt and slow misses the 20 ns aimed at: open.
    * - R36
      - The pump current's mismatch (σ 3.3 %) moves I_cp·R1 by ±10 % at 3σ; slow's highest
        lock point at 3.69 MHz had 8 % to 4 MHz.

@@ -38,7 +38,9 @@ extraction, the drawn divider's lock margin, the swapped-injection fault). Not b
 extracted divider back in the loop's benches (they still simulate its schematic), the logic's
 flow and the drift crossing's mend (`signoff/pending`). Quadrature and duty under mismatch and
 the drawn divider's lock margin miss their rows; each stands in `signoff/pending` with its
-attempts and figures.
+attempts and figures. A divider rebuilt rail to rail (design review R22) is built and run at
+commit 78cbf92, which this version's history records, but is not in this version: the model
+bench and the calibration do not yet work with it (`signoff/pending`, ilfd_rail_to_rail).
 
 The loop bench's settling run is on transistors at tt (the full form): it starts 0.3 ns off
 with the filter at its own oscillator fit's lock voltage, runs for the model's predicted

@@ -833,3 +833,166 @@ ring cycle: −1489, −288, −585 and −612 ps at 72, 144, 216 and 288° on t
 Fix: the bench asserts the bound the design gives (fb − ref within one to two ring cycles
 plus fb's delay less half a reference period, −1.74 to −0.24 ns at tt), and the row states it.
 Run: logic bench cases start_phase_72 to start_phase_288 (RTL, 2026-12-22).
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: the floor segment read as one unit
+Cause: the scratch netlist sized the code's floor as `w={wu*NF}`; inside a device line ngspice
+reads NF as the transistor's own finger count (1), not the deck's parameter, so the floor was
+one unit and the ring stalled at low codes at every corner.
+Fix: the floor's parameter renamed (nfloor); no kit instance parameter name (nf, m, mult, w,
+l, ad, as, pd, ps) is used for a deck parameter.
+Run: scratch free-run decks of the rebuilt cell at tt, slow and fast, 2026-12-22 (schematic):
+code 0 stalled near 0.8 V on every node with the floor at one unit, and ran at 458 MHz at tt
+with 24 units.
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: injection onto the ring nodes set the quadrature
+Cause: the first cut of the rebuilt ring (two current-starved inverter cells with
+cross-coupled keepers, the code on NMOS units at each cell's bottom rail and a mirrored lvt
+PMOS source at its top rail) injected the I nodes through class-B CMOS transconductors and
+the Q nodes through 5 x 5 um MIMs into NMOS and PMOS common-gate sources biased at 86 uA.
+Strong enough for the band, it slaved the nodes to the injection: at tt, code 38, the ring
+locked at 1.95 to 2.10 GHz with q - i at 90 + 24 deg at every frequency, and with the Q
+capacitors on the other tank phase at 1.80 to 2.20 GHz with 90 - 25 deg. A series resistor
+before the I gates (a lag to match the common-gate source's, about atan(wC/gm) = 30 deg)
+moved the skew to +22, +18 and +11 deg at 1, 2.5 and 5 kOhm, and lock was lost at 5 kOhm.
+With the I pull halved the skew at 2.00 GHz fell to -1.3 deg but lock held only near 2.00 to
+2.05 GHz.
+Fix: not found yet. The common-gate path's phase error and the two pulls' balance have to be
+set together, from the ring's impulse sensitivity, before strength is raised.
+Run: scratch injected decks at tt, 2026-12-22 (schematic, no mismatch, ring with the bias
+block, four buffers and the ilfd bench's tank source at 0.25 V behind 150 ohm), one ngspice
+process a point.
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: unequal node loads and static injection current
+Cause: in the same cut only the Q nodes carried the common-gate pair (drain capacitance and
+86 uA of bias current each way) and only the I nodes the transconductor, so the cells ran at
+different speeds: free run 826 MHz with the transconductors alone, 726 MHz with the
+common-gate pairs alone, 716 MHz with both (tt, code 38), against 765 MHz without either.
+Dummies of each kind on the other cell's nodes made the ring's own quadrature 1 to 3 deg, but
+the ring then ran at 564 MHz at code 38 and needed code 60 (2.27 mW) for 664 MHz, and lock
+was lost (ratios 1.0002 to 1.0005 at 1.90 to 2.00 GHz, q - i at 90 + 12 to 16 deg).
+Fix: not found yet; the injection devices must be small beside the cells or the code range
+must carry their load.
+Run: scratch free-run and injected decks at tt, 2026-12-22 (schematic, as above).
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: slicers switched on the injection's ripple
+Cause: with node injection the ring nodes carry a 2 GHz ripple of a few hundred mV on their
+flat parts; near the slicers' trip it gave extra crossings (i crossed 0.9 V 10 times and ib
+12 times in one 20 ns window), so the buffered gaps read 15 to 20 deg off the ring's.
+Fix: not found yet; injection that keeps the nodes' flat parts clean (at the cells' internal
+rails) does not ripple, but was too weak (next note).
+Run: scratch injected decks at tt, 2026-12-22 (schematic).
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: injection at the internal rails too weak
+Cause: a cut with each half-cell on its own internal rails (its inverter and keeper between
+its own coded NMOS units and lvt PMOS source) and the injection into the bottom rails (a
+transconductor on the I rails, a MIM on the Q rails, each rail balanced by a dummy of the
+other kind) keeps the nodes clean (free run at tt, code 34: 660.5 MHz, 0.08 to 1.63 V, 3.0
+V/ns at the trip, q - i within 0.6 deg) but the rails' own capacitance (about 200 fF of unit
+drains) absorbs the injected current: injected at 2.00 GHz (1 % from the free run) the ring
+ran at ratio 1.0025, not locked. The same cut jumped from 660 MHz at code 34 to 1260 MHz at
+code 50, a second mode not yet explained.
+Fix: not found yet.
+Run: scratch free-run and injected decks at tt, 2026-12-22 (schematic).
+
+## 2026-12-22 qbuf, inverter slicer: buffered duty 5 to 7 % off
+Cause: a slicer of W 3/6 um at L 0.15 on each ring node, a cross-coupled pair of W 0.5/1 um
+between the two slicers of a pair, a W 1.5/3 restore and a W 4/8 driver into 100 fF: the
+chain's rise and fall delays differ and the weak cross pair does not centre the switching on
+the pair's crossing; every locked or free-running scratch point read 5.2 to 6.8 % of duty
+error after the buffers at tt, with the ring's own nodes symmetric.
+Fix: not found yet (balance each stage's pfet to nfet ratio, a cross pair strong enough to
+switch on the differential crossing).
+Run: scratch decks at tt, 2026-12-22 (schematic, the rebuilt ring's candidates).
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: rail injection locked once the units were cascoded
+Cause: in the half-cell cut above the coded units' drains (about 170 fF a rail) sat on the
+rail and absorbed the injected current.
+Fix: a cascode (W 10 L 0.15, gate at vcas) between each half's units and its bottom rail. The
+scratch decks then locked at tt from 1.85 to 2.20 GHz at code 68 of a first unit size, q - i
+within 2.1-3.6 deg of 90.
+Run: scratch injected decks at tt, 2026-12-22 (schematic).
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: a second, fast regime
+Cause: the ring has a slow regime, paced by each inverter overcoming its keeper (the one the
+design uses: 600-900 MHz, frequency rising faster than the current), and a fast regime of a
+plain starved ring at 1.2-1.6 GHz, also in quadrature. Keepers at half the inverter's width,
+a cascode gate at 0.95 V instead of 0.90 V, or top sources 1.2 x the bottom's put the ring in
+the fast regime at every code tried, where it cannot lock to 2 GHz / 3.
+Fix: keepers as wide as the inverters, vcas at vdd / 2, top sources 1:1 with the replica.
+Not proven at every corner and code under mismatch.
+Run: scratch decks of the ilfd bench's own deck at tt, 2026-12-22 (schematic).
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: the free run drifted for 100 ns
+Cause: vcas came from a 115 kOhm divider and the ring's kicks moved its mean with a ~17 ns
+time constant (free run 590 to 675 MHz from 10 to 60 ns at tt, code 30); with an 11 kOhm
+divider tt settles by 30 ns, but at fast iring's gate line (about 12 pF of unit gates on a
+25 uA diode) still rose 8 mV over 140 ns and the free run drifted 0.7 % between the halves
+of the bench's window.
+Fix: vcas from 11 kOhm (40 uA); the bench reads the free run from 90 ns. The gate line's
+drift is not mended (smaller unit gates or a buffered line).
+Run: scratch decks of the ilfd bench's own deck at tt and fast, 2026-12-22 (schematic).
+
+## 2026-12-22 ilfd, rail-to-rail rebuild: the top sources set the current
+Cause: each bottom rail sinks its units plus the injection devices' mean current (about
+90 uA), while its top source copies the replica of the units alone, so the bottom units sit
+in triode (their drains at 45 mV) and the lvt top sources set each half's current; the
+strong-inversion matching of the bottom units then does not count, and the frequency rises
+about twice as fast as the current (one code 3.0-3.8 % at tt).
+Fix: not found yet (a bottom-limited ring fell into the fast regime).
+Run: scratch decks at tt and fast, 2026-12-22 (schematic), node voltages over the run.
+
+## 2026-12-22 ilfd, rail-to-rail ring: no lock at fast within 80 ns
+Cause: the ring stays in its slow regime only while the lvt top sources set each half's
+current and the bottom units sit in triode; the injection enters the bottom rails, which the
+triode units pin, and at fast (strongest units) it pulls the ring in slowly: at code 9
+(665.7 MHz) the ring's phase against the tank still moved 0.2 deg a cycle after the bench's
+80 ns at 1.95, 2.00 and 2.05 GHz, as iring's gate line also settled. A top source 1.2 x the
+replica, a replica that also carries the injection devices' mean current, and injection moved
+to the top rails with PMOS devices all put the ring in its fast regime (1.1-1.4 GHz).
+Fix: the ilfd bench starts its injected runs 200 ns before the window at fast; the divider
+then locks 1.8875-2.175 GHz there. The slow pull-in itself is not mended.
+Run: signoff sim signoff/restrobe.toml ilfd --corner fast, 2026-12-22 (schematic), before and
+after; scratch decks of the bench's own deck at tt and fast for the three variants.
+
+## 2026-12-22 ilfd bench: the start-up run ended before the bias had settled at slow
+Cause: the start-up run lasted 480 ns; at slow the bias block's iring gate line was still
+rising at 450 ns (0.67 V of about 0.9 V), so the ring had only begun and the bench failed
+'the ring does not run'. The start device held i low and ib high throughout, as meant.
+Fix: the start-up run lasts 700 ns.
+Run: signoff sim signoff/restrobe.toml ilfd --corner slow, 2026-12-22, then again after the fix.
+
+## 2026-12-22 ilfd_quad: the trimmed code's free run still drifting at 90 ns
+Cause: each trim probe in the sample's deck starts from its operating point, and iring's gate
+line (about 12 pF of unit gates on a 25 uA diode) settles over ~100 ns, so in two of five tt
+samples the kept code's free run still moved 0.6-0.8 % between the halves of its window from
+90 ns, and the bench stopped on its own settling check. The samples' free run near code 29 also
+read about 20 % above the ilfd bench's (805 against 656 MHz), not yet explained.
+Fix: not found yet (a buffered or smaller unit gate line, or probes that continue one run).
+Run: signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 5, 2026-12-22.
+
+## 2026-12-22 loop bench, two-run form: the behavioural fb edge set a static phase at slow
+Cause: the behavioural oscillator and dividers gave fb as a tanh edge of about 0.24 ns through
+200 ohm, while the reference reached the PFD through two kit inverters. The PFD's flops saw two
+edge shapes, and the loop balanced them with fb 18 to 21 ps off the reference at vdd/2, so the
+settling run at slow crept to -20.9 ps and held no cycle inside ±20 ps.
+Fix: fb passes through two kit inverters sized as the reference's receiver, the behavioural
+edge placed a receiver delay earlier.
+Run: signoff sim signoff/restrobe.toml loop --corner slow, 2026-12-22 (commit aeaa540): 427 of
+480 cycles held, settled at cycle 53 (the model: 42), last error -2.4 ps, C1 0.42 mV off its
+lock value, agree_pct 12.5 %.
+
+## 2026-12-22 the rail-to-rail divider with the model bench and the calibration
+Cause: with the rail-to-rail divider (commit 78cbf92) in place of the first ring, the model
+bench's ring runs did not agree with the ilfd bench's: at tt its free runs put 646.7 MHz at code
+31, where the ilfd bench's trim read 701.6 MHz, and at fast its lock probes read no lock at
+1.90 and 1.95 GHz although the ilfd bench locks from 1.8875 GHz. The calibration on the tt and
+slow plants it wrote then ended in band_rail with every trim offset from 0 to 113. Not
+separated: the ring's bias line (about 12 pF of unit gates on iring) settles over about 100 ns,
+so a free run read early in a run depends on how the run starts, and the calibration's band
+search tells an unlocked ring by its free run standing apart from the target, which an offset
+near 0 no longer gives.
+Fix: none yet. This version keeps the first ring; the rail-to-rail divider stays at commit
+78cbf92 until the ring's bias settles faster and the band search reads an unlocked ring some
+other way.
+Run: make plants on the merge of both (scratch, 2026-12-22, stopped): model bench at tt, slow
+and fast; the calibration on its tt plant in Python with offsets 0, 20, 50 and 113.
