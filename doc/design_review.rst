@@ -380,7 +380,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        held-vcp charge into the filter. With the curve measured into the filter: tt k 0.71
        (40.8 %); then with v_lock read on the whole top, tt k 0.802, agree_pct 24.8 %
        (row 20 %: missed, pending), residual 4.8 %; slow and fast against the behavioural
-       runs k 0.824 (21.3 %, missed) and 0.956 (4.6 %, met).
+       runs k 0.824 (21.3 %, missed) and 0.956 (4.6 %, met); with fb through the
+       reference's receiver in those runs, the clean-clone CI run of commit 9f1c18f read
+       24.8 % at tt, 12.5 % at slow (k 0.889) and 1.9 % at fast (k 1.02): open at tt.
    * - R29
      - The register port was sampled on clk_half, which the host does not see.
      - high
