@@ -205,7 +205,7 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - The review table was not where the specification keeps it.
      - low
      - Moved here, with severity.
-     - This table names R1 to R21 and S1 to S4.
+     - This table names R1 to R36 and S1 to S4.
    * - R18
      - On a fresh machine the README's two commands rely on packages that only CI
        installs, and ``make loop`` runs for long without a word.
