@@ -144,16 +144,21 @@ def controls(vdd, band, ring, preset_level=0):
     return "\n".join(lines)
 
 
+def inverter_pair(tag, inp, mid, out):
+    """Two kit inverters on the receiver's supply vdrx: inp -> mid -> out."""
+    return f"""XM{tag}1n {mid} {inp} 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM{tag}1p {mid} {inp} vdrx vdrx sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM{tag}2n {out} {mid} 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM{tag}2p {out} {mid} vdrx vdrx sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
 def receiver(vdd):
     """The reference's source: 100 ps edges through 50 ohm into two kit inverters on their
     own supply (so the IP's power excludes them)."""
     return f"""Vdrx vdrx 0 {vdd}
 Rsrc refsrc refr 50
-XMr1n refm refr 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr1p refm refr vdrx vdrx sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2n refc refm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2p refc refm vdrx vdrx sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-"""
+{inverter_pair("r", "refr", "refm", "refc")}"""
 
 
 def receiver_deck(vdd):
@@ -358,11 +363,7 @@ Xosc vdd 0 vctrl fbs osc_div f0={fit['f_lock']:.6e} kv={fit['kvco']:.6e} v0={fit
 + cv={fit['c_port']:.4e} th0={th0:.6f} tg={t_gate:.6e}
 * fb through two kit inverters like the reference's receiver: the PFD's two flops then see
 * edges of one shape (the tanh edge alone balanced 18-21 ps off at slow and fast)
-XMf1n fbm fbs 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMf1p fbm fbs vdrx vdrx sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2n fb fbm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2p fb fbm vdrx vdrx sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the bias block's other outputs into the diodes of the VCO and the ring
+{inverter_pair("f", "fbs", "fbm", "fb")}* the bias block's other outputs into the diodes of the VCO and the ring
 XMiv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cw_fb fb 0 5f
