@@ -73,8 +73,13 @@ XC11 p3 y3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 
 XC12 p3 clk d3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC13 d3 y3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- outputs: kit buffers make p1..p3 static for the loads and shield the dynamic nodes ----
-* out: buf_2 for the PFD's flip-flop clock pin and its wire
-Xbo p1 vss vss vdd vdd out sky130_fd_sc_hd__buf_2
+* out: an inverter pair as the reference's receiver (W 1/2 then 2/4), so the PFD's two
+* flip-flops see edges of one shape and the loop settles with fb on ref (a kit buf_2 here
+* left fb 8.8 ps early at tt, design failures)
+XMon  outm p1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first: fan-out 2 from p1
+XMop  outm p1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMon2 out outm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ second: the PFD's clock pin and its wire
+XMop2 out outm vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * state: buf_1 each into the logic's synchronisers
 Xb0 p1 vss vss vdd vdd s0 sky130_fd_sc_hd__buf_1
 Xb1 p2 vss vss vdd vdd s1 sky130_fd_sc_hd__buf_1
@@ -104,4 +109,5 @@ Cw_y3 y3 vss 0.5f
 Cw_c3 c3 vss 0.5f
 Cw_d3 d3 vss 0.5f
 Cw_p3 p3 vss 2f
+Cw_outm outm vss 0.5f
 .ends div5

@@ -440,7 +440,7 @@ def test_drawn_loads_bring_the_blocks_and_only_missing_cells(tmp_path):
                    ".subckt ilfd vdd vss iring c0 c1 c2 c3 c4 c5 c6 injp injn i ib q qb\n.ends\n")
     text = ilfd.drawn_loads(net)
     names = [n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)]
-    for cell in ("bias", "qbuf", "div5", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"):
+    for cell in ("bias", "qbuf", "div5", "sky130_fd_sc_hd__buf_1"):
         assert names.count(cell) == 1
     assert "sky130_fd_sc_hd__inv_1" not in names and "ilfd" not in names
 

@@ -996,3 +996,15 @@ Fix: none yet. This version keeps the first ring; the rail-to-rail divider stays
 other way.
 Run: make plants on the merge of both (scratch, 2026-12-22, stopped): model bench at tt, slow
 and fast; the calibration on its tt plant in Python with offsets 0, 20, 50 and 113.
+
+## 2026-12-22 the tt loop settled with fb 8.8 ps early: div5's output a kit buf_2
+Cause: the reference reaches the PFD through the receiver's inverter pair (W 1/2 then 2/4),
+fb through div5's kit buf_2. The PFD's two flip-flops saw edges of two shapes, and the loop on
+transistors at tt balanced them with fb 8.8 ps early against a pump curve whose zero sat at
++3 ps; the model, fitted to that run, read the loop gain at 0.80 of the circuit's (agree_pct
+24.8 %, commit c1020d3).
+Fix: div5's output stage is the receiver's inverter pair, so both PFD inputs come from the same
+two stages.
+Run: signoff sim signoff/restrobe.toml loop --corner tt, 2026-12-22 (schematic, first ring):
+112 of 142 cycles held, settled at cycle 30 (the model: 50), last error -0.3 ps, C1 10.2 mV
+above the top's v_lock, agree_pct 18.3 % (k 0.845, residual 4.2 %), 17.1 minutes.
