@@ -383,6 +383,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        runs k 0.824 (21.3 %, missed) and 0.956 (4.6 %, met); with fb through the
        reference's receiver in those runs, the clean-clone CI run of commit 9f1c18f read
        24.8 % at tt, 12.5 % at slow (k 0.889) and 1.9 % at fast (k 1.02): open at tt.
+       Attempt 3: the tt run had settled with fb 8.8 ps early, div5's kit buf_2 against the
+       reference's inverter pair at the PFD; with div5's output stage the same inverter pair,
+       the loop bench at tt (2026-12-22, schematic, first ring) read last error −0.3 ps,
+       k 0.845, agree_pct 18.3 % (met), and at slow 12.5 % (k 0.889, unchanged: its
+       settling run is behavioural).
    * - R29
      - The register port was sampled on clk_half, which the host does not see.
      - high
