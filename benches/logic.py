@@ -2,10 +2,11 @@
 # ------------------------------------------------------------------------------
 # logic.py   reset test and cocotb bench of the logic
 # ------------------------------------------------------------------------------
-"""Builds and runs, in $SIGNOFF_DIR: the reset test (Icarus, tests/logic/reset_tb.sv) and the
-cocotb bench (tests/logic/ctrl_bench.py, Icarus) of rtl/. Prints failures, cases and
-reset_unknowns; names each failing case on stderr. Exits non-zero when a tool is missing, a
-build fails or a report can't be read.
+"""Builds and runs, in $SIGNOFF_DIR: the reset test (Icarus, tests/logic/reset_tb.sv), the
+cocotb bench of the whole logic (tests/logic/ctrl_bench.py, Icarus) and the quarter-count
+sweep of ring_meter alone (tests/logic/meter_bench.py, design review R33). Prints failures,
+cases and reset_unknowns; names each failing case on stderr. Exits non-zero when a tool is
+missing, a build fails or a report can't be read.
 """
 import argparse
 import os
@@ -19,6 +20,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["ring_meter.sv", "cal_seq.sv", "ctrl_regs.sv", "host_port.sv", "restrobe_ctrl.sv"]
 TOP = "restrobe_ctrl"
+# (top, its sources, the cocotb module, the build folder's and the report's names)
+BENCHES = ((TOP, RTL, "ctrl_bench", "sim_build", "results.xml"),
+           ("ring_meter", ["ring_meter.sv"], "meter_bench", "meter_build", "meter_results.xml"))
 TESTS = ROOT / "tests" / "logic"
 
 
@@ -86,24 +90,27 @@ def reset_test(work):
     return parse_reset_log(log.read_text())
 
 
-def cocotb_bench(work, only=None):
+def cocotb_bench(work, only=None, bench=BENCHES[0]):
+    top, sources, module, build_name, report = bench
     tool("iverilog")
     tool("vvp")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as e:
         raise BenchError(f"cocotb is not installed: {e}") from e
-    build = work / "sim_build"
-    results = work / "results.xml"
+    build = work / build_name
+    results = work / report
+    log_build = work / f"{module}_build.log"
+    log_run = work / f"{module}_run.log"
     if results.exists():
         results.unlink()
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / f for f in RTL], hdl_toplevel=TOP,
+        runner.build(sources=[ROOT / "rtl" / f for f in sources], hdl_toplevel=top,
                      build_dir=build, timescale=("1ps", "1ps"), always=True,
-                     log_file=work / "cocotb_build.log")
+                     log_file=log_build)
     except (Exception, SystemExit) as e:
-        raise BenchError(f"cocotb build failed ({e}): {work / 'cocotb_build.log'}") from e
+        raise BenchError(f"cocotb build failed ({e}): {log_build}") from e
     # The runner hands the simulator this interpreter's path. The project's root and the
     # tests go first, whatever PYTHONPATH held, and benches/ not at all: its model.py would
     # stand for the model package.
@@ -112,12 +119,12 @@ def cocotb_bench(work, only=None):
     sys.path[:] = first + [p for p in sys.path
                            if p not in first and Path(p or ".").resolve() != benches]
     try:
-        runner.test(hdl_toplevel=TOP, test_module="ctrl_bench", build_dir=build, test_dir=work,
-                    results_xml=results, test_filter=only, seed=1, log_file=work / "cocotb_run.log")
+        runner.test(hdl_toplevel=top, test_module=module, build_dir=build, test_dir=work,
+                    results_xml=results, test_filter=only, seed=1, log_file=log_run)
     except (Exception, SystemExit) as e:
         # a failed case is judged from the report; a simulator that stopped leaves none
         if not results.is_file():
-            raise BenchError(f"cocotb run stopped ({e}): {work / 'cocotb_run.log'}") from e
+            raise BenchError(f"cocotb run stopped ({e}): {log_run}") from e
     return parse_results(results)
 
 
@@ -135,7 +142,15 @@ def main(argv=None):
         if not work.is_dir():
             raise BenchError(f"run folder {work} does not exist")
         unknowns, named = reset_test(work)
-        cases = cocotb_bench(work, args.only)
+        cases = []
+        for bench in BENCHES:
+            # --only: the benches that hold a matching case
+            names = re.findall(r"^async def (\w+)", (TESTS / f"{bench[2]}.py").read_text(), re.M)
+            if args.only and not any(re.search(args.only, n) for n in names):
+                continue
+            cases += cocotb_bench(work, args.only, bench)
+        if not cases:
+            raise BenchError(f"no case matches {args.only!r}")
     except BenchError as e:
         print(f"logic: {e}", file=sys.stderr)
         return 1

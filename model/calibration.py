@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 """The sequencer of rtl/cal_seq.sv, state for state and window for window.
 
-Time runs in clk_half edges (two reference cycles). Counts are ring edges between two
-edges' samples; the loop moves once a reference cycle (model.plant.Loop).
+Time runs in clk_half edges (two reference cycles). Counts are quarter ring cycles between
+two edges' samples (rtl/ring_meter.sv: div5's state and the ring's I and Q); the loop moves
+once a reference cycle (model.plant.Loop).
 """
 import math
 import re
@@ -14,24 +15,25 @@ from typing import NamedTuple
 from model.plant import Loop
 
 # ---- the sequencer's parameters (rtl/cal_seq.sv), clk_half cycles ------------------
-RATIO = 10
+QUARTERS = 4                # counts are in quarter ring cycles
+RATIO = 40                  # quarters a clk_half cycle in lock
 T_BIAS = 28
 GAP = 0
-W_TRIM = 14
+W_TRIM = 4
 T_VCO = 4
-W_COARSE = 32
-W_FINE = 64
-W_PROOF = 16
-RING_FLOOR = 16             # ring tail units at code 0
-PROOF_TOL = 12
+W_COARSE = 8
+W_FINE = 16
+W_LOW = 4                   # a band trial's second window, at the low code
+RING_FLOOR = 16             # ring tail units at code 0; the low code is (RING_FLOOR + code) / 16 below
+PROOF_TOL = 12              # of 640: the two codes' counts differ by more, the ring runs free
 BAND_TOL = 40
-FREE_MARGIN = 5             # of 64: a band count this near the trimmed free run is a free run
+BAND_NEAR = 8               # of 640 (1.25 %): about the tuning window's reach, K_vco x 0.45 V
 FREE_DROP = 16              # band 12 this much slower than band 8: the bank is tracked
 T_ALIGN = 4
 T_SETTLE = 30
-W_LOCK = 14
+W_LOCK = 4
 N_LOCK = 4                  # good windows in a row lock it
-M_ACQ = 8                   # windows an attempt runs, back to back, before it steps the band
+M_ACQ = 16                  # windows an attempt runs, back to back, before it steps the band
 LOCK_TOL = 1
 ACQ_TRIES = 6
 TRIM_OFFSET = None          # 1/1024 units: the trim-offset register's reset value, read below
@@ -57,6 +59,10 @@ TRIM_OFFSET = _rtl_trim_offset()
 OPEN_LAG = GAP + 2
 DONE_LAG = 3
 LKS_SYNC = 2                # lks's synchroniser, clk_half edges
+# The quarters step on the buffered I and Q (ph), div5's state on I's edge through the clock
+# buffer and div5 (fb_delay): a quarter boundary lies (fb_delay - PH_DELAY) x f before the
+# state's step, as the logic bench drives them (tests/logic/plant_bench.py).
+PH_DELAY = 80e-12           # ring node to ph at the logic: the top's inverter pair and a wire
 START_REF_CYCLES = 4
 
 FAIL_CAUSES = ("trim_rail", "band_rail", "injection", "tolerance", "no_lock")
@@ -92,11 +98,13 @@ class _Run:
         self.theta = None
         self.lks_history = []
         self.thetas = []            # (reference cycle, fb - ref) while the pump runs
+        self.lead = (plant.fb_delay - PH_DELAY) * plant.ring_aim    # ring cycles
+        self.applied = (0, 0)       # the codes the plant runs on: a reference cycle late
 
     def ring(self):
         if not self.bias:
             return 0.0
-        return self.p.ring(self.code, self.band, self.loop.vctrl, self.vco)
+        return self.p.ring(*self.applied, self.loop.vctrl, self.vco)
 
     def ref_cycle(self):
         p = self.p
@@ -114,8 +122,11 @@ class _Run:
         self.position += f * p.t_ref
 
     def advance(self, edges):
+        """Codes set at a clk_half edge leave the logic on clk_ref's next falling edge and
+        reach the ring and the bank from the reference edge after it."""
         for _ in range(edges):
             self.ref_cycle()
+            self.applied = (self.code, self.band)
             self.ref_cycle()
             self.edges += 1
 
@@ -125,9 +136,9 @@ class _Run:
         flag is cleared as the window starts) to LKS_SYNC edges before it is acted on."""
         start = len(self.lks_history)
         self.advance(OPEN_LAG)
-        first = math.floor(self.position)
+        first = math.floor(QUARTERS * (self.position + self.lead))
         self.advance(length)
-        count = math.floor(self.position) - first
+        count = math.floor(QUARTERS * (self.position + self.lead)) - first
         self.advance(DONE_LAG)
         end = len(self.lks_history)
         return count, any(self.lks_history[start + 2:end - 2 * LKS_SYNC])
@@ -143,9 +154,10 @@ class _Run:
         self.preset, self.cp, self.div_run = False, True, True
 
 
-def proof_step(code):
-    """The injection proof's step: about 3 % of the tail current, at least one code."""
-    return max(1, (RING_FLOOR + code) >> 5)
+def low_code(code):
+    """A band trial's second code: (RING_FLOOR + code) / 16 codes below the trimmed one (1/16
+    of the tail current, about 5 % of the ring's free run), at least one, not below 0."""
+    return max(0, code - max(1, (RING_FLOOR + code) >> 4))
 
 
 def _sar(bits, measure, keep_if):
@@ -205,9 +217,9 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     if keep is None or reject is None:
         return result("trim_rail")
     if abs(reject[0]) < abs(keep[0]):
-        code, (error, free_count) = code + 1, reject
+        code, (error, _) = code + 1, reject
     else:
-        error, free_count = keep
+        error, _ = keep
     run.code = code
     if code in (0, RING_TOP):
         return result("trim_rail")
@@ -220,11 +232,15 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     run.advance(T_VCO)
 
     def band_count(band, window):
-        """(error against 15 f_ref in W_FINE counts, at the free run)"""
+        """(error against 15 f_ref in W_FINE counts, free): counted at the trimmed code, then
+        W_LOW at the low code; a ring that follows the oscillator counts alike at both."""
         run.band = band
         count, _ = run.measure(window)
         fine = count * (W_FINE // window)
-        free = 64 * W_TRIM * fine >= (64 - FREE_MARGIN) * W_FINE * free_count
+        run.code = low_code(base)
+        low, _ = run.measure(W_LOW)
+        run.code = base
+        free = abs(low * (W_FINE // W_LOW) - fine) > PROOF_TOL
         return fine - RATIO * W_FINE, free
 
     # SAR on the bank; a count at the free run takes the side opposite the last locked
@@ -265,24 +281,20 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     run.advance(1)
     # a bound at the free run is never the nearest
     if reject[2] or (not keep[2] and abs(reject[0]) >= abs(keep[0])):
-        error, other = keep[0], band + 1
+        error, other, other_free = keep[0], band + 1, reject[2]
     else:
-        band, error, other = band + 1, reject[0], band
+        band, error, other, other_free = band + 1, reject[0], band, keep[2]
     run.band = band
     if band in (0, BAND_TOP):
         return result("band_rail")
-    if (keep[2] and reject[2]) or abs(error) > BAND_TOL:
+    # neither band about the target follows the oscillator, or the one that does lies
+    # beyond the tuning window's reach and the other runs free: injection not proven
+    if (keep[2] and reject[2]) or (other_free and abs(error) > BAND_NEAR):
+        return result("injection")
+    if abs(error) > BAND_TOL:
         return result("tolerance")
 
-    # ---- injection proof: the ring code moved either way must not move the count
-    step = proof_step(base)
-    for trial in (max(base - step, 0), min(base + step, RING_TOP)):
-        run.code = trial
-        count, _ = run.measure(W_PROOF)
-        if abs(count * (W_FINE // W_PROOF) - RATIO * W_FINE - error) > PROOF_TOL:
-            run.code = base
-            return result("injection")
-    run.code = base
+    # the band kept counted alike at both codes: that is the injection's proof (R9)
 
     # ---- acquire: align, settle, then N_LOCK windows
     attempts = 0

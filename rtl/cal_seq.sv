@@ -1,28 +1,30 @@
 // -----------------------------------------------------------------------------
 // cal_seq.sv   start-up, ring trim, band search, lock detect
 // -----------------------------------------------------------------------------
-// Times and windows are in clk_half cycles (15 ns). In lock the ring runs RATIO cycles
-// a clk_half cycle, so a window of W cycles should count RATIO x W ring cycles.
+// Times and windows are in clk_half cycles (15 ns). Counts are in quarter ring cycles
+// (ring_meter): in lock the ring runs RATIO quarters a clk_half cycle, so a window of W
+// cycles should count RATIO x W. A quarter keeps design review R1's resolution in a quarter
+// of the window (R27): 1 in 160 in a trim window of 4, 1 in 640 in a band window of 16.
 
 module cal_seq #(
-  parameter int RATIO      = 10,
+  parameter int RATIO      = 40,
   parameter int T_BIAS     = 28,
   parameter int GAP        = 0,
-  parameter int W_TRIM     = 14,
+  parameter int W_TRIM     = 4,
   parameter int T_VCO      = 4,
-  parameter int W_COARSE   = 32,
-  parameter int W_FINE     = 64,
-  parameter int W_PROOF    = 16,
+  parameter int W_COARSE   = 8,
+  parameter int W_FINE     = 16,
+  parameter int W_LOW      = 4,
   parameter int RING_FLOOR = 16,
   parameter int PROOF_TOL  = 12,
   parameter int BAND_TOL   = 40,
-  parameter int FREE_MARGIN = 5,
+  parameter int BAND_NEAR  = 8,     // of 640 (1.25 %): about the tuning window's reach
   parameter int FREE_DROP  = 16,
   parameter int T_ALIGN    = 4,
   parameter int T_SETTLE   = 30,
-  parameter int W_LOCK     = 14,
+  parameter int W_LOCK     = 4,
   parameter int N_LOCK     = 4,
-  parameter int M_ACQ      = 8,
+  parameter int M_ACQ      = 16,
   parameter int LOCK_TOL   = 1,
   parameter int MISS_LIMIT = 3,
   parameter int LOSS_LIMIT = 3,
@@ -73,7 +75,7 @@ module cal_seq #(
   localparam int TRIM_UNIT  = RATIO * W_TRIM;
   localparam int TRIM_TOL   = TRIM_UNIT * 64;
   localparam int BAND_AIM   = RATIO * W_FINE;
-  localparam int PROOF_GAIN = W_FINE / W_PROOF;
+  localparam int LOW_GAIN   = W_FINE / W_LOW;
   localparam int LOCK_AIM   = RATIO * W_LOCK;
 
   // fail causes
@@ -85,7 +87,7 @@ module cal_seq #(
 
   typedef enum logic [3:0] {
     IDLE, BIAS, TRIM, TRIM_END, VCO_START, BAND, BAND_END, REMEASURE, NEAREST,
-    PROOF, ALIGN, SETTLE, ACQUIRE, LOCKED, FAIL
+    ALIGN, SETTLE, ACQUIRE, LOCKED, FAIL
   } state_t;
 
   typedef enum logic [1:0] {M_IDLE, M_GAP, M_RUN} meas_t;
@@ -97,9 +99,9 @@ module cal_seq #(
   logic [1:0] gap_left;
   logic [2:0] bit_idx;
   logic       have_keep, have_rej, keep_coarse, rej_coarse;
-  logic       remeasure_rej, proof_up, lks_seen, reacquire;
+  logic       remeasure_rej, low_trial, lks_seen, reacquire;
   logic       keep_free, rej_free, have_lock, lock_keep, second;
-  logic [12:0] trim_cnt_keep, trim_cnt_rej, free_cnt;
+  logic [12:0] trial_cnt;
   logic [6:0] ring_base;
   logic [3:0] band_cal, band_alt, band_prev;
   logic [3:0] windows;
@@ -108,9 +110,19 @@ module cal_seq #(
   logic [2:0] attempts;
 
   logic signed [24:0] trim_err, trim_keep, trim_rej;
-  logic signed [15:0] band_err, band_keep, band_rej, band_fin, proof_err, lock_err, err_sum;
+  logic signed [15:0] band_err, band_keep, band_rej, band_fin, lock_err, err_sum;
+
+  function automatic logic [24:0] mag25(input logic signed [24:0] v);
+    return v < 0 ? -v : v;
+  endfunction
+
+  function automatic logic [15:0] mag16(input logic signed [15:0] v);
+    return v < 0 ? -v : v;
+  endfunction
 
   // ---- errors of the count just measured -------------------------------------------
+  // a band trial counts at the trimmed code (trial_cnt, kept) and then at the low code
+  // (meas_count); its error is the first count's
   logic        coarse;
   logic [24:0] trim_aim;
 
@@ -121,45 +133,35 @@ module cal_seq #(
     else        trim_aim <= 25'(TRIM_UNIT) * (25'd1024 + 25'(trim_offset));
 
   assign trim_err = $signed({2'b00, meas_count, 10'd0}) - $signed(trim_aim);
-  assign band_err = (coarse ? $signed({2'b00, meas_count, 1'b0}) : $signed({3'b000, meas_count}))
-                    - 16'(BAND_AIM);
-  assign proof_err = $signed(16'(PROOF_GAIN) * {3'b000, meas_count}) - 16'(BAND_AIM) - band_fin;
   assign lock_err  = $signed({3'b000, meas_count}) - 16'(LOCK_AIM);
 
-  // ---- a band count at the trimmed free run: the ring may not follow the oscillator ----
-  // Unlocked, the injected ring ran 0.93-1.0 x its trimmed free run in the ilfd bench, above
-  // the target (free run / 1.11) whichever side the oscillator missed it on; a count within
-  // FREE_MARGIN / 64 of the free run says nothing of the band's side. Such a count takes the
-  // side opposite the last locked count's; with none yet, fast in the first pass and slow in
-  // the second (the bank's order: a band slower than a locked one is slower still).
+  // ---- a band trial at two codes: does the ring follow the oscillator? -----------------
+  // A ring locked to the oscillator counts the same at the trimmed code and at the low code,
+  // (RING_FLOOR + code) / 16 codes below it (1/16 of the tail current, about 5 % of its free
+  // run); a ring running free counts about 5 % less at the low code. With the trim offset at
+  // 0 the free run sits on the aim, so the count alone cannot tell the two apart (design
+  // review R9): the two codes can, and the band kept last is the injection's proof. PROOF_TOL
+  // (12 of 640, 1.9 %) lies between the two counts' quantisation (at most 6) and the 5 %
+  // (32) of a free ring. A free count says nothing of the band's side: it takes the side
+  // opposite the last locked count's; with none yet, fast in the first pass and slow in the
+  // second (the bank's order: a band slower than a locked one is slower still).
   logic [13:0] band_cnt;
+  logic signed [15:0] low_diff;
   logic        band_free, band_up;
 
-  assign band_cnt  = coarse ? {meas_count, 1'b0} : {1'b0, meas_count};
-  assign band_free = 26'(64 * W_TRIM) * 26'(band_cnt) >=
-                     26'((64 - FREE_MARGIN) * W_FINE) * 26'(free_cnt);
+  assign band_cnt  = coarse ? {trial_cnt, 1'b0} : {1'b0, trial_cnt};
+  assign band_err  = $signed({2'b00, band_cnt}) - 16'(BAND_AIM);
+  assign low_diff  = $signed(16'(LOW_GAIN) * {3'b000, meas_count}) - $signed({2'b00, band_cnt});
+  assign band_free = mag16(low_diff) > 16'(PROOF_TOL);
   assign band_up   = band_free ? (have_lock ? !lock_keep : !second) : (band_err >= 0);
 
-  function automatic logic [24:0] mag25(input logic signed [24:0] v);
-    return v < 0 ? -v : v;
-  endfunction
+  // ---- the low code: (RING_FLOOR + code) / 16 codes below the trimmed one, at least one ----
+  logic [7:0] low_units;
+  logic [6:0] low_step, low_code;
 
-  function automatic logic [15:0] mag16(input logic signed [15:0] v);
-    return v < 0 ? -v : v;
-  endfunction
-
-  // ---- injection proof's step: (RING_FLOOR + code) / 32 codes, at least one -------------
-  // About 3 % of the tail current, inside the lock range at low codes. A step near the trim
-  // offset would put an unlocked ring's free-run back on the aim, where no count sees it.
-  // PROOF_TOL, 3 counts of a W_PROOF window (1.9 %), lies between a count's +-1 and the 8 %
-  // or more of an unlocked ring.
-  logic [7:0] proof_units;
-  logic [6:0] proof_step, proof_down, proof_up_code;
-
-  assign proof_units   = 8'(RING_FLOOR) + {1'b0, ring_base};
-  assign proof_step    = (proof_units[7:5] == 3'd0) ? 7'd1 : {4'd0, proof_units[7:5]};
-  assign proof_down    = (ring_base > proof_step) ? ring_base - proof_step : 7'd0;
-  assign proof_up_code = (ring_base < RING_TOP - proof_step) ? ring_base + proof_step : RING_TOP;
+  assign low_units = 8'(RING_FLOOR) + {1'b0, ring_base};
+  assign low_step  = (low_units[7:4] == 4'd0) ? 7'd1 : {3'd0, low_units[7:4]};
+  assign low_code  = (ring_base > low_step) ? ring_base - low_step : 7'd0;
 
   // ---- nearest of the two codes that straddle the target ----------------------------
   logic       trim_next, band_next;
@@ -215,10 +217,8 @@ module cal_seq #(
       have_lock    <= 1'b0;
       lock_keep    <= 1'b0;
       second       <= 1'b0;
-      trim_cnt_keep <= '0;
-      trim_cnt_rej <= '0;
-      free_cnt     <= '1;
-      proof_up     <= 1'b0;
+      trial_cnt    <= '0;
+      low_trial    <= 1'b0;
       trim_keep    <= '0;
       trim_rej     <= '0;
       band_keep    <= '0;
@@ -286,7 +286,6 @@ module cal_seq #(
             if (dwell == 10'(T_BIAS - 1)) begin
               if (ring_ovr) begin
                 state    <= VCO_START;
-                free_cnt <= '1;
               end else begin
                 state     <= TRIM;
                 bit_idx   <= 3'd6;
@@ -305,11 +304,9 @@ module cal_seq #(
             if (mphase == M_RUN && meas_done) begin
               if (trim_err <= 0) begin
                 trim_keep     <= trim_err;
-                trim_cnt_keep <= meas_count;
                 have_keep     <= 1'b1;
               end else begin
                 trim_rej      <= trim_err;
-                trim_cnt_rej  <= meas_count;
                 have_rej      <= 1'b1;
                 ring_code[bit_idx] <= 1'b0;
               end
@@ -334,7 +331,6 @@ module cal_seq #(
               fail_cause[F_TOLERANCE] <= 1'b1;
             end else begin
               ring_code <= trim_final;
-              free_cnt  <= trim_next ? trim_cnt_rej : trim_cnt_keep;
               state     <= VCO_START;
             end
           end
@@ -348,6 +344,7 @@ module cal_seq #(
               have_rej  <= 1'b0;
               have_lock <= 1'b0;
               second    <= 1'b0;
+              low_trial <= 1'b0;
               mphase    <= M_GAP;
               gap_left  <= 2'(GAP);
               if (band_ovr) begin
@@ -362,9 +359,19 @@ module cal_seq #(
               end
             end
 
-          // ---- band search: SAR, a bit kept while the oscillator is not slower than 15 f_ref
+          // ---- band search: SAR, a bit kept while the oscillator is not slower than 15 f_ref;
+          // each trial counts at the trimmed code, then W_LOW at the low code
           BAND:
-            if (mphase == M_RUN && meas_done) begin
+            if (mphase == M_RUN && meas_done && !low_trial) begin
+              trial_cnt <= meas_count;
+              low_trial <= 1'b1;
+              ring_code <= low_code;
+              mphase    <= M_GAP;
+              gap_left  <= 2'(GAP);
+              meas_len  <= 7'(W_LOW);
+            end else if (mphase == M_RUN && meas_done) begin
+              low_trial <= 1'b0;
+              ring_code <= ring_base;
               if (band_free && !have_lock && !second && bit_idx == 3'd2 &&
                   band_err + $signed(16'(FREE_DROP)) > band_keep) begin
                 // bands 8 and 12 both at the free run, 12 not FREE_DROP slower: the lock
@@ -377,6 +384,7 @@ module cal_seq #(
                 rej_coarse <= 1'b0;
                 mphase     <= M_GAP;
                 gap_left   <= 2'(GAP);
+                meas_len   <= 7'(W_COARSE);
               end else begin
                 if (!band_free) begin
                   have_lock <= 1'b1;
@@ -424,19 +432,27 @@ module cal_seq #(
             end
 
           REMEASURE:
-            if (mphase == M_RUN && meas_done) begin
-              mphase <= M_IDLE;
+            if (mphase == M_RUN && meas_done && !low_trial) begin
+              trial_cnt <= meas_count;
+              low_trial <= 1'b1;
+              ring_code <= low_code;
+              mphase    <= M_GAP;
+              gap_left  <= 2'(GAP);
+              meas_len  <= 7'(W_LOW);
+            end else if (mphase == M_RUN && meas_done) begin
+              mphase    <= M_IDLE;
+              low_trial <= 1'b0;
+              ring_code <= ring_base;
               if (band_ovr) begin
                 band_fin <= band_err;
                 dwell    <= '0;
-                if (ring_ovr) state <= ALIGN;
-                else          state <= PROOF;
-                if (!ring_ovr) begin
-                  proof_up  <= 1'b0;
-                  ring_code <= proof_down;
-                  mphase    <= M_GAP;
-                  gap_left  <= 2'(GAP);
-                  meas_len  <= 7'(W_PROOF);
+                attempts <= '0;
+                if (band_free && !ring_ovr) begin
+                  // the overridden band's ring runs free: injection not proven
+                  state <= FAIL;
+                  fail_cause[F_INJECTION] <= 1'b1;
+                end else begin
+                  state <= ALIGN;
                 end
               end else begin
                 state <= NEAREST;
@@ -457,49 +473,27 @@ module cal_seq #(
               state <= FAIL;
               fail_cause[F_BAND_RAIL] <= 1'b1;
             end else if ((keep_free && rej_free) ||
-                         mag16(band_next ? band_rej : band_keep) > 16'(BAND_TOL)) begin
+                         ((band_next ? keep_free : rej_free) &&
+                          mag16(band_next ? band_rej : band_keep) > 16'(BAND_NEAR))) begin
+              // neither band about the target follows the oscillator at both codes, or the
+              // one that does lies beyond the tuning window's reach and the other runs
+              // free: the injection is not proven (design review R9)
+              state <= FAIL;
+              fail_cause[F_INJECTION] <= 1'b1;
+            end else if (mag16(band_next ? band_rej : band_keep) > 16'(BAND_TOL)) begin
               state <= FAIL;
               fail_cause[F_TOLERANCE] <= 1'b1;
             end else begin
-              band     <= band_final;
-              band_cal <= band_final;
+              // the band kept counted alike at both codes: that is the injection's proof
+              band      <= band_final;
+              band_cal  <= band_final;
               band_prev <= band_final;
-              band_alt <= band_next ? band : band + 1'b1;
-              band_fin <= band_next ? band_rej : band_keep;
-              if (ring_ovr) begin
-                state <= ALIGN;
-              end else begin
-                state     <= PROOF;
-                proof_up  <= 1'b0;
-                ring_code <= proof_down;
-                mphase    <= M_GAP;
-                gap_left  <= 2'(GAP);
-                meas_len  <= 7'(W_PROOF);
-              end
+              band_alt  <= band_next ? band : band + 1'b1;
+              band_fin  <= band_next ? band_rej : band_keep;
+              state     <= ALIGN;
+              attempts  <= '0;
             end
           end
-
-          // ---- injection proof: the ring code moved +-proof_step must not move the count
-          PROOF:
-            if (mphase == M_RUN && meas_done) begin
-              if (mag16(proof_err) > 16'(PROOF_TOL)) begin
-                state     <= FAIL;
-                mphase    <= M_IDLE;
-                ring_code <= ring_base;
-                fail_cause[F_INJECTION] <= 1'b1;
-              end else if (!proof_up) begin
-                proof_up  <= 1'b1;
-                ring_code <= proof_up_code;
-                mphase    <= M_GAP;
-                gap_left  <= 2'(GAP);
-              end else begin
-                ring_code <= ring_base;
-                mphase    <= M_IDLE;
-                state     <= ALIGN;
-                dwell     <= '0;
-                attempts  <= '0;
-              end
-            end
 
           // ---- div5 held in reset under preset; both released together
           ALIGN:
@@ -639,7 +633,7 @@ module cal_seq #(
       IDLE:                                              state_code = 3'd0;
       BIAS:                                              state_code = 3'd1;
       TRIM, TRIM_END:                                    state_code = 3'd2;
-      VCO_START, BAND, BAND_END, REMEASURE, NEAREST, PROOF: state_code = 3'd3;
+      VCO_START, BAND, BAND_END, REMEASURE, NEAREST:        state_code = 3'd3;
       ALIGN, SETTLE, ACQUIRE:                            state_code = 3'd4;
       LOCKED:                                            state_code = 3'd5;
       default:                                           state_code = 3'd6;

@@ -7,6 +7,7 @@ module restrobe_ctrl (
   input  logic       clk_ref,
   input  logic       fb_clk,
   input  logic [2:0] s,
+  input  logic [1:0] ph,        // {Q, I}: the ring's phases, buffered (quarter-cycle counts)
   input  logic       lks,
 
   // ---- register port, on the host's clock (design review R29)
@@ -77,6 +78,7 @@ module restrobe_ctrl (
     .fb_clk   (fb_clk),
     .fb_rst_n (rst_n),
     .s        (s),
+    .ph       (ph),
     .start    (meas_start),
     .clear    (meas_clear),
     .len      (meas_len),

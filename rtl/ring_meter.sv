@@ -1,9 +1,23 @@
 // -----------------------------------------------------------------------------
-// ring_meter.sv   ring cycles counted over a clk_half window
+// ring_meter.sv   quarter ring cycles counted over a clk_half window
 // -----------------------------------------------------------------------------
-// The count is 5 x fb edges + div5's position, both sampled at the window's ends.
-// fb's rising and falling edges each keep a Gray copy of the edge count, so that a
-// sample near either fb edge reads the copy that is not changing at that moment.
+// The count is in quarter ring cycles (design review R1, R27, R33): at each window end
+// the ring's position is 4 x (5 x fb edges + div5's position) + the quadrant that I and Q
+// (ph[0], ph[1]) give as a two-bit Gray code. Q lags I by a quarter, so since I rose
+// (ph1, ph0) reads 01, 11, 10, 00: quadrants 0, 1, 2, 3.
+//
+// div5 steps a clock-to-state delay after I rises (0.1-0.6 ns with the buffers), so a
+// sample just after I rose would read quadrant 0 with the old state, a whole ring cycle
+// low. The state (s and fb's edge counts) is therefore taken where it is settled:
+//   quadrants 2, 3 (I low):  the state itself, settled since early in the cycle, and it
+//                            moves only after I rises again;
+//   quadrants 0, 1 (I high): a copy taken on Q's falling edge (3/4 into the cycle before,
+//                            the state long settled), plus one ring cycle; the copy moves
+//                            only at the next Q fall, a quadrant away.
+// Every quadrant boundary then leaves the state it reads still: a sample on a boundary
+// reads either neighbour, one quarter apart, and lock tolerates +-1 quarter.
+// fb's rising and falling edges each keep a Gray copy of the edge count, so that a sample
+// near either fb edge reads the copy that is not changing at that moment.
 
 module ring_meter #(
   parameter int FB_BITS    = 10,
@@ -15,12 +29,15 @@ module ring_meter #(
   input  logic                  fb_clk,
   input  logic                  fb_rst_n,
   input  logic [2:0]            s,
+  input  logic [1:0]            ph,        // {Q, I}, buffered ring phases
   input  logic                  start,
   input  logic                  clear,
   input  logic [LEN_BITS-1:0]   len,
   output logic                  done,
   output logic [COUNT_BITS-1:0] count
 );
+
+  localparam int POS_BITS = FB_BITS + 5;   // quarters: 4 x (5 x fb cycles + 0..4) + 0..3
 
   function automatic logic [FB_BITS-1:0] to_gray(input logic [FB_BITS-1:0] b);
     return b ^ (b >> 1);
@@ -31,6 +48,28 @@ module ring_meter #(
     b = g;
     for (int i = 1; i < FB_BITS; i++) b = b ^ (g >> i);
     return b;
+  endfunction
+
+  // ring cycles since an fb edge count: div5's state against its two Gray edge counts.
+  // 000 and 101 are read only while 100 -> 001 changes: either neighbour is one off.
+  function automatic logic [POS_BITS-1:0] ring_pos(input logic [2:0] st,
+                                                   input logic [FB_BITS-1:0] rise_g,
+                                                   input logic [FB_BITS-1:0] fall_g);
+    logic [2:0]         phase;
+    logic [FB_BITS-1:0] cycles;
+    case (st)
+      3'b001, 3'b101: phase = 3'd0;
+      3'b011:         phase = 3'd1;
+      3'b010:         phase = 3'd2;
+      3'b110, 3'b111: phase = 3'd3;
+      default:        phase = 3'd4;
+    endcase
+    case (phase)
+      3'd4:    cycles = from_gray(fall_g);
+      3'd0:    cycles = from_gray(fall_g) + 1'b1;
+      default: cycles = from_gray(rise_g);
+    endcase
+    return POS_BITS'(cycles) * POS_BITS'(5) + POS_BITS'(phase);
   endfunction
 
   // ---- fb domain: edge counts --------------------------------------------------
@@ -51,40 +90,67 @@ module ring_meter #(
     if (!fb_rst_n) fall_gray <= '0;
     else           fall_gray <= rise_gray;
 
-  // ---- samples into clk ----------------------------------------------------------
+  // ---- Q's falling edge: the state, settled, for the quadrants with I high ------------
+  logic [FB_BITS-1:0] q_rise_gray, q_fall_gray;
+  logic [2:0]         q_s;
+
+  always_ff @(negedge ph[1] or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      q_rise_gray <= '0;
+      q_fall_gray <= '0;
+      q_s         <= 3'b110;
+    end else begin
+      q_rise_gray <= rise_gray;
+      q_fall_gray <= fall_gray;
+      q_s         <= s;
+    end
+
+  // ---- samples into clk: every bit through two flops, the same edge for all ---------------
   logic [FB_BITS-1:0] rise_s1, rise_s2, fall_s1, fall_s2;
-  logic [2:0]         s_s1, s_s2;
+  logic [FB_BITS-1:0] qrise_s1, qrise_s2, qfall_s1, qfall_s2;
+  logic [2:0]         s_s1, s_s2, qs_s1, qs_s2;
+  logic [1:0]         ph_s1, ph_s2;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      rise_s1 <= '0;  rise_s2 <= '0;
-      fall_s1 <= '0;  fall_s2 <= '0;
-      s_s1    <= 3'b110;
-      s_s2    <= 3'b110;
+      rise_s1  <= '0;  rise_s2  <= '0;
+      fall_s1  <= '0;  fall_s2  <= '0;
+      qrise_s1 <= '0;  qrise_s2 <= '0;
+      qfall_s1 <= '0;  qfall_s2 <= '0;
+      s_s1     <= 3'b110;  s_s2  <= 3'b110;
+      qs_s1    <= 3'b110;  qs_s2 <= 3'b110;
+      ph_s1    <= '0;  ph_s2    <= '0;
     end else begin
-      rise_s1 <= rise_gray;  rise_s2 <= rise_s1;
-      fall_s1 <= fall_gray;  fall_s2 <= fall_s1;
-      s_s1    <= s;          s_s2    <= s_s1;
+      rise_s1  <= rise_gray;    rise_s2  <= rise_s1;
+      fall_s1  <= fall_gray;    fall_s2  <= fall_s1;
+      qrise_s1 <= q_rise_gray;  qrise_s2 <= qrise_s1;
+      qfall_s1 <= q_fall_gray;  qfall_s2 <= qfall_s1;
+      s_s1     <= s;            s_s2     <= s_s1;
+      qs_s1    <= q_s;          qs_s2    <= qs_s1;
+      ph_s1    <= ph;           ph_s2    <= ph_s1;
     end
 
-  // ---- position: fb cycles and ring cycles since fb rose -----------------------
-  // 000 and 101 are read only while 100 -> 001 changes: either neighbour is one off.
-  logic [2:0]         phase;
-  logic [FB_BITS-1:0] cycles;
+  // ---- position in quarters ---------------------------------------------------------
+  // ring cycles wrap at 5 x 2^FB_BITS (the edge counts' own wrap); quarters at 4 x that
+  localparam int RING_WRAP = 5 * (1 << FB_BITS);
+  localparam int WRAP      = 4 * RING_WRAP;
+
+  logic [1:0]          quadrant;
+  logic [POS_BITS-1:0] cyc, pos;
 
   always_comb begin
-    case (s_s2)
-      3'b001, 3'b101: phase = 3'd0;
-      3'b011:         phase = 3'd1;
-      3'b010:         phase = 3'd2;
-      3'b110, 3'b111: phase = 3'd3;
-      default:        phase = 3'd4;
+    case (ph_s2)                       // {Q, I}: Gray 01, 11, 10, 00
+      2'b01:   quadrant = 2'd0;
+      2'b11:   quadrant = 2'd1;
+      2'b10:   quadrant = 2'd2;
+      default: quadrant = 2'd3;
     endcase
-    case (phase)
-      3'd4:    cycles = from_gray(fall_s2);
-      3'd0:    cycles = from_gray(fall_s2) + 1'b1;
-      default: cycles = from_gray(rise_s2);
-    endcase
+    if (ph_s2[0])                      // I high: the copy from Q's fall, one cycle on
+      cyc = ring_pos(qs_s2, qrise_s2, qfall_s2) + 1'b1;
+    else
+      cyc = ring_pos(s_s2, rise_s2, fall_s2);
+    if (cyc >= POS_BITS'(RING_WRAP)) cyc = cyc - POS_BITS'(RING_WRAP);
+    pos = {cyc[POS_BITS-3:0], quadrant};
   end
 
   // ---- window ----------------------------------------------------------------------
@@ -92,24 +158,19 @@ module ring_meter #(
   // is taken two edges on, when its sample has passed both flops.
   logic [LEN_BITS-1:0] left;
   logic [1:0]          open_pipe, shut_pipe;
-  logic [FB_BITS-1:0]  cycles_open;
-  logic [2:0]          phase_open;
-  logic [FB_BITS-1:0]  span;
-  logic signed [COUNT_BITS+1:0] total;
+  logic [POS_BITS-1:0] pos_open, span;
 
-  assign span  = cycles - cycles_open;
-  assign total = $signed({2'b00, span, 2'b00} + {4'b0000, span}) +
-                 $signed({1'b0, phase}) - $signed({1'b0, phase_open});
+  // a window spans far less than the wrap
+  assign span = (pos >= pos_open) ? pos - pos_open : POS_BITS'(WRAP) - pos_open + pos;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      left        <= '0;
-      open_pipe   <= '0;
-      shut_pipe   <= '0;
-      cycles_open <= '0;
-      phase_open  <= '0;
-      count       <= '0;
-      done        <= 1'b0;
+      left      <= '0;
+      open_pipe <= '0;
+      shut_pipe <= '0;
+      pos_open  <= '0;
+      count     <= '0;
+      done      <= 1'b0;
     end else if (clear) begin
       left      <= '0;
       open_pipe <= '0;
@@ -121,14 +182,11 @@ module ring_meter #(
       if (start)          left <= len;
       else if (left != 0) left <= left - 1'b1;
 
-      if (open_pipe[1]) begin
-        cycles_open <= cycles;
-        phase_open  <= phase;
-      end
+      if (open_pipe[1]) pos_open <= pos;
 
       done <= shut_pipe[1];
       if (shut_pipe[1])
-        count <= (total < 0) ? '0 : total[COUNT_BITS-1:0];
+        count <= (span >> COUNT_BITS) != 0 ? '1 : span[COUNT_BITS-1:0];
     end
 
 endmodule

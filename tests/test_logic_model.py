@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.calibration import calibrate, lock_time_us, proof_step  # noqa: E402
+from model.calibration import PROOF_TOL, calibrate, lock_time_us, low_code  # noqa: E402
 from model.plant import Loop, Plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -78,14 +78,16 @@ def test_calibration_nominal(tt):
     lock = lock_time_us(tt, 0.0)
     assert not lock.cal_fail
     assert (lock.ring_code, lock.band) == (29, 7)
-    assert 8.0 < lock.us <= 9.3
+    # quarter-cycle windows (R27): the release at 3.59 us, the flag four windows on
+    assert lock.release_us == pytest.approx(3.589, abs=0.01)
+    assert 4.0 < lock.us <= 5.0
     assert tt.v_low < lock.vctrl < tt.v_high
 
 
 @pytest.mark.parametrize("change, cause", [
     ({"vco_alive": False}, "band_rail"),
-    ({"injection": 0.3}, "band_rail"),
-    ({"injection": 0.47}, "injection"),
+    ({"injection": 0.2}, "injection"),
+    ({"injection": 0.32}, "injection"),
     ({"ring_speed": 0.4}, "trim_rail"),
 ])
 def test_calibration_failures(tt, change, cause):
@@ -93,9 +95,29 @@ def test_calibration_failures(tt, change, cause):
     assert lock.cal_fail and lock.cause == cause and math.isinf(lock.us)
 
 
-def test_proof_step():
-    # (16 + code) / 32 codes, at least one: about 3 % of the tail current
-    assert [proof_step(c) for c in (0, 15, 16, 47, 48, 111, 112, 127)] == [1, 1, 1, 1, 2, 3, 4, 4]
+def test_low_code():
+    # (16 + code) / 16 codes below, at least one, not below 0: 1/16 of the tail current
+    codes = (0, 1, 15, 16, 47, 48, 111, 112, 127)
+    assert [low_code(c) for c in codes] == [0, 0, 14, 14, 44, 44, 104, 104, 119]
+
+
+def test_low_code_tells_a_free_ring_at_the_aim():
+    # trim offset 0: the free run sits on the aim, so a band that the ring does not follow
+    # counts the aim at the trimmed code; at the low code it counts about 5 % less, beyond
+    # PROOF_TOL (12 of 640), while a locked ring counts alike
+    tt = Plant.from_file(CASES / "plant_known_tt.toml")
+    k = 1 + 113 / 1024              # the first ring: lock range 11 % under its free run
+    centred = tt.but(lock_low=tt.lock_low * k, lock_high=tt.lock_high * k)
+    lock = calibrate(centred, trim_offset=0)
+    code = lock.ring_code
+    assert abs(3 * centred.ring_free(code) / (15 * centred.f_ref) - 1) < 12 / 640
+    drop = 640 * (1 - centred.ring_free(low_code(code)) / centred.ring_free(code))
+    assert 2 * PROOF_TOL < drop < 40
+    assert not lock.cal_fail and lock.band == _nearest(centred)
+    # a bank 4 % fast: the search passes bands that the ring does not follow and still
+    # keeps the nearest
+    far = centred.but(vco_f_top=1.04 * centred.vco_f_top)
+    assert calibrate(far, trim_offset=0).band == _nearest(far)
 
 
 def test_proof_passes_narrow_upper_edge():
@@ -104,9 +126,9 @@ def test_proof_passes_narrow_upper_edge():
     narrow = fast.but(lock_high=1.05 * fast.ring_aim / fast.ring_free(code))
     lock = calibrate(narrow)
     assert not lock.cal_fail and lock.ring_code == code
-    # the edge just inside the proof's step down fails it
-    step = proof_step(code)
-    tight = fast.but(lock_high=0.99 * fast.ring_aim / fast.ring_free(code - step))
+    # an upper edge 1 % above the aim at the trimmed code leaves the band across the target
+    # free at the low code, and the band kept beyond the tuning window's reach: not proven
+    tight = fast.but(lock_high=1.01 * fast.ring_aim / fast.ring_free(code))
     assert calibrate(tight).cause == "injection"
 
 
@@ -122,9 +144,9 @@ def _nearest(plant):
 
 
 @pytest.mark.parametrize("corner, edge, top, extra", [
-    ("slow", 1.90e9, 1.0, 37),     # bands 8 and 12 free: a second pass on 0-7
+    ("slow", 1.90e9, 1.0, 22),     # bands 8 and 12 free: a second pass on 0-7
     ("fast", 1.94e9, 0.97, 0),     # band 12 free after band 8 locked fast
-    ("fast", 1.90e9, 1.02, 0),     # 8 and 12 both over the free-run mark, 12 slower: tracked
+    ("fast", 1.90e9, 1.02, 0),     # the lower edge below band 12: a single pass
 ])
 def test_free_run_below_the_lock_range(corner, edge, top, extra):
     base = Plant.from_file(CASES / f"plant_known_{corner}.toml").but()
@@ -132,7 +154,7 @@ def test_free_run_below_the_lock_range(corner, edge, top, extra):
     plant = _below(base, edge)
     lock = calibrate(plant)
     assert not lock.cal_fail and lock.band == _nearest(plant)
-    # a second pass costs one coarse window: 37 clk_half edges
+    # a second pass costs one coarse trial: 22 clk_half edges (8 + 4 counted, 10 of latency)
     assert lock.us == pytest.approx(calibrate(base).us + extra * 2 * plant.t_ref * 1e6, abs=0.02)
     assert lock.us <= 10.0
 
@@ -175,7 +197,7 @@ def test_settled_lock_after_the_flag(tt):
 
 def test_acquire_keeps_the_loop_closed_on_a_bad_window(tt):
     # a pump this weak still sees lks in ACQUIRE's first windows; the attempt goes on (no
-    # re-preset, one release) and locks within its eight windows
+    # re-preset, one release) and locks within its M_ACQ windows
     from model.calibration import M_ACQ, N_LOCK, W_LOCK, T_SETTLE, DONE_LAG, OPEN_LAG
     from model.calibration import band_targets
     weak = band_targets(tt, 2)[1].but(pump_gain=0.3)

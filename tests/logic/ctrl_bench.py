@@ -90,8 +90,11 @@ def band_error(plant, band):
     return (dist[band] - min(dist)) / step
 
 
-async def calibrates(dut, plant, label, budget_us=BUDGET_US, **options):
-    """Reset, calibrate and hold lock 1 us; checks the codes against the model's run."""
+async def calibrates(dut, plant, label, budget_us=BUDGET_US, tie=False, **options):
+    """Reset, calibrate and hold lock 1 us; checks the codes against the model's run. tie:
+    the target lies midway between two bands, so a count one quarter apart may pick either
+    (both are checked against the nearest); the lock time is then compared with the model's
+    only where both picked the same band."""
     bench, t_reset = await start(dut, plant, **options)
     waited = await until(dut, dut.locked, 14.0)
     cause = await read(dut, A_FAIL)
@@ -110,7 +113,8 @@ async def calibrates(dut, plant, label, budget_us=BUDGET_US, **options):
     assert abs(ring - model.ring_code) <= 1, f"{label}: ring {ring}, model {model.ring_code}"
     assert band_error(plant, band) <= 0.15, f"{label}: band {band} is " \
         f"{band_error(plant, band):.2f} band further than the nearest"
-    assert abs(lock_us - model.us) <= 0.2, f"{label}: model locks at {model.us:.3f} us"
+    if band == model.band or not tie:
+        assert abs(lock_us - model.us) <= 0.2, f"{label}: model locks at {model.us:.3f} us"
 
     # lock kept, phase and vctrl in the window
     await Timer(1, unit="us")
@@ -171,7 +175,7 @@ async def nominal_fast(dut):
 # ---- target midway between two bands (design review R1) ----------------------------------
 async def midway_case(dut, name):
     plant, k = midway(corner(name))
-    bench, _ = await calibrates(dut, plant, f"midway {name}")
+    bench, _ = await calibrates(dut, plant, f"midway {name}", tie=True)
     band = int(dut.band.value)
     assert band in (k, k + 1), f"band {band}, not {k} or {k + 1}"
     half = abs(plant.band_centre(k) - plant.band_centre(k + 1)) / 2 / plant.kvco(band)
@@ -204,7 +208,7 @@ async def injection_weak(dut):
 
 def marginal_injection(plant):
     """The middle of the injection factors at which the model's calibration fails by the
-    injection proof alone (the searched band locks, the proof's step does not)."""
+    injection proof alone (design review R9: the band search's two codes)."""
     hits = [k / 400 for k in range(120, 400)
             if cal.calibrate(plant.but(injection=k / 400)).cause == "injection"]
     assert hits, "no injection factor fails the proof alone on this plant"
@@ -213,7 +217,8 @@ def marginal_injection(plant):
 
 @cocotb.test()
 async def injection_marginal(dut):
-    # the searched band locks, the proof's +-1 code does not
+    # the lock range leaves the target between the searched band and the next: the band
+    # kept lies beyond the tuning window's reach and the band across the target runs free
     plant = corner("tt")
     cause = await fails(dut, plant.but(injection=marginal_injection(plant)), "marginal injection")
     assert cause & 0b100, f"caught by causes {cause:#04x}, not by the injection proof"
@@ -251,6 +256,48 @@ async def free_run_below_fast(dut):
     plant = corner("fast")
     plant = free_below(plant.but(vco_f_top=0.97 * plant.vco_f_top), 1.94e9, 12)
     await calibrates(dut, plant, "fast, bank -3 %, lower edge 1.94 GHz", budget_us=ROW_US)
+
+
+# ---- trim offset 0: the ring's free run on the aim (R9) -------------------------------------
+def centred(plant):
+    """The plant with its lock range moved onto its trimmed free run (a divider whose free run
+    sits at 3 f_ref), for a trim offset of 0."""
+    k = 1 + cal.TRIM_OFFSET / 1024
+    return plant.but(lock_low=plant.lock_low * k, lock_high=plant.lock_high * k)
+
+
+async def offset_zero_case(dut, name):
+    # a band whose ring runs free counts the aim at the trimmed code as a locked one does;
+    # the band search's second code tells them apart
+    plant = centred(corner(name))
+    bench, t_reset = await start(dut, plant, jitter_ps=2.0)
+    await Timer(100, unit="ns")
+    await write(dut, A_TRIM_OFS, 0)
+    t = now_us()
+    await write(dut, A_CTRL, 0x81)
+    await until(dut, dut.locked, 14.0)
+    assert int(dut.locked.value) == 1, f"offset 0, {name}: not locked ({await state(dut)}, " \
+        f"causes {await read(dut, A_FAIL):#04x})"
+    lock_us = now_us() - t
+    model = cal.calibrate(plant, trim_offset=0)
+    ring, band = int(dut.ring_code.value), int(dut.band.value)
+    dut._log.info(f"offset 0, {name}: locked {lock_us:.3f} us after the restart, ring {ring}, "
+                  f"band {band}; model {model.us:.3f} us, ring {model.ring_code}, band {model.band}")
+    assert abs(ring - model.ring_code) <= 1, f"ring {ring}, model {model.ring_code}"
+    assert band_error(plant, band) <= 0.15, f"band {band}: {band_error(plant, band):.2f} band off"
+    assert lock_us <= BUDGET_US, f"lock {lock_us:.3f} us after the restart"
+    await Timer(1, unit="us")
+    assert int(dut.locked.value) == 1 and abs(bench.theta) < 100e-12, "lock not kept"
+
+
+@cocotb.test()
+async def offset_zero_tt(dut):
+    await offset_zero_case(dut, "tt")
+
+
+@cocotb.test()
+async def offset_zero_slow(dut):
+    await offset_zero_case(dut, "slow")
 
 
 # ---- calibration can't succeed: the ring can't reach its target ---------------------------

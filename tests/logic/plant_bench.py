@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
 # plant_bench.py   the plant closed around the logic, edge by edge
 # ------------------------------------------------------------------------------
-"""Drives fb_clk, s[2:0] and lks of restrobe_ctrl from a model.plant.Plant.
+"""Drives fb_clk, s[2:0], ph[1:0] and lks of restrobe_ctrl from a model.plant.Plant.
 
 The ring advances continuously at the frequency the plant gives for the controls read at
 each reference edge. Each ring edge steps div5 (held at 110 while div_rstb is low); fb is
 s0. The PFD pairs the n-th fb edge after div5's release with the n-th reference edge, and
-the pump acts once a reference cycle on that phase.
+the pump acts once a reference cycle on that phase. The ring's buffered phases ph = {Q, I}
+read 01, 11, 10, 00 a quarter cycle each from I's rising edge; div5's state follows I's
+edge by fb_delay, ph by PH_DELAY_PS (the top's inverter pair).
 """
 import math
 import random
@@ -17,12 +19,15 @@ from cocotb.clock import Clock
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from model.calibration import PH_DELAY
 from model.plant import Loop, Plant
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
 T_REF_PS = 7500
 T_HOST_PS = 9730            # the host's register clock, unrelated to the reference (R29)
 SEQUENCE = (0b110, 0b100, 0b001, 0b011, 0b010)
+QUADRANTS = (0b01, 0b11, 0b10, 0b00)   # {Q, I} from I's rising edge, a quarter each
+PH_DELAY_PS = round(PH_DELAY * 1e12)   # ring node to ph at the logic (the model's figure)
 
 
 def corner(name, **changes):
@@ -30,7 +35,8 @@ def corner(name, **changes):
 
 
 class PlantBench:
-    def __init__(self, dut, plant, start_phase_deg=0.0, jitter_ps=0.0, smear_ps=0, seed=1):
+    def __init__(self, dut, plant, start_phase_deg=0.0, jitter_ps=0.0, smear_ps=0, seed=1,
+                 ph_delay_ps=PH_DELAY_PS):
         self.dut = dut
         self.plant = plant
         self.loop = Loop(plant)
@@ -47,6 +53,10 @@ class PlantBench:
         self.f_ring = 0.0
         self.controls = {}
         self.t0 = None
+        # the marks of a ring cycle, as fractions of it from the edge that steps div5 (0):
+        # I rose fb_delay - ph_delay before it (at the lock frequency)
+        lead = (plant.fb_delay - ph_delay_ps * 1e-12) * plant.ring_aim
+        self.marks = sorted([(0.0, None)] + [((m / 4 - lead) % 1.0, m) for m in range(4)])
 
     def set_plant(self, plant):
         self.plant = plant
@@ -117,21 +127,31 @@ class PlantBench:
                 lks = int(self.loop.lks(self.theta))
         self.dut.lks.value = lks
 
+    def next_mark(self, phase):
+        """The first mark after phase (ring cycles): (its phase, its tag)."""
+        base = math.floor(phase)
+        for n in (base, base + 1):
+            for x, tag in self.marks:
+                if n + x > phase + 1e-9:
+                    return n + x, tag
+        raise AssertionError("no mark within two ring cycles")
+
     async def run(self):
-        # the ring's phase: a fraction of a cycle at an anchor time (ps), and the pending
-        # edge as (ideal time, emitted time); a new frequency applies from the anchor on
+        # the ring's phase (cycles) at an anchor time (ps), and the pending mark as (ideal
+        # time, emitted time, phase, tag); a new frequency applies from the anchor on
         self.t0 = get_sim_time("ps")
         next_ref = self.t0
-        anchor, fraction = float(self.t0), self.position % 1.0
+        anchor, phase = float(self.t0), self.position % 1.0
         pending = None
-        next_ring = None
+        next_mark = None
         while True:
             now = get_sim_time("ps")
-            if next_ring is None and self.f_ring > 0:
-                t_ideal = anchor + (1.0 - fraction) / self.f_ring * 1e12
+            if next_mark is None and self.f_ring > 0:
+                p, tag = self.next_mark(phase)
+                t_ideal = anchor + (p - phase) / self.f_ring * 1e12
                 jitter = self.random.gauss(0.0, self.jitter_ps) if self.jitter_ps else 0.0
-                next_ring = (t_ideal, max(round(t_ideal + jitter), now + 1))
-            times = [next_ref] + ([next_ring[1]] if next_ring else []) + \
+                next_mark = (t_ideal, max(round(t_ideal + jitter), now + 1), p, tag)
+            times = [next_ref] + ([next_mark[1]] if next_mark else []) + \
                     ([pending[0]] if pending else [])
             t_next = min(times)
             if t_next > now:
@@ -140,20 +160,23 @@ class PlantBench:
             if pending and pending[0] == now:
                 self.drive_state(pending[1])
                 pending = None
-            if next_ring and next_ring[1] == now:
-                anchor, fraction = next_ring[0], 0.0
-                next_ring = None
-                state = self.ring_edge(now)
-                if state is not None:
-                    pending = (now + self.smear_ps, state)
+            if next_mark and next_mark[1] == now:
+                anchor, phase, tag = next_mark[0], next_mark[2], next_mark[3]
+                next_mark = None
+                if tag is None:
+                    state = self.ring_edge(now)
+                    if state is not None:
+                        pending = (now + self.smear_ps, state)
+                else:
+                    self.dut.ph.value = QUADRANTS[tag]
             if next_ref == now:
                 self.ref_edge(now)
                 f_new = self.ring_frequency()
-                if next_ring is None or next_ring[0] > now:
+                if next_mark is None or next_mark[0] > now:
                     if now > anchor:
-                        fraction += self.f_ring * (now - anchor) * 1e-12
+                        phase += self.f_ring * (now - anchor) * 1e-12
                         anchor = float(now)
-                    next_ring = None
+                    next_mark = None
                 self.f_ring = f_new
                 next_ref += T_REF_PS
 
@@ -166,6 +189,7 @@ async def start(dut, plant, host_ps=T_HOST_PS, **options):
     dut.wdata.value = 0
     dut.fb_clk.value = 0
     dut.s.value = 0b110
+    dut.ph.value = 0b00
     dut.lks.value = 1
     bench = PlantBench(dut, plant, **options)
     Clock(dut.clk_ref, T_REF_PS, unit="ps").start(start_high=False)
