@@ -59,10 +59,12 @@ TRIM_OFFSET = _rtl_trim_offset()
 OPEN_LAG = GAP + 2
 DONE_LAG = 3
 LKS_SYNC = 2                # lks's synchroniser, clk_half edges
-# The quarters step on the buffered I and Q (ph), div5's state on I's edge through the clock
-# buffer and div5 (fb_delay): a quarter boundary lies (fb_delay - PH_DELAY) x f before the
-# state's step, as the logic bench drives them (tests/logic/plant_bench.py).
-PH_DELAY = 80e-12           # ring node to ph at the logic: the top's inverter pair and a wire
+# The quarters step on the buffered I and Q (ph), div5's state on the same I slice through
+# div5: the state moves STATE_AFTER_PH after ph0 rises (40-168 ps over tt, slow and fast, 49-104
+# ps at tt: a transistor deck of the slices, the phase pair and div5 driven by the ring's
+# phases, 2026-12-22), so a quarter boundary lies STATE_AFTER_PH x f before the state's step,
+# as the logic bench drives them (tests/logic/plant_bench.py).
+STATE_AFTER_PH = 75e-12
 START_REF_CYCLES = 4
 
 FAIL_CAUSES = ("trim_rail", "band_rail", "injection", "tolerance", "no_lock")
@@ -98,7 +100,7 @@ class _Run:
         self.theta = None
         self.lks_history = []
         self.thetas = []            # (reference cycle, fb - ref) while the pump runs
-        self.lead = (plant.fb_delay - PH_DELAY) * plant.ring_aim    # ring cycles
+        self.lead = STATE_AFTER_PH * plant.ring_aim    # ring cycles
         self.applied = (0, 0)       # the codes the plant runs on: a reference cycle late
 
     def ring(self):

@@ -93,8 +93,11 @@ module ring_meter #(
   // ---- Q's falling edge: the state, settled, for the quadrants with I high ------------
   logic [FB_BITS-1:0] q_rise_gray, q_fall_gray;
   logic [2:0]         q_s;
+  logic               q_clk;
 
-  always_ff @(negedge ph[1] or negedge fb_rst_n)
+  assign q_clk = ph[1];     // Q as a clock of its own (an edge on a bit of a port is not portable)
+
+  always_ff @(negedge q_clk or negedge fb_rst_n)
     if (!fb_rst_n) begin
       q_rise_gray <= '0;
       q_fall_gray <= '0;

@@ -105,7 +105,13 @@ async def calibrates(dut, plant, label, budget_us=BUDGET_US, tie=False, **option
     # says the last N_LOCK windows saw lks low, so the phase is inside the lks window now
     assert bench.theta is not None and abs(bench.theta) <= plant.lks_window, \
         f"{label}: locked with the phase {bench.theta} s outside the lks window"
-    model = cal.calibrate(plant, options.get("start_phase_deg", 0.0))
+    # the model's quarters as the bench drives them
+    kept = cal.STATE_AFTER_PH
+    cal.STATE_AFTER_PH = options.get("state_after_ph", kept)
+    try:
+        model = cal.calibrate(plant, options.get("start_phase_deg", 0.0))
+    finally:
+        cal.STATE_AFTER_PH = kept
     ring, band = int(dut.ring_code.value), int(dut.band.value)
     dut._log.info(f"{label}: locked at {lock_us:.3f} us, ring {ring}, band {band}; model "
                   f"{model.us:.3f} us, ring {model.ring_code}, band {model.band}")
@@ -330,9 +336,11 @@ async def watch_counts(dut, seen):
 @cocotb.test()
 async def lock_loss(dut):
     plant = corner("tt")
-    # ring edges jittered 10 ps rms about fb's static phase (the pump curve's zero, a few ps):
-    # window ends then fall on div5's state change now and then
-    bench, _ = await calibrates(dut, plant, "loss", jitter_ps=10.0, smear_ps=20)
+    # ring edges jittered 10 ps rms about fb's static phase (the pump curve's zero, a few ps),
+    # the state 10 ps after ph0 (the deck's shortest gap was 40 ps): window ends then fall on
+    # a quarter boundary now and then, and read either neighbour
+    bench, _ = await calibrates(dut, plant, "loss", jitter_ps=10.0, smear_ps=20,
+                                state_after_ph=10e-12)
     counts = []
     watcher = cocotb.start_soon(watch_counts(dut, counts))
     await Timer(4, unit="us")

@@ -21,10 +21,11 @@ SEQUENCE = (0b110, 0b100, 0b001, 0b011, 0b010)    # div5's states; fb is s0
 QUADRANTS = (0b01, 0b11, 0b10, 0b00)               # {Q, I} a quarter each from I's rise
 STEP_PS = 10
 LEN = 4                     # clk_half cycles: the lock and trim windows' length
-# (ph delay, state delay) after I's rising edge, ps: the state steps 0.1-0.2 ns after I at
-# the fast end (design review R33) and up to 0.6 ns with the clock buffer at slow (the model
-# bench's fb delay read 376-583 ps, ring crossing to fb); the phase buffers 40-120 ps
-DELAYS = {"fast": (40, 100), "slow": (120, 600)}
+# (ph0, state) after I's differential crossing, ps: a transistor deck of the fifth-tap
+# slices, the phase pair and div5, driven by the ring's phases at 667 MHz (2026-12-22): ph0
+# 286 / 350 / 432 ps and the state 327-355 / 400-453 / 497-600 ps at fast / tt / slow; the
+# sweep takes the fast corner's shortest gap and the slow corner's longest
+DELAYS = {"fast": (286, 327), "slow": (432, 600)}
 
 
 class Ring:

@@ -7,8 +7,8 @@ The ring advances continuously at the frequency the plant gives for the controls
 each reference edge. Each ring edge steps div5 (held at 110 while div_rstb is low); fb is
 s0. The PFD pairs the n-th fb edge after div5's release with the n-th reference edge, and
 the pump acts once a reference cycle on that phase. The ring's buffered phases ph = {Q, I}
-read 01, 11, 10, 00 a quarter cycle each from I's rising edge; div5's state follows I's
-edge by fb_delay, ph by PH_DELAY_PS (the top's inverter pair).
+read 01, 11, 10, 00 a quarter cycle each from I's rising edge; div5's state moves
+STATE_AFTER_PH after ph0 rises (model.calibration).
 """
 import math
 import random
@@ -19,7 +19,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from model.calibration import PH_DELAY
+from model.calibration import STATE_AFTER_PH
 from model.plant import Loop, Plant
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
@@ -27,7 +27,6 @@ T_REF_PS = 7500
 T_HOST_PS = 9730            # the host's register clock, unrelated to the reference (R29)
 SEQUENCE = (0b110, 0b100, 0b001, 0b011, 0b010)
 QUADRANTS = (0b01, 0b11, 0b10, 0b00)   # {Q, I} from I's rising edge, a quarter each
-PH_DELAY_PS = round(PH_DELAY * 1e12)   # ring node to ph at the logic (the model's figure)
 
 
 def corner(name, **changes):
@@ -36,7 +35,7 @@ def corner(name, **changes):
 
 class PlantBench:
     def __init__(self, dut, plant, start_phase_deg=0.0, jitter_ps=0.0, smear_ps=0, seed=1,
-                 ph_delay_ps=PH_DELAY_PS):
+                 state_after_ph=STATE_AFTER_PH):
         self.dut = dut
         self.plant = plant
         self.loop = Loop(plant)
@@ -54,8 +53,8 @@ class PlantBench:
         self.controls = {}
         self.t0 = None
         # the marks of a ring cycle, as fractions of it from the edge that steps div5 (0):
-        # I rose fb_delay - ph_delay before it (at the lock frequency)
-        lead = (plant.fb_delay - ph_delay_ps * 1e-12) * plant.ring_aim
+        # ph0 rose state_after_ph before it (at the lock frequency)
+        lead = state_after_ph * plant.ring_aim
         self.marks = sorted([(0.0, None)] + [((m / 4 - lead) % 1.0, m) for m in range(4)])
 
     def set_plant(self, plant):
@@ -144,13 +143,17 @@ class PlantBench:
         anchor, phase = float(self.t0), self.position % 1.0
         pending = None
         next_mark = None
+        cycle_jitter = 0.0
         while True:
             now = get_sim_time("ps")
             if next_mark is None and self.f_ring > 0:
                 p, tag = self.next_mark(phase)
                 t_ideal = anchor + (p - phase) / self.f_ring * 1e12
-                jitter = self.random.gauss(0.0, self.jitter_ps) if self.jitter_ps else 0.0
-                next_mark = (t_ideal, max(round(t_ideal + jitter), now + 1), p, tag)
+                # one jitter a ring cycle, from I's rise: I, Q and the state it clocks move
+                # together, as they come from the same ring edge
+                if tag == 0 and self.jitter_ps:
+                    cycle_jitter = self.random.gauss(0.0, self.jitter_ps)
+                next_mark = (t_ideal, max(round(t_ideal + cycle_jitter), now + 1), p, tag)
             times = [next_ref] + ([next_mark[1]] if next_mark else []) + \
                     ([pending[0]] if pending else [])
             t_next = min(times)
@@ -173,9 +176,11 @@ class PlantBench:
                 self.ref_edge(now)
                 f_new = self.ring_frequency()
                 if next_mark is None or next_mark[0] > now:
-                    if now > anchor:
-                        phase += self.f_ring * (now - anchor) * 1e-12
-                        anchor = float(now)
+                    # re-anchored at now, unless a mark emitted late (its jitter) leaves the
+                    # ring's ideal phase past the next mark: that mark is not skipped
+                    ahead = phase + self.f_ring * (now - anchor) * 1e-12
+                    if now > anchor and ahead < self.next_mark(phase)[0]:
+                        phase, anchor = ahead, float(now)
                     next_mark = None
                 self.f_ring = f_new
                 next_ref += T_REF_PS
