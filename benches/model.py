@@ -21,6 +21,12 @@ nothing cached, nothing typed in):
     reference cycle (the second) against fb - ref over -1.5..+1.5 ns.
  4. Filter: an AC run of lpf (preset off) from a current into vcp to vctrl, its vctrl loaded
     by each lock point's port capacitance.
+ 4b. Windows: the pump's compliance (bias block and pump, up or dn held on, vcp swept by a
+    source; the range where its current stays within 10 % of the mid-supply value), which
+    sets the tuning window (never past 0.45 V from a rail) that the band ends are measured at
+    and the plant uses; and lks's window (the PFD with the pump and filter, fb off ref by a
+    constant error, +-200..900 ps in 25 ps steps, lks read after the second cycle's sample),
+    whose nearer edge the plant uses.
  5. Device noise (tt only: the jitter row is at tt): .noise of the filter at vctrl (pump
     open), of the pump with up and dn both on (sampled over their overlap each cycle),
     and of the tank's and ring's nodes held at eight points of their cycles; the
@@ -57,7 +63,11 @@ from model import loop, noise, params  # noqa: E402
 
 F_REF = loop.F_REF
 T_REF = loop.T_REF
-V_EDGE = 0.45                 # tuning window 0.45 V .. vdd - 0.45 V
+V_EDGE = 0.45                 # the architecture's tuning window, 0.45 V .. vdd - 0.45 V: the
+                              # measured window (the pump's compliance) never reaches past it
+COMPLIANCE = 0.9              # a pump's current within 10 % of its mid-supply value is in the window
+V_DC_STEP = 0.01              # the compliance sweep's step
+LKS_DT = np.arange(200, 901, 25) * 1e-12   # |fb - ref| probed for lks's edges, each sign
 RING_NODE_LOAD = "30f"        # each ring node's slicers where the oscillator decks stand in for
                               # them (this bench's and the loop bench's K_vco decks)
 PROBE_BANDS = (1, 5, 10, 14)  # mid-window probes that place 2.000 GHz among the codes
@@ -174,9 +184,10 @@ def vco_cases(vdd, ring_code, cases, name):
     return results
 
 
-def lock_points(vdd, ring_code, log):
-    """Bands whose window covers 2.000 GHz, each with v_lock, K_vco and the port's capacitance."""
-    v_lo, v_hi = V_EDGE, round(vdd - V_EDGE, 4)
+def lock_points(vdd, ring_code, log, window):
+    """Bands whose window covers 2.000 GHz, each with v_lock, K_vco and the port's capacitance.
+    window: (v_lo, v_hi), the tuning window measured at this corner."""
+    v_lo, v_hi = round(window[0], 4), round(window[1], 4)
     probes = vco_cases(vdd, ring_code, [(b, 0.5 * vdd, False) for b in PROBE_BANDS], "vco_probe")
     fs = np.array([p["f"] for p in probes])
     if np.any(np.diff(fs) >= 0):
@@ -434,6 +445,118 @@ def pump_curve(vdd, levels, c_port):
     return q, overlap
 
 
+def lks_edges(dt, high):
+    """lks's window from probes of a constant phase error: (late edge, early edge), s, each the
+    midpoint between the largest |dt| of its sign with lks low and the smallest with lks high,
+    lks high at every probe beyond. dt: fb - ref (> 0 fb late), high: lks read high."""
+    dt, high = np.asarray(dt, dtype=float), np.asarray(high, dtype=bool)
+    if dt.shape != high.shape or dt.size == 0 or not np.all(np.isfinite(dt)):
+        raise wave.MeasureError("lks probes: one reading for each phase, and some phases")
+    edges = []
+    for sign in (1, -1):
+        side = sign * dt > 0
+        d, h = np.abs(dt[side]), high[side]
+        order = np.argsort(d)
+        d, h = d[order], h[order]
+        if d.size < 2 or h[0] or not h[-1]:
+            raise wave.MeasureError(f"lks probes, fb {'late' if sign > 0 else 'early'}: low at "
+                                    f"the smallest error and high at the largest are needed: "
+                                    f"{list(zip(d * 1e12, h))}")
+        first = int(np.argmax(h))
+        if not np.all(h[first:]):
+            raise wave.MeasureError(f"lks falls again beyond its edge at {d[first] * 1e12:.0f} ps")
+        edges.append(0.5 * (d[first - 1] + d[first]))
+    return tuple(edges)
+
+
+def lks_window(vdd):
+    """The PFD's lock sample at this corner: fb offset from ref by a constant error, the pump
+    and filter as in the pump runs at mid-supply; lks read after the second reference cycle's
+    samples (~1.4 ns after each edge). Returns (late edge, early edge), s."""
+    high = 0.5 * T_REF - 100e-12
+    t_read = T_FIRST + T_REF + 3.5e-9
+    dts = np.concatenate([-LKS_DT[::-1], LKS_DT])
+    lines = ["* model bench: lks against a constant phase error", pump_top(vdd),
+             receiver("ref", vdd), receiver("fb", vdd),
+             "Xpfd vdd 0 ref fb up upb dn dnb lks pfd", "Clks lks 0 5f",
+             "Vim vcpo vcp 0", "Xlpf vdd 0 vcp vctrl pre vmid lpf", "Vpre pre 0 0",
+             "Cport vctrl 0 1.5p",
+             f".ic v(vcp)={0.5 * vdd:.4f} v(vctrl)={0.5 * vdd:.4f} v(xlpf.nc1)={0.5 * vdd:.4f}",
+             f"Vref ref_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
+             f"Vfb fb_src 0 PULSE(0 {vdd} {T_FIRST:.4e} 100p 100p {high:.4e} {T_REF:.6e})",
+             ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale"]
+    outs = []
+    for k, dt in enumerate(dts):
+        out = f"lks_{k}.dat"
+        outs.append(out)
+        lines += ["reset",
+                  f"alter @vfb[pulse] = [ 0 {vdd} {T_FIRST + dt:.5e} 100p 100p {high:.4e} {T_REF:.6e} ]",
+                  f"tran {PUMP_STEP:g} {t_read + 0.2e-9:.5e} 0 {PUMP_STEP:g}",
+                  f"wrdata {out} v(lks)", "destroy all"]
+    lines += [".endc", ".end"]
+    arrays = spice.run("lks_window", "\n".join(lines) + "\n", outs)[1]
+    high_at = []
+    for d in arrays:
+        t, v = d[:, 0], d[:, 1]
+        if t[-1] < t_read:
+            raise spice.SimError(f"lks run ended at {t[-1] * 1e9:.2f} ns, before its reading")
+        high_at.append(float(np.interp(t_read, t, v)) > 0.5 * vdd)
+    return lks_edges(dts, high_at)
+
+
+def compliance_edges(v, i, vdd, share=COMPLIANCE):
+    """The pump's output range from its current against vcp: (low, high), the lowest vcp from
+    which the sinking current stays within `share` of its mid-supply value upward, and the
+    highest to which the sourcing current does. v: vcp (rising), i: {'up': A, 'dn': A}."""
+    v = np.asarray(v, dtype=float)
+    if v.size < 5 or np.any(np.diff(v) <= 0) or not (v[0] < 0.5 * vdd < v[-1]):
+        raise wave.MeasureError("compliance sweep: rising vcp through mid-supply is needed")
+    out = []
+    for key, toward in (("dn", -1), ("up", 1)):
+        a = np.abs(np.asarray(i[key], dtype=float))
+        if a.shape != v.shape or not np.all(np.isfinite(a)):
+            raise wave.MeasureError(f"compliance sweep: {key} current garbled")
+        mid = float(np.interp(0.5 * vdd, v, a))
+        if mid <= 0:
+            raise wave.MeasureError(f"compliance sweep: no {key} current at mid-supply")
+        idx = np.arange(v.size)
+        start = int(np.searchsorted(v, 0.5 * vdd))
+        path = idx[start::toward] if toward > 0 else idx[start::-1]
+        edge = v[path[-1]]
+        for k in path:
+            if a[k] < share * mid:
+                edge = v[k - toward]
+                break
+        else:
+            raise wave.MeasureError(f"compliance sweep: the {key} current never leaves "
+                                    f"{share:.0%} of its mid value: no edge inside 0..vdd")
+        out.append(float(edge))
+    if not out[0] < 0.5 * vdd < out[1]:
+        raise wave.MeasureError(f"compliance edges {out} do not straddle mid-supply")
+    return tuple(out)
+
+
+def tuning_window(vdd):
+    """The pump's compliance at this corner (bias block and pump, up or dn held on, vcp swept
+    by a source): its edges, and the window the bench uses, never past the architecture's
+    V_EDGE from each rail. Returns (window (lo, hi), edges (lo, hi))."""
+    lines = ["* model bench: the pump's output range", pump_top(vdd),
+             f"Vcp vcpo 0 {0.5 * vdd:.4f}",
+             f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+             ".control", "set num_threads=1", "set wr_singlescale",
+             f"dc Vcp 0 {vdd:.4f} {V_DC_STEP:g}", "wrdata comp_up.dat i(vcp)",
+             "alter Vup dc = 0", f"alter Vupb dc = {vdd}", f"alter Vdn dc = {vdd}", "alter Vdnb dc = 0",
+             f"dc Vcp 0 {vdd:.4f} {V_DC_STEP:g}", "wrdata comp_dn.dat i(vcp)",
+             ".endc", ".end"]
+    up, dn = spice.run("pump_compliance", "\n".join(lines) + "\n",
+                       ["comp_up.dat", "comp_dn.dat"])[1]
+    if up.shape != dn.shape or up.shape[1] != 2 or not np.allclose(up[:, 0], dn[:, 0]):
+        raise spice.SimError("compliance runs: the two sweeps differ in their points")
+    edges = compliance_edges(up[:, 0], {"up": up[:, 1], "dn": dn[:, 1]}, vdd)
+    window = (max(edges[0], V_EDGE), min(edges[1], vdd - V_EDGE))
+    return window, edges
+
+
 # ---- 4. filter --------------------------------------------------------------------------------
 
 def filter_ac(vdd, v_dc, c_ports, with_noise):
@@ -605,15 +728,16 @@ def ring_noise(vdd, code):
 # ---- model ----------------------------------------------------------------------------------
 
 RING_FLOOR_UNITS = 16          # each ring cell's tail units at code 0 (circuits/ilfd.sp)
-LKS_WINDOW = 0.5e-9           # lks rises beyond ~0.5 ns of phase error (pump bench, S2 rows)
 
 
-def plant_inputs(ring, ends, points, pump, r1, c1, c2, pump_dt=None, pump_q=None):
+def plant_inputs(ring, ends, points, pump, r1, c1, c2, window, lks, pump_dt=None, pump_q=None):
+    """window: the tuning window (lo, hi), V; lks: lks's edges (late, early), s."""
     return {"ring_codes": ring["codes"], "ring_free_run_hz": ring["free_run_hz"],
             "ring_code": ring["code"], "ring_lock_probes_hz": ring["locked"],
             "band_ends_hz": ends, "lock_points": points, "pump_gain_a": pump,
             "pump_dt_s": list(PUMP_DT if pump_dt is None else pump_dt), "pump_q_c": list(pump_q),
-            "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "fb_delay_s": ring["fb_delay_s"]}
+            "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "fb_delay_s": ring["fb_delay_s"],
+            "window_v": tuple(window), "lks_edges_s": tuple(lks)}
 
 
 def plant_from_runs(inputs, vdd):
@@ -624,7 +748,8 @@ def plant_from_runs(inputs, vdd):
     f_top / sqrt(1 + step band), from the band ends; K_vco per band from its window, linear
     in band. Pump: the measured charge a cycle against phase at the lock points' median vcp,
     its slope near zero as the small-signal current. C2: the filter's own plus the varactors'
-    port at the lock points."""
+    port at the lock points. Tuning window and lks window as measured: the window the bench
+    used, lks's nearer edge (it rises there whichever way fb is off)."""
     from model.plant import Plant
     codes = np.asarray(inputs["ring_codes"], dtype=float)
     f_free = np.asarray(inputs["ring_free_run_hz"], dtype=float)
@@ -636,7 +761,13 @@ def plant_from_runs(inputs, vdd):
     if bands.size < 2:
         raise spice.SimError("fewer than two bands measured: the band law cannot be fitted")
     ends = np.array([inputs["band_ends_hz"][int(b)] for b in bands], dtype=float)
-    v_lo, v_hi = V_EDGE, vdd - V_EDGE
+    v_lo, v_hi = (float(x) for x in inputs["window_v"])
+    if not 0 < v_lo < 0.5 * vdd < v_hi < vdd:
+        raise spice.SimError(f"tuning window {v_lo:.3f} .. {v_hi:.3f} V is not about mid-supply")
+    edges = [float(x) for x in inputs["lks_edges_s"]]
+    if len(edges) != 2 or not all(0 < e < T_REF / 2 for e in edges):
+        raise spice.SimError(f"lks edges {edges} s: two, each within half a reference period")
+    lks = min(edges)
     f_mid = ends.mean(axis=1)
     slope, inv_top2 = np.polyfit(bands, 1.0 / f_mid ** 2, 1)
     k_band = (ends[:, 1] - ends[:, 0]) / (v_hi - v_lo)
@@ -655,7 +786,7 @@ def plant_from_runs(inputs, vdd):
                  pump_q=tuple(float(x) for x in inputs["pump_q_c"]),
                  r1=float(inputs["r1_ohm"]), c1=float(inputs["c1_f"]),
                  c2=float(inputs["c2_f"]) + c_port,
-                 lks_window=LKS_WINDOW, fb_delay=float(inputs["fb_delay_s"]))
+                 lks_window=lks, fb_delay=float(inputs["fb_delay_s"]))
 
 
 CAL_LIMIT_US = 40.0           # the calibration model runs this long before it gives up
@@ -731,16 +862,25 @@ def main():
 
     with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=1) as edge:
         ring_job = side.submit(ring_side)
+        # lks's window beside the rest; the tuning window first (the band ends are measured
+        # at its edges): a DC sweep of the pump, a second or two
+        lks_job = edge.submit(lks_window, vdd)
+        window, compliance = tuning_window(vdd)
+        msg = (f"pump compliance (within {COMPLIANCE:.0%} of its mid-supply current) "
+               f"{compliance[0]:.3f} .. {compliance[1]:.3f} V; tuning window "
+               f"{window[0]:.3f} .. {window[1]:.3f} V (never past {V_EDGE} V from a rail)")
+        print(msg, file=log, flush=True)
+        print(msg, file=sys.stderr, flush=True)
         high_job = edge.submit(lambda: lock_edge(free_runs.result(), vdd, 1, out_steps))
         if noisy:
             ring_noise_job = side.submit(lambda: ring_noise(vdd, free_runs.result()["code"]))
-        points, ends = lock_points(vdd, ring_code_load, log)
+        points, ends = lock_points(vdd, ring_code_load, log, window)
         if noisy:
             centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
         v_mid = float(np.median([p["v_lock"] for p in points]))
         v_locks = [p["v_lock"] for p in points]
-        levels = [max(V_EDGE, min(PUMP_LEVELS[0], min(v_locks) - 0.02)), v_mid,
-                  min(vdd - V_EDGE, max(PUMP_LEVELS[2], max(v_locks) + 0.02))]
+        levels = [max(window[0], min(PUMP_LEVELS[0], min(v_locks) - 0.02)), v_mid,
+                  min(window[1], max(PUMP_LEVELS[2], max(v_locks) + 0.02))]
         q, overlap = pump_curve(vdd, levels, float(np.mean([p["c_port"] for p in points])))
         zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
         if noisy:
@@ -749,7 +889,12 @@ def main():
             s_ring, ring_period = ring_noise_job.result()
         high = high_job.result()
         ring = ring_job.result()
+        lks = lks_job.result()
         ring["locked"] = dict(sorted({**ring["locked"], **high}.items()))
+    msg = (f"lks rises beyond {lks[0] * 1e12:.0f} ps with fb late and {lks[1] * 1e12:.0f} ps "
+           f"with fb early (the model takes the nearer)")
+    print(msg, file=log, flush=True)
+    print(msg, file=sys.stderr, flush=True)
 
     curve = params.PumpCurve(PUMP_DT, levels, q)
     print(f"fb delay (ring edge to fb edge) {ring['fb_delay_s'] * 1e12:.0f} ps at code "
@@ -832,10 +977,14 @@ def main():
               f"{ring_period * 1e12:.1f} ps", file=log, flush=True)
         spice.figure("jitter_ps", jit * 1e12)
         spice.figure("jitter_xo_ps", jit_xo * 1e12)
+    spice.figure("lks_late_ps", lks[0] * 1e12, "{:.0f}")
+    spice.figure("lks_early_ps", lks[1] * 1e12, "{:.0f}")
+    spice.figure("window_low_v", window[0], "{:.3f}")
+    spice.figure("window_high_v", window[1], "{:.3f}")
     spice.figure("run_minutes", (time.time() - t_start) / 60, "{:.1f}")
     inputs = plant_inputs(ring, ends, [{k: r[k] for k in ("band", "v_lock", "k_vco", "c_port", "i_cp")}
                                        for r in rows], curve.gain(v_mid), fit["r1"], fit["c1"], fit["c2"],
-                          PUMP_DT, q[1])
+                          window, lks, PUMP_DT, q[1])
     plant = plant_from_runs(inputs, vdd)
     rule = "-" * 78
     (d / "plant.toml").write_text(plant.to_toml([

@@ -534,7 +534,7 @@ def _runs(f_top=2.2e9, step=0.025, k_ring=0.8, k0=60e6, k15=40e6, locked=(1.7e9,
                              "i_cp": 240e-6}],
             "pump_gain_a": 240e-6, "r1_ohm": 17e3, "c1_f": 60e-12, "c2_f": 0.2e-12,
             "pump_dt_s": list(PUMP_DT), "pump_q_c": [240e-6 * x for x in PUMP_DT],
-            "fb_delay_s": 0.5e-9}
+            "fb_delay_s": 0.5e-9, "window_v": (0.45, 1.35), "lks_edges_s": (0.51e-9, 0.43e-9)}
 
 
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
@@ -551,6 +551,64 @@ def test_plant_from_runs_recovers_known_laws():
     assert p.lock_low == pytest.approx(1.7e9 / 2.1e9, rel=1e-6)
     assert p.lock_high == pytest.approx(2.2e9 / 2.1e9, rel=1e-6)
     assert p.c2 == pytest.approx(1.7e-12, rel=1e-9)
+    # the measured windows: the tuning window as used, lks's nearer edge
+    assert (p.v_low, p.v_high) == (0.45, 1.35) and p.lks_window == 0.43e-9
+
+
+def test_plant_from_runs_takes_the_measured_windows():
+    r = _runs()
+    r["window_v"], r["lks_edges_s"] = (0.5, 1.2), (0.35e-9, 0.6e-9)
+    p = _bench().plant_from_runs(r, 1.8)
+    assert (p.v_low, p.v_high, p.lks_window) == (0.5, 1.2, 0.35e-9)
+    # band laws from ends measured at that window: K over 0.7 V, not 0.9 V
+    assert p.kvco_top == pytest.approx(60e6 * 0.9 / 0.7, rel=1e-6)
+    for bad in ({"window_v": (1.0, 1.35)}, {"window_v": (0.45, 1.9)},
+                {"lks_edges_s": (0.5e-9, -1e-12)}, {"lks_edges_s": (0.5e-9, 4e-9)}):
+        with pytest.raises(Exception):
+            _bench().plant_from_runs({**_runs(), **bad}, 1.8)
+
+
+def test_lks_edges_known_and_garbled():
+    b = _bench()
+    dt = np.concatenate([-b.LKS_DT[::-1], b.LKS_DT])
+    # lks high beyond 510 ps late and 430 ps early
+    high = (dt > 510e-12) | (dt < -430e-12)
+    late, early = b.lks_edges(dt, high)
+    assert late == pytest.approx(512.5e-12) and early == pytest.approx(437.5e-12)
+    # swapped sides read swapped
+    assert b.lks_edges(-dt, high) == (early, late)
+    for bad in (np.zeros_like(high), np.ones_like(high),                 # never / always high
+                high & (dt > 0),                                            # one side only
+                high ^ (np.abs(dt - 700e-12) < 1e-13)):                     # falls again
+        with pytest.raises(Exception):
+            b.lks_edges(dt, bad)
+    with pytest.raises(Exception):
+        b.lks_edges(dt[:-1], high)                                          # a reading short
+
+
+def _pump_sweep(lo=0.3, hi=1.5, vdd=1.8):
+    v = np.arange(0, vdd + 1e-9, 0.01)
+    # sinking current fades below lo, sourcing above hi (soft knees)
+    dn = -150e-6 * np.clip((v - lo + 0.05) / 0.1, 0, 1)
+    up = 150e-6 * np.clip((hi + 0.05 - v) / 0.1, 0, 1)
+    return v, {"up": up, "dn": dn}
+
+
+def test_compliance_edges_known_and_garbled():
+    b = _bench()
+    v, i = _pump_sweep()
+    lo, hi = b.compliance_edges(v, i, 1.8)
+    assert lo == pytest.approx(0.34, abs=0.011) and hi == pytest.approx(1.46, abs=0.011)
+    v, i = _pump_sweep(0.6, 1.1)
+    assert b.compliance_edges(v, i, 1.8) == pytest.approx((0.64, 1.06), abs=0.011)
+    with pytest.raises(Exception):
+        b.compliance_edges(v, {"up": i["up"], "dn": np.zeros_like(v)}, 1.8)       # no current
+    with pytest.raises(Exception):
+        b.compliance_edges(v, {"up": np.full_like(v, 1e-4), "dn": i["dn"]}, 1.8)  # no edge
+    with pytest.raises(Exception):
+        b.compliance_edges(v[::-1], i, 1.8)                                       # not rising
+    with pytest.raises(Exception):
+        b.compliance_edges(v, {"up": i["up"][:-1], "dn": i["dn"]}, 1.8)           # short
 
 
 def test_plant_from_runs_kvco_sign_and_order():

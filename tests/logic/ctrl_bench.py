@@ -105,22 +105,28 @@ async def calibrates(dut, plant, label, budget_us=BUDGET_US, tie=False, **option
     # says the last N_LOCK windows saw lks low, so the phase is inside the lks window now
     assert bench.theta is not None and abs(bench.theta) <= plant.lks_window, \
         f"{label}: locked with the phase {bench.theta} s outside the lks window"
-    # the model's quarters as the bench drives them
+    # the model's quarters as the bench drives them; the ring's phase at div5's release is
+    # the model's own after some 2400 ring cycles, not the bench's, so the flag is compared
+    # with the model's over eight starting phases (the lks window, 338 ps at fast, lets one
+    # window more or less pass as the phase starts)
     kept = cal.STATE_AFTER_PH
     cal.STATE_AFTER_PH = options.get("state_after_ph", kept)
     try:
         model = cal.calibrate(plant, options.get("start_phase_deg", 0.0))
+        flags = [model.us] + [cal.calibrate(plant, 45.0 * k).us for k in range(8)]
     finally:
         cal.STATE_AFTER_PH = kept
     ring, band = int(dut.ring_code.value), int(dut.band.value)
     dut._log.info(f"{label}: locked at {lock_us:.3f} us, ring {ring}, band {band}; model "
-                  f"{model.us:.3f} us, ring {model.ring_code}, band {model.band}")
+                  f"{model.us:.3f} us ({min(flags):.3f} to {max(flags):.3f} over eight starting phases), "
+                  f"ring {model.ring_code}, band {model.band}")
     assert lock_us <= budget_us, f"{label}: lock at {lock_us:.3f} us > {budget_us} us"
     assert abs(ring - model.ring_code) <= 1, f"{label}: ring {ring}, model {model.ring_code}"
     assert band_error(plant, band) <= 0.15, f"{label}: band {band} is " \
         f"{band_error(plant, band):.2f} band further than the nearest"
     if band == model.band or not tie:
-        assert abs(lock_us - model.us) <= 0.2, f"{label}: model locks at {model.us:.3f} us"
+        assert min(flags) - 0.2 <= lock_us <= max(flags) + 0.2, \
+            f"{label}: the model locks at {min(flags):.3f} to {max(flags):.3f} us"
 
     # lock kept, phase and vctrl in the window
     await Timer(1, unit="us")

@@ -996,3 +996,36 @@ Fix: none yet. This version keeps the first ring; the rail-to-rail divider stays
 other way.
 Run: make plants on the merge of both (scratch, 2026-12-22, stopped): model bench at tt, slow
 and fast; the calibration on its tt plant in Python with offsets 0, 20, 50 and 113.
+
+## 2026-12-22 calibration: quarter windows let ACQUIRE give up before the tail settled
+Cause: with quarter-cycle counts the lock windows shrank from 14 to 4 clk_half cycles, so
+ACQUIRE's eight windows lasted about 1 µs instead of 2.2 µs. Targets midway between two bands
+at loop gain × 0.7 were still outside the lks window when the eight ran out, the band stepped,
+and 10 of 40 cases at slow ended without lock (1 of 40 at tt).
+Fix: sixteen windows an attempt (M_ACQ 16; 8-cycle windows with eight an attempt left cases
+at 12.5 and 17.7 µs). The worst settled lock then reads 6.42 / 7.46 / 5.66 µs.
+Run: model/calibration.py's worst_lock on tests/cases/plant_{tt,slow,fast}.toml (Python,
+2026-12-22).
+
+## 2026-12-22 logic bench: the plant's ring lost a div5 step under jitter
+Cause: the bench drew a separate jitter for each of a ring cycle's five marks (I, Q and the
+state step), so with the state 10 ps after I a state step could come before I's edge; and on
+a reference edge just after a mark emitted late, the ring's phase was re-anchored from the
+mark's ideal time past the next mark, which was then skipped: div5 missed a step and a lock
+window counted 156 instead of 160.
+Fix: one jitter a ring cycle, drawn at I's rise (I, Q and the state come from the same ring
+edge), and a re-anchoring that never passes a mark not yet emitted.
+Run: logic bench, case lock_loss (RTL, Icarus, 2026-12-22).
+
+## 2026-12-22 injection proof at two codes: a range that misses the target on its low side
+Cause: the band trial's second code lies (16 + code)/16 codes below the trimmed one, which
+moves the ring's lock range down about 5 %; a weak range whose lower edge sits a little above
+the target still locks a band about 1.25 % fast at both codes, and the band across the target
+runs free. With the band kept within 8 of 640 of the aim the proof passes, and ACQUIRE then
+cannot pull the ring to the target: on the known tt plant with injection × 0.38 to × 0.44 the
+calibration ends in no_lock after six attempts (about 20 µs) rather than at the proof.
+Fix: partial. A band kept more than 8 of 640 off with the band across the target free fails the
+proof (× 0.2 to × 0.35 now fail there, × 0.47 and more lock); the narrower
+gap needs a second trial code above the trimmed one, not built.
+Run: model/calibration.py on tests/cases/plant_known_tt.toml, injection × 0.2 to × 0.77 in
+steps of 0.03 (Python, 2026-12-22).
