@@ -89,13 +89,21 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A trimmed ring hides a dead VCO or an unlocked divider: fb counts the target either
        way.
      - high
-     - Prove injection after BAND (ring_code moved by (16 + code)/32 codes, at least one,
-       about 3 % of the tail current, must not move the count); lock needs a steady phase
-       sample as well as equal counts. A fixed ±4 codes failed a healthy divider at fast
+     - Each band trial counts at the trimmed code and at one (16 + code)/16 codes below it
+       (about 5 % of the ring's free run): a ring that follows the oscillator counts alike
+       (within 12 of 640), a free one does not, which holds with the trim offset at 0, where
+       a free ring counts the aim. The band kept counted alike: that is the proof; both bands
+       about the target free, or the one kept more than 8 of 640 off with the other free,
+       fail it. Lock needs a steady phase sample as well as equal counts. (The first proof
+       moved the code (16 + code)/32 codes each way after BAND; a fixed ±4 codes failed a
+       healthy divider at fast: design failures.)
+     - Logic bench cases vco_dead (band rail), injection_weak and injection_marginal
+       (injection) end cal_fail = 1 with locked never high; proof_narrow_fast passes a
+       healthy divider whose upper lock edge is 5 % above the aim; offset_zero_tt and
+       offset_zero_slow lock the nearest band with the trim offset at 0 (RTL around the
+       model plant, 2026-12-22). Open: on the known tt plant with injection × 0.38 to × 0.44
+       the calibration ends in no_lock after six attempts (about 20 µs), not at the proof
        (design failures).
-     - Logic bench cases vco_dead, injection_weak and injection_marginal end cal_fail = 1
-       with locked never high; proof_narrow_fast passes a healthy divider whose upper lock
-       edge is 5 % above the aim (RTL around the model plant).
    * - R10
      - ilfd_quad at a default code measures an unlocked divider at slow, fast and once
        extracted.
@@ -357,13 +365,25 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        and loop gain × 0.7, × 1, × 1.3, on each corner's plant with the pump's measured
        charge curve, the schedule and the tail printed apart; the calibration model sees
        lks through its synchroniser as the RTL does; the plants are generated (``make
-       plants``) from the model bench's block runs, fb's delay measured there. Not built:
-       the quarter-cycle counts (R33) and the preset from the band count (R31).
-     - Model bench through ``make plants`` (noise runs off, 2026-12-22): worst 10.29 µs at
-       tt, 11.45 at slow, 9.92 at fast against the 10 µs row (missed at tt and slow,
-       pending); the schedule to the release 7.47 µs at every corner, tails 2.8 / 4.0 /
-       2.4 µs worst; no case fails. Logic bench on those plants: 26 cases, no failure (RTL,
-       Icarus, 2026-12-22); the midway cases' flags at 9.35 µs (slow) and 9.07 µs (fast).
+       plants``) from the model bench's block runs, fb's delay, the tuning window (the
+       pump's measured compliance, never past 0.45 V from a rail) and lks's window (a phase
+       sweep of the PFD) measured there. Counts are in quarter ring cycles (R33): windows of
+       4, 8 and 16 clk_half cycles for trim, coarse and fine band trials and lock, sixteen
+       lock windows an attempt. Each band trial counts at the trimmed code and at one
+       (16 + code)/16 codes below it: a ring that follows the oscillator counts alike, a free
+       one about 5 % less, so a free ring is told apart with the trim offset at 0 and the
+       band kept is the injection's proof (R9). Not built: the preset from the band count
+       (R31).
+     - Model bench through ``make plants`` (noise runs off, schematic block runs, the tree
+       of commit 7ebd7d8, 2026-12-22): worst 6.41 µs at tt, 7.61 at slow, 5.65 at fast
+       against the 10 µs row (met; the 7 µs aim missed at slow); the schedule to the
+       release 3.59 µs at every corner, tails 2.82 / 4.02 / 2.06 µs worst; no case of 120
+       fails at any corner; tuning window 0.45–1.35 / 0.45–1.26 / 0.45–1.44 V (compliance
+       0.18–1.58 / 0.21–1.48 / 0.17–1.68 V), lks 438 / 512 / 338 ps (the nearer edge). Before
+       the quarter counts (same day): 10.29 / 11.45 / 9.92 µs, schedule 7.47 µs. Logic bench
+       on the new plants: 32 cases, no failure (RTL, Icarus, 2026-12-22): flags at 4.58 µs
+       (tt, slow), 5.12 µs (fast), midway 5.12 / 4.72 µs; at a trim offset of 0 on plants
+       whose lock range is centred on the free run it locks the nearest band at tt and slow.
    * - R28
      - agree_pct (rms of model − run over 60 cycles as a share of the step) read 12.3 % for
        a model with 1.5 × the loop gain.
@@ -406,7 +426,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - From vmid a 10 to 18 MHz offset takes 3.0 to 3.7 µs to settle to 20 ps.
      - high
      - Preset vctrl from the band search's last count on a few ladder taps.
-     - Not built (the pending list): the model's tails from vmid read 2.4 to 4.0 µs worst.
+     - Not built (the pending list). With the quarter-cycle counts the model's tails from
+       vmid read 2.82 / 4.02 / 2.06 µs worst at tt / slow / fast (model bench through
+       ``make plants``, 2026-12-22); the slow corner's 7.61 µs misses the 7 µs aim by the
+       tail the preset would shorten.
    * - R32
      - A settled transistor loop from a 1.5 ns step would take 210 to 350 cycles.
      - medium
@@ -420,7 +443,20 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A quarter-cycle count can read a whole ring cycle low.
      - high
      - Take div5's state where it is consistent with I and Q; lock tolerates ±1 quarter.
-     - Not built: the counts are still in ring cycles (the pending list).
+       Built: ph0 and ph1 leave the top from i's and q's fifth-tap slices through a hand
+       inverter pair each; ring_meter reads (Q, I) as a two-bit Gray code through two flops
+       with the state, and takes the state itself while I is low and a copy made on Q's
+       falling edge (plus one ring cycle) while I is high, so the state it reads is still at
+       every quadrant boundary.
+     - A transistor deck of the slices, the phase pair and div5 driven by the ring's phases
+       (scratch, 2026-12-22): the state moves 49–104 ps after ph0 at tt, 64–168 at slow,
+       40–69 at fast. Logic bench (tests/logic/meter_bench.py, RTL, 2026-12-22): window ends
+       swept across one ring cycle in 10 ps steps at the fast (ph0 286 ps, state 327 ps after
+       I) and slow (432, 600 ps) delays, at a ring period that puts both ends at one phase
+       and at one that does not: 592 windows, every count within one quarter (worst 0.62).
+       The fault tests/faults/quarter_state_early.patch (the state taken with I and Q in
+       every quadrant) reads up to 3.62 quarters off in 36 windows and the bench fails (11
+       cases); in lock the counts read 159 to 161 of 160.
    * - R34
      - A MIM straight onto a rail-to-rail node needs about the node's own capacitance at
        249 mV and pulls the tank.

@@ -36,10 +36,13 @@ slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/ca
 divider's layout (`layout/ilfd.py`) with its own sign-off (`signoff/ilfd.toml`: DRC, LVS,
 extraction, the drawn divider's lock margin, the swapped-injection fault). Not built yet: the
 extracted divider back in the loop's benches (they still simulate its schematic), the logic's
-flow, quarter-cycle counts and the vctrl preset from the band count in the logic, and the
-drift crossing's mend (`signoff/pending`). Quadrature and duty under mismatch, the lock time,
-the model's agreement at tt and the drawn divider's lock margin miss their rows; each stands in
-`signoff/pending` with its attempts and figures. A divider rebuilt rail to rail (design review R22) is built and run at
+flow, the vctrl preset from the band count in the logic, and the drift crossing's mend
+(`signoff/pending`). Quadrature and duty under mismatch, the model's agreement at tt and the
+drawn divider's lock margin miss their rows; each stands in `signoff/pending` with its
+attempts and figures. The lock time missed its row in the CI run tabled below; with the
+logic's quarter-cycle counts (design review R27, R33), built since, the model bench reads
+6.41 / 7.61 / 5.65 µs at tt / slow / fast (`make plants`, schematic block runs, 2026-12-22,
+not yet a CI run) against 10 µs. A divider rebuilt rail to rail (design review R22) is built and run at
 commit 78cbf92, which this version's history records, but is not in this version: the model
 bench and the calibration do not yet work with it (`signoff/pending`, ilfd_rail_to_rail).
 
