@@ -133,10 +133,13 @@ the map; unused addresses read 0.
 | 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
 | 0x7 | BAND | [3:0] band as driven | — | r |
 
-With the ring override set, trim and the injection proof are skipped; with the band override
-set, the band search is skipped and ACQUIRE keeps the band. The trim offset's reset value is
-the ilfd bench's (the ring's free run at the trimmed code sits 11 % above 2.000 GHz / 3,
-because injection holds the ring far below its free run but only a few percent above it).
+With the ring override set, trim is skipped and the injection proof cannot fail (the
+override holds the ring's code through both trial codes); with the band override set, the
+band search is skipped, the band is counted once at both codes (the proof) and ACQUIRE keeps
+it. The trim offset's reset value is the ilfd bench's for the first ring (its free run at the
+trimmed code sits 11 % above 2.000 GHz / 3, because injection holds it far below its free run
+but only a few percent above it); a ring whose lock range is centred on its free run takes 0,
+which the two-code band trials allow.
 
 ## 4. Blocks
 
