@@ -1,7 +1,8 @@
 """bufdiv bench: the output buffer (qbuf) and the divide-by-5 (div5) on their own.
 
-qbuf: a differential sine at 666.67 MHz, single-ended amplitude 0.25 V, through 2 kOhm per
-side (a ring node's source impedance), into 100 fF; common mode 1.2 V, then 0.9 and 1.5 V.
+qbuf: a differential sine at 666.67 MHz, single-ended amplitude 0.75 V (the rail-to-rail
+ring's nodes run 0.04-1.6 V), through 2 kOhm per side, into 100 fF on both outputs; common mode
+0.80 V, then 0.70 and 0.90 V (the ring's mean level is 0.72 V at tt and slow).
 Delay is from the input's differential zero crossing to out at vdd/2, the mean of the rising
 and falling edges. The same run at 0.10 and 0.30 V single-ended amplitude gives the delay's
 shift with input amplitude (design review R14), in degrees at 666.67 MHz: the mean edge's, and
@@ -30,11 +31,11 @@ if __package__ in (None, ""):
 from benches import spice, wave  # noqa: E402
 
 F_CLK = 666.67e6          # ring output frequency, mid band
-AMP = 0.25                # single-ended amplitude at the ring node (V)
-AMP_LOW, AMP_HIGH = 0.10, 0.30    # amplitudes for the delay's shift (R14)
+AMP = 0.75                # single-ended amplitude at the ring node (V)
+AMP_LOW, AMP_HIGH = 0.60, 0.85    # amplitudes for the delay's shift (R14)
 R_SRC = 2e3               # ring node source impedance (ohm)
 C_LOAD = 100e-15          # each output phase's load
-CM_MAIN, CM_OTHERS = 1.2, (0.9, 1.5)
+CM_MAIN, CM_OTHERS = 0.80, (0.70, 0.90)
 CYCLES, SETTLE = 26, 16   # qbuf run: cycles simulated, cycles skipped (24 ns: ~5 of the
                           # input coupling's time constants)
 FMAX_LO, FMAX_HI, FMAX_STEPS = 0.5e9, 8e9, 7   # div5 search: range and number of bisections
@@ -247,7 +248,8 @@ Vp sp 0 sin({cm} {amp} {F_CLK} 0 0 0)
 Vn sn 0 sin({cm} {amp} {F_CLK} 0 0 180)
 Rp sp inp {R_SRC}
 Rn sn inn {R_SRC}
-Xq vdd 0 inp inn out qbuf
+Xq vdd 0 inp inn out outb qbuf
+Clb outb 0 100f
 Cl out 0 {C_LOAD}
 .option method=trap
 .control
@@ -265,7 +267,8 @@ def cin_deck(vdd):
 Vdd vdd 0 {vdd}
 Vp inp 0 dc {CM_MAIN} ac 0.5
 Vn inn 0 dc {CM_MAIN} ac -0.5
-Xq vdd 0 inp inn out qbuf
+Xq vdd 0 inp inn out outb qbuf
+Clb outb 0 100f
 Cl out 0 {C_LOAD}
 .control
 set num_threads=1
@@ -299,7 +302,8 @@ Vp sp 0 sin({CM_MAIN} {AMP} {F_CLK} 0 0 0)
 Vn sn 0 sin({CM_MAIN} {AMP} {F_CLK} 0 0 180)
 Rp sp inp {R_SRC}
 Rn sn inn {R_SRC}
-Xq vdd 0 inp inn clk qbuf
+Xq vdd 0 inp inn clk clkb qbuf
+Cwb clkb 0 4f
 Cw_clk clk 0 5f
 Vr rs 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
 Rr rs rstb 50

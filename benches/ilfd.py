@@ -2,9 +2,9 @@
 
 The divider (ilfd) runs as it does in the loop: its iring from the bias block (en high, its
 icp and ivco pins into kit diodes as the pump and VCO would take them), each ring node loaded
-by three qbuf inputs as the top wires them (output buffers on (i,ib), (ib,i), (q,qb), (qb,q)
-into 100 fF each, a fifth on (i,ib) clocking div5, a dummy fifth on (q,qb)) and the top's
-estimated wire loads. The tank is a differential sine source behind 150 ohm a side (the tank's
+by two qbuf slicers as the top wires them (a buffer on (i, ib) and one on (q, qb) into 100 fF
+each output, a second on (i, ib) clocking div5, its dummy on (q, qb)) and the top's estimated
+wire loads. The tank is a differential sine source behind 150 ohm a side (the tank's
 impedance, Q w L / 2 = 10 x 2pi 2 GHz x 2.4 nH / 2), DC TANK_DC_V, single-ended amplitude
 TANK_AMP_V: the VCO's least swing. Code bits are static logic levels.
 
@@ -53,6 +53,11 @@ Prints:
                     i, ib, q, qb at 2.0 GHz: the qbuf inputs' operating point
   power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
   fb_mhz            div5's output at 2.0 GHz (f_inj / 15 expected)
+4. Start-up (design review R35): from every node at 0 V (the bias block starting with the
+   ring, no kick, no mismatch) at codes 0 and 127, the time from iring's gate line settling
+   within 2 % to the ring running (every later 5 ns holds two differential edges of over
+   vdd / 2 each way; negative where the ring runs before the bias has settled).
+   Printed as startup_code0_ns and startup_code127_ns; a ring that never runs fails.
 With RESTROBE_RING_SPEED set (`make ring-load`, outside CI) it first finds the schematic's
 trimmed code, then the capacitance per ring node that slows the free-running ring there to that
 share of its speed, and runs the whole bench with it, printing ring_load_ff, ring_speed and
@@ -93,20 +98,25 @@ TANK_DC_V = 0.65
 TANK_AMP_V = 0.25
 R_TANK = 150.0
 F_CENTRE = 2.0e9
-# Trim target: free-run 11 % above 2.0 GHz / 3 (740 MHz). With the seven-bit ring the lock
-# centre sits 6.6-8.3 % below 3 x free-run (centre_shift_pct, slow and tt), and the range is
-# narrower at codes whose segments run denser: at fast, code 15 (709.6 MHz, picked with a 9 %
-# offset) lost lock at 2.05 GHz while code 16 (753.6 MHz) held 1.90 and 2.10 GHz. 740 MHz
-# picks the faster of such a pair. The logic's trim-offset register default (design review R2).
-TRIM_OFFSET = 0.11
+# Trim target: 2.0 GHz / 3 raised by the trim offset, the logic's trim-offset register
+# default (design review R2). The rail-to-rail ring's lock range sits about its own 3 x free
+# run (scratch injected decks at tt, slow and fast, 2026-12-22), so the offset is near zero.
+TRIM_OFFSET = 0.0
 QUAD_POINTS = (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)
 
 # ---- timing
-T_SETTLE = 50e-9          # injected runs: start-up and lock transient before the window
-                          # (~20 ns at tt; a point still settling reads as unlocked, so the
+T_SETTLE = 80e-9          # injected runs: start-up and lock transient before the window
+                          # (the rail-injected ring at fast was still pulling in at 50 ns in
+                          # scratch decks; a point still settling reads as unlocked, so the
                           # edges err inward)
+# At fast the locked ring's phase still moved ~0.2 deg a cycle at 80 ns, as iring's gate line
+# settled from its operating point (~100 ns): a longer start there (main sets T_SETTLE)
+T_SETTLE_CORNER = {"fast": 200e-9}
 N_CYCLES = 30             # output cycles measured (at f_inj / 3)
-T_SETTLE_FREE = 30e-9     # free-run: start-up before the window (the kick decays with the
+T_SETTLE_FREE = 90e-9     # free-run: start-up before the window (the rail-to-rail ring at fast
+                          # still drifted 0.7 % between the halves of a window from 45 ns, as
+                          # iring's gate line settles (~100 ns);
+                          # before it, the kick decayed with the
                           # buffers' 5 ns input coupling: settled by ~30 ns at fast, code 15)
 T_FREE_MEAS = 45e-9       # free-run window: 30 cycles at 667 MHz
 STEPS_PER_CYCLE = 50      # of the free-running ring
@@ -128,9 +138,15 @@ LIMIT_HIGH = 2.10e9
 FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
 FREE_AMP_TOL = 0.1         # and amplitude
 CODE_BITS = 7
-# Trim starts: the codes this bench trimmed to in its runs of 2026-12-21 (schematic). Any start
-# reaches the same code; a wrong one costs rounds.
-TRIM_START = {"tt": 29, "slow": 47, "fast": 15}
+# Trim starts: the codes nearest 666.7 MHz in scratch free-run decks of the rail-to-rail ring
+# (2026-12-22, schematic). Any start reaches the same code; a wrong one costs rounds.
+TRIM_START = {"tt": 30, "slow": 57, "fast": 6}
+# Start-up run (design review R35): long enough for the bias block (its gate line still rose
+# at 450 ns at slow, 2026-12-22) and the ring's first tens of ns
+T_START = 700e-9
+START_SETTLE_TOL = 0.02   # iring's gate line within 2 % of its final value
+START_WINDOW = 5e-9       # every later window holds START_EDGES differential edges
+START_EDGES = 2
 # --drawn: the codes the extracted divider trimmed to (I Q Q I layout of 2026-12-21)
 TRIM_START_DRAWN = {"tt": 55, "slow": 85, "fast": 34}
 TRIM_WIDTH = 3            # codes probed at once
@@ -426,20 +442,24 @@ class Prober:
 
 
 # ------------------------------------------------------------------ decks
-def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE):
-    """The bench deck: the injection off (f_inj None) or on at f_inj."""
+def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False):
+    """The bench deck: the injection off (f_inj None) or on at f_inj; with start, the
+    injection off and every node from 0 V (uic, no kick) for T_START."""
     bits = "\n".join(f"Vc{k} c{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS))
     codes = " ".join(f"c{k}" for k in range(CODE_BITS))
     if f_inj is None:
         src = (f"Vtp tp 0 {TANK_DC_V}\nVtn tn 0 {TANK_DC_V}\n")
         f_fast = F_CENTRE / 3.0
-        tstop = T_SETTLE_FREE + T_FREE_MEAS
+        tstop = T_START if start else T_SETTLE_FREE + T_FREE_MEAS
     else:
         src = (f"Vtp tp 0 SIN({TANK_DC_V} {TANK_AMP_V} {f_inj:.9g} 0 0 0)\n"
                f"Vtn tn 0 SIN({TANK_DC_V} {TANK_AMP_V} {f_inj:.9g} 0 0 180)\n")
         f_fast = f_inj
         tstop = T_SETTLE + (N_CYCLES + 3) * 3.0 / f_inj
     tmax = 1.0 / (steps * f_fast)
+    # a differential kick at t = 0 (.ic), so the ring starts at once rather than from the
+    # numerical noise of its balanced DC point; none in the start-up run
+    kick = "" if start else f".ic v(i)={0.72 * vdd:.4g} v(ib)={0.58 * vdd:.4g}\n"
     load = "".join(f"Cxl_{n} {n} 0 {C_LOAD:.4g}\n" for n in ("i", "ib", "q", "qb")) if C_LOAD > 0 else ""
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
 {spice.header() if LOADS is None else LOADS}
@@ -455,13 +475,11 @@ XCvm vmid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Rtn tn outn {R_TANK}
 {bits}
 Xilfd vddr 0 iring {codes} outp outn i ib q qb ilfd
-* as the top wires them: four output buffers into 100 fF, a fifth into div5, a dummy fifth
-Xqi vdd 0 i ib out_i qbuf
-Xqib vdd 0 ib i out_ib qbuf
-Xqq vdd 0 q qb out_q qbuf
-Xqqb vdd 0 qb q out_qb qbuf
-Xqd vdd 0 i ib clk5 qbuf
-Xqx vdd 0 q qb dum5 qbuf
+* as the top wires them: a buffer a ring pair into 100 fF, a second on (i, ib) into div5, its dummy on (q, qb)
+Xqi vdd 0 i ib out_i out_ib qbuf
+Xqq vdd 0 q qb out_q out_qb qbuf
+Xqd vdd 0 i ib clk5 clk5b qbuf
+Xqx vdd 0 q qb dum5 dum5b qbuf
 Xdiv5 vdd 0 clk5 rstb fb s0 s1 s2 div5
 Cli out_i 0 100f
 Clib out_ib 0 100f
@@ -472,23 +490,22 @@ Vrst rsts 0 PWL(0 0 3n 0 3.1n {vdd})
 Rrst rsts rstb 50
 Cfb fb 0 3f
 * the top's estimated wire loads (0.1 fF/um)
-Cw_i i 0 6f
-Cw_ib ib 0 6f
-Cw_q q 0 6f
-Cw_qb qb 0 6f
+Cw_i i 0 5f
+Cw_ib ib 0 5f
+Cw_q q 0 5f
+Cw_qb qb 0 5f
 Cw_outp outp 0 8f
 Cw_outn outn 0 8f
 Cw_clk5 clk5 0 4f
 Cw_dum5 dum5 0 4f
+Cw_clk5b clk5b 0 4f
+Cw_dum5b dum5b 0 4f
 Cw_iring iring 0 10f
-{load}* a differential kick at t = 0 (.ic), so the ring starts at once rather than from the
-* numerical noise of its balanced DC point
-.ic v(i)={0.72 * vdd:.4g} v(ib)={0.58 * vdd:.4g}
-.option method=trap{SOLVER}
+{load}{kick}.option method=trap{SOLVER}
 .control
 set num_threads=1
-tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
-wrdata {tag}.txt v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)
+tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}{' uic' if start else ''}
+wrdata {tag}.txt {'v(i) v(ib) v(iring)' if start else 'v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)'}
 .endc
 .end
 """
@@ -519,6 +536,50 @@ def simulate(code, vdd, f_inj=None, steps=STEPS_PER_CYCLE):
         tag += f"_load{C_LOAD * 1e15:.1f}f"
     _, (data,) = spice.run(tag, deck(code, vdd, f_inj, tag, steps), outputs=[f"{tag}.txt"])
     return columns(data, f"{tag}.txt")
+
+
+def start_time(t, diff, gate, vdd, tol=START_SETTLE_TOL, window=START_WINDOW,
+               edges=START_EDGES):
+    """Start-up from 0 V: (time the ring runs) - (time the gate line settles), seconds.
+    The gate line has settled after its last sample outside tol of its final value; the ring
+    runs from the first differential edge (rising zero crossing with the difference beyond
+    +-vdd/2 on both sides) after which every window of that length up to the end holds that
+    many edges. A ring that never runs so fails."""
+    t, diff = wave.checked(t, diff)
+    _, gate = wave.checked(t, gate)
+    final = gate[-1]
+    if not final > 0:
+        raise wave.MeasureError(f"gate line ends at {final:g} V: the bias did not start")
+    out = np.nonzero(np.abs(gate - final) > tol * final)[0]
+    t_bias = t[out[-1]] if out.size else t[0]
+    e = wave.crossings(t, diff, 0.0, "rise")
+    full = []
+    for x in e:
+        before = (t >= x - 0.5 * window) & (t < x)
+        after = (t > x) & (t <= x + 0.5 * window)
+        if (np.any(before) and np.any(after) and diff[before].min() < -vdd / 2
+                and diff[after].max() > vdd / 2):
+            full.append(x)
+    full = np.array(full)
+    if t[-1] - t[0] < 2 * window:
+        raise wave.MeasureError(f"run of {t[-1] - t[0]:g} s is shorter than two windows")
+    for k, x in enumerate(full):
+        starts = np.arange(x, t[-1] - window, window)
+        if starts.size and all(np.count_nonzero((full >= a) & (full < a + window)) >= edges
+                               for a in starts):
+            return float(x - t_bias)
+    raise wave.MeasureError(f"the ring does not run: {full.size} full differential edges in "
+                            f"{(t[-1] - t[0]) * 1e9:.0f} ns")
+
+
+def start_up(code, vdd):
+    """The start-up run at code: start_time of its waveforms."""
+    tag = f"ilfd_c{code}_start"
+    _, (data,) = spice.run(tag, deck(code, vdd, None, tag, start=True), outputs=[f"{tag}.txt"])
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 6 or not np.all(data[:, 0::2] == data[:, [0]]):
+        raise spice.SimError(f"{tag}.txt has shape {data.shape}, (n, 6) on one time base expected")
+    return start_time(data[:, 0], data[:, 1] - data[:, 3], data[:, 5], vdd)
 
 
 def settled_frequency(t, diff, t_from, freq_tol=FREE_FREQ_TOL, amp_tol=FREE_AMP_TOL,
@@ -602,9 +663,10 @@ def load_for_speed(measure, ratio, f0, c_est=C_NODE_EST, tol=LOAD_TOL, steps=LOA
         if abs(f / target - 1.0) <= tol:
             return c, f
         pts.append((c, f))
-        (c1, f1), (c2, f2) = pts[-2], pts[-1]
-        if not f2 < f1:
+        ordered = sorted(pts)
+        if any(not b[1] < a[1] for a, b in zip(ordered, ordered[1:])):
             raise wave.MeasureError(f"frequency does not fall with the load: {pts}")
+        (c1, f1), (c2, f2) = pts[-2], pts[-1]
         # secant on 1/f, which is close to linear in the added capacitance
         c = c2 + (1.0 / target - 1.0 / f2) * (c2 - c1) / (1.0 / f2 - 1.0 / f1)
         if c <= 0:
@@ -776,8 +838,12 @@ def fold_parallel(text):
 
 
 def main(drawn=False):
-    global C_LOAD, _POOL, LOADS, SHOWN, SOLVER
+    global C_LOAD, _POOL, LOADS, SHOWN, SOLVER, T_SETTLE
+    if drawn:
+        raise spice.SimError("the rail-to-rail divider has no drawing yet: layout/ilfd.py drew "
+                             "the first ring, which circuits/ilfd.sp no longer holds")
     name, vdd, _ = spice.corner()
+    T_SETTLE = T_SETTLE_CORNER.get(name, T_SETTLE)
     d = spice.workdir()
     if drawn:
         net = spice.env("NETLIST")
@@ -812,7 +878,13 @@ def main(drawn=False):
                 spice.figure("ring_load_ff", c * 1e15)
                 spice.figure("ring_speed", f1 / f0, "{:.3f}")
                 spice.figure("schematic_code", code0, "{:d}")
+            # the start-up runs share the processes with the trim (they end before the edges)
+            starts = ([pool.submit(start_up, c, vdd) for c in (0, (1 << CODE_BITS) - 1)]
+                      if RING_SPEED is None and PRESET_CODE is None else None)
             code, lock_low, lock_high = injected(vdd, target, start)
+            if starts is not None:
+                show("startup_code0_ns", starts[0].result() * 1e9, "{:.1f}")
+                show("startup_code127_ns", starts[1].result() * 1e9, "{:.1f}")
         finally:
             _POOL = None
             pool.shutdown(wait=True, cancel_futures=True)

@@ -24,19 +24,17 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
                           TANK_AMP_V, TANK_DC_V, TRIM_OFFSET, trim_pick)
 
 # ---- trim: the corner's nominal code, then a search around it
-# Starting codes: the codes most samples trimmed to in the clean-clone CI run of 2026-12-21
-# (schematic; the target fell between codes 27 and 28 in 17 of 20 samples at tt, 46 to 48 in
-# 12 of 20 at slow, 12 to 14 in 12 of 20 at fast, where the ilfd bench's own trim is 15).
+# Starting codes: the ilfd bench's own trims of the rail-to-rail ring (schematic, 2026-12-22).
 # Any start reaches the same code, a wrong one only costs probes: the search steps from it by
 # the slope of its last two probes (1, 2, 4 ... codes where it has none) until a probe falls on
 # each side of the target, then bisects.
-CORNER_CODE = {"tt": 28, "slow": 47, "fast": 13}
+CORNER_CODE = {"tt": 29, "slow": 56, "fast": 9}
 MAX_PROBES = 2 * CODE_BITS + 2
-T_SETTLE_FREE = 30e-9     # after a kick of the running swing (fast: a sample's ring still
-                          # rose 0.4 % over the next 20 ns; the chip's ring, running through
-                          # its trim, sees only one code's step)
+T_SETTLE_FREE = 90e-9     # after a kick (the rail-to-rail ring drifts ~1 % over 40-80 ns as iring's gate
+                          # line settles; the chip's ring, running through its trim, sees only
+                          # one code's step)
 FREE_CYCLES = 10          # free-run cycles measured
-T_FREE_STOP = 52e-9       # 12 cycles fit down to 550 MHz
+T_FREE_STOP = 130e-9      # 11 rising edges fit down to 280 MHz (code 0 at tt runs ~290 MHz)
 KICK_A = 400e-6           # start-up kick: 20 fC, about the ring's running swing (a 5 fC kick
 KICK_S = 50e-12           # left the fast ring's swing still growing at 35 ns)
 REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
@@ -50,7 +48,8 @@ INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
 # locked with 8 cycles from 35 / 15 ns at tt (30 / 10 ns: 2 and 13 of 20 unlocked) and from
 # 30 / 10 ns at slow, gaps within 0.05 deg of its own; fast's lock rings longest (8 cycles
 # from 60 / 30 ns: 1 of 20 unlocked). A point still settling reads as unlocked (the ratio).
-SCHEDULE = {"tt": (40e-9, 20e-9, 8), "slow": (40e-9, 15e-9, 8), "fast": (60e-9, 30e-9, 10)}
+# The rail-to-rail ring: a tt sample still read 1.1e-4 off 2.05 GHz / 3 after 60 ns (2026-12-22).
+SCHEDULE = {"tt": (100e-9, 40e-9, 8), "slow": (100e-9, 40e-9, 8), "fast": (100e-9, 40e-9, 10)}
 T_SETTLE, T_SETTLE_STEP, N_MEAS = SCHEDULE["fast"]     # any other corner: the longest
 INJ_STEPS_PER_CYCLE = 25  # of the highest injection: 19.5 ps reads a tt sample's gaps within
                           # 0.03 deg of 9.8 ps
@@ -110,13 +109,11 @@ Rtp tp outp {R_TANK}
 Rtn tn outn {R_TANK}
 {bits}
 Xilfd vddr 0 iring {ports} outp outn i ib q qb ilfd
-* as the top wires them: four output buffers into 100 fF, a fifth into div5, a dummy fifth
-Xqi vdd 0 i ib out_i qbuf
-Xqib vdd 0 ib i out_ib qbuf
-Xqq vdd 0 q qb out_q qbuf
-Xqqb vdd 0 qb q out_qb qbuf
-Xqd vdd 0 i ib clk5 qbuf
-Xqx vdd 0 q qb dum5 qbuf
+* as the top wires them: a buffer a ring pair into 100 fF, a second on (i, ib) into div5, its dummy on (q, qb)
+Xqi vdd 0 i ib out_i out_ib qbuf
+Xqq vdd 0 q qb out_q out_qb qbuf
+Xqd vdd 0 i ib clk5 clk5b qbuf
+Xqx vdd 0 q qb dum5 dum5b qbuf
 Xdiv5 vdd 0 clk5 rstb fb s0 s1 s2 div5
 Cli out_i 0 100f
 Clib out_ib 0 100f
@@ -127,14 +124,16 @@ Vrst rsts 0 PWL(0 0 3n 0 3.1n {vdd})
 Rrst rsts rstb 50
 Cfb fb 0 3f
 * the top's estimated wire loads (0.1 fF/um)
-Cw_i i 0 6f
-Cw_ib ib 0 6f
-Cw_q q 0 6f
-Cw_qb qb 0 6f
+Cw_i i 0 5f
+Cw_ib ib 0 5f
+Cw_q q 0 5f
+Cw_qb qb 0 5f
 Cw_outp outp 0 8f
 Cw_outn outn 0 8f
 Cw_clk5 clk5 0 4f
 Cw_dum5 dum5 0 4f
+Cw_clk5b clk5b 0 4f
+Cw_dum5b dum5b 0 4f
 Cw_iring iring 0 10f
 * a differential kick at the start of every run: charge into the ring nodes, not an .ic,
 * which would leave the buffers' coupling capacitors charged ~0.1 V off their running level

@@ -1,8 +1,11 @@
 """vco bench: the oscillator's 16 bands at both ends of the tuning window.
 
 Two ngspice processes, one a window end, run the 32 cases (band code 0..15, vctrl = 0.45 V
-and vdd - 0.45 V) on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at tt's trimmed code,
-its iring from the same bias block) loading outp/outn as it does in the loop.  Codes are
+and vdd - 0.45 V) on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at
+the corner's trimmed code, its iring from the same bias block) loading outp/outn as it does in
+the loop. Two more processes run the pull cases (design review R34): the band holding 2.0 GHz
+mid-window, vctrl = vdd / 2, the ring's code stepped from its trimmed code each way while
+the ring stays locked to the tank.  Codes are
 static levels through 1 kOhm; vctrl, a static level at each window end, comes through 1 kOhm
 from a source (the varactors draw no DC from it).
 
@@ -25,6 +28,12 @@ Prints (f_vco is the tank's frequency; the output is f_vco / 3):
   power_mw        largest power drawn by the VCO cell from its own supply
   stress_max_v    largest voltage across any device terminal pair of the VCO watched here
   tank_dc_v       mean DC level of outp (the divider's injection inputs), over the cases
+  pull_locked_at_trim  1 if the ring locks to the tank at its trimmed code (else no edges)
+  pull_code_low, pull_code_high   the last codes each way at which the ring stays locked
+  tank_mhz_trim, tank_mhz_lock_low_code, tank_mhz_lock_high_code   the tank's frequency at
+                  the trimmed code and at those two codes (the ring at its lock edges)
+  tank_swing_trim_mv, tank_swing_lock_low_code_mv, tank_swing_lock_high_code_mv   its
+                  single-ended swing there
 Writes vco_bands.csv (code, vctrl_v, f_vco_mhz, fout_mhz, swing_mv, power_mw) in the run
 folder.  'python3 benches/vco.py --plot CSV PNG [TITLE]' draws the tuning curves from such a
 CSV (TITLE names the run that made it).
@@ -38,7 +47,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spice, wave  # noqa: E402
+from benches import ilfd, spice, wave  # noqa: E402
 
 N_BANDS = 16
 V_EDGE = 0.45               # tuning window: vctrl 0.45 V .. vdd - 0.45 V (architecture, section 1)
@@ -48,7 +57,18 @@ T_STEP = 10e-12             # 50 steps a cycle at 2 GHz
 MIN_CYCLES = 20
 KICK_DC = 0.35              # the kick is +-0.1 V about the tank's DC (~0.35 vdd): a kick far
                             # from it pumps charge onto the varactor gates that takes ~60 ns to leave
-RING_CODE = 29              # divider at tt's trimmed code (ilfd bench): it only loads the tank here
+# The divider at each corner's trimmed code (ilfd bench, rail-to-rail ring, 2026-12-22)
+RING_CODE = {"tt": 29, "slow": 56, "fast": 9}
+# Pull cases (design review R34): the band that holds 2.0 GHz mid-window at each corner (the
+# loop bench's presets), vctrl at vdd / 2, the ring's code stepped from its trimmed code down
+# and up while the ring stays locked to the tank; the tank's frequency and swing at the last
+# locked code each way show what the injection devices do to the tank across the lock range.
+PULL_BAND = {"tt": 7, "slow": 3, "fast": 12}
+PULL_SETTLE = 150e-9        # tank and ring pull-in before the window (the ring pulls in over
+                            # ~200 ns at fast: ilfd bench, 2026-12-22)
+PULL_MEAS = 25e-9           # 16 ring cycles at 667 MHz
+PULL_CYCLES = 14
+PULL_STEPS = 6              # codes at most each way
 SETTLE_TOL = 0.05           # amplitude of the window's halves must agree within 5 %
 FREQ_TOL = 1e-3             # and their frequencies within 0.1 % (2 MHz, a twentieth of a band)
 
@@ -179,8 +199,8 @@ def plot(csv_path, png_path, title=None):
 
 
 # ---------------------------------------------------------------- deck
-def deck(vdd, vc):
-    ring = [(RING_CODE >> k) & 1 for k in range(7)]
+def deck(vdd, vc, ring_code):
+    ring = [(ring_code >> k) & 1 for k in range(7)]
     lines = [f"* vco bench: 16 bands at vctrl {vc} V, bias and divider as load",
              spice.header(),
              "Vddv vddv 0 {vdd}       $ the VCO's own supply (power_mw)",
@@ -189,7 +209,7 @@ def deck(vdd, vc):
              "Xvco vddv 0 en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco",
              "Xcoil la lb ct 0 coil",
              "Xdiv vdda 0 iring c0 c1 c2 c3 c4 c5 c6 outp outn i ib q qb ilfd",
-             "* loads as in the loop: each ring node drives three buffer inputs (~10 fF each)",
+             "* loads as in the loop: each ring node drives two slicer inputs and 20 um of wire",
              "Cli i 0 30f", "Clib ib 0 30f", "Clq q 0 30f", "Clqb qb 0 30f",
              "* the pump's diode-connected input takes icp; the filter's preset gates load vmid",
              "XMcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
@@ -222,6 +242,69 @@ def deck(vdd, vc):
 
 def case_name(code, vc):
     return f"case_{code}_{vc:.4f}.dat"
+
+
+def pull_deck(vdd, band, ring_code, out):
+    """One pull case: the oscillator at band and vctrl = vdd / 2, the ring at ring_code."""
+    text = deck(vdd, round(vdd / 2, 4), ring_code)
+    head = text[:text.index(".control")]
+    for k in range(4):
+        head = head.replace(f"Vb{k} b{k}_s 0 0\n", f"Vb{k} b{k}_s 0 {vdd if (band >> k) & 1 else 0}\n")
+    head = head.replace("Vctl vctl_s 0 0.9", f"Vctl vctl_s 0 {vdd / 2:.4f}")
+    return head + f""".control
+set num_threads=1
+tran {T_STEP:g} {PULL_SETTLE + PULL_MEAS:g} 0 {T_STEP:g}
+wrdata {out} v(outp) v(outn) v(i) v(ib)
+.endc
+.end
+"""
+
+
+def pull_point(vdd, band, code, tag="pull"):
+    """(locked, f_tank, swing) of one pull case."""
+    out = f"{tag}_c{code}.dat"
+    _, (data,) = spice.run(f"{tag}_c{code}", pull_deck(vdd, band, code, out), outputs=[out])
+    if data.ndim != 2 or data.shape[1] != 8 or not np.all(data[:, 0::2] == data[:, [0]]):
+        raise spice.SimError(f"{out}: shape {data.shape}, (n, 8) on one time base expected")
+    t, outp, outn, i, ib = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    m = t >= PULL_SETTLE
+    e = wave.crossings(t[m], (outp - outn)[m], 0.0, "rise")
+    if e.size < MIN_CYCLES + 1:
+        raise wave.MeasureError(f"{out}: {e.size} tank cycles in the window")
+    f = (e.size - 1) / (e[-1] - e[0])
+    locked, _, _ = ilfd.lock_state(t, i - ib, f, PULL_SETTLE, n_cycles=PULL_CYCLES)
+    return locked, f, amplitude(outp[m])
+
+
+def pull_edges(point, code0, top=127, steps=PULL_STEPS):
+    """The last locked code each way from code0, and every case's result: point(code) ->
+    (locked, f, swing). A side still locked after `steps` codes or at the code's end stops
+    there; the two sides run side by side. Returns ((low code, result), (high code, result),
+    {code: result}); where code0 itself does not lock, (None, None) twice and {code0: result}:
+    a measured result."""
+    seen = {code0: point(code0)}
+    if not seen[code0][0]:
+        return (None, None), (None, None), seen
+
+    def side(direction):
+        last, got = code0, {}
+        for k in range(1, steps + 1):
+            c = code0 + direction * k
+            if not 0 <= c <= top:
+                break
+            got[c] = point(c)
+            if not got[c][0]:
+                break
+            last = c
+        return last, got
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sides = list(pool.map(side, (-1, +1)))
+    ends = []
+    for last, got in sides:
+        seen.update(got)
+        ends.append((last, seen[last]))
+    return ends[0], ends[1], seen
 
 
 def measure_case(data, vdd):
@@ -258,8 +341,16 @@ def main():
     # the two window ends side by side, one process each (the cases are independent: each
     # starts from its own operating point); the band-weight fault reruns this bench at
     # every corner on two of CI's cores
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda vc: spice.run(f"vco_bands_{vc:.2f}", deck(vdd, vc)), (v_lo, v_hi)))
+    if name not in RING_CODE:
+        raise spice.SimError(f"no ring code for corner {name!r}")
+    code0 = RING_CODE[name]
+    with ThreadPoolExecutor(max_workers=3) as pool:   # two band processes, then two pull
+        bands_run = [pool.submit(spice.run, f"vco_bands_{vc:.2f}", deck(vdd, vc, code0))
+                     for vc in (v_lo, v_hi)]
+        pulls = pool.submit(pull_edges, lambda c: pull_point(vdd, PULL_BAND[name], c), code0)
+        for b in bands_run:
+            b.result()
+        (c_lo, r_lo), (c_hi, r_hi), seen = pulls.result()
     d = spice.workdir()
     rows, swings, powers, stresses, dcs = [], [], [], [], []
     for vc in (v_lo, v_hi):
@@ -294,6 +385,23 @@ def main():
     spice.figure("power_mw", 1e3 * max(powers))
     spice.figure("stress_max_v", max(stresses))
     spice.figure("tank_dc_v", float(np.mean(dcs)))
+    for c, r in sorted(seen.items()):
+        print(f"pull: code {c:3d}: locked {int(r[0])}, tank {r[1] / 1e6:8.2f} MHz, swing "
+              f"{r[2] * 1e3:5.0f} mV", file=sys.stderr)
+    f0, sw0 = seen[code0][1], seen[code0][2]
+    spice.figure("pull_locked_at_trim", int(seen[code0][0]), "{:d}")
+    spice.figure("tank_mhz_trim", f0 / 1e6)
+    spice.figure("tank_swing_trim_mv", sw0 * 1e3)
+    if c_lo is None:
+        print(f"pull: the ring is not locked to the tank at its trimmed code {code0} after "
+              f"{PULL_SETTLE * 1e9:.0f} ns: no lock-edge figures", file=sys.stderr)
+        return
+    spice.figure("pull_code_low", c_lo, "{:d}")
+    spice.figure("pull_code_high", c_hi, "{:d}")
+    spice.figure("tank_mhz_lock_low_code", r_lo[1] / 1e6)
+    spice.figure("tank_mhz_lock_high_code", r_hi[1] / 1e6)
+    spice.figure("tank_swing_lock_low_code_mv", r_lo[2] * 1e3)
+    spice.figure("tank_swing_lock_high_code_mv", r_hi[2] * 1e3)
     print(f"vco bench at {name} ({vdd} V, {temp} C): {time.time() - t0:.0f} s", file=sys.stderr)
 
 

@@ -236,7 +236,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        1.90 GHz: open. The drawn divider (extracted, ``signoff sim signoff/ilfd.toml
        ilfd_drawn``, 2026-12-21) carries 110–113 fF of wiring a ring node and trims to code
        55 / 85 / 34 at tt / slow / fast (127 is the top), so the code range holds it; its lock
-       range narrows and moves above the band (drawn_lock_margin, pending): open.
+       range narrows and moves above the band (drawn_lock_margin, pending). The rail-to-rail
+       ring's code reaches 1.89 × the slow trimmed current, and at 0.8 of its speed (6.9 fF a
+       node) it trims to code 97 but locks 1.9125–2.075 GHz only (ring-load record,
+       2026-12-22): open.
    * - R21
      - The buffer offset rule (swing/60) leaves a worst case near 4.6° over 20 samples ×
        4 gaps × 3 corners.
@@ -286,40 +289,28 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A ring whose nodes swing rail to rail (current-starved inverter half cells with
        cross-coupled keepers), inverter slicers sized for their trip spread with a cross
        pair between complementary slicers, starving sources in strong inversion.
-     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
-       version's history, its files not in the tree) is built and run there, but the model
-       bench's lock probes at fast and the calibration's band search on its plants did not
-       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
-       On that commit: built (schematic). ilfd bench, 2026-12-22: nodes 0.04–1.6 V, 2.8–3.2 V/ns at the trip;
+     - Built (schematic). ilfd bench, 2026-12-22: nodes 0.04–1.6 V, 2.8–3.2 V/ns at the trip;
        without mismatch 1.67 / 1.26 / 1.79° at the ring, 1.70 / 1.16 / 1.59° after the
-       buffers, duty 0.65 / 0.89 / 0.53 % at tt / slow / fast. The budget (that commit's datasheet, section
+       buffers, duty 0.65 / 0.89 / 0.53 % at tt / slow / fast. The budget (datasheet section
        6.1) predicts a worst near 4.3–4.8° under mismatch; three of five tt samples read
        0.92–3.58° and 0.73–1.73 %, two stopped on the bench's settling check.
-       ilfd_quad has not run in full: open (pending quadrature, duty, ilfd_rail_to_rail).
+       ilfd_quad has not run in full: open (pending quadrature, duty).
    * - R23
      - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
        every code segment hangs on the ring nodes.
      - high
      - The code on the cells' internal rails only, a compact core with ring nets
        ≤ 40 µm, wire loads from a floorplan sketch, finer carry steps.
-     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
-       version's history, its files not in the tree) is built and run there, but the model
-       bench's lock probes at fast and the calibration's band search on its plants did not
-       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
-       On that commit: built in the schematic: the code sits on cascoded units below each half cell's rail
+     - Built in the schematic: the code sits on cascoded units below each half cell's rail
        and no ring node reaches a code device; the wire loads come from the floorplan of
-       that commit's datasheet, section 6.2 (ring nets 30 µm in the core). The carry steps are not finer:
+       datasheet section 6.2 (ring nets 30 µm in the core). The carry steps are not finer:
        3.0–3.8 % at tt, 0.8–1.3 % at slow, 3.1–5.0 % at fast (ilfd bench trims,
-       2026-12-22): open. Not drawn yet.
+       2026-12-22): open. Not drawn yet (pending ilfd_drc_lvs).
    * - R24
      - Quadrature is judged on the schematic with 4 fF of wire a node.
      - high
      - Once drawn, every bench that uses the divider simulates the extraction.
-     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
-       version's history, its files not in the tree) is built and run there, but the model
-       bench's lock probes at fast and the calibration's band search on its plants did not
-       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
-       On that commit: not built: the rebuilt divider is not drawn (pending ilfd_layout).
+     - Not built: the rebuilt divider is not drawn (pending ilfd_layout, ilfd_drc_lvs).
    * - R25
      - The loop's held cycles were not a settled lock: 37 cycles inside ±100 ps at tt while
        the error still drifted (−64 ps at cycle 118, C1's 20 mV offset decaying with R1·C1).
@@ -427,11 +418,7 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - Inject through devices that keep the node off the tank, sized from the third
        harmonic of the ring's impulse sensitivity.
-     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
-       version's history, its files not in the tree) is built and run there, but the model
-       bench's lock probes at fast and the calibration's band search on its plants did not
-       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
-       On that commit: built: the injection enters each half cell's bottom rail (transconductors on the I
+     - Built: the injection enters each half cell's bottom rail (transconductors on the I
        rails, MIMs into common-gate sources on the Q rails), never a ring node. At 0.25 V it
        locks 1.65–2.35, 1.775–2.125 and 1.8875–2.175 GHz at tt, slow and fast (ilfd bench,
        2026-12-22); at fast it pulls in over about 200 ns, since triode units pin the rail. Injection onto the nodes locked
@@ -448,11 +435,7 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - A start device that holds i low and ib high until iring's mirror conducts (matched
        dummies on the other nodes), so the ring leaves reset apart.
-     - Not in this version: the rail-to-rail divider of commit 78cbf92 (a parent of this
-       version's history, its files not in the tree) is built and run there, but the model
-       bench's lock probes at fast and the calibration's band search on its plants did not
-       yet work with it (design failures, 2026-12-22); this version keeps the first ring.
-       On that commit: built. ilfd bench's start-up runs (all nodes at 0 V, the bias block starting with the
+     - Built. ilfd bench's start-up runs (all nodes at 0 V, the bias block starting with the
        ring, no kick, no mismatch, 2026-12-22): at tt the ring runs 22.8 ns after iring's
        gate line settles at code 0 (over the 20 ns aimed at) and 152.8 ns before it at code
        127; at slow 32.9 ns after it at code 0 and 198.9 ns before it at code 127; at fast

@@ -509,3 +509,50 @@ def test_drawn_run_reads_the_range_beside_the_band(monkeypatch, tmp_path, capsys
     monkeypatch.setattr(ilfd, "SHOWN", None)               # the ilfd bench itself refuses it
     with pytest.raises(wave.MeasureError, match="2.000 GHz"):
         ilfd.injected(1.8, 740e6, 45)
+
+
+def start_case(t_bias_ns, t_run_ns, stop_ns=None, vdd=1.8, f=667e6):
+    """A gate line settling by t_bias and a ring running from t_run (and stopping at stop)."""
+    t = np.arange(0, 300e-9, 20e-12)
+    tau = t_bias_ns * 1e-9 / np.log(1 / 0.01)
+    gate = 0.9 * (1 - np.exp(-t / tau))
+    diff = 1.6 * np.sin(2 * np.pi * f * (t - t_run_ns * 1e-9))
+    diff[t < t_run_ns * 1e-9] = 0.0
+    if stop_ns is not None:
+        diff[t > stop_ns * 1e-9] = 0.0
+    return t, diff, gate, vdd
+
+
+def test_start_time_known_answer_and_sign():
+    got = ilfd.start_time(*start_case(100.0, 130.0))
+    # the gate line leaves 2 % at 85 ns; the first full edge is one period after 130 ns
+    assert 45e-9 < got < 48e-9
+    early = ilfd.start_time(*start_case(200.0, 60.0))
+    assert early < 0
+
+
+def test_start_time_ring_that_stops_or_never_runs_fails():
+    with pytest.raises(wave.MeasureError):
+        ilfd.start_time(*start_case(100.0, 130.0, stop_ns=200.0))
+    t, diff, gate, vdd = start_case(100.0, 130.0)
+    with pytest.raises(wave.MeasureError):
+        ilfd.start_time(t, np.zeros_like(diff), gate, vdd)
+    with pytest.raises(wave.MeasureError):
+        ilfd.start_time(t, diff, np.zeros_like(gate), vdd)
+    bad = diff.copy()
+    bad[10] = np.nan
+    with pytest.raises(wave.MeasureError):
+        ilfd.start_time(t, bad, gate, vdd)
+
+
+def test_drawn_bench_stops_while_the_divider_has_no_drawing():
+    with pytest.raises(spice.SimError, match="no drawing"):
+        ilfd.main(drawn=True)
+
+
+def test_load_for_speed_may_step_back_below_its_last_guess():
+    # a ring that slows steeply with load: the first guess overshoots and the secant steps back
+    def f(c):
+        return 700e6 / (1 + (c / 10e-15) ** 1.5)
+    c, got = ilfd.load_for_speed(f, 0.8, 700e6, c_est=150e-15)
+    assert abs(got / 560e6 - 1) <= ilfd.LOAD_TOL

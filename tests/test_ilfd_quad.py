@@ -126,7 +126,7 @@ def test_parse_trim_unbracketed_or_empty_fails():
 
 
 # ---------------------------------------------------------------- probe waveforms
-def free_block(f, t_stop=55e-9, dt=20e-12, chirp=0.0):
+def free_block(f, t_stop=iq.T_FREE_STOP, dt=20e-12, chirp=0.0):
     t = np.arange(0.0, t_stop + dt / 2, dt)
     ph = f * t * (1 + chirp * t / t_stop)
     x = 0.15 * np.sin(2 * np.pi * ph)
@@ -402,7 +402,7 @@ def test_deck_search_probe_counts(tmp_path):
 
 
 def test_deck_cycles_reads_the_decks_ten_cycles():
-    t = np.arange(0.0, 60e-9, 5e-12)
+    t = np.arange(0.0, iq.T_SETTLE_FREE + 40e-9, 5e-12)
     f1, f2 = 700e6, 770e6
     t_knee = iq.T_SETTLE_FREE + 11 / f1                  # 10 % faster after 11 cycles
     ph = np.where(t < t_knee, f1 * t, f1 * t_knee + f2 * (t - t_knee))

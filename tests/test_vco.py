@@ -126,3 +126,25 @@ def test_half_frequencies_sees_a_drift():
     f1, f2 = vco.half_frequencies(e)
     assert f1 == pytest.approx(2.0e9, rel=1e-9)
     assert f2 == pytest.approx(1 / 0.49e-9, rel=1e-9)
+
+
+def fake_pull(lo, hi):
+    """A ring locked from code lo to hi; the tank pulled 1 MHz a code from code 30."""
+    return lambda c: (lo <= c <= hi, 2.0e9 + 1e6 * (c - 30), 0.30 - 0.001 * abs(c - 30))
+
+
+def test_pull_edges_known_answer_both_sides():
+    (c_lo, r_lo), (c_hi, r_hi), seen = vco.pull_edges(fake_pull(26, 33), 30)
+    assert (c_lo, c_hi) == (26, 33)
+    assert r_lo[1] == 2.0e9 - 4e6 and r_hi[1] == 2.0e9 + 3e6
+    assert 25 in seen and 34 in seen and 24 not in seen
+
+
+def test_pull_edges_stop_at_the_code_ends_and_step_limit():
+    (c_lo, _), (c_hi, _), _ = vco.pull_edges(fake_pull(0, 127), 3, steps=10)
+    assert c_lo == 0 and c_hi == 13
+
+
+def test_pull_edges_unlocked_start_reports_no_edges():
+    lo, hi, seen = vco.pull_edges(fake_pull(40, 50), 30)
+    assert lo == (None, None) and hi == (None, None) and list(seen) == [30]

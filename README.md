@@ -32,16 +32,14 @@ What is built: every analog block as first-cut transistors (schematic with junct
 estimated wire loads), the closed loop locking on transistors, the controller in
 SystemVerilog with its reset test and cocotb bench around the model's plant, the phase-domain
 model with its bench, the mismatch bench for quadrature and duty, the block benches at tt,
-slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low), and the
-divider's layout (`layout/ilfd.py`) with its own sign-off (`signoff/ilfd.toml`: DRC, LVS,
-extraction, the drawn divider's lock margin, the swapped-injection fault). Not built yet: the
-extracted divider back in the loop's benches (they still simulate its schematic), the logic's
-flow, quarter-cycle counts and the vctrl preset from the band count in the logic, and the
-drift crossing's mend (`signoff/pending`). Quadrature and duty under mismatch, the lock time,
-the model's agreement at tt and the drawn divider's lock margin miss their rows; each stands in
-`signoff/pending` with its attempts and figures. A divider rebuilt rail to rail (design review R22) is built and run at
-commit 78cbf92, which this version's history records, but is not in this version: the model
-bench and the calibration do not yet work with it (`signoff/pending`, ilfd_rail_to_rail).
+slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low). The
+divider is rebuilt rail to rail (design review R22) and is not drawn at the moment. Not built
+yet: the rebuilt divider's drawing, its DRC, LVS and swapped-injection fault, the extracted
+divider back in the loop's benches (they simulate its schematic), the logic's flow,
+quarter-cycle counts and the vctrl preset from the band count in the logic, and the drift
+crossing's mend (`signoff/pending`). Quadrature and duty under mismatch, the lock time and the
+model's agreement at tt miss their rows; they and the unbuilt parts stand in `signoff/pending`
+with their attempts and figures.
 
 The loop bench's settling run is on transistors at tt (the full form): it starts 0.3 ns off
 with the filter at its own oscillator fit's lock voltage, runs for the model's predicted
@@ -103,16 +101,20 @@ lock_count and lock_correction there from its ten fb cycles on transistors. Ever
 figure is from the schematic or from the model with its parameters from block runs on the
 schematic.
 
-The drawn divider has its own configuration, `signoff/ilfd.toml` (kind analog). Its figures
-in the same run are given in the next table; the divider's rows above are the schematic's,
-since the loop's benches do not simulate the extraction yet.
+The divider is not drawn at the moment. The first ring's drawing (`layout/ilfd.py`, now
+retired) passed DRC and LVS in the clean-clone runs of commits 2a7de05 and 9f1c18f but missed its lock band
+(drawn_lock_margin −9.52 % at tt, no lock at slow, −3.80 % at fast) because every code
+segment hung on the ring nodes (design review R23). `circuits/ilfd.sp` now holds the
+rail-to-rail ring, which that drawing does not depict, so its configuration
+`signoff/ilfd.toml` (kind analog) has no layout and only notes the block, and its bench
+`ilfd_drawn` stops with that reason. The rebuilt divider is drawn next, to its floorplan
+(datasheet section 6). The table gives the drawn divider's items as they stand.
 
-| check or row | limit | tt | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| drc (KLayout deck, Magic's full rules) | no violation | pass | | | layout | met |
-| lvs | match | pass | | | layout | met |
-| swapped-injection fault | caught | caught by lvs | | | layout | met |
-| drawn_lock_margin (`ilfd_drawn.lock_margin_pct`) | ≥ 0 % | −9.52 | none (no lock at 1.90–2.10 GHz) | −3.80 | extracted | pending: attempt 1 |
+| check or row | limit | status |
+|---|---|---|
+| drc, lvs | no violation, match | not built for the rebuilt divider (pending) |
+| swapped-injection fault | caught | not built for the rebuilt divider (pending) |
+| drawn_lock_margin (`ilfd_drawn.lock_margin_pct`) | ≥ 0 % | not built for the rebuilt divider (pending) |
 
 The lock transient at tt (`doc/lock_transient_tt.png`) is from the loop bench at tt of
 2026-12-22 (142 cycles on the schematic's transistors); the VCO's tuning curves at tt
@@ -164,10 +166,7 @@ CI run.
   ilfd bench 14–16 minutes a corner. R15 stays open until CI holds under 90 minutes with the
   extracted divider in the loop.
 
-The divider is drawn: `make layout` writes `build/gds/ilfd.gds` (never committed) and
-`build/lvs/ilfd.sp`, its schematic without the estimated wire loads, for LVS; `make check`
-builds both before signoff runs, and `make layout-plot` draws `doc/ilfd_layout.png` (KLayout's
-module under `$PYTHON_EXE`).
+No block is drawn at the moment, so `make check` has no layout step.
 
 Other targets: `make plants` (the logic bench's plants, `tests/cases/plant_*.toml`, generated
 from the model bench's block runs at tt, slow and fast; `PLANT_JOBS` corners side by side,
@@ -197,7 +196,6 @@ pending list, `signoff/pending`, with its reason.
   bufdiv) and their shared measurement code; `benches/behavioural/` holds the behavioural
   blocks the loop was first closed on (development only); `benches/crossings/` the crossing
   corners' configuration.
-- `layout/`: the divider's layout script (gdstk) and its plot's generator.
 - `char/`: kit tables at tt (gm/ID, fT, gds, capacitances, inverter delay) and their generator.
 - `tests/`: unit tests of every measurement, the logic's benches (`tests/logic/`), planted
   faults (`tests/faults/`); `tests/cases/` inputs written here.

@@ -138,8 +138,8 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.625–2.30 GHz [1.8375–2.275 / 1.525–2.100], edges to 12.5 MHz within 0.1 GHz of the band and 25 MHz beyond; quadrature after the buffers 1.36° [0.62 / 1.97], duty error 0.32 % [0.64 / 0.12] with no mismatch; 1.34 mW [1.41 / 1.20] (schematic with the W 2/4 transimpedance inverter, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-21). The drawn divider's extracted figures are in section 8 | ilfd |
-| qbuf | MIM-coupled NMOS pair (W 6 L 0.5, one device) biased at 1.0 V with a 5 ns coupling, mirror load, transimpedance inverter, restore inverter, driver | delay 344 ps [426 / 268]; duty 50.3 % [51.0 / 49.8]; 472 µW [408 / 571]; 13.7 fF and 214 kΩ a pin; mean delay shift 0.9° [0.2 / 1.4] from 0.1 to 0.3 V input | bufdiv |
+| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 29 [56 / 9], free run 656.3 MHz [667.0 / 665.7]; lock 1.65–2.35 GHz [1.775–2.125 / 1.8875–2.175, pulled in over 200 ns]; quadrature 1.67° at the ring, 1.70° after the buffers [1.26 / 1.16°, 1.79 / 1.59°], duty error 0.65 % [0.89 / 0.53 %] with no mismatch; nodes 0.04–1.6 V; 1.45 mW [1.10 / 1.97] (schematic, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-22) | ilfd |
+| qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | delay 289 ps, duty 49.45 % at a 0.75 V sine about 0.80 V through 2 kΩ; 865 µW for both outputs; 8.9 fF a pin; the delay moves 10.4° from 0.60 to 0.85 V of input (`signoff sim signoff/restrobe.toml bufdiv --corner tt`, 2026-12-22) | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
 ## 5. Loop dynamics and noise
@@ -242,6 +242,51 @@ code range (design review R20). A larger swing at the pins and one pin a ring no
 three, are the levers left. The ring's own spread is mostly a DC offset between its nodes, and
 the buffers' MIM coupling removes it.
 
+### 6.1 Rail-to-rail divider: budget before its mismatch run
+
+The rebuilt divider (design review R22) slices ring nodes that swing nearly rail to rail, so
+the slicers' offsets cost little time. Table 7a gives its budget, worked from the kit's
+figures and the schematic's slopes before any mismatch run. An edge costs 1° per 4.17 ps at
+667 MHz.
+
+| part | figure | σ, or systematic | source |
+|---|---|---|---|
+| slicer edge | W 3/6 inverter, σ_trip ≈ 5.8 mV (the kit inverter's 5 mV at W 4/8, scaled by area) over 2.8–3.2 V/ns at the trip | 0.45–0.5° an edge | kit notes; slope from scratch free-run decks at tt, 2026-12-22 (schematic) |
+| ring inverters | W 2/4 at L 0.15, σ_trip ≈ 7 mV, at the same slope | ≈ 0.55° an edge | kit notes, as above |
+| ring currents | each half's lvt top source W 50 L 2 (10.89 mV·µm, gm/ID ≈ 5): σ_I/I ≈ 0.55 %; a cell's delay error 45° × δI/I | ≈ 0.35° a gap | kit's Pelgrom coefficients (models_global) |
+| σ of a gap | two slicer edges, two ring edges, the currents | ≈ 1.1° | sum of the rows above |
+| systematic, after the buffers, no mismatch | tt / slow / fast over 1.90–2.10 GHz | 1.70 / 1.16 / 1.59° | ilfd bench (signoff sim signoff/restrobe.toml ilfd), 2026-12-22 |
+| predicted worst of 20 × 4 gaps × 3 corners | 2.8 σ of a gap plus the systematic part | ≈ 3.1 + 1.7 = 4.8° | this table |
+
+The prediction sits near the row's 4° once the systematic part passes about 1°. Three of
+five mismatch samples at tt read 3.58, 1.96 and 0.92° and 1.73, 1.35 and 0.73 % (ilfd_quad,
+`signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 5`, 2026-12-22); the other
+two stopped on the bench's check that the trimmed code had settled. The ring's
+top sources were not made larger than W 50 L 2 because they were sized last, and the bottom
+code units sit in triode while the top sources set the current (section 4), so the top
+sources carry the current's mismatch; the full 60-sample ilfd_quad run has not been made.
+
+### 6.2 Floorplan (before drawing)
+
+The rebuilt divider is planned as a core of four half cells (a starved inverter and a keeper
+each) in a common-centroid row I_a Q_a Q_b I_b, with the I and Q halves mirrored about the
+centre line. Each half's rails leave the core sideways: the bottom rail to its cascode and
+coded units, the top rail to its lvt source, so no code, tail or bias net crosses the core.
+The injection devices sit at the rails' ends, and the four slicer pairs sit across the core's
+long edge, facing their nodes.
+
+```
+   [ top sources Ia Qa Qb Ib + replica diode ]        lvt W 50 L 2 each
+   [ inj Ia ][  Ia  |  Qa  ||  Qb  |  Ib  ][ inj Ib ] core: ~30 um, ring nets inside it
+   [ inj Qa ][ cascodes + coded units x 4  ][ inj Qb ] bottom rails to the side
+   [ slicers i ib ][ slicers q qb ]                   20 um from the core
+```
+
+The schematic's wire loads come from this plan at 0.26 fF/µm, the capacitance per µm that the
+first drawing's extraction gave its ring nets (110 fF over about 420 µm, met2 to met4 with
+coupling): ring nets 30 µm in the core (8 fF) and 20 µm to the slicers (5 fF, in the top),
+rails 15 µm (4 fF), unit drains 20 µm (5 fF), gate lines 40–60 µm (10–16 fF).
+
 ## 7. Changes from the reference divider design
 
 The divider follows the ring-type injection-locked divide-by-3 of "Analysis and design of a
@@ -250,64 +295,31 @@ University of Technology, 2010; title translated from Persian), with these chang
 
 - **Differential input, quadrature output.** The reference design takes a quadrature input;
   restrobe has one differential oscillator. Equal 0°/180° injection into both cells skews I
-  against Q most at the lock centre (design review R5), so the I cell is injected through
-  NMOS transconductors (current in phase with the tank) and the Q cell through MIM coupling
-  capacitors (current leading by 90°), strengths matched at 2.0 GHz, and both pulls vanish at
+  against Q most at the lock centre (design review R5), so the I cell is pulled by current in
+  phase with the tank and the Q cell by current leading it by 90°, and both pulls vanish at
   the centre.
+- **Injection into the cells' rails, not the ring nodes.** Each ring node is a half cell on
+  rails of its own; the I halves' bottom rails take NMOS transconductors and the Q halves'
+  bottom rails MIM coupling into common-gate sources (design review R34). Injected at the
+  ring nodes, the pulls set the quadrature (24° off) and their ripple crossed the slicers'
+  trip (design failures, 2026-12-22).
+- **Rail-to-rail nodes.** Current-starved inverters with cross-coupled keepers swing the
+  nodes over most of the supply, so plain inverter slicers see 2.8–3.2 V/ns rather than the
+  first ring's 0.44 V/ns (design review R22); a keeper as strong as its inverter holds the
+  ring in its slow, latch-paced regime (at half strength it runs at 1.2–1.6 GHz).
 - **A narrow range held at every corner by trim.** restrobe needs only 1.90 to 2.10 GHz at
-  its input, but at every corner and after extraction; a 7-bit current code set by the
-  controller's free-run trim centres the ring, and the injection's tails follow the code.
-  The cells are segmented so the swing and common mode hold while the code moves the
-  frequency.
-- **SKY130 at 1.8 V**: lvt PMOS loads for headroom; matched devices as one wide device,
+  its input, but at every corner and after extraction; a 7-bit code on each half's coded
+  units, set by the controller's free-run trim, centres the ring.
+- **SKY130 at 1.8 V**: lvt PMOS top sources for headroom; matched devices as one wide device,
   because the kit draws one mismatch value per instance.
-- **Differential-to-CMOS buffers** (design review R6, R14): each phase leaves the ring through
-  a MIM-coupled differential stage whose delay holds within about 2° from 0.1 to 0.3 V of
-  input, not an inverter slicing one node at its own trip point.
 
 ## 8. Layout
 
-The divider `ilfd` is the one drawn block. `layout/ilfd.py` (gdstk) draws it in
-155.8 × 161.5 µm (25,173 µm²), shown in `doc/ilfd_layout.png` (generated by `layout/plot.py`).
-`signoff run signoff/ilfd.toml` finds no DRC violation (the kit's KLayout deck and Magic's full
-rules) and an LVS match of 193 devices and 16 ports, against the schematic without its
-estimated wire loads. The matching measures are these.
-
-- Each ring cell is cut into two mirrored halves, placed I Q Q I across the block in every
-  ring row, so that both cells are centred on the axis in x and share the rows in y, and a
-  linear gradient moves them alike.
-- Pairs, diode loads and cross pairs are A B B A or mirrored A B within each half, on fingers
-  of four, two and one load units. Segment 2 (one of 35 load units) cannot be halved and sits
-  whole between the halves, 17 µm off the axis.
-- The tail units of both cells are split about the centre line, with I and Q alternating
-  inner and outer by row. The transconductor, its dummy and their tails are A B B A, and the
-  coupling, balance and injection MIMs stand in mirrored places.
-- Every strip ends in dummy poly, every row has its own substrate or n-well tap, and a p-tap
-  guard ring surrounds the block. The tank taps leave on 2 µm met4, and every port is
-  labelled on metal.
-- Each ring node has one met3 column on each side of the axis, joined by met4 links of equal
-  length.
-
-Table 8 compares the extracted divider (capacitance only) with its schematic. The extracted
-figures come from `signoff extract signoff/ilfd.toml ilfd` and from
-the ilfd_drawn bench of the clean-clone CI run of 2026-12-21, which trims the divider as the
-logic does and injects it at the least swing with its buffers and div5 as load.
-
-| figure | schematic | extracted |
-|---|---|---|
-| ring node capacitance (i, ib, q, qb) | 4 fF estimated wiring each | 109.9, 111.6, 110.9, 112.7 fF of wiring (within 2.5 %) |
-| i–ib and q–qb coupling | none | 19.3 and 21.2 fF |
-| trimmed code, tt [slow / fast] | 29 [47 / 15] | 55 [85 / 34] |
-| lock range at tt | 1.625–2.300 GHz | 2.100–2.225 GHz |
-| lock range at slow and fast | 1.8375–2.275 and 1.525–2.100 GHz | slow: no lock at 1.90–2.10 GHz; fast: 1.975–2.225 GHz |
-| lock margin (drawn_lock_margin, ≥ 0 %) | 8.70 % at tt (schematic run of the same bench) | −9.52 % at tt, none at slow, −3.80 % at fast |
-
-The drawn divider misses its lock band. Its ring nodes carry about 110 fF of wiring, so the
-ring runs at about 0.6 of the schematic's speed at a code and trims to a higher code, where the
-Q cell's fixed MIM coupling is relatively weaker and the swing lower. Its lock range then
-narrows and moves above the band that the 11 % trim offset centres. The loop's benches
-(`signoff/restrobe.toml`) still simulate the schematic, so every other figure of this
-datasheet is the schematic's.
+The divider is not drawn at the moment. The first ring's drawing (155.8 × 161.5 µm, DRC and
+LVS clean) missed its lock band because every code segment hung on its ring nodes, about
+110 fF of wiring a node (design review R23); it was retired with that ring. The rail-to-rail
+divider is drawn next, to the floorplan of section 6.2, and signoff's configuration for the
+drawn divider notes the block until then.
 
 ## 9. Not built yet
 

@@ -46,3 +46,31 @@ at that code no longer reaches 1.90 GHz. The transconductor's tails follow the c
 code 96 against 46) but the Q cell's MIM coupling does not, and each node carries about twice
 its capacitance: the likely cause, not separated. Meeting R20 at 0.45 needs a stronger
 injection under load, a ring with less capacitance of its own, or both; this is open.
+
+## Rail-to-rail ring (2026-12-22)
+
+The divider rebuilt rail to rail (design review R22) was run the same way at 0.8 of its
+schematic's speed, `make ring-load RING_SPEEDS=0.8` (trim offset 0, the bench's present
+default). The 0.45 case was not run.
+
+The unloaded schematic trims to code 56 at slow (667.0 MHz). The rebuilt ring slows far more
+steeply with node load than the first ring: 6.5 fF added to each ring node slowed it at code
+56 to 540.0 MHz (0.81) and 37.5 fF to 273.7 MHz (0.41); 6.9 fF gave 533.2 MHz (0.799). The
+first attempt of the run stopped when the load search stepped back from 37.5 to 6.5 fF (its
+check took that for a frequency that does not fall with load; mended). With 6.9 fF a node
+the trim lands on code 97 (666.8 MHz, 30 codes of headroom to the rail), and injected at the
+least tank swing the divider locks from 1.9125 to 2.075 GHz only: 1.90 and 2.10 GHz do not
+lock, so both lock rows would fail at 0.8 of the schematic's speed. Quadrature without
+mismatch over the points that locked is 1.36° at the ring and 1.29° after the buffers, duty
+0.62 %, 1.20 mW.
+
+Table 2 gives the free run against code at slow with the 6.9 fF load, from the run's trim.
+
+| code | 56 | 57 | 58 | 77 | 78 | 88 | 96 | 97 | 98 |
+|---|---|---|---|---|---|---|---|---|---|
+| MHz | 533.2 | 538.8 | 545.0 | 623.6 | 626.3 | 650.4 | 665.5 | 666.8 | 668.4 |
+
+The rebuilt ring's speed is set by each inverter overcoming its keeper, so a few femtofarads
+of extra node load both slow it and weaken the injection's hold; with about 20 fF of wiring a
+node expected once drawn, R20 and R24 are open for this ring, and the code's range (1.89 x
+the slow trimmed current) and its injection have to grow with the extraction in view.
