@@ -54,7 +54,7 @@ Prints:
   power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
   fb_mhz            div5's output at 2.0 GHz (f_inj / 15 expected)
 4. Start-up (design review R35): from every node at 0 V (the bias block starting with the
-   ring, no kick, no mismatch) at codes 0 and 127, the time from iring's gate line settling
+   ring, no kick, no mismatch) at codes 0 and 127, the time from the units' gate line (ig) settling
    within 2 % to the ring running (every later 5 ns holds two differential edges of over
    vdd / 2 each way; negative where the ring runs before the bias has settled).
    Printed as startup_code0_ns and startup_code127_ns; a ring that never runs fails.
@@ -89,6 +89,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice, wave  # noqa: E402
+from model import calibration  # noqa: E402
 
 # ---- the injection source: the VCO's tank (least swing; the vco bench reports the real ones)
 # The VCO's tank: DC 0.62..0.67 V over the corners, least single-ended swing 249 mV (slow,
@@ -99,9 +100,10 @@ TANK_AMP_V = 0.25
 R_TANK = 150.0
 F_CENTRE = 2.0e9
 # Trim target: 2.0 GHz / 3 raised by the trim offset, the logic's trim-offset register
-# default (design review R2). The rail-to-rail ring's lock range sits about its own 3 x free
-# run (scratch injected decks at tt, slow and fast, 2026-12-22), so the offset is near zero.
-TRIM_OFFSET = 0.0
+# default (design review R2), read from its one place (rtl/ctrl_regs.sv, through the
+# calibration model). The rail-to-rail ring's lock range sits about its own 3 x free run
+# (this bench at tt, slow and fast, 2026-12-22), so the offset is 0.
+TRIM_OFFSET = calibration.TRIM_OFFSET / 1024.0
 QUAD_POINTS = (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)
 
 # ---- timing
@@ -109,14 +111,15 @@ T_SETTLE = 80e-9          # injected runs: start-up and lock transient before th
                           # (the rail-injected ring at fast was still pulling in at 50 ns in
                           # scratch decks; a point still settling reads as unlocked, so the
                           # edges err inward)
-# At fast the locked ring's phase still moved ~0.2 deg a cycle at 80 ns, as iring's gate line
-# settled from its operating point (~100 ns): a longer start there (main sets T_SETTLE)
-T_SETTLE_CORNER = {"fast": 200e-9}
+# A corner that needs a longer start (main sets T_SETTLE). None since the units' gate line ig
+# has its own 400 uA diode (~6 ns): fast had needed 200 ns while iring's own ~12 pF gate line
+# settled over ~100 ns
+T_SETTLE_CORNER = {}
 N_CYCLES = 30             # output cycles measured (at f_inj / 3)
 T_SETTLE_FREE = 90e-9     # free-run: start-up before the window (the rail-to-rail ring at fast
-                          # still drifted 0.7 % between the halves of a window from 45 ns, as
-                          # iring's gate line settles (~100 ns);
-                          # before it, the kick decayed with the
+                          # drifted 0.7 % between the halves of a window from 45 ns while the
+                          # units' gates hung on iring's own line, ~100 ns; ig now settles in
+                          # ~6 ns, the start kept); before it, the kick decayed with the
                           # buffers' 5 ns input coupling: settled by ~30 ns at fast, code 15)
 T_FREE_MEAS = 45e-9       # free-run window: 30 cycles at 667 MHz
 STEPS_PER_CYCLE = 50      # of the free-running ring
@@ -138,13 +141,13 @@ LIMIT_HIGH = 2.10e9
 FREE_FREQ_TOL = 5e-3       # free-run window halves: frequency
 FREE_AMP_TOL = 0.1         # and amplitude
 CODE_BITS = 7
-# Trim starts: the codes nearest 666.7 MHz in scratch free-run decks of the rail-to-rail ring
-# (2026-12-22, schematic). Any start reaches the same code; a wrong one costs rounds.
-TRIM_START = {"tt": 30, "slow": 57, "fast": 6}
+# Trim starts: this bench's trims of the rail-to-rail ring with the units on ig (2026-12-22,
+# schematic). Any start reaches the same code; a wrong one costs rounds.
+TRIM_START = {"tt": 30, "slow": 57, "fast": 9}
 # Start-up run (design review R35): long enough for the bias block (its gate line still rose
 # at 450 ns at slow, 2026-12-22) and the ring's first tens of ns
 T_START = 700e-9
-START_SETTLE_TOL = 0.02   # iring's gate line within 2 % of its final value
+START_SETTLE_TOL = 0.02   # the units' gate line ig within 2 % of its final value
 START_WINDOW = 5e-9       # every later window holds START_EDGES differential edges
 START_EDGES = 2
 # --drawn: the codes the extracted divider trimmed to (I Q Q I layout of 2026-12-21)
@@ -505,7 +508,7 @@ Cw_iring iring 0 10f
 .control
 set num_threads=1
 tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}{' uic' if start else ''}
-wrdata {tag}.txt {'v(i) v(ib) v(iring)' if start else 'v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)'}
+wrdata {tag}.txt {'v(i) v(ib) v(xilfd.ig)' if start else 'v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)'}
 .endc
 .end
 """
@@ -544,7 +547,8 @@ def start_time(t, diff, gate, vdd, tol=START_SETTLE_TOL, window=START_WINDOW,
     The gate line has settled after its last sample outside tol of its final value; the ring
     runs from the first differential edge (rising zero crossing with the difference beyond
     +-vdd/2 on both sides) after which every window of that length up to the end holds that
-    many edges. A ring that never runs so fails."""
+    many edges (the window at least edges + 1/2 of the ring's last periods). A ring that never
+    runs so fails."""
     t, diff = wave.checked(t, diff)
     _, gate = wave.checked(t, gate)
     final = gate[-1]
@@ -561,6 +565,10 @@ def start_time(t, diff, gate, vdd, tol=START_SETTLE_TOL, window=START_WINDOW,
                 and diff[after].max() > vdd / 2):
             full.append(x)
     full = np.array(full)
+    # a ring slower than edges / window (code 0 runs ~330 MHz at tt) gets a window of
+    # edges + 1/2 of its own last periods, so a steady ring always fills it
+    if full.size >= 3:
+        window = max(window, (edges + 0.5) * float(np.median(np.diff(full[-10:]))))
     if t[-1] - t[0] < 2 * window:
         raise wave.MeasureError(f"run of {t[-1] - t[0]:g} s is shorter than two windows")
     for k, x in enumerate(full):

@@ -28,11 +28,11 @@ from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa:
 # Any start reaches the same code, a wrong one only costs probes: the search steps from it by
 # the slope of its last two probes (1, 2, 4 ... codes where it has none) until a probe falls on
 # each side of the target, then bisects.
-CORNER_CODE = {"tt": 29, "slow": 56, "fast": 9}
+CORNER_CODE = {"tt": 30, "slow": 57, "fast": 9}
 MAX_PROBES = 2 * CODE_BITS + 2
-T_SETTLE_FREE = 90e-9     # after a kick (the rail-to-rail ring drifts ~1 % over 40-80 ns as iring's gate
-                          # line settles; the chip's ring, running through its trim, sees only
-                          # one code's step)
+T_SETTLE_FREE = 90e-9     # after a kick (the rail-to-rail ring drifted ~1 % over 40-80 ns while the
+                          # units hung on iring's own gate line; ig settles in ~6 ns; the chip's
+                          # ring, running through its trim, sees only one code's step)
 FREE_CYCLES = 10          # free-run cycles measured
 T_FREE_STOP = 130e-9      # 11 rising edges fit down to 280 MHz (code 0 at tt runs ~290 MHz)
 KICK_A = 400e-6           # start-up kick: 20 fC, about the ring's running swing (a 5 fC kick

@@ -94,11 +94,11 @@ FULL_FORM = ("tt",)         # corners whose settling run is on transistors (R12)
 # frequency). Bands from the vco bench at each corner (signoff sim ... vco): 2.000 GHz falls
 # mid-window in band 7 at tt (~0.80 V), band 3 at slow (~0.76 V), band 12 at fast (~1.0 V).
 # Ring codes from the ilfd bench's trim at each corner (signoff sim ... ilfd, rail-to-rail
-# ring, 2026-12-22): 29 at tt (free-run 656.3 MHz, lock 1.65-2.35 GHz), 56 at slow (667.0 MHz,
-# 1.775-2.125 GHz), 9 at fast (665.7 MHz).
+# ring with the units on ig, 2026-12-22): 30 at tt (free-run 676.5 MHz, lock 1.675-2.375 GHz),
+# 57 at slow (665.9 MHz, 1.775-2.125 GHz), 9 at fast (665.1 MHz, 1.8625-2.15 GHz).
 PRESET = {
-    "tt": {"band": 7, "ring": 29},
-    "slow": {"band": 3, "ring": 56},
+    "tt": {"band": 7, "ring": 30},
+    "slow": {"band": 3, "ring": 57},
     "fast": {"band": 12, "ring": 9},
 }
 CELLS = ["bias", "pfd", "cp", "lpf", "coil", "vco", "ilfd", "qbuf", "div5"]

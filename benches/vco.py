@@ -58,14 +58,15 @@ MIN_CYCLES = 20
 KICK_DC = 0.35              # the kick is +-0.1 V about the tank's DC (~0.35 vdd): a kick far
                             # from it pumps charge onto the varactor gates that takes ~60 ns to leave
 # The divider at each corner's trimmed code (ilfd bench, rail-to-rail ring, 2026-12-22)
-RING_CODE = {"tt": 29, "slow": 56, "fast": 9}
+RING_CODE = {"tt": 30, "slow": 57, "fast": 9}
 # Pull cases (design review R34): the band that holds 2.0 GHz mid-window at each corner (the
 # loop bench's presets), vctrl at vdd / 2, the ring's code stepped from its trimmed code down
 # and up while the ring stays locked to the tank; the tank's frequency and swing at the last
 # locked code each way show what the injection devices do to the tank across the lock range.
 PULL_BAND = {"tt": 7, "slow": 3, "fast": 12}
-PULL_SETTLE = 150e-9        # tank and ring pull-in before the window (the ring pulls in over
-                            # ~200 ns at fast: ilfd bench, 2026-12-22)
+PULL_SETTLE = 150e-9        # tank and ring pull-in before the window (the ring pulled in over
+                            # ~200 ns at fast while the units hung on iring's own gate line;
+                            # within 80 ns since ig has its diode: ilfd bench, 2026-12-22)
 PULL_MEAS = 25e-9           # 16 ring cycles at 667 MHz
 PULL_CYCLES = 14
 PULL_STEPS = 6              # codes at most each way

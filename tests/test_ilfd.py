@@ -531,6 +531,12 @@ def test_start_time_known_answer_and_sign():
     assert early < 0
 
 
+def test_start_time_slow_ring_runs_from_its_first_edge():
+    # 330 MHz (code 0 at tt): a 5 ns window holds one edge in three; the ring's own periods set it
+    got = ilfd.start_time(*start_case(100.0, 130.0, f=330e6))
+    assert 130e-9 - 85e-9 < got < 130e-9 + 2 / 330e6 - 85e-9
+
+
 def test_start_time_ring_that_stops_or_never_runs_fails():
     with pytest.raises(wave.MeasureError):
         ilfd.start_time(*start_case(100.0, 130.0, stop_ns=200.0))
