@@ -42,8 +42,9 @@ module ctrl_regs (
   localparam logic [3:0] A_RING_CODE = 4'h6;
   localparam logic [3:0] A_BAND      = 4'h7;
 
-  // 113/1024 = 11.04 % above f/3: the trim offset that the divider's bench sets
-  localparam logic [7:0] TRIM_OFS_RESET = 8'd113;
+  // 0: the rail-to-rail ring's lock range centres on 3 x its free run (ilfd bench at tt, slow
+  // and fast: the centre within 1 % of it), so the trim aims at f/3 itself
+  localparam logic [7:0] TRIM_OFS_RESET = 8'd0;
 
   logic lol_sticky, recal_sticky;
 

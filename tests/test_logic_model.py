@@ -9,10 +9,25 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import calibration  # noqa: E402
 from model.calibration import calibrate, lock_time_us, proof_step  # noqa: E402
 from model.plant import Loop, Plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+
+# The known-answer plants are the first ring's: its lock range sat about 11 % under 3 x its
+# free run, and the logic trimmed it 113/1024 above f/3. The register's reset value now follows
+# the rail-to-rail ring (0, rtl/ctrl_regs.sv), on which the band search does not yet calibrate
+# (design failures, pending calibration_rail_to_rail); these cases keep the first ring's offset.
+FIRST_RING_OFFSET = 113
+
+
+@pytest.fixture(autouse=True)
+def first_ring_offset(monkeypatch):
+    """calibrate()'s default trim offset, as every caller inside the model sees it, set to the
+    first ring's for these plants."""
+    start_phase, _, limit = calibration.calibrate.__defaults__
+    monkeypatch.setattr(calibration.calibrate, "__defaults__", (start_phase, FIRST_RING_OFFSET, limit))
 
 
 @pytest.fixture

@@ -395,7 +395,7 @@ async def registers(dut):
     plant = corner("tt")
     bench, _ = await start(dut, plant)
     await Timer(100, unit="ns")
-    resets = {A_CTRL: 0x01, A_RING_OVR: 32, A_BAND_OVR: 7, A_TRIM_OFS: 113}
+    resets = {A_CTRL: 0x01, A_RING_OVR: 32, A_BAND_OVR: 7, A_TRIM_OFS: cal.TRIM_OFFSET}
     for addr, value in resets.items():
         got = await read(dut, addr)
         assert got == value, f"register {addr} reads {got:#04x} after reset, not {value:#04x}"
@@ -417,7 +417,7 @@ async def registers(dut):
     await write(dut, A_CTRL, 0x00)
     await Timer(20, unit="ns")
     assert await state(dut) == "IDLE" and int(dut.bias_en.value) == 0, "disable ignored"
-    await write(dut, A_TRIM_OFS, 113)
+    await write(dut, A_TRIM_OFS, cal.TRIM_OFFSET)
     await write(dut, A_CTRL, 0x01)
     await until_state(dut, "TRIM", 1.0)
     await write(dut, A_CTRL, 0x81)
