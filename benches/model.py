@@ -68,7 +68,22 @@ T_SET = 15e-9                 # oscillator settling before its window (vco bench
 T_MEAS = 8e-9                 # 16 cycles at 2 GHz
 T_AFTER = 8e-9                # after the port step: 1 kOhm x ~2 pF settles in 2 ns
 T_STEP = 10e-12               # 50 steps a cycle at 2 GHz
-RING_CODES = (12, 24, 48, 72)    # spans the trimmed codes (fast trims near 15)
+# Free-run codes: the corner's known trim (the ilfd bench's, ilfd.TRIM_START) and one code
+# each side, where the trim lands, and RING_SPAN codes further out for the plant's law. The
+# rail-to-rail ring's free run is not one power law of its current: at tt codes 4 / 20 / 36 /
+# 56 / 72 read 359.5 / 499.3 / 804.7 / 965.4 / 1022.4 MHz (this bench, 2026-12-22), so between
+# 20 and 36 the line put code 29 at 671 MHz where it runs 652.1 MHz, and the trim one code off
+# the ilfd bench's
+RING_SPAN = 8
+
+
+def ring_codes(corner, top=127):
+    """The free-run codes at a corner: its known trim, +-1 and +-RING_SPAN, within 0..top."""
+    if corner not in ilfd.TRIM_START:
+        raise spice.SimError(f"no known ring trim for corner {corner!r}")
+    c = ilfd.TRIM_START[corner]
+    return tuple(sorted({min(max(c + d, 0), top) for d in (-RING_SPAN, -1, 0, 1, RING_SPAN)}))
+
 RING_TARGET = 2.0e9 / 3 * (1 + ilfd.TRIM_OFFSET)
 EDGE_START = (1.90e9, 2.10e9)  # the specification's range
 EDGE_STEP = 0.1e9             # first outward step; a second one doubles
@@ -219,10 +234,11 @@ def lock_points(vdd, ring_code, log):
 
 # ---- 2. ring divider -------------------------------------------------------------------------
 
-def ring_runs(vdd):
-    """Free run at RING_CODES (a code whose ring is still settling is left out of the law,
-    at least three must settle) and the code nearest the trim's aim."""
+def ring_runs(vdd, corner):
+    """Free run at the corner's ring_codes (a code whose ring is still settling is left out of
+    the law, at least three must settle) and the code nearest the trim's aim."""
     unsettled = set()
+    codes_run = ring_codes(corner)
 
     def one(code):
         w = ilfd.simulate(code, vdd)
@@ -230,11 +246,11 @@ def ring_runs(vdd):
         return f, fb_delay(w["t"], w["i"] - w["ib"], w["fb"], vdd, ilfd.T_SETTLE_FREE)
 
     # the codes side by side, one process each: the R1 fault reruns this bench at every corner
-    with ThreadPoolExecutor(max_workers=len(RING_CODES)) as pool:
-        got = list(pool.map(one, RING_CODES))
+    with ThreadPoolExecutor(max_workers=len(codes_run)) as pool:
+        got = list(pool.map(one, codes_run))
     freqs = [f for f, _ in got]
-    delays = dict(zip(RING_CODES, (d for _, d in got)))
-    measured = list(zip(RING_CODES, freqs))
+    delays = dict(zip(codes_run, (d for _, d in got)))
+    measured = list(zip(codes_run, freqs))
     kept = [(c, f) for c, f in measured if c not in unsettled]
     if unsettled:
         print(f"ring free run: codes {sorted(unsettled)} still settling, left out", file=sys.stderr)
@@ -604,7 +620,7 @@ def ring_noise(vdd, code):
 
 # ---- model ----------------------------------------------------------------------------------
 
-RING_FLOOR_UNITS = 16          # each ring cell's tail units at code 0 (circuits/ilfd.sp)
+RING_FLOOR_UNITS = 24          # each ring half's units at code 0 (circuits/ilfd.sp: the floor)
 LKS_WINDOW = 0.5e-9           # lks rises beyond ~0.5 ns of phase error (pump bench, S2 rows)
 
 
@@ -721,7 +737,7 @@ def main():
 
     def ring_side():
         try:
-            ring = ring_runs(vdd)
+            ring = ring_runs(vdd, name)
         except BaseException as exc:
             free_runs.set_exception(exc)
             raise

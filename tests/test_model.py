@@ -521,7 +521,8 @@ def _bench():
 
 def _runs(f_top=2.2e9, step=0.025, k_ring=0.8, k0=60e6, k15=40e6, locked=(1.7e9, 2.2e9)):
     codes = [16, 32, 48, 63]
-    f_free = [700e6 * ((16 + c) / (16 + 31)) ** k_ring for c in codes]
+    u = _bench().RING_FLOOR_UNITS
+    f_free = [700e6 * ((u + c) / (u + 31)) ** k_ring for c in codes]
     ends = {}
     for b in (6, 7, 8, 9):
         mid = f_top / np.sqrt(1 + step * b)
@@ -600,9 +601,14 @@ def test_plant_file_round_trip(tmp_path):
     assert q == p and q.fb_delay == 0.5e-9 and q.charge(0.1e-9) == pytest.approx(240e-6 * 0.1e-9)
 
 
-def test_lock_us_known_plant_and_failing_plant():
+def test_lock_us_known_plant_and_failing_plant(monkeypatch):
     import io
+    from model import calibration
     bench = _bench()
+    # this plant's lock range lies under 3 x its free run, as the first ring's did: the first
+    # ring's trim offset (113/1024), not the register's reset value for the rail-to-rail ring
+    start_phase, _, limit = calibration.calibrate.__defaults__
+    monkeypatch.setattr(calibration.calibrate, "__defaults__", (start_phase, 113, limit))
     us, failed, by_gain = bench.lock_us(_runs(f_top=2.1e9), 1.8, io.StringIO())
     assert failed == 0 and 5.0 < us < 20.0
     assert sorted(by_gain) == [0.7, 1.0, 1.3]
@@ -614,3 +620,12 @@ def test_lock_us_known_plant_and_failing_plant():
     us, failed, _ = bench.lock_us(r, 1.8, io.StringIO())
     assert failed == 3 * 4          # the nominal plant alone, at three gains and four phases
     assert us == bench.CAL_LIMIT_US
+
+def test_ring_codes_about_the_known_trim():
+    bench = _bench()
+    assert bench.ring_codes("tt") == (22, 29, 30, 31, 38)
+    assert bench.ring_codes("fast") == (1, 8, 9, 10, 17)
+    low = bench.ring_codes("fast", top=127)
+    assert all(0 <= c <= 127 for c in low) and len(low) == len(set(low))
+    with pytest.raises(Exception, match="no known ring trim"):
+        bench.ring_codes("nokit")
