@@ -289,12 +289,15 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A ring whose nodes swing rail to rail (current-starved inverter half cells with
        cross-coupled keepers), inverter slicers sized for their trip spread with a cross
        pair between complementary slicers, starving sources in strong inversion.
-     - Built (schematic). ilfd bench, 2026-12-22: nodes 0.04–1.6 V, 2.8–3.2 V/ns at the trip;
-       without mismatch 1.67 / 1.26 / 1.79° at the ring, 1.70 / 1.16 / 1.59° after the
-       buffers, duty 0.65 / 0.89 / 0.53 % at tt / slow / fast. The budget (datasheet section
-       6.1) predicts a worst near 4.3–4.8° under mismatch; three of five tt samples read
-       0.92–3.58° and 0.73–1.73 %, two stopped on the bench's settling check.
-       ilfd_quad has not run in full: open (pending quadrature, duty).
+     - Built (schematic). ilfd bench (``signoff sim signoff/restrobe.toml ilfd``, units on
+       ig, 2026-12-22): nodes swing 1.49 / 1.35 / 1.60 V peak to peak; without mismatch
+       1.74 / 1.28 / 1.84° at the ring, 1.75 / 1.13 / 1.53° after the buffers, duty 0.65 /
+       0.89 / 0.52 % at tt / slow / fast. ilfd_quad, four samples a corner (``--samples 4``,
+       2026-12-22, every sample trimmed and locked): worst 4.58 / 3.58 / 4.22° and 1.72 /
+       1.94 / 1.33 %; a gap's scatter over the samples 1.20 / 1.04 / 1.24°, the budget's
+       1.1° (datasheet section 6.1). The budget then predicts about 5.1° for 20 samples × 4
+       gaps × 3 corners: quadrature misses at attempt 3 (pending, with the analysis); duty
+       holds in every sample so far. The 20-sample run has not been made.
    * - R23
      - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
        every code segment hangs on the ring nodes.
@@ -303,14 +306,21 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        ≤ 40 µm, wire loads from a floorplan sketch, finer carry steps.
      - Built in the schematic: the code sits on cascoded units below each half cell's rail
        and no ring node reaches a code device; the wire loads come from the floorplan of
-       datasheet section 6.2 (ring nets 30 µm in the core). The carry steps are not finer:
-       3.0–3.8 % at tt, 0.8–1.3 % at slow, 3.1–5.0 % at fast (ilfd bench trims,
-       2026-12-22): open. Not drawn yet (pending ilfd_drc_lvs).
+       datasheet section 6.2 (ring nets 30 µm in the core; the units' gate line ig and its
+       mirrors added to the plan). The steps are not finer: codes 29 / 30 / 31 run 652.1 /
+       676.5 / 697.0 MHz at tt (3.7 and 3.0 %), 56 / 57 / 58 661.2 / 665.9 / 671.1 MHz at
+       slow (0.7 and 0.8 %), 7 / 8 / 9 / 10 614.6 / 645.6 / 665.1 / 688.7 MHz at fast (5.0,
+       3.0 and 3.5 %) (``signoff sim signoff/restrobe.toml ilfd``, schematic, 2026-12-22):
+       the free run rises about twice as fast as the units' current near the tt and fast
+       trims, so a unit is worth 3–5 % there; open (pending ilfd_carry_steps). Not drawn yet
+       (pending ilfd_drc_lvs).
    * - R24
      - Quadrature is judged on the schematic with 4 fF of wire a node.
      - high
      - Once drawn, every bench that uses the divider simulates the extraction.
-     - Not built: the rebuilt divider is not drawn (pending ilfd_layout, ilfd_drc_lvs).
+     - Not built: the rebuilt divider is not drawn (pending ilfd_layout, ilfd_drc_lvs). Until
+       then the schematic carries the floorplan's wire loads (datasheet section 6.2: 8 fF a ring
+       node in the core, 5 fF to its slicers in the top).
    * - R25
      - The loop's held cycles were not a settled lock: 37 cycles inside ±100 ps at tt while
        the error still drifted (−64 ps at cycle 118, C1's 20 mV offset decaying with R1·C1).
@@ -419,27 +429,34 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Inject through devices that keep the node off the tank, sized from the third
        harmonic of the ring's impulse sensitivity.
      - Built: the injection enters each half cell's bottom rail (transconductors on the I
-       rails, MIMs into common-gate sources on the Q rails), never a ring node. At 0.25 V it
-       locks 1.65–2.35, 1.775–2.125 and 1.8875–2.175 GHz at tt, slow and fast (ilfd bench,
-       2026-12-22); at fast it pulls in over about 200 ns, since triode units pin the rail. Injection onto the nodes locked
-       but set the quadrature 24° off (design failures). Sized by scratch runs, not from the
-       impulse sensitivity: open. vco bench with this divider as the tank's load
-       (2026-12-22): band rows hold at tt, slow and fast (606.1–739.3, 572.5–706.6,
-       639.4–769.3 MHz; overlap 52.1, 47.47, 55.27 %). With the band holding 2.0 GHz at
-       vdd / 2 and the ring's code stepped while it stays locked (codes 28–39, 54–62, 8–13; tt with 25 ns pull cases),
-       the tank runs 2009–2010, 2009 and 2002 MHz at 459, 393 and 541 mV: the injection
-       moves it by under 1 MHz and 1 mV.
+       rails, MIMs into common-gate sources on the Q rails), never a ring node; the
+       transconductors' gate bias resistors are res_high_po (design failures, 2026-12-22).
+       At 0.25 V, with the units on their own gate line ig, it locks 1.675–2.375 /
+       1.775–2.125 / 1.8625–2.15 GHz at tt / slow / fast with 80 ns of pull-in at every
+       corner (ilfd bench, ``signoff sim signoff/restrobe.toml ilfd``, schematic,
+       2026-12-22). Injection onto the nodes locked but set the quadrature 24° off (design
+       failures). Sized by scratch runs, not from the impulse sensitivity: open. vco bench
+       with this divider as the tank's load (``signoff sim signoff/restrobe.toml vco``,
+       schematic, 2026-12-22): band rows hold at tt, slow and fast (606.1–739.3,
+       572.5–706.6, 639.3–769.3 MHz; overlap 52.11, 47.59, 55.12 %). With the band holding
+       2.0 GHz at vdd / 2 and the ring's code stepped six codes each way from its trim (codes
+       24–36, 55–63, 8–14 stay locked; at tt and slow the steps ended before the lock
+       edges), the tank runs 2010 / 2009, 2008 / 2008 and 2002 / 2002 MHz at 458.7 / 458.9,
+       393.4 / 392.9 and 540.3 / 541.4 mV at the lowest / highest locked code: the
+       injection moves it by under 1 MHz and 1 mV.
    * - R35
      - A two-cell inverter ring has a common-mode DC state (i and ib high) in which a
        symmetric netlist can settle when the bias rises with all nodes low.
      - high
-     - A start device that holds i low and ib high until iring's mirror conducts (matched
-       dummies on the other nodes), so the ring leaves reset apart.
+     - A start device that holds i low and ib high until the units' gate line conducts
+       (matched dummies on the other nodes), so the ring leaves reset apart.
      - Built. ilfd bench's start-up runs (all nodes at 0 V, the bias block starting with the
-       ring, no kick, no mismatch, 2026-12-22): at tt the ring runs 22.8 ns after iring's
-       gate line settles at code 0 (over the 20 ns aimed at) and 152.8 ns before it at code
-       127; at slow 32.9 ns after it at code 0 and 198.9 ns before it at code 127; at fast
-       156.4 and 238.9 ns before it. Code 0 at tt and slow misses the 20 ns aimed at: open.
+       ring, no kick, no mismatch, schematic, 2026-12-22): the ring runs before the units'
+       gate line ig has settled within 2 % at every corner and both code ends: 79.8 / 99.7 ns
+       before it at tt (codes 0 / 127; the tt run's waveforms read again with the start-up
+       window mended for a 331 MHz ring, design failures), 155.8 / 193.7 ns at slow, 11.5 /
+       22.9 ns at fast. The gate line follows the bias block's own start-up (ig within 2 %
+       at 217 ns at tt). The 'ring stuck' logic case is not built.
    * - R36
      - The pump current's mismatch (σ 3.3 %) moves I_cp·R1 by ±10 % at 3σ; slow's highest
        lock point at 3.69 MHz had 8 % to 4 MHz.

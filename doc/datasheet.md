@@ -113,7 +113,7 @@ the map; unused addresses read 0.
 | 0x0 | CTRL | [0] enable, [1] ring override, [2] band override, [7] restart (write 1, reads 0) | 0x01 | rw |
 | 0x1 | RING_OVR | [6:0] ring code used while overridden | 0x20 | rw |
 | 0x2 | BAND_OVR | [3:0] band used while overridden | 0x07 | rw |
-| 0x3 | TRIM_OFS | [7:0] trim offset in units of 1/1024 above 5 × f_ref | 0x71 (11.04 %) | rw |
+| 0x3 | TRIM_OFS | [7:0] trim offset in units of 1/1024 above 5 × f_ref | 0x00 (0 %) | rw |
 | 0x4 | STATUS | [2:0] state (0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 ACQUIRE, 5 LOCKED, 6 FAIL), [3] locked, [4] lol sticky, [5] cal_fail, [6] re-calibrated sticky | — | r; write 1 to bit 4 or 6 to clear |
 | 0x5 | FAIL | [0] trim at rail, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
 | 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
@@ -121,8 +121,12 @@ the map; unused addresses read 0.
 
 With the ring override set, trim and the injection proof are skipped; with the band override
 set, the band search is skipped and ACQUIRE keeps the band. The trim offset's reset value is
-the ilfd bench's (the ring's free run at the trimmed code sits 11 % above 2.000 GHz / 3,
-because injection holds the ring far below its free run but only a few percent above it).
+the ilfd bench's: the rail-to-rail ring's lock range centres on 3 × its free run (centre
+−0.23 / −2.39 / +0.55 % from it at tt / slow / fast, ilfd bench of 2026-12-22, schematic), so
+the trim aims at 2.000 GHz / 3 itself. The first ring's 11 % (0x71) does not apply to it. The
+band search does not yet calibrate this ring (it reads a free-running ring by its count
+standing apart from the target, which an offset of 0 no longer gives): open, in the pending
+list.
 
 ## 4. Blocks
 
@@ -138,7 +142,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 29 [56 / 9], free run 656.3 MHz [667.0 / 665.7]; lock 1.65–2.35 GHz [1.775–2.125 / 1.8875–2.175, pulled in over 200 ns]; quadrature 1.67° at the ring, 1.70° after the buffers [1.26 / 1.16°, 1.79 / 1.59°], duty error 0.65 % [0.89 / 0.53 %] with no mismatch; nodes 0.04–1.6 V; 1.45 mW [1.10 / 1.97] (schematic, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-22) | ilfd |
+| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail) whose gates hang on a line of their own (ig, a 48-unit diode at 16 × iring), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 30 [57 / 9], free run 676.5 MHz [665.9 / 665.1]; lock 1.675–2.375 GHz [1.775–2.125 / 1.8625–2.15] with 80 ns of pull-in; quadrature 1.74° at the ring, 1.75° after the buffers [1.28 / 1.13°, 1.84 / 1.53°], duty error 0.65 % [0.89 / 0.52 %] with no mismatch; nodes swing 1.49 V [1.35 / 1.60] peak to peak about 0.72 V; 2.34 mW [1.80 / 3.10]; running from all nodes at 0 V before its gate line settles at codes 0 and 127 (schematic, `signoff sim signoff/restrobe.toml ilfd` at each corner, 2026-12-22) | ilfd |
 | qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | delay 289 ps, duty 49.45 % at a 0.75 V sine about 0.80 V through 2 kΩ; 865 µW for both outputs; 8.9 fF a pin; the delay moves 10.4° from 0.60 to 0.85 V of input (`signoff sim signoff/restrobe.toml bufdiv --corner tt`, 2026-12-22) | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
@@ -255,16 +259,31 @@ figures and the schematic's slopes before any mismatch run. An edge costs 1° pe
 | ring inverters | W 2/4 at L 0.15, σ_trip ≈ 7 mV, at the same slope | ≈ 0.55° an edge | kit notes, as above |
 | ring currents | each half's lvt top source W 50 L 2 (10.89 mV·µm, gm/ID ≈ 5): σ_I/I ≈ 0.55 %; a cell's delay error 45° × δI/I | ≈ 0.35° a gap | kit's Pelgrom coefficients (models_global) |
 | σ of a gap | two slicer edges, two ring edges, the currents | ≈ 1.1° | sum of the rows above |
-| systematic, after the buffers, no mismatch | tt / slow / fast over 1.90–2.10 GHz | 1.70 / 1.16 / 1.59° | ilfd bench (signoff sim signoff/restrobe.toml ilfd), 2026-12-22 |
-| predicted worst of 20 × 4 gaps × 3 corners | 2.8 σ of a gap plus the systematic part | ≈ 3.1 + 1.7 = 4.8° | this table |
+| systematic, after the buffers, no mismatch | tt / slow / fast over 1.90–2.10 GHz | 1.75 / 1.13 / 1.53° (1.74 / 1.28 / 1.84° at the ring) | ilfd bench (`signoff sim signoff/restrobe.toml ilfd`, schematic with the units on ig), 2026-12-22 |
+| predicted worst of 20 × 4 gaps × 3 corners | 2.8 σ of a gap plus the systematic part | ≈ 3.1 + 1.75 = 4.8° | this table |
 
-The prediction sits near the row's 4° once the systematic part passes about 1°. Three of
-five mismatch samples at tt read 3.58, 1.96 and 0.92° and 1.73, 1.35 and 0.73 % (ilfd_quad,
-`signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 5`, 2026-12-22); the other
-two stopped on the bench's check that the trimmed code had settled. The ring's
-top sources were not made larger than W 50 L 2 because they were sized last, and the bottom
-code units sit in triode while the top sources set the current (section 4), so the top
-sources carry the current's mismatch; the full 60-sample ilfd_quad run has not been made.
+The prediction sits over the row's 4° while the systematic part stays near 1.75°. Table 7b
+gives the mismatch runs against it: ilfd_quad with four samples a corner (`signoff sim
+signoff/restrobe.toml ilfd_quad --corner tt|slow|fast --samples 4`, schematic, 2026-12-22;
+every sample trimmed and locked at 1.95, 2.00 and 2.05 GHz). The scatter is the standard
+deviation of each buffered gap over the four samples, as an rms over the four gaps and three
+frequencies: the mismatch part. The 20-sample run of CI has not been made.
+
+| corner | worst quadrature a sample | scatter of a gap | mean gaps over the samples | duty error a sample |
+|---|---|---|---|---|
+| tt | 4.58, 3.59, 2.16, 3.20° | 1.20° | +0.5 to +0.9, −0.3 to −0.7, +2.2 to +2.6, −2.4 to −2.8° | 1.55, 1.72, 0.97, 0.87 % |
+| slow | 3.58, 2.63, 0.92, 2.76° | 1.04° | −0.9 to 0, −0.3 to +0.8, +1.1 to +2.2, −0.9 to −1.9° | 1.81, 1.94, 1.01, 1.01 % |
+| fast | 4.22, 2.79, 2.79, 3.04° | 1.24° | +1.0 to +1.6, −0.3 to −0.9, +1.5 to +1.9, −2.1 to −2.6° | 1.25, 1.33, 0.92, 0.80 % |
+
+The measured scatter, 1.0–1.2° a gap, is the budget's 1.1°. The gaps' means (i→q, q→ib,
+ib→qb, qb→i, over 2.05 / 2.00 / 1.95 GHz) alternate in sign at tt and fast: the Q pair's edges sit off the I
+pair's midpoints, qb more than q, which is the systematic part the ilfd bench reads without
+mismatch (a four-sample mean also carries about σ/2 of mismatch). With 1.2° a gap the worst of
+the row's 240 gaps is predicted near 2.8 × 1.2 + 1.75 ≈ 5.1°: attempt 3 misses the 4° row by
+about 1°. Meeting it needs the systematic part under about 0.5° (the Q rails' injection and
+the qb slicer's load balanced against the I pair) and the scatter down by about a third (the
+ring's inverters and the slicers at about twice their area, which the code range of design
+review R20 must then carry). Duty stays under 3 % in every sample so far.
 
 ### 6.2 Floorplan (before drawing)
 
@@ -277,6 +296,7 @@ long edge, facing their nodes.
 
 ```
    [ top sources Ia Qa Qb Ib + replica diode ]        lvt W 50 L 2 each
+   [ iring diode | ig mirror 1:2, 1:8 | ig diode ]    ig: 60 um along the unit arrays
    [ inj Ia ][  Ia  |  Qa  ||  Qb  |  Ib  ][ inj Ib ] core: ~30 um, ring nets inside it
    [ inj Qa ][ cascodes + coded units x 4  ][ inj Qb ] bottom rails to the side
    [ slicers i ib ][ slicers q qb ]                   20 um from the core
@@ -285,7 +305,9 @@ long edge, facing their nodes.
 The schematic's wire loads come from this plan at 0.26 fF/µm, the capacitance per µm that the
 first drawing's extraction gave its ring nets (110 fF over about 420 µm, met2 to met4 with
 coupling): ring nets 30 µm in the core (8 fF) and 20 µm to the slicers (5 fF, in the top),
-rails 15 µm (4 fF), unit drains 20 µm (5 fF), gate lines 40–60 µm (10–16 fF).
+rails 15 µm (4 fF), unit drains 20 µm (5 fF), gate lines 40–60 µm (10–16 fF: pd, vcas, and
+ig along the unit arrays), iring 8 µm to its two mirrors (2 fF) and the PMOS mirror's gate
+12 µm (3 fF).
 
 ## 7. Changes from the reference divider design
 

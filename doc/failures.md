@@ -996,3 +996,45 @@ Fix: none yet. This version keeps the first ring; the rail-to-rail divider stays
 other way.
 Run: make plants on the merge of both (scratch, 2026-12-22, stopped): model bench at tt, slow
 and fast; the calibration on its tt plant in Python with offsets 0, 20, 50 and 113.
+
+## 2026-12-22 ilfd: the ring's free run depended on the run's start (the units' gate line)
+Cause: every coded unit, the top sources' replica array, the common-gate biases and the
+transconductor bias mirror hung their gates (about 760 um of W at L 2, about 13 pF) on iring,
+whose 25 uA diode has gm near 0.15 mS: a gate line that settled over about 100 ns from any
+operating point. A free run read in the first 100 ns therefore depended on how the run had
+started (646.7 MHz at code 31 in the model bench against 701.6 MHz in the ilfd bench), the
+model bench's lock probes at fast read no lock at 1.90 and 1.95 GHz, ilfd_quad's trims stopped
+on their settling check, and the ilfd bench needed 200 ns of pull-in at fast.
+Fix: the units' gates have a line of their own, ig, held by a diode 48 units wide at 16 x
+iring (400 uA, gm about 2.3 mS): XMg1 (2 x the iring diode) into an lvt PMOS diode, and a 1:8
+PMOS mirror into the ig diode. The line now follows the bias block within a few ns, and the
+bench's lock probes pull in within 80 ns at every corner. The extra 450 uA cost 0.8 mW at tt
+(power 2.34 mW against 1.45 mW; the row is 3 mW).
+Run: signoff sim signoff/restrobe.toml ilfd --corner tt, slow, fast (2026-12-22): code 30 /
+57 / 9, free run 676.5 / 665.9 / 665.1 MHz, lock 1.675-2.375 / 1.775-2.125 / 1.8625-2.15 GHz
+with 80 ns of pull-in at every corner, power 2.34 / 1.80 / 3.10 mW.
+
+## 2026-12-22 ilfd: res_xhigh_po on the transconductors' gates overflowed in gmin stepping
+Cause: the loop bench's oscillator fit on the whole top at slow (100 C, C1 at 0.773 V) stopped
+with `Error: 1.32171e+183, 2 out of range for ^` in b.xtop.xilfd.xrgqb.brbody (earlier
+attempt, same divider). The kit's res_xhigh_po is a behavioural body whose resistance is
+R0 (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228: it falls with the voltage
+across it and crosses zero past about 230 V across a 0.35 x 20 um body. The four injection-gate nodes
+have no DC path but that resistor, so one large Newton step in gmin stepping ran away.
+Fix: the gate bias resistors and the vcas divider are res_high_po (a plain resistor in the
+kit's model, 50 kOhm and 2 x 28 kOhm), so no divider node has a voltage-dependent resistor.
+No deck needs a work-round.
+Run: a transient start of the whole top at slow (ss, 1.71 V, 100 C, band 3, ring code 56, C1
+0.773 V, the loop bench's top deck with the reference held) with the old and the new divider
+(scratch, 2026-12-22): both completed gmin stepping here, so this run did not reproduce the
+overflow; the fix removes the expression itself. ilfd bench at slow with the new resistors:
+as above.
+
+## 2026-12-22 ilfd bench: start-up at code 0 read 469 ns
+Cause: the start-up check asked every 5 ns window after the first full edge for two edges; the
+ring at code 0 runs 331 MHz at tt (3.02 ns), so one window in three holds a single edge and the
+check passed only near the run's end.
+Fix: the window is at least 2.5 of the ring's own last periods; the same waveforms then read
+-79.8 ns (running before the units' gate line has settled); a test with a 330 MHz ring.
+Run: signoff sim signoff/restrobe.toml ilfd --corner tt (2026-12-22), its start-up waveforms
+read again with the mended measurement.
