@@ -1038,3 +1038,17 @@ Fix: the window is at least 2.5 of the ring's own last periods; the same wavefor
 -79.8 ns (running before the units' gate line has settled); a test with a 330 MHz ring.
 Run: signoff sim signoff/restrobe.toml ilfd --corner tt (2026-12-22), its start-up waveforms
 read again with the mended measurement.
+
+## 2026-12-22 logic: the band search cannot calibrate the rail-to-rail ring
+Cause: the band search reads a ring count within 5/64 of the trimmed free run as a free-running
+(unlocked) ring; that holds while the trim offset puts the free run 11 % above the target, as
+the first ring needed. The rail-to-rail ring's lock range centres on 3 x its free run, so its
+trim offset is 0 and a locked count sits at the free run: with the register's reset value 0
+the logic bench reads 20 failures of 26 cases on the first ring's plants (stuck in BAND), and
+the calibration model ends in band_rail on the new ring's plants at every corner (12 of 12
+cases, lock_us 40 us) and on a tt plant of the ilfd bench's figures with any offset from 0 to
+113.
+Fix: not made here (the logic's part): the free-run test and the plants follow in the logic's
+rework (pending calibration_rail_to_rail, logic_failures, lock_time).
+Run: signoff sim signoff/restrobe.toml logic (RTL) and RESTROBE_MODEL_NOISE=0 signoff sim
+signoff/restrobe.toml model --corner tt, slow, fast (schematic), 2026-12-22.

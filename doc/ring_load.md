@@ -49,6 +49,8 @@ injection under load, a ring with less capacitance of its own, or both; this is 
 
 ## Rail-to-rail ring (2026-12-22)
 
+Stale: the run below was made before the units' gates got their own line (ig) and with the trim at code 56; the section after it is the rerun.
+
 The divider rebuilt rail to rail (design review R22) was run the same way at 0.8 of its
 schematic's speed, `make ring-load RING_SPEEDS=0.8` (trim offset 0, the bench's present
 default). The 0.45 case was not run.
