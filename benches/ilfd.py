@@ -160,7 +160,9 @@ TRIM_ROUNDS = 10          # rounds at most
 RING_SPEED = os.environ.get("RESTROBE_RING_SPEED")
 LOAD_TOL = 0.01           # the loaded free-run within 1 % of the share asked
 LOAD_STEPS = 6            # secant steps at most
-C_NODE_EST = 150e-15      # a ring node's own capacitance, for the first guess
+C_NODE_EST = 28e-15       # a ring node's own capacitance as its speed sees it, for the first guess
+                          # (the rail-to-rail ring at slow: 6.9 fF a node gives 0.80 of its speed;
+                          # 150 fF put the 0.45 case's first guess at 183 fF, where the ring stops)
 C_LOAD = 0.0              # added capacitance per ring node (set by main for that run)
 WORKERS = 3               # ngspice processes at once (one thread each)
 # --drawn: the deck's includes (models, the divider, its own blocks; main sets them), the
