@@ -24,7 +24,7 @@ T_VCO = 4
 W_COARSE = 8
 W_FINE = 16
 W_LOW = 4                   # a band trial's second window, at the low code
-RING_FLOOR = 16             # ring tail units at code 0; the low code is (RING_FLOOR + code) / 16 below
+RING_FLOOR = 16             # the low code is (RING_FLOOR + code) / 16 codes below the trimmed one
 PROOF_TOL = 12              # of 640: the two codes' counts differ by more, the ring runs free
 BAND_TOL = 40
 BAND_NEAR = 8               # of 640 (1.25 %): about the tuning window's reach, K_vco x 0.45 V
@@ -157,8 +157,9 @@ class _Run:
 
 
 def low_code(code):
-    """A band trial's second code: (RING_FLOOR + code) / 16 codes below the trimmed one (1/16
-    of the tail current, about 5 % of the ring's free run), at least one, not below 0."""
+    """A band trial's second code: (RING_FLOOR + code) / 16 codes below the trimmed one, at
+    least one, not below 0: 1/16 of the first ring's tail current (16 units at code 0), 1/16 to
+    1/24 of the rail-to-rail ring's (24 units at code 0)."""
     return max(0, code - max(1, (RING_FLOOR + code) >> 4))
 
 

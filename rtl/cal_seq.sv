@@ -137,12 +137,12 @@ module cal_seq #(
 
   // ---- a band trial at two codes: does the ring follow the oscillator? -----------------
   // A ring locked to the oscillator counts the same at the trimmed code and at the low code,
-  // (RING_FLOOR + code) / 16 codes below it (1/16 of the tail current, about 5 % of its free
-  // run); a ring running free counts about 5 % less at the low code. With the trim offset at
+  // (RING_FLOOR + code) / 16 codes below it (1/16 to 1/24 of the ring's current); a ring
+  // running free counts a few % less at the low code. With the trim offset at
   // 0 the free run sits on the aim, so the count alone cannot tell the two apart (design
   // review R9): the two codes can, and the band kept last is the injection's proof. PROOF_TOL
-  // (12 of 640, 1.9 %) lies between the two counts' quantisation (at most 6) and the 5 %
-  // (32) of a free ring. A free count says nothing of the band's side: it takes the side
+  // (12 of 640, 1.9 %) lies between the two counts' quantisation (at most 6) and a free
+  // ring's drop. A free count says nothing of the band's side: it takes the side
   // opposite the last locked count's; with none yet, fast in the first pass and slow in the
   // second (the bank's order: a band slower than a locked one is slower still).
   logic [13:0] band_cnt;

@@ -9,10 +9,25 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import calibration  # noqa: E402
 from model.calibration import PROOF_TOL, calibrate, lock_time_us, low_code  # noqa: E402
 from model.plant import Loop, Plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+
+# The known-answer plants are the first ring's: its lock range sat about 11 % under 3 x its
+# free run, and the logic trimmed it 113/1024 above f/3. The register's reset value now follows
+# the rail-to-rail ring (0, rtl/ctrl_regs.sv); these cases keep the first ring's offset, and
+# test_low_code_tells_a_free_ring_at_the_aim runs them at 0 with the lock range centred.
+FIRST_RING_OFFSET = 113
+
+
+@pytest.fixture(autouse=True)
+def first_ring_offset(monkeypatch):
+    """calibrate()'s default trim offset, as every caller inside the model sees it, set to the
+    first ring's for these plants."""
+    start_phase, _, limit = calibration.calibrate.__defaults__
+    monkeypatch.setattr(calibration.calibrate, "__defaults__", (start_phase, FIRST_RING_OFFSET, limit))
 
 
 @pytest.fixture
@@ -96,7 +111,7 @@ def test_calibration_failures(tt, change, cause):
 
 
 def test_low_code():
-    # (16 + code) / 16 codes below, at least one, not below 0: 1/16 of the tail current
+    # (16 + code) / 16 codes below, at least one, not below 0
     codes = (0, 1, 15, 16, 47, 48, 111, 112, 127)
     assert [low_code(c) for c in codes] == [0, 0, 14, 14, 44, 44, 104, 104, 119]
 

@@ -127,7 +127,7 @@ the map; unused addresses read 0.
 | 0x0 | CTRL | [0] enable, [1] ring override, [2] band override, [7] restart (write 1, reads 0) | 0x01 | rw |
 | 0x1 | RING_OVR | [6:0] ring code used while overridden | 0x20 | rw |
 | 0x2 | BAND_OVR | [3:0] band used while overridden | 0x07 | rw |
-| 0x3 | TRIM_OFS | [7:0] trim offset in units of 1/1024 above 5 × f_ref | 0x71 (11.04 %) | rw |
+| 0x3 | TRIM_OFS | [7:0] trim offset in units of 1/1024 above 5 × f_ref | 0x00 (0 %) | rw |
 | 0x4 | STATUS | [2:0] state (0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 ACQUIRE, 5 LOCKED, 6 FAIL), [3] locked, [4] lol sticky, [5] cal_fail, [6] re-calibrated sticky | — | r; write 1 to bit 4 or 6 to clear |
 | 0x5 | FAIL | [0] trim at rail, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
 | 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
@@ -136,10 +136,11 @@ the map; unused addresses read 0.
 With the ring override set, trim is skipped and the injection proof cannot fail (the
 override holds the ring's code through both trial codes); with the band override set, the
 band search is skipped, the band is counted once at both codes (the proof) and ACQUIRE keeps
-it. The trim offset's reset value is the ilfd bench's for the first ring (its free run at the
-trimmed code sits 11 % above 2.000 GHz / 3, because injection holds it far below its free run
-but only a few percent above it); a ring whose lock range is centred on its free run takes 0,
-which the two-code band trials allow.
+it. The trim offset's reset value is the ilfd bench's: the rail-to-rail ring's lock range
+centres on 3 × its free run (centre −0.23 / −2.39 / +0.55 % from it at tt / slow / fast, ilfd
+bench of 2026-12-22, schematic), so the trim aims at 2.000 GHz / 3 itself, and the band
+trials tell a ring that follows the oscillator from one that runs free by counting at two
+codes. The first ring's 11 % (0x71) does not apply to it.
 
 ## 4. Blocks
 
@@ -155,8 +156,8 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | two segmented differential cells, I cell gm-injected, Q cell MIM-injected; 7-bit code on 16 + 1..64 units of 5 µA; injection tails from a coded reference | trimmed code 29 [47 / 15]; lock 1.625–2.30 GHz [1.8375–2.275 / 1.525–2.100], edges to 12.5 MHz within 0.1 GHz of the band and 25 MHz beyond; quadrature after the buffers 1.36° [0.62 / 1.97], duty error 0.32 % [0.64 / 0.12] with no mismatch; 1.34 mW [1.41 / 1.20] (schematic with the W 2/4 transimpedance inverter, signoff sim signoff/restrobe.toml ilfd at each corner, 2026-12-21). The drawn divider's extracted figures are in section 8 | ilfd |
-| qbuf | MIM-coupled NMOS pair (W 6 L 0.5, one device) biased at 1.0 V with a 5 ns coupling, mirror load, transimpedance inverter, restore inverter, driver | delay 344 ps [426 / 268]; duty 50.3 % [51.0 / 49.8]; 472 µW [408 / 571]; 13.7 fF and 214 kΩ a pin; mean delay shift 0.9° [0.2 / 1.4] from 0.1 to 0.3 V input | bufdiv |
+| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail) whose gates hang on a line of their own (ig, a 48-unit diode at 16 × iring), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 30 [57 / 9], free run 676.5 MHz [665.9 / 665.1]; lock 1.675–2.375 GHz [1.775–2.125 / 1.8625–2.15] with 80 ns of pull-in; quadrature 1.74° at the ring, 1.75° after the buffers [1.28 / 1.13°, 1.84 / 1.53°], duty error 0.65 % [0.89 / 0.52 %] with no mismatch; nodes swing 1.49 V [1.35 / 1.60] peak to peak about 0.72 V; 2.34 mW [1.80 / 3.10]; running from all nodes at 0 V before its gate line settles at codes 0 and 127 (schematic, `signoff sim signoff/restrobe.toml ilfd` at each corner, 2026-12-22) | ilfd |
+| qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | delay 289 ps, duty 49.45 % at a 0.75 V sine about 0.80 V through 2 kΩ; 865 µW for both outputs; 8.9 fF a pin; the delay moves 10.4° from 0.60 to 0.85 V of input (`signoff sim signoff/restrobe.toml bufdiv --corner tt`, 2026-12-22) | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 
 ## 5. Loop dynamics and noise
@@ -259,6 +260,69 @@ code range (design review R20). A larger swing at the pins and one pin a ring no
 three, are the levers left. The ring's own spread is mostly a DC offset between its nodes, and
 the buffers' MIM coupling removes it.
 
+### 6.1 Rail-to-rail divider: budget before its mismatch run
+
+The rebuilt divider (design review R22) slices ring nodes that swing nearly rail to rail, so
+the slicers' offsets cost little time. Table 7a gives its budget, worked from the kit's
+figures and the schematic's slopes before any mismatch run. An edge costs 1° per 4.17 ps at
+667 MHz.
+
+| part | figure | σ, or systematic | source |
+|---|---|---|---|
+| slicer edge | W 3/6 inverter, σ_trip ≈ 5.8 mV (the kit inverter's 5 mV at W 4/8, scaled by area) over 2.8–3.2 V/ns at the trip | 0.45–0.5° an edge | kit notes; slope from scratch free-run decks at tt, 2026-12-22 (schematic) |
+| ring inverters | W 2/4 at L 0.15, σ_trip ≈ 7 mV, at the same slope | ≈ 0.55° an edge | kit notes, as above |
+| ring currents | each half's lvt top source W 50 L 2 (10.89 mV·µm, gm/ID ≈ 5): σ_I/I ≈ 0.55 %; a cell's delay error 45° × δI/I | ≈ 0.35° a gap | kit's Pelgrom coefficients (models_global) |
+| σ of a gap | two slicer edges, two ring edges, the currents | ≈ 1.1° | sum of the rows above |
+| systematic, after the buffers, no mismatch | tt / slow / fast over 1.90–2.10 GHz | 1.75 / 1.13 / 1.53° (1.74 / 1.28 / 1.84° at the ring) | ilfd bench (`signoff sim signoff/restrobe.toml ilfd`, schematic with the units on ig), 2026-12-22 |
+| predicted worst of 20 × 4 gaps × 3 corners | 2.8 σ of a gap plus the systematic part | ≈ 3.1 + 1.75 = 4.8° | this table |
+
+The prediction sits over the row's 4° while the systematic part stays near 1.75°. Table 7b
+gives the mismatch runs against it: ilfd_quad with four samples a corner (`signoff sim
+signoff/restrobe.toml ilfd_quad --corner tt|slow|fast --samples 4`, schematic, 2026-12-22;
+every sample trimmed and locked at 1.95, 2.00 and 2.05 GHz). The scatter is the standard
+deviation of each buffered gap over the four samples, as an rms over the four gaps and three
+frequencies: the mismatch part. The 20-sample run of CI has not been made.
+
+| corner | worst quadrature a sample | scatter of a gap | mean gaps over the samples | duty error a sample |
+|---|---|---|---|---|
+| tt | 4.58, 3.59, 2.16, 3.20° | 1.20° | +0.5 to +0.9, −0.3 to −0.7, +2.2 to +2.6, −2.4 to −2.8° | 1.55, 1.72, 0.97, 0.87 % |
+| slow | 3.58, 2.63, 0.92, 2.76° | 1.04° | −0.9 to 0, −0.3 to +0.8, +1.1 to +2.2, −0.9 to −1.9° | 1.81, 1.94, 1.01, 1.01 % |
+| fast | 4.22, 2.79, 2.79, 3.04° | 1.24° | +1.0 to +1.6, −0.3 to −0.9, +1.5 to +1.9, −2.1 to −2.6° | 1.25, 1.33, 0.92, 0.80 % |
+
+The measured scatter, 1.0–1.2° a gap, is the budget's 1.1°. The gaps' means (i→q, q→ib,
+ib→qb, qb→i, over 2.05 / 2.00 / 1.95 GHz) alternate in sign at tt and fast: the Q pair's edges sit off the I
+pair's midpoints, qb more than q, which is the systematic part the ilfd bench reads without
+mismatch (a four-sample mean also carries about σ/2 of mismatch). With 1.2° a gap the worst of
+the row's 240 gaps is predicted near 2.8 × 1.2 + 1.75 ≈ 5.1°: attempt 3 misses the 4° row by
+about 1°. Meeting it needs the systematic part under about 0.5° (the Q rails' injection and
+the qb slicer's load balanced against the I pair) and the scatter down by about a third (the
+ring's inverters and the slicers at about twice their area, which the code range of design
+review R20 must then carry). Duty stays under 3 % in every sample so far.
+
+### 6.2 Floorplan (before drawing)
+
+The rebuilt divider is planned as a core of four half cells (a starved inverter and a keeper
+each) in a common-centroid row I_a Q_a Q_b I_b, with the I and Q halves mirrored about the
+centre line. Each half's rails leave the core sideways: the bottom rail to its cascode and
+coded units, the top rail to its lvt source, so no code, tail or bias net crosses the core.
+The injection devices sit at the rails' ends, and the four slicer pairs sit across the core's
+long edge, facing their nodes.
+
+```
+   [ top sources Ia Qa Qb Ib + replica diode ]        lvt W 50 L 2 each
+   [ iring diode | ig mirror 1:2, 1:8 | ig diode ]    ig: 60 um along the unit arrays
+   [ inj Ia ][  Ia  |  Qa  ||  Qb  |  Ib  ][ inj Ib ] core: ~30 um, ring nets inside it
+   [ inj Qa ][ cascodes + coded units x 4  ][ inj Qb ] bottom rails to the side
+   [ slicers i ib ][ slicers q qb ]                   20 um from the core
+```
+
+The schematic's wire loads come from this plan at 0.26 fF/µm, the capacitance per µm that the
+first drawing's extraction gave its ring nets (110 fF over about 420 µm, met2 to met4 with
+coupling): ring nets 30 µm in the core (8 fF) and 20 µm to the slicers (5 fF, in the top),
+rails 15 µm (4 fF), unit drains 20 µm (5 fF), gate lines 40–60 µm (10–16 fF: pd, vcas, and
+ig along the unit arrays), iring 8 µm to its two mirrors (2 fF) and the PMOS mirror's gate
+12 µm (3 fF).
+
 ## 7. Changes from the reference divider design
 
 The divider follows the ring-type injection-locked divide-by-3 of "Analysis and design of a
@@ -267,64 +331,31 @@ University of Technology, 2010; title translated from Persian), with these chang
 
 - **Differential input, quadrature output.** The reference design takes a quadrature input;
   restrobe has one differential oscillator. Equal 0°/180° injection into both cells skews I
-  against Q most at the lock centre (design review R5), so the I cell is injected through
-  NMOS transconductors (current in phase with the tank) and the Q cell through MIM coupling
-  capacitors (current leading by 90°), strengths matched at 2.0 GHz, and both pulls vanish at
+  against Q most at the lock centre (design review R5), so the I cell is pulled by current in
+  phase with the tank and the Q cell by current leading it by 90°, and both pulls vanish at
   the centre.
+- **Injection into the cells' rails, not the ring nodes.** Each ring node is a half cell on
+  rails of its own; the I halves' bottom rails take NMOS transconductors and the Q halves'
+  bottom rails MIM coupling into common-gate sources (design review R34). Injected at the
+  ring nodes, the pulls set the quadrature (24° off) and their ripple crossed the slicers'
+  trip (design failures, 2026-12-22).
+- **Rail-to-rail nodes.** Current-starved inverters with cross-coupled keepers swing the
+  nodes over most of the supply, so plain inverter slicers see 2.8–3.2 V/ns rather than the
+  first ring's 0.44 V/ns (design review R22); a keeper as strong as its inverter holds the
+  ring in its slow, latch-paced regime (at half strength it runs at 1.2–1.6 GHz).
 - **A narrow range held at every corner by trim.** restrobe needs only 1.90 to 2.10 GHz at
-  its input, but at every corner and after extraction; a 7-bit current code set by the
-  controller's free-run trim centres the ring, and the injection's tails follow the code.
-  The cells are segmented so the swing and common mode hold while the code moves the
-  frequency.
-- **SKY130 at 1.8 V**: lvt PMOS loads for headroom; matched devices as one wide device,
+  its input, but at every corner and after extraction; a 7-bit code on each half's coded
+  units, set by the controller's free-run trim, centres the ring.
+- **SKY130 at 1.8 V**: lvt PMOS top sources for headroom; matched devices as one wide device,
   because the kit draws one mismatch value per instance.
-- **Differential-to-CMOS buffers** (design review R6, R14): each phase leaves the ring through
-  a MIM-coupled differential stage whose delay holds within about 2° from 0.1 to 0.3 V of
-  input, not an inverter slicing one node at its own trip point.
 
 ## 8. Layout
 
-The divider `ilfd` is the one drawn block. `layout/ilfd.py` (gdstk) draws it in
-155.8 × 161.5 µm (25,173 µm²), shown in `doc/ilfd_layout.png` (generated by `layout/plot.py`).
-`signoff run signoff/ilfd.toml` finds no DRC violation (the kit's KLayout deck and Magic's full
-rules) and an LVS match of 193 devices and 16 ports, against the schematic without its
-estimated wire loads. The matching measures are these.
-
-- Each ring cell is cut into two mirrored halves, placed I Q Q I across the block in every
-  ring row, so that both cells are centred on the axis in x and share the rows in y, and a
-  linear gradient moves them alike.
-- Pairs, diode loads and cross pairs are A B B A or mirrored A B within each half, on fingers
-  of four, two and one load units. Segment 2 (one of 35 load units) cannot be halved and sits
-  whole between the halves, 17 µm off the axis.
-- The tail units of both cells are split about the centre line, with I and Q alternating
-  inner and outer by row. The transconductor, its dummy and their tails are A B B A, and the
-  coupling, balance and injection MIMs stand in mirrored places.
-- Every strip ends in dummy poly, every row has its own substrate or n-well tap, and a p-tap
-  guard ring surrounds the block. The tank taps leave on 2 µm met4, and every port is
-  labelled on metal.
-- Each ring node has one met3 column on each side of the axis, joined by met4 links of equal
-  length.
-
-Table 8 compares the extracted divider (capacitance only) with its schematic. The extracted
-figures come from `signoff extract signoff/ilfd.toml ilfd` and from
-the ilfd_drawn bench of the clean-clone CI run of 2026-12-21, which trims the divider as the
-logic does and injects it at the least swing with its buffers and div5 as load.
-
-| figure | schematic | extracted |
-|---|---|---|
-| ring node capacitance (i, ib, q, qb) | 4 fF estimated wiring each | 109.9, 111.6, 110.9, 112.7 fF of wiring (within 2.5 %) |
-| i–ib and q–qb coupling | none | 19.3 and 21.2 fF |
-| trimmed code, tt [slow / fast] | 29 [47 / 15] | 55 [85 / 34] |
-| lock range at tt | 1.625–2.300 GHz | 2.100–2.225 GHz |
-| lock range at slow and fast | 1.8375–2.275 and 1.525–2.100 GHz | slow: no lock at 1.90–2.10 GHz; fast: 1.975–2.225 GHz |
-| lock margin (drawn_lock_margin, ≥ 0 %) | 8.70 % at tt (schematic run of the same bench) | −9.52 % at tt, none at slow, −3.80 % at fast |
-
-The drawn divider misses its lock band. Its ring nodes carry about 110 fF of wiring, so the
-ring runs at about 0.6 of the schematic's speed at a code and trims to a higher code, where the
-Q cell's fixed MIM coupling is relatively weaker and the swing lower. Its lock range then
-narrows and moves above the band that the 11 % trim offset centres. The loop's benches
-(`signoff/restrobe.toml`) still simulate the schematic, so every other figure of this
-datasheet is the schematic's.
+The divider is not drawn at the moment. The first ring's drawing (155.8 × 161.5 µm, DRC and
+LVS clean) missed its lock band because every code segment hung on its ring nodes, about
+110 fF of wiring a node (design review R23); it was retired with that ring. The rail-to-rail
+divider is drawn next, to the floorplan of section 6.2, and signoff's configuration for the
+drawn divider notes the block until then.
 
 ## 9. Not built yet
 
