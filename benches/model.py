@@ -759,8 +759,9 @@ def plant_inputs(ring, ends, points, pump, r1, c1, c2, window, lks, pump_dt=None
 def plant_from_runs(inputs, vdd):
     """The calibration's plant (model/plant.py) from this bench's block runs.
 
-    Ring: f = f_at ((units + code) / (units + code_at))^k, k by least squares on the free-run
-    codes; lock range from the probes locked without a gap about 2.000 GHz. Bands: f at mid-window
+    Ring: f = f_at ((units + code) / (units + code_at))^k, f_at read between the measured
+    codes (log-linear), k by least squares on the codes within one of code_at (on all where
+    fewer than two are); lock range from the probes locked without a gap about 2.000 GHz. Bands: f at mid-window
     f_top / sqrt(1 + step band), from the band ends; K_vco per band from its window, linear
     in band. Pump: the measured charge a cycle against phase at the lock points' median vcp,
     its slope near zero as the small-signal current. C2: the filter's own plus the varactors'
@@ -769,9 +770,16 @@ def plant_from_runs(inputs, vdd):
     from model.plant import Plant
     codes = np.asarray(inputs["ring_codes"], dtype=float)
     f_free = np.asarray(inputs["ring_free_run_hz"], dtype=float)
-    k_ring, c_ring = np.polyfit(np.log(RING_FLOOR_UNITS + codes), np.log(f_free), 1)
     code = inputs["ring_code"]
-    f_at = float(np.exp(c_ring + k_ring * np.log(RING_FLOOR_UNITS + code)))
+    # the law near the trim: the exponent from the codes within one of it (all codes where
+    # fewer than two are), f_at read between the measured codes, never off the fit (at fast
+    # the ring at code + 8 runs 54 % above code's free run for 24 % more current, and a fit
+    # over all five put f_at 5.6 % above the measured free run)
+    near = np.abs(codes - code) <= 1
+    sel = near if np.count_nonzero(near) >= 2 else np.ones_like(near)
+    k_ring, _ = np.polyfit(np.log(RING_FLOOR_UNITS + codes[sel]), np.log(f_free[sel]), 1)
+    f_at = float(np.exp(np.interp(np.log(RING_FLOOR_UNITS + code),
+                                  np.log(RING_FLOOR_UNITS + codes), np.log(f_free))))
     low, high = lock_range(inputs["ring_lock_probes_hz"])
     bands = np.array(sorted(inputs["band_ends_hz"]), dtype=float)
     if bands.size < 2:

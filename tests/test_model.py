@@ -556,6 +556,24 @@ def test_plant_from_runs_recovers_known_laws():
     assert (p.v_low, p.v_high) == (0.45, 1.35) and p.lks_window == 0.43e-9
 
 
+def test_plant_from_runs_reads_the_ring_near_its_code():
+    # a ring off its law eight codes out (fast: +54 % at code + 8) keeps f_at at the
+    # measured free run and the exponent of the codes beside the trim
+    r = _runs()
+    u = _bench().RING_FLOOR_UNITS
+    r["ring_codes"] = [1, 8, 9, 10, 17]
+    r["ring_code"] = 9
+    r["ring_free_run_hz"] = [665e6 * ((u + c) / (u + 9)) ** 1.1 for c in (1, 8, 9, 10)] + [1026e6]
+    p = _bench().plant_from_runs(r, 1.8)
+    assert p.ring_f_at == pytest.approx(665e6, rel=1e-6)
+    assert p.ring_exponent == pytest.approx(1.1, rel=1e-6)
+    r["ring_code"] = 12          # between two measured codes: log-linear between them
+    p = _bench().plant_from_runs(r, 1.8)
+    f10 = r["ring_free_run_hz"][3]
+    w = np.log((u + 12) / (u + 10)) / np.log((u + 17) / (u + 10))
+    assert p.ring_f_at == pytest.approx(f10 * (1026e6 / f10) ** w, rel=1e-6)
+
+
 def test_plant_from_runs_takes_the_measured_windows():
     r = _runs()
     r["window_v"], r["lks_edges_s"] = (0.5, 1.2), (0.35e-9, 0.6e-9)
