@@ -239,7 +239,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        range narrows and moves above the band (drawn_lock_margin, pending). The rail-to-rail
        ring's code reaches 1.89 × the slow trimmed current, and at 0.8 of its speed (6.9 fF a
        node) it trims to code 97 but locks 1.9125–2.075 GHz only (ring-load record,
-       2026-12-22): open.
+       2026-12-22). Rerun with the units on ig (ring-load record, 2026-12-22): at 0.8 (6.9 fF a
+       node) code 99, lock 1.9125–2.0625 GHz, both rows missed; at 0.45 (31.6 fF) the trim
+       ends at the rail (code 127, 423.3 MHz) and nothing locks; the code reaches 1.86 × the
+       slow trimmed current and the injection does not scale with the ring current: open.
    * - R21
      - The buffer offset rule (swing/60) leaves a worst case near 4.6° over 20 samples ×
        4 gaps × 3 corners.

@@ -76,3 +76,24 @@ The rebuilt ring's speed is set by each inverter overcoming its keeper, so a few
 of extra node load both slow it and weaken the injection's hold; with about 20 fF of wiring a
 node expected once drawn, R20 and R24 are open for this ring, and the code's range (1.89 x
 the slow trimmed current) and its injection have to grow with the extraction in view.
+
+## Rail-to-rail ring with the units on ig (2026-12-22, rerun)
+
+The same two cases after the units' gates got their own line (ig), run as `make ring-load`
+runs them: `RESTROBE_RING_SPEED=0.8` and `=0.45` with `signoff sim signoff/restrobe.toml ilfd
+--corner slow` (schematic, trim offset 0, 2026-12-22; the 0.45 case with the load search's
+first guess taken from this ring's node capacitance, 28 fF, since 183 fF stopped the ring).
+The unloaded schematic trims to code 57 at slow (665.9 MHz).
+
+| share of speed | load a ring node | trimmed code | free run | lock | result |
+|---|---|---|---|---|---|
+| 0.799 | 6.9 fF (code 57: 532.3 MHz) | 99 (28 codes of headroom) | 666.2 MHz | 1.9125–2.0625 GHz | both lock rows missed |
+| 0.448 | 31.6 fF (code 57: 298.0 MHz) | 127, the rail (423.3 MHz) | — | no lock at 2.000 GHz | trim at the rail, no lock |
+
+At 0.8 the points that locked read 1.39° of quadrature at the ring and 1.28° after the buffers,
+duty 0.61 %, 1.89 mW. The loaded ring trims at 123 units against 81, so its current is 1.5
+times the unloaded trim's while the injection's transconductors and common-gate sources keep
+their bias: the injection's share of the ring current, and with it the lock range (±3.8 %
+against −11 / +6 %), shrinks. Design review R20 stays open for this ring: the code must reach
+beyond 2.2 × the slow trimmed current (it reaches 1.86 ×) and the injection must scale with
+the ring current.
