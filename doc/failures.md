@@ -1027,8 +1027,10 @@ No deck needs a work-round.
 Run: a transient start of the whole top at slow (ss, 1.71 V, 100 C, band 3, ring code 56, C1
 0.773 V, the loop bench's top deck with the reference held) with the old and the new divider
 (scratch, 2026-12-22): both completed gmin stepping here, so this run did not reproduce the
-overflow; the fix removes the expression itself. ilfd bench at slow with the new resistors:
-as above.
+overflow; the fix removes the expression itself. With the new resistors the loop bench at
+slow (`signoff sim signoff/restrobe.toml loop --corner slow`, 2026-12-22, band 3, ring code
+57) passed the step that had stopped: its oscillator fit on the whole top at C1 0.7144 and
+0.7744 V read 1.99636 and 2.00086 GHz (K_vco 74.92 MHz/V, v_lock 0.7629 V).
 
 ## 2026-12-22 ilfd bench: start-up at code 0 read 469 ns
 Cause: the start-up check asked every 5 ns window after the first full edge for two edges; the
