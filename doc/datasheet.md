@@ -287,8 +287,12 @@ frequencies: the mismatch part. The 20-sample run of CI has not been made.
 
 The measured scatter, 1.0–1.2° a gap, is the budget's 1.1°. The gaps' means (i→q, q→ib,
 ib→qb, qb→i, over 2.05 / 2.00 / 1.95 GHz) alternate in sign at tt and fast: the Q pair's edges sit off the I
-pair's midpoints, qb more than q, which is the systematic part the ilfd bench reads without
-mismatch (a four-sample mean also carries about σ/2 of mismatch). With 1.2° a gap the worst of
+pair's midpoints, qb more than q (a four-sample mean also carries about σ/2 of mismatch).
+Without mismatch the ilfd bench's run at tt and 2.00 GHz puts out_q 91.33° after out_i,
+out_ib 88.68° after out_q, out_qb 91.30° after out_ib and out_i 88.69° after out_qb: the Q
+pair lags the I pair by 1.3° after the buffers (1.95° at the ring's vdd / 2 crossings), the
+systematic part (read from that run's waveforms, `signoff sim signoff/restrobe.toml ilfd
+--corner tt`, 2026-12-22). With 1.2° a gap the worst of
 the row's 240 gaps is predicted near 2.8 × 1.2 + 1.75 ≈ 5.1°: attempt 3 misses the 4° row by
 about 1°. Meeting it needs the systematic part under about 0.5° (the Q rails' injection and
 the qb slicer's load balanced against the I pair) and the scatter down by about a third (the
