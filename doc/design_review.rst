@@ -299,8 +299,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        2026-12-22, every sample trimmed and locked): worst 4.58 / 3.58 / 4.22° and 1.72 /
        1.94 / 1.33 %; a gap's scatter over the samples 1.20 / 1.04 / 1.24°, the budget's
        1.1° (datasheet section 6.1). The budget then predicts about 5.1° for 20 samples × 4
-       gaps × 3 corners: quadrature misses at attempt 3 (pending, with the analysis); duty
-       holds in every sample so far. The 20-sample run has not been made.
+       gaps × 3 corners: quadrature misses at attempt 3 (pending, with the analysis). Duty
+       holds in every sample (at most 1.94 %, limit 3 %), so its row leaves the pending list
+       for the 20-sample run of CI to judge (attempts 1 and 2: 3.72–4.51 % and 3.41–3.88 %
+       worst, the first ring). The 20-sample run has not been made.
    * - R23
      - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
        every code segment hangs on the ring nodes.
