@@ -89,7 +89,11 @@ Figures from `bash .ci/run (signoff run signoff/restrobe.toml, clean clone, 2026
 | lks_in_lock | `pump.lks_lock_frac` | ≤ 0.01 share | 0.0 | 0.0 | 0.0 | schematic | met |
 <!-- /results -->
 
-This version's divider is the rail-to-rail ring; the table above is the first ring's, from the clean-clone CI run of commit 9f1c18f, and CI has not run on this version. The rail-to-rail divider's own runs (`signoff sim` of the ilfd, vco, model and ilfd_quad benches at tt, slow and fast and of the logic bench, 2026-12-22) are in the datasheet (sections 3, 4 and 6.1) and the pending list: divider_lock_low, divider_lock_high and the band rows are met at every corner; quadrature misses at tt and fast in four samples a corner; lock_time and logic_failures miss, since the logic's band search does not yet calibrate this ring.
+This version's divider is the rail-to-rail ring; the table above is the first ring's, from the clean-clone CI run of commit 9f1c18f, and CI has not run on this version. The rail-to-rail divider's own runs (`signoff sim` of the ilfd, vco, model and ilfd_quad benches at tt, slow and fast and of the logic bench, 2026-12-22) are in the datasheet (sections 3, 4 and 6.1) and the pending list: divider_lock_low, divider_lock_high and the band rows are met at every corner;
+the loop bench locks at tt on transistors (112 held cycles of 141, settled at cycle 29, 15 VCO
+cycles a reference cycle, correction sign 1, 14.41 mW, agree_pct 23.7 %; 13.1 minutes) and at
+slow in its two-run form (428 held of 480, agree_pct 12.4 %; 13.3 minutes), both with
+RESTROBE_NGSPICE=2; quadrature misses at tt and fast in four samples a corner; lock_time and logic_failures miss, since the logic's band search does not yet calibrate this ring.
 
 In that run (commit 9f1c18f) every row with a figure is met but quadrature and duty
 (schematic, attempt 2, the first ring: a worst of 10.56 / 10.83 / 11.11 deg and 3.46 / 3.88 /
