@@ -247,7 +247,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        range narrows and moves above the band (drawn_lock_margin, pending). The rail-to-rail
        ring's code reaches 1.89 × the slow trimmed current, and at 0.8 of its speed (6.9 fF a
        node) it trims to code 97 but locks 1.9125–2.075 GHz only (ring-load record,
-       2026-12-22): open.
+       2026-12-22). Rerun with the units on ig (ring-load record, 2026-12-22): at 0.8 (6.9 fF a
+       node) code 99, lock 1.9125–2.0625 GHz, both rows missed; at 0.45 (31.6 fF) the trim
+       ends at the rail (code 127, 423.3 MHz) and nothing locks; the code reaches 1.86 × the
+       slow trimmed current and the injection does not scale with the ring current: open.
    * - R21
      - The buffer offset rule (swing/60) leaves a worst case near 4.6° over 20 samples ×
        4 gaps × 3 corners.
@@ -304,8 +307,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        2026-12-22, every sample trimmed and locked): worst 4.58 / 3.58 / 4.22° and 1.72 /
        1.94 / 1.33 %; a gap's scatter over the samples 1.20 / 1.04 / 1.24°, the budget's
        1.1° (datasheet section 6.1). The budget then predicts about 5.1° for 20 samples × 4
-       gaps × 3 corners: quadrature misses at attempt 3 (pending, with the analysis); duty
-       holds in every sample so far. The 20-sample run has not been made.
+       gaps × 3 corners: quadrature misses at attempt 3 (pending, with the analysis). Duty
+       holds in every sample (at most 1.94 %, limit 3 %), so its row leaves the pending list
+       for the 20-sample run of CI to judge (attempts 1 and 2: 3.72–4.51 % and 3.41–3.88 %
+       worst, the first ring). The 20-sample run has not been made.
    * - R23
      - The drawn ring's nets are ten times too long (≈ 420 µm, 110 fF a ring node), because
        every code segment hangs on the ring nodes.
