@@ -23,8 +23,8 @@ W_TRIM = 4
 T_VCO = 4
 W_COARSE = 8
 W_FINE = 16
-W_LOW = 4                   # a band trial's second window, at the low code
-RING_FLOOR = 16             # the low code is (RING_FLOOR + code) / 16 codes below the trimmed one
+W_PROBE = 4                 # a band trial's second window, at the probe code
+RING_FLOOR = 16             # the probe code is (RING_FLOOR + code) / 16 codes above the trimmed one
 PROOF_TOL = 12              # of 640: the two codes' counts differ by more, the ring runs free
 BAND_TOL = 40
 BAND_NEAR = 8               # of 640 (1.25 %): about the tuning window's reach, K_vco x 0.45 V
@@ -156,10 +156,16 @@ class _Run:
         self.preset, self.cp, self.div_run = False, True, True
 
 
-def low_code(code):
-    """A band trial's second code: (RING_FLOOR + code) / 16 codes below the trimmed one, at
-    least one, not below 0: 1/16 of the first ring's tail current (16 units at code 0), 1/16 to
-    1/24 of the rail-to-rail ring's (24 units at code 0)."""
+def probe_code(code):
+    """A band trial's second code: (RING_FLOOR + code) / 16 codes above the trimmed one, at
+    least one, not above 127: 1/16 to 1/24 of the rail-to-rail ring's current (24 units at code
+    0). Above, since that ring's lock range reaches further under its free run than over it."""
+    return min(127, code + max(1, (RING_FLOOR + code) >> 4))
+
+
+def probe_down_code(code):
+    """The band trial's code below, tried where the ring differs at probe_code: as many codes
+    below the trimmed one, not below 0 (a lock range may reach further on one side)."""
     return max(0, code - max(1, (RING_FLOOR + code) >> 4))
 
 
@@ -236,14 +242,19 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
 
     def band_count(band, window):
         """(error against 15 f_ref in W_FINE counts, free): counted at the trimmed code, then
-        W_LOW at the low code; a ring that follows the oscillator counts alike at both."""
+        W_PROBE at the probe code above and, where it differs there, at the code as far below;
+        a ring that follows the oscillator counts alike at one of them, a free ring at neither."""
         run.band = band
         count, _ = run.measure(window)
         fine = count * (W_FINE // window)
-        run.code = low_code(base)
-        low, _ = run.measure(W_LOW)
+        run.code = probe_code(base)
+        probe, _ = run.measure(W_PROBE)
+        free = abs(probe * (W_FINE // W_PROBE) - fine) > PROOF_TOL
+        if free:                    # it differs above: the code as far below
+            run.code = probe_down_code(base)
+            probe, _ = run.measure(W_PROBE)
+            free = abs(probe * (W_FINE // W_PROBE) - fine) > PROOF_TOL
         run.code = base
-        free = abs(low * (W_FINE // W_LOW) - fine) > PROOF_TOL
         return fine - RATIO * W_FINE, free
 
     # SAR on the bank; a count at the free run takes the side opposite the last locked

@@ -14,7 +14,7 @@ module cal_seq #(
   parameter int T_VCO      = 4,
   parameter int W_COARSE   = 8,
   parameter int W_FINE     = 16,
-  parameter int W_LOW      = 4,
+  parameter int W_PROBE    = 4,
   parameter int RING_FLOOR = 16,
   parameter int PROOF_TOL  = 12,
   parameter int BAND_TOL   = 40,
@@ -75,7 +75,7 @@ module cal_seq #(
   localparam int TRIM_UNIT  = RATIO * W_TRIM;
   localparam int TRIM_TOL   = TRIM_UNIT * 64;
   localparam int BAND_AIM   = RATIO * W_FINE;
-  localparam int LOW_GAIN   = W_FINE / W_LOW;
+  localparam int PROBE_GAIN = W_FINE / W_PROBE;
   localparam int LOCK_AIM   = RATIO * W_LOCK;
 
   // fail causes
@@ -99,7 +99,7 @@ module cal_seq #(
   logic [1:0] gap_left;
   logic [2:0] bit_idx;
   logic       have_keep, have_rej, keep_coarse, rej_coarse;
-  logic       remeasure_rej, low_trial, lks_seen, reacquire;
+  logic       remeasure_rej, probe_trial, probe_down, lks_seen, reacquire;
   logic       keep_free, rej_free, have_lock, lock_keep, second;
   logic [12:0] trial_cnt;
   logic [6:0] ring_base;
@@ -121,7 +121,7 @@ module cal_seq #(
   endfunction
 
   // ---- errors of the count just measured -------------------------------------------
-  // a band trial counts at the trimmed code (trial_cnt, kept) and then at the low code
+  // a band trial counts at the trimmed code (trial_cnt, kept) and then at the probe code
   // (meas_count); its error is the first count's
   logic        coarse;
   logic [24:0] trim_aim;
@@ -136,32 +136,37 @@ module cal_seq #(
   assign lock_err  = $signed({3'b000, meas_count}) - 16'(LOCK_AIM);
 
   // ---- a band trial at two codes: does the ring follow the oscillator? -----------------
-  // A ring locked to the oscillator counts the same at the trimmed code and at the low code,
-  // (RING_FLOOR + code) / 16 codes below it (1/16 to 1/24 of the ring's current); a ring
-  // running free counts a few % less at the low code. With the trim offset at
-  // 0 the free run sits on the aim, so the count alone cannot tell the two apart (design
-  // review R9): the two codes can, and the band kept last is the injection's proof. PROOF_TOL
-  // (12 of 640, 1.9 %) lies between the two counts' quantisation (at most 6) and a free
-  // ring's drop. A free count says nothing of the band's side: it takes the side
-  // opposite the last locked count's; with none yet, fast in the first pass and slow in the
-  // second (the bank's order: a band slower than a locked one is slower still).
+  // A ring locked to the oscillator counts the same at the trimmed code and at a probe code
+  // (RING_FLOOR + code) / 16 codes away (1/16 to 1/24 of the ring's current); a ring running
+  // free counts a few % apart at both. The probe above first, then below: the rail-to-rail
+  // ring's lock range reaches further under its free run at tt and slow, over it at fast
+  // (model bench plants, 2026-12-22). With the trim offset at 0 the free run sits on the
+  // aim, so the count alone cannot tell the two apart (design review R9): the codes can, and
+  // the band kept last is the injection's proof. PROOF_TOL (12 of 640, 1.9 %) lies between
+  // the counts' quantisation (at most 6) and a free ring's change. A free count says nothing
+  // of the band's side: it takes the side opposite the last locked count's; with none yet,
+  // fast in the first pass and slow in the second (the bank's order: a band slower than a
+  // locked one is slower still).
   logic [13:0] band_cnt;
-  logic signed [15:0] low_diff;
+  logic signed [15:0] probe_diff;
   logic        band_free, band_up;
 
   assign band_cnt  = coarse ? {trial_cnt, 1'b0} : {1'b0, trial_cnt};
   assign band_err  = $signed({2'b00, band_cnt}) - 16'(BAND_AIM);
-  assign low_diff  = $signed(16'(LOW_GAIN) * {3'b000, meas_count}) - $signed({2'b00, band_cnt});
-  assign band_free = mag16(low_diff) > 16'(PROOF_TOL);
+  assign probe_diff = $signed(16'(PROBE_GAIN) * {3'b000, meas_count}) - $signed({2'b00, band_cnt});
+  assign band_free = mag16(probe_diff) > 16'(PROOF_TOL);
   assign band_up   = band_free ? (have_lock ? !lock_keep : !second) : (band_err >= 0);
 
-  // ---- the low code: (RING_FLOOR + code) / 16 codes below the trimmed one, at least one ----
-  logic [7:0] low_units;
-  logic [6:0] low_step, low_code;
+  // ---- the probe codes: (RING_FLOOR + code) / 16 codes above the trimmed one, at least one,
+  // and as many below, tried only when the ring differs above (a lock range may reach further
+  // on one side of the free run than on the other; a free ring differs on both) ----
+  logic [7:0] probe_units;
+  logic [6:0] probe_step, probe_code, probe_dn_code;
 
-  assign low_units = 8'(RING_FLOOR) + {1'b0, ring_base};
-  assign low_step  = (low_units[7:4] == 4'd0) ? 7'd1 : {3'd0, low_units[7:4]};
-  assign low_code  = (ring_base > low_step) ? ring_base - low_step : 7'd0;
+  assign probe_units   = 8'(RING_FLOOR) + {1'b0, ring_base};
+  assign probe_step    = (probe_units[7:4] == 4'd0) ? 7'd1 : {3'd0, probe_units[7:4]};
+  assign probe_code    = (7'd127 - ring_base > probe_step) ? ring_base + probe_step : 7'd127;
+  assign probe_dn_code = (ring_base > probe_step) ? ring_base - probe_step : 7'd0;
 
   // ---- nearest of the two codes that straddle the target ----------------------------
   logic       trim_next, band_next;
@@ -218,7 +223,8 @@ module cal_seq #(
       lock_keep    <= 1'b0;
       second       <= 1'b0;
       trial_cnt    <= '0;
-      low_trial    <= 1'b0;
+      probe_trial  <= 1'b0;
+      probe_down   <= 1'b0;
       trim_keep    <= '0;
       trim_rej     <= '0;
       band_keep    <= '0;
@@ -344,7 +350,8 @@ module cal_seq #(
               have_rej  <= 1'b0;
               have_lock <= 1'b0;
               second    <= 1'b0;
-              low_trial <= 1'b0;
+              probe_trial <= 1'b0;
+              probe_down  <= 1'b0;
               mphase    <= M_GAP;
               gap_left  <= 2'(GAP);
               if (band_ovr) begin
@@ -360,17 +367,24 @@ module cal_seq #(
             end
 
           // ---- band search: SAR, a bit kept while the oscillator is not slower than 15 f_ref;
-          // each trial counts at the trimmed code, then W_LOW at the low code
+          // each trial counts at the trimmed code, then W_PROBE at the probe code (and below)
           BAND:
-            if (mphase == M_RUN && meas_done && !low_trial) begin
+            if (mphase == M_RUN && meas_done && !probe_trial) begin
               trial_cnt <= meas_count;
-              low_trial <= 1'b1;
-              ring_code <= low_code;
+              probe_trial <= 1'b1;
+              ring_code <= probe_code;
               mphase    <= M_GAP;
               gap_left  <= 2'(GAP);
-              meas_len  <= 7'(W_LOW);
+              meas_len  <= 7'(W_PROBE);
+            end else if (mphase == M_RUN && meas_done && band_free && !probe_down) begin
+              probe_down <= 1'b1;
+              ring_code  <= probe_dn_code;
+              mphase     <= M_GAP;
+              gap_left   <= 2'(GAP);
+              meas_len   <= 7'(W_PROBE);
             end else if (mphase == M_RUN && meas_done) begin
-              low_trial <= 1'b0;
+              probe_trial <= 1'b0;
+              probe_down  <= 1'b0;
               ring_code <= ring_base;
               if (band_free && !have_lock && !second && bit_idx == 3'd2 &&
                   band_err + $signed(16'(FREE_DROP)) > band_keep) begin
@@ -432,16 +446,23 @@ module cal_seq #(
             end
 
           REMEASURE:
-            if (mphase == M_RUN && meas_done && !low_trial) begin
+            if (mphase == M_RUN && meas_done && !probe_trial) begin
               trial_cnt <= meas_count;
-              low_trial <= 1'b1;
-              ring_code <= low_code;
+              probe_trial <= 1'b1;
+              ring_code <= probe_code;
               mphase    <= M_GAP;
               gap_left  <= 2'(GAP);
-              meas_len  <= 7'(W_LOW);
+              meas_len  <= 7'(W_PROBE);
+            end else if (mphase == M_RUN && meas_done && band_free && !probe_down) begin
+              probe_down <= 1'b1;
+              ring_code  <= probe_dn_code;
+              mphase     <= M_GAP;
+              gap_left   <= 2'(GAP);
+              meas_len   <= 7'(W_PROBE);
             end else if (mphase == M_RUN && meas_done) begin
+              probe_trial <= 1'b0;
+              probe_down  <= 1'b0;
               mphase    <= M_IDLE;
-              low_trial <= 1'b0;
               ring_code <= ring_base;
               if (band_ovr) begin
                 band_fin <= band_err;

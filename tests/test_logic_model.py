@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import calibration  # noqa: E402
-from model.calibration import PROOF_TOL, calibrate, lock_time_us, low_code  # noqa: E402
+from model.calibration import (PROOF_TOL, calibrate, lock_time_us, probe_code,  # noqa: E402
+                               probe_down_code)
 from model.plant import Loop, Plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -18,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 # The known-answer plants are the first ring's: its lock range sat about 11 % under 3 x its
 # free run, and the logic trimmed it 113/1024 above f/3. The register's reset value now follows
 # the rail-to-rail ring (0, rtl/ctrl_regs.sv); these cases keep the first ring's offset, and
-# test_low_code_tells_a_free_ring_at_the_aim runs them at 0 with the lock range centred.
+# test_probe_code_tells_a_free_ring_at_the_aim runs them at 0 with the lock range centred.
 FIRST_RING_OFFSET = 113
 
 
@@ -110,15 +111,15 @@ def test_calibration_failures(tt, change, cause):
     assert lock.cal_fail and lock.cause == cause and math.isinf(lock.us)
 
 
-def test_low_code():
-    # (16 + code) / 16 codes below, at least one, not below 0
-    codes = (0, 1, 15, 16, 47, 48, 111, 112, 127)
-    assert [low_code(c) for c in codes] == [0, 0, 14, 14, 44, 44, 104, 104, 119]
+def test_probe_code():
+    # (16 + code) / 16 codes above, at least one, not above 127
+    codes = (0, 1, 15, 16, 47, 48, 111, 112, 126, 127)
+    assert [probe_code(c) for c in codes] == [1, 2, 16, 18, 50, 52, 118, 120, 127, 127]
 
 
-def test_low_code_tells_a_free_ring_at_the_aim():
+def test_probe_code_tells_a_free_ring_at_the_aim():
     # trim offset 0: the free run sits on the aim, so a band that the ring does not follow
-    # counts the aim at the trimmed code; at the low code it counts about 5 % less, beyond
+    # counts the aim at the trimmed code; at the probe code it counts a few % more, beyond
     # PROOF_TOL (12 of 640), while a locked ring counts alike
     tt = Plant.from_file(CASES / "plant_known_tt.toml")
     k = 1 + 113 / 1024              # the first ring: lock range 11 % under its free run
@@ -126,8 +127,8 @@ def test_low_code_tells_a_free_ring_at_the_aim():
     lock = calibrate(centred, trim_offset=0)
     code = lock.ring_code
     assert abs(3 * centred.ring_free(code) / (15 * centred.f_ref) - 1) < 12 / 640
-    drop = 640 * (1 - centred.ring_free(low_code(code)) / centred.ring_free(code))
-    assert 2 * PROOF_TOL < drop < 40
+    rise = 640 * (centred.ring_free(probe_code(code)) / centred.ring_free(code) - 1)
+    assert 2 * PROOF_TOL < rise < 40
     assert not lock.cal_fail and lock.band == _nearest(centred)
     # a bank 4 % fast: the search passes bands that the ring does not follow and still
     # keeps the nearest
@@ -135,16 +136,20 @@ def test_low_code_tells_a_free_ring_at_the_aim():
     assert calibrate(far, trim_offset=0).band == _nearest(far)
 
 
-def test_proof_passes_narrow_upper_edge():
+def test_proof_passes_narrow_lower_edge():
     fast = Plant.from_file(CASES / "plant_known_fast.toml")
     code = calibrate(fast).ring_code
-    narrow = fast.but(lock_high=1.05 * fast.ring_aim / fast.ring_free(code))
+    up = probe_code(code)
+    narrow = fast.but(lock_low=0.95 * fast.ring_aim / fast.ring_free(up))
     lock = calibrate(narrow)
     assert not lock.cal_fail and lock.ring_code == code
-    # an upper edge 1 % above the aim at the trimmed code leaves the band across the target
-    # free at the low code, and the band kept beyond the tuning window's reach: not proven
-    tight = fast.but(lock_high=1.01 * fast.ring_aim / fast.ring_free(code))
-    assert calibrate(tight).cause == "injection"
+    # a lock range that reaches neither probe code (its edges 1 % inside the aim at each):
+    # every band reads free, and the calibration fails
+    down = probe_down_code(code)
+    tight = fast.but(lock_low=1.01 * fast.ring_aim / fast.ring_free(up),
+                     lock_high=0.99 * fast.ring_aim / fast.ring_free(down))
+    lock = calibrate(tight)
+    assert lock.cal_fail and lock.cause in ("injection", "band_rail")
 
 
 # ---- bands below the lower lock edge read the ring's free run -----------------------------
@@ -159,8 +164,8 @@ def _nearest(plant):
 
 
 @pytest.mark.parametrize("corner, edge, top, extra", [
-    ("slow", 1.90e9, 1.0, 22),     # bands 8 and 12 free: a second pass on 0-7
-    ("fast", 1.94e9, 0.97, 0),     # band 12 free after band 8 locked fast
+    ("slow", 1.90e9, 1.0, 31),     # bands read free cost their probe below
+    ("fast", 1.94e9, 0.97, 18),    # band 12 free after band 8 locked fast, and its probe below
     ("fast", 1.90e9, 1.02, 0),     # the lower edge below band 12: a single pass
 ])
 def test_free_run_below_the_lock_range(corner, edge, top, extra):
