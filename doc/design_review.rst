@@ -89,9 +89,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A trimmed ring hides a dead VCO or an unlocked divider: fb counts the target either
        way.
      - high
-     - Each band trial counts at the trimmed code and at one (16 + code)/16 codes below it
-       (about 5 % of the ring's free run): a ring that follows the oscillator counts alike
-       (within 12 of 640), a free one does not, which holds with the trim offset at 0, where
+     - Each band trial counts at the trimmed code and at one (16 + code)/16 codes above it,
+       and where those differ at as many codes below (a few % of the ring's free run each):
+       a ring that follows the oscillator counts alike at one of them (within 12 of 640), a
+       free one at neither, which holds with the trim offset at 0, where
        a free ring counts the aim. The band kept counted alike: that is the proof; both bands
        about the target free, or the one kept more than 8 of 640 off with the other free,
        fail it. Lock needs a steady phase sample as well as equal counts. (The first proof
@@ -376,9 +377,15 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        sweep of the PFD) measured there. Counts are in quarter ring cycles (R33): windows of
        4, 8 and 16 clk_half cycles for trim, coarse and fine band trials and lock, sixteen
        lock windows an attempt. Each band trial counts at the trimmed code and at one
-       (16 + code)/16 codes below it: a ring that follows the oscillator counts alike, a free
-       one about 5 % less, so a free ring is told apart with the trim offset at 0 and the
-       band kept is the injection's proof (R9). Not built: the preset from the band count
+       (16 + code)/16 codes above it, and where those differ at as many below: a ring that
+       follows the oscillator counts alike at one of them, a free one at neither, so a free
+       ring is told apart with the trim offset at 0 and the band kept is the injection's
+       proof (R9). With the rail-to-rail divider's plants (``make plants`` on the merged
+       tree, 2026-12-22) a single probe below failed every case of five band targets at tt
+       (the lock range reaches 8.4 % over the trimmed free run, the probe 2 codes, about
+       6.6 % at tt), and a single probe above failed the logic bench's free_run_below_fast
+       and injection_marginal cases; with both the model reads 6.42 / 7.45 / 5.67 µs at tt /
+       slow / fast (no case of 120 fails) and the logic bench passes 32 of 32. Not built: the preset from the band count
        (R31).
      - Model bench through ``make plants`` (noise runs off, schematic block runs, the tree
        of commit 7ebd7d8, 2026-12-22): worst 6.41 µs at tt, 7.61 at slow, 5.65 at fast

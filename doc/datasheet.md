@@ -26,7 +26,7 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 |---|---|---|
 | BIAS | bias_en; wait | 0.42 µs |
 | TRIM | vco off; 7-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), quarter ring cycles counted in 4-cycle windows (160 quarters, 1 in 160) | 0.95 µs |
-| BAND | vco on, preset; 4-bit SAR on band, each trial counted at the trimmed code (8-cycle windows for the first two bits, 16 for the last two: 1 in 640) and then for 4 cycles at a code (16 + code)/16 codes below it; the two counts within 12 of 640 say the ring follows the oscillator, apart by more (a free ring runs about 5 % slower there) that it runs free; a free trial takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both free (12 not 16 counts slower) start a second pass on bands 0–7, a free trial then slow; nearest band by count, a neighbour counted again at both codes in 16 cycles. The band kept counted alike at both codes: that is the injection's proof (design review R9); both bands about the target free, or the one kept more than 8 of 640 (about the tuning window's reach) off with the other free, fail it | 2.0 µs (2.3 µs with the second pass) |
+| BAND | vco on, preset; 4-bit SAR on band, each trial counted at the trimmed code (8-cycle windows for the first two bits, 16 for the last two: 1 in 640) and then for 4 cycles at a code (16 + code)/16 codes above it, and where the two differ for 4 more at as many codes below; counts within 12 of 640 at either say the ring follows the oscillator, apart by more at both (a free ring runs a few % faster or slower there) that it runs free; a free trial takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both free (12 not 16 counts slower) start a second pass on bands 0–7, a free trial then slow; nearest band by count, a neighbour counted again at both codes in 16 cycles. The band kept counted alike at both codes: that is the injection's proof (design review R9); both bands about the target free, or the one kept more than 8 of 640 (about the tuning window's reach) off with the other free, fail it | 2.0 µs (2.3 µs with the second pass) |
 | ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then 4-cycle windows back to back with the loop closed: four in a row within ±1 quarter and lks low lock it; a bad window restarts the run without a re-preset (design review R27); no lock in sixteen windows steps the band toward the count's sign | 0.99 to 1.9 µs to the flag |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
 | FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |

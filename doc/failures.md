@@ -1099,3 +1099,31 @@ Fix: not made here (the logic's part): the free-run test and the plants follow i
 rework (pending calibration_rail_to_rail, logic_failures, lock_time).
 Run: signoff sim signoff/restrobe.toml logic (RTL) and RESTROBE_MODEL_NOISE=0 signoff sim
 signoff/restrobe.toml model --corner tt, slow, fast (schematic), 2026-12-22.
+
+## 2026-12-22 injection proof with the rail-to-rail divider: one probe code below failed at tt
+Cause: the rail-to-rail ring steps about 3.4 % a code at tt near its trim (codes 29 / 30 / 31,
+model bench), so the band trial's second code, (16 + code)/16 = 2 codes below, moved its free
+run 6.6 % down, and the target then lay above the lock range's upper edge (8.4 % over the
+trimmed free run, with the trim 1.9 % under the aim). Every band read free, and the model's
+calibration on the merged plants ended at the proof for five of ten band targets at tt
+(lock_us 40 µs, its limit); the logic bench failed 5 of 32 cases. A single probe above instead
+failed free_run_below_fast (a fast plant with its lower edge at 1.94 GHz: one code up is 3.5 %)
+and injection_marginal (no injection factor failed at the proof alone).
+Fix: the probe above first and, where the ring differs there, the same step below; a ring
+that follows the oscillator counts alike at one of them, a free ring at neither.
+Run: model/calibration.py's worst_lock on tests/cases/plant_{tt,slow,fast}.toml (Python,
+2026-12-22): 6.42 / 7.45 / 5.67 µs, no case of 120 fails; signoff sim signoff/restrobe.toml
+logic (RTL, Icarus, 2026-12-22): 32 cases, no failure; the band-search and quarter-state
+faults read 21 and 11 failures.
+
+## 2026-12-22 model bench: a ring law fitted over eight codes either side of the trim at fast
+Cause: at fast the rail-to-rail ring at code 17 runs 1026.5 MHz against 665.1 MHz at code 9
+(54 % faster for 24 % more current), off the power law that codes 1, 8, 9 and 10 follow; the
+least-squares law over all five put the plant's free run at the trimmed code 5.6 % above the
+measured one (702.6 MHz), and with it the lock range's edges relative to it (upper edge at
+1.02 of the free run): the calibration on that plant never locked at fast (lock_us 40 µs).
+Fix: the plant's free run at its code is read between the measured codes, and the law's
+exponent from the codes within one of it.
+Run: make plants (model bench at tt, slow and fast, noise runs off, schematic, 2026-12-22):
+fast now reads f_at 665.1 MHz, exponent 1.07, lock edges 0.952 and 1.077 of it.
+
