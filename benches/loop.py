@@ -290,7 +290,17 @@ def cycles_per_fb(t, vd, fb_edges, n_last=10):
         raise wave.MeasureError(f"only {fb_edges.size} fb edges; {n_last + 1} needed")
     ev = wave.crossings(t, vd, 0.0, "rise")
     e = fb_edges[-n_last - 1:]
-    if ev.size == 0 or ev[0] > e[0] or ev[-1] < e[-1]:
+    if ev.size < 3 or ev[0] > e[0] or ev[-1] < e[-1]:
+        raise wave.MeasureError("the VCO's crossings do not span the fb cycles counted")
+    # the windows' ends moved to half a VCO period from the crossings: fb's edges hold a phase
+    # against the VCO, and an edge within a few ps of a crossing (slow, 2026-12-22) would
+    # count one crossing in the cycle before or after as that phase drifts a few ps
+    period = float(np.median(np.diff(ev)))
+    last = np.array([ev[ev <= a][-1] for a in e])
+    ang = 2 * np.pi * (e - last) / period
+    phase = np.arctan2(np.mean(np.sin(ang)), np.mean(np.cos(ang))) % (2 * np.pi)
+    e = e + (0.5 - phase / (2 * np.pi)) * period
+    if ev[0] > e[0] or ev[-1] < e[-1]:
         raise wave.MeasureError("the VCO's crossings do not span the fb cycles counted")
     counts = [int(np.count_nonzero((ev >= a) & (ev < b))) for a, b in zip(e[:-1], e[1:])]
     if min(counts) == 0:

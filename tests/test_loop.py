@@ -60,6 +60,20 @@ def test_cycles_per_fb_known():
     assert loop.cycles_per_fb(t, vd2, edges) == [30] * 10
 
 
+def test_cycles_per_fb_edges_on_a_crossing():
+    # fb's edges drift by 0.03 of a VCO period across a VCO crossing over ten cycles of 15:
+    # still 15 each (the windows' ends sit half a period from the crossings)
+    tp = T / 15
+    t, vd, _ = _vco_and_fb([15] * 10)
+    cross = -0.1 / (2 * np.pi) * tp                  # the sine's rising crossings, k tp + this
+    drift = np.linspace(-0.015, 0.015, 11) * tp
+    edges = 5 * tp + np.arange(11) * 15 * tp + cross + drift
+    assert loop.cycles_per_fb(t, vd, edges) == [15] * 10
+    # and a slip of one VCO cycle there is still caught
+    edges[6:] += tp
+    assert loop.count_figure(loop.cycles_per_fb(t, vd, edges)) == 16
+
+
 def test_cycles_per_fb_too_few_edges_fails():
     t, vd, edges = _vco_and_fb([15] * 10)
     with pytest.raises(wave.MeasureError):

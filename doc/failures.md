@@ -1127,3 +1127,16 @@ exponent from the codes within one of it.
 Run: make plants (model bench at tt, slow and fast, noise runs off, schematic, 2026-12-22):
 fast now reads f_at 665.1 MHz, exponent 1.07, lock edges 0.952 and 1.077 of it.
 
+
+## 2026-12-22 loop bench at slow: a VCO cycle counted twice at an fb edge
+Cause: the ten transistor cycles at slow counted [15, 15, 15, 15, 15, 15, 15, 15, 16, 15] VCO
+cycles per fb cycle, while every fb period read 7.493-7.499 ns (15 VCO periods) and fb - ref
+moved smoothly from 154.2 to 97.4 ps: no cycle slipped. fb's edges sat within a few ps of the
+VCO's rising crossings, and as the ring's phase against the VCO drifted a few ps one crossing
+moved from one counting window into the next. Nothing in the circuit was wrong; the count was.
+Fix: the counting windows' ends are moved to half a VCO period from the crossings (by fb's mean
+phase against the VCO), so a drift under a quarter period cannot move a crossing, while a real
+slip of one VCO cycle still reads 16 or 14; its test drifts fb's edges across a crossing.
+Run: signoff sim signoff/restrobe.toml loop --corner slow, 2026-12-22 (schematic): the run's
+own waveform counted again with the mended count reads 15 in each of the ten cycles; 428
+cycles held, agree_pct 12.4 % (k 0.890).
