@@ -111,8 +111,8 @@ retired) passed DRC and LVS in the clean-clone runs of commits 2a7de05 and 9f1c1
 (drawn_lock_margin −9.52 % at tt, no lock at slow, −3.80 % at fast) because every code
 segment hung on the ring nodes (design review R23). `circuits/ilfd.sp` now holds the
 rail-to-rail ring, which that drawing does not depict, so its configuration
-`signoff/ilfd.toml` (kind analog) has no layout and only notes the block, and its bench
-`ilfd_drawn` stops with that reason. The rebuilt divider is drawn next, to its floorplan
+`signoff/ilfd.toml` (kind analog) has no layout and only notes the block; its bench
+`ilfd_drawn` is configured with the drawing, so its row stands open in `signoff/pending`. The rebuilt divider is drawn next, to its floorplan
 (datasheet section 6). The table gives the drawn divider's items as they stand.
 
 | check or row | limit | status |
