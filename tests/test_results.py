@@ -58,3 +58,17 @@ def test_document_without_markers_fails(tmp_path):
     sheet.write_text("# a datasheet without its markers\n")
     with pytest.raises(SystemExit):
         r.main(str(RUN), "x", readme=readme, datasheet=sheet)
+
+
+def test_sample_rows_read_their_worst_both_ways():
+    r = _results()
+    vals = {("q", "tt sample 1"): ("2.5", "schematic"), ("q", "tt sample 2"): ("5.3", "schematic"),
+            ("q", "tt sample 3"): ("1.0", "schematic"), ("q", "slow"): ("9.9", "schematic")}
+    assert r.sample_worst(vals, "q", "tt", {"max": 4}) == ("5.3", "schematic", 3)
+    assert r.sample_worst(vals, "q", "tt", {"min": 2}) == ("1.0", "schematic", 3)
+    rev = dict(reversed(list(vals.items())))
+    assert r.sample_worst(rev, "q", "tt", {"max": 4}) == ("5.3", "schematic", 3)
+    assert r.sample_worst(rev, "q", "tt", {"min": 2}) == ("1.0", "schematic", 3)
+    assert r.sample_worst(vals, "q", "fast", {"max": 4}) is None       # no sample there
+    with pytest.raises(r.ResultsError):
+        r.sample_worst(vals, "q", "tt", {"min": 1, "max": 4})            # no worst to take
