@@ -1140,3 +1140,13 @@ slip of one VCO cycle still reads 16 or 14; its test drifts fb's edges across a 
 Run: signoff sim signoff/restrobe.toml loop --corner slow, 2026-12-22 (schematic): the run's
 own waveform counted again with the mended count reads 15 in each of the ten cycles; 428
 cycles held, agree_pct 12.4 % (k 0.890).
+
+## 2026-12-22 the drawn divider's configuration with a bench and no drawing
+Cause: signoff/ilfd.toml kept the bench ilfd_drawn while the rail-to-rail divider has no
+drawing; the bench stopped at once with that reason, and signoff counts a bench that gives no
+figure as an error, not as the open row that signoff/pending lists, so the configuration read
+SIGNOFF FAIL in the clean-clone CI run of commit eec073d.
+Fix: the bench is configured with the drawing; until then the row reads "no [[bench]] named
+ilfd_drawn yet", which its pending row covers.
+Run: signoff run signoff/ilfd.toml on a clean clone of commit afa3351 (2026-12-22): SIGNOFF
+OPEN, exit 0.
