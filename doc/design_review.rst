@@ -126,8 +126,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        and after a failed re-acquisition). ``make crossings-drift`` (schematic, 2026-12-21,
        crossings record): trimmed at −20 °C, 1.89 V (code 27) and kept at 100 °C, 1.71 V the
        divider locks 1.9125 to 2.025 GHz, 2.000 GHz inside but neither 1.90 nor 2.10; at
-       100 °C, 1.71 V its own trim (code 31) does not lock at 2.000 GHz at all: open
-       (pending crossings_drift and crossing_tt_hot_low).
+       100 °C, 1.71 V its own trim (code 31) does not lock at 2.000 GHz at all (the first
+       ring). The rail-to-rail divider (``make crossings-drift``, schematic, 2026-12-22):
+       trimmed at −20 °C, 1.89 V (code 25) and kept at 100 °C, 1.71 V it locks 1.50 to
+       2.1125 GHz; trimmed at 100 °C, 1.71 V (code 27) and kept at the other end, 1.825 to
+       2.475 GHz: met both ways. ``make crossings`` (ilfd bench) then trims at ss, −20 °C,
+       1.71 V to the top code at 394.5 MHz (pending crossing_ss_cold).
    * - R12
      - The closed transistor loop may take 20 to 60 minutes a corner.
      - medium

@@ -367,8 +367,8 @@ drawn divider notes the block until then.
 
 ## 9. Not built yet
 
-The rail-to-rail divider's drawing and its extraction in the loop's benches, the logic's
-calibration of that ring (its band search and plants), the logic's OpenROAD flow and a mend
-for the drift crossing of design review R11 are not built yet. The drawn divider's lock margin, the
+The rail-to-rail divider's drawing and its extraction in the loop's benches, the vctrl preset
+from the band count (design review R31) and the logic's OpenROAD flow are not built yet; the
+divider's trim does not reach its aim at ss, −20 °C, 1.71 V (make crossings). The drawn divider's lock margin, the
 ring's and the buffers' matching, the loop gain at the low-vctrl lock points and the ring's
 noise are open. The project's pending list names each with its figures.
