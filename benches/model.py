@@ -775,6 +775,9 @@ def plant_from_runs(inputs, vdd):
     # fewer than two are), f_at read between the measured codes, never off the fit (at fast
     # the ring at code + 8 runs 54 % above code's free run for 24 % more current, and a fit
     # over all five put f_at 5.6 % above the measured free run)
+    if not codes.min() <= code <= codes.max():
+        raise spice.SimError(f"ring code {code} lies outside the measured codes {codes.tolist()}: "
+                             "its free run would be read off the end")
     near = np.abs(codes - code) <= 1
     sel = near if np.count_nonzero(near) >= 2 else np.ones_like(near)
     k_ring, _ = np.polyfit(np.log(RING_FLOOR_UNITS + codes[sel]), np.log(f_free[sel]), 1)

@@ -572,6 +572,10 @@ def test_plant_from_runs_reads_the_ring_near_its_code():
     f10 = r["ring_free_run_hz"][3]
     w = np.log((u + 12) / (u + 10)) / np.log((u + 17) / (u + 10))
     assert p.ring_f_at == pytest.approx(f10 * (1026e6 / f10) ** w, rel=1e-6)
+    for outside in (0, 18):      # beyond the measured codes: an error, not the end value
+        r["ring_code"] = outside
+        with pytest.raises(_bench().spice.SimError):
+            _bench().plant_from_runs(r, 1.8)
 
 
 def test_plant_from_runs_takes_the_measured_windows():
