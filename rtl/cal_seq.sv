@@ -168,6 +168,10 @@ module cal_seq #(
   assign probe_code    = (7'd127 - ring_base > probe_step) ? ring_base + probe_step : 7'd127;
   assign probe_dn_code = (ring_base > probe_step) ? ring_base - probe_step : 7'd0;
 
+  logic probe_next;
+  assign probe_next = (state == BAND || state == REMEASURE) && mphase == M_RUN && meas_done &&
+                      (!probe_trial || (band_free && !probe_down));
+
   // ---- nearest of the two codes that straddle the target ----------------------------
   logic       trim_next, band_next;
   logic [6:0] trim_final;
@@ -278,6 +282,20 @@ module cal_seq #(
         losses     <= '0;
         reacquire  <= 1'b0;
         lol        <= 1'b0;
+      end else if (probe_next) begin
+        // a band trial's probe windows, in BAND and REMEASURE alike: the code above after
+        // the trimmed code's count, the code below where the ring differed above
+        if (!probe_trial) begin
+          trial_cnt   <= meas_count;
+          probe_trial <= 1'b1;
+          ring_code   <= probe_code;
+        end else begin
+          probe_down  <= 1'b1;
+          ring_code   <= probe_dn_code;
+        end
+        mphase   <= M_GAP;
+        gap_left <= 2'(GAP);
+        meas_len <= 7'(W_PROBE);
       end else begin
         case (state)
 
@@ -369,20 +387,7 @@ module cal_seq #(
           // ---- band search: SAR, a bit kept while the oscillator is not slower than 15 f_ref;
           // each trial counts at the trimmed code, then W_PROBE at the probe code (and below)
           BAND:
-            if (mphase == M_RUN && meas_done && !probe_trial) begin
-              trial_cnt <= meas_count;
-              probe_trial <= 1'b1;
-              ring_code <= probe_code;
-              mphase    <= M_GAP;
-              gap_left  <= 2'(GAP);
-              meas_len  <= 7'(W_PROBE);
-            end else if (mphase == M_RUN && meas_done && band_free && !probe_down) begin
-              probe_down <= 1'b1;
-              ring_code  <= probe_dn_code;
-              mphase     <= M_GAP;
-              gap_left   <= 2'(GAP);
-              meas_len   <= 7'(W_PROBE);
-            end else if (mphase == M_RUN && meas_done) begin
+            if (mphase == M_RUN && meas_done) begin
               probe_trial <= 1'b0;
               probe_down  <= 1'b0;
               ring_code <= ring_base;
@@ -446,20 +451,7 @@ module cal_seq #(
             end
 
           REMEASURE:
-            if (mphase == M_RUN && meas_done && !probe_trial) begin
-              trial_cnt <= meas_count;
-              probe_trial <= 1'b1;
-              ring_code <= probe_code;
-              mphase    <= M_GAP;
-              gap_left  <= 2'(GAP);
-              meas_len  <= 7'(W_PROBE);
-            end else if (mphase == M_RUN && meas_done && band_free && !probe_down) begin
-              probe_down <= 1'b1;
-              ring_code  <= probe_dn_code;
-              mphase     <= M_GAP;
-              gap_left   <= 2'(GAP);
-              meas_len   <= 7'(W_PROBE);
-            end else if (mphase == M_RUN && meas_done) begin
+            if (mphase == M_RUN && meas_done) begin
               probe_trial <= 1'b0;
               probe_down  <= 1'b0;
               mphase    <= M_IDLE;
