@@ -15,8 +15,8 @@ R1 is read through the filter's ports: vcp is driven (DC 0.9 V, AC 1 V) and vctr
 a source (DC 0.9 V), so the R3-C3 branch carries a current that vctrl's source reads and that
 is taken away from vcp's.  What remains at vcp is R1 in series with C1, in parallel with C2
 and the node's stray capacitance, whose admittances are imaginary: the real part G of the
-rest is R1 / (R1^2 + X1^2) with X1 = 1 / (2 pi f C1).  At f = 10 MHz, X1 = 265 ohm against
-17 kOhm, so C1 is nearly a short and its nominal 60 pF corrects G by 2.4e-4; C2 (0.8 pF) and
+rest is R1 / (R1^2 + X1^2) with X1 = 1 / (2 pi f C1).  At f = 10 MHz, X1 = 296 ohm against
+19 kOhm, so C1 is nearly a short and its nominal 53.75 pF corrects G by 2.4e-4; C2 (0.8 pF) and
 the strays drop out of G altogether.
 
 Runs (one ngspice process): op with en high (currents, vmid, power); dc of a load current
@@ -28,7 +28,7 @@ has far-off DC solutions that an op can land on; the transient starts from en lo
 every node is defined).
 
 Prints:
-  icp_r1_v     10 * I(icp) * R1: the pump current times R1 (nominal 2.55 V), 5 digits
+  icp_r1_v     10 * I(icp) * R1: the pump current times R1 (nominal 2.85 V), 5 digits
   icp_r1_norm_v  the same with the cell's supply at the nominal 1.8 V (the transient's last
                0.3 us, times the R1 read at the corner): the corner's process and
                temperature alone; its difference from icp_r1_v is the supply's part
@@ -51,7 +51,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice  # noqa: E402
 
 F_AC = 10e6         # Hz: C1 nearly a short, C2 irrelevant to the real part
-C1_NOM = 60e-12     # F: the filter's C1 (architecture, section 1), used only in a 2.4e-4 correction
+C1_NOM = 53.75e-12  # F: the filter's C1 (architecture, section 1), used only in a 2.4e-4 correction
 ICP_GAIN = 10       # the pump mirrors icp x10 (interface of the pump)
 VDD_NOM = 1.8       # V: the nominal supply (specification), for icp_r1_norm_v only
 T_EN = 100e-9       # s: en rises here in the transient
@@ -74,7 +74,7 @@ def r1_from_conductance(g, f, c1):
     G = R1 / (R1^2 + X^2), X = 1/(2 pi f C1), so R1 = (1 + sqrt(1 - 4 G^2 X^2)) / (2 G).
     The other root, X^2 / R1, is the same G read at a frequency where C1 is no short; G alone
     can't tell the two apart, so f must be chosen with X well below R1 (the bench's 10 MHz
-    gives X = 265 ohm against 17 kOhm) and a result below 10 X is refused.
+    gives X = 296 ohm against 19 kOhm) and a result below 10 X is refused.
     """
     g, f, c1 = float(g), float(f), float(c1)
     if not (np.isfinite(g) and g > 0 and f > 0 and c1 > 0):

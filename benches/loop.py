@@ -83,8 +83,10 @@ N_CYCLES = os.environ.get("RESTROBE_LOOP_CYCLES")   # full form's length; unset:
 N_MARGIN = 1.0              # of the model's predicted settling, at least N_MARGIN_MIN cycles:
 N_MARGIN_MIN = 60           # the fit leaves C1 a few mV off, whose tail the model does not see
 N_MAX = 200                 # the full form's length is capped (CI's serial path, R32)
-N_SETTLE = 480              # two-run form's behavioural settling run: at 240 cycles a 0.25 ns step's
-                            # overshoot (-42 ps) had decayed to -25 ps at slow and -20 ps at fast
+N_SETTLE = 480              # two-run form's behavioural settling run: as the full form's length (the
+                            # model's settling, the held cycles and a margin), capped here; a fixed
+                            # 480 cycles held 428 and 402 at slow and fast and took 14 minutes of
+                            # CI's serial path (clean-clone CI run of commit eec073d)
 STEP_LOCKED_NS = 0.2        # the ten-cycle transistor run starts in lock with fb 0.2 ns late
 N_LOCKED = 11               # reference cycles of that run: ten whole cycles between edges
 V_STEP_CV = 0.020           # the step that measures the control port's capacitance
@@ -510,17 +512,17 @@ def model_step(vdd, fit):
     return model_of, curve, filt
 
 
-def predicted_length(model_of):
-    """(the model's settling cycle, the full form's run length): settling plus the held
-    cycles plus a margin, at most N_MAX."""
+def predicted_length(model_of, n_max=N_MAX):
+    """(the model's settling cycle, the run length): settling plus the held cycles plus a
+    margin, at most n_max (N_MAX for the full form, N_SETTLE for the two-run form's)."""
     from model import loop as model_loop
-    err = model_of(1.0, VCTRL_OFFSET, N_MAX)
+    err = model_of(1.0, VCTRL_OFFSET, n_max)
     settle = model_loop.settle_cycle(err, HOLD_PS * 1e-12)
-    if settle >= N_MAX - HELD_ROW:
-        raise spice.SimError(f"the model settles only at cycle {settle}: no run of {N_MAX} cycles "
+    if settle >= n_max - HELD_ROW:
+        raise spice.SimError(f"the model settles only at cycle {settle}: no run of {n_max} cycles "
                              f"holds {HELD_ROW} after it")
     length = settle + HELD_ROW + max(N_MARGIN_MIN, int(np.ceil(N_MARGIN * settle)))
-    return settle, min(length, N_MAX)
+    return settle, min(length, n_max)
 
 
 def agreement(model_of, err_run):
@@ -563,11 +565,11 @@ def main():
         if full:
             t_fb1 = first_fb_edge(net, vdd, band, ring, v_init)
         model_of, curve, filt = model_job.result()
-    settle_model, length = predicted_length(model_of)
+    settle_model, length = predicted_length(model_of, N_MAX if full else N_SETTLE)
     if full and N_CYCLES:
         length = int(N_CYCLES)
     print(f"model: settles to +-{HOLD_PS:.0f} ps at cycle {settle_model}; run length "
-          f"{length if full else N_SETTLE} cycles", file=log, flush=True)
+          f"{length} cycles", file=log, flush=True)
 
     if full:
         # the whole top on transistors: settling, count, sign and power from one run
@@ -590,7 +592,7 @@ def main():
         t_fb1 = t_ref0 + d_rx + STEP_NS * 1e-9
         # the behavioural source's edge comes a receiver delay ahead of fb's
         _, (d,) = spice.run("settle", settle_deck(net, vdd, fit, v_init, t_ref0, t_fb1 - d_rx,
-                                                  t_ref0 + N_SETTLE * T_REF),
+                                                  t_ref0 + length * T_REF),
                             outputs=["loop_wave.txt"])
         t, ref, fb, vctrl, vc1 = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
         er, err = edge_errors(t, ref, fb, vdd, t_ref0 - 0.1e-9)

@@ -519,10 +519,15 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        lock point at 3.69 MHz had 8 % to 4 MHz.
      - medium
      - The model bench prints bandwidth and peaking at I_cp × (1 ± 3σ). R1 15.3 kΩ was tried
-       on the held-vcp model and taken back (R28: that model's gain was too high). No
-       re-centring is built.
-     - Model bench (``make plants``, pump curve into the filter, R1 17 kΩ, 2026-12-22):
-       bandwidth 1.55 to 2.68 MHz at tt, 1.61 to 3.02 at slow, 2.00 to 2.17 at fast; at
-       I_cp × (1 ± 3σ) 1.39 to 2.95, 1.44 to 3.32 and 1.79 to 2.39 MHz: the low side misses
-       1.5 MHz at tt and slow (pending); peaking at most 1.01 dB, 1.09 dB at the spread.
-       On that model R1 about 19 kΩ would centre the lock points (not run).
+       on the held-vcp model and taken back (R28: that model's gain was too high). Re-centred:
+       R1 17 → 19.0 kΩ and C1 60 → 53.75 pF, so R1·C1 (the zero and the lock's slow tail)
+       stays and the loop gain rises 12 %; the project's icp_r1 row moves with R1 to
+       2.85 V ± 5 % (R19's fix).
+     - Before (model bench, ``make plants``, R1 17 kΩ, 2026-12-22): at I_cp × (1 ± 3σ)
+       1.38 to 2.96 MHz at tt, 1.44 to 3.32 at slow, 1.79 to 2.41 at fast; the low side
+       missed 1.5 MHz at tt and slow. After (``signoff sim signoff/restrobe.toml model
+       --corner tt,slow,fast``, R1 19.0 kΩ, C1 53.75 pF, schematic, 2026-12-22): bandwidth
+       1.75 to 2.99 MHz at tt, 1.84 to 3.35 at slow, 2.25 to 2.45 at fast; at the spread
+       1.57 to 3.26, 1.64 to 3.65 and 2.02 to 2.68 MHz, inside 1.5 to 4 MHz with 4.5 % left
+       at tt's low side and 9 % at slow's high side; peaking at most 0.98 dB, 1.04 dB at the
+       spread; lock_us 6.48 / 7.47 / 5.67 µs.
