@@ -8,15 +8,16 @@
 *  line pgb is copied through an RC filter (pgbf) by 3 cascoded units of 5 uA:
 *    icp   SOURCES 15 uA into the pump's NMOS diode (x10 there: I_cp = 150 uA)
 *  iring and ivco stay on the master of the first loop: vref = vdd * 0.567 (1.02 V at 1.8 V)
-*  from a res_xhigh_po string; OTA1 forces it across three R_b in series (each the R1 device,
-*  w 1.41, l 11.48, 17 kOhm), so the master carries V_ref/(3 R_b) = 20 uA, a fraction of vdd
+*  from a res_xhigh_po string; OTA1 forces it across three R_b in series (each res_xhigh_po of
+*  R1's width, w 1.41, l 11.48, 17 kOhm), so the master carries V_ref/(3 R_b) = 20 uA, a fraction of vdd
 *  over a resistor, as the ring's trim and the VCO's tail were sized on.  Its gate line pg is
 *  copied through an RC filter (pgf) by cascoded PMOS units of 5 uA:
 *    iring 5 units: SOURCES 25 uA into the divider's NMOS diode
 *    ivco  2 units into an NMOS diode, x5 out: SINKS 50 uA from the VCO's PMOS diode
 *  vmid: vdd/2 from the same string, buffered by a two-stage amplifier with a CMOS output
 *  (class AB: 23 uA quiescent, over 400 uA either way); Miller compensated with a nulling
-*  resistor, stable from no load to the filter's preset gates (~1 kOhm) into 60 pF.
+*  resistor, stable from no load to the filter's preset gates (~1 kOhm) into C1 (checked at
+*  60 pF; C1 is now 53.75 pF).
 *  Start-up: OTA1's tail comes from a resistor-fed diode, not from the loop it closes, so the
 *  loop has no zero-current state; a kicker pulls the master's gate line down until the
 *  master carries ~45 % of its current, so the line's ~9 pF need not slew on OTA1's 5 uA;
@@ -98,7 +99,7 @@ XMsin sk skn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 XMsip sk skn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as above
 XMk1 pg sk k1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ kicker, ~200 uA (char/nfet_01v8.csv L 0.5, Vgs 1.8 V): slews pg's ~9 pF by 1 V in ~45 ns
 XMk2 k1 en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ en gate of the kicker
-XRb1 x xb1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b: the filter's R1 device, 17.0 kOhm; three in series
+XRb1 x xb1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b: res_xhigh_po of the filter's R1 width, 17.0 kOhm; three in series
 XRb2 xb1 xb2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b, second
 XRb3 xb2 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=11.48   $ R_b, third: 1.02 V / 51 kOhm = 20 uA
 XMj1 xb1 vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ off; its drain junction keeps xb1 within a diode of vss (see the kit note)
@@ -194,7 +195,7 @@ XMci icp vcas ci vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=3 ad=2.32 as=2.32 p
 * side (non-inverting, since the output stage inverts).  Stage 2: CMOS inverter, class AB:
 * 23 uA quiescent; vmid moves < 10 mV from 440 uA sourced to 640 uA sunk (op and dc, tt).
 * Loop gain 63 dB; unity gain 1.5 MHz, phase margin 95 deg with preset low; 1.1 MHz, 84 deg
-* with preset high (~1 kOhm into 60 pF); worst over tt, slow, fast: 79 deg (fast, preset high).
+* with preset high (~1 kOhm into 60 pF, the first C1; C1 is now 53.75 pF); worst over tt, slow, fast: 79 deg (fast, preset high).
 * Same scratch AC runs as OTA1's, loop broken at XMa1's gate.
 XMat at nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ tail 2.3 uA: half of the amplifier-bias diode XMnb
 XMatb atb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ start-up boost: +16 uA while byp (slews vmid through Cc2 at ~9 V/us)
