@@ -152,7 +152,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 15.0 µA [13.1 / 17.6] (three units, design review R19); I_cp·R1 2.554 V [2.553 / 2.548]; vmid 0.901 V; 0.34 mW [0.28 / 0.43]; start-up 211 ns [414 / 172] (`signoff sim signoff/restrobe.toml bias`, 2026-12-21) | bias |
 | pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; two-sided lock sample 1.4 ns after each edge | up and dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock, at every corner | pump |
 | cp | low-voltage cascode current steering × 10, dummy branch held by a unity-gain OTA | 149.7 / 150.3 µA at 0.9 V (design review R19); mismatch 1.2 % [1.8 / 1.0]; static phase 1.8 ps [4.9 / 6.3]; 0.35 mW (`signoff sim signoff/restrobe.toml pump`, 2026-12-21) | pump |
-| lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
+| lpf | R1 19.0 kΩ, C1 53.75 pF MIM (zero at 156 kHz; design review R36); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
 | ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail) whose gates hang on a line of their own (ig, a 48-unit diode at 16 × iring), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 30 [57 / 9], free run 676.5 MHz [665.9 / 665.1]; lock 1.675–2.375 GHz [1.775–2.125 / 1.8625–2.15] with 80 ns of pull-in; quadrature 1.74° at the ring, 1.75° after the buffers [1.28 / 1.13°, 1.84 / 1.53°], duty error 0.65 % [0.89 / 0.52 %] with no mismatch; nodes swing 1.49 V [1.35 / 1.60] peak to peak about 0.72 V; 2.34 mW [1.80 / 3.10]; running from all nodes at 0 V before its gate line settles at codes 0 and 127 (schematic, `signoff sim signoff/restrobe.toml ilfd` at each corner, 2026-12-22) | ilfd |
@@ -204,18 +204,21 @@ added through the fitted filter; the bias block's resistors are not counted. Fig
 The pump current spreads with the bias block's mismatch: 60 samples at each of five corners
 read σ ≈ 3.3 % of icp (design review R36), so I_cp·R1 moves about ±10 % at 3σ. Table 6's
 third and fourth rows give the bandwidth and peaking with every lock point's pump gain at
-I_cp × (1 ± 3σ); the margin to the rows (1.5 to 4 MHz, 1.5 dB) is what they leave. In the
-runs named under Table 6 the low side has none: at I_cp × (1 − 3σ) the lowest lock point
-falls under 1.5 MHz at tt and slow, while the high side keeps about 17 % and the peaking
-about 0.4 dB. I_cp, R1 and C1 are unchanged (the icp_r1 row stays 2.55 V ± 5 %); the
-re-centring (R1 about 19 kΩ on this model, not run) waits for the model's comparison with
-the transistor loop, which still finds the loop's gain at about 0.7 of the model's (the
-pending list).
+I_cp × (1 ± 3σ); the margin to the rows (1.5 to 4 MHz, 1.5 dB) is what they leave. With R1
+17 kΩ and C1 60 pF (clean-clone CI run of commit eec073d) the low side had none: at
+I_cp × (1 − 3σ) the lowest lock point fell to 1.38 MHz at tt and 1.44 MHz at slow. R1 is now
+19.0 kΩ and C1 53.75 pF: R1·C1, the zero and the lock's slow tail, stays, and the loop gain
+rises 12 %; the project's icp_r1 row moves with R1 to 2.85 V ± 5 %. The model bench on this
+filter (`signoff sim signoff/restrobe.toml model --corner tt,slow,fast`, schematic,
+2026-12-22) reads 1.57 to 3.26 MHz at tt, 1.64 to 3.65 MHz at slow and 2.02 to 2.68 MHz at
+fast at I_cp × (1 ± 3σ): 4.5 % left at tt's low side and 9 % at slow's high side, and at most
+1.04 dB of peaking, 0.46 dB under its row. Table 6 gives the figures of the run it names.
 
 The loop bench (Table 6b) starts the loop 0.3 ns off with the filter at the lock voltage of
 its own oscillator fit (design review R32), runs for the model's predicted settling plus
 32 held cycles with a margin (the larger of 60 cycles and the settling), and counts held cycles only after the error has entered
-±20 ps and stayed (R25). At slow and fast the settling run has a behavioural oscillator and
+±20 ps and stayed (R25). At slow and fast the settling run, as long by the same rule (480
+cycles before the clean-clone CI run of commit eec073d was read), has a behavioural oscillator and
 dividers fitted at the corner, whose fb reaches the PFD through two kit inverters as the
 reference does (so both flops see one edge shape), and the count comes from eleven reference cycles on
 transistors: VCO cycles between successive fb edges, through the transistor ring and div5
