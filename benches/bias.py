@@ -40,6 +40,7 @@ Prints:
                which the VCO's diode draws from vdd on its behalf)
   startup_ns   from en's rising 50 % crossing until I(icp) stays within 1 % of its final
                value (the mean of the start-up part's last 0.3 us, which must itself be flat)
+  startup_iring_ns  the same for iring (the ring's trim starts 0.5 us after en)
 """
 import math
 import sys
@@ -229,7 +230,7 @@ print vm_sink vm_none vm_source
 ac lin 1 {F_AC} {F_AC}
 print real(i(Vvcp)) imag(i(Vvcp)) real(i(Vvctrl)) imag(i(Vvctrl))
 tran 1n {T_END}
-wrdata startup.txt i(Vicp) v(en)
+wrdata startup.txt i(Vicp) v(en) i(Viring)
 .endc
 .end
 """
@@ -278,11 +279,15 @@ def main():
                          complex(ac["real(i(vvctrl))"], ac["imag(i(vvctrl))"]))
     r1 = r1_from_conductance(g, F_AC, C1_NOM)
 
-    t, i_icp, v_en = st[:, 0], st[:, 1], st[:, 3]
+    t, i_icp, v_en, i_ring = st[:, 0], st[:, 1], st[:, 3], st[:, 5]
     t_en = edge_time(t, v_en, 0.5 * vdd)
-    t_st, i_st = before(t, i_icp, T_STOP)
-    final = final_value(t_st, i_st, T_FINAL, FLAT_TOL)
-    t_up = settle_time(t_st, i_st, t_en, final, SETTLE_TOL)
+
+    def start_up(i):
+        t_st, i_st = before(t, i, T_STOP)
+        final = final_value(t_st, i_st, T_FINAL, FLAT_TOL)
+        return final, settle_time(t_st, i_st, t_en, final, SETTLE_TOL)
+    final, t_up = start_up(i_icp)
+    _, t_up_ring = start_up(i_ring)        # the ring's trim counts from 0.5 us after en
     if t[-1] < T_END * 0.999:
         raise BiasError(f"the transient ends at {t[-1]:.3g} s, before {T_END:.3g} s")
     icp_nom = final_value(t, i_icp, T_FINAL, FLAT_TOL)
@@ -304,6 +309,7 @@ def main():
     spice.figure("vmid_load_mv", vmid_load * 1e3)
     spice.figure("power_mw", power * 1e3)
     spice.figure("startup_ns", t_up * 1e9)
+    spice.figure("startup_iring_ns", t_up_ring * 1e9)
 
 
 if __name__ == "__main__":
