@@ -1,7 +1,10 @@
 # restrobe: make targets.  Every bench runs through signoff (its corners, models and cells).
 #   make tables        kit tables in char/ (gm/ID, fT, gds, capacitances; inverter delay)
 #   make loop          the closed loop at tt: lock figures and doc/lock_transient_tt.png
-#   make check         unit tests, then signoff run on each configuration in signoff/
+#   make layout        the divider's layout: build/gds/ilfd.gds (layout/ilfd.py, gdstk) and its
+#                      LVS schematic build/lvs/ilfd.sp (circuits/ilfd.sp without its Cw_ wire loads)
+#   make layout-plot   doc/ilfd_layout.png from that GDS (KLayout's Python module)
+#   make check         layout, unit tests, then signoff run on each configuration in signoff/
 #   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv [CORNER=slow]   one bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make plots         tuning curves, lock transient and phase noise PNGs from the last tt runs
@@ -18,7 +21,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff vco ilfd ilfd_quad model pump bias bufdiv plots plants logic crossings crossings-drift ring-load
+.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv plots plants logic crossings crossings-drift ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -84,7 +87,7 @@ test:
 # inherit): they take only the cores the top's runs leave, chiefly while its transistor loop
 # runs at the end (at nice 10 its nine processes still took a share of the cores)
 TOP_CONFIG := signoff/restrobe.toml
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build; rm -f build/signoff_*.rc; \
 	for c in $(CONFIGS); do \
@@ -99,5 +102,13 @@ signoff:
 	  echo "== $$c: exit $$rc"; test "$$rc" = 0 || status=1; \
 	done; exit $$status
 
-# the rail-to-rail divider is not drawn yet: no layout step (its configuration notes the block)
-check: test signoff
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON) layout/ilfd.py build/gds/ilfd.gds
+	@mkdir -p build/lvs
+	sed '/^Cw_/d' circuits/ilfd.sp > build/lvs/ilfd.sp
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/ilfd.gds doc/ilfd_layout.png
+
+check: layout test signoff

@@ -150,8 +150,8 @@ T_START = 700e-9
 START_SETTLE_TOL = 0.02   # the units' gate line ig within 2 % of its final value
 START_WINDOW = 5e-9       # every later window holds START_EDGES differential edges
 START_EDGES = 2
-# --drawn: the codes the extracted divider trimmed to (I Q Q I layout of 2026-12-21)
-TRIM_START_DRAWN = {"tt": 55, "slow": 85, "fast": 34}
+# --drawn: first guesses for the extracted divider (the schematic's trims and a few codes more)
+TRIM_START_DRAWN = {"tt": 36, "slow": 66, "fast": 13}
 TRIM_WIDTH = 3            # codes probed at once
 TRIM_ROUNDS = 10          # rounds at most
 # Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
@@ -849,9 +849,6 @@ def fold_parallel(text):
 
 def main(drawn=False):
     global C_LOAD, _POOL, LOADS, SHOWN, SOLVER, T_SETTLE
-    if drawn:
-        raise spice.SimError("the rail-to-rail divider has no drawing yet: layout/ilfd.py drew "
-                             "the first ring, which circuits/ilfd.sp no longer holds")
     name, vdd, _ = spice.corner()
     T_SETTLE = T_SETTLE_CORNER.get(name, T_SETTLE)
     d = spice.workdir()
