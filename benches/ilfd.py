@@ -885,9 +885,10 @@ def main(drawn=False):
                 spice.figure("ring_load_ff", c * 1e15)
                 spice.figure("ring_speed", f1 / f0, "{:.3f}")
                 spice.figure("schematic_code", code0, "{:d}")
-            # the start-up runs share the processes with the trim (they end before the edges)
+            # the start-up runs share the processes with the trim (they end before the edges);
+            # not for the drawn divider, whose bench prints no start-up figure
             starts = ([pool.submit(start_up, c, vdd) for c in (0, (1 << CODE_BITS) - 1)]
-                      if RING_SPEED is None and PRESET_CODE is None else None)
+                      if RING_SPEED is None and PRESET_CODE is None and not drawn else None)
             code, lock_low, lock_high = injected(vdd, target, start)
             if starts is not None:
                 show("startup_code0_ns", starts[0].result() * 1e9, "{:.1f}")

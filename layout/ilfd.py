@@ -447,11 +447,16 @@ for net in sorted(nets_ch, key=lambda n: (n not in fixed, n)):
             e[0], e[1] = min(e[0], x), max(e[1], x)
 
 # ---- tracks: nets share a track where they do not overlap; ring nodes keep an empty track
-# to every neighbour
+# to every neighbour. The ring nodes' order from the devices turns by channel, so that over the
+# core's four channels each node takes each place once: equal wiring on i, ib, q and qb.
+ORDERS = ["i q ib qb", "ib qb i q", "q i qb ib", "qb ib q i"]
 slot = {}       # (row, channel, net) -> track
+turn = 0
 for key in sorted({k[:2] for k in ends}, key=lambda k: index(*k)):
     items = [(k[2], e) for k, e in ends.items() if k[:2] == key]
-    items.sort(key=lambda it: (RING.index(it[0]) if it[0] in RING else 9, it[1][0], it[0]))
+    first = ORDERS[turn % len(ORDERS)].split()
+    turn += any(it[0] in RING for it in items)
+    items.sort(key=lambda it: (first.index(it[0]) if it[0] in RING else 9, it[1][0], it[0]))
     used = []   # per track: (x0, x1, ring)
 
     def clash(j, x0, x1, ring, margin):

@@ -551,8 +551,15 @@ def test_start_time_ring_that_stops_or_never_runs_fails():
         ilfd.start_time(t, bad, gate, vdd)
 
 
-def test_drawn_bench_stops_while_the_divider_has_no_drawing():
-    with pytest.raises(spice.SimError, match="no drawing"):
+def test_drawn_bench_needs_the_extracted_netlist(monkeypatch, tmp_path):
+    # started by signoff but with no netlist: a clear error, not the schematic read instead
+    for k, v in (("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "27"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv("SIGNOFF_" + k, v)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimError, match="SIGNOFF_NETLIST"):
+        ilfd.main(drawn=True)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(OSError):
         ilfd.main(drawn=True)
 
 
