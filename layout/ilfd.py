@@ -123,17 +123,18 @@ def n_core(h):
 
 
 def rail(h):
-    """The bottom rail's devices in one diffusion of 2 um fingers: common gate (W 8), the
-    transconductor (W 4) and the cascode (W 10) over the units' drains."""
+    """The bottom rail's devices, each one finger at the schematic's width (the kit's models
+    are binned by finger width: in 2 um fingers the extracted ring ran at 0.80 of the
+    schematic with its wiring removed): common gate (W 8), transconductor (W 4), cascode (W 10)."""
     g, sh = INJ[h]
-    return [chain(fingers("n" + h, "vcas", sh, 4, 0.15, 2.0, "n"),
-                  fingers("n" + h, g, "vss", 2, 0.15, 2.0, "n"),
-                  fingers("n" + h, "vcas", "a" + h, 5, 0.15, 2.0, "n"))]
+    return [fingers(sh, "vcas", "n" + h, 1, 0.15, 8.0, "n"),
+            fingers("n" + h, g, "vss", 1, 0.15, 4.0, "n"),
+            fingers("n" + h, "vcas", "a" + h, 1, 0.15, 10.0, "n")]
 
 
 def top_source(h):
-    """lvt W 50 L 2: ten fingers of 5 um."""
-    return [fingers("p" + h, "pd", "vdd", 10, 2.0, 5.0, "p", "lvt")]
+    """lvt W 50 L 2: five fingers of 10 um (the schematic's model bin, W over 7 um)."""
+    return [fingers("p" + h, "pd", "vdd", 5, 2.0, 10.0, "p", "lvt")]
 
 
 def units_hi(h):
@@ -151,7 +152,7 @@ def units_lo(h, bias=True):
            stacks(a, d + "2", "c2", 1, 4.0), stacks(a, d + "1", "c1", 1, 2.0),
            stacks(a, d + "0", "c0", 1, 1.0)]
     if bias:
-        out.append(fingers(INJ[h][1], "ig", "vss", 2, 2.0, 5.0, "n"))
+        out.append(fingers(INJ[h][1], "ig", "vss", 1, 2.0, 10.0, "n"))
     return out
 
 
@@ -172,13 +173,14 @@ ROWS = [
     ("r", [resistor("vjn", "gia", 50.0)], [resistor("vjn", "gib", 50.0)]),
     # vcas divider, ~28 kOhm each
     ("r", [resistor("vcas", "vss", 28.0)], [resistor("vcas", "vdd", 28.0)]),
-    # top sources, lvt L 2, and the replica's diode split about the axis (LVS merges it)
+    # top sources, lvt L 2
     row("p", mirror(top_source, "Q", "I"),
         ),
-    # bias PMOS (lvt L 1) and the start's pull-up, away from the ring
-    ("p", [fingers("pd", "pd", "vdd", 5, 2.0, 5.0, "p", "lvt"),
+    # the replica's diode (lvt W 50 L 2) split about the axis (LVS merges it), bias PMOS
+    # (lvt L 1) and the start's pull-up, away from the ring
+    ("p", [fingers("pd", "pd", "vdd", 2, 2.0, 12.5, "p", "lvt"),
            fingers("ig", "pg", "vdd", 8, 1.0, 8.0, "p", "lvt"), fingers("pg", "pg", "vdd", 1, 1.0, 8.0, "p", "lvt")],
-          [fingers("pd", "pd", "vdd", 5, 2.0, 5.0, "p", "lvt"),
+          [fingers("pd", "pd", "vdd", 2, 2.0, 12.5, "p", "lvt"),
            fingers("pjm", "pjm", "vdd", 1, 1.0, 8.0, "p", "lvt"), fingers("vjn", "pjm", "vdd", 1, 1.0, 1.0, "p", "lvt"),
            fingers("st", "vss", "vdd", 1, 4.0, 0.42, "p"), fingers("stb", "st", "vdd", 1, 0.15, 0.84, "p")]),
     # the core: four half cells in ~20 um, ring nets only here
@@ -187,15 +189,15 @@ ROWS = [
         [fingers("stb", "st", "vss", 1, 0.15, 0.42, "n")],
         [fingers("vjn", "vjn", "vss", 1, 0.15, 0.5, "n")]),
     # bottom rails: cascodes and injection; the replica's cascode at the left end
-    row("n", mirror(rail, "Q", "I"), [fingers("pd", "vcas", "aR", 5, 0.15, 2.0, "n")]),
+    row("n", mirror(rail, "Q", "I"), [fingers("pd", "vcas", "aR", 1, 0.15, 10.0, "n")]),
     # coded units of the four halves
     row("n", mirror(units_hi, "Q", "I")),
     row("n", mirror(units_lo, "Q", "I")),
     # the replica's units, the units' gate diode and the bias mirrors (L 2)
     ("n", units_hi("R") + [fingers("ig", "ig", "vss", 6, 2.0, 8.0, "n")],
           units_lo("R", bias=False) + [fingers("iring", "iring", "vss", 1, 2.0, 3.0, "n"),
-           fingers("pg", "iring", "vss", 2, 2.0, 3.0, "n"), fingers("st", "ig", "vss", 1, 2.0, 4.0, "n"),
-           fingers("pjm", "ig", "vss", 2, 2.0, 4.0, "n")]),
+           fingers("pg", "iring", "vss", 1, 2.0, 6.0, "n"), fingers("st", "ig", "vss", 1, 2.0, 4.0, "n"),
+           fingers("pjm", "ig", "vss", 1, 2.0, 8.0, "n")]),
 ]
 
 # MIMs (name, top plate, bottom plate, size, x); top plates on injp, injn or vss. Above each
