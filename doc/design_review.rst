@@ -330,15 +330,20 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        slow (0.7 and 0.8 %), 7 / 8 / 9 / 10 614.6 / 645.6 / 665.1 / 688.7 MHz at fast (5.0,
        3.0 and 3.5 %) (``signoff sim signoff/restrobe.toml ilfd``, schematic, 2026-12-22):
        the free run rises about twice as fast as the units' current near the tt and fast
-       trims, so a unit is worth 3–5 % there; open (pending ilfd_carry_steps). Not drawn yet
-       (pending ilfd_drc_lvs).
+       trims, so a unit is worth 3–5 % there; open (pending ilfd_carry_steps). Drawn since
+       (``layout/ilfd.py``, DRC and LVS clean): its ring nodes carry 11.1–13.5 fF of wiring
+       (datasheet section 8).
    * - R24
      - Quadrature is judged on the schematic with 4 fF of wire a node.
      - high
      - Once drawn, every bench that uses the divider simulates the extraction.
-     - Not built: the rebuilt divider is not drawn (pending ilfd_layout, ilfd_drc_lvs). Until
-       then the schematic carries the floorplan's wire loads (datasheet section 6.2: 8 fF a ring
-       node in the core, 5 fF to its slicers in the top).
+     - Partly built: the rail-to-rail divider is drawn (``layout/ilfd.py``, 173.5 × 163.2 µm)
+       and ``signoff run signoff/ilfd.toml`` (2026-12-22) reads no DRC violation, an LVS match
+       of 153 devices and 16 ports, and drawn_lock_margin 5.62 % at tt, −1.94 % at slow and
+       1.18 % at fast (extracted; pending ilfd:spec:drawn_lock_margin). The extracted ring
+       nodes carry 11.1–13.5 fF of wiring against the 8 fF planned. The loop's benches still
+       simulate the schematic with the floorplan's wire loads (datasheet section 6.2: 8 fF a
+       ring node in the core, 5 fF to its slicers in the top; pending ilfd_layout).
    * - R25
      - The loop's held cycles were not a settled lock: 37 cycles inside ±100 ps at tt while
        the error still drifted (−64 ps at cycle 118, C1's 20 mV offset decaying with R1·C1).

@@ -33,9 +33,8 @@ estimated wire loads), the closed loop locking on transistors, the controller in
 SystemVerilog with its reset test and cocotb bench around the model's plant, the phase-domain
 model with its bench, the mismatch bench for quadrature and duty, the block benches at tt,
 slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low). The
-divider is rebuilt rail to rail (design review R22) and is not drawn at the moment. Not built
-yet: the rebuilt divider's drawing, its DRC, LVS and swapped-injection fault, the extracted
-divider back in the loop's benches (they simulate its schematic), the logic's flow, the vctrl
+divider is rebuilt rail to rail (design review R22) and drawn (`layout/ilfd.py`). Not built
+yet: the extracted divider back in the loop's benches (they simulate its schematic), the logic's flow, the vctrl
 preset from the band count in the logic, and a trim range that reaches the ss, −20 °C
 crossing (`signoff/pending`).
 The logic counts in quarter ring cycles (design review R27, R33). Rows still missed stand in
@@ -105,20 +104,21 @@ lock_count and lock_correction there from its ten fb cycles on transistors. Ever
 figure is from the schematic or from the model with its parameters from block runs on the
 schematic.
 
-The divider is not drawn at the moment. The first ring's drawing (`layout/ilfd.py`, now
-retired) passed DRC and LVS in the clean-clone runs of commits 2a7de05 and 9f1c18f but missed its lock band
-(drawn_lock_margin −9.52 % at tt, no lock at slow, −3.80 % at fast) because every code
-segment hung on the ring nodes (design review R23). `circuits/ilfd.sp` now holds the
-rail-to-rail ring, which that drawing does not depict, so its configuration
-`signoff/ilfd.toml` (kind analog) has no layout and only notes the block; its bench
-`ilfd_drawn` is configured with the drawing, so its row stands open in `signoff/pending`. The rebuilt divider is drawn next, to its floorplan
-(datasheet section 6). The table gives the drawn divider's items as they stand.
+The rail-to-rail divider is drawn: `layout/ilfd.py` (gdstk, one script for this block) draws
+every device of `circuits/ilfd.sp` but its wire loads to the floorplan of datasheet section 6.2,
+in 173.5 × 163.2 µm, the four half cells in one mirrored row I_a Q_a | Q_b I_b
+(`doc/ilfd_layout.png`). Its configuration `signoff/ilfd.toml` (kind analog) signs off the
+drawing with its bench `ilfd_drawn` (the divider alone, extracted with capacitance only,
+trimmed as the logic trims, injected at the least swing). The table gives the run
+`signoff run signoff/ilfd.toml -j 1` of 2026-12-22 (17 minutes on 3 processes beside other
+runs: DRC 5.6 minutes, the bench 5–7 minutes a corner), SIGNOFF OPEN. The first ring's
+drawing, retired with that ring, missed its band with 110 fF of wiring a ring node.
 
 | check or row | limit | status |
 |---|---|---|
-| drc, lvs | no violation, match | not built for the rebuilt divider (pending) |
-| swapped-injection fault | caught | not built for the rebuilt divider (pending) |
-| drawn_lock_margin (`ilfd_drawn.lock_margin_pct`) | ≥ 0 % | not built for the rebuilt divider (pending) |
+| drc (KLayout deck and Magic's full rules), lvs | no violation, match | no violation; 153 devices and 16 ports match |
+| swapped-injection fault (`tests/faults/swapped_inj.patch`) | caught | caught by LVS |
+| drawn_lock_margin (`ilfd_drawn.lock_margin_pct`, extracted) | ≥ 0 % | 5.62 % at tt, 1.18 % at fast; −1.94 % at slow (code 89, 1.9375–2.0625 GHz; pending) |
 
 The lock transient at tt (`doc/lock_transient_tt.png`) is from the loop bench at tt of
 2026-12-22 (142 cycles on the schematic's transistors); the VCO's tuning curves at tt
@@ -175,7 +175,9 @@ CI run.
   model bench (12–14 minutes a corner). R15 stays open until CI holds under 90 minutes with
   the extracted divider in the loop.
 
-No block is drawn at the moment, so `make check` has no layout step.
+`make check` builds the divider's layout first (`make layout`: `build/gds/ilfd.gds` and the
+LVS schematic `build/lvs/ilfd.sp`, the schematic without its Cw_ wire loads); `make
+layout-plot` draws `doc/ilfd_layout.png` with KLayout's Python module (`PYTHON_EXE`).
 
 Other targets: `make plants` (the logic bench's plants, `tests/cases/plant_*.toml`, generated
 from the model bench's block runs at tt, slow and fast; `PLANT_JOBS` corners side by side,

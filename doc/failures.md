@@ -1150,3 +1150,30 @@ Fix: the bench is configured with the drawing; until then the row reads "no [[be
 ilfd_drawn yet", which its pending row covers.
 Run: signoff run signoff/ilfd.toml on a clean clone of commit afa3351 (2026-12-22): SIGNOFF
 OPEN, exit 0.
+
+## 2026-12-22 drawn divider: the extracted ring ran at 0.6 of the schematic at slow (model bins)
+Cause: the first drawing of the rail-to-rail divider split the bottom rails' devices into
+2 µm fingers (cascode W 10, common gate W 8, transconductor W 4) and the top sources and the
+replica diode into 5 µm fingers; the kit's models are binned by finger width, so these
+fingers took other bins than the schematic's single wide devices. At slow and code 65 the
+extracted ring ran at 432 MHz, 562 MHz with all its wiring removed, against the schematic's
+703 MHz; the trim ended at code 127 (593.1 MHz) and no point of 1.90-2.10 GHz locked
+(drawn_lock_margin: 4.00 % at tt, none at slow, 6.67 % at fast).
+Fix: each device at the schematic's finger width where the bins differ (the rails' devices one
+finger each, the top sources five fingers of 10 µm, the replica diode 12.5 µm fingers); the
+same case then reads 803 MHz without wiring and 604 MHz with it.
+Run: signoff run signoff/ilfd.toml, 2026-12-22 (commit 311580f), and scratch decks of the
+ilfd_drawn bench at slow, code 65, on the extracted netlist with and without its capacitors.
+
+## 2026-12-22 drawn divider: lock margin at slow -1.94 % (ring node wiring)
+Cause: the ring nodes carry 11.1-13.5 fF of extracted wiring against the 8 fF that the
+floorplan planned (each node has a met2 track in each of the core's four channels, its own met3
+column, and 4 fF of that to vss and 2.9 fF to vdd alone on i). At slow and code 65 the free
+run reads 604 MHz with the wiring and 859 MHz without the ring nodes' wiring (schematic 703
+MHz), so the ring trims to code 89 (schematic 57), where the rail-to-rail ring locks over
+1.9375-2.0625 GHz only, as design review R20's loaded case did.
+Fix: not yet made; shorter ring tracks in the core (fewer channels a node, the core's P and
+N halves facing one channel) or the wider code and injection scaled with the ring current of
+design review R20. tt (5.62 %) and fast (1.18 %) are met.
+Run: signoff run signoff/ilfd.toml, 2026-12-22 (commit de30447 drawing), 17 minutes on 3
+processes beside other runs.
