@@ -35,8 +35,9 @@ model with its bench, the mismatch bench for quadrature and duty, the block benc
 slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low). The
 divider is rebuilt rail to rail (design review R22) and is not drawn at the moment. Not built
 yet: the rebuilt divider's drawing, its DRC, LVS and swapped-injection fault, the extracted
-divider back in the loop's benches (they simulate its schematic), the logic's flow, the vctrl
-preset from the band count in the logic, and a trim range that reaches the ss, −20 °C
+divider back in the loop's benches (they simulate its schematic), the logic's flow, a vmid
+amplifier fast enough for the vctrl preset from the band count (built, design review R31: its
+1.74 µs hold misses the 7 µs lock aim), and a trim range that reaches the ss, −20 °C
 crossing (`signoff/pending`).
 The logic counts in quarter ring cycles (design review R27, R33). Rows still missed stand in
 `signoff/pending` with their attempts and figures.

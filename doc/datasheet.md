@@ -27,7 +27,7 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 | BIAS | bias_en; wait | 0.42 µs |
 | TRIM | vco off; 7-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), quarter ring cycles counted in 4-cycle windows (160 quarters, 1 in 160) | 0.95 µs |
 | BAND | vco on, preset; 4-bit SAR on band, each trial counted at the trimmed code (8-cycle windows for the first two bits, 16 for the last two: 1 in 640) and then for 4 cycles at a code (16 + code)/16 codes above it, and where the two differ for 4 more at as many codes below; counts within 12 of 640 at either say the ring follows the oscillator, apart by more at both (a free ring runs a few % faster or slower there) that it runs free; a free trial takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both free (12 not 16 counts slower) start a second pass on bands 0–7, a free trial then slow; nearest band by count, a neighbour counted again at both codes in 16 cycles. The band kept counted alike at both codes: that is the injection's proof (design review R9); both bands about the target free, or the one kept more than 8 of 640 (about the tuning window's reach) off with the other free, fail it | 2.0 µs (2.3 µs with the second pass) |
-| ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then 4-cycle windows back to back with the loop closed: four in a row within ±1 quarter and lks low lock it; a bad window restarts the run without a re-preset (design review R27); no lock in sixteen windows steps the band toward the count's sign | 0.99 to 1.9 µs to the flag |
+| ACQUIRE | preset to the tap from BAND's count (section 3), held 1.74 µs when the tap is off the middle (C1's step through the vmid amplifier), 60 ns at the middle; div5 released on ref's falling edge as preset ends; settling, then 4-cycle windows back to back with the loop closed: four in a row within ±1 quarter and lks low lock it; a bad window restarts the run without a re-preset (design review R27); no lock in sixteen windows steps the band toward the count's sign | 0.99 to 1.9 µs to the flag |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
 | FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
 
@@ -56,8 +56,15 @@ band trials at two codes on the rail-to-rail divider's plants. The model bench's
 windows there: vctrl 0.45 to 1.35 / 1.26 / 1.44 V (the pump's compliance, 10 % down, at
 0.18–1.58 / 0.21–1.48 / 0.17–1.68 V, reaches past the architecture's 0.45 V from each rail)
 and lks 438 / 512 / 338 ps. The tail from a preset at vmid still adds the filter's slow pole,
-so the architecture's 7 µs aim is missed at slow: the preset from the band search's last count
-(design review R31) that would shorten it is not built yet (the pending list).
+so the architecture's 7 µs aim is missed at slow. That table predates the preset from the band
+search's last count (design review R31, built since): on the regenerated plants (`make plants`,
+schematic block runs, 2026-12-22) the model reads 7.71 / 8.50 / 7.28 µs at tt / slow / fast with
+the tap (TAP_CPT's reset value), 6.42 / 7.45 / 5.73 µs with TAP_CPT 0 (the middle tap), and
+6.05 / 6.75 / 5.73 µs were the preset settled at once. The tap shortens the worst tail only by
+0.06 to 0.63 µs, while C1's step through the vmid amplifier holds the preset 1.74 µs (bias
+bench: 1.67 µs to 5 mV at slow), so the aim is missed at every corner (the pending list). The
+logic bench on these plants flags lock at 6.26 µs after reset at tt, slow and fast (RTL,
+2026-12-22).
 
 An unlocked ring does not count the oscillator, and with the trim offset at 0 its free run
 sits on the aim, where one count cannot tell it from a locked ring: a second code can, as a
@@ -88,7 +95,8 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | ref | in | 133.33 MHz reference, CMOS levels |
 | bias_en | in | bias block on (high) |
 | vco_en | in | oscillator tail on (high) |
-| preset | in | ties vctrl and C1 to vmid (high) |
+| preset | in | ties vctrl and C1 to vmid, the selected tap (high) |
+| vt3..vt0 | in | the preset's tap, two's complement k: vmid = vdd (20 + k) / 40, 0000 = vdd/2 (design review R31) |
 | div_rstb | in | div5 held in reset while low (synchronous: the ring's clock must run) |
 | b3..b0 | in | band code; a higher code adds capacitance and lowers the frequency |
 | c6..c0 | in | ring code; a higher code adds tail current and speeds the ring |
@@ -109,6 +117,7 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | busy | out | high from a write's clk_host edge until clk_half has taken it |
 | ring_code[6:0], band[3:0] | out | to c6..c0 and b3..b0 |
 | vco_en, bias_en, cp_en, preset, div_rstb | out | to the top; div_rstb and preset retimed on clk_ref's falling edge |
+| vtap[3:0] | out | to vt3..vt0: the preset's tap from BAND's count while the preset holds in ACQUIRE (and kept with that band), 0 otherwise; retimed on clk_ref's falling edge |
 | locked, lol, cal_fail | out | status |
 
 ## 3. Registers
@@ -131,6 +140,8 @@ the map; unused addresses read 0.
 | 0x5 | FAIL | [0] trim at rail, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
 | 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
 | 0x7 | BAND | [3:0] band as driven | — | r |
+| 0x8 | TAP_CPT | [7:0] counts (of 640) a preset tap, in 1/16; 0 keeps the middle tap | 0x0D (0.81) | rw |
+| 0x9 | TAP | [7:0] the preset's tap as driven, two's complement (sign-extended) | 0 | r |
 
 With the ring override set, trim is skipped and the injection proof cannot fail (the
 override holds the ring's code through both trial codes); with the band override set, the
@@ -141,6 +152,13 @@ bench of 2026-12-22, schematic), so the trim aims at 2.000 GHz / 3 itself, and t
 trials tell a ring that follows the oscillator from one that runs free by counting at two
 codes. The first ring's 11 % (0x71) does not apply to it.
 
+The preset's tap (design review R31): BAND's last count error e of the band kept (in 1/640 of
+15 f_ref, f_meas − f_target) gives the tap −e / (TAP_CPT / 16), rounded half away from zero
+and clamped at −8 and +7 (never wrapped): a count high (the oscillator fast) takes a tap below
+the middle. TAP_CPT's reset value is K_vco at tt's lock band times the ladder's step over
+f_target / 640 as the model bench reads them at tt (section 5); the bench prints the value for
+each corner (tap_cpt16).
+
 ## 4. Blocks
 
 Table 5 gives each block's first cut and its figures at tt, with slow and fast in brackets,
@@ -149,7 +167,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 
 | block | first cut | figures, tt [slow / fast] | bench |
 |---|---|---|---|
-| bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 15.0 µA [13.1 / 17.6] (three units, design review R19); I_cp·R1 2.554 V [2.553 / 2.548]; vmid 0.901 V; 0.34 mW [0.28 / 0.43]; start-up 211 ns [414 / 172] (`signoff sim signoff/restrobe.toml bias`, 2026-12-21) | bias |
+| bias | bandgap core of the kit's pnp (1 : 8, R2 and R0 of R1's device) for icp; OTA forcing 0.567·vdd across R_b for iring and ivco; 5 µA cascoded units; vmid buffer; start-up kickers | icp 15.0 µA [13.1 / 17.6] (three units, design review R19); I_cp·R1 2.554 V [2.553 / 2.548]; vmid 0.901 V; 0.34 mW [0.28 / 0.43]; start-up 211 ns [414 / 172] (`signoff sim signoff/restrobe.toml bias`, 2026-12-21); preset taps 0.540–1.221 V [0.514–1.156 / 0.567–1.286], step 45.4 mV [42.8 / 47.9], amplifier follow error ≤ 6.3 mV [2.6 / 10.7], C1's full step to 5 mV in 1.24 µs [1.67 / 0.88]; with the taps 0.35 mW [0.29 / 0.45], start-up 213 ns [424 / 170] (same bench, 2026-12-22) | bias |
 | pfd | two dfrtp_1, NAND → 190 ps delay → RESET_B; two-sided lock sample 1.4 ns after each edge | up and dn widths in lock 451 / 450 ps; lks high with fb 1 ns late and early, low in lock, at every corner | pump |
 | cp | low-voltage cascode current steering × 10, dummy branch held by a unity-gain OTA | 149.7 / 150.3 µA at 0.9 V (design review R19); mismatch 1.2 % [1.8 / 1.0]; static phase 1.8 ps [4.9 / 6.3]; 0.35 mW (`signoff sim signoff/restrobe.toml pump`, 2026-12-21) | pump |
 | lpf | R1 17 kΩ, C1 60 pF MIM (zero at 156 kHz); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
@@ -367,8 +385,9 @@ drawn divider notes the block until then.
 
 ## 9. Not built yet
 
-The rail-to-rail divider's drawing and its extraction in the loop's benches, the vctrl preset
-from the band count (design review R31) and the logic's OpenROAD flow are not built yet; the
+The rail-to-rail divider's drawing and its extraction in the loop's benches and the logic's
+OpenROAD flow are not built yet; the vctrl preset from the band count (design review R31) is
+built, but its step through the vmid amplifier is too slow for the 7 µs aim; the
 divider's trim does not reach its aim at ss, −20 °C, 1.71 V (make crossings). The drawn divider's lock margin, the
 ring's and the buffers' matching, the loop gain at the low-vctrl lock points and the ring's
 noise are open. The project's pending list names each with its figures.
