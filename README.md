@@ -34,8 +34,10 @@ SystemVerilog with its reset test and cocotb bench around the model's plant, the
 model with its bench, the mismatch bench for quadrature and duty, the block benches at tt,
 slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low). The
 divider is rebuilt rail to rail (design review R22) and drawn (`layout/ilfd.py`). Not built
-yet: the extracted divider back in the loop's benches (they simulate its schematic), the logic's flow, the vctrl
-preset from the band count in the logic, and a trim range that reaches the ss, −20 °C
+yet: the extracted divider back in the loop's benches (they simulate its schematic), the logic's flow, a vmid
+amplifier fast enough for the vctrl preset from the band count (built, design review R31,
+and left at the middle tap by its register's reset value: the amplifier's 1.2-1.7 µs step
+would lengthen the lock), and a trim range that reaches the ss, −20 °C
 crossing (`signoff/pending`).
 The logic counts in quarter ring cycles (design review R27, R33). Rows still missed stand in
 `signoff/pending` with their attempts and figures.
