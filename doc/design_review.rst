@@ -457,16 +457,17 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        (vdd (20 + k) / 40) read 0.540–1.221 / 0.514–1.156 / 0.567–1.286 V, step 45.4 /
        42.8 / 47.9 mV, and C1's full step settles to 5 mV in 1.24 / 1.67 / 0.88 µs (bias
        bench at tt / slow / fast, schematic, 2026-12-22), so ALIGN holds a tap off the
-       middle 1.74 µs. The model bench at tt reads 13.0/16 counts a tap (the register's
-       reset value); the logic bench's tap cases pick −8 for a count one band step high
+       middle 1.74 µs. The model bench at tt reads 13.0/16 counts a tap; the logic bench's
+       tap cases, with that value written to TAP_CPT, pick −8 for a count one band step high
        and +7 (clamped) for two steps low, as the model does. The model on the regenerated
        plants (``make plants``, 2026-12-22) reads lock_us 7.71 / 8.50 / 7.28 µs, against
        6.42 / 7.45 / 5.73 µs with the middle tap alone and 6.05 / 6.75 / 5.73 µs were the
        preset settled at once: the tap shortens the worst tail only from 2.84 / 3.86 /
        2.07 to 2.46 / 3.23 / 2.01 µs, as the rest follows the phase at release. The vmid
-       amplifier's settling into C1 is the next step (design failures). Logic bench on the
-       regenerated plants: 34 cases, no failure, reset test clean; the band-search-sign and
-       quarter-state faults each fail it (23 and 9 cases; RTL, Icarus, 2026-12-22).
+       amplifier's settling into C1 is the next step (design failures); until then
+       TAP_CPT's reset value is 0, the middle tap. Logic bench on the regenerated plants:
+       34 cases, no failure, reset test clean; the band-search-sign and quarter-state faults
+       each fail it (23 and 9 cases; RTL, Icarus, 2026-12-22).
    * - R32
      - A settled transistor loop from a 1.5 ns step would take 210 to 350 cycles.
      - medium

@@ -60,12 +60,11 @@ and lks 438 / 512 / 338 ps. The tail from a preset at vmid still adds the filter
 so the architecture's 7 µs aim is missed at slow. That table predates the preset from the band
 search's last count (design review R31, built since): on the regenerated plants (`make plants`,
 schematic block runs, 2026-12-22) the model reads 7.71 / 8.50 / 7.28 µs at tt / slow / fast with
-the tap (TAP_CPT's reset value), 6.42 / 7.45 / 5.73 µs with TAP_CPT 0 (the middle tap), and
+the tap at tt's 13/16 counts a tap, 6.42 / 7.45 / 5.73 µs with TAP_CPT 0 (the middle tap), and
 6.05 / 6.75 / 5.73 µs were the preset settled at once. The tap shortens the worst tail only by
 0.06 to 0.63 µs, while C1's step through the vmid amplifier holds the preset 1.74 µs (bias
-bench: 1.67 µs to 5 mV at slow), so the aim is missed at every corner (the pending list). The
-logic bench on these plants flags lock at 6.26 µs after reset at tt, slow and fast (RTL,
-2026-12-22).
+bench: 1.67 µs to 5 mV at slow). So TAP_CPT's reset value is 0, the middle tap: the preset
+is built and a host may turn it on, and the aim stays missed at slow (the pending list).
 
 An unlocked ring does not count the oscillator, and with the trim offset at 0 its free run
 sits on the aim, where one count cannot tell it from a locked ring: a second code can, as a
@@ -141,7 +140,7 @@ the map; unused addresses read 0.
 | 0x5 | FAIL | [0] trim at rail, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
 | 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
 | 0x7 | BAND | [3:0] band as driven | — | r |
-| 0x8 | TAP_CPT | [7:0] counts (of 640) a preset tap, in 1/16; 0 keeps the middle tap | 0x0D (0.81) | rw |
+| 0x8 | TAP_CPT | [7:0] counts (of 640) a preset tap, in 1/16; 0 keeps the middle tap | 0 | rw |
 | 0x9 | TAP | [7:0] the preset's tap as driven, two's complement (sign-extended) | 0 | r |
 
 With the ring override set, trim is skipped and the injection proof cannot fail (the
@@ -156,9 +155,10 @@ codes. The first ring's 11 % (0x71) does not apply to it.
 The preset's tap (design review R31): BAND's last count error e of the band kept (in 1/640 of
 15 f_ref, f_meas − f_target) gives the tap −e / (TAP_CPT / 16), rounded half away from zero
 and clamped at −8 and +7 (never wrapped): a count high (the oscillator fast) takes a tap below
-the middle. TAP_CPT's reset value is K_vco at tt's lock band times the ladder's step over
-f_target / 640 as the model bench reads them at tt (section 5); the bench prints the value for
-each corner (tap_cpt16).
+the middle. The register's figure is K_vco at the lock band times the ladder's step over
+f_target / 640, which the model bench prints for each corner (tap_cpt16: 13.0 / 14.3 / 11.3 at
+tt / slow / fast); its reset value is 0, the middle tap, since the vmid amplifier's step into
+C1 makes the preset's hold longer than the tail it saves (section 1).
 
 ## 4. Blocks
 
