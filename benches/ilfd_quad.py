@@ -426,8 +426,22 @@ def main():
     hint = CORNER_CODE.get(name, 1 << (CODE_BITS - 1))
     segs = schedule(INJ_STEPS, *SCHEDULE.get(name, (T_SETTLE, T_SETTLE_STEP, N_MEAS)))
     tag = "ilfd_quad"
-    log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag),
-                                 outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
+    try:
+        log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag),
+                                     outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
+    except spice.SimError as exc:
+        # One mismatch draw at slow (clean-clone CI run of commit cea0a84, sample 14) stopped
+        # trap's first free-run probe 3.4 ns in, on a timestep too small: that sample runs
+        # again, whole, with gear, and says so; any other failure, or gear's, stands
+        if "Timestep too small" not in str(exc):
+            raise
+        tag = "ilfd_quad_gear"
+        text = deck(hint, vdd, target, segs, tag)
+        if ".option method=trap" not in text:
+            raise
+        log, (free, inj) = spice.run(tag, text.replace(".option method=trap", ".option method=gear"),
+                                     outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
+        print("solver: gear (trap stopped on a timestep too small)", file=sys.stderr)
 
     # trim
     probes, code_deck = parse_trim(log)

@@ -1203,3 +1203,15 @@ with the tap's distance from the middle), which gives back up to 1.2 µs of the 
 Runs: signoff sim signoff/restrobe.toml bias --corner tt, slow, fast (schematic, 2026-12-22):
 preset_settle_ns 1241 / 1673 / 881, taps 0.540..1.221 /
 0.514..1.156 / 0.567..1.286 V, follow error at most 6.3 / 2.6 / 10.7 mV.
+
+## 2026-12-22 a mismatch sample stopped on a timestep too small (ilfd_quad at slow)
+Cause: in the clean-clone CI run of commit cea0a84, slow sample 14 of the ilfd_quad bench
+stopped in its first free-run probe (code 57) 3.4 ns in: ngspice's trap integration gave up
+with a timestep of 3.75e-23 s. The bias block had gained the preset's ladder and its
+selector, so every sample drew new mismatch values, and this draw met the convergence failure;
+with no figure in one of 60 runs, the quadrature and duty rows had none, and the run failed.
+The same deck run by hand outside signoff (without its start-up file) did not stop.
+Fix: the bench runs a sample whose run stops on a timestep too small again, whole, with gear
+integration, and prints that it did; any other failure, or gear's, still fails the sample.
+Run: not yet a whole CI run; signoff sim signoff/restrobe.toml ilfd_quad --corner slow
+--samples 14 was started with the fix at the end of the session.
