@@ -41,18 +41,6 @@ Prints:
   startup_ns   from en's rising 50 % crossing until I(icp) stays within 1 % of its final
                value (the mean of the start-up part's last 0.3 us, which must itself be flat)
   startup_iring_ns  the same for iring (the ring's trim starts 0.5 us after en)
-
-The preset's taps (design review R31), two more runs with the filter in preset (preset high,
-vctrl loaded by the varactors' port, C_PORT): an op at each of the 16 tap codes (vmid and the
-selected tap vsel at the amplifier's input), and a transient of the code stepped from the
-middle (0000) to each end (-8 and +7) and back, C1's plate and vctrl read.
-  tap_mid_v       vmid at the middle code (vdd/2 by the ladder)
-  tap_low_v, tap_high_v   vmid at the end codes, -8 and +7
-  tap_step_mv     the mean step between adjacent codes (vdd/40 by the ladder)
-  tap_dnl_pct     the largest step's departure from the mean step, % of the mean
-  tap_follow_mv   the largest |vmid - vsel| over the codes: the amplifier's follow error
-  preset_settle_ns  the longer of the two steps' times from the code's change until C1's
-                  plate and vctrl stay within SETTLE_MV of the step's final value
 """
 import math
 import sys
@@ -75,16 +63,6 @@ T_FINAL = 0.3e-6    # s: the last stretch of the transient that gives the final 
 FLAT_TOL = 2e-3     # the final stretch must be flat within 0.2 % (else start-up is unfinished)
 SETTLE_TOL = 0.01   # 99 % of icp
 OP_AGREE = 0.005    # op and transient-final icp agree within 0.5 %
-
-
-# the preset's taps: codes k = -8..+7 on t3..t0 (two's complement); vdd (20 + k) / 40
-TAP_CODES = tuple(range(-8, 8))
-C_PORT = 1.6e-12    # F: the varactors' control port on vctrl (circuits/lpf.sp: 0.6..2.2 pF)
-SETTLE_MV = 5.0     # mV: 0.25 MHz at 50 MHz/V, small against the 1..1.6 MHz of a tap's rounding
-T_CODE = 0.2e-6     # s: the code leaves the middle here, and again T_SEG after its return
-T_SEG = 3.0e-6      # s: each code held this long
-T_TAP_FINAL = 0.2e-6  # s: the last stretch of a segment, its final value
-TAP_FLAT_V = 0.5e-3   # V: that stretch flat within this
 
 
 class BiasError(ValueError):
@@ -225,7 +203,7 @@ Vddl vddl 0 {vdd}
 * en: a PULSE with 100 ps edges through 50 ohm (DC high for op, ac and dc)
 Ven enx 0 DC {vdd} PULSE(0 {vdd} {T_EN} 100p 100p 1 2)
 Ren enx en 50
-Xb vddb 0 en icp iring ivco vmid 0 0 0 0 bias
+Xb vddb 0 en icp iring ivco vmid bias
 * loads: the pump's input diode, the divider's input diode, the VCO's reference diode
 Vicp icp icpl 0
 Xdi icpl icpl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -256,123 +234,6 @@ wrdata startup.txt i(Vicp) v(en) i(Viring)
 .endc
 .end
 """
-
-
-def tap_bits(k):
-    """t0..t3 of tap offset k (two's complement, -8..+7), as 0/1."""
-    if not -8 <= k <= 7:
-        raise BiasError(f"tap offset {k} is outside -8..+7")
-    return [(k >> b) & 1 for b in range(4)]
-
-
-def tap_top(vdd, sources):
-    """The bias block with the filter in preset, vctrl loaded by the port; sources: the four
-    tap-select source lines (Vt0..Vt3 on t0..t3)."""
-    return f"""{spice.header()}
-Vdd vdd 0 {vdd}
-Xb vdd 0 vdd icp iring ivco vmid t0 t1 t2 t3 bias
-Xdi icp icp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdr iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xdv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xlpf vdd 0 vcp vctrl pre vmid lpf
-Vpre pre 0 {vdd}
-Cport vctrl 0 {C_PORT:.3e}
-{sources}
-"""
-
-
-def tap_deck(vdd):
-    """An op at each tap code: vmid and vsel printed as tapv_N and selv_N, N = k + 8."""
-    lines = ["* bias bench: the preset's taps", tap_top(vdd, "\n".join(
-        f"Vt{b} t{b} 0 0" for b in range(4))), ".control", "set num_threads=1"]
-    for k in TAP_CODES:
-        for b, x in enumerate(tap_bits(k)):
-            lines.append(f"alter Vt{b} = {vdd * x}")
-        lines += ["op", f"let tapv_{k + 8} = v(vmid)", f"let selv_{k + 8} = v(xb.vsel)",
-                  f"print tapv_{k + 8} selv_{k + 8}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def tap_voltages(vdd, name="bias_taps"):
-    """(vmid, vsel) at each code of TAP_CODES, arrays in V, from one ngspice run."""
-    log, _ = spice.run(name, tap_deck(vdd))
-    names = [f"{w}_{k + 8}" for k in TAP_CODES for w in ("tapv", "selv")]
-    got = printed(log, names)
-    vm = np.array([got[f"tapv_{k + 8}"] for k in TAP_CODES])
-    vs = np.array([got[f"selv_{k + 8}"] for k in TAP_CODES])
-    return vm, vs
-
-
-def tap_figures(vm, vs, codes=TAP_CODES):
-    """(mid, low, high, mean step, largest step's departure in % of it, largest |vm - vs|)
-    of the taps; they must rise with the code."""
-    vm = np.asarray(vm, dtype=float)
-    vs = np.asarray(vs, dtype=float)
-    codes = list(codes)
-    if vm.shape != (len(codes),) or vs.shape != vm.shape or not np.all(np.isfinite(vm)) \
-            or not np.all(np.isfinite(vs)) or 0 not in codes:
-        raise BiasError("the taps' voltages are missing or garbled")
-    steps = np.diff(vm)
-    if np.any(steps <= 0):
-        raise BiasError(f"the taps do not rise with the code: {np.round(vm, 4).tolist()}")
-    mean = float(np.mean(steps))
-    dnl = float(np.max(np.abs(steps - mean)) / mean * 100)
-    return (float(vm[codes.index(0)]), float(vm[0]), float(vm[-1]), mean, dnl,
-            float(np.max(np.abs(vm - vs))))
-
-
-def settle_deck(vdd, ends=(-8, 7)):
-    """The code stepped from the middle to each end and back, T_SEG a code."""
-    segs = [0, ends[0], 0, ends[1]]
-    srcs = []
-    for b in range(4):
-        pts = ["0", "0"]
-        for j, k in enumerate(segs):
-            t = T_CODE + (j - 1) * T_SEG if j else 0.0
-            lvl = vdd * tap_bits(k)[b]
-            if j:
-                pts += [f"{t:.6e}", pts[-1], f"{t + 1e-9:.6e}", f"{lvl}"]
-        srcs.append(f"Vt{b} t{b} 0 PWL({' '.join(pts)})")
-    t_end = T_CODE + (len(segs) - 1) * T_SEG
-    return f"""* bias bench: the preset's settling through the taps
-{tap_top(vdd, chr(10).join(srcs))}
-.option method=gear
-.control
-set num_threads=1
-tran 1n {t_end:.6e}
-wrdata bias_settle.txt v(xlpf.nc1) v(vctrl)
-.endc
-.end
-"""
-
-
-def preset_settle(t, v_c1, v_ctrl, tol=SETTLE_MV * 1e-3, n_steps=2):
-    """The longer settling after the code's steps away from the middle (at T_CODE and
-    T_CODE + 2 T_SEG): the time until C1's plate and vctrl both stay within tol of the
-    segment's final value (mean of its last T_TAP_FINAL, flat within TAP_FLAT_V). s."""
-    t = np.asarray(t, dtype=float)
-    worst = 0.0
-    for j in range(n_steps):
-        t0 = T_CODE + 2 * j * T_SEG
-        t1 = t0 + T_SEG
-        for v in (v_c1, v_ctrl):
-            v = np.asarray(v, dtype=float)
-            if t.shape != v.shape or t.size < 3 or not np.all(np.isfinite(v)) or t[-1] < t1 - 2e-9:
-                raise BiasError("the settling waveform is missing, garbled or short")
-            seg = (t >= t0) & (t <= t1 - 2e-9)
-            fin = seg & (t >= t1 - T_TAP_FINAL)
-            if np.count_nonzero(fin) < 3:
-                raise BiasError("too few samples in a segment's final stretch")
-            final = float(np.mean(v[fin]))
-            if np.ptp(v[fin]) > TAP_FLAT_V:
-                raise BiasError(f"the preset is not settled {T_SEG * 1e6:.1f} us after the code's step")
-            out = seg & (np.abs(v - final) > tol)
-            idx = np.nonzero(out)[0]
-            if idx.size == 0:
-                raise BiasError("no step seen after the code's change")
-            worst = max(worst, float(t[idx[-1] + 1] - t0))
-    return worst
 
 
 def printed(log, names, which=0):
@@ -449,20 +310,6 @@ def main():
     spice.figure("power_mw", power * 1e3)
     spice.figure("startup_ns", t_up * 1e9)
     spice.figure("startup_iring_ns", t_up_ring * 1e9)
-
-    # the preset's taps (R31)
-    vm, vs = tap_voltages(vdd)
-    mid, low, high, step, dnl, follow = tap_figures(vm, vs)
-    print("taps (vmid, V, k = -8..+7): " + " ".join(f"{v:.4f}" for v in vm), file=sys.stderr)
-    _, (ws,) = spice.run("bias_settle", settle_deck(vdd), outputs=["bias_settle.txt"])
-    settle = preset_settle(ws[:, 0], ws[:, 1], ws[:, 3])
-    spice.figure("tap_mid_v", mid)
-    spice.figure("tap_low_v", low)
-    spice.figure("tap_high_v", high)
-    spice.figure("tap_step_mv", step * 1e3)
-    spice.figure("tap_dnl_pct", dnl)
-    spice.figure("tap_follow_mv", follow * 1e3)
-    spice.figure("preset_settle_ns", settle * 1e9)
 
 
 if __name__ == "__main__":

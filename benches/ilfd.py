@@ -471,7 +471,7 @@ def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False):
 Vdd vdd 0 {vdd}
 Vring vddr 0 {vdd}
 * bias block, on; its other outputs into kit devices as the pump and the VCO take them
-Xbias vdd 0 vdd icp iring ivco vmid 0 0 0 0 bias
+Xbias vdd 0 vdd icp iring ivco vmid bias
 XMcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMvc ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCvm vmid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -95,7 +95,7 @@ def deck(hint, vdd, target, segs, tag="ilfd_quad"):
 Vdd vdd 0 {vdd}
 Vring vddr 0 {vdd}
 * bias block, on; its other outputs into kit devices as the pump and the VCO take them
-Xbias vdd 0 vdd icp iring ivco vmid 0 0 0 0 bias
+Xbias vdd 0 vdd icp iring ivco vmid bias
 XMcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMvc ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCvm vmid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -426,22 +426,8 @@ def main():
     hint = CORNER_CODE.get(name, 1 << (CODE_BITS - 1))
     segs = schedule(INJ_STEPS, *SCHEDULE.get(name, (T_SETTLE, T_SETTLE_STEP, N_MEAS)))
     tag = "ilfd_quad"
-    try:
-        log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag),
-                                     outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
-    except spice.SimError as exc:
-        # One mismatch draw at slow (clean-clone CI run of commit cea0a84, sample 14) stopped
-        # trap's first free-run probe 3.4 ns in, on a timestep too small: that sample runs
-        # again, whole, with gear, and says so; any other failure, or gear's, stands
-        if "Timestep too small" not in str(exc):
-            raise
-        tag = "ilfd_quad_gear"
-        text = deck(hint, vdd, target, segs, tag)
-        if ".option method=trap" not in text:
-            raise
-        log, (free, inj) = spice.run(tag, text.replace(".option method=trap", ".option method=gear"),
-                                     outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
-        print("solver: gear (trap stopped on a timestep too small)", file=sys.stderr)
+    log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag),
+                                 outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
 
     # trim
     probes, code_deck = parse_trim(log)

@@ -192,7 +192,7 @@ def kvco_deck(net, vdd, band, ring, v_c1, out, t_cv=40e-9, t_stop=60e-9):
 Vdd vdd 0 {vdd}
 {controls(vdd, band, ring)}
 Vvc vcp 0 PWL(0 {v_c1} {t_cv:.4e} {v_c1} {t_cv + 0.1e-9:.4e} {v_c1 + V_STEP_CV})
-Xbias vdd 0 bias_en icp iring ivco vmid 0 0 0 0 bias
+Xbias vdd 0 bias_en icp iring ivco vmid bias
 Xlpf vdd 0 vcp vctrlf preset vmid lpf
 * ammeter: the charge into the VCO's control port
 Vam vctrlf vctrl 0
@@ -229,10 +229,8 @@ Vdd vdd 0 {vdd}
 {receiver(vdd)}
 {ref}
 Vrst div_rstb 0 PWL(0 0 {T_REL:.6e} 0 {T_REL + 100e-12:.6e} {vdd})
-* the preset's tap tied to the middle (vdd/2): the run starts from this bench's own fit by
-* .ic with preset low, so no tap acts in it
 Xtop vdd 0 refc bias_en vco_en preset div_rstb b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6
-+ out_i out_ib out_q out_qb fb lks s0 s1 s2 ph0 ph1 0 0 0 0 restrobe
++ out_i out_ib out_q out_qb fb lks s0 s1 s2 ph0 ph1 restrobe
 * the PHY's loads: 100 fF on each phase
 Cli out_i 0 100f
 Clib out_ib 0 100f
@@ -369,7 +367,7 @@ Vben bias_en 0 {vdd}
 Vpre preset 0 0
 {receiver(vdd)}
 Vref refsrc 0 PULSE(0 {vdd} {t_ref0:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
-Xbias vdd 0 bias_en icp iring ivco vmid 0 0 0 0 bias
+Xbias vdd 0 bias_en icp iring ivco vmid bias
 Xpfd vdd 0 refc fb up upb dn dnb lks pfd
 Xcp vdd 0 up upb dn dnb icp vcp cp
 Xlpf vdd 0 vcp vctrl preset vmid lpf

@@ -27,10 +27,6 @@ nothing cached, nothing typed in):
     and the plant uses; and lks's window (the PFD with the pump and filter, fb off ref by a
     constant error, +-200..900 ps in 25 ps steps, lks read after the second cycle's sample),
     whose nearer edge the plant uses.
- 4c. Preset taps (design review R31): an op of the bias block at each of its 16 tap codes with
-    the filter in preset (benches/bias.py's tap deck): the voltages the plant presets vctrl
-    and C1 to; with K_vco at the nominal band, the count-per-tap register's value at this
-    corner (tap_cpt16, in 1/16 counts; its reset value is tt's).
  5. Device noise (tt only: the jitter row is at tt): .noise of the filter at vctrl (pump
     open), of the pump with up and dn both on (sampled over their overlap each cycle),
     and of the tank's and ring's nodes held at eight points of their cycles; the
@@ -62,7 +58,7 @@ import numpy as np
 # this script's own folder off the path: its name would shadow the model package
 sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import bias, ilfd, spice, wave  # noqa: E402
+from benches import ilfd, spice, wave  # noqa: E402
 from model import loop, noise, params  # noqa: E402
 
 F_REF = loop.F_REF
@@ -140,7 +136,7 @@ def oscillator_top(vdd, ring_code, noisy=True):
     return f"""{spice.header()}
 Vddv vddv 0 {vdd}
 Vdda vdda 0 {vdd}
-Xbias vdda 0 en icp iring ivco vmid 0 0 0 0 bias
+Xbias vdda 0 en icp iring ivco vmid bias
 Xvco vddv 0 en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco
 Xcoil la lb ct 0 coil
 Xdiv vdda 0 iring {codes} outp outn i ib q qb ilfd
@@ -403,7 +399,7 @@ def pump_top(vdd):
     return f"""{spice.header()}
 Vdd vdd 0 {vdd}
 Vdrx vdrx 0 {vdd}
-Xbias vdd 0 vdd icp iring ivco vmid 0 0 0 0 bias
+Xbias vdd 0 vdd icp iring ivco vmid bias
 XMiv ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cvmid vmid 0 1p
@@ -750,16 +746,14 @@ def ring_noise(vdd, code):
 RING_FLOOR_UNITS = 24          # each ring half's units at code 0 (circuits/ilfd.sp: the floor)
 
 
-def plant_inputs(ring, ends, points, pump, r1, c1, c2, window, lks, pump_dt=None, pump_q=None,
-                 taps=()):
-    """window: the tuning window (lo, hi), V; lks: lks's edges (late, early), s; taps: the
-    preset's voltages at offsets -8..+7 (the bias block's ladder, V)."""
+def plant_inputs(ring, ends, points, pump, r1, c1, c2, window, lks, pump_dt=None, pump_q=None):
+    """window: the tuning window (lo, hi), V; lks: lks's edges (late, early), s."""
     return {"ring_codes": ring["codes"], "ring_free_run_hz": ring["free_run_hz"],
             "ring_code": ring["code"], "ring_lock_probes_hz": ring["locked"],
             "band_ends_hz": ends, "lock_points": points, "pump_gain_a": pump,
             "pump_dt_s": list(PUMP_DT if pump_dt is None else pump_dt), "pump_q_c": list(pump_q),
             "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "fb_delay_s": ring["fb_delay_s"],
-            "window_v": tuple(window), "lks_edges_s": tuple(lks), "tap_v": list(taps)}
+            "window_v": tuple(window), "lks_edges_s": tuple(lks)}
 
 
 def plant_from_runs(inputs, vdd):
@@ -806,9 +800,6 @@ def plant_from_runs(inputs, vdd):
     k_band = (ends[:, 1] - ends[:, 0]) / (v_hi - v_lo)
     k_slope, k_top = np.polyfit(bands, k_band, 1)
     c_port = float(np.mean([p["c_port"] for p in inputs["lock_points"]]))
-    taps = [float(x) for x in inputs["tap_v"]]
-    if len(taps) != 16 or not all(np.isfinite(taps)) or any(b <= a for a, b in zip(taps, taps[1:])):
-        raise spice.SimError(f"preset taps {taps}: 16 voltages rising with the offset -8..+7")
     return Plant(f_ref=F_REF, n_ilfd=3, n_div5=5,
                  ring_f_at=f_at, ring_code_at=int(code), ring_units=float(RING_FLOOR_UNITS),
                  ring_exponent=float(k_ring), ring_speed=1.0,
@@ -817,7 +808,6 @@ def plant_from_runs(inputs, vdd):
                  vco_f_top=float(1.0 / np.sqrt(inv_top2)), band_step=float(slope / inv_top2),
                  kvco_top=float(k_top), kvco_bottom=float(k_top + 15 * k_slope),
                  v_mid=0.5 * vdd, v_low=v_lo, v_high=v_hi, vco_alive=True,
-                 v_taps=tuple(taps),
                  icp=float(inputs["pump_gain_a"]), pump_gain=1.0,
                  pump_dt=tuple(float(x) for x in inputs["pump_dt_s"]),
                  pump_q=tuple(float(x) for x in inputs["pump_q_c"]),
@@ -846,7 +836,7 @@ def lock_us(plant_inputs_, vdd, log, plant=None):
         failed += not ok
         print(f"gain x {g:.1f}, target {j}, start {ph:.0f} deg: flag {lock.us:.3f} us, release "
               f"{lock.release_us:.3f} us, settled {lock.settled_us:.3f} us, ring {lock.ring_code}, "
-              f"band {lock.band}, tap {lock.tap:+d}{'' if ok else ', ' + (lock.cause or 'not settled')}",
+              f"band {lock.band}{'' if ok else ', ' + (lock.cause or 'not settled')}",
               file=log, flush=True)
         w = by_gain.setdefault(g, [0.0, 0.0, 0.0])
         s_us = min(lock.settled_us, CAL_LIMIT_US)
@@ -903,11 +893,6 @@ def main():
         # at its edges): a DC sweep of the pump, a second or two
         lks_job = edge.submit(lks_window, vdd)
         window, compliance = tuning_window(vdd)
-        # the preset's taps (R31): an op of the bias block at each code, the filter in preset
-        taps, _ = bias.tap_voltages(vdd, "model_taps")
-        msg = "preset taps (V, offsets -8..+7): " + " ".join(f"{v:.4f}" for v in taps)
-        print(msg, file=log, flush=True)
-        print(msg, file=sys.stderr, flush=True)
         msg = (f"pump compliance (within {COMPLIANCE:.0%} of its mid-supply current) "
                f"{compliance[0]:.3f} .. {compliance[1]:.3f} V; tuning window "
                f"{window[0]:.3f} .. {window[1]:.3f} V (never past {V_EDGE} V from a rail)")
@@ -1026,26 +1011,13 @@ def main():
     spice.figure("run_minutes", (time.time() - t_start) / 60, "{:.1f}")
     inputs = plant_inputs(ring, ends, [{k: r[k] for k in ("band", "v_lock", "k_vco", "c_port", "i_cp")}
                                        for r in rows], curve.gain(v_mid), fit["r1"], fit["c1"], fit["c2"],
-                          window, lks, PUMP_DT, q[1], taps)
+                          window, lks, PUMP_DT, q[1])
     plant = plant_from_runs(inputs, vdd)
     rule = "-" * 78
     (d / "plant.toml").write_text(plant.to_toml([
         rule, f"plant_{name}.toml   the logic bench's plant at {name}", rule,
         "Generated by benches/model.py from its block runs at this corner (make plants);",
         "not edited by hand. Ring, bands, pump charge curve and filter as measured there."]))
-    # the count-per-tap register at this corner (R31): K_vco at the nominal lock band times the
-    # taps' mean step, over the count's unit f_target / 640, in 1/16 (the reset value is tt's)
-    from model.calibration import calibrate, RATIO, W_FINE
-    nominal = calibrate(plant)
-    step = float(np.mean(np.diff(taps)))
-    unit = F_REF * 15 / (RATIO * W_FINE)
-    cpt16 = plant.kvco(nominal.band) * step / unit * 16
-    msg = (f"preset: tap step {step * 1e3:.2f} mV, K_vco {plant.kvco(nominal.band) / 1e6:.1f} MHz/V "
-           f"at band {nominal.band}: {cpt16 / 16:.3f} counts a tap ({cpt16:.1f} sixteenths)")
-    print(msg, file=log, flush=True)
-    print(msg, file=sys.stderr, flush=True)
-    spice.figure("tap_step_mv", step * 1e3)
-    spice.figure("tap_cpt16", cpt16, "{:.1f}")
     t_lock, failed, by_gain = lock_us(inputs, vdd, log, plant)
     spice.figure("lock_us", t_lock)
     spice.figure("lock_fail_cases", failed, "{:d}")

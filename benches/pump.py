@@ -203,7 +203,7 @@ def common(vdd, vco_on=True, band=BAND):
     With vco_on False the VCO's en is low: its varactors still load vctrl, its tail is off."""
     lines = ["Vdda vdda 0 {vdd}       $ bias and filter",
              "Vddv vddv 0 {vdd}       $ the VCO",
-             "Xbias vdda 0 en icp iring ivco vmid 0 0 0 0 bias",
+             "Xbias vdda 0 en icp iring ivco vmid bias",
              "Xvco vddv 0 en_v ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco",
              "Xcoil la lb ct 0 coil",
              f"Cdp outp 0 {C_DIV:g}          $ divider injection input (estimate, contract bound)",
@@ -267,7 +267,7 @@ def kvco_deck(vdd, v_ctl, outs):
 def dc_deck(vdd, outs):
     lines = ["* pump bench: DC sweep of I_up and I_dn against vcp", spice.header(),
              "Vdda vdda 0 {vdd}", "Vddc vddc 0 {vdd}",
-             "Xbias vdda 0 en icp iring ivco vmid 0 0 0 0 bias",
+             "Xbias vdda 0 en icp iring ivco vmid bias",
              "Ven en_s 0 {vdd}", "Ren en_s en 1k",
              "XMir iring iring 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
              "XMiv ivco ivco vdda vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58",

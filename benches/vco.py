@@ -206,7 +206,7 @@ def deck(vdd, vc, ring_code):
              spice.header(),
              "Vddv vddv 0 {vdd}       $ the VCO's own supply (power_mw)",
              "Vdda vdda 0 {vdd}       $ bias and divider",
-             "Xbias vdda 0 en icp iring ivco vmid 0 0 0 0 bias",
+             "Xbias vdda 0 en icp iring ivco vmid bias",
              "Xvco vddv 0 en ivco vctrl b0 b1 b2 b3 la lb ct outp outn vco",
              "Xcoil la lb ct 0 coil",
              "Xdiv vdda 0 iring c0 c1 c2 c3 c4 c5 c6 outp outn i ib q qb ilfd",

@@ -14,9 +14,7 @@
 *  copied through an RC filter (pgf) by cascoded PMOS units of 5 uA:
 *    iring 5 units: SOURCES 25 uA into the divider's NMOS diode
 *    ivco  2 units into an NMOS diode, x5 out: SINKS 50 uA from the VCO's PMOS diode
-*  vmid: a tap of its own ladder, vdd (20 + k) / 40 with k = vt3..vt0 in two's complement
-*  (0000: vdd/2), picked by the logic from the band search's count (design review R31) through
-*  a tree of transmission gates, and buffered by a two-stage amplifier with a CMOS output
+*  vmid: vdd/2 from the same string, buffered by a two-stage amplifier with a CMOS output
 *  (class AB: 23 uA quiescent, over 400 uA either way); Miller compensated with a nulling
 *  resistor, stable from no load to the filter's preset gates (~1 kOhm) into C1 (checked at
 *  60 pF; C1 is now 53.75 pF).
@@ -37,7 +35,7 @@
 * resistance falls to zero near 80 V); a node joined only by such resistors can land there in
 * ngspice's operating point: the filters and the delay are single resistors, and the nodes
 * between the three R_b carry a junction (XMj1, XMj2) that keeps them within a diode of vss.
-.subckt bias vdd vss en icp iring ivco vmid vt0 vt1 vt2 vt3
+.subckt bias vdd vss en icp iring ivco vmid
 
 * --- enable and the start-up pulse ------------------------------------------------------
 * enb = not en; ende = en through Rd*Cd (~0.75 us); byp = en and not ende (the bypass pulse)
@@ -192,113 +190,7 @@ XMpbu pgbf en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42
 XMpi ci pgbf vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ icp: 3 units, 3 I_bg = 15 uA: I_cp 150 uA centres the loop's bandwidth (design review R19)
 XMci icp vcas ci vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, as the other outputs'
 
-* --- preset taps: a ladder of 40 units, taps vdd (20 + k) / 40 for k = -8..+7 --------------
-* design review R31: ACQUIRE presets vctrl and C1 to vdd/2 + k vdd/40 from the band search's
-* last count (k = vt3..vt0 in two's complement; 0000 = vdd/2, as in the band search itself).
-* Budget (model bench plants at tt, slow, fast, 2026-12-22): K_vco 43..70 MHz/V over the bands,
-* 46..65 MHz/V at each corner's lock band; a band step 20..27 MHz, so the lock point lies up
-* to half a band (10..13 MHz) plus the count's +-1 (3.1 MHz) from vdd/2: 0.28 V at 46 MHz/V.
-* A tap of vdd/40 (45 mV at 1.8 V) is 1.9 MHz at the lowest K_vco and 3.2 MHz at the highest,
-* so rounding leaves at most 1.0..1.6 MHz; -8..+7 taps reach -0.36..+0.32 V, inside the
-* 0.45 V window.  The taps are ratios of one resistor (res_xhigh_po w 1.41, R_b's width), so
-* they follow vdd as the window does.  The string carries 9 uA (200 kOhm): a tap sees at most
-* 50 kOhm, and the tree below loads it with gates only: the selected tap settles at vsel in a
-* few ns.  The vmid amplifier buffers vsel (its input was vh); its own settling into C1
-* (60 pF through the filter's gates) sets the preset's time (cal_seq T_ALIGN).
-XMtl tl enb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ en switch, as XMst: ~0.3 kOhm on
-XRtt tl tp7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=43.77   $ 13 units less the switch: 64.7 kOhm
-XRt14 tp7 tp6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit, 5.0 kOhm: one tap, vdd/40
-XRt13 tp6 tp5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt12 tp5 tp4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt11 tp4 tp3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt10 tp3 tp2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt9 tp2 tp1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt8 tp1 tp0 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit: tp0 = vdd/2, 20 units from each rail
-XRt7 tp0 tm1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt6 tm1 tm2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt5 tm2 tm3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt4 tm3 tm4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt3 tm4 tm5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt2 tm5 tm6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt1 tm6 tm7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRt0 tm7 tm8 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.35   $ unit
-XRtb tm8 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=40.59   $ 12 units, 60.0 kOhm: tm8 = 0.3 vdd
-* the select's complements (minimum inverters: each drives 16, 8, 4 or 2 gates of ~0.5 fF)
-XMi0n vt0b vt0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
-XMi0p vt0b vt0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ 2x the NMOS
-XMi1n vt1b vt1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
-XMi1p vt1b vt1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ 2x the NMOS
-XMi2n vt2b vt2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
-XMi2p vt2b vt2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ 2x the NMOS
-XMi3n vt3b vt3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
-XMi3p vt3b vt3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ 2x the NMOS
-* the select tree: four levels of transmission gates, no decoder
-* level 1: vt0 high takes the odd input of each pair
-XMsa0n0 sa0 vt0b tm8 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum: a gate behind the tree, no DC current
-XMsa0p0 sa0 vt0 tm8 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PMOS half: the taps above ~0.9 V
-XMsa0n1 sa0 vt0 tm7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa0p1 sa0 vt0b tm7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa1n0 sa1 vt0b tm6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa1p0 sa1 vt0 tm6 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa1n1 sa1 vt0 tm5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa1p1 sa1 vt0b tm5 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa2n0 sa2 vt0b tm4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa2p0 sa2 vt0 tm4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa2n1 sa2 vt0 tm3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa2p1 sa2 vt0b tm3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa3n0 sa3 vt0b tm2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa3p0 sa3 vt0 tm2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa3n1 sa3 vt0 tm1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa3p1 sa3 vt0b tm1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa4n0 sa4 vt0b tp0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa4p0 sa4 vt0 tp0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa4n1 sa4 vt0 tp1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa4p1 sa4 vt0b tp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa5n0 sa5 vt0b tp2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa5p0 sa5 vt0 tp2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa5n1 sa5 vt0 tp3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa5p1 sa5 vt0b tp3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa6n0 sa6 vt0b tp4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa6p0 sa6 vt0 tp4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa6n1 sa6 vt0 tp5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa6p1 sa6 vt0b tp5 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa7n0 sa7 vt0b tp6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa7p0 sa7 vt0 tp6 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa7n1 sa7 vt0 tp7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa7p1 sa7 vt0b tp7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* level 2: vt1 high takes the odd input of each pair
-XMsb0n0 sb0 vt1b sa0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum: a gate behind the tree, no DC current
-XMsb0p0 sb0 vt1 sa0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PMOS half: the taps above ~0.9 V
-XMsb0n1 sb0 vt1 sa1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb0p1 sb0 vt1b sa1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb1n0 sb1 vt1b sa2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb1p0 sb1 vt1 sa2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb1n1 sb1 vt1 sa3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb1p1 sb1 vt1b sa3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb2n0 sb2 vt1b sa4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb2p0 sb2 vt1 sa4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb2n1 sb2 vt1 sa5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb2p1 sb2 vt1b sa5 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb3n0 sb3 vt1b sa6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb3p0 sb3 vt1 sa6 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb3n1 sb3 vt1 sa7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb3p1 sb3 vt1b sa7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* level 3: vt2 high takes the odd input of each pair
-XMsc0n0 sc0 vt2b sb0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum: a gate behind the tree, no DC current
-XMsc0p0 sc0 vt2 sb0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PMOS half: the taps above ~0.9 V
-XMsc0n1 sc0 vt2 sb1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsc0p1 sc0 vt2b sb1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsc1n0 sc1 vt2b sb2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsc1p0 sc1 vt2 sb2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsc1n1 sc1 vt2 sb3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsc1p1 sc1 vt2b sb3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* level 4: vt3 is the sign: low takes the upper half (offsets 0..7), high the lower
-XMsd1n vsel vt3b sc1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsd1p vsel vt3 sc1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsd0n vsel vt3 sc0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsd0p vsel vt3b sc0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* --- vmid amplifier: the selected tap buffered ------------------------------------------
+* --- vmid amplifier: vh buffered ------------------------------------------------------------
 * Stage 1: lvt NMOS pair (input 0.9 V leaves the tail ~0.3 V), PMOS mirror; vmid on the diode
 * side (non-inverting, since the output stage inverts).  Stage 2: CMOS inverter, class AB:
 * 23 uA quiescent; vmid moves < 10 mV from 440 uA sourced to 640 uA sunk (op and dc, tt).
@@ -309,7 +201,7 @@ XMat at nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMatb atb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ start-up boost: +16 uA while byp (slews vmid through Cc2 at ~9 V/us)
 XMats at byp atb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ boost switch
 XMa1 b1 vmid at vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1.2 uA, gm 19 uS: low gm for a low unity-gain frequency
-XMa2 va vsel at vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMa1
+XMa2 va vh at vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMa1
 XMa3 b1 b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA/um: Vsg ~1.1 V puts va near the inverter's trip point
 XMa4 va b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matched to XMa3
 XMau va en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ en low: output NMOS on, vmid to vss
@@ -328,7 +220,7 @@ Cw_nb1 nb1 vss 0.5f   $ ~5 um
 Cw_byp byp vss 4f    $ ~40 um to three bypass gates
 Cw_bypb bypb vss 4f   $ ~40 um
 Cw_st st vss 1f   $ ~10 um
-Cw_vh vh vss 5f   $ ~50 um to the NMOS cascodes
+Cw_vh vh vss 5f   $ ~50 um to the vmid amplifier and the NMOS cascodes
 Cw_vcas vcas vss 10f   $ ~100 um along 15 cascode units
 Cw_vref vref vss 2f   $ ~20 um to OTA1
 Cw_pb pb vss 2f   $ ~20 um
@@ -370,40 +262,4 @@ Cw_sqn sqn vss 1f   $ ~10 um
 Cw_sq sq vss 0.5f   $ ~5 um
 Cw_sr sr vss 0.5f   $ ~5 um
 Cw_q1 q1 vss 0.5f   $ ~5 um
-Cw_tl tl vss 1f   $ ~10 um
-Cw_tp0 tp0 vss 1f   $ each tap ~10 um to its first-level gates: the ladder is a column beside the tree
-Cw_tp1 tp1 vss 1f
-Cw_tp2 tp2 vss 1f
-Cw_tp3 tp3 vss 1f
-Cw_tp4 tp4 vss 1f
-Cw_tp5 tp5 vss 1f
-Cw_tp6 tp6 vss 1f
-Cw_tp7 tp7 vss 1f
-Cw_tm1 tm1 vss 1f
-Cw_tm2 tm2 vss 1f
-Cw_tm3 tm3 vss 1f
-Cw_tm4 tm4 vss 1f
-Cw_tm5 tm5 vss 1f
-Cw_tm6 tm6 vss 1f
-Cw_tm7 tm7 vss 1f
-Cw_tm8 tm8 vss 1f
-Cw_sa0 sa0 vss 1f   $ tree nodes ~10 um each (sa0..sa7, sb0..sb3, sc0, sc1)
-Cw_sa1 sa1 vss 1f
-Cw_sa2 sa2 vss 1f
-Cw_sa3 sa3 vss 1f
-Cw_sa4 sa4 vss 1f
-Cw_sa5 sa5 vss 1f
-Cw_sa6 sa6 vss 1f
-Cw_sa7 sa7 vss 1f
-Cw_sb0 sb0 vss 1f
-Cw_sb1 sb1 vss 1f
-Cw_sb2 sb2 vss 1f
-Cw_sb3 sb3 vss 1f
-Cw_sc0 sc0 vss 1f
-Cw_sc1 sc1 vss 1f
-Cw_vsel vsel vss 3f   $ ~30 um to the vmid amplifier
-Cw_vt0b vt0b vss 3f   $ ~30 um along 16 gates
-Cw_vt1b vt1b vss 2f   $ ~20 um along 8 gates
-Cw_vt2b vt2b vss 1f   $ ~10 um
-Cw_vt3b vt3b vss 1f   $ ~10 um
 .ends bias

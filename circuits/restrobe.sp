@@ -5,13 +5,12 @@
 *  i/ib -> qbuf -> div5 (/5) -> fb -> pfd;   (i, ib), (q, qb) -> two output qbufs -> out_*
 *
 * Control inputs (from the logic, which is not part of this netlist yet):
-*   bias_en, vco_en, preset, div_rstb, band b3..b0, ring code c6..c0, and the preset's tap
-*   vt3..vt0 (two's complement k: preset to vdd (20 + k) / 40, 0000 = vdd/2; design review R31).
+*   bias_en, vco_en, preset, div_rstb, band b3..b0, ring code c6..c0.
 * Status outputs: fb (div5 output, the logic's fb_clk), s2..s0 (div5 state), lks, ph0 and
 * ph1 (the ring's I and Q for the logic's quarter-cycle counts, design review R27, R33).
 .subckt restrobe vdd vss ref bias_en vco_en preset div_rstb b0 b1 b2 b3
-+ c0 c1 c2 c3 c4 c5 c6 out_i out_ib out_q out_qb fb lks s0 s1 s2 ph0 ph1 vt0 vt1 vt2 vt3
-Xbias vdd vss bias_en icp iring ivco vmid vt0 vt1 vt2 vt3 bias
++ c0 c1 c2 c3 c4 c5 c6 out_i out_ib out_q out_qb fb lks s0 s1 s2 ph0 ph1
+Xbias vdd vss bias_en icp iring ivco vmid bias
 Xpfd vdd vss ref fb up upb dn dnb lks pfd
 Xcp vdd vss up upb dn dnb icp vcp cp
 Xlpf vdd vss vcp vctrl preset vmid lpf
@@ -65,10 +64,6 @@ Cw_upb upb vss 3f
 Cw_dn dn vss 3f
 Cw_dnb dnb vss 3f
 Cw_fb fb vss 5f
-Cw_vt0 vt0 vss 2f
-Cw_vt1 vt1 vss 2f
-Cw_vt2 vt2 vss 2f
-Cw_vt3 vt3 vss 2f
 Cw_ph0m ph0m vss 1f
 Cw_ph1m ph1m vss 1f
 * the logic's pin (about 2 fF) and 40 um of wire to it

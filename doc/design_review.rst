@@ -394,8 +394,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        (the lock range reaches 8.4 % over the trimmed free run, the probe 2 codes, about
        6.6 % at tt), and a single probe above failed the logic bench's free_run_below_fast
        and injection_marginal cases; with both the model reads 6.42 / 7.45 / 5.67 µs at tt /
-       slow / fast (no case of 120 fails) and the logic bench passes 32 of 32. The preset from the band count
-       (R31) is built since (row R31).
+       slow / fast (no case of 120 fails) and the logic bench passes 32 of 32. Not built: the preset from the band count
+       (R31).
      - Model bench through ``make plants`` (noise runs off, schematic block runs, the tree
        of commit 7ebd7d8, 2026-12-22): worst 6.41 µs at tt, 7.61 at slow, 5.65 at fast
        against the 10 µs row (met; the 7 µs aim missed at slow); the schedule to the
@@ -453,21 +453,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - From vmid a 10 to 18 MHz offset takes 3.0 to 3.7 µs to settle to 20 ps.
      - high
      - Preset vctrl from the band search's last count on a few ladder taps.
-     - Built; the 7 µs aim is missed (the pending list). The bias block's 16 taps
-       (vdd (20 + k) / 40) read 0.540–1.221 / 0.514–1.156 / 0.567–1.286 V, step 45.4 /
-       42.8 / 47.9 mV, and C1's full step settles to 5 mV in 1.24 / 1.67 / 0.88 µs (bias
-       bench at tt / slow / fast, schematic, 2026-12-22), so ALIGN holds a tap off the
-       middle 1.74 µs. The model bench at tt reads 13.0/16 counts a tap; the logic bench's
-       tap cases, with that value written to TAP_CPT, pick −8 for a count one band step high
-       and +7 (clamped) for two steps low, as the model does. The model on the regenerated
-       plants (``make plants``, 2026-12-22) reads lock_us 7.71 / 8.50 / 7.28 µs, against
-       6.42 / 7.45 / 5.73 µs with the middle tap alone and 6.05 / 6.75 / 5.73 µs were the
-       preset settled at once: the tap shortens the worst tail only from 2.84 / 3.86 /
-       2.07 to 2.46 / 3.23 / 2.01 µs, as the rest follows the phase at release. The vmid
-       amplifier's settling into C1 is the next step (design failures); until then
-       TAP_CPT's reset value is 0, the middle tap. Logic bench on the regenerated plants:
-       34 cases, no failure, reset test clean; the band-search-sign and quarter-state faults
-       each fail it (23 and 9 cases; RTL, Icarus, 2026-12-22).
+     - Not built (the pending list). With the quarter-cycle counts the model's tails from
+       vmid read 2.82 / 4.02 / 2.06 µs worst at tt / slow / fast (model bench through
+       ``make plants``, 2026-12-22); the slow corner's 7.61 µs misses the 7 µs aim by the
+       tail the preset would shorten.
    * - R32
      - A settled transistor loop from a 1.5 ns step would take 210 to 350 cycles.
      - medium

@@ -53,4 +53,4 @@ set_output_delay -clock clk_host 2.000 [get_ports {rdata[*] busy}]
 # control outputs to the analog blocks: retimed on clk_ref's falling edge, static for
 # microseconds (codes, enables) or slow against the loop (preset, div_rstb)
 set_output_delay -clock clk_ref 1.000 [get_ports {ring_code[*] band[*] vco_en bias_en cp_en \
-    preset div_rstb vtap[*] locked lol cal_fail}]
+    preset div_rstb locked lol cal_fail}]

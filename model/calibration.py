@@ -30,9 +30,6 @@ BAND_TOL = 40
 BAND_NEAR = 8               # of 640 (1.25 %): about the tuning window's reach, K_vco x 0.45 V
 FREE_DROP = 16              # band 12 this much slower than band 8: the bank is tracked
 T_ALIGN = 4
-T_HOLD = 116                # ALIGN with a tap off the middle counted (R31): C1 steps to the tap
-                            # through the vmid amplifier (bias bench: 1.67 us to 5 mV for the
-                            # ladder's full step at slow, 1.24 us at tt, 2026-12-22)
 T_SETTLE = 30
 W_LOCK = 4
 N_LOCK = 4                  # good windows in a row lock it
@@ -44,18 +41,15 @@ TRIM_OFFSET = None          # 1/1024 units: the trim-offset register's reset val
 RING_TOP = 127
 BAND_TOP = 15
 
-def _rtl_reset(name):
+def _rtl_trim_offset():
     text = (Path(__file__).resolve().parent.parent / "rtl" / "ctrl_regs.sv").read_text()
-    found = re.findall(name + r"\s*=\s*8'd(\d+)\s*;", text)
+    found = re.findall(r"TRIM_OFS_RESET\s*=\s*8'd(\d+)\s*;", text)
     if len(found) != 1:
-        raise ValueError(f"rtl/ctrl_regs.sv: no single {name} = 8'dN; line")
+        raise ValueError("rtl/ctrl_regs.sv: no single TRIM_OFS_RESET = 8'dN; line")
     return int(found[0])
 
 
-TRIM_OFFSET = _rtl_reset("TRIM_OFS_RESET")
-# counts (of 640) a preset tap, 1/16 units: the count-per-tap register's reset value
-TAP_CPT = _rtl_reset("TAP_CPT_RESET")
-TAP_LOW, TAP_HIGH = -8, 7   # the ladder's end taps (circuits/bias.sp)
+TRIM_OFFSET = _rtl_trim_offset()
 
 # ---- latencies ------------------------------------------------------------------------
 # A window opens GAP + 2 edges after its codes are set and its count is acted on 3 edges
@@ -89,7 +83,6 @@ class Lock(NamedTuple):
     vctrl: float               # at the flag
     release_us: float = math.inf   # the last release of div5 and the preset (the schedule's end)
     settled_us: float = math.inf   # reset to |theta| <= SETTLED_PS from then on (R25, R27)
-    tap: int = 0                   # the preset's tap of the last attempt (R31)
 
 
 class _Run:
@@ -109,7 +102,6 @@ class _Run:
         self.thetas = []            # (reference cycle, fb - ref) while the pump runs
         self.lead = STATE_AFTER_PH * plant.ring_aim    # ring cycles
         self.applied = (0, 0)       # the codes the plant runs on: a reference cycle late
-        self.tap = 0                # the preset's tap (offset from the middle)
 
     def ring(self):
         if not self.bias:
@@ -119,7 +111,7 @@ class _Run:
     def ref_cycle(self):
         p = self.p
         if self.preset:
-            self.loop.preset(self.tap)
+            self.loop.preset()
         f = self.ring()
         if self.cp and self.theta is not None:
             self.thetas.append((len(self.lks_history), self.theta))
@@ -164,17 +156,6 @@ class _Run:
         self.preset, self.cp, self.div_run = False, True, True
 
 
-def tap_of(error, cpt=TAP_CPT):
-    """The preset's tap from the band's count error (W_FINE counts, f_meas - f_target in
-    f_target / 640), as rtl/cal_seq.sv's tap_of: vmid + (f_target - f_meas) / K_vco is -error /
-    (cpt / 16) taps, rounded half away from zero (|error| >= (k - 1/2) cpt / 16: k taps) and
-    clamped at the ladder's ends, never wrapped; cpt 0 keeps the middle."""
-    n = 0
-    if error != 0 and cpt != 0:
-        n = max([k for k in range(1, 9) if 32 * abs(error) >= (2 * k - 1) * cpt], default=0)
-    return -n if error > 0 else min(n, TAP_HIGH)
-
-
 def probe_code(code):
     """A band trial's second code: (RING_FLOOR + code) / 16 codes above the trimmed one, at
     least one, not above 127: 1/16 to 1/24 of the rail-to-rail ring's current (24 units at code
@@ -203,7 +184,7 @@ def _sar(bits, measure, keep_if):
     return code, keep, reject
 
 
-def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0, tap_cpt=TAP_CPT):
+def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0):
     """Reset to LOCKED or FAIL, as the logic does it. Returns a Lock."""
     run = _Run(plant, start_phase_deg)
     limit_edges = int(limit_us * 1e-6 / (2 * plant.t_ref))
@@ -223,7 +204,7 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
         settled = math.inf
         if not out or out[-1] < len(run.lks_history) - 200:
             settled = max(us, at_us(out[-1] + 1) if out else us)
-        return Lock(us, run.code, run.band, False, "", vctrl, release[0], settled, run.tap)
+        return Lock(us, run.code, run.band, False, "", vctrl, release[0], settled)
 
     # ---- bias
     run.advance(1)
@@ -328,8 +309,6 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
         return result("tolerance")
 
     # the band kept counted alike at both codes: that is the injection's proof (R9)
-    # the preset's tap from its count (R31), for this band alone
-    tap_cal, tap_band = tap_of(error, tap_cpt), band
 
     # ---- acquire: align, settle, then N_LOCK windows
     attempts = 0
@@ -337,8 +316,7 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     while run.edges < limit_edges:
         run.cp, run.theta = False, None
         run.preset, run.div_run = True, False
-        run.tap = tap_cal if run.band == tap_band else 0
-        run.advance(T_ALIGN if tap_cal == 0 else T_HOLD)
+        run.advance(T_ALIGN)
         run.release()
         release[0] = at_us(2 * run.edges)
         run.advance(T_SETTLE)

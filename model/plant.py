@@ -11,10 +11,6 @@ import tomllib
 from dataclasses import dataclass, fields, replace
 
 
-TAPS = 16                   # the preset's taps: offsets -8..+7 (circuits/bias.sp)
-TAP_MID = 8
-
-
 @dataclass(frozen=True)
 class Plant:
     # ---- reference and division
@@ -44,9 +40,6 @@ class Plant:
     v_high: float
     vco_alive: bool
 
-    # ---- preset: vctrl and C1 held at a tap of the bias block's ladder (design review R31)
-    v_taps: tuple              # the taps' voltages at offsets -8..+7 (the middle, 0, at [8])
-
     # ---- pump and filter
     icp: float                 # small-signal pump gain (slope of the charge curve), A
     pump_gain: float           # loop-gain factor on the measured charge (1 as measured)
@@ -75,7 +68,6 @@ class Plant:
             raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
         values["pump_dt"] = tuple(float(x) for x in values["pump_dt"])
         values["pump_q"] = tuple(float(x) for x in values["pump_q"])
-        values["v_taps"] = tuple(float(x) for x in values["v_taps"])
         return replace(cls(**values), **changes)
 
     def __post_init__(self):
@@ -84,9 +76,6 @@ class Plant:
             raise ValueError("pump curve: five or more increasing phases, one charge each")
         if not (q[0] < 0 < q[-1]):
             raise ValueError("pump curve: early fb must pump down and late fb up")
-        v = self.v_taps
-        if len(v) != TAPS or any(b <= a for a, b in zip(v, v[1:])):
-            raise ValueError(f"preset taps: {TAPS} voltages rising with the offset -8..+7")
 
     def charge(self, theta):
         """Charge a reference cycle at phase theta: the measured curve (linear between its
@@ -110,7 +99,6 @@ class Plant:
                        "lock_low", "lock_high", "injection"),
               "oscillator": ("vco_f_top", "band_step", "kvco_top", "kvco_bottom", "v_mid",
                              "v_low", "v_high", "vco_alive"),
-              "preset": ("v_taps",),
               "loop": ("icp", "pump_gain", "pump_dt", "pump_q", "r1", "c1", "c2",
                        "lks_window", "fb_delay")}
 
@@ -144,12 +132,6 @@ class Plant:
     def ring_free(self, code):
         ratio = (self.ring_units + code) / (self.ring_units + self.ring_code_at)
         return self.ring_speed * self.ring_f_at * ratio ** self.ring_exponent
-
-    def v_tap(self, k):
-        """The preset's voltage at tap offset k (-8..+7)."""
-        if not -TAP_MID <= k < TAPS - TAP_MID:
-            raise ValueError(f"tap offset {k} is outside -8..+7")
-        return self.v_taps[k + TAP_MID]
 
     def kvco(self, band):
         return self.kvco_top + (self.kvco_bottom - self.kvco_top) * band / 15.0
@@ -197,10 +179,9 @@ class Loop:
         self.d = 0.0
         self.preset()
 
-    def preset(self, tap=0):
-        """vctrl and C1 held at the tap (offset from the middle), settled."""
+    def preset(self):
         p = self.plant
-        self.q = (p.c1 + p.c2) * p.v_tap(tap)
+        self.q = (p.c1 + p.c2) * p.v_mid
         self.d = 0.0
 
     @property

@@ -21,7 +21,6 @@ module cal_seq #(
   parameter int BAND_NEAR  = 8,     // of 640 (1.25 %): about the tuning window's reach
   parameter int FREE_DROP  = 16,
   parameter int T_ALIGN    = 4,
-  parameter int T_HOLD     = 116,   // ALIGN with a tap off the middle counted: C1's step, R31
   parameter int T_SETTLE   = 30,
   parameter int W_LOCK     = 4,
   parameter int N_LOCK     = 4,
@@ -40,7 +39,6 @@ module cal_seq #(
   input  logic        ring_ovr,
   input  logic        band_ovr,
   input  logic [7:0]  trim_offset,
-  input  logic [7:0]  tap_cpt,      // counts a preset tap, 1/16 units; 0: the middle tap only
 
   // ---- plant
   input  logic        lks,
@@ -50,7 +48,6 @@ module cal_seq #(
   output logic        vco_en,
   output logic        cp_en,
   output logic        preset,
-  output logic [3:0]  vtap,         // the preset's tap, two's complement: vdd (20 + vtap) / 40
   output logic        div_rstb,
 
   // ---- meter
@@ -112,7 +109,6 @@ module cal_seq #(
   logic [1:0] misses;
   logic [2:0] attempts;
 
-  logic [3:0] tap_cal, tap_band;
   logic signed [24:0] trim_err, trim_keep, trim_rej;
   logic signed [15:0] band_err, band_keep, band_rej, band_fin, lock_err, err_sum;
 
@@ -203,24 +199,6 @@ module cal_seq #(
     else if (band != band_cal)                         band_step = band_cal;
     else                                               band_step = band_alt;
 
-  // ---- the preset's tap from the band's count (design review R31) -----------------------
-  // The band's count error e (W_FINE counts: f_meas - f_target in f_target / 640) moves the
-  // preset to vmid + (f_target - f_meas) / K_vco: -e / cpt taps, rounded half away from zero
-  // (|e| >= (k - 1/2) cpt: k taps), and clamped at the ladder's ends, -8 and +7, never
-  // wrapped. A count high (oscillator fast) takes a tap below the middle. cpt = 0 keeps the
-  // middle tap (vdd/2), the preset without the count.
-  function automatic logic [3:0] tap_of(input logic signed [15:0] e, input logic [7:0] cpt);
-    logic [20:0] twice;
-    logic [3:0]  n;
-    twice = {mag16(e), 5'd0};               // 32 |e|: (2k - 1) cpt in 1/16 units
-    n = 4'd0;
-    if (e != 0 && cpt != 0)
-      for (int k = 1; k <= 8; k++)
-        if (twice >= 21'(2 * k - 1) * 21'(cpt)) n = 4'(k);
-    if (e > 0) tap_of = 4'd0 - n;            // n = 8 reads -8
-    else       tap_of = (n > 4'd7) ? 4'd7 : n;
-  endfunction
-
   logic lock_ok;
   assign lock_ok = (mag16(lock_err) <= 16'(LOCK_TOL)) && !lks_seen && !lks;
 
@@ -238,8 +216,6 @@ module cal_seq #(
       band_cal     <= '0;
       band_alt     <= '0;
       band_prev    <= '0;
-      tap_cal      <= '0;
-      tap_band     <= '0;
       have_keep    <= 1'b0;
       have_rej     <= 1'b0;
       keep_coarse  <= 1'b0;
@@ -489,9 +465,7 @@ module cal_seq #(
                   state <= FAIL;
                   fail_cause[F_INJECTION] <= 1'b1;
                 end else begin
-                  state    <= ALIGN;
-                  tap_cal  <= tap_of(band_err, tap_cpt);
-                  tap_band <= band;
+                  state <= ALIGN;
                 end
               end else begin
                 state <= NEAREST;
@@ -529,19 +503,14 @@ module cal_seq #(
               band_prev <= band_final;
               band_alt  <= band_next ? band : band + 1'b1;
               band_fin  <= band_next ? band_rej : band_keep;
-              tap_cal   <= tap_of(band_next ? band_rej : band_keep, tap_cpt);
-              tap_band  <= band_final;
               state     <= ALIGN;
               attempts  <= '0;
             end
           end
 
-          // ---- div5 held in reset under preset; both released together. With a tap off the middle
-  // counted, the preset holds T_HOLD (1.74 us): C1 steps to the tap, or back to the middle
-  // for another band, through the vmid amplifier (bias bench: the ladder's full step settles
-  // to 5 mV in 1.67 us at slow, 1.24 us at tt, 2026-12-22)
+          // ---- div5 held in reset under preset; both released together
           ALIGN:
-            if (dwell == ((tap_cal == 4'd0) ? 10'(T_ALIGN - 1) : 10'(T_HOLD - 1))) begin
+            if (dwell == 10'(T_ALIGN - 1)) begin
               state <= SETTLE;
               dwell <= '0;
             end
@@ -682,11 +651,6 @@ module cal_seq #(
       LOCKED:                                            state_code = 3'd5;
       default:                                           state_code = 3'd6;
     endcase
-
-  // the tap acts while the preset holds in ALIGN, and stays for the band it was counted on;
-  // another band (a failed attempt's step) and every other state take the middle
-  assign vtap = ((state == ALIGN || state == SETTLE || state == ACQUIRE || state == LOCKED) &&
-                 band == tap_band) ? tap_cal : 4'd0;
 
   assign locked   = (state == LOCKED);
   assign cal_fail = (state == FAIL);

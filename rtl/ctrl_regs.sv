@@ -10,7 +10,7 @@ module ctrl_regs (
   input  logic [3:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
-  output logic [79:0] regs,     // read values, address k at [8k +: 8]
+  output logic [63:0] regs,     // read values, address k at [8k +: 8]
 
   // ---- control
   output logic       enable,
@@ -20,7 +20,6 @@ module ctrl_regs (
   output logic [6:0] ring_ovr_code,
   output logic [3:0] band_ovr_code,
   output logic [7:0] trim_offset,
-  output logic [7:0] tap_cpt,
 
   // ---- status
   input  logic [2:0] state_code,
@@ -31,8 +30,7 @@ module ctrl_regs (
   input  logic       loss_event,
   input  logic       recal_event,
   input  logic [6:0] ring_code,
-  input  logic [3:0] band,
-  input  logic [3:0] vtap
+  input  logic [3:0] band
 );
 
   localparam logic [3:0] A_CTRL      = 4'h0;
@@ -43,18 +41,10 @@ module ctrl_regs (
   localparam logic [3:0] A_FAIL      = 4'h5;
   localparam logic [3:0] A_RING_CODE = 4'h6;
   localparam logic [3:0] A_BAND      = 4'h7;
-  localparam logic [3:0] A_TAP_CPT   = 4'h8;
-  localparam logic [3:0] A_TAP       = 4'h9;
 
   // 0: the rail-to-rail ring's lock range centres on 3 x its free run (ilfd bench at tt, slow
   // and fast: the centre within 1 % of it), so the trim aims at f/3 itself
   localparam logic [7:0] TRIM_OFS_RESET = 8'd0;
-  // counts (of 640 in a band window) a preset tap, in 1/16: K_vco at tt's lock band times
-  // the tap step over f_target / 640; the model bench prints it at each corner (tap_cpt16:
-  // 13.0 / 14.3 / 11.3). Reset 0, the middle tap only: with 13 the preset's hold for the vmid
-  // amplifier's step into C1 (1.74 us) made the model's worst lock 7.71 / 8.50 / 7.28 us
-  // against 6.42 / 7.45 / 5.73 us at the middle tap (design review R31); a host may set it
-  localparam logic [7:0] TAP_CPT_RESET = 8'd0;
 
   logic lol_sticky, recal_sticky;
 
@@ -67,7 +57,6 @@ module ctrl_regs (
       ring_ovr_code <= 7'd32;
       band_ovr_code <= 4'd7;
       trim_offset   <= TRIM_OFS_RESET;
-      tap_cpt       <= TAP_CPT_RESET;
       lol_sticky    <= 1'b0;
       recal_sticky  <= 1'b0;
     end else begin
@@ -85,7 +74,6 @@ module ctrl_regs (
           A_RING_OVR: ring_ovr_code <= wdata[6:0];
           A_BAND_OVR: band_ovr_code <= wdata[3:0];
           A_TRIM_OFS: trim_offset   <= wdata;
-          A_TAP_CPT:  tap_cpt       <= wdata;
           A_STATUS: begin
             if (wdata[4]) lol_sticky   <= 1'b0;
             if (wdata[6]) recal_sticky <= 1'b0;
@@ -102,7 +90,5 @@ module ctrl_regs (
   assign regs[8 * A_FAIL      +: 8] = {losses, 1'b0, fail_cause};
   assign regs[8 * A_RING_CODE +: 8] = {1'b0, ring_code};
   assign regs[8 * A_BAND      +: 8] = {4'd0, band};
-  assign regs[8 * A_TAP_CPT   +: 8] = tap_cpt;
-  assign regs[8 * A_TAP       +: 8] = {{4{vtap[3]}}, vtap};    // sign-extended
 
 endmodule

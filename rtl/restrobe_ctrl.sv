@@ -24,7 +24,6 @@ module restrobe_ctrl (
   output logic       bias_en,
   output logic       cp_en,
   output logic       preset,
-  output logic [3:0] vtap,      // the preset's tap (two's complement), to the bias block
   output logic       div_rstb,
   output logic       locked,
   output logic       lol,
@@ -63,8 +62,7 @@ module restrobe_ctrl (
   logic        enable, restart, ring_ovr, band_ovr;
   logic [6:0]  ring_ovr_code, cal_ring;
   logic [3:0]  band_ovr_code, cal_band;
-  logic [7:0]  trim_offset, tap_cpt;
-  logic [3:0]  seq_vtap;
+  logic [7:0]  trim_offset;
   logic        meas_start, meas_clear, meas_done;
   logic [6:0]  meas_len;
   logic [12:0] meas_count;
@@ -96,7 +94,6 @@ module restrobe_ctrl (
     .ring_ovr    (ring_ovr),
     .band_ovr    (band_ovr),
     .trim_offset (trim_offset),
-    .tap_cpt     (tap_cpt),
     .lks         (lks_sync[1]),
     .ring_code   (cal_ring),
     .band        (cal_band),
@@ -104,7 +101,6 @@ module restrobe_ctrl (
     .vco_en      (seq_vco),
     .cp_en       (seq_cp),
     .preset      (seq_preset),
-    .vtap        (seq_vtap),
     .div_rstb    (seq_rstb),
     .meas_start  (meas_start),
     .meas_clear  (meas_clear),
@@ -124,9 +120,9 @@ module restrobe_ctrl (
   logic [3:0]  w_addr;
   logic [7:0]  w_data;
   logic        w_en;
-  logic [79:0] regs;
+  logic [63:0] regs;
 
-  host_port #(.N_REGS(10)) u_port (
+  host_port u_port (
     .rst_n     (rst_n),
     .clk_host  (clk_host),
     .addr      (addr),
@@ -156,7 +152,6 @@ module restrobe_ctrl (
     .ring_ovr_code (ring_ovr_code),
     .band_ovr_code (band_ovr_code),
     .trim_offset   (trim_offset),
-    .tap_cpt       (tap_cpt),
     .state_code    (state_code),
     .locked        (seq_locked),
     .cal_fail      (seq_fail),
@@ -165,8 +160,7 @@ module restrobe_ctrl (
     .loss_event    (loss_event),
     .recal_event   (recal_event),
     .ring_code     (ring_code),
-    .band          (band),
-    .vtap          (vtap)
+    .band          (band)
   );
 
   // ---- outputs, retimed on clk_ref's falling edge ------------------------------------------
@@ -180,7 +174,6 @@ module restrobe_ctrl (
       vco_en    <= 1'b0;
       cp_en     <= 1'b0;
       preset    <= 1'b1;
-      vtap      <= '0;
       div_rstb  <= 1'b0;
       locked    <= 1'b0;
       lol       <= 1'b0;
@@ -192,7 +185,6 @@ module restrobe_ctrl (
       vco_en    <= seq_vco;
       cp_en     <= seq_cp;
       preset    <= seq_preset;
-      vtap      <= seq_vtap;
       div_rstb  <= seq_rstb;
       locked    <= seq_locked;
       lol       <= seq_lol;

@@ -27,9 +27,8 @@ FIRST_RING_OFFSET = 113
 def first_ring_offset(monkeypatch):
     """calibrate()'s default trim offset, as every caller inside the model sees it, set to the
     first ring's for these plants."""
-    start_phase, _, limit, cpt = calibration.calibrate.__defaults__
-    monkeypatch.setattr(calibration.calibrate, "__defaults__",
-                        (start_phase, FIRST_RING_OFFSET, limit, cpt))
+    start_phase, _, limit = calibration.calibrate.__defaults__
+    monkeypatch.setattr(calibration.calibrate, "__defaults__", (start_phase, FIRST_RING_OFFSET, limit))
 
 
 @pytest.fixture
@@ -95,48 +94,10 @@ def test_calibration_nominal(tt):
     lock = lock_time_us(tt, 0.0)
     assert not lock.cal_fail
     assert (lock.ring_code, lock.band) == (29, 7)
-    # quarter-cycle windows (R27) and the middle tap at the register's reset value (R31): the
-    # release at 3.59 us, the flag four windows on
-    assert lock.tap == 0
+    # quarter-cycle windows (R27): the release at 3.59 us, the flag four windows on
     assert lock.release_us == pytest.approx(3.589, abs=0.01)
-    assert lock.release_us < lock.us <= 6.7
+    assert 4.0 < lock.us <= 5.0
     assert tt.v_low < lock.vctrl < tt.v_high
-    # with the tap counted (13/16 a tap) and off the middle, the preset holds 1.74 us (R31)
-    counted = calibrate(tt, tap_cpt=13)
-    if counted.tap != 0:
-        assert counted.release_us == pytest.approx(3.589 + 112 * 0.015, abs=0.01)
-
-
-def test_tap_of_known_answers():
-    # 13/16 counts a tap: k taps from |e| >= (k - 1/2) 13/16, half away from zero
-    assert [calibration.tap_of(e, 13) for e in (0, 1, -1, 2, -2, 3, 5, -5)] == \
-        [0, -1, 1, -2, 2, -4, -6, 6]
-    # a count high (oscillator fast) goes below the middle; the ends clamp, never wrap
-    assert calibration.tap_of(40, 13) == -8 and calibration.tap_of(-40, 13) == 7
-    assert calibration.tap_of(7, 13) == -8 and calibration.tap_of(-7, 13) == 7
-    # a tap a count: the rounding's half; 0 keeps the middle
-    assert [calibration.tap_of(e, 16) for e in (1, -3)] == [-1, 3]
-    assert calibration.tap_of(9, 0) == 0
-    # one band step high at tt (22.7 MHz, 7.3 counts) picks a tap well below the middle at
-    # tt's 13/16; the register's reset value, 0, keeps the middle
-    assert calibration.tap_of(7, 13) <= -7
-    assert calibration.TAP_CPT == 0 and calibration.tap_of(7) == 0
-
-
-def test_preset_tap_moves_toward_the_lock_point(tt):
-    # a target a quarter band under the band's centre: the count is high, the tap below the
-    # middle, and vctrl at release sits nearer the lock point than vmid
-    # (tt's 13/16 counts a tap written to the register; at its reset value 0 the tap stays 0)
-    lock = calibrate(tt, tap_cpt=13)
-    assert lock.tap != 0 or abs(lock.vctrl - tt.v_mid) < 0.05
-    k = lock.band
-    r = tt.band_centre(k) / tt.band_centre(k + 1)
-    fast = tt.but(vco_f_top=tt.vco_f_top * r ** 0.3)
-    slow = tt.but(vco_f_top=tt.vco_f_top / r ** 0.3)
-    assert calibrate(slow, tap_cpt=13).tap > 0
-    lk = calibrate(fast, tap_cpt=13)
-    assert not lk.cal_fail and lk.tap < 0, lk
-    assert calibrate(fast).tap == 0
 
 
 @pytest.mark.parametrize("change, cause", [

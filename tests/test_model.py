@@ -535,18 +535,7 @@ def _runs(f_top=2.2e9, step=0.025, k_ring=0.8, k0=60e6, k15=40e6, locked=(1.7e9,
                              "i_cp": 240e-6}],
             "pump_gain_a": 240e-6, "r1_ohm": 17e3, "c1_f": 60e-12, "c2_f": 0.2e-12,
             "pump_dt_s": list(PUMP_DT), "pump_q_c": [240e-6 * x for x in PUMP_DT],
-            "fb_delay_s": 0.5e-9, "window_v": (0.45, 1.35), "lks_edges_s": (0.51e-9, 0.43e-9),
-            "tap_v": [1.8 * (20 + k) / 40 for k in range(-8, 8)]}
-
-
-def test_plant_from_runs_takes_the_measured_taps():
-    r = _runs()
-    r["tap_v"] = [0.9 + 0.05 * k for k in range(-8, 8)]
-    p = _bench().plant_from_runs(r, 1.8)
-    assert p.v_tap(0) == pytest.approx(0.9) and p.v_tap(-8) == pytest.approx(0.5)
-    for bad in ([0.9] * 16, r["tap_v"][:15], r["tap_v"][::-1], r["tap_v"][:15] + [float("nan")]):
-        with pytest.raises(Exception, match="taps"):
-            _bench().plant_from_runs({**r, "tap_v": bad}, 1.8)
+            "fb_delay_s": 0.5e-9, "window_v": (0.45, 1.35), "lks_edges_s": (0.51e-9, 0.43e-9)}
 
 
 PUMP_DT = np.array([-1500, -800, -300, -100, -40, 0, 40, 100, 300, 800, 1500]) * 1e-12
@@ -698,8 +687,8 @@ def test_lock_us_known_plant_and_failing_plant(monkeypatch):
     bench = _bench()
     # this plant's lock range lies under 3 x its free run, as the first ring's did: the first
     # ring's trim offset (113/1024), not the register's reset value for the rail-to-rail ring
-    start_phase, _, limit, cpt = calibration.calibrate.__defaults__
-    monkeypatch.setattr(calibration.calibrate, "__defaults__", (start_phase, 113, limit, cpt))
+    start_phase, _, limit = calibration.calibrate.__defaults__
+    monkeypatch.setattr(calibration.calibrate, "__defaults__", (start_phase, 113, limit))
     us, failed, by_gain = bench.lock_us(_runs(f_top=2.1e9), 1.8, io.StringIO())
     assert failed == 0 and 5.0 < us < 20.0
     assert sorted(by_gain) == [0.7, 1.0, 1.3]

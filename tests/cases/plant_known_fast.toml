@@ -38,10 +38,6 @@ v_low = 0.45
 v_high = 1.44
 vco_alive = true
 
-[preset]
-# hand-set: the ladder's ratios, vdd (20 + k) / 40 for k = -8..+7 (circuits/bias.sp)
-v_taps = [0.567, 0.61425, 0.6615, 0.70875, 0.756, 0.80325, 0.8505, 0.89775, 0.945, 0.99225, 1.0395, 1.08675, 1.134, 1.18125, 1.2285, 1.27575]
-
 [loop]
 icp = 0.00026
 pump_gain = 1.0

@@ -39,10 +39,6 @@ v_low = 0.45
 v_high = 1.26
 vco_alive = true
 
-[preset]
-# hand-set: the ladder's ratios, vdd (20 + k) / 40 for k = -8..+7 (circuits/bias.sp)
-v_taps = [0.513, 0.55575, 0.5985, 0.64125, 0.684, 0.72675, 0.7695, 0.81225, 0.855, 0.89775, 0.9405, 0.98325, 1.026, 1.06875, 1.1115, 1.15425]
-
 [loop]
 icp = 0.00026
 pump_gain = 1.0

@@ -41,10 +41,6 @@ v_low = 0.45
 v_high = 1.35
 vco_alive = true
 
-[preset]
-# hand-set: the ladder's ratios, vdd (20 + k) / 40 for k = -8..+7 (circuits/bias.sp)
-v_taps = [0.54, 0.585, 0.63, 0.675, 0.72, 0.765, 0.81, 0.855, 0.9, 0.945, 0.99, 1.035, 1.08, 1.125, 1.17, 1.215]
-
 [loop]
 icp = 0.00026
 pump_gain = 1.0

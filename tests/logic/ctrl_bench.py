@@ -14,11 +14,10 @@ from plant_bench import T_HOST_PS, T_REF_PS, corner, start
 # and ACQUIRE's 2.5 us; the lock-time row itself is the model's settled lock (design review R27)
 BUDGET_US = 10.0
 ROW_US = 10.0                # the lock-time row: a second band pass adds a coarse window
-A_CTRL, A_RING_OVR, A_BAND_OVR, A_TRIM_OFS, A_STATUS, A_FAIL, A_RING_CODE, A_BAND, A_TAP_CPT, \
-    A_TAP = range(10)
+A_CTRL, A_RING_OVR, A_BAND_OVR, A_TRIM_OFS, A_STATUS, A_FAIL, A_RING_CODE, A_BAND = range(8)
 STATES = ("IDLE", "BIAS", "TRIM", "BAND", "ACQUIRE", "LOCKED", "FAIL")
-OUTPUTS = ("ring_code", "band", "vco_en", "bias_en", "cp_en", "preset", "div_rstb", "vtap",
-           "locked", "lol", "cal_fail", "rdata", "busy")
+OUTPUTS = ("ring_code", "band", "vco_en", "bias_en", "cp_en", "preset", "div_rstb", "locked",
+           "lol", "cal_fail", "rdata", "busy")
 
 
 # ---- helpers -------------------------------------------------------------------------
@@ -60,10 +59,6 @@ async def read(dut, addr):
     dut.addr.value = addr
     await Timer(1, unit="ps")
     return int(dut.rdata.value)
-
-
-def signed4(value):
-    return value - 16 if value & 8 else value
 
 
 async def state(dut):
@@ -118,9 +113,7 @@ async def calibrates(dut, plant, label, budget_us=BUDGET_US, tie=False, **option
     cal.STATE_AFTER_PH = options.get("state_after_ph", kept)
     try:
         model = cal.calibrate(plant, options.get("start_phase_deg", 0.0))
-        runs = [cal.calibrate(plant, 45.0 * k) for k in range(8)]
-        flags = [model.us] + [r.us for r in runs]
-        taps = {model.tap} | {r.tap for r in runs if r.band == model.band}
+        flags = [model.us] + [cal.calibrate(plant, 45.0 * k).us for k in range(8)]
     finally:
         cal.STATE_AFTER_PH = kept
     ring, band = int(dut.ring_code.value), int(dut.band.value)
@@ -134,9 +127,6 @@ async def calibrates(dut, plant, label, budget_us=BUDGET_US, tie=False, **option
     if band == model.band or not tie:
         assert min(flags) - 0.2 <= lock_us <= max(flags) + 0.2, \
             f"{label}: the model locks at {min(flags):.3f} to {max(flags):.3f} us"
-        # the preset's tap as the model picks it from the same count (R31)
-        tap = signed4(int(dut.vtap.value))
-        assert tap in taps, f"{label}: tap {tap}, the model's {sorted(taps)}"
 
     # lock kept, phase and vctrl in the window
     await Timer(1, unit="us")
@@ -156,9 +146,8 @@ async def fails(dut, plant, label, **options):
     bench, t_reset = await start(dut, plant, **options)
     locks = []
     watcher = cocotb.start_soon(rises(dut.locked, locks))
-    # six acquire attempts of up to M_ACQ windows each (4.4 us with the preset's hold, R27,
-    # R31) after calibration
-    await until(dut, dut.cal_fail, 45.0)
+    # six acquire attempts of up to M_ACQ windows each (2.7 us) after calibration (R27)
+    await until(dut, dut.cal_fail, 32.0)
     await settled_port(dut)                    # the host's copy follows within two loops
     cause = await read(dut, A_FAIL)
     assert int(dut.cal_fail.value) == 1, f"{label}: no cal_fail (state {await state(dut)})"
@@ -415,7 +404,7 @@ async def drift_recal(dut):
     await until(dut, dut.lol, 2.0)
     assert int(dut.lol.value) == 1, "the drift did not lose lock"
     # up to six re-acquire attempts of M_ACQ windows each (R27) before it re-calibrates
-    await until_state(dut, "TRIM", 32.0)
+    await until_state(dut, "TRIM", 20.0)
     waited = await until(dut, dut.locked, 14.0)
     assert int(dut.locked.value) == 1, f"not locked after re-calibration ({await state(dut)})"
     status = await read(dut, A_STATUS)
@@ -458,12 +447,7 @@ async def restart_mid_band(dut):
     assert int(dut.locked.value) == 1, "no lock after the restart"
     assert now_us() - t <= BUDGET_US, f"lock {now_us() - t:.2f} us after the restart"
     model = cal.calibrate(plant)
-    # the ring's phase at the restart is not the model's: the trim's last step may read a
-    # quarter either way, and the regenerated tt plant's aim lies between codes 29 and 30
-    # (make plants, 2026-12-22), so the ring within one code as in calibrates()
-    assert abs(int(dut.ring_code.value) - model.ring_code) <= 1 and \
-        int(dut.band.value) == model.band, \
-        f"ring {int(dut.ring_code.value)}, band {int(dut.band.value)}; model {model.ring_code}, {model.band}"
+    assert (int(dut.ring_code.value), int(dut.band.value)) == (model.ring_code, model.band)
 
 
 # ---- registers --------------------------------------------------------------------------------
@@ -472,16 +456,15 @@ async def registers(dut):
     plant = corner("tt")
     bench, _ = await start(dut, plant)
     await Timer(100, unit="ns")
-    resets = {A_CTRL: 0x01, A_RING_OVR: 32, A_BAND_OVR: 7, A_TRIM_OFS: cal.TRIM_OFFSET,
-              A_TAP_CPT: cal.TAP_CPT, A_TAP: 0}
+    resets = {A_CTRL: 0x01, A_RING_OVR: 32, A_BAND_OVR: 7, A_TRIM_OFS: cal.TRIM_OFFSET}
     for addr, value in resets.items():
         got = await read(dut, addr)
         assert got == value, f"register {addr} reads {got:#04x} after reset, not {value:#04x}"
-    for addr in range(10, 16):
+    for addr in range(8, 16):
         assert await read(dut, addr) == 0, f"unused address {addr} reads non-zero"
 
     for addr, value, mask in ((A_RING_OVR, 0x55, 0x7F), (A_BAND_OVR, 0x0A, 0x0F),
-                              (A_TRIM_OFS, 0x40, 0xFF), (A_TAP_CPT, 0x2A, 0xFF)):
+                              (A_TRIM_OFS, 0x40, 0xFF)):
         await write(dut, addr, value)
         assert await read(dut, addr) == value & mask, f"register {addr} does not keep {value:#04x}"
 
@@ -496,7 +479,6 @@ async def registers(dut):
     await Timer(20, unit="ns")
     assert await state(dut) == "IDLE" and int(dut.bias_en.value) == 0, "disable ignored"
     await write(dut, A_TRIM_OFS, cal.TRIM_OFFSET)
-    await write(dut, A_TAP_CPT, cal.TAP_CPT)
     await write(dut, A_CTRL, 0x01)
     await until_state(dut, "TRIM", 1.0)
     await write(dut, A_CTRL, 0x81)
@@ -510,7 +492,6 @@ async def registers(dut):
     assert status & 0x0F == 0x0D, f"status {status:#04x} in lock"
     assert await read(dut, A_RING_CODE) == int(dut.ring_code.value)
     assert await read(dut, A_BAND) == int(dut.band.value)
-    assert await read(dut, A_TAP) == signed4(int(dut.vtap.value)) % 256, "the tap's read-back"
 
 
 # ---- R29: writes from a host clock unrelated to the reference ---------------------------------
@@ -597,52 +578,3 @@ async def start_phase_216(dut):
 @cocotb.test()
 async def start_phase_288(dut):
     await phase_case(dut, 288)
-
-
-# ---- R31: the preset's tap from the band's count -------------------------------------------
-TAP_CPT_TT = 13     # counts a tap in 1/16 at tt (model bench's tap_cpt16, make plants, 2026-12-22)
-
-
-async def tap_case(dut, step):
-    """The band overridden step bands off the nominal (step -1: a faster band, its count one
-    band step high): the tap must lie on the side that moves vctrl toward the target, be the
-    model's tap from the same count, and at a count past the ladder's end be clamped there,
-    never wrapped (a band step low at tt is 5.2 counts, 6 taps: two steps low reach the end)."""
-    plant = corner("tt")
-    nominal = cal.calibrate(plant).band
-    band = nominal + step
-    bench, _ = await start(dut, plant)
-    await Timer(100, unit="ns")                # the port's reset released on clk_host
-    await write(dut, A_BAND_OVR, band)
-    assert await read(dut, A_BAND_OVR) == band, "band override not written"
-    await write(dut, A_TAP_CPT, TAP_CPT_TT)    # the reset value 0 keeps the middle tap
-    await write(dut, A_CTRL, 0x85)             # enable, band override, restart
-    await until_state(dut, "ACQUIRE", 6.0)     # ALIGN: the preset holds at the tap
-    await Timer(0.2, unit="us")
-    tap = signed4(int(dut.vtap.value))
-    aim = plant.f_ref * plant.n_div5 * plant.n_ilfd
-    error = (plant.band_centre(band) - aim) / (aim / (cal.RATIO * cal.W_FINE))
-    # the count reads the error within one; the model's rounding of either neighbour
-    expected = {cal.tap_of(math.floor(error), TAP_CPT_TT), cal.tap_of(math.ceil(error), TAP_CPT_TT)}
-    dut._log.info(f"band {band} ({step:+d} from {nominal}): count error {error:+.2f}, tap {tap:+d} "
-                  f"(expected {sorted(expected)})")
-    assert tap in expected, f"tap {tap}, expected {sorted(expected)}"
-    if step < 0:
-        assert error > 0 and tap < 0, f"a high count (error {error:+.2f}) took tap {tap:+d}"
-        assert tap == cal.TAP_LOW, f"one band step high is past the ladder's end: tap {tap:+d}"
-    else:
-        assert error < 0 and tap > 0, f"a low count (error {error:+.2f}) took tap {tap:+d}"
-        assert tap == cal.TAP_HIGH, f"two band steps low are past the ladder's end: tap {tap:+d}"
-    assert abs(bench.loop.vctrl - plant.v_tap(tap)) < 1e-9, "the plant is not preset at the tap"
-    await settled_port(dut)
-    assert await read(dut, A_TAP) == tap % 256, "the tap's read-back"
-
-
-@cocotb.test()
-async def tap_band_step_high(dut):
-    await tap_case(dut, -1)
-
-
-@cocotb.test()
-async def tap_two_band_steps_low(dut):
-    await tap_case(dut, +2)

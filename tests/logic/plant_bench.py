@@ -65,8 +65,7 @@ class PlantBench:
     def read_controls(self):
         d = self.dut
         c = {name: int(getattr(d, name).value) for name in
-             ("bias_en", "vco_en", "cp_en", "preset", "div_rstb", "ring_code", "band", "vtap")}
-        c["vtap"] -= 16 if c["vtap"] & 8 else 0        # two's complement
+             ("bias_en", "vco_en", "cp_en", "preset", "div_rstb", "ring_code", "band")}
         self.controls = c
         return c
 
@@ -112,7 +111,7 @@ class PlantBench:
     def ref_edge(self, now):
         c = self.read_controls()
         if c["preset"]:
-            self.loop.preset(c["vtap"])
+            self.loop.preset()
         lks = 1
         if self.div_running:
             self.ref_times.append(now)

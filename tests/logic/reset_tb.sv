@@ -11,7 +11,7 @@ module reset_tb;
   logic [3:0] addr;
   logic [7:0] wdata, rdata;
   logic [6:0] ring_code;
-  logic [3:0] band, vtap;
+  logic [3:0] band;
   logic       vco_en, bias_en, cp_en, preset, div_rstb, locked, lol, cal_fail;
 
   restrobe_ctrl dut (.*);
@@ -25,7 +25,7 @@ module reset_tb;
   initial clk_host = 1'b0;
   always #4865 clk_host = ~clk_host;
 
-  localparam int N_OUT = 13 + 16;
+  localparam int N_OUT = 12 + 16;
   bit   unknown [N_OUT];
   int   checks;
 
@@ -44,12 +44,11 @@ module reset_tb;
     if ($isunknown(cal_fail))  begin unknown[9]  = 1; $display("unknown cal_fail %s", when); end
     if ($isunknown(rdata))     begin unknown[10] = 1; $display("unknown rdata %s", when); end
     if ($isunknown(busy))      begin unknown[11] = 1; $display("unknown busy %s", when); end
-    if ($isunknown(vtap))      begin unknown[12] = 1; $display("unknown vtap %s", when); end
     for (int a = 0; a < 16; a++) begin
       addr = a[3:0];
       #1;
       if ($isunknown(rdata)) begin
-        unknown[13 + a] = 1;
+        unknown[12 + a] = 1;
         $display("unknown rdata at address %0d %s", a, when);
       end
     end
