@@ -88,6 +88,15 @@ Figures from `bash .ci/run (signoff run signoff/restrobe.toml, clean clone, 2026
 | lks_in_lock | `pump.lks_lock_frac` | ≤ 0.01 share | 0.0 | 0.0 | 0.0 | schematic | met |
 <!-- /results -->
 
+That run predates the filter's re-centring (R1 19.0 kΩ, C1 53.75 pF, design review R36): its
+bandwidth, peaking, lock-time and loop figures are the 17 kΩ filter's, and its icp_r1 figure,
+2.554 V, met the row as it then stood (2.55 V ± 5 %); the row now reads 2.85 V ± 5 %. The
+re-centred filter's figures are in the datasheet (section 5) from the model, loop and bias
+benches of 2026-12-22; the clean-clone CI run of commit cea0a84 (102 minutes), which carried
+the re-centred filter and a vctrl preset since taken back out, read icp_r1 2.846–2.854 V,
+bandwidth 1.75–3.35 MHz, lock_us 6.48 / 7.47 / 5.66 µs and the loop's held cycles 111 / 84 /
+150 at tt / slow / fast, and failed on one quadrature sample at slow (design failures).
+
 In that run (commit eec073d, the rail-to-rail divider, 84 minutes) every row with a figure is
 met but quadrature (attempt 3 of 3: a worst of 5.16 / 5.33 / 4.31 deg at tt / slow / fast
 over 20 mismatch samples a corner, 13 of the 60 over 4 deg), pending with its analysis; duty
