@@ -1193,3 +1193,29 @@ amplifier's 1.2-1.7 us step into C1 made the lock longer (design review R31). It
 a faster amplifier and the sample's failure understood.
 Run: the clean-clone CI run of commit cea0a84 (SIGNOFF FAIL on that sample; the drawn divider's
 configuration OPEN; every fault caught).
+
+## 2026-12-22 the preset's tap select shorted the bias block's amplifier tails
+Cause: the tap select's ports were first named t0..t3 inside the bias block, where t1 and t2
+are already the tails of OTA1 and of the bandgap's OTA2; with the select tied low both tails
+sat at vss and the block's outputs ran away (icp 126.3 µA against 15.0, I_cp·R1 21.5 V).
+Fix (in the preset's commits, since taken back out): the select is vt0..vt3 inside the block as on the top; every new net name checked against
+the block's own.
+Run: signoff sim signoff/restrobe.toml bias --corner tt (schematic, 2026-12-22): icp 15.03 µA,
+I_cp·R1 2.554 V, as before the taps.
+
+## 2026-12-22 the preset's step into C1 through the vmid amplifier
+Cause: the budget took the vmid amplifier's 1.1 MHz unity gain (τ ≈ 145 ns) for the preset's
+settling, about 0.6 µs for the ladder's full step. The step is slew-limited first: the first
+stage's 2.3 µA into the 2 pF Miller capacitor moves vmid at ~1.1 V/µs, so 0.36 V into 60 pF
+takes ~0.3 µs, and then rings (23 mV under at tt): C1's plate stays within 5 mV only 1.24 µs
+after the code's step at tt, 1.67 µs at slow, 0.88 µs (2 mV) at fast. Keeping the start-up
+boost (+16 µA) on while a tap off the middle is selected raised the slew but not the settling
+(47 mV under at 0.6 µs) and lost the upper taps: with the boosted tail the input pair leaves
+saturation above ~1.1 V and vmid rose to the rail at the top code (tap_follow_mv 720).
+Fix (in the preset's commits, since taken back out): the boost is not used; ALIGN holds the preset for 116 clk_half cycles
+(1.74 µs), above the slow corner's 1.67 µs, and the model's schedule carries it. Next: an
+amplifier with a wider input range and a faster settling into C1 (or the preset's time scaled
+with the tap's distance from the middle), which gives back up to 1.2 µs of the schedule.
+Runs: signoff sim signoff/restrobe.toml bias --corner tt, slow, fast (schematic, 2026-12-22):
+preset_settle_ns 1241 / 1673 / 881, taps 0.540..1.221 /
+0.514..1.156 / 0.567..1.286 V, follow error at most 6.3 / 2.6 / 10.7 mV.
