@@ -7,6 +7,8 @@
 #   make check         layout, unit tests, then signoff run on each configuration in signoff/
 #   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv [CORNER=slow]   one bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
+#   make flow          the logic through the stock OpenROAD flow (signoff sim ... flow):
+#                      slack at slow and fast, routing violations, the netlist's reset test
 #   make plots         tuning curves, lock transient and phase noise PNGs from the last tt runs
 #   make plants        the logic bench's plants (tests/cases/plant_*.toml) from the model
 #                      bench's block runs at tt, slow and fast (noise runs left out)
@@ -21,7 +23,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv plots plants logic crossings crossings-drift ring-load
+.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv plots plants logic flow crossings crossings-drift ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
@@ -35,6 +37,9 @@ loop:
 
 logic:
 	$(SIGNOFF) sim signoff/restrobe.toml logic
+
+flow:
+	$(SIGNOFF) sim signoff/restrobe.toml flow
 
 # the logic bench's plants, generated (never edited by hand): the model bench at each corner
 # writes plant.toml from its block runs; the corners side by side, PLANT_NGSPICE ngspice

@@ -435,12 +435,15 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - The port runs on clk_host: a write is held and handed to clk_half by a toggle
        handshake (busy until taken), the read-back is a handshaked copy in the host's
-       domain; ``flow/restrobe_ctrl.sdc`` states the clocks as asynchronous groups and
-       bounds the crossings.
+       domain; ``flow/restrobe_ctrl.sdc`` bounds each crossing's data path (7.5 ns host to
+       clk_half, 10 ns back) with no hold check, and no clock group or blanket false path.
      - Logic bench cases register_host_clock (9.73 ns host clock, 40 writes at random
        phases) and register_slow_host_clock (22.87 ns, 20 writes): every write read back,
        the control side takes no value that was not written, a write while busy is not
-       taken (RTL, 2026-12-22). The flow that reads the SDC is not built.
+       taken (RTL, 2026-12-22). Flow (``flow/run.sh``, routed on sky130hd, slow and fast
+       Liberty with a 5 % derate, 2026-12-23): the host to clk_half crossing holds its bound
+       with +5.795 / +7.019 ns of slack at slow / fast, clk_half to the host +8.213 / +9.493
+       ns (the flow's restrobe_corners.rpt).
    * - R30
      - The documents disagreed with each other.
      - medium
@@ -484,6 +487,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        The fault tests/faults/quarter_state_early.patch (the state taken with I and Q in
        every quadrant) reads up to 3.62 quarters off in 36 windows and the bench fails (11
        cases); in lock the counts read 159 to 161 of 160.
+       The RTL bench gives the logic no delay of its own. The routed logic (``flow/run.sh``,
+       2026-12-23) misses the scheme's ring-rate bounds at the slow Liberty: Q's copy must
+       settle within a quarter ring cycle of the pins it is read beside, and a kit flop's
+       clock-to-output there (0.8–1.1 ns) with the ring clocks' trees (0.6–0.9 ns) exceeds
+       it (setup −1.167 ns, hold −0.215 ns on s into Q's copy). Open (pending
+       logic_setup_slack and logic_hold_slack, attempt 1).
    * - R34
      - A MIM straight onto a rail-to-rail node needs about the node's own capacitance at
        249 mV and pulls the tank.

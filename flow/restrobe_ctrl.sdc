@@ -1,56 +1,114 @@
 # ------------------------------------------------------------------------------
-# restrobe_ctrl.sdc   clocks and crossings of the logic
+# restrobe_ctrl.sdc   clocks, crossings and ports of the logic
 # ------------------------------------------------------------------------------
-# Five clocks (architecture, section 3): clk_ref in, clk_half = clk_ref / 2 from a flop, fb_clk
-# (div5's output, its own domain), q_clk (the ring's Q, whose falling edge copies div5's state
-# for the quarter counts, design review R33) and clk_host (the register port, design review
-# R29). Only clk_ref and clk_half are related. Every crossing between the others goes through
-# a synchroniser, a handshake or a copy read only while it is still; those paths are bounded
-# here, not left unconstrained.
+# Read by the flow at synthesis and again once the clock tree is built (flow/post_cts.tcl
+# sets ::clock_tree_built first). Times in ns.
 
-#---- clocks -------------------------------------------------------------------
+#---- derates ------------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+#---- reference clocks -----------------------------------------------------------------
 create_clock -name clk_ref -period 7.500 [get_ports clk_ref]
-# the divide-by-2 flop's output (its name as the synthesised netlist gives it; the flow,
-# not built yet, must find exactly one pin here)
-create_generated_clock -name clk_half -source [get_ports clk_ref] -divide_by 2 \
-    [get_pins -hierarchical clk_half*/Q]
-# fb: 133.3 MHz in lock; 20 % fast before lock (a band above the aim)
-create_clock -name fb_clk -period 6.250 [get_ports fb_clk]
+
+# clk_half is the divide-by-2 flop's output: exactly one pin must match
+set half_q [get_pins -hierarchical clk_half*/Q]
+if {[llength $half_q] != 1} {
+  error "restrobe_ctrl.sdc: [llength $half_q] pins match clk_half*/Q, not one"
+}
+create_generated_clock -name clk_half -source [get_ports clk_ref] -divide_by 2 $half_q
+
 # the host's register clock: up to 100 MHz, any phase and frequency against clk_ref
 create_clock -name clk_host -period 10.000 [get_ports clk_host]
-# Q (ph[1]): its falling edge takes ring_meter's copy of div5's state; the ring runs up to
-# 20 % fast before lock (667 MHz in lock)
-create_clock -name q_clk -period 1.250 [get_ports {ph[1]}]
 
-set_clock_groups -asynchronous \
-    -group {clk_ref clk_half} \
-    -group {fb_clk} \
-    -group {q_clk} \
-    -group {clk_host}
+#---- ring clocks ----------------------------------------------------------------------
+# One timeline at the ring's fastest, 20 % above 667 MHz (T = 1.25 ns), I rising at 0 on
+# ph[0]. Q (ph[1]) lags by T/4. div5 steps, and fb (its s0) moves, 40-170 ps after I at the
+# logic's pins; fb is high for two ring cycles of five.
+create_clock -name ring -period 1.250 -waveform {0.000 0.625}
+create_clock -name q_clk -period 1.250 -waveform {0.3125 0.9375} [get_ports {ph[1]}]
+create_clock -name fb_clk -period 6.250 -waveform {0.000 2.500} [get_ports fb_clk]
+set_clock_latency -source -early 0.040 [get_clocks fb_clk]
+set_clock_latency -source -late  0.170 [get_clocks fb_clk]
 
-#---- crossings: bounded, not timed as synchronous --------------------------------
-# host to clk_half: the held write (h_addr, h_data) is taken two clk_half edges after its
-# request toggle is synchronised; the toggle itself enters a two-flop synchroniser
-set_max_delay -datapath_only 7.500 -from [get_clocks clk_host] -to [get_clocks clk_half]
-# clk_half to host: the acknowledge toggle and the read-back shadow, held until copied
-set_max_delay -datapath_only 10.000 -from [get_clocks clk_half] -to [get_clocks clk_host]
-# fb domain to clk_half: Gray edge counts, one bit changing at a time (ring_meter)
-set_max_delay -datapath_only 6.250 -from [get_clocks fb_clk] -to [get_clocks clk_half]
-# fb's Gray edge counts into Q's copy: fb moves 40-170 ps after ph0 rises, Q falls 3/4 of a
-# ring cycle after it (0.94 ns with the ring 20 % fast)
-set_max_delay -datapath_only 0.700 -from [get_clocks fb_clk] -to [get_clocks q_clk]
-# Q's copy to clk_half: read only in the quadrants (I high) in which it is still
-set_max_delay -datapath_only 1.250 -from [get_clocks q_clk] -to [get_clocks clk_half]
+#---- uncertainty ----------------------------------------------------------------------
+set_clock_uncertainty -setup 0.100 [get_clocks {clk_ref clk_half clk_host}]
+set_clock_uncertainty -hold  0.050 [get_clocks {clk_ref clk_half clk_host}]
+set_clock_uncertainty 0.020 [get_clocks {ring q_clk fb_clk}]
 
-#---- ports ----------------------------------------------------------------------
-# s[2:0], ph[1:0] and lks change with the ring and the PFD, unrelated to any clock here: each
-# enters two flops of clk_half (ring_meter, restrobe_ctrl); s also Q's copy, taken where it is
-# still; rst_n is asserted asynchronously and released through a synchroniser in each domain
-set_false_path -from [get_ports {s[*] ph[*] lks rst_n}]
-# the register port's inputs with the host's clock, its outputs to the host
+#---- propagated once the tree is built ------------------------------------------------
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+#---- fb's counts into Q's copy --------------------------------------------------------
+# rise_gray moves as div5 enters state 001 (fb rises), fall_gray as it enters 010 (fb falls).
+# Q's copy is read with the copied state, which picks the count that moved a ring cycle or
+# more before it (the copy made in the cycle of an edge reads the other count), so each count
+# has one ring cycle more than the next fall of Q.
+set_multicycle_path -setup 2 -from [get_clocks fb_clk] -to [get_clocks q_clk]
+set_multicycle_path -hold  1 -from [get_clocks fb_clk] -to [get_clocks q_clk]
+
+#---- crossings ------------------------------------------------------------------------
+# Each pair of unrelated clocks below carries a bound on its data path (clock-to-output and
+# wires, the trees' latency aside) and no hold check; every path is met by a synchroniser,
+# a handshake or a copy read only while it is still.
+
+# host to clk_half (design review R29): the held write and its request toggle. clk_half takes
+# h_addr and h_data two edges after the toggle passes its two flops; the bound keeps them
+# within one clk_half period of the toggle.
+set_max_delay -ignore_clock_latency 7.500 -from [get_clocks clk_host] -to [get_clocks clk_half]
+set_false_path -hold -from [get_clocks clk_host] -to [get_clocks clk_half]
+
+# clk_half to host (R29): the acknowledge toggle, the read-back flag and the shadow, which is
+# held until the host has copied it; within one host period
+set_max_delay -ignore_clock_latency 10.000 -from [get_clocks clk_half] -to [get_clocks clk_host]
+set_false_path -hold -from [get_clocks clk_half] -to [get_clocks clk_host]
+
+# fb's Gray edge counts into clk_half's two-flop samplers (design review R27, R33): a count is
+# read only in div5 states a ring cycle or more after its edge, so it has T less fb's latest
+# step (0.17 ns) and its tree (0.25 ns allowed)
+set_max_delay -ignore_clock_latency 0.830 -from [get_clocks fb_clk] -to [get_clocks clk_half]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks clk_half]
+
+# Q's copy into clk_half's samplers (R33): the copy made at Q's fall is read once the sampled
+# ph reads I high, a quarter cycle later; ph reaches its sampler straight from the pin, so the
+# copy has T/4 less Q's tree (0.25 ns allowed)
+set_max_delay -ignore_clock_latency 0.0625 -from [get_clocks q_clk] -to [get_clocks clk_half]
+set_false_path -hold -from [get_clocks q_clk] -to [get_clocks clk_half]
+
+#---- inputs from the ring and the PFD ---------------------------------------------------
+# s[2:0] moves with fb; ph[0] is I itself (ph[1] enters as q_clk's source). Both are taken
+# by Q's copy on the ring's timeline and by clk_half's samplers unrelated to it.
+set_input_delay -clock ring -max 0.170 [get_ports {s[*]}]
+set_input_delay -clock ring -min 0.040 [get_ports {s[*]}]
+set_input_delay -clock ring 0.000 [get_ports {ph[0]}]
+set_input_delay -clock q_clk 0.000 [get_ports {ph[1]}]
+
+# into clk_half's samplers: the ring's pins within a quarter of a ring cycle of each other,
+# the PFD's lks within a clk_half period
+set_max_delay -ignore_clock_latency 0.3125 -from [get_clocks ring] -to [get_clocks clk_half]
+set_max_delay -ignore_clock_latency 0.3125 -from [get_ports {ph[1]}] -to [get_clocks clk_half]
+set_false_path -hold -from [get_clocks ring] -to [get_clocks clk_half]
+set_false_path -hold -from [get_ports {ph[1]}] -to [get_clocks clk_half]
+set_max_delay 7.500 -from [get_ports lks]
+set_false_path -hold -from [get_ports lks]
+
+# rst_n is asserted at once in every domain and released through a synchroniser in each; its
+# wire to every clear pin is bounded by a clk_ref half period
+set_max_delay 3.750 -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+#---- register port --------------------------------------------------------------------
 set_input_delay  -clock clk_host 2.000 [get_ports {addr[*] wdata[*] we}]
 set_output_delay -clock clk_host 2.000 [get_ports {rdata[*] busy}]
-# control outputs to the analog blocks: retimed on clk_ref's falling edge, static for
-# microseconds (codes, enables) or slow against the loop (preset, div_rstb)
+
+#---- control outputs ------------------------------------------------------------------
+# retimed on clk_ref's falling edge: codes and enables, static for microseconds against the
+# analog blocks they set
 set_output_delay -clock clk_ref 1.000 [get_ports {ring_code[*] band[*] vco_en bias_en cp_en \
     preset div_rstb locked lol cal_fail}]
+
+#---- drive and load -------------------------------------------------------------------
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]

@@ -52,12 +52,12 @@ def _rtl_trim_offset():
 TRIM_OFFSET = _rtl_trim_offset()
 
 # ---- latencies ------------------------------------------------------------------------
-# A window opens GAP + 2 edges after its codes are set and its count is acted on 3 edges
-# after it closes. Reset's release reaches the sequencer through two synchronisers and the
+# A window opens GAP + 2 edges after its codes are set and its count is acted on 4 edges
+# after it closes (the meter's samplers and its position register). Reset's release reaches the sequencer through two synchronisers and the
 # divide-by-2 (4 reference cycles, as the RTL runs in the logic bench), and an output follows
 # half a reference cycle after its edge.
 OPEN_LAG = GAP + 2
-DONE_LAG = 3
+DONE_LAG = 4
 LKS_SYNC = 2                # lks's synchroniser, clk_half edges
 # The quarters step on the buffered I and Q (ph), div5's state on the same I slice through
 # div5: the state moves STATE_AFTER_PH after ph0 rises (40-168 ps over tt, slow and fast, 49-104

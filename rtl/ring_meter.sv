@@ -158,13 +158,18 @@ module ring_meter #(
 
   // ---- window ----------------------------------------------------------------------
   // A window opens at the clk edge that sees start and closes len edges later; each end
-  // is taken two edges on, when its sample has passed both flops.
+  // is taken three edges on, when its sample has passed both flops and the position's
+  // register (the position's arithmetic takes most of a clk period at the slow corner).
   logic [LEN_BITS-1:0] left;
-  logic [1:0]          open_pipe, shut_pipe;
-  logic [POS_BITS-1:0] pos_open, span;
+  logic [2:0]          open_pipe, shut_pipe;
+  logic [POS_BITS-1:0] pos_q, pos_open, span;
 
   // a window spans far less than the wrap
-  assign span = (pos >= pos_open) ? pos - pos_open : POS_BITS'(WRAP) - pos_open + pos;
+  assign span = (pos_q >= pos_open) ? pos_q - pos_open : POS_BITS'(WRAP) - pos_open + pos_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) pos_q <= '0;
+    else        pos_q <= pos;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -180,15 +185,15 @@ module ring_meter #(
       shut_pipe <= '0;
       done      <= 1'b0;
     end else begin
-      open_pipe <= {open_pipe[0], start};
-      shut_pipe <= {shut_pipe[0], left == 1};
+      open_pipe <= {open_pipe[1:0], start};
+      shut_pipe <= {shut_pipe[1:0], left == 1};
       if (start)          left <= len;
       else if (left != 0) left <= left - 1'b1;
 
-      if (open_pipe[1]) pos_open <= pos;
+      if (open_pipe[2]) pos_open <= pos_q;
 
-      done <= shut_pipe[1];
-      if (shut_pipe[1])
+      done <= shut_pipe[2];
+      if (shut_pipe[2])
         count <= (span >> COUNT_BITS) != 0 ? '1 : span[COUNT_BITS-1:0];
     end
 

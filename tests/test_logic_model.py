@@ -94,8 +94,9 @@ def test_calibration_nominal(tt):
     lock = lock_time_us(tt, 0.0)
     assert not lock.cal_fail
     assert (lock.ring_code, lock.band) == (29, 7)
-    # quarter-cycle windows (R27): the release at 3.59 us, the flag four windows on
-    assert lock.release_us == pytest.approx(3.589, abs=0.01)
+    # quarter-cycle windows (R27): the release at 3.84 us (17 windows, each acted on an edge
+    # after the meter's position register), the flag four windows on
+    assert lock.release_us == pytest.approx(3.844, abs=0.01)
     assert 4.0 < lock.us <= 5.0
     assert tt.v_low < lock.vctrl < tt.v_high
 
@@ -164,8 +165,8 @@ def _nearest(plant):
 
 
 @pytest.mark.parametrize("corner, edge, top, extra", [
-    ("slow", 1.90e9, 1.0, 31),     # bands read free cost their probe below
-    ("fast", 1.94e9, 0.97, 18),    # band 12 free after band 8 locked fast, and its probe below
+    ("slow", 1.90e9, 1.0, 34),     # bands read free cost their probe below
+    ("fast", 1.94e9, 0.97, 20),    # band 12 free after band 8 locked fast, and its probe below
     ("fast", 1.90e9, 1.02, 0),     # the lower edge below band 12: a single pass
 ])
 def test_free_run_below_the_lock_range(corner, edge, top, extra):
@@ -174,7 +175,7 @@ def test_free_run_below_the_lock_range(corner, edge, top, extra):
     plant = _below(base, edge)
     lock = calibrate(plant)
     assert not lock.cal_fail and lock.band == _nearest(plant)
-    # a second pass costs one coarse trial: 22 clk_half edges (8 + 4 counted, 10 of latency)
+    # a second pass costs one coarse trial: 24 clk_half edges (8 + 4 counted, 12 of latency)
     assert lock.us == pytest.approx(calibrate(base).us + extra * 2 * plant.t_ref * 1e6, abs=0.02)
     assert lock.us <= 10.0
 

@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------------
+# corners.tcl   slack by corner and by crossing, finished layout
+# ------------------------------------------------------------------------------
+# Run by the flow after its final report, on the extracted parasitics it has read. Writes
+# restrobe_corners.rpt beside the flow's reports: a line for each corner and check, then one
+# for each pair of clocks that the SDC bounds.
+
+set out [open $::env(REPORTS_DIR)/restrobe_corners.rpt w]
+
+#---- worst slack by corner ----------------------------------------------------------
+proc worst {corner delay args} {
+  set paths [find_timing_paths -path_delay $delay -corner $corner -sort_by_slack {*}$args]
+  if {[llength $paths] == 0} { return "none" }
+  return [format "%.3f" [get_property [lindex $paths 0] slack]]
+}
+
+foreach corner $::env(CORNERS) {
+  puts $out "corner $corner setup [worst $corner max] hold [worst $corner min]"
+}
+
+#---- crossings ----------------------------------------------------------------------
+foreach {from to} {clk_host clk_half  clk_half clk_host  fb_clk clk_half  q_clk clk_half
+                   fb_clk q_clk  ring clk_half  ring q_clk} {
+  foreach corner $::env(CORNERS) {
+    puts $out "crossing $from $to $corner setup [worst $corner max \
+      -from [get_clocks $from] -to [get_clocks $to]]"
+  }
+}
+close $out

@@ -33,10 +33,13 @@ estimated wire loads), the closed loop locking on transistors, the controller in
 SystemVerilog with its reset test and cocotb bench around the model's plant, the phase-domain
 model with its bench, the mismatch bench for quadrature and duty, the block benches at tt,
 slow (ss, 1.71 V, 100 °C, res/cap high) and fast (ff, 1.89 V, −20 °C, res/cap low). The
-divider is rebuilt rail to rail (design review R22) and drawn (`layout/ilfd.py`). Not built
-yet: the extracted divider back in the loop's benches (they simulate its schematic), the logic's flow, the vctrl
-preset from the band count in the logic, and a trim range that reaches the ss, −20 °C
-crossing (`signoff/pending`).
+divider is rebuilt rail to rail (design review R22) and drawn (`layout/ilfd.py`). The logic
+goes through the stock OpenROAD flow (`flow/run.sh`): routed on sky130hd with no violation,
+its setup and hold slack at the slow Liberty still negative on the quarter-cycle count's
+ring-rate crossings (datasheet section 9, `signoff/pending`). Not built yet: the extracted
+divider back in the loop's benches (they simulate its schematic), the vctrl preset from the
+band count in the logic, and a trim range that reaches the cold corner (ss, −20 °C, 1.71 V),
+which the specification now holds the divider's lock rows to (`signoff/pending`).
 The logic counts in quarter ring cycles (design review R27, R33). Rows still missed stand in
 `signoff/pending` with their attempts and figures.
 
@@ -184,6 +187,12 @@ CI run.
   model bench (12–14 minutes a corner). R15 stays open until CI holds under 90 minutes with
   the extracted divider in the loop.
 
+The bench `flow` runs `flow/run.sh` (the stock OpenROAD flow on the logic, four router
+threads) once, beside the analog benches: alone it took 13 minutes (2026-12-23), the detailed
+router 8 of them. The specification's cold corner adds the ilfd bench there (8 minutes on
+three processes, 2026-12-23, where it stops at the top code without a lock) and the drawn
+divider's bench in its idle-class configuration.
+
 `make check` builds the divider's layout first (`make layout`: `build/gds/ilfd.gds` and the
 LVS schematic `build/lvs/ilfd.sp`, the schematic without its Cw_ wire loads); `make
 layout-plot` draws `doc/ilfd_layout.png` with KLayout's Python module (`PYTHON_EXE`).
@@ -191,7 +200,7 @@ layout-plot` draws `doc/ilfd_layout.png` with KLayout's Python module (`PYTHON_E
 Other targets: `make plants` (the logic bench's plants, `tests/cases/plant_*.toml`, generated
 from the model bench's block runs at tt, slow and fast; `PLANT_JOBS` corners side by side,
 `PLANT_NGSPICE` ngspice processes each), `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv
-[CORNER=slow]` (one block bench at one corner), `make logic` (the logic's reset test and
+[CORNER=slow]` (one block bench at one corner), `make flow` (the logic's OpenROAD flow), `make logic` (the logic's reset test and
 cocotb bench), `make plots`. Outside CI and recorded in `doc/`: `make crossings` (block
 benches at the corner crossings, `doc/crossings.md`) and `make ring-load` (the divider at slow
 with its ring loaded to 0.8 and 0.45 of the schematic's speed, `doc/ring_load.md`).

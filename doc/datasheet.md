@@ -424,10 +424,56 @@ The slow corner misses: its ring trims 32 codes above the schematic's and locks 
 failures. Not run on the drawing: mismatch samples, the crossings, and the loop's benches (vco, ilfd,
 ilfd_quad, model, loop), which still simulate the schematic with its wire loads (section 9).
 
-## 9. Not built yet
+## 9. Logic layout
 
-The extracted divider in the loop's benches, the vctrl preset
-from the band count (design review R31) and the logic's OpenROAD flow are not built yet; the
-divider's trim does not reach its aim at ss, −20 °C, 1.71 V (make crossings). The drawn divider's lock margin at slow (−1.94 %), the
+The logic (`rtl/`) goes through the stock OpenROAD flow scripts on sky130hd by one script,
+`flow/run.sh`, with `flow/config.mk`: synthesis by Yosys through its slang front end, a
+floorplan at 40 % utilisation sized from the synthesised cell area (33,930 µm² in 3,227
+cells), placement, clock trees, routing and the finished layout. The slow (ss, 100 °C, 1.60 V)
+and fast (ff, −40 °C, 1.95 V) Liberty are timed together with a 5 % derate, and setup and hold
+are repaired once the trees are built, with the constraints (`flow/restrobe_ctrl.sdc`) read
+again so that the clocks are propagated. The flow's LVS target is not run (it fails as
+installed). Table 9 gives the finished layout from `flow/run.sh` run alone (2026-12-23, 13
+minutes on 4 threads); the bench `flow` runs the same script in CI.
+
+| figure | value |
+|---|---|
+| die | 293 × 293 µm (85,878 µm²) |
+| cell area | 40,325 µm², utilisation 48.2 % |
+| cells | 4,782, of which 593 flip-flops, 86 clock buffers and 360 timing-repair buffers |
+| routing | 0 violations after detailed routing |
+| power | 7.59 mW at slow, 11.1 mW at fast (OpenSTA's default activity, the ring clocks at 800 MHz) |
+| worst setup slack | −1.167 ns at slow, −0.282 ns at fast (pending) |
+| worst hold slack | −0.215 ns at slow, +0.100 ns at fast (pending) |
+
+Table 10 gives the slack of each crossing that the constraints bound, from the flow's
+`restrobe_corners.rpt` in the same run. The register port's handshake (design review R29)
+holds by several nanoseconds. The ring-rate crossings of the quarter-cycle count miss: the
+copy made on Q's fall is read a quarter ring cycle later beside the ring's own pins, and a kit
+flop's clock-to-output at the slow Liberty (0.8–1.1 ns) with the ring clocks' trees (0.6–0.9
+ns) exceeds that quarter (0.31 ns at 800 MHz). The pending list carries the analysis and the
+next attempt.
+
+| crossing | bound | slack slow | slack fast |
+|---|---|---|---|
+| clk_host → clk_half (write, request toggle) | 7.5 ns | +5.795 ns | +7.019 ns |
+| clk_half → clk_host (acknowledge, read-back) | 10 ns | +8.213 ns | +9.493 ns |
+| fb's counts → clk_half samplers | 0.83 ns | −0.264 ns | +0.509 ns |
+| Q's copy → clk_half samplers | 0.0625 ns | −1.167 ns | −0.282 ns |
+| ring pins (s, ph[0]) → clk_half samplers | 0.3125 ns | −0.335 ns | −0.003 ns |
+| fb's counts → Q's copy (a ring cycle more) | ring timeline | +0.229 ns | +1.492 ns |
+| s → Q's copy | ring timeline | +0.498 ns | +0.752 ns |
+
+The synthesised netlist passes the reset test of the RTL (no output unknown during or after
+reset, Icarus with the kit's cell models), so a synthesis that changed what reset leaves
+behind would be caught.
+
+## 10. Not built yet
+
+The extracted divider in the loop's benches and the vctrl preset
+from the band count (design review R31) are not built yet; the
+divider's trim does not reach its aim at ss, −20 °C, 1.71 V (make crossings), which is now the
+specification's cold corner for the divider's lock rows. The logic's flow is built; its setup
+and hold slack at slow miss on the quarter-cycle count's ring-rate crossings (section 9). The drawn divider's lock margin at slow (−1.94 %), the
 ring's and the buffers' matching, the loop gain at the low-vctrl lock points and the ring's
 noise are open. The project's pending list names each with its figures.

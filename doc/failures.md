@@ -1219,3 +1219,29 @@ with the tap's distance from the middle), which gives back up to 1.2 µs of the 
 Runs: signoff sim signoff/restrobe.toml bias --corner tt, slow, fast (schematic, 2026-12-22):
 preset_settle_ns 1241 / 1673 / 881, taps 0.540..1.221 /
 0.514..1.156 / 0.567..1.286 V, follow error at most 6.3 / 2.6 / 10.7 mV.
+
+## 2026-12-23 the meter's position arithmetic took more than a clk_half period at slow
+Cause: ring_meter turned the sampled Gray counts and div5's state into a position (Gray to
+binary, five times the fb count plus div5's phase, the wrap), then the window's span and its
+saturation, in one clk_half cycle. On sky130hd's ss Liberty (100 °C, 1.60 V) with the 5 % late
+derate that chain reads 17.4 ns against the 15 ns period: setup slack −2.86 ns on
+u_meter.qfall_s2[8] to u_meter.count[0].
+Fix: the position is registered (pos_q) and both window ends are taken one edge later, so the
+span is unchanged and a count is acted on four edges after its window closes (the model's
+DONE_LAG follows). The logic bench reads 32 cases, 0 failures, and the quarter-state fault is
+still caught (10 failures).
+Run: flow/run.sh (stock OpenROAD flow, slow and fast Liberty, 2026-12-23), then signoff sim
+signoff/restrobe.toml logic.
+
+## 2026-12-23 the quarter-cycle count's ring-rate crossings at the slow Liberty
+Cause: ring_meter reads Q's copy of div5's state and fb's counts (made on Q's fall) once the
+sampled ph says I is high, a quarter ring cycle later, and reads the pins s and ph themselves
+beside it. Routed on sky130hd, a flop's clock-to-output at the slow Liberty (0.8–1.1 ns) and
+the ring clocks' trees (0.6–0.9 ns) exceed that quarter (0.31 ns at 800 MHz): setup −1.167 ns
+at slow and −0.282 ns at fast on Q's copy into clk_half's samplers, and hold −0.215 ns at slow
+on s into Q's copy, whose clock arrives after the next rise of I. The RTL bench, which gives
+the logic no delay, did not show it.
+Fix: not made (pending logic_setup_slack and logic_hold_slack, attempt 1). The next attempt
+takes I and Q through flops on the ring's own edges as well, so that only the difference of
+matched paths must fit a quarter cycle.
+Run: flow/run.sh (2026-12-23), the flow's restrobe_corners.rpt.
