@@ -441,9 +441,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        phases) and register_slow_host_clock (22.87 ns, 20 writes): every write read back,
        the control side takes no value that was not written, a write while busy is not
        taken (RTL, 2026-12-22). Flow (``flow/run.sh``, routed on sky130hd, slow and fast
-       Liberty with a 5 % derate, 2026-12-23): the host to clk_half crossing holds its bound
-       with +5.795 / +7.019 ns of slack at slow / fast, clk_half to the host +8.213 / +9.493
-       ns (the flow's restrobe_corners.rpt).
+       Liberty with a 5 % derate; bench flow, signoff sim signoff/restrobe.toml flow,
+       2026-12-23): the host to clk_half crossing holds its bound with +5.814 / +7.026 ns of
+       slack at slow / fast, clk_half to the host +8.197 / +9.487 ns (the flow's
+       restrobe_corners.rpt).
    * - R30
      - The documents disagreed with each other.
      - medium
@@ -491,8 +492,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        2026-12-23) misses the scheme's ring-rate bounds at the slow Liberty: Q's copy must
        settle within a quarter ring cycle of the pins it is read beside, and a kit flop's
        clock-to-output there (0.8–1.1 ns) with the ring clocks' trees (0.6–0.9 ns) exceeds
-       it (setup −1.167 ns, hold −0.215 ns on s into Q's copy). Open (pending
-       logic_setup_slack and logic_hold_slack, attempt 1).
+       it (bench flow, 2026-12-23: setup −1.165 ns, hold −0.356 ns on s into Q's copy). Open
+       (pending logic_setup_slack and logic_hold_slack, attempt 1).
    * - R34
      - A MIM straight onto a rail-to-rail node needs about the node's own capacitance at
        249 mV and pulls the tank.

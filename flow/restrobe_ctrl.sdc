@@ -66,9 +66,10 @@ set_max_delay -ignore_clock_latency 10.000 -from [get_clocks clk_half] -to [get_
 set_false_path -hold -from [get_clocks clk_half] -to [get_clocks clk_host]
 
 # fb's Gray edge counts into clk_half's two-flop samplers (design review R27, R33): a count is
-# read only in div5 states a ring cycle or more after its edge, so it has T less fb's latest
-# step (0.17 ns) and its tree (0.25 ns allowed)
-set_max_delay -ignore_clock_latency 0.830 -from [get_clocks fb_clk] -to [get_clocks clk_half]
+# read live only while I is low, in a div5 state a ring cycle or more after its edge, so
+# 1.5 T after it at the earliest; less fb's latest step (0.17 ns) and its tree (0.25 ns
+# allowed, as the bound leaves the trees out)
+set_max_delay -ignore_clock_latency 1.455 -from [get_clocks fb_clk] -to [get_clocks clk_half]
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks clk_half]
 
 # Q's copy into clk_half's samplers (R33): the copy made at Q's fall is read once the sampled
@@ -78,15 +79,16 @@ set_max_delay -ignore_clock_latency 0.0625 -from [get_clocks q_clk] -to [get_clo
 set_false_path -hold -from [get_clocks q_clk] -to [get_clocks clk_half]
 
 #---- inputs from the ring and the PFD ---------------------------------------------------
-# s[2:0] moves with fb; ph[0] is I itself (ph[1] enters as q_clk's source). Both are taken
-# by Q's copy on the ring's timeline and by clk_half's samplers unrelated to it.
+# s[2:0] moves with fb; ph[0] is I itself. Both are taken by Q's copy on the ring's timeline
+# and by clk_half's samplers unrelated to it. ph[1] is q_clk's own source, so as data it
+# arrives with q_clk's edges (OpenSTA takes no input delay on a clock's own port).
 set_input_delay -clock ring -max 0.170 [get_ports {s[*]}]
 set_input_delay -clock ring -min 0.040 [get_ports {s[*]}]
 set_input_delay -clock ring 0.000 [get_ports {ph[0]}]
-set_input_delay -clock q_clk 0.000 [get_ports {ph[1]}]
 
-# into clk_half's samplers: the ring's pins within a quarter of a ring cycle of each other,
-# the PFD's lks within a clk_half period
+# into clk_half's samplers. The pins need their paths matched: ph[0] no later than s by
+# div5's least step (40 ps), at every corner, which one bound for both corners cannot state;
+# a quarter ring cycle from the ring's edge stands in. The PFD's lks within a clk_half period.
 set_max_delay -ignore_clock_latency 0.3125 -from [get_clocks ring] -to [get_clocks clk_half]
 set_max_delay -ignore_clock_latency 0.3125 -from [get_ports {ph[1]}] -to [get_clocks clk_half]
 set_false_path -hold -from [get_clocks ring] -to [get_clocks clk_half]

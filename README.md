@@ -188,8 +188,8 @@ CI run.
   the extracted divider in the loop.
 
 The bench `flow` runs `flow/run.sh` (the stock OpenROAD flow on the logic, four router
-threads) once, beside the analog benches: alone it took 13 minutes (2026-12-23), the detailed
-router 8 of them. The specification's cold corner adds the ilfd bench there (8 minutes on
+threads) once, beside the analog benches: flow/run.sh alone took 13 minutes (2026-12-23), the
+detailed router 8 of them, and the bench alone 8 minutes (2026-12-23). The specification's cold corner adds the ilfd bench there (8 minutes on
 three processes, 2026-12-23, where it stops at the top code without a lock) and the drawn
 divider's bench in its idle-class configuration.
 

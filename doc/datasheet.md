@@ -433,36 +433,42 @@ cells), placement, clock trees, routing and the finished layout. The slow (ss, 1
 and fast (ff, −40 °C, 1.95 V) Liberty are timed together with a 5 % derate, and setup and hold
 are repaired once the trees are built, with the constraints (`flow/restrobe_ctrl.sdc`) read
 again so that the clocks are propagated. The flow's LVS target is not run (it fails as
-installed). Table 9 gives the finished layout from `flow/run.sh` run alone (2026-12-23, 13
-minutes on 4 threads); the bench `flow` runs the same script in CI.
+installed). Table 9 gives the finished layout from the bench `flow` (`signoff sim
+signoff/restrobe.toml flow`, 2026-12-23, 8 minutes on 4 threads with nothing else running),
+which runs the same script in CI.
 
 | figure | value |
 |---|---|
 | die | 293 × 293 µm (85,878 µm²) |
-| cell area | 40,325 µm², utilisation 48.2 % |
-| cells | 4,782, of which 593 flip-flops, 86 clock buffers and 360 timing-repair buffers |
+| cell area | 40,316 µm², utilisation 48.2 % |
+| cells | 4,768, of which 593 flip-flops, 85 clock buffers, 48 clock inverters and 343 timing-repair buffers |
 | routing | 0 violations after detailed routing |
-| power | 7.59 mW at slow, 11.1 mW at fast (OpenSTA's default activity, the ring clocks at 800 MHz) |
-| worst setup slack | −1.167 ns at slow, −0.282 ns at fast (pending) |
-| worst hold slack | −0.215 ns at slow, +0.100 ns at fast (pending) |
+| power | 7.59 mW at slow, 11.07 mW at fast (OpenSTA's default activity, the ring clocks at 800 MHz) |
+| worst setup slack | −1.165 ns at slow, −0.281 ns at fast (pending) |
+| worst hold slack | −0.356 ns at slow, +0.062 ns at fast (pending) |
 
 Table 10 gives the slack of each crossing that the constraints bound, from the flow's
 `restrobe_corners.rpt` in the same run. The register port's handshake (design review R29)
 holds by several nanoseconds. The ring-rate crossings of the quarter-cycle count miss: the
 copy made on Q's fall is read a quarter ring cycle later beside the ring's own pins, and a kit
 flop's clock-to-output at the slow Liberty (0.8–1.1 ns) with the ring clocks' trees (0.6–0.9
-ns) exceeds that quarter (0.31 ns at 800 MHz). The pending list carries the analysis and the
-next attempt.
+ns) exceeds that quarter (0.31 ns at 800 MHz). fb's counts are read live only while I is low,
+a ring cycle and a half or more after their edge, so their bound is 1.5 T less fb's latest
+step and 0.25 ns for its tree (1.455 ns). The worst hold path is s into Q's copy at slow: Q's
+tree (0.84 ns) brings the copy's clock after the next rise of I. The eight nets of Q's tree
+carry no parasitics in the flow's final timing: their names hold the port's brackets
+(`clkbuf_0_ph[1]_regs`), and OpenSTA does not match them in the flow's SPEF (its warnings
+STA-1648 and STA-1650). The pending list carries the analysis and the next attempt.
 
 | crossing | bound | slack slow | slack fast |
 |---|---|---|---|
-| clk_host → clk_half (write, request toggle) | 7.5 ns | +5.795 ns | +7.019 ns |
-| clk_half → clk_host (acknowledge, read-back) | 10 ns | +8.213 ns | +9.493 ns |
-| fb's counts → clk_half samplers | 0.83 ns | −0.264 ns | +0.509 ns |
-| Q's copy → clk_half samplers | 0.0625 ns | −1.167 ns | −0.282 ns |
-| ring pins (s, ph[0]) → clk_half samplers | 0.3125 ns | −0.335 ns | −0.003 ns |
-| fb's counts → Q's copy (a ring cycle more) | ring timeline | +0.229 ns | +1.492 ns |
-| s → Q's copy | ring timeline | +0.498 ns | +0.752 ns |
+| clk_host → clk_half (write, request toggle) | 7.5 ns | +5.814 ns | +7.026 ns |
+| clk_half → clk_host (acknowledge, read-back) | 10 ns | +8.197 ns | +9.487 ns |
+| fb's counts → clk_half samplers | 1.455 ns | +0.296 ns | +1.111 ns |
+| Q's copy → clk_half samplers | 0.0625 ns | −1.165 ns | −0.281 ns |
+| ring pins (s, ph[0]) → clk_half samplers | 0.3125 ns | −0.335 ns | −0.002 ns |
+| fb's counts → Q's copy (a ring cycle more) | ring timeline | +0.659 ns | +1.628 ns |
+| s → Q's copy | ring timeline | +0.716 ns | +0.815 ns |
 
 The synthesised netlist passes the reset test of the RTL (no output unknown during or after
 reset, Icarus with the kit's cell models), so a synthesis that changed what reset leaves

@@ -1237,11 +1237,18 @@ signoff/restrobe.toml logic.
 Cause: ring_meter reads Q's copy of div5's state and fb's counts (made on Q's fall) once the
 sampled ph says I is high, a quarter ring cycle later, and reads the pins s and ph themselves
 beside it. Routed on sky130hd, a flop's clock-to-output at the slow Liberty (0.8–1.1 ns) and
-the ring clocks' trees (0.6–0.9 ns) exceed that quarter (0.31 ns at 800 MHz): setup −1.167 ns
-at slow and −0.282 ns at fast on Q's copy into clk_half's samplers, and hold −0.215 ns at slow
+the ring clocks' trees (0.6–0.9 ns) exceed that quarter (0.31 ns at 800 MHz): setup −1.165 ns
+at slow and −0.281 ns at fast on Q's copy into clk_half's samplers, and hold −0.356 ns at slow
 on s into Q's copy, whose clock arrives after the next rise of I. The RTL bench, which gives
 the logic no delay, did not show it.
-Fix: not made (pending logic_setup_slack and logic_hold_slack, attempt 1). The next attempt
-takes I and Q through flops on the ring's own edges as well, so that only the difference of
-matched paths must fit a quarter cycle.
-Run: flow/run.sh (2026-12-23), the flow's restrobe_corners.rpt.
+Fix: not made (pending logic_setup_slack and logic_hold_slack, attempt 1). A copy on any ring
+edge inside the logic cannot serve both corners: from Q's fall to the copy at the samplers,
+less I's own path to them, takes 1.51 ns at slow and 0.53 ns at fast, while the copy must
+move inside the half cycle in which it is not read (0.625 ns at 800 MHz) and its flop must
+take s between div5's steps; a difference of a ring cycle between the corners is not
+something the count can tell apart. The next
+attempt takes the copies beside div5, on the ring's own transistors, where they track the ring
+at every corner, and leaves the logic only pins to sample, whose paths must match.
+Run: flow/run.sh (2026-12-23), then the bench flow (signoff sim signoff/restrobe.toml flow,
+2026-12-23), the flow's restrobe_corners.rpt; the copy's path against I's read with OpenSTA on
+that run's finished layout.
