@@ -5,7 +5,7 @@
 #                      LVS schematic build/lvs/ilfd.sp (circuits/ilfd.sp without its Cw_ wire loads)
 #   make layout-plot   doc/ilfd_layout.png from that GDS (KLayout's Python module)
 #   make check         layout, unit tests, then signoff run on each configuration in signoff/
-#   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv [CORNER=slow]   one bench at one corner
+#   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv|qcap [CORNER=slow]   one bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make flow          the logic through the stock OpenROAD flow (signoff sim ... flow):
 #                      slack at slow and fast, routing violations, the netlist's reset test
@@ -23,12 +23,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv plots plants logic flow crossings crossings-drift ring-load
+.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv qcap plots plants logic flow crossings crossings-drift ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
 
-vco ilfd ilfd_quad model pump bias bufdiv:
+vco ilfd ilfd_quad model pump bias bufdiv qcap:
 	$(SIGNOFF) sim signoff/restrobe.toml $@ --corner $(CORNER)
 
 loop:

@@ -481,6 +481,8 @@ Rtn tn outn {R_TANK}
 {bits}
 Xilfd vddr 0 iring {codes} outp outn i ib q qb ilfd
 * as the top wires them: a buffer a ring pair into 100 fF, a second on (i, ib) into div5, its dummy on (q, qb)
+* (the top's qcap, on the dummy's complement, is left out: it loads only the dummy's outputs,
+* past the slicers on the ring nodes)
 Xqi vdd 0 i ib out_i out_ib qbuf
 Xqq vdd 0 q qb out_q out_qb qbuf
 Xqd vdd 0 i ib clk5 clk5b qbuf

@@ -103,7 +103,7 @@ PRESET = {
     "slow": {"band": 3, "ring": 57},
     "fast": {"band": 12, "ring": 9},
 }
-CELLS = ["bias", "pfd", "cp", "lpf", "coil", "vco", "ilfd", "qbuf", "div5"]
+CELLS = ["bias", "pfd", "cp", "lpf", "coil", "vco", "ilfd", "qbuf", "div5", "qcap"]
 
 
 def netlist_with_behavioural():
@@ -230,7 +230,7 @@ Vdd vdd 0 {vdd}
 {ref}
 Vrst div_rstb 0 PWL(0 0 {T_REL:.6e} 0 {T_REL + 100e-12:.6e} {vdd})
 Xtop vdd 0 refc bias_en vco_en preset div_rstb b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6
-+ out_i out_ib out_q out_qb fb lks s0 s1 s2 ph0 ph1 restrobe
++ out_i out_ib out_q out_qb fb lks s0 s1 s2 sf0 sf1 sf2 ph0 ph1 restrobe
 * the PHY's loads: 100 fF on each phase
 Cli out_i 0 100f
 Clib out_ib 0 100f

@@ -6,10 +6,11 @@
 *
 * Control inputs (from the logic, which is not part of this netlist yet):
 *   bias_en, vco_en, preset, div_rstb, band b3..b0, ring code c6..c0.
-* Status outputs: fb (div5 output, the logic's fb_clk), s2..s0 (div5 state), lks, ph0 and
-* ph1 (the ring's I and Q for the logic's quarter-cycle counts, design review R27, R33).
+* Status outputs: fb (div5 output, the logic's fb_clk), s2..s0 (div5 state), sf2..sf0 (the
+* state taken as Q falls, qcap), lks, ph0 and ph1 (the ring's I and Q for the logic's
+* quarter-cycle counts, design review R27, R33).
 .subckt restrobe vdd vss ref bias_en vco_en preset div_rstb b0 b1 b2 b3
-+ c0 c1 c2 c3 c4 c5 c6 out_i out_ib out_q out_qb fb lks s0 s1 s2 ph0 ph1
++ c0 c1 c2 c3 c4 c5 c6 out_i out_ib out_q out_qb fb lks s0 s1 s2 sf0 sf1 sf2 ph0 ph1
 Xbias vdd vss bias_en icp iring ivco vmid bias
 Xpfd vdd vss ref fb up upb dn dnb lks pfd
 Xcp vdd vss up upb dn dnb icp vcp cp
@@ -25,6 +26,9 @@ Xqq vdd vss q qb out_q out_qb qbuf
 Xqd vdd vss i ib clk5 clk5b qbuf
 Xqx vdd vss q qb dum5 dum5b qbuf
 Xdiv5 vdd vss clk5 div_rstb fb s0 s1 s2 div5
+* div5's state taken as Q falls, on the dummy slice's complement, beside div5: the logic reads
+* it while I is high (design review R33)
+Xqcap vdd vss dum5b s0 s1 s2 sf0 sf1 sf2 qcap
 *---- ring phases to the logic: ph0 from i, ph1 from q ------------------------------------
 * Each from its fifth-tap slice (clk5 is i's, dum5 q's: matched qbufs on matched loads), so
 * no ring node carries a third slicer and I and Q reach the logic through the same path.
@@ -69,4 +73,7 @@ Cw_ph1m ph1m vss 1f
 * the logic's pin (about 2 fF) and 40 um of wire to it
 Cw_ph0 ph0 vss 6f
 Cw_ph1 ph1 vss 6f
+Cw_sf0 sf0 vss 6f
+Cw_sf1 sf1 vss 6f
+Cw_sf2 sf2 vss 6f
 .ends restrobe

@@ -442,8 +442,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        the control side takes no value that was not written, a write while busy is not
        taken (RTL, 2026-12-22). Flow (``flow/run.sh``, routed on sky130hd, slow and fast
        Liberty with a 5 % derate; bench flow, signoff sim signoff/restrobe.toml flow,
-       2026-12-23): the host to clk_half crossing holds its bound with +5.814 / +7.026 ns of
-       slack at slow / fast, clk_half to the host +8.197 / +9.487 ns (the flow's
+       2026-12-23): the host to clk_half crossing holds its bound with +5.819 / +7.028 ns of
+       slack at slow / fast, clk_half to the host +8.275 / +9.513 ns (the flow's
        restrobe_corners.rpt).
    * - R30
      - The documents disagreed with each other.
@@ -476,9 +476,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - Take div5's state where it is consistent with I and Q; lock tolerates ±1 quarter.
        Built: ph0 and ph1 leave the top from i's and q's fifth-tap slices through a hand
        inverter pair each; ring_meter reads (Q, I) as a two-bit Gray code through two flops
-       with the state, and takes the state itself while I is low and a copy made on Q's
-       falling edge (plus one ring cycle) while I is high, so the state it reads is still at
-       every quadrant boundary.
+       with the state, and takes the state itself while I is low and sf, a copy that qcap
+       takes beside div5 as Q falls (plus one ring cycle), while I is high, so the state it
+       reads is still at every quadrant boundary. The logic samples pins only; its
+       constraints time s and sf against I with data checks at the samplers.
      - A transistor deck of the slices, the phase pair and div5 driven by the ring's phases
        (scratch, 2026-12-22): the state moves 49–104 ps after ph0 at tt, 64–168 at slow,
        40–69 at fast. Logic bench (tests/logic/meter_bench.py, RTL, 2026-12-22): window ends
@@ -488,12 +489,15 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        The fault tests/faults/quarter_state_early.patch (the state taken with I and Q in
        every quadrant) reads up to 3.62 quarters off in 36 windows and the bench fails (11
        cases); in lock the counts read 159 to 161 of 160.
-       The RTL bench gives the logic no delay of its own. The routed logic (``flow/run.sh``,
-       2026-12-23) misses the scheme's ring-rate bounds at the slow Liberty: Q's copy must
-       settle within a quarter ring cycle of the pins it is read beside, and a kit flop's
-       clock-to-output there (0.8–1.1 ns) with the ring clocks' trees (0.6–0.9 ns) exceeds
-       it (bench flow, 2026-12-23: setup −1.165 ns, hold −0.356 ns on s into Q's copy). Open
-       (pending logic_setup_slack and logic_hold_slack, attempt 1).
+       The RTL bench gives the logic no delay of its own. The first routed logic
+       (``flow/run.sh``, 2026-12-23), with the copy taken in the logic's flops on Q's fall,
+       missed at the slow Liberty: a kit flop's clock-to-output there (0.8–1.1 ns) with the
+       ring clocks' trees (0.6–0.9 ns) exceeds the quarter cycle (bench flow: setup −1.165
+       ns, hold −0.356 ns on s into that copy). With qcap (qcap bench at 800 MHz, tt, slow
+       and fast, schematic, 2026-12-23: every copy right; s 85–267 ps after ph0, sf 969–1070
+       ps, 181 ps or more before I's next rise) the bench flow reads the data checks at
+       +0.098 / +0.124 ns on their set-up side and +0.011 / +0.033 ns on their hold side at
+       slow / fast, and the logic bench's sweep 592 windows within one quarter (worst 0.62).
    * - R34
      - A MIM straight onto a rail-to-rail node needs about the node's own capacitance at
        249 mV and pulls the tank.

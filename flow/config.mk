@@ -11,6 +11,8 @@ export PLATFORM        = sky130hd
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(addprefix $(RESTROBE_ROOT)/rtl/, \
                               ring_meter.sv cal_seq.sv ctrl_regs.sv host_port.sv restrobe_ctrl.sv)
+# clk_half's gate: the platform's map file gives OPENROAD_CLKGATE the kit's dlclkp
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 export SDC_FILE           = $(RESTROBE_ROOT)/flow/restrobe_ctrl.sdc
 # the post-CTS script sources the SDC again (SDC_FILE is unset by then)
 export RESTROBE_SDC       = $(SDC_FILE)

@@ -2,8 +2,8 @@
 # corners.tcl   slack by corner and by crossing, finished layout
 # ------------------------------------------------------------------------------
 # Run by the flow after its final report, on the extracted parasitics it has read. Writes
-# restrobe_corners.rpt beside the flow's reports: a line for each corner and check, then one
-# for each pair of clocks that the SDC bounds.
+# restrobe_corners.rpt beside the flow's reports: a line for each corner and check, one for
+# each pair of clocks that the SDC bounds, and one for the data checks on the ring's pins.
 
 set out [open $::env(REPORTS_DIR)/restrobe_corners.rpt w]
 
@@ -19,11 +19,17 @@ foreach corner $::env(CORNERS) {
 }
 
 #---- crossings ----------------------------------------------------------------------
-foreach {from to} {clk_host clk_half  clk_half clk_host  fb_clk clk_half  q_clk clk_half
-                   fb_clk q_clk  ring clk_half  ring q_clk} {
+foreach {from to} {clk_host clk_half  clk_half clk_host  fb_clk clk_half  ring clk_half} {
   foreach corner $::env(CORNERS) {
     puts $out "crossing $from $to $corner setup [worst $corner max \
       -from [get_clocks $from] -to [get_clocks $to]]"
   }
+}
+
+#---- the ring's pins against I at their samplers (the SDC's data checks) ----------------
+# No flop is clocked by ring, so the paths it captures are the data checks alone.
+foreach corner $::env(CORNERS) {
+  puts $out "pins ring $corner setup [worst $corner max -to [get_clocks ring]] \
+hold [worst $corner min -to [get_clocks ring]]"
 }
 close $out

@@ -54,7 +54,7 @@ TRIM_OFFSET = _rtl_trim_offset()
 # ---- latencies ------------------------------------------------------------------------
 # A window opens GAP + 2 edges after its codes are set and its count is acted on 4 edges
 # after it closes (the meter's samplers and its position register). Reset's release reaches the sequencer through two synchronisers and the
-# divide-by-2 (4 reference cycles, as the RTL runs in the logic bench), and an output follows
+# gate that makes clk_half (4 reference cycles, as the RTL runs in the logic bench), and an output follows
 # half a reference cycle after its edge.
 OPEN_LAG = GAP + 2
 DONE_LAG = 4
@@ -65,6 +65,10 @@ LKS_SYNC = 2                # lks's synchroniser, clk_half edges
 # phases, 2026-12-22), so a quarter boundary lies STATE_AFTER_PH x f before the state's step,
 # as the logic bench drives them (tests/logic/plant_bench.py).
 STATE_AFTER_PH = 75e-12
+# The quadrants with I high read sf, div5's state copied beside it as Q falls (qcap): it moves
+# SF_AFTER_Q after Q's fall, 32-133 ps over slow and fast at 800 MHz (qcap bench, schematic,
+# 2026-12-23); the logic bench drives it so.
+SF_AFTER_Q = 80e-12
 START_REF_CYCLES = 4
 
 FAIL_CAUSES = ("trim_rail", "band_rail", "injection", "tolerance", "no_lock")

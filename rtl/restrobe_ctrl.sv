@@ -6,7 +6,8 @@ module restrobe_ctrl (
   input  logic       rst_n,
   input  logic       clk_ref,
   input  logic       fb_clk,
-  input  logic [2:0] s,
+  input  logic [2:0] s,         // div5's state
+  input  logic [2:0] sf,        // div5's state taken as Q falls, beside div5 (qcap)
   input  logic [1:0] ph,        // {Q, I}: the ring's phases, buffered (quarter-cycle counts)
   input  logic       lks,
 
@@ -39,12 +40,29 @@ module restrobe_ctrl (
     else        ref_sync <= {ref_sync[0], 1'b1};
   assign rst_ref_n = ref_sync[1];
 
-  // ---- clk_half = clk_ref / 2 ---------------------------------------------------------------
-  logic clk_half;
+  // ---- clk_half: clk_ref gated to every other rising edge ------------------------------------
+  // A clock gate in clk_ref's tree, not a divider's flop: the tree builder balances clk_half's
+  // sinks with clk_ref's, so the outputs retimed on clk_ref's falling edge get their half
+  // reference period from a clk_half edge (a divider's flop and a tree of its own left 2.0 ns
+  // of skew there at the slow Liberty, design failures). Its edges fall where the divider's
+  // rose: the first reference edge after reset's release, then every other; none in reset.
+  logic clk_half, half_ph, half_en;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
-    if (!rst_ref_n) clk_half <= 1'b0;
-    else            clk_half <= ~clk_half;
+    if (!rst_ref_n) half_ph <= 1'b0;
+    else            half_ph <= ~half_ph;
+  assign half_en = rst_ref_n & ~half_ph;
+
+`ifdef SYNTHESIS
+  // the flow's clock gate (the kit's dlclkp through its map file)
+  OPENROAD_CLKGATE u_half_gate (.CK(clk_ref), .E(half_en), .GCK(clk_half));
+`else
+  // as the kit's gate: the enable latched while clk_ref is low
+  logic half_en_q;
+  always_latch
+    if (!clk_ref) half_en_q = half_en;
+  assign clk_half = clk_ref & half_en_q;
+`endif
 
   always_ff @(posedge clk_half or negedge rst_ref_n)
     if (!rst_ref_n) half_sync <= '0;
@@ -78,6 +96,7 @@ module restrobe_ctrl (
     .fb_clk   (fb_clk),
     .fb_rst_n (rst_n),
     .s        (s),
+    .sf       (sf),
     .ph       (ph),
     .start    (meas_start),
     .clear    (meas_clear),

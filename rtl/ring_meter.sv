@@ -6,18 +6,22 @@
 // (ph[0], ph[1]) give as a two-bit Gray code. Q lags I by a quarter, so since I rose
 // (ph1, ph0) reads 01, 11, 10, 00: quadrants 0, 1, 2, 3.
 //
-// div5 steps a clock-to-state delay after I rises (0.1-0.6 ns with the buffers), so a
-// sample just after I rose would read quadrant 0 with the old state, a whole ring cycle
-// low. The state (s and fb's edge counts) is therefore taken where it is settled:
-//   quadrants 2, 3 (I low):  the state itself, settled since early in the cycle, and it
-//                            moves only after I rises again;
-//   quadrants 0, 1 (I high): a copy taken on Q's falling edge (3/4 into the cycle before,
-//                            the state long settled), plus one ring cycle; the copy moves
-//                            only at the next Q fall, a quadrant away.
-// Every quadrant boundary then leaves the state it reads still: a sample on a boundary
-// reads either neighbour, one quarter apart, and lock tolerates +-1 quarter.
-// fb's rising and falling edges each keep a Gray copy of the edge count, so that a sample
-// near either fb edge reads the copy that is not changing at that moment.
+// div5 steps a clock-to-state delay after I rises (85-267 ps after ph[0] at the pins, qcap
+// bench at 800 MHz), so a sample just after I rose would read quadrant 0 with the old
+// state, a whole ring cycle low. The state is read where it is still:
+//   quadrants 2, 3 (I low):  s itself, settled since early in the cycle, and it moves only
+//                            after I rises again;
+//   quadrants 0, 1 (I high): sf, a copy of s that qcap takes beside div5 as Q falls (3/4 into
+//                            the cycle before, the state long settled), plus one ring cycle;
+//                            it moves 181 ps or more before I rises and 336 ps or more after
+//                            I falls (the same bench).
+// Each is still for a margin either side of the quadrants that read it, so the pins' paths to
+// their samplers need only match within it (flow/restrobe_ctrl.sdc); a sample on a quadrant
+// boundary reads either neighbour, one quarter apart, and lock tolerates +-1 quarter. A copy
+// taken in flops of this logic missed: a kit flop's clock-to-output and a clock tree at the
+// slow Liberty are longer than the quarter (design failures).
+// fb's rising and falling edges each keep a Gray copy of the edge count; the state read
+// picks the one that moved a ring cycle and a half or more before the sample.
 
 module ring_meter #(
   parameter int FB_BITS    = 10,
@@ -28,7 +32,8 @@ module ring_meter #(
   input  logic                  rst_n,
   input  logic                  fb_clk,
   input  logic                  fb_rst_n,
-  input  logic [2:0]            s,
+  input  logic [2:0]            s,         // div5's state
+  input  logic [2:0]            sf,        // div5's state taken as Q falls, beside div5 (qcap)
   input  logic [1:0]            ph,        // {Q, I}, buffered ring phases
   input  logic                  start,
   input  logic                  clear,
@@ -90,47 +95,24 @@ module ring_meter #(
     if (!fb_rst_n) fall_gray <= '0;
     else           fall_gray <= rise_gray;
 
-  // ---- Q's falling edge: the state, settled, for the quadrants with I high ------------
-  logic [FB_BITS-1:0] q_rise_gray, q_fall_gray;
-  logic [2:0]         q_s;
-  logic               q_clk;
-
-  assign q_clk = ph[1];     // Q as a clock of its own (an edge on a bit of a port is not portable)
-
-  always_ff @(negedge q_clk or negedge fb_rst_n)
-    if (!fb_rst_n) begin
-      q_rise_gray <= '0;
-      q_fall_gray <= '0;
-      q_s         <= 3'b110;
-    end else begin
-      q_rise_gray <= rise_gray;
-      q_fall_gray <= fall_gray;
-      q_s         <= s;
-    end
-
   // ---- samples into clk: every bit through two flops, the same edge for all ---------------
   logic [FB_BITS-1:0] rise_s1, rise_s2, fall_s1, fall_s2;
-  logic [FB_BITS-1:0] qrise_s1, qrise_s2, qfall_s1, qfall_s2;
-  logic [2:0]         s_s1, s_s2, qs_s1, qs_s2;
+  logic [2:0]         s_s1, s_s2, sf_s1, sf_s2;
   logic [1:0]         ph_s1, ph_s2;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      rise_s1  <= '0;  rise_s2  <= '0;
-      fall_s1  <= '0;  fall_s2  <= '0;
-      qrise_s1 <= '0;  qrise_s2 <= '0;
-      qfall_s1 <= '0;  qfall_s2 <= '0;
-      s_s1     <= 3'b110;  s_s2  <= 3'b110;
-      qs_s1    <= 3'b110;  qs_s2 <= 3'b110;
-      ph_s1    <= '0;  ph_s2    <= '0;
+      rise_s1 <= '0;  rise_s2 <= '0;
+      fall_s1 <= '0;  fall_s2 <= '0;
+      s_s1    <= 3'b110;  s_s2  <= 3'b110;
+      sf_s1   <= 3'b110;  sf_s2 <= 3'b110;
+      ph_s1   <= '0;  ph_s2   <= '0;
     end else begin
-      rise_s1  <= rise_gray;    rise_s2  <= rise_s1;
-      fall_s1  <= fall_gray;    fall_s2  <= fall_s1;
-      qrise_s1 <= q_rise_gray;  qrise_s2 <= qrise_s1;
-      qfall_s1 <= q_fall_gray;  qfall_s2 <= qfall_s1;
-      s_s1     <= s;            s_s2     <= s_s1;
-      qs_s1    <= q_s;          qs_s2    <= qs_s1;
-      ph_s1    <= ph;           ph_s2    <= ph_s1;
+      rise_s1 <= rise_gray;  rise_s2 <= rise_s1;
+      fall_s1 <= fall_gray;  fall_s2 <= fall_s1;
+      s_s1    <= s;          s_s2    <= s_s1;
+      sf_s1   <= sf;         sf_s2   <= sf_s1;
+      ph_s1   <= ph;         ph_s2   <= ph_s1;
     end
 
   // ---- position in quarters ---------------------------------------------------------
@@ -149,8 +131,8 @@ module ring_meter #(
       default: quadrant = 2'd3;
     endcase
     if (ph_s2[0])                      // I high: the copy from Q's fall, one cycle on
-      cyc = ring_pos(qs_s2, qrise_s2, qfall_s2) + 1'b1;
-    else
+      cyc = ring_pos(sf_s2, rise_s2, fall_s2) + 1'b1;
+    else                               // I low: the state itself
       cyc = ring_pos(s_s2, rise_s2, fall_s2);
     if (cyc >= POS_BITS'(RING_WRAP)) cyc = cyc - POS_BITS'(RING_WRAP);
     pos = {cyc[POS_BITS-3:0], quadrant};

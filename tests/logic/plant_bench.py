@@ -1,14 +1,15 @@
 # ------------------------------------------------------------------------------
 # plant_bench.py   the plant closed around the logic, edge by edge
 # ------------------------------------------------------------------------------
-"""Drives fb_clk, s[2:0], ph[1:0] and lks of restrobe_ctrl from a model.plant.Plant.
+"""Drives fb_clk, s[2:0], sf[2:0], ph[1:0] and lks of restrobe_ctrl from a model.plant.Plant.
 
 The ring advances continuously at the frequency the plant gives for the controls read at
 each reference edge. Each ring edge steps div5 (held at 110 while div_rstb is low); fb is
 s0. The PFD pairs the n-th fb edge after div5's release with the n-th reference edge, and
 the pump acts once a reference cycle on that phase. The ring's buffered phases ph = {Q, I}
 read 01, 11, 10, 00 a quarter cycle each from I's rising edge; div5's state moves
-STATE_AFTER_PH after ph0 rises (model.calibration).
+STATE_AFTER_PH after ph0 rises, and its copy sf takes it SF_AFTER_Q after Q falls
+(model.calibration).
 """
 import math
 import random
@@ -19,7 +20,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from model.calibration import STATE_AFTER_PH
+from model.calibration import SF_AFTER_Q, STATE_AFTER_PH
 from model.plant import Loop, Plant
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
@@ -55,7 +56,10 @@ class PlantBench:
         # the marks of a ring cycle, as fractions of it from the edge that steps div5 (0):
         # ph0 rose state_after_ph before it (at the lock frequency)
         lead = state_after_ph * plant.ring_aim
-        self.marks = sorted([(0.0, None)] + [((m / 4 - lead) % 1.0, m) for m in range(4)])
+        self.marks = sorted([(0.0, None)] + [((m / 4 - lead) % 1.0, m) for m in range(4)]
+                            + [((3 / 4 - lead + SF_AFTER_Q * plant.ring_aim) % 1.0, "sf")],
+                            key=lambda mark: mark[0])
+        self.state = SEQUENCE[0]
 
     def set_plant(self, plant):
         self.plant = plant
@@ -79,6 +83,11 @@ class PlantBench:
     def drive_state(self, value):
         self.dut.s.value = value
         self.dut.fb_clk.value = value & 1
+        self.state = value
+
+    def copy_state(self):
+        # qcap's copy as Q falls: the state then, settled long since
+        self.dut.sf.value = self.state
 
     def ring_edge(self, now):
         # events come fb_delay after the ring edge that clocks div5; div_rstb moves only on
@@ -170,6 +179,8 @@ class PlantBench:
                     state = self.ring_edge(now)
                     if state is not None:
                         pending = (now + self.smear_ps, state)
+                elif tag == "sf":
+                    self.copy_state()
                 else:
                     self.dut.ph.value = QUADRANTS[tag]
             if next_ref == now:
@@ -194,6 +205,7 @@ async def start(dut, plant, host_ps=T_HOST_PS, **options):
     dut.wdata.value = 0
     dut.fb_clk.value = 0
     dut.s.value = 0b110
+    dut.sf.value = 0b110
     dut.ph.value = 0b00
     dut.lks.value = 1
     bench = PlantBench(dut, plant, **options)

@@ -6,7 +6,7 @@
 module reset_tb;
 
   logic       rst_n, clk_ref, clk_host, fb_clk, lks, we, busy;
-  logic [2:0] s;
+  logic [2:0] s, sf;
   logic [1:0] ph;
   logic [3:0] addr;
   logic [7:0] wdata, rdata;
@@ -16,7 +16,7 @@ module reset_tb;
 
   restrobe_ctrl dut (.*);
 
-  // 133.33 MHz reference; div5 held in reset, so fb stays low and s at 110; the ring's
+  // 133.33 MHz reference; div5 held in reset, so fb stays low and s and sf at 110; the ring's
   // phases still (its bias is off until the sequencer starts it)
   initial clk_ref = 1'b0;
   always #3750 clk_ref = ~clk_ref;
@@ -60,6 +60,7 @@ module reset_tb;
     rst_n = 1'b0;
     fb_clk = 1'b0;
     s = 3'b110;
+    sf = 3'b110;
     ph = 2'b00;
     lks = 1'b0;
     we = 1'b0;

@@ -188,8 +188,9 @@ CI run.
   the extracted divider in the loop.
 
 The bench `flow` runs `flow/run.sh` (the stock OpenROAD flow on the logic, four router
-threads) once, beside the analog benches: flow/run.sh alone took 13 minutes (2026-12-23), the
-detailed router 8 of them, and the bench alone 8 minutes (2026-12-23). The specification's cold corner adds the ilfd bench there (8 minutes on
+threads) once, beside the analog benches: the bench took 7 minutes beside a CI run
+(2026-12-23), the detailed router 3.5 of them. The qcap bench (div5's copy on Q's fall, one
+transient a corner) takes under a minute a corner. The specification's cold corner adds the ilfd bench there (8 minutes on
 three processes, 2026-12-23, where it stops at the top code without a lock) and the drawn
 divider's bench in its idle-class configuration.
 
@@ -199,7 +200,7 @@ layout-plot` draws `doc/ilfd_layout.png` with KLayout's Python module (`PYTHON_E
 
 Other targets: `make plants` (the logic bench's plants, `tests/cases/plant_*.toml`, generated
 from the model bench's block runs at tt, slow and fast; `PLANT_JOBS` corners side by side,
-`PLANT_NGSPICE` ngspice processes each), `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv
+`PLANT_NGSPICE` ngspice processes each), `make tables` (kit tables in `char/`), `make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv|qcap
 [CORNER=slow]` (one block bench at one corner), `make flow` (the logic's OpenROAD flow), `make logic` (the logic's reset test and
 cocotb bench), `make plots`. Outside CI and recorded in `doc/`: `make crossings` (block
 benches at the corner crossings, `doc/crossings.md`) and `make ring-load` (the divider at slow
@@ -216,13 +217,13 @@ pending list, `signoff/pending`, with its reason.
 
 ## Layout of the repository
 
-- `circuits/`: one block a file (bias, pfd, cp, lpf, coil, vco, ilfd, qbuf, div5) and the top
+- `circuits/`: one block a file (bias, pfd, cp, lpf, coil, vco, ilfd, qbuf, div5, qcap) and the top
   `restrobe.sp`; hand-written SPICE with the reason for each size beside the device.
 - `rtl/`: the controller in SystemVerilog, a module a file.
 - `model/`: the phase-domain model (loop, noise, parameters from block runs), the plant and
   the calibration as the logic runs it.
-- `benches/`: the benches signoff runs (loop, ilfd_quad, model, logic, vco, ilfd, pump, bias,
-  bufdiv) and their shared measurement code; `benches/behavioural/` holds the behavioural
+- `benches/`: the benches signoff runs (loop, ilfd_quad, model, logic, flow, vco, ilfd, pump,
+  bias, bufdiv, qcap) and their shared measurement code; `benches/behavioural/` holds the behavioural
   blocks the loop was first closed on (development only); `benches/crossings/` the crossing
   corners' configuration.
 - `char/`: kit tables at tt (gm/ID, fT, gds, capacitances, inverter delay) and their generator.

@@ -71,11 +71,13 @@ the logic bench on the plants of make plants, 32 cases, and the table above).
 A count is in quarter ring cycles (design review R1, R27, R33): 4 × (5 × fb edges + div5's
 state) + the quadrant that I and Q (ph0, ph1) give as a two-bit Gray code (01, 11, 10, 00 from
 I's rise), all sampled at the window's end through two flops. Each fb edge keeps a Gray count,
-and the one not changing at the sample is used. div5 steps after I rises (40 to 168 ps after
-ph0 over tt, slow and fast in a transistor deck of the slices, the phase pair and div5,
-2026-12-22), so with I high the state is taken from a copy made on Q's falling edge (plus one
-ring cycle) and with I low from the state itself: each is still at every quadrant boundary,
-and a sample on a boundary reads one quarter either way. The logic bench sweeps the window
+and the one not changing at the sample is used. div5 steps after I rises (85 to 267 ps after
+ph0 at 800 MHz over tt, slow and fast, qcap bench, 2026-12-23), so with I high the state is
+read from sf, a copy that qcap takes beside div5 as Q falls (plus one ring cycle), and with I
+low from the state itself: s moves 85 ps or more after I rises and settles 360 ps or more
+before I falls, sf moves 181 ps or more before I rises and 336 ps or more after I falls (the
+same runs), and a sample on a quadrant boundary reads one quarter either way. The logic's
+constraints time its samplers on these ranges (section 9). The logic bench sweeps the window
 ends across a ring cycle in 10 ps steps at the fast and slow delays (4 cases, 592 windows,
 every count within one quarter), and a patch that takes the state early is caught.
 
@@ -96,14 +98,15 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | out_i, out_ib, out_q, out_qb | out | the four phases at 650 to 683 MHz, each into 100 fF |
 | fb | out | div5's output, the controller's fb_clk |
 | s2..s0 | out | div5's state, for counting ring cycles |
+| sf2..sf0 | out | div5's state taken as Q falls (qcap), read while I is high |
 | ph0, ph1 | out | the ring's I and Q for the controller's quarter counts: i's and q's fifth-tap slices through a hand inverter pair each (W 1/2 µm then 2/4 µm) |
 | lks | out | high while fb is more than 338 to 512 ps early or late (fast to slow; model bench, 2026-12-22) |
 
 | controller pin | dir | function |
 |---|---|---|
 | rst_n | in | asynchronous reset, active low |
-| clk_ref | in | the reference; clk_half = clk_ref / 2 is made inside |
-| fb_clk, s[2:0], ph[1:0], lks | in | from the top (ph[0] from ph0, ph[1] from ph1) |
+| clk_ref | in | the reference; clk_half, clk_ref gated to every other rising edge, is made inside |
+| fb_clk, s[2:0], sf[2:0], ph[1:0], lks | in | from the top (ph[0] from ph0, ph[1] from ph1) |
 | clk_host | in | the host's register clock, unrelated to clk_ref (up to 100 MHz) |
 | addr[3:0], wdata[7:0], we | in | register write, on clk_host; taken while busy is low |
 | rdata[7:0] | out | register read-back at addr, on clk_host |
@@ -159,6 +162,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail) whose gates hang on a line of their own (ig, a 48-unit diode at 16 × iring), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 30 [57 / 9], free run 676.5 MHz [665.9 / 665.1]; lock 1.675–2.375 GHz [1.775–2.125 / 1.8625–2.15] with 80 ns of pull-in; quadrature 1.74° at the ring, 1.75° after the buffers [1.28 / 1.13°, 1.84 / 1.53°], duty error 0.65 % [0.89 / 0.52 %] with no mismatch; nodes swing 1.49 V [1.35 / 1.60] peak to peak about 0.72 V; 2.34 mW [1.80 / 3.10]; running from all nodes at 0 V before its gate line settles at codes 0 and 127 (schematic, `signoff sim signoff/restrobe.toml ilfd` at each corner, 2026-12-22) | ilfd |
 | qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | delay 289 ps, duty 49.45 % at a 0.75 V sine about 0.80 V through 2 kΩ; 865 µW for both outputs; 8.9 fF a pin; the delay moves 10.4° from 0.60 to 0.85 V of input (`signoff sim signoff/restrobe.toml bufdiv --corner tt`, 2026-12-22) | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
+| qcap | div5's state copied by three TSPC flops (div5's, first stage an inverter) on the complement of Q's fifth-tap slice, kit inv_1 to the pins | at 800 MHz, against ph0: s steps 123–171 ps [165–267 / 85–132] after I rises, sf 977–1024 ps [992–1070 / 969–1004]; sf 227 ps [181 / 247] before I rises again; every copy right over 29 cycles (`signoff sim signoff/restrobe.toml qcap`, 2026-12-23) | qcap |
 
 ## 5. Loop dynamics and noise
 
@@ -428,47 +432,50 @@ ilfd_quad, model, loop), which still simulate the schematic with its wire loads 
 
 The logic (`rtl/`) goes through the stock OpenROAD flow scripts on sky130hd by one script,
 `flow/run.sh`, with `flow/config.mk`: synthesis by Yosys through its slang front end, a
-floorplan at 40 % utilisation sized from the synthesised cell area (33,930 µm² in 3,227
+floorplan at 40 % utilisation sized from the synthesised cell area (32,322 µm² in 3,248
 cells), placement, clock trees, routing and the finished layout. The slow (ss, 100 °C, 1.60 V)
 and fast (ff, −40 °C, 1.95 V) Liberty are timed together with a 5 % derate, and setup and hold
 are repaired once the trees are built, with the constraints (`flow/restrobe_ctrl.sdc`) read
 again so that the clocks are propagated. The flow's LVS target is not run (it fails as
 installed). Table 9 gives the finished layout from the bench `flow` (`signoff sim
-signoff/restrobe.toml flow`, 2026-12-23, 8 minutes on 4 threads with nothing else running),
-which runs the same script in CI.
+signoff/restrobe.toml flow`, 2026-12-23, 7 minutes on 4 threads beside a CI run), which runs
+the same script in CI.
 
 | figure | value |
 |---|---|
-| die | 293 × 293 µm (85,878 µm²) |
-| cell area | 40,316 µm², utilisation 48.2 % |
-| cells | 4,768, of which 593 flip-flops, 85 clock buffers, 48 clock inverters and 343 timing-repair buffers |
+| die | 286 × 286 µm (81,948 µm²) |
+| cell area | 37,751 µm², utilisation 47.5 % |
+| cells | 4,558, of which 530 flip-flops, 78 clock buffers, 46 clock inverters and 295 timing-repair buffers |
 | routing | 0 violations after detailed routing |
-| power | 7.59 mW at slow, 11.07 mW at fast (OpenSTA's default activity, the ring clocks at 800 MHz) |
-| worst setup slack | −1.165 ns at slow, −0.281 ns at fast (pending) |
-| worst hold slack | −0.356 ns at slow, +0.062 ns at fast (pending) |
+| power | 1.42 mW at slow, 2.04 mW at fast (OpenSTA's default activity) |
+| worst setup slack | +0.054 ns at slow (clk_half to an output retimed on clk_ref's falling edge), +0.124 ns at fast |
+| worst hold slack | +0.011 ns at slow (div5's state s against I at their samplers), +0.033 ns at fast |
 
-Table 10 gives the slack of each crossing that the constraints bound, from the flow's
-`restrobe_corners.rpt` in the same run. The register port's handshake (design review R29)
-holds by several nanoseconds. The ring-rate crossings of the quarter-cycle count miss: the
-copy made on Q's fall is read a quarter ring cycle later beside the ring's own pins, and a kit
-flop's clock-to-output at the slow Liberty (0.8–1.1 ns) with the ring clocks' trees (0.6–0.9
-ns) exceeds that quarter (0.31 ns at 800 MHz). fb's counts are read live only while I is low,
-a ring cycle and a half or more after their edge, so their bound is 1.5 T less fb's latest
-step and 0.25 ns for its tree (1.455 ns). The worst hold path is s into Q's copy at slow: Q's
-tree (0.84 ns) brings the copy's clock after the next rise of I. The eight nets of Q's tree
-carry no parasitics in the flow's final timing: their names hold the port's brackets
-(`clkbuf_0_ph[1]_regs`), and OpenSTA does not match them in the flow's SPEF (its warnings
-STA-1648 and STA-1650). The pending list carries the analysis and the next attempt.
+clk_half is clk_ref gated to every other rising edge by the kit's clock gate (dlclkp, through
+the flow's OPENROAD_CLKGATE), so the tree builder balances its sinks with clk_ref's: the
+outputs retimed on clk_ref's falling edge get their half reference period. With a divider's
+flop and a tree of its own clk_half came 2.0 ns after clk_ref at the slow Liberty, and those
+paths missed by up to 0.74 ns (design failures).
 
-| crossing | bound | slack slow | slack fast |
+The quarter-cycle count samples only pins: fb's Gray counts, div5's state s, its copy sf that
+qcap takes beside div5 as Q falls (section 4), and I and Q. The constraints time s and sf
+against I on the ring's timeline at 800 MHz from the qcap bench's ranges (s 65–287 ps after
+I's rise, sf 949–1090 ps, widened by 20 ps), and four data checks at the first samplers' data
+pins state what the count needs: s moves after I rises and settles before I falls; sf moves
+after I falls and settles before I rises. Table 10 gives those checks and the slack of each
+crossing that the constraints bound, from the flow's `restrobe_corners.rpt` in the same run
+(a second run of the same sources read the same figures). The ring's pins placed side by side
+on the die's edge (the flow's -group_pins) were tried and read −0.007 ns on the hold side at
+slow; they are not kept.
+
+| crossing or check | bound | slack slow | slack fast |
 |---|---|---|---|
-| clk_host → clk_half (write, request toggle) | 7.5 ns | +5.814 ns | +7.026 ns |
-| clk_half → clk_host (acknowledge, read-back) | 10 ns | +8.197 ns | +9.487 ns |
-| fb's counts → clk_half samplers | 1.455 ns | +0.296 ns | +1.111 ns |
-| Q's copy → clk_half samplers | 0.0625 ns | −1.165 ns | −0.281 ns |
-| ring pins (s, ph[0]) → clk_half samplers | 0.3125 ns | −0.335 ns | −0.002 ns |
-| fb's counts → Q's copy (a ring cycle more) | ring timeline | +0.659 ns | +1.628 ns |
-| s → Q's copy | ring timeline | +0.716 ns | +0.815 ns |
+| clk_host → clk_half (write, request toggle) | 7.5 ns | +5.819 ns | +7.028 ns |
+| clk_half → clk_host (acknowledge, read-back) | 10 ns | +8.275 ns | +9.513 ns |
+| fb's counts → clk_half samplers | 1.455 ns | +0.341 ns | +1.127 ns |
+| ring pins (s, sf, ph) → clk_half samplers | 1.25 ns | +0.174 ns | +0.595 ns |
+| s and sf against I at the samplers, set-up side | data checks | +0.098 ns | +0.124 ns |
+| s and sf against I at the samplers, hold side | data checks | +0.011 ns | +0.033 ns |
 
 The synthesised netlist passes the reset test of the RTL (no output unknown during or after
 reset, Icarus with the kit's cell models), so a synthesis that changed what reset leaves
@@ -479,7 +486,6 @@ behind would be caught.
 The extracted divider in the loop's benches and the vctrl preset
 from the band count (design review R31) are not built yet; the
 divider's trim does not reach its aim at ss, −20 °C, 1.71 V (make crossings), which is now the
-specification's cold corner for the divider's lock rows. The logic's flow is built; its setup
-and hold slack at slow miss on the quarter-cycle count's ring-rate crossings (section 9). The drawn divider's lock margin at slow (−1.94 %), the
+specification's cold corner for the divider's lock rows. The drawn divider's lock margin at slow (−1.94 %), the
 ring's and the buffers' matching, the loop gain at the low-vctrl lock points and the ring's
 noise are open. The project's pending list names each with its figures.

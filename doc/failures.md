@@ -1241,14 +1241,41 @@ the ring clocks' trees (0.6–0.9 ns) exceed that quarter (0.31 ns at 800 MHz): 
 at slow and −0.281 ns at fast on Q's copy into clk_half's samplers, and hold −0.356 ns at slow
 on s into Q's copy, whose clock arrives after the next rise of I. The RTL bench, which gives
 the logic no delay, did not show it.
-Fix: not made (pending logic_setup_slack and logic_hold_slack, attempt 1). A copy on any ring
-edge inside the logic cannot serve both corners: from Q's fall to the copy at the samplers,
+Fix (second attempt): the copy is taken beside div5 (qcap, next notes) and the logic samples
+pins only. A copy on any ring edge inside the logic cannot serve both corners: from Q's fall to the copy at the samplers,
 less I's own path to them, takes 1.51 ns at slow and 0.53 ns at fast, while the copy must
 move inside the half cycle in which it is not read (0.625 ns at 800 MHz) and its flop must
 take s between div5's steps; a difference of a ring cycle between the corners is not
-something the count can tell apart. The next
-attempt takes the copies beside div5, on the ring's own transistors, where they track the ring
-at every corner, and leaves the logic only pins to sample, whose paths must match.
+something the count can tell apart. On the ring's own transistors the copy tracks the ring at
+every corner, and the logic needs only its pins' paths to match, which the constraints state
+as data checks against I at the samplers: the bench flow reads +0.098 / +0.124 ns on their
+set-up side and +0.011 / +0.033 ns on their hold side at slow / fast (2026-12-23).
 Run: flow/run.sh (2026-12-23), then the bench flow (signoff sim signoff/restrobe.toml flow,
 2026-12-23), the flow's restrobe_corners.rpt; the copy's path against I's read with OpenSTA on
 that run's finished layout.
+
+## 2026-12-23 a copy of div5's state on Q's rise, beside div5
+Cause: the first cut of qcap copied div5's state on both of Q's edges, one copy for each half
+of the cycle, so that the logic would read no pin that moves near I's edges. At slow and
+800 MHz div5's state settles 362 ps after I's fifth-tap slice rises, after Q's slice rises
+(a quarter cycle, 312 ps): the copy on Q's rise took the old state in 24 of 60 cycles (qcap
+bench, first cut, 2026-12-23).
+Fix: the quadrants with I low read the state itself, which moves 85 ps or more after I at the
+pins (slow and fast) and settles 360 ps or more before I falls; only the copy on Q's fall
+(sf) stays, read while I is high. Every copy right at tt, slow and fast (qcap bench).
+Run: signoff sim signoff/restrobe.toml qcap --corner slow (first cut), then --corner
+tt,slow,fast.
+
+## 2026-12-23 clk_half's own tree against clk_ref's falling edge
+Cause: clk_half was a divide-by-2 flop's output with a tree of its own. The control outputs
+are retimed on clk_ref's falling edge, half a reference period after a clk_half edge; at the
+slow Liberty clk_half reached its sinks 2.0 ns after clk_ref reached the retimers (the
+divider's clock-to-output 0.80 ns and three levels of clkbuf_16), and the sequencer's state to
+bias_en missed by 0.74 ns, ring_ovr to ring_code by 0.62 ns (bench flow with qcap's pins,
+2026-12-23). The first flow run hid these behind the ring-rate misses.
+Fix: clk_half is clk_ref gated to every other rising edge by the kit's clock gate (dlclkp,
+through the flow's OPENROAD_CLKGATE map; a latch and an AND of the same behaviour in the RTL
+benches), its edges where the divider's rose and none in reset; the tree builder balances its
+sinks with clk_ref's. Worst setup slack +0.054 ns at slow on the same kind of path; the logic
+bench reads 32 cases, 0 failures.
+Run: signoff sim signoff/restrobe.toml flow, then logic (2026-12-23).
