@@ -550,3 +550,85 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        1.57 to 3.26, 1.64 to 3.65 and 2.02 to 2.68 MHz, inside 1.5 to 4 MHz with 4.5 % left
        at tt's low side and 9 % at slow's high side; peaking at most 0.98 dB, 1.04 dB at the
        spread; lock_us 6.48 / 7.47 / 5.67 µs.
+   * - R37
+     - The ring's code is not a current DAC: the cascodes over the coded units (W 10 µm L 0.15
+       at vcas = vdd/2) cannot pass the units' current, so the units sit in deep triode and the
+       code only trims a degeneration.
+     - high
+     - Not built. Planned: the units kept in saturation at the top code and least supply,
+       cascodes biased from a replica of their own stack and wide enough for the top code; the
+       code's width settled on paper first (R39).
+     - Not run yet. The ilfd bench is to print units_margin_mv, code_span and trim_step_pct at
+       every corner under project rows, and ilfd_quad each sample's free run before its trim.
+       Today's misses stand in signoff/pending: divider_lock_low and divider_lock_high at cold
+       (code 127 runs 394.5 MHz), crossing_ss_cold, ring_load.
+   * - R38
+     - The injection clips, and the I/Q balance is set at one swing: the common-gate path
+       drives about its own bias in peak current, the transconductors' gate swing exceeds their
+       overdrive, and both biases follow iring, not the code.
+     - high
+     - Not built. Planned: common-gate bias at least twice the coupling capacitor's peak
+       current, the transconductor's swing inside its overdrive, both paths following the code.
+     - Not run yet. The ilfd and ilfd_quad benches are to inject at the least and the largest
+       swing (swing constants from a recorded vco run, checked by a vco bench row);
+       quadrature's change between the code ends under a project row. Quadrature stands pending
+       (attempt 3 of 3).
+   * - R39
+     - The trim's step is coarser than the lock margin at fast: steps of 3.0-5.0 % about code 9
+       against margins of 2.0 and 2.3 %.
+     - high
+     - Not built. On paper, from the trimmed codes, the lock margins and the TRIM window (not
+       yet in the datasheet): the TRIM window's count alone errs by 1/160 (0.625 %), slow's high edge
+       leaves 1.2 %, so slow's lock range must widen or the trim's last bits take longer
+       windows; a linear code would need about 9 bits, or a range select beside the 7-bit code.
+     - Not run yet. The ilfd bench's edge search at the trimmed code and the lock proof at 1.90
+       and 2.10 GHz one code either side; pending ilfd_carry_steps.
+   * - R40
+     - The matching budget undercounts the top sources (lvt W 50 L 2 in the 13.89 mV·µm bin,
+       not 10.89, at 40-50 % of its planned density).
+     - high
+     - Not built. Planned: the budget redone with each device's bin at its running density,
+       slicers, ring inverters and keepers and top sources each at about twice their area.
+     - Not run yet. ilfd_quad, 20 samples at tt, slow and fast, on the extracted divider;
+       quadrature pending (attempt 3 of 3: 5.16 / 5.33 / 4.31 deg, clean-clone CI run of commit
+       4e7bd7c, schematic).
+   * - R41
+     - The lock row at slow and fast takes the two-run form where the specification does not
+       allow it (the full transistor run takes under 30 minutes a corner).
+     - medium
+     - Not built. Planned: the full form at tt, slow and fast side by side; the two-run form
+       only for a corner whose full run is measured over 30 minutes.
+     - Not run yet. The loop bench at three corners with settling_on_transistors = 1 at each;
+       today slow and fast read settling_on_transistors = 0 (clean-clone CI run of commit
+       4e7bd7c).
+   * - R42
+     - The bandwidth's margin is smaller than the model's measured error: the transistor loop
+       answers at 0.855 x the model's gain at tt, and tt's bandwidth at I_cp x (1 - 3 sigma) is
+       only 4.5 % over 1.5 MHz.
+     - medium
+     - Not built. Planned: the gain error found at its cause and mended, then I_cp·R1·K_vco
+       re-centred with the spread of K_vco over the lock points flattened.
+     - Not run yet. The model bench's bw_icp_low_mhz, bw_icp_high_mhz and peaking_icp_db under
+       project rows, beside the loop bench's fitted gain.
+   * - R43
+     - The benches do not trim the ring as the chip does: each code is probed from a fresh
+       operating point with a kick and 90 ns of settling, and start-up is tested without
+       mismatch only.
+     - medium
+     - Not built. Planned: the trim in one running transient driven by the logic's SAR and
+       windows; a start-up case from 0 V at both code ends on mismatch samples at every corner.
+     - Not run yet. The ilfd and ilfd_quad trims and the start-up case.
+   * - R44
+     - The logic bench's plants can drift from the circuits unseen.
+     - medium
+     - Not built. Planned: the model bench compares the plant it generates with the committed
+       tests/cases/plant_CORNER.toml and prints the drift.
+     - Not run yet. The model bench's plant drift figure under a project row.
+   * - R45
+     - CI cannot fit its limit on a smaller machine, and its time-outs outlast it.
+     - medium
+     - Not built. Planned: each mismatch sample one running transient, the loop's length margin
+       cut, no more ngspice processes than cores, every time-out inside CI's limit, RESTROBE_*
+       overrides cleared by .ci/run.
+     - Not met yet. The clean-clone CI run of commit 4e7bd7c took 87 minutes on 8 cores (spec
+       check 70, faults 18) against the 60 minutes of R45's fix; its core-minutes are not measured.

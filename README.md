@@ -108,8 +108,8 @@ tt, slow and fast, as the rows divider_lock_low_met and divider_lock_high_met sh
 design review R36) reads icp_r1 2.846–2.854 V, bandwidth 1.75–3.35 MHz and lock_time 6.73 /
 7.74 / 5.91 µs; the loop holds 111 / 84 / 150 cycles at tt / slow / fast and model_agreement
 reads 16.3 % at tt. The logic's flow rows are met: setup slack +0.054 ns, hold +0.011 ns, no
-routing violation (the bench `flow`; datasheet section 9), with the quarter count's state copy
-taken beside div5 (`circuits/qcap.sp`, rows qcap_*). The four planted faults were caught, and
+routing violation (the bench `flow`, the routed logic; datasheet section 9), with the quarter count's state copy
+taken beside div5 (`circuits/qcap.sp`, rows qcap_*, schematic). The four planted faults were caught, and
 the drawn divider's configuration (`signoff/ilfd.toml`) reads SIGNOFF OPEN (its row pending).
 lock at slow and fast comes from the two-run form's settling run (behavioural oscillator and
 dividers fitted at the corner, fb through the reference's receiver; bias, PFD, pump and filter

@@ -72,7 +72,7 @@ A count is in quarter ring cycles (design review R1, R27, R33): 4 × (5 × fb ed
 state) + the quadrant that I and Q (ph0, ph1) give as a two-bit Gray code (01, 11, 10, 00 from
 I's rise), all sampled at the window's end through two flops. Each fb edge keeps a Gray count,
 and the one not changing at the sample is used. div5 steps after I rises (85 to 267 ps after
-ph0 at 800 MHz over tt, slow and fast, qcap bench, 2026-12-23), so with I high the state is
+ph0 at 800 MHz over tt, slow and fast, qcap bench on the schematic, 2026-12-23), so with I high the state is
 read from sf, a copy that qcap takes beside div5 as Q falls (plus one ring cycle), and with I
 low from the state itself: s moves 85 ps or more after I rises and settles 360 ps or more
 before I falls, sf moves 181 ps or more before I rises and 336 ps or more after I falls (the
@@ -459,7 +459,7 @@ paths missed by up to 0.74 ns (design failures).
 
 The quarter-cycle count samples only pins: fb's Gray counts, div5's state s, its copy sf that
 qcap takes beside div5 as Q falls (section 4), and I and Q. The constraints time s and sf
-against I on the ring's timeline at 800 MHz from the qcap bench's ranges (s 65–287 ps after
+against I on the ring's timeline at 800 MHz from the qcap bench's ranges on the schematic (s 65–287 ps after
 I's rise, sf 949–1090 ps, widened by 20 ps), and four data checks at the first samplers' data
 pins state what the count needs: s moves after I rises and settles before I falls; sf moves
 after I falls and settles before I rises. Table 10 gives those checks and the slack of each
