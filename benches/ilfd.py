@@ -49,6 +49,16 @@ Prints:
   quad_err_buf_deg  worst |delay - 90 deg| of out_q after out_i, out_ib after out_q, out_qb after
                     out_ib and out_i after out_qb, over the locked points
   duty_err_pct      worst |duty - 50 %| of the four buffered outputs over the locked points
+  code_span         free run at the top code (127) over that at the trimmed code
+  trim_step_pct     the largest relative free-run step from the trimmed code to a neighbour,
+                    100 x max(f(k + 1) / f(k) - 1, f(k) / f(k - 1) - 1) over the codes that
+                    exist (the trim's probes, else free runs of their own); a free run that does
+                    not rise with the code there fails
+  units_margin_mv   at the top code, the least over the five coded unit arrays (the replica's
+                    and the four halves') of their common drain's lowest level in the free
+                    run's window less their floor device's vdsat at the deck's operating point
+                    (an op before the same run's tran); the array that sets it on stderr. The
+                    top code's run must settle as the trimmed code's must.
   ring_cm_v, ring_amp_mv   mean level and least single-ended amplitude (half peak to peak) of
                     i, ib, q, qb at 2.0 GHz: the qbuf inputs' operating point
   power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
@@ -154,6 +164,10 @@ START_EDGES = 2
 TRIM_START_DRAWN = {"tt": 36, "slow": 66, "fast": 13}
 TRIM_WIDTH = 3            # codes probed at once
 TRIM_ROUNDS = 10          # rounds at most
+# The coded unit arrays, by their names in the divider's schematic: each array's common drain
+# and its floor device (24 units in one device, on the gate line ig and the body as every unit)
+UNIT_ARRAYS = {"replica": ("aR", "XMRuf"), "Qa": ("aQa", "XMQauf"), "Qb": ("aQb", "XMQbuf"),
+               "Ia": ("aIa", "XMIauf"), "Ib": ("aIb", "XMIbuf")}
 # Recorded run outside CI (design review R20, `make ring-load`): with RESTROBE_RING_SPEED set,
 # each ring node gets the capacitance that slows the free-running ring to that share of the
 # schematic's speed at the schematic's trimmed code, as extraction would, before the trim.
@@ -389,6 +403,56 @@ def trim_search(measure_many, target, start, bits=CODE_BITS, width=TRIM_WIDTH,
     raise wave.MeasureError(f"trim: no bracket after {rounds} rounds: {sorted(seen.items())}")
 
 
+def largest_step_pct(freqs, code, top=(1 << CODE_BITS) - 1):
+    """The largest relative free-run step about code, %: 100 x max(f(k + 1) / f(k) - 1,
+    f(k) / f(k - 1) - 1) over the neighbours in 0..top. freqs ({code: frequency}) must hold
+    code and those neighbours, each a positive number, rising with the code: a step down (or
+    none) between two codes is an error, not a step."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code <= top):
+        raise wave.MeasureError(f"code {code!r} is outside 0..{top}")
+    codes = [c for c in (code - 1, code, code + 1) if 0 <= c <= top]
+    if len(codes) < 2:
+        raise wave.MeasureError(f"code {code} has no neighbour in 0..{top}")
+    missing = [c for c in codes if c not in freqs]
+    if missing:
+        raise wave.MeasureError(f"no free run at codes {missing}")
+    for c in codes:
+        f = freqs[c]
+        if not (isinstance(f, (int, float)) and np.isfinite(f) and f > 0):
+            raise wave.MeasureError(f"code {c}: frequency {f!r}")
+    steps = []
+    for lo, hi in zip(codes, codes[1:]):
+        if not freqs[hi] > freqs[lo]:
+            raise wave.MeasureError(f"the free run does not rise from code {lo} "
+                                    f"({freqs[lo] / 1e6:.3f} MHz) to code {hi} "
+                                    f"({freqs[hi] / 1e6:.3f} MHz)")
+        steps.append(freqs[hi] / freqs[lo] - 1.0)
+    return 100.0 * max(steps)
+
+
+def units_margin_mv(t, drains, vdsat, t_from, names=tuple(UNIT_ARRAYS)):
+    """The unit arrays' least margin, mV: each array's common drain at its lowest after t_from
+    (drains: {array: waveform on t}) less its floor device's saturation voltage (vdsat:
+    {array: V}), both by the arrays of names, neither more nor fewer. Returns (margin, the
+    array that sets it)."""
+    want = set(names)
+    for what, d in (("drains", drains), ("vdsat", vdsat)):
+        if set(d) != want:
+            raise wave.MeasureError(f"{what} holds arrays {sorted(d)}, {sorted(want)} expected")
+    margins = {}
+    for name in names:
+        tt, v = wave.checked(t, drains[name])
+        s = vdsat[name]
+        if not (isinstance(s, (int, float)) and np.isfinite(s) and s > 0):
+            raise wave.MeasureError(f"array {name}: vdsat {s!r} is not a positive number")
+        window = tt >= t_from
+        if not np.any(window):
+            raise wave.MeasureError(f"no samples after {t_from:g} s (run ends at {tt[-1]:g} s)")
+        margins[name] = 1e3 * (float(v[window].min()) - s)
+    least = min(names, key=lambda n: margins[n])
+    return margins[least], least
+
+
 # ------------------------------------------------------------------ processes
 _POOL = None              # the bench's ngspice processes (main sets it)
 
@@ -399,6 +463,19 @@ def parallel(fn, items):
         return [fn(x) for x in items]
     futures = [_POOL.submit(fn, x) for x in items]
     return [f.result() for f in futures]
+
+
+def submit(fn, *args):
+    """fn(*args) as a future: on the bench's processes, or run at once without them (a failed
+    run's error kept in the future, as the processes keep it)."""
+    if _POOL is not None:
+        return _POOL.submit(fn, *args)
+    fut = Future()
+    try:
+        fut.set_result(fn(*args))
+    except (spice.SimError, wave.MeasureError) as exc:
+        fut.set_exception(exc)
+    return fut
 
 
 class Prober:
@@ -419,15 +496,7 @@ class Prober:
             if full:
                 self.kept.add(k)
             if k not in self.futures:
-                if _POOL is not None:
-                    self.futures[k] = _POOL.submit(self.run, f, full)
-                else:
-                    fut = Future()
-                    try:
-                        fut.set_result(self.run(f, full))
-                    except (spice.SimError, wave.MeasureError) as exc:
-                        fut.set_exception(exc)
-                    self.futures[k] = fut
+                self.futures[k] = submit(self.run, f, full)
             return self.futures[k]
 
     def locked(self, f):
@@ -447,9 +516,39 @@ class Prober:
 
 
 # ------------------------------------------------------------------ decks
-def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False):
+def vdsat_vector(dev):
+    """ngspice's name for the saturation voltage of a kit nfet in the divider: the kit's
+    device is a subcircuit around its model instance, so the path runs through both."""
+    return f"@m.xilfd.{dev.lower()}.msky130_fd_pr__nfet_01v8[vdsat]"
+
+
+def read_vdsat(log, arrays=UNIT_ARRAYS):
+    """The floor devices' vdsat by array from the lines the units probe's op printed
+    ('vector = value'): each printed exactly once, a positive finite number."""
+    out = {}
+    for name, (_, dev) in arrays.items():
+        vec = vdsat_vector(dev)
+        found = re.findall(rf"^\s*{re.escape(vec)}\s*=\s*(\S+)\s*$", log,
+                           re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise spice.SimError(f"{vec} is printed {len(found)} times in the log, once expected")
+        try:
+            v = float(found[0])
+        except ValueError:
+            raise spice.SimError(f"{vec} = {found[0]!r} is not a number") from None
+        if not (np.isfinite(v) and v > 0):
+            raise wave.MeasureError(f"array {name}: vdsat {v!r} is not a positive number")
+        out[name] = v
+    return out
+
+
+def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False, units=False):
     """The bench deck: the injection off (f_inj None) or on at f_inj; with start, the
-    injection off and every node from 0 V (uic, no kick) for T_START."""
+    injection off and every node from 0 V (uic, no kick) for T_START. With units (a free run),
+    an op before the tran prints the floor devices' vdsat (UNIT_ARRAYS), and the arrays'
+    drains are written to TAG_drains.txt."""
+    if units and (f_inj is not None or start):
+        raise ValueError("the units probe is made on a free run")
     bits = "\n".join(f"Vc{k} c{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS))
     codes = " ".join(f"c{k}" for k in range(CODE_BITS))
     if f_inj is None:
@@ -466,6 +565,13 @@ def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False):
     # numerical noise of its balanced DC point; none in the start-up run
     kick = "" if start else f".ic v(i)={0.72 * vdd:.4g} v(ib)={0.58 * vdd:.4g}\n"
     load = "".join(f"Cxl_{n} {n} 0 {C_LOAD:.4g}\n" for n in ("i", "ib", "q", "qb")) if C_LOAD > 0 else ""
+    # the units probe: the floor devices' vdsat from an op before the tran (in the run their
+    # gate line ig and their sources stayed within 2 mV of the op's: code 127, tt, schematic)
+    probe = drains = ""
+    if units:
+        probe = "op\n" + "".join(f"print {vdsat_vector(dev)}\n" for _, dev in UNIT_ARRAYS.values())
+        drains = (f"wrdata {tag}_drains.txt "
+                  + " ".join(f"v(xilfd.{node.lower()})" for node, _ in UNIT_ARRAYS.values()) + "\n")
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
 {spice.header() if LOADS is None else LOADS}
 Vdd vdd 0 {vdd}
@@ -511,9 +617,9 @@ Cw_iring iring 0 10f
 {load}{kick}.option method=trap{SOLVER}
 .control
 set num_threads=1
-tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}{' uic' if start else ''}
+{probe}tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}{' uic' if start else ''}
 wrdata {tag}.txt {'v(i) v(ib) v(xilfd.ig)' if start else 'v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)'}
-.endc
+{drains}.endc
 .end
 """
 
@@ -521,28 +627,40 @@ wrdata {tag}.txt {'v(i) v(ib) v(xilfd.ig)' if start else 'v(i) v(ib) v(q) v(qb) 
 COLS = ["i", "ib", "q", "qb", "out_i", "out_ib", "out_q", "out_qb", "fb", "iring_supply"]
 
 
-def columns(data, what="wrdata"):
-    """The bench's waveforms by name from a wrdata array (time, value pairs in COLS order),
-    checked: the right number of columns, every pair on the same time base."""
+def columns(data, what="wrdata", names=COLS):
+    """The bench's waveforms by name from a wrdata array (time, value pairs in the order of
+    names), checked: the right number of columns, every pair on the same time base."""
     data = np.asarray(data, dtype=float)
-    if data.ndim != 2 or data.shape[1] != 2 * len(COLS) or data.shape[0] < 3:
-        raise spice.SimError(f"{what} has shape {data.shape}, (n >= 3, {2 * len(COLS)}) expected")
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 3:
+        raise spice.SimError(f"{what} has shape {data.shape}, (n >= 3, {2 * len(names)}) expected")
     if not np.all(np.isfinite(data)):
         raise spice.SimError(f"{what} holds NaN or inf")
     t = data[:, 0]
     if not np.all(data[:, 0::2] == t[:, None]):
         raise spice.SimError(f"{what}: the columns are not on one time base")
-    w = {name: data[:, 2 * k + 1] for k, name in enumerate(COLS)}
+    w = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
     w["t"] = t
     return w
 
 
-def simulate(code, vdd, f_inj=None, steps=STEPS_PER_CYCLE):
+def simulate(code, vdd, f_inj=None, steps=STEPS_PER_CYCLE, units=False):
+    """One run's waveforms by name (columns); with units (a free run), also the floor devices'
+    vdsat ("vdsat") and the arrays' drains ("drains", on their own time base "t_drains"), each
+    by array."""
     tag = f"ilfd_c{code}_" + ("free" if f_inj is None else f"{f_inj / 1e6:.3f}MHz")
     if C_LOAD > 0:
         tag += f"_load{C_LOAD * 1e15:.1f}f"
-    _, (data,) = spice.run(tag, deck(code, vdd, f_inj, tag, steps), outputs=[f"{tag}.txt"])
-    return columns(data, f"{tag}.txt")
+    if units:
+        tag += "_units"                   # beside a plain run at the same code, not over it
+    outs = [f"{tag}.txt"] + ([f"{tag}_drains.txt"] if units else [])
+    log, arrays = spice.run(tag, deck(code, vdd, f_inj, tag, steps, units=units), outputs=outs)
+    w = columns(arrays[0], outs[0])
+    if units:
+        d = columns(arrays[1], outs[1], list(UNIT_ARRAYS))
+        w["t_drains"] = d.pop("t")
+        w["drains"] = d
+        w["vdsat"] = read_vdsat(log)
+    return w
 
 
 def start_time(t, diff, gate, vdd, tol=START_SETTLE_TOL, window=START_WINDOW,
@@ -625,9 +743,14 @@ def window_frequency(t, diff, t_from, unsettled=None, code=None):
         return wave.frequency(t, diff, 0.0, t_from, 10)
 
 
-def free_run(code, vdd, unsettled=None):
-    w = simulate(code, vdd)
-    return window_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE, unsettled, code)
+def free_run(code, vdd, unsettled=None, units=False):
+    """The free-running frequency at code (window_frequency after T_SETTLE_FREE); with units,
+    (frequency, the units' least margin in mV, the array that sets it) from the same run."""
+    w = simulate(code, vdd, units=units)
+    f = window_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE, unsettled, code)
+    if not units:
+        return f
+    return (f,) + units_margin_mv(w["t_drains"], w["drains"], w["vdsat"], T_SETTLE_FREE)
 
 
 def preset_code(text, bits=CODE_BITS):
@@ -947,8 +1070,44 @@ def injected(vdd, target, start):
                 break
         return edge(prober, start_f, direction, limit, unlocked)
 
-    anchor = search_anchor({f: prober.locked(f) for f in QUAD_POINTS},
-                           nearest=SHOWN is not None)
+    # the top code with its units probed, and the trimmed code's neighbours that the trim did
+    # not probe, on the processes beside the edge searches; not for the drawn divider, whose
+    # bench prints none of their figures (and whose extracted names differ)
+    top = (1 << CODE_BITS) - 1
+    if SHOWN is None:
+        settling = set()
+        top_run = submit(free_run, top, vdd, None, True)
+        near = {c: submit(free_run, c, vdd, settling) for c in (code - 1, code + 1)
+                if 0 <= c <= top and c not in seen}
+
+    def code_figures():
+        f_top, margin, array = top_run.result()
+        if top in seen:
+            print(f"code {top}: {seen[top] / 1e6:.1f} MHz in the trim (taken), "
+                  f"{f_top / 1e6:.1f} MHz in the units run", file=sys.stderr)
+            f_top = seen[top]
+        show("code_span", f_top / f_free, "{:.3f}")
+        freqs = dict(seen)
+        freqs.update({c: fut.result() for c, fut in near.items()})
+        if settling:
+            print(f"step: codes {sorted(settling)} still settling; judged by their mean",
+                  file=sys.stderr)
+        print("step: " + ", ".join(f"{c}: {freqs[c] / 1e6:.2f} MHz" for c in
+                                    range(max(code - 1, 0), min(code + 1, top) + 1)),
+              file=sys.stderr)
+        show("trim_step_pct", largest_step_pct(freqs, code, top), "{:.2f}")
+        print(f"units at code {top}: least margin in array {array}", file=sys.stderr)
+        show("units_margin_mv", margin, "{:.1f}")
+
+    try:
+        anchor = search_anchor({f: prober.locked(f) for f in QUAD_POINTS},
+                               nearest=SHOWN is not None)
+    except wave.MeasureError:
+        # a ring that does not lock at the centre (a code at its rail) still has its code's
+        # figures, printed before the failure
+        if SHOWN is None:
+            code_figures()
+        raise
     with ThreadPoolExecutor(2) as searches:
         low = searches.submit(side, -1, LIMIT_LOW)
         high = searches.submit(side, +1, LIMIT_HIGH)
@@ -996,6 +1155,7 @@ def injected(vdd, target, start):
     show("quad_err_deg", worst_abs(e for f in locked for e in quad[f]["quad"]))
     show("quad_err_buf_deg", worst_abs(e for f in locked for e in quad[f]["quad_buf"]))
     show("duty_err_pct", worst_abs(e for f in locked for e in quad[f]["duty"]))
+    code_figures()
     return code, lock_low, lock_high
 
 

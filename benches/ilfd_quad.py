@@ -303,6 +303,20 @@ def parse_trim(log):
     return probes, picked[0]
 
 
+def start_free_run(probes, start):
+    """The free run at the trim's start code (the corner's nominal code), the deck's first
+    probe: before the trim, a sample's spread under mismatch at a fixed code. A first probe
+    at another code, or none, fails."""
+    if not probes:
+        raise wave.MeasureError("no trim probes: no free run at the start code")
+    code, f = probes[0]
+    if code != start:
+        raise wave.MeasureError(f"the first probe is at code {code}, not the start code {start}")
+    if not (f > 0 and np.isfinite(f)):
+        raise wave.MeasureError(f"free run at the start code reads {f!r}")
+    return f
+
+
 def falls(probes):
     """Steps between probed codes where the free run fell as the code rose."""
     pts = sorted(dict(probes).items())
@@ -438,6 +452,7 @@ def main():
     if code != code_deck:
         raise wave.MeasureError(f"deck trimmed to code {code_deck}, its probes give {code}")
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.2f} MHz" for c, f in probes), file=sys.stderr)
+    f_start = start_free_run(probes, hint)
     for a, b in falls(probes):
         print(f"trim: free run falls from code {a} to {b}", file=sys.stderr)
 
@@ -456,6 +471,8 @@ def main():
     spice.figure("code", code, "{:d}")
     spice.figure("free_run_mhz", f_free / 1e6)
     spice.figure("detuning_pct", 100.0 * (F_CENTRE / 3.0 / f_free - 1.0))
+    spice.figure("start_code", hint, "{:d}")
+    spice.figure("free_run_start_mhz", f_start / 1e6)
     spice.figure("trim_probes", len(probes), "{:d}")
     unlocked = [r["f"] for r in res if not r["locked"]]
     spice.figure("unlocked_points", len(unlocked), "{:d}")

@@ -555,11 +555,18 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        at vcas = vdd/2) cannot pass the units' current, so the units sit in deep triode and the
        code only trims a degeneration.
      - high
-     - Not built. Planned: the units kept in saturation at the top code and least supply,
-       cascodes biased from a replica of their own stack and wide enough for the top code; the
-       code's width settled on paper first (R39).
-     - Not run yet. The ilfd bench is to print units_margin_mv, code_span and trim_step_pct at
-       every corner under project rows, and ilfd_quad each sample's free run before its trim.
+     - Not built. The budget (datasheet section 6.3, scratch free runs of 2026-12-23 on the
+       schematic) finds the cause beside the cascodes: a running half draws 91-151 µA against
+       its units' 200-1250 µA, and part of its rail current leaves by the injection devices,
+       so the bottom side is the stronger of a half's series stack and its units cannot be
+       saturated at any vcas (1.10 and 1.25 V tried: drains at 10-70 mV). Planned: the top
+       about twice the bottom, the injection's DC drawn through the coded units, the units at
+       about the ring's demand (1.4 µA a unit), cascodes biased from a replica stack at the top
+       code's density, and an 8-bit code with a floor (R39).
+     - The ilfd bench prints units_margin_mv, code_span and trim_step_pct at every corner,
+       under the project rows ilfd_units_margin (≥ 100 mV), ilfd_code_span (≥ 2.2) and
+       ilfd_trim_step (≤ 1.5 %), which stand pending until the rework; ilfd_quad prints each
+       sample's free run at its start code before the trim (free_run_start_mhz).
        Today's misses stand in signoff/pending: divider_lock_low and divider_lock_high at cold
        (code 127 runs 394.5 MHz), crossing_ss_cold, ring_load.
    * - R38
@@ -577,12 +584,15 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - The trim's step is coarser than the lock margin at fast: steps of 3.0-5.0 % about code 9
        against margins of 2.0 and 2.3 %.
      - high
-     - Not built. On paper, from the trimmed codes, the lock margins and the TRIM window (not
-       yet in the datasheet): the TRIM window's count alone errs by 1/160 (0.625 %), slow's high edge
-       leaves 1.2 %, so slow's lock range must widen or the trim's last bits take longer
-       windows; a linear code would need about 9 bits, or a range select beside the 7-bit code.
-     - Not run yet. The ilfd bench's edge search at the trimmed code and the lock proof at 1.90
-       and 2.10 GHz one code either side; pending ilfd_carry_steps.
+     - Not built. The code's width is settled on paper (datasheet section 6.3): half a step
+       plus the TRIM count's 1/160 and 0.5 % inside a 1.875 % margin needs 67 LSB at the least
+       trim, and the trims' 2.2 x spread with R20's 2.2 x above slow's trim about 324 LSB, so
+       an 8-bit linear code with a floor of about 60 LSB (7 bits cannot: a step of 3 % or
+       more at the least trim); the last two TRIM windows at 16 clk_half cycles (0.16 %) and
+       the wider lock range of R38 for slow's 1.2 %.
+     - The ilfd bench prints trim_step_pct (row ilfd_trim_step, ≤ 1.5 %, pending). Not run
+       yet: the lock proof at 1.90 and 2.10 GHz one code either side; pending
+       ilfd_carry_steps.
    * - R40
      - The matching budget undercounts the top sources (lvt W 50 L 2 in the 13.89 mV·µm bin,
        not 10.89, at 40-50 % of its planned density).

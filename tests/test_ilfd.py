@@ -507,8 +507,15 @@ def test_drawn_run_reads_the_range_beside_the_band(monkeypatch, tmp_path, capsys
     assert "lock_low_ghz = 2.0500" in out and "lock_high_ghz = 2.2500" in out
     assert "quad_err_deg" not in out and "code = 47" in out
     monkeypatch.setattr(ilfd, "SHOWN", None)               # the ilfd bench itself refuses it
+    monkeypatch.setattr(ilfd, "free_run", lambda c, vdd, unsettled=None, units=False: (
+        (600e6 + 3e6 * c, -12.5, "Qb") if units else 600e6 + 3e6 * c))
+    capsys.readouterr()
     with pytest.raises(wave.MeasureError, match="2.000 GHz"):
         ilfd.injected(1.8, 740e6, 45)
+    # the code's figures still print before the failure: 981 / 741 MHz; 741 / 738 MHz below
+    out = capsys.readouterr().out
+    assert "code_span = 1.324" in out and "trim_step_pct = 0.41" in out
+    assert "units_margin_mv = -12.5" in out and "lock_low_ghz" not in out
 
 
 def start_case(t_bias_ns, t_run_ns, stop_ns=None, vdd=1.8, f=667e6):
@@ -569,3 +576,225 @@ def test_load_for_speed_may_step_back_below_its_last_guess():
         return 700e6 / (1 + (c / 10e-15) ** 1.5)
     c, got = ilfd.load_for_speed(f, 0.8, 700e6, c_est=150e-15)
     assert abs(got / 560e6 - 1) <= ilfd.LOAD_TOL
+
+
+# ---------------------------------------------------------------- the code's step and span
+def test_largest_step_known_answer_both_orders():
+    # 2 % below the code and 3 % above it, then the other way: 3.00 either way (not 1.5 or 6),
+    # each step taken against the lower code's frequency
+    assert ilfd.largest_step_pct({29: 650e6, 30: 663e6, 31: 663e6 * 1.03}, 30) == \
+        pytest.approx(3.0, abs=1e-9)
+    assert ilfd.largest_step_pct({29: 650e6, 30: 669.5e6, 31: 669.5e6 * 1.02}, 30) == \
+        pytest.approx(3.0, abs=1e-9)
+    assert ilfd.largest_step_pct({9: 100e6, 10: 110e6, 11: 111e6}, 10) == \
+        pytest.approx(10.0, abs=1e-9)          # 110 / 100, not 1 - 100 / 110
+
+
+def test_largest_step_at_the_end_codes():
+    assert ilfd.largest_step_pct({0: 330e6, 1: 343.2e6, 5: 1.0}, 0) == pytest.approx(4.0)
+    assert ilfd.largest_step_pct({126: 1.0e9, 127: 1.025e9}, 127) == pytest.approx(2.5)
+    assert ilfd.largest_step_pct({6: 1.0e9, 7: 1.025e9}, 7, top=7) == pytest.approx(2.5)
+
+
+def test_largest_step_missing_garbled_or_falling_fails():
+    good = {29: 650e6, 30: 663e6, 31: 680e6}
+    for freqs, code in (({29: 650e6, 31: 680e6}, 30),              # the trimmed code
+                        ({29: 650e6, 30: 663e6}, 30),              # a neighbour
+                        ({0: 330e6}, 0), (good, 32), (good, 128), (good, -1)):
+        with pytest.raises(wave.MeasureError):
+            ilfd.largest_step_pct(freqs, code)
+    for c in (29, 30, 31):
+        for bad in (float("nan"), float("inf"), 0.0, -663e6, None):
+            with pytest.raises(wave.MeasureError):
+                ilfd.largest_step_pct({**good, c: bad}, 30)
+    # a step down, or none, is an error naming both codes
+    with pytest.raises(wave.MeasureError, match="code 30 .* code 31"):
+        ilfd.largest_step_pct({29: 650e6, 30: 663e6, 31: 660e6}, 30)
+    with pytest.raises(wave.MeasureError, match="code 29 .* code 30"):
+        ilfd.largest_step_pct({29: 670e6, 30: 663e6, 31: 680e6}, 30)
+    with pytest.raises(wave.MeasureError, match="code 126 .* code 127"):
+        ilfd.largest_step_pct({126: 1.0e9, 127: 1.0e9}, 127)
+    with pytest.raises(wave.MeasureError):
+        ilfd.largest_step_pct({0: 330e6}, 0, top=0)                # no neighbour at all
+
+
+# ---------------------------------------------------------------- the units at the top code
+def drains_case(lows, t_from=90e-9, dip=None):
+    """Drain waveforms by array: a 667 MHz ripple of 20 mV above each array's low after t_from;
+    with dip, every drain at that level before t_from (ignored by the window)."""
+    t = np.linspace(0.0, 135e-9, 2701)
+    out = {}
+    for name, low in lows.items():
+        v = low + 0.01 * (1 + np.cos(2 * np.pi * 667e6 * t))
+        if dip is not None:
+            v = np.where(t < t_from - 5e-9, dip, v)
+        out[name] = v
+    return t, out
+
+
+ARRAYS = list(ilfd.UNIT_ARRAYS)
+VDSAT = {"replica": 0.319, "Qa": 0.320, "Qb": 0.320, "Ia": 0.320, "Ib": 0.320}
+
+
+def test_units_margin_known_answer_and_sign():
+    # drains at 0.52 V, vdsat 0.32 V: +200 mV (drain and vdsat swapped would read -200)
+    t, d = drains_case({n: 0.52 for n in ARRAYS}, dip=0.05)
+    margin, name = ilfd.units_margin_mv(t, d, dict.fromkeys(ARRAYS, 0.32), 90e-9)
+    assert margin == pytest.approx(200.0, abs=0.05) and name == "replica"
+    # the ring's units as they run today: drains at 10 mV under a 320 mV vdsat
+    t, d = drains_case({n: 0.010 for n in ARRAYS})
+    assert ilfd.units_margin_mv(t, d, VDSAT, 90e-9)[0] == pytest.approx(-310.0, abs=0.05)
+
+
+@pytest.mark.parametrize("worst", ["replica", "Ib", "Qb"])
+def test_units_margin_names_the_least_in_either_order(worst):
+    lows = {n: (0.40 if n == worst else 0.45) for n in ARRAYS}
+    t, d = drains_case(lows)
+    for order in (ARRAYS, ARRAYS[::-1]):
+        dd = {n: d[n] for n in order}
+        vv = {n: VDSAT[n] for n in order}
+        margin, name = ilfd.units_margin_mv(t, dd, vv, 90e-9)
+        assert name == worst
+        assert margin == pytest.approx(1e3 * (0.40 - VDSAT[worst]), abs=0.05)
+    # equal drains: the larger vdsat sets it
+    t, d = drains_case(dict.fromkeys(ARRAYS, 0.45))
+    vv = {n: (0.35 if n == worst else 0.30) for n in ARRAYS}
+    assert ilfd.units_margin_mv(t, d, vv, 90e-9) == (pytest.approx(100.0, abs=0.05), worst)
+
+
+def test_units_margin_missing_or_garbled_fails():
+    t, d = drains_case(dict.fromkeys(ARRAYS, 0.45))
+    short = {n: d[n] for n in ARRAYS[1:]}
+    for drains, vdsat in ((short, VDSAT), (d, {n: VDSAT[n] for n in ARRAYS[:-1]}),
+                          (dict(d, extra=d["Qa"]), VDSAT), ({}, {})):
+        with pytest.raises(wave.MeasureError):
+            ilfd.units_margin_mv(t, drains, vdsat, 90e-9)
+    renamed = {("Q" + n[1:] if n == "Ia" else n): v for n, v in d.items()}
+    with pytest.raises(wave.MeasureError):
+        ilfd.units_margin_mv(t, renamed, VDSAT, 90e-9)
+    bad = d["Ia"].copy()
+    bad[2000] = np.nan
+    with pytest.raises(wave.MeasureError):
+        ilfd.units_margin_mv(t, dict(d, Ia=bad), VDSAT, 90e-9)
+    with pytest.raises(wave.MeasureError):
+        ilfd.units_margin_mv(t, dict(d, Ia=d["Ia"][:-3]), VDSAT, 90e-9)
+    for v in (float("nan"), 0.0, -0.32, float("inf"), None):
+        with pytest.raises(wave.MeasureError):
+            ilfd.units_margin_mv(t, d, dict(VDSAT, Qb=v), 90e-9)
+    with pytest.raises(wave.MeasureError, match="no samples"):
+        ilfd.units_margin_mv(t, d, VDSAT, 200e-9)                   # an empty window
+
+
+def units_deck(monkeypatch, **kw):
+    monkeypatch.setattr(ilfd, "LOADS", "* the cells\n")
+    return ilfd.deck(127, 1.8, None, "top", **kw)
+
+
+def test_deck_units_probe_and_its_absence(monkeypatch):
+    text = units_deck(monkeypatch, units=True)
+    control = text[text.index(".control"):].splitlines()
+    prints = [ln.split(None, 1)[1] for ln in control if ln.startswith("print ")]
+    assert prints == [ilfd.vdsat_vector(dev) for _, dev in ilfd.UNIT_ARRAYS.values()]
+    assert prints[0] == "@m.xilfd.xmruf.msky130_fd_pr__nfet_01v8[vdsat]"
+    first = [ln.split()[0] for ln in control]
+    assert first.index("op") < first.index("print") < first.index("tran")
+    drains = [ln for ln in control if ln.startswith("wrdata top_drains.txt")]
+    assert drains == ["wrdata top_drains.txt v(xilfd.ar) v(xilfd.aqa) v(xilfd.aqb) "
+                      "v(xilfd.aia) v(xilfd.aib)"]
+    # without units, the same deck less those lines
+    probe = {"op", drains[0]} | {f"print {v}" for v in prints}
+    assert units_deck(monkeypatch).splitlines() == [ln for ln in text.splitlines()
+                                                    if ln not in probe]
+    for kw in ({"start": True}, {"f_inj": 2e9}):
+        with pytest.raises(ValueError):
+            ilfd.deck(127, 1.8, kw.get("f_inj"), "top", start=kw.get("start", False),
+                      units=True)
+
+
+def test_read_vdsat_from_a_real_log():
+    log = (CASES / "ilfd_units_op_log.txt").read_text()
+    v = ilfd.read_vdsat(log)
+    assert list(v) == ARRAYS
+    assert v["replica"] == pytest.approx(0.31903041878) and v["Ib"] == pytest.approx(0.32021688203)
+
+
+def test_read_vdsat_missing_twice_or_garbled_fails():
+    log = (CASES / "ilfd_units_op_log.txt").read_text()
+    line = "@m.xilfd.xmqbuf.msky130_fd_pr__nfet_01v8[vdsat] = 3.2021688203e-01"
+    assert log.count(line) == 1
+    with pytest.raises(spice.SimError, match="0 times"):
+        ilfd.read_vdsat(log.replace(line + "\n", ""))
+    with pytest.raises(spice.SimError, match="2 times"):
+        ilfd.read_vdsat(log + line + "\n")
+    with pytest.raises(spice.SimError, match="0 times"):              # another device's
+        ilfd.read_vdsat(log.replace(line, line.replace("xmqbuf", "xmqbu0")))
+    with pytest.raises(spice.SimError):
+        ilfd.read_vdsat(log.replace(line, line.replace("3.2021688203e-01", "x3.2")))
+    for value in ("nan", "-3.2021688203e-01", "0.0000000000e+00", "inf"):
+        with pytest.raises(wave.MeasureError, match="Qb"):
+            ilfd.read_vdsat(log.replace(line, line.replace("3.2021688203e-01", value)))
+
+
+def test_columns_reads_the_drains_by_array():
+    t = np.linspace(0.0, 1e-9, 4)
+    data = np.column_stack([c for k in range(5) for c in (t, 0.1 * (k + 1) + 0 * t)])
+    w = ilfd.columns(data, "drains", ARRAYS)
+    assert w["Ib"][0] == pytest.approx(0.5) and w["replica"][3] == pytest.approx(0.1)
+    with pytest.raises(spice.SimError):
+        ilfd.columns(data[:, :8], "drains", ARRAYS)
+
+
+def full_point(low, high):
+    """A Prober's run with every figure a full point carries: locked from low to high."""
+    def run(code, vdd, f, full=False, steps=0):
+        out = fake_run(lambda x: low - 1 <= x <= high + 1)(f)
+        if full and out["locked"]:
+            out.update(quad=[0.5, -0.4], quad_buf=[0.3, -0.2, 0.1, 0.0], duty=[0.2, 0.1, 0.3, 0.2],
+                       cm=0.72, amp=0.66, power=2.0e-3, fb=f / 15)
+        return out
+    return run
+
+
+@pytest.mark.parametrize("start", [45, 127])
+def test_schematic_run_prints_the_codes_figures(monkeypatch, tmp_path, capsys, start):
+    # free run 600 + 3 MHz a code: trimmed to 47 (741 MHz); 127 runs 981 MHz in the trim's
+    # probe, 1 % faster in the units run (so the figure shows which it took). From 45 the trim
+    # probes 44-48, from 127 it probes 127 and not 48
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ilfd, "SHOWN", None)
+    runs = []
+
+    def free(c, vdd, unsettled=None, units=False):
+        runs.append((c, units))
+        f = 600e6 + 3e6 * c
+        return (1.01 * f, -316.34, "Ia") if units else f
+    monkeypatch.setattr(ilfd, "free_run", free)
+    monkeypatch.setattr(ilfd, "point", full_point(1.675e9, 2.375e9))
+    code, low, high = ilfd.injected(1.8, 740e6, start)
+    assert code == 47 and (low, high) == (pytest.approx(1.675e9), pytest.approx(2.375e9))
+    out, err = capsys.readouterr()
+    trimmed = [c for c, units in runs if not units]
+    assert runs.count((127, True)) == 1 and len(set(trimmed)) == len(trimmed)
+    assert {46, 47, 48} <= set(trimmed)
+    span = 981.0 / 741.0 if 127 in trimmed else 1.01 * 981.0 / 741.0
+    assert f"code_span = {span:.3f}" in out
+    assert "trim_step_pct = 0.41" in out                 # 3 / 738, the larger of the two
+    assert "units_margin_mv = -316.3" in out and "array Ia" in err
+    assert "lock_low_ghz = 1.6750" in out and "duty_err_pct = 0.3" in out
+
+
+def test_drawn_run_runs_no_units_probe(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ilfd, "SHOWN", ilfd.DRAWN_FIGURES)
+    runs = []
+
+    def free(c, vdd, unsettled=None, units=False):
+        runs.append((c, units))
+        return 600e6 + 3e6 * c
+    monkeypatch.setattr(ilfd, "free_run", free)
+    monkeypatch.setattr(ilfd, "point", full_point(1.675e9, 2.375e9))
+    ilfd.injected(1.8, 740e6, 46)                  # the trim probes 45-47: 48 is not run
+    out = capsys.readouterr().out
+    assert not any(units for _, units in runs) and sorted(c for c, _ in runs) == [45, 46, 47]
+    for name in ("code_span", "trim_step_pct", "units_margin_mv"):
+        assert name not in out

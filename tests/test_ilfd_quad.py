@@ -422,3 +422,15 @@ def test_check_probes_needs_only_the_kept_code_settled():
         iq.check_probes(runs, probes, settled={31})
     with pytest.raises(wave.MeasureError):                          # every code, by default
         iq.check_probes(runs, probes)
+
+
+def test_start_free_run_is_the_first_probe_at_the_start_code():
+    probes = [(30, 676.5e6), (31, 697.0e6), (29, 652.1e6)]
+    assert iq.start_free_run(probes, 30) == 676.5e6
+    # the start code probed again later does not stand in for the first probe
+    with pytest.raises(wave.MeasureError):
+        iq.start_free_run([(31, 697.0e6), (30, 676.5e6)], 30)
+    with pytest.raises(wave.MeasureError):
+        iq.start_free_run([], 30)
+    with pytest.raises(wave.MeasureError):
+        iq.start_free_run([(30, float("nan"))], 30)

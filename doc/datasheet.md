@@ -315,6 +315,88 @@ the qb slicer's load balanced against the I pair) and the scatter down by about 
 ring's inverters and the slicers at about twice their area, which the code range of design
 review R20 must then carry). Duty stays under 3 % in every sample so far.
 
+### 6.3 Ring code: budget before its rework (design review R37, R39)
+
+The ring's 7-bit code (24 + 0..127 units of W 1 µm L 2 at 8.3 µA on each half's bottom rail,
+the top sources copying a replica array) was meant as a current DAC. Scratch free runs of
+circuits/ilfd.sp with the bias block and the four slicer pairs, the tank held at 0.65 V
+(2026-12-23, schematic; decks outside the project, not the project's runs) show why it is
+not, and what the rework needs. The kit's figures come from an operating point of one unit
+and of the kit's lvt diode at each corner, the same day.
+
+| quantity | tt | slow | fast | cold | source |
+|---|---|---|---|---|---|
+| a unit's Vgs at 8.3 µA (W 1 L 2) | 0.954 V | 0.986 V | 0.924 V | 0.980 V | operating point of one unit |
+| its saturation voltage (BSIM vdsat) | 0.326 V | 0.392 V | 0.276 V | 0.292 V | as above |
+| units' common drain in the running ring, codes 0 / 30 / 127 | 40 / 30 / 10 mV | — | — | 10 / 10 / 10 mV | scratch free runs |
+| one half's top current, mean, codes 0 / 30 / 127 | 91 / 124 / 151 µA | — | — | — | scratch free runs, a 0 V meter in the top and bottom rail |
+| of it through the cascode (the coded units) | 39 / 67 / 99 µA | — | — | — | as above |
+| the code's current (24 / 54 / 151 units) | 200 / 450 / 1250 µA | — | — | — | design |
+
+The ring takes 1/5 to 1/12 of the current its units are sized for, and the rest of a rail's
+current leaves by its two injection devices (the transconductor and the common gate's bias
+carry 52 µA of the 91 µA at code 0). A half is a series stack: only its weaker side can set its
+current, and the bottom side (units, plus the injection devices' DC) is far the stronger. So
+the units sit in deep triode at every code and corner, and the top sources' copy of the
+replica, itself crushed under its cascode (aR 40-120 mV), sets the current. Widening the
+cascodes or raising vcas alone does not mend it: vcas at 1.10 and 1.25 V (ideal source) sped
+the ring (code 127 at tt: 1.35 and 1.40 GHz) and left the units' drains at 10-70 mV.
+
+A scratch check of the principle (not a design; schematic, 2026-12-23): the units on a gate
+line of their own at a sixth of today's density (1.4 µA a unit, vdsat about 0.15 V), the
+replica's diode at half its width (the top sources at 2 x the replica), the cascodes' gate
+from a replica stack (a diode-connected cascode at the top code's density on a 20 kΩ
+resistor: 1.20 V), and the injection devices' drains moved to vdd so that their DC leaves the
+rails. The cascode then carries the top's current (37 / 78 / 121 / 155 µA at codes 0 / 30 /
+64 / 127 at tt), the units' drains sit at 0.36 / 0.27 / 0.16 / 0.08 V, and the free run follows
+the current: 369 / 746 / 1038 / 1229 MHz at tt, 284 / 519 / 810 / 984 MHz at cold (2.02 x the
+frequency for 2.1 x the current from code 0 to 30). Past about code 64 the ring nears its
+inverters' own speed and the units leave saturation again. With the injection devices back
+on the rails (the other changes kept) the units' drains fell to 20-70 mV: the rails'
+injection sinks take what the top gives.
+
+So the rework needs, before any sizing:
+- **the top stronger than the bottom** (about 2 x), so that the bottom's units set a half's
+  current and stay saturated, and the units' drain settles where the cascode's drive meets
+  the ring's charge;
+- **the injection's DC inside the code's current**, not beside it on the rail: the
+  transconductor's and the common gate's bias drawn through the coded units, which also makes
+  both paths follow the code (R38);
+- **the units at about the ring's demand**: a half draws about 105-185 fC a cycle near
+  667 MHz (its top current over the free run: 124 µA at 676 MHz today, 78 µA at 746 MHz in the
+  check above), against its node's own 28 fF × 1.5 V = 42 fC; the rest is the keeper's
+  contention. About 1.4 µA a unit of W 1 L 2 puts a tt trim near 50 units (the check's
+  369 and 746 MHz at codes 0 and 30 put 667 MHz near code 24);
+- **inverters and keepers faster than the top code**: R20's 2.2 x above slow's trim asks for
+  about 1.5 GHz of free run at slow before the inverters' own speed caps it (today's W 2/4
+  inverters cap it near 1.0-1.2 GHz); R40 already asks twice their area.
+
+The code's width. Once the units set the current, the free run goes as (F + k)·u for a floor
+F and code k, and a step is 1 / (F + k). With the TRIM window's count error of 1/160 (0.625 %)
+and 0.5 % to spare, half a step fits a lock margin m if F + k ≥ 1 / (2 (m − 1.125 %)) at the
+least trim: 57 LSB for m = 2.0 % (fast, schematic), 67 LSB for m = 1.875 %. The trims spread
+about 2.2 x from fast's least to slow's and cold's most (81 against 33 units today, of which
+1.35 x is iring's V/R against the ring's C·V over the cap and res corners), and R20 asks 2.2 x
+above slow's. So the code spans about 67 × 2.2 × 2.2 ≈ 324 LSB:
+
+| code | span (LSB) | step at the least trim | fits |
+|---|---|---|---|
+| 7 bits linear, floor F | F to F + 127; 4.8 x needs F ≤ 33 | ≥ 3.0 % | no |
+| 7 bits and a 2-bit range select | 4 overlapping ranges | ≤ 1.5 % | yes; the SAR searches the range first, and a range change moves every unit's current |
+| 8 bits linear, floor about 60 LSB | 60 to 315 LSB | ≤ 1.6 % at 60, 0.9 % at slow's trim | yes |
+| 9 bits linear, floor 24 LSB | 24 to 535 LSB | 1.5 % from 67 LSB | yes, at twice the array |
+
+The choice is **8 bits linear with a floor of about 60 LSB**: one more SAR step and window
+(60 ns), ports c0..c7, RING_OVR and RING_CODE at 8 bits, plants and flow to follow. Slow's
+margin of 1.2 % does not fit any step with the 1/160 count: the TRIM windows of the last two
+bits at 16 clk_half cycles (0.16 %; 2 × 12 more cycles of 15 ns, about +0.4 µs of lock time
+against the 10 µs row)
+bring the need to m ≥ 1.41 %, and the wider lock range of R38 the rest. The rows that hold the
+code (units_margin_mv ≥ 100 mV at the top code, code_span ≥ 2.2, trim_step_pct ≤ 1.5 %, at
+every corner) are printed by the ilfd bench and stand pending until the rework meets them.
+None of this is built yet: the divider's circuit, its drawing and the logic are as in
+sections 4 and 8.
+
 ### 6.2 Floorplan (before drawing)
 
 The rebuilt divider is planned as a core of four half cells (a starved inverter and a keeper

@@ -1279,3 +1279,21 @@ benches), its edges where the divider's rose and none in reset; the tree builder
 sinks with clk_ref's. Worst setup slack +0.054 ns at slow on the same kind of path; the logic
 bench reads 32 cases, 0 failures.
 Run: signoff sim signoff/restrobe.toml flow, then logic (2026-12-23).
+
+## 2026-12-23 the ring's code sets no current: the ring takes a fraction of its units' current
+Cause: the coded units (24 + 0..127 units of 8.3 µA on each bottom rail) are sized for
+200-1250 µA a half, but a running half draws 91-151 µA from its top source (codes 0 to 127 at
+tt), and 52 µA of the 91 at code 0 leaves its bottom rail by the two injection devices, not
+the cascode. In a half's series stack only the weaker side sets the current; the bottom
+(units plus the injection's DC) is the stronger, so the units' drains sit at 10-40 mV and the
+units are a switch, and the top sources' copy of a replica crushed under its cascode sets
+the current. A design review had read it as cascodes too narrow for the units' current;
+raising vcas to 1.10 and 1.25 V left the units' drains at 10-70 mV and only sped the ring.
+Fix: not built. The budget (datasheet section 6.3): the top about twice the bottom, the
+injection's DC drawn through the coded units, the units at about the ring's demand
+(1.4 µA a unit), inverters faster than the top code, and an 8-bit code with a floor. A
+scratch check with the injection's DC off the rails puts the units' drains at 0.08-0.36 V and
+the free run in step with the current up to about code 64.
+Run: scratch free runs of circuits/ilfd.sp with the bias block and slicers, 0 V meters in a
+half's rails, at tt and cold (ss, 1.71 V, -20 C), and the scratch variants of section 6.3
+(2026-12-23, schematic; decks outside the project).
