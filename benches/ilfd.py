@@ -49,16 +49,17 @@ Prints:
   quad_err_buf_deg  worst |delay - 90 deg| of out_q after out_i, out_ib after out_q, out_qb after
                     out_ib and out_i after out_qb, over the locked points
   duty_err_pct      worst |duty - 50 %| of the four buffered outputs over the locked points
-  code_span         free run at the top code (127) over that at the trimmed code
+  code_span         free run at the top code (127) over that at the trimmed code (the top
+                    code's from the last T_FREE_MEAS of its start-up run, settled as a free run
+                    must be, unless the trim probed it)
   trim_step_pct     the largest relative free-run step from the trimmed code to a neighbour,
                     100 x max(f(k + 1) / f(k) - 1, f(k) / f(k - 1) - 1) over the codes that
                     exist (the trim's probes, else free runs of their own); a free run that does
                     not rise with the code there fails
   units_margin_mv   at the top code, the least over the five coded unit arrays (the replica's
-                    and the four halves') of their common drain's lowest level in the free
-                    run's window less their floor device's vdsat at the deck's operating point
-                    (an op before the same run's tran); the array that sets it on stderr. The
-                    top code's run must settle as the trimmed code's must.
+                    and the four halves') of their common drain less their floor device's vdsat,
+                    both saved through the top code's start-up run, over its last T_FREE_MEAS;
+                    the array that sets it on stderr
   ring_cm_v, ring_amp_mv   mean level and least single-ended amplitude (half peak to peak) of
                     i, ib, q, qb at 2.0 GHz: the qbuf inputs' operating point
   power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
@@ -431,9 +432,9 @@ def largest_step_pct(freqs, code, top=(1 << CODE_BITS) - 1):
 
 
 def units_margin_mv(t, drains, vdsat, t_from, names=tuple(UNIT_ARRAYS)):
-    """The unit arrays' least margin, mV: each array's common drain at its lowest after t_from
-    (drains: {array: waveform on t}) less its floor device's saturation voltage (vdsat:
-    {array: V}), both by the arrays of names, neither more nor fewer. Returns (margin, the
+    """The unit arrays' least margin, mV: each array's common drain less its floor device's
+    saturation voltage, sample by sample, at its lowest after t_from (drains, vdsat: {array:
+    waveform on t}), both by the arrays of names, neither more nor fewer. Returns (margin, the
     array that sets it)."""
     want = set(names)
     for what, d in (("drains", drains), ("vdsat", vdsat)):
@@ -442,13 +443,13 @@ def units_margin_mv(t, drains, vdsat, t_from, names=tuple(UNIT_ARRAYS)):
     margins = {}
     for name in names:
         tt, v = wave.checked(t, drains[name])
-        s = vdsat[name]
-        if not (isinstance(s, (int, float)) and np.isfinite(s) and s > 0):
-            raise wave.MeasureError(f"array {name}: vdsat {s!r} is not a positive number")
+        _, sat = wave.checked(t, vdsat[name])
+        if not np.all(sat > 0):
+            raise wave.MeasureError(f"array {name}: vdsat not positive ({sat.min():g} V)")
         window = tt >= t_from
         if not np.any(window):
             raise wave.MeasureError(f"no samples after {t_from:g} s (run ends at {tt[-1]:g} s)")
-        margins[name] = 1e3 * (float(v[window].min()) - s)
+        margins[name] = 1e3 * float((v[window] - sat[window]).min())
     least = min(names, key=lambda n: margins[n])
     return margins[least], least
 
@@ -522,33 +523,13 @@ def vdsat_vector(dev):
     return f"@m.xilfd.{dev.lower()}.msky130_fd_pr__nfet_01v8[vdsat]"
 
 
-def read_vdsat(log, arrays=UNIT_ARRAYS):
-    """The floor devices' vdsat by array from the lines the units probe's op printed
-    ('vector = value'): each printed exactly once, a positive finite number."""
-    out = {}
-    for name, (_, dev) in arrays.items():
-        vec = vdsat_vector(dev)
-        found = re.findall(rf"^\s*{re.escape(vec)}\s*=\s*(\S+)\s*$", log,
-                           re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise spice.SimError(f"{vec} is printed {len(found)} times in the log, once expected")
-        try:
-            v = float(found[0])
-        except ValueError:
-            raise spice.SimError(f"{vec} = {found[0]!r} is not a number") from None
-        if not (np.isfinite(v) and v > 0):
-            raise wave.MeasureError(f"array {name}: vdsat {v!r} is not a positive number")
-        out[name] = v
-    return out
-
-
 def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False, units=False):
     """The bench deck: the injection off (f_inj None) or on at f_inj; with start, the
-    injection off and every node from 0 V (uic, no kick) for T_START. With units (a free run),
-    an op before the tran prints the floor devices' vdsat (UNIT_ARRAYS), and the arrays'
-    drains are written to TAG_drains.txt."""
-    if units and (f_inj is not None or start):
-        raise ValueError("the units probe is made on a free run")
+    injection off and every node from 0 V (uic, no kick) for T_START. With units (a start-up
+    run), the arrays' drains and their floor devices' vdsat (UNIT_ARRAYS) are saved in the run
+    and written to TAG_drains.txt."""
+    if units and not start:
+        raise ValueError("the units probe is made on a start-up run")
     bits = "\n".join(f"Vc{k} c{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS))
     codes = " ".join(f"c{k}" for k in range(CODE_BITS))
     if f_inj is None:
@@ -565,13 +546,16 @@ def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False, u
     # numerical noise of its balanced DC point; none in the start-up run
     kick = "" if start else f".ic v(i)={0.72 * vdd:.4g} v(ib)={0.58 * vdd:.4g}\n"
     load = "".join(f"Cxl_{n} {n} 0 {C_LOAD:.4g}\n" for n in ("i", "ib", "q", "qb")) if C_LOAD > 0 else ""
-    # the units probe: the floor devices' vdsat from an op before the tran (in the run their
-    # gate line ig and their sources stayed within 2 mV of the op's: code 127, tt, schematic)
+    # the units probe: the floor devices' vdsat saved through the run beside their drains (a
+    # separate op at code 127 fell to source stepping at fast, singular on the bias block; the
+    # start-up run needs no operating point)
     probe = drains = ""
     if units:
-        probe = "op\n" + "".join(f"print {vdsat_vector(dev)}\n" for _, dev in UNIT_ARRAYS.values())
+        sat = " ".join(vdsat_vector(dev) for _, dev in UNIT_ARRAYS.values())
+        probe = f"save all {sat}\n"
         drains = (f"wrdata {tag}_drains.txt "
-                  + " ".join(f"v(xilfd.{node.lower()})" for node, _ in UNIT_ARRAYS.values()) + "\n")
+                  + " ".join(f"v(xilfd.{node.lower()})" for node, _ in UNIT_ARRAYS.values())
+                  + f" {sat}\n")
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
 {spice.header() if LOADS is None else LOADS}
 Vdd vdd 0 {vdd}
@@ -643,24 +627,12 @@ def columns(data, what="wrdata", names=COLS):
     return w
 
 
-def simulate(code, vdd, f_inj=None, steps=STEPS_PER_CYCLE, units=False):
-    """One run's waveforms by name (columns); with units (a free run), also the floor devices'
-    vdsat ("vdsat") and the arrays' drains ("drains", on their own time base "t_drains"), each
-    by array."""
+def simulate(code, vdd, f_inj=None, steps=STEPS_PER_CYCLE):
     tag = f"ilfd_c{code}_" + ("free" if f_inj is None else f"{f_inj / 1e6:.3f}MHz")
     if C_LOAD > 0:
         tag += f"_load{C_LOAD * 1e15:.1f}f"
-    if units:
-        tag += "_units"                   # beside a plain run at the same code, not over it
-    outs = [f"{tag}.txt"] + ([f"{tag}_drains.txt"] if units else [])
-    log, arrays = spice.run(tag, deck(code, vdd, f_inj, tag, steps, units=units), outputs=outs)
-    w = columns(arrays[0], outs[0])
-    if units:
-        d = columns(arrays[1], outs[1], list(UNIT_ARRAYS))
-        w["t_drains"] = d.pop("t")
-        w["drains"] = d
-        w["vdsat"] = read_vdsat(log)
-    return w
+    _, (data,) = spice.run(tag, deck(code, vdd, f_inj, tag, steps), outputs=[f"{tag}.txt"])
+    return columns(data, f"{tag}.txt")
 
 
 def start_time(t, diff, gate, vdd, tol=START_SETTLE_TOL, window=START_WINDOW,
@@ -706,10 +678,39 @@ def start_up(code, vdd):
     """The start-up run at code: start_time of its waveforms."""
     tag = f"ilfd_c{code}_start"
     _, (data,) = spice.run(tag, deck(code, vdd, None, tag, start=True), outputs=[f"{tag}.txt"])
+    data = start_columns(data, f"{tag}.txt")
+    return start_time(data[:, 0], data[:, 1] - data[:, 3], data[:, 5], vdd)
+
+
+def start_columns(data, what):
     data = np.asarray(data, dtype=float)
     if data.ndim != 2 or data.shape[1] != 6 or not np.all(data[:, 0::2] == data[:, [0]]):
-        raise spice.SimError(f"{tag}.txt has shape {data.shape}, (n, 6) on one time base expected")
-    return start_time(data[:, 0], data[:, 1] - data[:, 3], data[:, 5], vdd)
+        raise spice.SimError(f"{what} has shape {data.shape}, (n, 6) on one time base expected")
+    return data
+
+
+def top_run(code, vdd):
+    """The start-up run at code with the units probed: its start time, and from its last
+    T_FREE_MEAS (after T_START - T_FREE_MEAS, the ring settled as a free run must be) the
+    free-running frequency and the units' least margin (mV) with the array that sets it."""
+    tag = f"ilfd_c{code}_start_units"
+    if C_LOAD > 0:
+        tag += f"_load{C_LOAD * 1e15:.1f}f"
+    outs = [f"{tag}.txt", f"{tag}_drains.txt"]
+    _, (data, units) = spice.run(tag, deck(code, vdd, None, tag, start=True, units=True),
+                                 outputs=outs)
+    data = start_columns(data, outs[0])
+    t, diff = data[:, 0], data[:, 1] - data[:, 3]
+    names = list(UNIT_ARRAYS)
+    w = columns(units, outs[1], names + [n + "_vdsat" for n in names])
+    if not np.array_equal(w["t"], t):
+        raise spice.SimError(f"{outs[1]} is not on {outs[0]}'s time base")
+    t_from = T_START - T_FREE_MEAS
+    f = settled_frequency(t, diff, t_from)
+    margin, array = units_margin_mv(t, {n: w[n] for n in names},
+                                    {n: w[n + "_vdsat"] for n in names}, t_from)
+    return {"start": start_time(t, diff, data[:, 5], vdd), "f": f, "margin": margin,
+            "array": array}
 
 
 def settled_frequency(t, diff, t_from, freq_tol=FREE_FREQ_TOL, amp_tol=FREE_AMP_TOL,
@@ -743,14 +744,9 @@ def window_frequency(t, diff, t_from, unsettled=None, code=None):
         return wave.frequency(t, diff, 0.0, t_from, 10)
 
 
-def free_run(code, vdd, unsettled=None, units=False):
-    """The free-running frequency at code (window_frequency after T_SETTLE_FREE); with units,
-    (frequency, the units' least margin in mV, the array that sets it) from the same run."""
-    w = simulate(code, vdd, units=units)
-    f = window_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE, unsettled, code)
-    if not units:
-        return f
-    return (f,) + units_margin_mv(w["t_drains"], w["drains"], w["vdsat"], T_SETTLE_FREE)
+def free_run(code, vdd, unsettled=None):
+    w = simulate(code, vdd)
+    return window_frequency(w["t"], w["i"] - w["ib"], T_SETTLE_FREE, unsettled, code)
 
 
 def preset_code(text, bits=CODE_BITS):
@@ -1012,12 +1008,15 @@ def main(drawn=False):
                 spice.figure("schematic_code", code0, "{:d}")
             # the start-up runs share the processes with the trim (they end before the edges);
             # not for the drawn divider, whose bench prints no start-up figure
-            starts = ([pool.submit(start_up, c, vdd) for c in (0, (1 << CODE_BITS) - 1)]
+            # (the top code's start-up run also gives the code's top free run and its units)
+            starts = ([pool.submit(start_up, 0, vdd),
+                       pool.submit(top_run, (1 << CODE_BITS) - 1, vdd)]
                       if RING_SPEED is None and PRESET_CODE is None and not drawn else None)
-            code, lock_low, lock_high = injected(vdd, target, start)
+            code, lock_low, lock_high = injected(vdd, target, start,
+                                                 starts[1] if starts is not None else None)
             if starts is not None:
                 show("startup_code0_ns", starts[0].result() * 1e9, "{:.1f}")
-                show("startup_code127_ns", starts[1].result() * 1e9, "{:.1f}")
+                show("startup_code127_ns", starts[1].result()["start"] * 1e9, "{:.1f}")
         finally:
             _POOL = None
             pool.shutdown(wait=True, cancel_futures=True)
@@ -1031,9 +1030,9 @@ def show(name, value, fmt="{:.4g}"):
         spice.figure(name, value, fmt)
 
 
-def injected(vdd, target, start):
+def injected(vdd, target, start, top_future=None):
     """Trim, the five points and the edges, their figures printed. Returns (code, lock_low,
-    lock_high)."""
+    lock_high). top_future: top_run at the top code, if main has started it."""
     if PRESET_CODE is None:
         code, f_free, seen = trim(vdd, target, start=start)
     else:
@@ -1076,15 +1075,16 @@ def injected(vdd, target, start):
     top = (1 << CODE_BITS) - 1
     if SHOWN is None:
         settling = set()
-        top_run = submit(free_run, top, vdd, None, True)
+        top_res = top_future if top_future is not None else submit(top_run, top, vdd)
         near = {c: submit(free_run, c, vdd, settling) for c in (code - 1, code + 1)
                 if 0 <= c <= top and c not in seen}
 
     def code_figures():
-        f_top, margin, array = top_run.result()
+        res = top_res.result()
+        f_top, margin, array = res["f"], res["margin"], res["array"]
         if top in seen:
             print(f"code {top}: {seen[top] / 1e6:.1f} MHz in the trim (taken), "
-                  f"{f_top / 1e6:.1f} MHz in the units run", file=sys.stderr)
+                  f"{f_top / 1e6:.1f} MHz at the end of its start-up run", file=sys.stderr)
             f_top = seen[top]
         show("code_span", f_top / f_free, "{:.3f}")
         freqs = dict(seen)

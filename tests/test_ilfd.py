@@ -507,8 +507,8 @@ def test_drawn_run_reads_the_range_beside_the_band(monkeypatch, tmp_path, capsys
     assert "lock_low_ghz = 2.0500" in out and "lock_high_ghz = 2.2500" in out
     assert "quad_err_deg" not in out and "code = 47" in out
     monkeypatch.setattr(ilfd, "SHOWN", None)               # the ilfd bench itself refuses it
-    monkeypatch.setattr(ilfd, "free_run", lambda c, vdd, unsettled=None, units=False: (
-        (600e6 + 3e6 * c, -12.5, "Qb") if units else 600e6 + 3e6 * c))
+    monkeypatch.setattr(ilfd, "top_run", lambda c, vdd: {
+        "start": -1e-7, "f": 600e6 + 3e6 * c, "margin": -12.5, "array": "Qb"})
     capsys.readouterr()
     with pytest.raises(wave.MeasureError, match="2.000 GHz"):
         ilfd.injected(1.8, 740e6, 45)
@@ -636,14 +636,31 @@ ARRAYS = list(ilfd.UNIT_ARRAYS)
 VDSAT = {"replica": 0.319, "Qa": 0.320, "Qb": 0.320, "Ia": 0.320, "Ib": 0.320}
 
 
+def sat(t, values):
+    """vdsat waveforms by array, each constant on t."""
+    return {n: np.full_like(t, v) for n, v in values.items()}
+
+
 def test_units_margin_known_answer_and_sign():
     # drains at 0.52 V, vdsat 0.32 V: +200 mV (drain and vdsat swapped would read -200)
     t, d = drains_case({n: 0.52 for n in ARRAYS}, dip=0.05)
-    margin, name = ilfd.units_margin_mv(t, d, dict.fromkeys(ARRAYS, 0.32), 90e-9)
+    margin, name = ilfd.units_margin_mv(t, d, sat(t, dict.fromkeys(ARRAYS, 0.32)), 90e-9)
     assert margin == pytest.approx(200.0, abs=0.05) and name == "replica"
     # the ring's units as they run today: drains at 10 mV under a 320 mV vdsat
     t, d = drains_case({n: 0.010 for n in ARRAYS})
-    assert ilfd.units_margin_mv(t, d, VDSAT, 90e-9)[0] == pytest.approx(-310.0, abs=0.05)
+    assert ilfd.units_margin_mv(t, d, sat(t, VDSAT), 90e-9)[0] == pytest.approx(-310.0, abs=0.05)
+
+
+def test_units_margin_is_taken_sample_by_sample():
+    # a drain riding 0.50-0.52 V over a vdsat riding 0.32-0.35 V in phase: the difference is
+    # least at the peaks, 170 mV (the drain's low less vdsat's mean would read 165, less its
+    # high 150)
+    t, d = drains_case(dict.fromkeys(ARRAYS, 0.50))
+    v = sat(t, VDSAT)
+    ripple = 0.015 * (1 + np.cos(2 * np.pi * 667e6 * t))
+    v["Qa"] = 0.32 + ripple
+    margin, name = ilfd.units_margin_mv(t, d, v, 90e-9)
+    assert name == "Qa" and margin == pytest.approx(170.0, abs=0.1)
 
 
 @pytest.mark.parametrize("worst", ["replica", "Ib", "Qb"])
@@ -652,87 +669,92 @@ def test_units_margin_names_the_least_in_either_order(worst):
     t, d = drains_case(lows)
     for order in (ARRAYS, ARRAYS[::-1]):
         dd = {n: d[n] for n in order}
-        vv = {n: VDSAT[n] for n in order}
+        vv = sat(t, {n: VDSAT[n] for n in order})
         margin, name = ilfd.units_margin_mv(t, dd, vv, 90e-9)
         assert name == worst
         assert margin == pytest.approx(1e3 * (0.40 - VDSAT[worst]), abs=0.05)
     # equal drains: the larger vdsat sets it
     t, d = drains_case(dict.fromkeys(ARRAYS, 0.45))
-    vv = {n: (0.35 if n == worst else 0.30) for n in ARRAYS}
+    vv = sat(t, {n: (0.35 if n == worst else 0.30) for n in ARRAYS})
     assert ilfd.units_margin_mv(t, d, vv, 90e-9) == (pytest.approx(100.0, abs=0.05), worst)
 
 
 def test_units_margin_missing_or_garbled_fails():
     t, d = drains_case(dict.fromkeys(ARRAYS, 0.45))
+    v = sat(t, VDSAT)
     short = {n: d[n] for n in ARRAYS[1:]}
-    for drains, vdsat in ((short, VDSAT), (d, {n: VDSAT[n] for n in ARRAYS[:-1]}),
-                          (dict(d, extra=d["Qa"]), VDSAT), ({}, {})):
+    for drains, vdsat in ((short, v), (d, {n: v[n] for n in ARRAYS[:-1]}),
+                          (dict(d, extra=d["Qa"]), v), ({}, {})):
         with pytest.raises(wave.MeasureError):
             ilfd.units_margin_mv(t, drains, vdsat, 90e-9)
-    renamed = {("Q" + n[1:] if n == "Ia" else n): v for n, v in d.items()}
+    renamed = {("Q" + n[1:] if n == "Ia" else n): x for n, x in d.items()}
     with pytest.raises(wave.MeasureError):
-        ilfd.units_margin_mv(t, renamed, VDSAT, 90e-9)
+        ilfd.units_margin_mv(t, renamed, v, 90e-9)
     bad = d["Ia"].copy()
     bad[2000] = np.nan
     with pytest.raises(wave.MeasureError):
-        ilfd.units_margin_mv(t, dict(d, Ia=bad), VDSAT, 90e-9)
+        ilfd.units_margin_mv(t, dict(d, Ia=bad), v, 90e-9)
     with pytest.raises(wave.MeasureError):
-        ilfd.units_margin_mv(t, dict(d, Ia=d["Ia"][:-3]), VDSAT, 90e-9)
-    for v in (float("nan"), 0.0, -0.32, float("inf"), None):
+        ilfd.units_margin_mv(t, dict(d, Ia=d["Ia"][:-3]), v, 90e-9)
+    with pytest.raises(wave.MeasureError):
+        ilfd.units_margin_mv(t, d, dict(v, Ib=v["Ib"][:-3]), 90e-9)
+    for x in (float("nan"), 0.0, -0.32, float("inf")):
         with pytest.raises(wave.MeasureError):
-            ilfd.units_margin_mv(t, d, dict(VDSAT, Qb=v), 90e-9)
+            ilfd.units_margin_mv(t, d, dict(v, Qb=np.full_like(t, x)), 90e-9)
     with pytest.raises(wave.MeasureError, match="no samples"):
-        ilfd.units_margin_mv(t, d, VDSAT, 200e-9)                   # an empty window
+        ilfd.units_margin_mv(t, d, v, 200e-9)                       # an empty window
 
 
 def units_deck(monkeypatch, **kw):
     monkeypatch.setattr(ilfd, "LOADS", "* the cells\n")
-    return ilfd.deck(127, 1.8, None, "top", **kw)
+    return ilfd.deck(127, 1.8, None, "top", start=True, **kw)
 
 
 def test_deck_units_probe_and_its_absence(monkeypatch):
     text = units_deck(monkeypatch, units=True)
     control = text[text.index(".control"):].splitlines()
-    prints = [ln.split(None, 1)[1] for ln in control if ln.startswith("print ")]
-    assert prints == [ilfd.vdsat_vector(dev) for _, dev in ilfd.UNIT_ARRAYS.values()]
-    assert prints[0] == "@m.xilfd.xmruf.msky130_fd_pr__nfet_01v8[vdsat]"
+    vecs = [ilfd.vdsat_vector(dev) for _, dev in ilfd.UNIT_ARRAYS.values()]
+    assert vecs[0] == "@m.xilfd.xmruf.msky130_fd_pr__nfet_01v8[vdsat]"
+    saves = [ln for ln in control if ln.startswith("save ")]
+    assert saves == ["save all " + " ".join(vecs)]
     first = [ln.split()[0] for ln in control]
-    assert first.index("op") < first.index("print") < first.index("tran")
+    assert "op" not in first and first.index("save") < first.index("tran")
     drains = [ln for ln in control if ln.startswith("wrdata top_drains.txt")]
     assert drains == ["wrdata top_drains.txt v(xilfd.ar) v(xilfd.aqa) v(xilfd.aqb) "
-                      "v(xilfd.aia) v(xilfd.aib)"]
+                      "v(xilfd.aia) v(xilfd.aib) " + " ".join(vecs)]
+    assert "uic" in text
     # without units, the same deck less those lines
-    probe = {"op", drains[0]} | {f"print {v}" for v in prints}
+    probe = {saves[0], drains[0]}
     assert units_deck(monkeypatch).splitlines() == [ln for ln in text.splitlines()
                                                     if ln not in probe]
-    for kw in ({"start": True}, {"f_inj": 2e9}):
+    for kw in ({}, {"f_inj": 2e9}):
         with pytest.raises(ValueError):
-            ilfd.deck(127, 1.8, kw.get("f_inj"), "top", start=kw.get("start", False),
-                      units=True)
+            ilfd.deck(127, 1.8, kw.get("f_inj"), "top", units=True)
 
 
-def test_read_vdsat_from_a_real_log():
-    log = (CASES / "ilfd_units_op_log.txt").read_text()
-    v = ilfd.read_vdsat(log)
-    assert list(v) == ARRAYS
-    assert v["replica"] == pytest.approx(0.31903041878) and v["Ib"] == pytest.approx(0.32021688203)
+def top_case(tmp_path, monkeypatch, f=1.1e9, lows=0.45, sat_v=0.32, shift=False):
+    """A top_run on stand-in waveforms: a ring running from 100 ns at f, the gate line
+    settled by 80 ns, drains at lows over a constant vdsat."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ilfd, "LOADS", "* the cells\n")
+    t = np.arange(0.0, ilfd.T_START, 20e-12)
+    diff = np.where(t > 100e-9, 1.6 * np.sin(2 * np.pi * f * t), 0.0)
+    gate = 0.9 * (1 - np.exp(-t / 15e-9))
+    main = np.column_stack([t, 0.5 * diff, t, -0.5 * diff, t, gate])
+    t2 = t + (1e-12 if shift else 0.0)
+    cols = [c for n in ARRAYS for c in (t2, np.full_like(t, lows))]
+    cols += [c for n in ARRAYS for c in (t2, np.full_like(t, sat_v))]
+    monkeypatch.setattr(ilfd.spice, "run", lambda tag, deck, outputs: ("", [main, np.column_stack(cols)]))
+    return ilfd.top_run(127, 1.8)
 
 
-def test_read_vdsat_missing_twice_or_garbled_fails():
-    log = (CASES / "ilfd_units_op_log.txt").read_text()
-    line = "@m.xilfd.xmqbuf.msky130_fd_pr__nfet_01v8[vdsat] = 3.2021688203e-01"
-    assert log.count(line) == 1
-    with pytest.raises(spice.SimError, match="0 times"):
-        ilfd.read_vdsat(log.replace(line + "\n", ""))
-    with pytest.raises(spice.SimError, match="2 times"):
-        ilfd.read_vdsat(log + line + "\n")
-    with pytest.raises(spice.SimError, match="0 times"):              # another device's
-        ilfd.read_vdsat(log.replace(line, line.replace("xmqbuf", "xmqbu0")))
-    with pytest.raises(spice.SimError):
-        ilfd.read_vdsat(log.replace(line, line.replace("3.2021688203e-01", "x3.2")))
-    for value in ("nan", "-3.2021688203e-01", "0.0000000000e+00", "inf"):
-        with pytest.raises(wave.MeasureError, match="Qb"):
-            ilfd.read_vdsat(log.replace(line, line.replace("3.2021688203e-01", value)))
+def test_top_run_reads_its_last_window(tmp_path, monkeypatch):
+    r = top_case(tmp_path, monkeypatch)
+    assert r["f"] == pytest.approx(1.1e9, rel=1e-4)
+    assert r["margin"] == pytest.approx(130.0, abs=0.01) and r["array"] == "replica"
+    assert 0 < r["start"] < 100e-9
+    with pytest.raises(ilfd.spice.SimError, match="time base"):
+        top_case(tmp_path, monkeypatch, shift=True)
 
 
 def test_columns_reads_the_drains_by_array():
@@ -764,11 +786,15 @@ def test_schematic_run_prints_the_codes_figures(monkeypatch, tmp_path, capsys, s
     monkeypatch.setattr(ilfd, "SHOWN", None)
     runs = []
 
-    def free(c, vdd, unsettled=None, units=False):
-        runs.append((c, units))
-        f = 600e6 + 3e6 * c
-        return (1.01 * f, -316.34, "Ia") if units else f
+    def free(c, vdd, unsettled=None):
+        runs.append((c, False))
+        return 600e6 + 3e6 * c
+
+    def top(c, vdd):
+        runs.append((c, True))
+        return {"start": -1e-7, "f": 1.01 * (600e6 + 3e6 * c), "margin": -316.34, "array": "Ia"}
     monkeypatch.setattr(ilfd, "free_run", free)
+    monkeypatch.setattr(ilfd, "top_run", top)
     monkeypatch.setattr(ilfd, "point", full_point(1.675e9, 2.375e9))
     code, low, high = ilfd.injected(1.8, 740e6, start)
     assert code == 47 and (low, high) == (pytest.approx(1.675e9), pytest.approx(2.375e9))
@@ -788,10 +814,15 @@ def test_drawn_run_runs_no_units_probe(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(ilfd, "SHOWN", ilfd.DRAWN_FIGURES)
     runs = []
 
-    def free(c, vdd, unsettled=None, units=False):
-        runs.append((c, units))
+    def free(c, vdd, unsettled=None):
+        runs.append((c, False))
         return 600e6 + 3e6 * c
+
+    def top(c, vdd):
+        runs.append((c, True))
+        raise AssertionError("the drawn run probes no units")
     monkeypatch.setattr(ilfd, "free_run", free)
+    monkeypatch.setattr(ilfd, "top_run", top)
     monkeypatch.setattr(ilfd, "point", full_point(1.675e9, 2.375e9))
     ilfd.injected(1.8, 740e6, 46)                  # the trim probes 45-47: 48 is not run
     out = capsys.readouterr().out

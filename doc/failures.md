@@ -1297,3 +1297,15 @@ the free run in step with the current up to about code 64.
 Run: scratch free runs of circuits/ilfd.sp with the bias block and slicers, 0 V meters in a
 half's rails, at tt and cold (ss, 1.71 V, -20 C), and the scratch variants of section 6.3
 (2026-12-23, schematic; decks outside the project).
+
+## 2026-12-23 the units probe's operating point at fast
+Cause: the ilfd bench's first units probe ran an op before a free run at code 127 to read the
+floor devices' vdsat. At fast the op's gmin stepping failed and source stepping passed through
+a singular matrix on the bias block (xbias.vh), which the bench rightly takes as a failed run;
+the bench stopped at fast (cut-short clean-clone CI run of commit 7f2c2c8).
+Fix: the probe rides on the top code's start-up run, which starts from 0 V with no operating
+point: vdsat is saved through the run beside the drains and the margin is taken sample by
+sample over its last 45 ns, where the ring is settled as a free run must be. The same run
+gives the top code's free run for code_span. tt reads -316.1 mV (-316.3 with the op), fast
+-294.7 mV.
+Run: signoff sim signoff/restrobe.toml ilfd --corner fast, then tt,cold (2026-12-23).
