@@ -566,7 +566,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - The ilfd bench prints units_margin_mv, code_span and trim_step_pct at every corner,
        under the project rows ilfd_units_margin (≥ 100 mV), ilfd_code_span (≥ 2.2) and
        ilfd_trim_step (≤ 1.5 %), which stand pending until the rework; ilfd_quad prints each
-       sample's free run at its start code before the trim (free_run_start_mhz).
+       sample's free run at its start code before the trim (free_run_start_mhz). The
+       clean-clone CI run of commit ca49227 (schematic) reads units_margin_mv -316.1 / -352.3 /
+       -294.7 mV at tt / slow / fast (-254.6 at cold, printed before the bench stops on the
+       lock), code_span 1.629 / 1.226 / 2.333 (1.000 at cold, trimmed to the top code) and
+       trim_step_pct 3.76 / 0.78 / 3.54 % (0.17 at cold).
        Today's misses stand in signoff/pending: divider_lock_low and divider_lock_high at cold
        (code 127 runs 394.5 MHz), crossing_ss_cold, ring_load.
    * - R38
@@ -641,4 +645,6 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        cut, no more ngspice processes than cores, every time-out inside CI's limit, RESTROBE_*
        overrides cleared by .ci/run.
      - Not met yet. The clean-clone CI run of commit 4e7bd7c took 87 minutes on 8 cores (spec
-       check 70, faults 18) against the 60 minutes of R45's fix; its core-minutes are not measured.
+       check 70, faults 18) against the 60 minutes of R45's fix, and that of commit ca49227
+       65 minutes (spec check 51.5, faults 14; the circuits as in 4e7bd7c), still without the
+       extracted divider in the benches; their core-minutes are not measured.
