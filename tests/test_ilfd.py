@@ -777,13 +777,12 @@ def full_point(low, high):
     return run
 
 
-@pytest.mark.parametrize("start", [45, 127])
-def test_schematic_run_prints_the_codes_figures(monkeypatch, tmp_path, capsys, start):
-    # free run 600 + 3 MHz a code: trimmed to 47 (741 MHz); 127 runs 981 MHz in the trim's
-    # probe, 1 % faster in the units run (so the figure shows which it took). From 45 the trim
-    # probes 44-48, from 127 it probes 127 and not 48
+def stand_in_runs(monkeypatch, tmp_path, shown):
+    """Stand-ins for the bench's runs, each logged as (code, units probe): free runs at
+    600 + 3 MHz a code, the top code's start-up run 1 % faster with a margin of -316.34 mV in
+    Ia, and points locked at 1.675-2.375 GHz."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(ilfd, "SHOWN", None)
+    monkeypatch.setattr(ilfd, "SHOWN", shown)
     runs = []
 
     def free(c, vdd, unsettled=None):
@@ -796,6 +795,15 @@ def test_schematic_run_prints_the_codes_figures(monkeypatch, tmp_path, capsys, s
     monkeypatch.setattr(ilfd, "free_run", free)
     monkeypatch.setattr(ilfd, "top_run", top)
     monkeypatch.setattr(ilfd, "point", full_point(1.675e9, 2.375e9))
+    return runs
+
+
+@pytest.mark.parametrize("start", [45, 127])
+def test_schematic_run_prints_the_codes_figures(monkeypatch, tmp_path, capsys, start):
+    # free run 600 + 3 MHz a code: trimmed to 47 (741 MHz); 127 runs 981 MHz in the trim's
+    # probe, 1 % faster in the units run (so the figure shows which it took). From 45 the trim
+    # probes 44-48, from 127 it probes 127 and not 48
+    runs = stand_in_runs(monkeypatch, tmp_path, None)
     code, low, high = ilfd.injected(1.8, 740e6, start)
     assert code == 47 and (low, high) == (pytest.approx(1.675e9), pytest.approx(2.375e9))
     out, err = capsys.readouterr()
@@ -810,20 +818,7 @@ def test_schematic_run_prints_the_codes_figures(monkeypatch, tmp_path, capsys, s
 
 
 def test_drawn_run_runs_no_units_probe(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(ilfd, "SHOWN", ilfd.DRAWN_FIGURES)
-    runs = []
-
-    def free(c, vdd, unsettled=None):
-        runs.append((c, False))
-        return 600e6 + 3e6 * c
-
-    def top(c, vdd):
-        runs.append((c, True))
-        raise AssertionError("the drawn run probes no units")
-    monkeypatch.setattr(ilfd, "free_run", free)
-    monkeypatch.setattr(ilfd, "top_run", top)
-    monkeypatch.setattr(ilfd, "point", full_point(1.675e9, 2.375e9))
+    runs = stand_in_runs(monkeypatch, tmp_path, ilfd.DRAWN_FIGURES)
     ilfd.injected(1.8, 740e6, 46)                  # the trim probes 45-47: 48 is not run
     out = capsys.readouterr().out
     assert not any(units for _, units in runs) and sorted(c for c, _ in runs) == [45, 46, 47]
