@@ -1104,9 +1104,13 @@ def injected(vdd, target, start, top_future=None):
                                nearest=SHOWN is not None)
     except wave.MeasureError:
         # a ring that does not lock at the centre (a code at its rail) still has its code's
-        # figures, printed before the failure
+        # figures, printed before the failure; should they fail too, both errors are told and
+        # the lock's is the one raised
         if SHOWN is None:
-            code_figures()
+            try:
+                code_figures()
+            except (spice.SimError, wave.MeasureError) as exc:
+                print(f"code figures failed as well: {exc}", file=sys.stderr)
         raise
     with ThreadPoolExecutor(2) as searches:
         low = searches.submit(side, -1, LIMIT_LOW)

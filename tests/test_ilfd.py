@@ -516,6 +516,13 @@ def test_drawn_run_reads_the_range_beside_the_band(monkeypatch, tmp_path, capsys
     out = capsys.readouterr().out
     assert "code_span = 1.324" in out and "trim_step_pct = 0.41" in out
     assert "units_margin_mv = -12.5" in out and "lock_low_ghz" not in out
+    # code figures that fail as well do not hide the lock's failure
+    def broken(c, vdd):
+        raise wave.MeasureError("ring not settled at the top code")
+    monkeypatch.setattr(ilfd, "top_run", broken)
+    with pytest.raises(wave.MeasureError, match="2.000 GHz"):
+        ilfd.injected(1.8, 740e6, 45)
+    assert "code figures failed as well: ring not settled" in capsys.readouterr().err
 
 
 def start_case(t_bias_ns, t_run_ns, stop_ns=None, vdd=1.8, f=667e6):

@@ -108,7 +108,7 @@ samples a corner, 13 of the 60 over 4 deg), pending with its analysis, and the r
 three rows (ilfd_units_margin, ilfd_code_span, ilfd_trim_step; design review R37, R39),
 pending until the code path's rework: the table shows no figure for them because the ilfd
 bench's cold run stops on the lock and signoff then keeps none of the row's corners; the
-bench printed -316.1 / -352.3 / -294.7 / -254.6 mV, 1.629 / 1.226 / 2.333 / 1.000 and
+bench printed (schematic) -316.1 / -352.3 / -294.7 / -254.6 mV, 1.629 / 1.226 / 2.333 / 1.000 and
 3.76 / 0.78 / 3.54 / 0.17 % at tt / slow / fast / cold (datasheet section 6.3 gives the cause
 and the budget). The divider's lock
 rows at the cold corner, where the trim ends at its top code without a lock, stay pending (met at

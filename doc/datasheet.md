@@ -324,6 +324,8 @@ circuits/ilfd.sp with the bias block and the four slicer pairs, the tank held at
 not, and what the rework needs. The kit's figures come from an operating point of one unit
 and of the kit's lvt diode at each corner, the same day.
 
+A dash: not run at that corner.
+
 | quantity | tt | slow | fast | cold | source |
 |---|---|---|---|---|---|
 | a unit's Vgs at 8.3 µA (W 1 L 2) | 0.954 V | 0.986 V | 0.924 V | 0.980 V | operating point of one unit |
@@ -383,7 +385,7 @@ above slow's. So the code spans about 67 × 2.2 × 2.2 ≈ 324 LSB:
 |---|---|---|---|
 | 7 bits linear, floor F | F to F + 127; 4.8 x needs F ≤ 33 | ≥ 3.0 % | no |
 | 7 bits and a 2-bit range select | 4 overlapping ranges | ≤ 1.5 % | yes; the SAR searches the range first, and a range change moves every unit's current |
-| 8 bits linear, floor about 60 LSB | 60 to 315 LSB | ≤ 1.6 % at 60, 0.9 % at slow's trim | yes |
+| 8 bits linear, floor about 60 LSB | 60 to 315 LSB | ≤ 1.5 % where the least trim sits at 67 LSB or more (1.7 % at the floor itself), 0.9 % at slow's trim | yes, with the LSB sized so that fast's least trim lands at 67 LSB or more |
 | 9 bits linear, floor 24 LSB | 24 to 535 LSB | 1.5 % from 67 LSB | yes, at twice the array |
 
 The choice is **8 bits linear with a floor of about 60 LSB**: one more SAR step and window
