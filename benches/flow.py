@@ -139,15 +139,10 @@ def netlist_reset_test(work, netlist):
 
 
 def main():
-    work = os.environ.get("SIGNOFF_DIR")
-    if not work:
-        print("flow: SIGNOFF_DIR is not set: run 'signoff sim signoff/restrobe.toml flow'",
-              file=sys.stderr)
+    work = logic.run_folder("flow")
+    if work is None:
         return 2
-    work = Path(work)
     try:
-        if not work.is_dir():
-            raise FlowError(f"run folder {work} does not exist")
         run = run_flow(work)
         logs, results = run / "logs" / PLACE, run / "results" / PLACE
         figures = {name: read_metric(logs / f, key) for name, f, key in FINISH}

@@ -128,19 +128,29 @@ def cocotb_bench(work, only=None, bench=BENCHES[0]):
     return parse_results(results)
 
 
+def run_folder(bench):
+    """The run folder that signoff gives a bench ($SIGNOFF_DIR), or None once the bench has
+    said why it cannot run: the variable unset, or no such folder."""
+    work = os.environ.get("SIGNOFF_DIR")
+    if not work:
+        print(f"{bench}: SIGNOFF_DIR is not set: run 'signoff sim signoff/restrobe.toml {bench}'",
+              file=sys.stderr)
+        return None
+    work = Path(work)
+    if not work.is_dir():
+        print(f"{bench}: run folder {work} does not exist", file=sys.stderr)
+        return None
+    return work
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--only", help="run only the cocotb cases matching this expression")
     args = parser.parse_args(argv)
-    work = os.environ.get("SIGNOFF_DIR")
-    if not work:
-        print("logic: SIGNOFF_DIR is not set: run 'signoff sim signoff/restrobe.toml logic'",
-              file=sys.stderr)
+    work = run_folder("logic")
+    if work is None:
         return 2
-    work = Path(work)
     try:
-        if not work.is_dir():
-            raise BenchError(f"run folder {work} does not exist")
         unknowns, named = reset_test(work)
         cases = []
         for bench in BENCHES:

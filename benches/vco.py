@@ -24,6 +24,8 @@ Prints (f_vco is the tank's frequency; the output is f_vco / 3):
   fout_high_mhz   highest output frequency over every band and both window ends
   overlap_min_pct least overlap of two adjacent bands (codes k, k+1), % of the narrower band
   swing_min_mv    least single-ended amplitude (half the peak-to-peak of outp)
+  swing_max_mv    largest single-ended amplitude, the same way (the divider's injection
+                  at its strongest)
   kvco_mhz_v_min, kvco_mhz_v_max  slope of f_vco between the window ends, over the bands
   power_mw        largest power drawn by the VCO cell from its own supply
   stress_max_v    largest voltage across any device terminal pair of the VCO watched here
@@ -381,6 +383,7 @@ def main():
     spice.figure("fout_high_mhz", f_max / 3)
     spice.figure("overlap_min_pct", overlap_min_pct(bands))
     spice.figure("swing_min_mv", 1e3 * min(swings))
+    spice.figure("swing_max_mv", 1e3 * max(swings))
     spice.figure("kvco_mhz_v_min", min(k.values()))
     spice.figure("kvco_mhz_v_max", max(k.values()))
     spice.figure("power_mw", 1e3 * max(powers))

@@ -560,9 +560,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        its units' 200-1250 µA, and part of its rail current leaves by the injection devices,
        so the bottom side is the stronger of a half's series stack and its units cannot be
        saturated at any vcas (1.10 and 1.25 V tried: drains at 10-70 mV). Planned: the top
-       about twice the bottom, the injection's DC drawn through the coded units, the units at
-       about the ring's demand (1.4 µA a unit), cascodes biased from a replica stack at the top
-       code's density, and an 8-bit code with a floor (R39).
+       about twice the bottom, the units alone setting a half's current (about 1.3 µA a unit),
+       cascodes biased from a replica stack, the injection's DC kept out of the ring, and an
+       8-bit code with a floor (R39). Five scratch forms (datasheet section 6.4, schematic,
+       2026-12-23, decks outside the project) chose the form: drawing the injection through
+       the units locks widely only by clipping (R38), and a PMOS share into the rail makes
+       the ring's current a difference of two mismatched currents.
      - The ilfd bench prints units_margin_mv, code_span and trim_step_pct at every corner,
        under the project rows ilfd_units_margin (≥ 100 mV), ilfd_code_span (≥ 2.2) and
        ilfd_trim_step (≤ 1.5 %), which stand pending until the rework; ilfd_quad prints each
@@ -580,6 +583,12 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - high
      - Not built. Planned: common-gate bias at least twice the coupling capacitor's peak
        current, the transconductor's swing inside its overdrive, both paths following the code.
+       The form (datasheet section 6.4, scratch runs, schematic, 2026-12-23, ideal loads,
+       coupling capacitors and bias sources): each half's injection a stage of its own,
+       AC-coupled into the bottom rail, its bias free of the ring's current; it locks
+       1.75-2.15 / 1.85-2.10 / 1.75-2.20 GHz at tt / slow / cold at 250 mV with the common
+       gate's current at 207-763 µA about 480 µA (never cut off); its transconductor still
+       cuts off.
      - Not run yet. The ilfd and ilfd_quad benches are to inject at the least and the largest
        swing (swing constants from a recorded vco run, checked by a vco bench row);
        quadrature's change between the code ends under a project row. Quadrature stands pending

@@ -54,3 +54,14 @@ def test_no_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic.main([]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_run_folder(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.run_folder("flow") == tmp_path
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "gone"))
+    assert logic.run_folder("flow") is None
+    assert "flow: run folder" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    assert logic.run_folder("logic") is None
+    assert "logic: SIGNOFF_DIR is not set" in capsys.readouterr().err

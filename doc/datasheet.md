@@ -399,6 +399,97 @@ every corner) are printed by the ilfd bench and stand pending until the rework m
 None of this is built yet: the divider's circuit, its drawing and the logic are as in
 sections 4 and 8.
 
+### 6.4 Ring code and injection: the rework's form, from scratch runs (design review R37, R38)
+
+Five forms of the divider were run as free runs and lock runs with the bias block and the four
+slicer pairs, the tank as two 150 Ω sources about 0.65 V (scratch decks outside the project,
+schematic, 2026-12-23, 7-bit codes; not the project's runs, and none of them built). Every
+figure in this section is from those runs unless it says "calculated". A lock is a divided
+period within 0.1 % of the injection's third with a period spread under 2 % over the last 33
+cycles; lock figures are the injected frequencies tried (50 MHz apart) that locked. MIM
+currents are calculated at about 2 fF/µm².
+
+- **F: the replica alone made a true DAC** (its units on a line of their own at an eighth
+  of today's density, drained straight into the top sources' diode; the halves unchanged).
+  The top sources then carry the code (51 / 96 / 130 / 161 µA at codes 0 / 30 / 64 / 127 at
+  tt), the replica's units hold 0.42-0.98 V of drain over their saturation voltage at every
+  corner, and cold reaches 792 MHz at the top code (394.5 today). But the halves' units stay
+  in triode (drains 10-20 mV) and the free run jumps with the code: 655 and 886 MHz at
+  codes 60 and 70 at tt, about 3 % a code. Rejected.
+- **D: one DAC mirrored into each half's bottom sink, with no cascode, and the injection's
+  biases mirrored from it.** Each half's bottom rail carries one edge a cycle and falls to
+  10-50 mV between edges, so every sink leaves saturation, and at codes 0 and 30 the ring
+  does not start. Rejected: a half's rail cannot bias its units without a cascode.
+- **G: the injection carried by the units' own current.** Each half's units on a gate line
+  of their own (1.3 µA a unit of W 1 L 2) behind a 20 kΩ resistor, the I halves' gate lines
+  AC-coupled to the tank by a 9 × 9 µm MIM; the Q halves' tank current through a MIM into the
+  units' common drain, so that the cascode is the common gate and its bias is the code's own
+  current; vcas from a replica stack (a diode-connected cascode W 0.6 L 0.15 on 20 kΩ:
+  1.20 V); the top sources 2 × the replica. At tt, code 30 (free run 679 MHz), the units'
+  drains sit at 0.22-0.30 V (180 mV over their saturation voltage); at 250 mV the divider
+  locks 2.05-2.10 GHz with a 3.5 × 3.5 µm Q MIM, 1.90-2.20 with 7 × 7 and 1.75-2.20 with
+  9 × 9. Those MIMs drive about 77, 308 and 509 µA peak (calculated) against the cascode's
+  79 µA: the two that lock widely cut the cascode off every cycle, as R38 forbids. With a
+  floor of 40 units and the top sources at L 1 the free run follows the code at every corner
+  (tt 459 / 573 / 788 / 1035 / 1213 MHz at codes 0 / 10 / 30 / 64 / 127; cold 459 / 527 /
+  681 / 846 / 998 MHz) and the units keep at least 134 mV over their saturation voltage up to
+  code 10 at every corner (34 mV at cold's code 30); from code 64 the ring nears its
+  inverters' own speed, its rails fall, and the margin reads -66 to +31 mV. Rejected: its
+  wide locks come from clipping.
+- **G with a share**: a PMOS from the top line into each bottom rail, so that the common
+  gate's bias (the code's current, 176-545 µA) exceeds the ring's (76-152 µA). With the 3.5 ×
+  3.5 µm MIM inside its bias the divider locks at 250 mV at 1.95-2.05 GHz at cold, at 1.95 at
+  slow, and at none of 1.80-1.95 and 2.05-2.20 GHz at tt (2.00 GHz not tried). A linear injection at the ring's own bias is too weak, and the share has a worse
+  fault: the ring then runs on the difference of two currents, so the share's and the units'
+  mismatch reach the ring's current magnified (2.3 × here, more with a larger share).
+  Rejected.
+- **H: the injection's DC kept out of the ring.** The ring as G (units saturated, cascodes
+  from the replica, top 2 ×), with no injection on the units. Each half's injection stage has
+  a load of its own (a 1.5 kΩ resistor to vdd in these runs) and reaches the half's bottom
+  rail through a coupling capacitor (1 pF, ideal): the Q halves a common gate (W 24 L 0.15,
+  gate at 1.1 V) with a 5 × 5 µm MIM into its source and a 480 µA sink, the I halves a
+  transconductor (W 8 L 0.15, gate AC-coupled, biased at 0.75 V); the gate voltages and the
+  sink are ideal sources in these runs. The injection's bias is
+  then free of the ring's current and of its matching. Trimmed by free runs (tt code 16,
+  650 MHz; cold 32; slow 30; fast about 3), it locks:
+
+  | corner, code | at 250 mV | at 377 mV |
+  |---|---|---|
+  | tt, 16 | 1.75-2.15 GHz | — |
+  | slow, 30 | 1.85-2.10 GHz | 1.75-2.15 GHz |
+  | cold, 32 | 1.75-2.20 GHz | 1.75-2.25 GHz |
+  | fast, 3 | 1.75-1.90 GHz | 1.75 GHz only |
+
+  A dash: not run; an edge at 1.75 or 2.25 GHz is the last frequency tried, so the range may
+  be wider. In those locks the common gate's current stays within 207-763 µA about its
+  480 µA (never cut off: linear by R38's measure), but the transconductor's swings 0-882 µA
+  (cut off: its gate needs a capacitive divider or degeneration), and the units' margin in
+  the locked ring reads +215 / +74 / -22 mV at tt / slow / cold at 377 mV. Fast trims next to
+  the floor, where its lock sits below 2 GHz; the 8-bit code's floor (section 6.3) moves its
+  trim up.
+
+What this settles for the budget, before sizing:
+- **The form is H.** The ring's current is the code's alone, and the injection is a stage of
+  its own whose bias can meet R38's rule (bias ≥ 2 × the MIM's peak) at any swing without
+  touching the ring. Its coupling capacitor must be large against the stage's own node
+  (1 pF ≈ 80 Ω at 2 GHz here: about 500 µm² of MIM a half, four halves ≈ 2,000 µm²), and its
+  load must hold the bias's DC (1.5 kΩ drops 0.72 V at 480 µA; a PMOS load from a replica
+  is the drawn choice).
+- **Power**: the injection stages take about 4 × 0.5 mA (H at tt, code 16: 3.82 mA from the
+  deck's supply, bias block and slicers included; G at code 30: 2.65 mA), inside the specification's
+  40 mW.
+- **The code follows**: the stages' biases from a line that the code sets keep the injection's
+  strength against the ring's current as the code moves; the Q path's ωCV does not follow a
+  bias, so it needs the code-set share of R38 (its output split between the rail and vdd by
+  coded widths) or switched MIM segments.
+- **Open**: the transconductor's linearity; the units' margin at the top code (G's rails
+  fall from about 1 GHz; R40's inverters at twice their width move that up); fast's floor;
+  the ideal parts of these runs (the 1 pF coupling capacitors, the loads, the bias sources)
+  drawn as devices.
+- The 8-bit code of section 6.3 stands.
+None of this is built: circuits/ilfd.sp, its drawing and the logic are as in sections 4 and
+8, and the rows that hold the code stand pending.
+
 ### 6.2 Floorplan (before drawing)
 
 The rebuilt divider is planned as a core of four half cells (a starved inverter and a keeper
@@ -573,5 +664,6 @@ divider's trim does not reach its aim at ss, −20 °C, 1.71 V (make crossings),
 specification's cold corner for the divider's lock rows. The drawn divider's lock margin at slow (−1.94 %), the
 ring's and the buffers' matching, the loop gain at the low-vctrl lock points and the ring's
 noise are open. The ring's code is not yet a current DAC: its rework (the top stronger than the
-bottom, the injection's DC through the coded units, an 8-bit code with a floor) is budgeted in
-section 6.3 and not built. The project's pending list names each with its figures.
+bottom, the units alone setting a half's current, the injection as stages of their own
+AC-coupled into the rails, an 8-bit code with a floor) is budgeted in sections 6.3 and 6.4
+from scratch runs and not built. The project's pending list names each with its figures.

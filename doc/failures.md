@@ -1309,3 +1309,23 @@ sample over its last 45 ns, where the ring is settled as a free run must be. The
 gives the top code's free run for code_span. tt reads -316.1 mV (-316.3 with the op), fast
 -294.7 mV.
 Run: signoff sim signoff/restrobe.toml ilfd --corner fast, then tt,cold (2026-12-23).
+
+## 2026-12-23 the injection's current shared with the ring's: linear is too weak, clipped breaks R38
+Cause: scratch forms of the reworked divider (datasheet section 6.4) that draw the injection
+through the coded units, so that the units set the ring's current and stay saturated, lock
+widely only where the Q path's MIM drives several times the cascode's current (1.90-2.20 and
+1.75-2.20 GHz at 250 mV with 308 and 509 µA peak, calculated, against 79 µA at tt) and cuts it
+off each cycle, which design review R38 forbids; inside its bias (77 µA) the lock is
+2.05-2.10 GHz. Raising the common gate's bias above the ring's current with a PMOS share into
+the rail leaves the lock at 1.95-2.05 GHz at best and makes the ring's current the difference
+of two mismatched currents. A first attempt at the code path alone (the replica made a true
+DAC, the halves unchanged) made the free run follow the code in jumps of about 3 % a code at
+tt, with the halves' units still in triode.
+Fix: not built. The form chosen keeps the injection's DC out of the ring: each half's
+injection stage has its own load and bias and reaches the bottom rail through a coupling
+capacitor. In scratch runs with ideal loads, coupling capacitors and bias sources it locks
+1.75-2.15 GHz at tt, 1.85-2.10 at slow and 1.75-2.20 at cold at 250 mV, its common gate never
+cut off (207-763 µA about 480); its transconductor still cuts off, and fast's trim sits at
+the floor.
+Run: scratch free and lock runs of five forms of circuits/ilfd.sp with the bias block and
+slicers, at tt, slow, fast and cold (2026-12-23, schematic; decks outside the project).
