@@ -467,25 +467,39 @@ currents are calculated at about 2 fF/µm².
   the locked ring reads +215 / +74 / -22 mV at tt / slow / cold at 377 mV. Fast trims next to
   the floor, where its lock sits below 2 GHz; the 8-bit code's floor (section 6.3) moves its
   trim up.
+- **H with the kit's devices** (the same ring, its units back on one shared line of 1.3 µA a
+  unit): each stage's load a res_high_po of W 0.7 L 3, its coupling capacitor a 22 × 22 µm
+  MIM, the common gate's gate on vcas and its sink a W 40 L 1 mirror (about 535 µA at tt), the
+  transconductor's gate divided by a 4 × 4 µm MIM from the tank against a 4 × 4 µm MIM to vss
+  and held by 50 kΩ at a diode's 0.82 V. Trimmed by free runs (tt code 17, slow 30, cold
+  32, fast 5; free runs 497 / 590 / 656 / 782 / 1255 MHz at codes 0 / 10 / 16 / 30 / 127 at
+  tt), it locks at every injected frequency tried from 1.70 to 2.20 GHz at both swings,
+  except at slow and cold at 250 mV, where it locks 1.85-2.15 and 1.85-2.20 GHz. In those
+  locks at 250 / 377 mV: the common gate's current 196-870 µA over the corners (never cut
+  off); the transconductor's 17-996 µA with 101-161 mV on its gate (near cut-off at its
+  troughs: its divider must divide more); the units' margin at the trimmed code at least
+  +136 mV (cold, 377 mV) and +322 mV at most; the deck's supply 3.67-5.44 mA (bias block and
+  slicers included; today's divider 2.34 mW at tt).
 
 What this settles for the budget, before sizing:
 - **The form is H.** The ring's current is the code's alone, and the injection is a stage of
   its own whose bias can meet R38's rule (bias ≥ 2 × the MIM's peak) at any swing without
   touching the ring. Its coupling capacitor must be large against the stage's own node
   (1 pF ≈ 80 Ω at 2 GHz here: about 500 µm² of MIM a half, four halves ≈ 2,000 µm²), and its
-  load must hold the bias's DC (1.5 kΩ drops 0.72 V at 480 µA; a PMOS load from a replica
-  is the drawn choice).
-- **Power**: the injection stages take about 4 × 0.5 mA (H at tt, code 16: 3.82 mA from the
-  deck's supply, bias block and slicers included; G at code 30: 2.65 mA), inside the specification's
-  40 mW.
+  load must hold the bias's DC (1.5 kΩ drops 0.72 V at 480 µA; res_high_po loads served in
+  the runs with the kit's devices).
+- **Power**: the injection stages take about 4 × 0.5 mA (H with the kit's devices at tt,
+  code 17: 4.23 mA from the deck's supply, bias block and slicers included; G at code 30:
+  2.65 mA), inside the specification's 40 mW.
 - **The code follows**: the stages' biases from a line that the code sets keep the injection's
   strength against the ring's current as the code moves; the Q path's ωCV does not follow a
   bias, so it needs the code-set share of R38 (its output split between the rail and vdd by
   coded widths) or switched MIM segments.
-- **Open**: the transconductor's linearity; the units' margin at the top code (G's rails
-  fall from about 1 GHz; R40's inverters at twice their width move that up); fast's floor;
-  the ideal parts of these runs (the 1 pF coupling capacitors, the loads, the bias sources)
-  drawn as devices.
+- **Open**: the transconductor's linearity (a deeper gate divider); the units' margin at the
+  top code (the rails fall from about 1 GHz; R40's inverters at twice their width move that
+  up); fast's floor; the dummies (in these runs the Q halves carry no transconductor stage and
+  the I halves no common-gate stage, so the four rails are not loaded alike, which quadrature
+  needs); mismatch, drawing and extraction.
 - The 8-bit code of section 6.3 stands.
 None of this is built: circuits/ilfd.sp, its drawing and the logic are as in sections 4 and
 8, and the rows that hold the code stand pending.

@@ -1326,6 +1326,7 @@ injection stage has its own load and bias and reaches the bottom rail through a 
 capacitor. In scratch runs with ideal loads, coupling capacitors and bias sources it locks
 1.75-2.15 GHz at tt, 1.85-2.10 at slow and 1.75-2.20 at cold at 250 mV, its common gate never
 cut off (207-763 µA about 480); its transconductor still cuts off, and fast's trim sits at
-the floor.
+the floor. With the kit's devices (res_high_po loads, 22 × 22 µm coupling MIMs) it locks
+1.70-2.20 GHz at tt and fast and 1.85-2.15 / 1.85-2.20 GHz at slow / cold at 250 mV.
 Run: scratch free and lock runs of five forms of circuits/ilfd.sp with the bias block and
 slicers, at tt, slow, fast and cold (2026-12-23, schematic; decks outside the project).
