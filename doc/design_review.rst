@@ -590,7 +590,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        gate's current at 207-763 µA about 480 µA (never cut off); its transconductor still
        cuts off. With the kit's devices (res_high_po loads, 22 × 22 µm coupling MIMs, no
        dummies yet) it locks 1.70-2.20 GHz at tt and fast, 1.85-2.15 / 1.85-2.20 at slow /
-       cold at 250 mV, the common gate at 196-870 µA, the transconductor at 17-996 µA.
+       cold at 250 mV, the common gate at 196-870 µA, the transconductor at 17-996 µA. With
+       its dummies (each half both stages) 1.80-2.20 / 1.90-2.15 / 1.85-2.20 / 1.70-2.20 GHz
+       at tt / slow / cold / fast at 250 mV.
      - Not run yet. The ilfd and ilfd_quad benches are to inject at the least and the largest
        swing (swing constants from a recorded vco run, checked by a vco bench row);
        quadrature's change between the code ends under a project row. Quadrature stands pending

@@ -480,6 +480,16 @@ currents are calculated at about 2 fF/µm².
   troughs: its divider must divide more); the units' margin at the trimmed code at least
   +136 mV (cold, 377 mV) and +322 mV at most; the deck's supply 3.67-5.44 mA (bias block and
   slicers included; today's divider 2.34 mW at tt).
+- **H with its dummies** (each half carries both stages, into one load of res_high_po W 1.05
+  L 3 and one 22 × 22 µm coupling MIM, the other kind's tank MIM on vss). Trimmed by free runs
+  at tt 17, slow 31, cold 33 and fast 3, it locks at 250 mV at 1.80-2.20 / 1.90-2.15 /
+  1.85-2.20 / 1.70-2.20 GHz at tt / slow / cold / fast, and at 450 mV at 1.70-2.30 /
+  1.70-2.20 / 1.70-2.30 / 1.70-2.30 GHz (of 1.70, 1.80, 1.85, 1.90, 2.10, 2.15, 2.20 and
+  2.30 GHz tried). Slow's low edge lies between 1.85 and 1.90 GHz: no margin there yet.
+  Without mismatch, at 2.00 GHz and 250 mV, Q follows I by 89.8 / 88.8 / 89.1 / 89.6° after
+  the buffers at tt / slow / cold / fast. That is one crossing of each differential pair a
+  cycle, averaged over 50 ns, not the ilfd bench's measure; today's divider reads 91.4° the
+  same way at tt, code 30.
 
 What this settles for the budget, before sizing:
 - **The form is H.** The ring's current is the code's alone, and the injection is a stage of
@@ -503,9 +513,7 @@ What this settles for the budget, before sizing:
   at the least swing.
 - **Open**: the transconductor's linearity (a deeper gate divider); the units' margin at the
   top code (the rails fall from about 1 GHz; R40's inverters at twice their width move that
-  up); fast's floor; the dummies (in these runs the Q halves carry no transconductor stage and
-  the I halves no common-gate stage, so the four rails are not loaded alike, which quadrature
-  needs); mismatch, drawing and extraction.
+  up); fast's floor; slow's low lock edge at 250 mV; mismatch, drawing and extraction.
 - The 8-bit code of section 6.3 stands.
 None of this is built: circuits/ilfd.sp, its drawing and the logic are as in sections 4 and
 8, and the rows that hold the code stand pending.
