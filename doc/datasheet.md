@@ -474,7 +474,8 @@ currents are calculated at about 2 fF/µm².
   and held by 50 kΩ at a diode's 0.82 V. Trimmed by free runs (tt code 17, slow 30, cold
   32, fast 5; free runs 497 / 590 / 656 / 782 / 1255 MHz at codes 0 / 10 / 16 / 30 / 127 at
   tt), it locks at every injected frequency tried from 1.70 to 2.20 GHz at both swings,
-  except at slow and cold at 250 mV, where it locks 1.85-2.15 and 1.85-2.20 GHz. In those
+  except at slow and cold at 250 mV, where it locks 1.85-2.15 and 1.85-2.20 GHz (tt run at
+  250 mV only). In those
   locks at 250 / 377 mV: the common gate's current 196-870 µA over the corners (never cut
   off); the transconductor's 17-996 µA with 101-161 mV on its gate (near cut-off at its
   troughs: its divider must divide more); the units' margin at the trimmed code at least
