@@ -9,7 +9,6 @@ cases and reset_unknowns; names each failing case on stderr. Exits non-zero when
 missing, a build fails or a report can't be read.
 """
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -18,6 +17,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import spice  # noqa: E402
+
 RTL = ["ring_meter.sv", "cal_seq.sv", "ctrl_regs.sv", "host_port.sv", "restrobe_ctrl.sv"]
 TOP = "restrobe_ctrl"
 # (top, its sources, the cocotb module, the build folder's and the report's names)
@@ -129,18 +131,13 @@ def cocotb_bench(work, only=None, bench=BENCHES[0]):
 
 
 def run_folder(bench):
-    """The run folder that signoff gives a bench ($SIGNOFF_DIR), or None once the bench has
-    said why it cannot run: the variable unset, or no such folder."""
-    work = os.environ.get("SIGNOFF_DIR")
-    if not work:
-        print(f"{bench}: SIGNOFF_DIR is not set: run 'signoff sim signoff/restrobe.toml {bench}'",
-              file=sys.stderr)
+    """The run folder that signoff gives a bench (spice.workdir: $SIGNOFF_DIR), or None once
+    the bench has said why it cannot run: the variable unset, or no such folder."""
+    try:
+        return spice.workdir()
+    except spice.SimError as e:
+        print(f"{bench}: {e}", file=sys.stderr)
         return None
-    work = Path(work)
-    if not work.is_dir():
-        print(f"{bench}: run folder {work} does not exist", file=sys.stderr)
-        return None
-    return work
 
 
 def main(argv=None):

@@ -429,7 +429,8 @@ currents are calculated at about 2 fF/µm².
   drains sit at 0.22-0.30 V (180 mV over their saturation voltage); at 250 mV the divider
   locks 2.05-2.10 GHz with a 3.5 × 3.5 µm Q MIM, 1.90-2.20 with 7 × 7 and 1.75-2.20 with
   9 × 9. Those MIMs drive about 77, 308 and 509 µA peak (calculated) against the cascode's
-  79 µA: the two that lock widely cut the cascode off every cycle, as R38 forbids. With a
+  79 µA: the two that lock widely must cut the cascode off every cycle (calculated from
+  their peak; the cascode's current was not read in these runs), as R38 forbids. With a
   floor of 40 units and the top sources at L 1 the free run follows the code at every corner
   (tt 459 / 573 / 788 / 1035 / 1213 MHz at codes 0 / 10 / 30 / 64 / 127; cold 459 / 527 /
   681 / 846 / 998 MHz) and the units keep at least 134 mV over their saturation voltage up to
@@ -509,9 +510,13 @@ What this settles for the budget, before sizing:
 - **The swings to stay linear over**: the vco bench in the clean-clone CI run of commit dc2d9a0
   (schematic) reads a least single-ended swing of 374 / 247 / 516 mV and a largest of 552 /
   446 / 684 mV at tt / slow / fast (cold not run). The scratch runs' 250 and 377 mV are not
-  the largest: at 684 mV the 5 × 5 µm MIM drives about 470 µA peak (calculated), so R38's rule
-  asks about 0.95 mA of common-gate bias at fast, or a smaller MIM with the lock proven again
-  at the least swing.
+  the largest: at 684 mV the 5 × 5 µm MIM drives about 430 µA peak (calculated at 2 fF/µm²), so R38's
+  rule asks about 0.86 mA of common-gate bias at fast, or a smaller MIM with the lock proven
+  again at the least swing. In the form with its dummies at those largest swings (tt 552,
+  slow 446, fast 684 mV, 2.00 GHz) the divider locks, its common gate's current swings
+  155-741 µA about 439 µA at slow and 301-1037 µA about 666 µA at fast (never cut off, but
+  its excursion is 0.55-0.65 × its bias, short of R38's half), and its transconductor falls
+  to 2-13 µA (cut off).
 - **Open**: the transconductor's linearity (a deeper gate divider); the units' margin at the
   top code (the rails fall from about 1 GHz; R40's inverters at twice their width move that
   up); fast's floor; slow's low lock edge at 250 mV; mismatch, drawing and extraction.

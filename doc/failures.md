@@ -1314,8 +1314,9 @@ Run: signoff sim signoff/restrobe.toml ilfd --corner fast, then tt,cold (2026-12
 Cause: scratch forms of the reworked divider (datasheet section 6.4) that draw the injection
 through the coded units, so that the units set the ring's current and stay saturated, lock
 widely only where the Q path's MIM drives several times the cascode's current (1.90-2.20 and
-1.75-2.20 GHz at 250 mV with 308 and 509 µA peak, calculated, against 79 µA at tt) and cuts it
-off each cycle, which design review R38 forbids; inside its bias (77 µA) the lock is
+1.75-2.20 GHz at 250 mV with 308 and 509 µA peak, calculated, against 79 µA at tt), which must
+cut it off each cycle (calculated from the peak; the cascode's current was not read), which
+design review R38 forbids; inside its bias (77 µA) the lock is
 2.05-2.10 GHz. Raising the common gate's bias above the ring's current with a PMOS share into
 the rail leaves the lock at 1.95-2.05 GHz at best and makes the ring's current the difference
 of two mismatched currents. A first attempt at the code path alone (the replica made a true
