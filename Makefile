@@ -15,6 +15,8 @@
 #   make crossings     block benches at the corner crossings (outside CI): doc/crossings.md
 #   make crossings-drift  the divider trimmed at one end of temp and vdd, run at the other (R11)
 #   make ring-load     divider at slow, ring nodes loaded to 0.8 and 0.45 of its speed (R20)
+#   make deps          what packages.txt lists, where missing (pip, apt-get); once a clone,
+#                      run first by every target here that runs Python
 
 CORNER ?= tt
 PYTHON ?= python3
@@ -117,3 +119,54 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/ilfd.gds doc/ilfd_layout.png
 
 check: layout test signoff
+
+# the packages of packages.txt (KIND PACKAGE [CHECK]), each checked, and installed only where
+# missing: pip into $(PYTHON), apt-get (one update first) for a missing command; a package
+# that will not install stops make with its name; build/deps.stamp marks the clone done
+DEPS_LIST ?= packages.txt
+DEPS_STAMP ?= build/deps.stamp
+.PHONY: deps
+deps: $(DEPS_STAMP)
+
+loop check test vco ilfd ilfd_quad model pump bias bufdiv qcap plants plots layout logic flow \
+tables crossings crossings-drift ring-load: deps
+
+$(DEPS_LIST):
+	@echo "deps: no package list $@" >&2; exit 1
+
+$(DEPS_STAMP): $(DEPS_LIST)
+	@list='$(DEPS_LIST)'; n=0; at=0; pips=; apts=; \
+	bad() { echo "deps: $$list line $$at: '$$l' $$1" >&2; exit 1; }; \
+	while IFS= read -r l || [ -n "$$l" ]; do \
+	  at=$$((at + 1)); set -f; set -- $${l%%#*}; set +f; \
+	  [ $$# -eq 0 ] && continue; \
+	  case "$$1 $$#" in "pip 2"|"pip 3"|"apt 2"|"apt 3") ;; \
+	    *) bad "is not KIND PACKAGE [CHECK], KIND pip or apt";; esac; \
+	  for x in "$$2" "$${3:-$$2}"; do case "$$x" in *[!A-Za-z0-9._+-]*|[!A-Za-z0-9]*) \
+	    bad "holds '$$x', not a package, module or command name";; esac; done; \
+	  n=$$((n + 1)); w="$$2:$${3:-$$2}"; \
+	  if [ "$$1" = pip ]; then $(PYTHON) -c "import $${w#*:}" 2>/dev/null || pips="$$pips $$w"; \
+	  else command -v "$${w#*:}" >/dev/null || apts="$$apts $$w"; fi; \
+	done < "$$list"; \
+	[ $$n -gt 0 ] || { echo "deps: $$list names no package" >&2; exit 1; }; \
+	if [ -n "$$apts" ]; then \
+	  echo "deps: apt-get update"; \
+	  apt-get update -qq \
+	    || { echo "deps: apt-get update failed (exit $$?), needed for$$apts" >&2; exit 1; }; \
+	fi; \
+	for w in $$apts; do p=$${w%%:*}; c=$${w#*:}; \
+	  command -v "$$c" >/dev/null && continue; \
+	  echo "deps: apt-get install $$p (for $$c)"; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "$$p" \
+	    || { echo "deps: apt-get could not install $$p (exit $$?)" >&2; exit 1; }; \
+	  command -v "$$c" >/dev/null \
+	    || { echo "deps: apt-get installed $$p, but $$c is still not on PATH" >&2; exit 1; }; \
+	done; \
+	for w in $$pips; do p=$${w%%:*}; m=$${w#*:}; \
+	  echo "deps: $(PYTHON) -m pip install $$p"; \
+	  PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check "$$p" \
+	    || { echo "deps: pip could not install $$p into $(PYTHON) (exit $$?)" >&2; exit 1; }; \
+	  $(PYTHON) -c "import $$m" \
+	    || { echo "deps: pip installed $$p, but $(PYTHON) still cannot import $$m" >&2; exit 1; }; \
+	done; \
+	mkdir -p $(@D) && touch $@ && echo "deps: $$list: all $$n present"

@@ -160,8 +160,13 @@ CI run.
   on each configuration in `signoff/`, side by side: `signoff/restrobe.toml` (the PLL) and
   `signoff/ilfd.toml` (the drawn divider), the latter in the idle scheduling class
   (`chrt --idle 0`) so that it takes only the cores the former leaves. CI (`.ci/run`)
-  installs what it uses, runs it, prints its progress every ten minutes, its time and its
-  longest runs (`benches/run_times.py`), and `signoff/pending`.
+  runs it, prints its progress every ten minutes, its time and its longest runs
+  (`benches/run_times.py`), and `signoff/pending`.
+- `make loop`, `make check` and every other target that runs Python first install what
+  `packages.txt` lists and the machine lacks (`make deps`: pip into `python3`, apt-get for
+  a missing command), once a clone; a package that will not install stops make with its
+  name. ngspice, signoff, yosys, openroad and the OpenROAD flow scripts (`FLOW_HOME`) come
+  from no package: `.ci/run` stops with a message where one is missing.
 - CI time (design review R15: under 90 minutes, aiming at 30; CI stops at 120). signoff
   starts a bench's runs in the order of the rows that use them, the locked rows first, so the
   transistor loop at tt starts only after the 60 mismatch samples, and the faults' reruns
