@@ -661,3 +661,36 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        check 70, faults 18) against the 60 minutes of R45's fix, and that of commit ca49227
        65 minutes (spec check 51.5, faults 14; the circuits as in 4e7bd7c), still without the
        extracted divider in the benches; their core-minutes are not measured.
+       Form H at 8 bits (branch form-h-8bit) needs 200-250 ns of settling in every divider
+       run, and its clean-clone run was still in its first wave at minute 42 (2026-12-24).
+   * - R46
+     - The I and Q injection paths of the chosen form are different circuits (a
+       transconductor and a common gate), so their 90° moves with corner, swing and bias by
+       the common gate's source pole: 8-21° over the corners and its current.
+     - high
+     - Built on branch form-h-8bit (commit 7c2cf02), not on main: identical stages, each gate
+       fed from its tank side through a block, then an RC low-pass (I) or a CR high-pass (Q)
+       of the same res_high_po and MIM, and a shunt MIM; the transfers share their
+       denominator.
+     - That branch's ilfd bench, AC runs of the stages at codes 0 and 255, 1.90 / 2.00 / 2.10
+       GHz (inj_quad_deg, project row ≤ 3°): 0.34 / 0.59 / 0.17° at tt / slow / cold in a
+       clean-clone run of .ci/run (2026-12-24, schematic; fast not read, the run stopped).
+   * - R47
+     - Slow's low lock edge keeps no proven margin at 250 mV, and the extraction takes it
+       away, because the injection does not follow the trim.
+     - high
+     - Built on branch form-h-8bit, not on main: the stages' bias is 16 × the code's current,
+       so the injection follows the trim.
+     - The same run: lock 1.425–2.225 / 1.8625–2.100 / 1.750–2.200 GHz at tt / slow / cold at
+       250 mV, judged from 250 ns. Slow's high edge sits at the row's limit and tt's range is
+       centred 8.7 % under its free run: the 6.6 % half-width plus the centre's offset is not
+       met.
+   * - R48
+     - At cold the ring's own speed caps its code near 1.0 GHz, so code_span reaches about
+       1.47 against 2.2.
+     - high
+     - Open. lvt ring NMOS raised the top code's free run at cold by 7 % in a scratch run and
+       were not taken; R40's wider inverters or less of the code above the trim remain.
+     - The same run: code_span 1.712 / 1.380 / 1.326 and the units' margin at the top code
+       −22.3 / −45.7 / −31.1 mV at tt / slow / cold (rows ilfd_code_span, ilfd_units_margin,
+       pending).

@@ -40,6 +40,8 @@ ring-rate crossings (datasheet section 9, `signoff/pending`). Not built yet: the
 divider back in the loop's benches (they simulate its schematic), the vctrl preset from the
 band count in the logic, and a trim range that reaches the cold corner (ss, −20 °C, 1.71 V),
 which the specification now holds the divider's lock rows to (`signoff/pending`).
+The logic drives an 8-bit ring code (c7..c0) for the divider's rework, form H at 8 bits
+(datasheet sections 6.3, 6.4 and 10), which is not in this version: the divider here takes c6..c0.
 The logic counts in quarter ring cycles (design review R27, R33). Rows still missed stand in
 `signoff/pending` with their attempts and figures.
 

@@ -703,3 +703,9 @@ noise are open. The ring's code is not yet a current DAC: its rework (the top st
 bottom, the units alone setting a half's current, the injection as stages of their own
 AC-coupled into the rails, an 8-bit code with a floor) is budgeted in sections 6.3 and 6.4
 from scratch runs and not built. The project's pending list names each with its figures.
+
+The controller already drives an 8-bit ring code (c7..c0, section 2), while the divider in
+`circuits/ilfd.sp` still takes its 7-bit code (c6..c0). Its rework to form H at 8 bits
+(sections 6.3 and 6.4) is built, drawn and run on the schematic outside the main line, and is
+not in it yet: its benches need 200-250 ns of settling in every divider run, and its check
+does not fit CI's time (design failures, 2026-12-24).

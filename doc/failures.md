@@ -1331,3 +1331,51 @@ the floor. With the kit's devices (res_high_po loads, 22 × 22 µm coupling MIMs
 1.70-2.20 GHz at tt and fast and 1.85-2.15 / 1.85-2.20 GHz at slow / cold at 250 mV.
 Run: scratch free and lock runs of five forms of circuits/ilfd.sp with the bias block and
 slicers, at tt, slow, fast and cold (2026-12-23, schematic; decks outside the project).
+
+## 2026-12-24 form H at 8 bits: the start device held the ring static
+Cause: form H's unit runs at 0.55 µA, and the start's pull-down XMsb kept its four units:
+2.2 µA against the 1-2 µA of its pull-up XMsa. st stayed high, so XMs1 and XMs5 held i low and
+ib high, and the ring read no frequency at codes 30 to 90 at every corner.
+Fix: XMsb at 16 units (~9 µA at tt), on branch form-h-8bit.
+Run: scratch free runs of form H with the bias block and the slicers at tt, slow, fast and
+cold (schematic, decks outside the project).
+
+## 2026-12-24 form H: the operating point at fast with the oscillator
+Cause: with form H beside the oscillator and the bias block, the operating point at fast fails
+Newton and both gmin steppings; source stepping then passes through a singular matrix on the
+bias block's res_xhigh_po string (xbias.vref), or fails outright for the loop's whole deck. The
+ilfd bench's decks had the same trouble with an .ic on i and ib.
+Fix (branch form-h-8bit): the ilfd bench kicks the ring with 20 fC instead of an .ic; the decks
+with the oscillator and the divider take a 1 GΩ shunt on every node (1 nA at 1 V against the
+divider's least branch current of 0.55 µA); 1 TΩ was not enough for the loop's whole deck.
+Run: signoff sim signoff/restrobe.toml loop --corner fast, and its decks by hand.
+
+## 2026-12-24 form H: fast's band 13 locked at its flat top
+Cause: form H loads the tank a little less, and at fast band 13 reached 2.000 GHz only 1.5 MHz
+under the top of its window (1.288 V), where the varactor is flat: K_vco 9.8 MHz/V, bandwidth
+0.47 MHz and 3.0 dB of peaking in the model bench.
+Fix (branch form-h-8bit): the oscillator's fixed MIM at 28.2 µm (was 28.4), about 8 MHz up,
+so that 2.000 GHz lies 15 to 90 % up every lock point's band by the model bench's band edges at
+tt, slow and fast (vco cases at the window ends, 2026-12-24); the model bench was not run to
+its end with it.
+Run: signoff sim signoff/restrobe.toml model --corner tt,slow,fast without noise (make plants).
+
+## 2026-12-24 form H: the drawing's ring nets are unequal
+Cause: the drawing routes i and ib about 10 µm longer than q and qb (13.4, 11.9, 12.8 and 10.9
+fF extracted). With those loads on the schematic's ring nets the ilfd bench read 2.4-2.8 % of
+duty error and 2.9-3.3° of quadrature after the buffers at 1.95-2.05 GHz at tt without
+mismatch; with their mean on each, 1.0-1.1 % and 0.1-0.4°.
+Fix: not yet in the drawing; the branch's schematic takes the mean.
+Run: the ilfd bench's decks at tt and slow with each set of loads (schematic, no mismatch).
+
+## 2026-12-24 form H: its check does not fit CI's time
+Cause: form H's free run slows about 1 % from 90 to 270 ns after its operating point while its
+units' gate line settles its last millivolt, and a lock follows it, so its benches judge free
+runs from 200 ns and locks from 250 ns (90 and 80 ns before). With the larger circuit, a
+clean-clone run of .ci/run on branch form-h-8bit was still in its first wave at minute 42:
+the ilfd bench took 35-39 minutes a corner, the vco bench 22-25 and each ilfd_quad sample
+8-20, so the whole check would pass CI's 120 minutes. It was stopped, and form H stays off
+main.
+Fix: not yet. The gate line (or whatever sets the tail) must settle in tens of ns, so that the
+benches' windows can return near 100 ns.
+Run: CI=true bash .ci/run on a clean clone of commit 69031d8 (2026-12-24), stopped at minute 42.
