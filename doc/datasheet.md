@@ -94,7 +94,7 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | preset | in | ties vctrl and C1 to vmid (high) |
 | div_rstb | in | div5 held in reset while low (synchronous: the ring's clock must run) |
 | b3..b0 | in | band code; a higher code adds capacitance and lowers the frequency |
-| c7..c0 | in | ring code, 8 bits; a higher code adds tail current and speeds the ring |
+| c6..c0 | in | ring code, 7 bits; a higher code adds tail current and speeds the ring (the logic drives an eighth bit, c7, for the divider's rework; section 10) |
 | out_i, out_ib, out_q, out_qb | out | the four phases at 650 to 683 MHz, each into 100 fF |
 | fb | out | div5's output, the controller's fb_clk |
 | s2..s0 | out | div5's state, for counting ring cycles |
@@ -111,7 +111,7 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | addr[3:0], wdata[7:0], we | in | register write, on clk_host; taken while busy is low |
 | rdata[7:0] | out | register read-back at addr, on clk_host |
 | busy | out | high from a write's clk_host edge until clk_half has taken it |
-| ring_code[7:0], band[3:0] | out | to c7..c0 and b3..b0 |
+| ring_code[7:0], band[3:0] | out | to c6..c0 (c7 for the divider's rework) and b3..b0 |
 | vco_en, bias_en, cp_en, preset, div_rstb | out | to the top; div_rstb and preset retimed on clk_ref's falling edge |
 | locked, lol, cal_fail | out | status |
 
