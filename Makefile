@@ -5,7 +5,8 @@
 #                      LVS schematic build/lvs/ilfd.sp (circuits/ilfd.sp without its Cw_ wire loads)
 #   make layout-plot   doc/ilfd_layout.png from that GDS (KLayout's Python module)
 #   make check         layout, unit tests, then signoff run on each configuration in signoff/
-#   make vco|ilfd|ilfd_quad|model|pump|bias|bufdiv|qcap [CORNER=slow]   one bench at one corner
+#   make vco|vco_pull|ilfd|ilfd_codes|ilfd_quad|model|pump|bias|bufdiv|qcap [CORNER=slow]
+#                      one bench at one corner
 #   make logic         the logic's reset test and cocotb bench (signoff sim ... logic)
 #   make flow          the logic through the stock OpenROAD flow (signoff sim ... flow):
 #                      slack at slow and fast, routing violations, the netlist's reset test
@@ -25,12 +26,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = build/signoff/restrobe.sim
 
-.PHONY: tables loop check test signoff layout layout-plot vco ilfd ilfd_quad model pump bias bufdiv qcap plots plants logic flow crossings crossings-drift ring-load
+.PHONY: tables loop check test signoff layout layout-plot vco vco_pull ilfd ilfd_codes ilfd_quad model pump bias bufdiv qcap plots plants logic flow crossings crossings-drift ring-load
 
 tables:
 	$(PYTHON) char/make_tables.py
 
-vco ilfd ilfd_quad model pump bias bufdiv qcap:
+vco vco_pull ilfd ilfd_codes ilfd_quad model pump bias bufdiv qcap:
 	$(SIGNOFF) sim signoff/restrobe.toml $@ --corner $(CORNER)
 
 loop:
@@ -90,17 +91,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # configurations run side by side (each logs to build/signoff_NAME.log), then print in turn;
-# all but the top's under the idle scheduling class (SCHED_IDLE, which its ngspice runs
-# inherit): they take only the cores the top's runs leave, chiefly while its transistor loop
-# runs at the end (at nice 10 its nine processes still took a share of the cores)
-TOP_CONFIG := signoff/restrobe.toml
+# all at the same priority: the benches' ngspice runs take nice 5 (benches/spice.py) and the
+# transistor loop's nice 0, so the drawn divider's DRC, extraction and LVS (nice 0) get cores
+# among them (in the idle class, which the drawn configuration once ran in, a clean-clone run
+# on a slow machine left its DRC unfinished after 90 minutes: design failures, 2026-12-24)
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build; rm -f build/signoff_*.rc; \
 	for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); prio="chrt --idle 0"; test "$$c" = "$(TOP_CONFIG)" && prio=""; \
-	  echo "== signoff run $$c (log build/signoff_$$n.log$${prio:+, idle class})"; \
-	  ( $$prio $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c (log build/signoff_$$n.log)"; \
+	  ( $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; \
 	    echo $$? > build/signoff_$$n.rc ) & \
 	done; wait; status=0; \
 	for c in $(CONFIGS); do \
@@ -128,7 +129,7 @@ DEPS_STAMP ?= build/deps.stamp
 .PHONY: deps
 deps: $(DEPS_STAMP)
 
-loop check test vco ilfd ilfd_quad model pump bias bufdiv qcap plants plots layout logic flow \
+loop check test vco vco_pull ilfd ilfd_codes ilfd_quad model pump bias bufdiv qcap plants plots layout logic flow \
 tables crossings crossings-drift ring-load: deps
 
 $(DEPS_LIST):

@@ -31,10 +31,10 @@ TANK_AMP_V: the VCO's least swing. Code bits are static logic levels.
    decided by step 2's point at the limit itself.
    The outward round from 1.90 and 2.10 GHz is started with step 2's points (a probe beyond a
    point that then fails is dropped or ignored).
-All runs share WORKERS ngspice processes, one thread each.
+The runs share WORKERS ngspice processes, one thread each.
 
 A point is locked when the ring's differential output (i - ib) runs at f_inj / 3 within 1e-4
-over at least 30 of its cycles after T_SETTLE, and the phase of its edges against the
+over N_CYCLES (20) of its cycles after T_SETTLE, and the phase of its edges against the
 injection stays within PHASE_TOL_DEG (of the injection's period) of its mean.
 
 Prints:
@@ -49,6 +49,12 @@ Prints:
   quad_err_buf_deg  worst |delay - 90 deg| of out_q after out_i, out_ib after out_q, out_qb after
                     out_ib and out_i after out_qb, over the locked points
   duty_err_pct      worst |duty - 50 %| of the four buffered outputs over the locked points
+  ring_cm_v, ring_amp_mv   mean level and least single-ended amplitude (half peak to peak) of
+                    i, ib, q, qb at 2.0 GHz: the qbuf inputs' operating point
+  power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
+  fb_mhz            div5's output at 2.0 GHz (f_inj / 15 expected)
+With --codes (bench ilfd_codes) it trims as in step 1, then runs step 4 and the trimmed code's
+neighbours side by side, and prints code, free_run_mhz and
   code_span         free run at the top code (127) over that at the trimmed code (the top
                     code's from the last T_FREE_MEAS of its start-up run, settled as a free run
                     must be, unless the trim probed it)
@@ -60,11 +66,7 @@ Prints:
                     and the four halves') of their common drain less their floor device's vdsat,
                     both saved through the top code's start-up run, over its last T_FREE_MEAS;
                     the array that sets it on stderr
-  ring_cm_v, ring_amp_mv   mean level and least single-ended amplitude (half peak to peak) of
-                    i, ib, q, qb at 2.0 GHz: the qbuf inputs' operating point
-  power_mw          the ilfd cell's own supply power, injected at 2.0 GHz
-  fb_mhz            div5's output at 2.0 GHz (f_inj / 15 expected)
-4. Start-up (design review R35): from every node at 0 V (the bias block starting with the
+4. Start-up (design review R35; with --codes): from every node at 0 V (the bias block starting with the
    ring, no kick, no mismatch) at codes 0 and 127, the time from the units' gate line (ig) settling
    within 2 % to the ring running (every later 5 ns holds two differential edges of over
    vdd / 2 each way; negative where the ring runs before the bias has settled).
@@ -118,15 +120,16 @@ TRIM_OFFSET = calibration.TRIM_OFFSET / 1024.0
 QUAD_POINTS = (1.90e9, 1.95e9, 2.00e9, 2.05e9, 2.10e9)
 
 # ---- timing
-T_SETTLE = 80e-9          # injected runs: start-up and lock transient before the window
-                          # (the rail-injected ring at fast was still pulling in at 50 ns in
-                          # scratch decks; a point still settling reads as unlocked, so the
-                          # edges err inward)
+T_SETTLE = 50e-9          # injected runs: start-up and lock transient before the window
+                          # (a point still settling reads as unlocked, so the edges err
+                          # inward); the 83 injected runs of the clean-clone CI run of commit
+                          # e64050f (ilfd and model benches, every corner), read again from
+                          # 40 ns and 20 cycles, gave every lock state as from 80 ns and 30
 # A corner that needs a longer start (main sets T_SETTLE). None since the units' gate line ig
 # has its own 400 uA diode (~6 ns): fast had needed 200 ns while iring's own ~12 pF gate line
 # settled over ~100 ns
 T_SETTLE_CORNER = {}
-N_CYCLES = 30             # output cycles measured (at f_inj / 3)
+N_CYCLES = 20             # output cycles measured (at f_inj / 3)
 T_SETTLE_FREE = 90e-9     # free-run: start-up before the window (the rail-to-rail ring at fast
                           # drifted 0.7 % between the halves of a window from 45 ns while the
                           # units' gates hung on iring's own line, ~100 ns; ig now settles in
@@ -179,12 +182,13 @@ C_NODE_EST = 28e-15       # a ring node's own capacitance as its speed sees it, 
                           # (the rail-to-rail ring at slow: 6.9 fF a node gives 0.80 of its speed;
                           # 150 fF put the 0.45 case's first guess at 183 fF, where the ring stops)
 C_LOAD = 0.0              # added capacitance per ring node (set by main for that run)
-WORKERS = 3               # ngspice processes at once (one thread each)
+WORKERS = 4               # ngspice processes at once (one thread each)
 # --drawn: the deck's includes (models, the divider, its own blocks; main sets them), the
 # figures printed, and the header's mark of a run without mismatch (the only one folded)
 LOADS = None
 SOLVER = ""               # " klu" with --drawn: the extracted divider's matrix (3400 equations)
-                          # factors four times faster (a free run at tt, 93 s to 23 s)
+                          # factors four times faster (a free run at tt, 93 s to 23 s); not on
+                          # the schematic (two ilfd_quad samples stopped on a singular matrix)
 NO_MISMATCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
 DRAWN_FIGURES = ("code", "free_run_mhz", "lock_low_ghz", "lock_high_ghz")
 SHOWN = None
@@ -968,7 +972,7 @@ def fold_parallel(text):
     return "\n".join(out) + "\n", before, len(groups)
 
 
-def main(drawn=False):
+def main(drawn=False, codes=False):
     global C_LOAD, _POOL, LOADS, SHOWN, SOLVER, T_SETTLE
     name, vdd, _ = spice.corner()
     T_SETTLE = T_SETTLE_CORNER.get(name, T_SETTLE)
@@ -1006,17 +1010,10 @@ def main(drawn=False):
                 spice.figure("ring_load_ff", c * 1e15)
                 spice.figure("ring_speed", f1 / f0, "{:.3f}")
                 spice.figure("schematic_code", code0, "{:d}")
-            # the start-up runs share the processes with the trim (they end before the edges);
-            # not for the drawn divider, whose bench prints no start-up figure
-            # (the top code's start-up run also gives the code's top free run and its units)
-            starts = ([pool.submit(start_up, 0, vdd),
-                       pool.submit(top_run, (1 << CODE_BITS) - 1, vdd)]
-                      if RING_SPEED is None and PRESET_CODE is None and not drawn else None)
-            code, lock_low, lock_high = injected(vdd, target, start,
-                                                 starts[1] if starts is not None else None)
-            if starts is not None:
-                show("startup_code0_ns", starts[0].result() * 1e9, "{:.1f}")
-                show("startup_code127_ns", starts[1].result()["start"] * 1e9, "{:.1f}")
+            if codes:
+                code_bench(vdd, target, start)
+                return
+            code, lock_low, lock_high = injected(vdd, target, start)
         finally:
             _POOL = None
             pool.shutdown(wait=True, cancel_futures=True)
@@ -1030,9 +1027,9 @@ def show(name, value, fmt="{:.4g}"):
         spice.figure(name, value, fmt)
 
 
-def injected(vdd, target, start, top_future=None):
+def injected(vdd, target, start):
     """Trim, the five points and the edges, their figures printed. Returns (code, lock_low,
-    lock_high). top_future: top_run at the top code, if main has started it."""
+    lock_high)."""
     if PRESET_CODE is None:
         code, f_free, seen = trim(vdd, target, start=start)
     else:
@@ -1069,49 +1066,8 @@ def injected(vdd, target, start, top_future=None):
                 break
         return edge(prober, start_f, direction, limit, unlocked)
 
-    # the top code with its units probed, and the trimmed code's neighbours that the trim did
-    # not probe, on the processes beside the edge searches; not for the drawn divider, whose
-    # bench prints none of their figures (and whose extracted names differ)
-    top = (1 << CODE_BITS) - 1
-    if SHOWN is None:
-        settling = set()
-        top_res = top_future if top_future is not None else submit(top_run, top, vdd)
-        near = {c: submit(free_run, c, vdd, settling) for c in (code - 1, code + 1)
-                if 0 <= c <= top and c not in seen}
-
-    def code_figures():
-        res = top_res.result()
-        f_top, margin, array = res["f"], res["margin"], res["array"]
-        if top in seen:
-            print(f"code {top}: {seen[top] / 1e6:.1f} MHz in the trim (taken), "
-                  f"{f_top / 1e6:.1f} MHz at the end of its start-up run", file=sys.stderr)
-            f_top = seen[top]
-        show("code_span", f_top / f_free, "{:.3f}")
-        freqs = dict(seen)
-        freqs.update({c: fut.result() for c, fut in near.items()})
-        if settling:
-            print(f"step: codes {sorted(settling)} still settling; judged by their mean",
-                  file=sys.stderr)
-        print("step: " + ", ".join(f"{c}: {freqs[c] / 1e6:.2f} MHz" for c in
-                                    range(max(code - 1, 0), min(code + 1, top) + 1)),
-              file=sys.stderr)
-        show("trim_step_pct", largest_step_pct(freqs, code, top), "{:.2f}")
-        print(f"units at code {top}: least margin in array {array}", file=sys.stderr)
-        show("units_margin_mv", margin, "{:.1f}")
-
-    try:
-        anchor = search_anchor({f: prober.locked(f) for f in QUAD_POINTS},
-                               nearest=SHOWN is not None)
-    except wave.MeasureError:
-        # a ring that does not lock at the centre (a code at its rail) still has its code's
-        # figures, printed before the failure; should they fail too, both errors are told and
-        # the lock's is the one raised
-        if SHOWN is None:
-            try:
-                code_figures()
-            except (spice.SimError, wave.MeasureError) as exc:
-                print(f"code figures failed as well: {exc}", file=sys.stderr)
-        raise
+    anchor = search_anchor({f: prober.locked(f) for f in QUAD_POINTS},
+                           nearest=SHOWN is not None)
     with ThreadPoolExecutor(2) as searches:
         low = searches.submit(side, -1, LIMIT_LOW)
         high = searches.submit(side, +1, LIMIT_HIGH)
@@ -1159,8 +1115,44 @@ def injected(vdd, target, start, top_future=None):
     show("quad_err_deg", worst_abs(e for f in locked for e in quad[f]["quad"]))
     show("quad_err_buf_deg", worst_abs(e for f in locked for e in quad[f]["quad_buf"]))
     show("duty_err_pct", worst_abs(e for f in locked for e in quad[f]["duty"]))
-    code_figures()
     return code, lock_low, lock_high
+
+
+def code_bench(vdd, target, start):
+    """Bench ilfd_codes: the trim, then side by side the start-up runs at codes 0 and 127
+    (the top code's with its units probed) and the trimmed code's neighbours that the trim did
+    not probe; prints the code's figures and the start-up times."""
+    code, f_free, seen = trim(vdd, target, start=start)
+    print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
+          file=sys.stderr)
+    show("code", code, "{:d}")
+    show("free_run_mhz", f_free / 1e6)
+    top = (1 << CODE_BITS) - 1
+    settling = set()
+    low_start = submit(start_up, 0, vdd)
+    top_res = submit(top_run, top, vdd)
+    near = {c: submit(free_run, c, vdd, settling) for c in (code - 1, code + 1)
+            if 0 <= c <= top and c not in seen}
+    res = top_res.result()
+    f_top, margin, array = res["f"], res["margin"], res["array"]
+    if top in seen:
+        print(f"code {top}: {seen[top] / 1e6:.1f} MHz in the trim (taken), "
+              f"{f_top / 1e6:.1f} MHz at the end of its start-up run", file=sys.stderr)
+        f_top = seen[top]
+    show("code_span", f_top / f_free, "{:.3f}")
+    freqs = dict(seen)
+    freqs.update({c: fut.result() for c, fut in near.items()})
+    if settling:
+        print(f"step: codes {sorted(settling)} still settling; judged by their mean",
+              file=sys.stderr)
+    print("step: " + ", ".join(f"{c}: {freqs[c] / 1e6:.2f} MHz" for c in
+                                range(max(code - 1, 0), min(code + 1, top) + 1)),
+          file=sys.stderr)
+    show("trim_step_pct", largest_step_pct(freqs, code, top), "{:.2f}")
+    print(f"units at code {top}: least margin in array {array}", file=sys.stderr)
+    show("units_margin_mv", margin, "{:.1f}")
+    show("startup_code0_ns", low_start.result() * 1e9, "{:.1f}")
+    show("startup_code127_ns", res["start"] * 1e9, "{:.1f}")
 
 
 def read_points(csv_path):
@@ -1213,10 +1205,10 @@ if __name__ == "__main__":
     if len(sys.argv) in (4, 5) and sys.argv[1] == "--plot":
         plot(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) == 5 else None)
         sys.exit(0)
-    if sys.argv[1:] not in ([], ["--drawn"]):
-        sys.exit("usage: ilfd.py [--drawn] | --plot CSV PNG [TITLE]")
+    if sys.argv[1:] not in ([], ["--drawn"], ["--codes"]):
+        sys.exit("usage: ilfd.py [--drawn | --codes] | --plot CSV PNG [TITLE]")
     try:
-        main(drawn=sys.argv[1:] == ["--drawn"])
+        main(drawn=sys.argv[1:] == ["--drawn"], codes=sys.argv[1:] == ["--codes"])
     except (spice.SimError, wave.MeasureError) as exc:
         print(f"ilfd bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

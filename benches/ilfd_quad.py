@@ -23,18 +23,27 @@ from benches import ilfd, spice, wave  # noqa: E402
 from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa: E402
                           TANK_AMP_V, TANK_DC_V, TRIM_OFFSET, trim_pick)
 
-# ---- trim: the corner's nominal code, then a search around it
+# ---- trim: the corner's nominal code, then a search around it, in one running transient
 # Starting codes: the ilfd bench's own trims of the rail-to-rail ring (schematic, 2026-12-22).
-# Any start reaches the same code, a wrong one only costs probes: the search steps from it by
-# the slope of its last two probes (1, 2, 4 ... codes where it has none) until a probe falls on
-# each side of the target, then bisects.
+# Any start reaches the same code, a wrong one only costs probes: the search's first step
+# takes the corner's free-run slope near its trim (REL_SLOPE, a share of the free run a code),
+# later steps the slope of its last two probes, until a probe falls on each side of the
+# target, then the line between the bracket's ends (its middle after an end has moved twice
+# running). The ring runs through the search as the chip's
+# does through its trim: each probe steps the code and waits T_CODE_SETTLE, with no fresh
+# operating point. A tt sample's ring stepped 30-31-34-33-32 read each code within 0.045 %
+# of its fresh start 20 ns after the step, 0.036 % after 25 (scratch run, 2026-12-25).
 CORNER_CODE = {"tt": 30, "slow": 57, "fast": 9}
+REL_SLOPE = {"tt": 0.028, "slow": 0.010, "fast": 0.032}   # the 60 samples of the clean-clone
+                          # CI run of commit e64050f about their trims; another corner: tt's
 MAX_PROBES = 2 * CODE_BITS + 2
-T_SETTLE_FREE = 90e-9     # after a kick (the rail-to-rail ring drifted ~1 % over 40-80 ns while the
-                          # units hung on iring's own gate line; ig settles in ~6 ns; the chip's
-                          # ring, running through its trim, sees only one code's step)
+T_SETTLE_FREE = 50e-9     # the first probe, after the kick: the 60 samples' probes of that run
+                          # (130 ns each) read from 50 ns within 0.075 % of their reading from 90 ns
+T_CODE_SETTLE = 25e-9     # each later probe, after its code's step
+T_PERIOD_WIN = 10e-9      # a probe's first look: two rising edges down to 200 MHz
 FREE_CYCLES = 10          # free-run cycles measured
-T_FREE_STOP = 130e-9      # 11 rising edges fit down to 280 MHz (code 0 at tt runs ~290 MHz)
+F_SLOWEST = 250e6         # the trim run's length allows every probe this slow a ring
+T_TRIM_STOP = T_SETTLE_FREE + MAX_PROBES * (T_CODE_SETTLE + (FREE_CYCLES + 1.5) / F_SLOWEST)
 KICK_A = 400e-6           # start-up kick: 20 fC, about the ring's running swing (a 5 fC kick
 KICK_S = 50e-12           # left the fast ring's swing still growing at 35 ns)
 REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
@@ -48,14 +57,16 @@ INJ_STEPS = (2.05e9, 2.00e9, 1.95e9)
 # locked with 8 cycles from 35 / 15 ns at tt (30 / 10 ns: 2 and 13 of 20 unlocked) and from
 # 30 / 10 ns at slow, gaps within 0.05 deg of its own; fast's lock rings longest (8 cycles
 # from 60 / 30 ns: 1 of 20 unlocked). A point still settling reads as unlocked (the ratio).
-# The rail-to-rail ring: a tt sample still read 1.1e-4 off 2.05 GHz / 3 after 60 ns (2026-12-22).
-SCHEDULE = {"tt": (100e-9, 40e-9, 8), "slow": (100e-9, 40e-9, 8), "fast": (100e-9, 40e-9, 10)}
+# The rail-to-rail ring: a tt sample still read 1.1e-4 off 2.05 GHz / 3 after 60 ns (2026-12-22);
+# the 58 stepped runs of the clean-clone CI run of commit e64050f (100 / 40 ns) read again from
+# 80 / 30 ns: every lock state the same, buffered gaps within 0.066 deg, duty within 0.022 %.
+SCHEDULE = {"tt": (80e-9, 30e-9, 8), "slow": (80e-9, 30e-9, 8), "fast": (80e-9, 30e-9, 10)}
 T_SETTLE, T_SETTLE_STEP, N_MEAS = SCHEDULE["fast"]     # any other corner: the longest
 INJ_STEPS_PER_CYCLE = 25  # of the highest injection: 19.5 ps reads a tt sample's gaps within
                           # 0.03 deg of 9.8 ps
 
 COLS = ["i", "ib", "q", "qb", "out_i", "out_ib", "out_q", "out_qb", "ph"]
-PROBE_LINE = re.compile(r"^trim probe (\S+) (\S+)\s*$")
+PROBE_LINE = re.compile(r"^trim probe (\S+) (\S+) (\S+)\s*$")
 CODE_LINE = re.compile(r"^trim code (\S+)\s*$")
 
 
@@ -85,7 +96,7 @@ def phase_pwl(segs):
 
 
 # ------------------------------------------------------------------ deck
-def deck(hint, vdd, target, segs, tag="ilfd_quad"):
+def deck(hint, vdd, target, segs, tag="ilfd_quad", rel=REL_SLOPE["tt"]):
     """The sample's deck: the divider in the ilfd bench's loads, then its control part."""
     bits = "\n".join(f"Vc{k} c{k} 0 0" for k in range(CODE_BITS))
     ports = " ".join(f"c{k}" for k in range(CODE_BITS))
@@ -141,17 +152,20 @@ Cw_iring iring 0 10f
 * which would leave the buffers' coupling capacitors charged ~0.1 V off their running level
 * and skew the buffered phases for ~80 ns (their gate bias settles with a ~10 ns time constant)
 Ikick ib i PULSE(0 {KICK_A:.4g} 0 10p 10p {KICK_S:.4g})
+* ngspice's own solver: with KLU two of 60 samples stopped on a singular matrix in the clean-clone
+* CI run of commit 199a25b
 .option method=trap
-{control(hint, vdd, target, segs, tag)}
+{control(hint, vdd, target, segs, tag, rel)}
 .end
 """
 
 
-def control(hint, vdd, target, segs, tag="ilfd_quad"):
-    """The deck's control part: free-run probes from code hint toward target (the code bits
-    sources Vc0.. and the tank's amplitude source Vamp are altered, so the circuit and its
-    mismatch stay as read), then the stepped injection at the trimmed code. Writes
-    TAG_free.txt (i, ib of each probe, appended) and TAG_inj.txt (COLS)."""
+def control(hint, vdd, target, segs, tag="ilfd_quad", rel=REL_SLOPE["tt"]):
+    """The deck's control part: free-run probes from code hint toward target in one running
+    transient (the code bits' sources Vc0.. are altered at a stop and the run resumed, so the
+    circuit and its mismatch stay as read; rel: the first step's slope, a share of the free
+    run a code), then the stepped injection at the trimmed code from its own operating point.
+    Writes TAG_free.txt (i, ib of the trim run) and TAG_inj.txt (COLS)."""
     top = (1 << CODE_BITS) - 1
     set_bits = "\n".join(f"  let bit = {vdd} * (floor(code / {1 << k}) - 2 * floor(code / "
                          f"{2 << k}))\n  alter vc{k} dc = $&bit" for k in range(CODE_BITS))
@@ -161,7 +175,6 @@ def control(hint, vdd, target, segs, tag="ilfd_quad"):
     saved = " ".join(f"v({c})" for c in COLS)
     return f""".control
 set num_threads=1
-set appendwrite
 save {saved}
 
 * search state lives in the const plot: create it before the first run
@@ -181,57 +194,75 @@ let pf = 0
 let dir = 1
 let jump = 1
 let slope = 0
-let near = 0
+let moved = 0
+let last = -1
+let tm = {T_SETTLE_FREE:.4g}
+let tw = tm + {T_PERIOD_WIN:.4g}
+let tend = 0
+let tnow = 0
 
-* trim: injection off; from the start code toward the target by the slope of the last two
-* probes (by 1, 2, 4 ... codes while there is none, or it is not rising); once the target is
-* bracketed, the neighbour of a code reached by the slope first, then bisection
-while probes lt {MAX_PROBES}
+* trim: injection off, the ring running; each probe looks at its first period, then runs to
+* its ten cycles; from the start code toward the target by the corner's slope, then by the
+* slope of the last two probes (by 1, 2, 4 ... codes where it is not rising) until the target
+* is bracketed
 {set_bits}
-  tran {tmax_free:.4g} {T_FREE_STOP:.4g} 0 {tmax_free:.4g}
+stop when time > $&tw
+tran {tmax_free:.4g} {T_TRIM_STOP:.4g} 0 {tmax_free:.4g}
+while probes lt {MAX_PROBES}
   let di = v(i) - v(ib)
-  meas tran ta when di=0 rise=1 from={T_SETTLE_FREE:.4g}
-  meas tran tb when di=0 rise={FREE_CYCLES + 1} from={T_SETTLE_FREE:.4g}
+  meas tran ta when di=0 rise=1 from=$&tm
+  meas tran tp when di=0 rise=2 from=$&tm
+  let tend = ta + {FREE_CYCLES + 0.5} * (tp - ta)
+  delete all
+  stop when time > $&tend
+  resume
+  let di = v(i) - v(ib)
+  meas tran tb when di=0 rise={FREE_CYCLES + 1} from=$&tm
   let f = {FREE_CYCLES} / (tb - ta)
-  echo "trim probe $&code $&f"
-  wrdata {tag}_free.txt v(i) v(ib)
+  echo "trim probe $&code $&f $&tm"
   let probes = probes + 1
+  let last = moved
   if f le target
     let lo = code
     let flo = f
+    let moved = 1
   else
     let hi = code
     let fhi = f
+    let moved = 2
   end
   if hi - lo le 1
     break
   end
   if lo ge 0 & hi le top
-    if near gt 0
-      if code eq lo
-        let code = lo + 1
-      else
-        let code = hi - 1
-      end
-    else
+    * inside the bracket: where the line between its ends meets the target (the code below
+    * that), or its middle after an end has moved twice running
+    if moved eq last
       let code = floor((lo + hi) / 2)
+      let moved = 0
+    else
+      let code = floor(lo + (target - flo) / (fhi - flo) * (hi - lo))
     end
-    let near = 0
+    if code lt lo + 1
+      let code = lo + 1
+    end
+    if code gt hi - 1
+      let code = hi - 1
+    end
   else
     let dir = 1
     if lo lt 0
       let dir = -1
     end
     let jump = step
-    let near = 0
+    let slope = f * {rel:.6g}
     if pcode ge 0
       let slope = (f - pf) / (code - pcode)
-      if slope gt 0
-        let jump = floor(abs(target - f) / slope + 0.5)
-        if jump lt 1
-          let jump = 1
-        end
-        let near = 1
+    end
+    if slope gt 0
+      let jump = floor(abs(target - f) / slope + 0.5)
+      if jump lt 1
+        let jump = 1
       end
     end
     let pcode = code
@@ -245,7 +276,16 @@ while probes lt {MAX_PROBES}
     end
     let step = 2 * step
   end
+{set_bits}
+  let tnow = time[length(time) - 1]
+  let tm = tnow + {T_CODE_SETTLE:.4g}
+  let tw = tm + {T_PERIOD_WIN:.4g}
+  delete all
+  stop when time > $&tw
+  resume
 end
+delete all
+wrdata {tag}_free.txt v(i) v(ib)
 
 * the logic's pick: the last code at or below the target, or the next one up if nearer
 if hi - lo le 1
@@ -264,7 +304,7 @@ if hi - lo le 1
   echo "trim code $&code"
 {set_bits}
 
-* injection at the least swing, stepped
+* injection at the least swing, stepped, from the trimmed code's own operating point
   alter vamp dc = {TANK_AMP_V}
   tran {tmax_inj:.4g} {tstop:.6g} 0 {tmax_inj:.4g}
   wrdata {tag}_inj.txt {saved}
@@ -276,9 +316,10 @@ end
 
 # ------------------------------------------------------------------ trim record
 def parse_trim(log):
-    """The deck's probes [(code, frequency)] and its chosen code, from its log. Every line
-    that starts with 'trim ' must be a probe or the code."""
-    probes, picked = [], []
+    """The deck's probes [(code, frequency)], its chosen code and each probe's window start
+    (seconds into the trim run, rising), from its log. Every line that starts with 'trim '
+    must be a probe or the code."""
+    probes, picked, starts = [], [], []
     for line in log.splitlines():
         text = line.strip()
         if not text.startswith("trim "):
@@ -286,10 +327,13 @@ def parse_trim(log):
         m, n = PROBE_LINE.match(text), CODE_LINE.match(text)
         try:
             if m:
-                code, f = float(m.group(1)), float(m.group(2))
+                code, f, tm = float(m.group(1)), float(m.group(2)), float(m.group(3))
                 if code != int(code) or not (f > 0 and np.isfinite(f)):
                     raise ValueError(text)
+                if not (tm > 0 and np.isfinite(tm)) or (starts and tm <= starts[-1]):
+                    raise ValueError(text)
                 probes.append((int(code), f))
+                starts.append(tm)
             elif n:
                 picked.append(int(n.group(1)))
             else:
@@ -300,7 +344,7 @@ def parse_trim(log):
         raise wave.MeasureError("no trim probes in the log")
     if len(picked) != 1:
         raise wave.MeasureError(f"{len(picked)} trimmed codes in the log, one expected")
-    return probes, picked[0]
+    return probes, picked[0], starts
 
 
 def start_free_run(probes, start):
@@ -323,13 +367,16 @@ def falls(probes):
     return [(a, b) for (a, fa), (b, fb) in zip(pts, pts[1:]) if fb < fa]
 
 
-def split_runs(data):
-    """Consecutive runs appended to one wrdata file, split where time starts again."""
+def free_columns(data, what="wrdata"):
+    """The trim run's time and differential ring voltage i - ib, checked."""
     data = np.asarray(data, dtype=float)
-    if data.ndim != 2 or data.shape[0] < 3:
-        raise spice.SimError(f"wrdata of shape {data.shape}")
-    starts = np.nonzero(np.diff(data[:, 0]) < 0)[0] + 1
-    return np.split(data, starts)
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 3 or not np.all(
+            data[:, 0] == data[:, 2]):
+        raise spice.SimError(f"{what}: trim run of shape {data.shape}, (n >= 3, 4) on one "
+                             f"time base expected")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise spice.SimError(f"{what}: time does not rise through the trim run")
+    return data[:, 0], data[:, 1] - data[:, 3]
 
 
 def deck_cycles(t, d, t_from=T_SETTLE_FREE, n=FREE_CYCLES):
@@ -341,21 +388,26 @@ def deck_cycles(t, d, t_from=T_SETTLE_FREE, n=FREE_CYCLES):
     return n / (e[n] - e[0])
 
 
-def check_probes(runs, probes, tol=REMEASURE_TOL, settled=None):
-    """Each probe's waveform (time, i, time, ib) read again at the frequency the deck's meas
-    gave its cycles; the codes in `settled` (every code when None) must also have settled over
-    the rest of the run. A trial code still settling is judged by its cycles' mean, as the
-    logic's count judges it, and as the ilfd bench's trim does; the code kept must settle.
-    Returns the frequencies read from the waveforms."""
-    if len(runs) != len(probes):
-        raise wave.MeasureError(f"{len(runs)} free-run waveforms for {len(probes)} probes")
+def check_probes(t, d, probes, starts, tol=REMEASURE_TOL, settled=None,
+                 code_settle=T_CODE_SETTLE):
+    """The trim run (time t, i - ib as d) read again at each probe's window: from its start
+    for FREE_CYCLES cycles, at the frequency the deck's meas gave; a probe's code holds from
+    its window's start to the next probe's step (code_settle before that probe's start) or
+    the run's end. The codes in `settled` (every code when None) must also have settled over
+    that span. A trial code still settling is judged by its cycles' mean, as the logic's count
+    judges it, and as the ilfd bench's trim does; the code kept must settle. Returns the
+    frequencies read from the waveform."""
+    if len(starts) != len(probes):
+        raise wave.MeasureError(f"{len(starts)} window starts for {len(probes)} probes")
+    if any(b <= a + code_settle for a, b in zip(starts, starts[1:])):
+        raise wave.MeasureError("probe windows overlap the next code's step")
+    ends = [b - code_settle for b in starts[1:]] + [t[-1]]
     out = []
-    for run, (code, f_deck) in zip(runs, probes):
-        if run.ndim != 2 or run.shape[1] != 4 or not np.all(run[:, 0] == run[:, 2]):
-            raise spice.SimError(f"code {code}: free-run waveform of shape {run.shape}")
+    for (code, f_deck), a, b in zip(probes, starts, ends):
+        m = (t >= a) & (t <= b)
         if settled is None or code in settled:
-            ilfd.settled_frequency(run[:, 0], run[:, 1] - run[:, 3], T_SETTLE_FREE)
-        f = deck_cycles(run[:, 0], run[:, 1] - run[:, 3])
+            ilfd.settled_frequency(t[m], d[m], a)
+        f = deck_cycles(t[m], d[m], a)
         if abs(f / f_deck - 1.0) > tol:
             raise wave.MeasureError(f"code {code}: meas gave {f_deck / 1e6:.3f} MHz, the "
                                     f"waveform {f / 1e6:.3f} MHz")
@@ -442,13 +494,14 @@ def main():
     hint = CORNER_CODE.get(name, 1 << (CODE_BITS - 1))
     segs = schedule(INJ_STEPS, *SCHEDULE.get(name, (T_SETTLE, T_SETTLE_STEP, N_MEAS)))
     tag = "ilfd_quad"
-    log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag),
+    log, (free, inj) = spice.run(tag, deck(hint, vdd, target, segs, tag,
+                                           REL_SLOPE.get(name, REL_SLOPE["tt"])),
                                  outputs=[f"{tag}_free.txt", f"{tag}_inj.txt"])
 
     # trim
-    probes, code_deck = parse_trim(log)
+    probes, code_deck, starts = parse_trim(log)
     code, f_free = trim_pick(probes, target)
-    check_probes(split_runs(free), probes, settled={code})
+    check_probes(*free_columns(free, f"{tag}_free.txt"), probes, starts, settled={code})
     if code != code_deck:
         raise wave.MeasureError(f"deck trimmed to code {code_deck}, its probes give {code}")
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.2f} MHz" for c, f in probes), file=sys.stderr)

@@ -25,8 +25,9 @@ nothing cached, nothing typed in):
     source; the range where its current stays within 10 % of the mid-supply value), which
     sets the tuning window (never past 0.45 V from a rail) that the band ends are measured at
     and the plant uses; and lks's window (the PFD with the pump and filter, fb off ref by a
-    constant error, +-200..900 ps in 25 ps steps, lks read after the second cycle's sample),
-    whose nearer edge the plant uses.
+    constant error, +-200..900 ps on a 25 ps grid, lks read after the second cycle's sample;
+    each sign every 100 ps, then the grid's points between its last low and first high
+    probe, one process a sign), whose nearer edge the plant uses.
  5. Device noise (tt only: the jitter row is at tt): .noise of the filter at vctrl (pump
     open), of the pump with up and dn both on (sampled over their overlap each cycle),
     and of the tank's and ring's nodes held at eight points of their cycles; the
@@ -67,7 +68,8 @@ V_EDGE = 0.45                 # the architecture's tuning window, 0.45 V .. vdd 
                               # measured window (the pump's compliance) never reaches past it
 COMPLIANCE = 0.9              # a pump's current within 10 % of its mid-supply value is in the window
 V_DC_STEP = 0.01              # the compliance sweep's step
-LKS_DT = np.arange(200, 901, 25) * 1e-12   # |fb - ref| probed for lks's edges, each sign
+LKS_DT = np.arange(200, 901, 25) * 1e-12   # |fb - ref| grid for lks's edges, each sign
+LKS_COARSE = 4                # every 4th grid point first (100 ps), then the grid in the bracket
 RING_NODE_LOAD = "30f"        # each ring node's slicers where the oscillator decks stand in for
                               # them (this bench's and the loop bench's K_vco decks)
 PROBE_BANDS = (1, 5, 10, 14)  # mid-window probes that place 2.000 GHz among the codes
@@ -485,13 +487,26 @@ def lks_edges(dt, high):
     return tuple(edges)
 
 
-def lks_window(vdd):
-    """The PFD's lock sample at this corner: fb offset from ref by a constant error, the pump
-    and filter as in the pump runs at mid-supply; lks read after the second reference cycle's
-    samples (~1.4 ns after each edge). Returns (late edge, early edge), s."""
+def lks_fine(d, high, grid=LKS_DT, every=LKS_COARSE):
+    """The grid points to probe after a coarse pass: those between its largest |dt| read low
+    and the next coarse point (read high), where the coarse pass has one of each with the
+    low below the high; none otherwise (lks_edges then fails on the coarse readings)."""
+    d, high = np.asarray(d, dtype=float), np.asarray(high, dtype=bool)
+    if d.shape != high.shape or d.size == 0:
+        raise wave.MeasureError("lks coarse probes: one reading for each phase, and some phases")
+    order = np.argsort(d)
+    d, high = d[order], high[order]
+    if high[0] or not high[-1]:
+        return np.array([])
+    first = int(np.argmax(high))
+    lo, hi = d[first - 1], d[first]
+    return np.array([g for g in grid if lo + 1e-15 < g < hi - 1e-15])
+
+
+def lks_deck(vdd, dts, tag):
+    """One process's lks probes: a run for each phase error in dts (fb - ref, s)."""
     high = 0.5 * T_REF - 100e-12
     t_read = T_FIRST + T_REF + 3.5e-9
-    dts = np.concatenate([-LKS_DT[::-1], LKS_DT])
     lines = ["* model bench: lks against a constant phase error", pump_top(vdd),
              receiver("ref", vdd), receiver("fb", vdd),
              "Xpfd vdd 0 ref fb up upb dn dnb lks pfd", "Clks lks 0 5f",
@@ -503,21 +518,49 @@ def lks_window(vdd):
              ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale"]
     outs = []
     for k, dt in enumerate(dts):
-        out = f"lks_{k}.dat"
+        out = f"{tag}_{k}.dat"
         outs.append(out)
         lines += ["reset",
                   f"alter @vfb[pulse] = [ 0 {vdd} {T_FIRST + dt:.5e} 100p 100p {high:.4e} {T_REF:.6e} ]",
                   f"tran {PUMP_STEP:g} {t_read + 0.2e-9:.5e} 0 {PUMP_STEP:g}",
                   f"wrdata {out} v(lks)", "destroy all"]
     lines += [".endc", ".end"]
-    arrays = spice.run("lks_window", "\n".join(lines) + "\n", outs)[1]
+    return "\n".join(lines) + "\n", outs, t_read
+
+
+def lks_probes(vdd, dts, tag):
+    """lks read high (bool) at each phase error of dts, from one ngspice process."""
+    if len(dts) == 0:
+        return []
+    text, outs, t_read = lks_deck(vdd, dts, tag)
+    arrays = spice.run(tag, text, outs)[1]
     high_at = []
     for d in arrays:
         t, v = d[:, 0], d[:, 1]
         if t[-1] < t_read:
             raise spice.SimError(f"lks run ended at {t[-1] * 1e9:.2f} ns, before its reading")
         high_at.append(float(np.interp(t_read, t, v)) > 0.5 * vdd)
-    return lks_edges(dts, high_at)
+    return high_at
+
+
+def lks_window(vdd):
+    """The PFD's lock sample at this corner: fb offset from ref by a constant error, the pump
+    and filter as in the pump runs at mid-supply; lks read after the second reference cycle's
+    samples (~1.4 ns after each edge). Each sign on its own process: LKS_DT's every
+    LKS_COARSE-th point, then the grid's points inside the bracket that they find (lks_fine).
+    Returns (late edge, early edge), s, from every probe read (lks_edges)."""
+    def one_sign(sign):
+        tag = "lks_late" if sign > 0 else "lks_early"
+        d = LKS_DT[::LKS_COARSE]
+        high = lks_probes(vdd, sign * d, tag + "_coarse")
+        fine = lks_fine(d, high)
+        return (np.concatenate([d, fine]) * sign,
+                list(high) + lks_probes(vdd, sign * fine, tag + "_fine"))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sides = list(pool.map(one_sign, (1, -1)))
+    dts = np.concatenate([sides[0][0], sides[1][0]])
+    return lks_edges(dts, sides[0][1] + sides[1][1])
 
 
 def compliance_edges(v, i, vdd, share=COMPLIANCE):
@@ -552,20 +595,29 @@ def compliance_edges(v, i, vdd, share=COMPLIANCE):
     return tuple(out)
 
 
+def compliance_deck(vdd, side):
+    """The pump with up (side 'up') or dn ('dn') held on, vcp swept by a source."""
+    up = vdd if side == "up" else 0
+    dn = vdd if side == "dn" else 0
+    lines = [f"* model bench: the pump's output range, {side} on", pump_top(vdd),
+             f"Vcp vcpo 0 {0.5 * vdd:.4f}",
+             f"Vup up 0 {up}", f"Vupb upb 0 {vdd - up}", f"Vdn dn 0 {dn}", f"Vdnb dnb 0 {vdd - dn}",
+             ".control", "set num_threads=1", "set wr_singlescale",
+             f"dc Vcp 0 {vdd:.4f} {V_DC_STEP:g}", f"wrdata comp_{side}.dat i(vcp)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def tuning_window(vdd):
     """The pump's compliance at this corner (bias block and pump, up or dn held on, vcp swept
-    by a source): its edges, and the window the bench uses, never past the architecture's
-    V_EDGE from each rail. Returns (window (lo, hi), edges (lo, hi))."""
-    lines = ["* model bench: the pump's output range", pump_top(vdd),
-             f"Vcp vcpo 0 {0.5 * vdd:.4f}",
-             f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
-             ".control", "set num_threads=1", "set wr_singlescale",
-             f"dc Vcp 0 {vdd:.4f} {V_DC_STEP:g}", "wrdata comp_up.dat i(vcp)",
-             "alter Vup dc = 0", f"alter Vupb dc = {vdd}", f"alter Vdn dc = {vdd}", "alter Vdnb dc = 0",
-             f"dc Vcp 0 {vdd:.4f} {V_DC_STEP:g}", "wrdata comp_dn.dat i(vcp)",
-             ".endc", ".end"]
-    up, dn = spice.run("pump_compliance", "\n".join(lines) + "\n",
-                       ["comp_up.dat", "comp_dn.dat"])[1]
+    by a source; the two sweeps side by side, one process each, as every point of the
+    sweep reaches its operating point by gmin stepping, half a second a point alone): its
+    edges, and the window the bench uses, never past the architecture's V_EDGE from each rail.
+    Returns (window (lo, hi), edges (lo, hi))."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        up, dn = pool.map(lambda side: spice.run(f"pump_compliance_{side}",
+                                                 compliance_deck(vdd, side),
+                                                 [f"comp_{side}.dat"])[1][0], ("up", "dn"))
     if up.shape != dn.shape or up.shape[1] != 2 or not np.allclose(up[:, 0], dn[:, 0]):
         raise spice.SimError("compliance runs: the two sweeps differ in their points")
     edges = compliance_edges(up[:, 0], {"up": up[:, 1], "dn": dn[:, 1]}, vdd)
@@ -871,9 +923,10 @@ def main():
     noisy = name == "tt" and os.environ.get("RESTROBE_MODEL_NOISE", "1") != "0"
     ring_code_load = 32
 
-    # up to five processes: the oscillator, pump (one a vcp level), filter and (tt) VCO and
-    # pump noise here; the ring's free runs (one a code), low lock edge and (tt) ring noise
-    # beside them; the high lock edge beside both once the free runs give the ring's code
+    # up to five processes: the pump's compliance (one a side), oscillator, pump (one a vcp
+    # level), filter and (tt) VCO and pump noise here; the ring's free runs (one a code), low
+    # lock edge and (tt) ring noise beside them; lks's window (one a sign), then the high lock
+    # edge, beside both once the free runs give the ring's code
     out_steps = EDGE_OUT_TT if noisy else EDGE_OUT
     free_runs = Future()
 

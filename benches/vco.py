@@ -1,11 +1,12 @@
 """vco bench: the oscillator's 16 bands at both ends of the tuning window.
 
-Two ngspice processes, one a window end, run the 32 cases (band code 0..15, vctrl = 0.45 V
-and vdd - 0.45 V) on the VCO with its coil, the bias block supplying ivco, and the divider (ilfd at
-the corner's trimmed code, its iring from the same bias block) loading outp/outn as it does in
-the loop. Two more processes run the pull cases (design review R34): the band holding 2.0 GHz
-mid-window, vctrl = vdd / 2, the ring's code stepped from its trimmed code each way while
-the ring stays locked to the tank.  Codes are
+Four ngspice processes, two a window end (even and odd band codes), run the 32 cases (band
+code 0..15, vctrl = 0.45 V and vdd - 0.45 V) on the VCO with its coil, the bias block
+supplying ivco, and the divider (ilfd at the corner's trimmed code, its iring from the same bias block) loading outp/outn as it does in
+the loop. 'vco.py --pull' (bench vco_pull) runs the pull cases (design review R34): the band
+holding 2.0 GHz mid-window, vctrl = vdd / 2, the ring at its trimmed code and at codes toward
+each side, up to six codes, to the last code at which it stays locked to the tank (each
+side's far code first, then halving).  Codes are
 static levels through 1 kOhm; vctrl, a static level at each window end, comes through 1 kOhm
 from a source (the varactors draw no DC from it).
 
@@ -30,6 +31,7 @@ Prints (f_vco is the tank's frequency; the output is f_vco / 3):
   power_mw        largest power drawn by the VCO cell from its own supply
   stress_max_v    largest voltage across any device terminal pair of the VCO watched here
   tank_dc_v       mean DC level of outp (the divider's injection inputs), over the cases
+With --pull:
   pull_locked_at_trim  1 if the ring locks to the tank at its trimmed code (else no edges)
   pull_code_low, pull_code_high   the last codes each way at which the ring stays locked
   tank_mhz_trim, tank_mhz_lock_low_code, tank_mhz_lock_high_code   the tank's frequency at
@@ -66,14 +68,16 @@ RING_CODE = {"tt": 30, "slow": 57, "fast": 9}
 # and up while the ring stays locked to the tank; the tank's frequency and swing at the last
 # locked code each way show what the injection devices do to the tank across the lock range.
 PULL_BAND = {"tt": 7, "slow": 3, "fast": 12}
-PULL_SETTLE = 150e-9        # tank and ring pull-in before the window (the ring pulled in over
-                            # ~200 ns at fast while the units hung on iring's own gate line;
-                            # within 80 ns since ig has its diode: ilfd bench, 2026-12-22)
+PULL_SETTLE = 80e-9         # tank and ring pull-in before the window (the 17 pull cases of the
+                            # clean-clone CI run of commit e64050f, read again from 50 ns, gave
+                            # every lock state and tank frequency within 2e-4 of 150 ns)
 PULL_MEAS = 25e-9           # 16 ring cycles at 667 MHz
 PULL_CYCLES = 14
 PULL_STEPS = 6              # codes at most each way
 SETTLE_TOL = 0.05           # amplitude of the window's halves must agree within 5 %
 FREQ_TOL = 1e-3             # and their frequencies within 0.1 % (2 MHz, a twentieth of a band)
+
+BAND_HALVES = (range(0, N_BANDS, 2), range(1, N_BANDS, 2))   # a window end's bands, two processes
 
 CSV_FIELDS = ["code", "vctrl_v", "f_vco_mhz", "fout_mhz", "swing_mv", "power_mw"]
 
@@ -202,7 +206,7 @@ def plot(csv_path, png_path, title=None):
 
 
 # ---------------------------------------------------------------- deck
-def deck(vdd, vc, ring_code):
+def deck(vdd, vc, ring_code, codes=range(N_BANDS)):
     ring = [(ring_code >> k) & 1 for k in range(7)]
     lines = [f"* vco bench: 16 bands at vctrl {vc} V, bias and divider as load",
              spice.header(),
@@ -228,7 +232,7 @@ def deck(vdd, vc, ring_code):
               ".control",
               "set num_threads=1",
               "set wr_singlescale"]
-    for code in range(N_BANDS):
+    for code in codes:
         # reset: every case starts from its own operating point; without it the next
         # op starts from the last run's end and can leave the bias block off its point
         lines += ["reset", f"alter vctl dc={vc:.4f}"]
@@ -281,33 +285,44 @@ def pull_point(vdd, band, code, tag="pull"):
 
 def pull_edges(point, code0, top=127, steps=PULL_STEPS):
     """The last locked code each way from code0, and every case's result: point(code) ->
-    (locked, f, swing). A side still locked after `steps` codes or at the code's end stops
-    there; the two sides run side by side. Returns ((low code, result), (high code, result),
-    {code: result}); where code0 itself does not lock, (None, None) twice and {code0: result}:
-    a measured result."""
-    seen = {code0: point(code0)}
+    (locked, f, swing). The search takes the codes at which the ring holds the tank's third
+    to be one unbroken run about code0, as they are where its free run rises with the code
+    (the ilfd bench checks that rise only at the trim's neighbours; codes between a locked far
+    code and code0 are not run, so a gap there would not be seen): each side probes its far
+    end first (code0 + or - steps,
+    or the code's end if nearer), which ends the side where it locks, and otherwise halves
+    the bracket between its last locked and first unlocked code down to adjacent codes.
+    code0 and both far ends run side by side, then the two sides. Returns ((low code,
+    result), (high code, result), {code: result}); where code0 itself does not lock,
+    (None, None) twice and every result: measured results."""
+    ends = {d: min(max(code0 + d * steps, 0), top) for d in (-1, +1)}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {c: pool.submit(point, c) for c in {code0, *ends.values()}}
+        seen = {c: j.result() for c, j in jobs.items()}
     if not seen[code0][0]:
         return (None, None), (None, None), seen
 
     def side(direction):
-        last, got = code0, {}
-        for k in range(1, steps + 1):
-            c = code0 + direction * k
-            if not 0 <= c <= top:
-                break
+        good, bad = code0, ends[direction]
+        if seen[bad][0]:
+            return bad, {}
+        got = {}
+        while abs(bad - good) > 1:
+            c = (good + bad) // 2
             got[c] = point(c)
-            if not got[c][0]:
-                break
-            last = c
-        return last, got
+            if got[c][0]:
+                good = c
+            else:
+                bad = c
+        return good, got
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         sides = list(pool.map(side, (-1, +1)))
-    ends = []
+    out = []
     for last, got in sides:
         seen.update(got)
-        ends.append((last, seen[last]))
-    return ends[0], ends[1], seen
+        out.append((last, seen[last]))
+    return out[0], out[1], seen
 
 
 def measure_case(data, vdd):
@@ -341,19 +356,17 @@ def main():
     t0 = time.time()
     name, vdd, temp = spice.corner()
     v_lo, v_hi = V_EDGE, round(vdd - V_EDGE, 4)
-    # the two window ends side by side, one process each (the cases are independent: each
-    # starts from its own operating point); the band-weight fault reruns this bench at
-    # every corner on two of CI's cores
+    # the window ends' bands on four processes (the cases are independent: each starts from
+    # its own operating point); the band-weight fault reruns this bench at every corner
     if name not in RING_CODE:
         raise spice.SimError(f"no ring code for corner {name!r}")
     code0 = RING_CODE[name]
-    with ThreadPoolExecutor(max_workers=3) as pool:   # two band processes, then two pull
-        bands_run = [pool.submit(spice.run, f"vco_bands_{vc:.2f}", deck(vdd, vc, code0))
-                     for vc in (v_lo, v_hi)]
-        pulls = pool.submit(pull_edges, lambda c: pull_point(vdd, PULL_BAND[name], c), code0)
+    with ThreadPoolExecutor(max_workers=4) as pool:   # a window end's bands in two halves
+        bands_run = [pool.submit(spice.run, f"vco_bands_{vc:.2f}_{half}",
+                                 deck(vdd, vc, code0, BAND_HALVES[half]))
+                     for vc in (v_lo, v_hi) for half in range(len(BAND_HALVES))]
         for b in bands_run:
             b.result()
-        (c_lo, r_lo), (c_hi, r_hi), seen = pulls.result()
     d = spice.workdir()
     rows, swings, powers, stresses, dcs = [], [], [], [], []
     for vc in (v_lo, v_hi):
@@ -389,6 +402,19 @@ def main():
     spice.figure("power_mw", 1e3 * max(powers))
     spice.figure("stress_max_v", max(stresses))
     spice.figure("tank_dc_v", float(np.mean(dcs)))
+    print(f"vco bench at {name} ({vdd} V, {temp} C): {time.time() - t0:.0f} s", file=sys.stderr)
+
+
+def main_pull():
+    """The pull cases (bench vco_pull): three processes at once (the trimmed code and both far
+    codes), then one a side."""
+    t0 = time.time()
+    name, vdd, temp = spice.corner()
+    if name not in RING_CODE:
+        raise spice.SimError(f"no ring code for corner {name!r}")
+    code0 = RING_CODE[name]
+    (c_lo, r_lo), (c_hi, r_hi), seen = pull_edges(
+        lambda c: pull_point(vdd, PULL_BAND[name], c), code0)
     for c, r in sorted(seen.items()):
         print(f"pull: code {c:3d}: locked {int(r[0])}, tank {r[1] / 1e6:8.2f} MHz, swing "
               f"{r[2] * 1e3:5.0f} mV", file=sys.stderr)
@@ -406,15 +432,20 @@ def main():
     spice.figure("tank_mhz_lock_high_code", r_hi[1] / 1e6)
     spice.figure("tank_swing_lock_low_code_mv", r_lo[2] * 1e3)
     spice.figure("tank_swing_lock_high_code_mv", r_hi[2] * 1e3)
-    print(f"vco bench at {name} ({vdd} V, {temp} C): {time.time() - t0:.0f} s", file=sys.stderr)
+    print(f"vco_pull bench at {name} ({vdd} V, {temp} C): {time.time() - t0:.0f} s",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":
     if len(sys.argv) in (4, 5) and sys.argv[1] == "--plot":
         plot(*sys.argv[2:])      # CSV PNG [title naming the run]
         sys.exit(0)
+    if len(sys.argv) > 2 or (len(sys.argv) == 2 and sys.argv[1] != "--pull"):
+        print("usage: vco.py [--pull] | vco.py --plot CSV PNG [TITLE]", file=sys.stderr)
+        sys.exit(2)
+    pull = len(sys.argv) == 2
     try:
-        main()
+        main_pull() if pull else main()
     except (spice.SimError, wave.MeasureError, ValueError, OSError) as exc:
-        print(f"vco bench failed: {exc}", file=sys.stderr)
+        print(f"{'vco_pull' if pull else 'vco'} bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -131,7 +131,8 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        trimmed at −20 °C, 1.89 V (code 25) and kept at 100 °C, 1.71 V it locks 1.50 to
        2.1125 GHz; trimmed at 100 °C, 1.71 V (code 27) and kept at the other end, 1.825 to
        2.475 GHz: met both ways. ``make crossings`` (ilfd bench) then trims at ss, −20 °C,
-       1.71 V to the top code at 394.5 MHz (pending crossing_ss_cold).
+       1.71 V to the top code at 394.5 MHz (pending crossing_ss_cold). Datasheet section 1
+       states the swing a calibration holds at each process.
    * - R12
      - The closed transistor loop may take 20 to 60 minutes a corner.
      - medium
@@ -202,8 +203,19 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        side by side. The clean-clone run of that version (commit 2a7de05), alone on the
        machine, took 50 minutes (spec check 43.6, faults 6.6), every figure as before; the
        same 118-cycle loop run took 955 s there against 2484 s in the run before, so the
-       machine's speed varies up to 2.6 times. Open until CI holds under 90 minutes with the
-       extracted divider in the loop.
+       machine's speed varies up to 2.6 times. The clean-clone run of commit b90e456 had
+       not ended at minute 190 on a machine 2.8 times slower, the drawn divider's
+       configuration starved in the idle class; the vco, model and ilfd benches' serial
+       chains were then cut and that configuration set to the top's priority (design
+       failures, 2026-12-24); the clean-clone run of commit e64050f on that machine was
+       still in its spec check at minute 120, its 60 mismatch samples taking 7.7 to 24.4
+       minutes each, two thirds of that in 2 to 8 trim probes from fresh operating points.
+       Since then a sample trims in one running transient and the injected runs' windows
+       start earlier (design failures, 2026-12-25): a tt sample 2.8 to 3.0 minutes, against
+       10.4 to 11.8. The clean-clone run of that version (commit 199a25b) took 132 minutes,
+       the loop at tt 46 minutes from minute 62.7, and failed on KLU and the pump's
+       time-out, both mended. Open until CI holds under 90 minutes with the extracted
+       divider in the loop.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
        (zero near +11 ps, slope 1.4 × the DC current's).
@@ -519,15 +531,18 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        24–36, 55–63, 8–14 stay locked; at tt and slow the steps ended before the lock
        edges), the tank runs 2010 / 2009, 2008 / 2008 and 2002 / 2002 MHz at 458.7 / 458.9,
        393.4 / 392.9 and 540.3 / 541.4 mV at the lowest / highest locked code: the
-       injection moves it by under 1 MHz and 1 mV.
+       injection moves it by under 1 MHz and 1 mV. The pull cases run in bench vco_pull,
+       whose row vco_pull_locked asks for the ring locked at its trimmed code at tt, slow
+       and fast.
    * - R35
      - A two-cell inverter ring has a common-mode DC state (i and ib high) in which a
        symmetric netlist can settle when the bias rises with all nodes low.
      - high
      - A start device that holds i low and ib high until the units' gate line conducts
        (matched dummies on the other nodes), so the ring leaves reset apart.
-     - Built. ilfd bench's start-up runs (all nodes at 0 V, the bias block starting with the
-       ring, no kick, no mismatch, schematic, 2026-12-22): the ring runs before the units'
+     - Built. The start-up runs (all nodes at 0 V, the bias block starting with the ring,
+       no kick, no mismatch; ilfd bench, schematic, 2026-12-22; bench ilfd_codes' since
+       2026-12-25, -79.8 / -99.9 ns at tt there): the ring runs before the units'
        gate line ig has settled within 2 % at every corner and both code ends: 79.8 / 99.7 ns
        before it at tt (codes 0 / 127; the tt run's waveforms read again with the start-up
        window mended for a 331 MHz ring, design failures), 155.8 / 193.7 ns at slow, 11.5 /
@@ -642,15 +657,22 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        operating point with a kick and 90 ns of settling, and start-up is tested without
        mismatch only.
      - medium
-     - Not built. Planned: the trim in one running transient driven by the logic's SAR and
-       windows; a start-up case from 0 V at both code ends on mismatch samples at every corner.
-     - Not run yet. The ilfd and ilfd_quad trims and the start-up case.
+     - Partly built: the ilfd_quad bench's search runs in one running transient, each code
+       stepped at a stop and read 25 ns after its step (the bench's own search, not the
+       logic's SAR and windows). Planned: the logic's SAR and windows; the ilfd bench's trim;
+       a start-up case from 0 V at both code ends on mismatch samples at every corner.
+     - ``signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 2`` (schematic,
+       2026-12-25): the codes, quadrature and duty of the fresh-start trim. The ilfd trim and
+       the start-up case: not run yet.
    * - R44
      - The logic bench's plants can drift from the circuits unseen.
      - medium
      - Not built. Planned: the model bench compares the plant it generates with the committed
        tests/cases/plant_CORNER.toml and prints the drift.
-     - Not run yet. The model bench's plant drift figure under a project row.
+     - Not run yet. The model bench's plant drift figure under a project row. The plant
+       takes the ring code through the top's pins (c0..c6, read from circuits/restrobe.sp), so
+       a code bit with no pin changes nothing: the logic bench with case ring_code_width
+       reads 0 failures of 33 cases (2026-12-24).
    * - R45
      - CI cannot fit its limit on a smaller machine, and its time-outs outlast it.
      - medium

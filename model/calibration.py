@@ -19,20 +19,12 @@ QUARTERS = 4                # counts are in quarter ring cycles
 RATIO = 40                  # quarters a clk_half cycle in lock
 T_BIAS = 28
 GAP = 0
-W_TRIM = 4                  # the trim's windows but for its last TRIM_FINE_BITS bits
-W_TRIM_FINE = 16            # those bits' windows: 1 in 640, as 1 in 160 is too coarse for the
-TRIM_FINE_BITS = 2          # 8-bit code's step (datasheet section 6.3)
-RING_BITS = 8               # the ring code: 0..RING_TOP, linear on a floor of RING_FLOOR
+W_TRIM = 4
 T_VCO = 4
 W_COARSE = 8
 W_FINE = 16
 W_PROBE = 4                 # a band trial's second window, at the probe code
-RING_FLOOR = 16             # the probe code is (RING_FLOOR + code) / 16 codes above the trimmed
-                            # one: 1/24 to 1/16 of the committed plants' ring (24 units at code
-                            # 0). The 8-bit ring's floor (about 60 LSB) takes 60 here and in
-                            # rtl/cal_seq.sv with its plants: on today's plants 60 steps 5
-                            # codes at tt and 4 at fast, 17 and 13 % of the free run, past
-                            # their lock ranges, and the proof fails there
+RING_FLOOR = 16             # the probe code is (RING_FLOOR + code) / 16 codes above the trimmed one
 PROOF_TOL = 12              # of 640: the two codes' counts differ by more, the ring runs free
 BAND_TOL = 40
 BAND_NEAR = 8               # of 640 (1.25 %): about the tuning window's reach, K_vco x 0.45 V
@@ -46,7 +38,7 @@ LOCK_TOL = 1
 ACQ_TRIES = 6
 TRIM_OFFSET = None          # 1/1024 units: the trim-offset register's reset value, read below
                             # from rtl/ctrl_regs.sv (TRIM_OFS_RESET), its one place
-RING_TOP = (1 << RING_BITS) - 1
+RING_TOP = 127
 BAND_TOP = 15
 
 def _rtl_trim_offset():
@@ -170,10 +162,9 @@ class _Run:
 
 def probe_code(code):
     """A band trial's second code: (RING_FLOOR + code) / 16 codes above the trimmed one, at
-    least one, not above RING_TOP: about 1/16 of the ring's current (RING_FLOOR LSB at code 0).
-    Above, since the rail-to-rail ring's lock range reaches further under its free run than
-    over it."""
-    return min(RING_TOP, code + max(1, (RING_FLOOR + code) >> 4))
+    least one, not above 127: 1/16 to 1/24 of the rail-to-rail ring's current (24 units at code
+    0). Above, since that ring's lock range reaches further under its free run than over it."""
+    return min(127, code + max(1, (RING_FLOOR + code) >> 4))
 
 
 def probe_down_code(code):
@@ -226,17 +217,14 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
 
     # ---- ring trim, VCO off
     run.div_run = True
-    # errors in 1/1024 of a count of the long window: a short window's count x W_TRIM_FINE /
-    # W_TRIM, so that the last kept and rejected trials compare whatever their windows
-    aim = RATIO * W_TRIM_FINE * (1024 + trim_offset)
+    aim = RATIO * W_TRIM * (1024 + trim_offset)
 
     def trim_trial(code, bit):
         run.code = code
-        window = W_TRIM_FINE if bit < TRIM_FINE_BITS else W_TRIM
-        count, _ = run.measure(window)
-        return 1024 * count * (W_TRIM_FINE // window) - aim, window
+        count, _ = run.measure(W_TRIM)
+        return 1024 * count - aim, count
 
-    code, keep, reject = _sar(RING_BITS, trim_trial, lambda e: e <= 0)
+    code, keep, reject = _sar(7, trim_trial, lambda e: e <= 0)
     run.code = code
     run.advance(1)
     if keep is None or reject is None:
@@ -248,7 +236,7 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
     run.code = code
     if code in (0, RING_TOP):
         return result("trim_rail")
-    if abs(error) > RATIO * W_TRIM_FINE * 64:     # 1/16: a count 6.25 % off
+    if abs(error) > RATIO * W_TRIM * 64:
         return result("tolerance")
     base = code
 

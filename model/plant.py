@@ -7,8 +7,36 @@ Frequencies in Hz, times in s, voltages in V. Every figure comes from the caller
 corner file of tests/cases/ or the model bench's block runs).
 """
 import math
+import re
 import tomllib
-from dataclasses import dataclass, fields, replace
+from dataclasses import MISSING, dataclass, field, fields, replace
+from pathlib import Path
+
+TOP = Path(__file__).resolve().parent.parent / "circuits" / "restrobe.sp"
+
+
+def ring_code_pins(top=TOP):
+    """Bits of the ring code that reach the divider: the top's pins c0..cN-1, as N."""
+    try:
+        lines = Path(top).read_text().splitlines()
+    except OSError as e:
+        raise ValueError(f"{top}: the top netlist can't be read ({e.strerror})") from None
+    ports = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == "restrobe":
+            ports = words[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            break
+    if ports is None:
+        raise ValueError(f"{top}: no .subckt restrobe line")
+    bits = sorted(int(p[1:]) for p in ports if re.fullmatch(r"c\d+", p))
+    if not bits or bits != list(range(len(bits))):
+        raise ValueError(f"{top}: the ring code's pins are not c0..cN (c{bits})")
+    return len(bits)
 
 
 @dataclass(frozen=True)
@@ -53,6 +81,9 @@ class Plant:
     lks_window: float          # lks high beyond this phase error
     fb_delay: float            # ring edge to fb edge (buffer and div5)
 
+    # ---- the top's wiring, never a corner file's
+    ring_pins: int = field(default_factory=ring_code_pins)   # code bits that reach the ring
+
     @classmethod
     def from_file(cls, path, **changes):
         with open(path, "rb") as f:
@@ -61,7 +92,8 @@ class Plant:
         for group in table.values():
             if isinstance(group, dict):
                 values.update(group)
-        names = {f.name for f in fields(cls)}
+        names = {f.name for f in fields(cls)
+                 if f.default is MISSING and f.default_factory is MISSING}
         missing = names - values.keys()
         unknown = values.keys() - names
         if missing or unknown:
@@ -130,6 +162,8 @@ class Plant:
         return self.f_ref * self.n_div5
 
     def ring_free(self, code):
+        # a code bit with no pin on the top reaches nothing
+        code &= (1 << self.ring_pins) - 1
         ratio = (self.ring_units + code) / (self.ring_units + self.ring_code_at)
         return self.ring_speed * self.ring_f_at * ratio ** self.ring_exponent
 

@@ -5,24 +5,17 @@
 // (ring_meter): in lock the ring runs RATIO quarters a clk_half cycle, so a window of W
 // cycles should count RATIO x W. A quarter keeps design review R1's resolution in a quarter
 // of the window (R27): 1 in 160 in a trim window of 4, 1 in 640 in a band window of 16.
-// The ring code is 8 bits, linear on a floor (datasheet section 6.3): its trim's last two
-// bits count 16 cycles (1 in 640), as a count error of 1 in 160 is too coarse for its step.
 
 module cal_seq #(
   parameter int RATIO      = 40,
   parameter int T_BIAS     = 28,
   parameter int GAP        = 0,
   parameter int W_TRIM     = 4,
-  parameter int W_TRIM_FINE = 16,   // the trim's last TRIM_FINE_BITS bits
-  parameter int TRIM_FINE_BITS = 2,
   parameter int T_VCO      = 4,
   parameter int W_COARSE   = 8,
   parameter int W_FINE     = 16,
   parameter int W_PROBE    = 4,
-  parameter int RING_FLOOR = 16,    // the probe step's floor, (RING_FLOOR + code) / 16 codes: 1/24
-                                    // to 1/16 of the committed plants' ring (24 units at code 0);
-                                    // 60 (the 8-bit ring's floor in LSB) with that ring's plants
-                                    // (model/calibration.py)
+  parameter int RING_FLOOR = 16,
   parameter int PROOF_TOL  = 12,
   parameter int BAND_TOL   = 40,
   parameter int BAND_NEAR  = 8,     // of 640 (1.25 %): about the tuning window's reach
@@ -49,7 +42,7 @@ module cal_seq #(
 
   // ---- plant
   input  logic        lks,
-  output logic [7:0]  ring_code,
+  output logic [6:0]  ring_code,
   output logic [3:0]  band,
   output logic        bias_en,
   output logic        vco_en,
@@ -75,17 +68,12 @@ module cal_seq #(
   output logic        recal_event
 );
 
-  localparam logic [7:0] RING_TOP = 8'd255;
-  localparam logic [7:0] RING_MID = 8'b1000_0000;     // the trim's first trial
-  localparam logic [2:0] RING_MSB = 3'd7;
+  localparam logic [6:0] RING_TOP = 7'd127;
   localparam logic [3:0] BAND_TOP = 4'd15;
 
-  // fixed-point targets: trim error is 1024 x count x (W_TRIM_FINE / W) - RATIO x W_TRIM_FINE
-  // x (1024 + offset) for a window of W: every trial's error in the long window's units, so
-  // that the last kept and the last rejected compare whatever their windows
-  localparam int TRIM_UNIT  = RATIO * W_TRIM_FINE;
-  localparam int TRIM_TOL   = TRIM_UNIT * 64;         // 1/16: a count 6.25 % off
-  localparam int TRIM_SHIFT = $clog2(W_TRIM_FINE / W_TRIM);
+  // fixed-point targets: trim error is 1024 x count - RATIO x W_TRIM x (1024 + offset)
+  localparam int TRIM_UNIT  = RATIO * W_TRIM;
+  localparam int TRIM_TOL   = TRIM_UNIT * 64;
   localparam int BAND_AIM   = RATIO * W_FINE;
   localparam int PROBE_GAIN = W_FINE / W_PROBE;
   localparam int LOCK_AIM   = RATIO * W_LOCK;
@@ -114,17 +102,17 @@ module cal_seq #(
   logic       remeasure_rej, probe_trial, probe_down, lks_seen, reacquire;
   logic       keep_free, rej_free, have_lock, lock_keep, second;
   logic [12:0] trial_cnt;
-  logic [7:0] ring_base;
+  logic [6:0] ring_base;
   logic [3:0] band_cal, band_alt, band_prev;
   logic [3:0] windows;
   logic [2:0] good_run;
   logic [1:0] misses;
   logic [2:0] attempts;
 
-  logic signed [25:0] trim_err, trim_keep, trim_rej;
+  logic signed [24:0] trim_err, trim_keep, trim_rej;
   logic signed [15:0] band_err, band_keep, band_rej, band_fin, lock_err, err_sum;
 
-  function automatic logic [25:0] mag26(input logic signed [25:0] v);
+  function automatic logic [24:0] mag25(input logic signed [24:0] v);
     return v < 0 ? -v : v;
   endfunction
 
@@ -135,20 +123,16 @@ module cal_seq #(
   // ---- errors of the count just measured -------------------------------------------
   // a band trial counts at the trimmed code (trial_cnt, kept) and then at the probe code
   // (meas_count); its error is the first count's
-  logic        coarse, trim_fine;
-  logic [25:0] trim_aim;
-  logic [14:0] trim_cnt;
+  logic        coarse;
+  logic [24:0] trim_aim;
 
   assign coarse   = (state == BAND) && (bit_idx >= 2);
   // the aim follows its register one cycle late: no product in the count's path
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) trim_aim <= '0;
-    else        trim_aim <= 26'(TRIM_UNIT) * (26'd1024 + 26'(trim_offset));
+    else        trim_aim <= 25'(TRIM_UNIT) * (25'd1024 + 25'(trim_offset));
 
-  // a short window's count in the long window's units (a shift)
-  assign trim_fine = bit_idx < 3'(TRIM_FINE_BITS);
-  assign trim_cnt  = trim_fine ? 15'(meas_count) : 15'(meas_count) << TRIM_SHIFT;
-  assign trim_err  = $signed({1'b0, trim_cnt, 10'd0}) - $signed(trim_aim);
+  assign trim_err = $signed({2'b00, meas_count, 10'd0}) - $signed(trim_aim);
   assign lock_err  = $signed({3'b000, meas_count}) - 16'(LOCK_AIM);
 
   // ---- a band trial at two codes: does the ring follow the oscillator? -----------------
@@ -176,13 +160,13 @@ module cal_seq #(
   // ---- the probe codes: (RING_FLOOR + code) / 16 codes above the trimmed one, at least one,
   // and as many below, tried only when the ring differs above (a lock range may reach further
   // on one side of the free run than on the other; a free ring differs on both) ----
-  logic [8:0] probe_units;
-  logic [7:0] probe_step, probe_code, probe_dn_code;
+  logic [7:0] probe_units;
+  logic [6:0] probe_step, probe_code, probe_dn_code;
 
-  assign probe_units   = 9'(RING_FLOOR) + {1'b0, ring_base};
-  assign probe_step    = (probe_units[8:4] == 5'd0) ? 8'd1 : {3'd0, probe_units[8:4]};
-  assign probe_code    = (RING_TOP - ring_base > probe_step) ? ring_base + probe_step : RING_TOP;
-  assign probe_dn_code = (ring_base > probe_step) ? ring_base - probe_step : 8'd0;
+  assign probe_units   = 8'(RING_FLOOR) + {1'b0, ring_base};
+  assign probe_step    = (probe_units[7:4] == 4'd0) ? 7'd1 : {3'd0, probe_units[7:4]};
+  assign probe_code    = (7'd127 - ring_base > probe_step) ? ring_base + probe_step : 7'd127;
+  assign probe_dn_code = (ring_base > probe_step) ? ring_base - probe_step : 7'd0;
 
   logic probe_next;
   assign probe_next = (state == BAND || state == REMEASURE) && mphase == M_RUN && meas_done &&
@@ -190,11 +174,11 @@ module cal_seq #(
 
   // ---- nearest of the two codes that straddle the target ----------------------------
   logic       trim_next, band_next;
-  logic [7:0] trim_final;
+  logic [6:0] trim_final;
   logic [3:0] band_final;
-  logic signed [25:0] trim_fin;
+  logic signed [24:0] trim_fin;
 
-  assign trim_next  = mag26(trim_rej) < mag26(trim_keep);
+  assign trim_next  = mag25(trim_rej) < mag25(trim_keep);
   assign trim_final = trim_next ? ring_code + 1'b1 : ring_code;
   assign trim_fin   = trim_next ? trim_rej : trim_keep;
   // a bound at the free run is never the nearest
@@ -328,8 +312,8 @@ module cal_seq #(
                 state    <= VCO_START;
               end else begin
                 state     <= TRIM;
-                bit_idx   <= RING_MSB;
-                ring_code <= RING_MID;
+                bit_idx   <= 3'd6;
+                ring_code <= 7'b100_0000;
                 have_keep <= 1'b0;
                 have_rej  <= 1'b0;
                 mphase    <= M_GAP;
@@ -339,8 +323,7 @@ module cal_seq #(
               dwell <= '0;
             end
 
-          // ---- ring trim: SAR, a bit kept while the ring is not faster than the aim; the
-          // last TRIM_FINE_BITS bits count W_TRIM_FINE cycles
+          // ---- ring trim: SAR, a bit kept while the ring is not faster than the aim
           TRIM:
             if (mphase == M_RUN && meas_done) begin
               if (trim_err <= 0) begin
@@ -359,7 +342,6 @@ module cal_seq #(
                 bit_idx  <= bit_idx - 1'b1;
                 mphase   <= M_GAP;
                 gap_left <= 2'(GAP);
-                meas_len <= (bit_idx <= 3'(TRIM_FINE_BITS)) ? 7'(W_TRIM_FINE) : 7'(W_TRIM);
               end
             end
 
@@ -368,7 +350,7 @@ module cal_seq #(
             if (!have_keep || !have_rej || trim_final == 0 || trim_final == RING_TOP) begin
               state <= FAIL;
               fail_cause[F_TRIM_RAIL] <= 1'b1;
-            end else if (mag26(trim_fin) > 26'(TRIM_TOL)) begin
+            end else if (mag25(trim_fin) > 25'(TRIM_TOL)) begin
               state <= FAIL;
               fail_cause[F_TOLERANCE] <= 1'b1;
             end else begin
@@ -574,8 +556,8 @@ module cal_seq #(
                     losses      <= '0;
                     recal_event <= 1'b1;
                     state       <= TRIM;
-                    bit_idx     <= RING_MSB;
-                    ring_code   <= RING_MID;
+                    bit_idx     <= 3'd6;
+                    ring_code   <= 7'b100_0000;
                     have_keep   <= 1'b0;
                     have_rej    <= 1'b0;
                     mphase      <= M_GAP;
@@ -617,8 +599,8 @@ module cal_seq #(
                   losses      <= '0;
                   recal_event <= 1'b1;
                   state       <= TRIM;
-                  bit_idx     <= RING_MSB;
-                  ring_code   <= RING_MID;
+                  bit_idx     <= 3'd6;
+                  ring_code   <= 7'b100_0000;
                   have_keep   <= 1'b0;
                   have_rej    <= 1'b0;
                   mphase      <= M_GAP;

@@ -17,7 +17,7 @@ module ctrl_regs (
   output logic       restart,
   output logic       ring_ovr,
   output logic       band_ovr,
-  output logic [7:0] ring_ovr_code,
+  output logic [6:0] ring_ovr_code,
   output logic [3:0] band_ovr_code,
   output logic [7:0] trim_offset,
 
@@ -29,7 +29,7 @@ module ctrl_regs (
   input  logic [1:0] losses,
   input  logic       loss_event,
   input  logic       recal_event,
-  input  logic [7:0] ring_code,
+  input  logic [6:0] ring_code,
   input  logic [3:0] band
 );
 
@@ -54,7 +54,7 @@ module ctrl_regs (
       restart       <= 1'b0;
       ring_ovr      <= 1'b0;
       band_ovr      <= 1'b0;
-      ring_ovr_code <= 8'd32;
+      ring_ovr_code <= 7'd32;
       band_ovr_code <= 4'd7;
       trim_offset   <= TRIM_OFS_RESET;
       lol_sticky    <= 1'b0;
@@ -71,7 +71,7 @@ module ctrl_regs (
             band_ovr <= wdata[2];
             restart  <= wdata[7];
           end
-          A_RING_OVR: ring_ovr_code <= wdata;
+          A_RING_OVR: ring_ovr_code <= wdata[6:0];
           A_BAND_OVR: band_ovr_code <= wdata[3:0];
           A_TRIM_OFS: trim_offset   <= wdata;
           A_STATUS: begin
@@ -83,12 +83,12 @@ module ctrl_regs (
     end
 
   assign regs[8 * A_CTRL      +: 8] = {5'd0, band_ovr, ring_ovr, enable};
-  assign regs[8 * A_RING_OVR  +: 8] = ring_ovr_code;
+  assign regs[8 * A_RING_OVR  +: 8] = {1'b0, ring_ovr_code};
   assign regs[8 * A_BAND_OVR  +: 8] = {4'd0, band_ovr_code};
   assign regs[8 * A_TRIM_OFS  +: 8] = trim_offset;
   assign regs[8 * A_STATUS    +: 8] = {1'b0, recal_sticky, cal_fail, lol_sticky, locked, state_code};
   assign regs[8 * A_FAIL      +: 8] = {losses, 1'b0, fail_cause};
-  assign regs[8 * A_RING_CODE +: 8] = ring_code;
+  assign regs[8 * A_RING_CODE +: 8] = {1'b0, ring_code};
   assign regs[8 * A_BAND      +: 8] = {4'd0, band};
 
 endmodule

@@ -19,7 +19,7 @@ module restrobe_ctrl (
   output logic [7:0] rdata,
   output logic       busy,
 
-  output logic [7:0] ring_code,
+  output logic [6:0] ring_code,
   output logic [3:0] band,
   output logic       vco_en,
   output logic       bias_en,
@@ -78,7 +78,7 @@ module restrobe_ctrl (
 
   // ---- blocks ---------------------------------------------------------------------------------
   logic        enable, restart, ring_ovr, band_ovr;
-  logic [7:0]  ring_ovr_code, cal_ring;
+  logic [6:0]  ring_ovr_code, cal_ring;
   logic [3:0]  band_ovr_code, cal_band;
   logic [7:0]  trim_offset;
   logic        meas_start, meas_clear, meas_done;

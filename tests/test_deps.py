@@ -260,7 +260,7 @@ def test_stamp_runs_once_until_the_list_changes(stubs):
 def test_project_list_holds_what_the_project_uses(stubs):
     """The project's own list, everything present: each package checked, none installed."""
     modules = ["numpy", "scipy", "matplotlib", "pytest", "cocotb", "gdstk"]
-    commands = ["make", "iverilog", "vvp", "chrt", "pgrep"]
+    commands = ["make", "iverilog", "vvp", "pgrep"]
     stubs.set(present=modules, commands=commands)
     r = stubs.make(LIST.read_text())
     assert r.returncode == 0, r.stderr

@@ -46,8 +46,10 @@ def test_lock_ratio_catches_wrong_division():
 
 
 def test_lock_rejects_unsteady_phase():
-    # right mean frequency, but the phase swings +-10 deg of the ring (30 deg of the injection)
-    t, v = ring(F_INJ / 3, n=62, wobble_deg=10.0, wobble_f=F_INJ / 3 / 31)
+    # right mean frequency, but the phase swings +-10 deg of the ring (30 deg of the injection),
+    # one swing over the window
+    cycles = ilfd.N_CYCLES + 1
+    t, v = ring(F_INJ / 3, n=2 * cycles, wobble_deg=10.0, wobble_f=F_INJ / 3 / cycles)
     locked, ratio, spread = ilfd.lock_state(t, v, F_INJ, t_from=0.0)
     assert not locked
     assert spread == pytest.approx(30.0, abs=3.0)
@@ -507,22 +509,12 @@ def test_drawn_run_reads_the_range_beside_the_band(monkeypatch, tmp_path, capsys
     assert "lock_low_ghz = 2.0500" in out and "lock_high_ghz = 2.2500" in out
     assert "quad_err_deg" not in out and "code = 47" in out
     monkeypatch.setattr(ilfd, "SHOWN", None)               # the ilfd bench itself refuses it
-    monkeypatch.setattr(ilfd, "top_run", lambda c, vdd: {
-        "start": -1e-7, "f": 600e6 + 3e6 * c, "margin": -12.5, "array": "Qb"})
     capsys.readouterr()
     with pytest.raises(wave.MeasureError, match="2.000 GHz"):
         ilfd.injected(1.8, 740e6, 45)
-    # the code's figures still print before the failure: 981 / 741 MHz; 741 / 738 MHz below
+    # the code's figures are bench ilfd_codes' (code_bench), not printed here
     out = capsys.readouterr().out
-    assert "code_span = 1.324" in out and "trim_step_pct = 0.41" in out
-    assert "units_margin_mv = -12.5" in out and "lock_low_ghz" not in out
-    # code figures that fail as well do not hide the lock's failure
-    def broken(c, vdd):
-        raise wave.MeasureError("ring not settled at the top code")
-    monkeypatch.setattr(ilfd, "top_run", broken)
-    with pytest.raises(wave.MeasureError, match="2.000 GHz"):
-        ilfd.injected(1.8, 740e6, 45)
-    assert "code figures failed as well: ring not settled" in capsys.readouterr().err
+    assert "code_span" not in out and "units_margin_mv" not in out and "lock_low_ghz" not in out
 
 
 def start_case(t_bias_ns, t_run_ns, stop_ns=None, vdd=1.8, f=667e6):
@@ -805,23 +797,48 @@ def stand_in_runs(monkeypatch, tmp_path, shown):
     return runs
 
 
+def test_schematic_run_prints_no_codes_figures(monkeypatch, tmp_path, capsys):
+    runs = stand_in_runs(monkeypatch, tmp_path, None)
+    code, low, high = ilfd.injected(1.8, 740e6, 45)
+    assert code == 47 and (low, high) == (pytest.approx(1.675e9), pytest.approx(2.375e9))
+    out = capsys.readouterr().out
+    assert not any(units for _, units in runs)
+    assert "lock_low_ghz = 1.6750" in out and "duty_err_pct = 0.3" in out
+    for name in ("code_span", "trim_step_pct", "units_margin_mv", "startup_code0_ns"):
+        assert name not in out
+
+
 @pytest.mark.parametrize("start", [45, 127])
-def test_schematic_run_prints_the_codes_figures(monkeypatch, tmp_path, capsys, start):
+def test_code_bench_prints_the_codes_figures(monkeypatch, tmp_path, capsys, start):
     # free run 600 + 3 MHz a code: trimmed to 47 (741 MHz); 127 runs 981 MHz in the trim's
     # probe, 1 % faster in the units run (so the figure shows which it took). From 45 the trim
     # probes 44-48, from 127 it probes 127 and not 48
     runs = stand_in_runs(monkeypatch, tmp_path, None)
-    code, low, high = ilfd.injected(1.8, 740e6, start)
-    assert code == 47 and (low, high) == (pytest.approx(1.675e9), pytest.approx(2.375e9))
+    monkeypatch.setattr(ilfd, "start_up", lambda c, vdd: -2.5e-8 if c == 0 else 1.0)
+    ilfd.code_bench(1.8, 740e6, start)
     out, err = capsys.readouterr()
     trimmed = [c for c, units in runs if not units]
     assert runs.count((127, True)) == 1 and len(set(trimmed)) == len(trimmed)
     assert {46, 47, 48} <= set(trimmed)
     span = 981.0 / 741.0 if 127 in trimmed else 1.01 * 981.0 / 741.0
-    assert f"code_span = {span:.3f}" in out
+    assert "code = 47" in out and f"code_span = {span:.3f}" in out
     assert "trim_step_pct = 0.41" in out                 # 3 / 738, the larger of the two
     assert "units_margin_mv = -316.3" in out and "array Ia" in err
-    assert "lock_low_ghz = 1.6750" in out and "duty_err_pct = 0.3" in out
+    # code 0's start-up from its own run, code 127's from the units run
+    assert "startup_code0_ns = -25.0" in out and "startup_code127_ns = -100.0" in out
+    assert "lock_low_ghz" not in out
+
+
+def test_code_bench_fails_with_its_top_run(monkeypatch, tmp_path, capsys):
+    stand_in_runs(monkeypatch, tmp_path, None)
+    monkeypatch.setattr(ilfd, "start_up", lambda c, vdd: -2.5e-8)
+
+    def broken(c, vdd):
+        raise wave.MeasureError("ring not settled at the top code")
+    monkeypatch.setattr(ilfd, "top_run", broken)
+    with pytest.raises(wave.MeasureError, match="top code"):
+        ilfd.code_bench(1.8, 740e6, 45)
+    assert "code_span" not in capsys.readouterr().out
 
 
 def test_drawn_run_runs_no_units_probe(monkeypatch, tmp_path, capsys):

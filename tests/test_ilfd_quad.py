@@ -104,9 +104,10 @@ def test_trim_pick_unbracketed_or_inconsistent_fails():
 
 
 def test_parse_trim_good_log():
-    probes, code = iq.parse_trim((CASES / "ilfd_quad_log_good.txt").read_text())
+    probes, code, starts = iq.parse_trim((CASES / "ilfd_quad_log_good.txt").read_text())
     assert probes == [(31, 7.00372e8), (32, 7.21998e8)]
     assert code == 31
+    assert starts == [5e-8, 9.061e-8]
 
 
 @pytest.mark.parametrize("case", ["ilfd_quad_log_garbled.txt", "ilfd_quad_log_no_code.txt",
@@ -118,41 +119,79 @@ def test_parse_trim_bad_logs_fail(case):
 
 def test_parse_trim_unbracketed_or_empty_fails():
     with pytest.raises(wave.MeasureError):
-        iq.parse_trim("trim probe 31 7.0E+08\ntrim not bracketed after 14 probes\n")
+        iq.parse_trim("trim probe 31 7.0E+08 5E-08\ntrim not bracketed after 14 probes\n")
     with pytest.raises(wave.MeasureError):
         iq.parse_trim("")
     with pytest.raises(wave.MeasureError):
-        iq.parse_trim("trim probe 31.5 7.0E+08\ntrim code 31\n")
+        iq.parse_trim("trim probe 31.5 7.0E+08 5E-08\ntrim code 31\n")
+    with pytest.raises(wave.MeasureError):                         # no window start
+        iq.parse_trim("trim probe 31 7.0E+08\ntrim code 31\n")
+    with pytest.raises(wave.MeasureError):                         # windows out of order
+        iq.parse_trim("trim probe 31 7.0E+08 9E-08\ntrim probe 32 7.2E+08 5E-08\n"
+                      "trim code 31\n")
 
 
 # ---------------------------------------------------------------- probe waveforms
-def free_block(f, t_stop=iq.T_FREE_STOP, dt=20e-12, chirp=0.0):
-    t = np.arange(0.0, t_stop + dt / 2, dt)
-    ph = f * t * (1 + chirp * t / t_stop)
-    x = 0.15 * np.sin(2 * np.pi * ph)
-    return np.column_stack([t, 1.2 + x, t, 1.2 - x])
+def trim_run(freqs, window=20e-9, dt=20e-12, chirp=None):
+    """A running trim's (t, i - ib, window starts): the first code from 0, its window from
+    T_SETTLE_FREE; each later code from the step that ends the last window, its window
+    T_CODE_SETTLE after that step; every window `window` long. chirp {k: share} lets code k's
+    frequency still rise over its hold."""
+    chirp = chirp or {}
+    steps = [0.0]
+    starts = [iq.T_SETTLE_FREE]
+    for _ in freqs[1:]:
+        steps.append(starts[-1] + window)
+        starts.append(steps[-1] + iq.T_CODE_SETTLE)
+    t = np.arange(0.0, starts[-1] + window + dt / 2, dt)
+    ph = np.zeros_like(t)
+    acc = 0.0
+    for k, f in enumerate(freqs):
+        end = steps[k + 1] if k + 1 < len(freqs) else t[-1] + dt
+        m = (t >= steps[k]) & (t < end)
+        u = t[m] - steps[k]
+        hold = end - steps[k]
+        ph[m] = acc + f * u * (1 + chirp.get(k, 0.0) * u / hold)
+        acc = ph[m][-1]
+    return t, 0.3 * np.sin(2 * np.pi * ph), starts
 
 
-def test_split_and_check_probes_known_answer():
-    data = np.vstack([free_block(700e6), free_block(722e6)])
-    runs = iq.split_runs(data)
-    assert len(runs) == 2
-    got = iq.check_probes(runs, [(31, 700e6), (32, 722e6)])
+def test_check_probes_known_answer():
+    t, d, starts = trim_run([700e6, 722e6])
+    got = iq.check_probes(t, d, [(31, 700e6), (32, 722e6)], starts)
     assert got == pytest.approx([700e6, 722e6], rel=1e-5)
+    # a window read at the other code's frequency: a swapped pair fails
+    with pytest.raises(wave.MeasureError):
+        iq.check_probes(t, d, [(31, 722e6), (32, 700e6)], starts)
 
 
 def test_check_probes_disagreement_or_count_fails():
-    runs = iq.split_runs(np.vstack([free_block(700e6), free_block(722e6)]))
+    t, d, starts = trim_run([700e6, 722e6])
     with pytest.raises(wave.MeasureError):
-        iq.check_probes(runs, [(31, 700e6), (32, 729e6)])          # meas 1 % off
+        iq.check_probes(t, d, [(31, 700e6), (32, 729e6)], starts)  # meas 1 % off
     with pytest.raises(wave.MeasureError):
-        iq.check_probes(runs, [(31, 700e6)])
+        iq.check_probes(t, d, [(31, 700e6)], starts)
+    with pytest.raises(wave.MeasureError):                         # windows overlap a step
+        iq.check_probes(t, d, [(31, 700e6), (32, 722e6)], [starts[0], starts[0] + 1e-9])
+    t1, d1, s1 = trim_run([700e6], chirp={0: 0.05})
     with pytest.raises(wave.MeasureError):                         # still pulling in
-        iq.check_probes([free_block(700e6, chirp=0.05)], [(31, 700e6)])
+        iq.check_probes(t1, d1, [(31, iq.deck_cycles(t1, d1, s1[0]))], s1)
+
+
+def test_free_columns_checks_its_file():
+    t, d, _ = trim_run([700e6])
+    x = 0.5 * d
+    data = np.column_stack([t, 1.2 + x, t, 1.2 - x])
+    t2, d2 = iq.free_columns(data)
+    assert np.array_equal(t2, t) and np.allclose(d2, d)
     with pytest.raises(spice.SimError):
-        iq.check_probes([free_block(700e6)[:, :3]], [(31, 700e6)])
+        iq.free_columns(data[:, :3])
+    with pytest.raises(spice.SimError):                            # two runs appended
+        iq.free_columns(np.vstack([data, data]))
+    bad = data.copy()
+    bad[3, 2] += 1e-12
     with pytest.raises(spice.SimError):
-        iq.split_runs(np.zeros(5))
+        iq.free_columns(bad)
 
 
 # ---------------------------------------------------------------- injected run
@@ -330,7 +369,10 @@ def test_columns_checks_its_file():
 
 
 # ---------------------------------------------------------------- the deck's own search
-def run_control(tmp_path, hint, target, table=None):
+LAW_REL = 0.75 / (64 + 16)    # ring_table()'s slope at TARGET's code 16, a share of f a code
+
+
+def run_control(tmp_path, hint, target, table=None, rel=LAW_REL):
     """The bench's control part on a behavioural ring (tests/cases/ilfd_quad_ring_model.sp)
     whose free run is table[code] (ring_table() by default)."""
     if shutil.which("ngspice") is None:
@@ -345,7 +387,7 @@ def run_control(tmp_path, hint, target, table=None):
             + f"Bfree fr 0 V = pwl(v(code), {law})\n"
             + f".include {CASES / 'ilfd_quad_ring_model.sp'}\n"
             + f"Vph ph 0 PWL({iq.phase_pwl(segs)})\n"
-            + iq.control(hint, VDD, target, segs, "t") + "\n.end\n")
+            + iq.control(hint, VDD, target, segs, "t", rel) + "\n.end\n")
     (tmp_path / "t.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -361,24 +403,42 @@ def test_deck_search_reaches_the_sar_code(tmp_path, hint, target):
     table = ring_table()
     sar, _, _ = ilfd.sar_code(lambda c: table[c], target)
     log, segs = run_control(tmp_path, hint, target)
-    probes, code = iq.parse_trim(log)
+    probes, code, starts = iq.parse_trim(log)
     assert code == sar
     assert iq.trim_pick(probes, target)[0] == sar
     for c, f in probes:
         assert f == pytest.approx(table[c], rel=1e-4)
     assert len(probes) <= iq.MAX_PROBES
-    runs = iq.split_runs(spice.read_wrdata(tmp_path / "t_free.txt"))
-    iq.check_probes(runs, probes)
+    t, d = iq.free_columns(spice.read_wrdata(tmp_path / "t_free.txt"))
+    iq.check_probes(t, d, probes, starts)
     w = iq.columns(spice.read_wrdata(tmp_path / "t_inj.txt"))
     res = [iq.segment(w, s, VDD) for s in segs]
     assert iq.summary(res)["quad_err_deg"] < 0.2
+
+
+def test_deck_search_with_a_wrong_slope_still_reaches_the_sar_code(tmp_path):
+    table = ring_table()
+    sar, _, _ = ilfd.sar_code(lambda c: table[c], TARGET)
+    for rel in (4 * LAW_REL, LAW_REL / 4):
+        probes, code, _ = iq.parse_trim(run_control(tmp_path, sar - 12, TARGET, rel=rel)[0])
+        assert code == sar and len(probes) <= iq.MAX_PROBES
+
+
+def test_deck_search_first_step_takes_the_corner_slope(tmp_path):
+    # six codes off: the first step lands within a code of the target, so three probes or two
+    table = ring_table()
+    sar, _, _ = ilfd.sar_code(lambda c: table[c], TARGET)
+    for hint in (sar - 6, sar + 6):
+        probes, code, _ = iq.parse_trim(run_control(tmp_path, hint, TARGET)[0])
+        assert code == sar and len(probes) <= 3, (hint, probes)
+        assert abs(probes[1][0] - sar) <= 1, (hint, probes)
 
 
 def test_deck_search_from_its_start_takes_two_probes(tmp_path):
     table = ring_table()
     sar, _, _ = ilfd.sar_code(lambda c: table[c], TARGET)
     lo = max(c for c in table if table[c] <= TARGET)
-    probes, _ = iq.parse_trim(run_control(tmp_path, lo, TARGET)[0])
+    probes, _, _ = iq.parse_trim(run_control(tmp_path, lo, TARGET)[0])
     assert [c for c, _ in probes] == [lo, lo + 1]
 
 
@@ -386,7 +446,7 @@ def test_deck_search_past_a_fall_at_a_carry(tmp_path):
     table = ring_table()
     table.update({31: 702.7e6, 32: 696.8e6, 33: 700.0e6, 34: 709.0e6, 35: 740.0e6})
     log, _ = run_control(tmp_path, 31, TARGET, table)
-    probes, code = iq.parse_trim(log)
+    probes, code, _ = iq.parse_trim(log)
     assert code == 34 and iq.trim_pick(probes, TARGET)[0] == 34
     assert iq.falls(probes) == [(31, 32)]
 
@@ -397,7 +457,7 @@ def test_deck_search_probe_counts(tmp_path):
     table = ring_table()
     lo = max(c for c in table if table[c] <= TARGET)
     for hint, most in ((lo + 1, 2), (lo - 3, 4), (lo + 3, 4), (0, iq.MAX_PROBES)):
-        probes, _ = iq.parse_trim(run_control(tmp_path, hint, TARGET)[0])
+        probes, _, _ = iq.parse_trim(run_control(tmp_path, hint, TARGET)[0])
         assert len(probes) <= most, (hint, probes)
 
 
@@ -414,14 +474,14 @@ def test_deck_cycles_reads_the_decks_ten_cycles():
 
 
 def test_check_probes_needs_only_the_kept_code_settled():
-    runs = [free_block(700e6, chirp=0.05), free_block(722e6)]
-    probes = [(31, iq.deck_cycles(runs[0][:, 0], runs[0][:, 1] - runs[0][:, 3])), (32, 722e6)]
-    got = iq.check_probes(runs, probes, settled={32})              # trial code 31 still moving
+    t, d, starts = trim_run([700e6, 722e6], chirp={0: 0.05})
+    probes = [(31, iq.deck_cycles(t, d, starts[0])), (32, 722e6)]
+    got = iq.check_probes(t, d, probes, starts, settled={32})     # trial code 31 still moving
     assert got[1] == pytest.approx(722e6, rel=1e-5) and got[0] == pytest.approx(probes[0][1])
     with pytest.raises(wave.MeasureError):                          # the kept code must settle
-        iq.check_probes(runs, probes, settled={31})
+        iq.check_probes(t, d, probes, starts, settled={31})
     with pytest.raises(wave.MeasureError):                          # every code, by default
-        iq.check_probes(runs, probes)
+        iq.check_probes(t, d, probes, starts)
 
 
 def test_start_free_run_is_the_first_probe_at_the_start_code():

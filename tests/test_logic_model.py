@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from model import calibration  # noqa: E402
 from model.calibration import (PROOF_TOL, calibrate, lock_time_us, probe_code,  # noqa: E402
                                probe_down_code)
-from model.plant import Loop, Plant  # noqa: E402
+from model.plant import Loop, Plant, ring_code_pins  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -90,17 +90,40 @@ def test_corner_file_must_be_whole(tmp_path):
         Plant.from_file(path)
 
 
+def test_ring_code_through_the_top_pins(tt):
+    # the top ships c6..c0: a code bit above them reaches nothing
+    assert ring_code_pins() == 7 and tt.ring_pins == 7
+    assert tt.ring_free(128 + 29) == tt.ring_free(29)
+    assert tt.ring_free(255) == tt.ring_free(127)
+    wide = tt.but(ring_pins=8)
+    assert wide.ring_free(128 + 29) > wide.ring_free(127) > wide.ring_free(29)
+    assert ring_code_pins(CASES / "top_ring_pins_8.sp") == 8
+    # the logic's code is as wide as the top's pins
+    assert calibration.RING_TOP == (1 << ring_code_pins()) - 1
+
+
+@pytest.mark.parametrize("name", ["top_ring_pins_gap.sp", "top_ring_pins_none.sp",
+                                  "top_ring_pins_missing.sp"])
+def test_ring_code_pins_bad_top(name):
+    with pytest.raises(ValueError):
+        ring_code_pins(CASES / name)
+
+
+def test_ring_pins_never_from_a_corner_file(tmp_path):
+    path = tmp_path / "pins.toml"
+    path.write_text((CASES / "plant_known_tt.toml").read_text() + "[top]\nring_pins = 8\n")
+    with pytest.raises(ValueError):
+        Plant.from_file(path)
+
+
 def test_calibration_nominal(tt):
     lock = lock_time_us(tt, 0.0)
     assert not lock.cal_fail
     assert (lock.ring_code, lock.band) == (29, 7)
-    # quarter-cycle windows (R27): the release at 4.35 us (18 windows, each acted on an edge
-    # after the meter's position register; the 8-bit trim's eighth step and its last two
-    # windows of 16 cycles add 10 + 2 x 12 edges to the 7-bit trim's 3.84 us), the flag four
-    # windows on
-    assert lock.release_us == pytest.approx(3.844 + 34 * 2 * tt.t_ref * 1e6, abs=0.01)
-    assert lock.release_us == pytest.approx(4.354, abs=0.01)
-    assert 4.5 < lock.us <= 5.5
+    # quarter-cycle windows (R27): the release at 3.84 us (17 windows, each acted on an edge
+    # after the meter's position register), the flag four windows on
+    assert lock.release_us == pytest.approx(3.844, abs=0.01)
+    assert 4.0 < lock.us <= 5.0
     assert tt.v_low < lock.vctrl < tt.v_high
 
 
@@ -108,7 +131,7 @@ def test_calibration_nominal(tt):
     ({"vco_alive": False}, "band_rail"),
     ({"injection": 0.2}, "injection"),
     ({"injection": 0.32}, "injection"),
-    ({"ring_speed": 0.2}, "trim_rail"),       # the top code (255) 23 % short of the aim
+    ({"ring_speed": 0.4}, "trim_rail"),
 ])
 def test_calibration_failures(tt, change, cause):
     lock = calibrate(tt.but(**change))
@@ -116,80 +139,9 @@ def test_calibration_failures(tt, change, cause):
 
 
 def test_probe_code():
-    # (16 + code) / 16 codes above, at least one, not above the 8-bit code's top (255)
-    codes = (0, 1, 15, 16, 47, 48, 111, 112, 126, 127, 128, 239, 240, 254, 255)
-    assert [probe_code(c) for c in codes] == [1, 2, 16, 18, 50, 52, 118, 120, 134, 135, 137,
-                                              254, 255, 255, 255]
-    assert [probe_down_code(c) for c in (0, 1, 2, 16, 48, 255)] == [0, 0, 1, 14, 44, 239]
-    assert calibration.RING_TOP == 255
-
-
-# ---- the 8-bit trim: eight SAR steps, the last two in windows of 16 cycles ---------------
-class _TrimDone(Exception):
-    pass
-
-
-def _scripted_trim(monkeypatch, ratio):
-    """calibrate()'s trim on a ring that runs ratio(code) x the aim: each window counts
-    floor(RATIO x window x ratio) quarters. Returns a function giving (trials, final code), a
-    trial being (code, window); the run stops where the oscillator would start."""
-    from model.calibration import RATIO, _Run
-    trials = []
-
-    def measure(self, length):
-        if self.vco:
-            raise _TrimDone(self.code)
-        trials.append((self.code, length))
-        return math.floor(RATIO * length * ratio(self.code)), False
-
-    monkeypatch.setattr(_Run, "measure", measure)
-
-    def run(plant):
-        trials.clear()
-        try:
-            lock = calibrate(plant, trim_offset=0)
-        except _TrimDone as done:
-            return list(trials), done.args[0]
-        return list(trials), lock.cause
-
-    return run
-
-
-def test_trim_eight_steps_last_two_long(monkeypatch, tt):
-    # a linear ring on a floor of 60 LSB, the aim at code 28.3: the SAR tries 128 first and
-    # eight codes in all, the last two bits' in 16 cycles
-    run = _scripted_trim(monkeypatch, lambda c: (60 + c) / 88.3)
-    trials, code = run(tt)
-    assert trials == [(128, 4), (64, 4), (32, 4), (16, 4), (24, 4), (28, 4), (30, 16), (29, 16)]
-    assert code == 28
-    # the upper half of the code is reached: the aim at code 199.9
-    run = _scripted_trim(monkeypatch, lambda c: (60 + c) / 259.9)
-    trials, code = run(tt)
-    assert [c for c, _ in trials] == [128, 192, 224, 208, 200, 204, 202, 201] and code == 200
-    assert [w for _, w in trials] == [4] * 6 + [16] * 2
-
-
-def test_trim_nearest_compares_short_and_long_windows(monkeypatch, tt):
-    # the aim at code 28.7: code 28 (last kept, a window of 4) counts 158 of 160, code 29
-    # (last rejected, 16 cycles) 642 of 640. In the long window's units 28 is 8 of 640 low and
-    # 29 is 2 high, so the trim takes 29 (the short window's error unscaled, -2 against +2,
-    # would keep 28)
-    run = _scripted_trim(monkeypatch, lambda c: (60 + c) / 88.7)
-    trials, code = run(tt)
-    assert trials[-3:] == [(28, 4), (30, 16), (29, 16)] and code == 29
-    # the tolerance (1/16) in the same units: a ring that trims 7 % off fails it
-    run = _scripted_trim(monkeypatch, lambda c: 1.07 if c >= 29 else 0.93)
-    trials, cause = run(tt)
-    assert cause == "tolerance"
-
-
-def test_trim_rails_at_the_eight_bit_code(monkeypatch, tt):
-    run = _scripted_trim(monkeypatch, lambda c: 0.5)           # never reaches the aim
-    trials, cause = run(tt)
-    assert cause == "trim_rail" and trials[-1] == (255, 16) and len(trials) == 8
-    run = _scripted_trim(monkeypatch, lambda c: 2.0)           # always past it
-    trials, cause = run(tt)
-    assert cause == "trim_rail" and trials[-1] == (1, 16)
+    # (16 + code) / 16 codes above, at least one, not above 127
+    codes = (0, 1, 15, 16, 47, 48, 111, 112, 126, 127)
+    assert [probe_code(c) for c in codes] == [1, 2, 16, 18, 50, 52, 118, 120, 127, 127]
 
 
 def test_probe_code_tells_a_free_ring_at_the_aim():
@@ -312,7 +264,7 @@ def test_band_targets_span_one_band_step(tt):
     assert len(plants) == 10 and tops[0] == tt.vco_f_top
     assert tops[-1] / tops[0] == pytest.approx(r ** 0.9) and all(b > a for a, b in zip(tops, tops[1:]))
     # a plant that fails calibration stands alone
-    assert band_targets(tt.but(ring_speed=0.2), 10) == [tt.but(ring_speed=0.2)]
+    assert band_targets(tt.but(ring_speed=0.4), 10) == [tt.but(ring_speed=0.4)]
 
 
 def test_worst_lock_is_the_worst_row(tt):
@@ -324,4 +276,4 @@ def test_worst_lock_is_the_worst_row(tt):
     # the gain x 0.7 rows are the slower in the tail
     assert max(r[3].settled_us - r[3].release_us for r in rows if r[0] == 0.7) > \
         max(r[3].settled_us - r[3].release_us for r in rows if r[0] == 1.0)
-    assert math.isinf(worst_lock(tt.but(ring_speed=0.2), gains=(1.0,), phases=(0.0,))[0])
+    assert math.isinf(worst_lock(tt.but(ring_speed=0.4), gains=(1.0,), phases=(0.0,))[0])

@@ -609,6 +609,31 @@ def test_lks_edges_known_and_garbled():
         b.lks_edges(dt[:-1], high)                                          # a reading short
 
 
+def test_lks_fine_points_inside_the_coarse_bracket():
+    b = _bench()
+    d = b.LKS_DT[::b.LKS_COARSE]
+    assert np.allclose(b.lks_fine(d, d > 510e-12), np.array([525, 550, 575]) * 1e-12)
+    assert np.allclose(b.lks_fine(d[::-1], d[::-1] > 410e-12), np.array([425, 450, 475]) * 1e-12)
+    assert b.lks_fine(d, d > 0).size == 0 and b.lks_fine(d, d > 1e-9).size == 0
+    with pytest.raises(Exception):
+        b.lks_fine(d, (d > 510e-12)[:-1])                                   # a reading short
+
+
+def test_lks_window_reads_the_full_grid_edges(monkeypatch):
+    b = _bench()
+    asked = []
+
+    def probes(vdd, dts, tag):
+        asked.extend(dts)
+        return [bool(dt > 510e-12 or dt < -430e-12) for dt in dts]
+    monkeypatch.setattr(b, "lks_probes", probes)
+    late, early = b.lks_window(1.8)
+    dt = np.concatenate([-b.LKS_DT[::-1], b.LKS_DT])
+    assert (late, early) == b.lks_edges(dt, (dt > 510e-12) | (dt < -430e-12))
+    assert late == pytest.approx(512.5e-12) and early == pytest.approx(437.5e-12)
+    assert len(asked) == 22 < dt.size                          # 8 + 3 each sign, not 58
+
+
 def _pump_sweep(lo=0.3, hi=1.5, vdd=1.8):
     v = np.arange(0, vdd + 1e-9, 0.01)
     # sinking current fades below lo, sourcing above hi (soft knees)

@@ -133,18 +133,63 @@ def fake_pull(lo, hi):
     return lambda c: (lo <= c <= hi, 2.0e9 + 1e6 * (c - 30), 0.30 - 0.001 * abs(c - 30))
 
 
+def counted(point):
+    """point, and the codes it was asked for."""
+    asked = []
+
+    def f(c):
+        asked.append(c)
+        return point(c)
+    return f, asked
+
+
 def test_pull_edges_known_answer_both_sides():
     (c_lo, r_lo), (c_hi, r_hi), seen = vco.pull_edges(fake_pull(26, 33), 30)
     assert (c_lo, c_hi) == (26, 33)
     assert r_lo[1] == 2.0e9 - 4e6 and r_hi[1] == 2.0e9 + 3e6
-    assert 25 in seen and 34 in seen and 24 not in seen
+    assert 25 in seen and 34 in seen and not seen[25][0] and not seen[34][0]
+
+
+def test_pull_edges_edges_next_to_the_trim_and_at_the_far_codes():
+    # an edge one code from the trim each way, and on the far code itself, in both orders
+    for lo, hi in ((29, 36), (24, 31), (30, 30)):
+        (c_lo, _), (c_hi, _), _ = vco.pull_edges(fake_pull(lo, hi), 30)
+        assert (c_lo, c_hi) == (lo, hi)
+
+
+def test_pull_edges_far_codes_first_and_locked_sides_end_there():
+    point, asked = counted(fake_pull(0, 127))
+    (c_lo, _), (c_hi, _), seen = vco.pull_edges(point, 30)
+    assert (c_lo, c_hi) == (24, 36) and sorted(asked) == [24, 30, 36] and len(seen) == 3
+
+
+def test_pull_edges_halving_costs_fewer_runs_than_stepping():
+    point, asked = counted(fake_pull(25, 127))
+    (c_lo, _), (c_hi, _), _ = vco.pull_edges(point, 30)
+    assert (c_lo, c_hi) == (25, 36)
+    assert len(asked) == len(set(asked)) <= 6          # 30, 24, 36, then 27, 25 (26 untried)
 
 
 def test_pull_edges_stop_at_the_code_ends_and_step_limit():
     (c_lo, _), (c_hi, _), _ = vco.pull_edges(fake_pull(0, 127), 3, steps=10)
     assert c_lo == 0 and c_hi == 13
+    (c_lo, _), (c_hi, _), _ = vco.pull_edges(fake_pull(0, 127), 125, steps=6)
+    assert c_lo == 119 and c_hi == 127
 
 
 def test_pull_edges_unlocked_start_reports_no_edges():
     lo, hi, seen = vco.pull_edges(fake_pull(40, 50), 30)
-    assert lo == (None, None) and hi == (None, None) and list(seen) == [30]
+    assert lo == (None, None) and hi == (None, None) and sorted(seen) == [24, 30, 36]
+    assert not any(r[0] for r in seen.values())
+
+
+def test_unknown_argument_is_refused():
+    # the bench takes --pull or nothing (and --plot): anything else is a usage error, not
+    # the band bench run under another name
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    for args in (["--pul"], ["--pull", "x"], ["bands"]):
+        proc = subprocess.run([sys.executable, str(root / "benches" / "vco.py"), *args],
+                              capture_output=True, text=True)
+        assert proc.returncode == 2 and "usage" in proc.stderr, args

@@ -168,6 +168,14 @@ def midway(plant):
     return plant.but(vco_f_top=top), k
 
 
+# ---- the ring code as wide as the top's pins ---------------------------------------------
+@cocotb.test()
+async def ring_code_width(dut):
+    pins = corner("tt").ring_pins
+    assert len(dut.ring_code) == pins, \
+        f"ring_code is {len(dut.ring_code)} bits, the top's ring code has {pins} pins"
+
+
 # ---- nominal calibration -------------------------------------------------------------
 @cocotb.test()
 async def nominal_tt(dut):
@@ -323,56 +331,6 @@ async def ring_short(dut):
     assert cause & 0b1, f"causes {cause:#04x}: trim did not end at its rail"
 
 
-# ---- the 8-bit trim: eight SAR trials, the last two bits' windows 16 cycles ------------------
-async def trim_trials(dut, trials):
-    """(code, window, count) of each TRIM window, as the sequencer sets and reads them."""
-    seq = dut.u_seq
-    while True:
-        await RisingEdge(seq.meas_start)
-        await Timer(1, unit="ps")
-        if int(seq.state_code.value) != 2:
-            continue
-        code, window = int(seq.ring_code.value), int(seq.meas_len.value)
-        await RisingEdge(seq.meas_done)
-        await Timer(1, unit="ps")
-        trials.append((code, window, int(seq.meas_count.value)))
-
-
-@cocotb.test()
-async def trim_eight_steps(dut):
-    plant = corner("tt")
-    bench, _ = await start(dut, plant)
-    trials = []
-    watcher = cocotb.start_soon(trim_trials(dut, trials))
-    await until(dut, dut.vco_en, 4.0)
-    watcher.cancel()
-    assert int(dut.vco_en.value) == 1, f"no oscillator start ({await state(dut)})"
-    dut._log.info(f"trim trials (code, window, count): {trials}")
-    assert [w for _, w, _ in trials] == [cal.W_TRIM] * 6 + [cal.W_TRIM_FINE] * 2, \
-        f"windows {[w for _, w, _ in trials]}: not six of 4 cycles, then two of 16"
-    # the SAR on the logic's own counts: from 128 down, a bit kept while the count in the long
-    # window's units is not above the aim; then the nearer of the last kept and rejected
-    aim = cal.RATIO * cal.W_TRIM_FINE * (1024 + cal.TRIM_OFFSET)
-    code, keep, reject = 0, None, None
-    for bit, (tried, window, count) in zip(range(7, -1, -1), trials):
-        assert tried == code | (1 << bit), f"bit {bit}: tried {tried}, not {code | (1 << bit)}"
-        error = 1024 * count * (cal.W_TRIM_FINE // window) - aim
-        if error <= 0:
-            code, keep = tried, error
-        else:
-            reject = error
-    assert keep is not None and reject is not None, "the trim ended at a rail"
-    final = code + 1 if abs(reject) < abs(keep) else code
-    # the long windows count the ring near its aim: 640 quarters within the trim's 1/16
-    for tried, window, count in trials[-2:]:
-        assert abs(count - cal.RATIO * window) <= cal.RATIO * window // 16, \
-            f"code {tried}: {count} quarters in {window} cycles"
-    await Timer(50, unit="ns")
-    assert int(dut.ring_code.value) == final, f"trimmed to {int(dut.ring_code.value)}, not {final}"
-    model = cal.calibrate(plant)
-    assert abs(final - model.ring_code) <= 1, f"ring {final}, model {model.ring_code}"
-
-
 # ---- no lock: the pump is dead, every acquire attempt fails --------------------------------
 @cocotb.test()
 async def pump_dead(dut):
@@ -513,16 +471,16 @@ async def registers(dut):
     for addr in range(8, 16):
         assert await read(dut, addr) == 0, f"unused address {addr} reads non-zero"
 
-    for addr, value, mask in ((A_RING_OVR, 0xD5, 0xFF), (A_BAND_OVR, 0x0A, 0x0F),
+    for addr, value, mask in ((A_RING_OVR, 0x55, 0x7F), (A_BAND_OVR, 0x0A, 0x0F),
                               (A_TRIM_OFS, 0x40, 0xFF)):
         await write(dut, addr, value)
         assert await read(dut, addr) == value & mask, f"register {addr} does not keep {value:#04x}"
 
-    # overrides reach the outputs and the read-back, the ring code's eighth bit (c7) too
+    # overrides reach the outputs and the read-back
     await write(dut, A_CTRL, 0x07)
     await Timer(20, unit="ns")
-    assert int(dut.ring_code.value) == 0xD5 and int(dut.band.value) == 0x0A, "override not applied"
-    assert await read(dut, A_RING_CODE) == 0xD5 and await read(dut, A_BAND) == 0x0A
+    assert int(dut.ring_code.value) == 0x55 and int(dut.band.value) == 0x0A, "override not applied"
+    assert await read(dut, A_RING_CODE) == 0x55 and await read(dut, A_BAND) == 0x0A
 
     # disable, restart
     await write(dut, A_CTRL, 0x00)

@@ -10,7 +10,7 @@ module reset_tb;
   logic [1:0] ph;
   logic [3:0] addr;
   logic [7:0] wdata, rdata;
-  logic [7:0] ring_code;
+  logic [6:0] ring_code;
   logic [3:0] band;
   logic       vco_en, bias_en, cp_en, preset, div_rstb, locked, lol, cal_fail;
 

@@ -40,8 +40,8 @@ ring-rate crossings (datasheet section 9, `signoff/pending`). Not built yet: the
 divider back in the loop's benches (they simulate its schematic), the vctrl preset from the
 band count in the logic, and a trim range that reaches the cold corner (ss, −20 °C, 1.71 V),
 which the specification now holds the divider's lock rows to (`signoff/pending`).
-The logic drives an 8-bit ring code (c7..c0) for the divider's rework, form H at 8 bits
-(datasheet sections 6.3, 6.4 and 10), which is not in this version: the divider here takes c6..c0.
+The divider's rework, form H at 8 bits (datasheet sections 6.3, 6.4 and 10), is not in this
+version: the divider and the controller here take a 7-bit ring code (c6..c0).
 The logic counts in quarter ring cycles (design review R27, R33). Rows still missed stand in
 `signoff/pending` with their attempts and figures.
 
@@ -160,8 +160,8 @@ CI run.
   figures and writes `doc/lock_transient_tt.png`.
 - `make check` passes the tests: the measurement code's unit tests, then `signoff run` whole
   on each configuration in `signoff/`, side by side: `signoff/restrobe.toml` (the PLL) and
-  `signoff/ilfd.toml` (the drawn divider), the latter in the idle scheduling class
-  (`chrt --idle 0`) so that it takes only the cores the former leaves. CI (`.ci/run`)
+  `signoff/ilfd.toml` (the drawn divider), at the same priority (the benches' ngspice
+  runs at nice 5, the transistor loop's at nice 0). CI (`.ci/run`)
   runs it, prints its progress every ten minutes, its time and its longest runs
   (`benches/run_times.py`), and `signoff/pending`.
 - `make loop`, `make check` and every other target that runs Python first install what
@@ -218,8 +218,39 @@ CI run.
   with nothing else on the machine: restrobe's spec check 50.4 minutes, faults 17.6; its
   longest runs the drawn divider's four runs in the idle class (38–57 minutes each, from minute
   9.5), the first wave's ilfd and vco benches (12–16 minutes a corner), the loop at tt 14.4
-  minutes from minute 34.0. R15 stays open until CI holds
-  under 90 minutes with the extracted divider in the loop.
+  minutes from minute 34.0. The clean-clone run of commit b90e456 (the same circuits and
+  benches) had not ended at minute 190: this machine ran the benches about 2.8 times slower
+  (the vco bench at tt alone 16.2 minutes), the drawn divider's configuration in the idle
+  class got almost no core (its DRC unfinished after 90 minutes), and the vco bench at slow
+  and fast ran out of time. Since then the vco bench's pull cases run far codes first, the
+  model bench runs lks's window and the pump's compliance on two processes each with fewer
+  probes, the ilfd bench's start-up runs have two processes of their own, and the drawn
+  divider's configuration runs at the top's priority (design failures, 2026-12-24). The
+  clean-clone run of commit e64050f on the same machine (started 2026-12-25 00:03) was still
+  in its spec check at minute 120, 58 of the top's runs begun: the first wave (vco, ilfd,
+  the drawn divider's four runs, beside each other, up to 58 ngspice processes) ended at
+  minute 72 (ilfd 44.8–58.3 minutes a corner and vco 28.3–57.9 against their 60, the drawn
+  divider's runs 43.5–71.9 against 110; its DRC 32 s, LVS and extraction 11 s each; that
+  configuration SIGNOFF OPEN on drawn_lock_margin alone), their figures as before (every
+  figure of vco at tt and slow and ilfd at slow and fast; the rows' figures elsewhere); then the 60 mismatch samples ran eight at a time, 7.7 to 24.4 minutes each, two to
+  eight trim probes a sample (a fit of their times against their probe counts: about 2
+  minutes a probe and 3.7 for the stepped injection at
+  that load): the samples' trim probes were the largest part of CI's time. Since then a
+  sample trims in one running transient (the code stepped at a stop, each probe read 25 ns
+  after its step, the first step by the corner's free-run slope) and injects from 80 ns and
+  30 ns after each step; the ilfd and model benches' injected runs read 20 cycles from 50 ns;
+  the pull cases read from 80 ns in a bench of their own (vco_pull), and the start-up runs
+  and the code's figures are bench ilfd_codes', both under project rows, so they start after
+  the locked rows' benches, beside the loop (design failures, 2026-12-25). A tt sample took
+  2.8 to 3.0 minutes against 10.4 to 11.8, with the same code, quadrature and duty (schematic,
+  `signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 2`, 2026-12-25). The
+  clean-clone run of that version (commit 199a25b, 2026-12-25 06:13, nothing else on the
+  machine) took 132 minutes: the first wave ended at minute 29 (vco 17, ilfd 21.5-29.1
+  minutes a corner), the 60 samples 2.4 to 17.9 minutes each, the loop at tt 46.0 minutes
+  from minute 62.7, the faults 22.7 minutes; it ended SIGNOFF FAIL, three samples void on KLU
+  and the pump at fast past its 30 minutes, both since mended and not run clean-clone again
+  (design failures). R15 stays open until CI holds under 90 minutes with the extracted
+  divider in the loop.
 
 The bench `flow` runs `flow/run.sh` (the stock OpenROAD flow on the logic, four router
 threads) once, beside the analog benches: the bench took 7 minutes beside a CI run
@@ -256,8 +287,9 @@ pending list, `signoff/pending`, with its reason.
 - `rtl/`: the controller in SystemVerilog, a module a file.
 - `model/`: the phase-domain model (loop, noise, parameters from block runs), the plant and
   the calibration as the logic runs it.
-- `benches/`: the benches signoff runs (loop, ilfd_quad, model, logic, flow, vco, ilfd, pump,
-  bias, bufdiv, qcap) and their shared measurement code; `benches/behavioural/` holds the behavioural
+- `benches/`: the benches of `signoff/restrobe.toml` (loop, ilfd_quad, model, logic, flow,
+  vco, vco_pull, ilfd, ilfd_codes, pump, bias, qcap, which `signoff run` runs for their rows,
+  and bufdiv, which no row reads: `make bufdiv` runs it) and their shared measurement code; `benches/behavioural/` holds the behavioural
   blocks the loop was first closed on (development only); `benches/crossings/` the crossing
   corners' configuration.
 - `char/`: kit tables at tt (gm/ID, fT, gds, capacitances, inverter delay) and their generator.

@@ -26,15 +26,15 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 | state | action | time |
 |---|---|---|
 | BIAS | bias_en; wait | 0.42 µs |
-| TRIM | vco off; 8-bit SAR on ring_code toward 5 × f_ref × (1 + trim offset), quarter ring cycles counted in 4-cycle windows for the first six bits (160 quarters, 1 in 160) and 16-cycle windows for the last two (640 quarters, 1 in 640: the 8-bit code's step is finer, section 6.3); the nearer of the last two codes tried, their counts compared in the 16-cycle window's units | 1.58 µs |
+| TRIM | vco off; 7-bit SAR on ring_code (c6..c0, the divider's code) toward 5 × f_ref × (1 + trim offset), quarter ring cycles counted in 4-cycle windows (160 quarters, 1 in 160); the nearer of the last two codes tried | 1.05 µs |
 | BAND | vco on, preset; 4-bit SAR on band, each trial counted at the trimmed code (8-cycle windows for the first two bits, 16 for the last two: 1 in 640) and then for 4 cycles at a code (16 + code)/16 codes above it, and where the two differ for 4 more at as many codes below; counts within 12 of 640 at either say the ring follows the oscillator, apart by more at both (a free ring runs a few % faster or slower there) that it runs free; a free trial takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both free (12 not 16 counts slower) start a second pass on bands 0–7, a free trial then slow; nearest band by count, a neighbour counted again at both codes in 16 cycles. The band kept counted alike at both codes: that is the injection's proof (design review R9); both bands about the target free, or the one kept more than 8 of 640 (about the tuning window's reach) off with the other free, fail it | 2.0 µs (2.3 µs with the second pass) |
 | ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then 4-cycle windows back to back with the loop closed: four in a row within ±1 quarter and lks low lock it; a bad window restarts the run without a re-preset (design review R27); no lock in sixteen windows steps the band toward the count's sign | 0.99 to 1.9 µs to the flag |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
 | FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
 
-The locked flag rises 5.41 µs after reset on the logic bench's plants at tt and slow and
-5.86 µs at fast (5.56 µs with the target midway between two bands at slow and fast; logic
-bench, RTL, 2026-12-23, the 8-bit trim on the committed plants of the 7-bit ring); lock as the
+The locked flag rises 4.90 µs after reset on the logic bench's plants at tt, slow and fast
+(5.20 µs with the target midway between two bands at slow and fast; logic bench, RTL,
+2026-12-24, on the committed plants of `make plants`); lock as the
 lock-time row counts it is a settled phase (|fb − ref| ≤ 20 ps from then on, design review
 R25), which the model gives, worst over ten band targets across one band step, four starting
 phases and loop gain × 0.7, × 1 and × 1.3 on each corner's plant with the pump's measured
@@ -66,7 +66,7 @@ locked ring's count does not move with its code and a free ring's moves a few %.
 above the trimmed one is counted first and, where the count moves, the code as far below: the
 rail-to-rail ring's lock range reaches further under its free run at tt and slow and over it
 at fast, and one code below alone left the target outside the range at tt (design failures;
-the logic bench on the plants of make plants, 32 cases, and the table above).
+the logic bench on the plants of make plants, 33 cases, and the table above).
 
 A count is in quarter ring cycles (design review R1, R27, R33): 4 × (5 × fb edges + div5's
 state) + the quadrant that I and Q (ph0, ph1) give as a two-bit Gray code (01, 11, 10, 00 from
@@ -81,6 +81,15 @@ constraints time its samplers on these ranges (section 9). The logic bench sweep
 ends across a ring cycle in 10 ps steps at the fast and slow delays (4 cases, 592 windows,
 every count within one quarter), and a patch that takes the state early is caught.
 
+A calibration holds over the whole temperature and supply range at the typical process: a
+code trimmed at −20 °C and 1.89 V keeps lock at 100 °C and 1.71 V, and the reverse (`make
+crossings-drift`, schematic). At the slow and fast processes a code trimmed at one end of the
+range fails to lock at the other end (ff trimmed at 1.89 V, −20 °C and run at 1.71 V, 100 °C;
+ss trimmed at 1.71 V, 100 °C and run at 1.89 V, −20 °C; the extracted divider with the top's
+loads, outside the project's benches), so the controller re-acquires and then re-calibrates,
+and the outputs are not locked to the reference until it locks again (the oscillator is off
+while the ring is trimmed).
+
 ## 2. Pins
 
 Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins follow in Table 3.
@@ -94,7 +103,7 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | preset | in | ties vctrl and C1 to vmid (high) |
 | div_rstb | in | div5 held in reset while low (synchronous: the ring's clock must run) |
 | b3..b0 | in | band code; a higher code adds capacitance and lowers the frequency |
-| c6..c0 | in | ring code, 7 bits; a higher code adds tail current and speeds the ring (the logic drives an eighth bit, c7, for the divider's rework; section 10) |
+| c6..c0 | in | ring code, 7 bits; a higher code adds tail current and speeds the ring |
 | out_i, out_ib, out_q, out_qb | out | the four phases at 650 to 683 MHz, each into 100 fF |
 | fb | out | div5's output, the controller's fb_clk |
 | s2..s0 | out | div5's state, for counting ring cycles |
@@ -111,7 +120,7 @@ Table 2 lists the top's pins (`circuits/restrobe.sp`); the controller's pins fol
 | addr[3:0], wdata[7:0], we | in | register write, on clk_host; taken while busy is low |
 | rdata[7:0] | out | register read-back at addr, on clk_host |
 | busy | out | high from a write's clk_host edge until clk_half has taken it |
-| ring_code[7:0], band[3:0] | out | to c6..c0 (c7 for the divider's rework) and b3..b0 |
+| ring_code[6:0], band[3:0] | out | to c6..c0 and b3..b0 |
 | vco_en, bias_en, cp_en, preset, div_rstb | out | to the top; div_rstb and preset retimed on clk_ref's falling edge |
 | locked, lol, cal_fail | out | status |
 
@@ -128,12 +137,12 @@ the map; unused addresses read 0.
 | addr | name | bits | reset | access |
 |---|---|---|---|---|
 | 0x0 | CTRL | [0] enable, [1] ring override, [2] band override, [7] restart (write 1, reads 0) | 0x01 | rw |
-| 0x1 | RING_OVR | [7:0] ring code used while overridden | 0x20 | rw |
+| 0x1 | RING_OVR | [6:0] ring code used while overridden | 0x20 | rw |
 | 0x2 | BAND_OVR | [3:0] band used while overridden | 0x07 | rw |
 | 0x3 | TRIM_OFS | [7:0] trim offset in units of 1/1024 above 5 × f_ref | 0x00 (0 %) | rw |
 | 0x4 | STATUS | [2:0] state (0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 ACQUIRE, 5 LOCKED, 6 FAIL), [3] locked, [4] lol sticky, [5] cal_fail, [6] re-calibrated sticky | — | r; write 1 to bit 4 or 6 to clear |
 | 0x5 | FAIL | [0] trim at rail, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
-| 0x6 | RING_CODE | [7:0] ring code as driven | — | r |
+| 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
 | 0x7 | BAND | [3:0] band as driven | — | r |
 
 With the ring override set, trim is skipped and the injection proof cannot fail (the
@@ -159,7 +168,7 @@ from `signoff sim signoff/restrobe.toml BENCH --corner tt,slow,fast` on the sche
 | lpf | R1 19.0 kΩ, C1 53.75 pF MIM (zero at 156 kHz; design review R36); the varactors' control port takes C2's part; R3 2 kΩ | reference spur −78.2 dBc [−72.0 / −75.3] at the output with I_cp 150 µA | pump |
 | coil | pi model, 2 × 0.75 nH with k = 0.6 | 2.42 nH, Q 10.2 at 2.0 GHz | tests |
 | vco | NMOS cross pair, lvt PMOS tail (4.45 mA), 4-slice AC-coupled varactor, 4-bit MIM bank | output 606–739 MHz; overlap ≥ 52 %; least swing 377 mV [249 / 517]; K_vco 44–70 MHz/V at the lock points (model bench) | vco |
-| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail) whose gates hang on a line of their own (ig, a 48-unit diode at 16 × iring), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 30 [57 / 9], free run 676.5 MHz [665.9 / 665.1]; lock 1.675–2.375 GHz [1.775–2.125 / 1.8625–2.15] with 80 ns of pull-in; quadrature 1.74° at the ring, 1.75° after the buffers [1.28 / 1.13°, 1.84 / 1.53°], duty error 0.65 % [0.89 / 0.52 %] with no mismatch; nodes swing 1.49 V [1.35 / 1.60] peak to peak about 0.72 V; 2.34 mW [1.80 / 3.10]; running from all nodes at 0 V before its gate line settles at codes 0 and 127 (schematic, `signoff sim signoff/restrobe.toml ilfd` at each corner, 2026-12-22) | ilfd |
+| ilfd | four current-starved half cells (inverter and keeper) on their own rails; 7-bit code on cascoded units (24 + 1..127 units at each bottom rail) whose gates hang on a line of their own (ig, a 48-unit diode at 16 × iring), lvt top sources from a replica; I rails injected by transconductors, Q rails by MIMs into common-gate sources; start device | trimmed code 30 [57 / 9], free run 676.5 MHz [665.9 / 665.1]; lock 1.675–2.375 GHz [1.775–2.125 / 1.8625–2.15] with 80 ns of pull-in; quadrature 1.74° at the ring, 1.75° after the buffers [1.28 / 1.13°, 1.84 / 1.53°], duty error 0.65 % [0.89 / 0.52 %] with no mismatch; nodes swing 1.49 V [1.35 / 1.60] peak to peak about 0.72 V; 2.34 mW [1.80 / 3.10]; running from all nodes at 0 V before its gate line settles at codes 0 and 127 (schematic, `signoff sim signoff/restrobe.toml ilfd` at each corner, 2026-12-22; the start-up runs and the code's figures are now bench ilfd_codes', the lock now read after 50 ns) | ilfd, ilfd_codes |
 | qbuf | inverter slicer on each node of a ring pair (W 3/6), a W 2/4 cross pair between them, restore inverters, drivers into 100 fF; one buffer serves both phases of a pair | delay 289 ps, duty 49.45 % at a 0.75 V sine about 0.80 V through 2 kΩ; 865 µW for both outputs; 8.9 fF a pin; the delay moves 10.4° from 0.60 to 0.85 V of input (`signoff sim signoff/restrobe.toml bufdiv --corner tt`, 2026-12-22) | bufdiv |
 | div5 | TSPC, synchronous reset, state 110→100→001→011→010 | top clock 4.09 GHz [2.65 / 5.91]; 53 µW | bufdiv |
 | qcap | div5's state copied by three TSPC flops (div5's, first stage an inverter) on the complement of Q's fifth-tap slice, kit inv_1 to the pins | at 800 MHz, against ph0: s steps 123–171 ps [165–267 / 85–132] after I rises, sf 977–1024 ps [992–1070 / 969–1004]; sf 227 ps [181 / 247] before I rises again; every copy right over 29 cycles (`signoff sim signoff/restrobe.toml qcap`, 2026-12-23) | qcap |
@@ -641,26 +650,25 @@ ilfd_quad, model, loop), which still simulate the schematic with its wire loads 
 
 The logic (`rtl/`) goes through the stock OpenROAD flow scripts on sky130hd by one script,
 `flow/run.sh`, with `flow/config.mk`: synthesis by Yosys through its slang front end, a
-floorplan at 40 % utilisation sized from the synthesised cell area (33,462 µm² in 3,476
+floorplan at 40 % utilisation sized from the synthesised cell area (32,322 µm² in 3,248
 cells), placement, clock trees, routing and the finished layout. The slow (ss, 100 °C, 1.60 V)
 and fast (ff, −40 °C, 1.95 V) Liberty are timed together with a 5 % derate, and setup and hold
 are repaired once the trees are built, with the constraints (`flow/restrobe_ctrl.sdc`) read
 again so that the clocks are propagated. The flow's LVS target is not run (it fails as
-installed). Table 9 gives the finished layout of the logic with the 8-bit ring code from the
-bench `flow` (`signoff sim signoff/restrobe.toml flow`, 2026-12-23, 9 minutes on 4 threads, the
-detailed router 4.8 of them), which runs the same script in CI. The 7-bit logic read +0.054 and
-+0.011 ns of setup and hold slack at slow there (the same bench and the clean-clone CI run of
-commit 4e7bd7c).
+installed). Table 9 gives the finished layout from the bench `flow` (`signoff sim
+signoff/restrobe.toml flow`, 2026-12-24, 15 minutes beside the logic bench), which runs the
+same script in CI; the clean-clone CI runs of commits 4e7bd7c and dc2d9a0 read the same
+setup and hold slack on the same logic.
 
 | figure | value |
 |---|---|
-| die | 291 × 291 µm (84,815 µm²) |
-| cell area | 39,156 µm², utilisation 47.5 % |
-| cells | 4,809, of which 538 flip-flops, 85 clock buffers, 37 clock inverters and 324 timing-repair buffers |
+| die | 286 × 286 µm (81,948 µm²) |
+| cell area | 37,751 µm², utilisation 47.5 % |
+| cells | 4,558, of which 530 flip-flops, 78 clock buffers, 46 clock inverters and 295 timing-repair buffers |
 | routing | 0 violations after detailed routing |
-| power | 1.42 mW at slow, 2.05 mW at fast (OpenSTA's default activity) |
-| worst setup slack | +0.052 ns at slow (clk_half to an output retimed on clk_ref's falling edge), +0.126 ns at fast |
-| worst hold slack | +0.002 ns at slow (div5's state s against I at their samplers), +0.029 ns at fast |
+| power | 1.42 mW at slow, 2.04 mW at fast (OpenSTA's default activity) |
+| worst setup slack | +0.054 ns at slow (clk_half to an output retimed on clk_ref's falling edge), +0.124 ns at fast |
+| worst hold slack | +0.011 ns at slow (div5's state s against I at their samplers), +0.033 ns at fast |
 
 clk_half is clk_ref gated to every other rising edge by the kit's clock gate (dlclkp, through
 the flow's OPENROAD_CLKGATE), so the tree builder balances its sinks with clk_ref's: the
@@ -675,18 +683,18 @@ I's rise, sf 949–1090 ps, widened by 20 ps), and four data checks at the first
 pins state what the count needs: s moves after I rises and settles before I falls; sf moves
 after I falls and settles before I rises. Table 10 gives those checks and the slack of each
 crossing that the constraints bound, from the flow's `restrobe_corners.rpt` in the same run
-(for the 7-bit logic a second run of the same sources read the same figures). The ring's
-pins placed side by side on the die's edge (the flow's -group_pins) were tried and read
-−0.007 ns on the hold side at slow; they are not kept.
+(a second run of the same sources read the same figures). The ring's pins placed side by side
+on the die's edge (the flow's -group_pins) were tried and read −0.007 ns on the hold side at
+slow; they are not kept.
 
 | crossing or check | bound | slack slow | slack fast |
 |---|---|---|---|
-| clk_host → clk_half (write, request toggle) | 7.5 ns | +5.812 ns | +7.026 ns |
-| clk_half → clk_host (acknowledge, read-back) | 10 ns | +8.126 ns | +9.460 ns |
-| fb's counts → clk_half samplers | 1.455 ns | +0.339 ns | +1.126 ns |
-| ring pins (s, sf, ph) → clk_half samplers | 1.25 ns | +0.176 ns | +0.596 ns |
-| s and sf against I at the samplers, set-up side | data checks | +0.103 ns | +0.126 ns |
-| s and sf against I at the samplers, hold side | data checks | +0.002 ns | +0.029 ns |
+| clk_host → clk_half (write, request toggle) | 7.5 ns | +5.819 ns | +7.028 ns |
+| clk_half → clk_host (acknowledge, read-back) | 10 ns | +8.275 ns | +9.513 ns |
+| fb's counts → clk_half samplers | 1.455 ns | +0.341 ns | +1.127 ns |
+| ring pins (s, sf, ph) → clk_half samplers | 1.25 ns | +0.174 ns | +0.595 ns |
+| s and sf against I at the samplers, set-up side | data checks | +0.098 ns | +0.124 ns |
+| s and sf against I at the samplers, hold side | data checks | +0.011 ns | +0.033 ns |
 
 The synthesised netlist passes the reset test of the RTL (no output unknown during or after
 reset, Icarus with the kit's cell models), so a synthesis that changed what reset leaves
@@ -704,8 +712,8 @@ bottom, the units alone setting a half's current, the injection as stages of the
 AC-coupled into the rails, an 8-bit code with a floor) is budgeted in sections 6.3 and 6.4
 from scratch runs and not built. The project's pending list names each with its figures.
 
-The controller already drives an 8-bit ring code (c7..c0, section 2), while the divider in
-`circuits/ilfd.sp` still takes its 7-bit code (c6..c0). Its rework to form H at 8 bits
-(sections 6.3 and 6.4) is built, drawn and run on the schematic outside the main line, and is
-not in it yet: its benches need 200-250 ns of settling in every divider run, and its check
-does not fit CI's time (design failures, 2026-12-24).
+The divider's rework to form H at 8 bits (sections 6.3 and 6.4) is built, drawn and run on
+the schematic outside the main line, and is not in it yet: its benches need 200-250 ns of
+settling in every divider run, and its check does not fit CI's time (design failures,
+2026-12-24). The controller's ring code, its SAR and its band trials' probe step go to 8 bits
+with it, and c7 onto the top; until then the controller and the divider take 7 bits (c6..c0).

@@ -1379,3 +1379,127 @@ main.
 Fix: not yet. The gate line (or whatever sets the tail) must settle in tens of ns, so that the
 benches' windows can return near 100 ns.
 Run: CI=true bash .ci/run on a clean clone of commit 69031d8 (2026-12-24), stopped at minute 42.
+
+## 2026-12-24 the controller's 8-bit ring code on the 7-bit divider
+Cause: the controller went to an 8-bit ring code (ring_code[7:0]) for the divider's rework
+while the top and the divider kept c6..c0, so bit 7 reached nothing. The trim's first trial
+(128) ran the ring at code 0, kept the bit and ended at 128 + k, and the band search's probe
+step, (16 + code) / 16, grew from 1-8 codes to 9-16: at fast the probes landed on codes 19 and
+1, where the ring does not follow the oscillator, every band trial read a free ring and the
+search ended at band 15 (cal_fail, band at rail). The model and the logic bench did not show
+it, because the plant extended the ring's law over all 256 codes, so code 128 ran fast there
+and the trim dropped bit 7.
+Fix: the plant takes the ring code only through the top's pins (model.plant.ring_code_pins,
+read from circuits/restrobe.sp), in the model's calibration and lock time and in the logic
+bench; the logic back at the divider's 7 bits (the controller of commit 4e7bd7c), with the
+8-bit trim to come with the divider that takes c7.
+Run: on the 8-bit logic with the plant through the pins, the logic bench read 20 failures of
+34 cases (nominal_tt and nominal_fast among them), and the model's calibration on the committed
+plants ended in band_rail at tt and fast (codes 158 and 137) and calibrated at slow (code 185).
+On the 7-bit logic the logic bench reads 0 failures of 33 cases, and the model's worst lock
+6.72 / 7.74 / 5.91 µs at tt / slow / fast on the committed plants (signoff sim
+signoff/restrobe.toml logic and model.calibration.worst_lock, 2026-12-24).
+
+## 2026-12-24 CI: the clean-clone run of commit b90e456 ran past 120 minutes
+Cause: the benches that had passed CI in 68 to 94 minutes ran about 2.8 times slower on this
+machine: the vco bench at tt alone took 16.2 minutes and 41 core-minutes, against 7.2
+minutes on two processes on 2026-12-22; eight copies of one vco deck side by side finished
+4.4 times sooner than one after another, sixteen 4.9 times. Three of the benches' serial
+chains were longer than their work needs: the vco bench's pull cases stepped code by code
+from the trim (13 runs at tt, 10 at slow and fast, about 70 % of the bench's work); the model
+bench's lks window ran its 58 probes in one process and its pump compliance both sweeps in
+one (every point of each reaches its operating point by gmin stepping); the ilfd bench's two
+start-up runs, its longest, held two of its three processes for their whole length, so the
+trim's probes ran one after another (tt: 19 minutes before the first injected run). The drawn
+divider's configuration, in the idle class, got almost no core while the top's benches kept
+20 to 35 ngspice processes running: its DRC had not finished after 90 minutes and its four
+runs ran out of their 110 minutes, and the vco bench at slow and fast ran out of its 60.
+Fix: the pull cases run the trimmed code and the far code each way (six codes) side by side,
+end a side where its far code locks and otherwise halve the bracket (3 runs at tt, 5 at
+slow); lks's window probes every 100 ps, then the 25 ps grid inside the bracket, one
+process a sign (22 probes); the compliance sweeps run one process each; the ilfd bench's
+start-up runs have two processes of their own beside four (not three) for the trim and the
+points, and the vco bench's bands run on four processes (not two), so that the first wave's
+longest benches hold a larger share of the cores; the drawn divider's configuration runs at
+the same priority as the top's (its DRC alone takes 10 s).
+Run: `signoff sim signoff/restrobe.toml` vco at slow (7.8 minutes beside the model bench:
+bands, overlap, swings and the pull cases' codes 55-63, tank frequencies and swings as in
+design review R34's run of 2026-12-22) and, on four band processes, at tt (7.5 minutes and 26
+core-minutes beside the ilfd bench: every figure as in the run before the change), model at
+slow and tt (9.3 and 13.7 minutes: every figure and tt's plant as in the clean-clone run of
+b90e456), ilfd at fast and, on four processes, at slow (14.1 and 12.6 minutes beside other
+benches: every figure as in design review R34 and the pending rows); `signoff sim
+signoff/ilfd.toml ilfd_drawn --corner tt` 17.3 minutes, 38 core-minutes (lock margin 5.618 %,
+as recorded), all 2026-12-24; `signoff run signoff/ilfd.toml --only drc` 10 s. The clean-clone
+run of commit e64050f on the same machine did not fit either: at minute 120 it was still in
+the top's spec check, 58 runs begun; its first wave ended at minute 72 with its figures as
+before (all of vco at tt and slow and ilfd at slow and fast, the rows' elsewhere) and every run
+inside its time-out (ilfd at fast 58.3 of 60 minutes, vco at fast 57.9),
+and its 60 mismatch samples took 7.7 to 24.4 minutes each, about two thirds of it in their trim
+probes (a fit of their times against their probe counts). Not mended: the samples' trim
+(design review R43's running trim).
+
+## 2026-12-25 CI: the mismatch samples' trim and the first wave's windows
+Cause: on the machine of the 2026-12-24 note the clean-clone run of commit e64050f took about
+1390 core-minutes of ngspice in its first 179 minutes (its runs' processes over time, each
+weighted by its share of the 8 cores): the 60 mismatch samples 690, the ilfd bench 270, the
+vco bench 140, the model bench 140, the pump bench 110, the loop 40. A sample alone took
+10.4 to 11.8 minutes, 1.5 minutes a trim probe and 2.5 for the stepped injection: each probe
+ran 130 ns from a fresh operating point (90 ns of them settling after the kick), where the
+chip's ring runs on through its trim. The loop at tt, whose rows come last in the locked
+file, starts only when the block benches' runs have begun, and then runs about 44 minutes
+(clean-clone run of commit b90e456), so CI's time is the block benches' core-minutes over the
+8 cores, then that loop run, then the faults. The injected runs' and pull cases' windows
+started later than their own waveforms need.
+Fix: the ilfd_quad bench trims in one running transient: the code is stepped at a stop and
+the run resumed, each probe read 25 ns after its step (the first 50 ns after the kick); the
+search's first step takes the corner's free-run slope near its trim, and inside the bracket
+the line between its ends; the stepped injection starts 80 ns after its kick and 30 ns after
+each step (100 and 40 before). The ilfd bench's (and
+the model bench's) injected runs read 20 cycles from 50 ns (30 from 80), and the pull cases
+read from 80 ns (150); they now run in a bench of their own, vco_pull, under a project row
+(the ring locked to the tank at its trimmed code), so that the band-weight fault reruns the
+bands alone; the ilfd bench's two 700 ns start-up runs and the code's figures (span, step,
+the units' margin) are bench ilfd_codes', which trims again; both benches serve project rows
+alone, so signoff starts them after the locked rows' benches, beside the loop. Every window cut was read first from the waveforms of the e64050f run: the 83
+injected runs' lock states from 40 ns and 20 cycles, the 17 pull cases' lock states and tank
+frequencies from 50 ns (within 2e-4), the 58 stepped injections' lock states, buffered gaps
+(within 0.066 deg) and duty (within 0.022 %) from 80 / 30 ns, the 60 samples' probes from 50
+ns (within 0.075 % of their reading from 90 ns). A scratch run of a tt sample's ring stepped
+30-31-34-33-32 read each code within 0.045 % of its fresh start 20 ns after its step.
+Run: `signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 2` (2026-12-25): codes
+32 and 33, quadrature 3.579 / 4.533 deg and duty 1.538 / 1.724 %, as with the fresh-start trim
+(3.579 / 4.534 deg, 1.538 / 1.724 %), 4 probes a sample (5 and 6 before), 2.8 to 3.0 minutes a
+sample against 10.4 to 11.8; at slow two samples trimmed to codes 58 and 66 in 3 probes each, as
+in the e64050f run. The injection at 16 steps a cycle (30 ps) moved the buffered gaps by up to
+0.18 deg and was not taken. At fast two samples trimmed to code 11 as before, quadrature
+4.269 / 2.723 deg (4.306 / 2.715 in the e64050f run), duty 1.261 / 1.32 % (1.261 / 1.318).
+`signoff sim signoff/restrobe.toml` ilfd at fast (9.3 minutes, 2026-12-25): code 9, lock
+1.8625-2.15 GHz as before, quadrature 1.841 / 1.524 deg (1.843 / 1.527), duty 0.515 % (0.520);
+ilfd_codes at tt (6.3 minutes): code 30, span 1.629, step 3.76 %, margin -316.1 mV, start-up
+-79.8 / -99.9 ns (-99.7 before); vco_pull at slow (3.6 minutes): locked at the trim, codes
+55-63, tank 2008 MHz at 393 mV. The loop at tt itself (about 44 minutes on this machine, from
+the block benches' end) was not shortened.
+
+## 2026-12-25 ilfd_quad on KLU: three mismatch samples void, and the pump past its time-out
+Cause: the clean-clone CI run of commit 199a25b (the running trim above, with KLU on the ilfd
+and ilfd_quad decks) took 132 minutes and ended SIGNOFF FAIL on two causes. Three of the 60
+samples gave no figure: at slow samples 4 and 20 KLU reported a singular matrix (nodes qb and
+the bias block's pnp emitter), which voids a run; at tt sample 5 the ring came up at 1086.5
+MHz at code 30 (599.4 MHz with ngspice's own solver, the run of commit e64050f) and the running
+trim carried that state through its probes to code 8, where the injected run from its own
+operating point did not run. The pump bench at fast did not finish within its 30 minutes (the
+default 10 times patience 3): it now runs beside the loop and the project rows' benches (tt and
+slow took 28.6 and 28.4 minutes). Every other row read as before: the lock edges, bands, model,
+loop, logic and qcap rows, vco_pull_locked at every corner, the four faults caught (1364 s).
+Fix: the schematic decks of the ilfd, ilfd_quad and model benches solve with ngspice's own
+solver again (KLU stays on the extracted divider); the pump bench has 20 minutes (60 with
+patience).
+Run: `signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 5` (2026-12-25): sample
+5 reads 599.39 MHz at code 30 and trims to 33, as in the e64050f run; the five samples' worst
+quadrature 4.533 deg and duty 1.724 %; `--corner slow --samples 20`: all 20 samples (4 and
+20 among them) trimmed and locked, worst quadrature 5.379 deg (4 of 20 over 4 deg) and duty
+2.485 %, as in the 199a25b run's 18; pump at fast beside those 20 samples: 15.0 minutes,
+static phase 6.306 ps, spur -75.59 dBc, the lks rows met; ilfd at tt (5.3 minutes): code 30,
+lock 1.675-2.375 GHz as before, quadrature 1.741 / 1.783 deg, duty 0.656 %. No clean-clone run
+of the mended version was made in this session.
