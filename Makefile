@@ -91,10 +91,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # configurations run side by side (each logs to build/signoff_NAME.log), then print in turn;
-# all at the same priority: the benches' ngspice runs take nice 5 (benches/spice.py) and the
-# transistor loop's nice 0, so the drawn divider's DRC, extraction and LVS (nice 0) get cores
-# among them (in the idle class, which the drawn configuration once ran in, a clean-clone run
-# on a slow machine left its DRC unfinished after 90 minutes: design failures, 2026-12-24)
+# signoff itself at one priority; the benches' ngspice runs take nice 10, the transistor
+# loop's nice 0 and the drawn divider's nice 19 (benches/spice.py), so the drawn divider's
+# DRC, extraction and LVS (nice 0) still get cores among them (in the idle class, which the
+# drawn configuration once ran in whole, a clean-clone run on a slow machine left its DRC
+# unfinished after 90 minutes: design failures, 2026-12-24)
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build; rm -f build/signoff_*.rc; \

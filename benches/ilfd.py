@@ -13,12 +13,14 @@ TANK_AMP_V: the VCO's least swing. Code bits are static logic levels.
    / 3 raised by TRIM_OFFSET (the trim-offset register's default, design review R2): the last
    code whose free run is at or under the target, or the next one up where that is nearer
    (for a frequency rising with the code, as the SAR assumes; probes that do not split at one
-   code fail). The bench finds that pair by probing TRIM_WIDTH codes at once, first about the
-   corner's known code (TRIM_START), then about the code that its probes point to (with a
-   probe at the bracket's middle or a doubling step, so any start ends within TRIM_ROUNDS).
-   Printed as code and free_run_mhz. Each run starts the ring with a differential kick and
-   must have settled (the window's halves agree within 0.5 % in frequency and 10 % in
-   amplitude).
+   code fail). The bench finds that pair in one running transient, as the chip's ring runs
+   through its trim (running_trim): the ring started by a differential kick at the corner's
+   known code (TRIM_START), each probe RUN_CYCLES cycles read from T_SETTLE_FREE (the first)
+   or RUN_CODE_SETTLE after its code's step, each step by the corner's free-run slope
+   (REL_SLOPE) or that of the last two probes until the target is bracketed, then inside the
+   bracket. Printed as code and free_run_mhz. Every probe is read again from the run's
+   waveform; the kept code must have settled there (its window's halves agree within 0.5 %
+   in frequency and 10 % in amplitude), a trial code still settling counts by its mean.
 2. Injection at the least swing at 1.90, 1.95, 2.00, 2.05, 2.10 GHz: lock and quadrature.
 3. Lock edges, each side on its own: from the outermost point of step 2 that locked next to
    2.000 GHz, or between it and the first that did not, EDGE_WIDTH probes at once. Outward,
@@ -130,11 +132,13 @@ T_SETTLE = 50e-9          # injected runs: start-up and lock transient before th
 # settled over ~100 ns
 T_SETTLE_CORNER = {}
 N_CYCLES = 20             # output cycles measured (at f_inj / 3)
-T_SETTLE_FREE = 90e-9     # free-run: start-up before the window (the rail-to-rail ring at fast
-                          # drifted 0.7 % between the halves of a window from 45 ns while the
-                          # units' gates hung on iring's own line, ~100 ns; ig now settles in
-                          # ~6 ns, the start kept); before it, the kick decayed with the
-                          # buffers' 5 ns input coupling: settled by ~30 ns at fast, code 15)
+T_SETTLE_FREE = 50e-9     # free-run: start-up before the window. Ten cycles read from 50 ns lie
+                          # within 0.013 % of those from 90 ns at tt, slow, fast and cold (the
+                          # first probes of the running trims, schematic, 2026-12-25; 30 ns: up
+                          # to 0.06 %), within 0.05 % on the drawn divider at tt (fresh runs);
+                          # 90 ns before, since the rail-to-rail ring at fast drifted 0.7 %
+                          # between a window's halves from 45 ns while the units' gates hung on
+                          # iring's own line, ~100 ns (ig now settles in ~6 ns)
 T_FREE_MEAS = 45e-9       # free-run window: 30 cycles at 667 MHz
 STEPS_PER_CYCLE = 50      # of the free-running ring
 INJ_STEPS_PER_CYCLE = 25  # of the injection: the ring's own cycle still has ~75 (ilfd_quad read
@@ -166,7 +170,7 @@ START_WINDOW = 5e-9       # every later window holds START_EDGES differential ed
 START_EDGES = 2
 # --drawn: first guesses for the extracted divider (the schematic's trims and a few codes more)
 TRIM_START_DRAWN = {"tt": 36, "slow": 66, "fast": 13}
-TRIM_WIDTH = 3            # codes probed at once
+TRIM_WIDTH = 3            # trim with fresh probes (trim with a measure): codes probed at once
 TRIM_ROUNDS = 10          # rounds at most
 # The coded unit arrays, by their names in the divider's schematic: each array's common drain
 # and its floor device (24 units in one device, on the gate line ig and the body as every unit)
@@ -408,6 +412,276 @@ def trim_search(measure_many, target, start, bits=CODE_BITS, width=TRIM_WIDTH,
     raise wave.MeasureError(f"trim: no bracket after {rounds} rounds: {sorted(seen.items())}")
 
 
+# ------------------------------------------------------------------ running trim
+# The ring runs through the search as the chip's does through its trim: one transient, each
+# probe steps the code at an ngspice stop and waits RUN_CODE_SETTLE, with no fresh operating
+# point. A tt sample's ring stepped 30-31-34-33-32 read each code within 0.045 % of its fresh
+# start 20 ns after the step, 0.036 % after 25 (ilfd_quad deck, scratch run, 2026-12-25).
+# The search's first step takes the corner's free-run slope near its trim (REL_SLOPE, a share
+# of the free run a code), later steps the slope of its last two probes, until a probe falls
+# on each side of the target, then the line between the bracket's ends (its middle after an
+# end has moved twice running).
+REL_SLOPE = {"tt": 0.028, "slow": 0.010, "fast": 0.032}   # the 60 samples of the clean-clone
+                          # CI run of commit e64050f about their trims; another corner: tt's
+RUN_MAX_PROBES = 2 * CODE_BITS + 2
+RUN_CODE_SETTLE = 25e-9   # each later probe, after its code's step
+RUN_PERIOD_WIN = 10e-9    # a probe's first look: two rising edges down to 200 MHz
+RUN_CYCLES = 10           # free-run cycles measured a probe
+RUN_F_SLOWEST = 250e6     # the run's length allows every probe this slow a ring
+REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
+PROBE_LINE = re.compile(r"^trim probe (\S+) (\S+) (\S+)\s*$")
+CODE_LINE = re.compile(r"^trim code (\S+)\s*$")
+
+
+def trim_control(hint, vdd, target, t_first, tmax, tag, rel=REL_SLOPE["tt"], saves="v(i) v(ib)",
+                 after=""):
+    """A deck's control part for the running trim: free-run probes from code hint toward
+    target (the code bits' sources Vc0.. are altered at a stop and the run resumed, so the
+    circuit and its mismatch stay as read; the first probe from t_first, the ring started by
+    the deck's own kick; rel: the first step's slope, a share of the free run a code), then
+    the logic's pick set on the code bits and `after` run (control lines). Writes TAG_free.txt
+    (i, ib of the trim run); echoes 'trim probe CODE F T' for each probe and 'trim code CODE'."""
+    top = (1 << CODE_BITS) - 1
+    set_bits = "\n".join(f"  let bit = {vdd} * (floor(code / {1 << k}) - 2 * floor(code / "
+                         f"{2 << k}))\n  alter vc{k} dc = $&bit" for k in range(CODE_BITS))
+    t_stop = t_first + RUN_MAX_PROBES * (RUN_CODE_SETTLE + (RUN_CYCLES + 1.5) / RUN_F_SLOWEST)
+    return f""".control
+set num_threads=1
+save {saves}
+
+* search state lives in the const plot: create it before the first run
+let target = {target:.9g}
+let top = {top}
+let code = {hint}
+let lo = -1
+let hi = top + 1
+let flo = 0
+let fhi = 0
+let step = 1
+let probes = 0
+let bit = 0
+let f = 0
+let pcode = -1
+let pf = 0
+let dir = 1
+let jump = 1
+let slope = 0
+let moved = 0
+let last = -1
+let tm = {t_first:.4g}
+let tw = tm + {RUN_PERIOD_WIN:.4g}
+let tend = 0
+let tnow = 0
+
+* trim: injection off, the ring running; each probe looks at its first period, then runs to
+* its ten cycles; from the start code toward the target by the corner's slope, then by the
+* slope of the last two probes (by 1, 2, 4 ... codes where it is not rising) until the target
+* is bracketed
+{set_bits}
+stop when time > $&tw
+tran {tmax:.4g} {t_stop:.4g} 0 {tmax:.4g}
+while probes lt {RUN_MAX_PROBES}
+  let di = v(i) - v(ib)
+  meas tran ta when di=0 rise=1 from=$&tm
+  meas tran tp when di=0 rise=2 from=$&tm
+  let tend = ta + {RUN_CYCLES + 0.5} * (tp - ta)
+  delete all
+  stop when time > $&tend
+  resume
+  let di = v(i) - v(ib)
+  meas tran tb when di=0 rise={RUN_CYCLES + 1} from=$&tm
+  let f = {RUN_CYCLES} / (tb - ta)
+  echo "trim probe $&code $&f $&tm"
+  let probes = probes + 1
+  let last = moved
+  if f le target
+    let lo = code
+    let flo = f
+    let moved = 1
+  else
+    let hi = code
+    let fhi = f
+    let moved = 2
+  end
+  if hi - lo le 1
+    break
+  end
+  if lo ge 0 & hi le top
+    * inside the bracket: where the line between its ends meets the target (the code below
+    * that), or its middle after an end has moved twice running
+    if moved eq last
+      let code = floor((lo + hi) / 2)
+      let moved = 0
+    else
+      let code = floor(lo + (target - flo) / (fhi - flo) * (hi - lo))
+    end
+    if code lt lo + 1
+      let code = lo + 1
+    end
+    if code gt hi - 1
+      let code = hi - 1
+    end
+  else
+    let dir = 1
+    if lo lt 0
+      let dir = -1
+    end
+    let jump = step
+    let slope = f * {rel:.6g}
+    if pcode ge 0
+      let slope = (f - pf) / (code - pcode)
+    end
+    if slope gt 0
+      let jump = floor(abs(target - f) / slope + 0.5)
+      if jump lt 1
+        let jump = 1
+      end
+    end
+    let pcode = code
+    let pf = f
+    let code = code + dir * jump
+    if code lt 0
+      let code = 0
+    end
+    if code gt top
+      let code = top
+    end
+    let step = 2 * step
+  end
+{set_bits}
+  let tnow = time[length(time) - 1]
+  let tm = tnow + {RUN_CODE_SETTLE:.4g}
+  let tw = tm + {RUN_PERIOD_WIN:.4g}
+  delete all
+  stop when time > $&tw
+  resume
+end
+delete all
+wrdata {tag}_free.txt v(i) v(ib)
+
+* the logic's pick: the last code at or below the target, or the next one up if nearer
+if hi - lo le 1
+  if lo lt 0
+    let code = 0
+  else
+    if hi gt top
+      let code = top
+    else
+      let code = lo
+      if abs(fhi - target) lt abs(flo - target)
+        let code = hi
+      end
+    end
+  end
+  echo "trim code $&code"
+{set_bits}
+{after}else
+  echo "trim not bracketed after $&probes probes"
+end
+.endc"""
+
+
+def parse_trim(log):
+    """The deck's probes [(code, frequency)], its chosen code and each probe's window start
+    (seconds into the trim run, rising), from its log. Every line that starts with 'trim '
+    must be a probe or the code."""
+    probes, picked, starts = [], [], []
+    for line in log.splitlines():
+        text = line.strip()
+        if not text.startswith("trim "):
+            continue
+        m, n = PROBE_LINE.match(text), CODE_LINE.match(text)
+        try:
+            if m:
+                code, f, tm = float(m.group(1)), float(m.group(2)), float(m.group(3))
+                if code != int(code) or not (f > 0 and np.isfinite(f)):
+                    raise ValueError(text)
+                if not (tm > 0 and np.isfinite(tm)) or (starts and tm <= starts[-1]):
+                    raise ValueError(text)
+                probes.append((int(code), f))
+                starts.append(tm)
+            elif n:
+                picked.append(int(n.group(1)))
+            else:
+                raise ValueError(text)
+        except ValueError as exc:
+            raise wave.MeasureError(f"trim line not understood: {text!r}") from exc
+    if not probes:
+        raise wave.MeasureError("no trim probes in the log")
+    if len(picked) != 1:
+        raise wave.MeasureError(f"{len(picked)} trimmed codes in the log, one expected")
+    return probes, picked[0], starts
+
+
+def start_free_run(probes, start):
+    """The free run at the trim's start code (the corner's nominal code), the deck's first
+    probe: before the trim, a sample's spread under mismatch at a fixed code. A first probe
+    at another code, or none, fails."""
+    if not probes:
+        raise wave.MeasureError("no trim probes: no free run at the start code")
+    code, f = probes[0]
+    if code != start:
+        raise wave.MeasureError(f"the first probe is at code {code}, not the start code {start}")
+    if not (f > 0 and np.isfinite(f)):
+        raise wave.MeasureError(f"free run at the start code reads {f!r}")
+    return f
+
+
+def falls(probes):
+    """Steps between probed codes where the free run fell as the code rose."""
+    pts = sorted(dict(probes).items())
+    return [(a, b) for (a, fa), (b, fb) in zip(pts, pts[1:]) if fb < fa]
+
+
+def free_columns(data, what="wrdata"):
+    """The trim run's time and differential ring voltage i - ib, checked."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 3 or not np.all(
+            data[:, 0] == data[:, 2]):
+        raise spice.SimError(f"{what}: trim run of shape {data.shape}, (n >= 3, 4) on one "
+                             f"time base expected")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise spice.SimError(f"{what}: time does not rise through the trim run")
+    return data[:, 0], data[:, 1] - data[:, 3]
+
+
+def deck_cycles(t, d, t_from, n=RUN_CYCLES):
+    """The deck's reading: n cycles from the first rising zero crossing after t_from."""
+    e = wave.crossings(t[t >= t_from], d[t >= t_from], 0.0, "rise")
+    if e.size < n + 1:
+        raise wave.MeasureError(f"{e.size} rising crossings after {t_from * 1e9:.0f} ns, "
+                                f"{n + 1} needed")
+    return n / (e[n] - e[0])
+
+
+def check_probes(t, d, probes, starts, tol=REMEASURE_TOL, settled=None,
+                 code_settle=RUN_CODE_SETTLE):
+    """The trim run (time t, i - ib as d) read again at each probe's window: from its start
+    for RUN_CYCLES cycles, at the frequency the deck's meas gave; a probe's code holds from
+    its window's start to the next probe's step (code_settle before that probe's start) or
+    the run's end. The codes in `settled` (every code when None) must also have settled over
+    that span. A trial code still settling is judged by its cycles' mean, as the logic's count
+    judges it, and as the ilfd bench's trim does; the code kept must settle. Returns the
+    frequencies read from the waveform."""
+    if len(starts) != len(probes):
+        raise wave.MeasureError(f"{len(starts)} window starts for {len(probes)} probes")
+    if any(b <= a + code_settle for a, b in zip(starts, starts[1:])):
+        raise wave.MeasureError("probe windows overlap the next code's step")
+    ends = [b - code_settle for b in starts[1:]] + [t[-1]]
+    out = []
+    for (code, f_deck), a, b in zip(probes, starts, ends):
+        m = (t >= a) & (t <= b)
+        if settled is None or code in settled:
+            settled_frequency(t[m], d[m], a)
+        f = deck_cycles(t[m], d[m], a)
+        if abs(f / f_deck - 1.0) > tol:
+            raise wave.MeasureError(f"code {code}: meas gave {f_deck / 1e6:.3f} MHz, the "
+                                    f"waveform {f / 1e6:.3f} MHz")
+        out.append(f)
+    return out
+
+
+# ------------------------------------------------------------------ injected run
 def largest_step_pct(freqs, code, top=(1 << CODE_BITS) - 1):
     """The largest relative free-run step about code, %: 100 x max(f(k + 1) / f(k) - 1,
     f(k) / f(k - 1) - 1) over the neighbours in 0..top. freqs ({code: frequency}) must hold
@@ -527,11 +801,13 @@ def vdsat_vector(dev):
     return f"@m.xilfd.{dev.lower()}.msky130_fd_pr__nfet_01v8[vdsat]"
 
 
-def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False, units=False):
+def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False, units=False,
+         control=None):
     """The bench deck: the injection off (f_inj None) or on at f_inj; with start, the
     injection off and every node from 0 V (uic, no kick) for T_START. With units (a start-up
     run), the arrays' drains and their floor devices' vdsat (UNIT_ARRAYS) are saved in the run
-    and written to TAG_drains.txt."""
+    and written to TAG_drains.txt. control: a control part in place of the deck's own run
+    (the running trim's, trim_control), the circuit the same."""
     if units and not start:
         raise ValueError("the units probe is made on a start-up run")
     bits = "\n".join(f"Vc{k} c{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS))
@@ -560,6 +836,11 @@ def deck(code, vdd, f_inj=None, tag="run", steps=STEPS_PER_CYCLE, start=False, u
         drains = (f"wrdata {tag}_drains.txt "
                   + " ".join(f"v(xilfd.{node.lower()})" for node, _ in UNIT_ARRAYS.values())
                   + f" {sat}\n")
+    own = f""".control
+set num_threads=1
+{probe}tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}{' uic' if start else ''}
+wrdata {tag}.txt {'v(i) v(ib) v(xilfd.ig)' if start else 'v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)'}
+{drains}.endc"""
     return f"""* ilfd bench: code {code}, injection {'off' if f_inj is None else f'{f_inj:.6g} Hz'}
 {spice.header() if LOADS is None else LOADS}
 Vdd vdd 0 {vdd}
@@ -603,11 +884,7 @@ Cw_clk5b clk5b 0 4f
 Cw_dum5b dum5b 0 4f
 Cw_iring iring 0 10f
 {load}{kick}.option method=trap{SOLVER}
-.control
-set num_threads=1
-{probe}tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}{' uic' if start else ''}
-wrdata {tag}.txt {'v(i) v(ib) v(xilfd.ig)' if start else 'v(i) v(ib) v(q) v(qb) v(out_i) v(out_ib) v(out_q) v(out_qb) v(fb) i(Vring)'}
-{drains}.endc
+{control or own}
 .end
 """
 
@@ -764,13 +1041,39 @@ def preset_code(text, bits=CODE_BITS):
     return code
 
 
-def trim(vdd, target, measure=None, start=1 << (CODE_BITS - 1)):
-    """The logic's trim (trim_search from start, its probes on the bench's processes). A trial
-    code whose ring is still settling (at the lowest codes the buffers' input coupling damps
-    it) is judged by its window's mean frequency, as the logic's count would judge it; the
-    code kept must have settled. measure(code, vdd, unsettled) is free_run's form."""
+def running_trim(vdd, target, start, rel=REL_SLOPE["tt"]):
+    """The trim in one running transient (trim_control on this bench's deck, the first probe
+    T_SETTLE_FREE after the kick, as a fresh free run reads): the deck's pick, which must be
+    trim_pick's of its probes, the kept code's frequency and {code: frequency} of the probes.
+    Every probe is read again from the waveform; the kept code must have settled there, a
+    trial code still settling is judged by its cycles' mean."""
+    tag = "ilfd_trim"
+    if C_LOAD > 0:
+        tag += f"_load{C_LOAD * 1e15:.1f}f"
+    tmax = 1.0 / (STEPS_PER_CYCLE * F_CENTRE / 3.0)
+    text = deck(start, vdd, None, tag,
+                control=trim_control(start, vdd, target, T_SETTLE_FREE, tmax, tag, rel))
+    log, (data,) = spice.run(tag, text, outputs=[f"{tag}_free.txt"])
+    probes, code_deck, starts = parse_trim(log)
+    code, f = trim_pick(probes, target)
+    check_probes(*free_columns(data, f"{tag}_free.txt"), probes, starts, settled={code})
+    if code != code_deck:
+        raise wave.MeasureError(f"deck trimmed to code {code_deck}, its probes give {code}")
+    for a, b in falls(probes):
+        print(f"trim: free run falls from code {a} to {b}", file=sys.stderr)
+    return code, f, dict(probes)
+
+
+def trim(vdd, target, measure=None, start=1 << (CODE_BITS - 1), rel=REL_SLOPE["tt"]):
+    """The logic's trim. Without measure, in one running transient (running_trim). With
+    measure(code, vdd, unsettled) (free_run's form), by trim_search from start, its probes on
+    the bench's processes, each from its own operating point. A trial code whose ring is still
+    settling (at the lowest codes the buffers' input coupling damps it) is judged by its
+    window's mean frequency, as the logic's count would judge it; the code kept must have
+    settled."""
+    if measure is None:
+        return running_trim(vdd, target, start, rel)
     unsettled = set()
-    measure = measure or free_run
     code, f, seen = trim_search(lambda codes: parallel(lambda c: measure(c, vdd, unsettled),
                                                        codes), target, start)
     if code in unsettled:
@@ -989,15 +1292,17 @@ def main(drawn=False, codes=False):
                  f".include {d / 'drawn_loads.spice'}\n")
         SHOWN = DRAWN_FIGURES
         SOLVER = " klu"
+        spice.NICE = spice.NICE_DRAWN
     target = F_CENTRE / 3.0 * (1.0 + TRIM_OFFSET)
     start = (TRIM_START_DRAWN if drawn else TRIM_START).get(name, 1 << (CODE_BITS - 1))
+    rel = REL_SLOPE.get(name, REL_SLOPE["tt"])
 
     with ThreadPoolExecutor(WORKERS) as pool:
         _POOL = pool
         try:
             if RING_SPEED is not None:
                 ratio = float(RING_SPEED)
-                code0, f0, _ = trim(vdd, target, start=start)
+                code0, f0, _ = trim(vdd, target, start=start, rel=rel)
 
                 def loaded(c):
                     global C_LOAD
@@ -1011,9 +1316,9 @@ def main(drawn=False, codes=False):
                 spice.figure("ring_speed", f1 / f0, "{:.3f}")
                 spice.figure("schematic_code", code0, "{:d}")
             if codes:
-                code_bench(vdd, target, start)
+                code_bench(vdd, target, start, rel)
                 return
-            code, lock_low, lock_high = injected(vdd, target, start)
+            code, lock_low, lock_high = injected(vdd, target, start, rel)
         finally:
             _POOL = None
             pool.shutdown(wait=True, cancel_futures=True)
@@ -1027,11 +1332,11 @@ def show(name, value, fmt="{:.4g}"):
         spice.figure(name, value, fmt)
 
 
-def injected(vdd, target, start):
+def injected(vdd, target, start, rel=REL_SLOPE["tt"]):
     """Trim, the five points and the edges, their figures printed. Returns (code, lock_low,
     lock_high)."""
     if PRESET_CODE is None:
-        code, f_free, seen = trim(vdd, target, start=start)
+        code, f_free, seen = trim(vdd, target, start=start, rel=rel)
     else:
         code = preset_code(PRESET_CODE)
         f_free = free_run(code, vdd, set())
@@ -1118,11 +1423,11 @@ def injected(vdd, target, start):
     return code, lock_low, lock_high
 
 
-def code_bench(vdd, target, start):
+def code_bench(vdd, target, start, rel=REL_SLOPE["tt"]):
     """Bench ilfd_codes: the trim, then side by side the start-up runs at codes 0 and 127
     (the top code's with its units probed) and the trimmed code's neighbours that the trim did
     not probe; prints the code's figures and the start-up times."""
-    code, f_free, seen = trim(vdd, target, start=start)
+    code, f_free, seen = trim(vdd, target, start=start, rel=rel)
     print("trim: " + ", ".join(f"{c}: {f / 1e6:.1f} MHz" for c, f in sorted(seen.items())),
           file=sys.stderr)
     show("code", code, "{:d}")

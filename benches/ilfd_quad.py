@@ -11,7 +11,6 @@ read there. The bench then prints the figures it has (code, free run, unlocked_p
 the frequencies on stderr and exits non-zero, so that the sample's quadrature and duty rows
 fail as not measured rather than pass on the frequencies that locked.
 """
-import re
 import sys
 import time
 from pathlib import Path
@@ -21,32 +20,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import ilfd, spice, wave  # noqa: E402
 from benches.ilfd import (CODE_BITS, F_CENTRE, R_TANK, STEPS_PER_CYCLE,  # noqa: E402
-                          TANK_AMP_V, TANK_DC_V, TRIM_OFFSET, trim_pick)
+                          TANK_AMP_V, TANK_DC_V, TRIM_OFFSET, check_probes, falls,
+                          free_columns, parse_trim, start_free_run, trim_pick)
 
 # ---- trim: the corner's nominal code, then a search around it, in one running transient
+# (ilfd.trim_control: the ring runs through the search as the chip's does through its trim)
 # Starting codes: the ilfd bench's own trims of the rail-to-rail ring (schematic, 2026-12-22).
-# Any start reaches the same code, a wrong one only costs probes: the search's first step
-# takes the corner's free-run slope near its trim (REL_SLOPE, a share of the free run a code),
-# later steps the slope of its last two probes, until a probe falls on each side of the
-# target, then the line between the bracket's ends (its middle after an end has moved twice
-# running). The ring runs through the search as the chip's
-# does through its trim: each probe steps the code and waits T_CODE_SETTLE, with no fresh
-# operating point. A tt sample's ring stepped 30-31-34-33-32 read each code within 0.045 %
-# of its fresh start 20 ns after the step, 0.036 % after 25 (scratch run, 2026-12-25).
+# Any start reaches the same code, a wrong one only costs probes.
 CORNER_CODE = {"tt": 30, "slow": 57, "fast": 9}
-REL_SLOPE = {"tt": 0.028, "slow": 0.010, "fast": 0.032}   # the 60 samples of the clean-clone
-                          # CI run of commit e64050f about their trims; another corner: tt's
-MAX_PROBES = 2 * CODE_BITS + 2
+REL_SLOPE = ilfd.REL_SLOPE
+MAX_PROBES = ilfd.RUN_MAX_PROBES
 T_SETTLE_FREE = 50e-9     # the first probe, after the kick: the 60 samples' probes of that run
                           # (130 ns each) read from 50 ns within 0.075 % of their reading from 90 ns
-T_CODE_SETTLE = 25e-9     # each later probe, after its code's step
-T_PERIOD_WIN = 10e-9      # a probe's first look: two rising edges down to 200 MHz
-FREE_CYCLES = 10          # free-run cycles measured
-F_SLOWEST = 250e6         # the trim run's length allows every probe this slow a ring
-T_TRIM_STOP = T_SETTLE_FREE + MAX_PROBES * (T_CODE_SETTLE + (FREE_CYCLES + 1.5) / F_SLOWEST)
+T_CODE_SETTLE = ilfd.RUN_CODE_SETTLE
+FREE_CYCLES = ilfd.RUN_CYCLES
 KICK_A = 400e-6           # start-up kick: 20 fC, about the ring's running swing (a 5 fC kick
 KICK_S = 50e-12           # left the fast ring's swing still growing at 35 ns)
-REMEASURE_TOL = 1e-3      # deck's meas against the waveform's own reading
 
 # ---- injection: one run, the tank's frequency stepped with a continuous phase
 # 2.05 GHz first: it sits nearest the trimmed free run (2.13 GHz / 3), so the ring pulls in
@@ -66,8 +55,6 @@ INJ_STEPS_PER_CYCLE = 25  # of the highest injection: 19.5 ps reads a tt sample'
                           # 0.03 deg of 9.8 ps
 
 COLS = ["i", "ib", "q", "qb", "out_i", "out_ib", "out_q", "out_qb", "ph"]
-PROBE_LINE = re.compile(r"^trim probe (\S+) (\S+) (\S+)\s*$")
-CODE_LINE = re.compile(r"^trim code (\S+)\s*$")
 
 
 # ------------------------------------------------------------------ schedule
@@ -161,261 +148,29 @@ Ikick ib i PULSE(0 {KICK_A:.4g} 0 10p 10p {KICK_S:.4g})
 
 
 def control(hint, vdd, target, segs, tag="ilfd_quad", rel=REL_SLOPE["tt"]):
-    """The deck's control part: free-run probes from code hint toward target in one running
-    transient (the code bits' sources Vc0.. are altered at a stop and the run resumed, so the
-    circuit and its mismatch stay as read; rel: the first step's slope, a share of the free
-    run a code), then the stepped injection at the trimmed code from its own operating point.
-    Writes TAG_free.txt (i, ib of the trim run) and TAG_inj.txt (COLS)."""
-    top = (1 << CODE_BITS) - 1
-    set_bits = "\n".join(f"  let bit = {vdd} * (floor(code / {1 << k}) - 2 * floor(code / "
-                         f"{2 << k}))\n  alter vc{k} dc = $&bit" for k in range(CODE_BITS))
+    """The deck's control part: the running trim (ilfd.trim_control: free-run probes from code
+    hint toward target in one transient, the first from T_SETTLE_FREE after the kick), then
+    the stepped injection at the trimmed code from its own operating point. Writes
+    TAG_free.txt (i, ib of the trim run) and TAG_inj.txt (COLS)."""
     tmax_free = 1.0 / (STEPS_PER_CYCLE * F_CENTRE / 3.0)
     tmax_inj = 1.0 / (INJ_STEPS_PER_CYCLE * max(s["f"] for s in segs))
     tstop = segs[-1]["t_end"]
     saved = " ".join(f"v({c})" for c in COLS)
-    return f""".control
-set num_threads=1
-save {saved}
-
-* search state lives in the const plot: create it before the first run
-let target = {target:.9g}
-let top = {top}
-let code = {hint}
-let lo = -1
-let hi = top + 1
-let flo = 0
-let fhi = 0
-let step = 1
-let probes = 0
-let bit = 0
-let f = 0
-let pcode = -1
-let pf = 0
-let dir = 1
-let jump = 1
-let slope = 0
-let moved = 0
-let last = -1
-let tm = {T_SETTLE_FREE:.4g}
-let tw = tm + {T_PERIOD_WIN:.4g}
-let tend = 0
-let tnow = 0
-
-* trim: injection off, the ring running; each probe looks at its first period, then runs to
-* its ten cycles; from the start code toward the target by the corner's slope, then by the
-* slope of the last two probes (by 1, 2, 4 ... codes where it is not rising) until the target
-* is bracketed
-{set_bits}
-stop when time > $&tw
-tran {tmax_free:.4g} {T_TRIM_STOP:.4g} 0 {tmax_free:.4g}
-while probes lt {MAX_PROBES}
-  let di = v(i) - v(ib)
-  meas tran ta when di=0 rise=1 from=$&tm
-  meas tran tp when di=0 rise=2 from=$&tm
-  let tend = ta + {FREE_CYCLES + 0.5} * (tp - ta)
-  delete all
-  stop when time > $&tend
-  resume
-  let di = v(i) - v(ib)
-  meas tran tb when di=0 rise={FREE_CYCLES + 1} from=$&tm
-  let f = {FREE_CYCLES} / (tb - ta)
-  echo "trim probe $&code $&f $&tm"
-  let probes = probes + 1
-  let last = moved
-  if f le target
-    let lo = code
-    let flo = f
-    let moved = 1
-  else
-    let hi = code
-    let fhi = f
-    let moved = 2
-  end
-  if hi - lo le 1
-    break
-  end
-  if lo ge 0 & hi le top
-    * inside the bracket: where the line between its ends meets the target (the code below
-    * that), or its middle after an end has moved twice running
-    if moved eq last
-      let code = floor((lo + hi) / 2)
-      let moved = 0
-    else
-      let code = floor(lo + (target - flo) / (fhi - flo) * (hi - lo))
-    end
-    if code lt lo + 1
-      let code = lo + 1
-    end
-    if code gt hi - 1
-      let code = hi - 1
-    end
-  else
-    let dir = 1
-    if lo lt 0
-      let dir = -1
-    end
-    let jump = step
-    let slope = f * {rel:.6g}
-    if pcode ge 0
-      let slope = (f - pf) / (code - pcode)
-    end
-    if slope gt 0
-      let jump = floor(abs(target - f) / slope + 0.5)
-      if jump lt 1
-        let jump = 1
-      end
-    end
-    let pcode = code
-    let pf = f
-    let code = code + dir * jump
-    if code lt 0
-      let code = 0
-    end
-    if code gt top
-      let code = top
-    end
-    let step = 2 * step
-  end
-{set_bits}
-  let tnow = time[length(time) - 1]
-  let tm = tnow + {T_CODE_SETTLE:.4g}
-  let tw = tm + {T_PERIOD_WIN:.4g}
-  delete all
-  stop when time > $&tw
-  resume
-end
-delete all
-wrdata {tag}_free.txt v(i) v(ib)
-
-* the logic's pick: the last code at or below the target, or the next one up if nearer
-if hi - lo le 1
-  if lo lt 0
-    let code = 0
-  else
-    if hi gt top
-      let code = top
-    else
-      let code = lo
-      if abs(fhi - target) lt abs(flo - target)
-        let code = hi
-      end
-    end
-  end
-  echo "trim code $&code"
-{set_bits}
-
+    after = f"""
 * injection at the least swing, stepped, from the trimmed code's own operating point
   alter vamp dc = {TANK_AMP_V}
   tran {tmax_inj:.4g} {tstop:.6g} 0 {tmax_inj:.4g}
   wrdata {tag}_inj.txt {saved}
-else
-  echo "trim not bracketed after $&probes probes"
-end
-.endc"""
-
-
-# ------------------------------------------------------------------ trim record
-def parse_trim(log):
-    """The deck's probes [(code, frequency)], its chosen code and each probe's window start
-    (seconds into the trim run, rising), from its log. Every line that starts with 'trim '
-    must be a probe or the code."""
-    probes, picked, starts = [], [], []
-    for line in log.splitlines():
-        text = line.strip()
-        if not text.startswith("trim "):
-            continue
-        m, n = PROBE_LINE.match(text), CODE_LINE.match(text)
-        try:
-            if m:
-                code, f, tm = float(m.group(1)), float(m.group(2)), float(m.group(3))
-                if code != int(code) or not (f > 0 and np.isfinite(f)):
-                    raise ValueError(text)
-                if not (tm > 0 and np.isfinite(tm)) or (starts and tm <= starts[-1]):
-                    raise ValueError(text)
-                probes.append((int(code), f))
-                starts.append(tm)
-            elif n:
-                picked.append(int(n.group(1)))
-            else:
-                raise ValueError(text)
-        except ValueError as exc:
-            raise wave.MeasureError(f"trim line not understood: {text!r}") from exc
-    if not probes:
-        raise wave.MeasureError("no trim probes in the log")
-    if len(picked) != 1:
-        raise wave.MeasureError(f"{len(picked)} trimmed codes in the log, one expected")
-    return probes, picked[0], starts
-
-
-def start_free_run(probes, start):
-    """The free run at the trim's start code (the corner's nominal code), the deck's first
-    probe: before the trim, a sample's spread under mismatch at a fixed code. A first probe
-    at another code, or none, fails."""
-    if not probes:
-        raise wave.MeasureError("no trim probes: no free run at the start code")
-    code, f = probes[0]
-    if code != start:
-        raise wave.MeasureError(f"the first probe is at code {code}, not the start code {start}")
-    if not (f > 0 and np.isfinite(f)):
-        raise wave.MeasureError(f"free run at the start code reads {f!r}")
-    return f
-
-
-def falls(probes):
-    """Steps between probed codes where the free run fell as the code rose."""
-    pts = sorted(dict(probes).items())
-    return [(a, b) for (a, fa), (b, fb) in zip(pts, pts[1:]) if fb < fa]
-
-
-def free_columns(data, what="wrdata"):
-    """The trim run's time and differential ring voltage i - ib, checked."""
-    data = np.asarray(data, dtype=float)
-    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 3 or not np.all(
-            data[:, 0] == data[:, 2]):
-        raise spice.SimError(f"{what}: trim run of shape {data.shape}, (n >= 3, 4) on one "
-                             f"time base expected")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise spice.SimError(f"{what}: time does not rise through the trim run")
-    return data[:, 0], data[:, 1] - data[:, 3]
+"""
+    return ilfd.trim_control(hint, vdd, target, T_SETTLE_FREE, tmax_free, tag, rel, saved, after)
 
 
 def deck_cycles(t, d, t_from=T_SETTLE_FREE, n=FREE_CYCLES):
-    """The deck's reading: n cycles from the first rising zero crossing after t_from."""
-    e = wave.crossings(t[t >= t_from], d[t >= t_from], 0.0, "rise")
-    if e.size < n + 1:
-        raise wave.MeasureError(f"{e.size} rising crossings after {t_from * 1e9:.0f} ns, "
-                                f"{n + 1} needed")
-    return n / (e[n] - e[0])
+    """The deck's reading: n cycles from the first rising zero crossing after t_from
+    (ilfd.deck_cycles, from this bench's first probe)."""
+    return ilfd.deck_cycles(t, d, t_from, n)
 
 
-def check_probes(t, d, probes, starts, tol=REMEASURE_TOL, settled=None,
-                 code_settle=T_CODE_SETTLE):
-    """The trim run (time t, i - ib as d) read again at each probe's window: from its start
-    for FREE_CYCLES cycles, at the frequency the deck's meas gave; a probe's code holds from
-    its window's start to the next probe's step (code_settle before that probe's start) or
-    the run's end. The codes in `settled` (every code when None) must also have settled over
-    that span. A trial code still settling is judged by its cycles' mean, as the logic's count
-    judges it, and as the ilfd bench's trim does; the code kept must settle. Returns the
-    frequencies read from the waveform."""
-    if len(starts) != len(probes):
-        raise wave.MeasureError(f"{len(starts)} window starts for {len(probes)} probes")
-    if any(b <= a + code_settle for a, b in zip(starts, starts[1:])):
-        raise wave.MeasureError("probe windows overlap the next code's step")
-    ends = [b - code_settle for b in starts[1:]] + [t[-1]]
-    out = []
-    for (code, f_deck), a, b in zip(probes, starts, ends):
-        m = (t >= a) & (t <= b)
-        if settled is None or code in settled:
-            ilfd.settled_frequency(t[m], d[m], a)
-        f = deck_cycles(t[m], d[m], a)
-        if abs(f / f_deck - 1.0) > tol:
-            raise wave.MeasureError(f"code {code}: meas gave {f_deck / 1e6:.3f} MHz, the "
-                                    f"waveform {f / 1e6:.3f} MHz")
-        out.append(f)
-    return out
-
-
-# ------------------------------------------------------------------ injected run
 def columns(data, what="wrdata"):
     """The injected run's waveforms by name (time, value pairs in COLS order), checked."""
     data = np.asarray(data, dtype=float)

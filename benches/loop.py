@@ -80,8 +80,13 @@ T_STARTUP = 12e-9           # start-up run: div5's first edge comes within 5 rin
                             # 2026-12-21); the run is on the loop's serial path at tt
 N_CYCLES = os.environ.get("RESTROBE_LOOP_CYCLES")   # full form's length; unset: the
                             # model's settling plus the held cycles and a margin
-N_MARGIN = 1.0              # of the model's predicted settling, at least N_MARGIN_MIN cycles:
-N_MARGIN_MIN = 60           # the fit leaves C1 a few mV off, whose tail the model does not see
+N_MARGIN = 0.5              # of the model's predicted settling, at least N_MARGIN_MIN cycles:
+N_MARGIN_MIN = 30           # the fit leaves C1 a few mV off, whose tail the model does not see;
+                            # the runs of the clean-clone CI run of commit dc2d9a0 settled at
+                            # cycles 27 / 50 / 64 against the model's 46 / 42 / 91 at tt / slow /
+                            # fast (8 cycles late at most); a run that settles later holds fewer
+                            # cycles, and the lock rows fail (60 and the whole settling before:
+                            # the tt run's length is on CI's serial path)
 N_MAX = 200                 # the full form's length is capped (CI's serial path, R32)
 N_SETTLE = 480              # two-run form's behavioural settling run: as the full form's length (the
                             # model's settling, the held cycles and a margin), capped here; a fixed
@@ -432,13 +437,16 @@ def oscillator_fit(net, vdd, band, ring):
     first = pair(V_FIT)
     v0 = min(max(first["v_lock"], 0.45 + V_FIT_HALF), vdd - 0.45 - V_FIT_HALF)
     vpts = (round(v0 - V_FIT_HALF, 4), round(v0 + V_FIT_HALF, 4))
-    fit = pair(vpts)
-    fit["first"] = first
     # the same two C1 levels on the whole top, the pump idle: v_lock and K_vco as the closed
     # loop sees them (its bias, pump and dividers load the oscillator as the fit's deck does
-    # not: the closed loop at tt locked with C1 20 mV above the deck's v_lock)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # not: the closed loop at tt locked with C1 20 mV above the deck's v_lock); beside the
+    # fit's second pair, which gives the port's capacitance (four processes, on the loop's
+    # serial path at tt)
+    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=2) as pool:
+        second = side.submit(pair, vpts)
         f_top = list(pool.map(lambda v: top_frequency(net, vdd, band, ring, v), vpts))
+        fit = second.result()
+    fit["first"] = first
     k_top = (f_top[1] - f_top[0]) / (vpts[1] - vpts[0])
     if not k_top > 0:
         raise spice.SimError(f"the top's oscillator does not speed up with C1: {f_top} at {vpts} V")

@@ -201,11 +201,18 @@ def vco_cases(vdd, ring_code, cases, name):
     return results
 
 
-def lock_points(vdd, ring_code, log, window):
+def band_probes(vdd, ring_code):
+    """The probe bands at mid-supply (they need no tuning window): lock_points' first step."""
+    return vco_cases(vdd, ring_code, [(b, 0.5 * vdd, False) for b in PROBE_BANDS], "vco_probe")
+
+
+def lock_points(vdd, ring_code, log, window, probes=None):
     """Bands whose window covers 2.000 GHz, each with v_lock, K_vco and the port's capacitance.
-    window: (v_lo, v_hi), the tuning window measured at this corner."""
+    window: (v_lo, v_hi), the tuning window measured at this corner; probes: band_probes' runs
+    (made here when None)."""
     v_lo, v_hi = round(window[0], 4), round(window[1], 4)
-    probes = vco_cases(vdd, ring_code, [(b, 0.5 * vdd, False) for b in PROBE_BANDS], "vco_probe")
+    if probes is None:
+        probes = band_probes(vdd, ring_code)
     fs = np.array([p["f"] for p in probes])
     if np.any(np.diff(fs) >= 0):
         raise spice.SimError(f"probe bands {PROBE_BANDS} do not fall in frequency: {fs / 1e6}")
@@ -595,29 +602,47 @@ def compliance_edges(v, i, vdd, share=COMPLIANCE):
     return tuple(out)
 
 
-def compliance_deck(vdd, side):
-    """The pump with up (side 'up') or dn ('dn') held on, vcp swept by a source."""
+def compliance_deck(vdd, side, lo=0.0, hi=None, tag=None):
+    """The pump with up (side 'up') or dn ('dn') held on, vcp swept by a source from lo to hi
+    (default 0 to vdd) in V_DC_STEP; written to TAG.dat (default comp_SIDE)."""
+    hi = vdd if hi is None else hi
+    tag = tag or f"comp_{side}"
     up = vdd if side == "up" else 0
     dn = vdd if side == "dn" else 0
     lines = [f"* model bench: the pump's output range, {side} on", pump_top(vdd),
              f"Vcp vcpo 0 {0.5 * vdd:.4f}",
              f"Vup up 0 {up}", f"Vupb upb 0 {vdd - up}", f"Vdn dn 0 {dn}", f"Vdnb dnb 0 {vdd - dn}",
              ".control", "set num_threads=1", "set wr_singlescale",
-             f"dc Vcp 0 {vdd:.4f} {V_DC_STEP:g}", f"wrdata comp_{side}.dat i(vcp)",
+             f"dc Vcp {lo:.4f} {hi:.4f} {V_DC_STEP:g}", f"wrdata {tag}.dat i(vcp)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def sweep_parts(vdd, step=V_DC_STEP):
+    """The compliance sweep's grid 0..vdd in two parts, (0, m) and (m + step, vdd), m the last
+    grid point at or under mid-supply: each part its own process."""
+    m = round(np.floor(0.5 * vdd / step + 1e-9) * step, 6)
+    return ((0.0, m), (round(m + step, 6), vdd))
+
+
 def tuning_window(vdd):
     """The pump's compliance at this corner (bias block and pump, up or dn held on, vcp swept
-    by a source; the two sweeps side by side, one process each, as every point of the
-    sweep reaches its operating point by gmin stepping, half a second a point alone): its
-    edges, and the window the bench uses, never past the architecture's V_EDGE from each rail.
-    Returns (window (lo, hi), edges (lo, hi))."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        up, dn = pool.map(lambda side: spice.run(f"pump_compliance_{side}",
-                                                 compliance_deck(vdd, side),
-                                                 [f"comp_{side}.dat"])[1][0], ("up", "dn"))
+    by a source; each sweep in two parts (sweep_parts), the four side by side, one process
+    each, as every point of a sweep reaches its operating point by gmin stepping, half a
+    second a point alone): its edges, and the window the bench uses, never past the
+    architecture's V_EDGE from each rail. Returns (window (lo, hi), edges (lo, hi))."""
+    parts = sweep_parts(vdd)
+
+    def part(job):
+        side, k = job
+        tag = f"comp_{side}_{k}"
+        return spice.run(f"pump_compliance_{side}_{k}", compliance_deck(vdd, side, *parts[k], tag),
+                         [f"{tag}.dat"])[1][0]
+
+    jobs = [(side, k) for side in ("up", "dn") for k in range(len(parts))]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        got = dict(zip(jobs, pool.map(part, jobs)))
+    up, dn = (np.vstack([got[(side, k)] for k in range(len(parts))]) for side in ("up", "dn"))
     if up.shape != dn.shape or up.shape[1] != 2 or not np.allclose(up[:, 0], dn[:, 0]):
         raise spice.SimError("compliance runs: the two sweeps differ in their points")
     edges = compliance_edges(up[:, 0], {"up": up[:, 1], "dn": dn[:, 1]}, vdd)
@@ -923,8 +948,9 @@ def main():
     noisy = name == "tt" and os.environ.get("RESTROBE_MODEL_NOISE", "1") != "0"
     ring_code_load = 32
 
-    # up to five processes: the pump's compliance (one a side), oscillator, pump (one a vcp
-    # level), filter and (tt) VCO and pump noise here; the ring's free runs (one a code), low
+    # up to nine processes: the pump's compliance (two a side) beside the oscillator's probe
+    # bands, then its lock points, then side by side the pump's curve (one a vcp level), the
+    # filter and (tt) the VCO's and the pump's noise; the ring's free runs (one a code), low
     # lock edge and (tt) ring noise beside them; lks's window (one a sign), then the high lock
     # edge, beside both once the free runs give the ring's code
     out_steps = EDGE_OUT_TT if noisy else EDGE_OUT
@@ -940,8 +966,11 @@ def main():
         ring["locked"].update(lock_edge(ring, vdd, 0, out_steps))
         return ring
 
-    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=1) as edge:
+    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=1) as edge, \
+            ThreadPoolExecutor(max_workers=1) as probe:
         ring_job = side.submit(ring_side)
+        # the probe bands at mid-supply beside the tuning window, which the band ends need
+        probe_job = probe.submit(band_probes, vdd, ring_code_load)
         # lks's window beside the rest; the tuning window first (the band ends are measured
         # at its edges): a DC sweep of the pump, a second or two
         lks_job = edge.submit(lks_window, vdd)
@@ -954,18 +983,29 @@ def main():
         high_job = edge.submit(lambda: lock_edge(free_runs.result(), vdd, 1, out_steps))
         if noisy:
             ring_noise_job = side.submit(lambda: ring_noise(vdd, free_runs.result()["code"]))
-        points, ends = lock_points(vdd, ring_code_load, log, window)
+        points, ends = lock_points(vdd, ring_code_load, log, window, probe_job.result())
         if noisy:
             centre = min(points, key=lambda p: abs(p["v_lock"] - 0.5 * vdd))
         v_mid = float(np.median([p["v_lock"] for p in points]))
         v_locks = [p["v_lock"] for p in points]
         levels = [max(window[0], min(PUMP_LEVELS[0], min(v_locks) - 0.02)), v_mid,
                   min(window[1], max(PUMP_LEVELS[2], max(v_locks) + 0.02))]
-        q, overlap = pump_curve(vdd, levels, float(np.mean([p["c_port"] for p in points])))
-        zs, s_filter = filter_ac(vdd, v_mid, [p["c_port"] for p in points], noisy)
+        # the pump's curve, the filter and (tt) the VCO's and pump's noise need only the lock
+        # points: side by side
+        with ThreadPoolExecutor(max_workers=4) as after:
+            curve_job = after.submit(pump_curve, vdd, levels,
+                                     float(np.mean([p["c_port"] for p in points])))
+            filter_job = after.submit(filter_ac, vdd, v_mid, [p["c_port"] for p in points], noisy)
+            if noisy:
+                vco_job = after.submit(vco_noise, vdd, centre["band"], centre["v_lock"],
+                                       ring_code_load)
+                pump_noise_job = after.submit(pump_noise, vdd, centre["v_lock"])
+            q, overlap = curve_job.result()
+            zs, s_filter = filter_job.result()
+            if noisy:
+                s_vco, coef, period = vco_job.result()
+                s_pump = pump_noise_job.result()
         if noisy:
-            s_vco, coef, period = vco_noise(vdd, centre["band"], centre["v_lock"], ring_code_load)
-            s_pump = pump_noise(vdd, centre["v_lock"])
             s_ring, ring_period = ring_noise_job.result()
         high = high_job.result()
         ring = ring_job.result()

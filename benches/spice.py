@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,8 +25,11 @@ BAD = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|
 
 
 # ngspice's priority: the block benches yield the cores to the transistor loop (it sets NICE
-# to 0), which signoff starts last and which sets CI's time
-NICE = 5
+# to 0), which signoff starts last and which sets CI's time, and the drawn divider's runs
+# (ilfd --drawn sets NICE_DRAWN: its configuration runs beside the top's, and its one row
+# waits on no other) yield to both; scheduler weights 1024 / 110 / 15 for nice 0 / 10 / 19
+NICE = 10
+NICE_DRAWN = 19
 
 
 # RESTROBE_NGSPICE=N caps the ngspice processes a bench runs at once (its threads wait for a
@@ -43,6 +47,12 @@ def _slots():
                 raise SimError(f"RESTROBE_NGSPICE must be a positive count, not {n!r}")
             _SLOTS = threading.BoundedSemaphore(int(n)) if n else False
     return _SLOTS
+
+
+# each ngspice run's name, start and end (seconds since the epoch) and wall time, one line a
+# run, in the run folder: where a bench's time goes
+TIMES = "ngspice_times.txt"
+_TIMES_LOCK = threading.Lock()
 
 
 class SimError(RuntimeError):
@@ -94,13 +104,17 @@ def run(name, deck, outputs=(), timeout_steps=None):
     if slots:
         slots.acquire()
     try:
+        t0 = time.time()
         proc = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", path.name], cwd=d,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        t1 = time.time()
     finally:
         if slots:
             slots.release()
     log = proc.stdout
     (d / f"{name}.log").write_text(log)
+    with _TIMES_LOCK, open(d / TIMES, "a") as fh:
+        fh.write(f"{name} {t0:.1f} {t1:.1f} {t1 - t0:.1f}\n")
     bad = [ln for ln in log.splitlines() if BAD.search(ln)]
     if proc.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {path} (exit {proc.returncode}): "

@@ -478,7 +478,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - medium
      - Start at the bench's own fitted lock voltage (read between two points 60 mV
        apart) with a 0.3 ns step; the run's length is the model's settling plus 32 held
-       cycles and a margin of 60 cycles or the settling, the larger.
+       cycles and a margin of 30 cycles or half the settling, the larger (60 cycles or the
+       whole settling until 2026-12-25: the runs settled within 8 cycles of the model's
+       prediction or before it, clean-clone CI run of commit dc2d9a0).
      - Loop bench at tt: 142 cycles (model 50 + 32 + 60), 20.2 minutes beside the other
        worktree's runs; it settled at cycle 28 (at 50 in the run before, started 15 mV
        further from lock).
@@ -657,13 +659,16 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        operating point with a kick and 90 ns of settling, and start-up is tested without
        mismatch only.
      - medium
-     - Partly built: the ilfd_quad bench's search runs in one running transient, each code
-       stepped at a stop and read 25 ns after its step (the bench's own search, not the
-       logic's SAR and windows). Planned: the logic's SAR and windows; the ilfd bench's trim;
-       a start-up case from 0 V at both code ends on mismatch samples at every corner.
+     - Partly built: the ilfd, ilfd_codes, ilfd_drawn and ilfd_quad benches' search runs in
+       one running transient, each code stepped at a stop and read 25 ns after its step (the
+       benches' own search, not the logic's SAR and windows). Planned: the logic's SAR and
+       windows; a start-up case from 0 V at both code ends on mismatch samples at every
+       corner.
      - ``signoff sim signoff/restrobe.toml ilfd_quad --corner tt --samples 2`` (schematic,
-       2026-12-25): the codes, quadrature and duty of the fresh-start trim. The ilfd trim and
-       the start-up case: not run yet.
+       2026-12-25): the codes, quadrature and duty of the fresh-start trim.
+       ``signoff sim signoff/restrobe.toml ilfd --corner tt,slow,fast,cold`` (schematic,
+       2026-12-25): codes 30 / 57 / 9 / 127 as the fresh probes gave, the kept codes' free
+       runs within 0.03 % of theirs. The start-up case: not run yet.
    * - R44
      - The logic bench's plants can drift from the circuits unseen.
      - medium

@@ -500,6 +500,7 @@ def test_drawn_run_reads_the_range_beside_the_band(monkeypatch, tmp_path, capsys
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(ilfd, "SHOWN", ilfd.DRAWN_FIGURES)
     monkeypatch.setattr(ilfd, "free_run", lambda c, vdd, unsettled=None: 600e6 + 3e6 * c)
+    probes_as_free_runs(monkeypatch, ilfd.free_run)
     monkeypatch.setattr(ilfd, "point", lambda code, vdd, f, full=False, steps=0: fake_run(
         lambda x: 2.05e9 - 1 <= x <= 2.25e9 + 1)(f))
     code, low, high = ilfd.injected(1.8, 740e6, 45)
@@ -794,7 +795,14 @@ def stand_in_runs(monkeypatch, tmp_path, shown):
     monkeypatch.setattr(ilfd, "free_run", free)
     monkeypatch.setattr(ilfd, "top_run", top)
     monkeypatch.setattr(ilfd, "point", full_point(1.675e9, 2.375e9))
+    probes_as_free_runs(monkeypatch, free)
     return runs
+
+
+def probes_as_free_runs(monkeypatch, free):
+    """The running trim's stand-in: the same search's probes as free runs (trim with measure)."""
+    monkeypatch.setattr(ilfd, "running_trim", lambda vdd, target, start, rel=None: ilfd.trim(
+        vdd, target, measure=free, start=start))
 
 
 def test_schematic_run_prints_no_codes_figures(monkeypatch, tmp_path, capsys):
@@ -848,3 +856,73 @@ def test_drawn_run_runs_no_units_probe(monkeypatch, tmp_path, capsys):
     assert not any(units for _, units in runs) and sorted(c for c, _ in runs) == [45, 46, 47]
     for name in ("code_span", "trim_step_pct", "units_margin_mv"):
         assert name not in out
+
+
+# ---------------------------------------------------------------- the running trim
+def running_stand_in(monkeypatch, tmp_path, freqs, picked, logged=None, window=20e-9,
+                     dt=20e-12):
+    """spice.run's stand-in for the running trim: a log of the probes (codes and frequencies
+    in `freqs`, in order, or as `logged` where given) and the deck's pick, and the trim run's
+    waveform at `freqs` (each code from its step, its window RUN_CODE_SETTLE after it; the
+    first from T_SETTLE_FREE). Returns the decks the bench wrote."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    steps, starts = [0.0], [ilfd.T_SETTLE_FREE]
+    for _ in freqs[1:]:
+        steps.append(starts[-1] + window)
+        starts.append(steps[-1] + ilfd.RUN_CODE_SETTLE)
+    t = np.arange(0.0, starts[-1] + window + dt / 2, dt)
+    ph, acc = np.zeros_like(t), 0.0
+    for k, (_, f) in enumerate(freqs):
+        end = steps[k + 1] if k + 1 < len(freqs) else t[-1] + dt
+        m = (t >= steps[k]) & (t < end)
+        ph[m] = acc + f * (t[m] - steps[k])
+        acc = ph[m][-1]
+    d = 0.3 * np.sin(2 * np.pi * ph)
+    data = np.column_stack([t, 0.9 + d / 2, t, 0.9 - d / 2])
+    log = "".join(f"trim probe {c} {f:.6E} {s:.6E}\n"
+                  for (c, f), s in zip(logged or freqs, starts))
+    log += f"trim code {picked}\n"
+    decks = []
+
+    def run(tag, deck, outputs=()):
+        decks.append(deck)
+        return log, [data]
+    monkeypatch.setattr(ilfd.spice, "run", run)
+    return decks
+
+
+def test_running_trim_known_answer(monkeypatch, tmp_path):
+    # 30 under the target, 34 and 32 over it, 31 under: the pick is 31 (nearer than 32)
+    freqs = [(30, 650e6), (34, 720e6), (32, 690e6), (31, 672e6)]
+    decks = running_stand_in(monkeypatch, tmp_path, freqs, 31)
+    code, f, seen = ilfd.trim(1.8, 677e6, start=30, rel=0.028)
+    assert (code, f) == (31, pytest.approx(672e6)) and seen == pytest.approx(dict(freqs))
+    deck = decks[0]
+    # the bench's own circuit at the start code, its first probe where a fresh free run reads
+    assert "Xilfd vddr 0 iring" in deck and "let code = 30" in deck
+    assert f"let tm = {ilfd.T_SETTLE_FREE:.4g}" in deck and "let slope = f * 0.028" in deck
+    assert deck.count(".control") == 1 and "wrdata ilfd_trim_free.txt" in deck
+    # the same probes, the pick nearer the other side: 32 (4 MHz over against 5 under)
+    running_stand_in(monkeypatch, tmp_path, [(30, 650e6), (34, 720e6), (32, 681e6),
+                                             (31, 672e6)], 32)
+    assert ilfd.trim(1.8, 677e6, start=30)[0] == 32
+
+
+def test_running_trim_deck_and_probes_must_agree(monkeypatch, tmp_path):
+    freqs = [(30, 650e6), (34, 720e6), (32, 690e6), (31, 672e6)]
+    running_stand_in(monkeypatch, tmp_path, freqs, 32)            # the deck picked another
+    with pytest.raises(wave.MeasureError, match="deck trimmed to code 32"):
+        ilfd.trim(1.8, 677e6, start=30)
+    # the log's reading at code 34 2 % off what the waveform shows
+    running_stand_in(monkeypatch, tmp_path, freqs, 31,
+                     logged=[(30, 650e6), (34, 734.4e6), (32, 690e6), (31, 672e6)])
+    with pytest.raises(wave.MeasureError, match="code 34"):
+        ilfd.trim(1.8, 677e6, start=30)
+    # no pick in the log: not bracketed
+    running_stand_in(monkeypatch, tmp_path, freqs[:2], 30)
+    monkeypatch.setattr(ilfd.spice, "run", lambda tag, deck, outputs=(): (
+        "trim probe 30 6.5E+08 9E-08\ntrim not bracketed after 1 probes\n", [np.zeros((5, 4))]))
+    with pytest.raises(wave.MeasureError):
+        ilfd.trim(1.8, 677e6, start=30)

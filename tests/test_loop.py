@@ -124,3 +124,21 @@ def test_running_mean_too_short_fails():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(wave.MeasureError):
         loop.running_mean(t, t * 0, 2e-9, 0.5e-9)
+
+
+def settling_trace(settle, n):
+    """A phase-error trace (s) outside +-20 ps up to cycle settle - 1, within it from settle."""
+    return np.where(np.arange(n) < settle, 100e-12, 5e-12)
+
+
+@pytest.mark.parametrize("settle,length", [(46, 46 + 32 + 30), (91, 91 + 32 + 46),
+                                           (20, 20 + 32 + 30)])
+def test_predicted_length_margin(settle, length):
+    # the model's settling plus the 32 held cycles plus the larger of 30 and half the settling
+    assert loop.predicted_length(lambda k, dv0, n: settling_trace(settle, n)) == (settle, length)
+
+
+def test_predicted_length_capped_or_refused():
+    assert loop.predicted_length(lambda k, dv0, n: settling_trace(130, n)) == (130, 200)
+    with pytest.raises(Exception, match="settles only at cycle"):
+        loop.predicted_length(lambda k, dv0, n: settling_trace(190, n))

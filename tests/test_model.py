@@ -734,3 +734,15 @@ def test_ring_codes_about_the_known_trim():
     assert all(0 <= c <= 127 for c in low) and len(low) == len(set(low))
     with pytest.raises(Exception, match="no known ring trim"):
         bench.ring_codes("nokit")
+
+
+@pytest.mark.parametrize("vdd,parts", [(1.8, ((0.0, 0.9), (0.91, 1.8))),
+                                       (1.71, ((0.0, 0.85), (0.86, 1.71))),
+                                       (1.89, ((0.0, 0.94), (0.95, 1.89)))])
+def test_compliance_sweep_parts_cover_the_grid_once(vdd, parts):
+    bench = _bench()
+    got = bench.sweep_parts(vdd)
+    assert [list(p) for p in got] == [pytest.approx(list(p)) for p in parts]
+    grid = np.round(np.arange(0.0, vdd + 1e-9, bench.V_DC_STEP), 6)
+    halves = [np.round(np.arange(a, b + 1e-9, bench.V_DC_STEP), 6) for a, b in got]
+    assert np.array_equal(np.concatenate(halves), grid)

@@ -160,8 +160,8 @@ CI run.
   figures and writes `doc/lock_transient_tt.png`.
 - `make check` passes the tests: the measurement code's unit tests, then `signoff run` whole
   on each configuration in `signoff/`, side by side: `signoff/restrobe.toml` (the PLL) and
-  `signoff/ilfd.toml` (the drawn divider), at the same priority (the benches' ngspice
-  runs at nice 5, the transistor loop's at nice 0). CI (`.ci/run`)
+  `signoff/ilfd.toml` (the drawn divider), side by side (the benches' ngspice runs at
+  nice 10, the transistor loop's at nice 0, the drawn divider's at nice 19). CI (`.ci/run`)
   runs it, prints its progress every ten minutes, its time and its longest runs
   (`benches/run_times.py`), and `signoff/pending`.
 - `make loop`, `make check` and every other target that runs Python first install what

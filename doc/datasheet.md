@@ -230,7 +230,7 @@ fast at I_cp × (1 ± 3σ): 4.5 % left at tt's low side and 9 % at slow's high s
 
 The loop bench (Table 6b) starts the loop 0.3 ns off with the filter at the lock voltage of
 its own oscillator fit (design review R32), runs for the model's predicted settling plus
-32 held cycles with a margin (the larger of 60 cycles and the settling), and counts held cycles only after the error has entered
+32 held cycles with a margin (the larger of 30 cycles and half the settling; 60 cycles and the whole settling in the run of Table 6b), and counts held cycles only after the error has entered
 ±20 ps and stayed (R25). At slow and fast the settling run, as long by the same rule (480
 cycles before the clean-clone CI run of commit eec073d was read), has a behavioural oscillator and
 dividers fitted at the corner, whose fb reaches the PFD through two kit inverters as the
