@@ -214,7 +214,10 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        start earlier (design failures, 2026-12-25): a tt sample 2.8 to 3.0 minutes, against
        10.4 to 11.8. The clean-clone run of that version (commit 199a25b) took 132 minutes,
        the loop at tt 46 minutes from minute 62.7, and failed on KLU and the pump's
-       time-out, both mended. Open until CI holds under 90 minutes with the extracted
+       time-out, both mended. With the ilfd benches' running trim, the model bench's runs side
+       by side and the loop's shorter margin (design failures, 2026-12-25) the clean-clone run
+       of commit 7c9418f took 61 minutes (spec check 52, faults 9.6), the loop at tt 15.5
+       minutes from minute 29.5. Open until CI holds under 90 minutes with the extracted
        divider in the loop.
    * - R16
      - The pump bench's static phase (0.9 ps) is not reproduced by a PFD-and-pump sweep
@@ -681,15 +684,18 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
    * - R45
      - CI cannot fit its limit on a smaller machine, and its time-outs outlast it.
      - medium
-     - Not built. Planned: each mismatch sample one running transient, the loop's length margin
-       cut, no more ngspice processes than cores, every time-out inside CI's limit, RESTROBE_*
-       overrides cleared by .ci/run.
+     - Partly built: each mismatch sample and each ilfd bench's trim one running transient,
+       the loop's length margin cut (30 cycles or half the settling). Planned: no more ngspice
+       processes than cores, every time-out inside CI's limit, RESTROBE_* overrides cleared by
+       .ci/run.
      - Not met yet. The clean-clone CI run of commit 4e7bd7c took 87 minutes on 8 cores (spec
        check 70, faults 18) against the 60 minutes of R45's fix, and that of commit ca49227
        65 minutes (spec check 51.5, faults 14; the circuits as in 4e7bd7c), still without the
        extracted divider in the benches; their core-minutes are not measured.
        Form H at 8 bits (branch form-h-8bit) needs 200-250 ns of settling in every divider
        run, and its clean-clone run was still in its first wave at minute 42 (2026-12-24).
+       The clean-clone run of commit 7c9418f took 61 minutes on 8 cores, its first wave over by
+       minute 12, 17 to 30 ngspice processes at its ten-minute ticks.
    * - R46
      - The I and Q injection paths of the chosen form are different circuits (a
        transconductor and a common gate), so their 90° moves with corner, swing and bias by

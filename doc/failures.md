@@ -1503,3 +1503,33 @@ quadrature 4.533 deg and duty 1.724 %; `--corner slow --samples 20`: all 20 samp
 static phase 6.306 ps, spur -75.59 dBc, the lks rows met; ilfd at tt (5.3 minutes): code 30,
 lock 1.675-2.375 GHz as before, quadrature 1.741 / 1.783 deg, duty 0.656 %. No clean-clone run
 of the mended version was made in this session.
+
+## 2026-12-25 CI: the recommitted work's clean-clone run ran past 7200 s
+Cause: the project's CI of the commits above (the controller at the divider's 7 bits, the
+drift statement and the CI-time cuts of 199a25b and efec482) did not finish within its 7200
+s: at minute 110 it had begun 91 of restrobe's runs and its loop at tt was still running. A
+profile of the benches at tt run side by side (signoff sim, 2026-12-25, each ngspice run timed
+in its folder's ngspice_times.txt, user CPU from the shell) read the ilfd bench 957
+CPU-seconds, ilfd_codes 715, ilfd_drawn 1296, model 1589, pump 671, vco 557, vco_pull 232 and
+a mismatch sample 189: the ilfd benches' trims still probed three codes a round from fresh
+operating points (135 ns each), the model bench's compliance sweeps (385 s each under that
+load) and lock points ran one after another ahead of its pump curve, filter and noise, and
+the loop at tt, started after the 60 samples, ran its oscillator fits one pair after another
+and 60 cycles of margin past the held cycles.
+Fix: the ilfd, ilfd_codes and ilfd_drawn benches trim in one running transient, the search
+ilfd_quad runs (ilfd.trim_control), its first probe from 50 ns (T_SETTLE_FREE, 90 ns before:
+ten cycles from 50 ns read within 0.013 % of those from 90 ns at tt, slow, fast and cold);
+the model bench runs its compliance sweeps in two parts each beside the probe bands, then its
+pump curve, filter and noise side by side; the loop runs the oscillator fit's second pair
+beside the top's fit and ends 30 cycles or half the model's settling after the held cycles;
+the block benches' ngspice runs take nice 10, the loop's 0 and the drawn divider's 19.
+Run: signoff sim at tt, slow, fast and cold (schematic, 2026-12-25): the ilfd bench trims to
+30 / 57 / 9 / 127 as before with every figure as before (cold stops on the lock as before),
+662 against 957 CPU-seconds at tt; ilfd_drawn at tt code 35; model at tt 11.2 minutes with
+every figure as before. The clean-clone run of commit 7c9418f (`HOME=$(mktemp -d) CI=true
+bash .ci/run`, nothing else on the machine) took 61 minutes: SIGNOFF OPEN for both
+configurations with only pending rows failing, the four faults caught in 573 s; the first
+wave's ilfd and vco benches 7-12 minutes, the samples 1.7 to 8.7, the loop at tt 15.5 minutes
+from minute 29.5, the drawn divider's runs 37-59 minutes at nice 19; lock held 81 / 54 / 105
+cycles at tt / slow / fast (111 / 84 / 150 with the longer runs), lock_time 6.74 / 7.72 /
+5.96 us (6.73 / 7.74 / 5.91: the ring's free runs read from 50 ns).
