@@ -194,7 +194,8 @@ SOLVER = ""               # " klu" with --drawn: the extracted divider's matrix 
                           # factors four times faster (a free run at tt, 93 s to 23 s); not on
                           # the schematic (two ilfd_quad samples stopped on a singular matrix)
 NO_MISMATCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
-DRAWN_FIGURES = ("code", "free_run_mhz", "lock_low_ghz", "lock_high_ghz")
+DRAWN_FIGURES = ("code", "free_run_mhz", "lock_low_ghz", "lock_high_ghz", "probe_step",
+                 "probe_rise_tol", "probe_codes_locked")
 SHOWN = None
 # Recorded run outside CI (design review R11, `make crossings`' drift case): with
 # RESTROBE_ILFD_CODE set, the ring keeps the code trimmed at another condition.
@@ -1351,6 +1352,11 @@ def injected(vdd, target, start, rel=REL_SLOPE["tt"]):
     prober = Prober(code, vdd)
     for f in sorted(QUAD_POINTS, key=lambda f: abs(f - F_CENTRE)):
         prober.submit(f, full=True)
+    # with --drawn, the band search's probe step beside the points (its own thread: it waits
+    # on its runs)
+    steps = ThreadPoolExecutor(1)
+    step_res = steps.submit(probe_figures, code, f_free, seen, vdd) if SHOWN is not None else None
+    steps.shutdown(wait=False)
     # the outward round from 1.90 and 2.10 GHz goes with them, nearest first; not for the
     # drawn divider, whose range lies inside the band (CI runs it on idle cores: no run ahead
     # of the search that needs it)
@@ -1400,6 +1406,10 @@ def injected(vdd, target, start, rel=REL_SLOPE["tt"]):
     show("lock_low_ghz", lock_low / 1e9, "{:.4f}")
     show("lock_high_ghz", lock_high / 1e9, "{:.4f}")
     if SHOWN is not None:
+        step, rise_tol, locked = step_res.result()
+        show("probe_step", step, "{:d}")
+        show("probe_rise_tol", rise_tol, "{:.2f}")
+        show("probe_codes_locked", locked, "{:d}")
         return code, lock_low, lock_high
     centre = 0.5 * (lock_low + lock_high)
     show("centre_ghz", centre / 1e9, "{:.4f}")
@@ -1421,6 +1431,50 @@ def injected(vdd, target, start, rel=REL_SLOPE["tt"]):
     show("quad_err_buf_deg", worst_abs(e for f in locked for e in quad[f]["quad_buf"]))
     show("duty_err_pct", worst_abs(e for f in locked for e in quad[f]["duty"]))
     return code, lock_low, lock_high
+
+
+def probe_rise_tol(f_code, f_up, f_down, tol=calibration.PROOF_TOL):
+    """The free run's least change across the probe step, up or down, in 640ths of the trimmed
+    code's free run, over the injection proof's tolerance (PROOF_TOL, 640ths)."""
+    for f in (f_code, f_up, f_down):
+        if not (f > 0 and np.isfinite(f)):
+            raise wave.MeasureError(f"probe step: free run {f!r}")
+    return min(640.0 * (f_up / f_code - 1.0), 640.0 * (1.0 - f_down / f_code)) / tol
+
+
+def probe_figures(code, f_code, seen, vdd):
+    """The band search's probe step on this divider, as the logic sizes it (model.calibration's
+    probe_step on the free run's rise over SPAN codes, read here from frequencies rather than
+    counts), the free runs a step above and below the trimmed code, and how many of those two
+    codes lock at 2.000 GHz. Returns (step, probe_rise_tol, codes locked); a code too flat for
+    any step fails."""
+    top = (1 << CODE_BITS) - 1
+    span = min(calibration.SPAN, top - code)
+
+    def free(c):
+        """A future for the free run at code c (the trim's probe where it has one)."""
+        if c in seen:
+            fut = Future()
+            fut.set_result(seen[c])
+            return fut
+        return submit(free_run, c, vdd, set())
+
+    rise = 640.0 * (free(code + span).result() / f_code - 1.0)
+    step = calibration.probe_step(rise, span)
+    if step is None:
+        raise wave.MeasureError(f"code {code}: the free run rises {rise:.1f}/640 over {span} "
+                                f"codes, too flat for a probe step of at most "
+                                f"{calibration.STEP_MAX}")
+    up, down = calibration.probe_code(code, step), calibration.probe_down_code(code, step)
+    runs = {c: submit(point, c, vdd, F_CENTRE) for c in (up, down)}
+    f_up, f_down = free(up), free(down)
+    f_up, f_down = f_up.result(), f_down.result()
+    locked = {c: bool(fut.result()["locked"]) for c, fut in runs.items()}
+    print(f"probe step: rise {rise:.1f}/640 over codes {code}-{code + span}, step {step}; "
+          f"{up}: {f_up / 1e6:.2f} MHz, {down}: {f_down / 1e6:.2f} MHz against "
+          f"{f_code / 1e6:.2f}; 2.000 GHz locked at {up}: {locked[up]}, at {down}: "
+          f"{locked[down]}", file=sys.stderr)
+    return step, probe_rise_tol(f_code, f_up, f_down), sum(locked.values())
 
 
 def code_bench(vdd, target, start, rel=REL_SLOPE["tt"]):

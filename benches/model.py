@@ -42,7 +42,9 @@ model/noise.py (XO_PROFILE). lock_us (design review R27): model/calibration.py's
 worst settled lock (|theta| <= 20 ps from then on) over ten band targets across one band step,
 four starting phases and loop gain x 0.7, 1 and 1.3 on this corner's plant with the pump's
 measured charge curve; schedule (reset to the last release) and tail (release to settled) by
-gain. bw_icp_*: bandwidth and peaking at I_cp x (1 -+ 3 sigma), sigma 3.3 % (R36). Writes
+gain. lock_us_drawn (slow): the same on this plant with the drawn divider's ring, its free-run
+law and lock range at slow (model/plant.py, DRAWN_RING_SLOW); lock_fail_cases_drawn its failed
+cases. bw_icp_*: bandwidth and peaking at I_cp x (1 -+ 3 sigma), sigma 3.3 % (R36). Writes
 plant.toml: the logic bench's plant at this corner (make plants).
 stderr: K_vco, v_lock, port capacitance, pump gain, bandwidth and peaking at each lock point.
 Writes model_report.txt and (tt) phase_noise.csv: one-sided S_phi at the output (rad^2/Hz)
@@ -61,6 +63,7 @@ sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__)
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import ilfd, spice, wave  # noqa: E402
 from model import loop, noise, params  # noqa: E402
+from model.plant import DRAWN_RING_SLOW  # noqa: E402
 
 F_REF = loop.F_REF
 T_REF = loop.T_REF
@@ -894,6 +897,8 @@ def plant_from_runs(inputs, vdd):
 
 
 CAL_LIMIT_US = 40.0           # the calibration model runs this long before it gives up
+# the drawn divider's ring by corner (model/plant.py; recorded at slow only): lock_us_drawn
+DRAWN_RINGS = {"slow": DRAWN_RING_SLOW}
 
 
 def lock_us(plant_inputs_, vdd, log, plant=None):
@@ -1119,6 +1124,12 @@ def main():
         spice.figure(f"lock_us_gain{tag}", a)
         spice.figure(f"schedule_us_gain{tag}", b)
         spice.figure(f"tail_us_gain{tag}", c)
+    if name in DRAWN_RINGS:
+        # the same plant with the drawn divider's ring (its free-run law and lock range)
+        print("drawn divider's ring:", file=log, flush=True)
+        t_drawn, failed, _ = lock_us(inputs, vdd, log, plant.but(**DRAWN_RINGS[name]))
+        spice.figure("lock_us_drawn", t_drawn)
+        spice.figure("lock_fail_cases_drawn", failed, "{:d}")
 
 
 def plot(csv_path, png_path, title):

@@ -89,20 +89,20 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - A trimmed ring hides a dead VCO or an unlocked divider: fb counts the target either
        way.
      - high
-     - Each band trial counts at the trimmed code and at one (16 + code)/16 codes above it,
-       and where those differ at as many codes below (a few % of the ring's free run each):
-       a ring that follows the oscillator counts alike at one of them (within 12 of 640), a
-       free one at neither, which holds with the trim offset at 0, where
-       a free ring counts the aim. The band kept counted alike: that is the proof; both bands
-       about the target free, or the one kept more than 8 of 640 off with the other free,
-       fail it. Lock needs a steady phase sample as well as equal counts. (The first proof
-       moved the code (16 + code)/32 codes each way after BAND; a fixed ±4 codes failed a
-       healthy divider at fast: design failures.)
+     - Each band trial counts at the trimmed code and at a probe code a step away, toward
+       its count from the free run's, and where those differ at the code the other way; the
+       step is sized on the ring's free run with the oscillator off (the least of 1 to 16
+       codes rising 15 of 640, R49): a ring that follows the oscillator counts alike at one
+       of them (within 6 of 640), a free one at neither, which holds with the trim offset at
+       0, where a free ring counts the aim. The band kept counted alike: that is the proof;
+       both bands about the target free, or the one kept more than 8 of 640 off with the
+       other free, fail it. Lock needs a steady phase sample as well as equal counts.
+       (Earlier proofs stepped the code by a number of codes: design failures.)
      - Logic bench cases vco_dead (band rail), injection_weak and injection_marginal
        (injection) end cal_fail = 1 with locked never high; proof_narrow_fast passes a
        healthy divider whose upper lock edge is 5 % above the aim; offset_zero_tt and
        offset_zero_slow lock the nearest band with the trim offset at 0 (RTL around the
-       model plant, 2026-12-22). Open: on the known tt plant with injection × 0.38 to × 0.44
+       model plant, 2026-12-25). Open: on the known tt plant with injection × 0.38 to × 0.44
        the calibration ends in no_lock after six attempts (about 20 µs), not at the proof
        (design failures).
    * - R10
@@ -400,17 +400,11 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
        pump's measured compliance, never past 0.45 V from a rail) and lks's window (a phase
        sweep of the PFD) measured there. Counts are in quarter ring cycles (R33): windows of
        4, 8 and 16 clk_half cycles for trim, coarse and fine band trials and lock, sixteen
-       lock windows an attempt. Each band trial counts at the trimmed code and at one
-       (16 + code)/16 codes above it, and where those differ at as many below: a ring that
-       follows the oscillator counts alike at one of them, a free one at neither, so a free
-       ring is told apart with the trim offset at 0 and the band kept is the injection's
-       proof (R9). With the rail-to-rail divider's plants (``make plants`` on the merged
-       tree, 2026-12-22) a single probe below failed every case of five band targets at tt
-       (the lock range reaches 8.4 % over the trimmed free run, the probe 2 codes, about
-       6.6 % at tt), and a single probe above failed the logic bench's free_run_below_fast
-       and injection_marginal cases; with both the model reads 6.42 / 7.45 / 5.67 µs at tt /
-       slow / fast (no case of 120 fails) and the logic bench passes 32 of 32. Not built: the preset from the band count
-       (R31).
+       lock windows an attempt. Each band trial counts at the trimmed code and at a probe
+       code, and where those differ at the code the other way (R9, R49): a ring that follows
+       the oscillator counts alike at one of them, a free one at neither, so a free ring is
+       told apart with the trim offset at 0 and the band kept is the injection's proof. Not
+       built: the preset from the band count (R31).
      - Model bench through ``make plants`` (noise runs off, schematic block runs, the tree
        of commit 7ebd7d8, 2026-12-22): worst 6.41 µs at tt, 7.61 at slow, 5.65 at fast
        against the 10 µs row (met; the 7 µs aim missed at slow); the schedule to the
@@ -727,3 +721,9 @@ is *high* where a binding row or lock fails, *medium* where a margin or a budget
      - The same run: code_span 1.712 / 1.380 / 1.326 and the units' margin at the top code
        −22.3 / −45.7 / −31.1 mV at tt / slow / cold (rows ilfd_code_span, ilfd_units_margin,
        pending).
+   * - R49
+     - Drawn divider, slow: 0.25 % a code, lock range ±3 %; a step in codes read free
+       rings as following.
+     - high
+     - Step sized on the free run (2.3 %); tolerance 6 of 640.
+     - Rows probe_rise, probe_codes_locked, lock_time_drawn; case drawn_slow.

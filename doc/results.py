@@ -47,6 +47,8 @@ TABLES = {
         ("schedule, reset to the loop's last release, worst, µs (× 0.7, × 1, × 1.3)", ("model.schedule_us_gain07", "model.schedule_us_gain10", "model.schedule_us_gain13"), "{:.2f}"),
         ("tail, release to a settled phase, worst, µs (× 0.7, × 1, × 1.3)", ("model.tail_us_gain07", "model.tail_us_gain10", "model.tail_us_gain13"), "{:.2f}"),
         ("cases that fail or do not settle, of 120", ("model.lock_fail_cases",), "{:.0f}"),
+        ("the worst settled lock on the plant with the drawn divider's ring (slow), µs", ("model.lock_us_drawn",), "{:.2f}"),
+        ("its cases that fail or do not settle, of 120", ("model.lock_fail_cases_drawn",), "{:.0f}"),
     ],
     "loop_run": [
         ("settling run on transistors (1) or behavioural oscillator and dividers (0)", ("loop.settling_on_transistors",), "{:.0f}"),

@@ -23,9 +23,11 @@ W_TRIM = 4
 T_VCO = 4
 W_COARSE = 8
 W_FINE = 16
-W_PROBE = 4                 # a band trial's second window, at the probe code
-RING_FLOOR = 16             # the probe code is (RING_FLOOR + code) / 16 codes above the trimmed one
-PROOF_TOL = 12              # of 640: the two codes' counts differ by more, the ring runs free
+W_PROBE = 8                 # a probe window (band trials' second and third; the probe step's two)
+SPAN = 16                   # codes above the trimmed one over which the free run's rise is read
+STEP_AIM = 15               # of 640: the free-run rise a probe step is sized to
+STEP_MAX = 16               # probe steps of 1 to 16 codes
+PROOF_TOL = 6               # of 640: the two codes' counts differ by more, the ring runs free
 BAND_TOL = 40
 BAND_NEAR = 8               # of 640 (1.25 %): about the tuning window's reach, K_vco x 0.45 V
 FREE_DROP = 16              # band 12 this much slower than band 8: the bank is tracked
@@ -160,17 +162,26 @@ class _Run:
         self.preset, self.cp, self.div_run = False, True, True
 
 
-def probe_code(code):
-    """A band trial's second code: (RING_FLOOR + code) / 16 codes above the trimmed one, at
-    least one, not above 127: 1/16 to 1/24 of the rail-to-rail ring's current (24 units at code
-    0). Above, since that ring's lock range reaches further under its free run than over it."""
-    return min(127, code + max(1, (RING_FLOOR + code) >> 4))
+def probe_step(rise, span):
+    """The probe step: the least step (1 to STEP_MAX codes) whose share of the rise (of 640)
+    over span codes reaches STEP_AIM, i.e. step x rise >= span x STEP_AIM; None beyond STEP_MAX
+    or for a rise that is not positive."""
+    if span < 1 or rise <= 0:
+        return None
+    for step in range(1, STEP_MAX + 1):
+        if step * rise >= span * STEP_AIM:
+            return step
+    return None
 
 
-def probe_down_code(code):
-    """The band trial's code below, tried where the ring differs at probe_code: as many codes
-    below the trimmed one, not below 0 (a lock range may reach further on one side)."""
-    return max(0, code - max(1, (RING_FLOOR + code) >> 4))
+def probe_code(code, step):
+    """A band trial's probe code above: the probe step above the trimmed one, not above 127."""
+    return min(RING_TOP, code + step)
+
+
+def probe_down_code(code, step):
+    """The band trial's probe code below: as many codes below the trimmed one, not below 0."""
+    return max(0, code - step)
 
 
 def _sar(bits, measure, keep_if):
@@ -240,24 +251,43 @@ def calibrate(plant, start_phase_deg=0.0, trim_offset=TRIM_OFFSET, limit_us=40.0
         return result("tolerance")
     base = code
 
+    # ---- the probe step, VCO off: the free run's rise over SPAN codes above the trimmed one
+    # (fewer at the rail), in the probe's own window, sets the least step that rises STEP_AIM of
+    # 640 on that chord; a step over STEP_MAX codes fails as a rail (the code can't move the
+    # ring far enough to prove the injection)
+    run.code = base
+    ref, _ = run.measure(W_PROBE)
+    span = min(SPAN, RING_TOP - base)
+    run.code = base + span
+    top, _ = run.measure(W_PROBE)
+    run.code = base
+    gain = W_FINE // W_PROBE
+    run.advance(1)                  # STEP_END: the rise registered, then the step found
+    step = probe_step(gain * (top - ref), span)
+    if step is None:
+        return result("trim_rail")
+
     # ---- band search, VCO on, preset held
     run.vco = True
     run.advance(T_VCO)
 
     def band_count(band, window):
         """(error against 15 f_ref in W_FINE counts, free): counted at the trimmed code, then
-        W_PROBE at the probe code above and, where it differs there, at the code as far below;
-        a ring that follows the oscillator counts alike at one of them, a free ring at neither."""
+        W_PROBE at the probe code toward the count from the free run's (above where it is not
+        below) and, where it differs there, at the code the other way; a ring that follows the
+        oscillator counts alike at one of them, a free ring at neither."""
         run.band = band
         count, _ = run.measure(window)
         fine = count * (W_FINE // window)
-        run.code = probe_code(base)
-        probe, _ = run.measure(W_PROBE)
-        free = abs(probe * (W_FINE // W_PROBE) - fine) > PROOF_TOL
-        if free:                    # it differs above: the code as far below
-            run.code = probe_down_code(base)
+        codes = (probe_code(base, step), probe_down_code(base, step))
+        if fine < gain * ref:       # below the free run: the lock range reaches down there
+            codes = codes[::-1]
+        for code in codes:
+            run.code = code
             probe, _ = run.measure(W_PROBE)
             free = abs(probe * (W_FINE // W_PROBE) - fine) > PROOF_TOL
+            if not free:
+                break
         run.code = base
         return fine - RATIO * W_FINE, free
 

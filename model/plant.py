@@ -39,6 +39,18 @@ def ring_code_pins(top=TOP):
     return len(bits)
 
 
+# The drawn divider's ring at slow, as a plant's ring fields: free runs on the ilfd_drawn bench's
+# deck (the extracted divider with the bias block, its slicers, div5 and the top's wire loads; ten
+# cycles from 50 ns; scratch run, 2026-12-25) of 601.0 / 628.1 / 648.7 / 659.0 / 667.0 / 673.6 /
+# 681.8 / 690.3 / 699.8 / 714.3 MHz at codes 64 / 72 / 80 / 85 / 89 / 93 / 98 / 104 / 112 / 127.
+# The law runs through code 89 (the trim there) with the exponent of a fit over codes 80-104
+# (within 0.25 % there; 2.6 % high at 64, 1.6 % at 127). The lock range about it at the least
+# swing: 1.9375-2.0625 GHz (ilfd_drawn bench at slow, the last locked points).
+DRAWN_RING_SLOW = {"ring_f_at": 666.96e6, "ring_code_at": 89, "ring_units": 0.0,
+                   "ring_exponent": 0.2372, "lock_low": 1.9375e9 / (3 * 666.96e6),
+                   "lock_high": 2.0625e9 / (3 * 666.96e6)}
+
+
 @dataclass(frozen=True)
 class Plant:
     # ---- reference and division

@@ -14,9 +14,11 @@ module cal_seq #(
   parameter int T_VCO      = 4,
   parameter int W_COARSE   = 8,
   parameter int W_FINE     = 16,
-  parameter int W_PROBE    = 4,
-  parameter int RING_FLOOR = 16,
-  parameter int PROOF_TOL  = 12,
+  parameter int W_PROBE    = 8,
+  parameter int SPAN       = 16,    // codes over which the free run's rise sizes the probe step
+  parameter int STEP_AIM   = 15,    // of 640 (2.3 %): the free-run rise a probe step is sized to
+  parameter int STEP_MAX   = 16,
+  parameter int PROOF_TOL  = 6,
   parameter int BAND_TOL   = 40,
   parameter int BAND_NEAR  = 8,     // of 640 (1.25 %): about the tuning window's reach
   parameter int FREE_DROP  = 16,
@@ -86,7 +88,7 @@ module cal_seq #(
   localparam int F_NO_LOCK   = 4;
 
   typedef enum logic [3:0] {
-    IDLE, BIAS, TRIM, TRIM_END, VCO_START, BAND, BAND_END, REMEASURE, NEAREST,
+    IDLE, BIAS, TRIM, TRIM_END, STEP, STEP_END, VCO_START, BAND, BAND_END, REMEASURE, NEAREST,
     ALIGN, SETTLE, ACQUIRE, LOCKED, FAIL
   } state_t;
 
@@ -99,9 +101,11 @@ module cal_seq #(
   logic [1:0] gap_left;
   logic [2:0] bit_idx;
   logic       have_keep, have_rej, keep_coarse, rej_coarse;
-  logic       remeasure_rej, probe_trial, probe_down, lks_seen, reacquire;
-  logic       keep_free, rej_free, have_lock, lock_keep, second;
+  logic       remeasure_rej, probe_trial, probe_second, probe_low, lks_seen, reacquire;
+  logic       keep_free, rej_free, have_lock, lock_keep, second, step_top;
   logic [12:0] trial_cnt;
+  logic [4:0] probe_step;
+  logic [12:0] free_cnt;
   logic [6:0] ring_base;
   logic [3:0] band_cal, band_alt, band_prev;
   logic [3:0] windows;
@@ -137,13 +141,15 @@ module cal_seq #(
 
   // ---- a band trial at two codes: does the ring follow the oscillator? -----------------
   // A ring locked to the oscillator counts the same at the trimmed code and at a probe code
-  // (RING_FLOOR + code) / 16 codes away (1/16 to 1/24 of the ring's current); a ring running
-  // free counts a few % apart at both. The probe above first, then below: the rail-to-rail
-  // ring's lock range reaches further under its free run at tt and slow, over it at fast
-  // (model bench plants, 2026-12-22). With the trim offset at 0 the free run sits on the
-  // aim, so the count alone cannot tell the two apart (design review R9): the codes can, and
-  // the band kept last is the injection's proof. PROOF_TOL (12 of 640, 1.9 %) lies between
-  // the counts' quantisation (at most 6) and a free ring's change. A free count says nothing
+  // the probe step away; a ring running free counts the step's rise apart. With the trim
+  // offset at 0 the free run sits on the aim, so the count alone cannot tell the two apart
+  // (design review R9): the codes can, and the band kept last is the injection's proof.
+  // Budget, in 640ths: a ring that follows counts within 2 at both codes (the band count in
+  // W_COARSE doubled or W_FINE, the probe's in W_PROBE doubled: one quarter each, doubled) and
+  // within 1 more as its phase moves across the lock range with the code; the step rises a
+  // free ring STEP_AIM (15), less 2 for the chord's own counts on the flattest code (26 over
+  // 16 codes, the drawn divider at slow) and 2 for this trial's. PROOF_TOL (6, 0.94 %) lies
+  // between 3 and 11; the step's rise is at least twice it. A free count says nothing
   // of the band's side: it takes the side opposite the last locked count's; with none yet,
   // fast in the first pass and slow in the second (the bank's order: a band slower than a
   // locked one is slower still).
@@ -157,20 +163,52 @@ module cal_seq #(
   assign band_free = mag16(probe_diff) > 16'(PROOF_TOL);
   assign band_up   = band_free ? (have_lock ? !lock_keep : !second) : (band_err >= 0);
 
-  // ---- the probe codes: (RING_FLOOR + code) / 16 codes above the trimmed one, at least one,
-  // and as many below, tried only when the ring differs above (a lock range may reach further
-  // on one side of the free run than on the other; a free ring differs on both) ----
-  logic [7:0] probe_units;
-  logic [6:0] probe_step, probe_code, probe_dn_code;
+  // ---- the probe step (STEP, VCO off): the free run counted in W_PROBE at the trimmed code
+  // and SPAN codes above it (fewer at the rail); the step is the least of 1..STEP_MAX codes
+  // whose share of that rise reaches STEP_AIM of 640: step x rise >= span x STEP_AIM. A
+  // flatter code fails as a rail: it can't move the ring far enough to prove the injection.
+  // The probe codes lie the step above the trimmed code and as far below; the second is
+  // tried only where the ring differs at the first (a lock range may reach further on one
+  // side of the free run than on the other; a free ring differs at both).
+  logic [6:0] step_span;
+  logic signed [15:0] step_rise;
+  logic [7:0] rise_sat, rise_q, step_need;
+  logic [4:0] step_calc;
+  logic       step_found;
+  logic [6:0] probe_code, probe_dn_code;
 
-  assign probe_units   = 8'(RING_FLOOR) + {1'b0, ring_base};
-  assign probe_step    = (probe_units[7:4] == 4'd0) ? 7'd1 : {3'd0, probe_units[7:4]};
-  assign probe_code    = (7'd127 - ring_base > probe_step) ? ring_base + probe_step : 7'd127;
-  assign probe_dn_code = (ring_base > probe_step) ? ring_base - probe_step : 7'd0;
+  assign step_span = (RING_TOP - ring_base > 7'(SPAN)) ? 7'(SPAN) : RING_TOP - ring_base;
+  assign step_rise = $signed(16'(PROBE_GAIN) * {3'b000, meas_count}) -
+                     $signed(16'(PROBE_GAIN) * {3'b000, trial_cnt});
+  // SPAN x STEP_AIM (240) fits 8 bits; a rise of 255 or more needs one code
+  assign step_need = 8'(step_span) * 8'(STEP_AIM);
+  assign rise_sat  = (step_rise <= 0) ? 8'd0 : (step_rise > 16'sd255) ? 8'd255 : step_rise[7:0];
+  // the rise is registered (rise_q, STEP_END) before the step is found: no product in the
+  // count's path
+  always_comb begin
+    step_found = 1'b0;
+    step_calc  = 5'd1;
+    for (int j = STEP_MAX; j >= 1; j--)
+      if (rise_q != 0 && 13'(j) * {5'd0, rise_q} >= {5'd0, step_need}) begin
+        step_found = 1'b1;
+        step_calc  = 5'(j);
+      end
+  end
+
+  assign probe_code    = (RING_TOP - ring_base > 7'(probe_step)) ? ring_base + 7'(probe_step)
+                                                                 : RING_TOP;
+  assign probe_dn_code = (ring_base > 7'(probe_step)) ? ring_base - 7'(probe_step) : 7'd0;
+
+  // the first probe goes toward the count from the free run's: a count under it (a slower
+  // oscillator) is held by a lock range that the code below moves toward it
+  logic [13:0] first_cnt;
+  logic        count_low;
+  assign first_cnt = coarse ? {meas_count, 1'b0} : {1'b0, meas_count};
+  assign count_low = first_cnt < 14'(PROBE_GAIN) * {1'b0, free_cnt};
 
   logic probe_next;
   assign probe_next = (state == BAND || state == REMEASURE) && mphase == M_RUN && meas_done &&
-                      (!probe_trial || (band_free && !probe_down));
+                      (!probe_trial || (band_free && !probe_second));
 
   // ---- nearest of the two codes that straddle the target ----------------------------
   logic       trim_next, band_next;
@@ -226,9 +264,14 @@ module cal_seq #(
       have_lock    <= 1'b0;
       lock_keep    <= 1'b0;
       second       <= 1'b0;
+      step_top     <= 1'b0;
+      probe_step   <= 5'd1;
+      rise_q       <= '0;
+      free_cnt     <= '0;
+      probe_low    <= 1'b0;
       trial_cnt    <= '0;
       probe_trial  <= 1'b0;
-      probe_down   <= 1'b0;
+      probe_second <= 1'b0;
       trim_keep    <= '0;
       trim_rej     <= '0;
       band_keep    <= '0;
@@ -283,15 +326,16 @@ module cal_seq #(
         reacquire  <= 1'b0;
         lol        <= 1'b0;
       end else if (probe_next) begin
-        // a band trial's probe windows, in BAND and REMEASURE alike: the code above after
-        // the trimmed code's count, the code below where the ring differed above
+        // a band trial's probe windows, in BAND and REMEASURE alike: after the trimmed
+        // code's count the probe code toward it, the other where the ring differed there
         if (!probe_trial) begin
-          trial_cnt   <= meas_count;
-          probe_trial <= 1'b1;
-          ring_code   <= probe_code;
+          trial_cnt    <= meas_count;
+          probe_trial  <= 1'b1;
+          probe_low    <= count_low;
+          ring_code    <= count_low ? probe_dn_code : probe_code;
         end else begin
-          probe_down  <= 1'b1;
-          ring_code   <= probe_dn_code;
+          probe_second <= 1'b1;
+          ring_code    <= probe_low ? probe_code : probe_dn_code;
         end
         mphase   <= M_GAP;
         gap_left <= 2'(GAP);
@@ -355,7 +399,41 @@ module cal_seq #(
               fail_cause[F_TOLERANCE] <= 1'b1;
             end else begin
               ring_code <= trim_final;
-              state     <= VCO_START;
+              ring_base <= trim_final;
+              state     <= STEP;
+              step_top  <= 1'b0;
+              mphase    <= M_GAP;
+              gap_left  <= 2'(GAP);
+              meas_len  <= 7'(W_PROBE);
+            end
+          end
+
+          // ---- the probe step, VCO off: the trimmed code's count, then the span's
+          STEP:
+            if (mphase == M_RUN && meas_done) begin
+              if (!step_top) begin
+                trial_cnt <= meas_count;
+                free_cnt  <= meas_count;
+                step_top  <= 1'b1;
+                ring_code <= ring_base + step_span;
+                mphase    <= M_GAP;
+                gap_left  <= 2'(GAP);
+              end else begin
+                ring_code <= ring_base;
+                rise_q    <= rise_sat;
+                mphase    <= M_IDLE;
+                state     <= STEP_END;
+              end
+            end
+
+          STEP_END: begin
+            dwell <= '0;
+            if (step_found) begin
+              probe_step <= step_calc;
+              state      <= VCO_START;
+            end else begin
+              state <= FAIL;
+              fail_cause[F_TRIM_RAIL] <= 1'b1;
             end
           end
 
@@ -369,7 +447,7 @@ module cal_seq #(
               have_lock <= 1'b0;
               second    <= 1'b0;
               probe_trial <= 1'b0;
-              probe_down  <= 1'b0;
+              probe_second <= 1'b0;
               mphase    <= M_GAP;
               gap_left  <= 2'(GAP);
               if (band_ovr) begin
@@ -389,7 +467,7 @@ module cal_seq #(
           BAND:
             if (mphase == M_RUN && meas_done) begin
               probe_trial <= 1'b0;
-              probe_down  <= 1'b0;
+              probe_second <= 1'b0;
               ring_code <= ring_base;
               if (band_free && !have_lock && !second && bit_idx == 3'd2 &&
                   band_err + $signed(16'(FREE_DROP)) > band_keep) begin
@@ -453,7 +531,7 @@ module cal_seq #(
           REMEASURE:
             if (mphase == M_RUN && meas_done) begin
               probe_trial <= 1'b0;
-              probe_down  <= 1'b0;
+              probe_second <= 1'b0;
               mphase    <= M_IDLE;
               ring_code <= ring_base;
               if (band_ovr) begin
@@ -633,7 +711,7 @@ module cal_seq #(
     case (state)
       IDLE:                 begin bias_en = 1'b0; vco_en = 1'b0; div_rstb = 1'b0; end
       BIAS:                 begin vco_en = 1'b0; div_rstb = 1'b0; end
-      TRIM, TRIM_END:       vco_en = 1'b0;
+      TRIM, TRIM_END, STEP, STEP_END: vco_en = 1'b0;
       ALIGN:                div_rstb = 1'b0;
       SETTLE, ACQUIRE, LOCKED: begin cp_en = 1'b1; preset = 1'b0; end
       FAIL:                 begin vco_en = 1'b0; div_rstb = 1'b0; end
@@ -645,7 +723,7 @@ module cal_seq #(
     case (state)
       IDLE:                                              state_code = 3'd0;
       BIAS:                                              state_code = 3'd1;
-      TRIM, TRIM_END:                                    state_code = 3'd2;
+      TRIM, TRIM_END, STEP, STEP_END:                    state_code = 3'd2;
       VCO_START, BAND, BAND_END, REMEASURE, NEAREST:        state_code = 3'd3;
       ALIGN, SETTLE, ACQUIRE:                            state_code = 3'd4;
       LOCKED:                                            state_code = 3'd5;

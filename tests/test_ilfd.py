@@ -853,9 +853,54 @@ def test_drawn_run_runs_no_units_probe(monkeypatch, tmp_path, capsys):
     runs = stand_in_runs(monkeypatch, tmp_path, ilfd.DRAWN_FIGURES)
     ilfd.injected(1.8, 740e6, 46)                  # the trim probes 45-47: 48 is not run
     out = capsys.readouterr().out
-    assert not any(units for _, units in runs) and sorted(c for c, _ in runs) == [45, 46, 47]
+    # the probe step reads code 63 (16 above the trimmed 47), then its codes 41 and 53
+    assert not any(units for _, units in runs)
+    assert sorted(c for c, _ in runs) == [41, 45, 46, 47, 53, 63]
     for name in ("code_span", "trim_step_pct", "units_margin_mv"):
         assert name not in out
+
+
+def test_drawn_run_prints_the_probe_step(monkeypatch, tmp_path, capsys):
+    # free runs 600 + 3 MHz a code, trimmed to 47 (741 MHz): 789 MHz at 63 rises 41.5/640
+    # over 16 codes, so the step is 6 (6 x 41.5 >= 16 x 15 > 5 x 41.5); 759 and 723 MHz at 53
+    # and 41 are 15.5/640 either way, 2.59 x the tolerance of 6; both lock at 2.000 GHz
+    stand_in_runs(monkeypatch, tmp_path, ilfd.DRAWN_FIGURES)
+    ilfd.injected(1.8, 740e6, 46)
+    out = capsys.readouterr().out
+    assert "probe_step = 6" in out and "probe_rise_tol = 2.59" in out
+    assert "probe_codes_locked = 2" in out
+    # locked at 2.05-2.25 GHz only: neither probe code locks at 2.000 GHz
+    monkeypatch.setattr(ilfd, "point", full_point(2.05e9, 2.25e9))
+    ilfd.injected(1.8, 740e6, 46)
+    assert "probe_codes_locked = 0" in capsys.readouterr().out
+
+
+def test_drawn_run_fails_on_a_code_too_flat_for_a_step(monkeypatch, tmp_path, capsys):
+    # 0.05 MHz a code above 47: 16 codes rise 0.7/640, no step of 16 codes reaches 15/640
+    stand_in_runs(monkeypatch, tmp_path, ilfd.DRAWN_FIGURES)
+    flat = lambda c, vdd, unsettled=None: 600e6 + 3e6 * min(c, 47) + 0.05e6 * max(c - 47, 0)
+    monkeypatch.setattr(ilfd, "free_run", flat)
+    probes_as_free_runs(monkeypatch, flat)
+    with pytest.raises(wave.MeasureError, match="too flat"):
+        ilfd.injected(1.8, 740e6, 46)
+
+
+def test_probe_rise_tol_known_answer_both_orders_and_bad_input():
+    f = 667e6
+    # 12/640 up, 18/640 down: the lesser over the tolerance of 6 is 2.00
+    up, down = f * (1 + 12 / 640), f * (1 - 18 / 640)
+    assert ilfd.probe_rise_tol(f, up, down) == pytest.approx(2.0)
+    # the lesser the other way round
+    up, down = f * (1 + 18 / 640), f * (1 - 12 / 640)
+    assert ilfd.probe_rise_tol(f, up, down) == pytest.approx(2.0)
+    # a probe code on the wrong side reads negative; a tolerance twice as large halves it
+    assert ilfd.probe_rise_tol(f, f * (1 - 3 / 640), down) == pytest.approx(-0.5)
+    assert ilfd.probe_rise_tol(f, up, down, tol=12) == pytest.approx(1.0)
+    for bad in (0.0, float("nan"), -f):
+        with pytest.raises(wave.MeasureError):
+            ilfd.probe_rise_tol(f, bad, down)
+        with pytest.raises(wave.MeasureError):
+            ilfd.probe_rise_tol(bad, up, down)
 
 
 # ---------------------------------------------------------------- the running trim

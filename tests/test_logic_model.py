@@ -10,8 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import calibration  # noqa: E402
-from model.calibration import (PROOF_TOL, calibrate, lock_time_us, probe_code,  # noqa: E402
-                               probe_down_code)
+from model.calibration import (PROOF_TOL, SPAN, STEP_AIM, calibrate, lock_time_us,  # noqa: E402
+                               probe_code, probe_down_code, probe_step)
 from model.plant import Loop, Plant, ring_code_pins  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -120,10 +120,11 @@ def test_calibration_nominal(tt):
     lock = lock_time_us(tt, 0.0)
     assert not lock.cal_fail
     assert (lock.ring_code, lock.band) == (29, 7)
-    # quarter-cycle windows (R27): the release at 3.84 us (17 windows, each acted on an edge
-    # after the meter's position register), the flag four windows on
-    assert lock.release_us == pytest.approx(3.844, abs=0.01)
-    assert 4.0 < lock.us <= 5.0
+    # quarter-cycle windows (R27): the release at 4.58 us (19 windows: the trim's 7, the probe
+    # step's 2 and an edge to size it, the band search's 5 trials of two; each acted on an
+    # edge after the meter's position register), the flag four windows on
+    assert lock.release_us == pytest.approx(4.579, abs=0.005)
+    assert 5.0 < lock.us <= 6.0
     assert tt.v_low < lock.vctrl < tt.v_high
 
 
@@ -138,23 +139,43 @@ def test_calibration_failures(tt, change, cause):
     assert lock.cal_fail and lock.cause == cause and math.isinf(lock.us)
 
 
+def test_probe_step():
+    # the least step whose share of the rise over span codes reaches STEP_AIM (15 of 640)
+    assert (SPAN, STEP_AIM) == (16, 15)
+    assert probe_step(26, 16) == 10          # 9 x 26 = 234 < 240 <= 260
+    assert probe_step(52, 16) == 5           # twice the rise, half the step
+    assert probe_step(240, 16) == 1 and probe_step(1000, 16) == 1
+    assert probe_step(20, 7) == 6            # fewer codes at the rail: 5 x 20 < 105 <= 120
+    assert probe_step(16, 16) == 15 and probe_step(15, 16) == 16
+    assert probe_step(14, 16) is None        # too flat for 16 codes
+    assert probe_step(0, 16) is None and probe_step(-30, 16) is None and probe_step(30, 0) is None
+
+
 def test_probe_code():
-    # (16 + code) / 16 codes above, at least one, not above 127
-    codes = (0, 1, 15, 16, 47, 48, 111, 112, 126, 127)
-    assert [probe_code(c) for c in codes] == [1, 2, 16, 18, 50, 52, 118, 120, 127, 127]
+    # the step above the trimmed code and as far below, inside 0..127
+    assert [probe_code(c, 10) for c in (0, 89, 117, 118, 127)] == [10, 99, 127, 127, 127]
+    assert [probe_down_code(c, 10) for c in (0, 9, 10, 89, 127)] == [0, 0, 0, 79, 117]
+
+
+def _step(plant, code):
+    """The probe step that the logic sizes on this plant's free run (without the counts'
+    quantisation)."""
+    span = min(SPAN, 127 - code)
+    return probe_step(640 * (plant.ring_free(code + span) / plant.ring_free(code) - 1), span)
 
 
 def test_probe_code_tells_a_free_ring_at_the_aim():
     # trim offset 0: the free run sits on the aim, so a band that the ring does not follow
     # counts the aim at the trimmed code; at the probe code it counts a few % more, beyond
-    # PROOF_TOL (12 of 640), while a locked ring counts alike
+    # PROOF_TOL (6 of 640), while a locked ring counts alike
     tt = Plant.from_file(CASES / "plant_known_tt.toml")
     k = 1 + 113 / 1024              # the first ring: lock range 11 % under its free run
     centred = tt.but(lock_low=tt.lock_low * k, lock_high=tt.lock_high * k)
     lock = calibrate(centred, trim_offset=0)
     code = lock.ring_code
     assert abs(3 * centred.ring_free(code) / (15 * centred.f_ref) - 1) < 12 / 640
-    rise = 640 * (centred.ring_free(probe_code(code)) / centred.ring_free(code) - 1)
+    rise = 640 * (centred.ring_free(probe_code(code, _step(centred, code)))
+                  / centred.ring_free(code) - 1)
     assert 2 * PROOF_TOL < rise < 40
     assert not lock.cal_fail and lock.band == _nearest(centred)
     # a bank 4 % fast: the search passes bands that the ring does not follow and still
@@ -166,15 +187,19 @@ def test_probe_code_tells_a_free_ring_at_the_aim():
 def test_proof_passes_narrow_lower_edge():
     fast = Plant.from_file(CASES / "plant_known_fast.toml")
     code = calibrate(fast).ring_code
-    up = probe_code(code)
+    step = _step(fast, code)
+    up = probe_code(code, step)
     narrow = fast.but(lock_low=0.95 * fast.ring_aim / fast.ring_free(up))
     lock = calibrate(narrow)
     assert not lock.cal_fail and lock.ring_code == code
-    # a lock range that reaches neither probe code (its edges 1 % inside the aim at each):
+    # a lock range about the aim 0.8 of the probe step wide, the smaller step of the two: no
+    # oscillator frequency lies in the ranges of the trimmed code and a probe code at once, so
     # every band reads free, and the calibration fails
-    down = probe_down_code(code)
-    tight = fast.but(lock_low=1.01 * fast.ring_aim / fast.ring_free(up),
-                     lock_high=0.99 * fast.ring_aim / fast.ring_free(down))
+    down = probe_down_code(code, step)
+    f = fast.ring_free(code)
+    p = min(fast.ring_free(up) / f - 1, 1 - fast.ring_free(down) / f)
+    tight = fast.but(lock_low=fast.ring_aim / f * (1 - 0.4 * p),
+                     lock_high=fast.ring_aim / f * (1 + 0.4 * p))
     lock = calibrate(tight)
     assert lock.cal_fail and lock.cause in ("injection", "band_rail")
 
@@ -191,8 +216,8 @@ def _nearest(plant):
 
 
 @pytest.mark.parametrize("corner, edge, top, extra", [
-    ("slow", 1.90e9, 1.0, 34),     # bands read free cost their probe below
-    ("fast", 1.94e9, 0.97, 20),    # band 12 free after band 8 locked fast, and its probe below
+    ("slow", 1.90e9, 1.0, 56),     # bands 8 and 12 free: the second pass and two second probes
+    ("fast", 1.94e9, 0.97, 14),    # band 12 free after band 8 locked fast: its second probe
     ("fast", 1.90e9, 1.02, 0),     # the lower edge below band 12: a single pass
 ])
 def test_free_run_below_the_lock_range(corner, edge, top, extra):
@@ -201,7 +226,8 @@ def test_free_run_below_the_lock_range(corner, edge, top, extra):
     plant = _below(base, edge)
     lock = calibrate(plant)
     assert not lock.cal_fail and lock.band == _nearest(plant)
-    # a second pass costs one coarse trial: 24 clk_half edges (8 + 4 counted, 12 of latency)
+    # a second pass costs one coarse trial: 28 clk_half edges (8 + 8 counted, 12 of latency);
+    # a band read free, its second probe: 14 more
     assert lock.us == pytest.approx(calibrate(base).us + extra * 2 * plant.t_ref * 1e6, abs=0.02)
     assert lock.us <= 10.0
 
@@ -277,3 +303,41 @@ def test_worst_lock_is_the_worst_row(tt):
     assert max(r[3].settled_us - r[3].release_us for r in rows if r[0] == 0.7) > \
         max(r[3].settled_us - r[3].release_us for r in rows if r[0] == 1.0)
     assert math.isinf(worst_lock(tt.but(ring_speed=0.4), gains=(1.0,), phases=(0.0,))[0])
+
+
+# ---- the probe step and the probes' order (the drawn divider's ring at slow) --------------
+def _trace(monkeypatch):
+    """Every window the calibration counts: (code, band, vco on, length, count)."""
+    seen = []
+    measure = calibration._Run.measure
+
+    def traced(run, length):
+        out = measure(run, length)
+        seen.append((run.code, run.band, run.vco, length, out[0]))
+        return out
+    monkeypatch.setattr(calibration._Run, "measure", traced)
+    return seen
+
+
+def test_probe_step_sized_on_the_free_run_and_probes_toward_the_count(monkeypatch):
+    from model.plant import DRAWN_RING_SLOW
+    plant = Plant.from_file(CASES / "plant_slow.toml", **DRAWN_RING_SLOW)
+    seen = _trace(monkeypatch)
+    lock = calibrate(plant, trim_offset=0)
+    assert not lock.cal_fail and lock.ring_code == 89 and lock.us <= 10.0
+    # after the trim's seven windows: the trimmed code and 16 above it, VCO off, in W_PROBE
+    (c0, _, on0, w0, ref), (c1, _, on1, w1, top) = seen[7:9]
+    assert (c0, c1, on0, on1, w0, w1) == (89, 105, False, False, 8, 8)
+    step = probe_step(2 * (top - ref), 16)
+    assert step == 10 and 2 * (top - ref) == 26        # 0.25 % a code: 10 codes, 2.6 %
+    # each band trial's first probe lies toward its count from the free run's
+    trials = [k for k in range(9, len(seen)) if seen[k][0] == 89 and seen[k][2]
+              and seen[k][3] in (8, 16) and k + 1 < len(seen) and seen[k + 1][0] != 89]
+    assert trials
+    for k in trials:
+        _, _, _, window, count = seen[k]
+        low = count * (16 // window) < 2 * ref
+        assert seen[k + 1][0] == (89 - step if low else 89 + step)
+    assert any(seen[k][4] * (16 // seen[k][3]) < 2 * ref for k in trials)       # both ways
+    assert any(seen[k][4] * (16 // seen[k][3]) >= 2 * ref for k in trials)
+

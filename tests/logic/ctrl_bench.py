@@ -8,6 +8,7 @@ from cocotb.triggers import First, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model import calibration as cal
+from model.plant import DRAWN_RING_SLOW
 from plant_bench import T_HOST_PS, T_REF_PS, corner, start
 
 # the flag's budget (architecture, section 3): the schedule to the loop's release (7.5 us)
@@ -221,15 +222,16 @@ async def vco_dead(dut):
 
 @cocotb.test()
 async def injection_weak(dut):
-    # no band locks at the aim: the band search ends at its rail
-    cause = await fails(dut, corner("tt", injection=0.3), "weak injection")
+    # a lock range of -1.1 to +0.8 %, a third of the probe step (one code, 3.3 %): no band
+    # follows at two codes, and the band search ends at its rail
+    cause = await fails(dut, corner("tt", injection=0.1), "weak injection")
     assert cause & 0b110, f"causes {cause:#04x}: neither the band search nor the proof"
 
 
 def marginal_injection(plant):
     """The middle of the injection factors at which the model's calibration fails by the
     injection proof alone (design review R9: the band search's two codes)."""
-    hits = [k / 400 for k in range(120, 400)
+    hits = [k / 400 for k in range(8, 400)
             if cal.calibrate(plant.but(injection=k / 400)).cause == "injection"]
     assert hits, "no injection factor fails the proof alone on this plant"
     return 0.5 * (hits[0] + hits[-1])
@@ -239,7 +241,9 @@ def marginal_injection(plant):
 async def injection_marginal(dut):
     # the lock range leaves the target between the searched band and the next: the band
     # kept lies beyond the tuning window's reach and the band across the target runs free
+    # (the bank 1 % slow puts the target there at tt)
     plant = corner("tt")
+    plant = plant.but(vco_f_top=0.99 * plant.vco_f_top)
     cause = await fails(dut, plant.but(injection=marginal_injection(plant)), "marginal injection")
     assert cause & 0b100, f"caught by causes {cause:#04x}, not by the injection proof"
 
@@ -251,6 +255,13 @@ async def proof_narrow_fast(dut):
     code = cal.calibrate(plant).ring_code
     high = 1.05 * plant.ring_aim / plant.ring_free(code)
     await calibrates(dut, plant.but(lock_high=high), "fast, upper edge 5 % above the aim")
+
+
+# ---- the drawn divider's ring at slow: 0.25 % a code and a lock range of about +-3 % --------
+@cocotb.test()
+async def drawn_slow(dut):
+    await calibrates(dut, corner("slow", **DRAWN_RING_SLOW), "slow, the drawn divider's ring",
+                     jitter_ps=2.0)
 
 
 # ---- bands below the lower lock edge read the ring's free run ------------------------------

@@ -27,14 +27,16 @@ the sequence as the logic runs it (clk_half = 66.67 MHz, 15 ns a cycle).
 |---|---|---|
 | BIAS | bias_en; wait | 0.42 µs |
 | TRIM | vco off; 7-bit SAR on ring_code (c6..c0, the divider's code) toward 5 × f_ref × (1 + trim offset), quarter ring cycles counted in 4-cycle windows (160 quarters, 1 in 160); the nearer of the last two codes tried | 1.05 µs |
-| BAND | vco on, preset; 4-bit SAR on band, each trial counted at the trimmed code (8-cycle windows for the first two bits, 16 for the last two: 1 in 640) and then for 4 cycles at a code (16 + code)/16 codes above it, and where the two differ for 4 more at as many codes below; counts within 12 of 640 at either say the ring follows the oscillator, apart by more at both (a free ring runs a few % faster or slower there) that it runs free; a free trial takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both free (12 not 16 counts slower) start a second pass on bands 0–7, a free trial then slow; nearest band by count, a neighbour counted again at both codes in 16 cycles. The band kept counted alike at both codes: that is the injection's proof (design review R9); both bands about the target free, or the one kept more than 8 of 640 (about the tuning window's reach) off with the other free, fail it | 2.0 µs (2.3 µs with the second pass) |
+| STEP | vco off; the trimmed code counted for 8 cycles (320 quarters) and then the code 16 above it (fewer below the top code): the probe step is the least of 1–16 codes whose share of that rise reaches 15 of 640 (2.3 %), step × rise ≥ 16 × 15, found a cycle after the second count; a code too flat for 16 codes fails as a trim rail | 0.44 µs |
+| BAND | vco on, preset; 4-bit SAR on band, each trial counted at the trimmed code (8-cycle windows for the first two bits, 16 for the last two: 1 in 640) and then for 8 cycles at a probe code the step away, toward the count from the STEP count's (below where it is under it, else above), and where the two differ for 8 more at the code the other way; counts within 6 of 640 at either say the ring follows the oscillator, apart by more at both (a free ring's count moves by the step's rise, 2.3 %) that it runs free; a free trial takes the side opposite the last locked count's, with none yet fast; bands 8 and 12 both free (12 not 16 counts slower) start a second pass on bands 0–7, a free trial then slow; nearest band by count, a neighbour counted again at both codes in 16 cycles. The band kept counted alike at both codes: that is the injection's proof (design review R9); both bands about the target free, or the one kept more than 8 of 640 (about the tuning window's reach) off with the other free, fail it | 2.5 µs (0.42 µs more for the second pass, 0.21 µs for each trial read free) |
 | ACQUIRE | div5 released on ref's falling edge as preset ends; settling, then 4-cycle windows back to back with the loop closed: four in a row within ±1 quarter and lks low lock it; a bad window restarts the run without a re-preset (design review R27); no lock in sixteen windows steps the band toward the count's sign | 0.99 to 1.9 µs to the flag |
 | LOCKED | three missed windows in a row raise lol and re-acquire; three losses re-calibrate | |
-| FAIL | cal_fail: trim or band at a rail code, injection not proven, count out of tolerance, no lock | |
+| FAIL | cal_fail: trim or band at a rail code (or a code too flat for a probe step), injection not proven, count out of tolerance, no lock | |
 
-The locked flag rises 4.90 µs after reset on the logic bench's plants at tt, slow and fast
-(5.20 µs with the target midway between two bands at slow and fast; logic bench, RTL,
-2026-12-24, on the committed plants of `make plants`); lock as the
+The locked flag rises 5.63 / 5.63 / 6.08 µs after reset on the logic bench's plants at tt,
+slow and fast (5.78 and 5.93 µs with the target midway between two bands at slow and fast,
+6.47 µs on slow's plant with the drawn divider's ring; logic bench, RTL, 2026-12-25, on the
+committed plants of `make plants`); lock as the
 lock-time row counts it is a settled phase (|fb − ref| ≤ 20 ps from then on, design review
 R25), which the model gives, worst over ten band targets across one band step, four starting
 phases and loop gain × 0.7, × 1 and × 1.3 on each corner's plant with the pump's measured
@@ -57,16 +59,29 @@ band trials at two codes on the rail-to-rail divider's plants. The model bench's
 windows there: vctrl 0.45 to 1.35 / 1.26 / 1.44 V (the pump's compliance, 10 % down, at
 0.18–1.58 / 0.21–1.48 / 0.17–1.68 V, reaches past the architecture's 0.45 V from each rail)
 and lks 438 / 512 / 338 ps. The tail from a preset at vmid still adds the filter's slow pole,
-so the architecture's 7 µs aim is missed at slow: the preset from the band search's last count
+so the architecture's 7 µs aim is missed at tt and slow: the preset from the band search's last count
 (design review R31) that would shorten it is not built yet (the pending list).
 
 An unlocked ring does not count the oscillator, and with the trim offset at 0 its free run
 sits on the aim, where one count cannot tell it from a locked ring: a second code can, as a
-locked ring's count does not move with its code and a free ring's moves a few %. The code
-above the trimmed one is counted first and, where the count moves, the code as far below: the
-rail-to-rail ring's lock range reaches further under its free run at tt and slow and over it
-at fast, and one code below alone left the target outside the range at tt (design failures;
-the logic bench on the plants of make plants, 33 cases, and the table above).
+locked ring's count does not move with its code and a free ring's moves by the step's rise.
+The step is sized on the ring's own free run, not in codes: a code moves the free run 0.25 %
+at the drawn divider's trim at slow and 3.3 % at the schematic's at tt. Its budget, in 640ths:
+a ring that follows counts within 2 at both codes (one quarter in each window, the 8-cycle
+ones doubled) and within 1 more as its phase moves across the lock range with the code; a free
+ring counts the step's rise apart, 15 less 2 for the STEP counts on the flattest code and 2
+for the trial's own, so 11 or more; the tolerance, 6, lies between. A ring that follows at the
+trimmed code follows at a probe code where the probe step lies inside its lock range: the
+drawn divider at slow locks 1.9375–2.0625 GHz about 3 × 667.0 MHz (−3.2 / +3.1 %) against a
+step of 2.65 % up and 3.54 % down there (ilfd_drawn bench, extracted, 2026-12-25); a lock
+range narrower than about ±2.7 % about 2.000 GHz leaves bands that follow at one code only,
+and the calibration fails (model on slow's plant with the drawn ring: ±2.6 % fails, ±2.7 %
+locks). The logic bench (RTL, 34 cases, 2026-12-25) calibrates that plant in its case
+drawn_slow. The probe toward the count goes first: a count under
+the free run's is held by a lock range that the code below moves toward it. A ring outside
+its lock range but pulled toward the oscillator counts between its free run and the
+oscillator's, and across the step its count moves at least as much as a free ring's (Adler);
+the plants do not model pulling.
 
 A count is in quarter ring cycles (design review R1, R27, R33): 4 × (5 × fb edges + div5's
 state) + the quadrant that I and Q (ph0, ph1) give as a two-bit Gray code (01, 11, 10, 00 from
@@ -140,12 +155,12 @@ the map; unused addresses read 0.
 | 0x1 | RING_OVR | [6:0] ring code used while overridden | 0x20 | rw |
 | 0x2 | BAND_OVR | [3:0] band used while overridden | 0x07 | rw |
 | 0x3 | TRIM_OFS | [7:0] trim offset in units of 1/1024 above 5 × f_ref | 0x00 (0 %) | rw |
-| 0x4 | STATUS | [2:0] state (0 idle, 1 BIAS, 2 TRIM, 3 BAND, 4 ACQUIRE, 5 LOCKED, 6 FAIL), [3] locked, [4] lol sticky, [5] cal_fail, [6] re-calibrated sticky | — | r; write 1 to bit 4 or 6 to clear |
-| 0x5 | FAIL | [0] trim at rail, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
+| 0x4 | STATUS | [2:0] state (0 idle, 1 BIAS, 2 TRIM and STEP, 3 BAND, 4 ACQUIRE, 5 LOCKED, 6 FAIL), [3] locked, [4] lol sticky, [5] cal_fail, [6] re-calibrated sticky | — | r; write 1 to bit 4 or 6 to clear |
+| 0x5 | FAIL | [0] trim at rail or no probe step, [1] band at rail, [2] injection not proven, [3] count out of tolerance, [4] no lock, [7:6] losses since calibration | 0 | r |
 | 0x6 | RING_CODE | [6:0] ring code as driven | — | r |
 | 0x7 | BAND | [3:0] band as driven | — | r |
 
-With the ring override set, trim is skipped and the injection proof cannot fail (the
+With the ring override set, trim and the probe step are skipped and the injection proof cannot fail (the
 override holds the ring's code through both trial codes); with the band override set, the
 band search is skipped, the band is counted once at both codes (the proof) and ACQUIRE keeps
 it. The trim offset's reset value is the ilfd bench's: the rail-to-rail ring's lock range

@@ -1533,3 +1533,48 @@ wave's ilfd and vco benches 7-12 minutes, the samples 1.7 to 8.7, the loop at tt
 from minute 29.5, the drawn divider's runs 37-59 minutes at nice 19; lock held 81 / 54 / 105
 cycles at tt / slow / fast (111 / 84 / 150 with the longer runs), lock_time 6.74 / 7.72 /
 5.96 us (6.73 / 7.74 / 5.91: the ring's free runs read from 50 ns).
+
+## 2026-12-25 band search on the drawn divider at slow: a free ring read as following
+Cause: a band trial counted the ring at the trimmed code and at a probe code (16 + code)/16
+codes above it, and counts within 12 of 640 (1.9 %) read as a ring that follows the
+oscillator. The drawn divider at slow moves its free run 0.25 % a code at its trim (659.0 /
+667.0 / 673.6 MHz at codes 85 / 89 / 93, free runs on the ilfd_drawn bench's deck, extracted,
+scratch run 2026-12-25), so the 6-code probe moved a free ring 1.47 %, inside the tolerance,
+and its lock range, 1.9375-2.0625 GHz about 3 x 667.0 MHz (-3.2 / +3.1 %), is narrower than
+the schematic's. The model's and the logic bench's plants were the schematic's (0.74 % a code
+at slow, lock range -10 / +5 %), and no row held the probe's rise on the drawn divider.
+Shown: slow's plant (tests/cases/plant_slow.toml) with the drawn divider's ring
+(model/plant.py, DRAWN_RING_SLOW: the free-run law through code 89 fitted over codes 80-104,
+and that lock range) ends in band_rail in the model of commit 900b7b7 (every case, so
+lock_us reads the 40 us limit), and the logic bench's new case drawn_slow on that commit's RTL
+ends unlocked 3.29 us after reset.
+Fix: the probe step is sized on the ring's own free run. After the trim, with the oscillator
+still off, the logic counts the trimmed code and the code 16 above it for 8 cycles each (STEP,
+0.44 us with the edge that sizes it) and takes the least step of 1 to 16 codes whose share of that rise reaches 15 of 640
+(2.3 %); probe windows are 8 cycles (4 before) and the tolerance 6 of 640 (12 before), so a
+ring that follows counts within 3 at two codes and a free one 11 or more apart. The first
+probe goes toward the count from the free run's (the code below for a count under it), the
+other only where the first differs. The first build found the step in the same cycle as the
+second count (the count's subtraction, 16 products and the priority in one path): the flow's
+setup slack read -1.462 ns on clk_half (signoff sim signoff/restrobe.toml flow); the rise is
+now registered and the step found a cycle later (STEP_END). Rows: lock_time_drawn (model.lock_us_drawn at slow,
+signoff/restrobe.toml), probe_rise and probe_codes_locked (ilfd_drawn at tt, slow and fast,
+signoff/ilfd.toml); logic case drawn_slow. Two logic cases were sized on the earlier step:
+injection_weak (injection x 0.3) now locks, as its ring follows at the trimmed code and the
+one-code probe (lock range -3.4 / +2.5 % against a 3.3 % step at tt), so it takes x 0.1;
+injection_marginal found no factor that fails by the proof alone on tt's plant, so it takes
+that plant with its bank 1 % slower, where factors x 0.17 to x 0.28 do. The model's unit test of
+a lock range that reaches neither probe code now sets that range 0.8 of the step wide.
+Run (2026-12-25): the model on the committed plants, worst settled lock 7.47 / 8.49 / 6.63 us
+at tt / slow / fast (6.72 / 7.74 / 5.91 before) and 9.33 us on slow's plant with the drawn
+ring (no case of 120 fails); with that ring's free run moved -0.4 to +0.5 % the worst stays
+9.30-9.33 us; with its lock range set to +-2.6 % about 2.000 GHz the calibration fails, at
++-2.7 % it locks (9.33 us); signoff sim signoff/restrobe.toml model --corner slow: lock_us
+8.486 us, lock_us_drawn 9.334 us (no failed case). Logic bench: 34 cases, none fails (drawn_slow locks at 6.47 us). signoff
+sim signoff/ilfd.toml ilfd_drawn (extracted): tt code 35, step 1, 688.2 / 658.2 MHz about
+671.3 (2.09 x the tolerance); slow code 89, rise 23.5/640 over 16 codes, step 11, 684.7 /
+643.4 MHz about 667.0 (2.83 x); fast code 11, step 1, 687.1 / 633.3 MHz about 655.0 (3.52 x);
+2.000 GHz locks at both probe codes at every corner. Flow (signoff sim signoff/restrobe.toml
+flow): setup slack 0.062 ns, hold 0.002 ns, no routing violation. A step in codes stays out: one code moves
+the schematic's ring 3.3 % at tt and the drawn ring 0.25 % at slow. Pulling is not in the
+plants.
