@@ -1578,3 +1578,14 @@ sim signoff/ilfd.toml ilfd_drawn (extracted): tt code 35, step 1, 688.2 / 658.2 
 flow): setup slack 0.062 ns, hold 0.002 ns, no routing violation. A step in codes stays out: one code moves
 the schematic's ring 3.3 % at tt and the drawn ring 0.25 % at slow. Pulling is not in the
 plants.
+
+## 2026-12-25 CI: the pump bench at tt past its 20-minute time-out
+Cause: in the clean-clone run of commit 8086320 (`HOME=$(mktemp -d) CI=true bash .ci/run`, 64
+minutes, load about 30 on 8 cores; the drawn divider's corners ran 60-64 minutes at nice 19
+beside the top's benches) the pump bench at tt had not ended at its 20-minute time-out: its
+static-phase runs took 107-129 s each, one after another, and its lks runs were still going;
+at slow and fast it took 16.5 and 18.0 minutes. signoff kept none of the bench's rows at any
+corner, and restrobe read SIGNOFF FAIL on them alone.
+Fix: the pump bench's time-out is 40 minutes. Alone on the machine it takes 5.7 minutes at tt
+(signoff sim signoff/restrobe.toml pump --corner tt, 2026-12-25: spur -78.19 dBc, static
+phase 1.76 ps, the lks rows met, as in the run of commit 7c9418f).
